@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile                                   Benches, tables, tests and the loop
+# ==============================================================================
+
+CONFIG  := signoff/rotor.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: all test tables ring pump buffer cml tspc loop signoff corners plots clean
+
+all: test
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sizing tables
+# ------------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) bench/tables.py
+
+# ------------------------------------------------------------------------------
+# Block benches, one corner (make ring CORNER=slow)
+# ------------------------------------------------------------------------------
+
+ring pump buffer cml tspc:
+	$(SIM) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Closed transistor loop at 3.5 GHz
+# ------------------------------------------------------------------------------
+
+loop:
+	$(SIM) loop --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+
+# Every block bench at the three corners, one after another.
+corners:
+	for corner in tt slow fast; do \
+	  for bench in ring pump buffer cml tspc; do \
+	    $(SIM) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+plots:
+	$(SIM) ring --corner tt
+	$(PYTHON) bench/plot_tuning.py build/signoff/rotor.sim.ring/spec/ring/tt
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

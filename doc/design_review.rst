@@ -1,0 +1,143 @@
+.. ==============================================================================
+.. design_review.rst                      Faults found in the plan, and cover
+.. ==============================================================================
+
+=============================
+Rotor-stack design review
+=============================
+
+1. Findings
+===========
+
+The plan was read against the specification before design work started, and
+again for a second set of cases. Each finding below is a failing case worked
+through the plan. The table gives its severity, the fix now in the design and
+the test or run that covers it. A cover marked *not built* stands in
+``signoff/pending`` until its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A two-level HBT latch needs two VBE and a tail, 1.84 V at typical and
+       1.95 V at fast, on a 1.5 V supply. Clocked from the ring, the clock pair
+       saturates and the divider stops.
+     - blocks sign-off
+     - One HBT level over an lv NMOS clock pair and tail. The clock is coupled
+       through cap_cmim into gates biased near 0.7 V, with identical networks
+       on all three ring taps.
+     - Bench ``cml`` at tt, slow and fast prints the least collector-base
+       margin and the largest lv MOS voltage, and the highest frequency
+       divided.
+   * - R2
+     - With kit flip-flops up and dn are both high for about 0.55 ns after
+       each reference edge in lock, so a lock detector sampling at 300 ps
+       never sees lock, and one sample misses fb leading.
+     - blocks sign-off
+     - A phase window of two kit flip-flops, each input sampled by the other
+       delayed by about 0.6 ns. Lock also needs the count within one.
+     - ``in_window`` is recorded in the loop bench. The logic case with fb
+       0.7% fast is *not built*.
+   * - R3
+     - The kit's corner spread moves the ring's RC by -21% and +23%, so a
+       2.0 GHz bottom band becomes 2.52 GHz at fast and range_low fails.
+     - blocks sign-off
+     - A code ratio of 3.0, 1.85 to 5.55 GHz at typical, bands at least 20%
+       wide, dividers good to 7.3 GHz.
+     - Bench ``ring`` at the three corners (rows range_low, range_high,
+       band_overlap). The extracted ring is *not built*.
+   * - R4
+     - 1.5 us of closed loop at 50 steps a cycle is 43 minutes a corner, over
+       the 30 minutes allowed.
+     - blocks sign-off
+     - Start from the searched band with vctrl preset to its locked value and
+       run 0.6 us. The two-run form serves at any corner that still needs
+       more than 30 minutes.
+     - Bench ``loop`` prints ``cpu_minutes`` at each corner.
+   * - R5
+     - The search can end a full band step off, overrun its time on the slow
+       4.0 GHz end band, hang on a stalled divider and flag reachable rates.
+     - costs lock time
+     - Steps capped on the reference clock, the nearer of the last two bands
+       kept, cal_fail only when an end band cannot reach the rate.
+     - Model lock time and the logic cases are *not built*.
+   * - R6
+     - The loop was budgeted on crossover, but the closed-loop -3 dB bandwidth
+       is 1.5 times larger and misses 5 MHz at the top of the spread.
+     - costs bandwidth_high
+     - The rows use the closed-loop bandwidth with the detector's T_ref/2 lag
+       and the V-to-I pole. Crossover moves to 2.1 MHz (30 uA, 10 kohm,
+       35 pF, 1.75 pF).
+     - Model bandwidth rows are *not built*.
+   * - R7
+     - Static phase error was budgeted with a 150 ps reset pulse, but the kit
+       flip-flops give 0.5 to 0.9 ns, so 10% pump mismatch gives up to 88 ps.
+     - costs margin
+     - Budget from the measured reset pulse and hold up and down within 5%
+       over vctrl 0.30 to 0.84 V with a replica-biased pump.
+     - Bench ``pump``, row static_phase_error with 20 mismatch samples at each
+       corner.
+   * - R8
+     - A lost reference leaves dn set for good, vctrl falls 0.29 V in 10 ns,
+       and lock stays asserted.
+     - wrong state
+     - A watchdog in the fb_div4 domain clears lock, sets loss_of_lock and
+       asserts the preset.
+     - Logic case *not built*. See also R12.
+   * - R9
+     - At the slow corner and 4.0 GHz the last two bands run at about 4.51
+       and 3.97 GHz at the preset. The slower one would count 129 against a
+       step that ends at 128, so it always reads too slow and the 11% band is
+       kept, which needs vctrl 0.26 V.
+     - costs lock
+     - The last two counts run to 150 reference cycles before they time out,
+       and 44 cycles (0.35 us) are added to the lock-time budget, which
+       becomes 6.85 us against 8 us.
+     - Logic case and model lock time *not built*.
+   * - R10
+     - Reset sets pd. If pd drove the receiver's enable, ref_clk would stop,
+       and the register write that clears pd could never be clocked.
+     - blocks start-up
+     - The receiver stays enabled in power-down. ``netlist/pll.sp`` ties its
+       enable high.
+     - The loop netlist. The logic case that clocks the registers through the
+       receiver from reset is *not built*.
+   * - R11
+     - K_VCO/f follows mobility times R, 0.54 per volt at -40 C and 0.24 at
+       125 C. A band kept cold half a step below the rate runs out of vctrl
+       range when the die warms, and nothing repeats the search.
+     - costs lock in the field
+     - Size K_VCO/f and the band steps so that a band kept at either
+       temperature limit holds lock at the other with vctrl in range.
+     - Model row *not built*. The ring bench figures at both temperatures
+       are recorded in the datasheet.
+   * - R12
+     - In lock fb_div4 has exactly twice the period of a ref_clk toggle, so a
+       watchdog sampling that toggle reads a constant and trips after 128 ns
+       on a healthy loop.
+     - breaks lock
+     - Synchronise a 4-bit Gray count of ref_clk edges into the fb_div4
+       domain and watch it for change. It advances by 4 a sample in lock.
+     - Logic case *not built*.
+   * - R13
+     - Both model and transistor loop start at a 200 ps error, so their peak
+       errors agree whatever the loop gain, and 0.6 us leaves about 11 ps of
+       the slow pole unsettled.
+     - hides a model error
+     - The peak is the overshoot beyond the final phase error. The loop bench
+       prints ``overshoot_ps`` and ``final_error_ps`` beside the peak.
+     - The run length of about 1 us and the model comparison are *not built*.
+
+2. Sound on review
+==================
+
+The filter's zero, pole and phase-margin arithmetic, K_VCO/N held across the
+four rates, the spur estimate, the power sum, the Gray-code crossing,
+acquisition under 1 us and the headroom of the ring's single HBT level were
+worked through and found sound.
