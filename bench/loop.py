@@ -227,24 +227,32 @@ def analyse(env, wave):
         raise LoopError(f"too few edges: {ref.size} reference, {fb.size} feedback")
     # Feedback edges from the first compared one on
     fb = fb[fb > ref[0] - 1 / (2 * F_REF)]
+    if fb.size < 2:
+        raise LoopError("fb_clk has no rising edge after the reference starts")
     errors = np.array([edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb])
     fb_times = fb
 
     # Lock over the last reference cycles
-    window_start = ref[-LOCK_CYCLES - 1]
-    last_fb = fb[(fb > window_start) & (fb <= ref[-1] + 1 / (2 * F_REF))]
-    last_errors = errors[fb_times > window_start]
-    slip = last_fb.size != LOCK_CYCLES
-    locked = int(not slip and last_errors.size > 0 and np.all(np.abs(last_errors) <= LOCK_WINDOW))
+    half_period = 1 / (2 * F_REF)
+    ref = ref[ref < t[-1] - half_period]
+    window = (ref[-LOCK_CYCLES] - half_period, ref[-1] + half_period)
+    in_window = (fb_times > window[0]) & (fb_times <= window[1])
+    last_errors = errors[in_window]
+    slip = np.count_nonzero(in_window) != LOCK_CYCLES
+    locked = int(not slip and np.all(np.abs(last_errors) <= LOCK_WINDOW))
 
-    # Step response
-    final = float(np.mean(last_errors[-16:])) if last_errors.size >= 16 else float("nan")
-    start = ref[0]
-    settle = measure.settling_time(fb_times, errors - final, SETTLE_BAND, start=start)
-    overshoot = measure.peak_overshoot(errors, final)
+    # Step response, where the loop has a final error to settle to
+    step = {}
+    if locked:
+        final = float(np.mean(last_errors[-16:]))
+        step = {
+            "final_error_ps": final * 1e12,
+            "overshoot_ps": measure.peak_overshoot(errors, final) * 1e12,
+            "settling_time_ns": measure.settling_time(fb_times, errors - final, SETTLE_BAND, start=ref[0]) * 1e9,
+        }
 
     # Power over the lock window
-    span = (t >= window_start) & (t <= ref[-1])
+    span = (t >= window[0]) & (t <= window[1])
     if np.count_nonzero(span) < 10:
         raise LoopError("lock window holds too few samples for power")
     ts = t[span]
@@ -256,9 +264,7 @@ def analyse(env, wave):
         "power_mw": power_w * 1e3,
         "initial_error_ps": errors[0] * 1e12,
         "peak_error_ps": float(np.max(np.abs(errors))) * 1e12,
-        "overshoot_ps": overshoot * 1e12,
-        "final_error_ps": final * 1e12,
-        "settling_time_ns": settle * 1e9,
+        **step,
         "lock_window_error_max_ps": float(np.max(np.abs(last_errors))) * 1e12,
         "vctrl_final_v": float(np.mean(wave["vctrl"][span])),
     }, errors, fb_times
