@@ -191,7 +191,7 @@ xpll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset pd bypass
 cpload clk_p 0 100f
 cnload clk_n 0 100f
 clogic fb_div4 0 5f
-.ic v(vctrl)={vctrl:.5f} v(xpll.xlf.mid)={vctrl:.5f} v(xpll.o1p)={{vcc}} v(xpll.o1n)={{vcc-0.2}}
+.ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zr)={vctrl:.5f} v(xpll.o1p)={{vcc}} v(xpll.o1n)={{vcc-0.2}}
 .tran {step:.4g} {stop:.6e} 0 {step:.4g}
 .control
 run
