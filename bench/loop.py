@@ -203,6 +203,36 @@ wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(probe_in) v(pro
 WAVES = ["ref_clk", "fb_clk", "vctrl", "i_vdd", "i_vcc", "probe_in", "probe_clk", "in_window"]
 
 
+def behavioural_deck(env, band, vctrl, kvco, stop, tag):
+    """Transistor detector, pump, filter and bias around the behavioural ring and dividers."""
+    period = 1 / F_REF
+    vdd = env["vdd"]
+    ref_delay = period + STEP_ERROR - REF_EDGE / 2
+    return f"""
+.include {ROOT / 'netlist' / 'behavioural' / 'ring.sp'}
+.include {ROOT / 'netlist' / 'behavioural' / 'dividers.sp'}
+{sources(vdd, band)}
+vref ref_clk_src 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {period / 2 - REF_EDGE:.6e} {period:.6e})
+rref ref_clk_src ref_in 50
+xrx ref_in vdd ref_clk vdd 0 receiver
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xpfd ref_clk fb_clk up upb dn dnb in_window vdd 0 pfd
+xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
+xlf vctrl 0 filter
+xvco vctrl o3p o3n freq vcc 0 ring_behavioural f0={F_TARGET:.6e} kvco={kvco:.6e} v0={vctrl:.5f}
+xdiv freq mod0 mod1 fb_div vdd 0 dividers_behavioural
+* a receiver copy buffers fb so that both detector inputs see its delay
+xfbbuf fb_div vdd fb_clk vdd 0 receiver
+cw_fb fb_clk 0 10f
+.ic v(vctrl)={vctrl:.5f} v(xlf.zr)={vctrl:.5f}
+.tran 20p {stop:.6e} 0 20p
+.control
+run
+wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(ref_in) v(ref_clk) v(in_window)
+.endc
+"""
+
+
 def first_feedback_edge(env, band, vctrl):
     """First fb_clk edge and receiver delay, with the reference held low."""
     simulate(env, "loop_phase", loop_deck(env, band, vctrl, None, 14e-9, "loop_phase"))

@@ -53,6 +53,12 @@ cw_upb   upb       vss 5f
 cw_dn    dn        vss 5f
 cw_dnb   dnb       vss 5f
 cw_vctrl vctrl     vss 5f
+cw_o1p   o1p       vss 5f
+cw_o1n   o1n       vss 5f
+cw_o2p   o2p       vss 5f
+cw_o2n   o2n       vss 5f
+cw_o3p   o3p       vss 5f
+cw_o3n   o3n       vss 5f
 cw_ts    tail_s    vss 5f
 cw_tl    tail_l    vss 5f
 cw_d1p   d1p       vss 5f

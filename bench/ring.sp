@@ -1,0 +1,113 @@
+Ring oscillator band sweep with V-to-I, bias and tap loads
+* ==============================================================================
+* ring.sp                          Ring band and tuning sweep testbench
+* ==============================================================================
+
+.include netlist/bias.sp
+.include netlist/v2i.sp
+.include netlist/ring.sp
+.include netlist/tap_load.sp
+
+.param vtune = 0.57
+.param code  = 0
+.param bit0  = {code - 2*floor(code/2)}
+.param bit1  = {floor(code/2) - 2*floor(code/4)}
+.param bit2  = {floor(code/4) - 2*floor(code/8)}
+.param bit3  = {floor(code/8)}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* The ring has its own vcc source so its current can be read alone.
+
+Vdd   vdd     0  {vdd}
+Vcc   vcc     0  {vcc}
+Vccr  vcc_osc 0  {vcc}
+Vpd   pd      0  0
+
+* ------------------------------------------------------------------------------
+* Bias and V-to-I
+* ------------------------------------------------------------------------------
+
+Xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+
+* pump and second divider stand in as NMOS diodes
+Xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* vctrl is a filter node in the loop, so it is driven through 10 kohm
+Vtune tune  0     {vtune}
+Xrtun tune  vctrl 0 rppd w=0.5u l=19u
+
+Xv2i  vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+
+* ------------------------------------------------------------------------------
+* Ring and its loads
+* ------------------------------------------------------------------------------
+
+Vb0   b0 0 {vdd*bit0}
+Vb1   b1 0 {vdd*bit1}
+Vb2   b2 0 {vdd*bit2}
+Vb3   b3 0 {vdd*bit3}
+
+Xring tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc_osc 0 ring
+
+* dummy, buffer and divider inputs are the same network
+Xtap1 o1p o1n ib_tap  vcc 0 tap_load
+Xtap2 o2p o2n ib_buf  vcc 0 tap_load
+Xtap3 o3p o3n ib_div1 vcc 0 tap_load
+
+* wire
+Cw1p  o1p    0 5f
+Cw1n  o1n    0 5f
+Cw2p  o2p    0 5f
+Cw2n  o2n    0 5f
+Cw3p  o3p    0 5f
+Cw3n  o3n    0 5f
+Cwts  tail_s 0 5f
+Cwtl  tail_l 0 5f
+Cwvc  vctrl  0 5f
+
+* start-up kick
+.ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
+
+* ------------------------------------------------------------------------------
+* Sweep
+* ------------------------------------------------------------------------------
+* Each run is 1 ns of start-up and about 9 periods, enough for 7 at the
+* slow corner. The step limit is 1/70 of a rough period for the band, so the
+* fast corner still gets 50 steps a period at the top of band 0.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "code vtune tail switch bottom pair pair_drain steer floor mirror cascode" > ring_summary.txt
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach vt 0.30 0.435 0.57 0.705 0.84
+    alterparam code  = $code
+    alterparam vtune = $vt
+    reset
+
+    let f_guess = 5e9 / (1 + 0.1 * $code)
+    let t_max   = 1 / (70 * f_guess)
+    let t_stop  = 1e-9 + 9 / f_guess
+    tran 0.5p $&t_stop 0 $&t_max
+
+    let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
+    let mos_switch = vecmax(abs(v(b3) - v(xring.x1.xbp.bottom3)))
+    let mos_bottom = vecmax(abs(v(xring.x1.xbp.bottom0)))
+    let mos_pair   = vecmax(abs(v(xv2i.source_a) - v(vctrl)))
+    let mos_pair_d = vecmax(abs(v(xv2i.source_a) - v(tail_l)))
+    let mos_steer  = vecmax(abs(v(vcc) - v(xv2i.source_a)))
+    let mos_floor  = vecmax(abs(v(vdd) - v(tail_l)))
+    let mos_mirror = vecmax(abs(v(vcc) - v(xv2i.pgate_vcc)))
+    let mos_casc   = vecmax(abs(v(xv2i.pgate_vcc)))
+    echo "$code $vt $&mos_tail $&mos_switch $&mos_bottom $&mos_pair $&mos_pair_d $&mos_steer $&mos_floor $&mos_mirror $&mos_casc" >> ring_summary.txt
+    wrdata ring_{$code}_{$vt}.txt v(o1p) v(o1n) v(o3p) v(o3n) i(vccr)
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,145 @@
+# ==============================================================================
+# ring_post.py                     Band, tuning and headroom figures of the ring
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from rotor.measure import MeasureError, band_overlap_pct, frequency, read_wrdata  # noqa: E402
+
+CODES       = range(16)
+TARGET_HZ   = 3.5e9
+TUNES       = ("0.30", "0.435", "0.57", "0.705", "0.84")
+SKIP_S      = 1e-9
+MIN_DIFF_V  = 0.06
+VBC_LIMIT_V = 0.3
+
+
+def fail(message):
+    print(f"ring_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_figures(path):
+    data = read_wrdata(path, ["o1p", "o1n", "o3p", "o3n", "iring"])
+    t = data["t"]
+    late = t >= SKIP_S
+    if np.count_nonzero(late) < 100:
+        raise MeasureError(f"{path}: fewer than 100 points after {SKIP_S:g} s")
+
+    # oscillation check
+    diff = data["o1p"] - data["o1n"]
+    diff_pp = np.ptp(diff[late])
+    if diff_pp < MIN_DIFF_V:
+        raise MeasureError(f"{path}: no oscillation, differential swing {diff_pp * 1e3:.1f} mV")
+    freq = frequency(t, diff, 0.0, skip=SKIP_S)
+
+    # A dying ring can still show a few crossings, so the last third of the
+    # window must keep the swing of the first.
+    thirds = np.array_split(diff[late], 3)
+    if np.ptp(thirds[2]) < 0.8 * np.ptp(thirds[0]):
+        raise MeasureError(f"{path}: oscillation decays, {np.ptp(thirds[0]) * 1e3:.1f} mV "
+                           f"to {np.ptp(thirds[2]) * 1e3:.1f} mV")
+
+    # single-ended swing of both outputs
+    swing = [np.ptp(data[name][late]) for name in ("o1p", "o1n")]
+
+    # stage 1 base-collector forward bias, signal and cross-coupled pairs
+    vbc = max(np.max(data["o3n"] - data["o1n"]), np.max(data["o3p"] - data["o1p"]),
+              np.max(data["o1n"] - data["o1p"]), np.max(data["o1p"] - data["o1n"]))
+
+    # ring supply current, time average after start-up
+    current = -np.trapezoid(data["iring"][late], t[late]) / (t[late][-1] - t[late][0])
+
+    return freq, min(swing), max(swing), vbc, current
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    freq = np.zeros((len(CODES), len(TUNES)))
+    swings, vbcs, currents = [], [], []
+    for code in CODES:
+        for column, tune in enumerate(TUNES):
+            path = folder / f"ring_{code}_{tune}.txt"
+            try:
+                f, low, high, vbc, current = run_figures(path)
+            except MeasureError as exc:
+                fail(f"band {code}, vctrl {tune} V: {exc}")
+            freq[code, column] = f
+            swings += [low, high]
+            vbcs.append(vbc)
+            currents.append(current)
+
+    # device voltages written by the deck
+    summary = folder / "ring_summary.txt"
+    if not summary.is_file():
+        fail(f"{summary}: file not found")
+    rows = [line.split() for line in summary.read_text().splitlines()[1:] if line.strip()]
+    seen = set()
+    mos_max = 0.0
+    for row in rows:
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            fail(f"{summary}: unreadable row {' '.join(row)!r}")
+        if len(values) != 11:
+            fail(f"{summary}: expected 11 columns, got {len(values)}")
+        seen.add((int(values[0]), f"{values[1]:.3f}"))
+        mos_max = max(mos_max, max(values[2:]))
+    expected = {(code, f"{float(tune):.3f}") for code in CODES for tune in TUNES}
+    if seen != expected:
+        fail(f"{summary}: {len(expected - seen)} runs missing")
+
+    # bands
+    ghz = freq / 1e9
+    low_column, mid_column, high_column = 0, TUNES.index("0.57"), len(TUNES) - 1
+    below, above = TUNES.index("0.435"), TUNES.index("0.705")
+    step_v = float(TUNES[above]) - float(TUNES[below])
+    kvco = (ghz[:, above] - ghz[:, below]) / step_v
+    kvco_per_f = kvco / ghz[:, mid_column]
+    bands = [(ghz[code, low_column], ghz[code, high_column]) for code in CODES]
+    try:
+        overlap = band_overlap_pct(bands)
+    except MeasureError as exc:
+        fail(f"band overlap: {exc}")
+
+    print(f"f_low_ghz = {ghz[:, low_column].min():.4f}")
+    print(f"f_high_ghz = {ghz[:, high_column].max():.4f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
+    for code in CODES:
+        print(f"band{code}_fmin_ghz = {ghz[code, low_column]:.4f}")
+        print(f"band{code}_fmax_ghz = {ghz[code, high_column]:.4f}")
+        print(f"band{code}_kvco_ghz_per_v = {kvco[code]:.4f}")
+    # band and vctrl for 3.5 GHz, nearest the middle of the tuning range
+    volts = np.array([float(tune) for tune in TUNES])
+    choices = []
+    for code in CODES:
+        curve = freq[code]
+        if np.all(np.diff(curve) > 0) and curve[0] <= TARGET_HZ <= curve[-1]:
+            choices.append((abs(np.interp(TARGET_HZ, curve, volts) - 0.57), code,
+                            np.interp(TARGET_HZ, curve, volts)))
+    if not choices:
+        fail("no band reaches 3.5 GHz")
+    _, lock_band, lock_vctrl = min(choices)
+    print(f"band_3g5 = {lock_band}")
+    print(f"vctrl_3g5_v = {lock_vctrl:.4f}")
+
+    print(f"kvco_per_f_min = {kvco_per_f.min():.4f}")
+    print(f"kvco_per_f_max = {kvco_per_f.max():.4f}")
+    print(f"swing_min_mv = {min(swings) * 1e3:.1f}")
+    print(f"swing_max_mv = {max(swings) * 1e3:.1f}")
+    print(f"cb_margin_min_v = {VBC_LIMIT_V - max(vbcs):.4f}")
+    print(f"mos_v_max_v = {mos_max:.4f}")
+    print(f"ring_current_ma = {np.mean(currents) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+* ==============================================================================
+* v2i.sp                           Ring tail splitter, fixed sum steered by vctrl
+* ==============================================================================
+
+.subckt v2i vctrl ibias en tail_s tail_l vdd vcc vss
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+
+* minimum inverter
+Xmie enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xnie enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+
+* Disabled, the input diode and both outputs are pulled to ground, so the
+* mirror PMOS lose their gate drive and the ring tails carry no current.
+Xnoff ibias  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xnofs tail_s enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xnofl tail_l enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ------------------------------------------------------------------------------
+* Input mirrors, 20 uA onto vcc and onto vdd
+* ------------------------------------------------------------------------------
+
+* long for matching
+Xnin  ibias     ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnmc  cascode   ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnmd  pgate_vdd ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Cascode to vdd so the mirror drain stays below vdd when the PMOS diode
+* floats up to vcc with the currents off.
+Xncs  pgate_vcc vdd   cascode   vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* PMOS unit 2u/1u carries 4 uA, long for matching
+Xpcc  pgate_vcc pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpdd  pgate_vdd pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ------------------------------------------------------------------------------
+* Fixed shares and steering tails
+* ------------------------------------------------------------------------------
+* Total 80 uA. The signal side keeps 52 uA and the latch side 4 uA whatever
+* vctrl does, so the split stays within 0.65 to 0.95 and the ring oscillates.
+* The fixed shares come from vdd because their drains fall to ground when
+* disabled, and vcc across them would exceed the lv MOS limit.
+
+Xpfs  tail_s    pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=13 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpfl  tail_l    pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Steering tails on vcc for headroom above vctrl at 0.84 V
+Xpta  source_a  pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=3  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xptb  source_b  pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=3  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ------------------------------------------------------------------------------
+* Degenerated steering pair
+* ------------------------------------------------------------------------------
+* Each bulk is tied to its own source, so a gate at 0 V sees no more than
+* a source voltage instead of vcc.
+
+* gm/ID near 15 at 12 uA (mos_lv_tt.csv)
+Xpa   tail_l vctrl    source_a source_a sg13_lv_pmos w=7u l=0.26u ng=1 ad=2.38p as=2.38p pd=14.7u ps=14.7u
+Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 ad=2.38p as=2.38p pd=14.7u ps=14.7u
+
+* 47 kohm sets about 17 uS, moving 2.3% of the total per 100 mV
+Xrdeg source_a source_b vss rppd w=0.5u l=90u
+
+* ------------------------------------------------------------------------------
+* Reference, 0.475 vdd
+* ------------------------------------------------------------------------------
+
+* 31 and 28 kohm, 20 uA from vdd, 0.6 pF against coupled noise
+Xrrt  vdd  vref vss rppd w=0.5u l=60u
+Xrrb  vref vss  vss rppd w=0.5u l=54u
+Xcref vref vss      cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
+* Output diodes
+* ------------------------------------------------------------------------------
+* The ring tails are ten of these in parallel.
+
+Xnds  tail_s tail_s vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xndl  tail_l tail_l vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* wire
+Cwpc  pgate_vcc vss 2f
+Cwpd  pgate_vdd vss 2f
+Cwcs  cascode  vss 2f
+Cwsa  source_a vss 2f
+Cwsb  source_b vss 2f
+Cwrf  vref     vss 2f
+
+.ends v2i
