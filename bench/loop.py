@@ -33,6 +33,12 @@ LOCK_WINDOW = 50e-12
 SETTLE_BAND = 20e-12              # settled when within this of the final error
 REF_EDGE    = 200e-12
 SEARCH_TOL  = 0.002               # relative frequency error of the vctrl search
+SHORT_CYCLES = 10                 # transistor run of the two-run form
+
+# Corners whose whole transistor loop would take over 30 minutes run the
+# two-run form: a settling run on the behavioural ring and dividers, and ten
+# reference cycles on transistors started in lock.
+FORMS = {"tt": "full", "slow": "two-run", "fast": "two-run"}
 
 
 class LoopError(RuntimeError):
@@ -300,28 +306,77 @@ def analyse(env, wave):
     }, errors, fb_times
 
 
-def main():
-    env = environment()
-    band, vctrl, frequency, kvco, found = search(env)
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"f_search_ghz = {frequency / 1e9:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+def correction(env, wave):
+    """Count and sign over a short transistor run started in lock with the step applied."""
+    half = env["vdd"] / 2
+    t = wave["t"]
+    ref = measure.crossings(t, wave["ref_clk"], half, "rise")
+    fb = measure.crossings(t, wave["fb_clk"], half, "rise")
+    ref = ref[ref < t[-1] - 1 / (2 * F_REF)]
+    fb = fb[(fb > ref[0] - 1 / (2 * F_REF)) & (fb < ref[-1] + 1 / (2 * F_REF))]
+    if ref.size < SHORT_CYCLES:
+        raise LoopError(f"the short run holds {ref.size} reference edges, not {SHORT_CYCLES}")
+    errors = np.array([edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb])
+    count_ok = fb.size == ref.size
+    vctrl_start = np.interp(ref[0], t, wave["vctrl"])
+    vctrl_end = np.interp(ref[-1], t, wave["vctrl"])
 
-    fb_first, rx_delay = first_feedback_edge(env, band, vctrl)
-    print(f"receiver_delay_ps = {rx_delay * 1e12:.1f}")
-    ref_delay = fb_first + STEP_ERROR - rx_delay - REF_EDGE / 2
-    while ref_delay < 0.5e-9:
-        ref_delay += 1 / F_REF
+    # fb leading (negative error) must lower vctrl, and the error must shrink
+    sign_ok = np.sign(vctrl_end - vctrl_start) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0])
+    span = (t >= ref[-3]) & (t <= ref[-1])
+    power = -(wave["i_vdd"][span] * env["vdd"] + wave["i_vcc"][span] * env["vcc"])
+    return {
+        "transistor_run_count_ok": int(count_ok),
+        "transistor_run_sign_ok": int(sign_ok),
+        "transistor_run_initial_error_ps": errors[0] * 1e12,
+        "transistor_run_last_error_ps": errors[-1] * 1e12,
+        "transistor_run_vctrl_change_mv": (vctrl_end - vctrl_start) * 1e3,
+        "power_mw": np.trapezoid(power, t[span]) / (t[span][-1] - t[span][0]) * 1e3,
+    }
 
-    simulate(env, "loop", loop_deck(env, band, vctrl, ref_delay, RUN_TIME, "loop"))
-    wave = measure.read_wrdata(env["folder"] / "loop.txt", WAVES)
-    figures, errors, fb_times = analyse(env, wave)
-    np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
-               header="fb edge (s), fb minus ref (s)")
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_minutes = {CPU_SECONDS[0] / 60:.2f}")
+
+
+def main():
+    env = environment()
+    form = FORMS.get(env["corner"], "full")
+    band, vctrl, frequency, kvco, found = search(env)
+    report({"band": band, "vctrl_lock_v": vctrl, "f_search_ghz": frequency / 1e9, "kvco_ghz_per_v": kvco / 1e9})
+
+    fb_first, rx_delay = first_feedback_edge(env, band, vctrl)
+    ref_delay = fb_first + STEP_ERROR - rx_delay - REF_EDGE / 2
+    while ref_delay < 0.3e-9:
+        ref_delay += 1 / F_REF
+    report({"receiver_delay_ps": rx_delay * 1e12})
+
+    if form == "full":
+        simulate(env, "loop", loop_deck(env, band, vctrl, ref_delay, RUN_TIME, "loop"))
+        wave = measure.read_wrdata(env["folder"] / "loop.txt", WAVES)
+        figures, errors, fb_times = analyse(env, wave)
+        np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
+                   header="fb edge (s), fb minus ref (s)")
+        report(figures)
+    else:
+        # Settling run on the behavioural ring and dividers
+        simulate(env, "settling", behavioural_deck(env, band, vctrl, kvco, RUN_TIME, "settling"))
+        wave = measure.read_wrdata(env["folder"] / "settling.txt", WAVES)
+        settling, errors, fb_times = analyse(env, wave)
+        settling.pop("power_mw")
+        np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
+                   header="settling run: fb edge (s), fb minus ref (s)")
+        report({f"settling_run_{name}": value for name, value in settling.items()})
+
+        # Ten reference cycles on transistors
+        stop = ref_delay + (SHORT_CYCLES + 0.6) / F_REF
+        simulate(env, "short", loop_deck(env, band, vctrl, ref_delay, stop, "short"))
+        short = correction(env, measure.read_wrdata(env["folder"] / "short.txt", WAVES))
+        report(short)
+        report({"locked": int(settling["locked"] and short["transistor_run_count_ok"]
+                              and short["transistor_run_sign_ok"])})
+    report({"loop_form_two_run": int(form != "full"), "cpu_minutes": CPU_SECONDS[0] / 60})
 
 
 if __name__ == "__main__":

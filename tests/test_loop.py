@@ -117,3 +117,38 @@ def test_short_record_fails():
     wave, _ = waves(np.zeros(10))
     with pytest.raises(loop.LoopError):
         loop.analyse(ENV, wave)
+
+
+def short_run(errors, vctrl_slope):
+    wave, ref = waves(errors)
+    wave["vctrl"] = 0.6 + vctrl_slope * wave["t"]
+    return wave
+
+
+def test_short_run_correction_sign():
+    errors = np.linspace(-200e-12, -150e-12, 11)
+    figures = loop.correction(ENV, short_run(errors, -1e4))
+    assert figures["transistor_run_count_ok"] == 1
+    assert figures["transistor_run_sign_ok"] == 1
+    assert figures["transistor_run_initial_error_ps"] == pytest.approx(-200, abs=1)
+    assert figures["transistor_run_vctrl_change_mv"] < 0
+
+    # vctrl moving the wrong way, and a growing error
+    assert loop.correction(ENV, short_run(errors, +1e4))["transistor_run_sign_ok"] == 0
+    assert loop.correction(ENV, short_run(errors[::-1], -1e4))["transistor_run_sign_ok"] == 0
+
+    # fb lagging must raise vctrl
+    assert loop.correction(ENV, short_run(-errors, +1e4))["transistor_run_sign_ok"] == 1
+
+
+def test_short_run_missing_edge():
+    wave = short_run(np.full(11, -100e-12), -1e4)
+    ref5 = 2e-9 + 5 * PERIOD
+    gap = (wave["t"] > ref5 - PERIOD / 4) & (wave["t"] < ref5 + PERIOD * 0.75)
+    wave["fb_clk"][gap] = 0
+    assert loop.correction(ENV, wave)["transistor_run_count_ok"] == 0
+
+
+def test_short_run_too_short():
+    with pytest.raises(loop.LoopError):
+        loop.correction(ENV, short_run(np.zeros(5), 0))
