@@ -1,0 +1,99 @@
+Output buffer at 2.5 and 4.0 GHz with mismatch, and the reference bypass
+* ==============================================================================
+* buffer.sp                       Output buffer testbench, duty cycle and bypass
+* ==============================================================================
+
+.include netlist/bias.sp
+.include netlist/buffer.sp
+
+.param mc_mm_switch = 1
+.param fin          = 4g
+.param amp          = 0.1
+.param byp          = 0
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vdd    vdd    0  {vdd}
+Vcc    vcc    0  {vcc}
+Vccb   vcc_b  0  {vcc}
+Vpd    pd     0  0
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+Xbias  pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+
+* unused outputs end in consumer-like NMOS diodes
+Xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnv2i  ib_v2i  ib_v2i  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xndiv1 ib_div1 ib_div1 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xntap  ib_tap  ib_tap  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+* Ring tap: 200 mV single-ended sine around vcc - 0.1 V behind the 300 ohm
+* ring load. Reference: 125 MHz CMOS with 200 ps edges from 50 ohm. Both run
+* in every case, so each path also sees the other one's feedthrough.
+
+Vsp    sp     0  sin({vcc-amp} {amp} {fin} 0 0 0)
+Vsn    sn     0  sin({vcc-amp} {amp} {fin} 0 0 180)
+Rsp    sp     inp  300
+Rsn    sn     inn  300
+
+Vref   rsrc   0  pulse(0 {vdd} 1n 200p 200p 3.8n 8n)
+Rref   rsrc   ref  50
+Vbyp   bsrc   0  {byp*vdd}
+Rbyp   bsrc   byp  50
+
+* ------------------------------------------------------------------------------
+* Buffer and load
+* ------------------------------------------------------------------------------
+
+X1     inp inn ref byp ib_buf clkp clkn vcc_b vdd 0 buffer
+
+Clp    clkp   0  100f
+Cln    clkn   0  100f
+
+* wire
+Cwinp  inp    0  5f
+Cwinn  inn    0  5f
+Cwref  ref    0  5f
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+* Ring path at 2.5 and 4.0 GHz for 48 periods each, then 26 ns in bypass
+* with the ring still at 4.0 GHz. Steps are 50 to the ring period.
+
+.control
+set wr_vecnames
+set wr_singlescale
+compose rates values 2.5e9 4.0e9 4.0e9
+compose modes values 0 0 1
+compose stops values 19.2e-9 12e-9 26e-9
+let k = 0
+while k < length(rates)
+  let f     = rates[k]
+  let mode  = modes[k]
+  let tstep = 0.02/f
+  let tstop = stops[k]
+  alterparam fin = $&f
+  alterparam byp = $&mode
+  reset
+  tran $&tstep $&tstop
+  let ivccb = -i(vccb)
+  wrdata buffer_$&k v(inp) v(inn) v(ref) v(clkp) v(clkn) ivccb
+  + v(byp) v(ib_buf) v(vcc_b) v(vdd)
+  + v(x1.bbias) v(x1.bp) v(x1.bn) v(x1.ap) v(x1.an) v(x1.ea) v(x1.obias)
+  + v(x1.op) v(x1.on) v(x1.eo) v(x1.rs) v(x1.rt) v(x1.er) v(x1.go) v(x1.gr)
+  + v(x1.byb) v(x1.rgb) v(x1.rgm) v(x1.refg)
+  let k = k + 1
+end
+.endc
+
+.end
