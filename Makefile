@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop signoff corners plots clean
+.PHONY: all test tables ring pump buffer cml tspc loop loop-full signoff corners plots clean
 
 all: test
 
@@ -38,6 +38,10 @@ ring pump buffer cml tspc:
 
 loop:
 	$(SIM) loop --corner $(CORNER)
+
+# Whole transistor loop for 0.6 us, over an hour a corner
+loop-full:
+	$(SIM) loop_full --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

@@ -35,10 +35,11 @@ REF_EDGE    = 200e-12
 SEARCH_TOL  = 0.002               # relative frequency error of the vctrl search
 SHORT_CYCLES = 10                 # transistor run of the two-run form
 
-# Corners whose whole transistor loop would take over 30 minutes run the
-# two-run form: a settling run on the behavioural ring and dividers, and ten
-# reference cycles on transistors started in lock.
-FORMS = {"tt": "full", "slow": "two-run", "fast": "two-run"}
+# The whole transistor run did not finish in 40 minutes at tt, so every corner
+# takes the two-run form: a settling run on the behavioural ring and dividers,
+# and ten reference cycles on transistors started in lock. "--form full" runs
+# the whole transistor loop outside CI.
+FORMS = ("two-run", "full")
 
 
 class LoopError(RuntimeError):
@@ -340,9 +341,11 @@ def report(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main():
+def main(arguments):
     env = environment()
-    form = FORMS.get(env["corner"], "full")
+    form = arguments[1] if len(arguments) == 2 and arguments[0] == "--form" else "two-run" if not arguments else None
+    if form not in FORMS:
+        raise LoopError(f"usage: loop.py [--form {'|'.join(FORMS)}], not {' '.join(arguments)}")
     band, vctrl, frequency, kvco, found = search(env)
     report({"band": band, "vctrl_lock_v": vctrl, "f_search_ghz": frequency / 1e9, "kvco_ghz_per_v": kvco / 1e9})
 
@@ -381,7 +384,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (LoopError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
