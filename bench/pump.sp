@@ -1,0 +1,378 @@
+Detector, charge pump and loop filter with the ring's gain at 3.5 GHz
+* ==============================================================================
+* pump.sp                       Detector, pump and filter testbench
+* ==============================================================================
+
+.include netlist/bias.sp
+.include netlist/pfd.sp
+.include netlist/pump.sp
+.include netlist/filter.sp
+.include netlist/v2i.sp
+.include netlist/ring.sp
+.include netlist/tap_load.sp
+
+* ------------------------------------------------------------------------------
+* Run settings
+* ------------------------------------------------------------------------------
+* ramp = 0 powers up from 0 V, rhold connects the vctrl source (1 Tohm leaves
+* out to the filter alone), tfirst is the first reference edge.
+
+.param ramp    = 1
+.param vhold   = 0.57
+.param rhold   = 1m
+.param pre     = 0
+.param tfirst  = 20n
+.param ring_on = 0
+.param vtune   = 0.6
+.param code    = 8
+.param bit0    = {code - 2*floor(code/2)}
+.param bit1    = {floor(code/2) - 2*floor(code/4)}
+.param bit2    = {floor(code/4) - 2*floor(code/8)}
+.param bit3    = {floor(code/8)}
+
+* fb offset of each reference cycle, positive when fb lags
+.param off0 = 0
+.param off1 = -60p
+.param off2 = -20p
+.param off3 = 20p
+.param off4 = 60p
+.param off5 = -2n
+.param off6 = 2n
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vdd   vdd 0 pwl 0 {vdd*ramp} 20n {vdd}
+Vcc   vcc 0 {vcc}
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+Vpd   pd  0 0
+Xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+
+* meter on the pump's share
+Vib   ib_pump ib_meter 0
+
+* second divider stands in as an NMOS diode
+Xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ------------------------------------------------------------------------------
+* Reference and feedback clocks
+* ------------------------------------------------------------------------------
+* 50 ohm sources with 200 ps edges into kit inverters, as the receiver and the
+* TSPC divider would present them
+
+.param tr = 200p
+.param tp = 8n
+Vref  ref_src 0 pulse 0 {vdd} {tfirst-tr/2} {tr} {tr} {tp/2-tr} {tp}
+Vfb   fb_src  0 pwl
++ 0                          0
++ {tfirst+0*tp+off0-tr/2}    0      {tfirst+0*tp+off0+tr/2}    {vdd}
++ {tfirst+0*tp+off0+3.9n}    {vdd}  {tfirst+0*tp+off0+4.1n}   0
++ {tfirst+1*tp+off1-tr/2}    0      {tfirst+1*tp+off1+tr/2}    {vdd}
++ {tfirst+1*tp+off1+3.9n}    {vdd}  {tfirst+1*tp+off1+4.1n}   0
++ {tfirst+2*tp+off2-tr/2}    0      {tfirst+2*tp+off2+tr/2}    {vdd}
++ {tfirst+2*tp+off2+3.9n}    {vdd}  {tfirst+2*tp+off2+4.1n}   0
++ {tfirst+3*tp+off3-tr/2}    0      {tfirst+3*tp+off3+tr/2}    {vdd}
++ {tfirst+3*tp+off3+3.9n}    {vdd}  {tfirst+3*tp+off3+4.1n}   0
++ {tfirst+4*tp+off4-tr/2}    0      {tfirst+4*tp+off4+tr/2}    {vdd}
++ {tfirst+4*tp+off4+3.9n}    {vdd}  {tfirst+4*tp+off4+4.1n}   0
++ {tfirst+5*tp+off5-tr/2}    0      {tfirst+5*tp+off5+tr/2}    {vdd}
++ {tfirst+5*tp+off5+3.9n}    {vdd}  {tfirst+5*tp+off5+4.1n}   0
++ {tfirst+6*tp+off6-tr/2}    0      {tfirst+6*tp+off6+tr/2}    {vdd}
++ {tfirst+6*tp+off6+3.9n}    {vdd}  {tfirst+6*tp+off6+4.1n}   0
+
+Rref  ref_src ref_in 50
+Rfb   fb_src  fb_in  50
+Xrx1  ref_b   ref_in  vdd 0 sg13g2_inv_1
+Xrx2  ref_clk ref_b   vdd 0 sg13g2_inv_2
+Xfx1  fb_b    fb_in   vdd 0 sg13g2_inv_1
+Xfx2  fb_clk  fb_b    vdd 0 sg13g2_inv_2
+
+* ------------------------------------------------------------------------------
+* Detector, pump and filter
+* ------------------------------------------------------------------------------
+
+Vpre  preset 0 pwl 0 {vdd*pre} 5n {vdd*pre} 6n 0
+Vic0  ic0 0 0
+Vic1  ic1 0 0
+Vic2  ic2 0 0
+Vic3  ic3 0 {vdd}
+
+Xpfd  ref_clk fb_clk up upb dn dnb in_window vdd 0 pfd
+Xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_meter preset out vdd 0 pump
+Xflt  out 0 filter
+
+* vctrl held by a source for the static runs, read through i(Vhold)
+Rhold out hold {rhold}
+Vhold hold 0 {vhold}
+
+* lock logic input
+Xwin  win_b in_window vdd 0 sg13g2_inv_1
+
+* wire
+Cwup  up    0 5f
+* wire
+Cwupb upb   0 5f
+* wire
+Cwdn  dn    0 5f
+* wire
+Cwdnb dnb   0 5f
+* wire
+Cwout out   0 5f
+
+* ------------------------------------------------------------------------------
+* V-to-I, ring and tap loads
+* ------------------------------------------------------------------------------
+* Quiet with en low except in the gain runs. vctrl for the ring comes through
+* 10 kohm, as from the filter.
+
+Ven   ring_en 0 {vdd*ring_on}
+Vtune tune 0 {vtune}
+Xrtun tune vctrl 0 rppd w=0.5u l=19u
+Xv2i  vctrl ib_v2i ring_en tail_s tail_l vdd vcc 0 v2i
+
+Vb0   b0 0 {vdd*bit0}
+Vb1   b1 0 {vdd*bit1}
+Vb2   b2 0 {vdd*bit2}
+Vb3   b3 0 {vdd*bit3}
+Xring tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc 0 ring
+
+Xtap1 o1p o1n ib_tap  vcc 0 tap_load
+Xtap2 o2p o2n ib_buf  vcc 0 tap_load
+Xtap3 o3p o3n ib_div1 vcc 0 tap_load
+
+* wire
+Cw1p  o1p    0 5f
+* wire
+Cw1n  o1n    0 5f
+* wire
+Cw2p  o2p    0 5f
+* wire
+Cw2n  o2n    0 5f
+* wire
+Cw3p  o3p    0 5f
+* wire
+Cw3n  o3n    0 5f
+* wire
+Cwvc  vctrl  0 5f
+
+* differential probe for the frequency measures
+Eod   ring_diff 0 o1p o1n 1
+
+* ------------------------------------------------------------------------------
+* Mismatch probe
+* ------------------------------------------------------------------------------
+* Twin transistors draw the same current only in a nominal run. Sample
+* runs feed just the static phase error, so they skip the gain and ripple runs.
+
+Vtw   twin_g 0 0.6
+Vtwa  twin_a 0 0.6
+Vtwb  twin_b 0 0.6
+Xtwa  twin_a twin_g 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xtwb  twin_b twin_g 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* Start-up kick for the gain runs. A current pulse replaces .ic, which leaves
+* the operating point singular at the slow corner while the tails are off.
+Ikick o1p 0 pwl 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0
+
+* trtol 1 keeps the pump's switching charge to about 0.1 fC a cycle. The
+* operating point goes straight to gmin stepping, because plain Newton stalls
+* on the idle ring at the slow corner.
+.options trtol=1 noopiter
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+* 1. power-up with the clocks quiet, bias current read at 500 ns
+* 2. static: vctrl held at 0.30, 0.57 and 0.84 V, seven reference cycles,
+*    each with its own fb offset
+* 3. ripple: out on the filter from the preset at vdd/2, fb at the static
+*    offset found in run 2, first edge 94 ns after the preset is released
+* 4. gain: band nearest 3.5 GHz at vctrl = vdd/2, slope over +-30 mV
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ---- power-up ----------------------------------------------------------------
+
+alterparam ramp = 0
+alterparam tfirst = 10u
+reset
+tran 1n 500n 0 10n
+wrdata startup.txt i(vib) v(vdd) v(xbias.pb) v(xbias.nb) v(xpump.rx) v(xpump.rep)
+let vmid = vecmax(v(vdd)) / 2
+set vmid = "$&vmid"
+let twin = abs(i(vtwa)[0] - i(vtwb)[0])
+let sample = 0
+if twin > 1e-15
+  let sample = 1
+end
+set sample = "$&sample"
+echo "sample $sample" > run_kind.txt
+
+* ---- static runs -------------------------------------------------------------
+* Cycle k spans tfirst + k*8 ns - 2.5 ns to + 5.5 ns. Cycles 1 to 4 carry the
+* offsets -60, -20, 20 and 60 ps, and a line through their charges gives the
+* offset used in the ripple run. The figures come from the post script.
+
+alterparam ramp = 1
+alterparam tfirst = 20n
+
+alterparam vhold = 0.30
+reset
+tran 0.1n 76n 0 0.5n
+wrdata static_0.30.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
+
+alterparam vhold = 0.57
+reset
+tran 0.1n 76n 0 0.5n
+wrdata static_0.57.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
+meas tran qa integ i(vhold) from=25.5n to=33.5n
+meas tran qb integ i(vhold) from=33.5n to=41.5n
+meas tran qc integ i(vhold) from=41.5n to=49.5n
+meas tran qd integ i(vhold) from=49.5n to=57.5n
+let off57 = -((qa + qb + qc + qd) / 4) / ((-60*qa - 20*qb + 20*qc + 60*qd) / 8000) * 1e-12
+set off57 = "$&off57"
+
+alterparam vhold = 0.84
+reset
+tran 0.1n 76n 0 0.5n
+wrdata static_0.84.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
+meas tran qa integ i(vhold) from=25.5n to=33.5n
+meas tran qb integ i(vhold) from=33.5n to=41.5n
+meas tran qc integ i(vhold) from=41.5n to=49.5n
+meas tran qd integ i(vhold) from=49.5n to=57.5n
+let off84 = -((qa + qb + qc + qd) / 4) / ((-60*qa - 20*qb + 20*qc + 60*qd) / 8000) * 1e-12
+set off84 = "$&off84"
+
+if $sample = 0
+
+* ---- ripple run --------------------------------------------------------------
+* The offset is clipped to 1 ns so that a broken pump still gives a run to
+* judge; the post script fails it on the static figures.
+
+let offsp = $off57 + ($vmid - 0.57) * ($off84 - $off57) / 0.27
+if offsp > 1e-9
+  let offsp = 1e-9
+end
+if offsp < -1e-9
+  let offsp = -1e-9
+end
+set offsp = "$&offsp"
+echo "offset_s $offsp" > ripple_offset.txt
+
+alterparam rhold = 1e12
+alterparam pre = 1
+alterparam tfirst = 100n
+alterparam off0 = $offsp
+alterparam off1 = $offsp
+alterparam off2 = $offsp
+alterparam off3 = $offsp
+alterparam off4 = $offsp
+alterparam off5 = $offsp
+alterparam off6 = $offsp
+reset
+tran 0.1n 156n 0 0.5n
+wrdata ripple.txt v(out) v(up) v(dn) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
+
+* ---- ring gain ---------------------------------------------------------------
+* f(code) = 1/(a + b code) through bands 0 and 15 predicts the band, and the
+* neighbour on the far side of 3.5 GHz is tried as well.
+
+alterparam pre = 0
+alterparam rhold = 1m
+alterparam tfirst = 10u
+alterparam ring_on = 1
+alterparam vtune = $vmid
+
+alterparam code = 0
+reset
+tran 2p 4n 0 5p
+let ta = 0
+let tb = 0
+meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
+meas tran tb when v(ring_diff)=0 rise=3 td=1.5n
+let f0 = 2 / (tb - ta)
+set f0 = "$&f0"
+wrdata gain_c0.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+alterparam code = 15
+reset
+tran 2p 4n 0 5p
+let ta = 0
+let tb = 0
+meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
+meas tran tb when v(ring_diff)=0 rise=3 td=1.5n
+let f15 = 2 / (tb - ta)
+set f15 = "$&f15"
+wrdata gain_c15.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+let cpick = floor((1/3.5e9 - 1/$f0) / ((1/$f15 - 1/$f0) / 15) + 0.5)
+if cpick < 1
+  let cpick = 1
+end
+if cpick > 14
+  let cpick = 14
+end
+set cpick = "$&cpick"
+alterparam code = $cpick
+reset
+tran 2p 4n 0 5p
+let ta = 0
+let tb = 0
+meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
+meas tran tb when v(ring_diff)=0 rise=3 td=1.5n
+let fpick = 2 / (tb - ta)
+set fpick = "$&fpick"
+wrdata gain_pick.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+let cnext = $cpick - 1
+if $fpick > 3.5e9
+  let cnext = $cpick + 1
+end
+set cnext = "$&cnext"
+alterparam code = $cnext
+reset
+tran 2p 4n 0 5p
+let ta = 0
+let tb = 0
+meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
+meas tran tb when v(ring_diff)=0 rise=3 td=1.5n
+let fnext = 2 / (tb - ta)
+set fnext = "$&fnext"
+wrdata gain_next.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+let cband = $cpick
+if abs($fnext - 3.5e9) < abs($fpick - 3.5e9)
+  let cband = $cnext
+end
+set cband = "$&cband"
+echo "code_pick $cpick" > gain_band.txt
+echo "code_next $cnext" >> gain_band.txt
+echo "code_band $cband" >> gain_band.txt
+echo "vctrl_mid $vmid" >> gain_band.txt
+
+alterparam code = $cband
+let vlow = $vmid - 0.03
+set vlow = "$&vlow"
+alterparam vtune = $vlow
+reset
+tran 2p 4n 0 5p
+wrdata gain_low.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+let vhigh = $vmid + 0.03
+set vhigh = "$&vhigh"
+alterparam vtune = $vhigh
+reset
+tran 2p 4n 0 5p
+wrdata gain_high.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+end
+.endc
+
+.end

@@ -1,0 +1,257 @@
+# ==============================================================================
+# pump_post.py                    Figures of the detector and pump testbench
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from rotor import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+
+F_REF      = 125e6
+T_REF      = 1.0 / F_REF
+T_FIRST    = 20e-9
+T_RIPPLE   = 100e-9
+OFFSETS    = np.array([0.0, -60e-12, -20e-12, 20e-12, 60e-12, -2e-9, 2e-9])
+SMALL      = [1, 2, 3, 4]
+VHOLDS     = ["0.30", "0.57", "0.84"]
+RIPPLE_CYC = (3, 7)
+GAIN_STEP  = 0.06
+SKIP_RING  = 1.5e-9
+T_STARTUP  = 500e-9
+
+STATIC_VECTORS = ["i_out", "up", "dn", "upb", "dnb", "in_window", "vdd",
+                  "psrc", "nsrc", "rep", "rx", "vbp"]
+RIPPLE_VECTORS = ["out", "up", "dn", "vdd", "psrc", "nsrc", "rep", "rx", "vbp"]
+GAIN_VECTORS   = ["o1p", "o1n", "o2p", "o2n", "o3p", "o3n",
+                  "t1an", "t1ap", "t1bp", "t1bn", "t2an", "t2ap", "t2bp", "t2bn",
+                  "t3an", "t3ap", "t3bp", "t3bn",
+                  "vcc", "vctrl", "tail_s", "tail_l", "source_a", "emitter_s", "emitter_l"]
+
+
+def fail(message):
+    print(f"pump_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def show(name, value):
+    if not np.isfinite(value):
+        fail(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def window_charge(t, i, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(times, t, i), times))
+
+
+def cycle_start(k, first=T_FIRST):
+    return first + k * T_REF - 2.5e-9
+
+
+def rail_stress(data, names):
+    # each MOS on these nodes has its bulk or source on a rail
+    vdd = float(np.max(data["vdd"]))
+    return max(max(float(np.max(data[n])), vdd - float(np.min(data[n]))) for n in names)
+
+
+def overlap(t, up, dn, level, start, stop):
+    inside = (t > start) & (t < stop)
+    tt = t[inside]
+    up_rise = measure.crossings(tt, up[inside], level, "rise")
+    up_fall = measure.crossings(tt, up[inside], level, "fall")
+    dn_rise = measure.crossings(tt, dn[inside], level, "rise")
+    dn_fall = measure.crossings(tt, dn[inside], level, "fall")
+    return min(up_fall[0], dn_fall[0]) - max(up_rise[0], dn_rise[0])
+
+
+def read_keys(path):
+    if not path.is_file():
+        fail(f"{path}: file not found")
+    keys = {}
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 2:
+            fail(f"{path}: unreadable line {line!r}")
+        try:
+            keys[parts[0]] = float(parts[1])
+        except ValueError:
+            fail(f"{path}: unreadable value in {line!r}")
+    return keys
+
+
+# ------------------------------------------------------------------------------
+# Static runs
+# ------------------------------------------------------------------------------
+
+def static_figures(run):
+    errors, mismatch, pulses, dead = [], [], [], []
+    window_ok = 1
+    span = 0.0
+
+    for vh in VHOLDS:
+        data = measure.read_wrdata(run / f"static_{vh}.txt", STATIC_VECTORS)
+        t = data["t"]
+        level = float(np.max(data["vdd"])) / 2
+        charge = np.array([window_charge(t, data["i_out"], cycle_start(k), cycle_start(k) + T_REF)
+                           for k in range(len(OFFSETS))])
+
+        error = measure.static_phase_error(OFFSETS[1:], charge[1:])
+        errors.append(error)
+
+        # one pump alone, read well inside the 2 ns pulses
+        up_at = T_FIRST + 6 * T_REF
+        dn_at = T_FIRST + 5 * T_REF
+        i_up = window_charge(t, data["i_out"], up_at + 0.8e-9, up_at + 1.8e-9) / 1e-9
+        i_dn = -window_charge(t, data["i_out"], dn_at - 1.2e-9, dn_at - 0.2e-9) / 1e-9
+        if i_up <= 0 or i_dn <= 0:
+            fail(f"vctrl {vh} V: pump current has the wrong sign (up {i_up:.3g}, down {i_dn:.3g} A)")
+        tag = vh.replace(".", "p")
+        show(f"i_up_ua_{tag}", i_up * 1e6)
+        show(f"i_dn_ua_{tag}", i_dn * 1e6)
+        show(f"static_error_ps_{tag}", error * 1e12)
+        mismatch.append(abs(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100)
+
+        pulses.append(overlap(t, data["up"], data["dn"], level, cycle_start(0), cycle_start(1)))
+
+        # dead zone: an interval whose gain falls below half the pump current
+        small = OFFSETS[SMALL]
+        gains = np.diff(charge[SMALL]) / np.diff(small)
+        weak = np.flatnonzero(gains < 0.25 * (i_up + i_dn))
+        dead.append(0.0 if weak.size == 0 else float(small[weak[-1] + 1] - small[weak[0]]))
+
+        # in_window read just before the next cycle
+        for k in range(1, len(OFFSETS)):
+            sample = float(np.interp(cycle_start(k) + T_REF - 0.5e-9, t, data["in_window"]))
+            expected = abs(OFFSETS[k]) < 0.3e-9
+            if (sample > level) != expected:
+                window_ok = 0
+
+        span = max(span, rail_stress(data, ["up", "dn", "upb", "dnb", "in_window", "vdd",
+                                          "psrc", "nsrc", "rep", "rx", "vbp"]))
+
+    worst = max(errors, key=abs)
+    show("static_phase_error_ps", abs(worst) * 1e12)
+    show("mismatch_max_pct", max(mismatch))
+    show("reset_pulse_ps", max(pulses) * 1e12)
+    show("dead_zone_ps", max(dead) * 1e12)
+    show("window_ok", window_ok)
+    return span
+
+
+# ------------------------------------------------------------------------------
+# Ring gain
+# ------------------------------------------------------------------------------
+
+def ring_frequency(data):
+    return measure.frequency(data["t"], data["o1p"] - data["o1n"], 0.0, skip=SKIP_RING)
+
+
+def headroom(data):
+    stages = [("o1p", "o1n", "o3n", "o3p"), ("o2p", "o2n", "o1p", "o1n"), ("o3p", "o3n", "o2p", "o2n")]
+    forward = []
+    for out_p, out_n, in_p, in_n in stages:
+        forward += [data[in_p] - data[out_n], data[in_n] - data[out_p],
+                    data[out_n] - data[out_p], data[out_p] - data[out_n]]
+    for k in (1, 2, 3):
+        forward += [data[f"t{k}bp"] - data[f"t{k}an"], data[f"t{k}bn"] - data[f"t{k}ap"]]
+    cb_margin = 0.3 - max(float(np.max(v)) for v in forward)
+
+    mos = [data["vcc"] - data["source_a"], data["source_a"] - data["vctrl"],
+           data["source_a"] - data["tail_l"], data["emitter_s"], data["emitter_l"],
+           data["tail_s"], data["tail_l"]]
+    return cb_margin, max(float(np.max(np.abs(v))) for v in mos)
+
+
+def gain_figures(run):
+    band = read_keys(run / "gain_band.txt")
+    files = {name: measure.read_wrdata(run / f"gain_{name}.txt", GAIN_VECTORS)
+             for name in ("c0", "c15", "pick", "next", "low", "high")}
+
+    f_pick = ring_frequency(files["pick"])
+    f_next = ring_frequency(files["next"])
+    nearer = band["code_pick"] if abs(f_pick - 3.5e9) <= abs(f_next - 3.5e9) else band["code_next"]
+    if nearer != band["code_band"]:
+        fail(f"band choice differs from the deck's ({nearer:g} against {band['code_band']:g})")
+
+    kvco = abs(ring_frequency(files["high"]) - ring_frequency(files["low"])) / GAIN_STEP
+    show("band_3p5ghz", band["code_band"])
+    show("f_band_ghz", (f_pick if nearer == band["code_pick"] else f_next) / 1e9)
+    show("kvco_ghz_per_v", kvco / 1e9)
+
+    margins = [headroom(data) for data in files.values()]
+    return kvco, min(m[0] for m in margins), max(m[1] for m in margins)
+
+
+# ------------------------------------------------------------------------------
+# Ripple and spur
+# ------------------------------------------------------------------------------
+
+def ripple_figures(run, kvco):
+    data = measure.read_wrdata(run / "ripple.txt", RIPPLE_VECTORS)
+    t, vctrl = data["t"], data["out"]
+    start, stop = cycle_start(RIPPLE_CYC[0], T_RIPPLE), cycle_start(RIPPLE_CYC[1], T_RIPPLE)
+    inside = (t >= start) & (t <= stop)
+    tt, vv = t[inside], vctrl[inside]
+
+    # The fb offset is the line fit of the static run, so a residual drift of
+    # vctrl remains. It is removed through the cycle boundaries before the
+    # sideband is read, because the closed loop would cancel it.
+    bounds = start + T_REF * np.arange(RIPPLE_CYC[1] - RIPPLE_CYC[0] + 1)
+    slope, intercept = np.polyfit(bounds, np.interp(bounds, t, vctrl), 1)
+    flat = vv - (slope * tt + intercept)
+
+    show("ripple_mv", (float(np.max(flat)) - float(np.min(flat))) * 1e3)
+    show("drift_mv_per_cycle", slope * T_REF * 1e3)
+    if kvco is not None:
+        show("spur_dbc", measure.spur_dbc(tt, flat, F_REF, kvco))
+    return rail_stress(data, ["out", "up", "dn", "vdd", "psrc", "nsrc", "rep", "rx", "vbp"])
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up
+# ------------------------------------------------------------------------------
+
+def startup_figures(run):
+    data = measure.read_wrdata(run / "startup.txt", ["i_bias", "vdd", "pb", "nb", "rx", "rep"])
+    current = float(np.interp(T_STARTUP, data["t"], data["i_bias"]))
+    show("bias_ua", current * 1e6)
+    show("bias_ok", 1 if 16e-6 <= current <= 24e-6 else 0)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    run = Path(folder)
+
+    # mismatch samples run the power-up and static runs alone
+    sample = read_keys(run / "run_kind.txt")["sample"] == 1
+
+    try:
+        startup_figures(run)
+        span = static_figures(run)
+        if not sample:
+            kvco, cb_margin, mos_ring = gain_figures(run)
+            span = max(span, ripple_figures(run, kvco), mos_ring)
+            show("cb_margin_min_v", cb_margin)
+    except measure.MeasureError as exc:
+        fail(str(exc))
+
+    show("mos_v_max_v", span)
+
+
+if __name__ == "__main__":
+    main()
