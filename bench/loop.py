@@ -123,6 +123,18 @@ xdiv1 o3p o3n ib_div1 d1p d1n vcc 0 cml_div2
 xdiv2 d1p d1n ib_div2 d2p d2n vcc 0 cml_div2
 cpload clk_p 0 100f
 cnload clk_n 0 100f
+* wire loads of the taps, as in pll.sp
+cw_o1p o1p 0 5f
+cw_o1n o1n 0 5f
+cw_o2p o2p 0 5f
+cw_o2n o2n 0 5f
+cw_o3p o3p 0 5f
+cw_o3n o3n 0 5f
+cw_ts tail_s 0 5f
+cw_tl tail_l 0 5f
+cw_d1p d1p 0 5f
+cw_d1n d1n 0 5f
+cw_vctrl vctrl 0 5f
 .ic v(o1p)={{vcc}} v(o1n)={{vcc-0.2}}
 .tran {step:.4g} 14n 0 {step:.4g}
 .control
@@ -214,7 +226,9 @@ def behavioural_deck(env, band, vctrl, kvco, stop, tag):
     """Transistor detector, pump, filter and bias around the behavioural ring and dividers."""
     period = 1 / F_REF
     vdd = env["vdd"]
-    ref_delay = period + STEP_ERROR - REF_EDGE / 2
+    # The divider's phase starts half a cycle back, so its first rising edge
+    # falls at period/2 and no edge reaches the detector unpaired.
+    ref_delay = period / 2 + STEP_ERROR - REF_EDGE / 2
     return f"""
 .include {ROOT / 'netlist' / 'behavioural' / 'ring.sp'}
 .include {ROOT / 'netlist' / 'behavioural' / 'dividers.sp'}
@@ -227,7 +241,7 @@ xpfd ref_clk fb_clk up upb dn dnb in_window vdd 0 pfd
 xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
 xlf vctrl 0 filter
 xvco vctrl o3p o3n freq vcc 0 ring_behavioural f0={F_TARGET:.6e} kvco={kvco:.6e} v0={vctrl:.5f}
-xdiv freq mod0 mod1 fb_div vdd 0 dividers_behavioural
+xdiv freq mod0 mod1 fb_div vdd 0 dividers_behavioural delay={period / 2:.6e}
 * a receiver copy buffers fb so that both detector inputs see its delay
 xfbbuf fb_div vdd fb_clk vdd 0 receiver
 cw_fb fb_clk 0 10f
