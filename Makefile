@@ -58,6 +58,9 @@ corners:
 plots:
 	$(SIM) ring --corner tt
 	$(PYTHON) bench/plot_tuning.py build/signoff/rotor.sim.ring/spec/ring/tt
+	$(SIM) loop --corner tt
+	$(PYTHON) bench/plot_lock.py build/signoff/rotor.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png \
+	  "Lock after a 200 ps step, schematic, tt, bench loop"
 
 signoff:
 	signoff run $(CONFIG)

@@ -28,7 +28,22 @@ def main(folder, output, title):
     wave = measure.read_wrdata(data, names)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", markersize=3)
+    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", markersize=3, label=data.stem + " run")
+    short = folder / "short.txt"
+    if short.exists():
+        # Transistor run, shifted so that its first compared edge meets the settling run's
+        run = measure.read_wrdata(short, names)
+        half = run["ref_clk"].max() / 2
+        ref = measure.crossings(run["t"], run["ref_clk"], half, "rise")
+        fb = measure.crossings(run["t"], run["fb_clk"], half, "rise")
+        fb = fb[(fb > ref[0] - 4e-9) & (fb < ref[-1] + 4e-9)]
+        paired = np.array([edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb])
+        shift = errors[0, 0] - fb[0]
+        top.plot((fb + shift) * 1e9, paired * 1e12, "o", markersize=4, fillstyle="none",
+                 label="transistor run")
+        vctrl = np.interp(fb, run["t"], run["vctrl"])
+        bottom.plot((fb + shift) * 1e9, vctrl * 1e3, "o", markersize=4, fillstyle="none")
+    top.legend(fontsize=7)
     top.axhspan(-50, 50, color="0.9")
     top.set_ylabel("fb minus ref (ps)")
     top.grid(True, alpha=0.3)
