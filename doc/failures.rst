@@ -80,17 +80,159 @@ or with gear integration, and reordering the stack made it worse. The kit's
 own ``sg13g2_dfrbp_1`` reaches 1.43 V at fast on the same measure. This is
 not fixed, and it stands in ``signoff/pending``.
 
-3. Benches and tables
+At the crossings the same spikes reach 1.50 V at slow and -40 C and 1.34 V at
+fast, 125 C and 1.14 V (bench ``tspc`` with ``--at``). At slow and -40 C the
+bench's operating point did not converge at all, because the dynamic nodes
+are held only by leakage. A scratch copy with ``rshunt`` converged and
+divided correctly at 1.83 GHz. The bench is not changed yet.
+
+3. Tap network, CML dividers and buffer
+=======================================
+
+3.1 Clock too small at the NMOS gates
+-------------------------------------
+
+The planned network coupled the ring tap through cap_cmim straight into the
+NMOS clock gates. A 200 mV ring swing gave only 55 mV at the gates, the clock
+pairs barely steered and the divider ran free (77 output edges for 32 input
+edges). A limiting HBT amplifier (0.5 mA, 790 ohm loads) now sits between the
+30 fF coupling capacitor and the clock gates, with 200 fF from it into the
+gates. The tap load and the buffer input use the same amplifier, so the three
+ring taps agree within 1% and each sees about 11 fF (bench ``cml``).
+
+3.2 Glitch at the bottom of the input range
+-------------------------------------------
+
+The second divider failed at a 0.75 GHz input because a slow clock edge left
+both latches half transparent. Each hold device is now twice as wide as its
+track device, and the amplifier swing was raised (bench ``cml``).
+
+3.3 Latch margin at the slow corner
+-----------------------------------
+
+The latch swing reached 297 mV at slow, with 12% more bias current and a
+higher rppd, and left 5 mV of collector-base margin. The latch loads were cut
+from 440 to 360 ohm, which gives 67 mV of margin (bench ``cml`` at slow).
+
+3.4 Converter bias and speed
+----------------------------
+
+Bias through feedback resistors put the converter's coupling corner near
+400 MHz, inside its 0.37 to 1.83 GHz input range, so a shorted replica
+inverter sets the bias instead. The cross-coupled keeper of the first
+converter was slow (415 ps) and failed at slow and cold. A self-biased
+differential amplifier with a mirror load replaces it (bench ``cml``).
+
+3.5 Operating point of the divider chain
+----------------------------------------
+
+At fast, slow and the hot crossing the operating point did not solve. The
+TSPC's floating nodes saw a mid-rail clock, and Newton steps drove the HBT
+self-heating model to NaN. The tap amplifier has a 10% width offset so that
+the converter rests at vdd with no input, and the bench sets ``rshunt`` and
+``noopiter`` (bench ``cml``).
+
+3.6 Buffer duty spread
+----------------------
+
+The kit gives every npn13G2 instance the same emitter-area mismatch whatever
+its Nx, and the duty cycle spread by 1.1 to 1.3% sigma. The output pair has
+four units a side and the amplifier larger loads, which gives 0.42 to 0.58%
+(bench ``buffer``, 20 samples).
+
+3.7 Idle buffer pair at the hot crossing
+----------------------------------------
+
+At fast, 125 C and low supplies, with 1.5 times the typical bias, the idle
+pair was forward biased by 0.36 V. The reference is gated with bypass in vdd
+logic ahead of its level shift, the clock pair's bias is pulled low in bypass
+and the reference tail is cut to 60 times the diode current (bench
+``buffer`` at the crossing).
+
+4. Bias, detector and pump
+==========================
+
+4.1 Bias spread and start-up
+----------------------------
+
+A 2/2 core gave 11.6 to 15.4 uA over the corners. A 4/2 core, 16/2 PMOS and
+6.6 kohm give 16.9 to 22.9 uA. A weak feeder fighting the sense device left
+the start-up kicker with 0.4 V of drive and start-up took over 300 ns. A
+sense mirror of the core current and a 2/0.13 kicker bring it to about
+200 ns (scratch ramps at the three corners).
+
+4.2 Replica amplifier range
+---------------------------
+
+The dump-node buffer could not carry the dumped 30 uA on 5 uA tails, the
+replica loop had too little range on 1.25 uA tails, and its PMOS pair
+saturated at low common mode. The tails are 20 and 10 uA, the pair is folded
+through NMOS and PMOS mirrors and its loads are 8/1 so that it stays in
+saturation at slow and 0.84 V (scratch DC runs).
+
+4.3 Break-before-make pump switches
+-----------------------------------
+
+The pump switches conduct only well past mid-rail, so complementary gate
+edges left both switches of a pair off for about 60 ps and gave +70 ps of
+static phase error at tt. The detector's drivers are make-before-break: the
+out-side switch gets the union of Q and Q delayed, the dump-side switch their
+intersection. This gives +38 ps at 0.57 V (bench ``pump``).
+
+4.4 Charge integration at default tolerances
+--------------------------------------------
+
+Charge against offset came out non-monotonic by about 2 fC with ngspice's
+default truncation tolerance. The pump bench sets ``trtol=1``, and gear
+integration agrees (bench ``pump``).
+
+4.5 Static phase error at the slow corner
+-----------------------------------------
+
+Charge left on the PMOS current-source node at each hand-over of the switch
+pair grows with vctrl, and gives 78.9 ps at slow and 0.84 V in the nominal
+run and 110.6 ps in one of three mismatch samples, against 100 ps. Tripling
+the PMOS switch width cut it from 98.5 ps. It stands in ``signoff/pending``.
+
+5. Closed loop
+==============
+
+5.1 Whole transistor loop too slow for CI
+-----------------------------------------
+
+The whole loop takes about 28 ms a time point on this machine, and 0.6 us at
+50 points a cycle had not finished after 40 minutes at tt. Every corner of
+the loop bench now runs the specification's two-run form, and the whole run
+is bench ``loop_full``, outside CI.
+
+5.2 Search without the loop's wire loads
+----------------------------------------
+
+The band search of the loop bench ran the ring without the 5 fF wire loads
+that ``netlist/pll.sp`` puts on the taps. The loop's ring then ran 3% slow,
+and the ten-cycle transistor run ended with fb 1.46 ns late and vctrl still
+rising. The search deck now carries the same wire loads (bench ``loop`` at
+tt).
+
+5.3 Unpaired first divider edge in the settling run
+---------------------------------------------------
+
+The behavioural divider gave a rising edge at time zero, before the first
+reference edge, so dn stayed on for a whole cycle and the phase error swung
+to 700 ps. The divider's phase now starts half a cycle back, so its first
+edge meets the reference 200 ps early as intended (bench ``loop`` at tt).
+
+6. Benches and tables
 =====================
 
-3.1 Divider miscount at coarse steps
+6.1 Divider miscount at coarse steps
 ------------------------------------
 
 At 200 ps steps a divider stage mis-latched in simulation and the divider by
 5 counted a period of 6 at tt. The low-rate run of bench ``tspc`` now keeps
 50 steps a clock cycle.
 
-3.2 Sizing tables read the wrong gate capacitance
+6.2 Sizing tables read the wrong gate capacitance
 -------------------------------------------------
 
 The PSP operating-point value ``cgg`` leaves out the overlap capacitances, and
@@ -98,7 +240,7 @@ fT from it came out three to four times too high. The tables use ``cgg`` plus
 both overlap terms, which matches the model's own unity-gain frequency and an
 AC run of the current gain.
 
-3.3 npn13G2 sweep past quasi-saturation
+6.3 npn13G2 sweep past quasi-saturation
 ---------------------------------------
 
 The collector current of the first npn13G2 sweep flattened and fell at the
@@ -106,7 +248,7 @@ top of the base-voltage sweep, from quasi-saturation and self-heating, and the
 inversion of the sweep failed. Only the rising part of the sweep is inverted
 now.
 
-3.4 Behavioural phase integrator started far from zero
+6.4 Behavioural phase integrator started far from zero
 ------------------------------------------------------
 
 ``u(time)`` is 0.5 at time zero in ngspice, so the behavioural phase started
