@@ -76,5 +76,7 @@ Cw10 fw   vss 2f
 Cw11 wlag  vss 2f
 * wire
 Cw12 wlead vss 2f
+* wire
+Cw13 in_window vss 5f
 
 .ends pfd

@@ -88,21 +88,23 @@ XSp3 psrc gp3 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=24 ad=1.2p as=1.2p pd=8.6u p
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-* The PMOS pair is three times wider than speed needs. Its source node moves
-* by half its drop whenever the pair hands over, and the charge for that move
-* comes out of the up current (about 1 fC a cycle at 0.84 V with 4 um).
-XWpo out  upb psrc vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.4p pd=13.6u ps=18.4u
-XWpr rep  up  psrc vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.4p pd=13.6u ps=18.4u
-XWno out  dn  nsrc vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=2.6u ps=5.2u
-XWnr rep  dnb nsrc vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=2.6u ps=5.2u
+* Widths are set for equal net charge from the two pairs, not for speed. Gate
+* and channel charge of the PMOS pair lands on psrc at each handover and part
+* of it leaves through the dump side, more so at high vctrl, and a wider pair
+* reduces it. A wider NMOS pair pulls the error negative at low vctrl, so it
+* is kept at 1 um.
+XWpo out  upb psrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.2p pd=18.4u ps=24.8u
+XWpr rep  up  psrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.2p pd=18.4u ps=24.8u
+XWno out  dn  nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XWnr rep  dnb nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ------------------------------------------------------------------------------
 * Replica branch
 * ------------------------------------------------------------------------------
 * the code-8 branch with its switches held on
 XRp  rps  vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=24 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XRsp rx   vss rps vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.4p pd=13.6u ps=18.4u
-XRsn rx   vdd rns vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=2.6u ps=5.2u
+XRsp rx   vss rps vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.2p pd=18.4u ps=24.8u
+XRsn rx   vdd rns vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XRn  rns  ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=24 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * rx is the dominant pole of the replica loop, the resistor adds a zero near 4 MHz
@@ -135,17 +137,20 @@ XB9  vbp  bpc  vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17
 * ------------------------------------------------------------------------------
 * Dump-node buffer
 * ------------------------------------------------------------------------------
-* unity-gain copy of out on rep, unfolded pairs with 20 uA tails
-XD1  dna  out  dtn vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
-XD2  rep  rep  dtn vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
+* Unity-gain copy of out on rep, unfolded pairs with 20 uA tails. Pairs and
+* loads are 2 um long because psrc and nsrc step by the offset of rep from out
+* at every handover. Over 0.30 to 0.84 V at slow that offset runs from +13 to
+* -13 mV at 0.5 um and from +9 to -10 mV at 2 um.
+XD1  dna  out  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+XD2  rep  rep  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XD3  dtn  ibias  vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XD4  dna  dna  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
-XD5  rep  dna  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
-XE1  epa  out  etp etp sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
-XE2  rep  rep  etp etp sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+XD4  dna  dna  vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XD5  rep  dna  vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XE1  epa  out  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XE2  rep  rep  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
 XE3  etp  vbq  vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=16 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XE4  epa  epa  vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XE5  rep  epa  vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XE4  epa  epa  vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
+XE5  rep  epa  vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
 
 * rep holds the dumped charge of a one-sided pulse, 30 mV for 1 ns at 30 uA
 XCr  rep  vss cap_cmim w=26u l=26u
