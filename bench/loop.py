@@ -210,7 +210,9 @@ xpll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset pd bypass
 cpload clk_p 0 100f
 cnload clk_n 0 100f
 clogic fb_div4 0 5f
-.ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zr)={vctrl:.5f} v(xpll.o1p)={{vcc}} v(xpll.o1n)={{vcc-0.2}}
+* The ring starts from its own imbalance. Forcing a tap apart with .ic
+* stopped the operating point at the fast corner.
+.ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zr)={vctrl:.5f}
 .tran {step:.4g} {stop:.6e} 0 {step:.4g}
 .control
 run
