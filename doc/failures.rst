@@ -186,13 +186,33 @@ Charge against offset came out non-monotonic by about 2 fC with ngspice's
 default truncation tolerance. The pump bench sets ``trtol=1``, and gear
 integration agrees (bench ``pump``).
 
-4.5 Static phase error at the slow corner
+4.5 Static phase error growing with vctrl
 -----------------------------------------
 
-Charge left on the PMOS current-source node at each hand-over of the switch
-pair grows with vctrl, and gives 78.9 ps at slow and 0.84 V in the nominal
-run and 110.6 ps in one of three mismatch samples, against 100 ps. Tripling
-the PMOS switch width cut it from 98.5 ps. It stands in ``signoff/pending``.
+The static phase error ran from -17.6 ps at 0.30 V to 78.9 ps at 0.84 V at
+slow, and one of three mismatch samples reached 110.6 ps against 100 ps. The
+dump-node buffer had too little gain, so the replica node sat 13 mV off out
+at both ends of the range and the source nodes stepped by that at every
+hand-over. Its input pairs and loads are four times longer now, which holds
+the offset to about 10 mV (bench ``pump`` at slow).
+
+4.6 Switch charge that does not cancel
+--------------------------------------
+
+At slow about 1.5 to 2 fC of net down charge was left each cycle, because the
+wide PMOS switch draws 4.4 fC from out at turn-on and returns 2.2 fC at
+turn-off. The PMOS switch pair is 16 um and the NMOS pair 1 um, chosen by
+trying widths at slow and fast. This balances the charge by sizing and is no
+structural cure. The nominal error is now 19.8, 57.9 and 38.3 ps at tt, slow
+and fast, and the up and down pulse currents read 9.2% apart at slow, against
+the 5% target of finding R7 (bench ``pump``).
+
+4.7 Overshoot on in_window
+--------------------------
+
+The and2 cell that drives in_window overshot to 1.329 V at fast because it
+drove almost no load. The 5 fF wire estimate of that net was missing, and
+with it the overshoot is 1.314 V (bench ``pump`` at fast).
 
 5. Closed loop
 ==============
@@ -214,7 +234,15 @@ and the ten-cycle transistor run ended with fb 1.46 ns late and vctrl still
 rising. The search deck now carries the same wire loads (bench ``loop`` at
 tt).
 
-5.3 Unpaired first divider edge in the settling run
+5.3 Ring forced apart stopped the operating point
+------------------------------------------------
+
+An ``.ic`` that held one ring tap 0.2 V apart made the operating point of the
+whole loop fail at the fast corner (timestep too small at a ring HBT). The
+ring is left to start from its own imbalance, which at fast grows from
+0.2 nV to full swing within 1 ns (bench ``loop`` at fast).
+
+5.4 Unpaired first divider edge in the settling run
 ---------------------------------------------------
 
 The behavioural divider gave a rising edge at time zero, before the first
