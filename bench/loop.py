@@ -74,8 +74,10 @@ def simulate(env, name, body):
     """Run one deck in the run folder and return its log; any ngspice error raises."""
     deck = env["folder"] / f"{name}.sp"
     log = env["folder"] / f"{name}.log"
+    # The TSPC's dynamic nodes need a DC path, and the corners' operating
+    # points need gmin stepping from the start.
     deck.write_text(f"* {name}\n.include {env['header']}\n.include {env['netlist']}\n"
-                    f".include {ROOT / 'netlist' / 'pll.sp'}\n{body}\n.end\n")
+                    f".include {ROOT / 'netlist' / 'pll.sp'}\n.options rshunt=1e12 noopiter\n{body}\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
     CPU_SECONDS[0] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
