@@ -1,0 +1,238 @@
+.. ==============================================================================
+.. datasheet.rst                      Rotor-stack schematic-level datasheet
+.. ==============================================================================
+
+=======================
+Rotor-stack datasheet
+=======================
+
+Every figure here is from the schematic with estimated wire loads, run with
+ngspice 45 on the IHP SG13G2 models through ``signoff sim`` at the named
+corner. No figure comes from the loop model or from an extracted layout,
+since neither exists yet.
+
+1. Top level
+============
+
+``netlist/pll.sp`` joins the blocks. Its ports are listed below. The control
+inputs are static during a run and come from the control logic, which is not
+built yet, so the benches drive them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Supply
+     - Function
+   * - ref_in
+     - vdd
+     - 125 MHz CMOS reference
+   * - ic0 to ic3
+     - vdd
+     - pump current code, 3.75 uA a step
+   * - b0 to b3
+     - vdd
+     - band code, 0 is the fastest band
+   * - mod0, mod1
+     - vdd
+     - TSPC modulus, N = 4 (5 + 2 mod1 + mod0)
+   * - preset
+     - vdd
+     - holds vctrl at vdd/2 and disables the pump
+   * - pd
+     - vdd
+     - powers down the bias (the receiver stays on)
+   * - bypass
+     - vdd
+     - selects ref_clk at the output buffer
+   * - clk_p, clk_n
+     - vcc
+     - CML clock output, 100 fF a side
+   * - fb_clk, fb_div4
+     - vdd
+     - feedback clock and its division by 4 for the band search
+   * - ref_clk, in_window
+     - vdd
+     - received reference and the phase-window flag
+   * - vctrl
+     - vdd
+     - control voltage, for test
+   * - vdd, vcc, vss
+     -
+     - 1.2 V, 1.5 V and ground
+
+2. Oscillator
+=============
+
+The ring bench sweeps every band at five vctrl points from 0.30 to 0.84 V.
+Its figures at the three corners are given in the next table (bench ``ring``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - lowest frequency (GHz)
+     - 1.862
+     - 1.598
+     - 2.221
+     - at most 2.5
+   * - highest frequency (GHz)
+     - 5.608
+     - 4.565
+     - 7.006
+     - at least 4.0
+   * - least band overlap (%)
+     - 68.3
+     - 63.4
+     - 73.8
+     - at least 20
+   * - K_VCO/f (1/V)
+     - 0.41 to 0.49
+     - 0.32 to 0.39
+     - 0.49 to 0.58
+     -
+   * - single-ended swing (mV)
+     - 144 to 177
+     - 163 to 212
+     - 135 to 166
+     - 120 to 260
+   * - least HBT collector-base margin (V)
+     - 0.121
+     - 0.087
+     - 0.132
+     - at least 0
+   * - largest lv MOS voltage (V)
+     - 1.208
+     - 1.153
+     - 1.266
+     - at most 1.32
+   * - ring current (mA)
+     - 2.35
+     - 2.63
+     - 2.35
+     -
+   * - band and vctrl for 3.5 GHz
+     - 5, 0.551 V
+     - 2, 0.502 V
+     - 8, 0.531 V
+     -
+
+The tuning curves at tt are plotted in ``doc/plots/ring_tuning_tt.png``. The
+ring at the temperature limits and at the crossings is described in
+``doc/ring_temperature.rst``. The swing there falls to 77 mV at slow process
+and -40 C, which misses the 120 mV floor.
+
+3. Dividers and output buffer
+=============================
+
+The divider chain bench drives the tap amplifier, both CML dividers, the
+converter and the TSPC divider by 5 at 1.5, 2.5, 4.0, 5.55 and 7.3 GHz
+(bench ``cml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - divides from 1.5 to 7.3 GHz
+     - yes
+     - yes
+     - yes
+   * - delay at 4 GHz, ring tap to converter output (ps)
+     - 349
+     - 463
+     - 258
+   * - current, first and second divider (mA)
+     - 1.42, 1.43
+     - 1.59, 1.62
+     - 1.38, 1.38
+   * - converter current (mA)
+     - 0.34
+     - 0.23
+     - 0.53
+   * - least HBT collector-base margin (V)
+     - 0.116
+     - 0.067
+     - 0.137
+   * - largest lv MOS voltage (V)
+     - 1.255
+     - 1.196
+     - 1.311
+
+The TSPC divider bench counts every modulus at 1.83 GHz and 0.35 GHz, and the
+divider by 4 at 370 and 50 MHz (bench ``tspc``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - every modulus correct
+     - yes
+     - yes
+     - yes
+   * - delay, clock to output at /7 (ps)
+     - 341
+     - 472
+     - 269
+   * - receiver delay (ps)
+     - 276
+     - 363
+     - 212
+   * - receiver duty (%)
+     - 49.8
+     - 49.8
+     - 49.7
+   * - largest lv MOS voltage (V)
+     - 1.484
+     - 1.387
+     - 1.554
+
+The largest MOS voltage of the TSPC stacks misses the 1.32 V rule. It is a
+spike of tens of picoseconds on a switched-off device and stands in
+``signoff/pending``.
+
+The buffer bench drives the buffer through its tap amplifier at 2.5 and
+4.0 GHz with 100 fF a side, with 20 mismatch samples at each corner (bench
+``buffer``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - duty cycle over 20 samples (%)
+     - 49.2 to 51.1
+     - 49.3 to 50.9
+     - 49.2 to 51.0
+     - 45 to 55
+   * - output swing (mV)
+     - 280 to 322
+     - 345 to 384
+     - 237 to 283
+     -
+   * - bypass follows ref_clk
+     - yes
+     - yes
+     - yes
+     -
+   * - buffer current (mA)
+     - 2.00 to 2.25
+     - 2.30 to 2.49
+     - 1.90 to 2.20
+     -
+
+PUMP_SECTION
+
+LOOP_SECTION
