@@ -24,14 +24,14 @@ Every figure below is from the schematic with estimated wire loads, run by `sign
 | reference_spur (dBc) | at most -32 | -49.1 | -50.6 | -48.5 | bench pump, nominal |
 | static_phase_error (ps) | at most 100 | 19.8 | 57.9, and 25 to 156 over 20 samples | 38.3 | bench pump, nominal and mismatch |
 | duty_cycle (%) | 45 to 55 | 49.2 to 51.1 | 49.3 to 50.9 | 49.2 to 51.0 | bench buffer, 20 samples |
-| lock_typical | 1 | LOCK_TT | | | bench loop, two-run form |
-| lock_every_corner | 1 | LOCK_TT | 1 | 0 | bench loop, two-run form |
-| power (mW) | at most 16 | POWER_TT | 13.6 | | bench loop, transistor run |
+| lock_typical | 1 | 1 | | | bench loop, two-run form |
+| lock_every_corner | 1 | 1 | 1 | 0 | bench loop, two-run form |
+| power (mW) | at most 16 | 12.88 | 13.6 | | bench loop, transistor run |
 | bandwidth, phase margin, jitter, lock time | | not built | | | loop model |
 | model agreement | within 20% | not built | | | loop model |
 | logic and flow rows | | not built | | | control logic |
 
-At tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in SETTLE_TT ns with OVERSHOOT_TT ps of overshoot, and the transistor run takes the 200 ps error to SHORT_TT ps in ten cycles with vctrl moving the right way. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, because of the pump's static phase error there. Every row that is missed or not built is listed with its reason in `signoff/pending`, which CI prints. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+At tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in 91.6 ns with 18.7 ps of overshoot, and the transistor run takes the 200 ps error to -32.6 ps in ten cycles with vctrl moving the right way. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, because of the pump's static phase error there. Every row that is missed or not built is listed with its reason in `signoff/pending`, which CI prints. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 
