@@ -299,4 +299,64 @@ acting over the 0.59 ns reset pulse. The row stands in ``signoff/pending``.
 The pulse-current mismatch at slow also misses the 5% target of design-review
 finding R7, although the DC currents match within 1%.
 
-LOOP_SECTION
+5. Closed loop
+==============
+
+The loop bench finds the band nearest 3.5 GHz at vctrl = vdd/2 with the
+transistor ring and its real tap loads, then the vctrl that gives 3.5 GHz in
+that band. The whole transistor loop needs about 28 ms a time point, and
+0.6 us at 50 points a ring cycle had not finished after 40 minutes at tt, so
+every corner runs the specification's two-run form. The settling run puts
+the transistor receiver, detector, pump, filter and bias around a behavioural
+ring and divider fitted to the transistor ring at that corner, and runs
+0.6 us after a 200 ps phase error. The transistor run is the whole loop on
+transistors for ten reference cycles, started at the searched band and vctrl
+with the same error. ``locked`` is 1 when the settling run holds every fb
+edge of its last 32 reference cycles within 50 ps with no slip, and the
+transistor run pairs every edge and corrects in the right direction. Power is
+taken over the last cycles of the transistor run. The figures at tt are
+given in the next table (bench ``loop``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+   * - band and vctrl for 3.5 GHz
+     - search
+     - 5, 0.557 V
+   * - K_VCO at the lock point (GHz/V)
+     - search
+     - 1.62
+   * - locked
+     - both
+     - 1
+   * - settling time to within 20 ps of the final error (ns)
+     - settling
+     - 91.6
+   * - overshoot beyond the final error (ps)
+     - settling
+     - 18.7
+   * - final phase error, fb minus ref (ps)
+     - settling
+     - -5.8
+   * - phase error after ten cycles, from -198 ps (ps)
+     - transistor
+     - -32.6
+   * - vctrl change over ten cycles (mV)
+     - transistor
+     - -2.9
+   * - power from vdd and vcc (mW)
+     - transistor
+     - 12.88
+   * - CPU time of the bench (minutes)
+     - all
+     - 14.2
+
+The lock transient at tt is plotted in ``doc/plots/lock_transient_tt.png``.
+The transistor run follows the settling run closely over its ten cycles.
+At fast the settling run ends with fb 52.7 ps ahead of the reference, outside
+the 50 ps window, because of the pump's static phase error there, so the row
+lock_every_corner stands in ``signoff/pending``. The whole transistor run,
+bench ``loop_full``, is run outside CI with ``make loop-full``.
