@@ -42,16 +42,18 @@ the test or run that covers it. A cover marked *not built* stands in
      - blocks sign-off
      - A phase window of two kit flip-flops, each input sampled by the other
        delayed by about 0.6 ns. Lock also needs the count within one.
-     - ``in_window`` is recorded in the loop bench. The logic case with fb
-       0.7% fast is *not built*.
+     - Bench ``pump`` prints ``window_ok``, which needs in_window high at
+       fb leading and lagging by 20 to 60 ps and low at 2 ns, at every
+       corner. The logic case with fb 0.7% fast is *not built*.
    * - R3
      - The kit's corner spread moves the ring's RC by -21% and +23%, so a
        2.0 GHz bottom band becomes 2.52 GHz at fast and range_low fails.
      - blocks sign-off
      - A code ratio of 3.0, 1.85 to 5.55 GHz at typical, bands at least 20%
        wide, dividers good to 7.3 GHz.
-     - Bench ``ring`` at the three corners (rows range_low, range_high,
-       band_overlap). The extracted ring is *not built*.
+     - Bench ``ring`` at the three corners and at the crossings (rows
+       range_low, range_high, band_overlap). The extracted ring is *not
+       built*.
    * - R4
      - 1.5 us of closed loop at 50 steps a cycle is 43 minutes a corner, over
        the 30 minutes allowed.
@@ -59,7 +61,9 @@ the test or run that covers it. A cover marked *not built* stands in
      - Start from the searched band with vctrl preset to its locked value and
        run 0.6 us. The two-run form serves at any corner that still needs
        more than 30 minutes.
-     - Bench ``loop`` prints ``cpu_minutes`` at each corner.
+     - Bench ``loop`` prints ``cpu_minutes`` at each corner. The whole run
+       still took over 40 minutes at tt, so every corner uses the two-run
+       form and the whole run is bench ``loop_full``.
    * - R5
      - The search can end a full band step off, overrun its time on the slow
        4.0 GHz end band, hang on a stalled divider and flag reachable rates.
@@ -82,7 +86,7 @@ the test or run that covers it. A cover marked *not built* stands in
      - Budget from the measured reset pulse and hold up and down within 5%
        over vctrl 0.30 to 0.84 V with a replica-biased pump.
      - Bench ``pump``, row static_phase_error with 20 mismatch samples at each
-       corner.
+       corner. It is missed at slow and stands in ``signoff/pending``.
    * - R8
      - A lost reference leaves dn set for good, vctrl falls 0.29 V in 10 ns,
        and lock stays asserted.
@@ -115,8 +119,9 @@ the test or run that covers it. A cover marked *not built* stands in
      - costs lock in the field
      - Size K_VCO/f and the band steps so that a band kept at either
        temperature limit holds lock at the other with vctrl in range.
-     - Model row *not built*. The ring bench figures at both temperatures
-       are recorded in the datasheet.
+     - Bench ``ring`` at tt and -40 and 125 C: every band kept at one limit
+       reaches each rate at the other with vctrl 0.53 to 0.79 V. The model
+       row over the process corners is *not built*.
    * - R12
      - In lock fb_div4 has exactly twice the period of a ref_clk toggle, so a
        watchdog sampling that toggle reads a constant and trips after 128 ns
