@@ -49,7 +49,8 @@ def follows_reference(t, ref, level, out):
         if answers.size != 1:
             return False, None
         lags.append(answers[0] - rise)
-    extra = out_rises.size - ref_rises.size - np.count_nonzero(out_rises > end)
+    answered = (out_rises > ref_rises[0]) & (out_rises <= ref_rises[-1] + BYPASS_LAG_MAX)
+    extra = np.count_nonzero(answered) - ref_rises.size
     period = np.diff(ref_rises).mean()
     rate_ok = abs(1.0 / period - REF_RATE) < 0.01 * REF_RATE
     return extra == 0 and rate_ok, float(np.mean(lags))

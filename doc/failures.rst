@@ -282,3 +282,13 @@ now.
 ``u(time)`` is 0.5 at time zero in ngspice, so the behavioural phase started
 near 1.75e12 cycles and the time step collapsed. The integrator uses
 ``time > 0`` instead.
+
+6.5 Bypass check miscounted at the window's ends
+------------------------------------------------
+
+The buffer bench's bypass check counted an output rise as extra when it
+answered a reference rise just outside its window, at either end, so a
+buffer that followed the reference could read ``bypass_ok = 0``. Its tests
+showed both cases. The check now counts only the output rises from the first
+reference rise of the window to the last one's answer (tests of the post
+scripts, bench ``buffer`` at tt).

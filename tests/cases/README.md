@@ -25,3 +25,5 @@ The other files were written by hand and must all be rejected by the reader.
 | `measure_nan.txt` | one field reading `nan` |
 | `measure_one_row.txt` | a single data row |
 | `measure_log.txt` | an ngspice log in place of data |
+
+The files named post_* are hand-written netlists and wrdata files for the tests of the bench post scripts in tests/test_posts.py.
