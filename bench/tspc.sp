@@ -7,6 +7,10 @@ Feedback dividers and reference receiver, top rate, rate ramp and low rate
 .include netlist/tspc_div4.sp
 .include netlist/receiver.sp
 
+* The dynamic nodes are held only by leakage at slow and -40 C, where the
+* operating point fails without a DC path on every node.
+.options rshunt=1e12
+
 .param f0     = 1.83g
 .param ramp   = 126e15
 .param tdwell = 16n

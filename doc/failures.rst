@@ -83,8 +83,8 @@ not fixed, and it stands in ``signoff/pending``.
 At the crossings the same spikes reach 1.50 V at slow and -40 C and 1.34 V at
 fast, 125 C and 1.14 V (bench ``tspc`` with ``--at``). At slow and -40 C the
 bench's operating point did not converge at all, because the dynamic nodes
-are held only by leakage. A scratch copy with ``rshunt`` converged and
-divided correctly at 1.83 GHz. The bench is not changed yet.
+are held only by leakage. The bench now sets ``rshunt``, and there every
+modulus divides correctly at 1.83 GHz (bench ``tspc`` at slow and -40 C).
 
 3. Tap network, CML dividers and buffer
 =======================================
