@@ -315,7 +315,7 @@ with the same error. ``locked`` is 1 when the settling run holds every fb
 edge of its last 32 reference cycles within 50 ps with no slip, and the
 transistor run pairs every edge and corrects in the right direction. Power is
 taken over the last cycles of the transistor run. The figures at tt are
-given in the next table (bench ``loop``).
+given in the next table (bench ``loop`` in the landing check's sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -323,40 +323,70 @@ given in the next table (bench ``loop``).
    * - Figure
      - Run
      - tt
+     - slow
+     - fast
    * - band and vctrl for 3.5 GHz
      - search
      - 5, 0.557 V
+     - 2, 0.514 V
+     - 9, 0.618 V
    * - K_VCO at the lock point (GHz/V)
      - search
      - 1.62
+     - 1.19
+     - 1.99
    * - locked
      - both
      - 1
+     - 1
+     - 0
    * - settling time to within 20 ps of the final error (ns)
      - settling
      - 91.6
+     - 181.8
+     - not settled
+   * - peak phase error (ps)
+     - settling
+     - 188.6
+     - 427.4
+     - 189.3
    * - overshoot beyond the final error (ps)
      - settling
      - 18.7
+     - 403.4
+     -
    * - final phase error, fb minus ref (ps)
      - settling
      - -5.8
-   * - phase error after ten cycles, from -198 ps (ps)
+     - 24.0
+     - about -53
+   * - phase error after ten cycles, from about -198 ps (ps)
      - transistor
      - -32.6
+     - -51.5
+     - +223.4
    * - vctrl change over ten cycles (mV)
      - transistor
      - -2.9
+     - -6.5
+     - +61.9
    * - power from vdd and vcc (mW)
      - transistor
      - 12.88
+     - 13.64
+     - 13.49
    * - CPU time of the bench (minutes)
      - all
-     - 14.2
+     - 12.9
+     - 13.4
+     - 16.4
 
 The lock transient at tt is plotted in ``doc/plots/lock_transient_tt.png``.
-The transistor run follows the settling run closely over its ten cycles.
-At fast the settling run ends with fb 52.7 ps ahead of the reference, outside
-the 50 ps window, because of the pump's static phase error there, so the row
+At tt the transistor run follows the settling run closely over its ten
+cycles. At slow the settling run swings to 427 ps before it settles, which
+the transistor run does not show over its ten cycles, and the cause is not
+known yet. At fast the settling run ends with fb 52.7 ps ahead of the
+reference, outside the 50 ps window, because of the pump's static phase
+error there, and the transistor run corrects the wrong way, so the row
 lock_every_corner stands in ``signoff/pending``. The whole transistor run,
 bench ``loop_full``, is run outside CI with ``make loop-full``.

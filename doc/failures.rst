@@ -292,3 +292,24 @@ buffer that followed the reference could read ``bypass_ok = 0``. Its tests
 showed both cases. The check now counts only the output rises from the first
 reference rise of the window to the last one's answer (tests of the post
 scripts, bench ``buffer`` at tt).
+
+7. Open at the time of writing
+==============================
+
+7.1 Transistor loop at the fast corner
+--------------------------------------
+
+In the ten-cycle transistor run at fast, vctrl rises by 62 mV while fb leads
+the reference, and the phase error runs from -199 ps to +223 ps. At tt and
+slow the same run corrects in the right direction. The ring at fast starts
+from numerical imbalance alone, so its start-up is not the same in the run
+that finds the first fb edge and in the transistor run, and the pump's
+replica loop may also still be settling at the start. Neither cause has been
+checked yet (bench ``loop`` at fast).
+
+7.2 Excursion of the settling run at slow
+-----------------------------------------
+
+The settling run at slow swings from -218 ps to +427 ps before it settles in
+182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
+(bench ``loop`` at slow).

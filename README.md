@@ -14,7 +14,7 @@ bias (beta multiplier with start-up) feeds pump, V-to-I, CML tails, tap load and
 
 ## 1. Results
 
-Every figure below is from the schematic with estimated wire loads, run by `signoff sim` with the corner's models. Nothing comes from the loop model or from an extracted layout yet, because neither is built. The loop bench runs the specification's two-run form at every corner, because the whole transistor loop did not finish 0.6 us within 40 minutes at tt. The settling run puts the transistor receiver, detector, pump, filter and bias around a behavioural ring and dividers fitted to the transistor ring at that corner. The transistor run is the whole loop on transistors for ten reference cycles, started at the searched band and vctrl with a 200 ps phase error.
+Every figure below is from the schematic with estimated wire loads, taken from the landing check's `signoff run signoff/rotor.toml` (SIGNOFF OPEN, 7 of 22 rows met, every other row listed in `signoff/pending`). Nothing comes from the loop model or from an extracted layout yet, because neither is built. The loop bench runs the specification's two-run form at every corner, because the whole transistor loop did not finish 0.6 us within 40 minutes at tt. The settling run puts the transistor receiver, detector, pump, filter and bias around a behavioural ring and dividers fitted to the transistor ring at that corner. The transistor run is the whole loop on transistors for ten reference cycles, started at the searched band and vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -22,16 +22,18 @@ Every figure below is from the schematic with estimated wire loads, run by `sign
 | range_high (GHz) | at least 4.0 | 5.608 | 4.565 | 7.006 | bench ring |
 | band_overlap (%) | at least 20 | 68.3 | 63.4 | 73.8 | bench ring |
 | reference_spur (dBc) | at most -32 | -49.1 | -50.6 | -48.5 | bench pump, nominal |
-| static_phase_error (ps) | at most 100 | 19.8 | 57.9, and 25 to 156 over 20 samples | 38.3 | bench pump, nominal and mismatch |
-| duty_cycle (%) | 45 to 55 | 49.2 to 51.1 | 49.3 to 50.9 | 49.2 to 51.0 | bench buffer, 20 samples |
+| static_phase_error (ps), nominal | at most 100 | 19.8 | 57.9 | 38.3 | bench pump |
+| static_phase_error (ps), 20 samples | at most 100 | 10.3 to 100.7, **missed** | 25.0 to 156.4, **missed** | 12.2 to 137.3, **missed** | bench pump, mismatch |
+| duty_cycle (%), 20 samples | 45 to 55 | 49.2 to 51.1 | 49.3 to 50.9 | 49.2 to 51.0 | bench buffer, mismatch |
 | lock_typical | 1 | 1 | | | bench loop, two-run form |
-| lock_every_corner | 1 | 1 | 1 | 0 | bench loop, two-run form |
-| power (mW) | at most 16 | 12.88 | 13.6 | | bench loop, transistor run |
+| lock_every_corner | 1 | 1 | 1 | **0** | bench loop, two-run form |
+| power (mW) | at most 16 | 12.88 | | | bench loop, transistor run |
+| power_stretch (mW) | at most 10 | 12.88, missed | | | bench loop, transistor run |
 | bandwidth, phase margin, jitter, lock time | | not built | | | loop model |
-| model agreement | within 20% | not built | | | loop model |
+| model_settling, model_peak | within 20% | not built | | | loop model |
 | logic and flow rows | | not built | | | control logic |
 
-At tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in 91.6 ns with 18.7 ps of overshoot, and the transistor run takes the 200 ps error to -32.6 ps in ten cycles with vctrl moving the right way. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, because of the pump's static phase error there. Every row that is missed or not built is listed with its reason in `signoff/pending`, which CI prints. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+At tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in 91.6 ns with 18.7 ps of overshoot, and the transistor run takes the 200 ps error to -32.6 ps in ten cycles with vctrl moving the right way. At slow the loop locks on band 2 and the transistor run draws 13.6 mW. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, and the ten-cycle transistor run corrects the wrong way (vctrl rises 62 mV while fb leads), so the row lock_every_corner is missed there. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 
