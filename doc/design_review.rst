@@ -136,7 +136,8 @@ the test or run that covers it. A cover marked *not built* stands in
        the slow pole unsettled.
      - hides a model error
      - The peak is the overshoot beyond the final phase error. The loop bench
-       prints ``overshoot_ps`` and ``final_error_ps`` beside the peak.
+       prints ``settling_run_overshoot_ps`` and
+       ``settling_run_final_error_ps`` beside the peak.
      - The run length of about 1 us and the model comparison are *not built*.
 
 2. Sound on review
