@@ -43,11 +43,13 @@ At tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles t
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` here), Python 3.11 with numpy, pytest and matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off tool and the project does not ship it. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The closed transistor loop runs at the typical corner and prints lock and power with:
+The loop bench runs at the typical corner, in the two-run form, and prints lock and power with:
 
 ```
 make loop CORNER=tt
 ```
+
+`make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us instead, which takes over an hour.
 
 The tests run with:
 
