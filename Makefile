@@ -58,9 +58,9 @@ corners:
 plots:
 	$(SIM) ring --corner tt
 	$(PYTHON) bench/plot_tuning.py build/signoff/rotor.sim.ring/spec/ring/tt
-	$(SIM) loop --corner tt
-	$(PYTHON) bench/plot_lock.py build/signoff/rotor.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png \
-	  "Lock after a 200 ps step, schematic, tt, bench loop"
+	$(SIM) loop_full --corner tt
+	$(PYTHON) bench/plot_lock.py build/signoff/rotor.sim.loop_full/spec/loop_full/tt doc/plots/lock_transient_tt.png \
+	  "Lock after a 200 ps step, whole transistor loop, tt, bench loop_full"
 
 signoff:
 	signoff run $(CONFIG)

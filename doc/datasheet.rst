@@ -381,7 +381,38 @@ given in the next table (bench ``loop`` in the landing check's sign-off run).
      - 13.4
      - 16.4
 
-The lock transient at tt is plotted in ``doc/plots/lock_transient_tt.png``.
+The whole transistor loop was run once at tt for 0.6 us at 50 points a ring
+cycle outside CI (bench ``loop_full``, 45 CPU minutes). Its figures are given
+in the next table, beside the settling run of the two-run form at the same
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - whole transistor loop
+     - settling run
+   * - locked
+     - 1
+     - 1
+   * - largest error over the last 32 cycles (ps)
+     - 14.8
+     - 7.4
+   * - settling time to within 20 ps of the final error (ns)
+     - 93.3
+     - 91.6
+   * - overshoot beyond the final error (ps)
+     - 19.5
+     - 18.7
+   * - final phase error, fb minus ref (ps)
+     - +6.5
+     - -5.8
+   * - power (mW)
+     - 12.88
+     -
+
+The lock transient of the whole transistor loop at tt is plotted in
+``doc/plots/lock_transient_tt.png``.
 At tt the transistor run follows the settling run closely over its ten
 cycles. At slow the settling run swings to 427 ps before it settles, which
 the transistor run does not show over its ten cycles, and the cause is not
@@ -389,4 +420,4 @@ known yet. At fast the settling run ends with fb 52.7 ps ahead of the
 reference, outside the 50 ps window, because of the pump's static phase
 error there, and the transistor run corrects the wrong way, so the row
 lock_every_corner stands in ``signoff/pending``. The whole transistor run,
-bench ``loop_full``, is run outside CI with ``make loop-full``.
+bench ``loop_full``, runs outside CI with ``make loop-full``.

@@ -62,8 +62,8 @@ the test or run that covers it. A cover marked *not built* stands in
        run 0.6 us. The two-run form serves at any corner that still needs
        more than 30 minutes.
      - Bench ``loop`` prints ``cpu_minutes`` at each corner. The whole run
-       still took over 40 minutes at tt, so every corner uses the two-run
-       form and the whole run is bench ``loop_full``.
+       took 45 CPU minutes at tt, so every corner uses the two-run form in
+       CI and the whole run is bench ``loop_full``, which locked at tt.
    * - R5
      - The search can end a full band step off, overrun its time on the slow
        4.0 GHz end band, hang on a stalled divider and flag reachable rates.

@@ -223,7 +223,8 @@ with it the overshoot is 1.314 V (bench ``pump`` at fast).
 The whole loop takes about 28 ms a time point on this machine, and 0.6 us at
 50 points a cycle had not finished after 40 minutes at tt. Every corner of
 the loop bench now runs the specification's two-run form, and the whole run
-is bench ``loop_full``, outside CI.
+is bench ``loop_full``, outside CI. Run alone at tt it took 45 CPU minutes
+and locked.
 
 5.2 Search without the loop's wire loads
 ----------------------------------------

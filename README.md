@@ -25,7 +25,7 @@ Every figure below is from the schematic with estimated wire loads, taken from t
 | static_phase_error (ps), nominal | at most 100 | 19.8 | 57.9 | 38.3 | bench pump |
 | static_phase_error (ps), 20 samples | at most 100 | 10.3 to 100.7, **missed** | 25.0 to 156.4, **missed** | 12.2 to 137.3, **missed** | bench pump, mismatch |
 | duty_cycle (%), 20 samples | 45 to 55 | 49.2 to 51.1 | 49.3 to 50.9 | 49.2 to 51.0 | bench buffer, mismatch |
-| lock_typical | 1 | 1 | | | bench loop, two-run form |
+| lock_typical | 1 | 1 | | | bench loop, two-run form (bench loop_full, whole transistor loop: 1) |
 | lock_every_corner | 1 | 1 | 1 | **0** | bench loop, two-run form |
 | power (mW) | at most 16 | 12.88 | | | bench loop, transistor run |
 | power_stretch (mW) | at most 10 | 12.88, missed | | | bench loop, transistor run |
@@ -33,7 +33,9 @@ Every figure below is from the schematic with estimated wire loads, taken from t
 | model_settling, model_peak | within 20% | not built | | | loop model |
 | logic and flow rows | | not built | | | control logic |
 
-At tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in 91.6 ns with 18.7 ps of overshoot, and the transistor run takes the 200 ps error to -32.6 ps in ten cycles with vctrl moving the right way. At slow the loop locks on band 2 and the transistor run draws 13.6 mW. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, and the ten-cycle transistor run corrects the wrong way (vctrl rises 62 mV while fb leads), so the row lock_every_corner is missed there. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+The whole transistor loop was also run once at tt for 0.6 us outside CI (bench `loop_full`, schematic, 45 CPU minutes). It locks from the 200 ps error with every fb edge of the last 32 reference cycles within 14.8 ps and no slip, settles to within 20 ps of its final error of +6.5 ps in 93.3 ns with 19.5 ps of overshoot, and draws 12.88 mW. The lock transient plot is from that run.
+
+In the two-run form at tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in 91.6 ns with 18.7 ps of overshoot, and the transistor run takes the 200 ps error to -32.6 ps in ten cycles with vctrl moving the right way. At slow the loop locks on band 2 and the transistor run draws 13.6 mW. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, and the ten-cycle transistor run corrects the wrong way (vctrl rises 62 mV while fb leads), so the row lock_every_corner is missed there. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 
