@@ -39,7 +39,7 @@ ring pump buffer cml tspc:
 loop:
 	$(SIM) loop --corner $(CORNER)
 
-# Whole transistor loop for 0.6 us, over an hour a corner
+# Whole transistor loop for 0.6 us, 45 CPU minutes at tt
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)
 

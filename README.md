@@ -51,7 +51,7 @@ The loop bench runs at the typical corner, in the two-run form, and prints lock 
 make loop CORNER=tt
 ```
 
-`make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us instead, which takes over an hour.
+`make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us instead, which took 45 CPU minutes at tt.
 
 The tests run with:
 
