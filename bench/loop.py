@@ -36,9 +36,10 @@ SEARCH_TOL  = 0.002               # relative frequency error of the vctrl search
 SHORT_CYCLES = 10                 # transistor run of the two-run form
 
 # The whole transistor run takes about 45 CPU minutes at tt, over the 30 that
-# a corner may take, so every corner takes the two-run form: a settling run on the behavioural ring and dividers,
-# and ten reference cycles on transistors started in lock. "--form full" runs
-# the whole transistor loop outside CI.
+# a corner may take, so every corner takes the two-run form: a settling run
+# on the behavioural ring and dividers, and ten reference cycles on
+# transistors started in lock. "--form full" runs the whole transistor loop
+# outside CI.
 FORMS = ("two-run", "full")
 
 
