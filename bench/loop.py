@@ -102,7 +102,7 @@ def sources(vdd, band, preset=0):
     for index, bit in enumerate(bits(band, 4)):
         lines.append(f"vb{index} b{index} 0 {bit * vdd}")
     lines += [f"vmod0 mod0 0 {MOD[0] * vdd}", f"vmod1 mod1 0 {MOD[1] * vdd}",
-              f"vpreset preset 0 {preset * vdd}", "vpd pd 0 0", "vbypass bypass 0 0"]
+              f"vpreset preset 0 {preset * vdd}", "vhold hold 0 0", "vpd pd 0 0", "vbypass bypass 0 0"]
     return "\n".join(lines)
 
 
@@ -208,7 +208,7 @@ vrefprobe probesrc 0 pulse(0 {vdd} 1n {REF_EDGE:.3e} {REF_EDGE:.3e} {period / 2 
 rrefprobe probesrc probe_in 50
 xrxprobe probe_in vdd probe_clk vdd 0 receiver
 cprobe probe_clk 0 20f
-xpll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset pd bypass
+xpll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset hold pd bypass
 + clk_p clk_n fb_clk fb_div4 ref_clk in_window vctrl vdd vcc 0 pll
 cpload clk_p 0 100f
 cnload clk_n 0 100f
@@ -242,7 +242,7 @@ vref ref_clk_src 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {
 rref ref_clk_src ref_in 50
 xrx ref_in vdd ref_clk vdd 0 receiver
 xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
-xpfd ref_clk fb_clk up upb dn dnb in_window vdd 0 pfd
+xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
 xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
 xlf vctrl 0 filter
 xvco vctrl o3p o3n freq vcc 0 ring_behavioural f0={F_TARGET:.6e} kvco={kvco:.6e} v0={vctrl:.5f}

@@ -102,7 +102,7 @@ Vic1  ic1 0 0
 Vic2  ic2 0 0
 Vic3  ic3 0 {vdd}
 
-Xpfd  ref_clk fb_clk up upb dn dnb in_window vdd 0 pfd
+Xpfd  ref_clk fb_clk 0 up upb dn dnb in_window vdd 0 pfd
 Xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_meter preset out vdd 0 pump
 Xflt  out 0 filter
 

@@ -2,7 +2,7 @@
 * pfd.sp                    Tri-state phase detector and phase-window sampler
 * ==============================================================================
 
-.subckt pfd ref_clk fb_clk up upb dn dnb in_window vdd vss
+.subckt pfd ref_clk fb_clk hold up upb dn dnb in_window vdd vss
 
 * ------------------------------------------------------------------------------
 * Detector flip-flops
@@ -15,7 +15,9 @@ XFd qd  qdn fb_clk  vdd rstb vdd vss sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * The delay cell keeps both pumps fully on together for 0.3 to 0.6 ns, so
 * neither current source is ever half-on at small phase errors.
-XNr rstn qu  qd  vdd vss sg13g2_nand2_1
+* hold keeps both flip-flops reset, so a detector that wakes with dn set
+* can't drain the filter before the first reference edge
+XNr rstn qu  qd  hold vdd vss sg13g2_a21oi_1
 XDr rstb rstn vdd vss sg13g2_dlygate4sd1_1
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * pll.sp                                      Rotor-stack loop, blocks joined
 * ==============================================================================
 
-.subckt pll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset pd bypass
+.subckt pll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset hold pd bypass
 + clk_p clk_n fb_clk fb_div4 ref_clk in_window vctrl vdd vcc vss
 
 * ------------------------------------------------------------------------------
@@ -15,7 +15,7 @@ xbias    pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd vss   bias
 * so the write that clears pd needs it.
 xrx      ref_in vdd ref_clk vdd vss                                receiver
 
-xpfd     ref_clk fb_clk up upb dn dnb in_window vdd vss            pfd
+xpfd     ref_clk fb_clk hold up upb dn dnb in_window vdd vss       pfd
 xcp      up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd vss pump
 xlf      vctrl vss                                                 filter
 

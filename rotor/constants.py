@@ -1,0 +1,40 @@
+# ==============================================================================
+# constants.py                   Loop, search and lock constants of Rotor-stack
+# ==============================================================================
+# The control logic keeps the same values in rtl/rotor_pkg.sv.
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+
+# rate code to feedback modulus, TSPC modulus is N / 4
+MODULUS = {0: 20, 1: 24, 2: 28, 3: 32}
+BANDS   = 16
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+STARTUP_CYCLES  = 64              # bias and ring settle under preset and hold
+COARSE_PERIODS  = 16              # fb_div4 periods, search steps 1 to 3
+COARSE_CYCLES   = 64              # reference cycles a coarse step runs
+FINE_PERIODS    = 32              # fb_div4 periods, step 4 and the neighbour
+FINE_TARGET     = 128             # reference cycles of 32 periods on target
+FINE_CAP_CYCLES = 150             # a fine count stops here
+LOCK_TIMEOUT_CYCLES = 500         # 4 us from release to lock
+
+# ------------------------------------------------------------------------------
+# Lock detection
+# ------------------------------------------------------------------------------
+
+LOCK_CYCLES     = 64              # consecutive in-window cycles to declare lock
+LOCK_COUNT_TOL  = 1               # fine count within this of FINE_TARGET
+LOSS_CYCLES     = 4               # consecutive out-of-window cycles to lose lock
+LOSS_COUNT_TOL  = 2
+WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
+
+# ------------------------------------------------------------------------------
+# Pump table
+# ------------------------------------------------------------------------------
+# One code a band, the same at every corner. Register reset value.
+
+PUMP_TABLE = [8] * BANDS
