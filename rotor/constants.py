@@ -22,6 +22,11 @@ FINE_TARGET     = 128             # reference cycles of 32 periods on target
 FINE_CAP_CYCLES = 150             # a fine count stops here
 LOCK_TIMEOUT_CYCLES = 500         # 4 us from release to lock
 
+# End bands: band 0 is the fastest. A kept end band whose fine count lies
+# past these is beyond what vctrl reaches from the preset (about 9%).
+END_SLOW_COUNT  = 140             # band 0 kept and still this slow
+END_FAST_COUNT  = 116             # band 15 kept and still this fast
+
 # ------------------------------------------------------------------------------
 # Lock detection
 # ------------------------------------------------------------------------------
