@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop loop-full signoff corners plots clean
+.PHONY: all test tables ring pump buffer cml tspc loop loop-full logic lint signoff corners plots clean
 
 all: test
 
@@ -42,6 +42,27 @@ loop:
 # Whole transistor loop for 0.6 us, 45 CPU minutes at tt
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------------------
+
+RTL := rtl/rotor_pkg.sv rtl/rotor_sync.sv rtl/rotor_gray_count.sv rtl/rotor_meter.sv \
+       rtl/rotor_lock.sv rtl/rotor_watchdog.sv rtl/rotor_regs.sv rtl/rotor_seq.sv \
+       rtl/rotor_ctrl.sv
+
+# cocotb cases around the loop model and the reset test, in Icarus
+logic:
+	$(PYTHON) bench/logic.py
+
+# Yosys prints its warnings as lines that begin with "Warning:", and slang
+# counts its own in the build line.
+lint:
+	verilator --lint-only -Wall --top-module rotor_ctrl rtl/rotor_ctrl.vlt $(RTL)
+	mkdir -p build/lint
+	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top rotor_ctrl; synth -top rotor_ctrl; check -assert"
+	grep -q 'Build succeeded: 0 errors, 0 warnings' build/lint/yosys.log
+	! grep -n '^Warning' build/lint/yosys.log
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

@@ -1,0 +1,28 @@
+// =============================================================================
+// rotor_sync.sv                   Two-flop synchroniser
+// =============================================================================
+
+module rotor_sync #(
+  parameter int WIDTH = 1
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  // A bus may only cross here as a Gray count, so that a sample taken during
+  // a transition reads either the old or the new value.
+  logic [WIDTH-1:0] meta;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta <= '0;
+      q    <= '0;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+  end
+
+endmodule

@@ -1,0 +1,4 @@
+package small_pkg;
+  localparam int         STARTUP_CYCLES = 64;
+  localparam logic [15:0] PUMP_TABLE = {
+    4'd4, 4'd3,

@@ -1,0 +1,3 @@
+package small_pkg;
+  localparam int         STARTUP_CYCLES = 6x4;
+endpackage

@@ -1,0 +1,144 @@
+# ==============================================================================
+# test_logic_constants.py          Logic package against the loop constants
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from rotor import constants
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+# Names that only the logic needs
+LOGIC_ONLY = {"SETTLE_CYCLES", "COUNT_BITS", "CYCLE_BITS", "ADDR_CTRL", "ADDR_BAND_OVERRIDE",
+              "ADDR_STATUS", "ADDR_BAND", "ADDR_PUMP_TABLE"}
+
+PARAMETER = re.compile(r"localparam\s+(?P<type>[^=;]*?)\s*(?P<name>[A-Z][A-Z0-9_]*)\s*=\s*(?P<value>[^;]+);",
+                       re.S)
+SIZED     = re.compile(r"^(\d+)'([dhb])([0-9a-fA-F_]+)$")
+
+
+class PackageError(ValueError):
+    pass
+
+
+def number(text, path, name):
+    text = text.strip()
+    sized = SIZED.match(text)
+    try:
+        if sized:
+            base = {"d": 10, "h": 16, "b": 2}[sized.group(2)]
+            return int(sized.group(3).replace("_", ""), base)
+        if re.fullmatch(r"[0-9_]+", text):
+            return int(text.replace("_", ""))
+        return float(text)
+    except ValueError:
+        raise PackageError(f"{path}: {name} has no plain value: {text!r}") from None
+
+
+def read_package(path):
+    """Values of the localparams of a package, a concatenation as a list from bit 0 up."""
+    path = Path(path)
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    if "endpackage" not in text:
+        raise PackageError(f"{path}: no endpackage, the file is cut short")
+
+    values = {}
+    for match in PARAMETER.finditer(text):
+        name, value = match.group("name"), match.group("value").strip()
+        if value.startswith("{"):
+            if not value.endswith("}"):
+                raise PackageError(f"{path}: {name} is not a closed concatenation")
+            items = [item for item in value[1:-1].split(",")]
+            values[name] = [number(item, path, name) for item in reversed(items)]
+        else:
+            values[name] = number(value, path, name)
+    if not values:
+        raise PackageError(f"{path}: no localparam found")
+    return values
+
+
+def loop_constants():
+    names = [name for name in dir(constants) if name.isupper()]
+    result = {}
+    for name in names:
+        value = getattr(constants, name)
+        if isinstance(value, dict):
+            value = [value[key] for key in sorted(value)]
+        result[name] = value
+    return result
+
+
+def compare(package, expected):
+    """Names missing from the package or holding another value."""
+    problems = []
+    for name, value in expected.items():
+        if name not in package:
+            problems.append(f"{name} missing")
+        elif isinstance(value, list):
+            if list(package[name]) != list(value):
+                problems.append(f"{name}: {package[name]} against {value}")
+        elif not math.isclose(package[name], value, rel_tol=1e-9):
+            problems.append(f"{name}: {package[name]} against {value}")
+    for name in package:
+        if name not in expected and name not in LOGIC_ONLY:
+            problems.append(f"{name} is in the package only")
+    return problems
+
+
+# ------------------------------------------------------------------------------
+# Package against constants.py
+# ------------------------------------------------------------------------------
+
+def test_package_equals_loop_constants():
+    package = read_package(ROOT / "rtl" / "rotor_pkg.sv")
+    assert compare(package, loop_constants()) == []
+
+
+def test_pump_table_and_modulus_order():
+    package = read_package(ROOT / "rtl" / "rotor_pkg.sv")
+    assert len(package["PUMP_TABLE"]) == constants.BANDS
+    assert package["MODULUS"] == [20, 24, 28, 32]
+
+
+# ------------------------------------------------------------------------------
+# Reader and comparison
+# ------------------------------------------------------------------------------
+
+def test_reader_known_values():
+    package = read_package(CASES / "logic_pkg_small.sv")
+    assert package["STARTUP_CYCLES"] == 64
+    assert package["F_REF"] == pytest.approx(125e6)
+    assert package["PUMP_TABLE"] == [1, 2, 3, 4]
+    assert package["MASK"] == 0x3C
+
+
+def test_changed_table_entry_is_reported():
+    package = read_package(CASES / "logic_pkg_small.sv")
+    problems = compare(package, {"STARTUP_CYCLES": 64, "F_REF": 125e6, "PUMP_TABLE": [1, 2, 4, 3],
+                                 "MASK": 0x3C})
+    assert problems == ["PUMP_TABLE: [1, 2, 3, 4] against [1, 2, 4, 3]"]
+
+
+def test_missing_constant_is_reported():
+    package = read_package(CASES / "logic_pkg_small.sv")
+    problems = compare(package, {"STARTUP_CYCLES": 64, "F_REF": 125e6, "PUMP_TABLE": [1, 2, 3, 4],
+                                 "MASK": 0x3C, "LOSS_CYCLES": 4})
+    assert problems == ["LOSS_CYCLES missing"]
+
+
+def test_changed_value_is_reported():
+    package = read_package(CASES / "logic_pkg_small.sv")
+    problems = compare(package, {"STARTUP_CYCLES": 65, "F_REF": 125e6, "PUMP_TABLE": [1, 2, 3, 4],
+                                 "MASK": 0x3C})
+    assert problems == ["STARTUP_CYCLES: 64 against 65"]
+
+
+@pytest.mark.parametrize("name", ["logic_pkg_cut.sv", "logic_pkg_garbled.sv", "logic_pkg_empty.sv"])
+def test_damaged_package_fails(name):
+    with pytest.raises(PackageError):
+        read_package(CASES / name)
