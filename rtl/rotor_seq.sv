@@ -43,6 +43,7 @@ module rotor_seq
   logic [1:0]            step;
   logic [6:0]            coarse_periods;
   logic [6:0]            coarse_next;
+  logic                  coarse_started;
   logic                  neighbour;
   logic [3:0]            first_band;
   logic [7:0]            first_count;
@@ -94,6 +95,7 @@ module rotor_seq
       timer          <= '0;
       step           <= '0;
       coarse_periods <= '0;
+      coarse_started <= 1'b0;
       neighbour      <= 1'b0;
       first_band     <= '0;
       first_count    <= '0;
@@ -146,20 +148,29 @@ module rotor_seq
                 band           <= MIDDLE_BAND;
                 step           <= '0;
                 coarse_periods <= '0;
+                coarse_started <= 1'b0;
               end
             end
           end
 
-          // coarse steps of 4, 2 and 1 bands
+          // Coarse steps of 4, 2 and 1 bands. The window opens on an fb_div4
+          // edge, so it holds 16 periods exactly when the band is on or above
+          // the target, and with no edge at all the band counts as slow.
           COARSE: begin
-            if (settled)
+            if (settled && !coarse_started && edges != '0) begin
+              coarse_started <= 1'b1;
+              coarse_periods <= 7'(edges) - 7'd1;
+              timer          <= CYCLE_BITS'(SETTLE_CYCLES + 1);
+            end else if (coarse_started) begin
               coarse_periods <= coarse_next;
+            end
 
-            if (timer == CYCLE_BITS'(SETTLE_CYCLES + COARSE_CYCLES - 1)) begin
+            if (timer == CYCLE_BITS'(SETTLE_CYCLES + COARSE_CYCLES)) begin
               timer          <= '0;
+              coarse_started <= 1'b0;
               coarse_periods <= '0;
 
-              if (coarse_next >= 7'(COARSE_PERIODS))
+              if (coarse_started && coarse_next >= 7'(COARSE_PERIODS))
                 band <= band + (4'd4 >> step);
               else
                 band <= band - (4'd4 >> step);
@@ -226,6 +237,7 @@ module rotor_seq
                 band           <= MIDDLE_BAND;
                 step           <= '0;
                 coarse_periods <= '0;
+                coarse_started <= 1'b0;
               end
             end
           end
