@@ -29,9 +29,7 @@ package rotor_pkg;
   localparam int END_SLOW_COUNT      = 140;
   localparam int END_FAST_COUNT      = 116;
 
-  // Four cycles between search steps: one for the band switch and three for
-  // the synchroniser and edge register, so a step never counts the old band.
-  localparam int SETTLE_CYCLES       = 4;
+  localparam int BAND_SETTLE_CYCLES  = 2;
 
   // ---------------------------------------------------------------------------
   // Lock detection

@@ -61,7 +61,9 @@ module rotor_seq
   endfunction
 
   assign trip_rise   = trip && !trip_last;
-  assign settled     = timer >= CYCLE_BITS'(SETTLE_CYCLES);
+  // An fb_div4 edge reaches the edge count two reference edges late, so
+  // after the settling cycles only edges of the new band are counted.
+  assign settled     = timer >= CYCLE_BITS'(BAND_SETTLE_CYCLES);
   assign coarse_next = coarse_periods + 7'(edges);
   assign lock_run    = (state == ACQUIRE) || (state == LOCKED);
   assign meter_clear = !(lock_run || (state == FINE && settled));
@@ -160,12 +162,12 @@ module rotor_seq
             if (settled && !coarse_started && edges != '0) begin
               coarse_started <= 1'b1;
               coarse_periods <= 7'(edges) - 7'd1;
-              timer          <= CYCLE_BITS'(SETTLE_CYCLES + 1);
+              timer          <= CYCLE_BITS'(BAND_SETTLE_CYCLES + 1);
             end else if (coarse_started) begin
               coarse_periods <= coarse_next;
             end
 
-            if (timer == CYCLE_BITS'(SETTLE_CYCLES + COARSE_CYCLES)) begin
+            if (timer == CYCLE_BITS'(BAND_SETTLE_CYCLES + COARSE_CYCLES)) begin
               timer          <= '0;
               coarse_started <= 1'b0;
               coarse_periods <= '0;
@@ -203,7 +205,7 @@ module rotor_seq
               neighbour   <= 1'b1;
               timer       <= '0;
               band        <= (meter_count < 8'(FINE_TARGET)) ? band + 4'd1 : band - 4'd1;
-            end else if (!meter_seen && timer == CYCLE_BITS'(SETTLE_CYCLES + FINE_CAP_CYCLES)) begin
+            end else if (!meter_seen && timer == CYCLE_BITS'(BAND_SETTLE_CYCLES + FINE_CAP_CYCLES)) begin
               state    <= FAILED;
               cal_fail <= 1'b1;
             end

@@ -13,8 +13,9 @@ from rotor import constants
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
-# Names that only the logic needs
-LOGIC_ONLY = {"SETTLE_CYCLES", "COUNT_BITS", "CYCLE_BITS", "ADDR_CTRL", "ADDR_BAND_OVERRIDE",
+# Names that only the logic needs. BAND_SETTLE_CYCLES is compared as soon as
+# the loop constants hold it.
+LOGIC_ONLY = {"BAND_SETTLE_CYCLES", "COUNT_BITS", "CYCLE_BITS", "ADDR_CTRL", "ADDR_BAND_OVERRIDE",
               "ADDR_STATUS", "ADDR_BAND", "ADDR_PUMP_TABLE"}
 
 PARAMETER = re.compile(r"localparam\s+(?P<type>[^=;]*?)\s*(?P<name>[A-Z][A-Z0-9_]*)\s*=\s*(?P<value>[^;]+);",

@@ -11,8 +11,9 @@ from harness import (ACQUIRE, BAND, BAND_OVERRIDE, COARSE, CTRL, FAILED, FINE, L
 CORNERS = ("tt", "slow", "fast")
 RATES   = (0, 1, 2, 3)
 
-STEP_CYCLES   = 4 + constants.COARSE_CYCLES
-FINE_LIMIT    = 4 + 2 * constants.FINE_CAP_CYCLES
+BAND_SETTLE   = 2                  # cycles after a band change, as in the logic
+STEP_CYCLES   = BAND_SETTLE + 2 * constants.COARSE_CYCLES
+FINE_LIMIT    = BAND_SETTLE + 2 * constants.FINE_CAP_CYCLES
 SEARCH_LIMIT  = constants.STARTUP_CYCLES + 3 * STEP_CYCLES + 2 * FINE_LIMIT + 16
 LOCK_LIMIT    = SEARCH_LIMIT + constants.LOCK_TIMEOUT_CYCLES + 16
 HOLD_CYCLES   = 256
