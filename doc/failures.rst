@@ -314,3 +314,24 @@ checked yet (bench ``loop`` at fast).
 The settling run at slow swings from -218 ps to +427 ps before it settles in
 182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
 (bench ``loop`` at slow).
+
+8. Control logic
+================
+
+8.1 Coarse step judged a band from an unaligned window
+------------------------------------------------------
+
+The first coarse step counted fb_div4 edges in 64 reference cycles from the
+end of the settling cycles. Such a count is off by one edge in 16 depending on
+the phase of the first edge, so a band 4% slow was read as fast and the search
+ended on band 2 at slow and 4.0 GHz where band 1 was nearer. The window now
+opens on the first fb_div4 edge after the settling cycles, so it holds 16
+periods only when the band is on or above the target (logic bench, case
+``power_up_slow_rate3``, run on a development stand-in for the loop model).
+
+8.2 Reset test read every output as unknown
+-------------------------------------------
+
+The reset testbench gave ``rst_n`` its low level as a declaration value, so
+Icarus raised no falling edge and no asynchronous reset acted. The testbench
+now drives ``rst_n`` from X to 0 at time zero (reset test).
