@@ -71,6 +71,7 @@ class Harness:
         self.fine_counts  = []
         self.running_counts = []
         self.last_outputs = None
+        self.mixed_samples = 0
 
     # --------------------------------------------------------------------------
     # Checks
@@ -262,6 +263,7 @@ class Harness:
                 # Each sampling flop resolves bit by bit to the old or the new code.
                 dut.u_fb_sync.meta.value  = self.mix(before["fb"], self.fb_source())
                 dut.u_ref_sync.meta.value = self.mix(before["ref"], self.ref_source())
+                self.mixed_samples += 1
 
         if writing:
             dut.reg_write.value = 0

@@ -471,6 +471,8 @@ async def coincident_edges(dut):
             if not h.check(h.last_outputs["lock"] == 1, "lock dropped with fb_div4 on the reference edges"):
                 break
     counts = sorted({count for _, _, count in h.running_counts})
+    h.log.info("%s: %d samples taken on a changing count, running counts %s", h.name, h.mixed_samples, counts)
+    h.check(h.mixed_samples >= 256, f"only {h.mixed_samples} samples on a changing count")
     h.check(counts and all(distance(c) <= constants.LOCK_COUNT_TOL for c in counts),
             f"running counts {counts}")
     h.finish()
