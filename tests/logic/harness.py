@@ -72,6 +72,7 @@ class Harness:
         self.running_counts = []
         self.last_outputs = None
         self.mixed_samples = 0
+        self.frequencies   = []
 
     # --------------------------------------------------------------------------
     # Checks
@@ -272,14 +273,21 @@ class Harness:
         self.cycle += 1
 
     def record(self):
-        if int(self.dut.u_meter.done.value):
-            count = int(self.dut.u_meter.count.value)
-            state = int(self.dut.u_seq.state.value)
-            band  = int(self.dut.band.value)
-            if state == FINE:
-                self.fine_counts.append((self.cycle, band, count))
-            elif state in (ACQUIRE, LOCKED):
-                self.running_counts.append((self.cycle, state, count))
+        """Completed counts of the meter, with the count the plant's own frequency gives."""
+        plant = self.plant
+        self.frequencies.append(plant.ring_frequency() if plant.enabled and not plant.stalled else 0.0)
+        if not int(self.dut.u_meter.done.value):
+            return
+        count = int(self.dut.u_meter.count.value)
+        state = int(self.dut.u_seq.state.value)
+        band  = int(self.dut.band.value)
+        if state == FINE:
+            window = self.frequencies[-count:]
+            mean = sum(window) / len(window)
+            expected = constants.FINE_PERIODS * 4 * plant.modulus * constants.F_REF / mean if mean else None
+            self.fine_counts.append((self.cycle, band, count, expected, plant.vctrl))
+        elif state in (ACQUIRE, LOCKED):
+            self.running_counts.append((self.cycle, state, count))
 
     async def cycles(self, count):
         for _ in range(count):
@@ -297,22 +305,11 @@ class Harness:
     # Plant reference
     # --------------------------------------------------------------------------
 
-    def band_counts(self, rate, bands=range(constants.BANDS), cycles=160):
-        """Fine count of each band at the preset, measured on a separate plant."""
-        counts = {}
-        for band in bands:
-            plant = Plant(self.parameters, seed=1)
-            plant.enabled, plant.preset, plant.hold = True, True, True
-            plant.modulus, plant.band, plant.pump_code = constants.MODULUS[rate], band, 8
-            plant.frequency_scale = self.plant.frequency_scale
-            period = constants.T_REF
-            edges = []
-            for k in range(1, cycles + 1):
-                edges += plant.advance(k * period, [k * period])
-            edges = [t for t in edges if t > 16 * period]
-            if len(edges) < 2:
-                counts[band] = None
-                continue
-            fb_period = (edges[-1] - edges[0]) / (len(edges) - 1)
-            counts[band] = constants.FINE_PERIODS * fb_period / period
-        return counts
+    def band_counts(self, rate, vctrl=None, bands=range(constants.BANDS)):
+        """Fine count of each band on the plant's curves, at the preset unless vctrl is given."""
+        parameters = self.parameters
+        vctrl  = parameters.preset_v if vctrl is None else vctrl
+        target = constants.MODULUS[rate] * constants.F_REF
+        scale  = self.plant.frequency_scale
+        return {band: constants.FINE_TARGET * target / (scale * parameters.frequency(band, vctrl))
+                for band in bands}

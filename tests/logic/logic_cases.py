@@ -73,15 +73,26 @@ def states_after(h, mark):
 
 
 def check_kept_band(h, rate, band):
-    """The kept band must be the one nearest the target on the plant's own curves."""
-    reference = h.band_counts(rate)
-    valid = {b: c for b, c in reference.items() if c is not None}
-    best = min(valid, key=lambda b: distance(valid[b]))
-    h.log.info("%s: kept band %d, nearest %d, fine counts %s, plant counts %s", h.name, band, best,
-               h.fine_counts[-2:], {b: round(c, 1) for b, c in valid.items()})
-    h.check(band in valid and distance(valid[band]) <= distance(valid[best]) + 1.0,
+    """The search must count what the plant runs at and keep the band nearest the target."""
+    entered = max((cycle for cycle, state in h.states_seen if state == FINE), default=None)
+    pair = [item for item in h.fine_counts if entered is not None and item[0] >= entered]
+    if not h.check(bool(pair), "no fine count before the release"):
+        return
+    for _, counted, count, expected, _ in pair:
+        h.check(expected is not None and abs(count - expected) <= 2.0,
+                f"band {counted} counted {count}, the plant ran at {expected}")
+    nearer = min(pair, key=lambda item: distance(item[2]))[1]
+    h.check(band == nearer, f"kept band {band}, the nearer of the pair {pair} is {nearer}")
+
+    # nearest band on the curves at the vctrl of the last count
+    vctrl = pair[-1][4]
+    reference = h.band_counts(rate, vctrl)
+    best = min(reference, key=lambda b: distance(reference[b]))
+    h.log.info("%s: kept band %d, pair %s, nearest %d at %.3f V, curves %s", h.name, band,
+               [(b, c, round(e, 1)) for _, b, c, e, _ in pair], best, vctrl,
+               {b: round(c, 1) for b, c in reference.items()})
+    h.check(distance(reference[band]) <= distance(reference[best]) + 1.0,
             f"kept band {band}, the nearest on the curves is {best}")
-    return reference
 
 
 def check_released(h, out, rate):
@@ -169,8 +180,7 @@ async def band_override(dut):
     h = await start(dut, "band_override")
     rate = 2
     reference = h.band_counts(rate)
-    valid = {b: c for b, c in reference.items() if c is not None}
-    best = min(valid, key=lambda b: distance(valid[b]))
+    best = min(reference, key=lambda b: distance(reference[b]))
 
     # on: no search, straight to the override band
     h.write(BAND_OVERRIDE, best)
@@ -205,8 +215,7 @@ async def override_fast_fb(dut):
     h = await start(dut, "override_fast_fb")
     rate = 2
     reference = h.band_counts(rate)
-    valid = {b: c for b, c in reference.items() if c is not None}
-    best = min(valid, key=lambda b: distance(valid[b]))
+    best = min(reference, key=lambda b: distance(reference[b]))
     h.plant.forced_ratio = 1.007
     h.write(BAND_OVERRIDE, best)
     h.write(CTRL, ctrl_word(pd=0, rate=rate, override=1))
@@ -356,19 +365,17 @@ async def slow_end_band(dut):
     rate = 3
     taken = await lock_at(h, rate)
     pair = h.fine_counts[-2:]
-    h.log.info("%s: fine counts (cycle, band, count) %s", h.name, pair)
+    h.log.info("%s: fine counts (cycle, band, count, plant count, vctrl) %s", h.name, pair)
     h.check(len(pair) == 2, f"fine counts {h.fine_counts}")
     if len(pair) == 2:
         slower = max(pair, key=lambda item: item[2])
         h.check(slower[2] < constants.FINE_CAP_CYCLES, f"slower band {slower[1]} stopped at the cap")
         h.check(slower[2] > constants.FINE_TARGET, f"pair {pair} does not straddle the target")
-        reference = h.band_counts(rate, bands=[band for _, band, _ in pair])
-        for _, band, count in pair:
-            h.check(abs(count - reference[band]) <= 2.0,
-                    f"band {band} counted {count}, the plant gives {reference[band]:.1f}")
-        kept = min(pair, key=lambda item: distance(item[2]))
+        for _, band, count, expected, _ in pair:
+            h.check(expected is not None and abs(count - expected) <= 2.0,
+                    f"band {band} counted {count}, the plant ran at {expected}")
         if taken is not None:
-            h.check(h.outputs()["band"] == kept[1], f"kept band {h.outputs()['band']}, nearer {kept[1]}")
+            check_kept_band(h, rate, h.outputs()["band"])
             await hold_lock(h, 128)
     h.finish()
 
