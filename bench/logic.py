@@ -17,6 +17,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# after PYTHONPATH, which may hold a loop model from another tree
+sys.path.append(str(ROOT))
+
 RTL = ["rotor_pkg.sv", "rotor_sync.sv", "rotor_gray_count.sv", "rotor_meter.sv", "rotor_lock.sv",
        "rotor_watchdog.sv", "rotor_regs.sv", "rotor_seq.sv", "rotor_ctrl.sv"]
 TOP  = "rotor_ctrl"
@@ -75,13 +78,11 @@ def cocotb_cases(folder, sources, cases, only):
     if results.exists():
         results.unlink()
 
-    # The runner hands its own sys.path to the simulator. The loop model on
-    # PYTHONPATH must come before this tree, whose rotor package has no model,
-    # so cocotb's pytest import hook is left out: it reads pytest.ini and puts
-    # the tree first. The cases count their own checks and need no rewriting.
-    for path in (str(ROOT / "tests" / "logic"), str(ROOT)):
-        if path not in sys.path:
-            sys.path.append(path)
+    # The runner hands its own sys.path to the simulator. cocotb's pytest
+    # import hook is left out, because it reads pytest.ini and would put this
+    # tree ahead of a loop model on PYTHONPATH. The cases count their own
+    # checks and need no assertion rewriting.
+    sys.path.append(str(ROOT / "tests" / "logic"))
 
     runner = get_runner("icarus")
     log = folder / "cocotb.log"
@@ -129,9 +130,15 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"missing tool: {tool}")
     cases = Path(arguments.cases).resolve()
+    try:
+        from rotor.model import Parameters
+    except ImportError as error:
+        raise BenchError(f"the loop model can't be imported: {error}") from None
     for corner in ("tt", "slow", "fast"):
-        if not (cases / f"plant_{corner}.json").is_file():
-            raise BenchError(f"missing plant parameters: {cases / f'plant_{corner}.json'}")
+        try:
+            Parameters.load(cases / f"plant_{corner}.json")
+        except ValueError as error:
+            raise BenchError(f"plant parameters: {error}") from None
 
     folder  = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     sources = [ROOT / "rtl" / name for name in RTL]
@@ -141,14 +148,15 @@ def main():
     if not outcome:
         raise BenchError("no case ran")
 
+    # A case that stopped on an exception has judged nothing.
+    crashed = [name for name in outcome if name not in checks]
+    if crashed:
+        raise BenchError(f"cases stopped on an error: {', '.join(crashed)}; see {folder / 'cases' / 'cocotb.log'}")
+
     failures = reset_failures
     missed = ["reset"] if reset_failures or unknown else []
     for name, failed in outcome.items():
-        record = checks.get(name)
-        if record is None:
-            failures += 1
-            missed.append(f"{name} (ended before its checks were counted)")
-            continue
+        record = checks[name]
         failures += len(record["failures"])
         if failed or record["failures"]:
             missed.append(f"{name} ({len(record['failures'])} failed checks)")
