@@ -335,3 +335,23 @@ periods only when the band is on or above the target (logic bench, case
 The reset testbench gave ``rst_n`` its low level as a declaration value, so
 Icarus raised no falling edge and no asynchronous reset acted. The testbench
 now drives ``rst_n`` from X to 0 at time zero (reset test).
+
+8.3 Drift case left no band at the top rate
+-------------------------------------------
+
+The loss-of-lock case drifted the ring 15% slow while locked at slow and
+4.0 GHz. No band reaches the rate after that drift, so the search ended in
+cal_fail, which is the specified outcome for an unreachable rate, and the
+case failed on the missing relock. The case now drifts the ring 15% fast, so
+a slower band takes over (logic bench, case ``drift_loss``, tt and slow plant
+cases of the loop model).
+
+8.4 Kept-band check finer than the counts
+-----------------------------------------
+
+At slow and 2.5 GHz the last pair counted 124 and 132, a tie that keeps the
+first band as specified, while the band curves at the final vctrl gave 122.9
+and 132.0 because vctrl was still settling from the preset during the first
+count. The check allowed one count between the kept band and the nearest one
+on the curves, less than the one count of resolution that each band of the
+pair has. It now allows two (logic bench, case ``power_up_slow_rate0``).

@@ -91,7 +91,8 @@ def check_kept_band(h, rate, band):
     h.log.info("%s: kept band %d, pair %s, nearest %d at %.3f V, curves %s", h.name, band,
                [(b, c, round(e, 1)) for _, b, c, e, _ in pair], best, vctrl,
                {b: round(c, 1) for b, c in reference.items()})
-    h.check(distance(reference[band]) <= distance(reference[best]) + 1.0,
+    # one count of resolution on each band of the pair
+    h.check(distance(reference[band]) <= distance(reference[best]) + 2.0,
             f"kept band {band}, the nearest on the curves is {best}")
 
 
@@ -334,9 +335,10 @@ async def drift_loss(dut):
     if await lock_at(h, rate) is not None:
         band = h.outputs()["band"]
         await hold_lock(h, 64)
-        # the ring drifts 15% slow, beyond what vctrl reaches at this band
+        # The ring drifts 15% fast, beyond what vctrl reaches at this band.
+        # A slow drift would leave no band at the top rate.
         mark = len(h.states_seen)
-        h.plant.frequency_scale = 0.85
+        h.plant.frequency_scale = 1.15
         taken = await h.until(lambda out: out["lock"] == 0, 2000)
         h.check(taken is not None, "lock held through a 15% drift")
         await h.cycles(2)
