@@ -96,9 +96,10 @@ def check_kept_band(h, rate, band):
             f"kept band {band}, the nearest on the curves is {best}")
 
 
-def check_released(h, out, rate):
+async def check_released(h, out, rate):
     h.check(out["preset"] == 0 and out["hold"] == 0, "preset or hold asserted in lock")
-    h.check(out["icode"] == constants.PUMP_TABLE[out["band"]], f"pump code {out['icode']} at band {out['band']}")
+    entry = await h.read(PUMP_TABLE + out["band"])
+    h.check(out["icode"] == entry, f"pump code {out['icode']} at band {out['band']}, table entry {entry}")
     h.check(out["mod"] == constants.MODULUS[rate] // 4 - 5, f"modulus code {out['mod']} at rate {rate}")
     h.check(out["cal_fail"] == 0, "cal_fail in lock")
 
@@ -115,7 +116,7 @@ def power_up_case(corner, rate):
             out = h.outputs()
             h.log.info("%s: lock after %d cycles (%.2f us) at band %d", h.name, taken,
                        taken * REF_PERIOD * 1e-6, out["band"])
-            check_released(h, out, rate)
+            await check_released(h, out, rate)
             status = await h.status()
             h.check(status["lock"] == 1 and status["state"] == LOCKED and status["loss_of_lock"] == 0,
                     f"status {status}")
@@ -254,7 +255,7 @@ async def rate_change(dut):
         h.check(states[:2] == [STARTUP, COARSE], f"states after the rate write {states}")
         if taken is not None:
             out = h.outputs()
-            check_released(h, out, 3)
+            await check_released(h, out, 3)
             check_kept_band(h, 3, out["band"])
             status = await h.status()
             h.check(status["loss_of_lock"] == 0, "a rate change set loss_of_lock")
@@ -276,7 +277,7 @@ async def power_down(dut):
         h.check(h.outputs()["state"] == POWER_DOWN, "left power-down on its own")
         taken = await lock_at(h, 1)
         if taken is not None:
-            check_released(h, h.outputs(), 1)
+            await check_released(h, h.outputs(), 1)
             h.check(h.outputs()["band"] == band, f"band {h.outputs()['band']} after power-down, {band} before")
             status = await h.status()
             h.check(status["loss_of_lock"] == 0, "power-down set loss_of_lock")
@@ -396,6 +397,7 @@ async def registers_from_reset(dut):
     h.check(int(dut.u_fb_sync.d.value) == 0, "fb_div4 counted in power-down")
     h.check(await h.read(CTRL) == 0x01, "ctrl after reset")
 
+    entry = await h.read(PUMP_TABLE + 5)
     h.write(PUMP_TABLE + 5, 11)
     h.write(BAND_OVERRIDE, 9)
     h.write(CTRL, ctrl_word(pd=1, rate=2))
@@ -404,7 +406,7 @@ async def registers_from_reset(dut):
     h.check(await h.read(BAND_OVERRIDE) == 9, "band_override write in power-down")
     h.check(await h.read(CTRL) == ctrl_word(pd=1, rate=2), "ctrl write in power-down")
     h.check(h.outputs()["state"] == POWER_DOWN, "a rate write left power-down")
-    h.write(PUMP_TABLE + 5, constants.PUMP_TABLE[5])
+    h.write(PUMP_TABLE + 5, entry)
 
     # the write of pd 0 starts the IP
     h.write(CTRL, ctrl_word(pd=0, rate=2))

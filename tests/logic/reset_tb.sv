@@ -109,7 +109,7 @@ module reset_tb;
     read_register(5'h02, 8'h00);
     read_register(5'h03, 8'h00);
     for (int i = 0; i < 16; i++)
-      read_register(5'h10 + 5'(i), 8'h08);
+      read_register(5'h10 + 5'(i), {4'd0, rotor_pkg::PUMP_TABLE[4*i +: 4]});
 
     $display("unknown_outputs = %0d", unknown);
     $display("reset_failures = %0d", failures);
