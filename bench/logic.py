@@ -119,7 +119,7 @@ def cocotb_cases(folder, sources, cases, only):
 # ------------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Control logic cases and reset test in Icarus")
     parser.add_argument("--cases", default=os.environ.get("ROTOR_CASES", str(ROOT / "tests" / "cases")),
                         help="folder of the plant_{tt,slow,fast}.json parameters")
     parser.add_argument("--only", nargs="*", help="run these cases alone")

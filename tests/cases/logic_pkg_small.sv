@@ -1,3 +1,7 @@
+// =============================================================================
+// logic_pkg_small.sv              Known values for the package reader
+// =============================================================================
+
 package small_pkg;
   localparam int         STARTUP_CYCLES = 64;  // start-up
   localparam real        F_REF          = 125.0e6;

@@ -5,7 +5,7 @@
 import cocotb
 
 from rotor import constants
-from harness import (ACQUIRE, BAND, BAND_OVERRIDE, COARSE, CTRL, FAILED, FINE, LOCKED, POWER_DOWN,
+from harness import (BAND, BAND_OVERRIDE, COARSE, CTRL, FAILED, FINE, LOCKED, POWER_DOWN,
                      PUMP_TABLE, REF_PERIOD, STARTUP, STATUS, Harness, ctrl_word)
 
 CORNERS = ("tt", "slow", "fast")
@@ -145,7 +145,7 @@ async def unreachable(dut, name, rate, end_band, margin):
     h.plant.frequency_scale = reference[end_band] / constants.FINE_TARGET * margin
     h.write(CTRL, ctrl_word(pd=0, rate=rate))
     taken = await h.until(lambda out: failed(out) or locked(out), LOCK_LIMIT)
-    h.check(taken is not None and h.last_outputs is not None, "neither cal_fail nor lock")
+    h.check(taken is not None, "neither cal_fail nor lock")
     out = h.outputs()
     h.check(out["cal_fail"] == 1 and out["lock"] == 0, f"cal_fail {out['cal_fail']}, lock {out['lock']}")
     h.check(out["band"] == end_band, f"ended at band {out['band']}")
