@@ -21,7 +21,7 @@ Detector, charge pump and loop filter with the ring's gain at 3.5 GHz
 .param vhold   = 0.57
 .param rhold   = 1m
 .param pre     = 0
-.param tfirst  = 20n
+.param tfirst  = 4n
 .param ring_on = 0
 .param vtune   = 0.6
 .param code    = 8
@@ -30,14 +30,15 @@ Detector, charge pump and loop filter with the ring's gain at 3.5 GHz
 .param bit2    = {floor(code/4) - 2*floor(code/8)}
 .param bit3    = {floor(code/8)}
 
-* fb offset of each reference cycle, positive when fb lags
-.param off0 = 0
-.param off1 = -60p
-.param off2 = -20p
-.param off3 = 20p
-.param off4 = 60p
-.param off5 = -2n
-.param off6 = 2n
+* fb offset of each reference cycle, positive when fb lags. The static runs
+* use cycles 0 to 3 and stop there.
+.param off0 = -50p
+.param off1 = 50p
+.param off2 = -2n
+.param off3 = 2n
+.param off4 = 0
+.param off5 = 0
+.param off6 = 0
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -63,27 +64,29 @@ Xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u
 * Reference and feedback clocks
 * ------------------------------------------------------------------------------
 * 50 ohm sources with 200 ps edges into kit inverters, as the receiver and the
-* TSPC divider would present them
+* TSPC divider would present them. Both clocks stay high for 5.7 ns, so a
+* static run can stop before the falling edges of its last cycle.
 
 .param tr = 200p
 .param tp = 8n
-Vref  ref_src 0 pulse 0 {vdd} {tfirst-tr/2} {tr} {tr} {tp/2-tr} {tp}
+.param th = 5.7n
+Vref  ref_src 0 pulse 0 {vdd} {tfirst-tr/2} {tr} {tr} {th-tr} {tp}
 Vfb   fb_src  0 pwl
 + 0                          0
 + {tfirst+0*tp+off0-tr/2}    0      {tfirst+0*tp+off0+tr/2}    {vdd}
-+ {tfirst+0*tp+off0+3.9n}    {vdd}  {tfirst+0*tp+off0+4.1n}   0
++ {tfirst+0*tp+off0+5.6n}    {vdd}  {tfirst+0*tp+off0+5.8n}   0
 + {tfirst+1*tp+off1-tr/2}    0      {tfirst+1*tp+off1+tr/2}    {vdd}
-+ {tfirst+1*tp+off1+3.9n}    {vdd}  {tfirst+1*tp+off1+4.1n}   0
++ {tfirst+1*tp+off1+5.6n}    {vdd}  {tfirst+1*tp+off1+5.8n}   0
 + {tfirst+2*tp+off2-tr/2}    0      {tfirst+2*tp+off2+tr/2}    {vdd}
-+ {tfirst+2*tp+off2+3.9n}    {vdd}  {tfirst+2*tp+off2+4.1n}   0
++ {tfirst+2*tp+off2+5.6n}    {vdd}  {tfirst+2*tp+off2+5.8n}   0
 + {tfirst+3*tp+off3-tr/2}    0      {tfirst+3*tp+off3+tr/2}    {vdd}
-+ {tfirst+3*tp+off3+3.9n}    {vdd}  {tfirst+3*tp+off3+4.1n}   0
++ {tfirst+3*tp+off3+5.6n}    {vdd}  {tfirst+3*tp+off3+5.8n}   0
 + {tfirst+4*tp+off4-tr/2}    0      {tfirst+4*tp+off4+tr/2}    {vdd}
-+ {tfirst+4*tp+off4+3.9n}    {vdd}  {tfirst+4*tp+off4+4.1n}   0
++ {tfirst+4*tp+off4+5.6n}    {vdd}  {tfirst+4*tp+off4+5.8n}   0
 + {tfirst+5*tp+off5-tr/2}    0      {tfirst+5*tp+off5+tr/2}    {vdd}
-+ {tfirst+5*tp+off5+3.9n}    {vdd}  {tfirst+5*tp+off5+4.1n}   0
++ {tfirst+5*tp+off5+5.6n}    {vdd}  {tfirst+5*tp+off5+5.8n}   0
 + {tfirst+6*tp+off6-tr/2}    0      {tfirst+6*tp+off6+tr/2}    {vdd}
-+ {tfirst+6*tp+off6+3.9n}    {vdd}  {tfirst+6*tp+off6+4.1n}   0
++ {tfirst+6*tp+off6+5.6n}    {vdd}  {tfirst+6*tp+off6+5.8n}   0
 
 Rref  ref_src ref_in 50
 Rfb   fb_src  fb_in  50
@@ -167,7 +170,8 @@ Eod   ring_diff 0 o1p o1n 1
 * Mismatch probe
 * ------------------------------------------------------------------------------
 * Twin transistors draw the same current only in a nominal run. Sample
-* runs feed just the static phase error, so they skip the gain and ripple runs.
+* runs feed just the static figures, so they skip the power-up, gain and ripple
+* runs.
 
 Vtw   twin_g 0 0.6
 Vtwa  twin_a 0 0.6
@@ -187,26 +191,37 @@ Ikick o1p 0 pwl 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* 1. power-up with the clocks quiet, bias current read at 500 ns
-* 2. static: vctrl held at 0.30, 0.57 and 0.84 V, seven reference cycles,
-*    each with its own fb offset
+* 1. static: vctrl held at 0.57, 0.30 and 0.84 V, four reference cycles each;
+*    the operating point of the first tells a mismatch sample from the
+*    nominal run
+* 2. power-up with the clocks quiet, bias current read at 500 ns
 * 3. ripple: out on the filter from the preset at vdd/2, fb at the static
-*    offset found in run 2, first edge 94 ns after the preset is released
+*    offset found in run 1, first edge 94 ns after the preset is released
 * 4. gain: band nearest 3.5 GHz at vctrl = vdd/2, slope over +-30 mV
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* ---- power-up ----------------------------------------------------------------
+* ---- static runs -------------------------------------------------------------
+* Cycle k spans tfirst + k*8 ns - 2.5 ns to + 5.5 ns. Cycles 0 and 1 carry
+* -50 and +50 ps, and the line through their charges gives the static phase
+* error. Cycles 2 and 3 hold one pump on alone for 2 ns. A mismatch sample
+* runs those two cycles at 0.57 V only, to save time.
 
-alterparam ramp = 0
-alterparam tfirst = 10u
-reset
-tran 1n 500n 0 10n
-wrdata startup.txt i(vib) v(vdd) v(xbias.pb) v(xbias.nb) v(xpump.rx) v(xpump.rep)
-let vmid = vecmax(v(vdd)) / 2
+tran 0.1n 33.5n 0 0.5n
+wrdata static_0.57.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
+let qa = 0
+let qb = 0
+meas tran qa integ i(vhold) from=1.5n to=9.5n
+meas tran qb integ i(vhold) from=9.5n to=17.5n
+let off57 = -50p - qa * 100p / (qb - qa)
+set off57 = "$&off57"
+
+let vmid = v(vdd)[0] / 2
 set vmid = "$&vmid"
+let ibias = i(vib)[0]
+echo "bias_a $&ibias" > bias_op.txt
 let twin = abs(i(vtwa)[0] - i(vtwb)[0])
 let sample = 0
 if twin > 1e-15
@@ -214,43 +229,37 @@ if twin > 1e-15
 end
 set sample = "$&sample"
 echo "sample $sample" > run_kind.txt
-
-* ---- static runs -------------------------------------------------------------
-* Cycle k spans tfirst + k*8 ns - 2.5 ns to + 5.5 ns. Cycles 1 to 4 carry the
-* offsets -60, -20, 20 and 60 ps, and a line through their charges gives the
-* offset used in the ripple run. The figures come from the post script.
-
-alterparam ramp = 1
-alterparam tfirst = 20n
+let tstop = 33.5n
+if $sample = 1
+  let tstop = 17.5n
+end
+set tstop = "$&tstop"
 
 alterparam vhold = 0.30
 reset
-tran 0.1n 76n 0 0.5n
+tran 0.1n $tstop 0 0.5n
 wrdata static_0.30.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
-
-alterparam vhold = 0.57
-reset
-tran 0.1n 76n 0 0.5n
-wrdata static_0.57.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
-meas tran qa integ i(vhold) from=25.5n to=33.5n
-meas tran qb integ i(vhold) from=33.5n to=41.5n
-meas tran qc integ i(vhold) from=41.5n to=49.5n
-meas tran qd integ i(vhold) from=49.5n to=57.5n
-let off57 = -((qa + qb + qc + qd) / 4) / ((-60*qa - 20*qb + 20*qc + 60*qd) / 8000) * 1e-12
-set off57 = "$&off57"
 
 alterparam vhold = 0.84
 reset
-tran 0.1n 76n 0 0.5n
+tran 0.1n $tstop 0 0.5n
 wrdata static_0.84.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
-meas tran qa integ i(vhold) from=25.5n to=33.5n
-meas tran qb integ i(vhold) from=33.5n to=41.5n
-meas tran qc integ i(vhold) from=41.5n to=49.5n
-meas tran qd integ i(vhold) from=49.5n to=57.5n
-let off84 = -((qa + qb + qc + qd) / 4) / ((-60*qa - 20*qb + 20*qc + 60*qd) / 8000) * 1e-12
+let qa = 0
+let qb = 0
+meas tran qa integ i(vhold) from=1.5n to=9.5n
+meas tran qb integ i(vhold) from=9.5n to=17.5n
+let off84 = -50p - qa * 100p / (qb - qa)
 set off84 = "$&off84"
 
+* ---- power-up ----------------------------------------------------------------
+
 if $sample = 0
+  alterparam ramp = 0
+  alterparam tfirst = 10u
+  reset
+  tran 1n 500n 0 10n
+  wrdata startup.txt i(vib) v(vdd) v(xbias.pb) v(xbias.nb) v(xpump.rx) v(xpump.rep)
+  alterparam ramp = 1
 
 * ---- ripple run --------------------------------------------------------------
 * The offset is clipped to 1 ns so that a broken pump still gives a run to

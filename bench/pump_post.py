@@ -15,17 +15,20 @@ from rotor import measure  # noqa: E402
 # Bench constants
 # ------------------------------------------------------------------------------
 
-F_REF      = 125e6
-T_REF      = 1.0 / F_REF
-T_FIRST    = 20e-9
-T_RIPPLE   = 100e-9
-OFFSETS    = np.array([0.0, -60e-12, -20e-12, 20e-12, 60e-12, -2e-9, 2e-9])
-SMALL      = [1, 2, 3, 4]
-VHOLDS     = ["0.30", "0.57", "0.84"]
-RIPPLE_CYC = (3, 7)
-GAIN_STEP  = 0.06
-SKIP_RING  = 1.5e-9
-T_STARTUP  = 500e-9
+F_REF       = 125e6
+T_REF       = 1.0 / F_REF
+T_FIRST     = 4e-9
+T_RIPPLE    = 100e-9
+OFFSETS     = np.array([-50e-12, 50e-12, -2e-9, 2e-9])
+SMALL       = [0, 1]
+DOWN_ALONE  = 2
+UP_ALONE    = 3
+VHOLDS      = ["0.30", "0.57", "0.84"]
+FULL_SAMPLE = "0.57"
+RIPPLE_CYC  = (3, 7)
+GAIN_STEP   = 0.06
+SKIP_RING   = 1.5e-9
+T_STARTUP   = 500e-9
 
 STATIC_VECTORS = ["i_out", "up", "dn", "upb", "dnb", "in_window", "vdd",
                   "psrc", "nsrc", "rep", "rx", "vbp"]
@@ -96,55 +99,77 @@ def read_keys(path):
 # Static runs
 # ------------------------------------------------------------------------------
 
-def static_figures(run):
+def line_zero(offsets, charges):
+    # Offset where the line through two (offset, charge) points crosses zero.
+    # It may lie outside the pair, because a sample can sit past +-50 ps.
+    (x0, x1), (q0, q1) = offsets, charges
+    if not all(np.isfinite([x0, x1, q0, q1])) or x1 == x0:
+        fail(f"static points unusable (offsets {x0:.3g}, {x1:.3g} s)")
+    gain = (q1 - q0) / (x1 - x0)
+    if gain <= 0:
+        fail(f"net charge does not grow as fb lags ({q0:.3g} to {q1:.3g} C)")
+    return x0 - q0 / gain, gain
+
+
+def pulse_currents(t, i_out):
+    # one pump alone, read well inside the 2 ns pulses
+    dn_at = T_FIRST + DOWN_ALONE * T_REF
+    up_at = T_FIRST + UP_ALONE * T_REF
+    i_dn = -window_charge(t, i_out, dn_at - 1.2e-9, dn_at - 0.2e-9) / 1e-9
+    i_up = window_charge(t, i_out, up_at + 0.8e-9, up_at + 1.8e-9) / 1e-9
+    return i_up, i_dn
+
+
+def static_figures(run, sample=False):
     errors, mismatch, pulses, dead = [], [], [], []
     window_ok = 1
     span = 0.0
+    reference = None
 
-    for vh in VHOLDS:
+    # 0.57 V first, because a sample has its one-sided cycles only there
+    for vh in sorted(VHOLDS, key=lambda v: v != FULL_SAMPLE):
         data = measure.read_wrdata(run / f"static_{vh}.txt", STATIC_VECTORS)
         t = data["t"]
         level = float(np.max(data["vdd"])) / 2
+        cycles = len(OFFSETS) if not sample or vh == FULL_SAMPLE else len(SMALL)
+        if t[-1] < cycle_start(cycles) - 0.05e-9:
+            fail(f"static_{vh}.txt ends at {t[-1]:.4g} s, before cycle {cycles - 1} does")
         charge = np.array([window_charge(t, data["i_out"], cycle_start(k), cycle_start(k) + T_REF)
-                           for k in range(len(OFFSETS))])
+                           for k in range(cycles)])
 
-        error = measure.static_phase_error(OFFSETS[1:], charge[1:])
+        error, gain = line_zero(OFFSETS[SMALL], charge[SMALL])
         errors.append(error)
-
-        # one pump alone, read well inside the 2 ns pulses
-        up_at = T_FIRST + 6 * T_REF
-        dn_at = T_FIRST + 5 * T_REF
-        i_up = window_charge(t, data["i_out"], up_at + 0.8e-9, up_at + 1.8e-9) / 1e-9
-        i_dn = -window_charge(t, data["i_out"], dn_at - 1.2e-9, dn_at - 0.2e-9) / 1e-9
-        if i_up <= 0 or i_dn <= 0:
-            fail(f"vctrl {vh} V: pump current has the wrong sign (up {i_up:.3g}, down {i_dn:.3g} A)")
         tag = vh.replace(".", "p")
-        show(f"i_up_ua_{tag}", i_up * 1e6)
-        show(f"i_dn_ua_{tag}", i_dn * 1e6)
+
+        if cycles == len(OFFSETS):
+            i_up, i_dn = pulse_currents(t, data["i_out"])
+            if i_up <= 0 or i_dn <= 0:
+                fail(f"vctrl {vh} V: pump current has the wrong sign (up {i_up:.3g}, down {i_dn:.3g} A)")
+            difference = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100
+            show(f"i_up_ua_{tag}", i_up * 1e6)
+            show(f"i_dn_ua_{tag}", i_dn * 1e6)
+            show(f"mismatch_pct_{tag}", difference)
+            mismatch.append(difference)
+            reference = 0.5 * (i_up + i_dn)
         show(f"static_error_ps_{tag}", error * 1e12)
-        mismatch.append(abs(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100)
 
         pulses.append(overlap(t, data["up"], data["dn"], level, cycle_start(0), cycle_start(1)))
 
-        # dead zone: an interval whose gain falls below half the pump current
-        small = OFFSETS[SMALL]
-        gains = np.diff(charge[SMALL]) / np.diff(small)
-        weak = np.flatnonzero(gains < 0.25 * (i_up + i_dn))
-        dead.append(0.0 if weak.size == 0 else float(small[weak[-1] + 1] - small[weak[0]]))
+        # dead zone: the small-offset pair gains less than half the pump current
+        dead.append(float(np.ptp(OFFSETS[SMALL])) if gain < 0.5 * reference else 0.0)
 
         # in_window read just before the next cycle
-        for k in range(1, len(OFFSETS)):
-            sample = float(np.interp(cycle_start(k) + T_REF - 0.5e-9, t, data["in_window"]))
+        for k in range(cycles):
+            sample_at = float(np.interp(cycle_start(k) + T_REF - 0.5e-9, t, data["in_window"]))
             expected = abs(OFFSETS[k]) < 0.3e-9
-            if (sample > level) != expected:
+            if (sample_at > level) != expected:
                 window_ok = 0
 
         span = max(span, rail_stress(data, ["up", "dn", "upb", "dnb", "in_window", "vdd",
                                           "psrc", "nsrc", "rep", "rx", "vbp"]))
 
-    worst = max(errors, key=abs)
-    show("static_phase_error_ps", abs(worst) * 1e12)
-    show("mismatch_max_pct", max(mismatch))
+    show("static_phase_error_ps", max(abs(e) for e in errors) * 1e12)
+    show("mismatch_max_pct", max(abs(m) for m in mismatch))
     show("reset_pulse_ps", max(pulses) * 1e12)
     show("dead_zone_ps", max(dead) * 1e12)
     show("window_ok", window_ok)
@@ -224,9 +249,16 @@ def ripple_figures(run, kvco):
 # Bias start-up
 # ------------------------------------------------------------------------------
 
-def startup_figures(run):
-    data = measure.read_wrdata(run / "startup.txt", ["i_bias", "vdd", "pb", "nb", "rx", "rep"])
-    current = float(np.interp(T_STARTUP, data["t"], data["i_bias"]))
+def startup_figures(run, sample):
+    # A sample run skips the power-up and reads the bias at its operating point.
+    if sample:
+        keys = read_keys(run / "bias_op.txt")
+        if "bias_a" not in keys:
+            fail(f"{run / 'bias_op.txt'}: no bias_a line")
+        current = keys["bias_a"]
+    else:
+        data = measure.read_wrdata(run / "startup.txt", ["i_bias", "vdd", "pb", "nb", "rx", "rep"])
+        current = float(np.interp(T_STARTUP, data["t"], data["i_bias"]))
     show("bias_ua", current * 1e6)
     show("bias_ok", 1 if 16e-6 <= current <= 24e-6 else 0)
 
@@ -237,12 +269,12 @@ def main():
         fail("SIGNOFF_DIR is not set")
     run = Path(folder)
 
-    # mismatch samples run the power-up and static runs alone
+    # mismatch samples run the operating point and static runs alone
     sample = read_keys(run / "run_kind.txt")["sample"] == 1
 
     try:
-        startup_figures(run)
-        span = static_figures(run)
+        startup_figures(run, sample)
+        span = static_figures(run, sample)
         if not sample:
             kvco, cb_margin, mos_ring = gain_figures(run)
             span = max(span, ripple_figures(run, kvco), mos_ring)

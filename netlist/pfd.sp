@@ -13,12 +13,14 @@ XFd qd  qdn fb_clk  vdd rstb vdd vss sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Reset path
 * ------------------------------------------------------------------------------
-* The delay cell keeps both pumps fully on together for 0.3 to 0.6 ns, so
-* neither current source is ever half-on at small phase errors.
+* A plain buffer in the reset path keeps both pumps fully on together for
+* 0.26 to 0.49 ns, so neither source is half-on at small phase errors. The
+* delay cell it replaces gave 0.3 to 0.6 ns, which only lengthened the time
+* in which the up and down currents can differ.
 * hold keeps both flip-flops reset, so a detector that wakes with dn set
 * can't drain the filter before the first reference edge
 XNr rstn qu  qd  hold vdd vss sg13g2_a21oi_1
-XDr rstb rstn vdd vss sg13g2_dlygate4sd1_1
+XDr rstb rstn vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Output drivers

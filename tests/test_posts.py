@@ -334,9 +334,26 @@ def test_pump_window_charge_of_pulse():
 
 
 def test_pump_cycle_start():
-    assert pump.cycle_start(0) == pytest.approx(17.5e-9)
-    assert pump.cycle_start(2) == pytest.approx(33.5e-9)
+    assert pump.cycle_start(0) == pytest.approx(1.5e-9)
+    assert pump.cycle_start(2) == pytest.approx(17.5e-9)
     assert pump.cycle_start(1, 100e-9) == pytest.approx(105.5e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pump_line_zero_inside_and_beyond_pair(order):
+    # 30 uA of gain: the zero at +20 ps lies inside the pair, at -80 ps beyond it
+    offsets = np.array([-50e-12, 50e-12])
+    for zero in (20e-12, -80e-12):
+        charges = 30e-6 * (offsets - zero)
+        found, gain = pump.line_zero(offsets[list(order)], charges[list(order)])
+        assert found == pytest.approx(zero, abs=1e-16)
+        assert gain == pytest.approx(30e-6)
+
+
+@pytest.mark.parametrize("charges", [(1e-15, 1e-15), (1e-15, -1e-15), (0.0, float("nan"))])
+def test_pump_line_zero_without_gain_exits(charges):
+    with pytest.raises(SystemExit):
+        pump.line_zero(np.array([-50e-12, 50e-12]), np.array(charges))
 
 
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
@@ -475,6 +492,8 @@ def test_pump_static_figures_known_offset(tmp_path, capsys, first, second):
     assert values["static_phase_error_ps"] == pytest.approx(25.0, abs=0.01)
     assert values["i_up_ua_0p30"] == pytest.approx(30.0, rel=1e-6)
     assert values["i_dn_ua_0p84"] == pytest.approx(33.0, rel=1e-6)
+    assert values["mismatch_pct_0p84"] == pytest.approx(-3.0 / 31.5 * 100, rel=1e-6)
+    assert values["mismatch_pct_0p57"] == pytest.approx(0.0, abs=1e-6)
     assert values["mismatch_max_pct"] == pytest.approx(3.0 / 31.5 * 100, rel=1e-6)
     assert values["reset_pulse_ps"] == pytest.approx(RESET * 1e12, abs=0.01)
     assert values["dead_zone_ps"] == 0.0
@@ -491,6 +510,43 @@ def test_pump_static_figures_reversed_pump_exits(tmp_path):
     with pytest.raises(SystemExit):
         static_run(tmp_path, [0.0, 0.0, 0.0], **{vh: {"i_up": -30e-6, "i_dn": -30e-6}
                                                  for vh in pump.VHOLDS})
+
+
+@pytest.mark.parametrize("i_up, i_dn", [(33e-6, 30e-6), (30e-6, 33e-6)])
+def test_pump_static_figures_mismatch_sign(tmp_path, capsys, i_up, i_dn):
+    static_run(tmp_path, [0.0, 0.0, 0.0], **{vh: {"i_up": i_up, "i_dn": i_dn} for vh in pump.VHOLDS})
+    values = figures(capsys.readouterr().out)
+    expected = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100
+    assert values["mismatch_pct_0p30"] == pytest.approx(expected, rel=1e-6)
+    assert values["mismatch_max_pct"] == pytest.approx(abs(expected), rel=1e-6)
+
+
+def test_pump_static_figures_sample_run(tmp_path, capsys):
+    # a sample has its one-sided cycles at 0.57 V only
+    for vh, skew in zip(pump.VHOLDS, [30e-12, -10e-12, 5e-12]):
+        write_static(tmp_path / f"static_{vh}.txt", skew)
+    for vh in ("0.30", "0.84"):
+        path = tmp_path / f"static_{vh}.txt"
+        rows = np.loadtxt(path)
+        np.savetxt(path, rows[rows[:, 0] <= pump.cycle_start(2)], fmt="%.12e")
+
+    pump.static_figures(tmp_path, sample=True)
+    values = figures(capsys.readouterr().out)
+    assert values["static_error_ps_0p30"] == pytest.approx(-30.0, abs=0.01)
+    assert values["static_phase_error_ps"] == pytest.approx(30.0, abs=0.01)
+    assert values["mismatch_pct_0p57"] == pytest.approx(0.0, abs=1e-6)
+    assert "i_up_ua_0p30" not in values
+    assert values["window_ok"] == 1
+
+
+def test_pump_static_figures_short_run_exits(tmp_path):
+    for vh in pump.VHOLDS:
+        write_static(tmp_path / f"static_{vh}.txt", 0.0)
+    path = tmp_path / "static_0.84.txt"
+    rows = np.loadtxt(path)
+    np.savetxt(path, rows[rows[:, 0] <= pump.cycle_start(2)], fmt="%.12e")
+    with pytest.raises(SystemExit):
+        pump.static_figures(tmp_path)
 
 
 def test_pump_static_figures_missing_file_raises(tmp_path):
@@ -532,10 +588,26 @@ def test_pump_startup_figures(tmp_path, capsys, current, ok):
     flat = np.ones(t.size)
     write_columns(tmp_path / "startup.txt", t,
                   [current * settle, VDD * flat, 0.6 * flat, 0.6 * flat, 0.6 * flat, 0.6 * flat])
-    pump.startup_figures(tmp_path)
+    pump.startup_figures(tmp_path, False)
     values = figures(capsys.readouterr().out)
     assert values["bias_ua"] == pytest.approx(current * 1e6)
     assert values["bias_ok"] == ok
+
+
+def test_pump_startup_figures_of_sample(tmp_path, capsys):
+    (tmp_path / "bias_op.txt").write_text((CASES / "post_pump_bias_op.txt").read_text())
+    pump.startup_figures(tmp_path, True)
+    values = figures(capsys.readouterr().out)
+    assert values["bias_ua"] == pytest.approx(19.3)
+    assert values["bias_ok"] == 1
+
+
+@pytest.mark.parametrize("name", ["post_pump_keys.txt", "post_pump_keys_garbled.txt", None])
+def test_pump_startup_figures_of_sample_bad_file_exits(tmp_path, name):
+    if name:
+        (tmp_path / "bias_op.txt").write_text((CASES / name).read_text())
+    with pytest.raises(SystemExit):
+        pump.startup_figures(tmp_path, True)
 
 
 # ------------------------------------------------------------------------------
