@@ -64,29 +64,35 @@ Xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u
 * Reference and feedback clocks
 * ------------------------------------------------------------------------------
 * 50 ohm sources with 200 ps edges into kit inverters, as the receiver and the
-* TSPC divider would present them. Both clocks stay high for 5.7 ns, so a
-* static run can stop before the falling edges of its last cycle.
+* TSPC divider would present them. The reference stays high for 5.7 ns and
+* fb for 3.9 ns, so a static run can stop before the falling edges of its
+* last cycle. A two-cycle run holds fb high longer in its second cycle (th1)
+* for the same reason. In a four-cycle run that fb must fall early, because
+* the window sampler's delay cells swallow a short low pulse before the
+* cycle with fb 2 ns ahead.
 
 .param tr = 200p
 .param tp = 8n
 .param th = 5.7n
+.param thf = 3.9n
+.param th1 = 3.9n
 Vref  ref_src 0 pulse 0 {vdd} {tfirst-tr/2} {tr} {tr} {th-tr} {tp}
 Vfb   fb_src  0 pwl
 + 0                          0
-+ {tfirst+0*tp+off0-tr/2}    0      {tfirst+0*tp+off0+tr/2}    {vdd}
-+ {tfirst+0*tp+off0+5.6n}    {vdd}  {tfirst+0*tp+off0+5.8n}   0
-+ {tfirst+1*tp+off1-tr/2}    0      {tfirst+1*tp+off1+tr/2}    {vdd}
-+ {tfirst+1*tp+off1+5.6n}    {vdd}  {tfirst+1*tp+off1+5.8n}   0
-+ {tfirst+2*tp+off2-tr/2}    0      {tfirst+2*tp+off2+tr/2}    {vdd}
-+ {tfirst+2*tp+off2+5.6n}    {vdd}  {tfirst+2*tp+off2+5.8n}   0
-+ {tfirst+3*tp+off3-tr/2}    0      {tfirst+3*tp+off3+tr/2}    {vdd}
-+ {tfirst+3*tp+off3+5.6n}    {vdd}  {tfirst+3*tp+off3+5.8n}   0
-+ {tfirst+4*tp+off4-tr/2}    0      {tfirst+4*tp+off4+tr/2}    {vdd}
-+ {tfirst+4*tp+off4+5.6n}    {vdd}  {tfirst+4*tp+off4+5.8n}   0
-+ {tfirst+5*tp+off5-tr/2}    0      {tfirst+5*tp+off5+tr/2}    {vdd}
-+ {tfirst+5*tp+off5+5.6n}    {vdd}  {tfirst+5*tp+off5+5.8n}   0
-+ {tfirst+6*tp+off6-tr/2}    0      {tfirst+6*tp+off6+tr/2}    {vdd}
-+ {tfirst+6*tp+off6+5.6n}    {vdd}  {tfirst+6*tp+off6+5.8n}   0
++ {tfirst+0*tp+off0-tr/2}         0      {tfirst+0*tp+off0+tr/2}         {vdd}
++ {tfirst+0*tp+off0+thf-0.1n}     {vdd}  {tfirst+0*tp+off0+thf+0.1n}     0
++ {tfirst+1*tp+off1-tr/2}         0      {tfirst+1*tp+off1+tr/2}         {vdd}
++ {tfirst+1*tp+off1+th1-0.1n}     {vdd}  {tfirst+1*tp+off1+th1+0.1n}     0
++ {tfirst+2*tp+off2-tr/2}         0      {tfirst+2*tp+off2+tr/2}         {vdd}
++ {tfirst+2*tp+off2+thf-0.1n}     {vdd}  {tfirst+2*tp+off2+thf+0.1n}     0
++ {tfirst+3*tp+off3-tr/2}         0      {tfirst+3*tp+off3+tr/2}         {vdd}
++ {tfirst+3*tp+off3+thf-0.1n}     {vdd}  {tfirst+3*tp+off3+thf+0.1n}     0
++ {tfirst+4*tp+off4-tr/2}         0      {tfirst+4*tp+off4+tr/2}         {vdd}
++ {tfirst+4*tp+off4+thf-0.1n}     {vdd}  {tfirst+4*tp+off4+thf+0.1n}     0
++ {tfirst+5*tp+off5-tr/2}         0      {tfirst+5*tp+off5+tr/2}         {vdd}
++ {tfirst+5*tp+off5+thf-0.1n}     {vdd}  {tfirst+5*tp+off5+thf+0.1n}     0
++ {tfirst+6*tp+off6-tr/2}         0      {tfirst+6*tp+off6+tr/2}         {vdd}
++ {tfirst+6*tp+off6+thf-0.1n}     {vdd}  {tfirst+6*tp+off6+thf+0.1n}     0
 
 Rref  ref_src ref_in 50
 Rfb   fb_src  fb_in  50
@@ -234,6 +240,10 @@ if $sample = 1
   let tstop = 17.5n
 end
 set tstop = "$&tstop"
+
+if $sample = 1
+  alterparam th1 = 5.7n
+end
 
 alterparam vhold = 0.30
 reset
