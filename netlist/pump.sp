@@ -7,17 +7,20 @@
 * ------------------------------------------------------------------------------
 * Current reference
 * ------------------------------------------------------------------------------
-* NMOS unit 2/2 and PMOS unit 4/2 carry 1.25 uA each in moderate inversion
-* (saturated at 0.1 V), long for output resistance and matching.
-XNi  ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* NMOS unit 0.5/2 and PMOS unit 2/2 carry 1.25 uA each, near gm/ID 9 and 10
+* at tt (mos_lv_tt.csv, scaled from L = 0.26 um). They are narrow because
+* the drain capacitance they put on psrc and nsrc turns the switches'
+* threshold mismatch into charge at every hand-over. Every mirror in the
+* pump uses the same units.
+XNi  ibias ibias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * PMOS diode fed with 20 uA, trimmed by the replica amplifier
-XNp  vbp   ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPp  vbp   vbp   vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=16 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNp  vbp   ibias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XPp  vbp   vbp   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * PMOS tail bias, 5 uA
-XNq  vbq   ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=4  ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPq  vbq   vbq   vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=4  ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNq  vbq   ibias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=4  ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XPq  vbq   vbq   vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4  ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ------------------------------------------------------------------------------
 * Code and preset logic
@@ -75,26 +78,27 @@ XHz3 gp3 en3  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u
 * Binary-weighted sources
 * ------------------------------------------------------------------------------
 * 3, 6, 12 and 24 units give 3.75, 7.5, 15 and 30 uA
-XSn0 nsrc gn0 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=3  ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XSn1 nsrc gn1 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6  ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XSn2 nsrc gn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=12 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XSn3 nsrc gn3 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=24 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XSn0 nsrc gn0 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=3  ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XSn1 nsrc gn1 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=6  ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XSn2 nsrc gn2 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=12 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XSn3 nsrc gn3 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=24 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
-XSp0 psrc gp0 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=3  ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XSp1 psrc gp1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=6  ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XSp2 psrc gp2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=12 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XSp3 psrc gp3 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=24 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XSp0 psrc gp0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=3  ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XSp1 psrc gp1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=6  ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XSp2 psrc gp2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=12 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XSp3 psrc gp3 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=24 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
 * Widths are set for equal net charge from the two pairs, not for speed. Gate
-* and channel charge of the PMOS pair lands on psrc at each handover and part
-* of it leaves through the dump side, more so at high vctrl, and a wider pair
-* reduces it. A wider NMOS pair pulls the error negative at low vctrl, so it
-* is kept at 1 um.
-XWpo out  upb psrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.2p pd=18.4u ps=24.8u
-XWpr rep  up  psrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.2p pd=18.4u ps=24.8u
+* and channel charge of the PMOS pair lands on psrc at each hand-over and part
+* of it leaves through the dump side, more so at high vctrl. With the narrow
+* sources an 8 um pair balances it, where 16 um pulled the error 55 ps
+* negative at fast and 0.84 V. A wider NMOS pair pulls the error negative at
+* low vctrl, so it is kept at 1 um.
+XWpo out  upb psrc vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
+XWpr rep  up  psrc vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
 XWno out  dn  nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XWnr rep  dnb nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
@@ -102,10 +106,10 @@ XWnr rep  dnb nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps
 * Replica branch
 * ------------------------------------------------------------------------------
 * the code-8 branch with its switches held on
-XRp  rps  vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=24 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XRsp rx   vss rps vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.2p pd=18.4u ps=24.8u
+XRp  rps  vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=24 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XRsp rx   vss rps vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
 XRsn rx   vdd rns vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XRn  rns  ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=24 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XRn  rns  ibias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=24 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * rx is the dominant pole of the replica loop, the resistor adds a zero near 4 MHz
 XCx  rxc  vss cap_cmim w=36.5u l=36.5u
@@ -121,12 +125,12 @@ XRx  rx   rxc vss rppd w=0.5u l=38u
 * Pairs run in weak inversion at 5 uA a side, 10 uA tails.
 XA1  ana  rx   atn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XA2  vbp  out  atn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XA3  atn  ibias  vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XA3  atn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=8 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XA4  ana  ana  vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
 XA5  vbp  ana  vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
 XB1  bpa  rx   btp btp sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
 XB2  bpb  out  btp btp sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
-XB3  btp  vbq  vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=8 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XB3  btp  vbq  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=8 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XB4  bpa  bpa  vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XB5  vbp  bpa  vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XB6  bpb  bpb  vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -139,18 +143,19 @@ XB9  vbp  bpc  vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17
 * ------------------------------------------------------------------------------
 * Unity-gain copy of out on rep, unfolded pairs with 20 uA tails. Pairs and
 * loads are 2 um long because psrc and nsrc step by the offset of rep from out
-* at every handover. Over 0.30 to 0.84 V at slow that offset runs from +13 to
-* -13 mV at 0.5 um and from +9 to -10 mV at 2 um.
+* at every hand-over. The loads are wide to keep the output mirrors saturated
+* at the ends of the range. Over 0.30 to 0.84 V at slow the offset runs from
+* +6 to -7 mV, against +8 to -10 mV with loads a third as wide.
 XD1  dna  out  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XD2  rep  rep  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
-XD3  dtn  ibias  vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XD4  dna  dna  vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
-XD5  rep  dna  vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XD3  dtn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XD4  dna  dna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+XD5  rep  dna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
 XE1  epa  out  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
 XE2  rep  rep  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
-XE3  etp  vbq  vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=16 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XE4  epa  epa  vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
-XE5  rep  epa  vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u
+XE3  etp  vbq  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XE4  epa  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+XE5  rep  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
 
 * rep holds the dumped charge of a one-sided pulse, 30 mV for 1 ns at 30 uA
 XCr  rep  vss cap_cmim w=26u l=26u
