@@ -314,3 +314,105 @@ checked yet (bench ``loop`` at fast).
 The settling run at slow swings from -218 ps to +427 ps before it settles in
 182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
 (bench ``loop`` at slow).
+
+8. Pump mismatch and static phase error
+=======================================
+
+8.1 Pulse-current spread is not set by the sources
+---------------------------------------------------
+
+The kit draws threshold mismatch of 3.9 mV (NMOS) and 2.2 mV (PMOS) over the
+square root of m·W·L in um², so the code-8 sources (96 and 192 um²) give a DC
+up-to-down mismatch of about 1.2% sigma, which moves the error by only 5 ps
+over a 0.5 ns reset. Mismatch was switched off block by block in scratch
+runs at fast and 0.84 V. With the steering switches held nominal, one sample
+moved from -9.7 to -43.3 ps against -38.4 ps nominal, and the out-side NMOS
+switch (1/0.13 um) alone accounted for 21 ps of that. The sources were
+later made narrow for another reason (section 8.7).
+
+8.2 Drain capacitance of the sources
+------------------------------------
+
+Removing only the drain junctions of every source in a scratch run at fast
+did not narrow the spread of three samples at 0.84 V (-24 to -59 ps against
+-10 to -50 ps before). The gate-drain overlap of the 2 um wide units stayed
+on nsrc, and the node still could not follow the switch's threshold within
+the 0.3 ns pulse, so the out switch alone set the current while it was on.
+
+8.3 Attempt: larger NMOS switch pair
+------------------------------------
+
+The NMOS out, dump and replica switches were made 4/0.26 um, with a 2/0.26 um
+dummy on out driven by dnb. The nominal error at fast and 0.30 V went from
+-33 to -134 ps, because the larger channel charge does not cancel at that
+end of the range, and the spread at 0.84 V did not shrink. The pair was
+returned to 1/0.13 um (scratch runs at fast).
+
+8.4 Attempt: NMOS switch pair in strong inversion
+-------------------------------------------------
+
+A 0.5/0.26 um pair keeps the same gate area at a higher overdrive, so its
+share of the current during the make-before-break overlap depends less on
+threshold mismatch. At fast and 0.84 V the charge between the -50 and +50 ps
+cycles rose by only 8.6 uA a second of offset instead of about 23 uA, and the
+line read -107 ps, so the pair was returned to 1/0.13 um (scratch runs at
+fast and slow).
+
+8.5 Attempt: longer dump-buffer loads
+-------------------------------------
+
+The dump buffer holds rep 8.7 mV above out at 0.30 V and 10.3 mV below it at
+0.84 V at slow, with the sources disabled as well, and the up source node
+follows rep at the high end. Its mirror loads were made 6 um long to cut the
+offset. At slow and 0.84 V the output mirror left saturation and the offset
+grew to 33.5 mV, so the loads were returned to 2 um (scratch DC runs).
+
+8.6 Attempt: buffered switch gates
+----------------------------------
+
+Kit buffers inside the pump (buf_4 on the PMOS gates, buf_1 on the NMOS
+gates) sharpened every switch edge. The switch widths had been set for charge
+balance with the detector's own edges, and the error went to +150 ps at slow
+and 0.84 V, while at fast and 0.84 V the charge fell as fb lagged. The
+buffers were removed (scratch runs at slow and fast).
+
+8.7 Narrow mirror units
+-----------------------
+
+Every NMOS mirror unit of the pump went from 2/2 to 0.5/2 um and every PMOS
+unit from 4/2 to 2/2 um, which cuts the drain and overlap capacitance on
+nsrc and psrc to about a quarter and a half. The node now follows the
+switch's threshold within the pulse, and the spread of three samples at
+fast and 0.84 V fell from 21 to 6 ps in scratch runs. The PMOS steering pair
+was narrowed from 16 to 8 um to restore the charge balance, and the
+dump-buffer loads were made three times wider (section 8.5). Over 20
+samples the error now reaches 45.0 ps at tt and 70.2 ps at slow, against
+70.5 and 95.2 ps before, and the nominal error at slow is still 44.9 ps at
+0.57 V against 25 ps (bench ``pump --samples 20`` at tt and slow).
+
+8.8 Shorter reset pulse
+-----------------------
+
+The reset delay cell was replaced by a plain buffer. The overlap of the two
+pumps fell from 0.59 to 0.49 ns at slow and from 0.30 to 0.25 ns at fast,
+while the nominal error moved by less than 9 ps at every corner and vctrl
+point. This confirms that the pulse-current mismatch times the pulse width
+is a minor term, and the buffer is kept.
+
+8.9 Integration tolerance
+-------------------------
+
+With trtol of 2 or 3 the static phase error at slow moved by up to 19 ps,
+and with 0.5 by less than 3 ps, so the pump bench keeps trtol=1. This sets
+its time a cycle, and the bench saves time by running fewer cycles instead
+(bench ``pump``).
+
+8.10 Window sampler missed a short low pulse
+--------------------------------------------
+
+To let a static run stop before its last falling edges, fb was first held
+high for 5.7 ns. fb was then low for only 0.25 ns before the cycle in which
+it leads by 2 ns, the sampler's delay cells did not pass that pulse, and
+window_ok read 0 at slow. fb now stays high for 3.9 ns, and only in the
+second cycle of a two-cycle run is it held for 5.7 ns (bench ``pump`` at
+slow).

@@ -14,7 +14,7 @@ XFd qd  qdn fb_clk  vdd rstb vdd vss sg13g2_dfrbp_1
 * Reset path
 * ------------------------------------------------------------------------------
 * A plain buffer in the reset path keeps both pumps fully on together for
-* 0.26 to 0.49 ns, so neither source is half-on at small phase errors. The
+* 0.25 to 0.5 ns, so neither source is half-on at small phase errors. The
 * delay cell it replaces gave 0.3 to 0.6 ns, which only lengthened the time
 * in which the up and down currents can differ.
 * hold keeps both flip-flops reset, so a detector that wakes with dn set
