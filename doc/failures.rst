@@ -416,3 +416,16 @@ it leads by 2 ns, the sampler's delay cells did not pass that pulse, and
 window_ok read 0 at slow. fb now stays high for 3.9 ns, and only in the
 second cycle of a two-cycle run is it held for 5.7 ns (bench ``pump`` at
 slow).
+
+8.11 Bench time over its share of CI
+------------------------------------
+
+The pump bench with 20 samples at each corner must fit in 35 CPU minutes.
+A sample run now skips the power-up and the gain and ripple runs, runs two
+cycles at 0.30 and 0.84 V and four at 0.57 V, and stops before the last
+falling clock edges. One sample run took 31 s of CPU on a quiet machine and
+42 to 46 s while the machine was loaded, and the nominal run at tt took
+208 s loaded. Through signoff, under load, the three corners took 19.8,
+19.9 and 20.8 CPU minutes (60.5 in all, against 84 before). The target is
+not met. Each cycle costs about 150 time points at 20 ms, and looser
+integration moved the error (section 8.9).
