@@ -197,10 +197,11 @@ Ikick o1p 0 pwl 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* 1. static: vctrl held at 0.57, 0.30 and 0.84 V, four reference cycles each;
-*    the operating point of the first tells a mismatch sample from the
-*    nominal run
-* 2. power-up with the clocks quiet, bias current read at 500 ns
+* 1. static: vctrl held at 0.57, 0.30 and 0.84 V, four reference cycles each
+*    (two at 0.30 and 0.84 V in a mismatch sample); the operating point of
+*    the first tells a sample from the nominal run
+* 2. power-up with the clocks quiet, bias current read at 500 ns (runs 2 to
+*    4 are left out of a sample)
 * 3. ripple: out on the filter from the preset at vdd/2, fb at the static
 *    offset found in run 1, first edge 94 ns after the preset is released
 * 4. gain: band nearest 3.5 GHz at vctrl = vdd/2, slope over +-30 mV
