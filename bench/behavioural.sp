@@ -5,6 +5,7 @@ Behavioural ring and divider check
 
 .include netlist/behavioural/ring.sp
 .include netlist/behavioural/dividers.sp
+.include netlist/behavioural/clock.sp
 
 * supplies and control
 Vcc     vcc    0    {vcc}
@@ -27,6 +28,7 @@ Cfb     fb_clk 0    10f
 set num_threads=1
 
 * divide by 32 at 0.57 V
+* A 200 ps linear fb edge reads 160 ps from 10 to 90%.
 tran 2p 80n 0 5p
 let diff = v(o3p) - v(o3n)
 let mid  = v(vdd)[0] * 0.5

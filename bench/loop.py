@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 from rotor import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -26,14 +27,19 @@ MOD         = (0, 1)              # mod0, mod1
 F_TARGET    = F_REF * N_DIV
 PUMP_CODE   = 8
 STEP_ERROR  = 200e-12             # reference lags feedback at the first edge
-RUN_TIME    = 0.6e-6
+SETTLING_TIME = 1.2e-6            # leaves the slow pole of the zero settled
+FULL_TIME   = 0.6e-6
 STEPS_CYCLE = 50
 LOCK_CYCLES = 32
 LOCK_WINDOW = 50e-12
 SETTLE_BAND = 20e-12              # settled when within this of the final error
-REF_EDGE    = 200e-12
+REF_EDGE    = 200e-12             # 0 to 100%, on both detector inputs
+HOLD_EDGE   = 50e-12
 SEARCH_TOL  = 0.002               # relative frequency error of the vctrl search
 SHORT_CYCLES = 10                 # transistor run of the two-run form
+LEAD_EDGES  = 3                   # fb edges under hold, two whole periods
+LEAD_LIMIT  = 60e-9               # the lead-in must end before this
+START_LIMIT = 2e-3                # vctrl at the first reference edge
 
 # The whole transistor run takes about 45 CPU minutes at tt, over the 30 that
 # a corner may take, so every corner takes the two-run form: a settling run
@@ -102,8 +108,14 @@ def sources(vdd, band, preset=0):
     for index, bit in enumerate(bits(band, 4)):
         lines.append(f"vb{index} b{index} 0 {bit * vdd}")
     lines += [f"vmod0 mod0 0 {MOD[0] * vdd}", f"vmod1 mod1 0 {MOD[1] * vdd}",
-              f"vpreset preset 0 {preset * vdd}", "vhold hold 0 0", "vpd pd 0 0", "vbypass bypass 0 0"]
+              f"vpreset preset 0 {preset * vdd}", "vpd pd 0 0", "vbypass bypass 0 0"]
     return "\n".join(lines)
+
+
+def hold_drive(vdd, release):
+    """hold high until release, then low; vrelease can be altered while a transient is paused."""
+    return (f"vrelease release 0 {release:.6e}\n"
+            f"bhold hold 0 V = {vdd} * max(0, min(1, 0.5 + (v(release) - time) / {HOLD_EDGE:.3e}))")
 
 
 # ------------------------------------------------------------------------------
@@ -187,25 +199,52 @@ def search(env):
 
 
 # ------------------------------------------------------------------------------
-# Closed loop
+# Closed loop decks
 # ------------------------------------------------------------------------------
 
-def loop_deck(env, band, vctrl, ref_delay, stop, tag):
+BEHAVIOURAL = ROOT / "netlist" / "behavioural"
+WAVES = ["ref_clk", "fb_clk", "vctrl", "i_vdd", "i_vcc", "probe_in", "probe_clk", "in_window"]
+
+
+def loop_deck(env, band, vctrl, cycles, tag):
+    """Whole transistor loop, held through the lead-in, then the reference placed on the next fb edge."""
     step = 1 / (F_TARGET * STEPS_CYCLE)
     period = 1 / F_REF
     vdd = env["vdd"]
-    if ref_delay is None:
-        reference = "vref refsrc 0 0"
-    else:
-        reference = (f"vref refsrc 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-                     f"{period / 2 - REF_EDGE:.6e} {period:.6e})")
+    half = vdd / 2
+
+    # The run pauses on each rising fb edge of the lead-in. After the last one
+    # the next fb edge is predicted from the last period, and the reference
+    # and the release of hold are placed by alter before the run resumes.
+    lead = [f"stop when v(fb_clk) < {half}", f"tran {step:.4g} {LEAD_LIMIT + (cycles + 1) * period:.6e} 0 {step:.4g}"]
+    for edge in range(1, LEAD_EDGES + 1):
+        lead += ["delete all", f"stop when v(fb_clk) > {half}", "resume",
+                 f"meas tran lead{edge} when v(fb_clk)={half} rise=LAST", "delete all"]
+        if edge < LEAD_EDGES:
+            lead += [f"stop when v(fb_clk) < {half}", "resume"]
+    last, before = f"lead{LEAD_EDGES}", f"lead{LEAD_EDGES - 1}"
+    lead += [
+        f"meas tran rx_in when v(probe_in)={half} rise=1",
+        f"meas tran rx_out when v(probe_clk)={half} rise=1",
+        f"let fb_period = {last} - {before}",
+        f"let ref_start = {last} + fb_period + {STEP_ERROR:.4e} - (rx_out - rx_in)",
+        f"let hold_release = {last} + fb_period / 2",
+        f"let finish = ref_start + {(cycles + 0.6) * period:.6e}",
+        "alter vstart dc = $&ref_start",
+        "alter vrelease dc = $&hold_release",
+        "stop when time > $&finish",
+        "resume",
+    ]
+    control = "\n".join(lead)
     return f"""
+.include {BEHAVIOURAL / 'clock.sp'}
 {sources(vdd, band)}
-{reference}
-rref refsrc ref_in 50
+{hold_drive(vdd, 1.0)}
+vstart start 0 1
+xref start ref_in vdd 0 reference_behavioural freq={F_REF:.6e} tedge={REF_EDGE:.3e}
 * receiver alone, for its delay
-vrefprobe probesrc 0 pulse(0 {vdd} 1n {REF_EDGE:.3e} {REF_EDGE:.3e} {period / 2 - REF_EDGE:.6e} {period:.6e})
-rrefprobe probesrc probe_in 50
+vprobestart probestart 0 1n
+xrefprobe probestart probe_in vdd 0 reference_behavioural freq={F_REF:.6e} tedge={REF_EDGE:.3e}
 xrxprobe probe_in vdd probe_clk vdd 0 receiver
 cprobe probe_clk 0 20f
 xpll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset hold pd bypass
@@ -216,62 +255,93 @@ clogic fb_div4 0 5f
 * The ring starts from its own imbalance. Forcing a tap apart with .ic
 * stopped the operating point at the fast corner.
 .ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zr)={vctrl:.5f}
-.tran {step:.4g} {stop:.6e} 0 {step:.4g}
 .control
-run
+set num_threads=1
+{control}
 wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(probe_in) v(probe_clk) v(in_window)
+wrdata {tag}_drive.txt v(hold) v(ref_in)
 .endc
 """
 
 
-WAVES = ["ref_clk", "fb_clk", "vctrl", "i_vdd", "i_vcc", "probe_in", "probe_clk", "in_window"]
-
-
 def behavioural_deck(env, band, vctrl, kvco, stop, tag):
-    """Transistor detector, pump, filter and bias around the behavioural ring and dividers."""
+    """Transistor receivers, detector, pump, filter and bias around the behavioural ring and dividers."""
     period = 1 / F_REF
     vdd = env["vdd"]
     # The divider's phase starts half a cycle back, so its first rising edge
-    # falls at period/2 and no edge reaches the detector unpaired.
-    ref_delay = period / 2 + STEP_ERROR - REF_EDGE / 2
+    # falls at period/2 and no edge reaches the detector unpaired. hold is
+    # released a quarter period before it.
     return f"""
-.include {ROOT / 'netlist' / 'behavioural' / 'ring.sp'}
-.include {ROOT / 'netlist' / 'behavioural' / 'dividers.sp'}
+.include {BEHAVIOURAL / 'ring.sp'}
+.include {BEHAVIOURAL / 'dividers.sp'}
+.include {BEHAVIOURAL / 'clock.sp'}
 {sources(vdd, band)}
-vref ref_clk_src 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {period / 2 - REF_EDGE:.6e} {period:.6e})
-rref ref_clk_src ref_in 50
+{hold_drive(vdd, period / 4)}
+vstart start 0 {period / 2 + STEP_ERROR:.6e}
+xref start ref_in vdd 0 reference_behavioural freq={F_REF:.6e} tedge={REF_EDGE:.3e}
 xrx ref_in vdd ref_clk vdd 0 receiver
 xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
 xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
 xlf vctrl 0 filter
 xvco vctrl o3p o3n freq vcc 0 ring_behavioural f0={F_TARGET:.6e} kvco={kvco:.6e} v0={vctrl:.5f}
-xdiv freq mod0 mod1 fb_div vdd 0 dividers_behavioural delay={period / 2:.6e}
-* a receiver copy buffers fb so that both detector inputs see its delay
-xfbbuf fb_div vdd fb_clk vdd 0 receiver
+xdiv freq mod0 mod1 fb_in vdd 0 dividers_behavioural tedge={REF_EDGE:.3e} delay={period / 2:.6e}
+xrxfb fb_in vdd fb_clk vdd 0 receiver
+* wire loads as in pll.sp, equal on both detector inputs
+cw_ref ref_clk 0 10f
 cw_fb fb_clk 0 10f
 .ic v(vctrl)={vctrl:.5f} v(xlf.zr)={vctrl:.5f}
-.tran 20p {stop:.6e} 0 20p
 .control
-run
+set num_threads=1
+tran 20p {stop:.6e} 0 20p
 wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(ref_in) v(ref_clk) v(in_window)
+wrdata {tag}_drive.txt v(hold) v(fb_in)
 .endc
 """
 
 
-def first_feedback_edge(env, band, vctrl):
-    """First fb_clk edge and receiver delay, with the reference held low."""
-    simulate(env, "loop_phase", loop_deck(env, band, vctrl, None, 14e-9, "loop_phase"))
-    wave = measure.read_wrdata(env["folder"] / "loop_phase.txt", WAVES)
-    half = env["vdd"] / 2
-    fb_edges = measure.crossings(wave["t"], wave["fb_clk"], half, "rise")
-    if fb_edges.size == 0:
-        raise LoopError("fb_clk has no rising edge in the first 14 ns")
-    probe_in = measure.crossings(wave["t"], wave["probe_in"], half, "rise")
-    probe_out = measure.crossings(wave["t"], wave["probe_clk"], half, "rise")
-    if probe_in.size == 0 or probe_out.size == 0:
-        raise LoopError("the receiver probe gave no edge")
-    return fb_edges[0], probe_out[0] - probe_in[0]
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def drift(times, errors):
+    """Change of the straight line fitted to the errors over LOCK_CYCLES reference periods."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise LoopError(f"drift: {times.shape} edge times against {errors.shape} errors")
+    if times.size < 8:
+        raise LoopError(f"drift: {times.size} edges, need at least 8")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise LoopError("drift: non-finite edge time or error")
+    if np.any(np.diff(times) <= 0):
+        raise LoopError("drift: edge times do not rise")
+    slope = np.polyfit(times - times[0], errors, 1)[0]
+    return float(slope * LOCK_CYCLES / F_REF)
+
+
+def receiver_delays(t, source, output, level):
+    """Delay from each rising input edge to the output edge that answers it."""
+    inputs = measure.crossings(t, source, level, "rise")
+    outputs = measure.crossings(t, output, level, "rise")
+    answer = np.searchsorted(outputs, inputs)
+    inputs, answer = inputs[answer < outputs.size], answer[answer < outputs.size]
+    if inputs.size < 2:
+        raise LoopError(f"receiver: {inputs.size} answered input edges, need 2")
+    delays = outputs[answer] - inputs
+    if np.any(np.diff(answer) != 1) or np.any(delays[:-1] >= np.diff(inputs)):
+        raise LoopError("receiver: an input edge has no output edge of its own")
+    return delays
+
+
+def receiver_skew(t, ref_in, ref_clk, fb_in, fb_clk, level):
+    """fb receiver delay minus reference receiver delay over the last LOCK_CYCLES edges."""
+    reference = receiver_delays(t, ref_in, ref_clk, level)
+    feedback = receiver_delays(t, fb_in, fb_clk, level)
+    if min(reference.size, feedback.size) < LOCK_CYCLES:
+        raise LoopError(f"receiver: {reference.size} reference and {feedback.size} fb edges, "
+                        f"need {LOCK_CYCLES} of each")
+    return float(np.mean(feedback[-LOCK_CYCLES:]) - np.mean(reference[-LOCK_CYCLES:]))
 
 
 def analyse(env, wave):
@@ -297,15 +367,16 @@ def analyse(env, wave):
     slip = np.count_nonzero(in_window) != LOCK_CYCLES
     locked = int(not slip and np.all(np.abs(last_errors) <= LOCK_WINDOW))
 
-    # Step response, where the loop has a final error to settle to
+    # Final error and its drift, then the step response where the loop locked
     step = {}
-    if locked:
+    if not slip:
         final = float(np.mean(last_errors[-16:]))
-        step = {
-            "final_error_ps": final * 1e12,
-            "overshoot_ps": measure.peak_overshoot(errors, final) * 1e12,
-            "settling_time_ns": measure.settling_time(fb_times, errors - final, SETTLE_BAND, start=ref[0]) * 1e9,
-        }
+        step["final_error_ps"] = final * 1e12
+        step["drift_ps"] = drift(fb_times[in_window], last_errors) * 1e12
+        if locked:
+            step["overshoot_ps"] = measure.peak_overshoot(errors, final) * 1e12
+            step["settling_time_ns"] = measure.settling_time(fb_times, errors - final, SETTLE_BAND,
+                                                             start=ref[0]) * 1e9
 
     # Power over the lock window
     span = (t >= window[0]) & (t <= window[1])
@@ -326,26 +397,38 @@ def analyse(env, wave):
     }, errors, fb_times
 
 
-def correction(env, wave):
-    """Count and sign over a short transistor run started in lock with the step applied."""
+def correction(env, wave, hold, vctrl_lock):
+    """Start, count and sign of a short transistor run started in lock with the step applied."""
     half = env["vdd"] / 2
     t = wave["t"]
     ref = measure.crossings(t, wave["ref_clk"], half, "rise")
     fb = measure.crossings(t, wave["fb_clk"], half, "rise")
+    release = measure.crossings(hold["t"], hold["hold"], half, "fall")[0]
+    lead = fb[fb < release]
     ref = ref[ref < t[-1] - 1 / (2 * F_REF)]
-    fb = fb[(fb > ref[0] - 1 / (2 * F_REF)) & (fb < ref[-1] + 1 / (2 * F_REF))]
     if ref.size < SHORT_CYCLES:
         raise LoopError(f"the short run holds {ref.size} reference edges, not {SHORT_CYCLES}")
+    fb = fb[(fb > ref[0] - 1 / (2 * F_REF)) & (fb < ref[-1] + 1 / (2 * F_REF))]
+    if fb.size == 0:
+        raise LoopError("the short run has no fb edge beside the reference")
     errors = np.array([edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb])
     count_ok = fb.size == ref.size
     vctrl_start = np.interp(ref[0], t, wave["vctrl"])
     vctrl_end = np.interp(ref[-1], t, wave["vctrl"])
+
+    # Held for the whole lead-in, released before the first compared edges
+    start_error = vctrl_start - vctrl_lock
+    start_ok = lead.size >= LEAD_EDGES and release < min(ref[0], fb[0]) and abs(start_error) <= START_LIMIT
 
     # fb leading (negative error) must lower vctrl, and the error must shrink
     sign_ok = np.sign(vctrl_end - vctrl_start) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0])
     span = (t >= ref[-3]) & (t <= ref[-1])
     power = -(wave["i_vdd"][span] * env["vdd"] + wave["i_vcc"][span] * env["vcc"])
     return {
+        "transistor_run_hold_fb_edges": int(lead.size),
+        "transistor_run_vctrl_start_v": float(vctrl_start),
+        "transistor_run_vctrl_start_error_mv": start_error * 1e3,
+        "transistor_run_start_ok": int(start_ok),
         "transistor_run_count_ok": int(count_ok),
         "transistor_run_sign_ok": int(sign_ok),
         "transistor_run_initial_error_ps": errors[0] * 1e12,
@@ -355,8 +438,69 @@ def correction(env, wave):
     }
 
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def read_run(env, tag, drive):
+    folder = env["folder"]
+    return (measure.read_wrdata(folder / f"{tag}.txt", WAVES),
+            measure.read_wrdata(folder / f"{tag}_drive.txt", ["hold", drive]))
+
+
+def search_figures(env):
+    band, vctrl, frequency, kvco, found = search(env)
+    figures = {"band": band, "vctrl_lock_v": vctrl, "f_search_ghz": frequency / 1e9, "kvco_ghz_per_v": kvco / 1e9}
+    return figures, kvco
+
+
+def two_run(env):
+    """Search, settling run and ten-cycle transistor run at the corner of env.
+
+    Returns every figure that main prints, under the same names, and the
+    settling run's record of each compared fb edge as numpy arrays:
+
+    settling_run_fb_edges_s   time of each rising fb_clk edge from the first
+                              compared one on (s)
+    settling_run_errors_s     fb_clk minus the nearest ref_clk rising edge at
+                              each of those edges (s), negative while fb leads
+    """
+    cpu_start = CPU_SECONDS[0]
+    figures, kvco = search_figures(env)
+    band, vctrl = figures["band"], figures["vctrl_lock_v"]
+
+    # Settling run on the behavioural ring and dividers
+    simulate(env, "settling", behavioural_deck(env, band, vctrl, kvco, SETTLING_TIME, "settling"))
+    wave, drive = read_run(env, "settling", "fb_in")
+    settling, errors, fb_times = analyse(env, wave)
+    settling.pop("power_mw")
+    settling["receiver_skew_ps"] = receiver_skew(wave["t"], wave["probe_in"], wave["probe_clk"],
+                                                 drive["fb_in"], wave["fb_clk"], env["vdd"] / 2) * 1e12
+    np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
+               header="settling run: fb edge (s), fb minus ref (s)")
+    figures.update({f"settling_run_{name}": value for name, value in settling.items()})
+
+    # Ten reference cycles on transistors
+    simulate(env, "short", loop_deck(env, band, vctrl, SHORT_CYCLES, "short"))
+    wave, drive = read_run(env, "short", "ref_in")
+    figures["transistor_run_receiver_delay_ps"] = float(np.mean(receiver_delays(
+        wave["t"], wave["probe_in"], wave["probe_clk"], env["vdd"] / 2))) * 1e12
+    short = correction(env, wave, drive, vctrl)
+    figures.update(short)
+
+    figures["locked"] = int(settling["locked"] and short["transistor_run_start_ok"]
+                            and short["transistor_run_count_ok"] and short["transistor_run_sign_ok"])
+    figures["loop_form_two_run"] = 1
+    figures["cpu_minutes"] = (CPU_SECONDS[0] - cpu_start) / 60
+    figures["settling_run_fb_edges_s"] = fb_times
+    figures["settling_run_errors_s"] = errors
+    return figures
+
+
 def report(figures):
     for name, value in figures.items():
+        if isinstance(value, np.ndarray):
+            continue
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
@@ -365,40 +509,19 @@ def main(arguments):
     form = arguments[1] if len(arguments) == 2 and arguments[0] == "--form" else "two-run" if not arguments else None
     if form not in FORMS:
         raise LoopError(f"usage: loop.py [--form {'|'.join(FORMS)}], not {' '.join(arguments)}")
-    band, vctrl, frequency, kvco, found = search(env)
-    report({"band": band, "vctrl_lock_v": vctrl, "f_search_ghz": frequency / 1e9, "kvco_ghz_per_v": kvco / 1e9})
+    if form == "two-run":
+        report(two_run(env))
+        return
 
-    fb_first, rx_delay = first_feedback_edge(env, band, vctrl)
-    ref_delay = fb_first + STEP_ERROR - rx_delay - REF_EDGE / 2
-    while ref_delay < 0.3e-9:
-        ref_delay += 1 / F_REF
-    report({"receiver_delay_ps": rx_delay * 1e12})
-
-    if form == "full":
-        simulate(env, "loop", loop_deck(env, band, vctrl, ref_delay, RUN_TIME, "loop"))
-        wave = measure.read_wrdata(env["folder"] / "loop.txt", WAVES)
-        figures, errors, fb_times = analyse(env, wave)
-        np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
-                   header="fb edge (s), fb minus ref (s)")
-        report(figures)
-    else:
-        # Settling run on the behavioural ring and dividers
-        simulate(env, "settling", behavioural_deck(env, band, vctrl, kvco, RUN_TIME, "settling"))
-        wave = measure.read_wrdata(env["folder"] / "settling.txt", WAVES)
-        settling, errors, fb_times = analyse(env, wave)
-        settling.pop("power_mw")
-        np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
-                   header="settling run: fb edge (s), fb minus ref (s)")
-        report({f"settling_run_{name}": value for name, value in settling.items()})
-
-        # Ten reference cycles on transistors
-        stop = ref_delay + (SHORT_CYCLES + 0.6) / F_REF
-        simulate(env, "short", loop_deck(env, band, vctrl, ref_delay, stop, "short"))
-        short = correction(env, measure.read_wrdata(env["folder"] / "short.txt", WAVES))
-        report(short)
-        report({"locked": int(settling["locked"] and short["transistor_run_count_ok"]
-                              and short["transistor_run_sign_ok"])})
-    report({"loop_form_two_run": int(form != "full"), "cpu_minutes": CPU_SECONDS[0] / 60})
+    figures, _ = search_figures(env)
+    report(figures)
+    simulate(env, "loop", loop_deck(env, figures["band"], figures["vctrl_lock_v"], round(FULL_TIME * F_REF), "loop"))
+    wave, _ = read_run(env, "loop", "ref_in")
+    full, errors, fb_times = analyse(env, wave)
+    np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
+               header="fb edge (s), fb minus ref (s)")
+    report(full)
+    report({"loop_form_two_run": 0, "cpu_minutes": CPU_SECONDS[0] / 60})
 
 
 if __name__ == "__main__":

@@ -3,12 +3,15 @@
 # ==============================================================================
 
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("loop", ROOT / "bench" / "loop.py")
 loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
@@ -18,6 +21,8 @@ VCC    = 1.5
 PERIOD = 8e-9
 EDGE   = 100e-12
 STEP   = 20e-12
+LOCK_EDGES = 32
+SHORT_START = 2e-9 + 4 * PERIOD
 
 
 def clock(t, edges):
@@ -29,8 +34,8 @@ def clock(t, edges):
     return np.interp(t, points, levels, left=0, right=0)
 
 
-def waves(errors, i_vdd=-1e-3, i_vcc=-2e-3):
-    ref = 2e-9 + PERIOD * np.arange(len(errors))
+def waves(errors, i_vdd=-1e-3, i_vcc=-2e-3, start=2e-9):
+    ref = start + PERIOD * np.arange(len(errors))
     t = np.arange(0, ref[-1] + PERIOD, STEP)
     return {
         "t": t,
@@ -119,36 +124,217 @@ def test_short_record_fails():
         loop.analyse(ENV, wave)
 
 
-def short_run(errors, vctrl_slope):
-    wave, ref = waves(errors)
-    wave["vctrl"] = 0.6 + vctrl_slope * wave["t"]
-    return wave
+def short_run(errors, vctrl_slope, start_error=0.0, lead=3, release=None):
+    """Transistor run with a lead-in of fb edges under hold before the first reference edge."""
+    wave, ref = waves(errors, start=SHORT_START)
+    lead_edges = ref[0] + errors[0] - PERIOD * np.arange(lead, 0, -1)
+    wave["fb_clk"] = np.maximum(wave["fb_clk"], clock(wave["t"], lead_edges))
+    first = ref[0] + min(errors[0], 0)
+    wave["vctrl"] = 0.6 + start_error + vctrl_slope * (wave["t"] - first)
+    release = first - PERIOD / 2 if release is None else release
+    hold = {"t": wave["t"], "hold": np.where(wave["t"] < release, VDD, 0.0)}
+    return wave, hold
+
+
+def correction(errors, vctrl_slope, **options):
+    wave, hold = short_run(errors, vctrl_slope, **options)
+    return loop.correction(ENV, wave, hold, 0.6)
 
 
 def test_short_run_correction_sign():
     errors = np.linspace(-200e-12, -150e-12, 11)
-    figures = loop.correction(ENV, short_run(errors, -1e4))
+    figures = correction(errors, -1e4)
     assert figures["transistor_run_count_ok"] == 1
     assert figures["transistor_run_sign_ok"] == 1
     assert figures["transistor_run_initial_error_ps"] == pytest.approx(-200, abs=1)
     assert figures["transistor_run_vctrl_change_mv"] < 0
 
     # vctrl moving the wrong way, and a growing error
-    assert loop.correction(ENV, short_run(errors, +1e4))["transistor_run_sign_ok"] == 0
-    assert loop.correction(ENV, short_run(errors[::-1], -1e4))["transistor_run_sign_ok"] == 0
+    assert correction(errors, +1e4)["transistor_run_sign_ok"] == 0
+    assert correction(errors[::-1], -1e4)["transistor_run_sign_ok"] == 0
 
     # fb lagging must raise vctrl
-    assert loop.correction(ENV, short_run(-errors, +1e4))["transistor_run_sign_ok"] == 1
+    assert correction(-errors, +1e4)["transistor_run_sign_ok"] == 1
 
 
 def test_short_run_missing_edge():
-    wave = short_run(np.full(11, -100e-12), -1e4)
-    ref5 = 2e-9 + 5 * PERIOD
+    wave, hold = short_run(np.full(11, -100e-12), -1e4)
+    ref5 = SHORT_START + 5 * PERIOD
     gap = (wave["t"] > ref5 - PERIOD / 4) & (wave["t"] < ref5 + PERIOD * 0.75)
     wave["fb_clk"][gap] = 0
-    assert loop.correction(ENV, wave)["transistor_run_count_ok"] == 0
+    assert loop.correction(ENV, wave, hold, 0.6)["transistor_run_count_ok"] == 0
 
 
 def test_short_run_too_short():
     with pytest.raises(loop.LoopError):
-        loop.correction(ENV, short_run(np.zeros(5), 0))
+        correction(np.zeros(5), 0)
+
+
+def test_vctrl_start_against_lock():
+    # vctrl at the first reference edge, 200 ps after fb, with a 1e4 V/s slope
+    errors = np.full(11, -200e-12)
+    figures = correction(errors, 0.0, start_error=1.5e-3)
+    assert figures["transistor_run_vctrl_start_error_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["transistor_run_vctrl_start_v"] == pytest.approx(0.6015, abs=1e-9)
+    assert figures["transistor_run_start_ok"] == 1
+    figures = correction(errors, -1e4, start_error=0.0)
+    assert figures["transistor_run_vctrl_start_error_mv"] == pytest.approx(-2e-3, abs=1e-6)
+
+    # 2 mV either way is the limit
+    assert correction(errors, 0.0, start_error=2.5e-3)["transistor_run_start_ok"] == 0
+    assert correction(errors, 0.0, start_error=-2.5e-3)["transistor_run_start_ok"] == 0
+    assert correction(errors, 0.0, start_error=-1.5e-3)["transistor_run_start_ok"] == 1
+
+
+def test_hold_lead_in():
+    errors = np.full(11, -200e-12)
+    figures = correction(errors, 0.0)
+    assert figures["transistor_run_hold_fb_edges"] == 3
+
+    # two edges under hold are one period short
+    figures = correction(errors, 0.0, lead=2)
+    assert figures["transistor_run_hold_fb_edges"] == 2
+    assert figures["transistor_run_start_ok"] == 0
+
+    # hold released after the first compared fb edge
+    first_fb = SHORT_START - 200e-12
+    figures = correction(errors, 0.0, release=first_fb + 100e-12)
+    assert figures["transistor_run_start_ok"] == 0
+
+
+def test_hold_never_released_fails():
+    wave, hold = short_run(np.full(11, -200e-12), 0.0)
+    hold["hold"][:] = VDD
+    with pytest.raises(loop.measure.MeasureError):
+        loop.correction(ENV, wave, hold, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Drift and final error
+# ------------------------------------------------------------------------------
+
+def test_drift_known_slope():
+    k = np.arange(40)
+    times = 2e-9 + PERIOD * k
+    assert loop.drift(times, -50e-12 + 0.3e-12 * k) == pytest.approx(9.6e-12, rel=1e-6)
+    assert loop.drift(times, -50e-12 - 0.3e-12 * k) == pytest.approx(-9.6e-12, rel=1e-6)
+    assert loop.drift(times, np.full(40, -50e-12)) == pytest.approx(0, abs=1e-18)
+
+
+def test_drift_bad_input_fails():
+    times = 2e-9 + PERIOD * np.arange(32)
+    errors = np.zeros(32)
+    with pytest.raises(loop.LoopError):
+        loop.drift(times[:5], errors[:5])
+    with pytest.raises(loop.LoopError):
+        loop.drift(times, errors[:-1])
+    with pytest.raises(loop.LoopError):
+        loop.drift(times, np.where(np.arange(32) == 7, np.nan, errors))
+    with pytest.raises(loop.LoopError):
+        loop.drift(times[::-1], errors)
+    with pytest.raises(ValueError):
+        loop.drift(times, ["a"] * 32)
+
+
+def test_final_error_and_drift_of_a_drifting_loop():
+    # settled at -30 ps, still drifting 0.3 ps a cycle away from zero
+    k = np.arange(80)
+    errors = -30e-12 - 0.3e-12 * np.maximum(k - 40, 0)
+    figures, _, _ = loop.analyse(ENV, waves(errors)[0])
+    last = errors[-LOCK_EDGES:]
+    assert figures["final_error_ps"] == pytest.approx(np.mean(last[-16:]) * 1e12, abs=0.5)
+    assert figures["drift_ps"] == pytest.approx(-0.3 * 32, abs=0.5)
+    assert figures["locked"] == 1
+
+
+def test_final_error_reported_without_lock():
+    errors = np.full(60, -53e-12)
+    figures, _, _ = loop.analyse(ENV, waves(errors)[0])
+    assert figures["locked"] == 0
+    assert figures["final_error_ps"] == pytest.approx(-53, abs=0.5)
+    assert "settling_time_ns" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Receivers
+# ------------------------------------------------------------------------------
+
+def receivers(ref_delay, fb_delay, count=40):
+    ref = 2e-9 + PERIOD * np.arange(count)
+    fb = ref - 200e-12
+    t = np.arange(0, ref[-1] + PERIOD, STEP / 4)
+    return t, clock(t, ref), clock(t, ref + ref_delay), clock(t, fb), clock(t, fb + fb_delay)
+
+
+def test_receiver_skew_both_orders():
+    assert loop.receiver_skew(*receivers(60e-12, 80e-12), VDD / 2) == pytest.approx(20e-12, abs=0.5e-12)
+    assert loop.receiver_skew(*receivers(80e-12, 60e-12), VDD / 2) == pytest.approx(-20e-12, abs=0.5e-12)
+    t, ref_in, ref_clk, _, _ = receivers(60e-12, 60e-12)
+    assert loop.receiver_delays(t, ref_in, ref_clk, VDD / 2) == pytest.approx(np.full(40, 60e-12), abs=0.5e-12)
+
+
+def test_receiver_missing_edge_fails():
+    t, ref_in, ref_clk, fb_in, fb_clk = receivers(60e-12, 60e-12)
+    gap = (t > 2e-9 + 10 * PERIOD - PERIOD / 4) & (t < 2e-9 + 10.75 * PERIOD)
+    fb_clk[gap] = 0
+    with pytest.raises(loop.LoopError):
+        loop.receiver_skew(t, ref_in, ref_clk, fb_in, fb_clk, VDD / 2)
+
+
+def test_receiver_short_record_fails():
+    with pytest.raises(loop.LoopError):
+        loop.receiver_skew(*receivers(60e-12, 60e-12, count=20), VDD / 2)
+
+
+def test_receiver_garbled_input_fails():
+    t, ref_in, ref_clk, fb_in, fb_clk = receivers(60e-12, 60e-12)
+    ref_clk[100] = np.nan
+    with pytest.raises(loop.measure.MeasureError):
+        loop.receiver_skew(t, ref_in, ref_clk, fb_in, fb_clk, VDD / 2)
+
+
+# ------------------------------------------------------------------------------
+# Run files
+# ------------------------------------------------------------------------------
+
+def test_run_files_read():
+    wave, drive = loop.read_run({"folder": CASES}, "loop_run", "ref_in")
+    assert wave["vctrl"][-1] == pytest.approx(0.5571)
+    assert drive["hold"][0] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("tag", ["loop_run_garbled", "loop_run_short_drive", "loop_run_no_drive"])
+def test_run_files_damaged_fail(tag):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.read_run({"folder": CASES}, tag, "ref_in")
+
+
+# ------------------------------------------------------------------------------
+# Behavioural clock edges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_clock_edges_match(tmp_path):
+    deck = (CASES / "loop_clock_edges.sp").read_text().replace("NETLIST", str(ROOT / "netlist" / "behavioural"))
+    (tmp_path / "edges.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    names = ["ref_in", "ref_src", "fb_in"]
+    wave = loop.measure.read_wrdata(tmp_path / "edges.txt", names)
+    t = wave["t"]
+
+    # reference centred on 10 ns, divider by 28 centred on 4 ns
+    ref = loop.measure.crossings(t, wave["ref_in"], 0.6)
+    fb = loop.measure.crossings(t, wave["fb_in"], 0.6)
+    assert ref[:2] == pytest.approx([10e-9, 18e-9], abs=1e-12)
+    assert fb[:2] == pytest.approx([4e-9, 12e-9], abs=2e-12)
+
+    # Both edges run 160 ps from 10 to 90%, as a 200 ps pulse source does
+    for name, edge in (("ref_in", ref[0]), ("fb_in", fb[1]), ("ref_src", 10e-9)):
+        low = loop.measure.crossings(t, wave[name], 0.12)
+        high = loop.measure.crossings(t, wave[name], 1.08)
+        rise = high[np.argmin(np.abs(high - edge))] - low[np.argmin(np.abs(low - edge))]
+        assert rise == pytest.approx(160e-12, abs=2e-12), name
+    falls = loop.measure.crossings(t, wave["fb_in"], 0.6, "fall")
+    assert falls[0] == pytest.approx(8e-9, abs=2e-12)
+    assert np.all(wave["ref_in"][t < 9.8e-9] < 1e-6)
