@@ -21,25 +21,26 @@ from rotor import measure  # noqa: E402
 # Operating point
 # ------------------------------------------------------------------------------
 
-F_REF       = 125e6
-N_DIV       = 28                  # 3.5 GHz, TSPC by 7
-MOD         = (0, 1)              # mod0, mod1
-F_TARGET    = F_REF * N_DIV
-PUMP_CODE   = 8
-STEP_ERROR  = 200e-12             # reference lags feedback at the first edge
-SETTLING_TIME = 1.2e-6            # leaves the slow pole of the zero settled
-FULL_TIME   = 0.6e-6
-STEPS_CYCLE = 50
-LOCK_CYCLES = 32
-LOCK_WINDOW = 50e-12
-SETTLE_BAND = 20e-12              # settled when within this of the final error
-REF_EDGE    = 200e-12             # 0 to 100%, on both detector inputs
-HOLD_EDGE   = 50e-12
-SEARCH_TOL  = 0.002               # relative frequency error of the vctrl search
-SHORT_CYCLES = 10                 # transistor run of the two-run form
-LEAD_EDGES  = 3                   # fb edges under hold, two whole periods
-LEAD_LIMIT  = 60e-9               # the lead-in must end before this
-START_LIMIT = 2e-3                # vctrl at the first reference edge
+F_REF         = 125e6
+N_DIV         = 28                  # 3.5 GHz, TSPC by 7
+MOD           = (0, 1)              # mod0, mod1
+F_TARGET      = F_REF * N_DIV
+PUMP_CODE     = 8
+STEP_ERROR    = 200e-12             # reference lags feedback at the first edge
+SETTLING_TIME = 1.2e-6              # leaves the slow pole of the zero settled
+FULL_TIME     = 0.6e-6
+SETTLING_STEP = 20e-12
+STEPS_CYCLE   = 50
+LOCK_CYCLES   = 32
+LOCK_WINDOW   = 50e-12
+SETTLE_BAND   = 20e-12              # settled when within this of the final error
+REF_EDGE      = 200e-12             # 0 to 100%, on both detector inputs
+HOLD_EDGE     = 50e-12
+SEARCH_TOL    = 0.002               # relative frequency error of the vctrl search
+SHORT_CYCLES  = 10                  # transistor run of the two-run form
+LEAD_EDGES    = 3                   # fb edges under hold, two whole periods
+LEAD_LIMIT    = 60e-9               # the lead-in must end before this
+START_LIMIT   = 2e-3                # vctrl at the first reference edge
 
 # The whole transistor run takes about 45 CPU minutes at tt, over the 30 that
 # a corner may take, so every corner takes the two-run form: a settling run
@@ -271,6 +272,9 @@ def behavioural_deck(env, band, vctrl, kvco, stop, tag):
     # The divider's phase starts half a cycle back, so its first rising edge
     # falls at period/2 and no edge reaches the detector unpaired. hold is
     # released a quarter period before it.
+    # Keep the 20 ps step cap. At 50 ps the fb edges moved by up to 8 ps
+    # against a 10 ps run, and a finer step only near the edges let vctrl
+    # drift, so the run's cost is set by this cap.
     return f"""
 .include {BEHAVIOURAL / 'ring.sp'}
 .include {BEHAVIOURAL / 'dividers.sp'}
@@ -293,7 +297,7 @@ cw_fb fb_clk 0 10f
 .ic v(vctrl)={vctrl:.5f} v(xlf.zr)={vctrl:.5f}
 .control
 set num_threads=1
-tran 20p {stop:.6e} 0 20p
+tran {SETTLING_STEP:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}
 wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(ref_in) v(ref_clk) v(in_window)
 wrdata {tag}_drive.txt v(hold) v(fb_in)
 .endc
