@@ -314,3 +314,84 @@ checked yet (bench ``loop`` at fast).
 The settling run at slow swings from -218 ps to +427 ps before it settles in
 182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
 (bench ``loop`` at slow).
+
+8. Two-run loop bench
+=====================
+
+8.1 Detector woke with dn set before the first reference edge
+-------------------------------------------------------------
+
+At the fast corner the ten-cycle transistor run drained C2 from 0.6179 to
+0.5636 V before the first reference edge, and its correct upward correction
+was read as the wrong sign (item 7.1). The run now holds the detector reset
+with hold alone, preset low, while the ring and dividers give three fb edges.
+The transient pauses on each of them, and the reference and the release of
+hold are then placed by alter, half an fb period before the next fb edge and
+200 ps after it. vctrl at the first reference edge is now within 0.04 mV of
+the locked value, and the correction has the right sign at every corner
+(bench ``loop`` at tt, slow and fast).
+
+8.2 Receivers driven by unequal edges in the settling run
+---------------------------------------------------------
+
+The reference reached its receiver from a 50 ohm pulse source, while fb
+reached its copy from the behavioural divider's tanh edge through 500 ohm,
+and only fb_clk carried the 10 fF wire load. Both detector inputs now take the
+same 200 ps linear edge from ``clock_edges`` through 50 ohm into identical
+receivers with equal loads. The receiver skew is below 0.7 ps at every corner
+(bench ``loop`` at tt, slow and fast).
+
+8.3 Static phase error at the fast corner
+-----------------------------------------
+
+With matched receivers and a 1.2 us run, the fast settling run ends at
+-60.5 ps with no drift left, outside the 50 ps lock window. The receivers give
+less than 0.1 ps of it. With vctrl held at 0.618 V by a source, the detector
+and pump reach zero net charge at -44.9 ps (-42.7 ps with kit inverters in
+place of the receivers), and the remaining -15.6 ps appears only with the
+filter in the loop. The pump bench gives -16.0 and -38.3 ps at 0.57 and
+0.84 V for the same pump, so the pump bench method reads the in-loop error
+low at this corner. The fix belongs to the pump (scratch runs at fast,
+bench ``loop`` at fast).
+
+8.4 Excursion of the settling run at slow
+-----------------------------------------
+
+The slow settling run no longer swings to +427 ps (item 7.2). Its peak is the
+initial -200 ps and it overshoots the final error by 34 ps. The detector hold
+until 2 ns and the matched receivers went in together, so which of the two
+removed the excursion was not separated (bench ``loop`` at slow).
+
+8.5 Bench over its CPU budget
+-----------------------------
+
+The settling run of 1.2 us at a 20 ps step cap takes about 14 CPU minutes,
+and the transistor run with its lead-in 11 to 16, so the bench takes 26.3,
+27.9 and 32.4 CPU minutes at tt, slow and fast against 20 a corner. The
+attempts to shorten the settling run follow. None met the budget without
+moving the fb edges, so the cap stays at 20 ps and the budget is missed.
+
+8.6 Settling run with a 50 ps step cap
+--------------------------------------
+
+A 50 ps cap halved the cost of a 100 ns settling run at tt, but fb edges moved
+by up to 8 ps against the 20 ps run, and a 10 ps run agreed with the 20 ps run
+within 1.4 ps. With trtol=1 the error fell to 3.4 ps and the saving was lost
+to rejected steps (scratch runs at tt).
+
+8.7 Fine steps near the edges only
+----------------------------------
+
+Breakpoints every 50 ps over 1 ns around each reference edge, with a 100 or
+200 ps cap elsewhere, cut the cost by 40 to 45%. vctrl ended 0.5 mV high after
+100 ns, and the error drifted to -12 ps and -26 ps against the 20 ps run.
+Dense breakpoints over a wider window would cost more than the plain cap,
+because ngspice shortens the step after every breakpoint (scratch runs at tt).
+
+8.8 Smooth edges with a 50 ps cap
+---------------------------------
+
+Raised-cosine edges in place of the linear ones, at a 50 ps cap, moved the fb
+edges by up to 9.5 ps against a 10 ps run. The error comes from the detector
+and pump under coarse steps, not from sampling the source's corners
+(scratch runs at tt).
