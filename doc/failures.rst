@@ -325,9 +325,9 @@ At the fast corner the ten-cycle transistor run drained C2 from 0.6179 to
 0.5636 V before the first reference edge, and its correct upward correction
 was read as the wrong sign (item 7.1). The run now holds the detector reset
 with hold alone, preset low, while the ring and dividers give three fb edges.
-The transient pauses on each of them, and the reference and the release of
-hold are then placed by alter, half an fb period before the next fb edge and
-200 ps after it. vctrl at the first reference edge is now within 0.04 mV of
+The transient pauses on each of them. After the third, hold is released half
+an fb period before the next fb edge and the reference is placed 200 ps after
+that edge, both by alter. vctrl at the first reference edge is now within 0.04 mV of
 the locked value, and the correction has the right sign at every corner
 (bench ``loop`` at tt, slow and fast).
 
@@ -348,11 +348,11 @@ With matched receivers and a 1.2 us run, the fast settling run ends at
 -60.5 ps with no drift left, outside the 50 ps lock window. The receivers give
 less than 0.1 ps of it. With vctrl held at 0.618 V by a source, the detector
 and pump reach zero net charge at -44.9 ps (-42.7 ps with kit inverters in
-place of the receivers), and the remaining -15.6 ps appears only with the
-filter in the loop. The pump bench gives -16.0 and -38.3 ps at 0.57 and
-0.84 V for the same pump, so the pump bench method reads the in-loop error
-low at this corner. The fix belongs to the pump (scratch runs at fast,
-bench ``loop`` at fast).
+place of the receivers). The remaining -15.6 ps is seen only in the closed
+loop, and its cause was not isolated. The pump bench gives -16.0 and -38.3 ps
+at 0.57 and 0.84 V for the same pump, so a pump that meets 25 ps in its own
+bench can still leave more than that in the loop (scratch runs with vctrl
+held, bench ``loop`` at fast).
 
 8.4 Excursion of the settling run at slow
 -----------------------------------------
@@ -375,8 +375,8 @@ moving the fb edges, so the cap stays at 20 ps and the budget is missed.
 --------------------------------------
 
 A 50 ps cap halved the cost of a 100 ns settling run at tt, but fb edges moved
-by up to 8 ps against the 20 ps run, and a 10 ps run agreed with the 20 ps run
-within 1.4 ps. With trtol=1 the error fell to 3.4 ps and the saving was lost
+by up to 9 ps against the 20 ps run, while a 20 ps run stayed within 1.4 ps of
+a 10 ps run. With trtol=1 the error fell to 3.4 ps and the saving was lost
 to rejected steps (scratch runs at tt).
 
 8.7 Fine steps near the edges only
@@ -384,7 +384,7 @@ to rejected steps (scratch runs at tt).
 
 Breakpoints every 50 ps over 1 ns around each reference edge, with a 100 or
 200 ps cap elsewhere, cut the cost by 40 to 45%. vctrl ended 0.5 mV high after
-100 ns, and the error drifted to -12 ps and -26 ps against the 20 ps run.
+100 ns, and the error drifted to -13 and -27 ps against the 20 ps run.
 Dense breakpoints over a wider window would cost more than the plain cap,
 because ngspice shortens the step after every breakpoint (scratch runs at tt).
 
@@ -392,6 +392,5 @@ because ngspice shortens the step after every breakpoint (scratch runs at tt).
 ---------------------------------
 
 Raised-cosine edges in place of the linear ones, at a 50 ps cap, moved the fb
-edges by up to 9.5 ps against a 10 ps run. The error comes from the detector
-and pump under coarse steps, not from sampling the source's corners
-(scratch runs at tt).
+edges by up to 9.5 ps against a 10 ps run, so the corners of the source are
+not what limits the step (scratch runs at tt).
