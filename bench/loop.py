@@ -240,6 +240,7 @@ def loop_deck(env, band, vctrl, cycles, tag):
     return f"""
 .include {BEHAVIOURAL / 'clock.sp'}
 {sources(vdd, band)}
+* start and release sit at 1 s until the lead-in places them
 {hold_drive(vdd, 1.0)}
 vstart start 0 1
 xref start ref_in vdd 0 reference_behavioural freq={F_REF:.6e} tedge={REF_EDGE:.3e}
