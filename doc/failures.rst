@@ -348,11 +348,13 @@ With matched receivers and a 1.2 us run, the fast settling run ends at
 -60.5 ps with no drift left, outside the 50 ps lock window. The receivers give
 less than 0.1 ps of it. With vctrl held at 0.618 V by a source, the detector
 and pump reach zero net charge at -44.9 ps (-42.7 ps with kit inverters in
-place of the receivers). The remaining -15.6 ps is seen only in the closed
-loop, and its cause was not isolated. The pump bench gives -16.0 and -38.3 ps
-at 0.57 and 0.84 V for the same pump, so a pump that meets 25 ps in its own
-bench can still leave more than that in the loop (scratch runs with vctrl
-held, bench ``loop`` at fast).
+place of the receivers). With the filter back on the pump output and the
+ring's frequency fixed, zero net charge falls at -60.2 ps, so the other
+-15.6 ps comes from the pump working into the filter rather than into a
+source. The pump bench holds out with a source and gives -16.0 and -38.3 ps
+at 0.57 and 0.84 V, so a pump that meets 25 ps in its own bench can still
+leave more than that in the loop (scratch runs at fast, bench ``loop`` at
+fast).
 
 8.4 Excursion of the settling run at slow
 -----------------------------------------
