@@ -368,9 +368,9 @@ removed the excursion was not separated (bench ``loop`` at slow).
 -----------------------------
 
 The settling run of 1.2 us at a 20 ps step cap takes about 14 CPU minutes,
-and the transistor run with its lead-in 11 to 16, so the bench takes 26.3,
-27.9 and 32.4 CPU minutes at tt, slow and fast against 20 a corner. The
-attempts to shorten the settling run follow. None met the budget without
+and the transistor run with its lead-in 11 to 16. Over two runs a corner the
+bench took 26.3 to 28.3, 27.9 to 31.7 and 32.4 to 33.2 CPU minutes at tt,
+slow and fast, against 20 a corner, with identical figures. The attempts to shorten the settling run follow. None met the budget without
 moving the fb edges, so the cap stays at 20 ps and the budget is missed.
 
 8.6 Settling run with a 50 ps step cap
