@@ -236,7 +236,7 @@ rising. The search deck now carries the same wire loads (bench ``loop`` at
 tt).
 
 5.3 Ring forced apart stopped the operating point
-------------------------------------------------
+-------------------------------------------------
 
 An ``.ic`` that held one ring tap 0.2 V apart made the operating point of the
 whole loop fail at the fast corner (timestep too small at a ring HBT). The
@@ -294,26 +294,21 @@ showed both cases. The check now counts only the output rises from the first
 reference rise of the window to the last one's answer (tests of the post
 scripts, bench ``buffer`` at tt).
 
-7. Open at the time of writing
-==============================
+7. Found later in the first loop
+================================
 
 7.1 Transistor loop at the fast corner
 --------------------------------------
 
-In the ten-cycle transistor run at fast, vctrl rises by 62 mV while fb leads
-the reference, and the phase error runs from -199 ps to +223 ps. At tt and
-slow the same run corrects in the right direction. The ring at fast starts
-from numerical imbalance alone, so its start-up is not the same in the run
-that finds the first fb edge and in the transistor run, and the pump's
-replica loop may also still be settling at the start. Neither cause has been
-checked yet (bench ``loop`` at fast).
+In the ten-cycle transistor run at fast, vctrl rose by 62 mV while fb led the
+reference. The detector woke with dn set and drained the filter before the
+first reference edge (section 10.1).
 
 7.2 Excursion of the settling run at slow
 -----------------------------------------
 
-The settling run at slow swings from -218 ps to +427 ps before it settles in
-182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
-(bench ``loop`` at slow).
+The settling run at slow swung from -218 ps to +427 ps before it settled. It
+no longer does with the detector held and matched receivers (section 10.4).
 
 8. Control logic
 ================
@@ -470,3 +465,85 @@ falling clock edges. One sample run took 31 s of CPU on a quiet machine and
 19.9 and 20.8 CPU minutes (60.5 in all, against 84 before). The target is
 not met. Each cycle costs about 150 time points at 20 ms, and looser
 integration moved the error (section 9.9).
+
+10. Two-run loop bench
+======================
+
+10.1 Detector woke with dn set before the first reference edge
+--------------------------------------------------------------
+
+At the fast corner the ten-cycle transistor run drained C2 from 0.6179 to
+0.5636 V before the first reference edge, and its correct upward correction
+was read as the wrong sign (item 7.1). The run now holds the detector reset
+with hold alone, preset low, while the ring and dividers give three fb edges.
+The transient pauses on each of them. After the third, hold is released half
+an fb period before the next fb edge and the reference is placed 200 ps after
+that edge, both by alter. vctrl at the first reference edge is now within 0.04 mV of
+the locked value, and the correction has the right sign at every corner
+(bench ``loop`` at tt, slow and fast).
+
+10.2 Receivers driven by unequal edges in the settling run
+----------------------------------------------------------
+
+The reference reached its receiver from a 50 ohm pulse source, while fb
+reached its copy from the behavioural divider's tanh edge through 500 ohm,
+and only fb_clk carried the 10 fF wire load. Both detector inputs now take the
+same 200 ps linear edge from ``clock_edges`` through 50 ohm into identical
+receivers with equal loads. The receiver skew is below 0.7 ps at every corner
+(bench ``loop`` at tt, slow and fast).
+
+10.3 Static phase error at the fast corner
+------------------------------------------
+
+With matched receivers and a 1.2 us run, the fast settling run ends at
+-60.5 ps with no drift left, outside the 50 ps lock window. The receivers give
+less than 0.1 ps of it. With vctrl held at 0.618 V by a source, the detector
+and pump reach zero net charge at -44.9 ps (-42.7 ps with kit inverters in
+place of the receivers). With the filter back on the pump output and the
+ring's frequency fixed, zero net charge falls at -60.2 ps, so the other
+-15.6 ps comes from the pump working into the filter rather than into a
+source. The pump bench holds out with a source and gives -16.0 and -38.3 ps
+at 0.57 and 0.84 V, so a pump that meets 25 ps in its own bench can still
+leave more than that in the loop (scratch runs at fast, bench ``loop`` at
+fast).
+
+10.4 Excursion of the settling run at slow
+------------------------------------------
+
+The slow settling run no longer swings to +427 ps (item 7.2). Its peak is the
+initial -200 ps and it overshoots the final error by 34 ps. The detector hold
+until 2 ns and the matched receivers went in together, so which of the two
+removed the excursion was not separated (bench ``loop`` at slow).
+
+10.5 Bench over its CPU budget
+------------------------------
+
+The settling run of 1.2 us at a 20 ps step cap takes about 14 CPU minutes,
+and the transistor run with its lead-in 11 to 16. Over two runs a corner the
+bench took 26.3 to 28.3, 27.9 to 31.7 and 32.4 to 33.2 CPU minutes at tt,
+slow and fast, against 20 a corner, with identical figures. The attempts to shorten the settling run follow. None met the budget without
+moving the fb edges, so the cap stays at 20 ps and the budget is missed.
+
+10.6 Settling run with a 50 ps step cap
+---------------------------------------
+
+A 50 ps cap halved the cost of a 100 ns settling run at tt, but fb edges moved
+by up to 9 ps against the 20 ps run, while a 20 ps run stayed within 1.4 ps of
+a 10 ps run. With trtol=1 the error fell to 3.4 ps and the saving was lost
+to rejected steps (scratch runs at tt).
+
+10.7 Fine steps near the edges only
+-----------------------------------
+
+Breakpoints every 50 ps over 1 ns around each reference edge, with a 100 or
+200 ps cap elsewhere, cut the cost by 40 to 45%. vctrl ended 0.5 mV high after
+100 ns, and the error drifted to -13 and -27 ps against the 20 ps run.
+Dense breakpoints over a wider window would cost more than the plain cap,
+because ngspice shortens the step after every breakpoint (scratch runs at tt).
+
+10.8 Smooth edges with a 50 ps cap
+----------------------------------
+
+Raised-cosine edges in place of the linear ones, at a 50 ps cap, moved the fb
+edges by up to 9.5 ps against a 10 ps run, so the corners of the source are
+not what limits the step (scratch runs at tt).
