@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop loop-full signoff corners plots clean
+.PHONY: all test tables ring pump buffer cml tspc loop loop-full model plant-cases signoff corners plots clean
 
 all: test
 
@@ -42,6 +42,23 @@ loop:
 # Whole transistor loop for 0.6 us, 45 CPU minutes at tt
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Loop model
+# ------------------------------------------------------------------------------
+
+model:
+	$(SIM) model --corner $(CORNER) --samples 0
+
+# Measured block parameters of each corner for the logic bench's plant. A
+# corner whose model figures fail still leaves its parameters.json, which is
+# copied when the file itself is sound.
+plant-cases:
+	for corner in tt slow fast; do \
+	  $(SIM) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	  $(PYTHON) bench/plant_cases.py build/signoff/model_$$corner/spec/model/$$corner/parameters.json \
+	    tests/cases/plant_$$corner.json $$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

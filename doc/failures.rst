@@ -314,3 +314,50 @@ checked yet (bench ``loop`` at fast).
 The settling run at slow swings from -218 ps to +427 ps before it settles in
 182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
 (bench ``loop`` at slow).
+
+8. Loop model and its bench
+===========================
+
+8.1 Band curves from a stepped vctrl
+------------------------------------
+
+A single run per band that stepped vctrl through its five points needed about
+1 ns of settling after each step, because the V-to-I outputs drive the gates
+of all thirty tail mirrors and respond with a time constant near 0.7 ns. The
+sixteen bands then cost over 5 CPU minutes a corner. Every vctrl point now
+starts from its own operating point, and the ring starts from a snapshot of
+its running waveform (bench ``model`` at tt).
+
+8.2 Ring period still drifting after a small start kick
+-------------------------------------------------------
+
+Started from a 20 mV imbalance, the ring's period was still falling by 0.1%
+a period after 1 ns, and the frequency read over four periods was 0.3% high.
+The start-up condition is now a snapshot of the three running stages at full
+swing, after which the period is flat within 0.02% from the second period on
+(bench ``model`` at tt, band 8).
+
+8.3 Pump pulse widths read on the wrong signal
+----------------------------------------------
+
+The first detector run read the up pulse on ``up``, which drives the replica
+side and is the intersection of Q and its delayed copy, and found it 200 ps
+shorter than the down pulse. The up current reaches the filter while ``upb``
+is low, the union of the two, so the width is now read on ``upb`` (bench
+``model`` at tt).
+
+8.4 Band 0 at slow too short at 0 V
+-----------------------------------
+
+The run length of each vctrl point came from a fixed guess of the band's
+frequency, and at slow band 0 gave only two whole periods at 0 V. Each band's
+run length now follows the measured curve of the band above, with margin for
+one band step, and band 0 keeps a wide guess (bench ``model`` at slow).
+
+8.5 Detector bench over its CPU budget
+--------------------------------------
+
+One run of the receivers, detector, pump and bias over 53 reference cycles of
+8 ns took more than 4 CPU minutes. The pump charge is now taken from 11 cycles
+of 4 ns and the phase window from a second run of the receivers and detector
+alone, which together take about one CPU minute (bench ``model`` at tt).

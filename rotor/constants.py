@@ -21,6 +21,7 @@ FINE_PERIODS    = 32              # fb_div4 periods, step 4 and the neighbour
 FINE_TARGET     = 128             # reference cycles of 32 periods on target
 FINE_CAP_CYCLES = 150             # a fine count stops here
 LOCK_TIMEOUT_CYCLES = 500         # 4 us from release to lock
+BAND_SETTLE_CYCLES = 2            # after each band change, before a count starts
 
 # End bands: band 0 is the fastest. A kept end band whose fine count lies
 # past these is beyond what vctrl reaches from the preset (about 9%).

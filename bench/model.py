@@ -1,0 +1,830 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py                      Block parameters and loop model at one corner
+# ==============================================================================
+
+import importlib.util
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rotor import constants, measure, model  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+STEPS_CYCLE   = 50                # frequency runs
+JITTER_STEPS  = 200               # ISF run
+BAND_POINTS   = (0.0, 0.25, 0.5, 0.75, 1.0)   # vctrl as a fraction of vdd
+BAND_START    = 0.6e-9            # ring start-up from KICK
+BAND_PERIODS  = 3                 # periods measured at each vctrl point
+PUMP_POINTS   = 25                # DC sweep of out, 0 V to vdd
+REF_EDGE      = 200e-12
+WINDOW_SWEEP  = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
+WINDOW_PERIOD = 4e-9              # detector runs, high time still over the window
+DETECTOR_FIRST = 4e-9
+SMALL_OFFSETS = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40, 80, -80]) * 1e-12
+DIVIDER_N     = 20                # shortest fb period
+DIVIDER_START = 1.5e-9
+ISF_KICKS     = 20
+ISF_SPACING   = 5                 # ring periods between kicks
+ISF_SETTLE    = 2                 # periods after a kick before its shift is read
+ISF_START     = 1.5e-9
+ISF_WIDTH     = 4e-12             # triangular kick, half width
+ISF_CHARGE    = 2e-15             # C, small against C·swing of a node
+NOISE_BAND    = (1e5, 1e9)        # .noise sweeps
+NOISE_SENSE_OHM = 1e3             # noiseless sense resistor on the pump output
+NOISE_SENSE_STAGE = 1.0           # noiseless sense resistors on the held stage outputs
+NOISE_POINTS  = 8                 # bias points along the ring cycle
+NOISE_DECADE  = 10
+EDGE_NOISE_TOP = 1e11             # integration limit for the edge noise of the input stages
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC",
+             "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"run this bench through signoff; unset: {', '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vcc": float(os.environ["SIGNOFF_VCC"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|Too (few|many) parameters|no such vector|"
+                   r"failed$", re.M)
+
+
+def simulate(env, name, body, title=None):
+    """Run one deck in the run folder; any ngspice error raises."""
+    deck = env["folder"] / f"{name}.sp"
+    log = env["folder"] / f"{name}.log"
+    deck.write_text(f"{title or name}\n.include {env['header']}\n.include {env['netlist']}\n"
+                    f".options rshunt=1e12 noopiter\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    found = FATAL.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
+    return log
+
+
+def bits(value, count=4):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def band_sources(band):
+    return "\n".join(f"vb{index} b{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits(band)))
+
+
+# ring, V-to-I and bias with the three tap loads, as the ring bench loads them
+OSCILLATOR = """
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrtun tune vctrl 0 rppd w=0.5u l=19u
+xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xring tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc 0 ring
+xtap1 o1p o1n ib_tap vcc 0 tap_load
+xtap2 o2p o2n ib_buf vcc 0 tap_load
+cw1p o1p 0 5f
+cw1n o1n 0 5f
+cw2p o2p 0 5f
+cw2n o2n 0 5f
+cw3p o3p 0 5f
+cw3n o3n 0 5f
+cwts tail_s 0 5f
+cwtl tail_l 0 5f
+cwvc vctrl 0 5f
+"""
+
+# A snapshot of the running ring, so that it starts at full swing. A 20 mV
+# kick left the period drifting by 0.3% after 1 ns.
+KICK = ".ic v(o1p)={vcc-0.05} v(o1n)={vcc-0.25} v(o2p)={vcc-0.10} v(o2n)={vcc-0.20} v(o3p)={vcc-0.20} v(o3n)={vcc-0.10}"
+
+TAP3 = """
+xtap3 o3p o3n ib_div1 vcc 0 tap_load
+xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+"""
+
+
+def control(lines):
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + lines + "\n.endc"
+
+
+# ------------------------------------------------------------------------------
+# Band curves
+# ------------------------------------------------------------------------------
+
+def band_curve(env, band, previous=None):
+    """Ring frequency at each vctrl point of one band, one operating point each."""
+    # A step of vctrl would wait several V-to-I time constants, so every
+    # point restarts the ring from its own operating point instead.
+    vdd = env["vdd"]
+    levels = [fraction * vdd for fraction in BAND_POINTS]
+    guess = 5e9 / (1 + 0.1 * band)
+    step = 1 / (70 * guess)
+    runs = []
+    for index, level in enumerate(levels):
+        # Run length from the slowest the point can be: the band above scaled
+        # down by a band step, or a wide guess for the first band.
+        if previous is None:
+            slowest = 0.6 * guess * (0.8 + 0.6 * level / vdd)
+        else:
+            slowest = 0.85 * previous[index] * (1 + 0.1 * (band - 1)) / (1 + 0.1 * band)
+        stop = BAND_START + (BAND_PERIODS + 1) / slowest
+        runs.append(f"alterparam vt = {level:.5f}\nreset\ntran {step:.4g} {stop:.5e} 0 {step:.4g}\n"
+                    f"wrdata band_{band}_{index}.txt v(o3p) v(o3n)")
+    body = f"""
+.param vt = 0
+{OSCILLATOR}
+{TAP3}
+{band_sources(band)}
+vtune tune 0 {{vt}}
+{KICK}
+{control(chr(10).join(runs))}
+"""
+    simulate(env, f"band_{band}", body, f"Ring band {band} against vctrl")
+    frequencies = []
+    for index, level in enumerate(levels):
+        wave = measure.read_wrdata(env["folder"] / f"band_{band}_{index}.txt", ["o3p", "o3n"])
+        diff = wave["o3p"] - wave["o3n"]
+        late = wave["t"] >= BAND_START
+        swing = np.ptp(diff[late])
+        if swing < 0.1:
+            raise BenchError(f"band {band}: differential swing {swing * 1e3:.0f} mV at {level:.3f} V")
+        rises = measure.crossings(wave["t"], diff, 0.0, "rise")
+        rises = rises[rises >= BAND_START]
+        if rises.size < BAND_PERIODS + 1:
+            raise BenchError(f"band {band}: {rises.size - 1} ring periods at vctrl {level:.3f} V, "
+                             f"expected {BAND_PERIODS}")
+        frequencies.append((rises.size - 1) / (rises[-1] - rises[0]))
+    return levels, frequencies
+
+
+def band_curves(env):
+    curves = []
+    previous = None
+    for band in range(constants.BANDS):
+        volts, frequencies = band_curve(env, band, previous)
+        curves.append({"vctrl_v": volts, "frequency_hz": frequencies})
+        previous = frequencies
+    return curves
+
+
+# ------------------------------------------------------------------------------
+# Pump currents
+# ------------------------------------------------------------------------------
+
+def pump_currents(env):
+    """DC current of each code bit into out, up and down, against out."""
+    vdd = env["vdd"]
+    runs = []
+    lines = []
+    for name, up, down in (("up", 1, 0), ("down", 0, 1), ("off", 0, 0)):
+        for bit in (range(4) if name != "off" else [None]):
+            tag = f"pump_{name}_{bit}" if bit is not None else f"pump_{name}"
+            runs.append((name, bit, tag))
+            code = 1 << bit if bit is not None else 15
+            lines.append(f"alter vup dc = {up * vdd}\nalter vupb dc = {(1 - up) * vdd}\n"
+                         f"alter vdn dc = {down * vdd}\nalter vdnb dc = {(1 - down) * vdd}")
+            for index, level in enumerate(bits(code)):
+                lines.append(f"alter vic{index} dc = {level * vdd}")
+            lines.append(f"dc vout 0 {vdd:.4f} {vdd / (PUMP_POINTS - 1):.5f}\nwrdata {tag}.txt i(vout)")
+    lines.append(f"alter vpre dc = {vdd}")
+    for index in range(4):
+        lines.append(f"alter vic{index} dc = 0")
+    lines.append(f"dc vout {0.3 * vdd:.4f} {0.7 * vdd:.4f} {0.1 * vdd:.5f}\nwrdata pump_preset.txt i(vout)")
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vic0 ic0 0 0
+vic1 ic1 0 0
+vic2 ic2 0 0
+vic3 ic3 0 0
+vpre preset 0 0
+xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset out vdd 0 pump
+vout out 0 0.6
+{control(chr(10).join(lines))}
+"""
+    simulate(env, "pump", body, "Pump current of each code bit against out")
+    table = {"vctrl_v": None, "up_a": [], "down_a": [], "off_a": None}
+    for name, bit, tag in runs:
+        wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["i"])
+        volts, current = wave["t"], wave["i"]
+        if volts.size != PUMP_POINTS:
+            raise BenchError(f"{tag}: {volts.size} sweep points, expected {PUMP_POINTS}")
+        table["vctrl_v"] = volts.tolist()
+        if name == "up":
+            table["up_a"].append(current.tolist())
+        elif name == "down":
+            table["down_a"].append((-current).tolist())
+        else:
+            table["off_a"] = current.tolist()
+
+    # preset as a Thevenin source on out
+    wave = measure.read_wrdata(env["folder"] / "pump_preset.txt", ["i"])
+    slope, intercept = np.polyfit(wave["t"], wave["i"], 1)
+    if slope >= 0:
+        raise BenchError(f"preset: current rises with out ({slope:.3g} A/V)")
+    table["preset_ohm"] = float(-1 / slope)
+    table["preset_v"] = float(-intercept / slope)
+    table.update(pump_noise(env))
+    return table
+
+
+def pump_noise(env):
+    """Output noise current of the pump with both sides on, and with both off."""
+    vdd = env["vdd"]
+    figures = {}
+    for name, level in (("on", 1), ("off", 0)):
+        body = f"""
+vvdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vup up 0 {level * vdd}
+vupb upb 0 {(1 - level) * vdd}
+vdn dn 0 {level * vdd}
+vdnb dnb 0 {(1 - level) * vdd}
+vic0 ic0 0 0
+vic1 ic1 0 0
+vic2 ic2 0 0
+vic3 ic3 0 {{vdd}}
+vpre preset 0 0
+xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset out vdd 0 pump
+vout hold 0 dc {vdd / 2:.4f} ac 1
+rsense out hold {NOISE_SENSE_OHM} noisy=0
+{control(f"noise v(out) vout dec 10 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + f"wrdata pump_noise_{name}.txt onoise_spectrum")}
+"""
+        simulate(env, f"pump_noise_{name}", body, f"Pump output noise, pumps {name}")
+        wave = measure.read_wrdata(env["folder"] / f"pump_noise_{name}.txt", ["v"])
+        # mean density over the reference's Nyquist band, which the detector samples
+        band = np.linspace(NOISE_BAND[0], constants.F_REF / 2, 500)
+        density = np.interp(np.log(band), np.log(wave["t"]), wave["v"] ** 2) / NOISE_SENSE_OHM ** 2
+        figures[f"noise_{name}_a2_per_hz"] = float(np.mean(density))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Detector: reset pulse, dead zone and phase window
+# ------------------------------------------------------------------------------
+
+def clock_pwl(edges, period, vdd):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - REF_EDGE / 2:.5e} 0", f"{edge + REF_EDGE / 2:.5e} {vdd}",
+                   f"{edge + period / 2 - REF_EDGE / 2:.5e} {vdd}", f"{edge + period / 2 + REF_EDGE / 2:.5e} 0"]
+    return " ".join(points)
+
+
+def detector_deck(env, offsets, period, pump):
+    """Receivers and detector, with the pump and bias when pump is set."""
+    vdd = env["vdd"]
+    ref_edges = DETECTOR_FIRST + period * np.arange(offsets.size)
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vref refsrc 0 pwl({clock_pwl(ref_edges, period, vdd)})
+vfb fbsrc 0 pwl({clock_pwl(ref_edges + offsets, period, vdd)})
+rref refsrc ref_in 50
+rfb fbsrc fb_in 50
+xrxr ref_in vdd ref_clk vdd 0 receiver
+xrxf fb_in vdd fb_clk vdd 0 receiver
+cwr ref_clk 0 10f
+cwf fb_clk 0 10f
+vhold hold 0 0
+xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
+xwin winb in_window vdd 0 sg13g2_inv_1
+cwup up 0 5f
+cwdn dn 0 5f
+"""
+    if pump:
+        body += f"""
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vic0 ic0 0 0
+vic1 ic1 0 0
+vic2 ic2 0 0
+vic3 ic3 0 {{vdd}}
+vpre preset 0 0
+xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset out vdd 0 pump
+vout out 0 {vdd / 2:.4f}
+.options trtol=1
+"""
+    return body, ref_edges, ref_edges[-1] + period
+
+
+def detector(env):
+    """Up and down pulses and pump charge at small offsets, then the phase window."""
+    vdd, half = env["vdd"], env["vdd"] / 2
+    period = WINDOW_PERIOD
+    body, ref_edges, stop = detector_deck(env, SMALL_OFFSETS, period, pump=True)
+    body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata pulses.txt v(ref_clk) v(fb_clk) v(upb) v(dn) i(vout)")
+    simulate(env, "pulses", body, "Detector pulses and pump charge at small offsets")
+    wave = measure.read_wrdata(env["folder"] / "pulses.txt", ["ref", "fb", "upb", "dn", "i"])
+    t = wave["t"]
+    # the up current reaches out while upb is low
+    wave["up"] = vdd - wave["upb"]
+    ref_clk = measure.crossings(t, wave["ref"], half, "rise")
+    fb_clk = measure.crossings(t, wave["fb"], half, "rise")
+    if ref_clk.size != SMALL_OFFSETS.size or fb_clk.size != SMALL_OFFSETS.size:
+        raise BenchError(f"pulses: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, "
+                         f"expected {SMALL_OFFSETS.size}")
+    result = {"offset_s": (fb_clk - ref_clk).tolist(), "up_width_s": [], "down_width_s": [], "charge_c": []}
+    for edge in ref_clk:
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        times = t[inside]
+        result["up_width_s"].append(pulse_width(times, wave["up"][inside], half))
+        result["down_width_s"].append(pulse_width(times, wave["dn"][inside], half))
+        result["charge_c"].append(float(np.trapezoid(wave["i"][inside], times)))
+
+    # phase window on a faster clock, detector alone
+    offsets = np.concatenate([WINDOW_SWEEP, -WINDOW_SWEEP])
+    period = WINDOW_PERIOD
+    body, ref_edges, stop = detector_deck(env, offsets, period, pump=False)
+    body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata window.txt v(ref_clk) v(fb_clk) v(in_window)")
+    simulate(env, "window", body, "Phase window against the fb offset")
+    wave = measure.read_wrdata(env["folder"] / "window.txt", ["ref", "fb", "win"])
+    t = wave["t"]
+    ref_clk = measure.crossings(t, wave["ref"], half, "rise")
+    fb_clk = measure.crossings(t, wave["fb"], half, "rise")
+    if ref_clk.size != offsets.size or fb_clk.size != offsets.size:
+        raise BenchError(f"window: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, expected {offsets.size}")
+    inside = np.array([np.interp(edge + period / 2 - 0.3e-9, t, wave["win"]) > half for edge in ref_clk])
+    result["window_s"] = window_edges(fb_clk - ref_clk, inside)
+    result["receiver_slew_v_per_s"] = receiver_slew(t, wave["ref"], half)
+    return result
+
+
+def receiver_slew(t, values, level):
+    """Slope of ref_clk at its rising crossings."""
+    edges = measure.crossings(t, values, level, "rise")
+    slopes = [np.interp(edge + 5e-12, t, values) - np.interp(edge - 5e-12, t, values) for edge in edges]
+    return float(np.mean(slopes) / 10e-12)
+
+
+def pulse_width(times, values, level):
+    high = values >= level
+    if high[0] or high[-1]:
+        raise BenchError("detector: a pump pulse straddles the cycle boundary")
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if rises.size != 1 or falls.size != 1:
+        raise BenchError(f"detector: {rises.size} rising and {falls.size} falling pump edges in a cycle")
+    cross = measure.crossings(times, values, level, "rise")[0], measure.crossings(times, values, level, "fall")[0]
+    return float(cross[1] - cross[0])
+
+
+def window_edges(offsets, inside):
+    """Lag and lead edges of in_window, interpolated between the last in and first out."""
+    edges = []
+    for sign in (1, -1):
+        chosen = np.flatnonzero(np.sign(offsets) == sign)
+        order = chosen[np.argsort(np.abs(offsets[chosen]))]
+        states = inside[order]
+        if not states[0] or states[-1]:
+            raise BenchError(f"detector: in_window sweep does not cross its {'lag' if sign > 0 else 'lead'} edge")
+        last = int(np.flatnonzero(states)[-1])
+        if np.any(~states[:last]):
+            raise BenchError("detector: in_window is not one interval")
+        edges.append(float(np.abs(offsets[order[last]]) + np.abs(offsets[order[last + 1]])) / 2)
+    return {"lag": edges[0], "lead": edges[1]}
+
+
+# ------------------------------------------------------------------------------
+# Divider delay
+# ------------------------------------------------------------------------------
+
+def divider_delay(env, band, vctrl):
+    """Delay from the ring tap to the first fb_clk edge, stage by stage, and the converter's input slew."""
+    modulus = DIVIDER_N // 4
+    mod0, mod1 = (modulus - 5) & 1, (modulus - 5) >> 1
+    frequency = constants.F_REF * 28
+    stop = DIVIDER_START + 1.3 * DIVIDER_N / frequency
+    step = 1 / (STEPS_CYCLE * frequency)
+    body = f"""
+{OSCILLATOR}
+{band_sources(band)}
+vtune tune 0 {vctrl:.5f}
+vm0 mod0 0 {{{mod0}*vdd}}
+vm1 mod1 0 {{{mod1}*vdd}}
+xdiv1 o3p o3n ib_div1 d1p d1n vcc 0 cml_div2
+xdiv2 d1p d1n ib_div2 d2p d2n vcc 0 cml_div2
+xc2c d2p d2n div4_clk vcc vdd 0 cml2cmos
+xtspc div4_clk mod0 mod1 fb_clk vdd 0 tspc_div
+xdiv4 fb_clk fb_div4 vdd 0 tspc_div4
+cwd1p d1p 0 5f
+cwd1n d1n 0 5f
+cwd2p d2p 0 5f
+cwd2n d2n 0 5f
+cwdc div4_clk 0 5f
+cwfb fb_clk 0 10f
+cwf4 fb_div4 0 5f
+{KICK}
+{control(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}" + chr(10) + "wrdata divider.txt v(o3p) v(o3n) v(d1p) v(d1n) v(d2p) v(d2n) v(div4_clk) v(fb_clk)")}
+"""
+    simulate(env, "divider", body, "Divider chain delay from the ring tap")
+    wave = measure.read_wrdata(env["folder"] / "divider.txt", ["o3p", "o3n", "d1p", "d1n", "d2p", "d2n", "c", "fb"])
+    t, half = wave["t"], env["vdd"] / 2
+    fb = measure.crossings(t, wave["fb"], half, "rise")
+    fb = fb[fb > DIVIDER_START]
+    if fb.size < 1:
+        raise BenchError(f"divider: no fb_clk edge after {DIVIDER_START * 1e9:.1f} ns")
+
+    # each stage's output edge against the latest input edge before it
+    stages = [(wave["o3p"] - wave["o3n"], 0.0), (wave["d1p"] - wave["d1n"], 0.0),
+              (wave["d2p"] - wave["d2n"], 0.0), (wave["c"], half), (wave["fb"], half)]
+    total = 0.0
+    edge = fb[0]
+    for (before, level_in), (after, level_out) in reversed(list(zip(stages[:-1], stages[1:]))):
+        out_edges = np.concatenate([measure.crossings(t, after, level_out, "rise"),
+                                    measure.crossings(t, after, level_out, "fall")])
+        edge = out_edges[np.argmin(np.abs(out_edges - edge))]
+        in_edges = np.concatenate([measure.crossings(t, before, level_in, "rise"),
+                                   measure.crossings(t, before, level_in, "fall")])
+        earlier = in_edges[in_edges < edge]
+        if earlier.size == 0:
+            raise BenchError("divider: a stage output has no input edge before it")
+        total += edge - earlier.max()
+        edge = earlier.max()
+    d2 = wave["d2p"] - wave["d2n"]
+    slew = abs(receiver_slew(t[t > 1e-9], d2[t > 1e-9], 0.0))
+    return float(total), slew
+
+
+# ------------------------------------------------------------------------------
+# Filter and V-to-I pole
+# ------------------------------------------------------------------------------
+
+def filter_values(env):
+    """R, C1 and C2 of the kit filter at the corner, from its admittance."""
+    body = f"""
+vac out 0 dc {{vdd/2}} ac 1
+xlf out 0 filter
+{control("ac dec 2 1e3 1e9" + chr(10) + "wrdata filter.txt real(i(vac)) imag(i(vac))")}
+"""
+    simulate(env, "filter", body, "Loop filter admittance")
+    wave = measure.read_wrdata(env["folder"] / "filter.txt", ["re", "im"])
+    admittance = -(wave["re"] + 1j * wave["im"])
+    return model.fit_filter(wave["t"], admittance)
+
+
+def v2i_pole(env):
+    """-3 dB frequency from vctrl to the split of the ring tails."""
+    body = f"""
+{OSCILLATOR.replace("xrtun tune vctrl 0 rppd w=0.5u l=19u", "vtune vctrl 0 dc {vdd/2} ac 1")}
+{TAP3}
+{band_sources(8)}
+{control("ac dec 20 1e6 1e11" + chr(10) + "let split = mag(v(tail_s) - v(tail_l))" + chr(10) + "wrdata v2i.txt split")}
+"""
+    simulate(env, "v2i", body, "V-to-I transfer to the ring tails")
+    wave = measure.read_wrdata(env["folder"] / "v2i.txt", ["gain"])
+    return model.pole_frequency(wave["t"], wave["gain"])
+
+
+# ------------------------------------------------------------------------------
+# Parameters of the corner
+# ------------------------------------------------------------------------------
+
+def band_for(curves, frequency, vdd):
+    """Band whose vctrl for frequency is nearest vdd/2, and that vctrl."""
+    choices = []
+    for band, curve in enumerate(curves):
+        volts, hertz = np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"])
+        if np.all(np.diff(hertz) > 0) and hertz[0] <= frequency <= hertz[-1]:
+            vctrl = float(np.interp(frequency, hertz, volts))
+            choices.append((abs(vctrl - vdd / 2), band, vctrl))
+    if not choices:
+        raise BenchError(f"no band reaches {frequency / 1e9:.2f} GHz")
+    _, band, vctrl = min(choices)
+    return band, vctrl
+
+
+def measure_blocks(env):
+    data = {
+        "generated_by": "python3 bench/model.py (bench model, signoff sim signoff/rotor.toml model)",
+        "corner": env["corner"],
+        "vdd": env["vdd"],
+        "vcc": env["vcc"],
+        "temp_c": env["temp"],
+    }
+    data["bands"] = band_curves(env)
+    data["pump"] = pump_currents(env)
+    data["detector"] = detector(env)
+    data["filter"] = filter_values(env)
+    data["v2i_pole_hz"] = v2i_pole(env)
+    band, vctrl = band_for(data["bands"], 28 * constants.F_REF, env["vdd"])
+    data["divider_delay_s"], slew = divider_delay(env, band, vctrl)
+
+    # noise at the top rate
+    top = max(constants.MODULUS.values()) * constants.F_REF
+    band, vctrl = band_for(data["bands"], top, env["vdd"])
+    sensitivity, wave = isf(env, band, vctrl, top)
+    data["noise"] = {
+        "isf": sensitivity,
+        "ring": ring_noise(env, band, vctrl, wave, top, ISF_START - 4 / top),
+        "v2i": v2i_noise(env, vctrl),
+        "receiver_jitter_s": receiver_jitter(env),
+        "divider_jitter_s": converter_jitter(env, slew),
+    }
+    return data
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def model_figures(params):
+    figures = model.corner_figures(params, constants.PUMP_TABLE)
+    band = params.noise["isf"]["band"]
+    sources = model.jitter(params, constants.PUMP_TABLE[band], band=band)
+    figures["jitter_rms_ps"] = sources.pop("total") * 1e12
+    figures["jitter_band"] = band
+    for name, value in sources.items():
+        figures[f"jitter_{name}_ps"] = value * 1e12
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Model against the transistor loop
+# ------------------------------------------------------------------------------
+
+def loop_comparison(env):
+    """Settling run of the loop bench against the model's step from the same start."""
+    spec = importlib.util.spec_from_file_location("loop", ROOT / "bench" / "loop.py")
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    run = loop.two_run(env)
+    for key in ("locked", "power_mw", "band", "vctrl_lock_v", "settling_run_fb_edges_s", "settling_run_errors_s"):
+        if key not in run:
+            raise BenchError(f"loop.two_run gave no {key}")
+    run_times = np.asarray(run.pop("settling_run_fb_edges_s"), dtype=float)
+    run_errors = np.asarray(run.pop("settling_run_errors_s"), dtype=float)
+    run.pop("cpu_minutes", None)
+
+    # blocks the step needs, at this corner
+    band = int(run["band"])
+    data = {"generated_by": "python3 bench/model.py --loop", "corner": env["corner"], "vdd": env["vdd"],
+            "vcc": env["vcc"], "temp_c": env["temp"]}
+    data["bands"] = [None] * constants.BANDS
+    volts, frequencies = band_curve(env, band)
+    data["bands"][band] = {"vctrl_v": volts, "frequency_hz": frequencies}
+    data["pump"] = pump_currents(env)
+    data["detector"] = detector(env)
+    data["filter"] = filter_values(env)
+    data["v2i_pole_hz"] = v2i_pole(env)
+    data["divider_delay_s"], _ = divider_delay(env, band, float(run["vctrl_lock_v"]))
+    path = env["folder"] / "parameters.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    params = model.Parameters.load(path)
+
+    step = model.step_response(params, band, float(run["vctrl_lock_v"]), loop.PUMP_CODE, loop.N_DIV,
+                               loop.STEP_ERROR, loop.SETTLING_TIME)
+    figures = model.compare_step(step[0], step[1], run_times, run_errors)
+    return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
+
+
+def main(arguments):
+    env = environment()
+    if arguments == ["--loop"]:
+        figures = loop_comparison(env)
+    elif not arguments:
+        data = measure_blocks(env)
+        path = env["folder"] / "parameters.json"
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        figures = model_figures(model.Parameters.load(path))
+    else:
+        raise BenchError(f"usage: model.py [--loop], not {' '.join(arguments)}")
+    report(figures)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    report({"cpu_minutes": used / 60})
+
+
+# ------------------------------------------------------------------------------
+# Ring impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def isf(env, band, vctrl, frequency):
+    """Timing shift per coulomb against the phase of a differential kick on stage 1."""
+    period = 1 / frequency
+    step = period / JITTER_STEPS
+    first = ISF_START
+    kicks = first + period * (ISF_SPACING * np.arange(ISF_KICKS) + np.arange(ISF_KICKS) / ISF_KICKS)
+    stop = kicks[-1] + ISF_SPACING * period
+    width = ISF_WIDTH
+    peak = ISF_CHARGE / width
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick - width:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + width:.6e} 0"]
+    body = f"""
+{OSCILLATOR}
+{TAP3}
+{band_sources(band)}
+vtune tune 0 {vctrl:.5f}
+* charge moved from o1n to o1p
+ikick o1n o1p pwl({" ".join(points)})
+{KICK}
+.options reltol=1e-4
+{control(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}" + chr(10) + "wrdata isf.txt v(o1p) v(o1n) v(o3p) v(o3n)")}
+"""
+    simulate(env, "isf", body, "Ring impulse sensitivity, differential charge kicks on stage 1")
+    wave = measure.read_wrdata(env["folder"] / "isf.txt", ["o1p", "o1n", "o3p", "o3n"])
+    phases, shifts = model.isf_from_crossings(
+        measure.crossings(wave["t"], wave["o1p"] - wave["o1n"], 0.0, "rise"), kicks, ISF_SETTLE, first - 3 * period)
+    return {"phase": phases.tolist(), "shift_s_per_c": (shifts / ISF_CHARGE).tolist(),
+            "band": band, "vctrl_v": vctrl, "frequency_hz": frequency}, wave
+
+
+# ------------------------------------------------------------------------------
+# Noise at the cycle's bias points
+# ------------------------------------------------------------------------------
+
+DISPLAY = re.compile(r"^\s{4}(\S.*?)\s*: \S", re.M)
+
+
+def noise_table(env, name, names):
+    """Every vector of a noise1 plot written with 'wrdata all', named from ngspice's display list."""
+    path = env["folder"] / f"{name}.txt"
+    if not path.is_file():
+        raise BenchError(f"{path}: file not found")
+    header = path.read_text().split("\n", 1)[0].split()
+    if not names or " ".join(header[1:]) != "frequency " + " ".join(names):
+        raise BenchError(f"{path}: header does not match the vectors that ngspice listed")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) + 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: {data.shape[1]} columns for {len(names)} vectors, or a value not finite")
+    return data[:, 0], {vector: data[:, index + 2] for index, vector in enumerate(names)}
+
+
+def device_totals(vectors):
+    """Each device's own total: contributions whose name extends another name are left out."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if not any(name != other and (name.startswith(other + "_") or name.startswith(other + " ")) for other in names):
+            totals[name] = vectors[name]
+    return totals
+
+
+def ring_noise(env, band, vctrl, wave, frequency, start):
+    """Differential noise current of stage 1 with its nodes held at points of the cycle."""
+    period = 1 / frequency
+    rises = measure.crossings(wave["t"], wave["o1p"] - wave["o1n"], 0.0, "rise")
+    rises = rises[(rises > start) & (rises < ISF_START - period)]
+    if rises.size == 0:
+        raise BenchError("ring noise: no settled period before the first kick")
+    phases = (np.arange(NOISE_POINTS) + 0.5) / NOISE_POINTS
+    moments = rises[0] + phases * period
+    held = {node: np.interp(moments, wave["t"], wave[node]) for node in ("o1p", "o1n", "o3p", "o3n")}
+    runs = []
+    for index in range(NOISE_POINTS):
+        runs.append("\n".join([
+            f"alterparam vinp = {held['o3n'][index]:.6f}", f"alterparam vinn = {held['o3p'][index]:.6f}",
+            f"alterparam voutp = {held['o1p'][index]:.6f}", f"alterparam voutn = {held['o1n'][index]:.6f}",
+            "reset", f"noise v(out_p, out_n) vinp dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g} 1",
+            "setplot noise1", "display" if index == 0 else "", f"wrdata ring_noise_{index}.txt all", "destroy all"]))
+    body = f"""
+.param vinp = 1.4 vinn = 1.3 voutp = 1.3 voutn = 1.4
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vtune vctrl 0 {vctrl:.5f}
+xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+{band_sources(band)}
+xstage in_p in_n out_p out_n tail_s tail_l b0 b1 b2 b3 vcc 0 ring_stage
+vinp in_p 0 dc {{vinp}} ac 1
+vinn in_n 0 dc {{vinn}}
+voutp hold_p 0 dc {{voutp}}
+voutn hold_n 0 dc {{voutn}}
+rsp out_p hold_p {NOISE_SENSE_STAGE} noisy=0
+rsn out_n hold_n {NOISE_SENSE_STAGE} noisy=0
+{control(chr(10).join(runs))}
+"""
+    simulate(env, "ring_noise", body, "Ring stage noise current at points of the cycle")
+    names = [found for found in DISPLAY.findall((env["folder"] / "ring_noise.log").read_text())
+             if found != "frequency"]
+    spectra = []
+    for index in range(NOISE_POINTS):
+        frequency_axis, vectors = noise_table(env, f"ring_noise_{index}", names)
+        stage = [values for name, values in device_totals(vectors).items() if ".xstage." in name]
+        if not stage:
+            raise BenchError("ring noise: no device of the stage in the noise table")
+        # i_p - i_n across the two sense resistors, of which the differential part is half
+        spectra.append((np.sum(np.array(stage) ** 2, axis=0) / NOISE_SENSE_STAGE ** 2 / 4).tolist())
+    return {"phase": phases.tolist(), "frequency_hz": frequency_axis.tolist(), "current_a2_per_hz": spectra}
+
+
+def v2i_noise(env, vctrl):
+    """Noise of the V-to-I and bias referred to vctrl through their gain to the tail split."""
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vtune vctrl 0 dc {vctrl:.5f} ac 1
+xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+{control(f"noise v(tail_s, tail_l) vtune dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + "wrdata v2i_noise.txt inoise_spectrum")}
+"""
+    simulate(env, "v2i_noise", body, "V-to-I and bias noise referred to vctrl")
+    wave = measure.read_wrdata(env["folder"] / "v2i_noise.txt", ["v"])
+    return {"frequency_hz": wave["t"].tolist(), "vctrl_v2_per_hz": (wave["v"] ** 2).tolist()}
+
+
+def first_stage_jitter(env, name, title, circuit, output, source, slew):
+    """Edge jitter of a switching input stage: its input-referred noise over the input slew."""
+    body = f"""
+{circuit}
+{control(f"noise v({output}) {source} dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {EDGE_NOISE_TOP:.3g}" + chr(10) + "setplot noise1" + chr(10) + f"wrdata {name}.txt onoise_spectrum inoise_spectrum")}
+"""
+    simulate(env, name, body, title)
+    wave = measure.read_wrdata(env["folder"] / f"{name}.txt", ["out", "input"])
+    gain = wave["out"][0] / wave["input"][0]
+    variance = np.trapezoid(wave["out"] ** 2, wave["t"]) / gain ** 2
+    return float(math.sqrt(variance) / slew)
+
+
+def receiver_jitter(env):
+    vdd = env["vdd"]
+    # trip point of the input inverter
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vin ref_in 0 0
+xrx ref_in vdd ref_clk vdd 0 receiver
+cw ref_clk 0 10f
+{control(f"dc vin 0 {vdd:.4f} 0.001" + chr(10) + "wrdata receiver_dc.txt v(xrx.s)")}
+"""
+    simulate(env, "receiver_dc", body, "Receiver input trip point")
+    wave = measure.read_wrdata(env["folder"] / "receiver_dc.txt", ["s"])
+    trip = float(measure.crossings(wave["t"], wave["s"], vdd / 2, "fall")[0])
+    circuit = f"""
+vvdd vdd 0 {{vdd}}
+vin ref_in 0 dc {trip:.5f} ac 1
+xrx ref_in vdd ref_clk vdd 0 receiver
+cw ref_clk 0 10f
+"""
+    return first_stage_jitter(env, "receiver_noise", "Receiver noise at its trip point", circuit,
+                              "xrx.s", "vin", vdd / REF_EDGE)
+
+
+def converter_jitter(env, slew):
+    circuit = f"""
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+vdm dm 0 dc 0 ac 1
+bp d2p 0 v = {{vcc}} - 0.1 + v(dm) / 2
+bn d2n 0 v = {{vcc}} - 0.1 - v(dm) / 2
+xc2c d2p d2n div4_clk vcc vdd 0 cml2cmos
+xtspc div4_clk 0 0 fb_clk vdd 0 tspc_div
+"""
+    return first_stage_jitter(env, "converter_noise", "CML-to-CMOS converter noise at its bias point", circuit,
+                              "xc2c.yp, xc2c.yn", "vdm", slew)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plant_cases.py                  Copy a model run's parameters into a plant case
+# ==============================================================================
+
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rotor import model  # noqa: E402
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        raise SystemExit("usage: plant_cases.py PARAMETERS CASE CORNER")
+    source, target, corner = Path(arguments[0]), Path(arguments[1]), arguments[2]
+    params = model.Parameters.load(source)
+    if params.corner != corner:
+        raise SystemExit(f"{source}: corner {params.corner}, expected {corner}")
+    data = dict(params.data)
+    data["generated_by"] = (f"make plant-cases: signoff sim signoff/rotor.toml model --corner {corner} "
+                            f"--samples 0, then bench/plant_cases.py")
+    target.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"{target}: written from {source}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except model.ParameterError as error:
+        raise SystemExit(f"plant_cases: {error}")

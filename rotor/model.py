@@ -1,0 +1,1098 @@
+# ==============================================================================
+# model.py                       Edge-by-edge loop model and its linear loop
+# ==============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from rotor import constants
+
+BOLTZMANN = 1.380649e-23
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Matrix exponential
+# ------------------------------------------------------------------------------
+
+def expm(matrix):
+    """exp(matrix) by scaling and squaring with a degree-13 Pade approximant."""
+    b = (64764752532480000.0, 32382376266240000.0, 7771770303897600.0, 1187353796428800.0,
+         129060195264000.0, 10559470521600.0, 670442572800.0, 33522128640.0, 1323241920.0,
+         40840800.0, 960960.0, 16380.0, 182.0, 1.0)
+    norm = np.linalg.norm(matrix, 1)
+    scale = max(0, int(math.ceil(math.log2(norm / 5.37)))) if norm > 5.37 else 0
+    a = matrix / (2.0 ** scale)
+    identity = np.eye(a.shape[0])
+    a2 = a @ a
+    a4 = a2 @ a2
+    a6 = a4 @ a2
+    u = a @ (a6 @ (b[13] * a6 + b[11] * a4 + b[9] * a2) + b[7] * a6 + b[5] * a4 + b[3] * a2 + b[1] * identity)
+    v = a6 @ (b[12] * a6 + b[10] * a4 + b[8] * a2) + b[6] * a6 + b[4] * a4 + b[2] * a2 + b[0] * identity
+    result = np.linalg.solve(v - u, v + u)
+    for _ in range(scale):
+        result = result @ result
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def _require(data, key, path, where=""):
+    if not isinstance(data, dict) or key not in data:
+        raise ParameterError(f"{path}: missing key {where}{key}")
+    return data[key]
+
+
+def _numbers(value, name, path, length=None, positive=False):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{path}: {name} is not numeric") from None
+    if array.size == 0:
+        raise ParameterError(f"{path}: {name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{path}: {name} holds a value that is not finite")
+    if length is not None and array.shape[-1] != length:
+        raise ParameterError(f"{path}: {name} has {array.shape[-1]} points, expected {length}")
+    if positive and np.any(array <= 0):
+        raise ParameterError(f"{path}: {name} must be positive")
+    return array
+
+
+def _scalar(data, key, path, where="", positive=True):
+    value = _numbers(_require(data, key, path, where), where + key, path, positive=positive)
+    if value.ndim != 0:
+        raise ParameterError(f"{path}: {where}{key} must be a single number")
+    return float(value)
+
+
+def reset_pulse(detector):
+    """Both pumps' common on-time, the mean over the small-offset cycles."""
+    up = np.asarray(detector["up_width_s"])
+    down = np.asarray(detector["down_width_s"])
+    return float(np.mean(np.minimum(up, down)))
+
+
+def dead_zone(detector):
+    """Largest |offset| at which the pulse-width difference keeps under half the offset."""
+    offset = np.asarray(detector["offset_s"])
+    difference = np.asarray(detector["up_width_s"]) - np.asarray(detector["down_width_s"])
+    dead = [abs(o) for o, d in zip(offset, difference) if abs(o) > 1e-13 and d * np.sign(o) < 0.5 * abs(o)]
+    return float(max(dead)) if dead else 0.0
+
+
+class Parameters:
+    """Block parameters of one corner, from the model bench's parameters.json."""
+
+    def __init__(self, data, path="parameters"):
+        self.data = data
+        self.path = str(path)
+        p = self.path
+        if not isinstance(data, dict):
+            raise ParameterError(f"{p}: expected a JSON object")
+        self.corner = str(_require(data, "corner", p))
+        self.vdd = _scalar(data, "vdd", p)
+        self.temperature = _scalar(data, "temp_c", p, positive=False)
+
+        # band curves
+        bands = _require(data, "bands", p)
+        if not isinstance(bands, list) or len(bands) != constants.BANDS:
+            raise ParameterError(f"{p}: bands must list {constants.BANDS} curves")
+        self.band_vctrl, self.band_frequency = [], []
+        for index, band in enumerate(bands):
+            if band is None:
+                # a loop-bench file measures the loop's own band alone
+                self.band_vctrl.append(None)
+                self.band_frequency.append(None)
+                continue
+            volts = _numbers(_require(band, "vctrl_v", p, f"bands[{index}]."), f"bands[{index}].vctrl_v", p)
+            hertz = _numbers(_require(band, "frequency_hz", p, f"bands[{index}]."),
+                             f"bands[{index}].frequency_hz", p, length=volts.size, positive=True)
+            if volts.size < 2 or np.any(np.diff(volts) <= 0):
+                raise ParameterError(f"{p}: bands[{index}].vctrl_v must rise through at least 2 points")
+            self.band_vctrl.append(volts)
+            self.band_frequency.append(hertz)
+        if all(volts is None for volts in self.band_vctrl):
+            raise ParameterError(f"{p}: no band curve")
+
+        # pump
+        pump = _require(data, "pump", p)
+        self.pump_vctrl = _numbers(_require(pump, "vctrl_v", p, "pump."), "pump.vctrl_v", p)
+        count = self.pump_vctrl.size
+        self.pump_up = _numbers(_require(pump, "up_a", p, "pump."), "pump.up_a", p, length=count)
+        self.pump_down = _numbers(_require(pump, "down_a", p, "pump."), "pump.down_a", p, length=count)
+        self.pump_off = _numbers(_require(pump, "off_a", p, "pump."), "pump.off_a", p, length=count)
+        if self.pump_up.shape != (4, count) or self.pump_down.shape != (4, count):
+            raise ParameterError(f"{p}: pump.up_a and pump.down_a need one curve a code bit")
+        self.preset_v = _scalar(pump, "preset_v", p, "pump.")
+        self.preset_ohm = _scalar(pump, "preset_ohm", p, "pump.")
+        self.pump_noise = _scalar(pump, "noise_on_a2_per_hz", p, "pump.")
+        self.pump_noise_off = _scalar(pump, "noise_off_a2_per_hz", p, "pump.", positive=False)
+
+        # detector
+        detector = _require(data, "detector", p)
+        for key in ("offset_s", "up_width_s", "down_width_s"):
+            _numbers(_require(detector, key, p, "detector."), "detector." + key, p,
+                     length=len(detector["offset_s"]))
+        self.reset_pulse = reset_pulse(detector)
+        if self.reset_pulse <= 0:
+            raise ParameterError(f"{p}: detector reset pulse is not positive")
+        self.dead_zone = dead_zone(detector)
+        window = _require(detector, "window_s", p, "detector.")
+        self.window_lag = _scalar(window, "lag", p, "detector.window_s.")
+        self.window_lead = _scalar(window, "lead", p, "detector.window_s.")
+
+        # dividers, filter, V-to-I
+        self.divider_delay = _scalar(data, "divider_delay_s", p)
+        loop_filter = _require(data, "filter", p)
+        self.r = _scalar(loop_filter, "r_ohm", p, "filter.")
+        self.c1 = _scalar(loop_filter, "c1_f", p, "filter.")
+        self.c2 = _scalar(loop_filter, "c2_f", p, "filter.")
+        self.v2i_pole = _scalar(data, "v2i_pole_hz", p)
+        self.noise = data.get("noise")
+
+    # --------------------------------------------------------------------------
+    # File access
+    # --------------------------------------------------------------------------
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ParameterError(f"{path}: file not found")
+        text = path.read_text(errors="replace")
+        if not text.strip():
+            raise ParameterError(f"{path}: file is empty")
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"{path}: garbled JSON ({error})") from None
+        return cls(data, path)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.data, indent=1) + "\n")
+
+    # --------------------------------------------------------------------------
+    # Block curves
+    # --------------------------------------------------------------------------
+
+    def curve(self, band):
+        if self.band_vctrl[band] is None:
+            raise ParameterError(f"{self.path}: band {band} was not measured")
+        return self.band_vctrl[band], self.band_frequency[band]
+
+    def frequency(self, band, vctrl):
+        volts, hertz = self.curve(band)
+        return float(np.interp(vctrl, volts, hertz))
+
+    def kvco(self, band, vctrl):
+        """Slope of the band curve at vctrl (Hz/V), central over 20 mV."""
+        step = 0.01
+        volts = self.curve(band)[0]
+        low = max(vctrl - step, volts[0])
+        high = min(vctrl + step, volts[-1])
+        return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
+
+    def vctrl_for(self, band, frequency):
+        """vctrl at which the band reaches frequency, or None outside its curve."""
+        volts, hertz = self.curve(band)
+        if not hertz[0] <= frequency <= hertz[-1] or np.any(np.diff(hertz) <= 0):
+            return None
+        return float(np.interp(frequency, hertz, volts))
+
+    def pump_current(self, code, vctrl):
+        """Up and down currents of a code at vctrl (A, both positive)."""
+        weights = np.array(bits(code), dtype=float)
+        up = float(weights @ np.array([np.interp(vctrl, self.pump_vctrl, curve) for curve in self.pump_up]))
+        down = float(weights @ np.array([np.interp(vctrl, self.pump_vctrl, curve) for curve in self.pump_down]))
+        return up, down
+
+    def pump_leakage(self, vctrl):
+        return float(np.interp(vctrl, self.pump_vctrl, self.pump_off))
+
+    def pump_edge_jitter(self, code, vctrl):
+        """T_ref/K_P times sqrt(var(i_out)/2), var(i_out) the cycle mean's variance."""
+        up, down = self.pump_current(code, vctrl)
+        gain = (up + down) / 2
+        # in lock both pumps are on together for the reset pulse alone
+        on = self.reset_pulse
+        variance = (self.pump_noise * on + self.pump_noise_off * (constants.T_REF - on)) / (2 * constants.T_REF ** 2)
+        return constants.T_REF / gain * math.sqrt(variance / 2)
+
+
+def bits(value, count=4):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+class Plant:
+    """Detector, pump, filter, V-to-I, ring and dividers, advanced edge to edge.
+
+    Continuous state is [v2, v1, x, phase, 1]: the C2 node (vctrl), the C1
+    node, vctrl after the V-to-I pole, and the ring phase in cycles. Between
+    events the pump current is fixed and the state moves by a matrix
+    exponential. The ring frequency is linearised about x at the start of each
+    interval, which stays within a few mV.
+    """
+
+    def __init__(self, params, seed=1):
+        self.params = params
+        self.random = np.random.default_rng(seed)
+        self.enabled = True
+        self.modulus = 28
+        self.band = 8
+        self.pump_code = 8
+        self.preset = True
+        self.hold = True
+        self.frequency_scale = 1.0
+        self.forced_ratio = None
+        self.stalled = False
+        self.time = 0.0
+        self.state = np.array([0.0, 0.0, 0.0, 0.0, 1.0])
+        self.next_target = None
+        self.fb_count = 0
+        self.up = False
+        self.down = False
+        self.up_pending = None
+        self.down_pending = None
+        self.reset_at = None
+        self.last_ref = None
+        self.last_fb = None
+        self.pending_fb = []
+        self.samples = []
+        self.lag_sample = False
+        self.lead_sample = False
+        self.in_window = False
+        self.phase_error = 0.0
+        self.edge_noise = True
+        self.edge_jitter = 0.0
+
+    # --------------------------------------------------------------------------
+    # Observed values
+    # --------------------------------------------------------------------------
+
+    @property
+    def vctrl(self):
+        return float(self.state[0])
+
+    @vctrl.setter
+    def vctrl(self, value):
+        self.state[0] = self.state[1] = self.state[2] = value
+
+    def ring_frequency(self, x=None):
+        p = self.params
+        if self.forced_ratio is not None:
+            return self.forced_ratio * self.modulus * constants.F_REF
+        x = self.state[2] if x is None else x
+        return self.frequency_scale * p.frequency(self.band, x)
+
+    # --------------------------------------------------------------------------
+    # Continuous part
+    # --------------------------------------------------------------------------
+
+    def _matrix(self):
+        p = self.params
+        v2 = self.state[0]
+        tau = 1 / (2 * math.pi * p.v2i_pole)
+        m = np.zeros((5, 5))
+        m[0, 0], m[0, 1] = -1 / (p.r * p.c2), 1 / (p.r * p.c2)
+        m[1, 0], m[1, 1] = 1 / (p.r * p.c1), -1 / (p.r * p.c1)
+        m[2, 0], m[2, 2] = 1 / tau, -1 / tau
+
+        # pump current, fixed over the interval
+        if self.preset:
+            m[0, 0] -= 1 / (p.preset_ohm * p.c2)
+            m[0, 4] = p.preset_v / (p.preset_ohm * p.c2)
+        else:
+            current = p.pump_leakage(v2)
+            if not self.hold:
+                up, down = p.pump_current(self.pump_code, v2)
+                current += up * self.up - down * self.down
+            m[0, 4] = current / p.c2
+
+        # ring phase, linearised about x
+        if self.enabled:
+            x0 = self.state[2]
+            if self.forced_ratio is not None:
+                m[3, 4] = self.ring_frequency()
+            else:
+                slope = self.frequency_scale * p.kvco(self.band, x0)
+                m[3, 2] = slope
+                m[3, 4] = self.ring_frequency(x0) - slope * x0
+        return m
+
+    def _step(self, span):
+        if span <= 0:
+            return
+        self.state = expm(self._matrix() * span) @ self.state
+        self.state[4] = 1.0
+        volts = self.params.curve(self.band)[0] if self.forced_ratio is None else (0.0, self.params.vdd)
+        low, high = volts[0], volts[-1]
+        self.state[:3] = np.clip(self.state[:3], min(0.0, low), max(self.params.vdd, high))
+        self.time += span
+
+    def _run_until(self, t_stop):
+        """Advance the continuous state to t_stop, stopping at ring edges of the divider."""
+        while self.time < t_stop:
+            if not self.enabled:
+                self._step(t_stop - self.time)
+                return
+            if self.next_target is None:
+                self.next_target = math.floor(self.state[3]) + self.modulus
+            saved_state, saved_time = self.state.copy(), self.time
+            self._step(t_stop - self.time)
+            if self.state[3] < self.next_target:
+                return
+            # solve for the ring edge that completes the count
+            low, high = 0.0, t_stop - saved_time
+            frequency = self.ring_frequency()
+            guess = saved_time + (self.next_target - saved_state[3]) / frequency
+            for _ in range(40):
+                middle = min(max(guess - saved_time, low), high)
+                self.state, self.time = saved_state.copy(), saved_time
+                self._step(middle)
+                error = self.state[3] - self.next_target
+                if abs(error) < 1e-7:
+                    break
+                if error > 0:
+                    high = middle
+                else:
+                    low = middle
+                guess = saved_time + middle - error / self.ring_frequency()
+                if not low < guess - saved_time < high:
+                    guess = saved_time + (low + high) / 2
+            self.next_target += self.modulus
+            if not self.stalled:
+                self.pending_fb.append(self.time + self.params.divider_delay)
+            return
+
+    # --------------------------------------------------------------------------
+    # Detector events
+    # --------------------------------------------------------------------------
+
+    def _reference_edge(self, t):
+        if self.edge_jitter:
+            t += self.random.normal(0.0, self.edge_jitter)
+        self.last_ref = t
+        if self.last_fb is not None and 0 <= t - self.last_fb < constants.T_REF / 2:
+            self.phase_error = self.last_fb - t
+        self.samples.append(("lag", t + self.params.window_lag))
+        if self.hold:
+            return
+        self._rise("up", t)
+
+    def _feedback_edge(self, t):
+        self.last_fb = t
+        self.fb_count += 1
+        self.samples.append(("lead", t + self.params.window_lead))
+        if self.last_ref is not None and 0 <= t - self.last_ref < constants.T_REF / 2:
+            self.phase_error = t - self.last_ref
+        if self.hold:
+            return
+        self._rise("down", t)
+
+    def _rise(self, side, t):
+        """A flip-flop sets; the pump follows after the dead zone unless the other side sets first."""
+        other_set = self.down if side == "up" else self.up
+        other_pending = self.down_pending if side == "up" else self.up_pending
+        if other_pending is not None and other_pending > t:
+            # both edges inside the dead zone: the two pumps start together
+            self.up_pending = self.down_pending = None
+            self.up = self.down = True
+            self.reset_at = t + self.params.reset_pulse
+            return
+        if other_set:
+            setattr(self, side, True)
+            self.reset_at = t + self.params.reset_pulse
+            return
+        if self.params.dead_zone > 0:
+            setattr(self, f"{side}_pending", t + self.params.dead_zone)
+        else:
+            setattr(self, side, True)
+
+    def _reset(self):
+        self.up = self.down = False
+        self.up_pending = self.down_pending = None
+        self.reset_at = None
+
+    def _sample(self, kind, t):
+        half = constants.T_REF / 2
+        if kind == "lag":
+            self.lag_sample = self.last_fb is not None and t - half < self.last_fb <= t
+        else:
+            self.lead_sample = self.last_ref is not None and t - half < self.last_ref <= t
+        self.in_window = self.lag_sample and self.lead_sample
+
+    # --------------------------------------------------------------------------
+    # Public step
+    # --------------------------------------------------------------------------
+
+    def advance(self, t_end, ref_edges=()):
+        """Run to t_end; return the fb_div4 rising edges in (time, t_end]."""
+        if self.hold:
+            self._reset()
+        if not self.enabled:
+            self.next_target = None
+            self.pending_fb = []
+        self.edge_jitter = 0.0
+        if self.edge_noise and not self.hold:
+            self.edge_jitter = self.params.pump_edge_jitter(self.pump_code, self.vctrl)
+        references = sorted(float(edge) for edge in ref_edges if self.time < edge <= t_end)
+        div4 = []
+        while True:
+            candidates = [t_end]
+            if references:
+                candidates.append(references[0])
+            if self.pending_fb:
+                candidates.append(self.pending_fb[0])
+            if self.reset_at is not None:
+                candidates.append(self.reset_at)
+            for pending in (self.up_pending, self.down_pending):
+                if pending is not None:
+                    candidates.append(pending)
+            if self.samples:
+                candidates.append(min(t for _, t in self.samples))
+            moment = max(min(candidates), self.time)
+            self._run_until(moment)
+            if self.time < moment:
+                continue
+            if self.pending_fb and self.pending_fb[0] <= moment:
+                edge = self.pending_fb.pop(0)
+                self._feedback_edge(edge)
+                if self.fb_count % 4 == 0:
+                    div4.append(edge)
+            elif references and references[0] <= moment:
+                self._reference_edge(references.pop(0))
+            elif self.reset_at is not None and self.reset_at <= moment:
+                self._reset()
+            elif self.up_pending is not None and self.up_pending <= moment:
+                self.up, self.up_pending = True, None
+            elif self.down_pending is not None and self.down_pending <= moment:
+                self.down, self.down_pending = True, None
+            elif self.samples and min(t for _, t in self.samples) <= moment:
+                index = min(range(len(self.samples)), key=lambda i: self.samples[i][1])
+                kind, t = self.samples.pop(index)
+                self._sample(kind, t)
+            elif moment >= t_end:
+                break
+        return [edge for edge in div4 if edge <= t_end]
+
+
+# ------------------------------------------------------------------------------
+# Block figures from small-signal runs
+# ------------------------------------------------------------------------------
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 from the filter admittance at its lowest and highest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 2 or not np.all(np.isfinite(admittance)):
+        raise ParameterError("filter admittance: need at least 2 finite points")
+    low, high = np.argmin(frequency), np.argmax(frequency)
+    w_low, w_high = 2 * np.pi * frequency[low], 2 * np.pi * frequency[high]
+    y_low, y_high = admittance[low], admittance[high]
+    r = 1 / y_high.real
+    c2 = y_high.imag / w_high
+    c1 = y_low.imag / w_low - c2
+    for _ in range(20):
+        c2 = (y_high.imag - (1 / (r + 1 / (1j * w_high * c1))).imag) / w_high
+        r = (1 / (y_high - 1j * w_high * c2)).real
+        c1 = (1 / (1j * w_low * (1 / (y_low - 1j * w_low * c2) - r))).real
+    if min(r, c1, c2) <= 0:
+        raise ParameterError(f"filter admittance does not fit R, C1, C2 ({r:.3g}, {c1:.3g}, {c2:.3g})")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def pole_frequency(frequency, gain):
+    """First -3 dB frequency of a low-pass magnitude response."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(gain, dtype=float))
+    if frequency.size < 3 or not np.all(np.isfinite(gain)) or gain[0] <= 0:
+        raise ParameterError("pole: need at least 3 finite points with a gain at the start")
+    level = gain[0] / math.sqrt(2)
+    below = np.flatnonzero(gain < level)
+    if below.size == 0:
+        raise ParameterError(f"pole: the gain stays above -3 dB up to {frequency[-1]:.3g} Hz")
+    k = int(below[0])
+    # log-log interpolation between the points on either side
+    fraction = (math.log(gain[k - 1]) - math.log(level)) / (math.log(gain[k - 1]) - math.log(gain[k]))
+    return float(math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1]))))
+
+
+# ------------------------------------------------------------------------------
+# Linear loop
+# ------------------------------------------------------------------------------
+
+def filter_impedance(params, s):
+    r, c1, c2 = params.r, params.c1, params.c2
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(params, band, vctrl, code, modulus):
+    """Open-loop gain L(f) at a band, vctrl and pump code, with both lags."""
+    up, down = params.pump_current(code, vctrl)
+    current = (up + down) / 2
+    kvco = params.kvco(band, vctrl)
+
+    def gain(frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        lag = np.exp(-s * constants.T_REF / 2) / (1 + s / (2 * np.pi * params.v2i_pole))
+        return current * filter_impedance(params, s) * kvco / (modulus * s) * lag
+
+    return gain
+
+
+def _bisect(function, low, high, count=60):
+    """Root of function between low and high, in log frequency."""
+    f_low = function(low)
+    for _ in range(count):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == (f_low > 0):
+            low, f_low = middle, function(middle)
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def loop_figures(gain, f_min=1e3, f_max=1e9):
+    """Crossover, phase margin and closed-loop -3 dB bandwidth of L(f)."""
+    grid = np.logspace(math.log10(f_min), math.log10(f_max), 3000)
+    values = gain(grid)
+    magnitude = np.abs(values)
+    above = np.flatnonzero(magnitude >= 1)
+    if above.size == 0 or above[-1] == grid.size - 1:
+        raise ValueError("open-loop gain does not cross unity inside the grid")
+    k = int(above[-1])
+    crossover = _bisect(lambda f: abs(gain(f)) - 1, grid[k], grid[k + 1])
+    phase = np.unwrap(np.angle(values))
+    phase_at = np.interp(math.log(crossover), np.log(grid), phase)
+    margin = 180 + math.degrees(phase_at)
+
+    closed = np.abs(values / (1 + values))
+    level = 1 / math.sqrt(2)
+    high = np.flatnonzero(closed >= level)
+    if high.size == 0 or high[-1] == grid.size - 1:
+        raise ValueError("closed-loop gain has no -3 dB point inside the grid")
+    k = int(high[-1])
+    bandwidth = _bisect(lambda f: abs(gain(f) / (1 + gain(f))) - level, grid[k], grid[k + 1])
+    return {"crossover_hz": crossover, "phase_margin_deg": margin, "bandwidth_hz": bandwidth}
+
+
+def preset_bands(params, modulus, frequency_scale=1.0):
+    """The last pair of the search: bands either side of the target at the preset."""
+    target = modulus * constants.F_REF
+    at_preset = [frequency_scale * params.frequency(band, params.preset_v) for band in range(constants.BANDS)]
+    faster = [band for band in range(constants.BANDS) if at_preset[band] >= target]
+    slower = [band for band in range(constants.BANDS) if at_preset[band] < target]
+    pair = []
+    if faster:
+        pair.append(max(faster))
+    if slower:
+        pair.append(min(slower))
+    return pair
+
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+BAND_SETTLE_CYCLES = constants.BAND_SETTLE_CYCLES
+LOCK_WINDOW = 50e-12              # phase error that counts as locked for lock time
+
+
+class Sequencer:
+    """Start-up, band search and lock detection of the control logic, run at each reference edge."""
+
+    def __init__(self, plant, modulus, pump_table, band_override=None):
+        self.plant = plant
+        self.modulus = modulus
+        self.pump_table = list(pump_table)
+        self.band_override = band_override
+        self.cycle = 0
+        self.div4_edges = []
+        self.ref_count = 0
+        self.counts = []                  # fb_div4 edges before each reference edge
+        self.lock = False
+        self.loss_of_lock = False
+        self.cal_fail = False
+        self.state = "startup"
+        self.release_cycle = None
+        self.lock_cycle = None
+        self.kept_band = None
+        self.search_counts = {}
+        self.watchdog_trips = 0
+        self.watch_samples = []
+        self.reference = []
+        self.errors = []
+        self.windows = []
+        self.program = self._sequence()
+
+    # --------------------------------------------------------------------------
+    # Counters seen by the reference domain
+    # --------------------------------------------------------------------------
+
+    @property
+    def synced(self):
+        """Gray count of fb_div4 edges after two flip-flops: the value one reference edge back."""
+        return self.counts[-2] if len(self.counts) >= 2 else 0
+
+    def _wait(self, cycles):
+        for _ in range(cycles):
+            yield
+
+    def _fine_count(self):
+        start = self.synced
+        for cycles in range(1, constants.FINE_CAP_CYCLES + 1):
+            yield
+            if self.synced - start >= constants.FINE_PERIODS:
+                return cycles, True
+        return constants.FINE_CAP_CYCLES, self.synced != start
+
+    # --------------------------------------------------------------------------
+    # Sequence
+    # --------------------------------------------------------------------------
+
+    def _sequence(self):
+        plant = self.plant
+        plant.enabled = True
+        plant.modulus = self.modulus
+        while True:
+            plant.preset = plant.hold = True
+            self.state = "startup"
+            yield from self._wait(constants.STARTUP_CYCLES)
+            restart = yield from self._search_and_lock()
+            if not restart:
+                return
+
+    def _search_and_lock(self):
+        plant = self.plant
+        while True:
+            plant.preset = plant.hold = True
+            self.state = "search"
+            if self.band_override is None:
+                band = 8
+                for delta in (4, 2, 1):
+                    plant.band = band
+                    yield from self._wait(BAND_SETTLE_CYCLES)
+                    start = self.synced
+                    yield from self._wait(constants.COARSE_CYCLES)
+                    count = self.synced - start
+                    self.search_counts[("coarse", band)] = count
+                    band += delta if count >= constants.COARSE_PERIODS else -delta
+
+                # fine count of the band and of its neighbour across the target
+                plant.band = band
+                yield from self._wait(BAND_SETTLE_CYCLES)
+                count, moved = yield from self._fine_count()
+                self.search_counts[("fine", band)] = count
+                kept, kept_count = band, count
+                neighbour = band + 1 if count < constants.FINE_TARGET else band - 1
+                if moved and 0 <= neighbour < constants.BANDS:
+                    plant.band = neighbour
+                    yield from self._wait(BAND_SETTLE_CYCLES)
+                    other, moved = yield from self._fine_count()
+                    self.search_counts[("fine", neighbour)] = other
+                    if abs(other - constants.FINE_TARGET) < abs(count - constants.FINE_TARGET):
+                        kept, kept_count = neighbour, other
+                if (not moved or (kept == 0 and kept_count > constants.END_SLOW_COUNT)
+                        or (kept == constants.BANDS - 1 and kept_count < constants.END_FAST_COUNT)):
+                    self.cal_fail = True
+                    self.state = "cal_fail"
+                    while True:
+                        yield
+            else:
+                kept = self.band_override
+            self.kept_band = kept
+
+            # release
+            plant.band = kept
+            plant.pump_code = self.pump_table[kept]
+            plant.preset = plant.hold = False
+            self.state = "acquire"
+            self.release_cycle = self.cycle
+            in_window_run = 0
+            out_window_run = 0
+            marks = []
+            base = self.synced
+            while True:
+                yield
+                if self.synced - base >= constants.FINE_PERIODS * (len(marks) + 1):
+                    marks.append(self.cycle)
+                running = marks[-1] - marks[-2] if len(marks) >= 2 else None
+                in_window_run = in_window_run + 1 if plant.in_window else 0
+                out_window_run = out_window_run + 1 if not plant.in_window else 0
+                if not self.lock:
+                    if (in_window_run >= constants.LOCK_CYCLES and running is not None
+                            and abs(running - constants.FINE_TARGET) <= constants.LOCK_COUNT_TOL):
+                        self.lock = True
+                        self.state = "locked"
+                        self.lock_cycle = self.cycle
+                    elif self.cycle - self.release_cycle >= constants.LOCK_TIMEOUT_CYCLES:
+                        self.cal_fail = True
+                        self.state = "cal_fail"
+                        plant.preset = plant.hold = True
+                        while True:
+                            yield
+                elif (out_window_run >= constants.LOSS_CYCLES or
+                      (running is not None and abs(running - constants.FINE_TARGET) >= constants.LOSS_COUNT_TOL)):
+                    self.lock = False
+                    self.loss_of_lock = True
+                    break
+
+    # --------------------------------------------------------------------------
+    # Running
+    # --------------------------------------------------------------------------
+
+    def run(self, cycles, first_edge=None):
+        """Advance plant and logic by whole reference cycles."""
+        plant = self.plant
+        edge = plant.time + constants.T_REF if first_edge is None else first_edge
+        for _ in range(cycles):
+            edges = plant.advance(edge, [edge])
+            self.reference.append(edge)
+            self._watchdog(edges, self.reference)
+            self.div4_edges += edges
+            self.counts.append(len(self.div4_edges))
+            self.cycle += 1
+            self.errors.append((edge, plant.phase_error, not plant.hold))
+            self.windows.append(plant.in_window)
+            try:
+                next(self.program)
+            except StopIteration:
+                pass
+            edge += constants.T_REF
+
+    def _watchdog(self, edges, reference):
+        """fb_div4-domain check: trips after WATCHDOG_PERIODS periods with no change of the synced reference count."""
+        for edge in edges:
+            count = int(np.searchsorted(reference, edge, side="right")) % 16
+            self.watch_samples.append(count)
+            seen = self.watch_samples[-constants.WATCHDOG_PERIODS - 2:-1]
+            if len(seen) > constants.WATCHDOG_PERIODS and len(set(seen)) == 1:
+                self.watchdog_trips += 1
+                self.lock = False
+                self.loss_of_lock = True
+                self.plant.preset = self.plant.hold = True
+                self.program = self._sequence()
+                self.watch_samples = []
+
+    def lock_time(self):
+        """Time of the reference edge after which the phase error stays within LOCK_WINDOW."""
+        if self.lock_cycle is None:
+            return None
+        active = [(t, e) for t, e, running in self.errors if running]
+        last_out = None
+        for index, (t, error) in enumerate(active):
+            if abs(error) > LOCK_WINDOW:
+                last_out = index
+        if last_out is None:
+            return active[0][0]
+        if last_out + 1 >= len(active):
+            return None
+        return active[last_out + 1][0]
+
+
+# ------------------------------------------------------------------------------
+# Corner figures
+# ------------------------------------------------------------------------------
+
+RATES = constants.MODULUS
+LOCK_RUN_CYCLES = (constants.STARTUP_CYCLES + 3 * (BAND_SETTLE_CYCLES + constants.COARSE_CYCLES)
+                   + 2 * (BAND_SETTLE_CYCLES + constants.FINE_CAP_CYCLES) + constants.LOCK_TIMEOUT_CYCLES + 8)
+
+
+def power_up_lock(params, modulus, pump_table, seed=1):
+    """Model run from the release of power-down with the filter discharged."""
+    plant = Plant(params, seed=seed)
+    plant.vctrl = 0.0
+    sequencer = Sequencer(plant, modulus, pump_table)
+    settled = 0
+    for _ in range(LOCK_RUN_CYCLES):
+        sequencer.run(1)
+        if sequencer.lock:
+            settled += 1
+            if settled > constants.LOCK_CYCLES:
+                break
+        if sequencer.cal_fail:
+            break
+    return sequencer
+
+
+def loop_at(params, band, modulus, code):
+    vctrl = params.vctrl_for(band, modulus * constants.F_REF)
+    if vctrl is None:
+        return None
+    figures = loop_figures(open_loop(params, band, vctrl, code, modulus))
+    figures["vctrl_v"] = vctrl
+    return figures
+
+
+def keepable_bands(params, modulus, kept=None):
+    bands = set(preset_bands(params, modulus))
+    if kept is not None:
+        bands.add(kept)
+    return sorted(bands)
+
+
+def corner_figures(params, pump_table, seed=1):
+    figures = {}
+    bandwidths, margins, lock_times, flags = [], [], [], []
+    for rate, modulus in RATES.items():
+        sequencer = power_up_lock(params, modulus, pump_table, seed)
+        gigahertz = f"{modulus * constants.F_REF / 1e9:.1f}".replace(".", "g")
+        lock = sequencer.lock_time() if sequencer.lock_cycle is not None else None
+        if lock is None:
+            raise ValueError(f"no lock at {gigahertz} GHz: state {sequencer.state}, band {sequencer.kept_band}")
+        flag = (sequencer.lock_cycle + 1) * constants.T_REF
+        lock_times.append(lock)
+        flags.append(flag)
+        figures[f"lock_time_{gigahertz}_us"] = lock * 1e6
+        figures[f"lock_flag_{gigahertz}_us"] = flag * 1e6
+        figures[f"kept_band_{gigahertz}"] = sequencer.kept_band
+        for band in keepable_bands(params, modulus, sequencer.kept_band):
+            loop = loop_at(params, band, modulus, pump_table[band])
+            if loop is None:
+                raise ValueError(f"band {band} can be kept at {gigahertz} GHz but does not reach it")
+            bandwidths.append(loop["bandwidth_hz"])
+            margins.append(loop["phase_margin_deg"])
+            figures[f"bandwidth_{gigahertz}_band{band}_mhz"] = loop["bandwidth_hz"] / 1e6
+            figures[f"phase_margin_{gigahertz}_band{band}_deg"] = loop["phase_margin_deg"]
+    figures = {
+        "bandwidth_min_mhz": min(bandwidths) / 1e6,
+        "bandwidth_max_mhz": max(bandwidths) / 1e6,
+        "phase_margin_min_deg": min(margins),
+        "lock_time_us": max(lock_times) * 1e6,
+        "lock_flag_us": max(flags) * 1e6,
+        **figures,
+    }
+    for band, code in enumerate(pump_table):
+        figures[f"pump_table_band{band}"] = code
+    return figures
+
+
+def choose_pump_table(corners, low=2e6, high=5e6, margin=55.0):
+    """One code a band that holds every keepable band, rate and corner inside the rows."""
+    table = []
+    centre = math.sqrt(low * high)
+    for band in range(constants.BANDS):
+        cases = [(params, modulus) for params in corners for modulus in RATES.values()
+                 if band in keepable_bands(params, modulus)]
+        if not cases:
+            cases = [(params, modulus) for params in corners for modulus in RATES.values()
+                     if params.vctrl_for(band, modulus * constants.F_REF) is not None]
+        if not cases:
+            table.append(None)
+            continue
+        best = None
+        for code in range(1, 16):
+            loops = [loop_at(params, band, modulus, code) for params, modulus in cases]
+            loops = [loop for loop in loops if loop is not None]
+            if not loops:
+                continue
+            worst = max(abs(math.log(loop["bandwidth_hz"] / centre)) for loop in loops)
+            short = max(max(0.0, margin - loop["phase_margin_deg"]) for loop in loops)
+            score = (short > 0 or worst > math.log(high / centre), short, worst)
+            if best is None or score < best[0]:
+                best = (score, code)
+        table.append(best[1] if best else None)
+
+    # bands that no corner can use take the code of the nearest band that has one
+    known = [band for band, code in enumerate(table) if code is not None]
+    if not known:
+        raise ValueError("no band reaches any rate")
+    return [code if code is not None else table[min(known, key=lambda k: abs(k - band))]
+            for band, code in enumerate(table)]
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity and jitter
+# ------------------------------------------------------------------------------
+
+def isf_from_crossings(crossings, kicks, settle, start=0.0):
+    """Phase of each kick in the period and the timing shift it leaves.
+
+    Between kicks the crossings lie on grids of one free-running period. A
+    least-squares fit gives that period and each grid's offset, using only the
+    crossings at least settle periods after a kick (and after start before the
+    first). The shift of a kick is the step of offset across it, positive for
+    a later crossing. The phase counts from the last rising crossing before
+    the kick.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 4 or kicks.size < 2:
+        raise ValueError("isf: need crossings around at least 2 kicks")
+    rough = float(np.median(np.diff(crossings)))
+    edges = np.concatenate([[-np.inf], kicks, [np.inf]])
+    rows, segment = [], []
+    for index in range(kicks.size + 1):
+        inside = crossings[(crossings > edges[index]) & (crossings < edges[index + 1])]
+        if index:
+            inside = inside[settle:]
+        if inside.size < 2:
+            raise ValueError(f"isf: {inside.size} settled crossings after kick {index}")
+        rows.append(inside)
+        segment += [index] * inside.size
+    times = np.concatenate(rows)
+    cycles = np.round((times - crossings[0]) / rough)
+    design = np.zeros((times.size, kicks.size + 2))
+    design[:, 0] = cycles
+    design[np.arange(times.size), np.array(segment) + 1] = 1.0
+    solution = np.linalg.lstsq(design, times, rcond=None)[0]
+    period, offsets = solution[0], solution[1:]
+    shifts = np.diff(offsets)
+    phases = []
+    for kick in kicks:
+        before = crossings[crossings <= kick]
+        if before.size == 0:
+            raise ValueError("isf: a kick comes before the first crossing")
+        phases.append(((kick - before[-1]) / period) % 1.0)
+    return np.array(phases), shifts
+
+
+def _log_interp(x, xp, fp):
+    return np.exp(np.interp(np.log(x), np.log(xp), np.log(np.maximum(fp, 1e-300))))
+
+
+def ring_phase_noise(noise, f):
+    """Free-running ring phase noise (rad^2/Hz) from the ISF and the stage noise at the cycle's bias points.
+
+    White noise takes the rms of h·sqrt(S) over the cycle and flicker its
+    mean, summed over the three stages, which see the same ISF shifted by a
+    third of a period.
+    """
+    sensitivity, ring = noise["isf"], noise["ring"]
+    f0 = sensitivity["frequency_hz"]
+    order = np.argsort(sensitivity["phase"])
+    isf_phase = np.asarray(sensitivity["phase"])[order]
+    isf_value = np.asarray(sensitivity["shift_s_per_c"])[order]
+    phases = np.asarray(ring["phase"])
+    h = np.interp(phases, isf_phase, isf_value, period=1.0)
+    axis = np.asarray(ring["frequency_hz"])
+    spectra = np.asarray(ring["current_a2_per_hz"])
+    white = np.mean(spectra[:, axis >= 1e8], axis=1)
+    flicker = np.array([np.maximum(_log_interp(f, axis, spectrum) - level, 0.0)
+                        for spectrum, level in zip(spectra, white)])
+    white_term = np.mean(h ** 2 * white)
+    flicker_term = np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return 3 * (2 * np.pi * f0) ** 2 * (white_term + flicker_term) / (2 * np.pi * f) ** 2
+
+
+def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points=400):
+    """Integrated jitter at the output by source (s rms), each through its own loop transfer."""
+    noise = params.noise
+    if not noise:
+        raise ParameterError(f"{params.path}: no noise section")
+    band = noise["isf"]["band"] if band is None else band
+    f_out = modulus * constants.F_REF
+    vctrl = params.vctrl_for(band, f_out)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not reach {f_out / 1e9:.2f} GHz")
+    gain = open_loop(params, band, vctrl, code, modulus)
+    f = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    loop = gain(f)
+    error = np.abs(1 / (1 + loop)) ** 2
+    closed = np.abs(loop / (1 + loop)) ** 2
+    kvco = params.kvco(band, vctrl)
+    to_time = 1 / (2 * np.pi * f_out) ** 2
+
+    # vctrl noise to output time error
+    s = 2j * np.pi * f
+    resistor = (1 / (s * params.c2)) / (params.r + 1 / (s * params.c1) + 1 / (s * params.c2))
+    kelvin = params.temperature + 273.15
+    vco = to_time * (kvco / f) ** 2 * error
+    spectra = {
+        "ring": to_time * ring_phase_noise(noise, f) * error,
+        "v2i": vco * _log_interp(f, noise["v2i"]["frequency_hz"], noise["v2i"]["vctrl_v2_per_hz"]),
+        "filter": vco * 4 * BOLTZMANN * kelvin * params.r * np.abs(resistor) ** 2,
+        "pump": 2 * params.pump_edge_jitter(code, vctrl) ** 2 * constants.T_REF * closed,
+        "receiver": 2 * noise["receiver_jitter_s"] ** 2 * constants.T_REF * closed,
+        "divider": 2 * noise["divider_jitter_s"] ** 2 * constants.T_REF * closed,
+    }
+    result = {name: float(math.sqrt(np.trapezoid(spectrum, f))) for name, spectrum in spectra.items()}
+    result["total"] = float(math.sqrt(sum(value ** 2 for value in result.values())))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Step response against the transistor loop
+# ------------------------------------------------------------------------------
+
+SETTLE_BAND = 20e-12
+FINAL_EDGES = 16
+
+
+def step_response(params, band, vctrl, code, modulus, step_error, duration, seed=1):
+    """fb edge times and fb-minus-ref errors after a reference phase step, from lock at vctrl.
+
+    The first fb edge falls at T_ref/2 and the reference follows step_error
+    later, as in the settling run.
+    """
+    plant = Plant(params, seed=seed)
+    plant.modulus, plant.band, plant.pump_code = modulus, band, code
+    plant.preset = plant.hold = False
+    plant.vctrl = vctrl
+    plant.edge_noise = False
+    frequency = params.frequency(band, vctrl)
+    first_ring_edge = constants.T_REF / 2 - params.divider_delay
+    plant.state[3] = modulus - first_ring_edge * frequency
+    plant.next_target = modulus
+    references = constants.T_REF / 2 + step_error + constants.T_REF * np.arange(int(duration / constants.T_REF))
+    edges, errors = [], []
+    for reference in references:
+        plant.advance(reference + constants.T_REF / 2, [reference])
+        if plant.last_fb is not None:
+            edges.append(plant.last_fb)
+            errors.append(plant.phase_error)
+    return np.array(edges), np.array(errors)
+
+
+def step_figures(times, errors, start=0.0):
+    """Settling time to within SETTLE_BAND of the final error, and overshoot beyond it."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < FINAL_EDGES + 2:
+        raise ValueError(f"step: {times.size} edges and {errors.size} errors, need matching arrays of "
+                         f"at least {FINAL_EDGES + 2}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError("step: an edge time or error is not finite")
+    final = float(np.mean(errors[-FINAL_EDGES:]))
+    offset = errors - final
+    outside = np.flatnonzero(np.abs(offset) > SETTLE_BAND)
+    if outside.size and outside[-1] == offset.size - 1:
+        raise ValueError("step: the error is still outside the settling band at the end")
+    settling = 0.0 if outside.size == 0 else float(times[outside[-1] + 1] - start)
+    moved = offset[np.abs(offset) > 0]
+    side = math.copysign(1.0, moved[0]) if moved.size else 1.0
+    overshoot = float(max(0.0, np.max(-side * offset)))
+    return {"final_s": final, "settling_s": settling, "overshoot_s": overshoot}
+
+
+def compare_step(model_times, model_errors, run_times, run_errors):
+    """Model against the settling run, in % of the settling run's figures."""
+    ours = step_figures(model_times, model_errors, model_times[0])
+    theirs = step_figures(run_times, run_errors, run_times[0])
+    for key in ("settling_s", "overshoot_s"):
+        if theirs[key] <= 0:
+            raise ValueError(f"step: the settling run's {key[:-2]} is zero, so no ratio can be taken")
+    return {
+        "settling_error_pct": 100 * abs(ours["settling_s"] - theirs["settling_s"]) / theirs["settling_s"],
+        "peak_error_pct": 100 * abs(ours["overshoot_s"] - theirs["overshoot_s"]) / theirs["overshoot_s"],
+        "model_settling_ns": ours["settling_s"] * 1e9,
+        "settling_run_settling_ns": theirs["settling_s"] * 1e9,
+        "model_overshoot_ps": ours["overshoot_s"] * 1e12,
+        "settling_run_overshoot_ps": theirs["overshoot_s"] * 1e12,
+        "model_final_error_ps": ours["final_s"] * 1e12,
+        "settling_run_final_error_ps": theirs["final_s"] * 1e12,
+    }

@@ -1,0 +1,419 @@
+# ==============================================================================
+# test_model.py                     Loop model, plant, sequencer and its bench
+# ==============================================================================
+
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rotor import constants, model
+
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = ROOT / "tests" / "cases"
+SYNTHETIC = CASES / "model_synthetic.json"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+@pytest.fixture
+def params():
+    return model.Parameters.load(SYNTHETIC)
+
+
+def synthetic(**changes):
+    data = json.loads(SYNTHETIC.read_text())
+    data.update(changes)
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Linear loop
+# ------------------------------------------------------------------------------
+
+def second_order(natural, damping):
+    def gain(frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return natural ** 2 * (1 + 2 * damping * s / natural) / s ** 2
+    return gain
+
+
+@pytest.mark.parametrize("damping", [0.5, 0.707, 1.2])
+def test_second_order_loop_against_closed_form(damping):
+    natural = 2 * np.pi * 1.5e6
+    figures = model.loop_figures(second_order(natural, damping))
+
+    a = 1 + 2 * damping ** 2
+    bandwidth = natural * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * np.pi)
+    x = 2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1)
+    margin = math.degrees(math.atan(2 * damping * math.sqrt(x)))
+    crossover = natural * math.sqrt(x) / (2 * np.pi)
+
+    assert figures["bandwidth_hz"] == pytest.approx(bandwidth, rel=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, rel=0.02)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.02)
+
+
+def test_open_loop_matches_hand_formula(params):
+    vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    gain = model.open_loop(params, 8, vctrl, 8, 28)
+    f = 2e6
+    s = 2j * np.pi * f
+    z = (1 + s * 10e3 * 35e-12) / (s * 36.75e-12 * (1 + s * 10e3 * 35e-12 * 1.75e-12 / 36.75e-12))
+    kvco = params.kvco(8, vctrl)
+    lag = np.exp(-s * 4e-9) / (1 + s / (2 * np.pi * 300e6))
+    assert gain(f) == pytest.approx(30e-6 * z * kvco / (28 * s) * lag, rel=1e-9)
+
+
+def test_lags_cost_phase_margin(params):
+    vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    full = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    params.v2i_pole = 1e15
+    no_pole = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    assert no_pole["phase_margin_deg"] > full["phase_margin_deg"] + 0.3
+
+
+def test_more_pump_current_widens_the_loop(params):
+    vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    low = model.loop_figures(model.open_loop(params, 8, vctrl, 4, 28))
+    high = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    assert high["bandwidth_hz"] > 1.5 * low["bandwidth_hz"]
+
+
+# ------------------------------------------------------------------------------
+# Edge-by-edge step against the linear loop
+# ------------------------------------------------------------------------------
+
+def linear_step(gain, step, times, shift=0.3e6):
+    """Error after a reference step, by a shifted inverse Laplace transform of step·E(s)/s."""
+    count = 1 << 16
+    span = 40e-6
+    w = 2 * np.pi * np.fft.fftfreq(count, span / count)
+    s = shift + 1j * w
+    f = s / (2j * np.pi)
+    error = step / (1 + gain(f)) / s
+    wave = np.fft.ifft(error).real * count / span * np.exp(shift * np.arange(count) * span / count)
+    return np.interp(times, np.arange(count) * span / count, wave)
+
+
+def test_step_response_against_linear_loop(params):
+    vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    times, errors = model.step_response(params, 8, vctrl, 8, 28, 200e-12, 1.6e-6)
+    expected = linear_step(lambda f: _gain_at(params, vctrl, 2j * np.pi * f), -200e-12, times - times[0])
+    assert errors[0] == pytest.approx(-200e-12, abs=5e-12)
+    ours = model.step_figures(times, errors, times[0])
+    linear = model.step_figures(times, expected, times[0])
+    assert ours["overshoot_s"] == pytest.approx(linear["overshoot_s"], rel=0.15)
+    assert ours["settling_s"] == pytest.approx(linear["settling_s"], rel=0.15)
+    assert np.max(np.abs(errors[1:] - expected[1:])) < 20e-12
+
+
+def _gain_at(params, vctrl, s):
+    up, down = params.pump_current(8, vctrl)
+    kvco = params.kvco(8, vctrl)
+    lag = np.exp(-s * constants.T_REF / 2) / (1 + s / (2 * np.pi * params.v2i_pole))
+    return (up + down) / 2 * model.filter_impedance(params, s) * kvco / (28 * s) * lag
+
+
+# ------------------------------------------------------------------------------
+# Step comparison
+# ------------------------------------------------------------------------------
+
+def ringing(amplitude, decay, times):
+    return amplitude * np.exp(-times / decay) * np.cos(2 * np.pi * 2.5e6 * times)
+
+
+def test_step_figures_of_a_known_decay():
+    times = np.arange(200) * constants.T_REF
+    errors = -200e-12 * np.exp(-times / 100e-9)
+    figures = model.step_figures(times, errors)
+    # leaves the 20 ps band at ln(10) time constants, on the next edge
+    assert figures["settling_s"] == pytest.approx(232e-9, abs=constants.T_REF)
+    assert figures["overshoot_s"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_step_comparison_in_both_orders():
+    times = np.arange(200) * constants.T_REF
+    slow = ringing(-200e-12, 250e-9, times)
+    fast = ringing(-200e-12, 150e-9, times)
+    one = model.compare_step(times, slow, times, fast)
+    other = model.compare_step(times, fast, times, slow)
+    assert one["model_settling_ns"] == pytest.approx(other["settling_run_settling_ns"])
+    assert one["settling_error_pct"] > 0 and other["settling_error_pct"] > 0
+    assert one["settling_error_pct"] != pytest.approx(other["settling_error_pct"])
+    # the percentage is taken against the settling run in each order
+    assert one["settling_error_pct"] == pytest.approx(
+        100 * abs(one["model_settling_ns"] - one["settling_run_settling_ns"]) / one["settling_run_settling_ns"])
+    assert one["model_overshoot_ps"] > other["model_overshoot_ps"]
+
+
+def test_step_comparison_refuses_short_or_unsettled_runs():
+    times = np.arange(200) * constants.T_REF
+    good = ringing(-200e-12, 150e-9, times)
+    with pytest.raises(ValueError):
+        model.compare_step(times[:10], good[:10], times, good)
+    with pytest.raises(ValueError):
+        model.compare_step(times, good, times, np.linspace(-2e-9, 2e-9, 200))
+    with pytest.raises(ValueError):
+        model.compare_step(times, good, times, good * np.nan)
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def kicked_crossings(shift_of_phase, period=250e-12, count=20, spacing=5):
+    kicks = 1.5e-9 + period * (spacing * np.arange(count) + np.arange(count) / count + 0.01)
+    crossings, expected = [], []
+    moment = 0.2e-9
+    pending = list(kicks)
+    while moment < kicks[-1] + spacing * period:
+        while pending and pending[0] < moment:
+            phase = ((pending[0] - (moment - period)) / period) % 1.0
+            shift = shift_of_phase(phase)
+            expected.append((phase, shift))
+            moment += shift
+            pending.pop(0)
+        crossings.append(moment)
+        moment += period
+    return np.array(crossings), kicks, np.array(expected)
+
+
+def test_isf_of_a_known_sensitivity():
+    crossings, kicks, expected = kicked_crossings(lambda phase: 3e-12 * math.sin(2 * math.pi * phase) + 0.5e-12)
+    phases, shifts = model.isf_from_crossings(crossings, kicks, 2, start=0.5e-9)
+    assert phases == pytest.approx(expected[:, 0], abs=1e-6)
+    assert shifts == pytest.approx(expected[:, 1], abs=1e-15)
+
+
+def test_isf_sign_follows_the_shift():
+    crossings, kicks, _ = kicked_crossings(lambda phase: 2e-12)
+    _, shifts = model.isf_from_crossings(crossings, kicks, 2, start=0.5e-9)
+    assert np.all(shifts > 1.9e-12)
+
+
+def test_ring_phase_noise_scales_with_the_sensitivity(params):
+    noise = {
+        "isf": {"phase": [0.0, 0.25, 0.5, 0.75], "shift_s_per_c": [1e3, 1e3, 1e3, 1e3], "frequency_hz": 4e9},
+        "ring": {"phase": [0.125, 0.625], "frequency_hz": [1e5, 1e8, 1e9],
+                 "current_a2_per_hz": [[1e-22, 1e-22, 1e-22], [1e-22, 1e-22, 1e-22]]},
+    }
+    f = np.array([1e6])
+    once = model.ring_phase_noise(noise, f)
+    # white: 3 (2π f0)² h² S / (2π f)²
+    assert once[0] == pytest.approx(3 * (2 * np.pi * 4e9) ** 2 * 1e6 * 1e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-6)
+    noise["isf"]["shift_s_per_c"] = [2e3] * 4
+    assert model.ring_phase_noise(noise, f)[0] == pytest.approx(4 * once[0], rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Detector figures, both orders
+# ------------------------------------------------------------------------------
+
+def test_reset_pulse_takes_the_shorter_pulse_in_both_orders():
+    one = {"offset_s": [0.0], "up_width_s": [400e-12], "down_width_s": [600e-12]}
+    other = {"offset_s": [0.0], "up_width_s": [600e-12], "down_width_s": [400e-12]}
+    assert model.reset_pulse(one) == pytest.approx(400e-12)
+    assert model.reset_pulse(other) == pytest.approx(400e-12)
+
+
+def test_dead_zone_takes_the_widest_dead_offset_in_both_orders():
+    base = {"offset_s": [0.0, 10e-12, -10e-12, 20e-12, -20e-12], "up_width_s": [0.4e-9] * 5}
+    # up pulse does not grow below 20 ps late, and down below 10 ps early
+    one = dict(base, down_width_s=[0.4e-9, 0.4e-9, 0.4e-9, 0.4e-9, 0.42e-9])
+    one["up_width_s"] = [0.4e-9, 0.4e-9, 0.4e-9, 0.4e-9, 0.4e-9]
+    other = dict(one, offset_s=[0.0, -10e-12, 10e-12, -20e-12, 20e-12])
+    assert model.dead_zone(one) == pytest.approx(20e-12)
+    assert model.dead_zone(other) == pytest.approx(20e-12)
+    linear = dict(base, up_width_s=[0.4e-9, 0.41e-9, 0.4e-9, 0.42e-9, 0.4e-9],
+                  down_width_s=[0.4e-9, 0.4e-9, 0.41e-9, 0.4e-9, 0.42e-9])
+    assert model.dead_zone(linear) == 0.0
+
+
+def test_window_edges_lag_and_lead_kept_apart():
+    offsets = np.array([0.3, 0.4, 0.5, 0.6, -0.3, -0.4, -0.5, -0.6]) * 1e-9
+    inside = np.array([True, True, False, False, True, True, True, False])
+    edges = bench.window_edges(offsets, inside)
+    assert edges["lag"] == pytest.approx(0.45e-9)
+    assert edges["lead"] == pytest.approx(0.55e-9)
+    swapped = bench.window_edges(-offsets, inside)
+    assert swapped["lag"] == pytest.approx(0.55e-9)
+    assert swapped["lead"] == pytest.approx(0.45e-9)
+
+
+def test_window_that_never_closes_fails():
+    offsets = np.array([0.3, 0.4, -0.3, -0.4]) * 1e-9
+    with pytest.raises(bench.BenchError):
+        bench.window_edges(offsets, np.array([True, True, True, False]))
+
+
+# ------------------------------------------------------------------------------
+# Band choice, both orders
+# ------------------------------------------------------------------------------
+
+def test_preset_bands_bracket_the_target(params):
+    pair = model.preset_bands(params, 28)
+    target = 28 * constants.F_REF
+    assert len(pair) == 2
+    fast, slow = pair
+    assert params.frequency(fast, params.preset_v) >= target > params.frequency(slow, params.preset_v)
+    assert slow == fast + 1
+
+
+def test_band_for_prefers_vctrl_near_the_middle_in_both_orders():
+    near = {"vctrl_v": [0.0, 1.2], "frequency_hz": [3.0e9, 4.0e9]}     # 3.5 GHz at 0.6 V
+    far = {"vctrl_v": [0.0, 1.2], "frequency_hz": [3.4e9, 4.4e9]}      # 3.5 GHz at 0.12 V
+    assert bench.band_for([near, far], 3.5e9, 1.2) == (0, pytest.approx(0.6))
+    assert bench.band_for([far, near], 3.5e9, 1.2) == (1, pytest.approx(0.6))
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+def reference(start, count):
+    return start + constants.T_REF * np.arange(1, count + 1)
+
+
+def test_forced_ratio_sets_the_fb_div4_rate(params):
+    plant = model.Plant(params)
+    plant.forced_ratio = 1.007
+    edges = plant.advance(64 * constants.T_REF, reference(0.0, 64))
+    periods = np.diff(edges)
+    assert periods == pytest.approx(4 * constants.T_REF / 1.007, rel=1e-6)
+    assert plant.time == 64 * constants.T_REF
+
+
+def test_stalled_and_disabled_plants_give_no_edges(params):
+    plant = model.Plant(params)
+    plant.stalled = True
+    assert plant.advance(20 * constants.T_REF, reference(0.0, 20)) == []
+    plant.stalled = False
+    plant.enabled = False
+    assert plant.advance(40 * constants.T_REF, reference(20 * constants.T_REF, 20)) == []
+    plant.enabled = True
+    assert len(plant.advance(80 * constants.T_REF, reference(40 * constants.T_REF, 40))) > 0
+
+
+def test_preset_pulls_vctrl_to_the_preset_voltage(params):
+    plant = model.Plant(params)
+    plant.vctrl = 0.0
+    plant.advance(8e-6, reference(0.0, 1000))
+    assert plant.vctrl == pytest.approx(params.preset_v, abs=5e-3)
+
+
+def test_band_and_modulus_set_the_count(params):
+    plant = model.Plant(params)
+    plant.vctrl = params.preset_v
+    plant.band, plant.modulus = 3, 24
+    edges = plant.advance(64 * constants.T_REF, reference(0.0, 64))
+    expected = params.frequency(3, params.preset_v) / (4 * 24)
+    assert 1 / np.mean(np.diff(edges)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_fb_leading_pulls_vctrl_down(params):
+    plant = model.Plant(params)
+    plant.preset = plant.hold = False
+    plant.edge_noise = False
+    plant.forced_ratio = 1.01
+    plant.vctrl = 0.6
+    plant.advance(20 * constants.T_REF, reference(0.0, 20))
+    assert plant.vctrl < 0.6 - 0.01
+    assert plant.phase_error < 0
+
+
+def test_search_and_lock_from_power_up(params):
+    sequencer = model.power_up_lock(params, 28, [8] * constants.BANDS)
+    assert sequencer.lock and not sequencer.cal_fail
+    assert sequencer.kept_band in model.preset_bands(params, 28)
+    assert sequencer.watchdog_trips == 0
+    assert 4e-6 < sequencer.lock_time() < 8e-6
+
+
+def test_unreachable_rate_sets_cal_fail(params):
+    plant = model.Plant(params)
+    plant.frequency_scale = 0.5
+    sequencer = model.Sequencer(plant, 32, [8] * constants.BANDS)
+    sequencer.run(model.LOCK_RUN_CYCLES)
+    assert sequencer.cal_fail and not sequencer.lock
+
+
+# ------------------------------------------------------------------------------
+# Missing, empty and garbled inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(model.ParameterError, match="not found"):
+        model.Parameters.load(tmp_path / "parameters.json")
+
+
+def test_empty_parameter_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text("")
+    with pytest.raises(model.ParameterError, match="empty"):
+        model.Parameters.load(path)
+
+
+def test_garbled_parameter_file():
+    with pytest.raises(model.ParameterError, match="garbled"):
+        model.Parameters.load(CASES / "model_garbled.json")
+
+
+@pytest.mark.parametrize("key", ["bands", "pump", "detector", "filter", "v2i_pole_hz", "divider_delay_s"])
+def test_missing_key_names_the_file_and_key(tmp_path, key):
+    data = synthetic()
+    del data[key]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError, match=key) as error:
+        model.Parameters.load(path)
+    assert str(path) in str(error.value)
+
+
+def test_non_numeric_and_non_finite_values_fail(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(synthetic(v2i_pole_hz="fast")))
+    with pytest.raises(model.ParameterError, match="v2i_pole_hz"):
+        model.Parameters.load(path)
+    data = synthetic()
+    data["bands"][3]["frequency_hz"][2] = None
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError, match=r"bands\[3\]"):
+        model.Parameters.load(path)
+
+
+def test_garbled_noise_table_fails(tmp_path):
+    env = {"folder": tmp_path}
+    (tmp_path / "noise.txt").write_text("frequency frequency onoise_a onoise_b\n1 1 2 3\n")
+    with pytest.raises(bench.BenchError, match="header"):
+        bench.noise_table(env, "noise", ["onoise_a", "onoise_c"])
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.noise_table(env, "absent", ["onoise_a"])
+
+
+def test_device_totals_leave_out_contributions():
+    vectors = {"onoise_n.x1.m1": 1, "onoise_n.x1.m1_flicker": 2, "onoise_n.x1.r1 1/f noise": 3,
+               "onoise_n.x1.r1": 4, "onoise_spectrum": 5}
+    assert sorted(bench.device_totals(vectors)) == ["onoise_n.x1.m1", "onoise_n.x1.r1"]
+
+
+def test_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError, match="signoff"):
+        bench.environment()
+
+
+# ------------------------------------------------------------------------------
+# Plant cases
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_plant_cases_load(corner):
+    params = model.Parameters.load(CASES / f"plant_{corner}.json")
+    assert params.corner == corner
+    assert "generated_by" in params.data
