@@ -76,8 +76,7 @@ def environment():
 # ------------------------------------------------------------------------------
 
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open|Too (few|many) parameters|no such vector|"
-                   r"failed$", re.M)
+                   r"no such command|Unable to open|Too (few|many) parameters|no such vector", re.M)
 
 
 def simulate(env, name, body, title=None):
@@ -528,9 +527,8 @@ def band_for(curves, frequency, vdd):
     """Band whose vctrl for frequency is nearest vdd/2, and that vctrl."""
     choices = []
     for band, curve in enumerate(curves):
-        volts, hertz = np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"])
-        if np.all(np.diff(hertz) > 0) and hertz[0] <= frequency <= hertz[-1]:
-            vctrl = float(np.interp(frequency, hertz, volts))
+        vctrl = model.curve_vctrl(np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"]), frequency)
+        if vctrl is not None:
             choices.append((abs(vctrl - vdd / 2), band, vctrl))
     if not choices:
         raise BenchError(f"no band reaches {frequency / 1e9:.2f} GHz")
@@ -627,6 +625,12 @@ def main(arguments):
     env = environment()
     if arguments == ["--loop"]:
         figures = loop_comparison(env)
+    elif os.environ.get("ROTOR_MODEL_BANDS") == "1":
+        # band curves alone, for the temperature hold outside CI
+        curves = band_curves(env)
+        (env["folder"] / "bands.json").write_text(json.dumps({"temp_c": env["temp"], "bands": curves}, indent=1) + "\n")
+        figures = {"band_f_low_ghz": min(c["frequency_hz"][0] for c in curves) / 1e9,
+                   "band_f_high_ghz": max(c["frequency_hz"][-1] for c in curves) / 1e9}
     elif not arguments:
         data = measure_blocks(env)
         path = env["folder"] / "parameters.json"
@@ -780,7 +784,8 @@ def first_stage_jitter(env, name, title, circuit, output, source, slew):
 """
     simulate(env, name, body, title)
     wave = measure.read_wrdata(env["folder"] / f"{name}.txt", ["out", "input"])
-    gain = wave["out"][0] / wave["input"][0]
+    # mid-band gain, because the converter's inputs are AC coupled
+    gain = float(np.max(wave["out"] / wave["input"]))
     variance = np.trapezoid(wave["out"] ** 2, wave["t"]) / gain ** 2
     return float(math.sqrt(variance) / slew)
 

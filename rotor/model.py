@@ -11,6 +11,7 @@ import numpy as np
 from rotor import constants
 
 BOLTZMANN = 1.380649e-23
+CHARGE_FIT_FROM = 15e-12          # offsets below this show the dead zone, above it the gain
 
 
 class ParameterError(ValueError):
@@ -81,11 +82,27 @@ def reset_pulse(detector):
     return float(np.mean(np.minimum(up, down)))
 
 
-def dead_zone(detector):
-    """Largest |offset| at which the pulse-width difference keeps under half the offset."""
-    offset = np.asarray(detector["offset_s"])
-    difference = np.asarray(detector["up_width_s"]) - np.asarray(detector["down_width_s"])
-    dead = [abs(o) for o, d in zip(offset, difference) if abs(o) > 1e-13 and d * np.sign(o) < 0.5 * abs(o)]
+def charge_line(detector, smallest=CHARGE_FIT_FROM):
+    """Net pump charge a cycle against the fb offset: the intercept (C) and slope (A)."""
+    offset = np.asarray(detector["offset_s"], dtype=float)
+    charge = np.asarray(detector["charge_c"], dtype=float)
+    chosen = np.abs(offset) >= smallest
+    if np.count_nonzero(chosen & (offset > 0)) < 1 or np.count_nonzero(chosen & (offset < 0)) < 1:
+        raise ParameterError(f"detector: need offsets of both signs beyond {smallest * 1e12:.0f} ps")
+    slope, intercept = np.polyfit(offset[chosen], charge[chosen], 1)
+    if slope <= 0:
+        raise ParameterError(f"detector: net charge falls as fb lags ({slope:.3g} A)")
+    return float(intercept), float(slope)
+
+
+def dead_zone(detector, smallest=CHARGE_FIT_FROM):
+    """Largest small offset whose charge step from zero offset is under half what the slope gives."""
+    _, slope = charge_line(detector, smallest)
+    offset = np.asarray(detector["offset_s"], dtype=float)
+    charge = np.asarray(detector["charge_c"], dtype=float)
+    zero = charge[np.argmin(np.abs(offset))]
+    dead = [abs(o) for o, q in zip(offset, charge)
+            if 1e-13 < abs(o) < smallest and (q - zero) * np.sign(o) < 0.5 * slope * abs(o)]
     return float(max(dead)) if dead else 0.0
 
 
@@ -139,13 +156,23 @@ class Parameters:
 
         # detector
         detector = _require(data, "detector", p)
-        for key in ("offset_s", "up_width_s", "down_width_s"):
+        for key in ("offset_s", "up_width_s", "down_width_s", "charge_c"):
             _numbers(_require(detector, key, p, "detector."), "detector." + key, p,
                      length=len(detector["offset_s"]))
         self.reset_pulse = reset_pulse(detector)
         if self.reset_pulse <= 0:
             raise ParameterError(f"{p}: detector reset pulse is not positive")
         self.dead_zone = dead_zone(detector)
+
+        # The pulse currents differ from the DC ones, so the DC curves are
+        # scaled to the measured charge gain at code 8 and vdd/2, and the
+        # detector gets the skew that leaves the measured static phase error.
+        intercept, slope = charge_line(detector)
+        up, down = self._dc_current(8, self.vdd / 2)
+        self.pump_scale = slope / ((up + down) / 2)
+        own = (up - down) * self.pump_scale * self.reset_pulse
+        self.static_error = -intercept / slope
+        self.skew = -(intercept - own) / slope
         window = _require(detector, "window_s", p, "detector.")
         self.window_lag = _scalar(window, "lag", p, "detector.window_s.")
         self.window_lead = _scalar(window, "lead", p, "detector.window_s.")
@@ -158,6 +185,7 @@ class Parameters:
         self.c2 = _scalar(loop_filter, "c2_f", p, "filter.")
         self.v2i_pole = _scalar(data, "v2i_pole_hz", p)
         self.noise = data.get("noise")
+        self._spline_moments = {}
 
     # --------------------------------------------------------------------------
     # File access
@@ -191,25 +219,29 @@ class Parameters:
 
     def frequency(self, band, vctrl):
         volts, hertz = self.curve(band)
-        return float(np.interp(vctrl, volts, hertz))
+        return float(spline(volts, hertz, self._moments(band), vctrl)[0])
 
     def kvco(self, band, vctrl):
-        """Slope of the band curve at vctrl (Hz/V), central over 20 mV."""
-        step = 0.01
-        volts = self.curve(band)[0]
-        low = max(vctrl - step, volts[0])
-        high = min(vctrl + step, volts[-1])
-        return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
+        """Slope of the band curve at vctrl (Hz/V)."""
+        volts, hertz = self.curve(band)
+        return float(spline(volts, hertz, self._moments(band), vctrl)[1])
+
+    def _moments(self, band):
+        if band not in self._spline_moments:
+            self._spline_moments[band] = spline_moments(*self.curve(band))
+        return self._spline_moments[band]
 
     def vctrl_for(self, band, frequency):
         """vctrl at which the band reaches frequency, or None outside its curve."""
         volts, hertz = self.curve(band)
-        if not hertz[0] <= frequency <= hertz[-1] or np.any(np.diff(hertz) <= 0):
-            return None
-        return float(np.interp(frequency, hertz, volts))
+        return curve_vctrl(volts, hertz, frequency, self._moments(band))
 
     def pump_current(self, code, vctrl):
-        """Up and down currents of a code at vctrl (A, both positive)."""
+        """Up and down pulse currents of a code at vctrl (A, both positive)."""
+        up, down = self._dc_current(code, vctrl)
+        return up * self.pump_scale, down * self.pump_scale
+
+    def _dc_current(self, code, vctrl):
         weights = np.array(bits(code), dtype=float)
         up = float(weights @ np.array([np.interp(vctrl, self.pump_vctrl, curve) for curve in self.pump_up]))
         down = float(weights @ np.array([np.interp(vctrl, self.pump_vctrl, curve) for curve in self.pump_down]))
@@ -226,6 +258,60 @@ class Parameters:
         on = self.reset_pulse
         variance = (self.pump_noise * on + self.pump_noise_off * (constants.T_REF - on)) / (2 * constants.T_REF ** 2)
         return constants.T_REF / gain * math.sqrt(variance / 2)
+
+
+def spline_moments(x, y):
+    """Second derivatives of the natural cubic spline through (x, y)."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    count = x.size
+    moments = np.zeros(count)
+    if count < 3:
+        return moments
+    h = np.diff(x)
+    matrix = np.zeros((count - 2, count - 2))
+    right = np.zeros(count - 2)
+    for i in range(1, count - 1):
+        row = i - 1
+        matrix[row, row] = 2 * (h[i - 1] + h[i])
+        if row > 0:
+            matrix[row, row - 1] = h[i - 1]
+        if row < count - 3:
+            matrix[row, row + 1] = h[i]
+        right[row] = 6 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1])
+    moments[1:-1] = np.linalg.solve(matrix, right)
+    return moments
+
+
+def spline(x, y, moments, at):
+    """Value and slope of the spline at a point, held flat beyond the ends."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if at <= x[0]:
+        return y[0], 0.0
+    if at >= x[-1]:
+        return y[-1], 0.0
+    i = min(int(np.searchsorted(x, at)) - 1, x.size - 2)
+    h = x[i + 1] - x[i]
+    a, b = (x[i + 1] - at) / h, (at - x[i]) / h
+    value = (a * y[i] + b * y[i + 1] + ((a ** 3 - a) * moments[i] + (b ** 3 - b) * moments[i + 1]) * h ** 2 / 6)
+    slope = ((y[i + 1] - y[i]) / h - (3 * a ** 2 - 1) * h * moments[i] / 6 + (3 * b ** 2 - 1) * h * moments[i + 1] / 6)
+    return value, slope
+
+
+def curve_vctrl(volts, hertz, frequency, moments=None):
+    """Inverse of a rising band curve by bisection on its spline, or None outside it."""
+    moments = spline_moments(volts, hertz) if moments is None else moments
+    grid = np.linspace(volts[0], volts[-1], 200)
+    values = np.array([spline(volts, hertz, moments, v)[0] for v in grid])
+    if not values[0] <= frequency <= values[-1] or np.any(np.diff(values) <= 0):
+        return None
+    low, high = float(volts[0]), float(volts[-1])
+    for _ in range(50):
+        middle = (low + high) / 2
+        if spline(volts, hertz, moments, middle)[0] < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def bits(value, count=4):
@@ -270,6 +356,7 @@ class Plant:
         self.last_ref = None
         self.last_fb = None
         self.pending_fb = []
+        self.detector_refs = []
         self.samples = []
         self.lag_sample = False
         self.lead_sample = False
@@ -382,15 +469,14 @@ class Plant:
     # --------------------------------------------------------------------------
 
     def _reference_edge(self, t):
-        if self.edge_jitter:
-            t += self.random.normal(0.0, self.edge_jitter)
         self.last_ref = t
         if self.last_fb is not None and 0 <= t - self.last_fb < constants.T_REF / 2:
             self.phase_error = self.last_fb - t
         self.samples.append(("lag", t + self.params.window_lag))
-        if self.hold:
-            return
-        self._rise("up", t)
+        if not self.hold:
+            jitter = self.random.normal(0.0, self.edge_jitter) if self.edge_jitter else 0.0
+            self.detector_refs.append(max(t + self.params.skew + jitter, self.time))
+            self.detector_refs.sort()
 
     def _feedback_edge(self, t):
         self.last_fb = t
@@ -442,6 +528,7 @@ class Plant:
         """Run to t_end; return the fb_div4 rising edges in (time, t_end]."""
         if self.hold:
             self._reset()
+            self.detector_refs = []
         if not self.enabled:
             self.next_target = None
             self.pending_fb = []
@@ -454,6 +541,8 @@ class Plant:
             candidates = [t_end]
             if references:
                 candidates.append(references[0])
+            if self.detector_refs:
+                candidates.append(self.detector_refs[0])
             if self.pending_fb:
                 candidates.append(self.pending_fb[0])
             if self.reset_at is not None:
@@ -474,6 +563,10 @@ class Plant:
                     div4.append(edge)
             elif references and references[0] <= moment:
                 self._reference_edge(references.pop(0))
+            elif self.detector_refs and self.detector_refs[0] <= moment:
+                self.detector_refs.pop(0)
+                if not self.hold:
+                    self._rise("up", moment)
             elif self.reset_at is not None and self.reset_at <= moment:
                 self._reset()
             elif self.up_pending is not None and self.up_pending <= moment:
@@ -636,6 +729,7 @@ class Sequencer:
         self.reference = []
         self.errors = []
         self.windows = []
+        self.vctrls = []
         self.program = self._sequence()
 
     # --------------------------------------------------------------------------
@@ -767,6 +861,7 @@ class Sequencer:
             self.cycle += 1
             self.errors.append((edge, plant.phase_error, not plant.hold))
             self.windows.append(plant.in_window)
+            self.vctrls.append(plant.vctrl)
             try:
                 next(self.program)
             except StopIteration:
@@ -788,19 +883,23 @@ class Sequencer:
                 self.watch_samples = []
 
     def lock_time(self):
-        """Time of the reference edge after which the phase error stays within LOCK_WINDOW."""
+        """Reference edge after which the phase error stays within LOCK_WINDOW of its final value.
+
+        The final value is the mean over the last LOCK_CYCLES cycles, so a
+        static phase error of the pump does not count as unsettled.
+        """
         if self.lock_cycle is None:
             return None
         active = [(t, e) for t, e, running in self.errors if running]
-        last_out = None
-        for index, (t, error) in enumerate(active):
-            if abs(error) > LOCK_WINDOW:
-                last_out = index
-        if last_out is None:
-            return active[0][0]
-        if last_out + 1 >= len(active):
+        if len(active) < constants.LOCK_CYCLES:
             return None
-        return active[last_out + 1][0]
+        final = float(np.mean([e for _, e in active[-constants.LOCK_CYCLES:]]))
+        outside = [index for index, (_, error) in enumerate(active) if abs(error - final) > LOCK_WINDOW]
+        if not outside:
+            return active[0][0]
+        if outside[-1] + 1 >= len(active):
+            return None
+        return active[outside[-1] + 1][0]
 
 
 # ------------------------------------------------------------------------------
@@ -990,8 +1089,8 @@ def ring_phase_noise(noise, f):
     return 3 * (2 * np.pi * f0) ** 2 * (white_term + flicker_term) / (2 * np.pi * f) ** 2
 
 
-def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points=400):
-    """Integrated jitter at the output by source (s rms), each through its own loop transfer."""
+def jitter_spectra(params, code, f, modulus=32, band=None):
+    """Output time-error density by source (s^2/Hz), each through its own loop transfer."""
     noise = params.noise
     if not noise:
         raise ParameterError(f"{params.path}: no noise section")
@@ -1000,20 +1099,18 @@ def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points
     vctrl = params.vctrl_for(band, f_out)
     if vctrl is None:
         raise ValueError(f"band {band} does not reach {f_out / 1e9:.2f} GHz")
-    gain = open_loop(params, band, vctrl, code, modulus)
-    f = np.logspace(math.log10(f_low), math.log10(f_high), points)
-    loop = gain(f)
+    loop = open_loop(params, band, vctrl, code, modulus)(f)
     error = np.abs(1 / (1 + loop)) ** 2
     closed = np.abs(loop / (1 + loop)) ** 2
     kvco = params.kvco(band, vctrl)
     to_time = 1 / (2 * np.pi * f_out) ** 2
 
-    # vctrl noise to output time error
+    # vctrl noise reaches the output as frequency noise
     s = 2j * np.pi * f
     resistor = (1 / (s * params.c2)) / (params.r + 1 / (s * params.c1) + 1 / (s * params.c2))
     kelvin = params.temperature + 273.15
     vco = to_time * (kvco / f) ** 2 * error
-    spectra = {
+    return {
         "ring": to_time * ring_phase_noise(noise, f) * error,
         "v2i": vco * _log_interp(f, noise["v2i"]["frequency_hz"], noise["v2i"]["vctrl_v2_per_hz"]),
         "filter": vco * 4 * BOLTZMANN * kelvin * params.r * np.abs(resistor) ** 2,
@@ -1021,6 +1118,12 @@ def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points
         "receiver": 2 * noise["receiver_jitter_s"] ** 2 * constants.T_REF * closed,
         "divider": 2 * noise["divider_jitter_s"] ** 2 * constants.T_REF * closed,
     }
+
+
+def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points=400):
+    """Integrated jitter at the output by source and in total (s rms)."""
+    f = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    spectra = jitter_spectra(params, code, f, modulus, band)
     result = {name: float(math.sqrt(np.trapezoid(spectrum, f))) for name, spectrum in spectra.items()}
     result["total"] = float(math.sqrt(sum(value ** 2 for value in result.values())))
     return result

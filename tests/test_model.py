@@ -222,17 +222,47 @@ def test_reset_pulse_takes_the_shorter_pulse_in_both_orders():
     assert model.reset_pulse(other) == pytest.approx(400e-12)
 
 
+def charges(offsets, dead_low, dead_high, current=30e-6):
+    """Charge a cycle with no response from -dead_low to +dead_high around zero."""
+    result = []
+    for offset in offsets:
+        if -dead_low < offset < dead_high:
+            result.append(0.0)
+        else:
+            result.append(current * offset)
+    return result
+
+
 def test_dead_zone_takes_the_widest_dead_offset_in_both_orders():
-    base = {"offset_s": [0.0, 10e-12, -10e-12, 20e-12, -20e-12], "up_width_s": [0.4e-9] * 5}
-    # up pulse does not grow below 20 ps late, and down below 10 ps early
-    one = dict(base, down_width_s=[0.4e-9, 0.4e-9, 0.4e-9, 0.4e-9, 0.42e-9])
-    one["up_width_s"] = [0.4e-9, 0.4e-9, 0.4e-9, 0.4e-9, 0.4e-9]
-    other = dict(one, offset_s=[0.0, -10e-12, 10e-12, -20e-12, 20e-12])
-    assert model.dead_zone(one) == pytest.approx(20e-12)
-    assert model.dead_zone(other) == pytest.approx(20e-12)
-    linear = dict(base, up_width_s=[0.4e-9, 0.41e-9, 0.4e-9, 0.42e-9, 0.4e-9],
-                  down_width_s=[0.4e-9, 0.4e-9, 0.41e-9, 0.4e-9, 0.42e-9])
-    assert model.dead_zone(linear) == 0.0
+    offsets = [0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12]
+    base = {"offset_s": offsets, "up_width_s": [0.4e-9] * 9, "down_width_s": [0.4e-9] * 9}
+    one = dict(base, charge_c=charges(offsets, 6e-12, 11e-12))
+    other = dict(base, charge_c=charges(offsets, 11e-12, 6e-12))
+    assert model.dead_zone(one) == pytest.approx(10e-12)
+    assert model.dead_zone(other) == pytest.approx(10e-12)
+    assert model.dead_zone(dict(base, charge_c=charges(offsets, 0, 0))) == 0.0
+
+
+def test_charge_line_gives_gain_and_static_error():
+    offsets = [0.0, 20e-12, -20e-12, 40e-12, -40e-12]
+    detector = {"offset_s": offsets, "charge_c": [-6e-16 + 32e-6 * o for o in offsets]}
+    intercept, slope = model.charge_line(detector)
+    assert slope == pytest.approx(32e-6)
+    assert intercept == pytest.approx(-6e-16)
+    flipped = dict(detector, charge_c=[-q for q in detector["charge_c"]])
+    with pytest.raises(model.ParameterError, match="falls"):
+        model.charge_line(flipped)
+
+
+def test_static_error_lands_in_the_plant(params):
+    data = synthetic()
+    offsets = data["detector"]["offset_s"]
+    data["detector"]["charge_c"] = [-6e-16 + 30e-6 * o for o in offsets]
+    skewed = model.Parameters(data, "skewed")
+    assert skewed.static_error == pytest.approx(20e-12)
+    vctrl = skewed.vctrl_for(8, 28 * constants.F_REF)
+    _, errors = model.step_response(skewed, 8, vctrl, 8, 28, 0.0, 1.6e-6)
+    assert np.mean(errors[-16:]) == pytest.approx(20e-12, abs=2e-12)
 
 
 def test_window_edges_lag_and_lead_kept_apart():
@@ -417,3 +447,39 @@ def test_plant_cases_load(corner):
     params = model.Parameters.load(CASES / f"plant_{corner}.json")
     assert params.corner == corner
     assert "generated_by" in params.data
+
+
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+NOISE = {
+    "isf": {"phase": [0.0, 0.25, 0.5, 0.75], "shift_s_per_c": [2e3, 0.0, -2e3, 0.0], "frequency_hz": 4e9, "band": 0},
+    "ring": {"phase": [0.125, 0.625], "frequency_hz": [1e5, 1e8, 1e9],
+             "current_a2_per_hz": [[1e-22, 1e-22, 1e-22], [1e-22, 1e-22, 1e-22]]},
+    "v2i": {"frequency_hz": [1e5, 1e9], "vctrl_v2_per_hz": [1e-16, 1e-16]},
+    "receiver_jitter_s": 1e-12,
+    "divider_jitter_s": 2e-12,
+}
+
+
+def test_pump_edge_jitter_follows_its_formula(params):
+    variance = (1e-22 * 0.4e-9 + 1e-26 * (8e-9 - 0.4e-9)) / (2 * 8e-9 ** 2)
+    assert params.pump_edge_jitter(8, 0.6) == pytest.approx(8e-9 / 30e-6 * math.sqrt(variance / 2), rel=1e-9)
+    assert params.pump_edge_jitter(4, 0.6) == pytest.approx(2 * params.pump_edge_jitter(8, 0.6), rel=1e-9)
+
+
+def test_edge_jitter_sources_scale_with_their_sigma():
+    data = synthetic(noise=json.loads(json.dumps(NOISE)))
+    once = model.jitter(model.Parameters(data, "once"), 8)
+    data["noise"]["divider_jitter_s"] = 4e-12
+    twice = model.jitter(model.Parameters(data, "twice"), 8)
+    assert twice["divider"] == pytest.approx(2 * once["divider"], rel=1e-9)
+    assert twice["receiver"] == pytest.approx(once["receiver"], rel=1e-9)
+    assert once["divider"] == pytest.approx(2 * once["receiver"], rel=1e-9)
+    assert once["total"] == pytest.approx(math.sqrt(sum(once[k] ** 2 for k in once if k != "total")))
+
+
+def test_jitter_without_noise_fails(params):
+    with pytest.raises(model.ParameterError, match="noise"):
+        model.jitter(params, 8)

@@ -27,3 +27,19 @@ The other files were written by hand and must all be rejected by the reader.
 | `measure_log.txt` | an ngspice log in place of data |
 
 The files named post_* are hand-written netlists and wrdata files for the tests of the bench post scripts in tests/test_posts.py.
+
+## 2. Loop model
+
+The files named `plant_tt.json`, `plant_slow.json` and `plant_fast.json` are
+measured block parameters of each corner, as the model bench writes them to
+`parameters.json`. They are generated with `make plant-cases`, which runs the
+bench `model` at each corner and copies its file through
+`bench/plant_cases.py`, and each names that command under `generated_by`. The
+logic bench uses them as the parameters of its plant.
+
+`model_synthetic.json` was written by hand for `tests/test_model.py`. Its
+band curves are straight lines 6.6% apart, its pump gives 3.75 uA a code step
+on both sides with no static error, and its filter is exactly 10 kohm, 35 pF
+and 1.75 pF, so the tests can compare the model with closed forms.
+`model_garbled.json` is the same kind of file cut off after its first lines,
+and must be refused.
