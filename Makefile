@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop loop-full model plant-cases signoff corners plots clean
+.PHONY: all test tables ring pump buffer cml tspc loop loop-full model plant-cases pump-table temperature-hold model-plots signoff corners plots clean
 
 all: test
 
@@ -59,6 +59,10 @@ plant-cases:
 	  $(PYTHON) bench/plant_cases.py build/signoff/model_$$corner/spec/model/$$corner/parameters.json \
 	    tests/cases/plant_$$corner.json $$corner || exit 1; \
 	done
+
+# Pump code for each band from the three plant cases, for rotor/constants.py
+pump-table:
+	$(PYTHON) bench/pump_table.py tests/cases/plant_tt.json tests/cases/plant_slow.json tests/cases/plant_fast.json
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

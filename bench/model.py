@@ -33,7 +33,7 @@ REF_EDGE      = 200e-12
 WINDOW_SWEEP  = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
 WINDOW_PERIOD = 4e-9              # detector runs, high time still over the window
 DETECTOR_FIRST = 4e-9
-SMALL_OFFSETS = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40, 80, -80]) * 1e-12
+SMALL_OFFSETS = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40]) * 1e-12
 DIVIDER_N     = 20                # shortest fb period
 DIVIDER_START = 1.5e-9
 ISF_KICKS     = 20
@@ -571,8 +571,32 @@ def report(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def block_figures(params):
+    up, down = params.pump_current(8, params.vdd / 2)
+    return {
+        "pump_code8_up_ua": up * 1e6,
+        "pump_code8_down_ua": down * 1e6,
+        "pump_pulse_to_dc": params.pump_scale,
+        "static_phase_error_ps": params.static_error * 1e12,
+        "reset_pulse_ps": params.reset_pulse * 1e12,
+        "dead_zone_ps": params.dead_zone * 1e12,
+        "window_lag_ps": params.window_lag * 1e12,
+        "window_lead_ps": params.window_lead * 1e12,
+        "divider_delay_ps": params.divider_delay * 1e12,
+        "filter_r_kohm": params.r / 1e3,
+        "filter_c1_pf": params.c1 * 1e12,
+        "filter_c2_pf": params.c2 * 1e12,
+        "v2i_pole_mhz": params.v2i_pole / 1e6,
+        "preset_v": params.preset_v,
+        "preset_kohm": params.preset_ohm / 1e3,
+        "band0_fmax_ghz": params.frequency(0, params.vdd) / 1e9,
+        "band15_fmin_ghz": params.frequency(constants.BANDS - 1, 0.0) / 1e9,
+    }
+
+
 def model_figures(params):
-    figures = model.corner_figures(params, constants.PUMP_TABLE)
+    figures = block_figures(params)
+    figures.update(model.corner_figures(params, constants.PUMP_TABLE))
     band = params.noise["isf"]["band"]
     sources = model.jitter(params, constants.PUMP_TABLE[band], band=band)
     figures["jitter_rms_ps"] = sources.pop("total") * 1e12

@@ -41,6 +41,10 @@ WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
 # ------------------------------------------------------------------------------
 # Pump table
 # ------------------------------------------------------------------------------
-# One code a band, the same at every corner. Register reset value.
+# One code a band, the same at every corner, and the register's reset value.
+# Chosen by make pump-table from the plant cases of the three corners: the
+# highest code that keeps every band the search can keep within 2.2 to 4.6 MHz
+# and 57 degrees, because the loop's high-pass on the V-to-I noise sets most
+# of the jitter.
 
-PUMP_TABLE = [8] * BANDS
+PUMP_TABLE = [10, 9, 9, 8, 9, 8, 9, 9, 8, 9, 9, 9, 9, 9, 9, 9]

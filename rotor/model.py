@@ -980,10 +980,19 @@ def corner_figures(params, pump_table, seed=1):
     return figures
 
 
-def choose_pump_table(corners, low=2e6, high=5e6, margin=55.0):
-    """One code a band that holds every keepable band, rate and corner inside the rows."""
+TABLE_LOW    = 2.2e6               # bandwidth rows with 10% and 8% kept in hand
+TABLE_HIGH   = 4.6e6
+TABLE_MARGIN = 57.0
+
+
+def choose_pump_table(corners, low=TABLE_LOW, high=TABLE_HIGH, margin=TABLE_MARGIN):
+    """One code a band: the highest that holds every keepable band, rate and corner inside the guarded rows.
+
+    The highest code is taken because the loop's high-pass on the V-to-I
+    noise sets most of the jitter. Where no code fits, the code whose
+    bandwidths sit nearest the middle of the rows in log frequency is taken.
+    """
     table = []
-    centre = math.sqrt(low * high)
     for band in range(constants.BANDS):
         cases = [(params, modulus) for params in corners for modulus in RATES.values()
                  if band in keepable_bands(params, modulus)]
@@ -993,18 +1002,19 @@ def choose_pump_table(corners, low=2e6, high=5e6, margin=55.0):
         if not cases:
             table.append(None)
             continue
-        best = None
+        fitting, nearest = [], None
         for code in range(1, 16):
-            loops = [loop_at(params, band, modulus, code) for params, modulus in cases]
-            loops = [loop for loop in loops if loop is not None]
+            loops = [loop for loop in (loop_at(params, band, modulus, code) for params, modulus in cases) if loop]
             if not loops:
                 continue
-            worst = max(abs(math.log(loop["bandwidth_hz"] / centre)) for loop in loops)
-            short = max(max(0.0, margin - loop["phase_margin_deg"]) for loop in loops)
-            score = (short > 0 or worst > math.log(high / centre), short, worst)
-            if best is None or score < best[0]:
-                best = (score, code)
-        table.append(best[1] if best else None)
+            bandwidths = [loop["bandwidth_hz"] for loop in loops]
+            margins = [loop["phase_margin_deg"] for loop in loops]
+            if min(bandwidths) >= low and max(bandwidths) <= high and min(margins) >= margin:
+                fitting.append(code)
+            spread = max(abs(math.log(value / math.sqrt(low * high))) for value in bandwidths)
+            if nearest is None or spread < nearest[0]:
+                nearest = (spread, code)
+        table.append(max(fitting) if fitting else nearest[1] if nearest else None)
 
     # bands that no corner can use take the code of the nearest band that has one
     known = [band for band, code in enumerate(table) if code is not None]
