@@ -4,6 +4,7 @@
 
 CONFIG  := signoff/rotor.toml
 CORNER  ?= tt
+WORST   ?= tt
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
@@ -63,6 +64,24 @@ plant-cases:
 # Pump code for each band from the three plant cases, for rotor/constants.py
 pump-table:
 	$(PYTHON) bench/pump_table.py tests/cases/plant_tt.json tests/cases/plant_slow.json tests/cases/plant_fast.json
+
+# Band curves of each corner at both temperature ends, then a model run locked
+# at 4.0 GHz through a ramp from -40 to 125 C and back, counting the relocks
+temperature-hold:
+	for corner in tt slow fast; do \
+	  for temp in -40 125; do \
+	    ROTOR_MODEL_BANDS=1 $(SIM) model --corner $$corner --samples 0 --at temp=$$temp \
+	      --out build/signoff/bands_$${corner}_$$temp || exit 1; \
+	  done; \
+	  $(PYTHON) bench/temperature_hold.py tests/cases/plant_$$corner.json \
+	    build/signoff/bands_$${corner}_-40/spec/model/$${corner}_temp_-40.0/bands.json \
+	    build/signoff/bands_$${corner}_125/spec/model/$${corner}_temp_125.0/bands.json || exit 1; \
+	done
+
+# Phase noise by source at the worst corner and the lock from power-up at tt
+model-plots:
+	$(PYTHON) bench/plot_model.py noise tests/cases/plant_$(WORST).json doc/plots/model_phase_noise_$(WORST).png
+	$(PYTHON) bench/plot_model.py lock tests/cases/plant_tt.json doc/plots/model_lock_tt.png
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

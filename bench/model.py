@@ -23,31 +23,31 @@ from rotor import constants, measure, model  # noqa: E402
 # Bench settings
 # ------------------------------------------------------------------------------
 
-STEPS_CYCLE   = 50                # frequency runs
-JITTER_STEPS  = 200               # ISF run
-BAND_POINTS   = (0.0, 0.25, 0.5, 0.75, 1.0)   # vctrl as a fraction of vdd
-BAND_START    = 0.6e-9            # ring start-up from KICK
-BAND_PERIODS  = 3                 # periods measured at each vctrl point
-PUMP_POINTS   = 25                # DC sweep of out, 0 V to vdd
-REF_EDGE      = 200e-12
-WINDOW_SWEEP  = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
-WINDOW_PERIOD = 4e-9              # detector runs, high time still over the window
-DETECTOR_FIRST = 4e-9
-SMALL_OFFSETS = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40]) * 1e-12
-DIVIDER_N     = 20                # shortest fb period
-DIVIDER_START = 1.5e-9
-ISF_KICKS     = 20
-ISF_SPACING   = 5                 # ring periods between kicks
-ISF_SETTLE    = 2                 # periods after a kick before its shift is read
-ISF_START     = 1.5e-9
-ISF_WIDTH     = 4e-12             # triangular kick, half width
-ISF_CHARGE    = 2e-15             # C, small against C·swing of a node
-NOISE_BAND    = (1e5, 1e9)        # .noise sweeps
-NOISE_SENSE_OHM = 1e3             # noiseless sense resistor on the pump output
-NOISE_SENSE_STAGE = 1.0           # noiseless sense resistors on the held stage outputs
-NOISE_POINTS  = 8                 # bias points along the ring cycle
-NOISE_DECADE  = 10
-EDGE_NOISE_TOP = 1e11             # integration limit for the edge noise of the input stages
+STEPS_CYCLE       = 50         # frequency runs
+JITTER_STEPS      = 200        # ISF run
+BAND_POINTS       = (0.0, 0.25, 0.5, 0.75, 1.0)    # vctrl over vdd
+BAND_START        = 0.6e-9     # ring start-up from KICK
+BAND_PERIODS      = 3          # periods measured at each vctrl point
+PUMP_POINTS       = 25         # DC sweep of out, 0 V to vdd
+REF_EDGE          = 200e-12
+WINDOW_SWEEP      = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
+WINDOW_PERIOD     = 4e-9       # detector runs, high time still over the window
+DETECTOR_FIRST    = 4e-9
+SMALL_OFFSETS     = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40]) * 1e-12
+DIVIDER_N         = 20         # shortest fb period
+DIVIDER_START     = 1.5e-9
+ISF_KICKS         = 20
+ISF_SPACING       = 5          # ring periods between kicks
+ISF_SETTLE        = 2          # periods after a kick before its shift is read
+ISF_START         = 1.5e-9
+ISF_WIDTH         = 4e-12      # triangular kick, half width
+ISF_CHARGE        = 2e-15      # C, a tenth of a node's charge swing
+NOISE_BAND        = (1e5, 1e9) # .noise sweeps
+NOISE_SENSE_OHM   = 1e3        # noiseless sense resistor on the pump output
+NOISE_SENSE_STAGE = 1.0        # noiseless sense resistors on the held stage outputs
+NOISE_POINTS      = 8          # bias points along the ring cycle
+NOISE_DECADE      = 10
+EDGE_NOISE_TOP    = 1e11       # integration limit for the edge noise of the input stages
 
 
 class BenchError(RuntimeError):
@@ -520,154 +520,6 @@ def v2i_pole(env):
 
 
 # ------------------------------------------------------------------------------
-# Parameters of the corner
-# ------------------------------------------------------------------------------
-
-def band_for(curves, frequency, vdd):
-    """Band whose vctrl for frequency is nearest vdd/2, and that vctrl."""
-    choices = []
-    for band, curve in enumerate(curves):
-        vctrl = model.curve_vctrl(np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"]), frequency)
-        if vctrl is not None:
-            choices.append((abs(vctrl - vdd / 2), band, vctrl))
-    if not choices:
-        raise BenchError(f"no band reaches {frequency / 1e9:.2f} GHz")
-    _, band, vctrl = min(choices)
-    return band, vctrl
-
-
-def measure_blocks(env):
-    data = {
-        "generated_by": "python3 bench/model.py (bench model, signoff sim signoff/rotor.toml model)",
-        "corner": env["corner"],
-        "vdd": env["vdd"],
-        "vcc": env["vcc"],
-        "temp_c": env["temp"],
-    }
-    data["bands"] = band_curves(env)
-    data["pump"] = pump_currents(env)
-    data["detector"] = detector(env)
-    data["filter"] = filter_values(env)
-    data["v2i_pole_hz"] = v2i_pole(env)
-    band, vctrl = band_for(data["bands"], 28 * constants.F_REF, env["vdd"])
-    data["divider_delay_s"], slew = divider_delay(env, band, vctrl)
-
-    # noise at the top rate
-    top = max(constants.MODULUS.values()) * constants.F_REF
-    band, vctrl = band_for(data["bands"], top, env["vdd"])
-    sensitivity, wave = isf(env, band, vctrl, top)
-    data["noise"] = {
-        "isf": sensitivity,
-        "ring": ring_noise(env, band, vctrl, wave, top, ISF_START - 4 / top),
-        "v2i": v2i_noise(env, vctrl),
-        "receiver_jitter_s": receiver_jitter(env),
-        "divider_jitter_s": converter_jitter(env, slew),
-    }
-    return data
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def block_figures(params):
-    up, down = params.pump_current(8, params.vdd / 2)
-    return {
-        "pump_code8_up_ua": up * 1e6,
-        "pump_code8_down_ua": down * 1e6,
-        "pump_pulse_to_dc": params.pump_scale,
-        "static_phase_error_ps": params.static_error * 1e12,
-        "reset_pulse_ps": params.reset_pulse * 1e12,
-        "dead_zone_ps": params.dead_zone * 1e12,
-        "window_lag_ps": params.window_lag * 1e12,
-        "window_lead_ps": params.window_lead * 1e12,
-        "divider_delay_ps": params.divider_delay * 1e12,
-        "filter_r_kohm": params.r / 1e3,
-        "filter_c1_pf": params.c1 * 1e12,
-        "filter_c2_pf": params.c2 * 1e12,
-        "v2i_pole_mhz": params.v2i_pole / 1e6,
-        "preset_v": params.preset_v,
-        "preset_kohm": params.preset_ohm / 1e3,
-        "band0_fmax_ghz": params.frequency(0, params.vdd) / 1e9,
-        "band15_fmin_ghz": params.frequency(constants.BANDS - 1, 0.0) / 1e9,
-    }
-
-
-def model_figures(params):
-    figures = block_figures(params)
-    figures.update(model.corner_figures(params, constants.PUMP_TABLE))
-    band = params.noise["isf"]["band"]
-    sources = model.jitter(params, constants.PUMP_TABLE[band], band=band)
-    figures["jitter_rms_ps"] = sources.pop("total") * 1e12
-    figures["jitter_band"] = band
-    for name, value in sources.items():
-        figures[f"jitter_{name}_ps"] = value * 1e12
-    return figures
-
-
-# ------------------------------------------------------------------------------
-# Model against the transistor loop
-# ------------------------------------------------------------------------------
-
-def loop_comparison(env):
-    """Settling run of the loop bench against the model's step from the same start."""
-    spec = importlib.util.spec_from_file_location("loop", ROOT / "bench" / "loop.py")
-    loop = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loop)
-    run = loop.two_run(env)
-    for key in ("locked", "power_mw", "band", "vctrl_lock_v", "settling_run_fb_edges_s", "settling_run_errors_s"):
-        if key not in run:
-            raise BenchError(f"loop.two_run gave no {key}")
-    run_times = np.asarray(run.pop("settling_run_fb_edges_s"), dtype=float)
-    run_errors = np.asarray(run.pop("settling_run_errors_s"), dtype=float)
-    run.pop("cpu_minutes", None)
-
-    # blocks the step needs, at this corner
-    band = int(run["band"])
-    data = {"generated_by": "python3 bench/model.py --loop", "corner": env["corner"], "vdd": env["vdd"],
-            "vcc": env["vcc"], "temp_c": env["temp"]}
-    data["bands"] = [None] * constants.BANDS
-    volts, frequencies = band_curve(env, band)
-    data["bands"][band] = {"vctrl_v": volts, "frequency_hz": frequencies}
-    data["pump"] = pump_currents(env)
-    data["detector"] = detector(env)
-    data["filter"] = filter_values(env)
-    data["v2i_pole_hz"] = v2i_pole(env)
-    data["divider_delay_s"], _ = divider_delay(env, band, float(run["vctrl_lock_v"]))
-    path = env["folder"] / "parameters.json"
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    params = model.Parameters.load(path)
-
-    step = model.step_response(params, band, float(run["vctrl_lock_v"]), loop.PUMP_CODE, loop.N_DIV,
-                               loop.STEP_ERROR, loop.SETTLING_TIME)
-    figures = model.compare_step(step[0], step[1], run_times, run_errors)
-    return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
-
-
-def main(arguments):
-    env = environment()
-    if arguments == ["--loop"]:
-        figures = loop_comparison(env)
-    elif os.environ.get("ROTOR_MODEL_BANDS") == "1":
-        # band curves alone, for the temperature hold outside CI
-        curves = band_curves(env)
-        (env["folder"] / "bands.json").write_text(json.dumps({"temp_c": env["temp"], "bands": curves}, indent=1) + "\n")
-        figures = {"band_f_low_ghz": min(c["frequency_hz"][0] for c in curves) / 1e9,
-                   "band_f_high_ghz": max(c["frequency_hz"][-1] for c in curves) / 1e9}
-    elif not arguments:
-        data = measure_blocks(env)
-        path = env["folder"] / "parameters.json"
-        path.write_text(json.dumps(data, indent=1) + "\n")
-        figures = model_figures(model.Parameters.load(path))
-    else:
-        raise BenchError(f"usage: model.py [--loop], not {' '.join(arguments)}")
-    report(figures)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    report({"cpu_minutes": used / 60})
-
-
-# ------------------------------------------------------------------------------
 # Ring impulse sensitivity
 # ------------------------------------------------------------------------------
 
@@ -849,6 +701,154 @@ xtspc div4_clk 0 0 fb_clk vdd 0 tspc_div
 """
     return first_stage_jitter(env, "converter_noise", "CML-to-CMOS converter noise at its bias point", circuit,
                               "xc2c.yp, xc2c.yn", "vdm", slew)
+
+
+# ------------------------------------------------------------------------------
+# Parameters of the corner
+# ------------------------------------------------------------------------------
+
+def band_for(curves, frequency, vdd):
+    """Band whose vctrl for frequency is nearest vdd/2, and that vctrl."""
+    choices = []
+    for band, curve in enumerate(curves):
+        vctrl = model.curve_vctrl(np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"]), frequency)
+        if vctrl is not None:
+            choices.append((abs(vctrl - vdd / 2), band, vctrl))
+    if not choices:
+        raise BenchError(f"no band reaches {frequency / 1e9:.2f} GHz")
+    _, band, vctrl = min(choices)
+    return band, vctrl
+
+
+def measure_blocks(env):
+    data = {
+        "generated_by": "python3 bench/model.py (bench model, signoff sim signoff/rotor.toml model)",
+        "corner": env["corner"],
+        "vdd": env["vdd"],
+        "vcc": env["vcc"],
+        "temp_c": env["temp"],
+    }
+    data["bands"] = band_curves(env)
+    data["pump"] = pump_currents(env)
+    data["detector"] = detector(env)
+    data["filter"] = filter_values(env)
+    data["v2i_pole_hz"] = v2i_pole(env)
+    band, vctrl = band_for(data["bands"], 28 * constants.F_REF, env["vdd"])
+    data["divider_delay_s"], slew = divider_delay(env, band, vctrl)
+
+    # noise at the top rate
+    top = max(constants.MODULUS.values()) * constants.F_REF
+    band, vctrl = band_for(data["bands"], top, env["vdd"])
+    sensitivity, wave = isf(env, band, vctrl, top)
+    data["noise"] = {
+        "isf": sensitivity,
+        "ring": ring_noise(env, band, vctrl, wave, top, ISF_START - 4 / top),
+        "v2i": v2i_noise(env, vctrl),
+        "receiver_jitter_s": receiver_jitter(env),
+        "divider_jitter_s": converter_jitter(env, slew),
+    }
+    return data
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def block_figures(params):
+    up, down = params.pump_current(8, params.vdd / 2)
+    return {
+        "pump_code8_up_ua": up * 1e6,
+        "pump_code8_down_ua": down * 1e6,
+        "pump_pulse_to_dc": params.pump_scale,
+        "static_phase_error_ps": params.static_error * 1e12,
+        "reset_pulse_ps": params.reset_pulse * 1e12,
+        "dead_zone_ps": params.dead_zone * 1e12,
+        "window_lag_ps": params.window_lag * 1e12,
+        "window_lead_ps": params.window_lead * 1e12,
+        "divider_delay_ps": params.divider_delay * 1e12,
+        "filter_r_kohm": params.r / 1e3,
+        "filter_c1_pf": params.c1 * 1e12,
+        "filter_c2_pf": params.c2 * 1e12,
+        "v2i_pole_mhz": params.v2i_pole / 1e6,
+        "preset_v": params.preset_v,
+        "preset_kohm": params.preset_ohm / 1e3,
+        "band0_fmax_ghz": params.frequency(0, params.vdd) / 1e9,
+        "band15_fmin_ghz": params.frequency(constants.BANDS - 1, 0.0) / 1e9,
+    }
+
+
+def model_figures(params):
+    figures = block_figures(params)
+    figures.update(model.corner_figures(params, constants.PUMP_TABLE))
+    band = params.noise["isf"]["band"]
+    sources = model.jitter(params, constants.PUMP_TABLE[band], band=band)
+    figures["jitter_rms_ps"] = sources.pop("total") * 1e12
+    figures["jitter_band"] = band
+    for name, value in sources.items():
+        figures[f"jitter_{name}_ps"] = value * 1e12
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Model against the transistor loop
+# ------------------------------------------------------------------------------
+
+def loop_comparison(env):
+    """Settling run of the loop bench against the model's step from the same start."""
+    spec = importlib.util.spec_from_file_location("loop", ROOT / "bench" / "loop.py")
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    run = loop.two_run(env)
+    for key in ("locked", "power_mw", "band", "vctrl_lock_v", "settling_run_fb_edges_s", "settling_run_errors_s"):
+        if key not in run:
+            raise BenchError(f"loop.two_run gave no {key}")
+    run_times = np.asarray(run.pop("settling_run_fb_edges_s"), dtype=float)
+    run_errors = np.asarray(run.pop("settling_run_errors_s"), dtype=float)
+    run.pop("cpu_minutes", None)
+
+    # blocks the step needs, at this corner
+    band = int(run["band"])
+    data = {"generated_by": "python3 bench/model.py --loop", "corner": env["corner"], "vdd": env["vdd"],
+            "vcc": env["vcc"], "temp_c": env["temp"]}
+    data["bands"] = [None] * constants.BANDS
+    volts, frequencies = band_curve(env, band)
+    data["bands"][band] = {"vctrl_v": volts, "frequency_hz": frequencies}
+    data["pump"] = pump_currents(env)
+    data["detector"] = detector(env)
+    data["filter"] = filter_values(env)
+    data["v2i_pole_hz"] = v2i_pole(env)
+    data["divider_delay_s"], _ = divider_delay(env, band, float(run["vctrl_lock_v"]))
+    path = env["folder"] / "parameters.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    params = model.Parameters.load(path)
+
+    step = model.step_response(params, band, float(run["vctrl_lock_v"]), loop.PUMP_CODE, loop.N_DIV,
+                               loop.STEP_ERROR, loop.SETTLING_TIME)
+    figures = model.compare_step(step[0], step[1], run_times, run_errors)
+    return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
+
+
+def main(arguments):
+    env = environment()
+    if arguments == ["--loop"]:
+        figures = loop_comparison(env)
+    elif os.environ.get("ROTOR_MODEL_BANDS") == "1":
+        # band curves alone, for the temperature hold outside CI
+        curves = band_curves(env)
+        (env["folder"] / "bands.json").write_text(json.dumps({"temp_c": env["temp"], "bands": curves}, indent=1) + "\n")
+        figures = {"band_f_low_ghz": min(c["frequency_hz"][0] for c in curves) / 1e9,
+                   "band_f_high_ghz": max(c["frequency_hz"][-1] for c in curves) / 1e9}
+    elif not arguments:
+        data = measure_blocks(env)
+        path = env["folder"] / "parameters.json"
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        figures = model_figures(model.Parameters.load(path))
+    else:
+        raise BenchError(f"usage: model.py [--loop], not {' '.join(arguments)}")
+    report(figures)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    report({"cpu_minutes": used / 60})
 
 
 if __name__ == "__main__":

@@ -361,3 +361,32 @@ One run of the receivers, detector, pump and bias over 53 reference cycles of
 8 ns took more than 4 CPU minutes. The pump charge is now taken from 11 cycles
 of 4 ns and the phase window from a second run of the receivers and detector
 alone, which together take about one CPU minute (bench ``model`` at tt).
+
+8.6 Jitter set by the V-to-I's current noise
+--------------------------------------------
+
+The model puts the integrated jitter at 4.0 GHz near 17 to 20 ps rms against
+the 10 ps row, and 14 to 18 ps of it comes from the V-to-I and bias. The
+steering pair moves only 17 uS of current per volt, so the thermal noise of
+the output diodes, the fixed-share PMOS and the steering tails refers to
+about 170 nV/rtHz at vctrl, and with K_VCO near 1.6 GHz/V the loop's
+high-pass leaves it in full above 5 MHz. Because K_VCO is the product of that
+transconductance and the ring's sensitivity to the split, a larger pair alone
+does not help. The noise current of the shares and diodes must fall against
+their DC current (lower gm/ID), or the fixed shares' mirror gate must be
+filtered, or the tail nodes must be filtered with the loop's phase margin
+designed around the lower pole. The V-to-I is outside the model's part, so
+the row stays missed (bench ``model`` at tt, slow and fast).
+
+8.7 Preset slower than the start-up wait
+----------------------------------------
+
+The preset reaches the filter through about 11 kohm (9.8 to 13.1 kohm over
+the corners), so from a discharged filter C1 settles with a time constant
+near 0.7 us while STARTUP_CYCLES waits 0.51 us. At 3.5 GHz the coarse steps
+of the search run with vctrl still rising from 0.38 to 0.54 V at slow (preset
+0.567 V) and from 0.43 to 0.58 V at tt, and the fine counts end within 4 mV
+of the preset. The neighbour count absorbs the early error, so the model keeps
+the band nearest the target at every corner and rate, but a longer start-up
+wait or a stronger preset would give the coarse steps the vctrl they assume
+(bench ``model``, lock runs from power-up).

@@ -728,7 +728,6 @@ class Sequencer:
         self.watch_samples = []
         self.reference = []
         self.errors = []
-        self.windows = []
         self.vctrls = []
         self.program = self._sequence()
 
@@ -761,15 +760,13 @@ class Sequencer:
         plant = self.plant
         plant.enabled = True
         plant.modulus = self.modulus
-        while True:
-            plant.preset = plant.hold = True
-            self.state = "startup"
-            yield from self._wait(constants.STARTUP_CYCLES)
-            restart = yield from self._search_and_lock()
-            if not restart:
-                return
+        plant.preset = plant.hold = True
+        self.state = "startup"
+        yield from self._wait(constants.STARTUP_CYCLES)
+        yield from self._search_and_lock()
 
     def _search_and_lock(self):
+        """Search, release and lock detection; a loss of lock starts the search again."""
         plant = self.plant
         while True:
             plant.preset = plant.hold = True
@@ -860,7 +857,6 @@ class Sequencer:
             self.counts.append(len(self.div4_edges))
             self.cycle += 1
             self.errors.append((edge, plant.phase_error, not plant.hold))
-            self.windows.append(plant.in_window)
             self.vctrls.append(plant.vctrl)
             try:
                 next(self.program)
@@ -1078,7 +1074,7 @@ def _log_interp(x, xp, fp):
 def ring_phase_noise(noise, f):
     """Free-running ring phase noise (rad^2/Hz) from the ISF and the stage noise at the cycle's bias points.
 
-    White noise takes the rms of h·sqrt(S) over the cycle and flicker its
+    White noise takes the rms of h times sqrt(S) over the cycle and flicker its
     mean, summed over the three stages, which see the same ISF shifted by a
     third of a period.
     """

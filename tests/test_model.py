@@ -90,13 +90,12 @@ def test_more_pump_current_widens_the_loop(params):
 # ------------------------------------------------------------------------------
 
 def linear_step(gain, step, times, shift=0.3e6):
-    """Error after a reference step, by a shifted inverse Laplace transform of step·E(s)/s."""
+    """Error after a reference step: the inverse Laplace transform of step / (1 + L(s)) / s, shifted."""
     count = 1 << 16
     span = 40e-6
     w = 2 * np.pi * np.fft.fftfreq(count, span / count)
     s = shift + 1j * w
-    f = s / (2j * np.pi)
-    error = step / (1 + gain(f)) / s
+    error = step / (1 + gain(s)) / s
     wave = np.fft.ifft(error).real * count / span * np.exp(shift * np.arange(count) * span / count)
     return np.interp(times, np.arange(count) * span / count, wave)
 
@@ -104,7 +103,7 @@ def linear_step(gain, step, times, shift=0.3e6):
 def test_step_response_against_linear_loop(params):
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
     times, errors = model.step_response(params, 8, vctrl, 8, 28, 200e-12, 1.6e-6)
-    expected = linear_step(lambda f: _gain_at(params, vctrl, 2j * np.pi * f), -200e-12, times - times[0])
+    expected = linear_step(lambda s: loop_gain(params, vctrl, s), -200e-12, times - times[0])
     assert errors[0] == pytest.approx(-200e-12, abs=5e-12)
     ours = model.step_figures(times, errors, times[0])
     linear = model.step_figures(times, expected, times[0])
@@ -113,7 +112,7 @@ def test_step_response_against_linear_loop(params):
     assert np.max(np.abs(errors[1:] - expected[1:])) < 20e-12
 
 
-def _gain_at(params, vctrl, s):
+def loop_gain(params, vctrl, s):
     up, down = params.pump_current(8, vctrl)
     kvco = params.kvco(8, vctrl)
     lag = np.exp(-s * constants.T_REF / 2) / (1 + s / (2 * np.pi * params.v2i_pole))
@@ -205,7 +204,7 @@ def test_ring_phase_noise_scales_with_the_sensitivity(params):
     }
     f = np.array([1e6])
     once = model.ring_phase_noise(noise, f)
-    # white: 3 (2π f0)² h² S / (2π f)²
+    # white: 3 (2 pi f0)^2 h^2 S / (2 pi f)^2
     assert once[0] == pytest.approx(3 * (2 * np.pi * 4e9) ** 2 * 1e6 * 1e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-6)
     noise["isf"]["shift_s_per_c"] = [2e3] * 4
     assert model.ring_phase_noise(noise, f)[0] == pytest.approx(4 * once[0], rel=1e-9)
@@ -483,3 +482,13 @@ def test_edge_jitter_sources_scale_with_their_sigma():
 def test_jitter_without_noise_fails(params):
     with pytest.raises(model.ParameterError, match="noise"):
         model.jitter(params, 8)
+
+
+def test_loss_of_lock_restarts_the_search(params):
+    sequencer = model.power_up_lock(params, 28, [8] * constants.BANDS)
+    assert sequencer.lock
+    first = sequencer.kept_band
+    sequencer.plant.frequency_scale = 1.08
+    sequencer.run(model.LOCK_RUN_CYCLES)
+    assert sequencer.loss_of_lock
+    assert sequencer.lock and sequencer.kept_band > first
