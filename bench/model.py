@@ -528,7 +528,10 @@ def isf(env, band, vctrl, frequency):
     period = 1 / frequency
     step = period / JITTER_STEPS
     first = ISF_START
-    kicks = first + period * (ISF_SPACING * np.arange(ISF_KICKS) + np.arange(ISF_KICKS) / ISF_KICKS)
+    # Kick phases follow the golden ratio, so they still cover the period
+    # when the ring runs a percent off the frequency its band curve gave.
+    golden = (math.sqrt(5) - 1) / 2
+    kicks = first + period * (ISF_SPACING * np.arange(ISF_KICKS) + (np.arange(ISF_KICKS) * golden) % 1.0)
     stop = kicks[-1] + ISF_SPACING * period
     width = ISF_WIDTH
     peak = ISF_CHARGE / width
@@ -823,8 +826,12 @@ def loop_comparison(env):
     path.write_text(json.dumps(data, indent=1) + "\n")
     params = model.Parameters.load(path)
 
-    step = model.step_response(params, band, float(run["vctrl_lock_v"]), loop.PUMP_CODE, loop.N_DIV,
-                               loop.STEP_ERROR, loop.SETTLING_TIME)
+    # The model starts locked on its own band curve, so a percent between the
+    # two curves at the loop's vctrl does not turn the step into a ramp.
+    vctrl = params.vctrl_for(band, loop.N_DIV * constants.F_REF)
+    if vctrl is None:
+        raise BenchError(f"band {band} does not reach {loop.N_DIV * constants.F_REF / 1e9:.2f} GHz on its own curve")
+    step = model.step_response(params, band, vctrl, loop.PUMP_CODE, loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME)
     figures = model.compare_step(step[0], step[1], run_times, run_errors)
     return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
 
