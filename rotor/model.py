@@ -942,17 +942,19 @@ def keepable_bands(params, modulus, kept=None):
 
 def corner_figures(params, pump_table, seed=1):
     figures = {}
-    bandwidths, margins, lock_times, flags = [], [], [], []
+    bandwidths, margins, lock_times, settled, flags = [], [], [], [], []
     for rate, modulus in RATES.items():
         sequencer = power_up_lock(params, modulus, pump_table, seed)
         gigahertz = f"{modulus * constants.F_REF / 1e9:.1f}".replace(".", "g")
-        lock = sequencer.lock_time() if sequencer.lock_cycle is not None else None
-        if lock is None:
+        settle = sequencer.lock_time() if sequencer.lock_cycle is not None else None
+        if settle is None:
             raise ValueError(f"no lock at {gigahertz} GHz: state {sequencer.state}, band {sequencer.kept_band}")
         flag = (sequencer.lock_cycle + 1) * constants.T_REF
-        lock_times.append(lock)
+        # the later of settled phase and asserted lock counts
+        lock_times.append(max(settle, flag))
+        settled.append(settle)
         flags.append(flag)
-        figures[f"lock_time_{gigahertz}_us"] = lock * 1e6
+        figures[f"phase_settled_{gigahertz}_us"] = settle * 1e6
         figures[f"lock_flag_{gigahertz}_us"] = flag * 1e6
         figures[f"kept_band_{gigahertz}"] = sequencer.kept_band
         for band in keepable_bands(params, modulus, sequencer.kept_band):
@@ -968,6 +970,7 @@ def corner_figures(params, pump_table, seed=1):
         "bandwidth_max_mhz": max(bandwidths) / 1e6,
         "phase_margin_min_deg": min(margins),
         "lock_time_us": max(lock_times) * 1e6,
+        "phase_settled_us": max(settled) * 1e6,
         "lock_flag_us": max(flags) * 1e6,
         **figures,
     }

@@ -492,3 +492,21 @@ def test_loss_of_lock_restarts_the_search(params):
     sequencer.run(model.LOCK_RUN_CYCLES)
     assert sequencer.loss_of_lock
     assert sequencer.lock and sequencer.kept_band > first
+
+
+def test_corner_figures_take_the_worst_band_in_both_orders(params):
+    pairs = {modulus: model.keepable_bands(params, modulus) for modulus in model.RATES.values()}
+    low_band, high_band = pairs[20][0], pairs[32][-1]
+    for wide, narrow in ((low_band, high_band), (high_band, low_band)):
+        table = [8] * constants.BANDS
+        table[wide], table[narrow] = 12, 5
+        figures = model.corner_figures(params, table)
+        bandwidths = {key: value for key, value in figures.items()
+                      if key.startswith("bandwidth_") and "_band" in key}
+        margins = [value for key, value in figures.items() if key.startswith("phase_margin_") and "_band" in key]
+        assert figures["bandwidth_max_mhz"] == max(bandwidths.values())
+        assert figures["bandwidth_min_mhz"] == min(bandwidths.values())
+        assert figures["phase_margin_min_deg"] == min(margins)
+        assert max(bandwidths, key=bandwidths.get).endswith(f"band{wide}_mhz")
+        assert min(bandwidths, key=bandwidths.get).endswith(f"band{narrow}_mhz")
+        assert figures["lock_time_us"] >= figures["lock_flag_us"]
