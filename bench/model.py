@@ -655,6 +655,18 @@ xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
     return {"frequency_hz": wave["t"].tolist(), "vctrl_v2_per_hz": (wave["v"] ** 2).tolist()}
 
 
+def filter_noise(env):
+    """Noise voltage on vctrl from the filter's own resistor, thermal and flicker."""
+    body = f"""
+iin 0 out dc 0 ac 1
+xlf out 0 filter
+{control(f"noise v(out) iin dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + "wrdata filter_noise.txt onoise_spectrum")}
+"""
+    simulate(env, "filter_noise", body, "Loop filter noise on vctrl")
+    wave = measure.read_wrdata(env["folder"] / "filter_noise.txt", ["v"])
+    return {"frequency_hz": wave["t"].tolist(), "vctrl_v2_per_hz": (wave["v"] ** 2).tolist()}
+
+
 def first_stage_jitter(env, name, title, circuit, output, source, slew):
     """Edge jitter of a switching input stage: its input-referred noise over the input slew."""
     body = f"""
@@ -747,6 +759,7 @@ def measure_blocks(env):
         "isf": sensitivity,
         "ring": ring_noise(env, band, vctrl, wave, top, ISF_START - 4 / top),
         "v2i": v2i_noise(env, vctrl),
+        "filter": filter_noise(env),
         "receiver_jitter_s": receiver_jitter(env),
         "divider_jitter_s": converter_jitter(env, slew),
     }

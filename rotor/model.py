@@ -10,7 +10,6 @@ import numpy as np
 
 from rotor import constants
 
-BOLTZMANN = 1.380649e-23
 CHARGE_FIT_FROM = 15e-12          # offsets below this show the dead zone, above it the gain
 
 
@@ -1103,6 +1102,8 @@ def jitter_spectra(params, code, f, modulus=32, band=None):
     noise = params.noise
     if not noise:
         raise ParameterError(f"{params.path}: no noise section")
+    for key in ("isf", "ring", "v2i", "filter", "receiver_jitter_s", "divider_jitter_s"):
+        _require(noise, key, params.path, "noise.")
     band = noise["isf"]["band"] if band is None else band
     f_out = modulus * constants.F_REF
     vctrl = params.vctrl_for(band, f_out)
@@ -1115,14 +1116,11 @@ def jitter_spectra(params, code, f, modulus=32, band=None):
     to_time = 1 / (2 * np.pi * f_out) ** 2
 
     # vctrl noise reaches the output as frequency noise
-    s = 2j * np.pi * f
-    resistor = (1 / (s * params.c2)) / (params.r + 1 / (s * params.c1) + 1 / (s * params.c2))
-    kelvin = params.temperature + 273.15
     vco = to_time * (kvco / f) ** 2 * error
     return {
         "ring": to_time * ring_phase_noise(noise, f) * error,
         "v2i": vco * _log_interp(f, noise["v2i"]["frequency_hz"], noise["v2i"]["vctrl_v2_per_hz"]),
-        "filter": vco * 4 * BOLTZMANN * kelvin * params.r * np.abs(resistor) ** 2,
+        "filter": vco * _log_interp(f, noise["filter"]["frequency_hz"], noise["filter"]["vctrl_v2_per_hz"]),
         "pump": 2 * params.pump_edge_jitter(code, vctrl) ** 2 * constants.T_REF * closed,
         "receiver": 2 * noise["receiver_jitter_s"] ** 2 * constants.T_REF * closed,
         "divider": 2 * noise["divider_jitter_s"] ** 2 * constants.T_REF * closed,

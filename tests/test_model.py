@@ -457,6 +457,7 @@ NOISE = {
     "ring": {"phase": [0.125, 0.625], "frequency_hz": [1e5, 1e8, 1e9],
              "current_a2_per_hz": [[1e-22, 1e-22, 1e-22], [1e-22, 1e-22, 1e-22]]},
     "v2i": {"frequency_hz": [1e5, 1e9], "vctrl_v2_per_hz": [1e-16, 1e-16]},
+    "filter": {"frequency_hz": [1e5, 1e9], "vctrl_v2_per_hz": [1e-17, 1e-17]},
     "receiver_jitter_s": 1e-12,
     "divider_jitter_s": 2e-12,
 }
@@ -477,6 +478,8 @@ def test_edge_jitter_sources_scale_with_their_sigma():
     assert twice["receiver"] == pytest.approx(once["receiver"], rel=1e-9)
     assert once["divider"] == pytest.approx(2 * once["receiver"], rel=1e-9)
     assert once["total"] == pytest.approx(math.sqrt(sum(once[k] ** 2 for k in once if k != "total")))
+    # the two vctrl sources share one path, so their jitter goes as the root of their densities
+    assert once["v2i"] == pytest.approx(math.sqrt(10) * once["filter"], rel=1e-9)
 
 
 def test_jitter_without_noise_fails(params):
