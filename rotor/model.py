@@ -1042,6 +1042,14 @@ def isf_from_crossings(crossings, kicks, settle, start=0.0):
     if crossings.size < 4 or kicks.size < 2:
         raise ValueError("isf: need crossings around at least 2 kicks")
     rough = float(np.median(np.diff(crossings)))
+
+    # A kick that lands near a zero of the waveform can add a crossing, so a
+    # crossing less than three quarters of a period after the last is dropped.
+    kept = [crossings[0]]
+    for crossing in crossings[1:]:
+        if crossing - kept[-1] >= 0.75 * rough:
+            kept.append(crossing)
+    crossings = np.array(kept)
     edges = np.concatenate([[-np.inf], kicks, [np.inf]])
     rows, segment = [], []
     for index in range(kicks.size + 1):

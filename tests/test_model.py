@@ -513,3 +513,11 @@ def test_corner_figures_take_the_worst_band_in_both_orders(params):
         assert max(bandwidths, key=bandwidths.get).endswith(f"band{wide}_mhz")
         assert min(bandwidths, key=bandwidths.get).endswith(f"band{narrow}_mhz")
         assert figures["lock_time_us"] >= figures["lock_flag_us"]
+
+
+def test_isf_ignores_a_double_crossing_at_a_kick():
+    crossings, kicks, expected = kicked_crossings(lambda phase: 1e-12)
+    glitch = crossings[np.searchsorted(crossings, kicks[5])] + 125e-12
+    doubled = np.sort(np.concatenate([crossings, [glitch]]))
+    _, shifts = model.isf_from_crossings(doubled, kicks, 2, start=0.5e-9)
+    assert shifts == pytest.approx(expected[:, 1], abs=1e-15)
