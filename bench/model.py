@@ -31,7 +31,7 @@ BAND_PERIODS      = 3          # periods measured at each vctrl point
 PUMP_POINTS       = 25         # DC sweep of out, 0 V to vdd
 REF_EDGE          = 200e-12
 WINDOW_SWEEP      = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
-WINDOW_PERIOD     = 4e-9       # detector runs, high time still over the window
+WINDOW_PERIOD     = 4e-9       # window run, high time still over the window
 DETECTOR_FIRST    = 4e-9
 SMALL_OFFSETS     = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40]) * 1e-12
 DIVIDER_N         = 20         # shortest fb period
@@ -313,8 +313,8 @@ def clock_pwl(edges, period, vdd):
     return " ".join(points)
 
 
-def detector_deck(env, offsets, period, pump):
-    """Receivers and detector, with the pump and bias when pump is set."""
+def detector_deck(env, offsets, period, pump, vout=None):
+    """Receivers and detector, with the pump and bias when pump is set, out held at vout."""
     vdd = env["vdd"]
     ref_edges = DETECTOR_FIRST + period * np.arange(offsets.size)
     body = f"""
@@ -345,17 +345,17 @@ vic2 ic2 0 0
 vic3 ic3 0 {{vdd}}
 vpre preset 0 0
 xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset out vdd 0 pump
-vout out 0 {vdd / 2:.4f}
+vout out 0 {vdd / 2 if vout is None else vout:.4f}
 .options trtol=1
 """
     return body, ref_edges, ref_edges[-1] + period
 
 
-def detector(env):
+def detector(env, vout=None):
     """Up and down pulses and pump charge at small offsets, then the phase window."""
     vdd, half = env["vdd"], env["vdd"] / 2
-    period = WINDOW_PERIOD
-    body, ref_edges, stop = detector_deck(env, SMALL_OFFSETS, period, pump=True)
+    period = constants.T_REF
+    body, ref_edges, stop = detector_deck(env, SMALL_OFFSETS, period, pump=True, vout=vout)
     body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata pulses.txt v(ref_clk) v(fb_clk) v(upb) v(dn) i(vout)")
     simulate(env, "pulses", body, "Detector pulses and pump charge at small offsets")
     wave = measure.read_wrdata(env["folder"] / "pulses.txt", ["ref", "fb", "upb", "dn", "i"])
@@ -367,7 +367,8 @@ def detector(env):
     if ref_clk.size != SMALL_OFFSETS.size or fb_clk.size != SMALL_OFFSETS.size:
         raise BenchError(f"pulses: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, "
                          f"expected {SMALL_OFFSETS.size}")
-    result = {"offset_s": (fb_clk - ref_clk).tolist(), "up_width_s": [], "down_width_s": [], "charge_c": []}
+    result = {"offset_s": (fb_clk - ref_clk).tolist(), "up_width_s": [], "down_width_s": [], "charge_c": [],
+              "vout_v": vdd / 2 if vout is None else vout}
     for edge in ref_clk:
         inside = (t >= edge - period / 2) & (t <= edge + period / 2)
         times = t[inside]
@@ -831,7 +832,8 @@ def loop_comparison(env):
     volts, frequencies = band_curve(env, band)
     data["bands"][band] = {"vctrl_v": volts, "frequency_hz": frequencies}
     data["pump"] = pump_currents(env)
-    data["detector"] = detector(env)
+    # pump charge read at the loop's own vctrl, where its static error is set
+    data["detector"] = detector(env, float(run["vctrl_lock_v"]))
     data["filter"] = filter_values(env)
     data["v2i_pole_hz"] = v2i_pole(env)
     data["divider_delay_s"], _ = divider_delay(env, band, float(run["vctrl_lock_v"]))

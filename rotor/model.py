@@ -167,7 +167,8 @@ class Parameters:
         # scaled to the measured charge gain at code 8 and vdd/2, and the
         # detector gets the skew that leaves the measured static phase error.
         intercept, slope = charge_line(detector)
-        up, down = self._dc_current(8, self.vdd / 2)
+        up, down = self._dc_current(8, _scalar(detector, "vout_v", p, "detector.") if "vout_v" in detector
+                                    else self.vdd / 2)
         self.pump_scale = slope / ((up + down) / 2)
         own = (up - down) * self.pump_scale * self.reset_pulse
         self.static_error = -intercept / slope
@@ -472,10 +473,6 @@ class Plant:
         if self.last_fb is not None and 0 <= t - self.last_fb < constants.T_REF / 2:
             self.phase_error = self.last_fb - t
         self.samples.append(("lag", t + self.params.window_lag))
-        if not self.hold:
-            jitter = self.random.normal(0.0, self.edge_jitter) if self.edge_jitter else 0.0
-            self.detector_refs.append(max(t + self.params.skew + jitter, self.time))
-            self.detector_refs.sort()
 
     def _feedback_edge(self, t):
         self.last_fb = t
@@ -535,6 +532,14 @@ class Plant:
         if self.edge_noise and not self.hold:
             self.edge_jitter = self.params.pump_edge_jitter(self.pump_code, self.vctrl)
         references = sorted(float(edge) for edge in ref_edges if self.time < edge <= t_end)
+
+        # The detector sees each reference edge shifted by the skew, which can
+        # be negative, so its events are placed before the run starts.
+        if not self.hold:
+            for edge in references:
+                jitter = self.random.normal(0.0, self.edge_jitter) if self.edge_jitter else 0.0
+                self.detector_refs.append(max(edge + self.params.skew + jitter, self.time))
+            self.detector_refs.sort()
         div4 = []
         while True:
             candidates = [t_end]
@@ -1208,9 +1213,9 @@ def compare_step(model_times, model_errors, run_times, run_errors):
         "settling_error_pct": 100 * abs(ours["settling_s"] - theirs["settling_s"]) / theirs["settling_s"],
         "peak_error_pct": 100 * abs(ours["overshoot_s"] - theirs["overshoot_s"]) / theirs["overshoot_s"],
         "model_settling_ns": ours["settling_s"] * 1e9,
-        "settling_run_settling_ns": theirs["settling_s"] * 1e9,
+        "settling_run_compared_settling_ns": theirs["settling_s"] * 1e9,
         "model_overshoot_ps": ours["overshoot_s"] * 1e12,
-        "settling_run_overshoot_ps": theirs["overshoot_s"] * 1e12,
+        "settling_run_compared_overshoot_ps": theirs["overshoot_s"] * 1e12,
         "model_final_error_ps": ours["final_s"] * 1e12,
-        "settling_run_final_error_ps": theirs["final_s"] * 1e12,
+        "settling_run_compared_final_error_ps": theirs["final_s"] * 1e12,
     }

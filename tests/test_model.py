@@ -142,12 +142,13 @@ def test_step_comparison_in_both_orders():
     fast = ringing(-200e-12, 150e-9, times)
     one = model.compare_step(times, slow, times, fast)
     other = model.compare_step(times, fast, times, slow)
-    assert one["model_settling_ns"] == pytest.approx(other["settling_run_settling_ns"])
+    assert one["model_settling_ns"] == pytest.approx(other["settling_run_compared_settling_ns"])
     assert one["settling_error_pct"] > 0 and other["settling_error_pct"] > 0
     assert one["settling_error_pct"] != pytest.approx(other["settling_error_pct"])
     # the percentage is taken against the settling run in each order
     assert one["settling_error_pct"] == pytest.approx(
-        100 * abs(one["model_settling_ns"] - one["settling_run_settling_ns"]) / one["settling_run_settling_ns"])
+        100 * abs(one["model_settling_ns"] - one["settling_run_compared_settling_ns"])
+        / one["settling_run_compared_settling_ns"])
     assert one["model_overshoot_ps"] > other["model_overshoot_ps"]
 
 
@@ -253,15 +254,17 @@ def test_charge_line_gives_gain_and_static_error():
         model.charge_line(flipped)
 
 
-def test_static_error_lands_in_the_plant(params):
+@pytest.mark.parametrize("intercept", [-6e-16, 6e-16])
+def test_static_error_lands_in_the_plant_with_either_sign(intercept):
     data = synthetic()
     offsets = data["detector"]["offset_s"]
-    data["detector"]["charge_c"] = [-6e-16 + 30e-6 * o for o in offsets]
+    data["detector"]["charge_c"] = [intercept + 30e-6 * o for o in offsets]
     skewed = model.Parameters(data, "skewed")
-    assert skewed.static_error == pytest.approx(20e-12)
+    expected = -intercept / 30e-6
+    assert skewed.static_error == pytest.approx(expected)
     vctrl = skewed.vctrl_for(8, 28 * constants.F_REF)
-    _, errors = model.step_response(skewed, 8, vctrl, 8, 28, 0.0, 1.6e-6)
-    assert np.mean(errors[-16:]) == pytest.approx(20e-12, abs=2e-12)
+    _, errors = model.step_response(skewed, 8, vctrl, 8, 28, 0.0, 2.4e-6)
+    assert np.mean(errors[-16:]) == pytest.approx(expected, abs=2e-12)
 
 
 def test_window_edges_lag_and_lead_kept_apart():
