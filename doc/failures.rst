@@ -390,3 +390,25 @@ of the preset. The neighbour count absorbs the early error, so the model keeps
 the band nearest the target at every corner and rate, but a longer start-up
 wait or a stronger preset would give the coarse steps the vctrl they assume
 (bench ``model``, lock runs from power-up).
+
+8.8 Model settling against the settling run, first attempt
+----------------------------------------------------------
+
+The first comparison at tt took the pump charge from 4 ns reference cycles at
+vdd/2, which gave pulse currents at 0.883 of their DC value and a static
+phase error of -21 ps. The model then settled in 400 ns against 280 ns for the
+settling run (42.8% apart) with a peak 4.7% apart. The detector's skew was
+also lost whenever it was negative, because the plant placed the shifted
+reference event no earlier than the edge itself, so the model settled towards
++4 ps instead of its static error (``model.py --loop`` at tt, settling run of
+the loop bench's two-run form).
+
+8.9 Model settling against the settling run, second attempt
+-----------------------------------------------------------
+
+With the pump charge read on the loop's own 8 ns period (pulse currents at
+0.900 of DC, no dead zone) and the negative skew placed ahead of the edge,
+the same settling run compares at 344 ns against 280 ns (22.8%) with the peak
+5.5% apart. The model now settles towards -22.6 ps while the settling run ends
+at -7.2 ps, because the pump's static error was read at vdd/2 and the loop
+locks at 0.557 V (same run, model recomputed).
