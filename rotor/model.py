@@ -167,8 +167,7 @@ class Parameters:
         # scaled to the measured charge gain at code 8 and vdd/2, and the
         # detector gets the skew that leaves the measured static phase error.
         intercept, slope = charge_line(detector)
-        up, down = self._dc_current(8, _scalar(detector, "vout_v", p, "detector.") if "vout_v" in detector
-                                    else self.vdd / 2)
+        up, down = self._dc_current(8, _scalar(detector, "vout_v", p, "detector."))
         self.pump_scale = slope / ((up + down) / 2)
         own = (up - down) * self.pump_scale * self.reset_pulse
         self.static_error = -intercept / slope
