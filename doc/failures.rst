@@ -412,3 +412,19 @@ the same settling run compares at 344 ns against 280 ns (22.8%) with the peak
 5.5% apart. The model now settles towards -22.6 ps while the settling run ends
 at -7.2 ps, because the pump's static error was read at vdd/2 and the loop
 locks at 0.557 V (same run, model recomputed).
+
+8.10 Model settling against the settling run, third attempt
+-----------------------------------------------------------
+
+The loop comparison now reads the pump charge with out held at the loop's own
+vctrl (0.557 V at tt). The model's final error matches the settling run's
+(-7.0 ps against -7.2 ps) and the peak agrees within 3.1%, but the model
+settles in 368 ns against 280 ns (31.4%). The model also lags the settling
+run during the first 20 cycles (-14 ps against -3 ps at the 14th edge), so its
+loop gain is about a tenth low. The pump gain is taken from the charge of
+single cycles of 20 and 40 ps offset, in a sequence of alternating offsets
+into a held out node. With the first attempt's parameters and the pulse
+currents set to their DC values, the model settles within 17% of the same
+settling run. Reading the gain from
+repeated cycles at each offset and up to 200 ps is the next step. The row
+model_settling stays missed (``model.py --loop`` at tt).
