@@ -365,8 +365,9 @@ alone, which together take about one CPU minute (bench ``model`` at tt).
 8.6 Jitter set by the V-to-I's current noise
 --------------------------------------------
 
-The model puts the integrated jitter at 4.0 GHz near 17 to 20 ps rms against
-the 10 ps row, and 14 to 18 ps of it comes from the V-to-I and bias. The
+The model puts the integrated jitter at 4.0 GHz at 15.2 to 19.6 ps rms
+against the 10 ps row, and 14.5 to 18.8 ps of it comes from the V-to-I and
+bias. The
 steering pair moves only 17 uS of current per volt, so the thermal noise of
 the output diodes, the fixed-share PMOS and the steering tails refers to
 about 170 nV/rtHz at vctrl, and with K_VCO near 1.6 GHz/V the loop's
