@@ -4,10 +4,11 @@
 
 CONFIG  := signoff/rotor.toml
 CORNER  ?= tt
+WORST   ?= tt
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop loop-full logic lint signoff corners plots clean
+.PHONY: all test tables ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold model-plots signoff corners plots clean
 
 all: test
 
@@ -42,6 +43,45 @@ loop:
 # Whole transistor loop for 0.6 us, 45 CPU minutes at tt
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Loop model
+# ------------------------------------------------------------------------------
+
+model:
+	$(SIM) model --corner $(CORNER) --samples 0
+
+# Measured block parameters of each corner for the logic bench's plant. A
+# corner whose model figures fail still leaves its parameters.json, which is
+# copied when the file itself is sound.
+plant-cases:
+	for corner in tt slow fast; do \
+	  $(SIM) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	  $(PYTHON) bench/plant_cases.py build/signoff/model_$$corner/spec/model/$$corner/parameters.json \
+	    tests/cases/plant_$$corner.json $$corner || exit 1; \
+	done
+
+# Pump code for each band from the three plant cases, for rotor/constants.py
+pump-table:
+	$(PYTHON) bench/pump_table.py tests/cases/plant_tt.json tests/cases/plant_slow.json tests/cases/plant_fast.json
+
+# Band curves of each corner at both temperature ends, then a model run locked
+# at 4.0 GHz through a ramp from -40 to 125 C and back, counting the relocks
+temperature-hold:
+	for corner in tt slow fast; do \
+	  for temp in -40 125; do \
+	    ROTOR_MODEL_BANDS=1 $(SIM) model --corner $$corner --samples 0 --at temp=$$temp \
+	      --out build/signoff/bands_$${corner}_$$temp; \
+	  done; \
+	  $(PYTHON) bench/temperature_hold.py tests/cases/plant_$$corner.json \
+	    build/signoff/bands_$${corner}_-40/spec/model/$${corner}_temp_-40.0/bands.json \
+	    build/signoff/bands_$${corner}_125/spec/model/$${corner}_temp_125.0/bands.json || exit 1; \
+	done
+
+# Phase noise by source at the worst corner and the lock from power-up at tt
+model-plots:
+	$(PYTHON) bench/plot_model.py noise tests/cases/plant_$(WORST).json doc/plots/model_phase_noise_$(WORST).png
+	$(PYTHON) bench/plot_model.py lock tests/cases/plant_tt.json doc/plots/model_lock_tt.png
 
 # ------------------------------------------------------------------------------
 # Control logic

@@ -547,3 +547,122 @@ because ngspice shortens the step after every breakpoint (scratch runs at tt).
 Raised-cosine edges in place of the linear ones, at a 50 ps cap, moved the fb
 edges by up to 9.5 ps against a 10 ps run, so the corners of the source are
 not what limits the step (scratch runs at tt).
+
+The settling run at slow swings from -218 ps to +427 ps before it settles in
+182 ns, where tt shows 19 ps of overshoot. The cause has not been found yet
+(bench ``loop`` at slow).
+
+11. Loop model and its bench
+============================
+
+11.1 Band curves from a stepped vctrl
+-------------------------------------
+
+A single run per band that stepped vctrl through its five points needed about
+1 ns of settling after each step, because the V-to-I outputs drive the gates
+of all thirty tail mirrors and respond with a time constant near 0.7 ns. The
+sixteen bands then cost over 5 CPU minutes a corner. Every vctrl point now
+starts from its own operating point, and the ring starts from a snapshot of
+its running waveform (bench ``model`` at tt).
+
+11.2 Ring period still drifting after a small start kick
+--------------------------------------------------------
+
+Started from a 20 mV imbalance, the ring's period was still falling by 0.1%
+a period after 1 ns, and the frequency read over four periods was 0.3% high.
+The start-up condition is now a snapshot of the three running stages at full
+swing, after which the period is flat within 0.02% from the second period on
+(bench ``model`` at tt, band 8).
+
+11.3 Pump pulse widths read on the wrong signal
+-----------------------------------------------
+
+The first detector run read the up pulse on ``up``, which drives the replica
+side and is the intersection of Q and its delayed copy, and found it 200 ps
+shorter than the down pulse. The up current reaches the filter while ``upb``
+is low, the union of the two, so the width is now read on ``upb`` (bench
+``model`` at tt).
+
+11.4 Band 0 at slow too short at 0 V
+------------------------------------
+
+The run length of each vctrl point came from a fixed guess of the band's
+frequency, and at slow band 0 gave only two whole periods at 0 V. Each band's
+run length now follows the measured curve of the band above, with margin for
+one band step, and band 0 keeps a wide guess (bench ``model`` at slow).
+
+11.5 Detector bench over its CPU budget
+---------------------------------------
+
+One run of the receivers, detector, pump and bias over 53 reference cycles of
+8 ns took more than 4 CPU minutes. The pump charge is now taken from 11 cycles
+of 4 ns and the phase window from a second run of the receivers and detector
+alone, which together take about one CPU minute (bench ``model`` at tt).
+
+11.6 Jitter set by the V-to-I's current noise
+---------------------------------------------
+
+The model puts the integrated jitter at 4.0 GHz at 15.2 to 19.6 ps rms
+against the 10 ps row, and 14.5 to 18.8 ps of it comes from the V-to-I and
+bias. The
+steering pair moves only 17 uS of current per volt, so the thermal noise of
+the output diodes, the fixed-share PMOS and the steering tails refers to
+about 170 nV/rtHz at vctrl, and with K_VCO near 1.6 GHz/V the loop's
+high-pass leaves it in full above 5 MHz. Because K_VCO is the product of that
+transconductance and the ring's sensitivity to the split, a larger pair alone
+does not help. The noise current of the shares and diodes must fall against
+their DC current (lower gm/ID), or the fixed shares' mirror gate must be
+filtered, or the tail nodes must be filtered with the loop's phase margin
+designed around the lower pole. The V-to-I is outside the model's part, so
+the row stays missed (bench ``model`` at tt, slow and fast).
+
+11.7 Preset slower than the start-up wait
+-----------------------------------------
+
+The preset reaches the filter through about 11 kohm (9.8 to 13.1 kohm over
+the corners), so from a discharged filter C1 settles with a time constant
+near 0.7 us while STARTUP_CYCLES waits 0.51 us. At 3.5 GHz the coarse steps
+of the search run with vctrl still rising from 0.38 to 0.54 V at slow (preset
+0.567 V) and from 0.43 to 0.58 V at tt, and the fine counts end within 4 mV
+of the preset. The neighbour count absorbs the early error, so the model keeps
+the band nearest the target at every corner and rate, but a longer start-up
+wait or a stronger preset would give the coarse steps the vctrl they assume
+(bench ``model``, lock runs from power-up).
+
+11.8 Model settling against the settling run, first attempt
+-----------------------------------------------------------
+
+The first comparison at tt took the pump charge from 4 ns reference cycles at
+vdd/2, which gave pulse currents at 0.883 of their DC value and a static
+phase error of -21 ps. The model then settled in 400 ns against 280 ns for the
+settling run (42.8% apart) with a peak 4.7% apart. The detector's skew was
+also lost whenever it was negative, because the plant placed the shifted
+reference event no earlier than the edge itself, so the model settled towards
++4 ps instead of its static error (``model.py --loop`` at tt, settling run of
+the loop bench's two-run form).
+
+11.9 Model settling against the settling run, second attempt
+------------------------------------------------------------
+
+With the pump charge read on the loop's own 8 ns period (pulse currents at
+0.900 of DC, no dead zone) and the negative skew placed ahead of the edge,
+the same settling run compares at 344 ns against 280 ns (22.8%) with the peak
+5.5% apart. The model now settles towards -22.6 ps while the settling run ends
+at -7.2 ps, because the pump's static error was read at vdd/2 and the loop
+locks at 0.557 V (same run, model recomputed).
+
+11.10 Model settling against the settling run, third attempt
+------------------------------------------------------------
+
+The loop comparison now reads the pump charge with out held at the loop's own
+vctrl (0.557 V at tt). The model's final error matches the settling run's
+(-7.0 ps against -7.2 ps) and the peak agrees within 3.1%, but the model
+settles in 368 ns against 280 ns (31.4%). The model also lags the settling
+run during the first 20 cycles (-14 ps against -3 ps at the 14th edge), so its
+loop gain is about a tenth low. The pump gain is taken from the charge of
+single cycles of 20 and 40 ps offset, in a sequence of alternating offsets
+into a held out node. With the first attempt's parameters and the pulse
+currents set to their DC values, the model settles within 17% of the same
+settling run. Reading the gain from
+repeated cycles at each offset and up to 200 ps is the next step. The row
+model_settling stays missed (``model.py --loop`` at tt).

@@ -21,6 +21,7 @@ FINE_PERIODS    = 32              # fb_div4 periods, step 4 and the neighbour
 FINE_TARGET     = 128             # reference cycles of 32 periods on target
 FINE_CAP_CYCLES = 150             # a fine count stops here
 LOCK_TIMEOUT_CYCLES = 500         # 4 us from release to lock
+BAND_SETTLE_CYCLES = 2            # after each band change, before a count starts
 
 # End bands: band 0 is the fastest. A kept end band whose fine count lies
 # past these is beyond what vctrl reaches from the preset (about 9%).
@@ -40,6 +41,10 @@ WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
 # ------------------------------------------------------------------------------
 # Pump table
 # ------------------------------------------------------------------------------
-# One code a band, the same at every corner. Register reset value.
+# One code a band, the same at every corner, and the register's reset value.
+# Chosen by make pump-table from the plant cases of the three corners: the
+# highest code that keeps every band the search can keep within 2.2 to 4.6 MHz
+# and 57 degrees, because the loop's high-pass on the V-to-I noise sets most
+# of the jitter.
 
-PUMP_TABLE = [8] * BANDS
+PUMP_TABLE = [10, 8, 9, 7, 9, 7, 9, 8, 7, 8, 8, 9, 8, 8, 8, 9]
