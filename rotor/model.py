@@ -747,13 +747,28 @@ class Sequencer:
         for _ in range(cycles):
             yield
 
+    def _opening_edge(self, limit):
+        """Count of the first fb_div4 edge seen within limit cycles, or None.
+
+        The logic opens every count window on an fb_div4 edge, because a window
+        that opens between edges reads up to one period short.
+        """
+        for _ in range(limit):
+            before = self.synced
+            yield
+            if self.synced != before:
+                return before + 1
+        return None
+
     def _fine_count(self):
-        start = self.synced
+        start = yield from self._opening_edge(constants.FINE_CAP_CYCLES)
+        if start is None:
+            return constants.FINE_CAP_CYCLES, False
         for cycles in range(1, constants.FINE_CAP_CYCLES + 1):
             yield
             if self.synced - start >= constants.FINE_PERIODS:
                 return cycles, True
-        return constants.FINE_CAP_CYCLES, self.synced != start
+        return constants.FINE_CAP_CYCLES, True
 
     # --------------------------------------------------------------------------
     # Sequence
@@ -779,9 +794,11 @@ class Sequencer:
                 for delta in (4, 2, 1):
                     plant.band = band
                     yield from self._wait(BAND_SETTLE_CYCLES)
-                    start = self.synced
-                    yield from self._wait(constants.COARSE_CYCLES)
-                    count = self.synced - start
+                    start = yield from self._opening_edge(constants.COARSE_CYCLES)
+                    count = 0
+                    if start is not None:
+                        yield from self._wait(constants.COARSE_CYCLES - 1)
+                        count = self.synced - start
                     self.search_counts[("coarse", band)] = count
                     band += delta if count >= constants.COARSE_PERIODS else -delta
 
@@ -906,8 +923,9 @@ class Sequencer:
 # ------------------------------------------------------------------------------
 
 RATES = constants.MODULUS
-LOCK_RUN_CYCLES = (constants.STARTUP_CYCLES + 3 * (BAND_SETTLE_CYCLES + constants.COARSE_CYCLES)
-                   + 2 * (BAND_SETTLE_CYCLES + constants.FINE_CAP_CYCLES) + constants.LOCK_TIMEOUT_CYCLES + 8)
+# every window may wait its own length for the fb_div4 edge that opens it
+LOCK_RUN_CYCLES = (constants.STARTUP_CYCLES + 3 * (BAND_SETTLE_CYCLES + 2 * constants.COARSE_CYCLES)
+                   + 2 * (BAND_SETTLE_CYCLES + 2 * constants.FINE_CAP_CYCLES) + constants.LOCK_TIMEOUT_CYCLES + 8)
 
 
 def power_up_lock(params, modulus, pump_table, seed=1):
