@@ -238,10 +238,12 @@ The buffer bench drives the buffer through its tap amplifier at 2.5 and
 
 The pump bench drives the detector and pump from kit inverters at 125 MHz with
 fb offset by a set of small delays, holds out at 0.30, 0.57 and 0.84 V and
-integrates the net charge a cycle. The static phase error is the offset where
-that charge crosses zero. The spur run measures K_VCO on the transistor ring
-at the band nearest 3.5 GHz and takes the ripple of vctrl on the real filter
-(bench ``pump``, nominal run).
+integrates the net charge a cycle. The static phase error is the zero of a
+line through the net charge of the cycles at -50 and +50 ps. The spur run
+measures K_VCO on the transistor ring at the band nearest 3.5 GHz and takes
+the ripple of vctrl on the real filter. The nominal figures are given in the
+next table (bench ``pump``, schematic, nominal run of ``signoff sim ... pump
+--samples 20`` at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -252,24 +254,29 @@ at the band nearest 3.5 GHz and takes the ripple of vctrl on the real filter
      - fast
      - Limit
    * - static phase error at 0.30, 0.57, 0.84 V (ps)
-     - -19.8, 6.6, -3.7
-     - 13.7, 36.3, 57.9
-     - -31.6, -16.0, -38.3
+     - -10.6, 16.7, 2.5
+     - 13.4, 44.9, 37.1
+     - -25.0, -6.8, -13.8
      - magnitude at most 100
    * - reference spur at 3.5 GHz (dBc)
-     - -49.1
-     - -50.6
-     - -48.5
+     - -56.6
+     - -58.4
+     - -55.9
      - at most -32
    * - reset pulse (ps)
-     - 414
-     - 590
-     - 299
+     - 350
+     - 495
+     - 254
      -
-   * - up and down pulse-current mismatch (%)
-     - 5.8
-     - 9.2
-     - 5.1
+   * - pulse-current mismatch at 0.57 V (%)
+     - -1.70
+     - 2.53
+     - -4.07
+     -
+   * - largest pulse-current mismatch over vctrl (%)
+     - 2.16
+     - 3.96
+     - 4.07
      -
    * - dead zone (ps)
      - 0
@@ -281,23 +288,67 @@ at the band nearest 3.5 GHz and takes the ripple of vctrl on the real filter
      - yes
      - yes
      -
-   * - least HBT collector-base margin (V)
-     - 0.130
-     - 0.095
-     - 0.128
-     - at least 0
    * - largest lv MOS voltage (V)
-     - 1.248
+     - 1.251
      - 1.185
      - 1.314
      - at most 1.32
 
-Over 20 mismatch samples at slow the static phase error runs from 25 to
-156 ps, and five samples exceed 100 ps (bench ``pump --samples 20`` at slow).
-The spread follows the down current, whose sigma is about 1 uA at 0.57 V,
-acting over the 0.59 ns reset pulse. The row stands in ``signoff/pending``.
-The pulse-current mismatch at slow also misses the 5% target of design-review
-finding R7, although the DC currents match within 1%.
+The mismatch figures over 20 samples at each corner are given in the next
+table (same runs). A sample run holds out at the three vctrl points with two
+cycles at 0.30 and 0.84 V and four at 0.57 V, and reads the bias from its
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 20 samples
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - static phase error, least to largest magnitude (ps)
+     - 14.5 to 45.0
+     - 17.9 to 70.2
+     - 13.6 to 56.6
+     - at most 100
+   * - pulse-current mismatch at 0.57 V, mean and sigma (%)
+     - -0.98, 1.72
+     - 3.14, 1.78
+     - -1.83, 2.22
+     -
+
+The row static_phase_error is met at every corner. The design budget of
+25 ps nominal is missed at slow (44.9 ps at 0.57 V, 37.1 ps at 0.84 V), and
+the 70 ps budget for every sample by one sample at slow (70.2 ps). These two
+budgets stand in ``signoff/pending``. The DC pulse-current mismatch is about
+1.2% sigma, so the sources are not what spreads the error. Most of it came
+from the out-side NMOS switch, whose threshold mismatch acts while a heavily
+loaded nsrc settles within the pulse. Narrower mirror units cut that load.
+The remaining nominal offset is positive at slow and negative at fast.
+
+The pump bench was also run once at the two crossings, with
+``signoff sim ... pump --corner slow --at temp=-40`` and ``--corner fast --at
+temp=125 --at vdd=1.14 --at vcc=1.425`` (nominal runs, no samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, -40 C
+     - fast, 125 C, low supplies
+   * - static phase error at 0.30, 0.57, 0.84 V (ps)
+     - -20.1, 22.9, 3.6
+     - 4.1, 17.8, 33.2
+   * - reference spur (dBc)
+     - -52.9
+     - -59.8
+   * - reset pulse (ps)
+     - 477
+     - 328
+   * - phase window reads lead and lag
+     - yes
+     - yes
 
 5. Closed loop
 ==============

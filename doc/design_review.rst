@@ -44,7 +44,8 @@ the test or run that covers it. A cover marked *not built* stands in
        delayed by about 0.6 ns. Lock also needs the count within one.
      - Bench ``pump`` prints ``window_ok``, which needs in_window high at
        fb leading and lagging by 20 to 60 ps and low at 2 ns, at every
-       corner. The logic case with fb 0.7% fast is *not built*.
+       corner. Logic case ``override_fast_fb`` (fb 0.7% fast under band
+       override) must not lock.
    * - R3
      - The kit's corner spread moves the ring's RC by -21% and +23%, so a
        2.0 GHz bottom band becomes 2.52 GHz at fast and range_low fails.
@@ -70,7 +71,9 @@ the test or run that covers it. A cover marked *not built* stands in
      - costs lock time
      - Steps capped on the reference clock, the nearer of the last two bands
        kept, cal_fail only when an end band cannot reach the rate.
-     - Model lock time and the logic cases are *not built*.
+     - Bench ``model`` prints ``lock_time_us`` at every corner, worst of
+       the four rates. Logic cases ``slow_end_band``, ``unreachable_slow``,
+       ``unreachable_fast`` and ``stalled_divider``.
    * - R6
      - The loop was budgeted on crossover, but the closed-loop -3 dB bandwidth
        is 1.5 times larger and misses 5 MHz at the top of the spread.
@@ -78,7 +81,9 @@ the test or run that covers it. A cover marked *not built* stands in
      - The rows use the closed-loop bandwidth with the detector's T_ref/2 lag
        and the V-to-I pole. Crossover moves to 2.1 MHz (30 uA, 10 kohm,
        35 pF, 1.75 pF).
-     - Model bandwidth rows are *not built*.
+     - A second-order loop against its closed form in ``tests/test_model.py``,
+       and the rows bandwidth_low, bandwidth_high and phase_margin of bench
+       ``model`` at every corner, rate and kept band.
    * - R7
      - Static phase error was budgeted with a 150 ps reset pulse, but the kit
        flip-flops give 0.5 to 0.9 ns, so 10% pump mismatch gives up to 88 ps.
@@ -93,7 +98,7 @@ the test or run that covers it. A cover marked *not built* stands in
      - wrong state
      - A watchdog in the fb_div4 domain clears lock, sets loss_of_lock and
        asserts the preset.
-     - Logic case *not built*. See also R12.
+     - Logic case ``reference_lost``. See also R12.
    * - R9
      - At the slow corner and 4.0 GHz the last two bands run at about 4.51
        and 3.97 GHz at the preset. The slower one would count 129 against a
@@ -103,7 +108,8 @@ the test or run that covers it. A cover marked *not built* stands in
      - The last two counts run to 150 reference cycles before they time out,
        and 44 cycles (0.35 us) are added to the lock-time budget, which
        becomes 6.85 us against 8 us.
-     - Logic case and model lock time *not built*.
+     - Logic case ``slow_end_band`` (the slower band counted 133, under the
+       150 cap) and ``lock_time_us`` of bench ``model``.
    * - R10
      - Reset sets pd. If pd drove the receiver's enable, ref_clk would stop,
        and the register write that clears pd could never be clocked.
@@ -111,7 +117,7 @@ the test or run that covers it. A cover marked *not built* stands in
      - The receiver stays enabled in power-down. ``netlist/pll.sp`` ties its
        enable high.
      - The loop netlist. The logic case that clocks the registers through the
-       receiver from reset is *not built*.
+       receiver from reset is logic case ``registers_from_reset``.
    * - R11
      - K_VCO/f follows mobility times R, 0.54 per volt at -40 C and 0.24 at
        125 C. A band kept cold half a step below the rate runs out of vctrl
@@ -121,7 +127,8 @@ the test or run that covers it. A cover marked *not built* stands in
        temperature limit holds lock at the other with vctrl in range.
      - Bench ``ring`` at tt and -40 and 125 C: every band kept at one limit
        reaches each rate at the other with vctrl 0.53 to 0.79 V. The model
-       row over the process corners is *not built*.
+       ramp over the process corners runs outside CI as ``make
+       temperature-hold``.
    * - R12
      - In lock fb_div4 has exactly twice the period of a ref_clk toggle, so a
        watchdog sampling that toggle reads a constant and trips after 128 ns
@@ -129,7 +136,8 @@ the test or run that covers it. A cover marked *not built* stands in
      - breaks lock
      - Synchronise a 4-bit Gray count of ref_clk edges into the fb_div4
        domain and watch it for change. It advances by 4 a sample in lock.
-     - Logic case *not built*.
+     - Logic cases ``reference_lost`` and ``coincident_edges``, and every
+       case checks that the watchdog never trips while the reference runs.
    * - R13
      - Both model and transistor loop start at a 200 ps error, so their peak
        errors agree whatever the loop gain, and 0.6 us leaves about 11 ps of
@@ -138,7 +146,104 @@ the test or run that covers it. A cover marked *not built* stands in
      - The peak is the overshoot beyond the final phase error. The loop bench
        prints ``settling_run_overshoot_ps`` and
        ``settling_run_final_error_ps`` beside the peak.
-     - The run length of about 1 us and the model comparison are *not built*.
+     - The settling run lasts 1.2 us, and bench ``loop`` prints
+       ``peak_error_pct`` against the model (row model_peak).
+   * - R14
+     - At fast the ten-cycle transistor run starts with dn set. vctrl falls
+       from its preset of 0.6179 V to 0.5636 V before the first reference
+       edge, the ring runs 3% slow, and the right upward correction of 62 mV
+       is read as the wrong sign.
+     - blocks lock_every_corner
+     - The detector has a hold input that keeps it reset. The transistor run
+       drives hold alone for at least two feedback periods before the first
+       reference edge, with the preset low.
+     - Bench ``loop`` prints ``transistor_run_vctrl_start_error_mv``, vctrl
+       at the first reference edge against the locked value, at every
+       corner, beside the sign and count checks.
+   * - R15
+     - The settling run at fast ends at -52.8 ps and still drifts 0.3 ps a
+       cycle after 0.6 us. Its fb passes a receiver copy driven by sharper
+       edges than the reference's.
+     - blocks lock_every_corner
+     - Both detector inputs pass matched receivers driven with matched edges,
+       and the run lasts at least 1.2 us.
+     - Bench ``loop`` prints ``settling_run_final_error_ps`` and
+       ``settling_run_drift_ps`` over the last 32 cycles at every
+       corner.
+   * - R16
+     - Pulse-current mismatch of 5.8, 9.2 and 5.1% nominal and a down-current
+       sigma of about 1 uA at 30 uA (sources near gm/ID 15). 8 of 60
+       mismatch samples exceed 100 ps.
+     - blocks static_phase_error
+     - Strong-inversion sources sized for their mismatch, the reference
+       mirror included.
+     - Bench ``pump`` with 20 samples at each corner, printing the
+       pulse-current mismatch beside the error (row static_phase_error).
+   * - R17
+     - Every tail follows a beta-multiplier current in moderate inversion, so
+       the ring swing runs from 77 mV (slow, -40 C) to 256 mV.
+     - costs jitter and CML margin
+     - Tails from V_T ln K/R, with the product I_CP R K_VCO/f kept.
+     - Benches ``ring``, ``cml`` and ``buffer`` print swing and current at
+       the three corners and both crossings.
+   * - R18
+     - K_VCO is 1.3 to 1.5 times the plan, so code 8 nears 5 MHz of
+       bandwidth at fast.
+     - costs bandwidth_high
+     - The pump table is chosen from the measured gain, one code a band for
+       all three corners.
+     - Bench ``model`` prints the bandwidth and phase-margin rows over every
+       rate and kept band, with the table it used, at every corner.
+   * - R19
+     - The slow corner leaves 14% above 4.0 GHz at the top band, and
+       extraction can slow a ring by 20 to 55%.
+     - costs range_high once drawn
+     - The fixed capacitor is given up for the drawn ring's measured wiring.
+     - The drawn ring's row range_high_drawn is *not built*.
+   * - R20
+     - The divider was judged at a fixed 7.3 GHz, not at the ring's top band
+       at that crossing.
+     - false pending row
+     - Each corner and crossing judges the divider at its own top band.
+     - Bench ``cml`` at the three corners and both crossings.
+   * - R21
+     - CI's CPU time does not fit a 2-core machine once the model is added.
+     - blocks landing
+     - CI is held to 45 minutes on 8 cores and 180 CPU minutes. The pump's
+       mismatch runs are shortened.
+     - The landing check prints its CPU time, and each command bench prints
+       ``cpu_minutes``. The datasheet records both.
+   * - R22
+     - A detector hold tied to the preset pulls vctrl towards vdd/2 during the
+       transistor run's lead-in, 12 mV at fast.
+     - blocks the lock rows
+     - hold is its own input of ``netlist/pll.sp``. The logic drives hold
+       and preset together.
+     - Bench ``loop``, as R14. The logic bench checks hold and preset
+       together in every case.
+   * - R23
+     - A band kept at one temperature end can't be held at the other at
+       slow's top bands.
+     - wrong state
+     - Loss of lock restarts the sequence from the search, as a rate write
+       does, and loss_of_lock stays set.
+     - Logic case ``drift_loss``. The model's temperature ramp,
+       ``make temperature-hold``, runs outside CI.
+   * - R24
+     - The watchdog needs the ring to run while a stuck dn drains vctrl to
+       0 V, and no bench showed that it does.
+     - wrong state
+     - The V-to-I bounds the split, so the ring runs at every vctrl.
+     - Bench ``ring`` prints the frequency at vctrl of 0 V and vdd at every
+       corner, and the model's plant uses those points.
+   * - R25
+     - A swing proportional to temperature leaves the cold swing under
+       120 mV at today's current.
+     - costs margin and power
+     - Centre the swing near 175 mV at 27 C, or flatten it with a V_BE/R
+       share.
+     - Benches ``ring``, ``cml`` and ``buffer`` print swing at every corner
+       and crossing, bench ``loop`` prints power at tt.
 
 2. Sound on review
 ==================
