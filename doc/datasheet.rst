@@ -39,6 +39,9 @@ built yet, so the benches drive them.
    * - preset
      - vdd
      - holds vctrl at vdd/2 and disables the pump
+   * - hold
+     - vdd
+     - keeps the detector reset, driven with preset by the logic
    * - pd
      - vdd
      - powers down the bias (the receiver stays on)
@@ -472,3 +475,319 @@ reference, outside the 50 ps window, because of the pump's static phase
 error there, and the transistor run corrects the wrong way, so the row
 lock_every_corner stands in ``signoff/pending``. The whole transistor run,
 bench ``loop_full``, runs outside CI with ``make loop-full``.
+
+6. Loop model
+=============
+
+``rotor/model.py`` is an edge-by-edge model of the loop. Between edges the
+filter and the ring phase advance in closed form. It holds the detector with
+its reset pulse and dead zone, the up and down pump currents against vctrl,
+the V-to-I pole, the ring from its measured band curves, the dividers with
+their delay, the pump's edge jitter T_ref/K_P sqrt(var(i_out)/2), and the
+same search and lock sequence as the logic with the same constants. Bench
+``model`` measures every one of these on the transistor blocks at its corner,
+writes them to ``parameters.json`` in its run folder and runs the model. The
+linear loop adds the detector's T_ref/2 lag and the V-to-I pole, and the
+bandwidth is the closed-loop -3 dB bandwidth from reference phase to output
+phase. Bandwidth and phase margin are taken over every rate and every band
+that the search can keep there, with the pump table below. Lock time runs
+from the release of power-down with the filter discharged, and ends at the
+later of the phase settling within 50 ps of its final value and the lock
+flag. The model's figures are given in the next table (bench ``model``,
+``signoff sim signoff/rotor.toml model --corner C --samples 0``, model on
+schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - closed-loop bandwidth, least and greatest (MHz)
+     - 2.91, 4.09
+     - 3.70, 4.18
+     - 3.04, 3.94
+     - 2 to 5
+   * - least phase margin (deg)
+     - 60.6
+     - 59.6
+     - 60.6
+     - at least 55
+   * - lock time from power-up, worst rate (us)
+     - 6.39
+     - 6.38
+     - 6.30
+     - at most 8
+   * - band kept at 2.5, 3.0, 3.5, 4.0 GHz
+     - 11, 8, 5, 3
+     - 7, 4, 2, 0
+     - 15, 12, 8, 7
+     -
+   * - pump current at code 8 (uA)
+     - 24.9
+     - 31.0
+     - 22.7
+     -
+   * - reset pulse (ps)
+     - 553
+     - 782
+     - 401
+     -
+   * - divider delay (ps)
+     - 694
+     - 952
+     - 508
+     -
+   * - V-to-I pole (MHz)
+     - 128
+     - 109
+     - 146
+     -
+   * - CPU time of the bench (minutes)
+     - 7.2
+     - 7.7
+     - 7.6
+     -
+
+The pump table holds one code a band and is the same at every corner. It is
+the register's reset value in the logic. For each band it is the highest code
+that keeps every band the search can keep within 2.2 to 4.6 MHz and 57 deg at
+all three corners at once (``make pump-table``). It is given in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - Code
+     - 10
+     - 8
+     - 9
+     - 7
+     - 9
+     - 7
+     - 9
+     - 8
+     - 7
+     - 8
+     - 8
+     - 9
+     - 8
+     - 8
+     - 8
+     - 9
+
+Jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. The ring's impulse sensitivity function comes from 20 kicks of
+2 fC on stage 1 of the band for 4.0 GHz, at 200 steps a cycle. Its device
+noise comes from ``.noise`` at eight bias points of one period, with the
+stage's inputs and outputs held at their values from the transient. White
+noise takes the rms of the ISF and flicker its mean, and the three stages are
+summed as uncorrelated. The V-to-I and bias, the filter, the pump (on for the
+reset pulse, off for the rest of the cycle), the receiver and the first stage
+of the dividers each come from ``.noise`` at their operating point. The CML
+dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
+4.0 GHz is given by source in the next table (same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms)
+     - tt
+     - slow
+     - fast
+   * - ring
+     - 5.52
+     - 4.71
+     - 4.89
+   * - V-to-I and bias
+     - 19.95
+     - 15.18
+     - 18.01
+   * - filter
+     - 0.90
+     - 0.81
+     - 0.89
+   * - pump
+     - 1.22
+     - 1.04
+     - 1.28
+   * - receiver
+     - 0.008
+     - 0.011
+     - 0.007
+   * - dividers
+     - 0.030
+     - 0.034
+     - 0.033
+   * - total, against 10 (stretch 8)
+     - **20.75**
+     - **15.94**
+     - **18.72**
+
+The jitter row is missed at every corner and stands in ``signoff/pending``.
+The V-to-I's steering pair moves only 17 uS of current per volt, so the
+thermal noise of its output diodes, fixed shares and steering tails refers to
+about 170 nV/rtHz at vctrl, and the loop's high-pass leaves it in full above
+the loop bandwidth. The phase noise by source at tt is plotted in
+``doc/plots/model_phase_noise_tt.png`` and the model's lock from power-up at
+tt in ``doc/plots/model_lock_tt.png``.
+
+A band kept at one temperature end must hold lock at the other. ``make
+temperature-hold`` measures the band curves of each process corner at -40 and
+125 C and runs the model locked at 4.0 GHz through a ramp from -40 to 125 C
+and back. It held lock with no relock at every corner, on bands 3 (tt),
+1 (slow) and 7 (fast). These runs used block parameters measured before the
+pump change of section 4, and the hold depends on the band curves alone.
+
+7. Control logic
+================
+
+``rtl/rotor_ctrl.sv`` and its modules hold the start-up sequencer, the band
+search, lock and loss-of-lock detection, the watchdog and the registers. All
+flops are on ref_clk or fb_div4. The fb_div4 edge count crosses into the
+reference domain as a Gray count through two flip-flops, in_window through a
+two-flop synchroniser, and a Gray count of ref_clk edges crosses into the
+fb_div4 domain for the watchdog. Verilator's lint and Yosys (``read_slang``,
+``synth``) read it with no warning once the waivers of ``rtl/lint.rst`` are
+applied (``make lint``, also run by the tests). Its ports are listed in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - received reference, clocks the registers and the sequencer
+   * - fb_div4
+     - in
+     - clocks the Gray edge counter and the watchdog
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released on ref_clk
+   * - in_window
+     - in
+     - phase-window flag of the detector
+   * - reg_address[4:0], reg_write, reg_write_data[7:0]
+     - in
+     - register port, written on the rising edge of ref_clk
+   * - reg_read_data[7:0]
+     - out
+     - read data of the addressed register
+   * - band[3:0], icode[3:0], mod[1:0], pd, bypass
+     - out
+     - to the loop (mod = N/4 - 5, icode is 0 while the pump is disabled)
+   * - preset, hold
+     - out
+     - driven together, and forced high by a watchdog trip
+   * - lock, loss_of_lock, cal_fail
+     - out
+     - status
+
+The registers are listed in the next table. A change of pd, rate or the band
+override restarts the sequence, with the pump disabled and the preset and
+hold asserted before the modulus changes. A write that changes only bypass
+does not restart it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0x00
+     - ctrl
+     - [0] pd, [1] bypass, [3:2] rate, [4] band_override_en
+     - 0x01
+   * - 0x01
+     - band_override
+     - [3:0] band
+     - 0
+   * - 0x02
+     - status, read only, a write clears loss_of_lock
+     - [0] lock, [1] loss_of_lock, [2] cal_fail, [5:3] state
+     - 0
+   * - 0x03
+     - band, read only
+     - [3:0] band in use
+     - 0
+   * - 0x10 to 0x1F
+     - pump_table, one entry a band
+     - [3:0] code
+     - the pump table of section 6
+
+The sequence follows the release of pd. Preset and hold are asserted for 64
+reference cycles. The search then starts at band 8 and takes coarse steps of
+4, 2 and 1 bands, each counting fb_div4 periods for 64 reference cycles from
+an fb_div4 edge. The band reached and its neighbour across the target are
+counted finely, as the reference cycles that 32 fb_div4 periods take, stopped
+at 150, and the band whose count is nearer 128 is kept. The pump table's code
+for that band is loaded, and preset and hold are released together. Lock is
+declared after 64 consecutive cycles in the window with the running count
+within one of 128, and lost after 4 cycles out of the window or a count off by
+2 or more, which restarts the search. cal_fail is set when an end band is kept
+beyond its reach from the preset, when no fb_div4 edge comes during a fine
+count, or when lock is not declared within 500 cycles of the release.
+
+The cocotb bench (``bench/logic.py``, run in Icarus) drives the logic with the
+loop model as its plant, from the block parameters of tt, slow and fast
+committed under ``tests/cases/`` by ``make plant-cases``. Its cases are given
+in the next table. Every case also checks that the watchdog never trips while
+the reference runs, and that the modulus changes only while preset, hold and
+code 0 are applied. A separate reset test checks that no output is unknown
+after reset (bench ``logic``, 26 cases, 0 failures, 0 unknown outputs, 1.5
+CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - power_up_CORNER_rateR, 12 cases
+     - lock from power-up at each rate on each corner's parameters
+   * - unreachable_slow, unreachable_fast
+     - a rate that no band reaches ends in cal_fail, never in lock
+   * - band_override, override_fast_fb
+     - override on and off, and fb 0.7% fast under override never locks
+   * - rate_change, power_down
+     - a rate write and a power-down while locked restart cleanly
+   * - reference_lost
+     - lock cleared, loss_of_lock set, preset and hold asserted
+   * - drift_loss
+     - a band drifted out of reach restarts the search, loss_of_lock kept
+   * - slow_end_band
+     - the slower band of the last pair at slow and 4.0 GHz gets its count
+   * - registers_from_reset
+     - the write of pd 0 starts the IP through the receiver's clock
+   * - stalled_divider
+     - no fb_div4 ends the search in cal_fail
+   * - bypass
+     - bypass reaches the output and does not restart the sequence
+   * - coincident_edges
+     - fb_div4 edges on reference edges, with changing bits sampled at random
+
+The fault ``tests/faults/logic_sync_binary.patch`` feeds the synchroniser with
+the binary count. The bench fails 26 checks with it applied.

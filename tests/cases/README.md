@@ -43,3 +43,28 @@ on both sides with no static error, and its filter is exactly 10 kohm, 35 pF
 and 1.75 pF, so the tests can compare the model with closed forms.
 `model_garbled.json` is the same kind of file cut off after its first lines,
 and must be refused.
+
+## 2. Loop bench
+
+The `loop_*` files were written by hand for `tests/test_loop.py`. `loop_run.txt`
+and its `_drive` companion are a short two-run record with a known answer, and
+the `_garbled`, `_short` and `_no_drive` copies are damaged versions that the
+loop bench must reject. `loop_clock_edges.sp` is an ngspice deck that checks the
+shape of the behavioural clock edges.
+
+## 3. Loop model
+
+The `plant_tt.json`, `plant_slow.json` and `plant_fast.json` files are block
+parameters measured by bench `model` at each corner and copied here by
+`make plant-cases` (generator `bench/plant_cases.py`). Each names its command
+in its `generated_by` key. The logic bench uses them as its plant.
+
+`model_synthetic.json` is a hand-written parameter set with round numbers for
+the model's known-answer tests, and `model_garbled.json` is a damaged copy that
+must be rejected.
+
+## 4. Control logic
+
+The `logic_pkg_*.sv` files are hand-written package fragments for the reader of
+`tests/test_logic_constants.py`: a small good package, and cut, empty and
+garbled copies that must be rejected.
