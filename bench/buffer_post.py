@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rotor.measure import MeasureError, crossings, duty_pct  # noqa: E402
-from cml_post import device_terminals, headroom, read_run, window_mean  # noqa: E402
+from rotor.netlist import devices as kit_devices  # noqa: E402
+from cml_post import headroom, read_run, window_mean  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -62,7 +63,7 @@ def follows_reference(t, ref, level, out):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    devices = device_terminals(DECK, NETLISTS)
+    devices = kit_devices(DECK, NETLISTS)
     vbc_worst = -np.inf
     mos_worst = 0.0
 

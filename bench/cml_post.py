@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rotor.measure import MeasureError, crossings, duty_pct, read_wrdata  # noqa: E402
+from rotor.netlist import devices as kit_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -25,82 +26,6 @@ SKIP_PERIODS = 8
 RATIO        = 4
 PERIOD_TOL   = 0.125
 MIN_EDGES    = 5
-
-# ------------------------------------------------------------------------------
-# Netlist parsing for the headroom checks
-# ------------------------------------------------------------------------------
-
-DEVICE_KINDS = {"sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "npn13g2": "hbt"}
-
-
-def _logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split(";")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.lstrip().startswith("+") and lines:
-            lines[-1] += " " + text.lstrip()[1:]
-        else:
-            lines.append(text.strip())
-    return lines
-
-
-def read_subckts(paths):
-    subckts = {}
-    for path in paths:
-        if not Path(path).is_file():
-            raise MeasureError(f"{path}: netlist not found")
-        current = None
-        for line in _logical_lines(path):
-            tokens = line.lower().split()
-            if tokens[0] == ".subckt":
-                current = tokens[1]
-                subckts[current] = {"ports": tokens[2:], "devices": []}
-            elif tokens[0] == ".ends":
-                current = None
-            elif current and tokens[0].startswith("x"):
-                model = next((t for t in tokens[1:] if t in DEVICE_KINDS), None)
-                if model is None:
-                    continue
-                kind = DEVICE_KINDS[model]
-                pins = tokens[1:tokens.index(model)]
-                count = 4 if kind == "mos" else 3
-                if len(pins) < count:
-                    raise MeasureError(f"{path}: too few pins on {tokens[0]}")
-                subckts[current]["devices"].append((tokens[0], kind, pins[:count]))
-    if not subckts:
-        raise MeasureError("no subcircuit found in " + ", ".join(map(str, paths)))
-    return subckts
-
-
-def read_instances(deck, subckts):
-    if not Path(deck).is_file():
-        raise MeasureError(f"{deck}: deck not found")
-    instances = []
-    for line in _logical_lines(deck):
-        tokens = line.lower().split()
-        if tokens[0].startswith("x") and tokens[-1] in subckts:
-            ports = subckts[tokens[-1]]["ports"]
-            nets = tokens[1:-1]
-            if len(nets) != len(ports):
-                raise MeasureError(f"{deck}: {tokens[0]} has {len(nets)} nets for "
-                                   f"{len(ports)} ports")
-            instances.append((tokens[0], tokens[-1], dict(zip(ports, nets))))
-    if not instances:
-        raise MeasureError(f"{deck}: no instance of a checked block")
-    return instances
-
-
-def device_terminals(deck, netlists):
-    subckts = read_subckts(netlists)
-    devices = []
-    for name, cell, nets in read_instances(deck, subckts):
-        for device, kind, pins in subckts[cell]["devices"]:
-            vectors = [nets.get(pin, f"{name}.{pin}") for pin in pins]
-            devices.append((f"{name}.{device}", kind, vectors))
-    return devices
-
 
 # ------------------------------------------------------------------------------
 # Waveform access
@@ -210,7 +135,7 @@ def chain_delay(t, vin, first, second, out, level, skip):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    devices = device_terminals(DECK, NETLISTS)
+    devices = kit_devices(DECK, NETLISTS)
 
     results = {}
     vbc_worst = -np.inf

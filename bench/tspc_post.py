@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rotor.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from rotor.netlist import devices as kit_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -20,7 +21,6 @@ DECK        = Path("bench/tspc.sp")
 NETLISTS    = [Path("netlist/tspc_div.sp"), Path("netlist/tspc_div4.sp"),
                Path("netlist/receiver.sp")]
 KIT_CELLS   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MOS_MODELS  = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 MODULI      = {5: "5", 6: "6", 7: "7", 8: "8"}
 F_TOP       = 1.83e9
@@ -42,100 +42,15 @@ def fail(message):
 
 
 # ------------------------------------------------------------------------------
-# Netlist flattening
+# Checked devices
 # ------------------------------------------------------------------------------
-
-def logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split(";")[0].rstrip()
-        stripped = text.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{path}: continuation line with nothing before it")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def instance_nodes(tokens):
-    # X name, nodes..., cell, params with '='
-    plain = [token for token in tokens[1:] if "=" not in token]
-    if len(plain) < 2:
-        raise MeasureError(f"instance {tokens[0]}: no cell name")
-    return plain[:-1], plain[-1]
-
-
-def read_subckts(paths):
-    cells = {}
-    for path in paths:
-        if not Path(path).is_file():
-            raise MeasureError(f"{path}: netlist not found")
-        name = None
-        for line in logical_lines(path):
-            tokens = line.lower().split()
-            if tokens[0] == ".subckt":
-                name = tokens[1]
-                ports = [token for token in tokens[2:] if "=" not in token]
-                cells[name] = {"ports": ports, "instances": []}
-            elif tokens[0] == ".ends":
-                name = None
-            elif name is not None and tokens[0].startswith("x"):
-                nodes, cell = instance_nodes(tokens)
-                cells[name]["instances"].append((tokens[0], nodes, cell))
-    return cells
-
-
-def flatten_mos(cells, cell, prefix, binding, found):
-    if cell not in cells:
-        raise MeasureError(f"cell {cell} has no definition")
-    ports = cells[cell]["ports"]
-    for name, nodes, child in cells[cell]["instances"]:
-        mapped = []
-        for node in nodes:
-            if node in ("0", "gnd"):
-                mapped.append("0")
-            elif node in binding and node in ports:
-                mapped.append(binding[node])
-            else:
-                mapped.append(f"{prefix}.{node}")
-        if child in MOS_MODELS:
-            if len(mapped) != 4:
-                raise MeasureError(f"{prefix}.{name}: MOS with {len(mapped)} terminals")
-            found.append((f"{prefix}.{name}", mapped))
-        else:
-            child_ports = cells.get(child, {}).get("ports")
-            if child_ports is None:
-                raise MeasureError(f"{prefix}.{name}: cell {child} has no definition")
-            if len(child_ports) != len(mapped):
-                raise MeasureError(f"{prefix}.{name}: {len(mapped)} nodes for "
-                                   f"{len(child_ports)} ports of {child}")
-            flatten_mos(cells, child, f"{prefix}.{name}", dict(zip(child_ports, mapped)),
-                        found)
-
 
 def headroom_devices(instance_names):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise MeasureError("PDK_ROOT is not set, kit cells can't be read")
-    cells = read_subckts(NETLISTS + [Path(pdk) / KIT_CELLS])
-    top = {}
-    for line in logical_lines(DECK):
-        tokens = line.lower().split()
-        if tokens[0].startswith("x"):
-            top[tokens[0]] = instance_nodes(tokens)
-    devices = []
-    for instance in instance_names:
-        if instance not in top:
-            raise MeasureError(f"{DECK}: instance {instance} not found")
-        nodes, cell = top[instance]
-        ports = cells.get(cell, {}).get("ports")
-        if ports is None or len(ports) != len(nodes):
-            raise MeasureError(f"{DECK}: {instance} does not fit cell {cell}")
-        flatten_mos(cells, cell, instance, dict(zip(ports, nodes)), devices)
+    found = kit_devices(DECK, NETLISTS + [Path(pdk) / KIT_CELLS], instance_names)
+    devices = [(name, nets) for name, kind, nets in found if kind == "mos"]
     if not devices:
         raise MeasureError(f"no MOS devices found under {instance_names}")
     return devices

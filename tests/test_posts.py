@@ -59,53 +59,6 @@ def figures(text):
 
 
 # ------------------------------------------------------------------------------
-# cml_post netlist reading
-# ------------------------------------------------------------------------------
-
-def test_cml_read_subckts_ports_and_devices():
-    cells = cml.read_subckts([CASES / "post_cml_cells.sp"])
-    assert set(cells) == {"pair", "level"}
-    assert cells["pair"]["ports"] == ["inp", "inn", "outp", "outn", "tail", "vcc", "vss"]
-
-    devices = {name: (kind, pins) for name, kind, pins in cells["pair"]["devices"]}
-    assert devices == {
-        "xq1": ("hbt", ["outn", "inp", "tail"]),
-        "xq2": ("hbt", ["outp", "inn", "tail"]),
-        "xm1": ("mos", ["tail", "bias", "vss", "vss"]),
-        "xm2": ("mos", ["bias", "bias", "vss", "vss"]),
-    }
-
-
-@pytest.mark.parametrize("paths, pattern", [
-    ([CASES / "post_cml_missing.sp"], "not found"),
-    ([CASES / "post_cml_cells_short.sp"], "too few pins"),
-    ([CASES / "post_cml_run.txt"], "no subcircuit"),
-])
-def test_cml_read_subckts_bad_input_raises(paths, pattern):
-    with pytest.raises(MeasureError, match=pattern):
-        cml.read_subckts(paths)
-
-
-def test_cml_device_terminals_maps_nets():
-    devices = cml.device_terminals(CASES / "post_cml_deck.sp", [CASES / "post_cml_cells.sp"])
-    found = {name: (kind, nets) for name, kind, nets in devices}
-    assert found["x1.xq1"] == ("hbt", ["on", "inp", "tail"])
-    assert found["x1.xm1"] == ("mos", ["tail", "x1.bias", "0", "0"])
-    assert found["x2.xp"] == ("mos", ["lvl", "op", "vdd", "vdd"])
-    assert len(devices) == 6
-
-
-@pytest.mark.parametrize("deck, pattern", [
-    ("post_cml_deck_short.sp", "6 nets for 7 ports"),
-    ("post_cml_deck_empty.sp", "no instance"),
-    ("post_cml_deck_missing.sp", "not found"),
-])
-def test_cml_device_terminals_bad_deck_raises(deck, pattern):
-    with pytest.raises(MeasureError, match=pattern):
-        cml.device_terminals(CASES / deck, [CASES / "post_cml_cells.sp"])
-
-
-# ------------------------------------------------------------------------------
 # cml_post waveform access
 # ------------------------------------------------------------------------------
 
@@ -661,44 +614,8 @@ def test_ring_run_figures_bad_file_raises(name):
 
 
 # ------------------------------------------------------------------------------
-# tspc_post netlist flattening
+# tspc_post checked devices
 # ------------------------------------------------------------------------------
-
-def test_tspc_instance_nodes():
-    tokens = "x1 a b vdd 0 inv w=1u".split()
-    assert tspc.instance_nodes(tokens) == (["a", "b", "vdd", "0"], "inv")
-    with pytest.raises(MeasureError, match="no cell"):
-        tspc.instance_nodes(["x1", "w=1u"])
-
-
-def test_tspc_continuation_first_raises():
-    with pytest.raises(MeasureError, match="continuation"):
-        tspc.logical_lines(CASES / "post_tspc_continued.sp")
-
-
-def test_tspc_flatten_nested_cells():
-    cells = tspc.read_subckts([CASES / "post_tspc_cells.sp"])
-    found = []
-    tspc.flatten_mos(cells, "buf2", "x1", {"out": "o", "in": "i", "vdd": "vdd", "vss": "0"},
-                     found)
-    assert found == [("x1.xi1.xp", ["x1.mid", "i", "vdd", "vdd"]),
-                     ("x1.xi1.xn", ["x1.mid", "i", "0", "0"]),
-                     ("x1.xi2.xp", ["o", "x1.mid", "vdd", "vdd"]),
-                     ("x1.xi2.xn", ["o", "x1.mid", "0", "0"])]
-
-
-@pytest.mark.parametrize("cell, pattern", [
-    ("three", "MOS with 3 terminals"),
-    ("misfit", "3 nodes for 4 ports"),
-    ("orphan", "nowhere has no definition"),
-    ("absent", "absent has no definition"),
-])
-def test_tspc_flatten_bad_cells_raise(cell, pattern):
-    cells = tspc.read_subckts([CASES / "post_tspc_cells.sp"])
-    binding = {"y": "y", "a": "a", "vdd": "vdd", "vss": "0"}
-    with pytest.raises(MeasureError, match=pattern):
-        tspc.flatten_mos(cells, cell, "x1", binding, [])
-
 
 @pytest.fixture
 def tspc_cases(monkeypatch):
@@ -716,7 +633,7 @@ def test_tspc_headroom_devices_from_deck(tspc_cases):
 
 
 @pytest.mark.parametrize("names, pattern", [(["x9"], "x9 not found"),
-                                            (["xshort"], "does not fit")])
+                                            (["xshort"], "3 nodes for 4 ports")])
 def test_tspc_headroom_devices_bad_instance_raises(tspc_cases, names, pattern):
     with pytest.raises(MeasureError, match=pattern):
         tspc.headroom_devices(names)
