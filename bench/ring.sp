@@ -9,6 +9,7 @@ Ring oscillator band sweep with V-to-I, bias and tap loads
 .include netlist/tap_load.sp
 
 .param vtune = 0.57
+.param top   = 0
 .param code  = 0
 .param bit0  = {code - 2*floor(code/2)}
 .param bit1  = {floor(code/2) - 2*floor(code/4)}
@@ -36,7 +37,7 @@ Xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=
 Xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * vctrl is a filter node in the loop, so it is driven through 10 kohm
-Vtune tune  0     {vtune}
+Vtune tune  0     {vtune + top * (vdd - vtune)}
 Xrtun tune  vctrl 0 rppd w=0.5u l=19u
 
 Xv2i  vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
@@ -83,11 +84,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "code vtune tail switch bottom pair pair_drain steer floor mirror cascode" > ring_summary.txt
+compose rates values 2.5e9 3.0e9 3.5e9 4.0e9
+let f_mid = vector(16) * 0
+let ends  = vector(16) * 0
+let ends[0]  = 1
+let ends[15] = 1
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach vt 0.30 0.435 0.57 0.705 0.84
     alterparam code  = $code
     alterparam vtune = $vt
+    alterparam top   = 0
     reset
 
     let f_guess = 5e9 / (1 + 0.1 * $code)
@@ -106,6 +113,71 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let mos_casc   = vecmax(abs(v(xv2i.pgate_vcc)))
     echo "$code $vt $&mos_tail $&mos_switch $&mos_bottom $&mos_pair $&mos_pair_d $&mos_steer $&mos_floor $&mos_mirror $&mos_casc" >> ring_summary.txt
     wrdata ring_{$code}_{$vt}.txt v(o1p) v(o1n) v(o3p) v(o3n) i(vccr)
+
+    * A failed meas keeps an old value, so both times start invalid here.
+    if $vt = 0.57
+      let t_first = -1
+      let t_last  = -1
+      meas tran t_first when v(o1p)=v(o1n) rise=2 from=1n
+      meas tran t_last  when v(o1p)=v(o1n) rise=6 from=1n
+      if t_last > t_first
+        if t_first > 0
+          let f_mid[$code] = 4 / (t_last - t_first)
+        end
+      end
+    end
+  end
+end
+
+* band nearest each rate at mid-range vctrl
+echo "rate code" > ring_ends.txt
+let k = 0
+while k < length(rates)
+  let best  = 0
+  let distance = 1e12
+  let c = 0
+  while c < 16
+    if f_mid[c] > 0
+      if abs(f_mid[c] - rates[k]) < distance
+        let distance = abs(f_mid[c] - rates[k])
+        let best  = c
+      end
+    end
+    let c = c + 1
+  end
+  let ends[best] = 1
+  let rate = rates[k]
+  echo "$&rate $&best" >> ring_ends.txt
+  let k = k + 1
+end
+
+* vctrl at 0 V and at vdd, where a stuck pump leaves it
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if ends[$code] > 0
+    foreach side 0 1
+      alterparam code  = $code
+      alterparam vtune = 0
+      alterparam top   = $side
+      reset
+
+      let f_guess = 5e9 / (1 + 0.1 * $code)
+      let t_max   = 1 / (70 * f_guess)
+      let t_stop  = 1e-9 + 9 / f_guess
+      tran 0.5p $&t_stop 0 $&t_max
+
+      let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
+      let mos_switch = vecmax(abs(v(b3) - v(xring.x1.xbp.bottom3)))
+      let mos_bottom = vecmax(abs(v(xring.x1.xbp.bottom0)))
+      let mos_pair   = vecmax(abs(v(xv2i.source_a) - v(vctrl)))
+      let mos_pair_d = vecmax(abs(v(xv2i.source_a) - v(tail_l)))
+      let mos_steer  = vecmax(abs(v(vcc) - v(xv2i.source_a)))
+      let mos_floor  = vecmax(abs(v(vdd) - v(tail_l)))
+      let mos_mirror = vecmax(abs(v(vcc) - v(xv2i.pgate_vcc)))
+      let mos_casc   = vecmax(abs(v(xv2i.pgate_vcc)))
+      let v_end      = v(tune)[0]
+      echo "$code $&v_end $&mos_tail $&mos_switch $&mos_bottom $&mos_pair $&mos_pair_d $&mos_steer $&mos_floor $&mos_mirror $&mos_casc" >> ring_summary.txt
+      wrdata ring_end_{$code}_{$side}.txt v(o1p) v(o1n) v(o3p) v(o3n) i(vccr)
+    end
   end
 end
 .endc

@@ -13,6 +13,9 @@ from rotor.measure import MeasureError, band_overlap_pct, frequency, read_wrdata
 
 CODES       = range(16)
 TARGET_HZ   = 3.5e9
+RATES_HZ    = (2.5e9, 3.0e9, 3.5e9, 4.0e9)
+END_BANDS   = (0, 15)
+TIE_FRAC    = 0.005
 TUNES       = ("0.30", "0.435", "0.57", "0.705", "0.84")
 SKIP_S      = 1e-9
 MIN_DIFF_V  = 0.06
@@ -58,6 +61,39 @@ def run_figures(path):
     return freq, min(swing), max(swing), vbc, current
 
 
+def read_picks(path):
+    # rate and band the deck chose for the vctrl end runs
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["rate", "code"]:
+        raise MeasureError(f"{path}: no header")
+    picks = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rate, code = float(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: unreadable row {line!r}") from None
+        if len(fields) != 2 or code != int(code) or int(code) not in CODES:
+            raise MeasureError(f"{path}: unreadable row {line!r}")
+        picks[rate] = int(code)
+    if sorted(picks) != sorted(RATES_HZ):
+        raise MeasureError(f"{path}: rates {sorted(picks)}, expected {list(RATES_HZ)}")
+    return picks
+
+
+def check_picks(picks, mid_hz):
+    # The deck's pick must be the nearest band, or tie with it within TIE_FRAC.
+    for rate, code in picks.items():
+        errors = np.abs(mid_hz - rate)
+        if errors[code] - errors.min() > TIE_FRAC * rate:
+            raise MeasureError(f"band {code} kept for {rate / 1e9:g} GHz, but band "
+                               f"{int(np.argmin(errors))} is nearer")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -78,6 +114,26 @@ def main():
             vbcs.append(vbc)
             currents.append(current)
 
+    # bands run at both ends of vctrl
+    try:
+        picks = read_picks(folder / "ring_ends.txt")
+        check_picks(picks, freq[:, TUNES.index("0.57")])
+    except MeasureError as exc:
+        fail(str(exc))
+    end_codes = sorted(set(END_BANDS) | set(picks.values()))
+    ends = {}
+    end_swings = []
+    for code in end_codes:
+        for side in (0, 1):
+            path = folder / f"ring_end_{code}_{side}.txt"
+            try:
+                f, low, high, vbc, _ = run_figures(path)
+            except MeasureError as exc:
+                fail(f"band {code}, vctrl at {'vdd' if side else '0 V'}: {exc}")
+            ends[code, side] = f
+            end_swings += [low, high]
+            vbcs.append(vbc)
+
     # device voltages written by the deck
     summary = folder / "ring_summary.txt"
     if not summary.is_file():
@@ -95,8 +151,11 @@ def main():
         seen.add((int(values[0]), f"{values[1]:.3f}"))
         mos_max = max(mos_max, max(values[2:]))
     expected = {(code, f"{float(tune):.3f}") for code in CODES for tune in TUNES}
-    if seen != expected:
+    if not expected <= seen:
         fail(f"{summary}: {len(expected - seen)} runs missing")
+    extra = seen - expected
+    if len(rows) != len(expected) + 2 * len(end_codes) or {code for code, _ in extra} != set(end_codes):
+        fail(f"{summary}: end runs do not match bands {end_codes}")
 
     # bands
     ghz = freq / 1e9
@@ -132,10 +191,20 @@ def main():
     print(f"band_3g5 = {lock_band}")
     print(f"vctrl_3g5_v = {lock_vctrl:.4f}")
 
+    for rate, code in sorted(picks.items()):
+        label = f"{rate / 1e9:.1f}".replace(".", "g")
+        print(f"band_{label}_nearest = {code}")
+    for code in end_codes:
+        print(f"band{code}_f_v0_ghz = {ends[code, 0] / 1e9:.4f}")
+        print(f"band{code}_f_vdd_ghz = {ends[code, 1] / 1e9:.4f}")
+    print(f"f_top_ghz = {max(ends[code, 1] for code in end_codes) / 1e9:.4f}")
+    print(f"f_bottom_v0_ghz = {min(ends[code, 0] for code in end_codes) / 1e9:.4f}")
     print(f"kvco_per_f_min = {kvco_per_f.min():.4f}")
     print(f"kvco_per_f_max = {kvco_per_f.max():.4f}")
     print(f"swing_min_mv = {min(swings) * 1e3:.1f}")
     print(f"swing_max_mv = {max(swings) * 1e3:.1f}")
+    print(f"swing_ends_min_mv = {min(end_swings) * 1e3:.1f}")
+    print(f"swing_ends_max_mv = {max(end_swings) * 1e3:.1f}")
     print(f"cb_margin_min_v = {VBC_LIMIT_V - max(vbcs):.4f}")
     print(f"mos_v_max_v = {mos_max:.4f}")
     print(f"ring_current_ma = {np.mean(currents) * 1e3:.4f}")

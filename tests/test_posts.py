@@ -734,3 +734,50 @@ def test_tspc_supply_ua():
 def test_tspc_div4_check(ratio, duty, expected):
     t, clk, out = divided(ratio, duty=duty, periods=40, clock=370e6)
     assert tspc.div4_check(t, clk, out, VDD) is expected
+
+
+# ------------------------------------------------------------------------------
+# ring_post vctrl end runs
+# ------------------------------------------------------------------------------
+
+def test_ring_read_picks():
+    picks = ring.read_picks(CASES / "post_ring_ends.txt")
+    assert picks == {2.5e9: 11, 3.0e9: 8, 3.5e9: 5, 4.0e9: 3}
+
+
+@pytest.mark.parametrize("name, pattern", [
+    ("post_ring_ends_short.txt", "rates"),
+    ("post_ring_ends_garbled.txt", "unreadable"),
+    ("post_ring_ends_headless.txt", "no header"),
+    ("post_ring_ends_missing.txt", "not found"),
+])
+def test_ring_read_picks_bad_file_raises(name, pattern):
+    with pytest.raises(MeasureError, match=pattern):
+        ring.read_picks(CASES / name)
+
+
+def band_curve():
+    # 7% a band down from 5.6 GHz, so 3.5 GHz falls between bands 6 and 7
+    return 5.6e9 / 1.07 ** np.arange(16)
+
+
+def test_ring_check_picks_accepts_nearest():
+    mid = band_curve()
+    nearest = {rate: int(np.argmin(np.abs(mid - rate))) for rate in ring.RATES_HZ}
+    ring.check_picks(nearest, mid)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_ring_check_picks_rejects_neighbour(shift):
+    mid = band_curve()
+    nearest = {rate: int(np.argmin(np.abs(mid - rate))) for rate in ring.RATES_HZ}
+    nearest[3.5e9] += shift
+    with pytest.raises(MeasureError, match="nearer"):
+        ring.check_picks(nearest, mid)
+
+
+def test_ring_check_picks_allows_a_tie():
+    mid = band_curve()
+    mid[6], mid[7] = 3.51e9, 3.495e9
+    ring.check_picks({2.5e9: 12, 3.0e9: 9, 3.5e9: 6, 4.0e9: 5}, mid)
+    ring.check_picks({2.5e9: 12, 3.0e9: 9, 3.5e9: 7, 4.0e9: 5}, mid)

@@ -44,7 +44,7 @@ and 1.75 pF, so the tests can compare the model with closed forms.
 `model_garbled.json` is the same kind of file cut off after its first lines,
 and must be refused.
 
-## 2. Loop bench
+## 3. Loop bench
 
 The `loop_*` files were written by hand for `tests/test_loop.py`. `loop_run.txt`
 and its `_drive` companion are a short two-run record with a known answer, and
@@ -52,19 +52,21 @@ the `_garbled`, `_short` and `_no_drive` copies are damaged versions that the
 loop bench must reject. `loop_clock_edges.sp` is an ngspice deck that checks the
 shape of the behavioural clock edges.
 
-## 3. Loop model
-
-The `plant_tt.json`, `plant_slow.json` and `plant_fast.json` files are block
-parameters measured by bench `model` at each corner and copied here by
-`make plant-cases` (generator `bench/plant_cases.py`). Each names its command
-in its `generated_by` key. The logic bench uses them as its plant.
-
-`model_synthetic.json` is a hand-written parameter set with round numbers for
-the model's known-answer tests, and `model_garbled.json` is a damaged copy that
-must be rejected.
-
 ## 4. Control logic
 
 The `logic_pkg_*.sv` files are hand-written package fragments for the reader of
 `tests/test_logic_constants.py`: a small good package, and cut, empty and
 garbled copies that must be rejected.
+
+## 5. Netlist reader
+
+`netlist_garbled.sp` holds an instance line that lost its cell name, which
+`rotor/netlist.py` must reject. The reader's other cases are the `post_cml_*`
+and `post_tspc_*` netlists.
+
+## 6. Ring end runs
+
+`post_ring_ends.txt` is the band list that the ring testbench writes for its
+runs at vctrl of 0 V and vdd, one band for each rate. The copies with `_short`,
+`_garbled` and `_headless` lack a rate, hold a fractional band and lack the
+header line, and must be rejected.
