@@ -1,15 +1,21 @@
-CML divider chain, ring tap to TSPC clock, five input rates
+CML divider chain, ring tap to TSPC clock, up to the ring's top band
 * ==============================================================================
-* cml.sp                               Divider chain testbench, 1.5 to 7.3 GHz
+* cml.sp                     Divider chain testbench, over the ring's reach
 * ==============================================================================
 
 .include netlist/bias.sp
+.include netlist/v2i.sp
+.include netlist/ring.sp
+.include netlist/tap_load.sp
 .include netlist/cml_div2.sp
 .include netlist/cml2cmos.sp
 .include netlist/tspc_div.sp
 
-.param fin = 4g
-.param amp = 0.1
+.param fin     = 4g
+.param amp     = 0.1
+.param ring_on = 0
+.param code    = 0
+.param vtune   = 0
 
 * A 1 Tohm shunt on every node gives the TSPC flops' dynamic nodes a DC path,
 * and leaks 1 pA/V. The operating point starts from gmin stepping, because a
@@ -27,6 +33,7 @@ Vddc   vdd_c  0  {vdd}
 Vcc    vcc    0  {vcc}
 Vcc1   vcc_1  0  {vcc}
 Vcc2   vcc_2  0  {vcc}
+Vccr   vcc_r  0  {vcc}
 Vpd    pd     0  0
 
 * ------------------------------------------------------------------------------
@@ -35,11 +42,38 @@ Vpd    pd     0  0
 
 Xbias  pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
-* unused outputs end in consumer-like NMOS diodes
-Xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xnv2i  ib_v2i  ib_v2i  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xnbuf  ib_buf  ib_buf  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xntap  ib_tap  ib_tap  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ------------------------------------------------------------------------------
+* Ring at its ends
+* ------------------------------------------------------------------------------
+* The ring and its three tap loads run alone first, at the top of band 0 and
+* the bottom of band 15, and the chain is then driven at the frequencies found.
+* The ring is disabled through the V-to-I during the chain runs. Its third tap
+* load takes ib_pump, which carries the same four units as ib_div1.
+
+Ven    en     0  {ring_on * vdd}
+Vb0    b0     0  {vdd * (code - 2*floor(code/2))}
+Vb1    b1     0  {vdd * (floor(code/2) - 2*floor(code/4))}
+Vb2    b2     0  {vdd * (floor(code/4) - 2*floor(code/8))}
+Vb3    b3     0  {vdd * floor(code/8)}
+Vtune  tune   0  {vtune * vdd}
+Xrtun  tune   vctrl 0 rppd w=0.5u l=19u
+
+Xv2i   vctrl ib_v2i en tail_s tail_l vdd vcc 0 v2i
+Xring  tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc_r 0 ring
+Xtap1  o1p o1n ib_tap  vcc 0 tap_load
+Xtap2  o2p o2n ib_buf  vcc 0 tap_load
+Xtap3  o3p o3n ib_pump vcc 0 tap_load
+
+* wire
+Cw1p   o1p    0  5f
+Cw1n   o1n    0  5f
+Cw2p   o2p    0  5f
+Cw2n   o2n    0  5f
+Cw3p   o3p    0  5f
+Cw3n   o3n    0  5f
+Cwts   tail_s 0  5f
+Cwtl   tail_l 0  5f
+Cwvc   vctrl  0  5f
 
 * ------------------------------------------------------------------------------
 * Ring tap stand-in
@@ -71,19 +105,73 @@ Cwd2n  d2n    0  5f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* 48 input periods at 50 steps a period. Every node that a checked device
-* touches is written, so the post script can take the headroom of each one.
+* Ring runs last 1.5 ns and 12 rough periods. Chain runs are 48 input periods
+* at 50 steps a period, at the ring's bottom, 2.5 GHz, 4.0 GHz and the ring's
+* top. Every node that a checked device touches is written, so the post
+* script can take the headroom of each one.
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
-compose rates values 1.5e9 2.5e9 4.0e9 5.55e9 7.3e9
+
+* ring reach, band 15 at vctrl 0 V and band 0 at vdd
+compose codes  values 15 0
+compose tunes  values 0 1
+compose guess  values 1.5e9 6e9
+compose rates  values 0 2.5e9 4.0e9 0
+let reach = vector(2) * 0
+let ready = 0
+let j = 0
 let k = 0
-while k < length(rates)
+while j < 2
+  let code   = codes[j]
+  let vt     = tunes[j]
+  let t_max  = 1 / (70 * guess[j])
+  let t_stop = 1.5e-9 + 12 / guess[j]
+  alterparam ring_on = 1
+  alterparam amp   = 0
+  alterparam code  = $&code
+  alterparam vtune = $&vt
+  reset
+  tran 0.5p $&t_stop 0 $&t_max
+  * A failed meas keeps an old value, so both times start invalid here.
+  let t_first = -1
+  let t_last  = -1
+  meas tran t_first when v(o1p)=v(o1n) rise=3 from=1.5n
+  meas tran t_last  when v(o1p)=v(o1n) rise=7 from=1.5n
+  if t_last > t_first
+    if t_first > 0
+      let reach[j] = 4 / (t_last - t_first)
+    end
+  end
+  let j = j + 1
+end
+
+* A ring that did not run leaves no rates file, so the post script fails.
+if reach[0] > 0
+  if reach[1] > 0
+    let ready = 1
+    let rates[0] = reach[0]
+    let rates[3] = reach[1]
+    echo "index rate" > cml_rates.txt
+    let k = 0
+    while k < length(rates)
+      let f = rates[k]
+      echo "$&k $&f" >> cml_rates.txt
+      let k = k + 1
+    end
+  end
+end
+
+let k = 0
+while k < length(rates) * ready
   let f     = rates[k]
   let tstep = 0.02/f
   let tstop = 48/f
-  alterparam fin = $&f
+  alterparam ring_on = 0
+  alterparam amp  = 0.1
+  alterparam fin  = $&f
   reset
   tran $&tstep $&tstop
   let ivcc1 = -i(vcc1)

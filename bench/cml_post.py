@@ -19,9 +19,11 @@ from rotor.netlist import devices as kit_devices  # noqa: E402
 
 DECK         = Path("bench/cml.sp")
 NETLISTS     = [Path("netlist/cml_div2.sp"), Path("netlist/cml2cmos.sp")]
-RATES_GHZ    = [1.5, 2.5, 4.0, 5.55, 7.3]
-LABELS       = ["1g5", "2g5", "4g0", "5g55", "7g3"]
+LABELS       = ["bottom", "2g5", "4g0", "top"]
+FIXED_HZ     = {1: 2.5e9, 2: 4.0e9}
 DELAY_RATE   = 2
+LATCH_NODES  = ["v(d1p)", "v(d1n)", "v(d2p)", "v(d2n)",
+                "v(x1.mp)", "v(x1.mn)", "v(x2.mp)", "v(x2.mn)"]
 SKIP_PERIODS = 8
 RATIO        = 4
 PERIOD_TOL   = 0.125
@@ -129,6 +131,33 @@ def chain_delay(t, vin, first, second, out, level, skip):
     return total
 
 
+def read_rates(path):
+    # chain input rates, the first and last from the deck's own ring runs
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found, the ring did not run")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["index", "rate"]:
+        raise MeasureError(f"{path}: no header")
+    rates = {}
+    for fields in lines[1:]:
+        try:
+            index, rate = int(float(fields[0])), float(fields[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: unreadable row {' '.join(fields)!r}") from None
+        if len(fields) != 2 or not np.isfinite(rate) or rate <= 0:
+            raise MeasureError(f"{path}: unreadable row {' '.join(fields)!r}")
+        rates[index] = rate
+    if sorted(rates) != list(range(len(LABELS))):
+        raise MeasureError(f"{path}: rates {sorted(rates)}, expected {len(LABELS)}")
+    for index, fixed in FIXED_HZ.items():
+        if abs(rates[index] - fixed) > 1e-6 * fixed:
+            raise MeasureError(f"{path}: rate {index} is {rates[index]:g}, expected {fixed:g}")
+    if not rates[0] < rates[1] < rates[2] < rates[3]:
+        raise MeasureError(f"{path}: the ring's reach does not span 2.5 to 4.0 GHz")
+    return [rates[index] for index in range(len(LABELS))]
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -136,15 +165,17 @@ def chain_delay(t, vin, first, second, out, level, skip):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     devices = kit_devices(DECK, NETLISTS)
+    rates = read_rates(folder / "cml_rates.txt")
 
     results = {}
+    swings = []
     vbc_worst = -np.inf
     mos_worst = 0.0
-    for index, (rate_ghz, label) in enumerate(zip(RATES_GHZ, LABELS)):
+    for index, (rate, label) in enumerate(zip(rates, LABELS)):
         data = read_run(folder / f"cml_{index}")
         t = data["t"]
-        rate = rate_ghz * 1e9
         skip = SKIP_PERIODS / rate
+        keep = t >= skip
         vin = data["v(inp)"] - data["v(inn)"]
         first = data["v(d1p)"] - data["v(d1n)"]
         second = data["v(d2p)"] - data["v(d2n)"]
@@ -154,6 +185,7 @@ def main():
         ok = divides(t, vin, out, level, rate, skip)
         results[label] = ok
         print(f"div_ok_{label} = {int(ok)}")
+        swings += [np.ptp(data[name][keep]) for name in LATCH_NODES]
 
         vbc, mos = headroom(data, devices)
         vbc_worst = max(vbc_worst, vbc)
@@ -161,9 +193,8 @@ def main():
 
         if index == DELAY_RATE:
             if not ok:
-                raise MeasureError(f"no delay: the chain does not divide at {rate_ghz} GHz")
+                raise MeasureError(f"no delay: the chain does not divide at {rate / 1e9:g} GHz")
             delay = chain_delay(t, vin, first, second, out, level, skip)
-            keep = t >= skip
             print(f"div_delay_ps = {delay * 1e12:.1f}")
             print(f"div1_swing_mv = {np.ptp(data['v(d1p)'][keep]) * 1e3:.1f}")
             print(f"div2_swing_mv = {np.ptp(data['v(d2p)'][keep]) * 1e3:.1f}")
@@ -172,14 +203,19 @@ def main():
             print(f"i_div2_ma = {window_mean(t, data['ivcc2'], skip) * 1e3:.3f}")
             print(f"i_c2c_ma = {window_mean(t, data['ivddc'], skip) * 1e3:.3f}")
 
-    good = [rate for rate, label in zip(RATES_GHZ, LABELS) if results[label]]
+    good = [rate for rate, label in zip(rates, LABELS) if results[label]]
+    print(f"div_bottom_ghz = {rates[0] / 1e9:.4f}")
+    print(f"div_top_ghz = {rates[-1] / 1e9:.4f}")
+    print(f"div_ok = {int(len(good) == len(rates))}")
+    print(f"div_swing_min_mv = {min(swings) * 1e3:.1f}")
+    print(f"div_swing_max_mv = {max(swings) * 1e3:.1f}")
     print(f"cb_margin_min_v = {0.3 - vbc_worst:.4f}")
     print(f"mos_v_max_v = {mos_worst:.4f}")
     print(f"div_rates_ok = {len(good)}")
     if not good:
         raise MeasureError("the chain divides at none of the rates")
-    print(f"div_fmax_ghz = {max(good):g}")
-    print(f"div_fmin_ghz = {min(good):g}")
+    print(f"div_fmax_ghz = {max(good) / 1e9:.4g}")
+    print(f"div_fmin_ghz = {min(good) / 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -781,3 +781,25 @@ def test_ring_check_picks_allows_a_tie():
     mid[6], mid[7] = 3.51e9, 3.495e9
     ring.check_picks({2.5e9: 12, 3.0e9: 9, 3.5e9: 6, 4.0e9: 5}, mid)
     ring.check_picks({2.5e9: 12, 3.0e9: 9, 3.5e9: 7, 4.0e9: 5}, mid)
+
+
+# ------------------------------------------------------------------------------
+# cml_post rates from the ring runs
+# ------------------------------------------------------------------------------
+
+def test_cml_read_rates():
+    rates = cml.read_rates(CASES / "post_cml_rates.txt")
+    assert rates == pytest.approx([1.63645e9, 2.5e9, 4.0e9, 6.31216e9])
+
+
+@pytest.mark.parametrize("name, pattern", [
+    ("post_cml_rates_short.txt", "expected 4"),
+    ("post_cml_rates_garbled.txt", "unreadable"),
+    ("post_cml_rates_order.txt", "does not span"),
+    ("post_cml_rates_fixed.txt", "is 3e\\+09, expected 2.5e"),
+    ("post_cml_run.txt", "no header"),
+    ("post_cml_rates_missing.txt", "did not run"),
+])
+def test_cml_read_rates_bad_file_raises(name, pattern):
+    with pytest.raises(MeasureError, match=pattern):
+        cml.read_rates(CASES / name)
