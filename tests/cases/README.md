@@ -70,3 +70,11 @@ and `post_tspc_*` netlists.
 runs at vctrl of 0 V and vdd, one band for each rate. The copies with `_short`,
 `_garbled` and `_headless` lack a rate, hold a fractional band and lack the
 header line, and must be rejected.
+
+## 7. Divider chain rates
+
+`post_cml_rates.txt` lists the four input rates of the divider chain, the
+first and last measured on the ring in the same deck. The copies with
+`_short`, `_garbled`, `_order` and `_fixed` lack a rate, hold a stray letter,
+put the ring's bottom above 2.5 GHz and change a fixed rate, and must be
+rejected.
