@@ -459,6 +459,51 @@ def search_figures(env):
     return figures, kvco
 
 
+OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_operating_point(path):
+    """Node voltages of an ngspice 'print all' listing, branch currents left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no operating point written")
+    nodes = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        found = OP_LINE.match(line)
+        if not found:
+            raise LoopError(f"{path}:{number}: not a 'name = value' line: {line.strip()!r}")
+        name, value = found.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise LoopError(f"{path}:{number}: {name} is not a number: {value!r}") from None
+        if not np.isfinite(volts):
+            raise LoopError(f"{path}:{number}: {name} is {value}")
+        if "#" in name or "@" in name:
+            continue
+        nodes[name[2:-1] if name.startswith("v(") else name] = volts
+    if not nodes:
+        raise LoopError(f"{path}: no node voltage in the operating point")
+    return nodes
+
+
+def with_nodeset(env, body, tag):
+    """The deck body with every node set to the solution of a plain operating point.
+
+    At fast the transient's own operating point failed in gmin stepping, with
+    the ring's HBT self-heating at NaN, while a plain op of the same netlist
+    converged. Its node voltages as .nodeset start the transient from there.
+    """
+    netlist, control = body[:body.index(".control")], body[body.index(".control"):]
+    simulate(env, f"{tag}_op", netlist + f".control\nset num_threads=1\nop\nset width=400\n"
+                                         f"print all > {tag}_op.txt\n.endc\n")
+    nodes = read_operating_point(env["folder"] / f"{tag}_op.txt")
+    nodeset = "\n".join(f".nodeset v({name})={value:.10g}" for name, value in nodes.items())
+    return f"{netlist}{nodeset}\n{control}"
+
+
 def two_run(env):
     """Search, settling run and ten-cycle transistor run at the corner of env.
 
@@ -486,7 +531,7 @@ def two_run(env):
     figures.update({f"settling_run_{name}": value for name, value in settling.items()})
 
     # Ten reference cycles on transistors
-    simulate(env, "short", loop_deck(env, band, vctrl, SHORT_CYCLES, "short"))
+    simulate(env, "short", with_nodeset(env, loop_deck(env, band, vctrl, SHORT_CYCLES, "short"), "short"))
     wave, drive = read_run(env, "short", "ref_in")
     figures["transistor_run_receiver_delay_ps"] = float(np.mean(receiver_delays(
         wave["t"], wave["probe_in"], wave["probe_clk"], env["vdd"] / 2))) * 1e12
@@ -520,7 +565,8 @@ def main(arguments):
 
     figures, _ = search_figures(env)
     report(figures)
-    simulate(env, "loop", loop_deck(env, figures["band"], figures["vctrl_lock_v"], round(FULL_TIME * F_REF), "loop"))
+    deck = loop_deck(env, figures["band"], figures["vctrl_lock_v"], round(FULL_TIME * F_REF), "loop")
+    simulate(env, "loop", with_nodeset(env, deck, "loop"))
     wave, _ = read_run(env, "loop", "ref_in")
     full, errors, fb_times = analyse(env, wave)
     np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),

@@ -338,3 +338,19 @@ def test_clock_edges_match(tmp_path):
     falls = loop.measure.crossings(t, wave["fb_in"], 0.6, "fall")
     assert falls[0] == pytest.approx(8e-9, abs=2e-12)
     assert np.all(wave["ref_in"][t < 9.8e-9] < 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Operating point for the transistor run's nodeset
+# ------------------------------------------------------------------------------
+
+def test_operating_point_keeps_node_voltages():
+    nodes = loop.read_operating_point(CASES / "loop_op.txt")
+    assert nodes == {"b0": 1.26, "vctrl": 0.61787, "xpll.o1p": 1.4670583971, "xpll.xlf.zr": 0.617}
+
+
+@pytest.mark.parametrize("name", ["loop_op_garbled.txt", "loop_op_log.txt", "loop_op_branches.txt",
+                                  "loop_op_missing.txt"])
+def test_operating_point_refuses_bad_listing(name):
+    with pytest.raises(loop.LoopError):
+        loop.read_operating_point(CASES / name)
