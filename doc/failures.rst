@@ -666,3 +666,67 @@ currents set to their DC values, the model settles within 17% of the same
 settling run. Reading the gain from
 repeated cycles at each offset and up to 200 ps is the next step. The row
 model_settling stays missed (``model.py --loop`` at tt).
+
+11.11 Model settling against the settling run, fourth attempt
+-------------------------------------------------------------
+
+The pump charge of one cycle depends on the cycles before it. Held at the
+loop's vctrl (0.557 V at tt), the first cycle after a change of offset
+delivers about three quarters of the change in charge, the second about 93%
+and the third the full step. The small-offset run alternates the sign of the
+offset from cycle to cycle, so every cycle it reads is a first cycle, and its
+slope of 24.1 uA was 0.84 of the settled gain. With the pump and filter in
+place of the held node the settled charge agrees within 2%, so the shortfall
+is in the pump and not in the held node.
+
+A detector run of four cycles at each of 50, 100 and 200 ps of either sign
+gives a settled gain of 28.8 uA, 1.7% above the DC current of code 8, and the
+slope at the three offsets agrees within 2%. Against the settling run of the
+present netlists at tt, which settles in 312 ns and ends at +3.4 ps, the model
+with the settled gain settles in 352 ns (12.8%) with the overshoot 2.4% apart,
+where the gain of the small offsets gives 432 ns (38.4%). These figures come
+from the bench's loop comparison fed with a saved settling run at tt, not from
+a whole run of bench ``loop``, and slow and fast have not been run. The
+settled gain is not in the model bench yet, because it raises every band's
+loop gain by about a sixth, so the bandwidth rows and the pump table must be
+run again at the three corners with it. Note that the bandwidths of section 6
+of the datasheet read low by the same ratio (0.84 to 0.92 of the settled
+gain).
+
+12. Bias
+========
+
+12.1 Delta-V_BE bias on rsil, not yet in the loop
+-------------------------------------------------
+
+A bias with an HBT delta-V_BE core (eight instances a side, ratio 8) on an
+rsil resistor, whose temperature coefficient nearly cancels that of V_T, was
+built and run on the ring, cml, buffer and tspc benches at the three corners
+and both crossings. The ring took 25% more current than the other tails, the
+V-to-I degeneration went from 47 to 39.7 kohm to keep K_VCO/f, and the pump
+took three quarters of a separate branch on rppd and a quarter of the core to
+keep I_CP R K_VCO/f within 4.1% over the corners. The ring swing held 134 to
+239 mV, the divider current 1.03 to 1.77 mA, and range_low, range_high,
+band_overlap and duty_cycle held. The self-heating of its HBTs had to be
+turned off, because with it the divider deck's operating point failed at tt
+and fast. The pump current moved to 18.8, 19.3 and 18.9 uA at tt, slow and
+fast (from 18.5, 22.7 and 16.9 uA), and the pump, model and loop benches were
+not run with it, so it is not in the loop. The swing then depends on the ratio
+of rppd to rsil sheet resistance, which the corner files move together, so a
+lot with the two layers apart would spread the swing further than the corners
+show.
+
+13. Closed loop on the repaired pump
+====================================
+
+13.1 Transistor run's operating point at fast
+---------------------------------------------
+
+With the repaired pump the ten-cycle transistor run at fast stopped at its
+first time point. Dynamic gmin, true gmin and source stepping all failed, the
+HBT self-heating of ring stage 1 read NaN, and the transient's own operating
+point gave up with too small a time step. A plain ``op`` of the same netlist
+converged. The loop bench now runs that op first and sets every node to its
+solution with ``.nodeset`` before the transient, after which true gmin
+stepping completes (bench ``loop`` at fast).
+
