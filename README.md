@@ -1,6 +1,6 @@
 # Rotor-stack
 
-Rotor-stack is an integer-N charge-pump PLL on IHP SG13G2 that gives the PHY of a stacked-memory interface a full-rate clock of 2.5, 3.0, 3.5 or 4.0 GHz from a 125 MHz reference. The oscillator is a three-stage npn13G2 interpolating ring with sixteen bands of switched cap_cmim. A V-to-I converter splits a fixed tail current between each stage's signal pair and its cross-coupled pair, so the swing holds while the delay tunes and K_VCO stays proportional to the frequency in every band. Every analog block is a hand-written ngspice subcircuit on the kit's devices, one block a file under `netlist/`, joined by `netlist/pll.sp`.
+Rotor-stack is an integer-N charge-pump PLL on IHP SG13G2 that gives the PHY of a stacked-memory interface a full-rate clock of 2.5, 3.0, 3.5 or 4.0 GHz from a 125 MHz reference. The oscillator is a three-stage npn13G2 interpolating ring with sixteen bands of switched cap_cmim. A V-to-I converter splits a fixed tail current between each stage's signal pair and its cross-coupled pair, so the swing holds while the delay tunes and K_VCO stays proportional to the frequency in every band. Every analog block is a hand-written ngspice subcircuit on the kit's devices, one block a file under `netlist/`, joined by `netlist/pll.sp`. The control logic is synthesisable SystemVerilog under `rtl/`, and `rotor/model.py` is an edge-by-edge Python model of the loop whose parameters are measured on the transistor blocks at each corner.
 
 ```
 ref_in -> receiver -> PFD -> pump -> filter -> V-to-I -> ring [vcc] -> buffer [vcc] -> clk_p, clk_n
@@ -8,7 +8,7 @@ ref_in -> receiver -> PFD -> pump -> filter -> V-to-I -> ring [vcc] -> buffer [v
                        |                                   v  |
                      fb_clk <- TSPC /5..8 <- CML-to-CMOS <- CML /2 <- CML /2 [vcc]
                        |
-                       +-> TSPC /4 -> fb_div4 -> control logic (not built yet)
+                       +-> TSPC /4 -> fb_div4 -> control logic (rtl/rotor_ctrl.sv)
 bias (beta multiplier with start-up) feeds pump, V-to-I, CML tails, tap load and buffer.
 ```
 
@@ -43,15 +43,7 @@ In the two-run form at tt the loop locks on band 5 with vctrl at 0.557 V. The se
 
 ## 2. Set-up
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` here), Python 3.11 with numpy, pytest and matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off tool and the project does not ship it. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-
-The loop bench runs at the typical corner, in the two-run form, and prints lock and power with:
-
-```
-make loop CORNER=tt
-```
-
-`make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us instead, which took 45 CPU minutes at tt.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` here), Python 3.11 with numpy, pytest, matplotlib and cocotb 2.1, Icarus Verilog, Verilator and Yosys with `read_slang`, and the sign-off command `signoff`. `signoff` is the project's sign-off tool and the project does not ship it. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 The tests run with:
 
@@ -59,7 +51,7 @@ The tests run with:
 python3 -m pytest -q tests
 ```
 
-`make ring`, `make pump`, `make buffer`, `make cml` and `make tspc` run one block bench (`CORNER=slow` or `fast` for the other corners), `make tables` regenerates the sizing tables and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (45 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
@@ -67,9 +59,10 @@ python3 -m pytest -q tests
 |---|---|
 | `netlist/` | one subcircuit a block, `pll.sp` joining them |
 | `netlist/behavioural/` | behavioural ring and dividers for the two-run form of the loop bench, never in the product loop |
-| `bench/` | ngspice decks of the block benches, their post scripts, the loop bench and the table generator |
-| `rotor/` | measurement library used by every bench |
+| `bench/` | ngspice decks of the block benches and their post scripts, the model and loop benches, the logic bench, and the table and plot generators |
+| `rotor/` | measurement library, netlist reader, loop model and the loop constants |
+| `rtl/` | control logic, one module a file, and its lint notes |
 | `tables/` | gm/ID and npn13G2 sizing tables, generated by `bench/tables.py` |
 | `signoff/` | sign-off configuration, the locked limits and `pending`, the list of what is not met or not built |
 | `doc/` | design review, design failures, datasheet and plots |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurements and the model, the cocotb bench of the logic (`tests/logic/`), the planted faults (`tests/faults/`), and their inputs in `tests/cases/` |
