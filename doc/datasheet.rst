@@ -124,6 +124,33 @@ Its figures at the three corners are given in the next table (bench ``ring``).
      - 8, 0.531 V
      -
 
+The ring must keep running at the ends of vctrl, because the watchdog relies
+on fb_div4 while a stuck dn drains the filter to 0 V. The ring bench also runs
+the end bands and the band nearest each rate at vctrl of 0 V and vdd. The
+frequencies there are given in the next table (bench ``ring`` in the landing
+check's sign-off run, schematic). Every band runs at both ends at every
+corner, and the model's plant takes its band curves from 0 V to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (GHz)
+     - tt
+     - slow
+     - fast
+   * - band 0 at 0 V and at vdd
+     - 4.020, 6.335
+     - 3.521, 5.111
+     - 4.701, 7.967
+   * - band for 3.5 GHz at 0 V and at vdd
+     - 2.755, 4.647 (band 5)
+     - 3.015, 4.536 (band 2)
+     - 2.640, 4.907 (band 8)
+   * - band 15 at 0 V and at vdd
+     - 1.643, 2.860
+     - 1.466, 2.349
+     - 1.913, 3.616
+
 The tuning curves at tt are plotted in ``doc/plots/ring_tuning_tt.png``. The
 ring at the temperature limits and at the crossings is described in
 ``doc/ring_temperature.rst``. The swing there falls to 77 mV at slow process
