@@ -183,9 +183,12 @@ the test or run that covers it. A cover marked *not built* stands in
      - Every tail follows a beta-multiplier current in moderate inversion, so
        the ring swing runs from 77 mV (slow, -40 C) to 256 mV.
      - costs jitter and CML margin
-     - Tails from V_T ln K/R, with the product I_CP R K_VCO/f kept.
+     - Tails from a delta-V_BE reference on rsil, with the product
+       I_CP R K_VCO/f kept. Built and run on the block benches, not yet in
+       the loop (design notes, 12.1).
      - Benches ``ring``, ``cml`` and ``buffer`` print swing and current at
-       the three corners and both crossings.
+       the three corners and both crossings. The rows ring-swing-cold and
+       bias-spread stand in ``signoff/pending``.
    * - R18
      - K_VCO is 1.3 to 1.5 times the plan, so code 8 nears 5 MHz of
        bandwidth at fast.
@@ -205,7 +208,9 @@ the test or run that covers it. A cover marked *not built* stands in
        at that crossing.
      - false pending row
      - Each corner and crossing judges the divider at its own top band.
-     - Bench ``cml`` at the three corners and both crossings.
+     - Bench ``cml`` (``make cml``, outside CI because no row reads it)
+       drives the chain from the ring's bottom to its top band at its own
+       corner or crossing.
    * - R21
      - CI's CPU time does not fit a 2-core machine once the model is added.
      - blocks landing
@@ -241,9 +246,9 @@ the test or run that covers it. A cover marked *not built* stands in
        120 mV at today's current.
      - costs margin and power
      - Centre the swing near 175 mV at 27 C, or flatten it with a V_BE/R
-       share.
+       share. The delta-V_BE bias of R17 flattens it.
      - Benches ``ring``, ``cml`` and ``buffer`` print swing at every corner
-       and crossing, bench ``loop`` prints power at tt.
+       and crossing, bench ``loop`` prints power at tt. Pending with R17.
 
 2. Sound on review
 ==================
