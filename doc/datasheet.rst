@@ -160,8 +160,12 @@ and -40 C, which misses the 120 mV floor.
 =============================
 
 The divider chain bench drives the tap amplifier, both CML dividers, the
-converter and the TSPC divider by 5 at 1.5, 2.5, 4.0, 5.55 and 7.3 GHz
-(bench ``cml``).
+converter and the TSPC divider by 5. The chain must count at every frequency
+that any band reaches at the same corner or crossing, so the deck first runs
+its own ring at band 15 with vctrl at 0 V and at band 0 with vctrl at vdd, and
+then drives the chain at those two frequencies and at 2.5 and 4.0 GHz. The
+figures are given in the next table (``make cml CORNER=...``, schematic,
+nominal runs; the bench feeds no row, so CI does not run it).
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +174,14 @@ converter and the TSPC divider by 5 at 1.5, 2.5, 4.0, 5.55 and 7.3 GHz
      - tt
      - slow
      - fast
-   * - divides from 1.5 to 7.3 GHz
+     - slow, -40 C
+   * - driven from and to (GHz)
+     - 1.636 to 6.312
+     - 1.636 to 6.577
+     - 1.907 to 7.930
+     - 1.274 to 6.619
+   * - divides at both ends, 2.5 and 4.0 GHz
+     - yes
      - yes
      - yes
      - yes
@@ -178,22 +189,33 @@ converter and the TSPC divider by 5 at 1.5, 2.5, 4.0, 5.55 and 7.3 GHz
      - 349
      - 463
      - 258
+     - 640
    * - current, first and second divider (mA)
      - 1.42, 1.43
      - 1.59, 1.62
      - 1.38, 1.38
+     - 0.81, 0.81
    * - converter current (mA)
      - 0.34
      - 0.23
      - 0.53
+     - 0.11
    * - least HBT collector-base margin (V)
      - 0.116
      - 0.067
-     - 0.137
+     - 0.138
+     - 0.193
    * - largest lv MOS voltage (V)
      - 1.255
      - 1.196
      - 1.311
+     - 1.189
+
+At slow, and at slow and -40 C, the deck's own ring reaches 6.58 and 6.62 GHz
+at its top, above the 5.11 GHz of the ring bench at slow. The cause of the
+difference has not been found. The chain divides at those higher frequencies,
+so it covers the ring's whole reach at every corner and at the cold crossing,
+and the earlier miss at a fixed 7.3 GHz is no longer a pending row.
 
 The TSPC divider bench counts every modulus at 1.83 GHz and 0.35 GHz, and the
 divider by 4 at 370 and 50 MHz (bench ``tspc``).
