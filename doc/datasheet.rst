@@ -7,9 +7,10 @@ Rotor-stack datasheet
 =======================
 
 Every figure here is from the schematic with estimated wire loads, run with
-ngspice 45 on the IHP SG13G2 models through ``signoff sim`` at the named
-corner. No figure comes from the loop model or from an extracted layout,
-since neither exists yet.
+ngspice 45 on the IHP SG13G2 models through ``signoff`` at the named corner,
+or from the loop model fed with block parameters measured on the schematic at
+that corner, as each table says. No figure comes from an extracted layout,
+since the ring is not drawn yet.
 
 1. Top level
 ============
@@ -407,18 +408,26 @@ temp=125 --at vdd=1.14 --at vcc=1.425`` (nominal runs, no samples).
 
 The loop bench finds the band nearest 3.5 GHz at vctrl = vdd/2 with the
 transistor ring and its real tap loads, then the vctrl that gives 3.5 GHz in
-that band. The whole transistor loop needs about 28 ms a time point, and
-0.6 us at 50 points a ring cycle had not finished after 40 minutes at tt, so
-every corner runs the specification's two-run form. The settling run puts
-the transistor receiver, detector, pump, filter and bias around a behavioural
-ring and divider fitted to the transistor ring at that corner, and runs
-0.6 us after a 200 ps phase error. The transistor run is the whole loop on
-transistors for ten reference cycles, started at the searched band and vctrl
-with the same error. ``locked`` is 1 when the settling run holds every fb
-edge of its last 32 reference cycles within 50 ps with no slip, and the
-transistor run pairs every edge and corrects in the right direction. Power is
-taken over the last cycles of the transistor run. The figures at tt are
-given in the next table (bench ``loop`` in the landing check's sign-off run).
+that band. The whole transistor loop needs about 27 ms a time point, so every
+corner runs the specification's two-run form. The settling run puts the
+transistor receivers, detector, pump, filter and bias around a behavioural
+ring and divider fitted to the transistor ring at that corner. Both detector
+inputs pass identical receivers driven through 50 ohm with the same 200 ps
+edges, the detector is held until 2 ns, and the run lasts 1.2 us after a
+200 ps phase error. The transistor run is the whole loop on transistors. It
+starts from a plain operating point's node voltages with vctrl at its locked
+value, holds the detector with hold alone (preset low) over three fb edges,
+releases hold half an fb period before the next fb edge and places the
+reference 200 ps after it, then runs ten reference cycles. ``locked`` is 1
+when the settling run holds every fb edge of its last 32 reference cycles
+within 50 ps with no slip, and the transistor run starts with vctrl within
+2 mV of its locked value, pairs every edge and corrects in the right
+direction. Power is taken over the last cycles of the transistor run. The
+same bench then measures the blocks that the model's step needs at that
+corner and runs the model's 200 ps step from the same start. The settling
+time is to within 20 ps of the final error, and the peak is the overshoot
+beyond the final error. The figures are given in the next table (bench
+``loop`` in a clean-clone run of the landing check, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -442,88 +451,99 @@ given in the next table (bench ``loop`` in the landing check's sign-off run).
      - both
      - 1
      - 1
-     - 0
-   * - settling time to within 20 ps of the final error (ns)
-     - settling
-     - 91.6
-     - 181.8
-     - not settled
-   * - peak phase error (ps)
-     - settling
-     - 188.6
-     - 427.4
-     - 189.3
-   * - overshoot beyond the final error (ps)
-     - settling
-     - 18.7
-     - 403.4
-     -
+     - 1
    * - final phase error, fb minus ref (ps)
      - settling
-     - -5.8
-     - 24.0
-     - about -53
-   * - phase error after ten cycles, from about -198 ps (ps)
+     - +3.5
+     - +24.1
+     - -21.8
+   * - drift of the error over the last 32 cycles (ps)
+     - settling
+     - -1.9
+     - -2.2
+     - -0.5
+   * - receiver skew between the two inputs (ps)
+     - settling
+     - 0.25
+     - -0.10
+     - -0.02
+   * - settling time to within 20 ps of the final error (ns)
+     - settling
+     - 309
+     - 315
+     - 323
+   * - overshoot beyond the final error (ps)
+     - settling
+     - 28.4
+     - 32.3
+     - 29.7
+   * - vctrl at the first reference edge against locked (mV)
      - transistor
-     - -32.6
-     - -51.5
-     - +223.4
+     - +0.002
+     - +0.003
+     - -0.025
+   * - fb edges under hold before the release
+     - transistor
+     - 3
+     - 3
+     - 3
+   * - phase error after ten cycles, from about -199 ps (ps)
+     - transistor
+     - -29.2
+     - -60.3
+     - -36.5
    * - vctrl change over ten cycles (mV)
      - transistor
-     - -2.9
-     - -6.5
-     - +61.9
+     - -3.29
+     - -6.94
+     - -1.88
    * - power from vdd and vcc (mW)
      - transistor
-     - 12.88
-     - 13.64
-     - 13.49
+     - 12.86
+     - 13.62
+     - 13.46
+   * - model settling time (ns)
+     - model
+     - 432
+     - 408
+     - 384
+   * - model overshoot beyond its final error (ps)
+     - model
+     - 30.1
+     - 29.5
+     - 27.0
+   * - settling time, model against settling run (%)
+     - both
+     - **38.4**
+     - **27.5**
+     - 17.1
+   * - overshoot, model against settling run (%)
+     - both
+     - 5.8
+     - 8.8
+     - 9.0
    * - CPU time of the bench (minutes)
      - all
-     - 12.9
-     - 13.4
-     - 16.4
+     - 30.4
+     - 30.8
+     - 36.0
+
+The loop locks at every corner in the two-run form, so the rows lock_typical
+and lock_every_corner are met. The model agrees with the settling run on the
+peak within 9% at every corner, but its settling time is 38.4% and 27.5%
+longer at tt and slow, so the row model_settling stands in
+``signoff/pending``. The model's pump gain is read on single cycles of small
+offsets, which give 0.84 of the gain of settled cycles (design notes, 11.11).
+The fast corner's final error of -21.8 ps is the detector and pump's static
+error into the filter.
 
 The whole transistor loop was run once at tt for 0.6 us at 50 points a ring
-cycle outside CI (bench ``loop_full``, 45 CPU minutes). Its figures are given
-in the next table, beside the settling run of the two-run form at the same
-corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - whole transistor loop
-     - settling run
-   * - locked
-     - 1
-     - 1
-   * - largest error over the last 32 cycles (ps)
-     - 14.8
-     - 7.4
-   * - settling time to within 20 ps of the final error (ns)
-     - 93.3
-     - 91.6
-   * - overshoot beyond the final error (ps)
-     - 19.5
-     - 18.7
-   * - final phase error, fb minus ref (ps)
-     - +6.5
-     - -5.8
-   * - power (mW)
-     - 12.88
-     -
-
-The lock transient of the whole transistor loop at tt is plotted in
-``doc/plots/lock_transient_tt.png``.
-At tt the transistor run follows the settling run closely over its ten
-cycles. At slow the settling run swings to 427 ps before it settles, which
-the transistor run does not show over its ten cycles, and the cause is not
-known yet. At fast the settling run ends with fb 52.7 ps ahead of the
-reference, outside the 50 ps window, because of the pump's static phase
-error there, and the transistor run corrects the wrong way, so the row
-lock_every_corner stands in ``signoff/pending``. The whole transistor run,
-bench ``loop_full``, runs outside CI with ``make loop-full``.
+cycle outside CI, before the pump repair (bench ``loop_full``, 45 CPU
+minutes). It locked with every fb edge of its last 32 reference cycles within
+14.8 ps, settled to within 20 ps of its final error of +6.5 ps in 93.3 ns with
+19.5 ps of overshoot, and drew 12.88 mW. The lock transient is plotted in
+``doc/plots/lock_transient_tt.png``. It has not been run again with the
+repaired pump.
 
 6. Loop model
 =============
