@@ -14,32 +14,35 @@ bias (beta multiplier with start-up) feeds pump, V-to-I, CML tails, tap load and
 
 ## 1. Results
 
-Every figure below is from the schematic with estimated wire loads, taken from the landing check's `signoff run signoff/rotor.toml` (SIGNOFF OPEN, 7 of 22 rows met, every other row listed in `signoff/pending`). Nothing comes from the loop model or from an extracted layout yet, because neither is built. The loop bench runs the specification's two-run form at every corner, because the whole transistor loop did not finish 0.6 us within 40 minutes at tt. The settling run puts the transistor receiver, detector, pump, filter and bias around a behavioural ring and dividers fitted to the transistor ring at that corner. The transistor run is the whole loop on transistors for ten reference cycles, started at the searched band and vctrl with a 200 ps phase error.
+The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 17 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump, filter and bias around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 2.5 | 1.862 | 1.598 | 2.221 | bench ring |
 | range_high (GHz) | at least 4.0 | 5.608 | 4.565 | 7.006 | bench ring |
 | band_overlap (%) | at least 20 | 68.3 | 63.4 | 73.8 | bench ring |
-| reference_spur (dBc) | at most -32 | -49.1 | -50.6 | -48.5 | bench pump, nominal |
-| static_phase_error (ps), nominal | at most 100 | 19.8 | 57.9 | 38.3 | bench pump |
-| static_phase_error (ps), 20 samples | at most 100 | 10.3 to 100.7, **missed** | 25.0 to 156.4, **missed** | 12.2 to 137.3, **missed** | bench pump, mismatch |
+| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 2.91, 4.09 | 3.70, 4.18 | 3.04, 3.94 | bench model |
+| phase_margin (deg) | at least 55 | 60.6 | 59.6 | 60.6 | bench model |
+| jitter (ps rms) | at most 10 | **20.75** | **15.94** | **18.72** | bench model, estimate |
+| lock_time (us) | at most 8 | 6.39 | 6.38 | 6.30 | bench model |
+| reference_spur (dBc) | at most -32 | -56.6 | -58.4 | -55.9 | bench pump, nominal |
+| static_phase_error (ps), 20 samples | at most 100 | 14.5 to 45.0 | 17.9 to 70.2 | 13.6 to 56.6 | bench pump, mismatch |
 | duty_cycle (%), 20 samples | 45 to 55 | 49.2 to 51.1 | 49.3 to 50.9 | 49.2 to 51.0 | bench buffer, mismatch |
-| lock_typical | 1 | 1 | | | bench loop, two-run form (bench loop_full, whole transistor loop: 1) |
-| lock_every_corner | 1 | 1 | 1 | **0** | bench loop, two-run form |
-| power (mW) | at most 16 | 12.88 | | | bench loop, transistor run |
-| power_stretch (mW) | at most 10 | 12.88, missed | | | bench loop, transistor run |
-| bandwidth, phase margin, jitter, lock time | | not built | | | loop model |
-| model_settling, model_peak | within 20% | not built | | | loop model |
-| logic and flow rows | | not built | | | control logic |
+| lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
+| power (mW) | at most 16 | 12.86 | | | bench loop, transistor run |
+| power_stretch (mW) | at most 10 | 12.86, missed | | | bench loop, transistor run |
+| model_settling (%) | at most 20 | **38.4** | **27.5** | 17.1 | bench loop, model against settling run |
+| model_peak (%) | at most 20 | 5.8 | 8.8 | 9.0 | bench loop, model against settling run |
+| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 26, 0, 0 | | | bench logic, Icarus |
+| flow rows | | not built | | | OpenROAD flow |
 
-The whole transistor loop was also run once at tt for 0.6 us outside CI (bench `loop_full`, schematic, 45 CPU minutes). It locks from the 200 ps error with every fb edge of the last 32 reference cycles within 14.8 ps and no slip, settles to within 20 ps of its final error of +6.5 ps in 93.3 ns with 19.5 ps of overshoot, and draws 12.88 mW. The lock transient plot is from that run.
-
-In the two-run form at tt the loop locks on band 5 with vctrl at 0.557 V. The settling run settles to within 20 ps of its final error in 91.6 ns with 18.7 ps of overshoot, and the transistor run takes the 200 ps error to -32.6 ps in ten cycles with vctrl moving the right way. At slow the loop locks on band 2 and the transistor run draws 13.6 mW. At fast the settling run ends with fb 52.7 ps ahead of the reference, outside the 50 ps lock window, and the ten-cycle transistor run corrects the wrong way (vctrl rises 62 mV while fb leads), so the row lock_every_corner is missed there. The block figures, the crossings and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+The jitter row is missed because the V-to-I's output devices refer about 170 nV/rtHz to vctrl, and the model's settling time differs from the settling run's by more than 20% at tt and slow because the model reads the pump gain on single cycles of small offsets. Both stand in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 
-![Lock transient at tt](doc/plots/lock_transient_tt.png)
+![Model lock from power-up at tt](doc/plots/model_lock_tt.png)
+
+![Phase noise by source at tt, model](doc/plots/model_phase_noise_tt.png)
 
 ## 2. Set-up
 
