@@ -217,7 +217,8 @@ the test or run that covers it. A cover marked *not built* stands in
      - CI is held to 45 minutes on 8 cores and 180 CPU minutes. The pump's
        mismatch runs are shortened.
      - The landing check prints its CPU time, and each command bench prints
-       ``cpu_minutes``. The datasheet records both.
+       ``cpu_minutes``. A clean-clone run took 62.5 minutes and 262 CPU
+       minutes, over both budgets, and stands in ``signoff/pending``.
    * - R22
      - A detector hold tied to the preset pulls vctrl towards vdd/2 during the
        transistor run's lead-in, 12 mV at fast.
