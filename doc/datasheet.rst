@@ -860,3 +860,36 @@ CPU minutes).
 
 The fault ``tests/faults/logic_sync_binary.patch`` feeds the synchroniser with
 the binary count. The bench fails 26 checks with it applied.
+
+8. Verification time
+====================
+
+A clean-clone run of the landing check on 8 cores took 62.5 minutes and
+262 CPU minutes (260 user, 1.6 system), against the budget of 45 minutes and
+180 CPU minutes. The sign-off's spec check took 53 minutes and its two faults
+8.6 minutes. The CPU time of each command bench is given in the next table
+(same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - loop (minutes)
+     - 30.4
+     - 30.8
+     - 36.0
+   * - model (minutes)
+     - 7.3
+     - 7.7
+     - 7.6
+   * - logic (minutes)
+     - 1.3
+     -
+     -
+
+The pump bench with its 20 samples a corner took about 60 CPU minutes in
+separate runs on a loaded machine. The budget is missed and stands in
+``signoff/pending``.
