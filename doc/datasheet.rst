@@ -883,8 +883,8 @@ A clean-clone run of the landing check on 8 cores took 62.5 minutes and
      - 36.0
    * - model (minutes)
      - 7.3
-     - 7.7
-     - 7.6
+     - 8.2
+     - 8.3
    * - logic (minutes)
      - 1.3
      -
