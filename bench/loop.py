@@ -39,7 +39,7 @@ HOLD_EDGE     = 50e-12
 SEARCH_TOL    = 0.002               # relative frequency error of the vctrl search
 SHORT_CYCLES  = 10                  # transistor run of the two-run form
 LEAD_EDGES    = 3                   # fb edges under hold, two whole periods
-LEAD_LIMIT    = 60e-9               # the lead-in must end before this
+LEAD_LIMIT    = 60e-9               # the held start must end before this
 START_LIMIT   = 2e-3                # vctrl at the first reference edge
 
 # The whole transistor run takes about 45 CPU minutes at tt, over the 30 that
@@ -208,13 +208,13 @@ WAVES = ["ref_clk", "fb_clk", "vctrl", "i_vdd", "i_vcc", "probe_in", "probe_clk"
 
 
 def loop_deck(env, band, vctrl, cycles, tag):
-    """Whole transistor loop, held through the lead-in, then the reference placed on the next fb edge."""
+    """Whole transistor loop, held through the held start, then the reference placed on the next fb edge."""
     step = 1 / (F_TARGET * STEPS_CYCLE)
     period = 1 / F_REF
     vdd = env["vdd"]
     half = vdd / 2
 
-    # The run pauses on each rising fb edge of the lead-in. After the last one
+    # The run pauses on each rising fb edge of the held start. After the last one
     # the next fb edge is predicted from the last period, and the reference
     # and the release of hold are placed by alter before the run resumes.
     lead = [f"stop when v(fb_clk) < {half}", f"tran {step:.4g} {LEAD_LIMIT + (cycles + 1) * period:.6e} 0 {step:.4g}"]
@@ -240,7 +240,7 @@ def loop_deck(env, band, vctrl, cycles, tag):
     return f"""
 .include {BEHAVIOURAL / 'clock.sp'}
 {sources(vdd, band)}
-* start and release sit at 1 s until the lead-in places them
+* start and release sit at 1 s until the held start places them
 {hold_drive(vdd, 1.0)}
 vstart start 0 1
 xref start ref_in vdd 0 reference_behavioural freq={F_REF:.6e} tedge={REF_EDGE:.3e}
