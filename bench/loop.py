@@ -208,7 +208,7 @@ WAVES = ["ref_clk", "fb_clk", "vctrl", "i_vdd", "i_vcc", "probe_in", "probe_clk"
 
 
 def loop_deck(env, band, vctrl, cycles, tag):
-    """Whole transistor loop, held through the held start, then the reference placed on the next fb edge."""
+    """Whole transistor loop, held over its first fb edges, then the reference placed on the next fb edge."""
     step = 1 / (F_TARGET * STEPS_CYCLE)
     period = 1 / F_REF
     vdd = env["vdd"]
