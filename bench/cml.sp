@@ -48,7 +48,8 @@ Xbias  pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 * The ring and its three tap loads run alone first, at the top of band 0 and
 * the bottom of band 15, and the chain is then driven at the frequencies found.
 * The ring is disabled through the V-to-I during the chain runs. Its third tap
-* load takes ib_pump, which carries the same four units as ib_div1.
+* load takes ib_pump, which is within 16% of ib_div1 at every corner, and the
+* ring's reach agrees with the ring testbench within 0.2%.
 
 Ven    en     0  {ring_on * vdd}
 Vb0    b0     0  {vdd * (code - 2*floor(code/2))}
@@ -74,6 +75,11 @@ Cw3n   o3n    0  5f
 Cwts   tail_s 0  5f
 Cwtl   tail_l 0  5f
 Cwvc   vctrl  0  5f
+
+* Start-up kick as in the ring testbench. A ring left to grow from numerical
+* noise was still near its small-signal frequency, 24% fast at slow, when
+* it was measured.
+.ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
 
 * ------------------------------------------------------------------------------
 * Ring tap stand-in
@@ -105,7 +111,7 @@ Cwd2n  d2n    0  5f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Ring runs last 1.5 ns and 12 rough periods. Chain runs are 48 input periods
+* Ring runs last 2 ns and 12 rough periods. Chain runs are 48 input periods
 * at 50 steps a period, at the ring's bottom, 2.5 GHz, 4.0 GHz and the ring's
 * top. Every node that a checked device touches is written, so the post
 * script can take the headroom of each one.
@@ -128,7 +134,7 @@ while j < 2
   let code   = codes[j]
   let vt     = tunes[j]
   let t_max  = 1 / (70 * guess[j])
-  let t_stop = 1.5e-9 + 12 / guess[j]
+  let t_stop = 2e-9 + 12 / guess[j]
   alterparam ring_on = 1
   alterparam amp   = 0
   alterparam code  = $&code
@@ -138,8 +144,8 @@ while j < 2
   * A failed meas keeps an old value, so both times start invalid here.
   let t_first = -1
   let t_last  = -1
-  meas tran t_first when v(o1p)=v(o1n) rise=3 from=1.5n
-  meas tran t_last  when v(o1p)=v(o1n) rise=7 from=1.5n
+  meas tran t_first when v(o1p)=v(o1n) rise=3 from=2n
+  meas tran t_last  when v(o1p)=v(o1n) rise=7 from=2n
   if t_last > t_first
     if t_first > 0
       let reach[j] = 4 / (t_last - t_first)

@@ -33,8 +33,13 @@ Vpd   pd      0  0
 Xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
 * pump and second divider stand in as NMOS diodes
-Xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Vipump ib_pump pump_d 0
+Xnpump pump_d  pump_d  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* copy of the filter resistor, read for the loop gain product
+Vrf   rf    0     1
+Xrf   rf    0     0 rppd w=1u l=38.65u
 
 * vctrl is a filter node in the loop, so it is driven through 10 kohm
 Vtune tune  0     {vtune + top * (vdd - vtune)}
@@ -89,6 +94,14 @@ let f_mid = vector(16) * 0
 let ends  = vector(16) * 0
 let ends[0]  = 1
 let ends[15] = 1
+
+* Vectors made after the first analysis belong to its plot and are lost at
+* the next one, so the operating point comes after those above.
+op
+let i_pump   = i(vipump)
+let r_filter = -1 / i(vrf)
+echo "i_pump r_filter" > ring_bias.txt
+echo "$&i_pump $&r_filter" >> ring_bias.txt
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach vt 0.30 0.435 0.57 0.705 0.84

@@ -94,6 +94,22 @@ def check_picks(picks, mid_hz):
                                f"{int(np.argmin(errors))} is nearer")
 
 
+def read_bias(path):
+    # pump bias current (A) and filter resistor (ohm) at the corner
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = path.read_text().split("\n")
+    if len(lines) < 2 or lines[0].split() != ["i_pump", "r_filter"]:
+        raise MeasureError(f"{path}: no header")
+    try:
+        current, resistance = (float(value) for value in lines[1].split())
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable row {lines[1]!r}") from None
+    if not (np.isfinite(current) and np.isfinite(resistance)) or current <= 0 or resistance <= 0:
+        raise MeasureError(f"{path}: pump current and filter resistor must be positive")
+    return current, resistance
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -190,6 +206,17 @@ def main():
     _, lock_band, lock_vctrl = min(choices)
     print(f"band_3g5 = {lock_band}")
     print(f"vctrl_3g5_v = {lock_vctrl:.4f}")
+
+    # I_CP R K_VCO/f at 3.5 GHz, with the pump's bias standing for I_CP
+    try:
+        pump_a, filter_ohm = read_bias(folder / "ring_bias.txt")
+    except MeasureError as exc:
+        fail(str(exc))
+    kvco_3g5 = kvco[lock_band] / (TARGET_HZ / 1e9)
+    print(f"kvco_per_f_3g5 = {kvco_3g5:.4f}")
+    print(f"ib_pump_ua = {pump_a * 1e6:.3f}")
+    print(f"r_filter_kohm = {filter_ohm / 1e3:.4f}")
+    print(f"ib_r_kvco_per_f = {pump_a * filter_ohm * kvco_3g5:.5f}")
 
     for rate, code in sorted(picks.items()):
         label = f"{rate / 1e9:.1f}".replace(".", "g")

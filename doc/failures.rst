@@ -730,3 +730,104 @@ converged. The loop bench now runs that op first and sets every node to its
 solution with ``.nodeset`` before the transient, after which true gmin
 stepping completes (bench ``loop`` at fast).
 
+
+14. Bias over the corners and crossings
+=======================================
+
+14.1 Swing proportional to temperature does not fit the window
+--------------------------------------------------------------
+
+Within one corner the ring swing moves with vctrl by 1.22 to 1 at tt
+(143.5 to 177.4 mV) and by 1.47 to 1 at slow and -40 C (77.3 to 113.5 mV).
+A swing proportional to absolute temperature adds 1.71 to 1 from -40 to
+125 C, and the product exceeds the 2.17 to 1 between 120 and 260 mV, whatever
+the current at 27 C. This was worked from the first cut's ring bench figures,
+and no such bias was simulated. The tails now follow a current that is nearly
+flat in temperature and scales as 1/R.
+
+14.2 Slope factor in the weak-inversion beta multiplier
+------------------------------------------------------
+
+An NMOS beta multiplier in weak inversion, with its bulks on vss and an rsil
+resistor, put 1.26 to 1.45 times V_T ln 8 across the resistor, more at ff
+than at ss, so the tail current still spread 1.23 to 1 between fast and slow
+at -40 C after the resistor's own spread was taken out. A pair of npn13G2
+with an emitter ratio of 8 gives V_T ln 8 within 5% at every corner and
+crossing and replaced it (scratch DC runs of the bias alone).
+
+14.3 Start-up sensed on the wrong node
+-------------------------------------
+
+The first HBT core kept the NMOS start-up sense on nb, which switched the
+kicker off at the NMOS threshold, below the V_BE where the HBTs conduct. The
+core stayed off at four of the five corners and crossings. The kicker is now
+switched off by a PMOS copy of the core current (scratch start-up ramps).
+
+14.4 Slow start with large mirror units
+--------------------------------------
+
+With 16/2 PMOS units at 4.6 uA, the 27 units on pb put several picofarads on
+the gate line, and the core took about 1 us to settle at slow against the
+0.5 us start-up budget. 8/1 units settle within 300 ns at every corner and
+crossing (scratch start-up ramps).
+
+14.5 Loop gain product with the pump on the flat core
+----------------------------------------------------
+
+With ib_pump taken from the same flat core as the V-to-I, I_CP·R·K_VCO/f at
+3.5 GHz read 0.0849 at tt, 0.0769 at slow and 0.0988 at fast, 28% apart,
+because R·K_VCO/f alone already held within 2% and the pump current then
+followed the rsil sheet. The pump now takes three quarters of a branch on
+rppd, which rises with temperature, and one quarter of the core. ib_pump is
+then 18.8, 19.3 and 18.9 uA at tt, slow and fast, and the product reads
+0.0869, 0.0905 and 0.0892, within 4.1% (bench ``ring``).
+
+14.6 Bias mismatch from the HBT emitters
+---------------------------------------
+
+The kit draws a 10% emitter area error for every npn13G2 instance, so a core
+of one instance a side moves its current by about 6.6% sigma through the log
+of the area ratio. This was read from the kit's mismatch model, not from a
+failing sample. Each side of the core and the pump branch is now eight
+instances, about 2.3% sigma.
+
+14.7 Divider judged at a fixed rate
+----------------------------------
+
+The divider chain was driven to a fixed 7.3 GHz at every corner, so at slow
+and -40 C it read as failing where the ring never runs. The cml bench now
+runs the ring at band 15 with vctrl at 0 V and at band 0 with vctrl at vdd,
+and drives the chain at both frequencies. With the first cut's bias the
+chain divided from 1.267 to 5.325 GHz at slow and -40 C, the ring's whole
+reach there, and with the new bias from 1.380 to 5.686 GHz (bench ``cml`` at
+slow and -40 C).
+
+14.8 Ring measured while it started
+----------------------------------
+
+The first form of the cml bench let its ring start from numerical noise and
+timed it after 1.5 ns. At slow the ring was still near its small-signal
+frequency and read 6.30 GHz at the top of band 0, where the ring bench
+finds 5.07 GHz. The deck now kicks the ring with the ring bench's ``.ic``
+and times it after 2 ns, and the two benches agree within 0.2% at every
+corner and crossing (bench ``cml``).
+
+14.9 Operating point of the HBT core
+-----------------------------------
+
+In the cml bench, whose deck starts from gmin stepping, the operating point
+failed at fast and, once the ring was kicked with ``.ic``, at tt, with NaN
+on the thermal nodes of the bias HBTs. A ``.nodeset`` of the running state
+mended fast alone. The bias HBTs dissipate about 1 uW, so their self-heating
+is turned off (``selft=0``), and the operating point then solves at every
+corner and crossing (bench ``cml``, scratch operating points at tt and fast).
+
+14.10 Testbench control scripts
+------------------------------
+
+A deck parameter named ``ring`` clashed with the subcircuit of that name and
+stopped ngspice at parsing. Vectors made in a control block after the first
+analysis belong to that analysis and are lost at the next one, so the ring
+bench lost its band list when an operating point was added ahead of the
+sweep. Both decks now make their vectors before the first analysis
+(benches ``cml`` and ``ring`` at tt).

@@ -80,7 +80,7 @@ Xqrn    clk_p   rt      er      vss  npn13G2  Nx=1
 * Loads
 * ------------------------------------------------------------------------------
 
-* about 1.7 mA into 185 ohm gives 315 mV, 260 mV fast and 360 mV slow
+* about 1.4 mA into 185 ohm gives 320 mV, 285 mV slow and 355 mV fast
 Xrlp    vcc     clk_p   vss  rppd     w=8u    l=5.45u
 Xrln    vcc     clk_n   vss  rppd     w=8u    l=5.45u
 
@@ -108,8 +108,8 @@ Xsog    go      bypass  vss     vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p 
 Xsrp    ibias   bypass  gr      vss  sg13_lv_nmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.7u  ps=4.7u
 Xsrg    gr      byb     vss     vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.7u  ps=2.7u
 
-* Park the idle pair's bases low. At ff, 125 C and low supplies the bias
-* current is 1.5 times its typical value, and the idle pair's bases, left at
+* Park the idle pair's bases low. At ff, 125 C and low supplies the first
+* bias gave 1.7 times its typical current, and the idle pair's bases, left at
 * their bias, were forward biased to the output by up to 0.36 V. The clock
 * pair's bias node is pulled down in bypass. The reference is gated in vdd
 * logic ahead of its level shift, because rs rises to 1.43 V at the fast

@@ -59,7 +59,7 @@ Xqmlp   mn      mp      emh     vss  npn13G2  Nx=1
 Xqmln   mp      mn      emh     vss  npn13G2  Nx=1
 
 * 0.5 mA into 360 ohm gives 180 mV, which keeps the latch pair's forward V_bc
-* under 0.3 V with the 30% more current and rppd of the slow corner
+* under 0.3 V with the 21% more current of fast process at 125 C
 Xrmp    vcc     mp      vss  rppd     w=2u    l=2.4u
 Xrmn    vcc     mn      vss  rppd     w=2u    l=2.4u
 

@@ -19,7 +19,7 @@ Xnofs tail_s enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 Xnofl tail_l enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
-* Input mirrors, 20 uA onto vcc and onto vdd
+* Input mirrors, 23 uA onto vcc and onto vdd
 * ------------------------------------------------------------------------------
 
 * long for matching
@@ -31,15 +31,16 @@ Xnmd  pgate_vdd ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.
 * floats up to vcc with the currents off.
 Xncs  pgate_vcc vdd   cascode   vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* PMOS unit 2u/1u carries 4 uA, long for matching
+* PMOS unit 2u/1u carries 4.6 uA, long for matching
 Xpcc  pgate_vcc pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xpdd  pgate_vdd pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ------------------------------------------------------------------------------
 * Fixed shares and steering tails
 * ------------------------------------------------------------------------------
-* Total 80 uA. The signal side keeps 52 uA and the latch side 4 uA whatever
-* vctrl does, so the split stays within 0.65 to 0.95 and the ring oscillates.
+* Total 4 times the input, 92 uA at tt. The signal side keeps 13 twentieths
+* and the latch side one whatever vctrl does, so the split stays within 0.65
+* to 0.95 and the ring oscillates.
 * The fixed shares come from vdd because their drains fall to ground when
 * disabled, and vcc across them would exceed the lv MOS limit.
 
@@ -60,8 +61,9 @@ Xptb  source_b  pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=3  ad=0.68p 
 Xpa   tail_l vctrl    source_a source_a sg13_lv_pmos w=7u l=0.26u ng=1 ad=2.38p as=2.38p pd=14.7u ps=14.7u
 Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 ad=2.38p as=2.38p pd=14.7u ps=14.7u
 
-* 47 kohm sets about 17 uS, moving 2.3% of the total per 100 mV
-Xrdeg source_a source_b vss rppd w=0.5u l=90u
+* 39.7 kohm keeps K_VCO/f within 1% of the first cut at tt, where 47 kohm
+* served its 20 uA input
+Xrdeg source_a source_b vss rppd w=0.5u l=76u
 
 * ------------------------------------------------------------------------------
 * Reference, 0.475 vdd

@@ -783,6 +783,19 @@ def test_ring_check_picks_allows_a_tie():
     ring.check_picks({2.5e9: 12, 3.0e9: 9, 3.5e9: 7, 4.0e9: 5}, mid)
 
 
+def test_ring_read_bias():
+    current, resistance = ring.read_bias(CASES / "post_ring_bias.txt")
+    assert current == pytest.approx(18e-6)
+    assert resistance == pytest.approx(10e3)
+
+
+@pytest.mark.parametrize("name", ["post_ring_bias_nan.txt", "post_ring_bias_short.txt",
+                                  "post_ring_ends.txt", "post_ring_bias_missing.txt"])
+def test_ring_read_bias_bad_file_raises(name):
+    with pytest.raises(MeasureError):
+        ring.read_bias(CASES / name)
+
+
 # ------------------------------------------------------------------------------
 # cml_post rates from the ring runs
 # ------------------------------------------------------------------------------

@@ -71,6 +71,10 @@ runs at vctrl of 0 V and vdd, one band for each rate. The copies with `_short`,
 `_garbled` and `_headless` lack a rate, hold a fractional band and lack the
 header line, and must be rejected.
 
+`post_ring_bias.txt` holds the pump bias current and the filter resistor that
+the ring testbench reads at its operating point. The copies with `_nan` and
+`_short` must be rejected.
+
 ## 7. Divider chain rates
 
 `post_cml_rates.txt` lists the four input rates of the divider chain, the
