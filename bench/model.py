@@ -34,6 +34,8 @@ WINDOW_SWEEP      = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
 WINDOW_PERIOD     = 4e-9       # window run, high time still over the window
 DETECTOR_FIRST    = 4e-9
 SMALL_OFFSETS     = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40]) * 1e-12
+GAIN_OFFSETS      = np.array([50, -50, 100, -100, 200, -200]) * 1e-12
+GAIN_REPEATS      = 4          # cycles at each gain offset, the last one read
 DIVIDER_N         = 20         # shortest fb period
 DIVIDER_START     = 1.5e-9
 ISF_KICKS         = 20
@@ -376,6 +378,16 @@ def detector(env, vout=None):
         result["down_width_s"].append(pulse_width(times, wave["dn"][inside], half))
         result["charge_c"].append(float(np.trapezoid(wave["i"][inside], times)))
 
+    # The charge of one cycle depends on the cycles before it, and after a
+    # change of sign it is up to a quarter short. The gain is therefore read
+    # on the last of several cycles at the same offset, as a step holds its sign.
+    offsets = np.repeat(GAIN_OFFSETS, GAIN_REPEATS)
+    body, ref_edges, stop = detector_deck(env, offsets, period, pump=True, vout=vout)
+    body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata gain.txt v(ref_clk) v(fb_clk) i(vout)")
+    simulate(env, "gain", body, "Pump charge of repeated cycles at large offsets")
+    wave = measure.read_wrdata(env["folder"] / "gain.txt", ["ref", "fb", "i"])
+    result["gain"] = settled_charge(wave["t"], wave["ref"], wave["fb"], wave["i"], half, period, GAIN_REPEATS)
+
     # phase window on a faster clock, detector alone
     offsets = np.concatenate([WINDOW_SWEEP, -WINDOW_SWEEP])
     period = WINDOW_PERIOD
@@ -392,6 +404,24 @@ def detector(env, vout=None):
     result["window_s"] = window_edges(fb_clk - ref_clk, inside)
     result["receiver_slew_v_per_s"] = receiver_slew(t, wave["ref"], half)
     return result
+
+
+def settled_charge(t, ref, fb, current, level, period, repeats):
+    """Offset and pump charge of the last cycle in each group of repeats."""
+    ref_clk = measure.crossings(t, ref, level, "rise")
+    fb_clk = measure.crossings(t, fb, level, "rise")
+    if ref_clk.size != fb_clk.size or ref_clk.size == 0 or ref_clk.size % repeats:
+        raise BenchError(f"gain: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, "
+                         f"expected equal counts in groups of {repeats}")
+    offsets, charges = [], []
+    for last in range(repeats - 1, ref_clk.size, repeats):
+        edge = ref_clk[last]
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"gain: no samples around the reference edge at {edge * 1e9:.3f} ns")
+        offsets.append(float(fb_clk[last] - edge))
+        charges.append(float(np.trapezoid(current[inside], t[inside])))
+    return {"offset_s": offsets, "charge_c": charges, "repeats": repeats}
 
 
 def receiver_slew(t, values, level):
@@ -778,6 +808,7 @@ def block_figures(params):
         "pump_code8_up_ua": up * 1e6,
         "pump_code8_down_ua": down * 1e6,
         "pump_pulse_to_dc": params.pump_scale,
+        "pump_gain_ua": params.pump_gain * 1e6,
         "static_phase_error_ps": params.static_error * 1e12,
         "reset_pulse_ps": params.reset_pulse * 1e12,
         "dead_zone_ps": params.dead_zone * 1e12,

@@ -94,6 +94,25 @@ def charge_line(detector, smallest=CHARGE_FIT_FROM):
     return float(intercept), float(slope)
 
 
+def pump_gain(detector):
+    """Slope (A) of the settled charge against the fb offset over the gain offsets."""
+    gain = detector["gain"]
+    if not isinstance(gain, dict) or "offset_s" not in gain or "charge_c" not in gain:
+        raise ParameterError("detector: gain needs offset_s and charge_c")
+    offset = np.asarray(gain["offset_s"], dtype=float)
+    charge = np.asarray(gain["charge_c"], dtype=float)
+    if offset.shape != charge.shape or offset.ndim != 1:
+        raise ParameterError(f"detector: gain has {offset.size} offsets and {charge.size} charges")
+    if not (np.all(np.isfinite(offset)) and np.all(np.isfinite(charge))):
+        raise ParameterError("detector: gain holds a value that is not finite")
+    if np.count_nonzero(offset > 0) < 1 or np.count_nonzero(offset < 0) < 1:
+        raise ParameterError("detector: gain needs offsets of both signs")
+    slope = float(np.polyfit(offset, charge, 1)[0])
+    if slope <= 0:
+        raise ParameterError(f"detector: settled charge falls as fb lags ({slope:.3g} A)")
+    return slope
+
+
 def dead_zone(detector, smallest=CHARGE_FIT_FROM):
     """Largest small offset whose charge step from zero offset is under half what the slope gives."""
     _, slope = charge_line(detector, smallest)
@@ -164,14 +183,17 @@ class Parameters:
         self.dead_zone = dead_zone(detector)
 
         # The pulse currents differ from the DC ones, so the DC curves are
-        # scaled to the measured charge gain at code 8 and vdd/2, and the
-        # detector gets the skew that leaves the measured static phase error.
+        # scaled to the measured charge gain at code 8 and the detector's vout,
+        # and the detector gets the skew that leaves the measured static phase
+        # error. Files without repeated cycles take the gain from the small
+        # offsets, which reads about a fifth low.
         intercept, slope = charge_line(detector)
-        up, down = self._dc_current(8, _scalar(detector, "vout_v", p, "detector."))
-        self.pump_scale = slope / ((up + down) / 2)
-        own = (up - down) * self.pump_scale * self.reset_pulse
         self.static_error = -intercept / slope
-        self.skew = -(intercept - own) / slope
+        self.pump_gain = pump_gain(detector) if "gain" in detector else slope
+        up, down = self._dc_current(8, _scalar(detector, "vout_v", p, "detector."))
+        self.pump_scale = self.pump_gain / ((up + down) / 2)
+        own = (up - down) * self.pump_scale * self.reset_pulse
+        self.skew = self.static_error + own / self.pump_gain
         window = _require(detector, "window_s", p, "detector.")
         self.window_lag = _scalar(window, "lag", p, "detector.window_s.")
         self.window_lead = _scalar(window, "lead", p, "detector.window_s.")

@@ -254,6 +254,74 @@ def test_charge_line_gives_gain_and_static_error():
         model.charge_line(flipped)
 
 
+def test_pump_gain_reads_the_settled_charge():
+    detector = {"gain": {"offset_s": [50e-12, -50e-12, 200e-12, -200e-12],
+                         "charge_c": [1.6e-15, -1.4e-15, 6.1e-15, -5.9e-15]}}
+    assert model.pump_gain(detector) == pytest.approx(30e-6)
+    flipped = {"gain": {"offset_s": [-50e-12, 50e-12, -200e-12, 200e-12],
+                        "charge_c": detector["gain"]["charge_c"]}}
+    with pytest.raises(model.ParameterError, match="falls"):
+        model.pump_gain(flipped)
+
+
+@pytest.mark.parametrize("gain", [
+    {"offset_s": [50e-12, 200e-12], "charge_c": [1.5e-15, 6e-15]},
+    {"offset_s": [50e-12, -50e-12], "charge_c": [1.5e-15]},
+    {"offset_s": [50e-12, -50e-12], "charge_c": [1.5e-15, float("nan")]},
+    {"offset_s": [50e-12, -50e-12]},
+])
+def test_pump_gain_refuses_a_garbled_section(gain):
+    data = synthetic()
+    data["detector"]["gain"] = gain
+    with pytest.raises(model.ParameterError):
+        model.Parameters(data, "garbled")
+
+
+def test_pump_gain_scales_the_pump_and_keeps_the_static_error():
+    data = synthetic()
+    offsets = data["detector"]["offset_s"]
+    data["detector"]["charge_c"] = [-6e-16 + 24e-6 * o for o in offsets]
+    small = model.Parameters(data, "small")
+    data["detector"]["gain"] = {"offset_s": [50e-12, -50e-12, 200e-12, -200e-12],
+                                "charge_c": [-6e-16 + 30e-6 * o for o in (50e-12, -50e-12, 200e-12, -200e-12)]}
+    settled = model.Parameters(data, "settled")
+    assert small.pump_gain == pytest.approx(24e-6)
+    assert settled.pump_gain == pytest.approx(30e-6)
+    assert settled.pump_scale == pytest.approx(small.pump_scale * 1.25)
+    assert settled.static_error == pytest.approx(small.static_error)
+
+
+def _group_waves(offsets, repeats, charges):
+    """Clocks and a pump current of one rectangle a cycle, charge set by cycle."""
+    period, vdd = 8e-9, 1.2
+    t = np.arange(0, (len(offsets) * repeats + 1) * period, 5e-12)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for index in range(len(offsets) * repeats):
+        edge = (index + 0.5) * period
+        ref[(t >= edge) & (t < edge + period / 2)] = vdd
+        fb[(t >= edge + offsets[index // repeats]) & (t < edge + offsets[index // repeats] + period / 2)] = vdd
+        current[(t >= edge) & (t < edge + 100e-12)] = charges[index] / 100e-12
+    return t, ref, fb, current, vdd / 2, period
+
+
+def test_settled_charge_takes_the_last_cycle_of_each_group():
+    offsets = [100e-12, -100e-12]
+    charges = [1e-15, 2e-15, 3e-15, -1e-15, -2e-15, -3.5e-15]
+    gain = bench.settled_charge(*_group_waves(offsets, 3, charges), 3)
+    assert gain["offset_s"] == pytest.approx(offsets, abs=6e-12)
+    assert gain["charge_c"] == pytest.approx([3e-15, -3.5e-15], rel=0.03)
+
+
+def test_settled_charge_refuses_a_short_group():
+    offsets = [100e-12, -100e-12]
+    t, ref, fb, current, level, period = _group_waves(offsets, 3, [1e-15] * 6)
+    cut = t < 5.2 * period
+    with pytest.raises(bench.BenchError):
+        bench.settled_charge(t[cut], ref[cut], fb[cut], current[cut], level, period, 3)
+
+
 @pytest.mark.parametrize("intercept", [-6e-16, 6e-16])
 def test_static_error_lands_in_the_plant_with_either_sign(intercept):
     data = synthetic()
