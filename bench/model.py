@@ -378,9 +378,9 @@ def detector(env, vout=None):
         result["down_width_s"].append(pulse_width(times, wave["dn"][inside], half))
         result["charge_c"].append(float(np.trapezoid(wave["i"][inside], times)))
 
-    # The charge of one cycle depends on the cycles before it, and after a
-    # change of sign it is up to a quarter short. The gain is therefore read
-    # on the last of several cycles at the same offset, as a step holds its sign.
+    # The first cycle after a change of offset delivers only about three
+    # quarters of the step in charge, so the gain is read on the last of
+    # several cycles at each offset, as a step holds its sign for many cycles.
     offsets = np.repeat(GAIN_OFFSETS, GAIN_REPEATS)
     body, ref_edges, stop = detector_deck(env, offsets, period, pump=True, vout=vout)
     body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata gain.txt v(ref_clk) v(fb_clk) i(vout)")

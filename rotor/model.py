@@ -186,7 +186,7 @@ class Parameters:
         # scaled to the measured charge gain at code 8 and the detector's vout,
         # and the detector gets the skew that leaves the measured static phase
         # error. Files without repeated cycles take the gain from the small
-        # offsets, which reads about a fifth low.
+        # offsets, which reads about a sixth low because their signs alternate.
         intercept, slope = charge_line(detector)
         self.static_error = -intercept / slope
         self.pump_gain = pump_gain(detector) if "gain" in detector else slope
