@@ -666,3 +666,40 @@ currents set to their DC values, the model settles within 17% of the same
 settling run. Reading the gain from
 repeated cycles at each offset and up to 200 ps is the next step. The row
 model_settling stays missed (``model.py --loop`` at tt).
+
+11.11 Model settling against the settling run, fourth attempt
+-------------------------------------------------------------
+
+The pump charge of one cycle depends on the cycles before it. Held at the
+loop's vctrl (0.557 V at tt), the first cycle after a change of offset
+delivers about three quarters of the change in charge, the second about 93%
+and the third the full step. The small-offset run alternates the sign of the
+offset from cycle to cycle, so every cycle it reads is a first cycle, and its
+slope of 24.1 uA was 0.84 of the settled gain. With the pump and filter in
+place of the held node the settled charge agrees within 2%, so the shortfall
+is in the pump and not in the held node.
+
+The detector measurement now adds a run of four cycles at each of 50, 100 and
+200 ps of either sign, and the model takes its pump gain from the line through
+the last cycle of each group. The static phase error and the dead zone are
+still read on the small offsets. The settled gain is 28.8 uA, 1.7% above the
+DC current of code 8 at that vctrl, and the slope at 50, 100 and 200 ps
+agrees within 2%.
+
+The settling run of the current netlists ends at +3.4 ps, where the run of
+note 11.10 ended at -7.2 ps. The model is compared with it in the table below.
+
+=====================  ===========  ============  ===========
+Figure                 Model        Settling run  Apart
+=====================  ===========  ============  ===========
+Settling time          352 ns       312 ns        12.8%
+Overshoot              27.8 ps      28.5 ps       2.4%
+Final error            -1.6 ps      +3.4 ps
+=====================  ===========  ============  ===========
+
+With the gain of the small offsets the same run compares at 432 ns (38.4%).
+The model now leads the settling run over the first six edges (-140 ps
+against -150 ps at the fourth), because its charge has no memory, and then
+falls behind near the peak, which the settling run reaches four edges
+earlier. The row model_settling is met at tt (``model.py --loop`` at tt).
+Slow and fast have not been run.
