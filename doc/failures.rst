@@ -697,9 +697,16 @@ Overshoot              27.8 ps      28.5 ps       2.4%
 Final error            -1.6 ps      +3.4 ps
 =====================  ===========  ============  ===========
 
-With the gain of the small offsets the same run compares at 432 ns (38.4%).
+With the gain of the small offsets the same run compares at 432 ns (38.4%),
+which is what bench ``loop`` printed at tt (33.1 CPU minutes), because that
+run had loaded the bench before the gain run was added. The figures in the
+table come from the bench's loop comparison with the gain run, at the same
+corner, fed with that bench's saved settling run in place of the two loop
+runs. Its block measurements took 4.5 CPU minutes, of which the gain run is
+about 2.
 The model now leads the settling run over the first six edges (-140 ps
 against -150 ps at the fourth), because its charge has no memory, and then
-falls behind near the peak, which the settling run reaches four edges
-earlier. The row model_settling is met at tt (``model.py --loop`` at tt).
-Slow and fast have not been run.
+falls behind near the peak, which the settling run reaches three to four
+edges earlier. A model of the charge memory would delay the model's start
+further, so it does not explain the later peak. The row model_settling is met
+at tt by this comparison. Slow and fast have not been run.
