@@ -26,7 +26,7 @@ BAND_SETTLE_CYCLES = 2            # after each band change, before a count start
 # End bands: band 0 is the fastest. A kept end band whose fine count lies
 # past these is beyond what vctrl reaches from the preset (about 9%).
 END_SLOW_COUNT  = 140             # band 0 kept and still this slow
-END_FAST_COUNT  = 116             # band 15 kept and still this fast
+END_FAST_COUNT  = 112             # band 15 kept and still this fast
 
 # ------------------------------------------------------------------------------
 # Lock detection
@@ -47,4 +47,4 @@ WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
 # and 57 degrees, because the loop's high-pass on the V-to-I noise sets most
 # of the jitter.
 
-PUMP_TABLE = [10, 8, 9, 7, 9, 7, 9, 8, 7, 8, 8, 9, 8, 8, 8, 9]
+PUMP_TABLE = [9, 8, 8, 8, 8, 7, 8, 8, 7, 8, 8, 8, 8, 8, 8, 9]

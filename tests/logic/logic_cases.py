@@ -169,8 +169,10 @@ async def unreachable_slow(dut):
 
 @cocotb.test()
 async def unreachable_fast(dut):
-    # band 15 still 15% fast at 2.5 GHz
-    await unreachable(dut, "unreachable_fast", 0, constants.BANDS - 1, 1.15)
+    # Band 15 two counts too fast at 2.5 GHz. At fast it reaches 16% below
+    # the preset, so a fixed 15% would lock, as it should.
+    margin = constants.FINE_TARGET / (constants.END_FAST_COUNT - 2)
+    await unreachable(dut, "unreachable_fast", 0, constants.BANDS - 1, margin)
 
 
 # ------------------------------------------------------------------------------
