@@ -4,7 +4,7 @@
 
 =========================
 Rotor-stack design notes
-=========================
+========================
 
 Each failure below was met in a simulation of this project. The cause and the
 fix are given in a sentence or two, and the bench that showed it is named.
@@ -355,7 +355,7 @@ pair has. It now allows two (logic bench, case ``power_up_slow_rate0``).
 =======================================
 
 9.1 Pulse-current spread is not set by the sources
----------------------------------------------------
+--------------------------------------------------
 
 The kit draws threshold mismatch of 3.9 mV (NMOS) and 2.2 mV (PMOS) over the
 square root of m·W·L in um², so the code-8 sources (96 and 192 um²) give a DC
@@ -746,7 +746,7 @@ and no such bias was simulated. The tails now follow a current that is nearly
 flat in temperature and scales as 1/R.
 
 14.2 Slope factor in the weak-inversion beta multiplier
-------------------------------------------------------
+-------------------------------------------------------
 
 An NMOS beta multiplier in weak inversion, with its bulks on vss and an rsil
 resistor, put 1.26 to 1.45 times V_T ln 8 across the resistor, more at ff
@@ -756,7 +756,7 @@ with an emitter ratio of 8 gives V_T ln 8 within 5% at every corner and
 crossing and replaced it (scratch DC runs of the bias alone).
 
 14.3 Start-up sensed on the wrong node
--------------------------------------
+--------------------------------------
 
 The first HBT core kept the NMOS start-up sense on nb, which switched the
 kicker off at the NMOS threshold, below the V_BE where the HBTs conduct. The
@@ -764,7 +764,7 @@ core stayed off at four of the five corners and crossings. The kicker is now
 switched off by a PMOS copy of the core current (scratch start-up ramps).
 
 14.4 Slow start with large mirror units
---------------------------------------
+---------------------------------------
 
 With 16/2 PMOS units at 4.6 uA, the 27 units on pb put several picofarads on
 the gate line, and the core took about 1 us to settle at slow against the
@@ -772,7 +772,7 @@ the gate line, and the core took about 1 us to settle at slow against the
 crossing (scratch start-up ramps).
 
 14.5 Loop gain product with the pump on the flat core
-----------------------------------------------------
+-----------------------------------------------------
 
 With ib_pump taken from the same flat core as the V-to-I, I_CP·R·K_VCO/f at
 3.5 GHz read 0.0849 at tt, 0.0769 at slow and 0.0988 at fast, 28% apart,
@@ -783,7 +783,7 @@ then 18.8, 19.3 and 18.9 uA at tt, slow and fast, and the product reads
 0.0869, 0.0905 and 0.0892, within 4.1% (bench ``ring``).
 
 14.6 Bias mismatch from the HBT emitters
----------------------------------------
+----------------------------------------
 
 The kit draws a 10% emitter area error for every npn13G2 instance, so a core
 of one instance a side moves its current by about 6.6% sigma through the log
@@ -792,7 +792,7 @@ failing sample. Each side of the core and the pump branch is now eight
 instances, about 2.3% sigma.
 
 14.7 Divider judged at a fixed rate
-----------------------------------
+-----------------------------------
 
 The divider chain was driven to a fixed 7.3 GHz at every corner, so at slow
 and -40 C it read as failing where the ring never runs. The cml bench now
@@ -803,7 +803,7 @@ reach there, and with the new bias from 1.380 to 5.686 GHz (bench ``cml`` at
 slow and -40 C).
 
 14.8 Ring measured while it started
-----------------------------------
+-----------------------------------
 
 The first form of the cml bench let its ring start from numerical noise and
 timed it after 1.5 ns. At slow the ring was still near its small-signal
@@ -813,7 +813,7 @@ and times it after 2 ns, and the two benches agree within 0.2% at every
 corner and crossing (bench ``cml``).
 
 14.9 Operating point of the HBT core
------------------------------------
+------------------------------------
 
 In the cml bench, whose deck starts from gmin stepping, the operating point
 failed at fast and, once the ring was kicked with ``.ic``, at tt, with NaN
@@ -823,7 +823,7 @@ is turned off (``selft=0``), and the operating point then solves at every
 corner and crossing (bench ``cml``, scratch operating points at tt and fast).
 
 14.10 Testbench control scripts
-------------------------------
+-------------------------------
 
 A deck parameter named ``ring`` clashed with the subcircuit of that name and
 stopped ngspice at parsing. Vectors made in a control block after the first
