@@ -4,7 +4,7 @@
 
 =========================
 Rotor-stack design notes
-========================
+=========================
 
 Each failure below was met in a simulation of this project. The cause and the
 fix are given in a sentence or two, and the bench that showed it is named.
