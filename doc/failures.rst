@@ -831,3 +831,21 @@ analysis belong to that analysis and are lost at the next one, so the ring
 bench lost its band list when an operating point was added ahead of the
 sweep. Both decks now make their vectors before the first analysis
 (benches ``cml`` and ``ring`` at tt).
+
+14.11 Band 15 too fast for the search at fast
+---------------------------------------------
+
+With the new bias the model bench at fast ended the 2.5 GHz search in
+cal_fail. Band 15 ran at 2.80 GHz at the preset, a fine count of 114, and the
+end rule kept band 15 only down to 116. The band reaches 2.36 GHz at 0.30 V
+there, 16% below the preset, so the rate was within its reach. The end count
+of band 15 is now 112, 12.5% above the target, which the fast corner's reach
+covers with vctrl at about 0.36 V or higher. Where a corner reaches less (10%
+at slow), a band kept beyond its reach fails on the 500-cycle lock timeout
+instead (bench ``model`` at fast, and ``make pump-table`` on the three
+corners' plant cases).
+
+The logic bench's case ``unreachable_fast`` set band 15 15% fast at 2.5 GHz
+on the tt parameters. The plant then reached the rate and locked, which is
+right for a band that reaches 16%, and the case failed on its cal_fail check.
+The case now sets band 15 two counts beyond the end rule (bench ``logic``).
