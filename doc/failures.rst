@@ -838,14 +838,15 @@ sweep. Both decks now make their vectors before the first analysis
 With the new bias the model bench at fast ended the 2.5 GHz search in
 cal_fail. Band 15 ran at 2.80 GHz at the preset, a fine count of 114, and the
 end rule kept band 15 only down to 116. The band reaches 2.36 GHz at 0.30 V
-there, 16% below the preset, so the rate was within its reach. The end count
-of band 15 is now 112, 12.5% above the target, which the fast corner's reach
-covers with vctrl at about 0.36 V or higher. Where a corner reaches less (10%
-at slow), a band kept beyond its reach fails on the 500-cycle lock timeout
-instead (bench ``model`` at fast, and ``make pump-table`` on the three
-corners' plant cases).
+there, 15.4% below the preset, so the rate was within its reach. The end
+count of band 15 is now 112, 12.5% above the target, which the fast corner
+covers with vctrl at about 0.36 V. Band 15 reaches 13.4% at tt and 11.3% at
+slow by 0.30 V, so there a band kept near the rule locks with vctrl a little
+below 0.30 V, and one kept beyond its whole reach fails on the 500-cycle lock
+timeout (bench ``model`` at the three corners, and ``make pump-table`` on
+their plant cases).
 
 The logic bench's case ``unreachable_fast`` set band 15 15% fast at 2.5 GHz
-on the tt parameters. The plant then reached the rate and locked, which is
-right for a band that reaches 16%, and the case failed on its cal_fail check.
-The case now sets band 15 two counts beyond the end rule (bench ``logic``).
+on the tt parameters. Its count then passed the new rule, the plant locked
+with vctrl below 0.30 V, and the case failed on its cal_fail check. The case
+now sets band 15 two counts beyond the end rule (bench ``logic``).
