@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/rotor.toml
 CORNER  ?= tt
-WORST   ?= tt
+WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 

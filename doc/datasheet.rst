@@ -575,29 +575,29 @@ schematic blocks).
      - fast
      - Limit
    * - closed-loop bandwidth, least and greatest (MHz)
-     - 2.91, 4.09
-     - 3.70, 4.18
-     - 3.04, 3.94
+     - 3.44, 4.44
+     - 4.06, 4.44
+     - 3.60, 4.25
      - 2 to 5
    * - least phase margin (deg)
-     - 60.6
-     - 59.6
-     - 60.6
+     - 60.2
+     - 58.9
+     - 60.8
      - at least 55
    * - lock time from power-up, worst rate (us)
+     - 6.29
      - 6.39
-     - 6.38
-     - 6.30
+     - 6.32
      - at most 8
    * - band kept at 2.5, 3.0, 3.5, 4.0 GHz
-     - 11, 8, 5, 3
+     - 12, 8, 6, 4
      - 7, 4, 2, 0
-     - 15, 12, 8, 7
+     - 15, 13, 10, 8
      -
-   * - pump current at code 8 (uA)
-     - 24.9
-     - 31.0
-     - 22.7
+   * - pump gain at code 8, settled cycles (uA)
+     - 28.8
+     - 28.8
+     - 29.5
      -
    * - reset pulse (ps)
      - 553
@@ -605,19 +605,19 @@ schematic blocks).
      - 401
      -
    * - divider delay (ps)
-     - 694
-     - 952
-     - 508
+     - 693
+     - 978
+     - 496
      -
    * - V-to-I pole (MHz)
-     - 128
-     - 109
-     - 146
+     - 140
+     - 101
+     - 180
      -
    * - CPU time of the bench (minutes)
-     - 7.2
-     - 7.7
-     - 7.6
+     - 10.9
+     - 11.5
+     - 12.6
      -
 
 The pump table holds one code a band and is the same at every corner. It is
@@ -647,18 +647,18 @@ table.
      - 14
      - 15
    * - Code
-     - 10
+     - 9
      - 8
-     - 9
-     - 7
-     - 9
-     - 7
-     - 9
+     - 8
+     - 8
      - 8
      - 7
      - 8
      - 8
-     - 9
+     - 7
+     - 8
+     - 8
+     - 8
      - 8
      - 8
      - 8
@@ -685,41 +685,42 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - slow
      - fast
    * - ring
-     - 5.52
-     - 4.71
-     - 4.89
+     - 4.35
+     - 4.98
+     - 3.89
    * - V-to-I and bias
-     - 19.95
-     - 15.18
-     - 18.01
+     - 16.77
+     - 16.48
+     - 17.09
    * - filter
-     - 0.90
+     - 0.82
      - 0.81
-     - 0.89
+     - 0.77
    * - pump
-     - 1.22
-     - 1.04
-     - 1.28
+     - 1.17
+     - 1.06
+     - 1.23
    * - receiver
-     - 0.008
+     - 0.009
      - 0.011
      - 0.007
    * - dividers
-     - 0.030
-     - 0.034
-     - 0.033
+     - 0.035
+     - 0.061
+     - 0.024
    * - total, against 10 (stretch 8)
-     - **20.75**
-     - **15.94**
-     - **18.72**
+     - **17.38**
+     - **17.26**
+     - **17.59**
 
 The jitter row is missed at every corner and stands in ``signoff/pending``.
 The V-to-I's steering pair moves only 17 uS of current per volt, so the
 thermal noise of its output diodes, fixed shares and steering tails refers to
 about 170 nV/rtHz at vctrl, and the loop's high-pass leaves it in full above
-the loop bandwidth. The phase noise by source at tt is plotted in
-``doc/plots/model_phase_noise_tt.png`` and the model's lock from power-up at
-tt in ``doc/plots/model_lock_tt.png``.
+the loop bandwidth. The phase noise by source at fast, the worst corner, is
+plotted in ``doc/plots/model_phase_noise_fast.png`` and the model's lock from
+power-up at tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from
+the plant cases of the same runs).
 
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and

@@ -42,7 +42,7 @@ The jitter row is missed because the V-to-I's output devices refer about 170 nV/
 
 ![Model lock from power-up at tt](doc/plots/model_lock_tt.png)
 
-![Phase noise by source at tt, model](doc/plots/model_phase_noise_tt.png)
+![Phase noise by source at fast, the worst corner, model](doc/plots/model_phase_noise_fast.png)
 
 ## 2. Set-up
 
