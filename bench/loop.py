@@ -3,10 +3,7 @@
 # loop.py                           Closed transistor loop at 3.5 GHz
 # ==============================================================================
 
-import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from rotor import measure  # noqa: E402
+from rotor import measure, ngspice  # noqa: E402
+from rotor.ngspice import BenchError, environment  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Operating point
@@ -50,51 +48,17 @@ START_LIMIT   = 2e-3                # vctrl at the first reference edge
 FORMS = ("two-run", "full")
 
 
-class LoopError(RuntimeError):
+class LoopError(BenchError):
     pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LoopError(f"run this bench through signoff; unset: {', '.join(missing)}")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vcc": float(os.environ["SIGNOFF_VCC"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
 
 
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
 
-FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open|Too (few|many) parameters", re.M)
-CPU_SECONDS = [0.0]
-
-
 def simulate(env, name, body):
-    """Run one deck in the run folder and return its log; any ngspice error raises."""
-    deck = env["folder"] / f"{name}.sp"
-    log = env["folder"] / f"{name}.log"
-    # The TSPC's dynamic nodes need a DC path, and the corners' operating
-    # points need gmin stepping from the start.
-    deck.write_text(f"* {name}\n.include {env['header']}\n.include {env['netlist']}\n"
-                    f".include {ROOT / 'netlist' / 'pll.sp'}\n.options rshunt=1e12 noopiter\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
-    CPU_SECONDS[0] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log.write_text(done.stdout + done.stderr)
-    found = FATAL.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise LoopError(f"ngspice failed in {name}: {reason}; see {log}")
-    return log
+    """Run one deck with the loop's top level included; any ngspice error raises."""
+    return ngspice.simulate(env, name, body, f"* {name}", [ROOT / "netlist" / "pll.sp"])
 
 
 def bits(value, count):
@@ -266,10 +230,17 @@ wrdata {tag}_drive.txt v(hold) v(ref_in)
 """
 
 
-def behavioural_deck(env, band, vctrl, kvco, stop, tag):
-    """Transistor receivers, detector, pump, filter and bias around the behavioural ring and dividers."""
+def behavioural_deck(env, band, vctrl, kvco, stop, tag, ib_pump=None):
+    """Transistor receivers, detector, pump, filter and bias around the behavioural ring and dividers.
+
+    With ib_pump set, a DC source of that current takes the place of the bias.
+    """
     period = 1 / F_REF
     vdd = env["vdd"]
+    if ib_pump is None:
+        bias = "xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias"
+    else:
+        bias = f"* the bias's own ib_pump at this corner, from its operating point\nipump 0 ib_pump dc {ib_pump:.9e}"
     # The divider's phase starts half a cycle back, so its first rising edge
     # falls at period/2 and no edge reaches the detector unpaired. hold is
     # released a quarter period before it.
@@ -285,7 +256,7 @@ def behavioural_deck(env, band, vctrl, kvco, stop, tag):
 vstart start 0 {period / 2 + STEP_ERROR:.6e}
 xref start ref_in vdd 0 reference_behavioural freq={F_REF:.6e} tedge={REF_EDGE:.3e}
 xrx ref_in vdd ref_clk vdd 0 receiver
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+{bias}
 xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
 xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
 xlf vctrl 0 filter
@@ -303,6 +274,34 @@ wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(ref_in) v(ref_c
 wrdata {tag}_drive.txt v(hold) v(fb_in)
 .endc
 """
+
+
+def bias_current(env, band, vctrl, tag):
+    """ib_pump of the bias into the pump's input, held at the start of the settling run."""
+    vdd = env["vdd"]
+    body = f"""
+{sources(vdd, band)}
+vforce vctrl 0 {vctrl}
+xbias pd ib_bias ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+vsense ib_bias ib_pump 0
+* detector held in reset, both pump sides off
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
+.control
+set num_threads=1
+op
+set width=400
+print i(vsense) > {tag}.txt
+.endc
+"""
+    simulate(env, tag, body)
+    current = read_operating_point(env["folder"] / f"{tag}.txt").get("i(vsense)")
+    if current is None or not 1e-6 < current < 1e-3:
+        raise LoopError(f"bias: ib_pump reads {current} A at the operating point")
+    return current
 
 
 # ------------------------------------------------------------------------------
@@ -504,6 +503,48 @@ def with_nodeset(env, body, tag):
     return f"{netlist}{nodeset}\n{control}"
 
 
+def settling_run(env, band, vctrl, kvco):
+    """Settling run on the behavioural ring and dividers, the bias replaced by its own ib_pump."""
+    ib_pump = bias_current(env, band, vctrl, "settling_bias")
+    simulate(env, "settling", behavioural_deck(env, band, vctrl, kvco, SETTLING_TIME, "settling", ib_pump))
+    wave, drive = read_run(env, "settling", "fb_in")
+    settling, errors, fb_times = analyse(env, wave)
+    settling.pop("power_mw")
+    settling["receiver_skew_ps"] = receiver_skew(wave["t"], wave["probe_in"], wave["probe_clk"],
+                                                 drive["fb_in"], wave["fb_clk"], env["vdd"] / 2) * 1e12
+    np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
+               header="settling run: fb edge (s), fb minus ref (s)")
+    return settling, errors, fb_times
+
+
+def short_run(env, band, vctrl):
+    """Ten reference cycles on transistors, started in lock."""
+    simulate(env, "short", with_nodeset(env, loop_deck(env, band, vctrl, SHORT_CYCLES, "short"), "short"))
+    wave, drive = read_run(env, "short", "ref_in")
+    delay = float(np.mean(receiver_delays(wave["t"], wave["probe_in"], wave["probe_clk"], env["vdd"] / 2))) * 1e12
+    return delay, correction(env, wave, drive, vctrl)
+
+
+def start_runs(env, pool, figures, kvco):
+    """Queue the settling and transistor runs of the two-run form, side by side."""
+    band, vctrl = figures["band"], figures["vctrl_lock_v"]
+    return pool.submit(settling_run, env, band, vctrl, kvco, priority=0), pool.submit(short_run, env, band, vctrl, priority=0)
+
+
+def finish_runs(figures, settling_future, short_future):
+    figures = dict(figures)
+    settling, errors, fb_times = settling_future.result()
+    figures.update({f"settling_run_{name}": value for name, value in settling.items()})
+    figures["transistor_run_receiver_delay_ps"], short = short_future.result()
+    figures.update(short)
+    figures["locked"] = int(settling["locked"] and short["transistor_run_start_ok"]
+                            and short["transistor_run_count_ok"] and short["transistor_run_sign_ok"])
+    figures["loop_form_two_run"] = 1
+    figures["settling_run_fb_edges_s"] = fb_times
+    figures["settling_run_errors_s"] = errors
+    return figures
+
+
 def two_run(env):
     """Search, settling run and ten-cycle transistor run at the corner of env.
 
@@ -515,36 +556,13 @@ def two_run(env):
     settling_run_errors_s     fb_clk minus the nearest ref_clk rising edge at
                               each of those edges (s), negative while fb leads
     """
-    cpu_start = CPU_SECONDS[0]
+    cpu_start = ngspice.cpu_seconds()
     figures, kvco = search_figures(env)
-    band, vctrl = figures["band"], figures["vctrl_lock_v"]
-
-    # Settling run on the behavioural ring and dividers
-    simulate(env, "settling", behavioural_deck(env, band, vctrl, kvco, SETTLING_TIME, "settling"))
-    wave, drive = read_run(env, "settling", "fb_in")
-    settling, errors, fb_times = analyse(env, wave)
-    settling.pop("power_mw")
-    settling["receiver_skew_ps"] = receiver_skew(wave["t"], wave["probe_in"], wave["probe_clk"],
-                                                 drive["fb_in"], wave["fb_clk"], env["vdd"] / 2) * 1e12
-    np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
-               header="settling run: fb edge (s), fb minus ref (s)")
-    figures.update({f"settling_run_{name}": value for name, value in settling.items()})
-
-    # Ten reference cycles on transistors
-    simulate(env, "short", with_nodeset(env, loop_deck(env, band, vctrl, SHORT_CYCLES, "short"), "short"))
-    wave, drive = read_run(env, "short", "ref_in")
-    figures["transistor_run_receiver_delay_ps"] = float(np.mean(receiver_delays(
-        wave["t"], wave["probe_in"], wave["probe_clk"], env["vdd"] / 2))) * 1e12
-    short = correction(env, wave, drive, vctrl)
-    figures.update(short)
-
-    figures["locked"] = int(settling["locked"] and short["transistor_run_start_ok"]
-                            and short["transistor_run_count_ok"] and short["transistor_run_sign_ok"])
-    figures["loop_form_two_run"] = 1
-    figures["cpu_minutes"] = (CPU_SECONDS[0] - cpu_start) / 60
-    figures["settling_run_fb_edges_s"] = fb_times
-    figures["settling_run_errors_s"] = errors
-    return figures
+    with ngspice.Pool() as pool:
+        figures = finish_runs(figures, *start_runs(env, pool, figures, kvco))
+    arrays = {name: figures.pop(name) for name in ("settling_run_fb_edges_s", "settling_run_errors_s")}
+    figures["cpu_minutes"] = (ngspice.cpu_seconds() - cpu_start) / 60
+    return {**figures, **arrays}
 
 
 def report(figures):
@@ -572,12 +590,12 @@ def main(arguments):
     np.savetxt(env["folder"] / "phase_error.txt", np.column_stack([fb_times, errors]),
                header="fb edge (s), fb minus ref (s)")
     report(full)
-    report({"loop_form_two_run": 0, "cpu_minutes": CPU_SECONDS[0] / 60})
+    report({"loop_form_two_run": 0, "cpu_minutes": ngspice.cpu_seconds() / 60})
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (LoopError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rotor import constants, measure, model  # noqa: E402
+from rotor import constants, measure, model, ngspice  # noqa: E402
+from rotor.ngspice import BenchError, environment, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -50,50 +50,6 @@ NOISE_SENSE_STAGE = 1.0        # noiseless sense resistors on the held stage out
 NOISE_POINTS      = 8          # bias points along the ring cycle
 NOISE_DECADE      = 10
 EDGE_NOISE_TOP    = 1e11       # integration limit for the edge noise of the input stages
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC",
-             "SIGNOFF_CORNER", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"run this bench through signoff; unset: {', '.join(missing)}")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vcc": float(os.environ["SIGNOFF_VCC"]),
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
-
-
-# ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open|Too (few|many) parameters|no such vector", re.M)
-
-
-def simulate(env, name, body, title=None):
-    """Run one deck in the run folder; any ngspice error raises."""
-    deck = env["folder"] / f"{name}.sp"
-    log = env["folder"] / f"{name}.log"
-    deck.write_text(f"{title or name}\n.include {env['header']}\n.include {env['netlist']}\n"
-                    f".options rshunt=1e12 noopiter\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    found = FATAL.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
-    return log
 
 
 def bits(value, count=4):
@@ -145,25 +101,24 @@ def control(lines):
 # Band curves
 # ------------------------------------------------------------------------------
 
-def band_curve(env, band, previous=None):
-    """Ring frequency at each vctrl point of one band, one operating point each."""
+def band_point(env, band, index, above=None):
+    """Ring frequency at one vctrl point of a band, from its own operating point."""
     # A step of vctrl would wait several V-to-I time constants, so every
     # point restarts the ring from its own operating point instead.
     vdd = env["vdd"]
-    levels = [fraction * vdd for fraction in BAND_POINTS]
+    level = BAND_POINTS[index] * vdd
     guess = 5e9 / (1 + 0.1 * band)
     step = 1 / (70 * guess)
-    runs = []
-    for index, level in enumerate(levels):
-        # Run length from the slowest the point can be: the band above scaled
-        # down by a band step, or a wide guess for the first band.
-        if previous is None:
-            slowest = 0.6 * guess * (0.8 + 0.6 * level / vdd)
-        else:
-            slowest = 0.85 * previous[index] * (1 + 0.1 * (band - 1)) / (1 + 0.1 * band)
-        stop = BAND_START + (BAND_PERIODS + 1) / slowest
-        runs.append(f"alterparam vt = {level:.5f}\nreset\ntran {step:.4g} {stop:.5e} 0 {step:.4g}\n"
-                    f"wrdata band_{band}_{index}.txt v(o3p) v(o3n)")
+
+    # Run length from the slowest the point can be: the same point of the
+    # band above scaled down by a band step, or a wide guess for the first
+    # band. Each point needs only its own neighbour above, so the five points
+    # of a band form five chains that run side by side.
+    if above is None:
+        slowest = 0.6 * guess * (0.8 + 0.6 * level / vdd)
+    else:
+        slowest = 0.85 * above * (1 + 0.1 * (band - 1)) / (1 + 0.1 * band)
+    stop = BAND_START + (BAND_PERIODS + 1) / slowest
     body = f"""
 .param vt = 0
 {OSCILLATOR}
@@ -171,34 +126,53 @@ def band_curve(env, band, previous=None):
 {band_sources(band)}
 vtune tune 0 {{vt}}
 {KICK}
-{control(chr(10).join(runs))}
+{control(f"alterparam vt = {level:.5f}" + chr(10) + "reset" + chr(10) + f"tran {step:.4g} {stop:.5e} 0 {step:.4g}"
+         + chr(10) + f"wrdata band_{band}_{index}.txt v(o3p) v(o3n)")}
 """
-    simulate(env, f"band_{band}", body, f"Ring band {band} against vctrl")
-    frequencies = []
-    for index, level in enumerate(levels):
-        wave = measure.read_wrdata(env["folder"] / f"band_{band}_{index}.txt", ["o3p", "o3n"])
-        diff = wave["o3p"] - wave["o3n"]
-        late = wave["t"] >= BAND_START
-        swing = np.ptp(diff[late])
-        if swing < 0.1:
-            raise BenchError(f"band {band}: differential swing {swing * 1e3:.0f} mV at {level:.3f} V")
-        rises = measure.crossings(wave["t"], diff, 0.0, "rise")
-        rises = rises[rises >= BAND_START]
-        if rises.size < BAND_PERIODS + 1:
-            raise BenchError(f"band {band}: {rises.size - 1} ring periods at vctrl {level:.3f} V, "
-                             f"expected {BAND_PERIODS}")
-        frequencies.append((rises.size - 1) / (rises[-1] - rises[0]))
-    return levels, frequencies
+    simulate(env, f"band_{band}_{index}", body, f"Ring band {band} at vctrl point {index}")
+    wave = measure.read_wrdata(env["folder"] / f"band_{band}_{index}.txt", ["o3p", "o3n"])
+    diff = wave["o3p"] - wave["o3n"]
+    late = wave["t"] >= BAND_START
+    swing = np.ptp(diff[late])
+    if swing < 0.1:
+        raise BenchError(f"band {band}: differential swing {swing * 1e3:.0f} mV at {level:.3f} V")
+    rises = measure.crossings(wave["t"], diff, 0.0, "rise")
+    rises = rises[rises >= BAND_START]
+    if rises.size < BAND_PERIODS + 1:
+        raise BenchError(f"band {band}: {rises.size - 1} ring periods at vctrl {level:.3f} V, "
+                         f"expected {BAND_PERIODS}")
+    return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def band_curves(env):
-    curves = []
-    previous = None
-    for band in range(constants.BANDS):
-        volts, frequencies = band_curve(env, band, previous)
-        curves.append({"vctrl_v": volts, "frequency_hz": frequencies})
-        previous = frequencies
-    return curves
+def band_levels(env):
+    return [fraction * env["vdd"] for fraction in BAND_POINTS]
+
+
+def band_curve(env, pool, band):
+    """Queue the points of one band, each sized by the wide guess; the returned call waits for them."""
+    points = [pool.submit(band_point, env, band, index) for index in range(len(BAND_POINTS))]
+    return lambda: (band_levels(env), [point.result() for point in points])
+
+
+def band_link(env, pool, band, index, above):
+    """One point of a chain down the bands, which queues the point below before it returns."""
+    frequency = band_point(env, band, index, above)
+    below = pool.submit(band_link, env, pool, band + 1, index, frequency, priority=0) \
+        if band + 1 < constants.BANDS else None
+    return frequency, below
+
+
+def band_curves(env, pool):
+    """Queue every band's curve; the returned call waits for them."""
+    chains = [pool.submit(band_link, env, pool, 0, index, None, priority=0) for index in range(len(BAND_POINTS))]
+
+    def collect():
+        table = [[None] * len(BAND_POINTS) for _ in range(constants.BANDS)]
+        for index, link in enumerate(chains):
+            for band in range(constants.BANDS):
+                table[band][index], link = link.result()
+        return [{"vctrl_v": band_levels(env), "frequency_hz": frequencies} for frequencies in table]
+    return collect
 
 
 # ------------------------------------------------------------------------------
@@ -265,16 +239,13 @@ vout out 0 0.6
         raise BenchError(f"preset: current rises with out ({slope:.3g} A/V)")
     table["preset_ohm"] = float(-1 / slope)
     table["preset_v"] = float(-intercept / slope)
-    table.update(pump_noise(env))
     return table
 
 
-def pump_noise(env):
-    """Output noise current of the pump with both sides on, and with both off."""
+def pump_noise(env, name, level):
+    """Output noise current of the pump with both sides on (level 1) or both off (level 0)."""
     vdd = env["vdd"]
-    figures = {}
-    for name, level in (("on", 1), ("off", 0)):
-        body = f"""
+    body = f"""
 vvdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
@@ -294,13 +265,20 @@ vout hold 0 dc {vdd / 2:.4f} ac 1
 rsense out hold {NOISE_SENSE_OHM} noisy=0
 {control(f"noise v(out) vout dec 10 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + f"wrdata pump_noise_{name}.txt onoise_spectrum")}
 """
-        simulate(env, f"pump_noise_{name}", body, f"Pump output noise, pumps {name}")
-        wave = measure.read_wrdata(env["folder"] / f"pump_noise_{name}.txt", ["v"])
-        # mean density over the reference's Nyquist band, which the detector samples
-        band = np.linspace(NOISE_BAND[0], constants.F_REF / 2, 500)
-        density = np.interp(np.log(band), np.log(wave["t"]), wave["v"] ** 2) / NOISE_SENSE_OHM ** 2
-        figures[f"noise_{name}_a2_per_hz"] = float(np.mean(density))
-    return figures
+    simulate(env, f"pump_noise_{name}", body, f"Pump output noise, pumps {name}")
+    wave = measure.read_wrdata(env["folder"] / f"pump_noise_{name}.txt", ["v"])
+    # mean density over the reference's Nyquist band, which the detector samples
+    band = np.linspace(NOISE_BAND[0], constants.F_REF / 2, 500)
+    density = np.interp(np.log(band), np.log(wave["t"]), wave["v"] ** 2) / NOISE_SENSE_OHM ** 2
+    return {f"noise_{name}_a2_per_hz": float(np.mean(density))}
+
+
+def pump_table(env, pool, priority=1):
+    """Queue the pump's DC table and its two noise runs; the returned call waits for them."""
+    runs = [pool.submit(pump_currents, env, priority=priority),
+            pool.submit(pump_noise, env, "on", 1, priority=priority),
+            pool.submit(pump_noise, env, "off", 0, priority=priority)]
+    return lambda: {name: value for run in runs for name, value in run.result().items()}
 
 
 # ------------------------------------------------------------------------------
@@ -353,8 +331,22 @@ vout out 0 {vdd / 2 if vout is None else vout:.4f}
     return body, ref_edges, ref_edges[-1] + period
 
 
-def detector(env, vout=None):
-    """Up and down pulses and pump charge at small offsets, then the phase window."""
+def detector(env, pool, vout=None, priority=1):
+    """Queue the pulse, gain and window runs of the detector; the returned call waits for them."""
+    gain = pool.submit(detector_gain, env, vout, priority=priority)
+    pulses = pool.submit(detector_pulses, env, vout, priority=priority)
+    window = pool.submit(detector_window, env, priority=priority)
+
+    def collect():
+        result = pulses.result()
+        result["gain"] = gain.result()
+        result.update(window.result())
+        return result
+    return collect
+
+
+def detector_pulses(env, vout=None):
+    """Up and down pulses and pump charge at small offsets."""
     vdd, half = env["vdd"], env["vdd"] / 2
     period = constants.T_REF
     body, ref_edges, stop = detector_deck(env, SMALL_OFFSETS, period, pump=True, vout=vout)
@@ -377,6 +369,13 @@ def detector(env, vout=None):
         result["up_width_s"].append(pulse_width(times, wave["up"][inside], half))
         result["down_width_s"].append(pulse_width(times, wave["dn"][inside], half))
         result["charge_c"].append(float(np.trapezoid(wave["i"][inside], times)))
+    return result
+
+
+def detector_gain(env, vout=None):
+    """Settled pump charge at large offsets."""
+    half = env["vdd"] / 2
+    period = constants.T_REF
 
     # The first cycle after a change of offset delivers only about three
     # quarters of the step in charge, so the gain is read on the last of
@@ -386,9 +385,12 @@ def detector(env, vout=None):
     body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata gain.txt v(ref_clk) v(fb_clk) i(vout)")
     simulate(env, "gain", body, "Pump charge of repeated cycles at large offsets")
     wave = measure.read_wrdata(env["folder"] / "gain.txt", ["ref", "fb", "i"])
-    result["gain"] = settled_charge(wave["t"], wave["ref"], wave["fb"], wave["i"], half, period, GAIN_REPEATS)
+    return settled_charge(wave["t"], wave["ref"], wave["fb"], wave["i"], half, period, GAIN_REPEATS)
 
-    # phase window on a faster clock, detector alone
+
+def detector_window(env):
+    """Phase window on a faster clock, detector alone, and the receiver's output slew."""
+    half = env["vdd"] / 2
     offsets = np.concatenate([WINDOW_SWEEP, -WINDOW_SWEEP])
     period = WINDOW_PERIOD
     body, ref_edges, stop = detector_deck(env, offsets, period, pump=False)
@@ -401,9 +403,7 @@ def detector(env, vout=None):
     if ref_clk.size != offsets.size or fb_clk.size != offsets.size:
         raise BenchError(f"window: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, expected {offsets.size}")
     inside = np.array([np.interp(edge + period / 2 - 0.3e-9, t, wave["win"]) > half for edge in ref_clk])
-    result["window_s"] = window_edges(fb_clk - ref_clk, inside)
-    result["receiver_slew_v_per_s"] = receiver_slew(t, wave["ref"], half)
-    return result
+    return {"window_s": window_edges(fb_clk - ref_clk, inside), "receiver_slew_v_per_s": receiver_slew(t, wave["ref"], half)}
 
 
 def settled_charge(t, ref, fb, current, level, period, repeats):
@@ -766,6 +766,12 @@ def band_for(curves, frequency, vdd):
     return band, vctrl
 
 
+def ring_sensitivity(env, band, vctrl, frequency):
+    """ISF of the ring, then its stage noise at the bias points of the same run."""
+    sensitivity, wave = isf(env, band, vctrl, frequency)
+    return sensitivity, ring_noise(env, band, vctrl, wave, frequency, ISF_START - 4 / frequency)
+
+
 def measure_blocks(env):
     data = {
         "generated_by": "python3 bench/model.py (bench model, signoff sim signoff/rotor.toml model)",
@@ -774,26 +780,40 @@ def measure_blocks(env):
         "vcc": env["vcc"],
         "temp_c": env["temp"],
     }
-    data["bands"] = band_curves(env)
-    data["pump"] = pump_currents(env)
-    data["detector"] = detector(env)
-    data["filter"] = filter_values(env)
-    data["v2i_pole_hz"] = v2i_pole(env)
-    band, vctrl = band_for(data["bands"], 28 * constants.F_REF, env["vdd"])
-    data["divider_delay_s"], slew = divider_delay(env, band, vctrl)
+    with ngspice.Pool() as pool:
+        # blocks that need no band curve, behind the band chains
+        bands = band_curves(env, pool)
+        detector_runs = detector(env, pool)
+        pump = pump_table(env, pool)
+        filter_fit = pool.submit(filter_values, env)
+        pole = pool.submit(v2i_pole, env)
+        filter_spectrum = pool.submit(filter_noise, env, priority=2)
+        receiver = pool.submit(receiver_jitter, env, priority=2)
 
-    # noise at the top rate
-    top = max(constants.MODULUS.values()) * constants.F_REF
-    band, vctrl = band_for(data["bands"], top, env["vdd"])
-    sensitivity, wave = isf(env, band, vctrl, top)
-    data["noise"] = {
-        "isf": sensitivity,
-        "ring": ring_noise(env, band, vctrl, wave, top, ISF_START - 4 / top),
-        "v2i": v2i_noise(env, vctrl),
-        "filter": filter_noise(env),
-        "receiver_jitter_s": receiver_jitter(env),
-        "divider_jitter_s": converter_jitter(env, slew),
-    }
+        # divider at the loop's rate, noise at the top rate
+        data["bands"] = bands()
+        band, vctrl = band_for(data["bands"], 28 * constants.F_REF, env["vdd"])
+        divider = pool.submit(divider_delay, env, band, vctrl, priority=0)
+        top = max(constants.MODULUS.values()) * constants.F_REF
+        band, vctrl = band_for(data["bands"], top, env["vdd"])
+        ring = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
+        v2i_spectrum = pool.submit(v2i_noise, env, vctrl)
+
+        data["pump"] = pump()
+        data["detector"] = detector_runs()
+        data["filter"] = filter_fit.result()
+        data["v2i_pole_hz"] = pole.result()
+        data["divider_delay_s"], slew = divider.result()
+        converter = pool.submit(converter_jitter, env, slew, priority=0)
+        sensitivity, ring_spectrum = ring.result()
+        data["noise"] = {
+            "isf": sensitivity,
+            "ring": ring_spectrum,
+            "v2i": v2i_spectrum.result(),
+            "filter": filter_spectrum.result(),
+            "receiver_jitter_s": receiver.result(),
+            "divider_jitter_s": converter.result(),
+        }
     return data
 
 
@@ -847,27 +867,39 @@ def loop_comparison(env):
     spec = importlib.util.spec_from_file_location("loop", ROOT / "bench" / "loop.py")
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
-    run = loop.two_run(env)
-    for key in ("locked", "power_mw", "band", "vctrl_lock_v", "settling_run_fb_edges_s", "settling_run_errors_s"):
-        if key not in run:
-            raise BenchError(f"loop.two_run gave no {key}")
-    run_times = np.asarray(run.pop("settling_run_fb_edges_s"), dtype=float)
-    run_errors = np.asarray(run.pop("settling_run_errors_s"), dtype=float)
-    run.pop("cpu_minutes", None)
-
-    # blocks the step needs, at this corner
-    band = int(run["band"])
     data = {"generated_by": "python3 bench/model.py --loop", "corner": env["corner"], "vdd": env["vdd"],
             "vcc": env["vcc"], "temp_c": env["temp"]}
-    data["bands"] = [None] * constants.BANDS
-    volts, frequencies = band_curve(env, band)
-    data["bands"][band] = {"vctrl_v": volts, "frequency_hz": frequencies}
-    data["pump"] = pump_currents(env)
-    # pump charge read at the loop's own vctrl, where its static error is set
-    data["detector"] = detector(env, float(run["vctrl_lock_v"]))
-    data["filter"] = filter_values(env)
-    data["v2i_pole_hz"] = v2i_pole(env)
-    data["divider_delay_s"], _ = divider_delay(env, band, float(run["vctrl_lock_v"]))
+    with ngspice.Pool() as pool:
+        # search first, and the blocks that need neither band nor vctrl beside it
+        searching = pool.submit(loop.search_figures, env, priority=0)
+        pump = pump_table(env, pool, priority=2)
+        filter_fit = pool.submit(filter_values, env, priority=2)
+        pole = pool.submit(v2i_pole, env, priority=2)
+        searched, kvco = searching.result()
+        runs = loop.start_runs(env, pool, searched, kvco)
+
+        # blocks the step needs at this corner, beside the two loop runs
+        band, vctrl = int(searched["band"]), float(searched["vctrl_lock_v"])
+        curve = band_curve(env, pool, band)
+        # pump charge read at the loop's own vctrl, where its static error is set
+        detector_runs = detector(env, pool, vctrl)
+        divider = pool.submit(divider_delay, env, band, vctrl)
+
+        run = loop.finish_runs(searched, *runs)
+        data["bands"] = [None] * constants.BANDS
+        volts, frequencies = curve()
+        data["bands"][band] = {"vctrl_v": volts, "frequency_hz": frequencies}
+        data["pump"] = pump()
+        data["detector"] = detector_runs()
+        data["filter"] = filter_fit.result()
+        data["v2i_pole_hz"] = pole.result()
+        data["divider_delay_s"], _ = divider.result()
+
+    for key in ("locked", "power_mw", "band", "vctrl_lock_v", "settling_run_fb_edges_s", "settling_run_errors_s"):
+        if key not in run:
+            raise BenchError(f"the loop runs gave no {key}")
+    run_times = np.asarray(run.pop("settling_run_fb_edges_s"), dtype=float)
+    run_errors = np.asarray(run.pop("settling_run_errors_s"), dtype=float)
     path = env["folder"] / "parameters.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     params = model.Parameters.load(path)
@@ -888,7 +920,8 @@ def main(arguments):
         figures = loop_comparison(env)
     elif os.environ.get("ROTOR_MODEL_BANDS") == "1":
         # band curves alone, for the temperature hold outside CI
-        curves = band_curves(env)
+        with ngspice.Pool() as pool:
+            curves = band_curves(env, pool)()
         (env["folder"] / "bands.json").write_text(json.dumps({"temp_c": env["temp"], "bands": curves}, indent=1) + "\n")
         figures = {"band_f_low_ghz": min(c["frequency_hz"][0] for c in curves) / 1e9,
                    "band_f_high_ghz": max(c["frequency_hz"][-1] for c in curves) / 1e9}
