@@ -116,6 +116,7 @@ cw_d1p d1p 0 5f
 cw_d1n d1n 0 5f
 cw_vctrl vctrl 0 5f
 .ic v(o1p)={{vcc}} v(o1n)={{vcc-0.2}}
+.save v(o3p) v(o3n)
 .tran {step:.4g} 14n 0 {step:.4g}
 .control
 run
@@ -223,6 +224,7 @@ clogic fb_div4 0 5f
 .ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zr)={vctrl:.5f}
 .control
 set num_threads=1
+save v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(probe_in) v(probe_clk) v(in_window) v(hold) v(ref_in)
 {control}
 wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(probe_in) v(probe_clk) v(in_window)
 wrdata {tag}_drive.txt v(hold) v(ref_in)
@@ -269,6 +271,7 @@ cw_fb fb_clk 0 10f
 .ic v(vctrl)={vctrl:.5f} v(xlf.zr)={vctrl:.5f}
 .control
 set num_threads=1
+save v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(ref_in) v(in_window) v(hold) v(fb_in)
 tran {SETTLING_STEP:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}
 wrdata {tag}.txt v(ref_clk) v(fb_clk) v(vctrl) i(vvdd) i(vvcc) v(ref_in) v(ref_clk) v(in_window)
 wrdata {tag}_drive.txt v(hold) v(fb_in)

@@ -97,6 +97,13 @@ def control(lines):
     return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + lines + "\n.endc"
 
 
+def recorded(analysis, path, vectors):
+    """A transient that keeps only the vectors it writes to path."""
+    # Saving every node of every step cost about 15% of a settling run's CPU
+    # and changed no written value.
+    return f"save {vectors}\n{analysis}\nwrdata {path} {vectors}"
+
+
 # ------------------------------------------------------------------------------
 # Band curves
 # ------------------------------------------------------------------------------
@@ -126,8 +133,8 @@ def band_point(env, band, index, above=None):
 {band_sources(band)}
 vtune tune 0 {{vt}}
 {KICK}
-{control(f"alterparam vt = {level:.5f}" + chr(10) + "reset" + chr(10) + f"tran {step:.4g} {stop:.5e} 0 {step:.4g}"
-         + chr(10) + f"wrdata band_{band}_{index}.txt v(o3p) v(o3n)")}
+{control(f"alterparam vt = {level:.5f}" + chr(10) + "reset" + chr(10)
+         + recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"band_{band}_{index}.txt", "v(o3p) v(o3n)"))}
 """
     simulate(env, f"band_{band}_{index}", body, f"Ring band {band} at vctrl point {index}")
     wave = measure.read_wrdata(env["folder"] / f"band_{band}_{index}.txt", ["o3p", "o3n"])
@@ -350,7 +357,7 @@ def detector_pulses(env, vout=None):
     vdd, half = env["vdd"], env["vdd"] / 2
     period = constants.T_REF
     body, ref_edges, stop = detector_deck(env, SMALL_OFFSETS, period, pump=True, vout=vout)
-    body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata pulses.txt v(ref_clk) v(fb_clk) v(upb) v(dn) i(vout)")
+    body += control(recorded(f"tran 10p {stop:.5e} 0 50p", "pulses.txt", "v(ref_clk) v(fb_clk) v(upb) v(dn) i(vout)"))
     simulate(env, "pulses", body, "Detector pulses and pump charge at small offsets")
     wave = measure.read_wrdata(env["folder"] / "pulses.txt", ["ref", "fb", "upb", "dn", "i"])
     t = wave["t"]
@@ -382,7 +389,7 @@ def detector_gain(env, vout=None):
     # several cycles at each offset, as a step holds its sign for many cycles.
     offsets = np.repeat(GAIN_OFFSETS, GAIN_REPEATS)
     body, ref_edges, stop = detector_deck(env, offsets, period, pump=True, vout=vout)
-    body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata gain.txt v(ref_clk) v(fb_clk) i(vout)")
+    body += control(recorded(f"tran 10p {stop:.5e} 0 50p", "gain.txt", "v(ref_clk) v(fb_clk) i(vout)"))
     simulate(env, "gain", body, "Pump charge of repeated cycles at large offsets")
     wave = measure.read_wrdata(env["folder"] / "gain.txt", ["ref", "fb", "i"])
     return settled_charge(wave["t"], wave["ref"], wave["fb"], wave["i"], half, period, GAIN_REPEATS)
@@ -394,7 +401,7 @@ def detector_window(env):
     offsets = np.concatenate([WINDOW_SWEEP, -WINDOW_SWEEP])
     period = WINDOW_PERIOD
     body, ref_edges, stop = detector_deck(env, offsets, period, pump=False)
-    body += control(f"tran 10p {stop:.5e} 0 50p" + chr(10) + "wrdata window.txt v(ref_clk) v(fb_clk) v(in_window)")
+    body += control(recorded(f"tran 10p {stop:.5e} 0 50p", "window.txt", "v(ref_clk) v(fb_clk) v(in_window)"))
     simulate(env, "window", body, "Phase window against the fb offset")
     wave = measure.read_wrdata(env["folder"] / "window.txt", ["ref", "fb", "win"])
     t = wave["t"]
@@ -489,7 +496,8 @@ cwdc div4_clk 0 5f
 cwfb fb_clk 0 10f
 cwf4 fb_div4 0 5f
 {KICK}
-{control(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}" + chr(10) + "wrdata divider.txt v(o3p) v(o3n) v(d1p) v(d1n) v(d2p) v(d2n) v(div4_clk) v(fb_clk)")}
+{control(recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", "divider.txt",
+                   "v(o3p) v(o3n) v(d1p) v(d1n) v(d2p) v(d2n) v(div4_clk) v(fb_clk)"))}
 """
     simulate(env, "divider", body, "Divider chain delay from the ring tap")
     wave = measure.read_wrdata(env["folder"] / "divider.txt", ["o3p", "o3n", "d1p", "d1n", "d2p", "d2n", "c", "fb"])
@@ -578,7 +586,7 @@ vtune tune 0 {vctrl:.5f}
 ikick o1n o1p pwl({" ".join(points)})
 {KICK}
 .options reltol=1e-4
-{control(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}" + chr(10) + "wrdata isf.txt v(o1p) v(o1n) v(o3p) v(o3n)")}
+{control(recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", "isf.txt", "v(o1p) v(o1n) v(o3p) v(o3n)"))}
 """
     simulate(env, "isf", body, "Ring impulse sensitivity, differential charge kicks on stage 1")
     wave = measure.read_wrdata(env["folder"] / "isf.txt", ["o1p", "o1n", "o3p", "o3n"])

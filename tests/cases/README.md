@@ -82,3 +82,20 @@ first and last measured on the ring in the same deck. The copies with
 `_short`, `_garbled`, `_order` and `_fixed` lack a rate, hold a stray letter,
 put the ring's bottom above 2.5 GHz and change a fixed rate, and must be
 rejected.
+
+## 8. ngspice runner
+
+`ngspice_stand_in.py` takes the place of ngspice in the tests of
+`rotor/ngspice.py`. It reads the deck named last on its command line and obeys
+its comment lines of the form `* stand-in ACTION ARGUMENT`:
+
+| action | effect |
+|---|---|
+| `write NAME` | writes a two-row data file NAME |
+| `say TEXT` | prints TEXT to the log |
+| `sleep SECONDS` | waits without using CPU |
+| `spin SECONDS` | uses CPU until its process time reaches SECONDS |
+| `exit CODE` | exits with CODE after the other actions |
+
+Each run leaves its start and end times in `DECK.times`, from which the tests
+read how many runs were going at once.
