@@ -831,3 +831,58 @@ analysis belong to that analysis and are lost at the next one, so the ring
 bench lost its band list when an operating point was added ahead of the
 sweep. Both decks now make their vectors before the first analysis
 (benches ``cml`` and ``ring`` at tt).
+
+
+15. Run time of the model and loop benches
+==========================================
+
+15.1 Decks of one bench side by side
+------------------------------------
+
+The model and loop benches run their independent decks through one shared
+runner, at most three ngspice processes at a time and one thread each. The
+band curves sized each run from the frequencies of the band above, so no band
+could start before the one above had finished. Each vctrl point of a band is
+now a deck of its own, sized as before from the same point of the band above,
+so the five points form five chains down the bands that run side by side and
+every run keeps its former length. In the loop bench the settling run, the
+transistor run and the block measurements of the model start together once
+the search is done. The CPU of each run is read from its own wait, so runs
+that overlap are each counted once. The model bench at tt printed the same
+figures and wrote a byte-identical parameters.json before and after the
+change (bench ``model`` at tt).
+
+15.2 Static bias in the settling run
+------------------------------------
+
+In the settling run the bias block only holds ib_pump, so a DC source now
+takes its place there. Its current is the bias's own ib_pump at the corner,
+read from an operating point of the bias into the pump, with the pump's
+inputs as the detector holds them in reset and vctrl at the locked value. The
+transistor run keeps the bias block. The two forms were compared on 100 ns
+settling runs at tt, in band 6 at vctrl 0.62778 V, with the results below
+(scratch runs).
+
+=============================  ==========  =========
+Settling run of 100 ns at tt   Bias block  DC source
+=============================  ==========  =========
+ib_pump (uA)                   18.663      18.663
+Time points                    5008        5008
+fb edges compared              12          12
+Largest fb edge shift (ps)     reference   0.001
+vctrl at 100 ns (V)            0.625327    0.625327
+CPU (s)                        82.9        78.1
+=============================  ==========  =========
+
+The shift stays far inside the 1.5 ps allowed, so the DC source is kept. The
+saving per time point was 6% here, on a machine whose CPU times varied by
+about 10% between repeats of one deck.
+
+15.3 Vectors kept by the transients
+-----------------------------------
+
+ngspice keeps every node at every time point unless told otherwise, and in
+the 100 ns settling run above that cost 15% of the CPU (78.1 against 66.4 s).
+Every transient of the two benches now saves only the vectors it writes or
+measures. The written waveforms were identical byte for byte with and
+without (scratch runs at tt).
