@@ -10,6 +10,7 @@ import os
 import re
 import resource
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -161,24 +162,37 @@ def band_curve(env, pool, band):
     return lambda: (band_levels(env), [point.result() for point in points])
 
 
-def band_link(env, pool, band, index, above):
-    """One point of a chain down the bands, which queues the point below before it returns."""
-    frequency = band_point(env, band, index, above)
-    below = pool.submit(band_link, env, pool, band + 1, index, frequency, priority=0) \
-        if band + 1 < constants.BANDS else None
-    return frequency, below
+def band_curves(env, pool, then=None):
+    """Queue every band's curve; the returned call waits for them.
 
+    then(curves) is called by the worker that measures the last point, so the
+    runs it queues go ahead of any queued earlier at a lower priority.
+    """
+    table = [[None] * len(BAND_POINTS) for _ in range(constants.BANDS)]
+    left = [constants.BANDS * len(BAND_POINTS)]
+    lock = threading.Lock()
 
-def band_curves(env, pool):
-    """Queue every band's curve; the returned call waits for them."""
-    chains = [pool.submit(band_link, env, pool, 0, index, None, priority=0) for index in range(len(BAND_POINTS))]
+    def curves():
+        return [{"vctrl_v": band_levels(env), "frequency_hz": list(frequencies)} for frequencies in table]
+
+    def link(band, index, above):
+        frequency = band_point(env, band, index, above)
+        with lock:
+            table[band][index] = frequency
+            left[0] -= 1
+            last = left[0] == 0
+        below = pool.submit(link, band + 1, index, frequency, priority=0) if band + 1 < constants.BANDS else None
+        if last and then is not None:
+            then(curves())
+        return below
+
+    chains = [pool.submit(link, 0, index, None, priority=0) for index in range(len(BAND_POINTS))]
 
     def collect():
-        table = [[None] * len(BAND_POINTS) for _ in range(constants.BANDS)]
-        for index, link in enumerate(chains):
-            for band in range(constants.BANDS):
-                table[band][index], link = link.result()
-        return [{"vctrl_v": band_levels(env), "frequency_hz": frequencies} for frequencies in table]
+        for chain in chains:
+            while chain is not None:
+                chain = chain.result()
+        return curves()
     return collect
 
 
@@ -788,9 +802,21 @@ def measure_blocks(env):
         "vcc": env["vcc"],
         "temp_c": env["temp"],
     }
+    follow = {}
+
+    def after_bands(curves):
+        # noise at the top rate, divider at the loop's rate
+        top = max(constants.MODULUS.values()) * constants.F_REF
+        band, vctrl = band_for(curves, top, env["vdd"])
+        follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
+        follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
+        band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
+        follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
+
     with ngspice.Pool() as pool:
-        # blocks that need no band curve, behind the band chains
-        bands = band_curves(env, pool)
+        # The band chains go first, and the ISF after them, which sets the
+        # bench's wall time. The other blocks fill the free workers.
+        bands = band_curves(env, pool, after_bands)
         detector_runs = detector(env, pool)
         pump = pump_table(env, pool)
         filter_fit = pool.submit(filter_values, env)
@@ -798,15 +824,8 @@ def measure_blocks(env):
         filter_spectrum = pool.submit(filter_noise, env, priority=2)
         receiver = pool.submit(receiver_jitter, env, priority=2)
 
-        # divider at the loop's rate, noise at the top rate
         data["bands"] = bands()
-        band, vctrl = band_for(data["bands"], 28 * constants.F_REF, env["vdd"])
-        divider = pool.submit(divider_delay, env, band, vctrl, priority=0)
-        top = max(constants.MODULUS.values()) * constants.F_REF
-        band, vctrl = band_for(data["bands"], top, env["vdd"])
-        ring = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
-        v2i_spectrum = pool.submit(v2i_noise, env, vctrl)
-
+        divider, ring, v2i_spectrum = follow["divider"], follow["ring"], follow["v2i"]
         data["pump"] = pump()
         data["detector"] = detector_runs()
         data["filter"] = filter_fit.result()
