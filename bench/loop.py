@@ -531,7 +531,8 @@ def short_run(env, band, vctrl):
 def start_runs(env, pool, figures, kvco):
     """Queue the settling and transistor runs of the two-run form, side by side."""
     band, vctrl = figures["band"], figures["vctrl_lock_v"]
-    return pool.submit(settling_run, env, band, vctrl, kvco, priority=0), pool.submit(short_run, env, band, vctrl, priority=0)
+    return (pool.submit(settling_run, env, band, vctrl, kvco, priority=0),
+            pool.submit(short_run, env, band, vctrl, priority=0))
 
 
 def finish_runs(figures, settling_future, short_future):

@@ -100,8 +100,8 @@ def control(lines):
 
 def recorded(analysis, path, vectors):
     """A transient that keeps only the vectors it writes to path."""
-    # Saving every node of every step cost about 15% of a settling run's CPU
-    # and changed no written value.
+    # ngspice keeps every node at every step unless told otherwise, which
+    # cost about 15% of the loop bench's settling run and changed no value.
     return f"save {vectors}\n{analysis}\nwrdata {path} {vectors}"
 
 
@@ -424,7 +424,8 @@ def detector_window(env):
     if ref_clk.size != offsets.size or fb_clk.size != offsets.size:
         raise BenchError(f"window: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, expected {offsets.size}")
     inside = np.array([np.interp(edge + period / 2 - 0.3e-9, t, wave["win"]) > half for edge in ref_clk])
-    return {"window_s": window_edges(fb_clk - ref_clk, inside), "receiver_slew_v_per_s": receiver_slew(t, wave["ref"], half)}
+    return {"window_s": window_edges(fb_clk - ref_clk, inside),
+            "receiver_slew_v_per_s": receiver_slew(t, wave["ref"], half)}
 
 
 def settled_charge(t, ref, fb, current, level, period, repeats):
