@@ -99,3 +99,8 @@ its comment lines of the form `* stand-in ACTION ARGUMENT`:
 
 Each run leaves its start and end times in `DECK.times`, from which the tests
 read how many runs were going at once.
+
+`loop_bias_op.txt` is the ib_pump line that the loop bench's operating point of
+the bias prints, 18.66 uA at tt. The copies with `_reversed`, `_garbled` and
+`_no_current` hold the current with its sign swapped, a stray letter and no
+current line, and must be rejected.
