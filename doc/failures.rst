@@ -849,8 +849,24 @@ every run keeps its former length. In the loop bench the settling run, the
 transistor run and the block measurements of the model start together once
 the search is done. The CPU of each run is read from its own wait, so runs
 that overlap are each counted once. The model bench at tt printed the same
-figures and wrote a byte-identical parameters.json before and after the
-change (bench ``model`` at tt).
+figures and wrote a byte-identical parameters.json and identical waveform
+files before and after the change. The times of the two benches at tt are
+listed below. The runs before the change went side by side on a shared
+machine, and its load moved CPU times by about 10% between repeats of one
+deck (benches ``model`` and ``loop`` at tt).
+
+=========================  ===============  ===============
+Bench at tt                Before (min)     After (min)
+=========================  ===============  ===============
+model, wall                10.4             3.9
+model, CPU                 10.3             10.3
+loop, wall                 39.3             17.3
+loop, CPU                  37.7             33.6
+=========================  ===============  ===============
+
+The loop bench's wall time is now set by the search and the settling run,
+which follow each other, and that of the model bench by the band chains and
+the ISF run after them.
 
 15.2 Static bias in the settling run
 ------------------------------------
@@ -875,8 +891,11 @@ CPU (s)                        82.9        78.1
 =============================  ==========  =========
 
 The shift stays far inside the 1.5 ps allowed, so the DC source is kept. The
-saving per time point was 6% here, on a machine whose CPU times varied by
-about 10% between repeats of one deck.
+saving per time point was 6% here, within the spread of CPU times on this
+machine. Over the whole 1.2 us settling run of the loop bench at tt the fb
+edges moved by at most 0.010 ps, and the settling figures changed in the
+fourth decimal only (final error -1.8878 to -1.8889 ps, settling time
+325.7026 to 325.7084 ns).
 
 15.3 Vectors kept by the transients
 -----------------------------------
