@@ -10,7 +10,10 @@ Ring oscillator over temperature and at the crossings
 =======
 
 Every figure in this document comes from the ring testbench (bench ``ring``)
-on the schematic of bias, v2i, ring and tap_load with estimated wire loads.
+on the schematic of bias, v2i, ring and tap_load with estimated wire loads,
+run with the first bias, a beta multiplier in moderate inversion. The ring on
+the delta-V_BE bias has been run at the three corners and the two crossings
+(datasheet, section 2), and not again at the other temperature ends.
 The testbench sweeps all 16 bands at vctrl of 0.30, 0.435, 0.57, 0.705 and
 0.84 V. The runs are listed in the following table, and the later tables
 name them in their column headings.
@@ -32,8 +35,8 @@ the temperature, and for the fast corner also both supplies.
 2. Tuning gain over temperature
 ===============================
 
-The V-to-I gain and the ring's tail current derive from one beta-multiplier
-current and rppd resistors, so K_VCO/f follows mobility times R and falls as
+With the first bias, the V-to-I gain and the ring's tail current derive from
+one beta-multiplier current and rppd resistors, so K_VCO/f follows mobility times R and falls as
 the die warms. K_VCO is taken as the slope between vctrl of 0.435 and
 0.705 V, and K_VCO/f divides it by the band's frequency at 0.57 V.
 The following table gives both for each run.

@@ -9,7 +9,7 @@ ref_in -> receiver -> PFD -> pump -> filter -> V-to-I -> ring [vcc] -> buffer [v
                      fb_clk <- TSPC /5..8 <- CML-to-CMOS <- CML /2 <- CML /2 [vcc]
                        |
                        +-> TSPC /4 -> fb_div4 -> control logic (rtl/rotor_ctrl.sv)
-bias (beta multiplier with start-up) feeds pump, V-to-I, CML tails, tap load and buffer.
+bias (delta-V_BE core on rsil, with start-up) feeds pump, V-to-I, CML tails, tap load and buffer.
 ```
 
 ## 1. Results
