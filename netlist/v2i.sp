@@ -23,33 +23,57 @@ Xnofl tail_l enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 * ------------------------------------------------------------------------------
 
 * long for matching
-Xnin  ibias     ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xnmc  cascode   ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xnmd  pgate_vdd ibias vss       vss sg13_lv_nmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnin  ibias     ibias vss       vss sg13_lv_nmos w=2u   l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnmc  cascode   ibias vss       vss sg13_lv_nmos w=2u   l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* The degenerated PMOS diode holds this drain 0.17 V below the input diode,
+* and the extra 5% of width restores the current lost to channel-length
+* modulation at tt, slow and fast.
+Xnmd  pgate_vdd ibias vss       vss sg13_lv_nmos w=2.1u l=1u   ng=1 ad=0.71p as=0.71p pd=4.88u ps=4.88u
 
 * Cascode to vdd so the mirror drain stays below vdd when the PMOS diode
 * floats up to vcc with the currents off.
-Xncs  pgate_vcc vdd   cascode   vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xncs  pgate_vcc vdd   cascode   vss sg13_lv_nmos w=2u   l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * PMOS unit 2u/1u carries 4.6 uA, long for matching
-Xpcc  pgate_vcc pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpdd  pgate_vdd pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpcc  pgate_vcc pgate_vcc vcc    vcc sg13_lv_pmos w=2u l=1u ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpdd  pgate_vdd pgate_vdd src_dd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* 6.5 kohm, 0.15 V at 23 uA, 2 um wide so the share resistors scale by width
+XRdd  vdd       src_dd    vss rppd w=2u l=50u
+
+* ------------------------------------------------------------------------------
+* Gate filters
+* ------------------------------------------------------------------------------
+* The ring tails follow the bias current, and its noise reached vctrl with
+* the gain of the shares. About 10 pF of PMOS gate on each mirror line puts
+* a pole at 1.4 MHz on pgate_vdd (12 kohm) and 3.2 MHz on pgate_vcc at tt.
+* It is outside the loop because vctrl never passes through it. A larger
+* capacitor would outlast the start-up wait.
+
+Xcfc  vcc pgate_vcc vcc vcc sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+Xcfd  vdd pgate_vdd vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
 * ------------------------------------------------------------------------------
 * Fixed shares and steering tails
 * ------------------------------------------------------------------------------
-* Total 4 times the input, 92 uA at tt. The signal side keeps 13 twentieths
+* Total 16 times the input, 368 uA at tt. The signal side keeps 13 twentieths
 * and the latch side one whatever vctrl does, so the split stays within 0.65
 * to 0.95 and the ring oscillates.
 * The fixed shares come from vdd because their drains fall to ground when
 * disabled, and vcc across them would exceed the lv MOS limit.
 
-Xpfs  tail_s    pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=13 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpfl  tail_l    pgate_vdd vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1 m=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Each share unit drops 0.15 V on its resistor, so its noise current is
+* near that of 32 kohm, a quarter of the bare PMOS.
+XRfs  vdd       src_fs    vss rppd w=20.8u l=50u
+XRfl  vdd       src_fl    vss rppd w=1.6u  l=50u
+Xpfs  tail_s    pgate_vdd src_fs   vdd sg13_lv_pmos w=2u l=1u ng=1 m=52 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xpfl  tail_l    pgate_vdd src_fl   vdd sg13_lv_pmos w=2u l=1u ng=1 m=4  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Steering tails on vcc for headroom above vctrl at 0.84 V
-Xpta  source_a  pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=3  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xptb  source_b  pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=3  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Steering tails on vcc for headroom above vctrl at 0.84 V. They are not
+* degenerated because the split then bent by 10 mV near vctrl of 0.95 V.
+Xpta  source_a  pgate_vcc vcc      vcc sg13_lv_pmos w=2u l=1u ng=1 m=12 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xptb  source_b  pgate_vcc vcc      vcc sg13_lv_pmos w=2u l=1u ng=1 m=12 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ------------------------------------------------------------------------------
 * Degenerated steering pair
@@ -57,13 +81,13 @@ Xptb  source_b  pgate_vcc vcc   vcc sg13_lv_pmos w=2u l=1u   ng=1 m=3  ad=0.68p 
 * Each bulk is tied to its own source, so a gate at 0 V sees no more than
 * a source voltage instead of vcc.
 
-* gm/ID near 15 at 12 uA (mos_lv_tt.csv)
-Xpa   tail_l vctrl    source_a source_a sg13_lv_pmos w=7u l=0.26u ng=1 ad=2.38p as=2.38p pd=14.7u ps=14.7u
-Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 ad=2.38p as=2.38p pd=14.7u ps=14.7u
+* gm/ID near 15 at 12 uA a unit (mos_lv_tt.csv)
+Xpa   tail_l vctrl    source_a source_a sg13_lv_pmos w=7u l=0.26u ng=1 m=4 ad=2.38p as=2.38p pd=14.7u ps=14.7u
+Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 m=4 ad=2.38p as=2.38p pd=14.7u ps=14.7u
 
-* 39.7 kohm keeps K_VCO/f within 1% of the first cut at tt, where 47 kohm
-* served its 20 uA input
-Xrdeg source_a source_b vss rppd w=0.5u l=76u
+* 9.93 kohm, a quarter of the 39.7 kohm that set K_VCO/f at a quarter of
+* the current
+Xrdeg source_a source_b vss rppd w=1u l=38.2u
 
 * ------------------------------------------------------------------------------
 * Reference, 0.475 vdd
@@ -77,17 +101,21 @@ Xcref vref vss      cap_cmim w=20u l=20u
 * ------------------------------------------------------------------------------
 * Output diodes
 * ------------------------------------------------------------------------------
-* The ring tails are ten of these in parallel.
+* Four units a side, so the ring tails are 2.5 of these in parallel. The
+* diode noise falls against the current that tunes the ring.
 
-Xnds  tail_s tail_s vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xndl  tail_l tail_l vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xnds  tail_s tail_s vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xndl  tail_l tail_l vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire
 Cwpc  pgate_vcc vss 2f
 Cwpd  pgate_vdd vss 2f
-Cwcs  cascode  vss 2f
-Cwsa  source_a vss 2f
-Cwsb  source_b vss 2f
-Cwrf  vref     vss 2f
+Cwsd  src_dd    vss 2f
+Cwsf  src_fs    vss 5f
+Cwsl  src_fl    vss 2f
+Cwcs  cascode   vss 2f
+Cwsa  source_a  vss 2f
+Cwsb  source_b  vss 2f
+Cwrf  vref      vss 2f
 
 .ends v2i
