@@ -831,3 +831,56 @@ analysis belong to that analysis and are lost at the next one, so the ring
 bench lost its band list when an operating point was added ahead of the
 sweep. Both decks now make their vectors before the first analysis
 (benches ``cml`` and ``ring`` at tt).
+
+
+15. V-to-I noise
+================
+
+15.1 Bias noise through the share mirrors
+-----------------------------------------
+
+A scratch copy of the model bench's V-to-I noise deck, integrated through
+the loop's high-pass as the model does, put the V-to-I share of the jitter
+at 15.7 ps at tt (15.74 ps in bench ``model``). About two thirds of the power
+came from the bias core and its output PMOS and from the V-to-I's own input
+mirror (Xpdd, Xnmd), which reach the tails with the gain of the shares. Both
+mirror lines now carry about 10 pF of PMOS gate, which alone brought the
+figure to about 10 ps. A 10 kohm resistor ahead of the capacitor did better
+(6.4 ps in scratch) but, with the degenerated diode, gave a time constant
+near 190 ns, and the tails took 0.88 us to settle within 1% at tt. Without
+the resistor they take 0.55 us at tt and 0.64 us at slow from the release of
+power-down, against 0.18 and 0.23 us before, while the sequencer waits
+0.51 us before the band search (scratch power-up runs of the bias and
+V-to-I into the thirty tail mirrors).
+
+15.2 Share and diode noise against the tuning current
+-----------------------------------------------------
+
+K_VCO is the pair's transconductance over the total tail current times the
+ring's sensitivity to the split, so only the noise current relative to the
+total can fall. Every V-to-I device is now four times wider at the same
+current density, with a quarter of the degeneration resistor, so the split
+against vctrl is unchanged and every relative noise power falls by four.
+The ring's tail mirrors are then 2.5 times the output diodes. The fixed
+shares and their mirror diode drop 0.15 V on rppd, whose widths follow the
+currents at one length. The steering tails were degenerated too in scratch,
+but the split then bent by up to 10 mV near vctrl of 0.95 V as the tail left
+saturation, for 0.1 ps of jitter, so they stay plain.
+
+15.3 Current lost after degeneration
+------------------------------------
+
+With the shares degenerated, tail_s fell by 8 mV at every corner. The share
+ratio was right within 1%, but pgate_vdd moved from 0.62 to 0.44 V, and Xnmd
+lost 5% of its current to channel-length modulation. Xnmd is now 2.1 um
+wide, and the tail voltages match the first V-to-I within 1.3 mV from 0 V to
+vdd at tt, slow and fast. Degenerating the NMOS input mirror as well was
+tried and dropped, because the higher ibias node took 4% from the bias
+output PMOS in the same way.
+
+15.4 Wide pair in one finger
+----------------------------
+
+The four-times pair was first written as one 28 um finger. It needed 0.13 V
+more gate drive than four 7 um devices at the same current and moved the
+split by 29 mV near vctrl of 0.9 V. The pair is four 7 um devices (m=4).

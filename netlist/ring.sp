@@ -60,7 +60,7 @@ Xq2   out_p     in_n      emitter_s vss npn13G2 Nx=1
 Xq3   out_p     out_n     emitter_l vss npn13G2 Nx=1
 Xq4   out_n     out_p     emitter_l vss npn13G2 Nx=1
 
-* ten times the V-to-I output diodes, L=0.5u for matching at 0.6 V drain
+* 2.5 times the V-to-I output diodes, L=0.5u for matching at 0.6 V drain
 Xms   emitter_s tail_s    vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xml   emitter_l tail_l    vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

@@ -45,12 +45,14 @@ XRdd  vdd       src_dd    vss rppd w=2u l=50u
 * ------------------------------------------------------------------------------
 * Gate filters
 * ------------------------------------------------------------------------------
-* The ring tails follow the bias current, and its noise reached vctrl with
-* the gain of the shares. About 10 pF of PMOS gate on each mirror line puts
-* a pole at 1.4 MHz on pgate_vdd (12 kohm) and 3.2 MHz on pgate_vcc at tt.
-* It is outside the loop because vctrl never passes through it. A larger
-* capacitor would outlast the start-up wait.
+* The ring tails follow the bias current, whose noise reached vctrl with the
+* gain of the shares. About 10 pF of PMOS gate on each mirror line sets a
+* pole at 1.4 MHz on pgate_vdd and 3.2 MHz on pgate_vcc at tt, outside the
+* loop because vctrl never passes through it. A larger capacitor would delay
+* the band search, since the tails already take 0.55 us from power-up to
+* settle within 1% at tt.
 
+* inverted at every corner, 0.2 V or more above threshold
 Xcfc  vcc pgate_vcc vcc vcc sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 Xcfd  vdd pgate_vdd vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
@@ -63,8 +65,8 @@ Xcfd  vdd pgate_vdd vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd
 * The fixed shares come from vdd because their drains fall to ground when
 * disabled, and vcc across them would exceed the lv MOS limit.
 
-* Each share unit drops 0.15 V on its resistor, so its noise current is
-* near that of 32 kohm, a quarter of the bare PMOS.
+* Each share unit drops 0.15 V on its resistor, so its noise current falls
+* towards that of 32 kohm, well below that of the bare PMOS.
 XRfs  vdd       src_fs    vss rppd w=20.8u l=50u
 XRfl  vdd       src_fl    vss rppd w=1.6u  l=50u
 Xpfs  tail_s    pgate_vdd src_fs   vdd sg13_lv_pmos w=2u l=1u ng=1 m=52 ad=0.68p as=0.68p pd=4.68u ps=4.68u
