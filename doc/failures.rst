@@ -844,10 +844,11 @@ the loop's high-pass as the model does, put the V-to-I share of the jitter
 at 15.7 ps at tt (15.74 ps in bench ``model``). About two thirds of the power
 came from the bias core and its output PMOS and from the V-to-I's own input
 mirror (Xpdd, Xnmd), which reach the tails with the gain of the shares. Both
-mirror lines now carry about 10 pF of PMOS gate, which alone brought the
-figure to about 10 ps. A 10 kohm resistor ahead of the capacitor did better
-(6.4 ps in scratch) but, with the degenerated diode, gave a time constant
-near 190 ns, and the tails took 0.88 us to settle within 1% at tt. Without
+mirror lines now carry about 10 pF of PMOS gate. Without it the V-to-I of
+section 15.2 still gave 10.5 ps, and with it 7.5 ps (scratch). A 10 kohm
+resistor ahead of the capacitor gave 6.4 ps but, with the degenerated
+diode, a time constant near 190 ns, and the tails took 0.88 us to settle
+within 1% at tt. Without
 the resistor they take 0.55 us at tt and 0.64 us at slow from the release of
 power-down, against 0.18 and 0.23 us before, while the sequencer waits
 0.51 us before the band search (scratch power-up runs of the bias and
