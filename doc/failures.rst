@@ -885,3 +885,55 @@ output PMOS in the same way.
 The four-times pair was first written as one 28 um finger. It needed 0.13 V
 more gate drive than four 7 um devices at the same current and moved the
 split by 29 mV near vctrl of 0.9 V. The pair is four 7 um devices (m=4).
+
+15.5 Figures with the new V-to-I
+--------------------------------
+
+The table gives the model's jitter at 4.0 GHz before and after the change,
+in ps rms. At fast the bench stops at its lock check before it prints the
+jitter (section 15.6), so the fast figures come from the model's own
+jitter function on the parameters that the bench wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total before
+     - V-to-I before
+     - Total after
+     - V-to-I after
+     - Ring after
+   * - tt
+     - 16.33
+     - 15.74
+     - 8.47
+     - 7.32
+     - 4.05
+   * - slow
+     - 
+     - 
+     - 8.48
+     - 6.88
+     - 4.81
+   * - fast
+     - 17.59
+     - 17.09
+     - 9.55
+     - 8.61
+     - 3.88
+
+The ring bench gives I_CP·R·K_VCO/f at 3.5 GHz of 0.0856, 0.0893 and 0.0877
+at tt, slow and fast (4.3% apart), and the model's K_VCO/f at 3.5 GHz moved
+from 0.510 to 0.502 at tt and from 0.532 to 0.522 at fast. range_low,
+range_high and band_overlap hold at every corner (benches ``model`` and
+``ring``, no mismatch samples).
+
+15.6 Band 15 too fast at the preset at fast
+-------------------------------------------
+
+At fast the model ends the search at 2.5 GHz in cal_fail, before and after
+the change. Band 15 runs at 2.796 GHz at the preset (2.785 GHz after), so its
+fine count is 115 against the 116 below which the logic declares that the
+slowest band is still too fast, although band 15 reaches 2.5 GHz near
+vctrl of 0.2 V. The V-to-I does not cause it and was not changed for it
+(bench ``model`` at fast).
