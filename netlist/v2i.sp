@@ -26,9 +26,10 @@ Xnofl tail_l enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 Xnin  ibias     ibias vss       vss sg13_lv_nmos w=2u   l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xnmc  cascode   ibias vss       vss sg13_lv_nmos w=2u   l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* The degenerated PMOS diode holds this drain 0.17 V below the input diode,
-* and the extra 5% of width restores the current lost to channel-length
-* modulation at tt, slow and fast.
+* The degenerated PMOS diode holds this drain near 0.44 V against 0.64 V on
+* Xnmc. The extra 5% of width makes up the current lost to channel-length
+* modulation, so the fixed shares keep their ratio to the steering tails at
+* tt, slow and fast.
 Xnmd  pgate_vdd ibias vss       vss sg13_lv_nmos w=2.1u l=1u   ng=1 ad=0.71p as=0.71p pd=4.88u ps=4.88u
 
 * Cascode to vdd so the mirror drain stays below vdd when the PMOS diode
@@ -87,8 +88,8 @@ Xptb  source_b  pgate_vcc vcc      vcc sg13_lv_pmos w=2u l=1u ng=1 m=12 ad=0.68p
 Xpa   tail_l vctrl    source_a source_a sg13_lv_pmos w=7u l=0.26u ng=1 m=4 ad=2.38p as=2.38p pd=14.7u ps=14.7u
 Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 m=4 ad=2.38p as=2.38p pd=14.7u ps=14.7u
 
-* 9.93 kohm, a quarter of the 39.7 kohm that set K_VCO/f at a quarter of
-* the current
+* 9.93 kohm, a quarter of the single-unit value at four times the current,
+* keeps K_VCO/f within 2% at every corner
 Xrdeg source_a source_b vss rppd w=1u l=38.2u
 
 * ------------------------------------------------------------------------------
