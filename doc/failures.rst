@@ -910,8 +910,8 @@ jitter function on the parameters that the bench wrote.
      - 7.32
      - 4.05
    * - slow
-     - 
-     - 
+     - 16.38
+     - 15.61
      - 8.48
      - 6.88
      - 4.81
@@ -924,7 +924,8 @@ jitter function on the parameters that the bench wrote.
 
 The ring bench gives I_CP·R·K_VCO/f at 3.5 GHz of 0.0856, 0.0893 and 0.0877
 at tt, slow and fast (4.3% apart), and the model's K_VCO/f at 3.5 GHz moved
-from 0.510 to 0.502 at tt and from 0.532 to 0.522 at fast. range_low,
+from 0.510 to 0.502 at tt, from 0.444 to 0.438 at slow and from 0.532 to
+0.522 at fast. range_low,
 range_high and band_overlap hold at every corner (benches ``model`` and
 ``ring``, no mismatch samples).
 
