@@ -925,8 +925,8 @@ jitter function on the parameters that the bench wrote.
 The ring bench's K_VCO/f at 3.5 GHz moved from 0.463 to 0.456 at tt, from
 0.418 to 0.412 at slow and from 0.528 to 0.519 at fast, and I_CP·R·K_VCO/f
 at 3.5 GHz reads 0.0856, 0.0893 and 0.0877 (4.3% apart, 4.1% before). The
-swing, the HBT margin and the largest lv MOS voltage moved by less than
-1 mV at every corner. range_low,
+swing, the HBT margin and the largest lv MOS voltage moved by 2 mV or less
+at every corner. range_low,
 range_high and band_overlap hold at every corner (benches ``model`` and
 ``ring``, no mismatch samples).
 
