@@ -845,14 +845,13 @@ at 15.7 ps at tt (15.74 ps in bench ``model``). About two thirds of the power
 came from the bias core and its output PMOS and from the V-to-I's own input
 mirror (Xpdd, Xnmd), which reach the tails with the gain of the shares. Both
 mirror lines now carry about 10 pF of PMOS gate. Without it the V-to-I of
-section 15.2 still gave 10.5 ps, and with it 7.5 ps (scratch). A 10 kohm
+section 15.2 gave about 10.5 ps, and with it 7.4 ps (scratch). A 10 kohm
 resistor ahead of the capacitor gave 6.4 ps but, with the degenerated
 diode, a time constant near 190 ns, and the tails took 0.88 us to settle
-within 1% at tt. Without
-the resistor they take 0.55 us at tt and 0.64 us at slow from the release of
-power-down, against 0.18 and 0.23 us before, while the sequencer waits
-0.51 us before the band search (scratch power-up runs of the bias and
-V-to-I into the thirty tail mirrors).
+within 1% at tt. Without the resistor they take 0.55 us at tt and 0.64 us
+at slow from the release of power-down, against 0.18 and 0.23 us before,
+while the sequencer waits 0.51 us before the band search (scratch power-up
+runs of the bias and V-to-I into the thirty tail mirrors).
 
 15.2 Share and diode noise against the tuning current
 -----------------------------------------------------
@@ -926,9 +925,10 @@ The ring bench's K_VCO/f at 3.5 GHz moved from 0.463 to 0.456 at tt, from
 0.418 to 0.412 at slow and from 0.528 to 0.519 at fast, and I_CP·R·K_VCO/f
 at 3.5 GHz reads 0.0856, 0.0893 and 0.0877 (4.3% apart, 4.1% before). The
 swing, the HBT margin and the largest lv MOS voltage moved by 2 mV or less
-at every corner. range_low,
-range_high and band_overlap hold at every corner (benches ``model`` and
-``ring``, no mismatch samples).
+at every corner, and range_low, range_high and band_overlap hold. At slow
+the swing at the ends of the vctrl range stays below the 120 mV floor
+(103.0 mV before, 102.7 mV after) (benches ``model`` and ``ring``, no
+mismatch samples).
 
 15.6 Band 15 too fast at the preset at fast
 -------------------------------------------
