@@ -841,7 +841,7 @@ sweep. Both decks now make their vectors before the first analysis
 
 A scratch copy of the model bench's V-to-I noise deck, integrated through
 the loop's high-pass as the model does, put the V-to-I share of the jitter
-at 15.7 ps at tt (15.74 ps in bench ``model``). About two thirds of the power
+at 15.7 ps at tt (15.74 ps in bench ``model``). About 60% of the power
 came from the bias core and its output PMOS and from the V-to-I's own input
 mirror (Xpdd, Xnmd), which reach the tails with the gain of the shares. Both
 mirror lines now carry about 10 pF of PMOS gate. Without it the V-to-I of
