@@ -924,3 +924,109 @@ the 100 ns settling run above that cost 15% of the CPU (78.1 against 66.4 s).
 Every transient of the two benches now saves only the vectors it writes or
 measures. The written waveforms were identical byte for byte with and
 without (scratch runs at tt).
+
+
+16. V-to-I noise
+================
+
+16.1 Bias noise through the share mirrors
+-----------------------------------------
+
+A scratch copy of the model bench's V-to-I noise deck, integrated through
+the loop's high-pass as the model does, put the V-to-I share of the jitter
+at 15.7 ps at tt (15.74 ps in bench ``model``). About 60% of the power
+came from the bias core and its output PMOS and from the V-to-I's own input
+mirror (Xpdd, Xnmd), which reach the tails with the gain of the shares. Both
+mirror lines now carry about 10 pF of PMOS gate. Without it the V-to-I of
+section 16.2 gave about 10.5 ps, and with it 7.4 ps (scratch). A 10 kohm
+resistor ahead of the capacitor gave 6.4 ps but, with the degenerated
+diode, a time constant near 190 ns, and the tails took 0.88 us to settle
+within 1% at tt. Without the resistor they take 0.55 us at tt and 0.64 us
+at slow from the release of power-down, against 0.18 and 0.23 us before,
+while the sequencer waits 0.51 us before the band search (scratch power-up
+runs of the bias and V-to-I into the thirty tail mirrors).
+
+16.2 Share and diode noise against the tuning current
+-----------------------------------------------------
+
+K_VCO is the pair's transconductance over the total tail current times the
+ring's sensitivity to the split, so only the noise current relative to the
+total can fall. Every V-to-I device is now four times wider at the same
+current density, with a quarter of the degeneration resistor, so the split
+against vctrl is unchanged and every relative noise power falls by four.
+The ring's tail mirrors are then 2.5 times the output diodes. The fixed
+shares and their mirror diode drop 0.15 V on rppd, whose widths follow the
+currents at one length. The steering tails were degenerated too in scratch,
+but the split then bent by up to 10 mV near vctrl of 0.95 V as the tail left
+saturation, for 0.1 ps of jitter, so they stay plain.
+
+16.3 Current lost after degeneration
+------------------------------------
+
+With the shares degenerated, tail_s fell by 8 mV at every corner. The share
+ratio was right within 1%, but pgate_vdd moved from 0.62 to 0.44 V, and Xnmd
+lost 5% of its current to channel-length modulation. Xnmd is now 2.1 um
+wide, and the tail voltages match the first V-to-I within 1.3 mV from 0 V to
+vdd at tt, slow and fast. Degenerating the NMOS input mirror as well was
+tried and dropped, because the higher ibias node took 4% from the bias
+output PMOS in the same way.
+
+16.4 Wide pair in one finger
+----------------------------
+
+The four-times pair was first written as one 28 um finger. It needed 0.13 V
+more gate drive than four 7 um devices at the same current and moved the
+split by 29 mV near vctrl of 0.9 V. The pair is four 7 um devices (m=4).
+
+16.5 Figures with the new V-to-I
+--------------------------------
+
+The table gives the model's jitter at 4.0 GHz before and after the change,
+in ps rms. At fast the bench stops at its lock check before it prints the
+jitter (section 16.6), so the fast figures come from the model's own
+jitter function on the parameters that the bench wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total before
+     - V-to-I before
+     - Total after
+     - V-to-I after
+     - Ring after
+   * - tt
+     - 16.33
+     - 15.74
+     - 8.47
+     - 7.32
+     - 4.05
+   * - slow
+     - 16.38
+     - 15.61
+     - 8.48
+     - 6.88
+     - 4.81
+   * - fast
+     - 17.59
+     - 17.09
+     - 9.55
+     - 8.61
+     - 3.88
+
+The ring bench's K_VCO/f at 3.5 GHz moved from 0.463 to 0.456 at tt, from
+0.418 to 0.412 at slow and from 0.528 to 0.519 at fast, and I_CP·R·K_VCO/f
+at 3.5 GHz reads 0.0856, 0.0893 and 0.0877 (4.3% apart, 4.1% before). The
+swing, the HBT margin and the largest lv MOS voltage moved by 2 mV or less
+at every corner, and range_low, range_high and band_overlap hold. At slow
+the swing at the ends of the vctrl range stays below the 120 mV floor
+(103.0 mV before, 102.7 mV after) (benches ``model`` and ``ring``, no
+mismatch samples).
+
+16.6 Band 15 too fast at the preset at fast
+-------------------------------------------
+
+At fast the model ended the search at 2.5 GHz in cal_fail before and after
+the change, on the end count of band 15 that note 14.11 describes and mends.
+Band 15 runs at 2.785 GHz at the preset with the new V-to-I, against 2.796 GHz
+before (bench ``model`` at fast).
