@@ -65,6 +65,18 @@ Cwinn  inn    0  5f
 Cwref  ref    0  5f
 
 * ------------------------------------------------------------------------------
+* Kept vectors
+* ------------------------------------------------------------------------------
+* Only these are stored, so every vector that the control block reads or writes
+* must be listed here. A vector left out fails the line that uses it.
+
+.save v(inp) v(inn) v(ref) v(clkp) v(clkn) i(vccb)
+.save v(byp) v(ib_buf) v(vcc_b) v(vdd)
+.save v(x1.bbias) v(x1.bp) v(x1.bn) v(x1.ap) v(x1.an) v(x1.ea) v(x1.obias)
+.save v(x1.op) v(x1.on) v(x1.eo) v(x1.rs) v(x1.rt) v(x1.er) v(x1.go) v(x1.gr)
+.save v(x1.byb) v(x1.rgb) v(x1.rgm) v(x1.refg)
+
+* ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 * Ring path at 2.5 and 4.0 GHz for 48 periods each, then 26 ns in bypass

@@ -195,6 +195,26 @@ Ikick o1p 0 pwl 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0
 .options trtol=1 noopiter
 
 * ------------------------------------------------------------------------------
+* Kept vectors
+* ------------------------------------------------------------------------------
+* Only these are stored, so every vector that the control block reads, measures
+* or writes must be listed here. A vector left out fails the line that uses it.
+
+* static, power-up and ripple runs
+.save i(vhold) i(vib) i(vtwa) i(vtwb) v(out)
+.save v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd)
+.save v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
+.save v(xbias.pb) v(xbias.nb)
+
+* gain runs
+.save v(ring_diff) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
+.save v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn)
+.save v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn)
+.save v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn)
+.save v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a)
+.save v(xring.x1.emitter_s) v(xring.x1.emitter_l)
+
+* ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 * 1. static: vctrl held at 0.57, 0.30 and 0.84 V, four reference cycles each

@@ -78,6 +78,18 @@ Cwvc  vctrl  0 5f
 .ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
 
 * ------------------------------------------------------------------------------
+* Kept vectors
+* ------------------------------------------------------------------------------
+* Only these are stored, so every vector that the control block reads, measures
+* or writes must be listed here. A vector left out fails the line that uses it.
+
+.save v(o1p) v(o1n) v(o3p) v(o3n) i(vccr)
+.save v(vdd) v(vcc) v(tune) v(vctrl) v(tail_l) v(b3)
+.save v(xring.x1.emitter_s) v(xring.x1.xbp.bottom0) v(xring.x1.xbp.bottom3)
+.save v(xv2i.source_a) v(xv2i.pgate_vcc)
+.save i(vipump) i(vrf)
+
+* ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
 * Each run is 1 ns of start-up and about 9 periods, enough for 7 at the
