@@ -924,3 +924,44 @@ the 100 ns settling run above that cost 15% of the CPU (78.1 against 66.4 s).
 Every transient of the two benches now saves only the vectors it writes or
 measures. The written waveforms were identical byte for byte with and
 without (scratch runs at tt).
+
+
+16. Run time of the deck benches
+================================
+
+16.1 Vectors kept by the ring, pump and buffer benches
+------------------------------------------------------
+
+The ring, pump and buffer decks now list in ``.save`` lines the vectors that
+their control blocks read, measure or write, and ngspice stores no others.
+Before, every node and source current was kept, which was 331 vectors in a
+ring run, 525 in a pump run and 156 in a buffer run, against 18, 45 and 29
+now. Steps, run lengths, analyses and written columns are unchanged. A vector
+missing from the list makes its ``let``, ``meas`` or ``wrdata`` fail with an
+error, so it cannot pass unseen.
+
+Every waveform and table file, every post script log and every printed figure
+was identical byte for byte before and after, for the ring and pump at tt
+and for pump and buffer samples 1 and 2 at tt. ``signoff sim`` refuses one
+sample, so two were run, and the buffer has no nominal run because its deck
+asks for statistical models. The CPU times are given in the table below.
+Whole benches were timed on ``signoff sim`` (user and system time, post
+scripts included). Single decks were timed as scratch ngspice runs of the
+run folder's deck, with the before and after decks run side by side where
+marked, so that both saw the same load.
+
+===============================================  ============  ============
+Run at tt                                        Before (s)    After (s)
+===============================================  ============  ============
+ring, nominal, whole bench                       529.6         540.6
+ring, nominal deck, side by side                 666.1         624.8
+pump, nominal and samples 1 and 2, whole bench   325.4         310.6
+pump, sample 1 deck                              45.0          43.1
+buffer, samples 1 and 2, whole bench             64.4          56.8
+buffer, sample 1 deck                            21.6          21.7
+===============================================  ============  ============
+
+The saving is at most a few percent, about the spread between repeats of one
+deck on this machine. Storing the vectors was never a large part of these
+benches, whose time goes into device evaluation at each step, so the
+``.save`` lines stay for their check on the vectors rather than for speed.
