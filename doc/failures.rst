@@ -956,12 +956,13 @@ Run at tt                                        Before (s)    After (s)
 ring, nominal, whole bench                       529.6         540.6
 ring, nominal deck, side by side                 666.1         624.8
 pump, nominal and samples 1 and 2, whole bench   325.4         310.6
+pump, nominal deck, side by side                 287.7         281.0
 pump, sample 1 deck                              45.0          43.1
 buffer, samples 1 and 2, whole bench             64.4          56.8
 buffer, sample 1 deck                            21.6          21.7
 ===============================================  ============  ============
 
-The saving is at most a few percent, about the spread between repeats of one
-deck on this machine. Storing the vectors was never a large part of these
-benches, whose time goes into device evaluation at each step, so the
-``.save`` lines stay for their check on the vectors rather than for speed.
+The saving is between none and 6%, about the spread between repeats of one
+deck on this machine. Storing the vectors is a small part of the time of
+these benches, which were not profiled further. The ``.save`` lines are kept
+for their check on the vectors rather than for speed.
