@@ -69,7 +69,10 @@ built yet, so the benches drive them.
 =============
 
 The ring bench sweeps every band at five vctrl points from 0.30 to 0.84 V.
-Its figures at the three corners are given in the next table (bench ``ring``).
+Its figures at the three corners are given in the next table (bench ``ring``
+with the delta-V_BE bias and the first V-to-I, before the V-to-I of section
+6 was fitted, schematic). That V-to-I moves K_VCO/f by 1.4 to 1.7% and the
+swing by 2 mV or less (design notes, 16.5).
 
 .. list-table::
    :header-rows: 1
@@ -80,57 +83,133 @@ Its figures at the three corners are given in the next table (bench ``ring``).
      - fast
      - Limit
    * - lowest frequency (GHz)
-     - 1.862
-     - 1.598
-     - 2.221
+     - 1.908
+     - 1.550
+     - 2.355
      - at most 2.5
    * - highest frequency (GHz)
-     - 5.608
-     - 4.565
-     - 7.006
+     - 5.795
+     - 4.556
+     - 7.308
      - at least 4.0
    * - least band overlap (%)
      - 68.3
-     - 63.4
-     - 73.8
+     - 68.5
+     - 69.7
      - at least 20
    * - K_VCO/f (1/V)
      - 0.41 to 0.49
-     - 0.32 to 0.39
-     - 0.49 to 0.58
+     - 0.38 to 0.46
+     - 0.43 to 0.52
      -
-   * - single-ended swing (mV)
-     - 144 to 177
-     - 163 to 212
-     - 135 to 166
+   * - single-ended swing, 0.30 to 0.84 V (mV)
+     - 176 to 214
+     - 143 to 193
+     - 200 to 239
      - 120 to 260
    * - least HBT collector-base margin (V)
-     - 0.121
-     - 0.087
-     - 0.132
+     - 0.074
+     - 0.096
+     - 0.045
      - at least 0
    * - largest lv MOS voltage (V)
-     - 1.208
-     - 1.153
-     - 1.266
+     - 1.210
+     - 1.151
+     - 1.271
      - at most 1.32
    * - ring current (mA)
-     - 2.35
-     - 2.63
-     - 2.35
+     - 2.80
+     - 2.40
+     - 3.37
      -
    * - band and vctrl for 3.5 GHz
-     - 5, 0.551 V
-     - 2, 0.502 V
-     - 8, 0.531 V
+     - 6, 0.621 V
+     - 2, 0.543 V
+     - 9, 0.530 V
      -
+
+Every tail derives from one bias, a delta-V_BE core of npn13G2 pairs (eight
+instances a side, ratio 8) on an rsil resistor, so each swing is a ratio of
+resistors times a nearly flat current. The pump takes three quarters of its
+current from a branch on rppd and a quarter from the core, which keeps
+I_CP·R·K_VCO/f at 3.5 GHz within 4.1% over the three corners. The bias's
+figures at the corners and crossings are given in the next table (benches
+``ring``, ``cml`` and ``buffer``, schematic, no mismatch samples). The ring
+columns at tt, slow, fast and slow -40 C come from the runs of the table
+above; the ring at fast, 125 C and low supplies and every cml and buffer
+figure come from the runs made when the bias was built, on the same blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow, -40 C
+     - fast, 125 C, low supplies
+   * - ring current (mA)
+     - 2.80
+     - 2.40
+     - 3.37
+     - 2.12
+     - 3.37
+   * - ring swing, 0.30 to 0.84 V (mV)
+     - 176 to 214
+     - 143 to 193
+     - 200 to 239
+     - 134 to 178
+     - 184 to 231
+   * - ring swing at vctrl of 0 V and vdd (mV)
+     - 143 to 225
+     - 103 to 203
+     - 166 to 254
+     - 118 to 188
+     - 145 to 241
+   * - ib_pump (uA)
+     - 18.8
+     - 19.3
+     - 18.9
+     - 14.2
+     - 25.1
+   * - I_CP·R·K_VCO/f at 3.5 GHz
+     - 0.0869
+     - 0.0905
+     - 0.0892
+     - 0.0839
+     - 0.0950
+   * - CML divider current (mA)
+     - 1.41
+     - 1.22
+     - 1.66
+     - 1.04
+     - 1.77
+   * - CML divider swing (mV)
+     - 171 to 185
+     - 137 to 160
+     - 187 to 209
+     - 139 to 152
+     - 181 to 205
+   * - output buffer current (mA)
+     - 2.24
+     - 1.92
+     - 2.65
+     - 1.73
+     - 2.73
+
+The ring and CML swings stay within 120 to 260 mV over the operating range of
+vctrl at every corner and crossing. At the ends of vctrl, where only a stuck
+pump leaves it, the ring swing falls to 103 mV at slow and the ring keeps
+running. The loop bench's power at tt rose from 12.86 to 13.63 mW with this
+bias (section 5).
 
 The ring must keep running at the ends of vctrl, because the watchdog relies
 on fb_div4 while a stuck dn drains the filter to 0 V. The ring bench also runs
 the end bands and the band nearest each rate at vctrl of 0 V and vdd. The
-frequencies there are given in the next table (bench ``ring`` in the landing
-check's sign-off run, schematic). Every band runs at both ends at every
-corner, and the model's plant takes its band curves from 0 V to vdd.
+frequencies there are given in the next table (same runs as the first table
+of this section, read from their end-point waveforms). Every band runs at both
+ends at every corner, and the model's plant takes its band curves from 0 V to
+vdd.
 
 .. list-table::
    :header-rows: 1
@@ -140,22 +219,22 @@ corner, and the model's plant takes its band curves from 0 V to vdd.
      - slow
      - fast
    * - band 0 at 0 V and at vdd
-     - 4.020, 6.335
-     - 3.521, 5.111
-     - 4.701, 7.967
+     - 4.157, 6.537
+     - 3.362, 5.067
+     - 5.120, 8.432
    * - band for 3.5 GHz at 0 V and at vdd
-     - 2.755, 4.647 (band 5)
-     - 3.015, 4.536 (band 2)
-     - 2.640, 4.907 (band 8)
+     - 2.656, 4.527 (band 6)
+     - 2.874, 4.497 (band 2)
+     - 2.708, 4.986 (band 9)
    * - band 15 at 0 V and at vdd
-     - 1.643, 2.860
-     - 1.466, 2.349
-     - 1.913, 3.616
+     - 1.684, 2.949
+     - 1.397, 2.334
+     - 2.052, 3.829
 
 The tuning curves at tt are plotted in ``doc/plots/ring_tuning_tt.png``. The
 ring at the temperature limits and at the crossings is described in
-``doc/ring_temperature.rst``. The swing there falls to 77 mV at slow process
-and -40 C, which misses the 120 mV floor.
+``doc/ring_temperature.rst``, from runs with the first bias, whose swing
+fell to 77 mV at slow process and -40 C.
 
 3. Dividers and output buffer
 =============================
