@@ -184,11 +184,13 @@ the test or run that covers it. A cover marked *not built* stands in
        the ring swing runs from 77 mV (slow, -40 C) to 256 mV.
      - costs jitter and CML margin
      - Tails from a delta-V_BE reference on rsil, with the product
-       I_CP R K_VCO/f kept. Built and run on the block benches, not yet in
-       the loop (design notes, 12.1).
+       I_CP R K_VCO/f kept within 4.1% over the corners (design notes,
+       section 14).
      - Benches ``ring``, ``cml`` and ``buffer`` print swing and current at
-       the three corners and both crossings. The rows ring-swing-cold and
-       bias-spread stand in ``signoff/pending``.
+       the three corners and both crossings: ring swing 134 to 239 mV and
+       CML swing 137 to 209 mV over the operating range of vctrl
+       (datasheet, section 2). Row jitter at every corner (bench
+       ``model``).
    * - R18
      - K_VCO is 1.3 to 1.5 times the plan, so code 8 nears 5 MHz of
        bandwidth at fast.
@@ -249,7 +251,8 @@ the test or run that covers it. A cover marked *not built* stands in
      - Centre the swing near 175 mV at 27 C, or flatten it with a V_BE/R
        share. The delta-V_BE bias of R17 flattens it.
      - Benches ``ring``, ``cml`` and ``buffer`` print swing at every corner
-       and crossing, bench ``loop`` prints power at tt. Pending with R17.
+       and crossing, as for R17. Bench ``loop`` prints power at tt: 13.63
+       mW against 12.86 mW with the first bias.
 
 2. Sound on review
 ==================
