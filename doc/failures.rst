@@ -850,3 +850,82 @@ The logic bench's case ``unreachable_fast`` set band 15 15% fast at 2.5 GHz
 on the tt parameters. Its count then passed the new rule, the plant locked
 with vctrl below 0.30 V, and the case failed on its cal_fail check. The case
 now sets band 15 two counts beyond the end rule (bench ``logic``).
+
+15. Pump phase error under mismatch on the delta-V_BE bias
+==========================================================
+
+15.1 Sample spread not set by the bias
+--------------------------------------
+
+With the delta-V_BE bias the sample spread of the static phase error rose
+from 16.4 to 28.2 ps sigma at slow, and sample 12 read 74.8, 99.8 and
+123.6 ps at 0.30, 0.57 and 0.84 V. The bias was ruled out in a scratch copy
+of that sample. The bias was kept in the deck with all its devices, so the
+mismatch draw of the other blocks stayed the same, and the pump took an ideal
+19.42 uA source instead of ib_pump. The three errors read 74.8, 99.8 and
+123.6 ps again, within 0.02 ps. The bias enters only through its DC value,
+which moves the pump current by about 2.3% sigma. The larger spread comes
+from a new draw for the pump and the detector (every device after the bias
+gets other numbers) and from the 15% lower pump current at slow.
+
+Note that ``mm_ok=0`` on a kit device also moves the draw of every device
+placed after it, so switching mismatch off block by block does not isolate
+a block. The draw is kept only when devices are resized or added after the
+last one that matters.
+
+15.2 Detector and pump shares of the error
+------------------------------------------
+
+The detector outputs of the nominal run and of sample 12 at slow and 0.84 V
+were replayed as sources into the pump, with the detector left in place to
+keep the draw. The table gives the static phase error of each pairing.
+
+=====================  ===============  ===============
+Pump                   Nominal edges    Sample 12 edges
+=====================  ===============  ===============
+nominal                33.6 ps          78.9 ps
+sample 12              74.4 ps          125.8 ps (own)
+=====================  ===============  ===============
+
+About 45 ps come from the detector, whose flip-flops in sample 12 hold the
+dn switch to out 30 ps longer and the up switch to out 4 ps shorter than
+nominal. This is the kit flip-flops' clock and reset delay mismatch, which
+the pump cannot see. The other 40 ps are the pump's own (scratch runs at
+slow, 0.84 V).
+
+15.3 Dump node offset from the rest current
+-------------------------------------------
+
+Between pulses both sources run into rep, and any difference between them
+flows into the dump buffer, whose output resistance is 6.5 kohm at 0.84 V,
+4.3 kohm at 0.57 V and 4.8 kohm at 0.30 V at slow (1 uA injected into rep
+in scratch operating points). In sample 12 the sink draws 0.92 uA more than
+the source at rest, 3.1%, because the code-8 units differ from the replica
+units that set vbp. rep then sits 10.9 mV below out against 5.6 mV
+nominal. psrc and nsrc step by that offset at every hand-over, which costs
+about 0.145 fC/mV, or 5 ps/mV at 27 uA. With the offset cut by an ideal
+5.3 mV source ahead of the buffer, sample 12 fell from 125.8 to 99.7 ps at
+0.84 V. The buffer's own offset with the sources off is -7.2 mV at 0.84 V
+in both the nominal run and sample 12, so its input pairs are not the cause.
+The systematic part, -5.6 mV at 0.84 V, also sets most of the nominal
+35.4 ps there (scratch runs at slow).
+
+15.4 Attempt: dump buffer with doubled tails
+--------------------------------------------
+
+A second tail mirror in each half of the dump buffer (40 uA tails) halved
+its output resistance to about 3.4 kohm at 0.84 V. The rest-current offset
+of sample 12 fell from 5.2 to 3.5 mV beyond nominal, but the systematic
+offset grew by 1.0 mV. Sample 12 moved only from 125.8 to 124.3 ps and the
+nominal error rose from 35.4 to 41.0 ps at 0.84 V, so the tails were kept at
+20 uA (scratch runs at slow).
+
+15.5 Attempt: longer dump-buffer pairs
+--------------------------------------
+
+Both input pairs of the dump buffer were made twice as wide and twice as
+long (32/4 and 64/4 um) to cut their share of the offset. The offset did
+not move (-5.5 mV nominal at 0.84 V), the slower buffer left rep behind at
+each hand-over, and the charge gained per second of offset fell from 27.1
+to 20.8 uA nominal and 18.4 uA in sample 12, which read 165.9 ps. The pairs
+were returned to 16/2 and 32/2 um (scratch runs at slow).
