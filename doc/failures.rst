@@ -929,3 +929,18 @@ not move (-5.5 mV nominal at 0.84 V), the slower buffer left rep behind at
 each hand-over, and the charge gained per second of offset fell from 27.1
 to 20.8 uA nominal and 18.4 uA in sample 12, which read 165.9 ps. The pairs
 were returned to 16/2 and 32/2 um (scratch runs at slow).
+
+15.6 Attempt: longer dump-buffer loads at the same W/L
+------------------------------------------------------
+
+Each half of the dump buffer alone has a large offset of its own sign at
+slow, +7.5 mV (NMOS half) and -15.7 mV (PMOS half) at 0.57 V, and it follows
+the output mirror's drain voltage, so the loads' output conductance was
+suspected. The loads were made 192/4 and 48/4 um, which keeps their gate
+voltage and saturation margin. The offset at 0.84 V moved only from -5.6 to
+-5.1 mV, the nominal error from 35.4 to 31.7 ps and sample 12 from 125.8 to
+121.1 ps, while the mirror pole fell to a quarter. The loads were returned
+to 96/2 and 24/2 um. A dump node that holds out within about 1 mV over the
+range and against a 1 uA rest imbalance would take sample 12 to about 72 ps,
+and it needs a buffer of higher gain than this one-stage pair (scratch
+runs at slow, 0.84 V).
