@@ -940,7 +940,23 @@ suspected. The loads were made 192/4 and 48/4 um, which keeps their gate
 voltage and saturation margin. The offset at 0.84 V moved only from -5.6 to
 -5.1 mV, the nominal error from 35.4 to 31.7 ps and sample 12 from 125.8 to
 121.1 ps, while the mirror pole fell to a quarter. The loads were returned
-to 96/2 and 24/2 um. A dump node that holds out within about 1 mV over the
-range and against a 1 uA rest imbalance would take sample 12 to about 72 ps,
-and it needs a buffer of higher gain than this one-stage pair (scratch
-runs at slow, 0.84 V).
+to 96/2 and 24/2 um (scratch runs at slow, 0.84 V).
+
+15.7 Dump node held by an ideal source
+--------------------------------------
+
+To size the remedy, rep was tied to out by an ideal unity-gain source in
+scratch runs at slow. The table gives the static phase error.
+
+=====================  ===========  ============
+Run                    Buffer       Ideal rep
+=====================  ===========  ============
+nominal, 0.84 V        35.4 ps      -4.2 ps
+nominal, 0.30 V        9.1 ps       18.2 ps
+sample 12, 0.84 V      125.8 ps     51.1 ps
+=====================  ===========  ============
+
+A dump buffer that holds rep within about 1 mV of out over 0.30 to 0.84 V,
+with an output resistance below 1 kohm, is then the remedy inside the pump.
+The present one-stage complementary pair cannot do it at 20 uA a tail, and
+a buffer with a second gain stage has not been designed or run.
