@@ -960,3 +960,23 @@ A dump buffer that holds rep within about 1 mV of out over 0.30 to 0.84 V,
 with an output resistance below 1 kohm, is then the remedy inside the pump.
 The present one-stage complementary pair cannot do it at 20 uA a tail, and
 a buffer with a second gain stage has not been designed or run.
+
+15.8 Attempt: dump buffer with a second gain stage
+--------------------------------------------------
+
+Both pairs of the dump buffer were turned into a first stage with rep on the
+diode side and out on the output side, driving one node rg. A PMOS common
+source (16/0.5 um) on rg with a 19 uA sink drove rep, compensated by 2 pF
+and 2.5 kohm from rg to rep. At 0.84 V the offset fell to -1.7 mV, the
+nominal error to 13.7 ps and sample 12 to 74.2 ps. At 0.30 V the PMOS pair
+had no drain headroom under rg, rep sat 24.8 mV above out and the error read
+-28.5 ps. rg must lie above the NMOS pair's source by about 0.1 V at
+0.84 V and below the PMOS pair's source by as much at 0.30 V, which leaves
+no window at 1.14 V. A 2/1 um output device lowered rg enough for 0.30 V
+(-6.9 mV, 34.1 ps) but could not source the current at 0.84 V, and with a
+4/0.5 um device 0.30 V read 9.6 ps and +6.1 mV. A hybrid with the PMOS half
+left as before held -6.0 mV at 0.84 V (37.5 ps nominal, 99.3 ps sample 12),
+because that half fights the loop there. The buffer was returned to its
+one-stage form. A second stage fed by folded first-stage currents, so that
+its input level does not depend on the pairs' drains, is the next candidate
+(scratch runs at slow).
