@@ -980,3 +980,19 @@ because that half fights the loop there. The buffer was returned to its
 one-stage form. A second stage fed by folded first-stage currents, so that
 its input level does not depend on the pairs' drains, is the next candidate
 (scratch runs at slow).
+
+15.9 Attempt: second stage with a folded PMOS half
+--------------------------------------------------
+
+The PMOS pair's currents were folded through two more mirrors, so that only
+an NMOS mirror output and a PMOS mirror output meet on rg, and the second
+stage of section 15.8 was kept. The 0.30 V end then worked (rep 2.7 mV below
+out, 29.3 ps), but at 0.84 V rep sat 5.7 mV below out as before (35.6 ps
+nominal, 97.7 ps sample 12). The operating point shows why. With rg at
+0.67 V and dna at 0.77 V, the NMOS pair's drains differ by 0.1 V and its
+loads by 0.11 V, and the folded mirrors add their own drain differences. The
+second stage removes the error from the output resistance but keeps the
+first stage's systematic offset from unequal drain voltages. A first stage
+whose output node sits at its diode's voltage, for example an output device
+at the same current density as the mirror diode, is still needed (scratch
+runs at slow).
