@@ -996,3 +996,30 @@ first stage's systematic offset from unequal drain voltages. A first stage
 whose output node sits at its diode's voltage, for example an output device
 at the same current density as the mirror diode, is still needed (scratch
 runs at slow).
+
+15.10 Two-stage dump buffer at the diode's current density
+----------------------------------------------------------
+
+The output device of section 15.9 was made 192/2 um, the current density of
+the NMOS pair's diode load, so rg sits at dna and the pair and its loads see
+equal drain voltages. In scratch runs at slow rep then held out within
+-0.1 to +1.1 mV over 0.30 to 0.84 V, in the nominal run and in sample 12.
+The DC current of code 8 with one pump held on is unchanged, 28.67 uA up
+and down at 0.57 V at slow. The pulse currents that the testbench reads
+over 1 ns of a 2 ns pulse rose by about 2%, because less current now goes
+into psrc and nsrc at the hand-over. The table gives the static phase error
+before and after (bench ``pump`` with 20 samples).
+
+======  ======================  ======================  ==============  ==============
+Corner  Nominal before (ps)     Nominal after (ps)      Worst before    Worst after
+======  ======================  ======================  ==============  ==============
+tt      -10.5 / 16.8 / 2.6      2.0 / 12.6 / -18.0      69.2 ps         50.5 ps
+slow    9.1 / 39.8 / 35.4       20.7 / 32.4 / 4.4       123.6 ps        81.7 ps
+======  ======================  ======================  ==============  ==============
+
+The nominal figures are at 0.30, 0.57 and 0.84 V. The sample spread fell
+from 14.2 to 10.9 ps sigma at tt and from 28.2 to 20.1 ps at slow. Every
+sample meets the 100 ps limit, but three at slow exceed the 70 ps budget
+(71.4, 76.0 and 81.7 ps, all at 0.57 V), and the nominal error at slow and
+0.57 V is still 32.4 ps against 25 ps. About half of the remaining spread
+is the detector's flip-flop delay mismatch (section 15.2).
