@@ -165,9 +165,9 @@ XE7  efx  epb vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=3
 XE8  efx  efx vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
 XE9  rg   efx vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
 
-* Output stage at 20 uA. XO1 runs at the current density of XD4, so rg
-* sits at dna and the NMOS pair and its loads see equal drain voltages.
-* 16/0.5 um left 5.7 mV of systematic offset at 0.84 V.
+* Output stage at the ibias current. XO1 runs at the current density of
+* XD4, so rg sits at dna and the NMOS pair and its loads see equal drain
+* voltages. 16/0.5 um left 5.7 mV of systematic offset at 0.84 V.
 XO1  rep  rg  vdd vdd sg13_lv_pmos w=192u l=2u ng=24 ad=28.8p as=31.2p pd=199.2u ps=215.8u
 XO2  rep  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
