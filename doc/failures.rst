@@ -1015,6 +1015,7 @@ Corner  Nominal before (ps)     Nominal after (ps)      Worst before    Worst af
 ======  ======================  ======================  ==============  ==============
 tt      -10.5 / 16.8 / 2.6      2.0 / 12.6 / -18.0      69.2 ps         50.5 ps
 slow    9.1 / 39.8 / 35.4       20.7 / 32.4 / 4.4       123.6 ps        81.7 ps
+fast    -22.5 / -4.2 / -10.7    -9.4 / -5.4 / -33.7     46.5 ps         64.2 ps
 ======  ======================  ======================  ==============  ==============
 
 The nominal figures are at 0.30, 0.57 and 0.84 V. The sample spread fell
@@ -1023,3 +1024,11 @@ sample meets the 100 ps limit, but three at slow exceed the 70 ps budget
 (71.4, 76.0 and 81.7 ps, all at 0.57 V), and the nominal error at slow and
 0.57 V is still 32.4 ps against 25 ps. About half of the remaining spread
 is the detector's flip-flop delay mismatch (section 15.2).
+
+At fast the change is a loss. The nominal error at 0.84 V went from -10.7
+to -33.7 ps, past the 25 ps budget, the worst sample from 46.5 to 64.2 ps
+(sigma 11.6 to 13.2 ps), and the ripple from 2.7 to 9.3 mV (spur -56.9 to
+-48.7 dBc). The one-stage buffer's offset had partly cancelled the other
+charge terms there. The fast corner's loop stability and the 0.84 V charge
+balance of the new buffer were not examined, and the bench ``model`` and
+``loop`` were not run with it.
