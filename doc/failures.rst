@@ -1028,7 +1028,7 @@ is the detector's flip-flop delay mismatch (section 15.2).
 At fast the change is a loss. The nominal error at 0.84 V went from -10.7
 to -33.7 ps, past the 25 ps budget, the worst sample from 46.5 to 64.2 ps
 (sigma 11.6 to 13.2 ps), and the ripple from 2.7 to 9.3 mV (spur -56.9 to
--48.7 dBc). The one-stage buffer's offset probably offset the other
+-48.7 dBc). The one-stage buffer's offset probably balanced the other
 charge terms there. The fast corner's loop stability and the 0.84 V charge
 balance of the new buffer were not examined, and the bench ``model`` and
 ``loop`` were not run with it.
