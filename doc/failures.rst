@@ -1071,3 +1071,185 @@ The saving is between none and 6%, about the spread between repeats of one
 deck on this machine. Storing the vectors is a small part of the time of
 these benches, which were not profiled further. The ``.save`` lines are kept
 for their check on the vectors rather than for speed.
+
+18. Pump phase error under mismatch on the delta-V_BE bias
+==========================================================
+
+18.1 Sample spread not set by the bias
+--------------------------------------
+
+With the delta-V_BE bias the sample spread of the static phase error rose
+from 16.4 to 28.2 ps sigma at slow, and sample 12 read 74.8, 99.8 and
+123.6 ps at 0.30, 0.57 and 0.84 V. The bias was ruled out in a scratch copy
+of that sample. The bias was kept in the deck with all its devices, so the
+mismatch draw of the other blocks stayed the same, and the pump took an ideal
+19.42 uA source instead of ib_pump. The three errors read 74.8, 99.8 and
+123.6 ps again, within 0.02 ps. The bias enters only through its DC value,
+which moves the pump current by about 2.3% sigma. The larger spread comes
+from a new draw for the pump and the detector (every device after the bias
+gets other numbers) and from the 15% lower pump current at slow.
+
+Note that ``mm_ok=0`` on a kit device also moves the draw of every device
+placed after it, so switching mismatch off block by block does not isolate
+a block. The draw is kept only when devices are resized or added after the
+last one that matters.
+
+18.2 Detector and pump shares of the error
+------------------------------------------
+
+The detector outputs of the nominal run and of sample 12 at slow and 0.84 V
+were replayed as sources into the pump, with the detector left in place to
+keep the draw. The table gives the static phase error of each pairing.
+
+=====================  ===============  ===============
+Pump                   Nominal edges    Sample 12 edges
+=====================  ===============  ===============
+nominal                33.6 ps          78.9 ps
+sample 12              74.4 ps          125.8 ps (own)
+=====================  ===============  ===============
+
+About 45 ps come from the detector, whose flip-flops in sample 12 hold the
+dn switch to out 30 ps longer and the up switch to out 4 ps shorter than
+nominal. This is the kit flip-flops' clock and reset delay mismatch, which
+the pump cannot see. The other 40 ps are the pump's own (scratch runs at
+slow, 0.84 V).
+
+18.3 Dump node offset from the rest current
+-------------------------------------------
+
+Between pulses both sources run into rep, and any difference between them
+flows into the dump buffer, whose output resistance is 6.5 kohm at 0.84 V,
+4.3 kohm at 0.57 V and 4.8 kohm at 0.30 V at slow (1 uA injected into rep
+in scratch operating points). In sample 12 the sink draws 0.92 uA more than
+the source at rest, 3.1%, because the code-8 units differ from the replica
+units that set vbp. rep then sits 10.9 mV below out against 5.6 mV
+nominal. psrc and nsrc step by that offset at every hand-over, which costs
+about 0.145 fC/mV, or 5 ps/mV at 27 uA. With the offset cut by an ideal
+5.3 mV source ahead of the buffer, sample 12 fell from 125.8 to 99.7 ps at
+0.84 V. The buffer's own offset with the sources off is -7.2 mV at 0.84 V
+in both the nominal run and sample 12, so its input pairs are not the cause.
+The systematic part, -5.6 mV at 0.84 V, also sets most of the nominal
+35.4 ps there (scratch runs at slow).
+
+18.4 Attempt: dump buffer with doubled tails
+--------------------------------------------
+
+A second tail mirror in each half of the dump buffer (40 uA tails) halved
+its output resistance to about 3.4 kohm at 0.84 V. The rest-current offset
+of sample 12 fell from 5.2 to 3.5 mV beyond nominal, but the systematic
+offset grew by 1.0 mV. Sample 12 moved only from 125.8 to 124.3 ps and the
+nominal error rose from 35.4 to 41.0 ps at 0.84 V, so the tails were kept at
+20 uA (scratch runs at slow).
+
+18.5 Attempt: longer dump-buffer pairs
+--------------------------------------
+
+Both input pairs of the dump buffer were made twice as wide and twice as
+long (32/4 and 64/4 um) to cut their share of the offset. The offset did
+not move (-5.5 mV nominal at 0.84 V), the slower buffer left rep behind at
+each hand-over, and the charge gained per second of offset fell from 27.1
+to 20.8 uA nominal and 18.4 uA in sample 12, which read 165.9 ps. The pairs
+were returned to 16/2 and 32/2 um (scratch runs at slow).
+
+18.6 Attempt: longer dump-buffer loads at the same W/L
+------------------------------------------------------
+
+Each half of the dump buffer alone has a large offset of its own sign at
+slow, +7.5 mV (NMOS half) and -15.7 mV (PMOS half) at 0.57 V, and it follows
+the output mirror's drain voltage, so the loads' output conductance was
+suspected. The loads were made 192/4 and 48/4 um, which keeps their gate
+voltage and saturation margin. The offset at 0.84 V moved only from -5.6 to
+-5.1 mV, the nominal error from 35.4 to 31.7 ps and sample 12 from 125.8 to
+121.1 ps, while the mirror pole fell to a quarter. The loads were returned
+to 96/2 and 24/2 um (scratch runs at slow, 0.84 V).
+
+18.7 Dump node held by an ideal source
+--------------------------------------
+
+To size the remedy, rep was tied to out by an ideal unity-gain source in
+scratch runs at slow. The table gives the static phase error.
+
+=====================  ===========  ============
+Run                    Buffer       Ideal rep
+=====================  ===========  ============
+nominal, 0.84 V        35.4 ps      -4.2 ps
+nominal, 0.30 V        9.1 ps       18.2 ps
+sample 12, 0.84 V      125.8 ps     51.1 ps
+=====================  ===========  ============
+
+A dump buffer that holds rep within about 1 mV of out over 0.30 to 0.84 V,
+with an output resistance below 1 kohm, is then the remedy inside the pump.
+The present one-stage complementary pair cannot do it at 20 uA a tail, and
+a buffer with a second gain stage has not been designed or run.
+
+18.8 Attempt: dump buffer with a second gain stage
+--------------------------------------------------
+
+Both pairs of the dump buffer were turned into a first stage with rep on the
+diode side and out on the output side, driving one node rg. A PMOS common
+source (16/0.5 um) on rg with a 19 uA sink drove rep, compensated by 2 pF
+and 2.5 kohm from rg to rep. At 0.84 V the offset fell to -1.7 mV, the
+nominal error to 13.7 ps and sample 12 to 74.2 ps. At 0.30 V the PMOS pair
+had no drain headroom under rg, rep sat 24.8 mV above out and the error read
+-28.5 ps. rg must lie above the NMOS pair's source by about 0.1 V at
+0.84 V and below the PMOS pair's source by as much at 0.30 V, which leaves
+no window at 1.14 V. A 2/1 um output device lowered rg enough for 0.30 V
+(-6.9 mV, 34.1 ps) but could not source the current at 0.84 V, and with a
+4/0.5 um device 0.30 V read 9.6 ps and +6.1 mV. A hybrid with the PMOS half
+left as before held -6.0 mV at 0.84 V (37.5 ps nominal, 99.3 ps sample 12),
+because that half fights the loop there. The buffer was returned to its
+one-stage form. A second stage fed by folded first-stage currents, so that
+its input level does not depend on the pairs' drains, is the next candidate
+(scratch runs at slow).
+
+18.9 Attempt: second stage with a folded PMOS half
+--------------------------------------------------
+
+The PMOS pair's currents were folded through two more mirrors, so that only
+an NMOS mirror output and a PMOS mirror output meet on rg, and the second
+stage of section 18.8 was kept. The 0.30 V end then worked (rep 2.7 mV below
+out, 29.3 ps), but at 0.84 V rep sat 5.7 mV below out as before (35.6 ps
+nominal, 97.7 ps sample 12). The operating point shows why. With rg at
+0.67 V and dna at 0.77 V, the NMOS pair's drains differ by 0.1 V and its
+loads by 0.11 V, and the folded mirrors add their own drain differences. The
+second stage removes the error from the output resistance but keeps the
+first stage's systematic offset from unequal drain voltages. A first stage
+whose output node sits at its diode's voltage, for example an output device
+at the same current density as the mirror diode, is still needed (scratch
+runs at slow).
+
+18.10 Two-stage dump buffer at the diode's current density
+----------------------------------------------------------
+
+The output device of section 18.9 was made 192/2 um, the current density of
+the NMOS pair's diode load, so rg sits at dna and the pair and its loads see
+equal drain voltages. In scratch runs at slow rep then held out within
+-0.1 to +1.1 mV over 0.30 to 0.84 V, in the nominal run and in sample 12.
+The DC current of code 8 with one pump held on is unchanged, 28.67 uA up
+and down at 0.57 V at slow. The pulse currents that the testbench reads
+over 1 ns of a 2 ns pulse rose by about 2%, because less current now goes
+into psrc and nsrc at the hand-over. The table gives the static phase error
+before and after (bench ``pump`` with 20 samples).
+
+======  ======================  ======================  ==============  ==============
+Corner  Nominal before (ps)     Nominal after (ps)      Worst before    Worst after
+======  ======================  ======================  ==============  ==============
+tt      -10.5 / 16.8 / 2.6      2.0 / 12.6 / -18.0      69.2 ps         50.5 ps
+slow    9.1 / 39.8 / 35.4       20.7 / 32.4 / 4.4       123.6 ps        81.7 ps
+fast    -22.5 / -4.2 / -10.7    -9.4 / -5.4 / -33.7     46.5 ps         64.2 ps
+======  ======================  ======================  ==============  ==============
+
+The nominal figures are at 0.30, 0.57 and 0.84 V. The sample spread fell
+from 14.2 to 10.9 ps sigma at tt and from 28.2 to 20.1 ps at slow. Every
+sample meets the 100 ps limit, but three at slow exceed the 70 ps budget
+(71.4, 76.0 and 81.7 ps, all at 0.57 V), and the nominal error at slow and
+0.57 V is still 32.4 ps against 25 ps. About half of the remaining spread
+is the detector's flip-flop delay mismatch (section 18.2).
+
+At fast the change is a loss. The nominal error at 0.84 V went from -10.7
+to -33.7 ps, past the 25 ps budget, the worst sample from 46.5 to 64.2 ps
+(sigma 11.6 to 13.2 ps), and the ripple from 2.7 to 9.3 mV (spur -56.9 to
+-48.7 dBc). The one-stage buffer's offset probably balanced the other
+charge terms there. The fast corner's loop stability and the 0.84 V charge
+balance of the new buffer were not examined, and the bench ``model`` and
+``loop`` were not run with it.
