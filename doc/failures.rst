@@ -696,8 +696,8 @@ gain).
 12. Bias
 ========
 
-12.1 Delta-V_BE bias on rsil, not yet in the loop
--------------------------------------------------
+12.1 Delta-V_BE bias on rsil, first run outside the loop
+-------------------------------------------------------
 
 A bias with an HBT delta-V_BE core (eight instances a side, ratio 8) on an
 rsil resistor, whose temperature coefficient nearly cancels that of V_T, was
