@@ -714,7 +714,8 @@ fast (from 18.5, 22.7 and 16.9 uA), and the pump, model and loop benches were
 not run with it, so it is not in the loop. The swing then depends on the ratio
 of rppd to rsil sheet resistance, which the corner files move together, so a
 lot with the two layers apart would spread the swing further than the corners
-show.
+show. The bias went into the loop later, with the pump, model and loop benches
+run again at the three corners (note 14.12).
 
 13. Closed loop on the repaired pump
 ====================================
