@@ -141,39 +141,21 @@ XB9  vbp  bpc  vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17
 * ------------------------------------------------------------------------------
 * Dump-node buffer
 * ------------------------------------------------------------------------------
-* Two stages hold rep on out, because every millivolt between them costs
-* about 5 ps of static phase error at each hand-over, and a one-stage
-* follower let the rest-current difference of the sources move rep through
-* its 4 to 7 kohm output. Both pairs take rep on their diode side and out on
-* rg. The PMOS pair reaches rg only through mirrors, so rg needs no headroom
-* under that pair at 0.30 V. Pairs and loads are 2 um long because psrc and
-* nsrc see any offset of rep.
-XD1  dna  rep  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
-XD2  rg   out  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+* Unity-gain copy of out on rep, unfolded pairs with 20 uA tails. Pairs and
+* loads are 2 um long because psrc and nsrc step by the offset of rep from out
+* at every hand-over. The loads are wide to keep the output mirrors saturated
+* at the ends of the range. Over 0.30 to 0.84 V at slow the offset runs from
+* +6 to -7 mV, against +8 to -10 mV with loads a third as wide.
+XD1  dna  out  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+XD2  rep  rep  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XD3  dtn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XD4  dna  dna vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
-XD5  rg   dna vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
-XE1  epa  rep  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
-XE2  epb  out  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XD4  dna  dna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+XD5  rep  dna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+XE1  epa  out  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XE2  rep  rep  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
 XE3  etp  vbq  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XE4  epa  epa vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
-XE5  rg   epa vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
-
-* fold of the PMOS pair's out side onto rg
-XE6  epb  epb vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
-XE7  efx  epb vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
-XE8  efx  efx vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
-XE9  rg   efx vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
-
-* Output stage at the ibias current. XO1 runs at the current density of
-* XD4, so rg sits at dna and the NMOS pair and its loads see equal drain
-* voltages. 16/0.5 um left 5.7 mV of systematic offset at 0.84 V.
-XO1  rep  rg  vdd vdd sg13_lv_pmos w=192u l=2u ng=24 ad=28.8p as=31.2p pd=199.2u ps=215.8u
-XO2  rep  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-
-* Miller capacitor with a series resistor, 2 pF and 2.5 kohm
-XCc  rgz  rep cap_cmim w=36.5u l=36.5u
-XRz  rg   rgz vss rppd w=0.5u l=9.6u
+XE4  epa  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+XE5  rep  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
 
 * rep holds the dumped charge of a one-sided pulse, 30 mV for 1 ns at 30 uA
 XCr  rep  vss cap_cmim w=26u l=26u
@@ -206,7 +188,5 @@ Cw5  rep  vss 5f
 Cw6  rx   vss 2f
 * wire
 Cw7  dmid vss 2f
-* wire
-Cw8  rg   vss 2f
 
 .ends pump
