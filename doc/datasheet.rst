@@ -654,24 +654,24 @@ schematic blocks).
      - fast
      - Limit
    * - closed-loop bandwidth, least and greatest (MHz)
-     - 3.44, 4.44
-     - 4.06, 4.44
-     - 3.60, 4.25
+     - 3.59, 4.52
+     - 4.07, 4.57
+     - 3.49, 4.60
      - 2 to 5
    * - least phase margin (deg)
-     - 60.2
-     - 58.9
-     - 60.8
+     - 60.7
+     - 59.5
+     - 61.1
      - at least 55
    * - lock time from power-up, worst rate (us)
-     - 6.29
+     - 6.30
      - 6.39
-     - 6.32
+     - 6.34
      - at most 8
    * - band kept at 2.5, 3.0, 3.5, 4.0 GHz
      - 12, 8, 6, 4
      - 7, 4, 2, 0
-     - 15, 13, 10, 8
+     - 15, 13, 10, 7
      -
    * - pump gain at code 8, settled cycles (uA)
      - 28.8
@@ -685,18 +685,18 @@ schematic blocks).
      -
    * - divider delay (ps)
      - 693
-     - 978
+     - 977
      - 496
      -
    * - V-to-I pole (MHz)
-     - 140
-     - 101
-     - 180
+     - 592
+     - 399
+     - 800
      -
    * - CPU time of the bench (minutes)
-     - 10.9
-     - 11.5
-     - 12.6
+     - 12.9
+     - 13.5
+     - 14.5
      -
 
 The pump table holds one code a band and is the same at every corner. It is
@@ -726,21 +726,21 @@ table.
      - 14
      - 15
    * - Code
+     - 10
+     - 9
      - 9
      - 8
      - 8
      - 8
      - 8
-     - 7
-     - 8
      - 8
      - 7
      - 8
+     - 9
+     - 9
      - 8
-     - 8
-     - 8
-     - 8
-     - 8
+     - 9
+     - 9
      - 9
 
 Jitter is an estimate from simulated sensitivities and device noise, because
@@ -764,38 +764,41 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - slow
      - fast
    * - ring
-     - 4.35
-     - 4.98
-     - 3.89
+     - 4.23
+     - 4.81
+     - 3.88
    * - V-to-I and bias
-     - 16.77
-     - 16.48
-     - 17.09
+     - 8.04
+     - 6.88
+     - 8.61
    * - filter
-     - 0.82
-     - 0.81
-     - 0.77
+     - 0.80
+     - 0.75
+     - 0.76
    * - pump
-     - 1.17
-     - 1.06
-     - 1.23
+     - 1.15
+     - 0.99
+     - 1.21
    * - receiver
      - 0.009
      - 0.011
      - 0.007
    * - dividers
-     - 0.035
-     - 0.061
-     - 0.024
+     - 0.034
+     - 0.063
+     - 0.023
    * - total, against 10 (stretch 8)
-     - **17.38**
-     - **17.26**
-     - **17.59**
+     - 9.19
+     - 8.48
+     - 9.55
 
-The jitter row is missed at every corner and stands in ``signoff/pending``.
-The V-to-I's steering pair moves only 17 uS of current per volt, so the
-thermal noise of its output diodes, fixed shares and steering tails refers to
-about 170 nV/rtHz at vctrl, and the loop's high-pass leaves it in full above
+The jitter row is met at every corner, and the 8 ps stretch row is missed at
+tt and fast. The V-to-I and bias still give most of it. Its shares, steering
+tails, pair and output diodes are four times the first cut's at the same
+current density, with rppd in the sources of the fixed shares and about
+10 pF of gate filtering the bias into the share mirrors (design notes,
+section 16), because only the tail path's noise against the current it
+steers sets the jitter, and the loop's high-pass leaves it in full above
 the loop bandwidth. The phase noise by source at fast, the worst corner, is
 plotted in ``doc/plots/model_phase_noise_fast.png`` and the model's lock from
 power-up at tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from
