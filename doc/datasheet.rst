@@ -807,9 +807,11 @@ the plant cases of the same runs).
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and
 125 C and runs the model locked at 4.0 GHz through a ramp from -40 to 125 C
-and back. It held lock with no relock at every corner, on bands 3 (tt),
-1 (slow) and 7 (fast). These runs used block parameters measured before the
-pump change of section 4, and the hold depends on the band curves alone.
+and back. With the delta-V_BE bias it held lock with no relock at every
+corner, on bands 4 (tt), 2 (slow) and 8 (fast), with vctrl between 0.567 and
+0.789 V at tt, 0.591 and 0.840 V at slow and 0.692 and 0.900 V at fast. These
+runs used the first V-to-I and the pump table chosen with it, and the hold
+depends on the band curves and the loop gain alone.
 
 7. Control logic
 ================
