@@ -375,7 +375,7 @@ line through the net charge of the cycles at -50 and +50 ps. The spur run
 measures K_VCO on the transistor ring at the band nearest 3.5 GHz and takes
 the ripple of vctrl on the real filter. The nominal figures are given in the
 next table (bench ``pump``, schematic, nominal run of ``signoff sim ... pump
---samples 20`` at each corner).
+--samples 20`` at each corner, with the delta-V_BE bias and the first V-to-I).
 
 .. list-table::
    :header-rows: 1
@@ -386,14 +386,14 @@ next table (bench ``pump``, schematic, nominal run of ``signoff sim ... pump
      - fast
      - Limit
    * - static phase error at 0.30, 0.57, 0.84 V (ps)
-     - -10.6, 16.7, 2.5
-     - 13.4, 44.9, 37.1
-     - -25.0, -6.8, -13.8
+     - -10.5, 16.8, 2.6
+     - 9.1, 39.8, 35.4
+     - -22.5, -4.2, -10.7
      - magnitude at most 100
    * - reference spur at 3.5 GHz (dBc)
-     - -56.6
-     - -58.4
-     - -55.9
+     - -56.8
+     - -56.7
+     - -56.9
      - at most -32
    * - reset pulse (ps)
      - 350
@@ -402,13 +402,13 @@ next table (bench ``pump``, schematic, nominal run of ``signoff sim ... pump
      -
    * - pulse-current mismatch at 0.57 V (%)
      - -1.70
-     - 2.53
-     - -4.07
+     - 3.36
+     - -3.82
      -
    * - largest pulse-current mismatch over vctrl (%)
      - 2.16
-     - 3.96
-     - 4.07
+     - 4.19
+     - 3.82
      -
    * - dead zone (ps)
      - 0
@@ -440,24 +440,29 @@ operating point.
      - fast
      - Limit
    * - static phase error, least to largest magnitude (ps)
-     - 14.5 to 45.0
-     - 17.9 to 70.2
-     - 13.6 to 56.6
+     - 11.6 to 69.2
+     - 16.6 to **123.6**
+     - 8.9 to 46.5
      - at most 100
    * - pulse-current mismatch at 0.57 V, mean and sigma (%)
-     - -0.98, 1.72
-     - 3.14, 1.78
-     - -1.83, 2.22
+     - -2.01, 1.82
+     - 2.73, 1.63
+     - -2.80, 2.33
      -
 
-The row static_phase_error is met at every corner. The design budget of
-25 ps nominal is missed at slow (44.9 ps at 0.57 V, 37.1 ps at 0.84 V), and
-the 70 ps budget for every sample by one sample at slow (70.2 ps). These two
-budgets stand in ``signoff/pending``. The DC pulse-current mismatch is about
-1.2% sigma, so the sources are not what spreads the error. Most of it came
-from the out-side NMOS switch, whose threshold mismatch acts while a heavily
-loaded nsrc settles within the pulse. Narrower mirror units cut that load.
-The remaining nominal offset is positive at slow and negative at fast.
+The row static_phase_error is missed at slow by one sample of 20 (sample 12,
+123.6 ps at 0.84 V, 99.8 ps at 0.57 V) and met at tt and fast. With the first
+bias every sample was within 70.2 ps. The new device list draws the pump and
+detector afresh and the pump current at slow fell from 22.7 to 19.3 uA, and
+the sample spread doubled (sigma of the worst point 28.2 ps at slow against
+16.4). The bias itself is not the cause: fed from an ideal source of the same
+current, sample 12 reads the same within 0.02 ps. About 45 ps of it comes from
+the detector, whose kit flip-flops hold dn on out 30 ps longer than nominal,
+and about 40 ps from the dump buffer's offset, which pulls rep 10.9 mV below
+out. A two-stage dump buffer brought every sample within 81.7 ps but raised
+the pump's charge per cycle to 1.32 times its DC current, so it was not taken
+(design notes, section 18). The row and the design budgets of 25 ps nominal
+and 70 ps a sample stand in ``signoff/pending``.
 
 The pump bench was also run once at the two crossings, with
 ``signoff sim ... pump --corner slow --at temp=-40`` and ``--corner fast --at
@@ -470,11 +475,11 @@ temp=125 --at vdd=1.14 --at vcc=1.425`` (nominal runs, no samples).
      - slow, -40 C
      - fast, 125 C, low supplies
    * - static phase error at 0.30, 0.57, 0.84 V (ps)
-     - -20.1, 22.9, 3.6
-     - 4.1, 17.8, 33.2
+     - -10.2, 27.9, 15.2
+     - 2.6, 13.4, 36.3
    * - reference spur (dBc)
-     - -52.9
-     - -59.8
+     - -52.2
+     - -57.6
    * - reset pulse (ps)
      - 477
      - 328
