@@ -1254,3 +1254,19 @@ to -33.7 ps, past the 25 ps budget, the worst sample from 46.5 to 64.2 ps
 charge terms there. The fast corner's loop stability and the 0.84 V charge
 balance of the new buffer were not examined, and the bench ``model`` and
 ``loop`` were not run with it.
+
+18.11 Two-stage dump buffer not taken
+-------------------------------------
+
+With the two-stage buffer of note 18.10, bench ``model`` read the pump's
+gain on settled cycles at 37.5 uA at tt and 35.7 uA at fast, 1.32 and 1.21
+times the DC current of code 8, where the one-stage buffer reads 1.01 and
+1.00. The charge of a one-sided pulse grew in proportion to its width (2.0,
+4.0 and 7.9 fC at 50, 100 and 200 ps at tt, against 1.6, 3.1 and 6.0 fC),
+and with the pump table of the time the loop bandwidth reached 6.0 MHz at tt
+and 5.7 MHz at fast against 5 MHz. The extra charge and the threefold ripple
+at fast point to the buffer's slewing while one side is steered away, which
+was not examined. A table of lower codes would hold the bandwidth but raise
+the static error in the loop by the same ratio, so the pump keeps the
+one-stage buffer and the row static_phase_error stays missed at slow
+(bench ``model`` at tt, slow and fast).
