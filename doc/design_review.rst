@@ -178,7 +178,10 @@ the test or run that covers it. A cover marked *not built* stands in
      - Strong-inversion sources sized for their mismatch, the reference
        mirror included.
      - Bench ``pump`` with 20 samples at each corner, printing the
-       pulse-current mismatch beside the error (row static_phase_error).
+       pulse-current mismatch beside the error (row static_phase_error). Met
+       with the first bias; with the delta-V_BE bias one sample of 20 at
+       slow reads 123.6 ps, and the row stands in ``signoff/pending``
+       (design notes, section 18).
    * - R17
      - Every tail follows a beta-multiplier current in moderate inversion, so
        the ring swing runs from 77 mV (slow, -40 C) to 256 mV.
