@@ -494,8 +494,9 @@ The loop bench finds the band nearest 3.5 GHz at vctrl = vdd/2 with the
 transistor ring and its real tap loads, then the vctrl that gives 3.5 GHz in
 that band. The whole transistor loop needs about 27 ms a time point, so every
 corner runs the specification's two-run form. The settling run puts the
-transistor receivers, detector, pump, filter and bias around a behavioural
-ring and divider fitted to the transistor ring at that corner. Both detector
+transistor receivers, detector, pump and filter around a behavioural ring and
+divider fitted to the transistor ring at that corner, with the pump's bias
+current held at the value the bias gives it there. Both detector
 inputs pass identical receivers driven through 50 ohm with the same 200 ps
 edges, the detector is held until 2 ns, and the run lasts 1.2 us after a
 200 ps phase error. The transistor run is the whole loop on transistors. It
@@ -511,7 +512,8 @@ same bench then measures the blocks that the model's step needs at that
 corner and runs the model's 200 ps step from the same start. The settling
 time is to within 20 ps of the final error, and the peak is the overshoot
 beyond the final error. The figures are given in the next table (bench
-``loop`` in a clean-clone run of the landing check, schematic).
+``loop``, ``signoff sim signoff/rotor.toml loop --corner C --samples 0`` on
+the released netlists, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -523,14 +525,14 @@ beyond the final error. The figures are given in the next table (bench
      - fast
    * - band and vctrl for 3.5 GHz
      - search
-     - 5, 0.557 V
-     - 2, 0.514 V
-     - 9, 0.618 V
+     - 6, 0.632 V
+     - 2, 0.554 V
+     - 10, 0.644 V
    * - K_VCO at the lock point (GHz/V)
      - search
-     - 1.62
-     - 1.19
-     - 1.99
+     - 1.64
+     - 1.40
+     - 1.80
    * - locked
      - both
      - 1
@@ -538,34 +540,34 @@ beyond the final error. The figures are given in the next table (bench
      - 1
    * - final phase error, fb minus ref (ps)
      - settling
-     - +3.5
-     - +24.1
-     - -21.8
+     - -2.2
+     - +21.5
+     - -20.0
    * - drift of the error over the last 32 cycles (ps)
      - settling
-     - -1.9
      - -2.2
-     - -0.5
+     - -2.0
+     - -0.4
    * - receiver skew between the two inputs (ps)
      - settling
-     - 0.25
-     - -0.10
-     - -0.02
+     - 0.09
+     - -0.06
+     - 0.00
    * - settling time to within 20 ps of the final error (ns)
      - settling
-     - 309
-     - 315
-     - 323
+     - 335
+     - 311
+     - 331
    * - overshoot beyond the final error (ps)
      - settling
-     - 28.4
-     - 32.3
-     - 29.7
+     - 31.0
+     - 32.4
+     - 30.9
    * - vctrl at the first reference edge against locked (mV)
      - transistor
-     - +0.002
-     - +0.003
-     - -0.025
+     - -0.003
+     - +0.006
+     - -0.031
    * - fb edges under hold before the release
      - transistor
      - 3
@@ -573,53 +575,61 @@ beyond the final error. The figures are given in the next table (bench
      - 3
    * - phase error after ten cycles, from about -199 ps (ps)
      - transistor
-     - -29.2
-     - -60.3
-     - -36.5
+     - -113.5
+     - -116.1
+     - -108.2
    * - vctrl change over ten cycles (mV)
      - transistor
-     - -3.29
-     - -6.94
-     - -1.88
+     - -5.33
+     - -7.33
+     - -4.00
    * - power from vdd and vcc (mW)
      - transistor
-     - 12.86
-     - 13.62
-     - 13.46
+     - 13.99
+     - 11.44
+     - 17.65
    * - model settling time (ns)
      - model
-     - 432
-     - 408
-     - 384
+     - 328
+     - 344
+     - 328
    * - model overshoot beyond its final error (ps)
      - model
-     - 30.1
-     - 29.5
-     - 27.0
+     - 26.1
+     - 27.3
+     - 26.3
    * - settling time, model against settling run (%)
      - both
-     - **38.4**
-     - **27.5**
-     - 17.1
+     - 2.4
+     - 10.2
+     - 2.4
    * - overshoot, model against settling run (%)
      - both
-     - 5.8
-     - 8.8
-     - 9.0
+     - 16.1
+     - 15.7
+     - 15.0
    * - CPU time of the bench (minutes)
      - all
-     - 30.4
-     - 30.8
-     - 36.0
+     - 36.9
+     - 37.2
+     - 43.0
 
 The loop locks at every corner in the two-run form, so the rows lock_typical
-and lock_every_corner are met. The model agrees with the settling run on the
-peak within 9% at every corner, but its settling time is 38.4% and 27.5%
-longer at tt and slow, so the row model_settling stands in
-``signoff/pending``. The model's pump gain is read on single cycles of small
-offsets, which give 0.84 of the gain of settled cycles (design notes, 11.11).
-The fast corner's final error of -21.8 ps is the detector and pump's static
-error into the filter.
+and lock_every_corner are met. The model takes its pump gain from the charge
+of settled cycles at offsets up to 200 ps (design notes, 11.11), and agrees
+with the settling run within 10.2% on the settling time and 16.1% on the
+overshoot at every corner, so the rows model_settling and model_peak are met.
+The slow and fast corners' final errors of +21.5 and -20.0 ps are the
+detector and pump's static error into the filter.
+
+With the low-noise V-to-I of section 6 the transistor run corrects less over
+its ten cycles: -113.5, -116.1 and -108.2 ps remain at tt, slow and fast,
+against -67.8, -72.1 and -71.8 ps with the first V-to-I, while vctrl moves
+further (-5.33 against -4.17 mV at tt). The settling run, whose behavioural
+ring takes K_VCO from the search, is unchanged, and the V-to-I pole that
+bench ``model`` measures rose to 592 MHz. The cause of the slower response
+has not been found (design notes, 16.7). The power at tt rose from 13.63 to
+13.99 mW with that V-to-I, and from 12.86 mW with the first bias.
 
 The whole transistor loop was run once at tt for 0.6 us at 50 points a ring
 cycle outside CI, before the pump repair (bench ``loop_full``, 45 CPU

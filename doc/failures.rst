@@ -686,12 +686,10 @@ present netlists at tt, which settles in 312 ns and ends at +3.4 ps, the model
 with the settled gain settles in 352 ns (12.8%) with the overshoot 2.4% apart,
 where the gain of the small offsets gives 432 ns (38.4%). These figures come
 from the bench's loop comparison fed with a saved settling run at tt, not from
-a whole run of bench ``loop``, and slow and fast have not been run. The
-settled gain is not in the model bench yet, because it raises every band's
-loop gain by about a sixth, so the bandwidth rows and the pump table must be
-run again at the three corners with it. Note that the bandwidths of section 6
-of the datasheet read low by the same ratio (0.84 to 0.92 of the settled
-gain).
+a whole run of bench ``loop``. The settled gain then went into the model
+bench, the pump table was chosen again with it at the three corners, and
+whole runs of bench ``loop`` put the model within 2.4, 10.2 and 2.4% of the
+settling run at tt, slow and fast (note 14.12).
 
 12. Bias
 ========
@@ -851,6 +849,19 @@ The logic bench's case ``unreachable_fast`` set band 15 15% fast at 2.5 GHz
 on the tt parameters. Its count then passed the new rule, the plant locked
 with vctrl below 0.30 V, and the case failed on its cal_fail check. The case
 now sets band 15 two counts beyond the end rule (bench ``logic``).
+
+14.12 Pump, model and loop on the new bias
+------------------------------------------
+
+With the bias in the loop, the pump bench's 20 samples at slow reached
+123.6 ps (section 18), the pump table was chosen again from the plant cases
+of the three corners (``make pump-table``), and bench ``loop`` locked at tt,
+slow and fast. With the settled pump gain of note 11.11 the model settles
+within 2.4, 10.2 and 2.4% of the settling run and peaks within 16.1, 15.7
+and 15.0%. The power at tt rose from 12.86 to 13.63 mW with the bias (bench
+``loop`` with the first V-to-I). These runs were made once more after the
+V-to-I of section 16, whose figures the datasheet gives.
+
 
 
 15. Run time of the model and loop benches
@@ -1031,6 +1042,23 @@ At fast the model ended the search at 2.5 GHz in cal_fail before and after
 the change, on the end count of band 15 that note 14.11 describes and mends.
 Band 15 runs at 2.785 GHz at the preset with the new V-to-I, against 2.796 GHz
 before (bench ``model`` at fast).
+
+16.7 Transistor run slower with the new V-to-I
+----------------------------------------------
+
+With the new V-to-I the ten-cycle transistor run of bench ``loop`` leaves
+-113.5, -116.1 and -108.2 ps of the 200 ps step at tt, slow and fast, where
+the first V-to-I left -67.8, -72.1 and -71.8 ps, although vctrl moves
+further (-5.33 against -4.17 mV at tt). The settling run, whose behavioural
+ring takes K_VCO from the search, and the model agree with each other as
+before, and the V-to-I pole measured by bench ``model`` rose from 140 to
+592 MHz. So the ring's transistor response to vctrl is slower than that pole
+and K_VCO say, and the gate filters of the share mirrors or the larger tail
+devices are the likely place. The cause has not been found. The run still
+pairs every edge and corrects in the right direction, so the rows that read
+it are met (bench ``loop`` at tt, slow and fast).
+
+
 
 17. Run time of the deck benches
 ================================

@@ -14,7 +14,7 @@ bias (delta-V_BE core on rsil, with start-up) feeds pump, V-to-I, CML tails, tap
 
 ## 1. Results
 
-The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 17 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump, filter and bias around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
+The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 17 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
