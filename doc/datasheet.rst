@@ -918,8 +918,9 @@ for that band is loaded, and preset and hold are released together. Lock is
 declared after 64 consecutive cycles in the window with the running count
 within one of 128, and lost after 4 cycles out of the window or a count off by
 2 or more, which restarts the search. cal_fail is set when an end band is kept
-beyond its reach from the preset, when no fb_div4 edge comes during a fine
-count, or when lock is not declared within 500 cycles of the release.
+beyond its reach from the preset (band 0 with a fine count above 140, band 15
+with one below 112), when no fb_div4 edge comes during a fine count, or when
+lock is not declared within 500 cycles of the release.
 
 The cocotb bench (``bench/logic.py``, run in Icarus) drives the logic with the
 loop model as its plant, from the block parameters of tt, slow and fast
