@@ -14,35 +14,29 @@ bias (delta-V_BE core on rsil, with start-up) feeds pump, V-to-I, CML tails, tap
 
 ## 1. Results
 
-The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 17 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
+The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 18 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 1.862 | 1.598 | 2.221 | bench ring |
-| range_high (GHz) | at least 4.0 | 5.608 | 4.565 | 7.006 | bench ring |
-| band_overlap (%) | at least 20 | 68.3 | 63.4 | 73.8 | bench ring |
-| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 2.91, 4.09 | 3.70, 4.18 | 3.04, 3.94 | bench model |
-| phase_margin (deg) | at least 55 | 60.6 | 59.6 | 60.6 | bench model |
-| jitter (ps rms) | at most 10 | **20.75** | **15.94** | **18.72** | bench model, estimate |
-| lock_time (us) | at most 8 | 6.39 | 6.38 | 6.30 | bench model |
-| reference_spur (dBc) | at most -32 | -56.6 | -58.4 | -55.9 | bench pump, nominal |
-| static_phase_error (ps), 20 samples | at most 100 | 14.5 to 45.0 | 17.9 to 70.2 | 13.6 to 56.6 | bench pump, mismatch |
-| duty_cycle (%), 20 samples | 45 to 55 | 49.2 to 51.1 | 49.3 to 50.9 | 49.2 to 51.0 | bench buffer, mismatch |
+| range_low (GHz) | at most 2.5 | 1.907 | 1.550 | 2.349 | bench ring |
+| range_high (GHz) | at least 4.0 | 5.777 | 4.546 | 7.269 | bench ring |
+| band_overlap (%) | at least 20 | 67.9 | 68.1 | 69.4 | bench ring |
+| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.59, 4.52 | 4.07, 4.57 | 3.49, 4.60 | bench model |
+| phase_margin (deg) | at least 55 | 60.7 | 59.5 | 61.1 | bench model |
+| jitter (ps rms) | at most 10 | 9.19 | 8.48 | 9.55 | bench model, estimate |
+| lock_time (us) | at most 8 | 6.30 | 6.39 | 6.34 | bench model |
+| reference_spur (dBc) | at most -32 | -56.9 | -56.8 | -57.1 | bench pump, nominal |
+| static_phase_error (ps), 20 samples | at most 100 | 11.6 to 69.2 | 16.6 to **123.6** | 8.9 to 46.5 | bench pump, mismatch |
+| duty_cycle (%), 20 samples | 45 to 55 | 48.4 to 51.1 | 48.6 to 51.1 | 48.4 to 51.1 | bench buffer, mismatch |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
-| power (mW) | at most 16 | 12.86 | | | bench loop, transistor run |
-| power_stretch (mW) | at most 10 | 12.86, missed | | | bench loop, transistor run |
-| model_settling (%) | at most 20 | **38.4** | **27.5** | 17.1 | bench loop, model against settling run |
-| model_peak (%) | at most 20 | 5.8 | 8.8 | 9.0 | bench loop, model against settling run |
+| power (mW) | at most 16 | 13.99 | | | bench loop, transistor run |
+| power_stretch (mW) | at most 10 | 13.99, missed | | | bench loop, transistor run |
+| model_settling (%) | at most 20 | 2.4 | 10.2 | 2.4 | bench loop, model against settling run |
+| model_peak (%) | at most 20 | 16.1 | 15.7 | 15.0 | bench loop, model against settling run |
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 26, 0, 0 | | | bench logic, Icarus |
 | flow rows | | not built | | | OpenROAD flow |
 
-The jitter row is missed because the V-to-I's output devices refer about 170 nV/rtHz to vctrl, and the model's settling time differs from the settling run's by more than 20% at tt and slow because the model reads the pump gain on single cycles of small offsets. Both stand in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
-
-![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
-
-![Model lock from power-up at tt](doc/plots/model_lock_tt.png)
-
-![Phase noise by source at fast, the worst corner, model](doc/plots/model_phase_noise_fast.png)
+The static phase error misses at slow by one mismatch sample of 20, a fresh draw that came with the delta-V_BE bias, and stands in `signoff/pending` with its cause. The jitter stretch row of 8 ps is missed at tt and fast. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
