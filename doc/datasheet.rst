@@ -70,9 +70,7 @@ built yet, so the benches drive them.
 
 The ring bench sweeps every band at five vctrl points from 0.30 to 0.84 V.
 Its figures at the three corners are given in the next table (bench ``ring``
-with the delta-V_BE bias and the first V-to-I, before the V-to-I of section
-6 was fitted, schematic). That V-to-I moves K_VCO/f by 1.4 to 1.7% and the
-swing by 2 mV or less (design notes, 16.5).
+in the landing check's sign-off run, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -83,34 +81,34 @@ swing by 2 mV or less (design notes, 16.5).
      - fast
      - Limit
    * - lowest frequency (GHz)
-     - 1.908
+     - 1.907
      - 1.550
-     - 2.355
+     - 2.349
      - at most 2.5
    * - highest frequency (GHz)
-     - 5.795
-     - 4.556
-     - 7.308
+     - 5.777
+     - 4.546
+     - 7.269
      - at least 4.0
    * - least band overlap (%)
-     - 68.3
-     - 68.5
-     - 69.7
+     - 67.9
+     - 68.1
+     - 69.4
      - at least 20
    * - K_VCO/f (1/V)
-     - 0.41 to 0.49
+     - 0.40 to 0.48
      - 0.38 to 0.46
      - 0.43 to 0.52
      -
    * - single-ended swing, 0.30 to 0.84 V (mV)
      - 176 to 214
      - 143 to 193
-     - 200 to 239
+     - 200 to 237
      - 120 to 260
    * - least HBT collector-base margin (V)
      - 0.074
      - 0.096
-     - 0.045
+     - 0.046
      - at least 0
    * - largest lv MOS voltage (V)
      - 1.210
@@ -119,13 +117,13 @@ swing by 2 mV or less (design notes, 16.5).
      - at most 1.32
    * - ring current (mA)
      - 2.80
-     - 2.40
-     - 3.37
+     - 2.41
+     - 3.36
      -
    * - band and vctrl for 3.5 GHz
-     - 6, 0.621 V
-     - 2, 0.543 V
-     - 9, 0.530 V
+     - 6, 0.628 V
+     - 2, 0.547 V
+     - 9, 0.538 V
      -
 
 Every tail derives from one bias, a delta-V_BE core of npn13G2 pairs (eight
@@ -134,10 +132,12 @@ resistors times a nearly flat current. The pump takes three quarters of its
 current from a branch on rppd and a quarter from the core, which keeps
 I_CP·R·K_VCO/f at 3.5 GHz within 4.1% over the three corners. The bias's
 figures at the corners and crossings are given in the next table (benches
-``ring``, ``cml`` and ``buffer``, schematic, no mismatch samples). The ring
-columns at tt, slow, fast and slow -40 C come from the runs of the table
-above; the ring at fast, 125 C and low supplies and every cml and buffer
-figure come from the runs made when the bias was built, on the same blocks.
+``ring``, ``cml`` and ``buffer``, schematic, no mismatch samples, all with
+the first V-to-I, which moves K_VCO/f by 1.4 to 1.7% and the swing by 2 mV or
+less against the V-to-I of section 6). The ring at tt, slow, fast and slow
+-40 C was run with the released pump and bias; the ring at fast, 125 C and
+low supplies and every cml and buffer figure come from the runs made when
+the bias was built, on the same blocks.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +206,9 @@ bias (section 5).
 The ring must keep running at the ends of vctrl, because the watchdog relies
 on fb_div4 while a stuck dn drains the filter to 0 V. The ring bench also runs
 the end bands and the band nearest each rate at vctrl of 0 V and vdd. The
-frequencies there are given in the next table (same runs as the first table
-of this section, read from their end-point waveforms). Every band runs at both
+frequencies there are given in the next table (bench ``ring`` with the first
+V-to-I, the runs of the bias table below, read from their end-point
+waveforms). Every band runs at both
 ends at every corner, and the model's plant takes its band curves from 0 V to
 vdd.
 
