@@ -207,7 +207,7 @@ The ring must keep running at the ends of vctrl, because the watchdog relies
 on fb_div4 while a stuck dn drains the filter to 0 V. The ring bench also runs
 the end bands and the band nearest each rate at vctrl of 0 V and vdd. The
 frequencies there are given in the next table (bench ``ring`` with the first
-V-to-I, the runs of the bias table below, read from their end-point
+V-to-I, the runs of the bias table above, read from their end-point
 waveforms). Every band runs at both
 ends at every corner, and the model's plant takes its band curves from 0 V to
 vdd.
