@@ -966,11 +966,16 @@ the binary count. The bench fails 26 checks with it applied.
 8. Verification time
 ====================
 
-A clean-clone run of the landing check on 8 cores took 62.5 minutes and
-262 CPU minutes (260 user, 1.6 system), against the budget of 45 minutes and
-180 CPU minutes. The sign-off's spec check took 53 minutes and its two faults
-8.6 minutes. The CPU time of each command bench is given in the next table
-(same run).
+A clean-clone run of the landing check on 8 cores took 49.1 minutes and
+326 CPU minutes (324 user, 1.9 system), against the budget of 45 minutes and
+180 CPU minutes. The tests took 45 s, the sign-off's spec check 43 minutes
+and its two faults 5.3 minutes. The model and loop benches now run up to
+three decks of one bench side by side (design notes, section 15), which
+brought the loop bench from 30 to 36 minutes of wall time a corner down to 17
+to 20, but at the start of the spec check the three model runs then share the
+cores with the ring and pump runs, so the ring took 15 to 22 minutes and the
+loop bench started 23 minutes in, against 17 before. The CPU time of each
+command bench is given in the next table (same run).
 
 .. list-table::
    :header-rows: 1
@@ -980,18 +985,18 @@ A clean-clone run of the landing check on 8 cores took 62.5 minutes and
      - slow
      - fast
    * - loop (minutes)
-     - 30.4
-     - 30.8
-     - 36.0
+     - 33.7
+     - 34.3
+     - 38.2
    * - model (minutes)
-     - 7.3
-     - 8.2
-     - 8.3
+     - 12.4
+     - 13.0
+     - 13.9
    * - logic (minutes)
      - 1.3
      -
      -
 
-The pump bench with its 20 samples a corner took about 60 CPU minutes in
-separate runs on a loaded machine. The budget is missed and stands in
-``signoff/pending``.
+Against the previous run (262 CPU minutes), the model bench gained its
+settled-gain run and every deck with the V-to-I carries four times its
+devices. Both budgets are missed and stand in ``signoff/pending``.

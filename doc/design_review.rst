@@ -220,9 +220,10 @@ the test or run that covers it. A cover marked *not built* stands in
      - CI's CPU time does not fit a 2-core machine once the model is added.
      - blocks landing
      - CI is held to 45 minutes on 8 cores and 180 CPU minutes. The pump's
-       mismatch runs are shortened.
+       mismatch runs are shortened, and the model and loop benches run
+       their independent decks side by side.
      - The landing check prints its CPU time, and each command bench prints
-       ``cpu_minutes``. A clean-clone run took 62.5 minutes and 262 CPU
+       ``cpu_minutes``. A clean-clone run took 49.1 minutes and 326 CPU
        minutes, over both budgets, and stands in ``signoff/pending``.
    * - R22
      - A detector hold tied to the preset pulls vctrl towards vdd/2 during the
