@@ -50,35 +50,22 @@ def test_deck_and_log_of_a_good_run(env):
     assert not (env["folder"] / "good.stderr").exists()
 
 
-def test_missing_output_fails(env):
-    with pytest.raises(ngspice.BenchError, match="wrote no absent.txt"):
-        ngspice.simulate(env, "quiet", "wrdata absent.txt v(a)")
-
-
-def test_missing_print_output_fails(env):
-    with pytest.raises(ngspice.BenchError, match="wrote no op.txt"):
-        ngspice.simulate(env, "quiet", "op\nprint all > op.txt")
+@pytest.mark.parametrize("name, body, message", [
+    ("quiet", "wrdata absent.txt v(a)", "wrote no absent.txt"),
+    ("quiet", "op\nprint all > op.txt", "wrote no op.txt"),
+    ("broken", "* stand-in say Error: unknown subckt: xq0", "Error: unknown subckt"),
+    ("vector", "* stand-in say wrdata: no such vector v(b)", "no such vector"),
+    ("crash", "* stand-in write crash.txt\n* stand-in exit 3\nwrdata crash.txt v(a)", "exit code 3"),
+])
+def test_failed_run_fails(env, name, body, message):
+    with pytest.raises(ngspice.BenchError, match=message):
+        ngspice.simulate(env, name, body)
 
 
 def test_stale_output_is_not_taken(env):
     (env["folder"] / "old.txt").write_text("0 1\n")
     with pytest.raises(ngspice.BenchError, match="wrote no old.txt"):
         ngspice.simulate(env, "stale", "wrdata old.txt v(a)")
-
-
-def test_error_line_fails_with_exit_zero(env):
-    with pytest.raises(ngspice.BenchError, match="Error: unknown subckt"):
-        ngspice.simulate(env, "broken", "* stand-in say Error: unknown subckt: xq0")
-
-
-def test_no_such_vector_fails(env):
-    with pytest.raises(ngspice.BenchError, match="no such vector"):
-        ngspice.simulate(env, "vector", "* stand-in say wrdata: no such vector v(b)")
-
-
-def test_nonzero_exit_fails(env):
-    with pytest.raises(ngspice.BenchError, match="exit code 3"):
-        ngspice.simulate(env, "crash", "* stand-in write crash.txt\n* stand-in exit 3\nwrdata crash.txt v(a)")
 
 
 def test_missing_simulator_fails(env, monkeypatch):
