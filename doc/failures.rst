@@ -996,7 +996,8 @@ split by 29 mV near vctrl of 0.9 V. The pair is four 7 um devices (m=4).
 The table gives the model's jitter at 4.0 GHz before and after the change,
 in ps rms. At fast the bench stops at its lock check before it prints the
 jitter (section 16.6), so the fast figures come from the model's own
-jitter function on the parameters that the bench wrote.
+jitter function on the parameters that the bench wrote. Once the end count
+of note 14.11 was in, bench ``model`` at fast printed the same 9.55 ps.
 
 .. list-table::
    :header-rows: 1
