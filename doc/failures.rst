@@ -862,6 +862,16 @@ and 15.0%. The power at tt rose from 12.86 to 13.63 mW with the bias (bench
 ``loop`` with the first V-to-I). These runs were made once more after the
 V-to-I of section 16, whose figures the datasheet gives.
 
+14.13 Pump bench start-up window at the crossings
+-------------------------------------------------
+
+The pump bench flags a bias that failed to start by its ib_pump against a
+window of 16 to 24 uA, set for the first bias. The new bias gives 14.3 uA
+at slow and -40 C and 25.0 uA at fast, 125 C and low supplies by design,
+because the pump's share on rppd follows the ring's gain over temperature,
+so the crossing runs read as not started. The window is now 12 to 28 uA, and
+a bias that does not start still reads near zero (bench ``pump`` at both
+crossings, and the tests of the pump bench's post script).
 
 
 15. Run time of the model and loop benches
@@ -936,6 +946,17 @@ the 100 ns settling run above that cost 15% of the CPU (78.1 against 66.4 s).
 Every transient of the two benches now saves only the vectors it writes or
 measures. The written waveforms were identical byte for byte with and
 without (scratch runs at tt).
+
+15.4 Loop bench past its time-out on a loaded machine
+-----------------------------------------------------
+
+With about 18 ngspice runs sharing the 8 cores, the loop bench at fast
+(before its decks ran side by side) was stopped by the sign-off command's
+60-minute limit in its last block measurements, after both loop runs had
+finished. Run again with its decks side by side it finished in about 20
+minutes and locked, so the limit was left at 60 minutes and the landing
+check, which keeps the machine to itself, ran every corner within it (bench
+``loop`` at fast).
 
 
 16. V-to-I noise
