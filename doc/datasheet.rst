@@ -966,16 +966,18 @@ the binary count. The bench fails 26 checks with it applied.
 8. Verification time
 ====================
 
-A clean-clone run of the landing check on 8 cores took 49.1 minutes and
-326 CPU minutes (324 user, 1.9 system), against the budget of 45 minutes and
-180 CPU minutes. The tests took 45 s, the sign-off's spec check 43 minutes
-and its two faults 5.3 minutes. The model and loop benches now run up to
+Two clean-clone runs of the landing check on 8 cores, on the same netlists
+and with identical figures, took 49.1 minutes and 326 CPU minutes with other
+work on the machine, and 39.5 minutes and 259 CPU minutes (258 user, 1.5
+system) on a machine to itself, against the budget of 45 minutes and 180 CPU
+minutes. In the second the tests took 42 s, the sign-off's spec check 33
+minutes and its two faults 5.2 minutes. The model and loop benches run up to
 three decks of one bench side by side (design notes, section 15), which
-brought the loop bench from 30 to 36 minutes of wall time a corner down to 17
-to 20, but at the start of the spec check the three model runs then share the
-cores with the ring and pump runs, so the ring took 15 to 22 minutes and the
-loop bench started 23 minutes in, against 17 before. The CPU time of each
-command bench is given in the next table (same run).
+brought the loop bench from 30 to 36 minutes of wall time a corner down to 12
+to 16. At the start of the spec check the three model runs share the cores
+with the ring and pump runs, so the ring took 11 to 17 minutes and the loop
+bench started 17.6 minutes in. The CPU time of each command bench is given in
+the next table (second run).
 
 .. list-table::
    :header-rows: 1
@@ -985,18 +987,18 @@ command bench is given in the next table (same run).
      - slow
      - fast
    * - loop (minutes)
-     - 33.7
-     - 34.3
-     - 38.2
+     - 24.5
+     - 24.9
+     - 28.9
    * - model (minutes)
-     - 12.4
-     - 13.0
-     - 13.9
+     - 10.2
+     - 10.9
+     - 11.6
    * - logic (minutes)
-     - 1.3
+     - 1.0
      -
      -
 
-Against the previous run (262 CPU minutes), the model bench gained its
-settled-gain run and every deck with the V-to-I carries four times its
-devices. Both budgets are missed and stand in ``signoff/pending``.
+The wall time meets its budget in the second run and misses it in the first.
+The CPU budget is missed in both, so a 2-core machine would not finish within
+120 minutes, and it stands in ``signoff/pending``.

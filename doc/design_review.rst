@@ -223,8 +223,10 @@ the test or run that covers it. A cover marked *not built* stands in
        mismatch runs are shortened, and the model and loop benches run
        their independent decks side by side.
      - The landing check prints its CPU time, and each command bench prints
-       ``cpu_minutes``. A clean-clone run took 49.1 minutes and 326 CPU
-       minutes, over both budgets, and stands in ``signoff/pending``.
+       ``cpu_minutes``. A clean-clone run on a machine to itself took 39.5
+       minutes and 259 CPU minutes (49.1 and 326 with other work on the
+       machine). The CPU budget is missed and stands in
+       ``signoff/pending``.
    * - R22
      - A detector hold tied to the preset pulls vctrl towards vdd/2 during the
        transistor run's lead-in, 12 mV at fast.
