@@ -79,7 +79,7 @@ Cwref  ref    0  5f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Ring path at 2.5 and 4.0 GHz for 48 periods each, then 26 ns in bypass
+* Ring path at 2.5 and 4.0 GHz for 24 periods each, then 19 ns in bypass
 * with the ring still at 4.0 GHz. Steps are 50 to the ring period.
 
 .control
@@ -87,7 +87,7 @@ set wr_vecnames
 set wr_singlescale
 compose rates values 2.5e9 4.0e9 4.0e9
 compose modes values 0 0 1
-compose stops values 19.2e-9 12e-9 26e-9
+compose stops values 9.6e-9 6e-9 19e-9
 let k = 0
 while k < length(rates)
   let f     = rates[k]

@@ -35,6 +35,8 @@ SETTLE_BAND   = 20e-12              # settled when within this of the final erro
 REF_EDGE      = 200e-12             # 0 to 100%, on both detector inputs
 HOLD_EDGE     = 50e-12
 SEARCH_TOL    = 0.002               # relative frequency error of the vctrl search
+SEARCH_START  = 3e-9                # ring start-up, left out of the search's frequency
+SEARCH_STOP   = 8e-9                # end of a search run, 17 periods after the start-up
 SHORT_CYCLES  = 10                  # transistor run of the two-run form
 LEAD_EDGES    = 3                   # fb edges under hold, two whole periods
 LEAD_LIMIT    = 60e-9               # the held start must end before this
@@ -117,7 +119,7 @@ cw_d1n d1n 0 5f
 cw_vctrl vctrl 0 5f
 .ic v(o1p)={{vcc}} v(o1n)={{vcc-0.2}}
 .save v(o3p) v(o3n)
-.tran {step:.4g} 14n 0 {step:.4g}
+.tran {step:.4g} {SEARCH_STOP:.3g} 0 {step:.4g}
 .control
 run
 wrdata {tag}.txt v(o3p) v(o3n)
@@ -125,7 +127,7 @@ wrdata {tag}.txt v(o3p) v(o3n)
 """
     simulate(env, tag, body)
     wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["o3p", "o3n"])
-    return measure.frequency(wave["t"], wave["o3p"] - wave["o3n"], 0.0, skip=5e-9)
+    return measure.frequency(wave["t"], wave["o3p"] - wave["o3n"], 0.0, skip=SEARCH_START)
 
 
 def search(env):
@@ -181,7 +183,9 @@ def loop_deck(env, band, vctrl, cycles, tag):
 
     # The run pauses on each rising fb edge of the held start. After the last one
     # the next fb edge is predicted from the last period, and the reference
-    # and the release of hold are placed by alter before the run resumes.
+    # and the release of hold are placed by alter before the run resumes. It
+    # ends a quarter period before the next reference edge would fall, so
+    # exactly that many reference edges are compared.
     lead = [f"stop when v(fb_clk) < {half}", f"tran {step:.4g} {LEAD_LIMIT + (cycles + 1) * period:.6e} 0 {step:.4g}"]
     for edge in range(1, LEAD_EDGES + 1):
         lead += ["delete all", f"stop when v(fb_clk) > {half}", "resume",
@@ -195,7 +199,7 @@ def loop_deck(env, band, vctrl, cycles, tag):
         f"let fb_period = {last} - {before}",
         f"let ref_start = {last} + fb_period + {STEP_ERROR:.4e} - (rx_out - rx_in)",
         f"let hold_release = {last} + fb_period / 2",
-        f"let finish = ref_start + {(cycles + 0.6) * period:.6e}",
+        f"let finish = ref_start + {(cycles - 0.25) * period:.6e}",
         "alter vstart dc = $&ref_start",
         "alter vrelease dc = $&hold_release",
         "stop when time > $&finish",

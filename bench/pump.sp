@@ -322,7 +322,9 @@ wrdata ripple.txt v(out) v(up) v(dn) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.
 
 * ---- ring gain ---------------------------------------------------------------
 * f(code) = 1/(a + b code) through bands 0 and 15 predicts the band, and the
-* neighbour on the far side of 3.5 GHz is tried as well.
+* neighbour on the far side of 3.5 GHz is tried as well. Each run reads its
+* third rise after 1.5 ns, which band 15 reaches at up to 3.1 ns at slow, so
+* that run alone lasts 4 ns and the others 2.8 ns.
 
 alterparam pre = 0
 alterparam rhold = 1m
@@ -332,7 +334,7 @@ alterparam vtune = $vmid
 
 alterparam code = 0
 reset
-tran 2p 4n 0 5p
+tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
 meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
@@ -362,7 +364,7 @@ end
 set cpick = "$&cpick"
 alterparam code = $cpick
 reset
-tran 2p 4n 0 5p
+tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
 meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
@@ -378,7 +380,7 @@ end
 set cnext = "$&cnext"
 alterparam code = $cnext
 reset
-tran 2p 4n 0 5p
+tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
 meas tran ta when v(ring_diff)=0 rise=1 td=1.5n
@@ -402,14 +404,14 @@ let vlow = $vmid - 0.03
 set vlow = "$&vlow"
 alterparam vtune = $vlow
 reset
-tran 2p 4n 0 5p
+tran 2p 2.8n 0 5p
 wrdata gain_low.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 
 let vhigh = $vmid + 0.03
 set vhigh = "$&vhigh"
 alterparam vtune = $vhigh
 reset
-tran 2p 4n 0 5p
+tran 2p 2.8n 0 5p
 wrdata gain_high.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 
 end

@@ -92,9 +92,10 @@ Cwvc  vctrl  0 5f
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* Each run is 1 ns of start-up and about 9 periods, enough for 7 at the
-* slow corner. The step limit is 1/70 of a rough period for the band, so the
-* fast corner still gets 50 steps a period at the top of band 0.
+* Each run is 1 ns of start-up and 6 periods of a rough guess for the band,
+* which leaves at least 4 periods at the slow corner. The step limit is 1/70
+* of the rough period, so the fast corner still gets 50 steps a period at the
+* top of band 0.
 
 .control
 set num_threads=1
@@ -124,7 +125,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
     let f_guess = 5e9 / (1 + 0.1 * $code)
     let t_max   = 1 / (70 * f_guess)
-    let t_stop  = 1e-9 + 9 / f_guess
+    let t_stop  = 1e-9 + 6 / f_guess
     tran 0.5p $&t_stop 0 $&t_max
 
     let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
@@ -144,10 +145,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let t_first = -1
       let t_last  = -1
       meas tran t_first when v(o1p)=v(o1n) rise=2 from=1n
-      meas tran t_last  when v(o1p)=v(o1n) rise=6 from=1n
+      meas tran t_last  when v(o1p)=v(o1n) rise=4 from=1n
       if t_last > t_first
         if t_first > 0
-          let f_mid[$code] = 4 / (t_last - t_first)
+          let f_mid[$code] = 2 / (t_last - t_first)
         end
       end
     end
@@ -187,7 +188,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
       let f_guess = 5e9 / (1 + 0.1 * $code)
       let t_max   = 1 / (70 * f_guess)
-      let t_stop  = 1e-9 + 9 / f_guess
+      let t_stop  = 1e-9 + 6 / f_guess
       tran 0.5p $&t_stop 0 $&t_max
 
       let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))

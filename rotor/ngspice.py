@@ -12,6 +12,7 @@ from concurrent.futures import Future
 from pathlib import Path
 
 PARALLEL_RUNS = 3                   # ngspice processes at once, one thread each
+CPU_RECORD    = "cpu_runs.txt"      # user CPU seconds of each run, one line a run
 
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC",
                      "SIGNOFF_CORNER", "SIGNOFF_TEMP")
@@ -93,6 +94,8 @@ def simulate(env, name, body, title=None, includes=()):
                     _running.discard(process)
     with _lock:
         _cpu_seconds[0] += usage.ru_utime
+        with open(folder / CPU_RECORD, "a") as record:
+            record.write(f"{name} {usage.ru_utime:.2f}\n")
     process.returncode = os.waitstatus_to_exitcode(status)
 
     # stderr after stdout, as one log

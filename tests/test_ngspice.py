@@ -109,6 +109,20 @@ def test_cpu_of_concurrent_runs_is_summed(env):
     assert 1.2 <= used < 2.1
 
 
+def test_cpu_of_each_run_is_recorded(env):
+    ngspice.simulate(env, "long", "* stand-in spin 0.4")
+    ngspice.simulate(env, "short", "* stand-in say done")
+    with pytest.raises(ngspice.BenchError):
+        ngspice.simulate(env, "failed", "* stand-in spin 0.2\n* stand-in exit 2")
+
+    rows = [line.split() for line in (env["folder"] / ngspice.CPU_RECORD).read_text().splitlines()]
+    assert [row[0] for row in rows] == ["long", "short", "failed"]
+    seconds = {name: float(value) for name, value in rows}
+    assert 0.35 <= seconds["long"] < 0.9
+    assert seconds["short"] < seconds["long"] - 0.25
+    assert seconds["failed"] >= 0.15
+
+
 def test_pool_takes_lowest_priority_first(env):
     order = []
     with ngspice.Pool(workers=1) as pool:
