@@ -401,9 +401,12 @@ def detector_gain(env, vout=None):
     # The first cycle after a change of offset delivers only about three
     # quarters of the step in charge, so the gain is read on the last of
     # several cycles at each offset, as a step holds its sign for many cycles.
+    # Only the slope of these charges is used, so the step cap between edges
+    # is 200 ps here. The pulses run keeps 50 ps, because the intercept of
+    # its charges sets the static error.
     offsets = np.repeat(GAIN_OFFSETS, GAIN_REPEATS)
     body, ref_edges, stop = detector_deck(env, offsets, period, pump=True, vout=vout)
-    body += control(recorded(f"tran 10p {stop:.5e} 0 50p", "gain.txt", "v(ref_clk) v(fb_clk) i(vout)"))
+    body += control(recorded(f"tran 10p {stop:.5e} 0 200p", "gain.txt", "v(ref_clk) v(fb_clk) i(vout)"))
     simulate(env, "gain", body, "Pump charge of repeated cycles at large offsets")
     wave = measure.read_wrdata(env["folder"] / "gain.txt", ["ref", "fb", "i"])
     return settled_charge(wave["t"], wave["ref"], wave["fb"], wave["i"], half, period, GAIN_REPEATS)
