@@ -79,8 +79,10 @@ Cwref  ref    0  5f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Ring path at 2.5 and 4.0 GHz for 24 periods each, then 19 ns in bypass
-* with the ring still at 4.0 GHz. Steps are 50 to the ring period.
+* Ring path at 2.5 and 4.0 GHz for 24 periods each, at 50 steps a ring
+* period, then 19 ns in bypass with the ring still at 4.0 GHz. The bypass
+* figures are read on the reference's 200 ps edges, so that run takes 10 ps
+* steps.
 
 .control
 set wr_vecnames
@@ -93,6 +95,9 @@ while k < length(rates)
   let f     = rates[k]
   let mode  = modes[k]
   let tstep = 0.02/f
+  if mode > 0
+    let tstep = 10e-12
+  end
   let tstop = stops[k]
   alterparam fin = $&f
   alterparam byp = $&mode
