@@ -1320,3 +1320,99 @@ was not examined. A table of lower codes would hold the bandwidth but raise
 the static error in the loop by the same ratio, so the pump keeps the
 one-stage buffer and the row static_phase_error stays missed at slow
 (bench ``model`` at tt, slow and fast).
+
+19. CPU time of the landing check
+=================================
+
+19.1 Runs longer than their figures need
+----------------------------------------
+
+Several runs went on well past what their figures read. Each figure was first
+computed again from the landing run's own waveforms, cut to a shorter run,
+and the decks were changed only where every figure that a row reads stayed
+within its tolerance at tt, slow and fast. The runs then changed as listed
+below.
+
+=========================  ==============================  ==============================
+Run                        Before                          After
+=========================  ==============================  ==============================
+ring, each vctrl point     1 ns and 9 guessed periods      1 ns and 6 guessed periods
+ring, band picks           read over 4 periods             read over 2 periods
+buffer, ring path          48 periods                      24 periods
+buffer, bypass             26 ns at 5 ps steps             19 ns at 10 ps steps
+pump, ring gain runs       4 ns each                       2.8 ns, band 15 still 4 ns
+loop, search runs          14 ns, read after 5 ns          8 ns, read after 3 ns
+=========================  ==============================  ==============================
+
+Six guessed periods leave at least 4.4 real periods at slow, where the ring
+runs at 0.74 of the guess, so the band picks still find a fourth rise. The
+pump's gain runs read their third rise after 1.5 ns, which band 15 reaches at
+up to 3.1 ns at slow. The largest changes of a figure against the landing run
+were 0.013% in the ring's f_low_ghz and f_high_ghz, 0.01 points in its
+overlap, 0.04 points in the
+buffer's duty over all 60 samples, 0.01 dB in the pump's spur and 0.006% in a
+search frequency (benches ``ring`` and ``pump`` at tt, slow and fast,
+``buffer --samples 20`` at tt, slow and fast). Figures that no row reads
+moved more, by up to 0.2% in the ring's swing, 0.13 points in the buffer's
+duty at 4.0 GHz and about 2% in its current, because the shorter windows average
+fewer periods of a slow drift.
+
+19.2 Eleven compared cycles in the transistor run
+-------------------------------------------------
+
+The ten-cycle transistor run ended 0.6 periods after its tenth reference
+edge, so an eleventh edge was compared as well. It now ends a quarter period
+before the eleventh edge would fall, and exactly ten are compared. On the
+landing run's waveforms the power moved by 0.01%, and the last error is now
+that of the tenth edge (-124.7 against -113.5 ps at tt).
+
+19.3 Step cap of the detector's gain run
+----------------------------------------
+
+The gain run of the model and loop benches spends 41% of its points at the
+50 ps cap between clock edges. Its charges feed only the slope, the pump
+gain, so the cap there is now 200 ps, which saved 13% of the run at tt. Rerun
+from the landing run's decks, the gain moved by at most 0.22% (slow, model
+bench), the bandwidth by 0.24% and the phase margin by 0.04%. The loop
+bench's settling_error_pct and peak_error_pct, recomputed from the landing
+run's settling runs, moved by 0.0001 and 0.031 points. The pulses run keeps
+its 50 ps cap, because the intercept of its charges sets the static error.
+Single cycles of the gain run moved by up to 0.09 fC at 200 ps, which would be
+3 ps of static error (scratch runs at tt, slow and fast).
+
+19.4 Attempt: settling run at a 30 ps step cap
+----------------------------------------------
+
+The landing run's settling deck at tt was run again with a 30 ps cap in
+place of 20 ps. The initial error read -202.1 ps against -200.0 ps, the final
+error -2.0 against -2.2 ps, and the settling time 457.4 against 334.6 ns, so
+settling_error_pct rose from 2.4% to 29.3%. The error stays within a few
+picoseconds of the edge of its 20 ps band for many cycles, and a shift of an
+fb edge by a picosecond moves the settling time by several reference
+periods. The cap stays at 20 ps, as in notes 10.5 to 10.8 (scratch run at
+tt).
+
+19.5 Savings measured and not taken
+-----------------------------------
+
+The following were tried on single decks and left out.
+
+=============================================  ================================================
+Change                                         Result
+=============================================  ================================================
+pump sample, operating point without noopiter  plain Newton fails and gmin stepping follows,
+                                               49 s either way
+pump static runs without idle ring and taps    100 s against 49 s, and every later device
+                                               would draw other mismatch
+ring sweep by alter in place of reset          frequencies within 1e-9, each run slower (4.8
+                                               to 6.1 s against 3.2 to 4.4 s of analysis)
+model band runs without gmin stepping          the operating point is 78 of 1811 iterations
+pump gain read on the third of four cycles     gain 1.05% low at slow
+model band runs started at 0.4 ns              band frequency 0.44% off at slow
+=============================================  ================================================
+
+A pump sample at tt spends 17% of its Newton iterations in three operating
+points in gmin stepping and rejects about 20% of its time points at
+trtol=1, which note 9.9 keeps. The short transistor run costs 20000 points at 50 steps a
+ring period, and the settling run 60000 points, every one at its 20 ps cap
+(landing run at tt).
