@@ -1342,6 +1342,7 @@ buffer, ring path          48 periods                      24 periods
 buffer, bypass             26 ns at 5 ps steps             19 ns at 10 ps steps
 pump, ring gain runs       4 ns each                       2.8 ns, band 15 still 4 ns
 loop, search runs          14 ns, read after 5 ns          8 ns, read after 3 ns
+model, band curve points   3 periods read                  2 periods read
 =========================  ==============================  ==============================
 
 Six guessed periods leave at least 4.4 real periods at slow, where the ring
@@ -1352,7 +1353,11 @@ were 0.013% in the ring's f_low_ghz and f_high_ghz, 0.01 points in its
 overlap, 0.04 points in the
 buffer's duty over all 60 samples, 0.01 dB in the pump's spur and 0.006% in a
 search frequency (benches ``ring`` and ``pump`` at tt, slow and fast,
-``buffer --samples 20`` at tt, slow and fast). Figures that no row reads
+``buffer --samples 20`` at tt, slow and fast). With band curves read over two
+periods, the model's figures recomputed from the landing run's waveforms
+moved by at most 0.11% in bandwidth, 0.015% in phase margin, 0.13% in lock
+time and 0.01% in jitter, and the loop comparison by 0.03 points in
+peak_error_pct. Figures that no row reads
 moved more, by up to 0.2% in the ring's swing, 0.13 points in the buffer's
 duty at 4.0 GHz and about 2% in its current, because the shorter windows average
 fewer periods of a slow drift.
