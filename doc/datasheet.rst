@@ -1002,3 +1002,56 @@ the next table (second run).
 The wall time meets its budget in the second run and misses it in the first.
 The CPU budget is missed in both, so a 2-core machine would not finish within
 120 minutes, and it stands in ``signoff/pending``.
+
+Since that run, the ring, buffer and pump gain runs, the loop bench's search
+and transistor runs, the detector's gain run and the model's band curves have
+been shortened to what their figures read (design notes, section 19). The
+landing check has not been run again. The CPU times of single benches on a
+shared machine moved by up to 40% with its load, so the next table gives the
+landing run's CPU time of each bench with the share of it that the shortened
+runs leave, taken from the time points of each run and from decks run side by
+side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Landing run (CPU minutes, three corners)
+     - Share left
+     - Estimate (CPU minutes)
+   * - ring
+     - 40
+     - 0.77
+     - 31
+   * - pump, with 20 samples a corner
+     - 57
+     - 0.96
+     - 55
+   * - buffer, with 20 samples a corner
+     - 25
+     - 0.52
+     - 13
+   * - model
+     - 33
+     - 0.90
+     - 30
+   * - loop
+     - 78
+     - 0.94
+     - 73
+   * - pump fault (model at three corners)
+     - 33
+     - 0.90
+     - 30
+   * - tests and logic
+     - 2
+     - 1.00
+     - 2
+
+The shares of the landing run add up to 268 CPU minutes against the 259 it
+measured in all. The estimate is 234, or about 226 in proportion to the
+measured total, so the budget of 180 is still missed. The settling run (about 31
+CPU minutes over three corners), the ten-cycle transistor run (about 29) and
+the pump's mismatch samples (about 46) are set by their step cap, the 50
+steps a ring period and the integration tolerance, which the design notes
+(sections 9.9, 10.5 to 10.8 and 19.4) keep.

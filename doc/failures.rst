@@ -1356,8 +1356,8 @@ search frequency (benches ``ring`` and ``pump`` at tt, slow and fast,
 ``buffer --samples 20`` at tt, slow and fast). With band curves read over two
 periods, the model's figures recomputed from the landing run's waveforms
 moved by at most 0.11% in bandwidth, 0.015% in phase margin, 0.13% in lock
-time and 0.01% in jitter, and the loop comparison by 0.03 points in
-peak_error_pct. Figures that no row reads
+time and 0.01% in jitter (with the landing run's ISF and noise), and the
+loop comparison by 0.03 points in peak_error_pct. Figures that no row reads
 moved more, by up to 0.2% in the ring's swing, 0.13 points in the buffer's
 duty at 4.0 GHz and about 2% in its current, because the shorter windows average
 fewer periods of a slow drift.
