@@ -1009,8 +1009,9 @@ been shortened to what their figures read (design notes, section 19). The
 landing check has not been run again. The CPU times of single benches on a
 shared machine moved by up to 40% with its load, so the next table gives the
 landing run's CPU time of each bench with the share of it that the shortened
-runs leave, taken from the time points of each run and from decks run side by
-side.
+runs leave. The share is taken from the time points of each run, and for the
+buffer from one sample's deck, which took 18.5 s before and 9.6 s after, run
+one after the other on the same machine.
 
 .. list-table::
    :header-rows: 1
