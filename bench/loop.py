@@ -184,8 +184,8 @@ def loop_deck(env, band, vctrl, cycles, tag):
     # The run pauses on each rising fb edge of the held start. After the last one
     # the next fb edge is predicted from the last period, and the reference
     # and the release of hold are placed by alter before the run resumes. It
-    # ends a quarter period before the next reference edge would fall, so
-    # exactly that many reference edges are compared.
+    # ends a quarter period before the reference edge after the last cycle,
+    # so that edge is not compared.
     lead = [f"stop when v(fb_clk) < {half}", f"tran {step:.4g} {LEAD_LIMIT + (cycles + 1) * period:.6e} 0 {step:.4g}"]
     for edge in range(1, LEAD_EDGES + 1):
         lead += ["delete all", f"stop when v(fb_clk) > {half}", "resume",
