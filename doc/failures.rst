@@ -1421,3 +1421,18 @@ points in gmin stepping and rejects about 20% of its time points at
 trtol=1, which note 9.9 keeps. The short transistor run costs 20000 points at 50 steps a
 ring period, and the settling run 60000 points, every one at its 20 ps cap
 (landing run at tt).
+
+19.6 Whole benches after the changes
+------------------------------------
+
+The shortened benches were run through the sign-off command and compared
+with the landing run. The ring and pump (nominal run) at tt, slow and fast,
+the buffer with 20 samples at each corner, the model at tt and the loop at
+tt, slow and fast kept every figure that a row reads within 0.013% for
+frequencies, 0.11% for bandwidth, 0.02 dB for the spur and 0.04 points for
+duty, settling_error_pct and peak_error_pct. The loop's final error moved by
+at most 0.004 ps and its drift by 0.002 ps. The pump's mismatch samples run
+none of the changed runs and were not run again. Against the landing run the
+loop bench read 32.0 and 30.7 CPU minutes at tt and slow, and its unchanged
+settling run took 839 s against 613 s, so the machine's load hid the saving
+in these totals.
