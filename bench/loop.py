@@ -35,8 +35,6 @@ SETTLE_BAND   = 20e-12              # settled when within this of the final erro
 REF_EDGE      = 200e-12             # 0 to 100%, on both detector inputs
 HOLD_EDGE     = 50e-12
 SEARCH_TOL    = 0.002               # relative frequency error of the vctrl search
-SEARCH_START  = 3e-9                # ring start-up, left out of the search's frequency
-SEARCH_STOP   = 8e-9                # end of a search run, 17 periods after the start-up
 SHORT_CYCLES  = 10                  # transistor run of the two-run form
 LEAD_EDGES    = 3                   # fb edges under hold, two whole periods
 LEAD_LIMIT    = 60e-9               # the held start must end before this
@@ -119,7 +117,7 @@ cw_d1n d1n 0 5f
 cw_vctrl vctrl 0 5f
 .ic v(o1p)={{vcc}} v(o1n)={{vcc-0.2}}
 .save v(o3p) v(o3n)
-.tran {step:.4g} {SEARCH_STOP:.3g} 0 {step:.4g}
+.tran {step:.4g} 14n 0 {step:.4g}
 .control
 run
 wrdata {tag}.txt v(o3p) v(o3n)
@@ -127,7 +125,7 @@ wrdata {tag}.txt v(o3p) v(o3n)
 """
     simulate(env, tag, body)
     wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["o3p", "o3n"])
-    return measure.frequency(wave["t"], wave["o3p"] - wave["o3n"], 0.0, skip=SEARCH_START)
+    return measure.frequency(wave["t"], wave["o3p"] - wave["o3n"], 0.0, skip=5e-9)
 
 
 def search(env):
