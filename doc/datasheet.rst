@@ -1003,9 +1003,9 @@ The wall time meets its budget in the second run and misses it in the first.
 The CPU budget is missed in both, so a 2-core machine would not finish within
 120 minutes, and it stands in ``signoff/pending``.
 
-Since that run, the ring, buffer and pump gain runs, the loop bench's search
-and transistor runs, the detector's gain run and the model's band curves have
-been shortened to what their figures read (design notes, section 19). The
+Since that run, the ring, buffer and pump gain runs, the loop bench's
+transistor run, the detector's gain run and the model's band curves have been
+shortened to what their figures read (design notes, section 19). The
 landing check has not been run again. The CPU times of single benches on a
 shared machine moved by up to 40% with its load, so the next table gives the
 landing run's CPU time of each bench with the share of it that the shortened
@@ -1038,8 +1038,8 @@ one after the other on the same machine.
      - 30
    * - loop
      - 78
-     - 0.94
-     - 73
+     - 0.96
+     - 75
    * - pump fault (model at three corners)
      - 33
      - 0.90
@@ -1050,7 +1050,7 @@ one after the other on the same machine.
      - 2
 
 The shares of the landing run add up to 268 CPU minutes against the 259 it
-measured in all. The estimate is 234, or about 226 in proportion to the
+measured in all. The estimate is 236, or about 228 in proportion to the
 measured total, so the budget of 180 is still missed. The settling run (about 31
 CPU minutes over three corners), the ten-cycle transistor run (about 29) and
 the pump's mismatch samples (about 46) are set by their step cap, the 50

@@ -1341,7 +1341,6 @@ ring, band picks           read over 4 periods             read over 2 periods
 buffer, ring path          48 periods                      24 periods
 buffer, bypass             26 ns at 5 ps steps             19 ns at 10 ps steps
 pump, ring gain runs       4 ns each                       2.8 ns, band 15 still 4 ns
-loop, search runs          14 ns, read after 5 ns          8 ns, read after 3 ns
 model, band curve points   3 periods read                  2 periods read
 =========================  ==============================  ==============================
 
@@ -1351,8 +1350,7 @@ pump's gain runs read their third rise after 1.5 ns, which band 15 reaches at
 up to 3.1 ns at slow. The largest changes of a figure against the landing run
 were 0.013% in the ring's f_low_ghz and f_high_ghz, 0.01 points in its
 overlap, 0.04 points in the
-buffer's duty over all 60 samples, 0.01 dB in the pump's spur and 0.006% in a
-search frequency (benches ``ring`` and ``pump`` at tt, slow and fast,
+buffer's duty over all 60 samples and 0.01 dB in the pump's spur (benches ``ring`` and ``pump`` at tt, slow and fast,
 ``buffer --samples 20`` at tt, slow and fast). With band curves read over two
 periods, the model's figures recomputed from the landing run's waveforms
 moved by at most 0.11% in bandwidth, 0.015% in phase margin, 0.13% in lock
@@ -1427,12 +1425,29 @@ ring period, and the settling run 60000 points, every one at its 20 ps cap
 
 The shortened benches were run through the sign-off command and compared
 with the landing run. The ring and pump (nominal run) at tt, slow and fast,
-the buffer with 20 samples at each corner, the model at tt and the loop at
-tt, slow and fast kept every figure that a row reads within 0.013% for
-frequencies, 0.11% for bandwidth, 0.02 dB for the spur and 0.04 points for
-duty, settling_error_pct and peak_error_pct. The loop's final error moved by
-at most 0.004 ps and its drift by 0.002 ps. The pump's mismatch samples run
-none of the changed runs and were not run again. Against the landing run the
-loop bench read 32.0 and 30.7 CPU minutes at tt and slow, and its unchanged
-settling run took 839 s against 613 s, so the machine's load hid the saving
-in these totals.
+the buffer with 20 samples at each corner and the model at tt kept every
+figure that a row reads within 0.013% for frequencies, 0.11% for bandwidth,
+0.02 dB for the spur and 0.04 points for duty. The loop bench was run at tt,
+slow and fast with the shorter search runs of note 19.7, which were then
+taken out. With the search as before, the settling run's deck is the landing
+run's, and the model's step recomputed from the landing run's settling runs
+with the shorter band curves and gain run gives settling_error_pct of 2.3807,
+10.2488 and 2.3824% and peak_error_pct of 16.1257, 15.6699 and 14.9973% at
+tt, slow and fast, against 2.3806, 10.2488 and 2.3824% and 16.0808, 15.6721
+and 14.9583%. The loop bench was not run again in that form. The pump's
+mismatch samples run none of the changed runs and were not run again.
+Against the landing run, the loop bench read 32.0, 30.7 and 34.8 CPU minutes
+at tt, slow and fast, while its settling run, unchanged in length, took 839 s
+against 613 s at tt, so the machine's load hid the saving in these totals.
+
+19.7 Attempt: shorter search runs
+---------------------------------
+
+The loop bench's search runs were cut from 14 ns, read after 5 ns, to 8 ns,
+read after 3 ns, which moved the search's frequencies by at most 0.006% on
+the landing run's waveforms. At fast the search then gave K_VCO of 1.8029
+against 1.8022 GHz/V and a vctrl a fraction of a millivolt away, and the
+settling run, which starts from both, ended at -20.20 against -19.96 ps with
+31.19 against 30.95 ps of overshoot. peak_error_pct rose from 14.96% to
+15.66%, beyond the 0.5 points allowed, so the search keeps its 14 ns runs
+(bench ``loop`` at tt, slow and fast).
