@@ -1320,3 +1320,95 @@ was not examined. A table of lower codes would hold the bandwidth but raise
 the static error in the loop by the same ratio, so the pump keeps the
 one-stage buffer and the row static_phase_error stays missed at slow
 (bench ``model`` at tt, slow and fast).
+
+19. Transistor run with the low-noise V-to-I
+============================================
+
+19.1 Ring response to a vctrl step
+----------------------------------
+
+The ring, V-to-I and bias with the loop's tap loads (dummy, buffer and both
+CML dividers) were run at band 6 and vctrl = 0.632 V at tt, started as the
+loop bench's search starts them (taps forced apart by ``.ic``). vctrl was
+stepped by -5 mV at 60 ns, and the frequency was read on every period of
+o3 up to 400 ns. An identical run without the step was subtracted, because
+the frequency drifts after this start by itself (note 19.2). The difference
+reaches 90% of its final value within 1 ns with the low-noise V-to-I and
+within 3 ns with the first V-to-I, and neither moves by more than 0.3% of
+the change from 5 ns to 340 ns after the step. The vctrl path has no slow
+pole, and the 592 MHz that bench ``model`` reports for it is right. The
+figures are given in the next table (scratch runs at tt).
+
+=================================  ============  ============  ============
+Figure at tt                       Low-noise     Low-noise,    First
+                                                 Xcfc m=20
+=================================  ============  ============  ============
+change after the step (MHz)        -8.10         -8.11         -8.21
+time to 90% of the change (ns)     1.0           1.0           3.0
+fraction reached after 2 ns        0.99          0.99          0.81
+change without subtraction (MHz)   -3.03         -4.58         -7.37
+=================================  ============  ============  ============
+
+The last row is the step run alone, read from the 30 ns before the step to
+the last 30 ns, and it holds the drift of note 19.2.
+
+19.2 Bias held off by the start of the search runs
+--------------------------------------------------
+
+The transient's initial solution under the ``.ic`` on o1p and o1n puts the
+bias core where it sits with no ring attached (pb at 0.74840 V), while a
+plain operating point of the same netlist, and the running ring, hold pb at
+0.74753 V. The core moves to the running value within about 40 ns of the
+start, and ib_v2i then carries 1.1% more current. The first V-to-I passes
+this on within about 20 ns. With the gate filters, pgate_vdd follows with a
+time constant near 150 ns, and the ring speeds up by about 5 MHz over the
+next 0.5 us.
+
+The loop bench's vctrl search reads the ring 5 to 14 ns after this start, so
+at tt it reads 3.49995 GHz at 0.632 V where the running ring gives
+3.50527 GHz. The transistor run starts from a plain operating point with
+the bias already at its running value, so its ring runs 5.3 MHz fast at the
+locked vctrl, and the loop spends its ten cycles on that frequency error as
+well as on the 200 ps step. The first V-to-I's search reads 2.3 MHz low in
+the same way, which its run figure of -67.8 ps also carries (scratch runs
+at tt).
+
+19.3 Attempt: equal poles on both mirror lines
+----------------------------------------------
+
+The fixed shares follow pgate_vdd at 1.4 MHz and the steering tails follow
+pgate_vcc at 3.2 MHz, so a change of the bias current moved the split for a
+while. With 20 gate units on pgate_vcc in place of 8, both lines settle at
+1.41 MHz, and tail_s and tail_l follow a bias current change within 0.1% of
+each other at every frequency, against 23% before (0.022 and 0.016 at slow
+and fast, against 0.21 and 0.24). The drift after the forced start was
+hardly changed (4.0 against 4.3 MHz from 40 to 300 ns), because the ring
+also follows the total tail current. The V-to-I was left as it was (AC and
+transient scratch runs at tt).
+
+19.4 Transistor run from the running lock point
+-----------------------------------------------
+
+A plain start of the ring (no ``.ic``, the ring starting from its own
+imbalance) gave 3.50527 GHz at 0.632 V and 3.49878 GHz at 0.628 V, steady
+within 0.02 MHz from 20 to 50 ns, so the running ring reaches 3.5 GHz at
+0.62875 V. The transistor run of bench ``loop`` was repeated in scratch with
+that locked value on main's netlists. The next table gives its figures beside
+the run at the search's value.
+
+============================================  ============  ============
+Transistor run at tt                          0.632 V       0.62875 V
+============================================  ============  ============
+phase error at the first edge (ps)            -198.8        -198.7
+phase error after ten cycles (ps)             -116.0        -34.6
+vctrl change over ten cycles (mV)             -5.39         -3.28
+start, count and sign checks                  1, 1, 1       1, 1, 1
+============================================  ============  ============
+
+The run at 0.632 V gives within 2.5 ps of bench ``loop`` (-113.5 ps). At
+the running lock point the run corrects faster than with the first V-to-I
+(-67.8 ps). The remedy is in the search of bench ``loop``, which must read
+the ring with the bias at its running value, for example from a plain
+operating point as the transistor run starts. Note that the search accepts a
+frequency within 0.2% (7 MHz), while the run moves by about 15 ps a MHz of
+start error, so a tighter search tolerance is needed as well.
