@@ -1328,29 +1328,33 @@ one-stage buffer and the row static_phase_error stays missed at slow
 ----------------------------------
 
 The ring, V-to-I and bias with the loop's tap loads (dummy, buffer and both
-CML dividers) were run at band 6 and vctrl = 0.632 V at tt, started as the
-loop bench's search starts them (taps forced apart by ``.ic``). vctrl was
-stepped by -5 mV at 60 ns, and the frequency was read on every period of
-o3 up to 400 ns. An identical run without the step was subtracted, because
-the frequency drifts after this start by itself (note 19.2). The difference
-reaches 90% of its final value within 1 ns with the low-noise V-to-I and
-within 3 ns with the first V-to-I, and neither moves by more than 0.3% of
-the change from 5 ns to 340 ns after the step. The vctrl path has no slow
-pole, and the 592 MHz that bench ``model`` reports for it is right. The
-figures are given in the next table (scratch runs at tt).
+CML dividers) were run at the band and vctrl that bench ``loop`` locks to
+(band 6 at 0.632 V at tt, band 2 at 0.554 V at slow, band 10 at 0.644 V at
+fast), started as the loop bench's search starts them (taps forced apart by
+``.ic``). vctrl was stepped by -5 mV and the frequency was read on every
+period of o3, up to 340 ns after the step at tt and 110 ns at slow and fast.
+An identical run without the step was subtracted, because the frequency
+drifts after this start by itself (note 19.2). The difference reaches 90%
+of its final value within 2 ns with the low-noise V-to-I at every corner and
+within 3 ns with the first V-to-I at tt, and from 10 ns on it stays within
+1.2% of that value. The vctrl path has no slow pole, and the 592 MHz that
+bench ``model`` reports for it is right. The figures are given in the next
+table (scratch runs).
 
-=================================  ============  ============  ============
-Figure at tt                       Low-noise     Low-noise,    First
-                                                 Xcfc m=20
-=================================  ============  ============  ============
-change after the step (MHz)        -8.10         -8.11         -8.21
-time to 90% of the change (ns)     1.0           1.0           3.0
-fraction reached after 2 ns        0.99          0.99          0.81
-change without subtraction (MHz)   -3.03         -4.58         -7.37
-=================================  ============  ============  ============
+===========================  =========  =========  =========  =========  =========
+Figure                       tt         tt, first  tt, m=20   slow       fast
+===========================  =========  =========  =========  =========  =========
+change after the step (MHz)  -8.10      -8.21      -8.11      -7.06      -8.84
+time to 90% (ns)             1.0        3.0        1.0        2.0        below 1
+reached after 2 ns           0.99       0.81       0.99       0.98       0.99
+alone, after 20 ns (MHz)     -7.56      -8.16      -7.13      -5.86      -9.45
+alone, at the end (MHz)      -3.03      -7.37      -4.58      -3.63      -7.50
+===========================  =========  =========  =========  =========  =========
 
-The last row is the step run alone, read from the 30 ns before the step to
-the last 30 ns, and it holds the drift of note 19.2.
+The column m=20 is the attempt of note 19.3. The last two rows read the step
+run alone against the 30 ns before the step, 20 ns after it and over its
+last 30 ns. They hold the drift of note 19.2, which is why the low-noise
+V-to-I looked slow in the loop.
 
 19.2 Bias held off by the start of the search runs
 --------------------------------------------------
@@ -1364,14 +1368,30 @@ this on within about 20 ns. With the gate filters, pgate_vdd follows with a
 time constant near 150 ns, and the ring speeds up by about 5 MHz over the
 next 0.5 us.
 
-The loop bench's vctrl search reads the ring 5 to 14 ns after this start, so
-at tt it reads 3.49995 GHz at 0.632 V where the running ring gives
-3.50527 GHz. The transistor run starts from a plain operating point with
-the bias already at its running value, so its ring runs 5.3 MHz fast at the
-locked vctrl, and the loop spends its ten cycles on that frequency error as
-well as on the 200 ps step. The first V-to-I's search reads 2.3 MHz low in
-the same way, which its run figure of -67.8 ps also carries (scratch runs
-at tt).
+The loop bench's vctrl search reads the ring 5 to 14 ns after this start,
+before the V-to-I has followed, so it finds the locked vctrl for a ring that
+is slower than the running one. The transistor run starts from a plain
+operating point with the bias already at its running value, so its ring
+runs several MHz fast at the locked vctrl, and the loop spends its ten
+cycles on that frequency error as well as on the 200 ps step. The first
+V-to-I's run carries the same error, smaller (its search reads 3.50674 GHz
+at tt against 3.50906 GHz 300 ns later). Why the forced start holds the bias
+at its value without a ring was not found. The next table gives the search's
+reading and the running ring's frequency at the search's vctrl, with the
+vctrl at which the running ring gives 3.5 GHz. The running figures come
+from a plain start (no ``.ic``, the ring starting from its own imbalance),
+steady within 0.07 MHz from 20 to 50 ns, at the search's value and 4 mV
+below it (scratch runs).
+
+=============================  ============  ============  ============
+Figure                         tt            slow          fast
+=============================  ============  ============  ============
+search's vctrl (V)             0.632         0.554         0.644
+search's reading (GHz)         3.49995       3.50020       3.50013
+running ring (GHz)             3.50527       3.50620       3.50459
+running ring, 4 mV below (GHz) 3.49878       3.50056       3.49751
+vctrl for 3.5 GHz running (V)  0.62875       0.5496        0.6414
+=============================  ============  ============  ============
 
 19.3 Attempt: equal poles on both mirror lines
 ----------------------------------------------
