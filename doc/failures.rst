@@ -1380,7 +1380,7 @@ at its value without a ring was not found. The next table gives the search's
 reading and the running ring's frequency at the search's vctrl, with the
 vctrl at which the running ring gives 3.5 GHz. The running figures come
 from a plain start (no ``.ic``, the ring starting from its own imbalance),
-steady within 0.07 MHz from 20 to 50 ns, at the search's value and 4 mV
+steady within 0.11 MHz from 20 to 50 ns, at the search's value and 4 mV
 below it (scratch runs).
 
 =============================  ============  ============  ============
@@ -1402,33 +1402,34 @@ while. With 20 gate units on pgate_vcc in place of 8, both lines settle at
 1.41 MHz, and tail_s and tail_l follow a bias current change within 0.1% of
 each other at every frequency, against 23% before (0.022 and 0.016 at slow
 and fast, against 0.21 and 0.24). The drift after the forced start was
-hardly changed (4.0 against 4.3 MHz from 40 to 300 ns), because the ring
+hardly changed (3.4 against 4.3 MHz from 40 to 300 ns), because the ring
 also follows the total tail current. The V-to-I was left as it was (AC and
 transient scratch runs at tt).
 
 19.4 Transistor run from the running lock point
 -----------------------------------------------
 
-A plain start of the ring (no ``.ic``, the ring starting from its own
-imbalance) gave 3.50527 GHz at 0.632 V and 3.49878 GHz at 0.628 V, steady
-within 0.02 MHz from 20 to 50 ns, so the running ring reaches 3.5 GHz at
-0.62875 V. The transistor run of bench ``loop`` was repeated in scratch with
-that locked value on main's netlists. The next table gives its figures beside
-the run at the search's value.
+The transistor run of bench ``loop`` was repeated in scratch on the same
+netlists, at the search's vctrl and at the vctrl for 3.5 GHz on the running
+ring from note 19.2. The next table gives its figures beside those of bench
+``loop`` with the first V-to-I.
 
-============================================  ============  ============
-Transistor run at tt                          0.632 V       0.62875 V
-============================================  ============  ============
-phase error at the first edge (ps)            -198.8        -198.7
-phase error after ten cycles (ps)             -116.0        -34.6
-vctrl change over ten cycles (mV)             -5.39         -3.28
-start, count and sign checks                  1, 1, 1       1, 1, 1
-============================================  ============  ============
+========================================  ==========  ==========  ==========
+Ten-cycle transistor run                  tt          slow        fast
+========================================  ==========  ==========  ==========
+bench ``loop``, search's vctrl            -113.5      -116.1      -108.2
+scratch, running lock                     -34.6       -21.6       not run
+vctrl change, running lock (mV)           -3.28       -4.71       not run
+bench ``loop``, first V-to-I              -67.8       -72.1       -71.8
+========================================  ==========  ==========  ==========
 
-The run at 0.632 V gives within 2.5 ps of bench ``loop`` (-113.5 ps). At
-the running lock point the run corrects faster than with the first V-to-I
-(-67.8 ps). The remedy is in the search of bench ``loop``, which must read
-the ring with the bias at its running value, for example from a plain
-operating point as the transistor run starts. Note that the search accepts a
-frequency within 0.2% (7 MHz), while the run moves by about 15 ps a MHz of
-start error, so a tighter search tolerance is needed as well.
+The other rows give the error after ten cycles, fb minus ref in ps, from
+about -199 ps at the first edge, and every run passes its start, count and
+sign checks. The scratch run at the search's vctrl at tt gave -116.0 ps,
+within 2.5 ps of the bench. At the running
+lock point the low-noise V-to-I corrects faster than the first V-to-I did.
+The remedy is in the search of bench ``loop``, which must read the ring with
+the bias at its running value, for example from a plain operating point as
+the transistor run starts. Note that the search accepts a frequency within
+0.2% (7 MHz), while at tt the run's error moved by about 15 ps for each MHz
+of start error, so a tighter search tolerance is needed as well.
