@@ -1374,8 +1374,8 @@ is slower than the running one. The transistor run starts from a plain
 operating point with the bias already at its running value, so its ring
 runs several MHz fast at the locked vctrl, and the loop spends its ten
 cycles on that frequency error as well as on the 200 ps step. The first
-V-to-I's run carries the same error, smaller (its search reads 3.50674 GHz
-at tt against 3.50906 GHz 300 ns later). Why the forced start holds the bias
+V-to-I's run carries a smaller error of the same kind, because its search
+reads 3.50674 GHz at tt against 3.50906 GHz 300 ns later. Why the forced start holds the bias
 at its value without a ring was not found. The next table gives the search's
 reading and the running ring's frequency at the search's vctrl, with the
 vctrl at which the running ring gives 3.5 GHz. The running figures come
