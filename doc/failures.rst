@@ -1418,15 +1418,16 @@ ring from note 19.2. The next table gives its figures beside those of bench
 Ten-cycle transistor run                  tt          slow        fast
 ========================================  ==========  ==========  ==========
 bench ``loop``, search's vctrl            -113.5      -116.1      -108.2
-scratch, running lock                     -34.6       -21.6       not run
-vctrl change, running lock (mV)           -3.28       -4.71       not run
+scratch, running lock                     -34.6       -21.6       -48.6
+vctrl change, running lock (mV)           -3.28       -4.71       -2.47
 bench ``loop``, first V-to-I              -67.8       -72.1       -71.8
 ========================================  ==========  ==========  ==========
 
 The other rows give the error after ten cycles, fb minus ref in ps, from
 about -199 ps at the first edge, and every run passes its start, count and
 sign checks. The scratch run at the search's vctrl at tt gave -116.0 ps,
-within 2.5 ps of the bench. At the running
+within 2.5 ps of the bench. At fast the run was made at 0.6415 V, because
+at 0.6414 V the plain operating point ended at NaN in gmin stepping. At the running
 lock point the low-noise V-to-I corrects faster than the first V-to-I did.
 The remedy is in the search of bench ``loop``, which must read the ring with
 the bias at its running value, for example from a plain operating point as
