@@ -1371,17 +1371,17 @@ next 0.5 us.
 The loop bench's vctrl search reads the ring 5 to 14 ns after this start,
 before the V-to-I has followed, so it finds the locked vctrl for a ring that
 is slower than the running one. The transistor run starts from a plain
-operating point with the bias already at its running value, so its ring
-runs several MHz fast at the locked vctrl, and the loop spends its ten
-cycles on that frequency error as well as on the 200 ps step. The first
-V-to-I's run carries a smaller error of the same kind, because its search
-reads 3.50674 GHz at tt against 3.50906 GHz 300 ns later. Why the forced start holds the bias
-at its value without a ring was not found. The next table gives the search's
-reading and the running ring's frequency at the search's vctrl, with the
-vctrl at which the running ring gives 3.5 GHz. The running figures come
-from a plain start (no ``.ic``, the ring starting from its own imbalance),
-steady within 0.11 MHz from 20 to 50 ns, at the search's value and 4 mV
-below it (scratch runs).
+operating point with the bias already at its running value, so its ring runs
+several MHz fast at the locked vctrl, and the loop spends its ten cycles on
+that frequency error as well as on the 200 ps step. The first V-to-I's run
+carries a smaller error of the same kind, because its search reads 3.50674
+GHz at tt against 3.50906 GHz 300 ns later. Why the forced start holds the
+bias at its value without a ring was not found. The next table gives the
+search's reading and the running ring's frequency at the search's vctrl,
+with the vctrl at which the running ring gives 3.5 GHz. The running figures
+come from a plain start (no ``.ic``, the ring starting from its own
+imbalance), steady within 0.11 MHz from 20 to 50 ns, at the search's value
+and 4 mV below it (scratch runs).
 
 =============================  ============  ============  ============
 Figure                         tt            slow          fast
@@ -1426,11 +1426,12 @@ bench ``loop``, first V-to-I              -67.8       -72.1       -71.8
 The other rows give the error after ten cycles, fb minus ref in ps, from
 about -199 ps at the first edge, and every run passes its start, count and
 sign checks. The scratch run at the search's vctrl at tt gave -116.0 ps,
-within 2.5 ps of the bench. At fast the run was made at 0.6415 V, because
-at 0.6414 V the plain operating point ended at NaN in gmin stepping. At the running
-lock point the low-noise V-to-I corrects faster than the first V-to-I did.
-The remedy is in the search of bench ``loop``, which must read the ring with
-the bias at its running value, for example from a plain operating point as
-the transistor run starts. Note that the search accepts a frequency within
-0.2% (7 MHz), while at tt the run's error moved by about 15 ps for each MHz
-of start error, so a tighter search tolerance is needed as well.
+within 2.5 ps of the bench. At fast the run was made at 0.6415 V, because at
+0.6414 V the plain operating point ended at NaN in gmin stepping. At the
+running lock point the low-noise V-to-I corrects faster than the first
+V-to-I did. The remedy is in the search of bench ``loop``, which must read
+the ring with the bias at its running value, for example from a plain
+operating point as the transistor run starts. Note that the search accepts a
+frequency within 0.2% (7 MHz), while at tt the run's error moved by about 15
+ps for each MHz of start error, so a tighter search tolerance is needed as
+well.
