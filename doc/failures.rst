@@ -1451,3 +1451,118 @@ settling run, which starts from both, ended at -20.20 against -19.96 ps with
 31.19 against 30.95 ps of overshoot. peak_error_pct rose from 14.96% to
 15.66%, beyond the 0.5 points allowed, so the search keeps its 14 ns runs
 (bench ``loop`` at tt, slow and fast).
+
+20. Transistor run with the low-noise V-to-I
+============================================
+
+20.1 Ring response to a vctrl step
+----------------------------------
+
+The ring, V-to-I and bias with the loop's tap loads (dummy, buffer and both
+CML dividers) were run at the band and vctrl that bench ``loop`` locks to
+(band 6 at 0.632 V at tt, band 2 at 0.554 V at slow, band 10 at 0.644 V at
+fast), started as the loop bench's search starts them (taps forced apart by
+``.ic``). vctrl was stepped by -5 mV and the frequency was read on every
+period of o3, up to 340 ns after the step at tt and 110 ns at slow and fast.
+An identical run without the step was subtracted, because the frequency
+drifts after this start by itself (note 20.2). The difference reaches 90%
+of its final value within 2 ns with the low-noise V-to-I at every corner and
+within 3 ns with the first V-to-I at tt, and from 10 ns on it stays within
+1.2% of that value. The vctrl path has no slow pole, and the 592 MHz that
+bench ``model`` reports for it is right. The figures are given in the next
+table (scratch runs).
+
+===========================  =========  =========  =========  =========  =========
+Figure                       tt         tt, first  tt, m=20   slow       fast
+===========================  =========  =========  =========  =========  =========
+change after the step (MHz)  -8.10      -8.21      -8.11      -7.06      -8.84
+time to 90% (ns)             1.0        3.0        1.0        2.0        below 1
+reached after 2 ns           0.99       0.81       0.99       0.98       0.99
+alone, after 20 ns (MHz)     -7.56      -8.16      -7.13      -5.86      -9.45
+alone, at the end (MHz)      -3.03      -7.37      -4.58      -3.63      -7.50
+===========================  =========  =========  =========  =========  =========
+
+The column m=20 is the attempt of note 20.3. The last two rows read the step
+run alone against the 30 ns before the step, 20 ns after it and over its
+last 30 ns. They hold the drift of note 20.2, which is why the low-noise
+V-to-I looked slow in the loop.
+
+20.2 Bias held off by the start of the search runs
+--------------------------------------------------
+
+The transient's initial solution under the ``.ic`` on o1p and o1n puts the
+bias core where it sits with no ring attached (pb at 0.74840 V), while a
+plain operating point of the same netlist, and the running ring, hold pb at
+0.74753 V. The core moves to the running value within about 40 ns of the
+start, and ib_v2i then carries 1.1% more current. The first V-to-I passes
+this on within about 20 ns. With the gate filters, pgate_vdd follows with a
+time constant near 150 ns, and the ring speeds up by about 5 MHz over the
+next 0.5 us.
+
+The loop bench's vctrl search reads the ring 5 to 14 ns after this start,
+before the V-to-I has followed, so it finds the locked vctrl for a ring that
+is slower than the running one. The transistor run starts from a plain
+operating point with the bias already at its running value, so its ring runs
+several MHz fast at the locked vctrl, and the loop spends its ten cycles on
+that frequency error as well as on the 200 ps step. The first V-to-I's run
+carries a smaller error of the same kind, because its search reads 3.50674
+GHz at tt against 3.50906 GHz 300 ns later. Why the forced start holds the
+bias at its value without a ring was not found. The next table gives the
+search's reading and the running ring's frequency at the search's vctrl,
+with the vctrl at which the running ring gives 3.5 GHz. The running figures
+come from a plain start (no ``.ic``, the ring starting from its own
+imbalance), steady within 0.11 MHz from 20 to 50 ns, at the search's value
+and 4 mV below it (scratch runs).
+
+=============================  ============  ============  ============
+Figure                         tt            slow          fast
+=============================  ============  ============  ============
+search's vctrl (V)             0.632         0.554         0.644
+search's reading (GHz)         3.49995       3.50020       3.50013
+running ring (GHz)             3.50527       3.50620       3.50459
+running ring, 4 mV below (GHz) 3.49878       3.50056       3.49751
+vctrl for 3.5 GHz running (V)  0.62875       0.5496        0.6414
+=============================  ============  ============  ============
+
+20.3 Attempt: equal poles on both mirror lines
+----------------------------------------------
+
+The fixed shares follow pgate_vdd at 1.4 MHz and the steering tails follow
+pgate_vcc at 3.2 MHz, so a change of the bias current moved the split for a
+while. With 20 gate units on pgate_vcc in place of 8, both lines settle at
+1.41 MHz, and tail_s and tail_l follow a bias current change within 0.1% of
+each other at every frequency, against 23% before (0.022 and 0.016 at slow
+and fast, against 0.21 and 0.24). The drift after the forced start was
+hardly changed (3.4 against 4.3 MHz from 40 to 300 ns), because the ring
+also follows the total tail current. The V-to-I was left as it was (AC and
+transient scratch runs at tt).
+
+20.4 Transistor run from the running lock point
+-----------------------------------------------
+
+The transistor run of bench ``loop`` was repeated in scratch on the same
+netlists, at the search's vctrl and at the vctrl for 3.5 GHz on the running
+ring from note 20.2. The next table gives its figures beside those of bench
+``loop`` with the first V-to-I.
+
+========================================  ==========  ==========  ==========
+Ten-cycle transistor run                  tt          slow        fast
+========================================  ==========  ==========  ==========
+bench ``loop``, search's vctrl            -113.5      -116.1      -108.2
+scratch, running lock                     -34.6       -21.6       -48.6
+vctrl change, running lock (mV)           -3.28       -4.71       -2.47
+bench ``loop``, first V-to-I              -67.8       -72.1       -71.8
+========================================  ==========  ==========  ==========
+
+The other rows give the error after ten cycles, fb minus ref in ps, from
+about -199 ps at the first edge, and every run passes its start, count and
+sign checks. The scratch run at the search's vctrl at tt gave -116.0 ps,
+within 2.5 ps of the bench. At fast the run was made at 0.6415 V, because at
+0.6414 V the plain operating point ended at NaN in gmin stepping. At the
+running lock point the low-noise V-to-I corrects faster than the first
+V-to-I did. The remedy is in the search of bench ``loop``, which must read
+the ring with the bias at its running value, for example from a plain
+operating point as the transistor run starts. Note that the search accepts a
+frequency within 0.2% (7 MHz), while at tt the run's error moved by about 15
+ps for each MHz of start error, so a tighter search tolerance is needed as
+well.
