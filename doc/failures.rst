@@ -695,7 +695,7 @@ settling run at tt, slow and fast (note 14.12).
 ========
 
 12.1 Delta-V_BE bias on rsil, first run outside the loop
--------------------------------------------------------
+--------------------------------------------------------
 
 A bias with an HBT delta-V_BE core (eight instances a side, ratio 8) on an
 rsil resistor, whose temperature coefficient nearly cancels that of V_T, was
@@ -1514,15 +1514,15 @@ come from a plain start (no ``.ic``, the ring starting from its own
 imbalance), steady within 0.11 MHz from 20 to 50 ns, at the search's value
 and 4 mV below it (scratch runs).
 
-=============================  ============  ============  ============
-Figure                         tt            slow          fast
-=============================  ============  ============  ============
-search's vctrl (V)             0.632         0.554         0.644
-search's reading (GHz)         3.49995       3.50020       3.50013
-running ring (GHz)             3.50527       3.50620       3.50459
-running ring, 4 mV below (GHz) 3.49878       3.50056       3.49751
-vctrl for 3.5 GHz running (V)  0.62875       0.5496        0.6414
-=============================  ============  ============  ============
+===============================  ============  ============  ============
+Figure                           tt            slow          fast
+===============================  ============  ============  ============
+search's vctrl (V)               0.632         0.554         0.644
+search's reading (GHz)           3.49995       3.50020       3.50013
+running ring (GHz)               3.50527       3.50620       3.50459
+running ring, 4 mV below (GHz)   3.49878       3.50056       3.49751
+vctrl for 3.5 GHz running (V)    0.62875       0.5496        0.6414
+===============================  ============  ============  ============
 
 20.3 Attempt: equal poles on both mirror lines
 ----------------------------------------------
