@@ -34,7 +34,7 @@ LOCK_WINDOW   = 50e-12
 SETTLE_BAND   = 20e-12              # settled when within this of the final error
 REF_EDGE      = 200e-12             # 0 to 100%, on both detector inputs
 HOLD_EDGE     = 50e-12
-SEARCH_TOL    = 0.002               # relative frequency error of the vctrl search
+SEARCH_TOL    = 0.0003              # relative frequency error of the vctrl search, about 1 MHz
 SHORT_CYCLES  = 10                  # transistor run of the two-run form
 LEAD_EDGES    = 3                   # fb edges under hold, two whole periods
 LEAD_LIMIT    = 60e-9               # the held start must end before this
@@ -115,7 +115,10 @@ cw_tl tail_l 0 5f
 cw_d1p d1p 0 5f
 cw_d1n d1n 0 5f
 cw_vctrl vctrl 0 5f
-.ic v(o1p)={{vcc}} v(o1n)={{vcc-0.2}}
+* A short kick starts the ring from the plain operating point. Forcing the
+* taps apart with .ic started the bias core off its running value, and the
+* filtered V-to-I mirrors took about 150 ns to follow, longer than this run.
+ikick o1p 0 pwl 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0
 .save v(o3p) v(o3n)
 .tran {step:.4g} 14n 0 {step:.4g}
 .control
@@ -123,7 +126,7 @@ run
 wrdata {tag}.txt v(o3p) v(o3n)
 .endc
 """
-    simulate(env, tag, body)
+    simulate(env, tag, with_nodeset(env, body, tag))
     wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["o3p", "o3n"])
     return measure.frequency(wave["t"], wave["o3p"] - wave["o3n"], 0.0, skip=5e-9)
 
