@@ -141,11 +141,12 @@ XB9  vbp  bpc  vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17
 * ------------------------------------------------------------------------------
 * Dump-node buffer
 * ------------------------------------------------------------------------------
-* Unity-gain copy of out on rep, unfolded pairs with 20 uA tails. Pairs and
-* loads are 2 um long because psrc and nsrc step by the offset of rep from out
-* at every hand-over. The loads are wide to keep the output mirrors saturated
-* at the ends of the range. Over 0.30 to 0.84 V at slow the offset runs from
-* +6 to -7 mV, against +8 to -10 mV with loads a third as wide.
+* Fast path: unity-gain copy of out on rep, unfolded pairs with 20 uA tails.
+* Pairs and loads are 2 um long because psrc and nsrc step by the offset of
+* rep from out at every hand-over. The loads are wide to keep the output
+* mirrors saturated at the ends of the range. This path returns rep within a
+* reference cycle after a one-sided pulse, but through its 4 to 7 kohm output
+* the rest-current difference of the sources moves rep by several mV.
 XD1  dna  out  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XD2  rep  rep  dtn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XD3  dtn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
@@ -156,6 +157,40 @@ XE2  rep  rep  etp etp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=
 XE3  etp  vbq  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XE4  epa  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
 XE5  rep  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+
+* Slow path: a two-stage amplifier trims the current into rep until rep
+* holds out within about 1 mV at rest. Both pairs take rep on their diode
+* side and out on rg. The PMOS pair reaches rg only through mirrors, so rg
+* needs no headroom under that pair at 0.30 V.
+XF1  sna  rep  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+XF2  rg   out  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+XF3  stn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XF4  sna  sna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+XF5  rg   sna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+XG1  spa  rep  stp stp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XG2  spb  out  stp stp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XG3  stp  vbq  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XG4  spa  spa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+XG5  rg   spa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+
+* fold of the PMOS pair's out side onto rg
+XG6  spb  spb  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+XG7  sfx  spb  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
+XG8  sfx  sfx  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+XG9  rg   sfx  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
+
+* Trim output, 5 uA against a 5 uA sink. XO1 runs at the current density of
+* XF4, so rg sits at sna and the NMOS pair and its loads see equal drain
+* voltages.
+XO1  rep  rg   vdd vdd sg13_lv_pmos w=48u l=2u ng=6 ad=7.2p as=9.6p pd=51.6u ps=68.8u
+XO2  rep  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=4 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* The slow path must stay slow. Driving rep alone it took about 30 ns to
+* recover from a one-sided pulse, and the drift of its nodes reached out
+* through the pairs' gates, so the settled pump charge read 1.32 times the DC
+* current. 8 pF with 2.5 kohm and the 5 uA output hold that ratio at 1.00.
+XCc  rgz  rep  cap_cmim w=73u l=73u
+XRz  rg   rgz  vss rppd w=0.5u l=9.6u
 
 * rep holds the dumped charge of a one-sided pulse, 30 mV for 1 ns at 30 uA
 XCr  rep  vss cap_cmim w=26u l=26u
@@ -188,5 +223,7 @@ Cw5  rep  vss 5f
 Cw6  rx   vss 2f
 * wire
 Cw7  dmid vss 2f
+* wire
+Cw8  rg   vss 2f
 
 .ends pump
