@@ -1320,3 +1320,66 @@ was not examined. A table of lower codes would hold the bandwidth but raise
 the static error in the loop by the same ratio, so the pump keeps the
 one-stage buffer and the row static_phase_error stays missed at slow
 (bench ``model`` at tt, slow and fast).
+
+19. Dump node held on out at rest
+=================================
+
+19.1 Pulse gain of the two-stage dump buffer
+--------------------------------------------
+
+The gain deck of bench ``model`` was run again at tt with out at 0.6 V and
+a current meter on each of the four steering switches. With the two-stage
+buffer of note 18.10 the switches to out carried a settled charge of
+28.8 uA a second of offset, as with the one-stage buffer (28.6 uA), and
+1.01 times the DC current of code 8. The charge that the bench reads at out
+was 37.5 uA a second, so 8.7 uA of the slope does not pass the switches.
+
+That charge comes through the gates of the buffer's input pairs, which sit
+on out. The buffer needed about 30 ns to restore rep after a one-sided
+pulse. After the second of four cycles at -200 ps rep still sat 10.9 mV
+above out at the next edge, while rg ramped at about 1 mV/ns. Each cycle
+that the bench reads therefore ends in another state than it starts, and
+the drift of rep and of the pairs' tails moves about 0.4 fC per mV into out.
+Over the four cycles at +200 ps the charge at out grew from 4.2 to 7.9 fC
+while the switches carried 6.0 to 6.3 fC each time. The one-stage buffer
+takes rep back within a cycle, so its cycles repeat and the gate charge
+cancels. The table gives the settled slope of each form (scratch runs at
+tt).
+
+==========================================  ==============  ===============
+Dump node                                   Switches (uA)   At out (uA)
+==========================================  ==============  ===============
+one-stage buffer                            28.6            28.8
+two-stage buffer (note 18.10)               28.8            37.5
+one-stage with trim path, 2 pF, 10 uA       28.7            30.9
+one-stage with trim path, 4 pF, 10 uA       28.8            29.9
+one-stage with trim path, 8 pF, 5 uA        28.5            28.4
+==========================================  ==============  ===============
+
+19.2 Attempt: trim path at 10 uA
+--------------------------------
+
+The one-stage buffer was kept as the fast path, and the two-stage amplifier
+of note 18.10 was placed beside it, driving rep through a 96/2 um PMOS at
+10 uA against a 10 uA sink. It then only has to supply the rest-current
+difference and the fast path's offset, and the fast path returns rep after
+each one-sided pulse. rep held out within -1.0 to +0.4 mV at slow over 0.30
+to 0.84 V, and the nominal error at slow read 22.4, 35.5 and 5.7 ps. At
+fast it read -9.7, -5.8 and -33.7 ps, with 2.5 mV of ripple and a spur of
+-58.5 dBc, so the ripple of note 18.10 is gone. With a 2 or 4 pF Miller
+capacitor the trim path still moved rep by 0.5 to 1.5 mV a cycle through
+a run of one-sided pulses, and the settled slope read 1.09 and 1.05 times
+the DC current (scratch runs at tt and slow, bench ``pump`` at fast).
+
+19.3 Trim path at 5 uA with 8 pF
+--------------------------------
+
+The trim output was halved to 5 uA (48/2 um, still at the current density of
+the diode load, so rg sits at sna) and the Miller capacitor raised to 8 pF.
+By an estimate from its gm and capacitance the trim path's crossover falls
+by about 2.7 times, and the settled slope in the gain deck reads 0.999 times
+the DC current. The DC current of code 8 is
+the same as before, because the trim path moves only rep. In sample 12 at
+slow, rep sits 0.7, -0.4 and -1.8 mV from out at 0.30, 0.57 and 0.84 V,
+against -7.2 mV at 0.57 V and -10.9 mV at 0.84 V with the one-stage buffer
+alone (scratch runs at tt and slow).
