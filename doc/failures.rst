@@ -1383,3 +1383,19 @@ the same as before, because the trim path moves only rep. In sample 12 at
 slow, rep sits 0.7, -0.4 and -1.8 mV from out at 0.30, 0.57 and 0.84 V,
 against -7.2 mV at 0.57 V and -10.9 mV at 0.84 V with the one-stage buffer
 alone (scratch runs at tt and slow).
+
+19.4 Dead zone at fast from the slow path's pairs
+-------------------------------------------------
+
+With the design of note 19.3, bench ``model`` read a dead zone of 10.5 ps at
+fast. In the detector's run of small alternating offsets the charge at
+-5.3 ps stood 0.01 fC above the charge at zero offset and at -10.5 ps only
+0.07 fC below it, where the pump without the slow path steps by -0.09 and
+-0.20 fC. A smaller trim output (2.5 uA), a 4 pF Miller capacitor or the
+capacitor taken to vdd left these charges within 0.07 fC, and the slow
+path's pairs alone, with the trim output removed, gave the same weak
+response. The pairs' tails follow each one-sided kick on rep, and their
+gates on out carry part of it to out within the cycle. The slow path now
+sees rep through 100 kohm and 0.5 pF, and the steps became -0.11 and
+-0.23 fC (scratch runs of the detector deck at fast). The filter on the out
+side as well changed nothing, so it was left out.
