@@ -1399,3 +1399,54 @@ gates on out carry part of it to out within the cycle. The slow path now
 sees rep through 100 kohm and 0.5 pF, and the steps became -0.11 and
 -0.23 fC (scratch runs of the detector deck at fast). The filter on the out
 side as well changed nothing, so it was left out.
+
+19.5 Figures of the pump with the filtered slow path
+----------------------------------------------------
+
+The first table gives the static phase error with 20 mismatch samples
+(bench ``pump --samples 20``). The nominal figures are at 0.30, 0.57 and
+0.84 V, and the one-stage buffer's figures are those of section 18.
+
+======  ========================  ======================  ===============  ==================
+Corner  Nominal (ps)              Samples (ps)            Ripple, spur     One-stage worst
+======  ========================  ======================  ===============  ==================
+tt      TT_NOM                    TT_SAMP                 TT_RIP           69.2 ps
+slow    19.3 / 32.7 / 7.2         13.5 to 82.0            1.34 mV, -58.3   123.6 ps
+fast    -11.7 / -7.4 / -32.0      9.5 to 53.3 (19 runs)   2.50 mV, -57.8   46.5 ps
+======  ========================  ======================  ===============  ==================
+
+At slow three samples exceed the 70 ps budget (82.0, 73.2 and 71.1 ps), and
+the nominal error at 0.57 V is 32.7 ps against 25 ps. At fast the nominal
+error at 0.84 V is -32.0 ps, as with the two-stage buffer of note 18.10,
+where the one-stage buffer's offset had probably balanced the other charge
+terms. About half of the
+remaining sample spread is the detector's flip-flop delay mismatch
+(section 18.2).
+
+The second table gives the pump figures of bench ``model``. The one-stage
+figures at tt come from a run of the unchanged pump, at slow from the
+model's gain and DC decks run again with the unchanged pump (scratch runs),
+and at fast from the ratio of note 18.11.
+The DC current of code 8 is the same for both, because the slow path moves
+only rep, so the code-8 currents differ only by the ratio.
+
+======  ====================  =========================  ===========  =========
+Corner  Pulse to DC (before)  Code 8 up/down (before)    Reset (ps)   Dead zone
+======  ====================  =========================  ===========  =========
+tt      1.001 (1.011)         28.52 / 28.50 (28.78)      553.2        0
+slow    1.003 (1.006)         28.76 / 28.76 (28.85)      782.4        0
+fast    0.991 (1.00)          29.18 / 29.15 (29.4)       400.6        0
+======  ====================  =========================  ===========  =========
+
+19.6 Fast sample 1 not measured
+-------------------------------
+
+In fast sample 1 the operating point of the 0.84 V static run came up with
+the detector's up output set, so the pump drove 28.9 uA into out from the
+start. The first cycle carried 93.5 fC, and the post script failed the run
+because the charge fell as fb lagged. The same sample read 6.8 and 4.5 ps
+at 0.57 and 0.30 V, and with the design of note 19.3 it was measured. The
+pump cannot set the state of the detector's flip-flops at the operating
+point, which the new devices only moved through the solver's path. The row
+static_phase_error at fast therefore reads as not measured until the
+detector starts in a known state (bench ``pump --samples 20`` at fast).
