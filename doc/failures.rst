@@ -1419,16 +1419,15 @@ At slow three samples exceed the 70 ps budget (82.0, 73.2 and 71.1 ps), and
 the nominal error at 0.57 V is 32.7 ps against 25 ps. At fast the nominal
 error at 0.84 V is -32.0 ps, as with the two-stage buffer of note 18.10,
 where the one-stage buffer's offset had probably balanced the other charge
-terms. About half of the
-remaining sample spread is the detector's flip-flop delay mismatch
-(section 18.2).
+terms. About half of the remaining sample spread is the detector's
+flip-flop delay mismatch (section 18.2).
 
 The second table gives the pump figures of bench ``model``. The one-stage
 figures at tt come from a run of the unchanged pump, at slow from the
 model's gain and DC decks run again with the unchanged pump (scratch runs),
-and at fast from the ratio of note 18.11.
-The DC current of code 8 is the same for both, because the slow path moves
-only rep, so the code-8 currents differ only by the ratio.
+and at fast from the ratio of note 18.11. The DC current of code 8 is the
+same for both, because the slow path moves only rep, so the code-8 currents
+differ only by the ratio.
 
 ======  ====================  =========================  ===========  =========
 Corner  Pulse to DC (before)  Code 8 up/down (before)    Reset (ps)   Dead zone
