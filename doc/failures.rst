@@ -1410,7 +1410,7 @@ The first table gives the static phase error with 20 mismatch samples
 ======  ========================  ======================  ===============  ==================
 Corner  Nominal (ps)              Samples (ps)            Ripple, spur     One-stage worst
 ======  ========================  ======================  ===============  ==================
-tt      TT_NOM                    TT_SAMP                 TT_RIP           69.2 ps
+tt      0.2 / 11.3 / -16.4        10.1 to 45.2            1.83 mV, -57.9   69.2 ps
 slow    19.3 / 32.7 / 7.2         13.5 to 82.0            1.34 mV, -58.3   123.6 ps
 fast    -11.7 / -7.4 / -32.0      9.5 to 53.3 (19 runs)   2.50 mV, -57.8   46.5 ps
 ======  ========================  ======================  ===============  ==================
