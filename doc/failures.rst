@@ -1566,3 +1566,132 @@ operating point as the transistor run starts. Note that the search accepts a
 frequency within 0.2% (7 MHz), while at tt the run's error moved by about 15
 ps for each MHz of start error, so a tighter search tolerance is needed as
 well.
+
+21. Dump node held on out at rest
+=================================
+
+21.1 Pulse gain of the two-stage dump buffer
+--------------------------------------------
+
+The gain deck of bench ``model`` was run again at tt with out at 0.6 V and
+a current meter on each of the four steering switches. With the two-stage
+buffer of note 18.10 the switches to out carried a settled charge of
+28.8 uA a second of offset, as with the one-stage buffer (28.6 uA), and
+1.01 times the DC current of code 8. The charge that the bench reads at out
+was 37.5 uA a second, so 8.7 uA of the slope does not pass the switches.
+
+That charge comes through the gates of the buffer's input pairs, which sit
+on out. The buffer needed about 30 ns to restore rep after a one-sided
+pulse. After the second of four cycles at -200 ps rep still sat 10.9 mV
+above out at the next edge, while rg ramped at about 1 mV/ns. Each cycle
+that the bench reads therefore ends in another state than it starts, and
+the drift of rep and of the pairs' tails moves about 0.4 fC per mV into out.
+Over the four cycles at +200 ps the charge at out grew from 4.2 to 7.9 fC
+while the switches carried 6.0 to 6.3 fC each time. The one-stage buffer
+takes rep back within a cycle, so its cycles repeat and the gate charge
+cancels. The table gives the settled slope of each form (scratch runs at
+tt).
+
+==========================================  ==============  ===============
+Dump node                                   Switches (uA)   At out (uA)
+==========================================  ==============  ===============
+one-stage buffer                            28.6            28.8
+two-stage buffer (note 18.10)               28.8            37.5
+one-stage with trim path, 2 pF, 10 uA       28.7            30.9
+one-stage with trim path, 4 pF, 10 uA       28.8            29.9
+one-stage with trim path, 8 pF, 5 uA        28.5            28.4
+==========================================  ==============  ===============
+
+21.2 Attempt: trim path at 10 uA
+--------------------------------
+
+The one-stage buffer was kept as the fast path, and the two-stage amplifier
+of note 18.10 was placed beside it, driving rep through a 96/2 um PMOS at
+10 uA against a 10 uA sink. It then only has to supply the rest-current
+difference and the fast path's offset, and the fast path returns rep after
+each one-sided pulse. rep held out within -1.0 to +0.4 mV at slow over 0.30
+to 0.84 V, and the nominal error at slow read 22.4, 35.5 and 5.7 ps. At
+fast it read -9.7, -5.8 and -33.7 ps, with 2.5 mV of ripple and a spur of
+-58.5 dBc, so the ripple of note 18.10 is gone. With a 2 or 4 pF Miller
+capacitor the trim path still moved rep by 0.5 to 1.5 mV a cycle through
+a run of one-sided pulses, and the settled slope read 1.09 and 1.05 times
+the DC current (scratch runs at tt and slow, bench ``pump`` at fast).
+
+21.3 Trim path at 5 uA with 8 pF
+--------------------------------
+
+The trim output was halved to 5 uA (48/2 um, still at the current density of
+the diode load, so rg sits at sna) and the Miller capacitor raised to 8 pF.
+By an estimate from its gm and capacitance the trim path's crossover falls
+by about 2.7 times, and the settled slope in the gain deck reads 0.999 times
+the DC current. The DC current of code 8 is
+the same as before, because the trim path moves only rep. In sample 12 at
+slow, rep sits 0.7, -0.4 and -1.8 mV from out at 0.30, 0.57 and 0.84 V,
+against -7.2 mV at 0.57 V and -10.9 mV at 0.84 V with the one-stage buffer
+alone (scratch runs at tt and slow).
+
+21.4 Dead zone at fast from the slow path's pairs
+-------------------------------------------------
+
+With the design of note 21.3, bench ``model`` read a dead zone of 10.5 ps at
+fast. In the detector's run of small alternating offsets the charge at
+-5.3 ps stood 0.01 fC above the charge at zero offset and at -10.5 ps only
+0.07 fC below it, where the pump without the slow path steps by -0.09 and
+-0.20 fC. A smaller trim output (2.5 uA), a 4 pF Miller capacitor or the
+capacitor taken to vdd left these charges within 0.07 fC, and the slow
+path's pairs alone, with the trim output removed, gave the same weak
+response. The pairs' tails follow each one-sided kick on rep, and their
+gates on out carry part of it to out within the cycle. The slow path now
+sees rep through 100 kohm and 0.5 pF, and the steps became -0.11 and
+-0.23 fC (scratch runs of the detector deck at fast). The filter on the out
+side as well changed nothing, so it was left out.
+
+21.5 Figures of the pump with the filtered slow path
+----------------------------------------------------
+
+The first table gives the static phase error with 20 mismatch samples
+(bench ``pump --samples 20``). The nominal figures are at 0.30, 0.57 and
+0.84 V, and the one-stage buffer's figures are those of section 18.
+
+======  ========================  ======================  ===============  ==================
+Corner  Nominal (ps)              Samples (ps)            Ripple, spur     One-stage worst
+======  ========================  ======================  ===============  ==================
+tt      0.2 / 11.3 / -16.4        10.1 to 45.2            1.83 mV, -57.9   69.2 ps
+slow    19.3 / 32.7 / 7.2         13.5 to 82.0            1.34 mV, -58.3   123.6 ps
+fast    -11.7 / -7.4 / -32.0      9.5 to 53.3 (19 runs)   2.50 mV, -57.8   46.5 ps
+======  ========================  ======================  ===============  ==================
+
+At slow three samples exceed the 70 ps budget (82.0, 73.2 and 71.1 ps), and
+the nominal error at 0.57 V is 32.7 ps against 25 ps. At fast the nominal
+error at 0.84 V is -32.0 ps, as with the two-stage buffer of note 18.10,
+where the one-stage buffer's offset had probably balanced the other charge
+terms. About half of the remaining sample spread is the detector's
+flip-flop delay mismatch (section 18.2).
+
+The second table gives the pump figures of bench ``model``. The one-stage
+figures at tt come from a run of the unchanged pump, at slow from the
+model's gain and DC decks run again with the unchanged pump (scratch runs),
+and at fast from the ratio of note 18.11. The DC current of code 8 is the
+same for both, because the slow path moves only rep, so the code-8 currents
+differ only by the ratio.
+
+======  ====================  =========================  ===========  =========
+Corner  Pulse to DC (before)  Code 8 up/down (before)    Reset (ps)   Dead zone
+======  ====================  =========================  ===========  =========
+tt      1.001 (1.011)         28.52 / 28.50 (28.78)      553.2        0
+slow    1.003 (1.006)         28.76 / 28.76 (28.85)      782.4        0
+fast    0.991 (1.00)          29.18 / 29.15 (29.4)       400.6        0
+======  ====================  =========================  ===========  =========
+
+21.6 Fast sample 1 not measured
+-------------------------------
+
+In fast sample 1 the operating point of the 0.84 V static run came up with
+the detector's up output set, so the pump drove 28.9 uA into out from the
+start. The first cycle carried 93.5 fC, and the post script failed the run
+because the charge fell as fb lagged. The same sample read 6.8 and 4.5 ps
+at 0.57 and 0.30 V, and with the design of note 21.3 it was measured. The
+pump cannot set the state of the detector's flip-flops at the operating
+point, which the new devices only moved through the solver's path. The row
+static_phase_error at fast therefore reads as not measured until the
+detector starts in a known state (bench ``pump --samples 20`` at fast).
