@@ -1695,3 +1695,163 @@ pump cannot set the state of the detector's flip-flops at the operating
 point, which the new devices only moved through the solver's path. The row
 static_phase_error at fast therefore reads as not measured until the
 detector starts in a known state (bench ``pump --samples 20`` at fast).
+
+22. Detector flip-flops of our own
+==================================
+
+22.1 Delay spread of the kit flip-flops
+---------------------------------------
+
+The kit flip-flop takes about 430 ps at slow from ref_clk to the fall of
+upb, through five stages of 0.42/0.13 um devices and the kit gate after it,
+and the reset reaches the switch gates through three more. In scratch runs
+of the pump bench's static deck at slow and 0.84 V (seeds 1 to 21, the
+sample draw of signoff), the width of the down pulse less the width of the
+up pulse at vdd/2 spread by 14.2 ps sigma at -50 ps and 13.1 ps at +50 ps.
+The delay from the clock to the switch gate alone spread by 6.1 ps (up) and
+5.6 ps (down). Seed 12 reproduced the bench's 123.6 ps exactly.
+
+22.2 Static flip-flop with one-stage edges
+------------------------------------------
+
+Each side now has its own static flip-flop. A latch (arm) is set while the
+clock is low and cleared by the reset. The state node qb falls through a
+stack of clock, arm and rstb (three 2 um devices) and rises through one
+4 um PMOS on rstb. Keepers on q hold both states, so no node relies on its
+capacitance when a clock stops. upb is a second copy of the same gate,
+sized for the 8 um switch, so the switch to out is one stage from ref_clk
+and from rstb. dn is one inverter after qbd. The dump switches turn off
+three stages after the switch to out turns on, through a delay line from a
+separate inverter on qb, and turn on from the early reset (rst, rdd)
+before the switch to out turns off. The reset delay cell and the buffers
+after it are shared by both sides.
+
+The table compares the two detectors in the scratch runs of section 22.1.
+The new figures come from a variant that differed from the committed one
+only in the reset gate's stack order and the down side's skew buffer.
+
+=========================================  ============  ============
+Figure at slow, 0.84 V, 21 seeds (sigma)   Kit cells     Own design
+=========================================  ============  ============
+clock to upb                               6.1 ps        1.3 ps
+clock to dn                                5.6 ps        1.8 ps
+dn width less up width, fb 50 ps ahead     14.2 ps       6.6 ps
+dn width less up width, fb 50 ps behind    13.1 ps       6.5 ps
+static phase error                         42.5 ps       29.1 ps
+=========================================  ============  ============
+
+The pump's draw is not the same in the two columns, because the detector
+places other devices ahead of it (section 18.1).
+
+22.3 Dump switches that never turned off
+----------------------------------------
+
+The first cut gated the dump switches with kit nor3_1 and nand3_1 cells and
+took the reset straight from the reset gate. The reset then came before the
+delay line had turned the dump switches off, and the three series PMOS of
+nor3_1 could not lift the 8 um dump gate in time, so the current stayed
+split for the whole pulse. A delay cell (dlygate4sd1) after the reset gate
+now sets the pulse, and the dump gates are two-input cells fed from the
+delay line and from the delayed reset (scratch runs at slow).
+
+22.4 Operating point between set and reset
+------------------------------------------
+
+With the clocks low at time zero, the operating point solved to the
+metastable point of the latch and the reset loop (qb 0.58 V, q 0.64 V at
+slow), which resolved only after 2 ns, or left one flip-flop set, so the
+pump ran before the first edge. The set state is a true DC solution, since
+a flip-flop must hold while its clock is low. The q inverter's pull-up was
+narrowed to 0.3 um with a 1 uA bleed on q, the reset-state keepers were
+widened to 1 um, and the reset gate was given a low threshold with mirrored
+NMOS stacks. In operating-point runs of the committed detector at tt, slow
+and fast the reset state then came out in every one of 32 seeds a corner,
+where the earlier cuts failed in up to one run of four (scratch runs).
+
+22.5 Nominal error and the down side's reset
+--------------------------------------------
+
+With the same reset on both sides the nominal error at slow read -65, -49
+and -39 ps at 0.30, 0.57 and 0.84 V, because the new edges reach the pump's
+switches at other times than the kit gates' did. The down flip-flop and its
+dump gate now take the reset one kit buffer later. The table gives the
+nominal error of each buffer (scratch runs at slow).
+
+========  ==========  ==========  ==========
+Buffer    0.30 V      0.57 V      0.84 V
+========  ==========  ==========  ==========
+none      -64.8 ps    -49.0 ps    -38.8 ps
+buf_1     23.3 ps     57.1 ps     50.3 ps
+buf_2     20.6 ps     35.0 ps     29.4 ps
+buf_4     21.1 ps     27.7 ps     19.3 ps
+========  ==========  ==========  ==========
+
+buf_4 is kept. At tt it gives -2.3, 7.5 and -11.9 ps and at fast -13.4,
+-9.6 and -26.1 ps. The error also moved by up to 37 ps when only the
+reset's common delay or the reset gate changed, because the bench's line
+through the -50 and +50 ps cycles reads the pulse-current mismatch times
+the common on-time, which depends on which side resets the pair.
+
+22.6 Sample figures with the new detector
+-----------------------------------------
+
+The table gives the pump bench with 20 samples at each corner against the
+figures of main with the kit flip-flops (section 18.10, before). The
+nominal errors are at 0.30, 0.57 and 0.84 V, and sigma is that of the
+worst of the three errors in each sample.
+
+======  ========================  ========================  ==============  ==============
+Corner  Nominal, kit cells (ps)   Nominal, own (ps)         Worst (sigma)   Worst (sigma)
+                                                            kit cells       own
+======  ========================  ========================  ==============  ==============
+tt      -10.5 / 16.8 / 2.6        -1.9 / 7.5 / -12.2        69.2 (14.2)     80.6 (18.9)
+slow    9.1 / 39.8 / 35.4         11.3 / 22.9 / 14.7        123.6 (28.2)    86.0 (23.6)
+fast    -22.5 / -4.2 / -10.7      -13.4 / -9.7 / -26.1      46.5 (11.6)     81.0 (22.2)
+======  ========================  ========================  ==============  ==============
+
+Every sample now meets the 100 ps limit. At slow one sample exceeds the
+70 ps budget (86.0 ps), at tt two (79.9 and 80.6 ps) and at fast two (77.7
+and 81.0 ps). The spread at 0.84 V is the largest at every corner (40.9,
+34.7 and 28.0 ps sigma at slow, tt and fast). The reset pulse is 573, 413
+and 293 ps nominal with no dead zone, the ripple 1.6, 2.0 and 2.5 mV and
+the spur -60.8, -58.8 and -58.2 dBc at slow, tt and fast.
+
+The spread fell at slow but rose at tt and fast, although the detector's
+own width spread halved (section 22.2). The samples draw new numbers for
+the pump as well, so the two columns do not share a draw. The likely cause
+is the weak q inverter of section 22.4. Its rise decides when the pair is
+reset, and it differs between the two sides, so the common on-time differs
+between the bench's -50 and +50 ps cycles and the pump's pulse-current
+mismatch enters the line through them. A fast reset input kept apart from
+the latch's feedback left the operating point in the set state, and was not
+resolved in the time available (bench ``pump --samples 20`` at tt, slow and
+fast).
+
+22.7 Dead zone in the model bench
+---------------------------------
+
+Bench ``model`` read a dead zone at every corner, where the kit flip-flops
+read 0. The loop rows still held. The table gives the figures.
+
+======  ============  ============  ===================  ================  ==========
+Corner  Dead zone     Reset pulse   Pulse charge to DC   Bandwidth (MHz)   Margin
+======  ============  ============  ===================  ================  ==========
+tt      12.3 ps       610 ps        0.992                3.52 to 4.43      60.9 deg
+slow    1.4 ps        843 ps        0.980                3.95 to 4.44      59.8 deg
+fast    12.3 ps       435 ps        0.994                3.46 to 4.55      61.1 deg
+======  ============  ============  ===================  ================  ==========
+
+The charge step at the smallest offsets falls short of half the slope, which
+fits a kink at zero offset from the side that resets the pair (section
+22.6) rather than a pulse too short to turn the switches on. The
+requirement of no dead zone is missed, so the design is not ready to
+replace the kit flip-flops. A reset input that rises as fast on both sides,
+with the power-up state held by other means, is the next step.
+
+22.8 Detector not taken
+-----------------------
+
+The detector keeps the kit flip-flops, because the design of this section
+leaves a dead zone and a wider sample spread at tt and fast. Its figures
+above were run with the one-stage dump buffer of section 18, not with the
+pump of section 21.
