@@ -111,7 +111,11 @@ Vic1  ic1 0 0
 Vic2  ic2 0 0
 Vic3  ic3 0 {vdd}
 
-Xpfd  ref_clk fb_clk 0 up upb dn dnb in_window vdd 0 pfd
+* hold keeps the detector reset through the operating point and the first
+* nanosecond, as the logic holds it at start-up. With hold low the operating
+* point of a mismatch sample could come up with a flip-flop set.
+Vdhold pfd_hold 0 pwl 0 {vdd*ramp} 1n {vdd*ramp} 1.1n 0
+Xpfd  ref_clk fb_clk pfd_hold up upb dn dnb in_window vdd 0 pfd
 Xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_meter preset out vdd 0 pump
 Xflt  out 0 filter
 
