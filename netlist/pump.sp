@@ -163,12 +163,12 @@ XE5  rep  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=
 * side and out on rg. The PMOS pair reaches rg only through mirrors, so rg
 * needs no headroom under that pair at 0.30 V.
 XF1  sna  rsn  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
-XF2  rg   out  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
+XF2  rg   osn  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XF3  stn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XF4  sna  sna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
 XF5  rg   sna  vdd vdd sg13_lv_pmos w=96u l=2u ng=12 ad=14.4p as=16.8p pd=99.6u ps=116.2u
 XG1  spa  rsn  stp stp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
-XG2  spb  out  stp stp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
+XG2  spb  osn  stp stp sg13_lv_pmos w=32u l=2u ng=4 ad=4.8p as=7.2p pd=33.2u ps=49.8u
 XG3  stp  vbq  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XG4  spa  spa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
 XG5  rg   spa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
@@ -197,6 +197,12 @@ XRz  rg   rgz  vss rppd w=0.5u l=9.6u
 * gates, which read as a 10 ps dead zone at fast.
 XRf  rep  rsn  vss rppd w=0.5u l=192u
 XCf  rsn  vss  cap_cmim w=18.3u l=18.3u
+
+* out reaches the slow path through the same filter. Filtered on one side
+* only, the pairs read the filter's lag behind a moving vctrl as an offset,
+* and the trim held rep 3 mV off out through a phase step.
+XRo  out  osn  vss rppd w=0.5u l=192u
+XCo  osn  vss  cap_cmim w=18.3u l=18.3u
 
 * rep holds the dumped charge of a one-sided pulse, 30 mV for 1 ns at 30 uA
 XCr  rep  vss cap_cmim w=26u l=26u
