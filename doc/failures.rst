@@ -1567,6 +1567,21 @@ frequency within 0.2% (7 MHz), while at tt the run's error moved by about 15
 ps for each MHz of start error, so a tighter search tolerance is needed as
 well.
 
+20.5 Search from the plain operating point
+-------------------------------------------
+
+The search of bench ``loop`` now starts each ring run from a plain operating
+point, as the transistor run does, and starts the ring with a 0.2 ns current
+kick on o1p in place of the ``.ic`` on the taps. It stops within 0.03% of
+3.5 GHz, about 1 MHz, against 0.2% before. With the kick start the ring read
+3.50487 GHz at 0.632 V and 3.49960 GHz at 0.62875 V at tt, within 0.4 MHz of
+the running ring of note 20.2 (scratch runs of the search's deck). Bench
+``loop`` at tt with the one-stage dump buffer then locked at 0.6289 V, and
+the transistor run left -51.7 ps of the step, against -113.5 ps. The
+settling run and the model moved by less than 0.6 points (bench ``loop`` at
+tt). The model bench's band curves still start from an ``.ic`` kick, and
+their offset of a few MHz was not measured.
+
 21. Dump node held on out at rest
 =================================
 
@@ -1695,6 +1710,52 @@ pump cannot set the state of the detector's flip-flops at the operating
 point, which the new devices only moved through the solver's path. The row
 static_phase_error at fast therefore reads as not measured until the
 detector starts in a known state (bench ``pump --samples 20`` at fast).
+
+21.7 Slow path through a phase step
+-----------------------------------
+
+With the pump of note 21.5, bench ``loop`` read model_peak at 38.6, 34.7 and
+33.4% at tt, slow and fast, against 16.1, 15.7 and 15.0% with the one-stage
+buffer, and the settling run's final error at tt moved from -2.0 to -10.5 ps
+over its last 700 ns. A copy of the settling run at tt that kept the pump's
+inner nodes showed why. vctrl moves by up to 4 mV through the step, and the
+slow path read rep through its 50 ns filter against out unfiltered, so it
+took the filter's lag for an offset. The trim moved rg by 12 mV and held rep
+up to 3 mV off out for several hundred ns. The slow path now reads out
+through the same 100 kohm and 0.5 pF as rep, so it sees only their
+difference (scratch run and bench ``loop`` at tt).
+
+21.8 Figures with both inputs of the slow path filtered
+-------------------------------------------------------
+
+The next table gives the figures of bench ``loop``, ``model`` and ``pump``
+with the filter on both inputs (search of note 20.5).
+
+======================================  ============  ============  ============
+Figure                                  tt            slow          fast
+======================================  ============  ============  ============
+static phase error, 20 samples (ps)     10.3 to 44.9  13.7 to 82.3  9.4 to 53.5
+nominal at 0.30, 0.57, 0.84 V (ps)      0.2, 11.3,    19.4, 32.8,   -11.7, -7.4,
+                                        -15.0         7.2           -32.4
+pulse charge to DC current              1.010         1.011         0.997
+dead zone (ps)                          0             0             0
+model_settling (%)                      18.7          10.4          9.1
+model_peak (%)                          25.7          21.9          28.0
+settling run overshoot (ps)             33.5          34.2          35.3
+model overshoot (ps)                    24.9          26.8          25.4
+transistor run, error left (ps)         -66.7         -53.3         -76.7
+======================================  ============  ============  ============
+
+Every sample meets the row static_phase_error, and the loop locks at every
+corner, but model_peak stays above 20% at every corner. The settling run
+still leaves the model's path after about 40 ns and ends 7 ps above the
+model's final error at tt, so part of the slow path's response to the step
+remains, which the model, holding the pump's offset fixed, does not follow.
+The row stands in ``signoff/pending``. The pump keeps the slow path,
+because without it the row static_phase_error fails at slow. At the
+crossings the nominal error reads 0.2, 24.8 and -17.0 ps at slow and -40 C
+and 9.6, 2.9 and -1.7 ps at fast, 125 C and low supplies, with spurs of
+-52.2 and -57.8 dBc (bench ``pump``, nominal runs).
 
 22. Detector flip-flops of our own
 ==================================
