@@ -369,14 +369,25 @@ The buffer bench drives the buffer through its tap amplifier at 2.5 and
 4. Detector and pump
 ====================
 
+Both sources of the pump run into a dump node (rep) between pulses, and a
+one-stage complementary buffer holds rep on out, so the sources see the same
+voltage whichever way they are steered. Through that buffer's output of 4 to
+7 kohm the sources' rest-current difference moved rep by several mV, at about
+5 ps of static phase error a millivolt. A slow two-stage trim path beside it
+holds rep within about 2 mV of out at rest. It reads rep and out through equal
+100 kohm and 0.5 pF filters and drives rep with 5 uA, compensated by 8 pF, so
+it leaves the charge of each pulse to the fast path (design notes, section
+21). The trim path costs about 45 uA from vdd and 5700 um2 of MIM capacitor.
+
 The pump bench drives the detector and pump from kit inverters at 125 MHz with
 fb offset by a set of small delays, holds out at 0.30, 0.57 and 0.84 V and
-integrates the net charge a cycle. The static phase error is the zero of a
-line through the net charge of the cycles at -50 and +50 ps. The spur run
-measures K_VCO on the transistor ring at the band nearest 3.5 GHz and takes
-the ripple of vctrl on the real filter. The nominal figures are given in the
-next table (bench ``pump``, schematic, nominal run of ``signoff sim ... pump
---samples 20`` at each corner, with the delta-V_BE bias and the first V-to-I).
+integrates the net charge a cycle. The detector is held reset through the
+operating point and the first nanosecond, as the logic holds it at start-up.
+The static phase error is the zero of a line through the net charge of the
+cycles at -50 and +50 ps. The spur run measures K_VCO on the transistor ring
+at the band nearest 3.5 GHz and takes the ripple of vctrl on the real filter.
+The nominal figures are given in the next table (bench ``pump``, schematic,
+nominal run of ``signoff sim ... pump --samples 20`` at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -387,29 +398,29 @@ next table (bench ``pump``, schematic, nominal run of ``signoff sim ... pump
      - fast
      - Limit
    * - static phase error at 0.30, 0.57, 0.84 V (ps)
-     - -10.5, 16.8, 2.6
-     - 9.1, 39.8, 35.4
-     - -22.5, -4.2, -10.7
+     - 0.2, 11.3, -15.0
+     - 19.4, 32.8, 7.2
+     - -11.7, -7.4, -32.4
      - magnitude at most 100
    * - reference spur at 3.5 GHz (dBc)
-     - -56.8
-     - -56.7
      - -56.9
+     - -57.2
+     - -56.8
      - at most -32
    * - reset pulse (ps)
      - 350
-     - 495
+     - 496
      - 254
      -
    * - pulse-current mismatch at 0.57 V (%)
-     - -1.70
-     - 3.36
-     - -3.82
+     - -0.86
+     - 3.61
+     - -2.93
      -
    * - largest pulse-current mismatch over vctrl (%)
-     - 2.16
-     - 4.19
-     - 3.82
+     - 1.78
+     - 4.08
+     - 2.93
      -
    * - dead zone (ps)
      - 0
@@ -441,29 +452,28 @@ operating point.
      - fast
      - Limit
    * - static phase error, least to largest magnitude (ps)
-     - 11.6 to 69.2
-     - 16.6 to **123.6**
-     - 8.9 to 46.5
+     - 10.3 to 44.9
+     - 13.7 to 82.3
+     - 9.4 to 53.5
      - at most 100
-   * - pulse-current mismatch at 0.57 V, mean and sigma (%)
-     - -2.01, 1.82
-     - 2.73, 1.63
-     - -2.80, 2.33
+   * - sigma of the static phase error (ps)
+     - 9.8
+     - 20.7
+     - 11.8
+     -
+   * - pulse-current mismatch at 0.57 V, sigma (%)
+     - 1.75
+     - 1.53
+     - 2.22
      -
 
-The row static_phase_error is missed at slow by one sample of 20 (sample 12,
-123.6 ps at 0.84 V, 99.8 ps at 0.57 V) and met at tt and fast. With the first
-bias every sample was within 70.2 ps. The new device list draws the pump and
-detector afresh and the pump current at slow fell from 22.7 to 19.3 uA, and
-the sample spread doubled (sigma of the worst point 28.2 ps at slow against
-16.4). The bias itself is not the cause: fed from an ideal source of the same
-current, sample 12 reads the same within 0.02 ps. About 45 ps of it comes from
-the detector, whose kit flip-flops hold dn on out 30 ps longer than nominal,
-and about 40 ps from the dump buffer's offset, which pulls rep 10.9 mV below
-out. A two-stage dump buffer brought every sample within 81.7 ps but raised
-the pump's charge per cycle to 1.32 times its DC current, so it was not taken
-(design notes, section 18). The row and the design budgets of 25 ps nominal
-and 70 ps a sample stand in ``signoff/pending``.
+The row static_phase_error is met in every sample at every corner. The
+design budget of 25 ps nominal and 70 ps a sample is missed at slow, where
+three samples read 82.3, 73.6 and 71.6 ps and the nominal error at 0.57 V is
+32.8 ps, and at fast, where the nominal error at 0.84 V is -32.4 ps. About
+half of the remaining spread is the delay mismatch of the detector's kit
+flip-flops (design notes, sections 18.2 and 22). The budget stands in
+``signoff/pending``.
 
 The pump bench was also run once at the two crossings, with
 ``signoff sim ... pump --corner slow --at temp=-40`` and ``--corner fast --at
@@ -476,14 +486,17 @@ temp=125 --at vdd=1.14 --at vcc=1.425`` (nominal runs, no samples).
      - slow, -40 C
      - fast, 125 C, low supplies
    * - static phase error at 0.30, 0.57, 0.84 V (ps)
-     - -10.2, 27.9, 15.2
-     - 2.6, 13.4, 36.3
+     - 0.2, 24.8, -17.0
+     - 9.6, 2.9, -1.7
    * - reference spur (dBc)
      - -52.2
-     - -57.6
+     - -57.8
    * - reset pulse (ps)
-     - 477
+     - 478
      - 328
+   * - largest lv MOS voltage (V)
+     - 1.199
+     - 1.179
    * - phase window reads lead and lag
      - yes
      - yes
@@ -526,14 +539,14 @@ the released netlists, schematic).
      - fast
    * - band and vctrl for 3.5 GHz
      - search
-     - 6, 0.632 V
-     - 2, 0.554 V
-     - 10, 0.644 V
+     - 6, 0.629 V
+     - 2, 0.550 V
+     - 10, 0.642 V
    * - K_VCO at the lock point (GHz/V)
      - search
-     - 1.64
+     - 1.63
      - 1.40
-     - 1.80
+     - 1.79
    * - locked
      - both
      - 1
@@ -541,34 +554,34 @@ the released netlists, schematic).
      - 1
    * - final phase error, fb minus ref (ps)
      - settling
-     - -2.2
-     - +21.5
-     - -20.0
+     - -10.0
+     - +17.9
+     - -28.0
    * - drift of the error over the last 32 cycles (ps)
      - settling
-     - -2.2
-     - -2.0
-     - -0.4
+     - -1.6
+     - -0.3
+     - -0.7
    * - receiver skew between the two inputs (ps)
      - settling
+     - 0.77
      - 0.09
-     - -0.06
-     - 0.00
+     - 0.17
    * - settling time to within 20 ps of the final error (ns)
      - settling
-     - 335
-     - 311
-     - 331
+     - 380
+     - 381
+     - 347
    * - overshoot beyond the final error (ps)
      - settling
-     - 31.0
-     - 32.4
-     - 30.9
+     - 33.4
+     - 34.2
+     - 35.3
    * - vctrl at the first reference edge against locked (mV)
      - transistor
-     - -0.003
+     - -0.004
      - +0.006
-     - -0.031
+     - -0.025
    * - fb edges under hold before the release
      - transistor
      - 3
@@ -576,61 +589,67 @@ the released netlists, schematic).
      - 3
    * - phase error after ten cycles, from about -199 ps (ps)
      - transistor
-     - -113.5
-     - -116.1
-     - -108.2
+     - -66.7
+     - -53.3
+     - -76.7
    * - vctrl change over ten cycles (mV)
      - transistor
-     - -5.33
-     - -7.33
-     - -4.00
+     - -3.40
+     - -4.81
+     - -2.70
    * - power from vdd and vcc (mW)
      - transistor
-     - 13.99
-     - 11.44
-     - 17.65
+     - 14.07
+     - 11.51
+     - 17.74
    * - model settling time (ns)
      - model
-     - 328
+     - 312
      - 344
-     - 328
+     - 320
    * - model overshoot beyond its final error (ps)
      - model
-     - 26.1
-     - 27.3
-     - 26.3
+     - 24.9
+     - 26.8
+     - 25.4
    * - settling time, model against settling run (%)
      - both
-     - 2.4
-     - 10.2
-     - 2.4
+     - 18.7
+     - 10.4
+     - 9.1
    * - overshoot, model against settling run (%)
      - both
-     - 16.1
-     - 15.7
-     - 15.0
+     - 25.7
+     - 21.9
+     - 28.0
    * - CPU time of the bench (minutes)
      - all
-     - 36.9
-     - 37.2
-     - 43.0
+     - 33.5
+     - 33.7
+     - 39.3
 
 The loop locks at every corner in the two-run form, so the rows lock_typical
 and lock_every_corner are met. The model takes its pump gain from the charge
 of settled cycles at offsets up to 200 ps (design notes, 11.11), and agrees
-with the settling run within 10.2% on the settling time and 16.1% on the
-overshoot at every corner, so the rows model_settling and model_peak are met.
-The slow and fast corners' final errors of +21.5 and -20.0 ps are the
-detector and pump's static error into the filter.
+with the settling run within 18.7% on the settling time, so the row
+model_settling is met. The row model_peak is missed at every corner (25.7,
+21.9 and 28.0% against 20%). The settling run overshoots its final error by
+33.5 to 35.3 ps where the model gives 24.9 to 26.8 ps, because the pump's
+slow trim path moves the pump's offset for some hundred ns after the step,
+while the model holds that offset fixed. With the one-stage dump buffer
+alone the row read 15.5% at tt, but the row static_phase_error then failed
+at slow (design notes, 21.7 and 21.8). The final errors are the detector and
+pump's static error into the filter, and the CPU times were taken with other
+benches running on the machine.
 
-With the low-noise V-to-I of section 6 the transistor run corrects less over
-its ten cycles: -113.5, -116.1 and -108.2 ps remain at tt, slow and fast,
-against -67.8, -72.1 and -71.8 ps with the first V-to-I, while vctrl moves
-further (-5.33 against -4.17 mV at tt). The settling run, whose behavioural
-ring takes K_VCO from the search, is unchanged, and the V-to-I pole that
-bench ``model`` measures rose to 592 MHz. The cause of the slower response
-has not been found (design notes, 16.7). The power at tt rose from 13.63 to
-13.99 mW with that V-to-I, and from 12.86 mW with the first bias.
+The search reads each ring run from a plain operating point with a short
+current kick, and stops within 0.03% of 3.5 GHz. It read the ring from an
+``.ic`` on the taps before, which started the bias core off its running value
+while the V-to-I's filtered mirrors take about 150 ns to follow. It then
+found a vctrl 3 mV too high, the transistor run started about 5 MHz fast and
+left -113.5, -116.1 and -108.2 ps of the step (design notes, section 20).
+The power at tt is 14.07 mW, of which the pump's trim path takes about
+0.05 mW.
 
 The whole transistor loop was run once at tt for 0.6 us at 50 points a ring
 cycle outside CI, before the pump repair (bench ``loop_full``, 45 CPU
@@ -671,8 +690,8 @@ schematic blocks).
      - Limit
    * - closed-loop bandwidth, least and greatest (MHz)
      - 3.59, 4.52
-     - 4.07, 4.57
-     - 3.49, 4.60
+     - 4.09, 4.59
+     - 3.47, 4.58
      - 2 to 5
    * - least phase margin (deg)
      - 60.7
@@ -691,8 +710,8 @@ schematic blocks).
      -
    * - pump gain at code 8, settled cycles (uA)
      - 28.8
-     - 28.8
-     - 29.5
+     - 29.0
+     - 29.4
      -
    * - reset pulse (ps)
      - 553
@@ -710,9 +729,9 @@ schematic blocks).
      - 800
      -
    * - CPU time of the bench (minutes)
-     - 12.9
-     - 13.5
-     - 14.5
+     - 12.0
+     - 12.5
+     - 13.6
      -
 
 The pump table holds one code a band and is the same at every corner. It is
@@ -781,20 +800,20 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - fast
    * - ring
      - 4.23
-     - 4.81
+     - 4.78
      - 3.88
    * - V-to-I and bias
      - 8.04
-     - 6.88
-     - 8.61
+     - 6.85
+     - 8.64
    * - filter
      - 0.80
      - 0.75
      - 0.76
    * - pump
-     - 1.15
-     - 0.99
-     - 1.21
+     - 1.09
+     - 0.97
+     - 1.09
    * - receiver
      - 0.009
      - 0.011
@@ -805,8 +824,8 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - 0.023
    * - total, against 10 (stretch 8)
      - 9.19
-     - 8.48
-     - 9.55
+     - 8.45
+     - 9.56
 
 The jitter row is met at every corner, and the 8 ps stretch row is missed at
 tt and fast. The V-to-I and bias still give most of it. Its shares, steering
@@ -818,7 +837,10 @@ steers sets the jitter, and the loop's high-pass leaves it in full above
 the loop bandwidth. The phase noise by source at fast, the worst corner, is
 plotted in ``doc/plots/model_phase_noise_fast.png`` and the model's lock from
 power-up at tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from
-the plant cases of the same runs).
+the plant cases under ``tests/cases/``). The plant cases were measured with
+the one-stage dump buffer, before the pump's slow trim path, and were not
+measured again. Against the table above their pump jitter differs by at most
+0.12 ps and their pump gain by at most 0.5%.
 
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and
@@ -925,7 +947,8 @@ lock is not declared within 500 cycles of the release.
 
 The cocotb bench (``bench/logic.py``, run in Icarus) drives the logic with the
 loop model as its plant, from the block parameters of tt, slow and fast
-committed under ``tests/cases/`` by ``make plant-cases``. Its cases are given
+committed under ``tests/cases/`` by ``make plant-cases`` (measured before the
+pump's slow trim path). Its cases are given
 in the next table. Every case also checks that the watchdog never trips while
 the reference runs, and that the modulus changes only while preset, hold and
 code 0 are applied. A separate reset test checks that no output is unknown
@@ -966,18 +989,14 @@ the binary count. The bench fails 26 checks with it applied.
 8. Verification time
 ====================
 
-Two clean-clone runs of the landing check on 8 cores, on the same netlists
-and with identical figures, took 49.1 minutes and 326 CPU minutes with other
-work on the machine, and 39.5 minutes and 259 CPU minutes (258 user, 1.5
-system) on a machine to itself, against the budget of 45 minutes and 180 CPU
-minutes. In the second the tests took 42 s, the sign-off's spec check 33
-minutes and its two faults 5.2 minutes. The model and loop benches run up to
-three decks of one bench side by side (design notes, section 15), which
-brought the loop bench from 30 to 36 minutes of wall time a corner down to 12
-to 16. At the start of the spec check the three model runs share the cores
-with the ring and pump runs, so the ring took 11 to 17 minutes and the loop
-bench started 17.6 minutes in. The CPU time of each command bench is given in
-the next table (second run).
+The last clean-clone run of the landing check on 8 cores, with the pump's
+slow trim path and the shortened benches, took 42.0 minutes and 276 CPU
+minutes (274 user, 1.6 system) on a machine to itself, against the budget
+of 45 minutes and 180 CPU minutes. The tests took 41 s, the sign-off's spec
+check 36.6 minutes and its two faults 4.6 minutes. The model and loop benches
+run up to three decks of one bench side by side (design notes, section 15),
+and the loop bench started 17.2 minutes into the spec check. The CPU time of
+each command bench is given in the next table (same run).
 
 .. list-table::
    :header-rows: 1
@@ -987,72 +1006,32 @@ the next table (second run).
      - slow
      - fast
    * - loop (minutes)
-     - 24.5
-     - 24.9
-     - 28.9
+     - 31.9
+     - 32.8
+     - 37.3
+   * - of which the settling run
+     - 13.6
+     - 14.2
+     - 13.7
+   * - of which the ten-cycle transistor run
+     - 11.8
+     - 12.0
+     - 15.3
    * - model (minutes)
-     - 10.2
-     - 10.9
-     - 11.6
-   * - logic (minutes)
-     - 1.0
-     -
-     -
+     - 10.0
+     - 10.3
+     - 11.2
 
-The wall time meets its budget in the second run and misses it in the first.
-The CPU budget is missed in both, so a 2-core machine would not finish within
-120 minutes, and it stands in ``signoff/pending``.
-
-Since that run, the ring, buffer and pump gain runs, the loop bench's
-transistor run, the detector's gain run and the model's band curves have been
-shortened to what their figures read (design notes, section 19). The
-landing check has not been run again. The CPU times of single benches on a
-shared machine moved by up to 40% with its load, so the next table gives the
-landing run's CPU time of each bench with the share of it that the shortened
-runs leave. The share is taken from the time points of each run, and for the
-buffer from one sample's deck, which took 18.5 s before and 9.6 s after, run
-one after the other on the same machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Landing run (CPU minutes, three corners)
-     - Share left
-     - Estimate (CPU minutes)
-   * - ring
-     - 40
-     - 0.77
-     - 31
-   * - pump, with 20 samples a corner
-     - 57
-     - 0.96
-     - 55
-   * - buffer, with 20 samples a corner
-     - 25
-     - 0.52
-     - 13
-   * - model
-     - 33
-     - 0.90
-     - 30
-   * - loop
-     - 78
-     - 0.96
-     - 75
-   * - pump fault (model at three corners)
-     - 33
-     - 0.90
-     - 30
-   * - tests and logic
-     - 2
-     - 1.00
-     - 2
-
-The shares of the landing run add up to 268 CPU minutes against the 259 it
-measured in all. The estimate is 236, or about 228 in proportion to the
-measured total, so the budget of 180 is still missed. The settling run (about 31
-CPU minutes over three corners), the ten-cycle transistor run (about 29) and
-the pump's mismatch samples (about 46) are set by their step cap, the 50
-steps a ring period and the integration tolerance, which the design notes
-(sections 9.9, 10.5 to 10.8 and 19.4) keep.
+The ring, buffer and pump gain runs, the loop bench's transistor run, the
+detector's gain run and the model's band curves were shortened to what their
+figures read (design notes, section 19), which brought the buffer bench from
+25 to about 14 CPU minutes and the ring bench from 40 to about 31. The pump's
+slow trim path added devices to every deck that holds the pump, so the
+settling run rose from 10.2 to 13.6 CPU minutes at tt and the pump's mismatch
+samples took longer as well, and the whole check rose from 259 to 276 CPU
+minutes. The wall time meets its budget, the CPU budget is missed, so a 2-core
+machine would not finish within 120 minutes, and it stands in
+``signoff/pending``. The settling run, the ten-cycle transistor run and the
+pump's mismatch samples are set by their step cap, the 50 steps a ring period
+and the integration tolerance, which the design notes (sections 9.9, 10.5 to
+10.8 and 19.4) keep.

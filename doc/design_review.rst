@@ -147,7 +147,9 @@ the test or run that covers it. A cover marked *not built* stands in
        prints ``settling_run_overshoot_ps`` and
        ``settling_run_final_error_ps`` beside the peak.
      - The settling run lasts 1.2 us, and bench ``loop`` prints
-       ``peak_error_pct`` against the model (row model_peak).
+       ``peak_error_pct`` against the model (row model_peak). The row is
+       missed at every corner with the pump's slow trim path, which the
+       model does not hold, and stands in ``signoff/pending``.
    * - R14
      - At fast the ten-cycle transistor run starts with dn set. vctrl falls
        from its preset of 0.6179 V to 0.5636 V before the first reference
@@ -176,12 +178,13 @@ the test or run that covers it. A cover marked *not built* stands in
        mismatch samples exceed 100 ps.
      - blocks static_phase_error
      - Strong-inversion sources sized for their mismatch, the reference
-       mirror included.
+       mirror included, and a slow trim path that holds the dump node on
+       out at rest (design notes, sections 18 and 21).
      - Bench ``pump`` with 20 samples at each corner, printing the
-       pulse-current mismatch beside the error (row static_phase_error). Met
-       with the first bias; with the delta-V_BE bias one sample of 20 at
-       slow reads 123.6 ps, and the row stands in ``signoff/pending``
-       (design notes, section 18).
+       pulse-current mismatch beside the error (row static_phase_error).
+       Every sample is within 82.3 ps. The design budget of 25 ps nominal
+       and 70 ps a sample is missed at slow and fast and stands in
+       ``signoff/pending``.
    * - R17
      - Every tail follows a beta-multiplier current in moderate inversion, so
        the ring swing runs from 77 mV (slow, -40 C) to 256 mV.
@@ -223,10 +226,9 @@ the test or run that covers it. A cover marked *not built* stands in
        mismatch runs are shortened, and the model and loop benches run
        their independent decks side by side.
      - The landing check prints its CPU time, and each command bench prints
-       ``cpu_minutes``. A clean-clone run on a machine to itself took 39.5
-       minutes and 259 CPU minutes (49.1 and 326 with other work on the
-       machine). The CPU budget is missed and stands in
-       ``signoff/pending``.
+       ``cpu_minutes``. The last clean-clone run on a machine to itself took
+       42.0 minutes and 276 CPU minutes. The CPU budget is missed and stands
+       in ``signoff/pending``.
    * - R22
      - A detector hold tied to the preset pulls vctrl towards vdd/2 during the
        transistor run's lead-in, 12 mV at fast.

@@ -18,25 +18,25 @@ The figures below come from a clean-clone run of the landing check (`signoff run
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 1.907 | 1.550 | 2.349 | bench ring |
-| range_high (GHz) | at least 4.0 | 5.777 | 4.546 | 7.269 | bench ring |
+| range_low (GHz) | at most 2.5 | 1.908 | 1.550 | 2.349 | bench ring |
+| range_high (GHz) | at least 4.0 | 5.778 | 4.546 | 7.270 | bench ring |
 | band_overlap (%) | at least 20 | 67.9 | 68.1 | 69.4 | bench ring |
-| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.59, 4.52 | 4.07, 4.57 | 3.49, 4.60 | bench model |
+| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.59, 4.52 | 4.09, 4.59 | 3.47, 4.58 | bench model |
 | phase_margin (deg) | at least 55 | 60.7 | 59.5 | 61.1 | bench model |
-| jitter (ps rms) | at most 10 | 9.19 | 8.48 | 9.55 | bench model, estimate |
+| jitter (ps rms) | at most 10 | 9.19 | 8.45 | 9.56 | bench model, estimate |
 | lock_time (us) | at most 8 | 6.30 | 6.39 | 6.34 | bench model |
-| reference_spur (dBc) | at most -32 | -56.9 | -56.8 | -57.1 | bench pump, nominal |
-| static_phase_error (ps), 20 samples | at most 100 | 11.6 to 69.2 | 16.6 to **123.6** | 8.9 to 46.5 | bench pump, mismatch |
-| duty_cycle (%), 20 samples | 45 to 55 | 48.4 to 51.1 | 48.6 to 51.1 | 48.4 to 51.1 | bench buffer, mismatch |
+| reference_spur (dBc) | at most -32 | -56.9 | -57.2 | -56.8 | bench pump, nominal |
+| static_phase_error (ps), 20 samples | at most 100 | 10.3 to 44.9 | 13.7 to 82.3 | 9.4 to 53.5 | bench pump, mismatch |
+| duty_cycle (%), 20 samples | 45 to 55 | 48.4 to 51.1 | 48.7 to 51.0 | 48.4 to 51.0 | bench buffer, mismatch |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
-| power (mW) | at most 16 | 13.99 | | | bench loop, transistor run |
-| power_stretch (mW) | at most 10 | 13.99, missed | | | bench loop, transistor run |
-| model_settling (%) | at most 20 | 2.4 | 10.2 | 2.4 | bench loop, model against settling run |
-| model_peak (%) | at most 20 | 16.1 | 15.7 | 15.0 | bench loop, model against settling run |
+| power (mW) | at most 16 | 14.07 | | | bench loop, transistor run |
+| power_stretch (mW) | at most 10 | 14.07, missed | | | bench loop, transistor run |
+| model_settling (%) | at most 20 | 18.7 | 10.4 | 9.1 | bench loop, model against settling run |
+| model_peak (%) | at most 20 | **25.7** | **21.9** | **28.0** | bench loop, model against settling run |
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 26, 0, 0 | | | bench logic, Icarus |
 | flow rows | | not built | | | OpenROAD flow |
 
-The static phase error misses at slow by one mismatch sample of 20, a fresh draw that came with the delta-V_BE bias, and stands in `signoff/pending` with its cause. The jitter stretch row of 8 ps is missed at tt and fast. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. That path moves the pump's offset for some hundred ns after a phase step, which the model holds fixed, so the row model_peak is missed at every corner and stands in `signoff/pending` with its cause. The jitter stretch row of 8 ps is missed at tt and fast. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
