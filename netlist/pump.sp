@@ -159,9 +159,10 @@ XE4  epa  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=
 XE5  rep  epa  vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=3.6p as=4.8p pd=25.8u ps=34.4u
 
 * Slow path: a two-stage amplifier trims the current into rep until rep
-* holds out within about 1 mV at rest. Both pairs take rep on their diode
-* side and out on rg. The PMOS pair reaches rg only through mirrors, so rg
-* needs no headroom under that pair at 0.30 V.
+* holds out within about 2 mV at rest. Both pairs take the filtered rep
+* (rsn) on their diode side and the filtered out (osn) on rg. The PMOS pair
+* reaches rg only through mirrors, so rg needs no headroom under that pair
+* at 0.30 V.
 XF1  sna  rsn  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XF2  rg   osn  stn vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.4p as=3.6p pd=17.2u ps=25.8u
 XF3  stn  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=16 ad=0.15p as=0.15p pd=1.6u ps=1.6u
@@ -192,15 +193,12 @@ XO2  rep  ibias  vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=4 ad=0.15p as=0.15p pd=
 XCc  rgz  rep  cap_cmim w=73u l=73u
 XRz  rg   rgz  vss rppd w=0.5u l=9.6u
 
-* The slow path sees rep through 100 kohm and 0.5 pF. Its pairs' tails
-* otherwise follow every one-sided kick on rep and pass it through the out
-* gates, which read as a 10 ps dead zone at fast.
+* Equal 100 kohm and 0.5 pF filters on both inputs. Unfiltered, the pairs'
+* tails followed each one-sided kick on rep into out (a 10 ps dead zone at
+* fast). Filtered on the rep side only, they read the lag behind a moving
+* vctrl as an offset and held rep 3 mV off out through a phase step.
 XRf  rep  rsn  vss rppd w=0.5u l=192u
 XCf  rsn  vss  cap_cmim w=18.3u l=18.3u
-
-* out reaches the slow path through the same filter. Filtered on one side
-* only, the pairs read the filter's lag behind a moving vctrl as an offset,
-* and the trim held rep 3 mV off out through a phase step.
 XRo  out  osn  vss rppd w=0.5u l=192u
 XCo  osn  vss  cap_cmim w=18.3u l=18.3u
 
