@@ -1711,6 +1711,12 @@ point, which the new devices only moved through the solver's path. The row
 static_phase_error at fast therefore reads as not measured until the
 detector starts in a known state (bench ``pump --samples 20`` at fast).
 
+The pump bench now drives the detector's hold high through the operating
+point and releases it at 1 ns, as the logic holds the detector at start-up,
+where the bench had tied hold low. Fast sample 1 then reads 19.1 ps, and the
+other samples and the nominal runs kept their figures (bench ``pump`` with 20
+samples at fast, and the landing check).
+
 21.7 Slow path through a phase step
 -----------------------------------
 
