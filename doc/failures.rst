@@ -1714,8 +1714,8 @@ detector starts in a known state (bench ``pump --samples 20`` at fast).
 The pump bench now drives the detector's hold high through the operating
 point and releases it at 1 ns, as the logic holds the detector at start-up,
 where the bench had tied hold low. Fast sample 1 then reads 19.1 ps, and the
-other samples and the nominal runs kept their figures (bench ``pump`` with 20
-samples at fast, and the landing check).
+other samples still span 9.5 to 53.5 ps (bench ``pump`` with 20 samples at
+fast, and the landing check).
 
 21.7 Slow path through a phase step
 -----------------------------------
