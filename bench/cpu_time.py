@@ -8,6 +8,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+LOGS = ("run.log", "command.log")          # deck benches, command benches
 FIGURE = re.compile(r"^\s*cpu_(seconds|minutes)\s*=\s*(\S+)\s*$", re.M)
 CORNERS = ("tt", "slow", "fast")
 
@@ -50,7 +51,7 @@ def collect(out):
     if not out.is_dir():
         raise CpuError(f"{out}: no sign-off folder")
     minutes, runs, missing = defaultdict(float), defaultdict(int), []
-    for log in sorted(out.rglob("run.log")):
+    for log in sorted(log for name in LOGS for log in out.rglob(name)):
         where = place(out, log)
         if where is None:
             continue
