@@ -29,9 +29,13 @@ JITTER_STEPS      = 200        # ISF run
 BAND_POINTS       = (0.0, 0.25, 0.5, 0.75, 1.0)    # vctrl over vdd
 BAND_START        = 0.6e-9     # ring start-up from KICK
 BAND_PERIODS      = 2          # periods measured at each vctrl point
+BAND_MARGIN       = 0.93       # slowest over expected frequency, band above scaled by a band step
+CURVE_POINTS      = 13         # one band alone, as the loop bench measures it
+TUNING_POINTS     = 61         # DC sweep of the V-to-I split, 0 V to vdd
+LOCAL_STEP        = 4e-3       # vctrl either side of a lock point for the local K_VCO
 PUMP_POINTS       = 25         # DC sweep of out, 0 V to vdd
 REF_EDGE          = 200e-12
-WINDOW_SWEEP      = np.round(np.arange(0.25, 1.151, 0.1), 3) * 1e-9
+WINDOW_SWEEP      = np.round(np.arange(0.25, 0.951, 0.1), 3) * 1e-9
 WINDOW_PERIOD     = 4e-9       # window run, high time still over the window
 DETECTOR_FIRST    = 4e-9
 SMALL_OFFSETS     = np.array([0, 5, -5, 10, -10, 20, -20, 40, -40]) * 1e-12
@@ -109,91 +113,117 @@ def recorded(analysis, path, vectors):
 # Band curves
 # ------------------------------------------------------------------------------
 
-def band_point(env, band, index, above=None):
-    """Ring frequency at one vctrl point of a band, from its own operating point."""
-    # A step of vctrl would wait several V-to-I time constants, so every
-    # point restarts the ring from its own operating point instead.
-    vdd = env["vdd"]
-    level = BAND_POINTS[index] * vdd
-    guess = 5e9 / (1 + 0.1 * band)
-    step = 1 / (70 * guess)
+def band_runs(env, band, levels, expected=None, tuning=False, tag=None):
+    """Ring frequency at each vctrl level of a band, all from one deck, and the band's split table.
 
-    # Run length from the slowest the point can be: the same point of the
-    # band above scaled down by a band step, or a wide guess for the first
-    # band. Each point needs only its own neighbour above, so the five points
-    # of a band form five chains that run side by side.
-    if above is None:
-        slowest = 0.6 * guess * (0.8 + 0.6 * level / vdd)
-    else:
-        slowest = 0.85 * above * (1 + 0.1 * (band - 1)) / (1 + 0.1 * band)
-    stop = BAND_START + (BAND_PERIODS + 1) / slowest
+    expected gives each level's frequency from the band above; without it the
+    run lengths come from a wide guess.
+    """
+    # A step of vctrl would wait several V-to-I time constants, so every
+    # level restarts the ring from its own operating point instead. The
+    # levels share one ngspice process, because loading the kit's models
+    # costs about as much as a level's transient.
+    vdd = env["vdd"]
+    tag = tag or f"band_{band}"
+    guess = 5e9 / (1 + 0.1 * band)
+    lines = []
+    if tuning:
+        lines += [f"dc vtune 0 {vdd:.5f} {vdd / (TUNING_POINTS - 1):.6f}", "let split = v(tail_s) - v(tail_l)",
+                  f"wrdata {tag}_split.txt split", "destroy all"]
+    for index, level in enumerate(levels):
+        if expected is None:
+            step = 1 / (70 * guess)
+            slowest = 0.6 * guess * (0.8 + 0.6 * level / vdd)
+        else:
+            step = 1 / (STEPS_CYCLE * expected[index])
+            slowest = BAND_MARGIN * expected[index]
+        stop = BAND_START + (BAND_PERIODS + 1) / slowest
+        lines += [f"alter vtune dc = {level:.5f}",
+                  recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"{tag}_{index}.txt", "v(o3p) v(o3n)"),
+                  "destroy all"]
     body = f"""
-.param vt = 0
 {OSCILLATOR}
 {TAP3}
 {band_sources(band)}
-vtune tune 0 {{vt}}
+vtune tune 0 0
 {KICK}
-{control(f"alterparam vt = {level:.5f}" + chr(10) + "reset" + chr(10)
-         + recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"band_{band}_{index}.txt", "v(o3p) v(o3n)"))}
+{control(chr(10).join(lines))}
 """
-    simulate(env, f"band_{band}_{index}", body, f"Ring band {band} at vctrl point {index}")
-    wave = measure.read_wrdata(env["folder"] / f"band_{band}_{index}.txt", ["o3p", "o3n"])
-    diff = wave["o3p"] - wave["o3n"]
-    late = wave["t"] >= BAND_START
-    swing = np.ptp(diff[late])
-    if swing < 0.1:
-        raise BenchError(f"band {band}: differential swing {swing * 1e3:.0f} mV at {level:.3f} V")
-    rises = measure.crossings(wave["t"], diff, 0.0, "rise")
-    rises = rises[rises >= BAND_START]
-    if rises.size < BAND_PERIODS + 1:
-        raise BenchError(f"band {band}: {rises.size - 1} ring periods at vctrl {level:.3f} V, "
-                         f"expected {BAND_PERIODS}")
-    return (rises.size - 1) / (rises[-1] - rises[0])
+    simulate(env, tag, body, f"Ring band {band} at {len(levels)} vctrl levels")
+
+    frequencies = []
+    for index, level in enumerate(levels):
+        wave = measure.read_wrdata(env["folder"] / f"{tag}_{index}.txt", ["o3p", "o3n"])
+        diff = wave["o3p"] - wave["o3n"]
+        late = wave["t"] >= BAND_START
+        swing = np.ptp(diff[late])
+        if swing < 0.1:
+            raise BenchError(f"band {band}: differential swing {swing * 1e3:.0f} mV at {level:.3f} V")
+        rises = measure.crossings(wave["t"], diff, 0.0, "rise")
+        rises = rises[rises >= BAND_START]
+        if rises.size < BAND_PERIODS + 1:
+            raise BenchError(f"band {band}: {rises.size - 1} ring periods at vctrl {level:.3f} V, "
+                             f"expected {BAND_PERIODS}")
+        rises = rises[:BAND_PERIODS + 1]
+        frequencies.append(BAND_PERIODS / (rises[-1] - rises[0]))
+    if not tuning:
+        return frequencies, None
+    wave = measure.read_wrdata(env["folder"] / f"{tag}_split.txt", ["split"])
+    if wave["t"].size != TUNING_POINTS:
+        raise BenchError(f"band {band}: {wave['t'].size} split points, expected {TUNING_POINTS}")
+    return frequencies, {"tuning_vctrl_v": wave["t"].tolist(), "tuning_split_v": wave["split"].tolist()}
 
 
-def band_levels(env):
-    return [fraction * env["vdd"] for fraction in BAND_POINTS]
+def band_levels(env, points=BAND_POINTS):
+    return [fraction * env["vdd"] for fraction in points]
 
 
 def band_curve(env, pool, band):
-    """Queue the points of one band, each sized by the wide guess; the returned call waits for them."""
-    points = [pool.submit(band_point, env, band, index) for index in range(len(BAND_POINTS))]
-    return lambda: (band_levels(env), [point.result() for point in points])
+    """Queue a band's curve alone at CURVE_POINTS levels, from a wide guess; the returned call waits for it."""
+    # Without the split table the loop's K_VCO comes from a spline in vctrl,
+    # which needs these denser points to hold within 2% at the lock point.
+    levels = band_levels(env, np.linspace(0.0, 1.0, CURVE_POINTS))
+    run = pool.submit(band_runs, env, band, levels)
+    return lambda: (levels, run.result()[0])
 
 
 def band_curves(env, pool, then=None):
-    """Queue every band's curve; the returned call waits for them.
+    """Queue every band's curve, each sized from the band above; the returned call waits for them.
 
-    then(curves) is called by the worker that measures the last point, so the
+    then(curves) is called by the worker that measures the last band, so the
     runs it queues go ahead of any queued earlier at a lower priority.
     """
-    table = [[None] * len(BAND_POINTS) for _ in range(constants.BANDS)]
-    left = [constants.BANDS * len(BAND_POINTS)]
-    lock = threading.Lock()
+    levels = band_levels(env)
+    table = []
 
-    def curves():
-        return [{"vctrl_v": band_levels(env), "frequency_hz": list(frequencies)} for frequencies in table]
+    def link(band):
+        expected = None
+        if band:
+            ratio = (1 + 0.1 * (band - 1)) / (1 + 0.1 * band)
+            expected = [ratio * frequency for frequency in table[band - 1]["frequency_hz"]]
+        frequencies, split = band_runs(env, band, levels, expected, tuning=True)
+        table.append({"vctrl_v": levels, "frequency_hz": frequencies, **split})
+        if band + 1 < constants.BANDS:
+            return pool.submit(link, band + 1, priority=0)
+        if then is not None:
+            then(table)
+        return None
 
-    def link(band, index, above):
-        frequency = band_point(env, band, index, above)
-        with lock:
-            table[band][index] = frequency
-            left[0] -= 1
-            last = left[0] == 0
-        below = pool.submit(link, band + 1, index, frequency, priority=0) if band + 1 < constants.BANDS else None
-        if last and then is not None:
-            then(curves())
-        return below
-
-    chains = [pool.submit(link, 0, index, None, priority=0) for index in range(len(BAND_POINTS))]
+    first = pool.submit(link, 0, priority=0)
 
     def collect():
-        for chain in chains:
-            while chain is not None:
-                chain = chain.result()
-        return curves()
+        chain = first
+        while chain is not None:
+            chain = chain.result()
+        return table
     return collect
+
+
+def local_kvco(env, band, vctrl, frequency):
+    """Two-point slope of a band's curve over vctrl +- LOCAL_STEP, from two ring runs."""
+    levels = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
+    frequencies, _ = band_runs(env, band, levels, [frequency, frequency], tag=f"kvco_{band}")
+    return {"band": band, "vctrl_v": vctrl, "levels_v": levels, "frequency_hz": frequencies}
 
 
 # ------------------------------------------------------------------------------
@@ -493,7 +523,8 @@ def divider_delay(env, band, vctrl):
     modulus = DIVIDER_N // 4
     mod0, mod1 = (modulus - 5) & 1, (modulus - 5) >> 1
     frequency = constants.F_REF * 28
-    stop = DIVIDER_START + 1.3 * DIVIDER_N / frequency
+    # an fb edge falls within every DIVIDER_N ring periods
+    stop = DIVIDER_START + 1.1 * DIVIDER_N / frequency
     step = 1 / (STEPS_CYCLE * frequency)
     body = f"""
 {OSCILLATOR}
@@ -779,17 +810,54 @@ xtspc div4_clk 0 0 fb_clk vdd 0 tspc_div
 # Parameters of the corner
 # ------------------------------------------------------------------------------
 
+def curve_of(curve):
+    table = (curve["tuning_vctrl_v"], curve["tuning_split_v"]) if "tuning_split_v" in curve else None
+    return model.BandCurve(curve["vctrl_v"], curve["frequency_hz"], table)
+
+
 def band_for(curves, frequency, vdd):
     """Band whose vctrl for frequency is nearest vdd/2, and that vctrl."""
     choices = []
     for band, curve in enumerate(curves):
-        vctrl = model.curve_vctrl(np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"]), frequency)
+        vctrl = curve_of(curve).vctrl_for(frequency)
         if vctrl is not None:
             choices.append((abs(vctrl - vdd / 2), band, vctrl))
     if not choices:
         raise BenchError(f"no band reaches {frequency / 1e9:.2f} GHz")
     _, band, vctrl = min(choices)
     return band, vctrl
+
+
+def searched_band(curves, frequency, vdd):
+    """Band nearest frequency at vctrl = vdd/2, of the pair either side as the search keeps it, and its lock vctrl."""
+    at_middle = [curve_of(curve).frequency(vdd / 2) for curve in curves]
+    faster = [band for band, value in enumerate(at_middle) if value >= frequency]
+    slower = [band for band, value in enumerate(at_middle) if value < frequency]
+    pair = ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
+    band = min(pair, key=lambda code: abs(at_middle[code] / frequency - 1))
+    vctrl = curve_of(curves[band]).vctrl_for(frequency)
+    if vctrl is None:
+        raise BenchError(f"band {band} does not reach {frequency / 1e9:.2f} GHz on its curve")
+    return band, vctrl
+
+
+def kvco_figures(params, check):
+    """The model's K_VCO at a lock point beside the two-point slope of the ring runs there."""
+    if not isinstance(check, dict):
+        raise BenchError("no K_VCO check in the parameters")
+    for key in ("band", "vctrl_v", "levels_v", "frequency_hz"):
+        if key not in check:
+            raise BenchError(f"K_VCO check: no {key}")
+    levels, frequencies = np.asarray(check["levels_v"], float), np.asarray(check["frequency_hz"], float)
+    if levels.shape != (2,) or frequencies.shape != (2,) or not levels[1] > levels[0]:
+        raise BenchError("K_VCO check: needs two rising vctrl levels and their frequencies")
+    local = (frequencies[1] - frequencies[0]) / (levels[1] - levels[0])
+    if not local > 0:
+        raise BenchError(f"K_VCO check: the ring slows as vctrl rises ({local:.3g} Hz/V)")
+    band, vctrl = int(check["band"]), float(check["vctrl_v"])
+    curve = params.kvco(band, vctrl)
+    return {"kvco_3g5_band": band, "kvco_3g5_vctrl_v": vctrl, "kvco_3g5_model_ghz_per_v": curve / 1e9,
+            "kvco_3g5_local_ghz_per_v": local / 1e9, "kvco_3g5_difference_pct": (curve / local - 1) * 100}
 
 
 def ring_sensitivity(env, band, vctrl, frequency):
@@ -817,6 +885,10 @@ def measure_blocks(env):
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
         follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
 
+        # the model's K_VCO against the ring's own where the loop locks at 3.5 GHz
+        band, vctrl = searched_band(curves, 28 * constants.F_REF, env["vdd"])
+        follow["kvco"] = pool.submit(local_kvco, env, band, vctrl, 28 * constants.F_REF, priority=0)
+
     with ngspice.Pool() as pool:
         # The band chains go first, and the ISF after them, which sets the
         # bench's wall time. The other blocks fill the free workers.
@@ -835,6 +907,7 @@ def measure_blocks(env):
         data["filter"] = filter_fit.result()
         data["v2i_pole_hz"] = pole.result()
         data["divider_delay_s"], slew = divider.result()
+        data["kvco_check"] = follow["kvco"].result()
         converter = pool.submit(converter_jitter, env, slew, priority=0)
         sensitivity, ring_spectrum = ring.result()
         data["noise"] = {
@@ -886,6 +959,7 @@ def model_figures(params):
     figures["jitter_band"] = band
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
+    figures.update(kvco_figures(params, params.data.get("kvco_check")))
     return figures
 
 

@@ -2,6 +2,7 @@
 # model.py                       Edge-by-edge loop model and its linear loop
 # ==============================================================================
 
+import bisect
 import json
 import math
 from pathlib import Path
@@ -141,12 +142,13 @@ class Parameters:
         bands = _require(data, "bands", p)
         if not isinstance(bands, list) or len(bands) != constants.BANDS:
             raise ParameterError(f"{p}: bands must list {constants.BANDS} curves")
-        self.band_vctrl, self.band_frequency = [], []
+        self.band_vctrl, self.band_frequency, self.band_curves = [], [], []
         for index, band in enumerate(bands):
             if band is None:
                 # a loop-bench file measures the loop's own band alone
                 self.band_vctrl.append(None)
                 self.band_frequency.append(None)
+                self.band_curves.append(None)
                 continue
             volts = _numbers(_require(band, "vctrl_v", p, f"bands[{index}]."), f"bands[{index}].vctrl_v", p)
             hertz = _numbers(_require(band, "frequency_hz", p, f"bands[{index}]."),
@@ -155,6 +157,7 @@ class Parameters:
                 raise ParameterError(f"{p}: bands[{index}].vctrl_v must rise through at least 2 points")
             self.band_vctrl.append(volts)
             self.band_frequency.append(hertz)
+            self.band_curves.append(BandCurve(volts, hertz, tuning(band, p, f"bands[{index}].")))
         if all(volts is None for volts in self.band_vctrl):
             raise ParameterError(f"{p}: no band curve")
 
@@ -206,7 +209,6 @@ class Parameters:
         self.c2 = _scalar(loop_filter, "c2_f", p, "filter.")
         self.v2i_pole = _scalar(data, "v2i_pole_hz", p)
         self.noise = data.get("noise")
-        self._spline_moments = {}
 
     # --------------------------------------------------------------------------
     # File access
@@ -239,23 +241,18 @@ class Parameters:
         return self.band_vctrl[band], self.band_frequency[band]
 
     def frequency(self, band, vctrl):
-        volts, hertz = self.curve(band)
-        return float(spline(volts, hertz, self._moments(band), vctrl)[0])
+        self.curve(band)
+        return self.band_curves[band].frequency(vctrl)
 
     def kvco(self, band, vctrl):
         """Slope of the band curve at vctrl (Hz/V)."""
-        volts, hertz = self.curve(band)
-        return float(spline(volts, hertz, self._moments(band), vctrl)[1])
-
-    def _moments(self, band):
-        if band not in self._spline_moments:
-            self._spline_moments[band] = spline_moments(*self.curve(band))
-        return self._spline_moments[band]
+        self.curve(band)
+        return self.band_curves[band].slope(vctrl)
 
     def vctrl_for(self, band, frequency):
         """vctrl at which the band reaches frequency, or None outside its curve."""
-        volts, hertz = self.curve(band)
-        return curve_vctrl(volts, hertz, frequency, self._moments(band))
+        self.curve(band)
+        return self.band_curves[band].vctrl_for(frequency)
 
     def pump_current(self, code, vctrl):
         """Up and down pulse currents of a code at vctrl (A, both positive)."""
@@ -318,21 +315,101 @@ def spline(x, y, moments, at):
     return value, slope
 
 
-def curve_vctrl(volts, hertz, frequency, moments=None):
-    """Inverse of a rising band curve by bisection on its spline, or None outside it."""
-    moments = spline_moments(volts, hertz) if moments is None else moments
-    grid = np.linspace(volts[0], volts[-1], 200)
-    values = np.array([spline(volts, hertz, moments, v)[0] for v in grid])
-    if not values[0] <= frequency <= values[-1] or np.any(np.diff(values) <= 0):
+# ------------------------------------------------------------------------------
+# Band curves
+# ------------------------------------------------------------------------------
+
+def tuning(band, path, where):
+    """The split table of a band curve, or None for a curve without one."""
+    if "tuning_vctrl_v" not in band and "tuning_split_v" not in band:
         return None
-    low, high = float(volts[0]), float(volts[-1])
-    for _ in range(50):
-        middle = (low + high) / 2
-        if spline(volts, hertz, moments, middle)[0] < frequency:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    volts = _numbers(_require(band, "tuning_vctrl_v", path, where), where + "tuning_vctrl_v", path)
+    split = _numbers(_require(band, "tuning_split_v", path, where), where + "tuning_split_v", path, length=volts.size)
+    if volts.ndim != 1 or volts.size < 3 or np.any(np.diff(volts) <= 0):
+        raise ParameterError(f"{path}: {where}tuning_vctrl_v must rise through at least 3 points")
+    if np.any(np.diff(split) <= 0):
+        raise ParameterError(f"{path}: {where}tuning_split_v does not rise with vctrl")
+    return volts, split
+
+
+class BandCurve:
+    """Frequency of one band against vctrl, through its measured points.
+
+    The curve is a natural spline in the V-to-I's output split where the band
+    carries its split table, and in vctrl otherwise. The split takes up the
+    bend of the V-to-I near 0.8 of vdd, which a spline in vctrl through points
+    0.3 V apart spreads into the lock region as a slope several percent high.
+    Beyond the end points the frequency is held flat.
+    """
+
+    def __init__(self, volts, hertz, table=None):
+        self.volts = np.asarray(volts, dtype=float)
+        self.hertz = np.asarray(hertz, dtype=float)
+        self.table = None
+        knots = self.volts
+        if table is not None:
+            volts, split = np.asarray(table[0], dtype=float), np.asarray(table[1], dtype=float)
+            self.table = _Spline(volts, split)
+            knots = np.array([self.split(volt)[0] for volt in self.volts])
+            if np.any(np.diff(knots) <= 0):
+                raise ParameterError("band curve: the split does not rise through the curve's points")
+        self.curve = _Spline(knots, self.hertz)
+        self.low, self.high = float(self.volts[0]), float(self.volts[-1])
+
+    def split(self, vctrl):
+        """Split and its slope against vctrl; vctrl itself without a table."""
+        if self.table is None:
+            return vctrl, 1.0
+        return self.table(vctrl)
+
+    def frequency(self, vctrl):
+        if vctrl <= self.low:
+            return float(self.hertz[0])
+        if vctrl >= self.high:
+            return float(self.hertz[-1])
+        return self.curve(self.split(vctrl)[0])[0]
+
+    def slope(self, vctrl):
+        if vctrl <= self.low or vctrl >= self.high:
+            return 0.0
+        split, gain = self.split(vctrl)
+        return self.curve(split)[1] * gain
+
+    def vctrl_for(self, frequency):
+        """Inverse of the rising curve by bisection, or None outside it."""
+        grid = np.linspace(self.low, self.high, 200)
+        values = np.array([self.frequency(volt) for volt in grid])
+        if not values[0] <= frequency <= values[-1] or np.any(np.diff(values) <= 0):
+            return None
+        low, high = self.low, self.high
+        for _ in range(50):
+            middle = (low + high) / 2
+            if self.frequency(middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+class _Spline:
+    """spline() on plain floats, for the plant's many calls."""
+
+    def __init__(self, x, y):
+        self.x, self.y = [float(v) for v in x], [float(v) for v in y]
+        self.moments = [float(v) for v in spline_moments(x, y)]
+
+    def __call__(self, at):
+        x, y, m = self.x, self.y, self.moments
+        if at <= x[0]:
+            return y[0], 0.0
+        if at >= x[-1]:
+            return y[-1], 0.0
+        i = min(bisect.bisect_left(x, at) - 1, len(x) - 2)
+        h = x[i + 1] - x[i]
+        a, b = (x[i + 1] - at) / h, (at - x[i]) / h
+        value = a * y[i] + b * y[i + 1] + ((a ** 3 - a) * m[i] + (b ** 3 - b) * m[i + 1]) * h ** 2 / 6
+        slope = (y[i + 1] - y[i]) / h - (3 * a ** 2 - 1) * h * m[i] / 6 + (3 * b ** 2 - 1) * h * m[i + 1] / 6
+        return value, slope
 
 
 def bits(value, count=4):
