@@ -26,7 +26,7 @@ from rotor.ngspice import BenchError, environment, simulate  # noqa: E402
 
 STEPS_CYCLE       = 50         # frequency runs
 JITTER_STEPS      = 200        # ISF run
-BAND_POINTS       = (0.0, 0.25, 0.5, 0.75, 1.0)    # vctrl over vdd
+BAND_POINTS       = (0.0, 0.25, 0.5, 0.625, 0.75, 1.0)    # vctrl over vdd, one more where the loop locks
 BAND_START        = 0.6e-9     # ring start-up from KICK
 BAND_PERIODS      = 2          # periods measured at each vctrl point
 BAND_MARGIN       = 0.93       # slowest over expected frequency, band above scaled by a band step

@@ -372,6 +372,115 @@ def test_band_for_prefers_vctrl_near_the_middle_in_both_orders():
     assert bench.band_for([far, near], 3.5e9, 1.2) == (1, pytest.approx(0.6))
 
 
+def test_searched_band_keeps_the_nearer_of_the_pair_in_both_orders():
+    above = {"vctrl_v": [0.0, 1.2], "frequency_hz": [3.1e9, 4.1e9]}     # 3.6 GHz at 0.6 V
+    below = {"vctrl_v": [0.0, 1.2], "frequency_hz": [2.95e9, 3.95e9]}   # 3.45 GHz at 0.6 V
+    faster = {"vctrl_v": [0.0, 1.2], "frequency_hz": [3.5e9, 4.5e9]}
+    band, vctrl = bench.searched_band([faster, above, below], 3.5e9, 1.2)
+    assert (band, vctrl) == (2, pytest.approx(0.66))
+    nearer = {"vctrl_v": [0.0, 1.2], "frequency_hz": [3.01e9, 4.01e9]}  # 3.51 GHz at 0.6 V
+    band, vctrl = bench.searched_band([faster, nearer, below], 3.5e9, 1.2)
+    assert (band, vctrl) == (1, pytest.approx(0.588))
+
+
+# ------------------------------------------------------------------------------
+# Band curves and K_VCO
+# ------------------------------------------------------------------------------
+
+TABLE_VOLTS = np.linspace(0.0, 1.2, 61)
+
+
+def split_of(vctrl):
+    """A split that bends near 0.95 V, as the V-to-I's does."""
+    return 0.2 + 0.1 * np.tanh(4 * (vctrl - 0.95)) + 0.05 * vctrl
+
+
+def split_slope(vctrl):
+    return 0.4 / np.cosh(4 * (vctrl - 0.95)) ** 2 + 0.05
+
+
+def test_curve_in_the_split_follows_a_known_tuning():
+    knots = np.linspace(0.0, 1.2, 5)
+    curve = model.BandCurve(knots, 2e9 + 5e9 * split_of(knots), (TABLE_VOLTS, split_of(TABLE_VOLTS)))
+    for vctrl in (0.2, 0.45, 0.62, 0.8, 1.1):
+        assert curve.frequency(vctrl) == pytest.approx(2e9 + 5e9 * split_of(vctrl), rel=1e-4)
+        assert curve.slope(vctrl) == pytest.approx(5e9 * split_slope(vctrl), rel=0.01)
+    assert curve.vctrl_for(2e9 + 5e9 * split_of(0.7)) == pytest.approx(0.7, abs=1e-4)
+
+    # the same points as a spline in vctrl miss the slope by more than the 2% allowed
+    plain = model.BandCurve(knots, 2e9 + 5e9 * split_of(knots))
+    assert abs(plain.slope(0.45) / (5e9 * split_slope(0.45)) - 1) > 0.02
+
+
+def test_curve_without_a_table_is_the_spline_in_vctrl():
+    knots = np.linspace(0.0, 1.2, 5)
+    hertz = np.array([2.67, 3.01, 3.46, 4.01, 4.53]) * 1e9
+    curve, moments = model.BandCurve(knots, hertz), model.spline_moments(knots, hertz)
+    for vctrl in (-0.1, 0.0, 0.37, 0.6, 1.19, 1.3):
+        value, slope = model.spline(knots, hertz, moments, vctrl)
+        assert curve.frequency(vctrl) == pytest.approx(value, rel=1e-12)
+        assert curve.slope(vctrl) == pytest.approx(slope, rel=1e-12, abs=1e-9)
+
+
+def with_tuning(split, volts=TABLE_VOLTS):
+    data = synthetic()
+    for band in data["bands"]:
+        band["tuning_vctrl_v"], band["tuning_split_v"] = list(volts), list(split)
+    return data
+
+
+def test_parameters_read_the_split_table():
+    params = model.Parameters(with_tuning(split_of(TABLE_VOLTS)), "tuned")
+    plain = model.Parameters(synthetic(), "plain")
+    assert params.band_curves[8].table is not None and plain.band_curves[8].table is None
+    for vctrl in (0.0, 0.3, 0.9, 1.2):
+        assert params.frequency(8, vctrl) == pytest.approx(plain.frequency(8, vctrl), rel=1e-9)
+    assert params.kvco(8, 0.45) != pytest.approx(plain.kvco(8, 0.45), rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["falling", "flat", "short", "text", "one key"])
+def test_garbled_split_table_fails(damage):
+    split = split_of(TABLE_VOLTS)
+    if damage == "falling":
+        data = with_tuning(split[::-1])
+    elif damage == "flat":
+        data = with_tuning(np.where(TABLE_VOLTS > 1.0, split_of(1.0), split))
+    elif damage == "short":
+        data = with_tuning(split[:-1])
+    elif damage == "text":
+        data = with_tuning(["0.1"] * 60 + ["x"])
+    else:
+        data = with_tuning(split)
+        del data["bands"][3]["tuning_vctrl_v"]
+    with pytest.raises(model.ParameterError, match="tuning"):
+        model.Parameters(data, damage)
+
+
+def kvco_check(levels, frequencies, band=8, vctrl=0.45):
+    return {"band": band, "vctrl_v": vctrl, "levels_v": levels, "frequency_hz": frequencies}
+
+
+def test_kvco_check_against_a_known_local_slope():
+    params = model.Parameters(with_tuning(split_of(TABLE_VOLTS)), "tuned")
+    model_slope = params.kvco(8, 0.45)
+    same = bench.kvco_figures(params, kvco_check([0.446, 0.454], [3e9, 3e9 + 0.008 * model_slope]))
+    assert same["kvco_3g5_difference_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert same["kvco_3g5_model_ghz_per_v"] == pytest.approx(model_slope / 1e9)
+    assert (same["kvco_3g5_band"], same["kvco_3g5_vctrl_v"]) == (8, 0.45)
+    lower = bench.kvco_figures(params, kvco_check([0.446, 0.454], [3e9, 3e9 + 0.008 * model_slope / 1.1]))
+    assert lower["kvco_3g5_local_ghz_per_v"] == pytest.approx(model_slope / 1.1e9)
+    assert lower["kvco_3g5_difference_pct"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("check", [None, {"band": 8, "vctrl_v": 0.45, "levels_v": [0.446, 0.454]},
+                                   kvco_check([0.454, 0.446], [3.0e9, 3.01e9]),
+                                   kvco_check([0.446, 0.454], [3.01e9, 3.0e9]),
+                                   kvco_check([0.446, 0.45, 0.454], [3.0e9, 3.005e9, 3.01e9])])
+def test_kvco_check_refuses_a_garbled_check(params, check):
+    with pytest.raises(bench.BenchError, match="K_VCO"):
+        bench.kvco_figures(params, check)
+
+
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------
