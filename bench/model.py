@@ -121,8 +121,8 @@ def band_runs(env, band, levels, expected=None, tuning=False, tag=None):
     """
     # A step of vctrl would wait several V-to-I time constants, so every
     # level restarts the ring from its own operating point instead. The
-    # levels share one ngspice process, because loading the kit's models
-    # costs about as much as a level's transient.
+    # levels share one ngspice process, because loading the kit's models and
+    # the reset that alterparam needs cost about as much as a level's run.
     vdd = env["vdd"]
     tag = tag or f"band_{band}"
     guess = 5e9 / (1 + 0.1 * band)

@@ -1922,3 +1922,179 @@ The detector keeps the kit flip-flops, because the design of this section
 leaves a dead zone and a wider sample spread at tt and fast. Its figures
 above were run with the one-stage dump buffer of section 18, not with the
 pump of section 21.
+
+26. Run time and oscillator gain of the model bench
+===================================================
+
+26.1 Where the model bench spent its CPU
+----------------------------------------
+
+The CPU record of bench ``model`` at tt, before the changes of this section,
+is summed by run in the next table (5.67 CPU minutes in all, with the machine
+loaded by other work).
+
+=========================  ======  ========  ===============================
+Runs                       Decks   CPU (s)   Length
+=========================  ======  ========  ===============================
+band curves                80      137.1     about 340 steps a point
+detector gain              1       63.5      24 cycles of 8 ns
+ISF                        1       58.8      107 periods at 200 steps
+detector pulses            1       25.0      9 cycles of 8 ns
+divider                    1       18.8      8.9 ns at 50 steps a period
+phase window               1       17.5      20 cycles of 4 ns
+pump table and noise       3       7.4
+the rest                   8       4.0
+=========================  ======  ========  ===============================
+
+A band point cost about 1.7 s, of which loading the kit's models took about
+0.47 s and the alterparam and reset before the transient about 0.26 s. The
+detector decks hold about 1600 equations and spend 14.5 ms a time point, 90%
+of it in device evaluation, so their length is set by the clock edges.
+
+26.2 Band curves from one deck a band
+-------------------------------------
+
+Each band is now one deck. The vctrl source is altered between transients,
+each transient still starts from its own operating point and the snapshot of
+section 11.2, and the deck loads the models once. The steps are 50 a period
+of the frequency expected from the band above (70 a period of a fixed guess
+before, which gave 37 to 84 steps a period), and each run ends 2 periods and
+one more after its start at 0.93 of that frequency. Band 0 keeps its wide
+guess. The frequencies moved by -0.07 to +0.03% at tt, by up to -0.12% at
+slow and by up to +0.16% at fast, where the top of the range had run at
+about 37 steps a period. A band of six points now costs about 5 to 7 CPU
+seconds on the loaded machine, against about 10 s for five points before.
+
+The divider run now ends 1.1 fb periods after its start, since an fb edge
+falls within every 20 ring periods (8.9 to 7.8 ns). The divider delay moved
+by less than 0.01% at the three corners. The phase window sweeps fb offsets
+of 0.25 to 0.95 ns, 16 cycles in place of 20, which still bracket both edges
+at every corner (0.31 to 0.70 ns), and its figures did not move.
+
+26.3 Attempts not taken
+-----------------------
+
+The following changes were measured and left out, because a row's figure
+moved by more than its share of the tolerance (tt unless named).
+
+===========================================  ===================================================
+Change                                       Result
+===========================================  ===================================================
+ISF kicks 3 periods apart, read after 1      ring jitter +5.0%, total +1.1% at the same vctrl
+ISF kicks 4 periods apart, read after 1      ring jitter +3.5%, total +0.8%
+phase window at a 200 ps step cap            window edge 503.6 to 496.4 ps
+gain run without the 100 ps cycles           bandwidth -0.25%, -0.44% and -0.42% at tt, slow
+                                             and fast (recomputed from the same runs)
+band points read over one period             bandwidth up to +0.17% at slow (same runs)
+band points read from 0.5 ns                 bandwidth up to +0.11% at slow (same runs)
+===========================================  ===================================================
+
+Scratch ISF runs at vctrl 0.6484 V in band 4 show that kicks less than five
+periods apart change each other's shift, which a shortened reading of the
+five-period run does not show (it gave +0.2%).
+
+26.4 K_VCO from a spline in vctrl
+---------------------------------
+
+The loop's gain took K_VCO from a natural spline through five band points
+0.3 V apart. Dense scratch curves of 25 points show that every band bends
+at the same vctrl (0.975 V at tt, about 0.81 of vdd), where the V-to-I's
+split saturates, and the spline carries that bend into the lock region. At
+the 3.5 GHz lock point its slope read 8.7% above a two-point slope of two
+ring runs 8 mV apart at tt, 6.8% at slow and 3.3% at fast, and up to 11.4%
+at the other lock points (scratch runs on the curves of bench ``model``).
+
+Each band deck now starts with a DC sweep of vctrl (61 points) that records
+the split v(tail_s) - v(tail_l), and the model's curve is a natural spline of
+frequency against that split. A sixth point at 0.625 of vdd is placed where
+the upper band of each pair locks. On the dense curves the spline in the
+split agrees with the local slope within 0.7% from 0.3 to 0.62 of vdd, and
+the frequency within 0.4% from 0.05 to 0.95 of vdd. With five points alone
+the split read within 1.79% of the local slope at the lock points, most of
+it at the upper band of a pair. Files without the split table, such as the
+plant cases and the loop bench's own band, keep the spline in vctrl, and the
+loop bench measures its band at 13 points, which holds the slope within 0.7%
+without the table (1.6204 against 1.6188 GHz/V at the 3.5 GHz lock point at
+tt, scratch run).
+
+The bench now prints, at the lock point of the band that the search keeps
+for 3.5 GHz, the model's K_VCO beside the slope of two ring runs 4 mV either
+side. The next table gives the figures. A scratch run of the same two-point
+check at every rate and keepable band (23 lock points) gave at most 0.33%,
+1.55% and 1.25% at tt, slow and fast (bench ``model`` on the schematic).
+
+======  =====  ========  ==============  ==============  ==========
+Corner  Band   vctrl     Model (GHz/V)   Local (GHz/V)   Difference
+======  =====  ========  ==============  ==============  ==========
+tt      6      0.6262    1.6199          1.6188          +0.07%
+slow    2      0.5455    1.4156          1.4379          -1.55%
+fast    10     0.6403    1.7635          1.7764          -0.73%
+======  =====  ========  ==============  ==============  ==========
+
+26.5 Figures before and after
+-----------------------------
+
+The figures of the rows are listed in the next table (bench ``model`` on the
+schematic, no mismatch samples, before and after the changes of this
+section). With the
+band curves and the spline in vctrl, the changes of section 26.2 alone moved
+bandwidth_min by +0.19, +0.22 and +0.42%, bandwidth_max by +0.19, -0.05 and
++0.46%, the phase margin by at most 0.02 deg and lock_time by 0, 0 and
++0.13% at tt, slow and fast. The jitter moved by -0.70, +0.02 and +0.00%,
+mostly because the ISF runs at a vctrl 4 mV away once the band curves take
+the split. The other changes of the figures come from the lower K_VCO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bandwidth (MHz)
+     - Phase margin (deg)
+     - Jitter (ps)
+     - Lock time (us)
+   * - tt, before
+     - 3.586 to 4.521
+     - 60.74
+     - 9.19
+     - 6.296
+   * - tt, after
+     - 3.365 to 4.396
+     - 60.93
+     - 9.05
+     - 6.288
+   * - slow, before
+     - 4.089 to 4.593
+     - 59.46
+     - 8.45
+     - 6.392
+   * - slow, after
+     - 3.664 to 4.281
+     - 60.17
+     - 8.44
+     - 6.392
+   * - fast, before
+     - 3.474 to 4.577
+     - 61.12
+     - 9.56
+     - 6.336
+   * - fast, after
+     - 3.345 to 4.415
+     - 61.26
+     - 9.41
+     - 6.312
+
+The CPU time of a run moved by up to 30% with the load of the machine, so
+the bench was run before and after the changes back to back at tt, with the
+machine loaded by other work in both. It took 6.42 CPU minutes before and
+5.09 after (ngspice 376.8 and 297.7 s). The band curves went from 152.8 to
+100.0 s, the divider from 20.4 to 13.3 s and the phase window from 21.0 to
+15.6 s, while the detector's gain and pulse runs (102.7 and 99.7 s) and the
+ISF (68.8 and 55.0 s) kept their decks. At fast the band curves now take
+about as many steps as before, because the old runs at the top of the range
+took fewer than 50 steps a period. A corner still takes about 5 CPU minutes
+on the loaded machine, because the detector runs and the ISF, about half of
+what is left, keep their lengths (section 26.3).
+
+The fault of the pump's code-8 sources still fails bandwidth_low with the
+new bench, at 1.827 MHz at tt and 1.960 MHz at fast (scratch copy of the
+branch with the fault applied). Slow was not run.
