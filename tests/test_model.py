@@ -456,6 +456,43 @@ def test_garbled_split_table_fails(damage):
         model.Parameters(data, damage)
 
 
+def fake_ring(monkeypatch, tmp_path, frequencies, swing=0.3, stop=2.0e-9, split_points=61):
+    """Stand-in for ngspice that writes a ring at the given frequencies and a rising split."""
+    decks = []
+
+    def simulate(env, name, body, title=None, includes=()):
+        decks.append(body)
+        t = np.linspace(0.0, stop, 4000)
+        for index, frequency in enumerate(frequencies):
+            diff = swing / 2 * np.sin(2 * np.pi * frequency * t)
+            rows = np.column_stack([t, 1.3 + diff / 2, 1.3 - diff / 2])
+            np.savetxt(tmp_path / f"{name}_{index}.txt", rows, header="time v(o3p) v(o3n)", comments="")
+        volts = np.linspace(0.0, env["vdd"], split_points)
+        np.savetxt(tmp_path / f"{name}_split.txt", np.column_stack([volts, 0.1 + 0.1 * volts]),
+                   header="v-sweep split", comments="")
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return {"vdd": 1.2, "folder": tmp_path}, decks
+
+
+def test_band_runs_read_each_level_and_the_split(monkeypatch, tmp_path):
+    env, decks = fake_ring(monkeypatch, tmp_path, [2.5e9, 3.1e9, 3.7e9])
+    frequencies, split = bench.band_runs(env, 6, [0.0, 0.6, 1.2], [2.5e9, 3.1e9, 3.7e9], tuning=True)
+    assert frequencies == pytest.approx([2.5e9, 3.1e9, 3.7e9], rel=1e-4)
+    assert len(split["tuning_vctrl_v"]) == bench.TUNING_POINTS
+    assert split["tuning_split_v"][-1] == pytest.approx(0.22)
+    body = decks[0]
+    assert body.count("alter vtune dc") == 3 and body.index("dc vtune") < body.index("alter vtune")
+    assert "alterparam" not in body and "reset" not in body
+
+
+@pytest.mark.parametrize("damage", ["short", "flat", "split"])
+def test_band_runs_refuse_a_short_or_flat_run(monkeypatch, tmp_path, damage):
+    env, _ = fake_ring(monkeypatch, tmp_path, [3.1e9], swing=0.05 if damage == "flat" else 0.3,
+                       stop=1.0e-9 if damage == "short" else 2.0e-9, split_points=60 if damage == "split" else 61)
+    with pytest.raises(bench.BenchError, match="band 6"):
+        bench.band_runs(env, 6, [0.6], [3.1e9], tuning=True)
+
+
 def kvco_check(levels, frequencies, band=8, vctrl=0.45):
     return {"band": band, "vctrl_v": vctrl, "levels_v": levels, "frequency_hz": frequencies}
 
