@@ -111,6 +111,9 @@ while k < length(rates)
   + v(x1.byb) v(x1.rgb) v(x1.rgm) v(x1.refg)
   let k = k + 1
 end
+
+* CPU time of this ngspice process, for the post script
+shell 'cat /proc/$$/stat > buffer_cpu.txt'
 .endc
 
 .end

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rotor.measure import MeasureError, crossings, duty_pct  # noqa: E402
 from rotor.netlist import devices as kit_devices  # noqa: E402
-from cml_post import headroom, read_run, window_mean  # noqa: E402
+from cml_post import bench_cpu_seconds, headroom, read_run, window_mean  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -106,6 +106,7 @@ def main():
     print(f"i_buf_ma = {current * 1e3:.3f}")
     print(f"cb_margin_min_v = {0.3 - vbc_worst:.4f}")
     print(f"mos_v_max_v = {mos_worst:.4f}")
+    print(f"cpu_seconds = {bench_cpu_seconds(folder / 'buffer_cpu.txt'):.1f}")
 
 
 if __name__ == "__main__":

@@ -195,6 +195,9 @@ while k < length(rates) * ready
   + v(x3.ts) v(x3.wa) v(x3.wb)
   let k = k + 1
 end
+
+* CPU time of this ngspice process, for the post script
+shell 'cat /proc/$$/stat > cml_cpu.txt'
 .endc
 
 .end

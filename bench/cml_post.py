@@ -159,6 +159,37 @@ def read_rates(path):
 
 
 # ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+def deck_cpu_seconds(path):
+    # ngspice reports only elapsed time, so each deck ends by copying its own
+    # /proc stat line, and user plus system time are read from it.
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found, the deck wrote no CPU time")
+    text = path.read_text(errors="replace").strip()
+    head, _, tail = text.rpartition(")")
+    pid, _, name = head.partition(" (")
+    fields = tail.split()
+    if "\n" in text or not pid.isdigit() or name != "ngspice" or len(fields) < 13:
+        raise MeasureError(f"{path}: not the stat line of an ngspice process")
+    try:
+        ticks = int(fields[11]) + int(fields[12])
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable CPU time fields") from None
+    if ticks < 0:
+        raise MeasureError(f"{path}: negative CPU time")
+    return ticks / os.sysconf("SC_CLK_TCK")
+
+
+def bench_cpu_seconds(path):
+    # the deck's time and this script's own so far
+    own = os.times()
+    return deck_cpu_seconds(path) + own.user + own.system
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -216,6 +247,7 @@ def main():
         raise MeasureError("the chain divides at none of the rates")
     print(f"div_fmax_ghz = {max(good) / 1e9:.4g}")
     print(f"div_fmin_ghz = {min(good) / 1e9:.4g}")
+    print(f"cpu_seconds = {bench_cpu_seconds(folder / 'cml_cpu.txt'):.1f}")
 
 
 if __name__ == "__main__":

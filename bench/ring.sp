@@ -77,6 +77,11 @@ Cwvc  vctrl  0 5f
 * start-up kick
 .ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
 
+* With the kick held, plain Newton and gmin stepping take 600 to 2500
+* iterations at each operating point. Source stepping alone takes under 300
+* and reaches the same point within the Newton tolerance.
+.options noopiter gminsteps=0
+
 * ------------------------------------------------------------------------------
 * Kept vectors
 * ------------------------------------------------------------------------------
@@ -92,10 +97,11 @@ Cwvc  vctrl  0 5f
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* Each run is 1 ns of start-up and 6 periods of a rough guess for the band,
-* which leaves at least 4 periods at the slow corner. The step limit is 1/70
-* of the rough period, so the fast corner still gets 50 steps a period at the
-* top of band 0.
+* Each run is 1 ns of start-up and then periods of a rough guess for the
+* band, 5 at the ends of the tuning range and at the vctrl end runs and 4
+* inside it. The ring runs at no less than 0.67 of the guess at slow, so every
+* run keeps 3 rising crossings. The step limit is 1/70 of the rough period,
+* so the fast corner still gets 50 steps a period at the top of band 0.
 
 .control
 set num_threads=1
@@ -123,9 +129,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam top   = 0
     reset
 
+    * The band range and overlap are read at 0.30 and 0.84 V.
     let f_guess = 5e9 / (1 + 0.1 * $code)
+    let periods = 4
+    if $vt = 0.30
+      let periods = 5
+    end
+    if $vt = 0.84
+      let periods = 5
+    end
     let t_max   = 1 / (70 * f_guess)
-    let t_stop  = 1e-9 + 6 / f_guess
+    let t_stop  = 1e-9 + periods / f_guess
     tran 0.5p $&t_stop 0 $&t_max
 
     let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
@@ -144,8 +158,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $vt = 0.57
       let t_first = -1
       let t_last  = -1
-      meas tran t_first when v(o1p)=v(o1n) rise=2 from=1n
-      meas tran t_last  when v(o1p)=v(o1n) rise=4 from=1n
+      meas tran t_first when v(o1p)=v(o1n) rise=1 from=1n
+      meas tran t_last  when v(o1p)=v(o1n) rise=3 from=1n
       if t_last > t_first
         if t_first > 0
           let f_mid[$code] = 2 / (t_last - t_first)
@@ -188,7 +202,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
       let f_guess = 5e9 / (1 + 0.1 * $code)
       let t_max   = 1 / (70 * f_guess)
-      let t_stop  = 1e-9 + 6 / f_guess
+      let t_stop  = 1e-9 + 5 / f_guess
       tran 0.5p $&t_stop 0 $&t_max
 
       let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
@@ -206,6 +220,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* CPU time of this ngspice process, for the post script
+shell 'cat /proc/$$/stat > ring_cpu.txt'
 .endc
 
 .end

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rotor.measure import MeasureError, band_overlap_pct, frequency, read_wrdata  # noqa: E402
+from cml_post import bench_cpu_seconds  # noqa: E402
 
 CODES       = range(16)
 TARGET_HZ   = 3.5e9
@@ -235,6 +237,10 @@ def main():
     print(f"cb_margin_min_v = {VBC_LIMIT_V - max(vbcs):.4f}")
     print(f"mos_v_max_v = {mos_max:.4f}")
     print(f"ring_current_ma = {np.mean(currents) * 1e3:.4f}")
+    try:
+        print(f"cpu_seconds = {bench_cpu_seconds(folder / 'ring_cpu.txt'):.1f}")
+    except MeasureError as exc:
+        fail(str(exc))
 
 
 if __name__ == "__main__":

@@ -197,6 +197,9 @@ wrdata tspc_low.txt v(clk_5) v(clk_6) v(clk_7) v(clk_8)
 + v(xd4a.xf2.net8) v(xd4a.q2) v(xd4a.xf2.net1) v(xd4a.xf2.net3) v(xd4a.xf2.net7)
 + v(xd4a.xbuf.net1) v(xra.s) v(ref_a) v(vdd_rxa) v(xra.enb) v(vdd) v(xra.gp)
 + v(xra.r) v(xra.rb) v(ref_clk_a)
+
+* CPU time of this ngspice process, for the post script
+shell 'cat /proc/$$/stat > tspc_cpu.txt'
 .endc
 
 .end

@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rotor.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from rotor.netlist import devices as kit_devices  # noqa: E402
+from cml_post import bench_cpu_seconds  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -282,6 +284,10 @@ def main():
         if not np.isfinite(value):
             fail(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+    try:
+        print(f"cpu_seconds = {bench_cpu_seconds(run_dir / 'tspc_cpu.txt'):.1f}")
+    except MeasureError as exc:
+        fail(str(exc))
 
 
 if __name__ == "__main__":

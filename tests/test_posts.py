@@ -816,3 +816,36 @@ def test_cml_read_rates():
 def test_cml_read_rates_bad_file_raises(name, pattern):
     with pytest.raises(MeasureError, match=pattern):
         cml.read_rates(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# cml_post CPU time of a deck
+# ------------------------------------------------------------------------------
+
+def test_cml_deck_cpu_seconds_reads_user_and_system(monkeypatch):
+    monkeypatch.setattr(cml.os, "sysconf", lambda name: 100)
+    assert cml.deck_cpu_seconds(CASES / "post_cpu_stat.txt") == pytest.approx(320.26)
+
+
+def test_cml_deck_cpu_seconds_follows_clock_ticks(monkeypatch):
+    monkeypatch.setattr(cml.os, "sysconf", lambda name: 250)
+    assert cml.deck_cpu_seconds(CASES / "post_cpu_stat.txt") == pytest.approx(128.104)
+
+
+def test_cml_bench_cpu_seconds_adds_own_time(monkeypatch):
+    monkeypatch.setattr(cml.os, "sysconf", lambda name: 100)
+    monkeypatch.setattr(cml.os, "times", lambda: cml.os.times_result((1.5, 0.25, 40.0, 9.0, 500.0)))
+    assert cml.bench_cpu_seconds(CASES / "post_cpu_stat.txt") == pytest.approx(322.01)
+
+
+@pytest.mark.parametrize("name, pattern", [
+    ("post_cpu_stat_shell.txt", "not the stat line"),
+    ("post_cpu_stat_truncated.txt", "not the stat line"),
+    ("post_cpu_stat_twice.txt", "not the stat line"),
+    ("post_cpu_stat_empty.txt", "not the stat line"),
+    ("post_cpu_stat_letters.txt", "unreadable"),
+    ("post_cpu_stat_missing.txt", "wrote no CPU time"),
+])
+def test_cml_deck_cpu_seconds_bad_file_raises(name, pattern):
+    with pytest.raises(MeasureError, match=pattern):
+        cml.deck_cpu_seconds(CASES / name)

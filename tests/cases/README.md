@@ -28,6 +28,12 @@ The other files were written by hand and must all be rejected by the reader.
 
 The files named post_* are hand-written netlists and wrdata files for the tests of the bench post scripts in tests/test_posts.py.
 
+`post_cpu_stat.txt` is the `/proc/PID/stat` line of an ngspice-45 process,
+copied by a deck's `shell` line, with its user, system and child times set by
+hand to 31874, 152, 4000 and 900 clock ticks. The other `post_cpu_stat_*`
+files are damaged copies (another process, cut short, written twice, empty,
+a letter in the user time) that the reader must reject.
+
 ## 2. Loop model
 
 The files named `plant_tt.json`, `plant_slow.json` and `plant_fast.json` are
