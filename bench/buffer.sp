@@ -79,17 +79,18 @@ Cwref  ref    0  5f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Ring path at 2.5 and 4.0 GHz for 24 periods each, at 50 steps a ring
-* period, then 19 ns in bypass with the ring still at 4.0 GHz. The bypass
-* figures are read on the reference's 200 ps edges, so that run takes 10 ps
-* steps.
+* Ring path at 2.5 and 4.0 GHz for 20 periods each, at 50 steps a ring
+* period, then 11 ns in bypass with the ring still at 4.0 GHz. The bypass
+* run holds the two reference rises that its check needs. Its figures are
+* read on the reference's 200 ps edges and the headroom peaks on them, so
+* that run takes 10 ps steps.
 
 .control
 set wr_vecnames
 set wr_singlescale
 compose rates values 2.5e9 4.0e9 4.0e9
 compose modes values 0 0 1
-compose stops values 9.6e-9 6e-9 19e-9
+compose stops values 8e-9 5e-9 11e-9
 let k = 0
 while k < length(rates)
   let f     = rates[k]

@@ -77,10 +77,9 @@ Cwvc  vctrl  0 5f
 * start-up kick
 .ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
 
-* With the kick held, plain Newton and gmin stepping take 600 to 2500
-* iterations at each operating point. Source stepping alone takes under 300
-* and reaches the same point within the Newton tolerance.
-.options noopiter gminsteps=0
+* Plain Newton never converges with the kick held, so each operating point
+* starts with stepping.
+.options noopiter
 
 * ------------------------------------------------------------------------------
 * Kept vectors
@@ -110,6 +109,7 @@ set wr_vecnames
 echo "code vtune tail switch bottom pair pair_drain steer floor mirror cascode" > ring_summary.txt
 compose rates values 2.5e9 3.0e9 3.5e9 4.0e9
 let f_mid = vector(16) * 0
+let f_top = 7e9 / (1 + 0.1 * vector(16))
 let ends  = vector(16) * 0
 let ends[0]  = 1
 let ends[15] = 1
@@ -123,22 +123,32 @@ echo "i_pump r_filter" > ring_bias.txt
 echo "$&i_pump $&r_filter" >> ring_bias.txt
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach vt 0.30 0.435 0.57 0.705 0.84
+  foreach vt 0.84 0.30 0.435 0.57 0.705
     alterparam code  = $code
     alterparam vtune = $vt
     alterparam top   = 0
     reset
 
-    * The band range and overlap are read at 0.30 and 0.84 V.
+    * Source stepping reaches the same operating point as gmin stepping in 300
+    * iterations against 600 to 2500, but fails at 125 C.
+    if $temp < 100
+      option gminsteps=0
+    end
+
+    * The band range and overlap are read at 0.30 and 0.84 V, with the step
+    * limit of the rough guess. The points inside take 50 steps a period at
+    * the band's top, as found in its 0.84 V run.
     let f_guess = 5e9 / (1 + 0.1 * $code)
+    let t_max   = 1 / (50 * f_top[$code])
     let periods = 4
     if $vt = 0.30
+      let t_max   = 1 / (70 * f_guess)
       let periods = 5
     end
     if $vt = 0.84
+      let t_max   = 1 / (70 * f_guess)
       let periods = 5
     end
-    let t_max   = 1 / (70 * f_guess)
     let t_stop  = 1e-9 + periods / f_guess
     tran 0.5p $&t_stop 0 $&t_max
 
@@ -155,16 +165,24 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     wrdata ring_{$code}_{$vt}.txt v(o1p) v(o1n) v(o3p) v(o3n) i(vccr)
 
     * A failed meas keeps an old value, so both times start invalid here.
-    if $vt = 0.57
-      let t_first = -1
-      let t_last  = -1
-      meas tran t_first when v(o1p)=v(o1n) rise=1 from=1n
-      meas tran t_last  when v(o1p)=v(o1n) rise=3 from=1n
-      if t_last > t_first
-        if t_first > 0
-          let f_mid[$code] = 2 / (t_last - t_first)
-        end
+    * Without a top frequency the inner points keep the guess's step limit.
+    let t_first = -1
+    let t_last  = -1
+    meas tran t_first when v(o1p)=v(o1n) rise=1 from=1n
+    meas tran t_last  when v(o1p)=v(o1n) rise=3 from=1n
+    let f_run = 0
+    if t_last > t_first
+      if t_first > 0
+        let f_run = 2 / (t_last - t_first)
       end
+    end
+    if $vt = 0.84
+      if f_run > 0
+        let f_top[$code] = f_run
+      end
+    end
+    if $vt = 0.57
+      let f_mid[$code] = f_run
     end
   end
 end
@@ -199,6 +217,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alterparam vtune = 0
       alterparam top   = $side
       reset
+      if $temp < 100
+        option gminsteps=0
+      end
 
       let f_guess = 5e9 / (1 + 0.1 * $code)
       let t_max   = 1 / (70 * f_guess)
