@@ -1922,3 +1922,148 @@ The detector keeps the kit flip-flops, because the design of this section
 leaves a dead zone and a wider sample spread at tt and fast. Its figures
 above were run with the one-stage dump buffer of section 18, not with the
 pump of section 21.
+
+25. Run time of the ring, buffer, cml and tspc benches
+======================================================
+
+25.1 Where the deck benches spend their time
+--------------------------------------------
+
+Scratch copies of the run folders' decks were profiled with ``rusage`` after
+each analysis and with the process's own CPU time between runs. A ring run
+at tt takes 560 to 780 points, every one at its step limit, with 3.9 Newton
+iterations a point and no rejected steps, and 85% of its analysis goes to
+loading the devices. The operating point under the held start-up kick found
+no plain Newton solution and took 600 iterations of gmin stepping at tt and
+2450 at fast, which was 14% of a run at tt and 37% at fast. A buffer sample
+at tt spends 0.4 s reading its deck, 2.2 and 2.1 s in the two ring runs and
+3.3 s in the bypass run, and its operating points take 21 iterations. The
+tspc bench at tt spends 95 s in each of its two runs, 16% of their
+iterations in the two operating points.
+
+25.2 Operating points by source stepping
+----------------------------------------
+
+The ring and tspc decks now skip plain Newton and go to source stepping,
+which takes under 300 iterations in a ring run and 200 in a tspc run. At
+slow (125 C) source stepping fails in the ring deck, so the ring keeps
+dynamic gmin stepping at temperatures of 100 C and above, chosen after each
+``reset``. The point reached is the same within the Newton tolerance. No node moved
+by more than 0.22 mV, the largest differences being on the HBT heating nodes
+(0.2 mK), and ring frequencies agreed within 2e-7 (scratch runs of band 0 at 0.84 V, band 15 at
+0.30 V and band 8 at 0.57 V at tt and fast, and of the tspc operating point
+at tt, slow and fast).
+
+25.3 Ring runs over fewer periods
+---------------------------------
+
+After the 1 ns start-up, the runs at 0.30 and 0.84 V and the vctrl end runs
+now read 5 guessed periods in place of 6, and the runs at 0.435, 0.57 and
+0.705 V read 4. The ring runs at no less than 0.775 of the guess inside the
+range and 0.67 at 0 V (slow), so every run keeps three rising crossings.
+The band picks are read between the first and third rise after 1 ns. The
+inner points take 50 steps a period of the band's top, found in its 0.84 V
+run, in place of 70 a guessed period, which is 1.2 times coarser at tt, 1.5
+times at slow and 4% finer at fast.
+
+25.4 Attempt: coarser steps at the ends of the bands
+----------------------------------------------------
+
+The frequencies at the ends of the bands are set by the step limit. At tt,
+50 steps a guessed period in place of 70 moved band 0 at 0.84 V from 5.7777
+to 5.7724 GHz (-0.09%) and band 15 at 0.30 V from 1.9076 to 1.9066 GHz
+(-0.05%), and 40 steps moved them by -0.19% and -0.11%, against 0.02%
+allowed for f_low_ghz and f_high_ghz. These runs keep 70 steps a guessed
+period, 1 ns of start-up and one period less than before (scratch runs at
+tt).
+
+25.5 Attempt: a larger start-up kick
+------------------------------------
+
+The ring's period keeps growing for several nanoseconds after the start,
+between 1 and 2 ns at tt by 0.05% in band 0 at 0.84 V and by 0.2% at
+0.435 V, likely with the HBTs' self-heating. A kick of 200 mV on the first
+stage, in place of 20 mV, made the first periods shorter still, and the
+frequency read after 1 ns moved by 0.08 to 0.16% against the branch
+point's, so the kick is unchanged. Starting the
+inner points' reading at 0.8 ns in place of 1 ns would have moved K_VCO by up
+to 0.28% and was not taken (scratch runs at tt and the branch point's
+waveforms at tt, slow and fast).
+
+25.6 Buffer runs
+----------------
+
+The two ring-path runs now last 20 periods in place of 24, read over 12
+periods after the first 8, and the bypass run lasts 11 ns in place of 19,
+which still holds the two reference rises that its check needs. Cut from
+the branch point's waveforms of all 60 samples, duty_pct moved by at most
+0.019 points. Reading 8 periods after 8 would have moved it by 0.050 points.
+A bypass run at 20 ps steps read mos_v_max_v 10.6 mV low in sample 1 at tt,
+because the peaks on the reference's edges fall between the points, and 40
+steps a ring period moved that sample's duty_pct by 0.029 points against
+0.005 at 50 steps, so both steps are unchanged (scratch runs of samples 1 and 8 at tt).
+
+25.7 CPU time of a deck bench
+-----------------------------
+
+ngspice-45 prints only elapsed time. Its ``rusage`` gives the total elapsed
+time and a total analysis time per circuit, and both count wall time: a run
+sharing one core with a busy loop read 2.92 s of analysis against 1.19 s of
+user time. Each deck therefore ends with ``shell 'cat /proc/$$/stat >
+BENCH_cpu.txt'``, where ngspice replaces ``$$`` by its own process number.
+The post script reads the user and system times from that line (fields 14
+and 15, in clock ticks), adds its own user and system time, and prints
+``cpu_seconds``. A missing or damaged line, or the line of another process,
+fails the post script. The figure came within 2 s of the user and system
+time of the whole ``signoff sim`` run for the ring at each corner.
+
+25.8 Benches before and after
+-----------------------------
+
+Each bench was run through ``signoff sim`` at tt, slow and fast, from the
+branch point and from the changed decks side by side, one core each, so that
+both saw the same load (the buffer with 20 samples). The machine ran 7 to 14
+processes on its 8 cores at the time, and single runs of one deck varied by
+up to 30% between repeats, so only the pairs are compared. The CPU times in
+the next table are the user and system time of the whole ``signoff sim``
+run, post scripts included. The row figures are f_low_ghz, f_high_ghz and
+overlap_min_pct for the ring, and the range of duty_pct over the 20 samples
+for the buffer. The cml and tspc benches hold no row.
+
+======  ======  ===========  ==========  ==========================  ==========================
+Bench   Corner  Before (s)   After (s)   Row figures before          Row figures after
+======  ======  ===========  ==========  ==========================  ==========================
+ring    tt      261.2        192.9       1.9076, 5.7777, 67.86       1.9077, 5.7779, 67.86
+ring    slow    294.0        230.6       1.5502, 4.5464, 68.11       1.5503, 4.5466, 68.10
+ring    fast    440.4        231.7       2.3492, 7.2701, 69.38       2.3493, 7.2704, 69.38
+buffer  tt      175.9        131.6       48.441 to 51.084            48.460 to 51.075
+buffer  slow    187.5        152.2       48.681 to 51.045            48.699 to 51.038
+buffer  fast    168.1        127.7       48.387 to 51.049            48.396 to 51.045
+cml     tt      95.0         97.8
+cml     slow    101.8        98.3
+cml     fast    141.8        142.7
+tspc    tt      171.4        146.4
+tspc    slow    160.5        135.9
+tspc    fast    192.0        153.1
+======  ======  ===========  ==========  ==========================  ==========================
+
+The ring bench fell from 16.6 to 10.9 CPU minutes over the three corners
+(66%) and the buffer bench from 8.9 to 6.9 (77%). Computed from the
+waveforms, f_low_ghz and f_high_ghz moved by at most 0.009%,
+overlap_min_pct by 0.007 points and every sample's duty_pct by 0.019 points.
+Of the other printed figures, the ring's band edges and end-run frequencies
+moved by at most 0.016%, K_VCO by 0.29% and K_VCO/f by 0.24% (slow, where
+the inner points' step grew most), vctrl for 3.5 GHz by 0.9 mV, swings by
+0.1 mV and the ring current by 0.013%, and its headroom figures not at all.
+The buffer's duty at 4.0 GHz moved by 0.055 points, the bypass delay by
+0.7 ps, the bypass swing by 1.0 mV, the buffer current by 0.015 mA and its
+headroom figures by 0.2 mV. Every cml figure was unchanged, and the tspc
+figures moved by at most 0.03% (rise time, 0.015 ps).
+
+Against the landing check, where the ring took about 31 and the buffer
+about 14 CPU minutes, these ratios give about 21 and 11 minutes, short of
+12 and 8. The ring's runs at 0.30 and 0.84 V are a third of the former ring
+bench and keep their step, start-up and all but one period (sections 25.4
+and 25.5), so the ring cannot reach 39% of its former time while its rows
+hold 0.02%. The buffer's remaining time is in its three runs at the steps of
+section 25.6.
