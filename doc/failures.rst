@@ -2058,7 +2058,7 @@ the inner points' step grew most), vctrl for 3.5 GHz by 0.9 mV, swings by
 The buffer's duty at 4.0 GHz moved by 0.055 points, the bypass delay by
 0.7 ps, the bypass swing by 1.0 mV, the buffer current by 0.015 mA and its
 headroom figures by 0.2 mV. Every cml figure was unchanged, and the tspc
-figures moved by at most 0.03% (rise time, 0.015 ps).
+figures moved by at most 0.033% (rise time, 0.015 ps).
 
 Against the landing check, where the ring took about 31 and the buffer
 about 14 CPU minutes, these ratios give about 21 and 11 minutes, short of
