@@ -20,7 +20,9 @@ CML divider chain, ring tap to TSPC clock, up to the ring's top band
 * A 1 Tohm shunt on every node gives the TSPC flops' dynamic nodes a DC path,
 * and leaks 1 pA/V. The operating point starts from gmin stepping, because a
 * plain Newton start drives the HBT self-heating model to NaN at ff and 125 C.
-* Without both it fails at some corners.
+* Without both it fails at some corners. Below 100 C each run goes to source
+* stepping instead, which reaches the same point in a quarter of the
+* iterations at tt and fast and fails at 125 C.
 .options rshunt=1e12 noopiter
 
 * ------------------------------------------------------------------------------
@@ -140,6 +142,9 @@ while j < 2
   alterparam code  = $&code
   alterparam vtune = $&vt
   reset
+  if $temp < 100
+    option gminsteps=0
+  end
   tran 0.5p $&t_stop 0 $&t_max
   * A failed meas keeps an old value, so both times start invalid here.
   let t_first = -1
@@ -179,6 +184,9 @@ while k < length(rates) * ready
   alterparam amp  = 0.1
   alterparam fin  = $&f
   reset
+  if $temp < 100
+    option gminsteps=0
+  end
   tran $&tstep $&tstop
   let ivcc1 = -i(vcc1)
   let ivcc2 = -i(vcc2)

@@ -1944,11 +1944,12 @@ iterations in the two operating points.
 25.2 Operating points by source stepping
 ----------------------------------------
 
-The ring and tspc decks now skip plain Newton and go to source stepping,
-which takes under 300 iterations in a ring run and 200 in a tspc run. At
-slow (125 C) source stepping fails in the ring deck, so the ring keeps
-dynamic gmin stepping at temperatures of 100 C and above, chosen after each
-``reset``. The point reached is the same within the Newton tolerance. No node moved
+The ring, cml and tspc decks now skip plain Newton and go to source
+stepping, which takes under 300 iterations in a ring run and 200 in a tspc
+run. At slow (125 C) source stepping fails in the ring and cml decks, so
+these keep dynamic gmin stepping at temperatures of 100 C and above, chosen
+after each ``reset``. In the cml deck at fast it takes 560 to 690
+iterations against 2900 to 3200. The point reached is the same within the Newton tolerance. No node moved
 by more than 0.22 mV, the largest differences being on the HBT heating nodes
 (0.2 mK), and ring frequencies agreed within 2e-7 (scratch runs of band 0 at 0.84 V, band 15 at
 0.30 V and band 8 at 0.57 V at tt and fast, and of the tspc operating point
@@ -2028,7 +2029,8 @@ up to 30% between repeats, so only the pairs are compared. The CPU times in
 the next table are the user and system time of the whole ``signoff sim``
 run, post scripts included. The row figures are f_low_ghz, f_high_ghz and
 overlap_min_pct for the ring, and the range of duty_pct over the 20 samples
-for the buffer. The cml and tspc benches hold no row.
+for the buffer. The cml and tspc benches hold no row, and the cml pair was
+run again after its change of operating point.
 
 ======  ======  ===========  ==========  ==========================  ==========================
 Bench   Corner  Before (s)   After (s)   Row figures before          Row figures after
@@ -2039,9 +2041,9 @@ ring    fast    440.4        231.7       2.3492, 7.2701, 69.38       2.3493, 7.2
 buffer  tt      175.9        131.6       48.441 to 51.084            48.460 to 51.075
 buffer  slow    187.5        152.2       48.681 to 51.045            48.699 to 51.038
 buffer  fast    168.1        127.7       48.387 to 51.049            48.396 to 51.045
-cml     tt      95.0         97.8
-cml     slow    101.8        98.3
-cml     fast    141.8        142.7
+cml     tt      105.2        100.6
+cml     slow    103.9        95.4
+cml     fast    132.2        104.1
 tspc    tt      171.4        146.4
 tspc    slow    160.5        135.9
 tspc    fast    192.0        153.1
