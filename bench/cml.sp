@@ -21,8 +21,8 @@ CML divider chain, ring tap to TSPC clock, up to the ring's top band
 * and leaks 1 pA/V. The operating point starts from gmin stepping, because a
 * plain Newton start drives the HBT self-heating model to NaN at ff and 125 C.
 * Without both it fails at some corners. Below 100 C each run goes to source
-* stepping instead, which reaches the same point in a quarter of the
-* iterations at tt and fast and fails at 125 C.
+* stepping instead, which reaches the same point in at most half the
+* iterations at tt and a fifth at fast, and fails at 125 C.
 .options rshunt=1e12 noopiter
 
 * ------------------------------------------------------------------------------
