@@ -77,6 +77,10 @@ Cwvc  vctrl  0 5f
 * start-up kick
 .ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
 
+* Plain Newton never converges with the kick held, so each operating point
+* starts with stepping.
+.options noopiter
+
 * ------------------------------------------------------------------------------
 * Kept vectors
 * ------------------------------------------------------------------------------
@@ -92,10 +96,11 @@ Cwvc  vctrl  0 5f
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* Each run is 1 ns of start-up and 6 periods of a rough guess for the band,
-* which leaves at least 4 periods at the slow corner. The step limit is 1/70
-* of the rough period, so the fast corner still gets 50 steps a period at the
-* top of band 0.
+* Each run is 1 ns of start-up and then periods of a rough guess for the
+* band, 5 at the ends of the tuning range and at the vctrl end runs and 4
+* inside it. The ring runs at no less than 0.67 of the guess at slow, so every
+* run keeps 3 rising crossings. The step limit is 1/70 of the rough period,
+* so the fast corner still gets 50 steps a period at the top of band 0.
 
 .control
 set num_threads=1
@@ -104,6 +109,7 @@ set wr_vecnames
 echo "code vtune tail switch bottom pair pair_drain steer floor mirror cascode" > ring_summary.txt
 compose rates values 2.5e9 3.0e9 3.5e9 4.0e9
 let f_mid = vector(16) * 0
+let f_top = 7e9 / (1 + 0.1 * vector(16))
 let ends  = vector(16) * 0
 let ends[0]  = 1
 let ends[15] = 1
@@ -117,15 +123,33 @@ echo "i_pump r_filter" > ring_bias.txt
 echo "$&i_pump $&r_filter" >> ring_bias.txt
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach vt 0.30 0.435 0.57 0.705 0.84
+  foreach vt 0.84 0.30 0.435 0.57 0.705
     alterparam code  = $code
     alterparam vtune = $vt
     alterparam top   = 0
     reset
 
+    * Source stepping reaches the same operating point as gmin stepping in 300
+    * iterations against 600 to 2500, but fails at 125 C.
+    if $temp < 100
+      option gminsteps=0
+    end
+
+    * The band range and overlap are read at 0.30 and 0.84 V, with the step
+    * limit of the rough guess. The points inside take 50 steps a period at
+    * the band's top, as found in its 0.84 V run.
     let f_guess = 5e9 / (1 + 0.1 * $code)
-    let t_max   = 1 / (70 * f_guess)
-    let t_stop  = 1e-9 + 6 / f_guess
+    let t_max   = 1 / (50 * f_top[$code])
+    let periods = 4
+    if $vt = 0.30
+      let t_max   = 1 / (70 * f_guess)
+      let periods = 5
+    end
+    if $vt = 0.84
+      let t_max   = 1 / (70 * f_guess)
+      let periods = 5
+    end
+    let t_stop  = 1e-9 + periods / f_guess
     tran 0.5p $&t_stop 0 $&t_max
 
     let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
@@ -141,16 +165,24 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     wrdata ring_{$code}_{$vt}.txt v(o1p) v(o1n) v(o3p) v(o3n) i(vccr)
 
     * A failed meas keeps an old value, so both times start invalid here.
-    if $vt = 0.57
-      let t_first = -1
-      let t_last  = -1
-      meas tran t_first when v(o1p)=v(o1n) rise=2 from=1n
-      meas tran t_last  when v(o1p)=v(o1n) rise=4 from=1n
-      if t_last > t_first
-        if t_first > 0
-          let f_mid[$code] = 2 / (t_last - t_first)
-        end
+    * Without a top frequency the inner points keep the guess's step limit.
+    let t_first = -1
+    let t_last  = -1
+    meas tran t_first when v(o1p)=v(o1n) rise=1 from=1n
+    meas tran t_last  when v(o1p)=v(o1n) rise=3 from=1n
+    let f_run = 0
+    if t_last > t_first
+      if t_first > 0
+        let f_run = 2 / (t_last - t_first)
       end
+    end
+    if $vt = 0.84
+      if f_run > 0
+        let f_top[$code] = f_run
+      end
+    end
+    if $vt = 0.57
+      let f_mid[$code] = f_run
     end
   end
 end
@@ -185,10 +217,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alterparam vtune = 0
       alterparam top   = $side
       reset
+      if $temp < 100
+        option gminsteps=0
+      end
 
       let f_guess = 5e9 / (1 + 0.1 * $code)
       let t_max   = 1 / (70 * f_guess)
-      let t_stop  = 1e-9 + 6 / f_guess
+      let t_stop  = 1e-9 + 5 / f_guess
       tran 0.5p $&t_stop 0 $&t_max
 
       let mos_tail   = vecmax(abs(v(xring.x1.emitter_s)))
@@ -206,6 +241,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* CPU time of this ngspice process, for the post script
+shell 'cat /proc/$$/stat > ring_cpu.txt'
 .endc
 
 .end

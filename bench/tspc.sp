@@ -8,8 +8,10 @@ Feedback dividers and reference receiver, top rate, rate ramp and low rate
 .include netlist/receiver.sp
 
 * The dynamic nodes are held only by leakage at slow and -40 C, where the
-* operating point fails without a DC path on every node.
-.options rshunt=1e12
+* operating point fails without a DC path on every node. Source stepping
+* finds the same operating point as plain Newton and gmin stepping in 200
+* iterations against 1800, at every corner.
+.options rshunt=1e12 noopiter gminsteps=0
 
 .param f0     = 1.83g
 .param ramp   = 126e15
@@ -197,6 +199,9 @@ wrdata tspc_low.txt v(clk_5) v(clk_6) v(clk_7) v(clk_8)
 + v(xd4a.xf2.net8) v(xd4a.q2) v(xd4a.xf2.net1) v(xd4a.xf2.net3) v(xd4a.xf2.net7)
 + v(xd4a.xbuf.net1) v(xra.s) v(ref_a) v(vdd_rxa) v(xra.enb) v(vdd) v(xra.gp)
 + v(xra.r) v(xra.rb) v(ref_clk_a)
+
+* CPU time of this ngspice process, for the post script
+shell 'cat /proc/$$/stat > tspc_cpu.txt'
 .endc
 
 .end
