@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from rotor import measure, ngspice  # noqa: E402
+from rotor import constants, measure, ngspice  # noqa: E402
 from rotor.ngspice import BenchError, environment  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -23,7 +23,6 @@ F_REF         = 125e6
 N_DIV         = 28                  # 3.5 GHz, TSPC by 7
 MOD           = (0, 1)              # mod0, mod1
 F_TARGET      = F_REF * N_DIV
-PUMP_CODE     = 8
 STEP_ERROR    = 200e-12             # reference lags feedback at the first edge
 SETTLING_TIME = 1.2e-6              # leaves the slow pole of the zero settled
 FULL_TIME     = 0.6e-6
@@ -65,10 +64,17 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
+def pump_code(band):
+    """Pump code that the logic loads for a kept band, from the pump table."""
+    if not isinstance(band, (int, np.integer)) or isinstance(band, bool) or not 0 <= band < constants.BANDS:
+        raise LoopError(f"band {band!r} is not one of the {constants.BANDS} bands")
+    return constants.PUMP_TABLE[band]
+
+
 def sources(vdd, band, preset=0):
     """Supplies and static control bits of the loop, as the logic would hold them."""
     lines = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}"]
-    for index, bit in enumerate(bits(PUMP_CODE, 4)):
+    for index, bit in enumerate(bits(pump_code(band), 4)):
         lines.append(f"vic{index} ic{index} 0 {bit * vdd}")
     for index, bit in enumerate(bits(band, 4)):
         lines.append(f"vb{index} b{index} 0 {bit * vdd}")
@@ -405,7 +411,7 @@ def analyse(env, wave):
         "peak_error_ps": float(np.max(np.abs(errors))) * 1e12,
         **step,
         "lock_window_error_max_ps": float(np.max(np.abs(last_errors))) * 1e12,
-        "vctrl_final_v": float(np.mean(wave["vctrl"][span])),
+        "vctrl_final_v": float(np.trapezoid(wave["vctrl"][span], ts) / (ts[-1] - ts[0])),
     }, errors, fb_times
 
 
@@ -462,7 +468,8 @@ def read_run(env, tag, drive):
 
 def search_figures(env):
     band, vctrl, frequency, kvco, found = search(env)
-    figures = {"band": band, "vctrl_lock_v": vctrl, "f_search_ghz": frequency / 1e9, "kvco_ghz_per_v": kvco / 1e9}
+    figures = {"band": band, "pump_code": pump_code(band), "vctrl_lock_v": vctrl, "f_search_ghz": frequency / 1e9,
+               "kvco_ghz_per_v": kvco / 1e9}
     return figures, kvco
 
 

@@ -940,7 +940,7 @@ def loop_comparison(env):
     vctrl = params.vctrl_for(band, loop.N_DIV * constants.F_REF)
     if vctrl is None:
         raise BenchError(f"band {band} does not reach {loop.N_DIV * constants.F_REF / 1e9:.2f} GHz on its own curve")
-    step = model.step_response(params, band, vctrl, loop.PUMP_CODE, loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME)
+    step = model.step_response(params, band, vctrl, loop.pump_code(band), loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME)
     figures = model.compare_step(step[0], step[1], run_times, run_errors)
     return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
 

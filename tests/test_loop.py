@@ -50,6 +50,26 @@ def waves(errors, i_vdd=-1e-3, i_vcc=-2e-3, start=2e-9):
 ENV = {"vdd": VDD, "vcc": VCC}
 
 
+# ------------------------------------------------------------------------------
+# Pump code
+# ------------------------------------------------------------------------------
+
+def test_pump_code_is_the_table_entry():
+    assert [loop.pump_code(band) for band in range(16)] == loop.constants.PUMP_TABLE
+    assert (loop.pump_code(2), loop.pump_code(6), loop.pump_code(10)) == (9, 8, 9)
+
+    # code 9 drives ic0 and ic3 high, code 8 ic3 alone
+    for band, levels in ((2, [VDD, 0, 0, VDD]), (6, [0, 0, 0, VDD])):
+        lines = loop.sources(VDD, band).splitlines()
+        assert [f"vic{index} ic{index} 0 {float(level)}" for index, level in enumerate(levels)] == lines[2:6]
+
+
+@pytest.mark.parametrize("band", [-1, 16, 2.0, True, "2", None])
+def test_pump_code_refuses_a_band_out_of_range(band):
+    with pytest.raises(loop.LoopError):
+        loop.pump_code(band)
+
+
 def test_decaying_error_locks_with_known_settling():
     errors = -200e-12 * np.exp(-np.arange(70) / 10)
     wave, ref = waves(errors)
@@ -77,6 +97,20 @@ def test_power_sums_both_supplies():
     wave, _ = waves(np.zeros(60), i_vdd=-2e-3, i_vcc=-1e-3)
     figures, _, _ = loop.analyse(ENV, wave)
     assert figures["power_mw"] == pytest.approx(2.4 + 1.5, rel=1e-3)
+
+
+def test_vctrl_final_is_a_time_average():
+    # dense points over the first half of every period must not weigh more
+    wave, ref = waves(np.zeros(60))
+    wave["vctrl"] = np.where(wave["t"] % PERIOD < PERIOD / 2, 0.61, 0.59)
+    figures, _, _ = loop.analyse(ENV, wave)
+    assert figures["vctrl_final_v"] == pytest.approx(0.60, abs=2e-4)
+
+    dense = np.sort(np.concatenate([wave["t"], wave["t"][wave["t"] % PERIOD < PERIOD / 2] + STEP / 2]))
+    resampled = {name: np.interp(dense, wave["t"], values) for name, values in wave.items() if name != "t"}
+    resampled["vctrl"] = np.where(dense % PERIOD < PERIOD / 2, 0.61, 0.59)
+    figures, _, _ = loop.analyse(ENV, {"t": dense, **resampled})
+    assert figures["vctrl_final_v"] == pytest.approx(0.60, abs=2e-4)
 
 
 def test_late_error_outside_window_is_not_lock():
