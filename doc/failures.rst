@@ -1922,3 +1922,115 @@ The detector keeps the kit flip-flops, because the design of this section
 leaves a dead zone and a wider sample spread at tt and fast. Its figures
 above were run with the one-stage dump buffer of section 18, not with the
 pump of section 21.
+
+23. Settling run in phase-domain form, and the pump code of the loop bench
+==========================================================================
+
+23.1 Pump code of the loop bench
+--------------------------------
+
+Bench ``loop`` drove pump code 8 in the settling run, the transistor run and
+the model's step at every corner, while the logic loads the pump table's entry
+for the kept band, which is 9 for band 2 (slow) and band 10 (fast). The bench
+now takes the code from the pump table for the band that its search finds,
+prints it as ``pump_code`` and uses it in both runs, in the bias point of the
+settling run and in the model's step. A band outside 0 to 15 stops the bench
+(test ``test_pump_code_is_the_table_entry`` and its refusal case). The lock
+window's vctrl is now a time average, because a mean over the time points
+weighs the dense points around each edge more than the rest.
+
+23.2 Cost of the settling run at tt
+-----------------------------------
+
+The settling run of bench ``loop`` at tt (band 6, vctrl 0.62886 V, K_VCO
+1.627672 GHz/V, ib_pump 18.663 uA, pump code 8) took 60008 time points and
+459 CPU seconds, and the transistor run 18790 points and 430 s, with the
+whole bench at 18.4 CPU minutes (bench ``loop`` at tt, before the change of
+note 23.1, on a machine shared with other runs at a load of about 8). Every
+point of the settling run sits at its 20 ps cap. The attempts below tried to
+let the step grow between edges. All of them were run from that search result
+at tt and compared edge by edge with the bench's own settling run.
+
+23.3 Attempt: XSPICE d_osc with dac_bridge
+------------------------------------------
+
+The d_osc of ngspice-45 takes each half period from its control input at a
+single instant near the end of the previous half period, so it does not
+integrate the phase over the pump's ripple, and it sets its output delay
+itself, so rise_delay and fall_delay have no effect. In an edge check its
+output started high, and its first edge fell through 0.6 V at 4.11 ns where
+a rising edge was set at 4.0 ns. It was not run in the loop (scratch runs).
+
+23.4 Attempt: XSPICE square with a delay line
+---------------------------------------------
+
+The square model integrates the phase at each accepted point and places
+breakpoints at its own edges, with linear 200 ps ramps. vctrl reached it
+through a terminated lossless line of 3.9 ns, so that its edges keep the 4 ns
+that the behavioural divider's delay gives, and the reference was a pulse
+source with the same edge through 50 ohm. Three problems showed.
+
+* With noopiter, ngspice corrupted its heap in gmin stepping before the
+  model's first load. The deck then had to try plain Newton first.
+* Any A device makes ngspice lower trtol from 7 to 1. At trtol 1 and a 200 ps
+  cap the run took 50300 points and 335 s, and its errors differed from the
+  bench's by up to 5.4 ps, with a final error of -5.80 against -9.98 ps. With
+  trtol held at 7 (``set xtrtol=7``) it took 46547 points and 385 s, and the
+  first error read -222.3 against -200.0 ps. At a 20 ps cap and trtol 7 the
+  run stopped with a time step too small at 507.6 ns.
+* At each corner of the model's edges the simulator took 15 to 20 steps
+  below 1 fs and doubled its step back from there, about 40 points a corner
+  and 150 a period, so the long steps between edges saved little.
+
+With rel=0.1 on the line, so that it places breakpoints where vctrl bends,
+the breakpoints cascaded down the line every 3.9 ns and the step fell below
+a femtosecond at 54.6 ns (scratch runs at tt).
+
+23.5 Attempt: step paced around the reference edges
+---------------------------------------------------
+
+A sine of 8 GHz on a lone 1 pF capacitor, switched on by a pulse over a
+window around each reference edge, holds the step near 17 ps there by its
+truncation error, with a 200 ps cap outside. On the behavioural ring and
+dividers of the bench, with the window from 0.35 ns before to 1.55 ns after
+each reference edge, the run took 26197 points but 344 s, because each point
+cost 13 ms against 7.6 ms, likely in steps rejected by the pacer, which
+were not counted. Its errors differed by up to 10.2 ps at edge 12 and by 5 to
+7 ps on edges 4 to 6, and the receiver skew read -0.92 against +0.77 ps. A
+second window over the falling edges stopped the run's progress at 144.8 ns.
+On the square model of note 23.4 the paced run was slower than the bench's
+(scratch runs at tt).
+
+The figures of the attempts are listed below against the bench's run.
+
+==============================  =========  =========  =========  =========
+Settling run at tt              Bench      square,    square,    paced,
+                                20 ps cap  trtol 1    trtol 7    B sources
+==============================  =========  =========  =========  =========
+Time points                     60008      50300      46547      26197
+CPU (s)                         459        335        385        344
+Initial error (ps)              -200.02    -199.75    -222.28    -200.08
+Final error (ps)                -9.98      -5.80      -8.81      -9.76
+Overshoot (ps)                  33.41      31.13      40.51      34.50
+Settling time (ns)              380.4      343.5      587.0      353.6
+Receiver skew (ps)              0.77       0.36       6.84       -0.92
+Largest edge difference (ps)    reference  5.4        22.3       10.2
+==============================  =========  =========  =========  =========
+
+None of the forms met 1.5 ps on every edge, and none came near 3 CPU minutes,
+so the settling run keeps the behavioural ring and dividers at a 20 ps cap.
+Slow and fast were not compared. The likely next step is an edge source of
+our own that places its breakpoints once per edge without the sub-femtosecond
+steps, for example a code model built with the ngspice code-model compiler,
+which is not on this machine.
+
+23.6 Delay of the behavioural divider
+-------------------------------------
+
+The behavioural divider of the settling run shifts its phase by its delay
+times its present rate, so to first order its edges follow the ring's phase
+of 4 ns (half a reference period) before, a loop delay of 4 ns. The divider
+chain's own delay is 693 ps at tt (bench ``loop`` at tt, the model's divider
+run). By calculation the extra 3.3 ns costs about 4 degrees of phase margin at
+3.5 MHz. It was not changed, because the settling figures and the model
+comparison of the landing run rest on it, and it was not simulated.
