@@ -1939,6 +1939,31 @@ settling run and in the model's step. A band outside 0 to 15 stops the bench
 window's vctrl is now a time average, because a mean over the time points
 weighs the dense points around each edge more than the rest.
 
+The bench was run again at the three corners. At tt the code stays 8, and
+every figure came out as in a run of the bench before the change and as in
+the datasheet. At slow and fast the code is now
+9, and the figures that moved are given in the next table, against the
+landing run with code 8 (bench ``loop`` at slow and fast, schematic).
+
+=============================================  =========  =========  =========  =========
+Figure                                         slow, 8    slow, 9    fast, 8    fast, 9
+=============================================  =========  =========  =========  =========
+settling run, final error (ps)                 +17.9      +18.5      -28.0      -22.8
+settling run, settling time (ns)               381        328        347        307
+settling run, overshoot (ps)                   34.2       34.9       35.3       35.1
+transistor run, error after ten cycles (ps)    -53.3      -38.6      -76.7      -61.2
+transistor run, vctrl change (mV)              -4.81      -5.11      -2.70      -2.84
+model settling time (ns)                       344        288        320        280
+settling_error_pct                             10.4       12.2       9.1        10.3
+peak_error_pct                                 21.9       23.4       28.0       31.3
+=============================================  =========  =========  =========  =========
+
+The loop locks at both corners with the table's code, and model_settling is
+still met. model_peak is missed by more than before, 23.4 and 31.3% against
+20%. The power (11.52 and 17.75 mW) moved by at most 0.01 mW. The bench took
+21.5, 23.8 and 22.1 CPU minutes at tt, slow and fast, on a machine shared
+with other runs. At tt the same decks took 18.4 CPU minutes an hour earlier.
+
 23.2 Cost of the settling run at tt
 -----------------------------------
 
