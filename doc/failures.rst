@@ -2023,8 +2023,12 @@ cost 13 ms against 7.6 ms, likely in steps rejected by the pacer, which
 were not counted. Its errors differed by up to 10.2 ps at edge 12 and by 5 to
 7 ps on edges 4 to 6, and the receiver skew read -0.92 against +0.77 ps. A
 second window over the falling edges stopped the run's progress at 144.8 ns.
-On the square model of note 23.4 the paced run was slower than the bench's
-(scratch runs at tt).
+A sine and a cosine on two capacitors, run later, counted 28168 accepted and
+8592 rejected points in 371 s, with edges up to 8.7 ps off. The window
+stretched to 3 ns after each reference edge took 41087 and 14734 points and
+489 s, more than the bench's run, with edges up to 6.7 ps off (at edge 7) and
+within 1.9 ps from edge 10 on. On the square model of note 23.4 the paced run
+was slower than the bench's (scratch runs at tt).
 
 The figures of the attempts are listed below against the bench's run.
 
@@ -2059,3 +2063,17 @@ chain's own delay is 693 ps at tt (bench ``loop`` at tt, the model's divider
 run). By calculation the extra 3.3 ns costs about 4 degrees of phase margin at
 3.5 MHz. It was not changed, because the settling figures and the model
 comparison of the landing run rest on it, and it was not simulated.
+
+23.7 Time of the ten-cycle transistor run
+-----------------------------------------
+
+The transistor run at tt took 18790 time points and 430 CPU seconds, about
+23 ms a point, three times the settling run's cost a point. Every point sits
+at the cap of 50 steps a 3.5 GHz period (5.71 ps). The run lasts 107.3 ns.
+The first fb edge comes at 5.3 ns, the third held edge at 21.3 ns, and the
+first reference edge at 29.5 ns, so the lead-in takes 27% of the points and
+the ten compared cycles the other 73%. A lead-in of two held edges would save
+8 ns (7%), and 40 steps a period 20%. Note 10.1 needs the third edge for the
+start check, and a coarser step was not checked against the ring's
+frequency. Neither was run, so the run was left as it was (bench ``loop`` at
+tt, before the change of note 23.1).
