@@ -101,7 +101,7 @@ def test_power_sums_both_supplies():
 
 def test_vctrl_final_is_a_time_average():
     # dense points over the first half of every period must not weigh more
-    wave, ref = waves(np.zeros(60))
+    wave, _ = waves(np.zeros(60))
     wave["vctrl"] = np.where(wave["t"] % PERIOD < PERIOD / 2, 0.61, 0.59)
     figures, _, _ = loop.analyse(ENV, wave)
     assert figures["vctrl_final_v"] == pytest.approx(0.60, abs=2e-4)
