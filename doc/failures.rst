@@ -2044,7 +2044,13 @@ Overshoot (ps)                  33.41      31.13      40.51      34.50
 Settling time (ns)              380.4      343.5      587.0      353.6
 Receiver skew (ps)              0.77       0.36       6.84       -0.92
 Largest edge difference (ps)    reference  5.4        22.3       10.2
+Against a 10 ps cap (ps)        1.9        5.3        25.9       8.8
 ==============================  =========  =========  =========  =========
+
+The last row compares each run with the bench's deck run at a 10 ps cap
+(120008 points, 948 s). That run ended at -10.17 ps, settled in 368.7 ns
+with 32.75 ps of overshoot, and read 0.01 ps of receiver skew, so over the
+whole 1.2 us the 20 ps cap stays within 1.9 ps of it (scratch run at tt).
 
 None of the forms met 1.5 ps on every edge, and none came near 3 CPU minutes,
 so the settling run keeps the behavioural ring and dividers at a 20 ps cap.
