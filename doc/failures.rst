@@ -2084,6 +2084,53 @@ start check, and a coarser step was not checked against the ring's
 frequency. Neither was run, so the run was left as it was (bench ``loop`` at
 tt, before the change of note 23.1).
 
+23.8 Attempt: edges placed by the control script
+------------------------------------------------
+
+A phase integrator in fb cycles took the place of the ring and divider, and
+the control script paused 0.64 ns before each predicted crossing, computed the
+edge time from the phase and rate at the pause, and moved the delay of a
+pulse source with 200 ps edges there by ``alter``. The reference was a pulse
+source of the same shape. The prediction itself is good to far below a
+picosecond, because vctrl moves only by the filter's relaxation in that
+window. The run at a 200 ps cap took 12799 points and 163 CPU seconds at
+tt, but its errors differed from the bench's by up to 99 ps. A pulse source
+altered while a transient is paused sets no new breakpoints, and at the
+default trtol the receivers' edges got three or four points, so the two
+receiver delays read 228 and 214 ps (scratch runs at tt).
+
+23.9 Attempt: breakpoints over each reference edge
+--------------------------------------------------
+
+Twenty-seven pulse sources with the reference's period put breakpoints every
+20 ps from 0.6 ns before to 1.5 ns after each reference edge, with a 200 ps
+cap elsewhere. The run was slower than the bench's own at its 20 ps cap
+(580 ns in 5 CPU minutes), because ngspice cuts the step to a tenth after
+every breakpoint, as note 10.7 found. It was stopped there (scratch run at
+tt).
+
+23.10 Attempt: tighter truncation error at a coarse cap
+------------------------------------------------------
+
+The bench's settling deck with trtol=1 and a 200 ps cap took 28992 points
+(8134 rejected) and 325 CPU seconds against 459 s, and its errors differed
+from the bench's by up to 8.9 ps, with a final error of -5.55 against
+-10.03 ps (scratch run at tt).
+
+23.11 Divider delay and the step cap
+------------------------------------
+
+With the behavioural divider given the divider chain's own delay (693 ps at
+tt, less the 214 ps of the receiver copy on its output) in place of 4 ns,
+and its phase started so that the first edge still falls at half a period,
+the run at a 20 ps cap ended at -10.01 ps with 31.2 ps of overshoot against
+-10.03 and 33.4 ps. The same run at a 50 ps cap differed from it by up to
+19.7 ps, with 45.1 ps of overshoot. The step sensitivity is therefore not
+the divider's delay term, and lies in the transistor part of the run, most
+likely the charge that the pump's switching leaves at the default trtol
+(scratch runs at tt). The settling run keeps its behavioural ring and
+dividers at the 20 ps cap, with the delay of note 23.6.
+
 25. Run time of the ring, buffer, cml and tspc benches
 ======================================================
 
