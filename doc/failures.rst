@@ -2110,7 +2110,7 @@ every breakpoint, as note 10.7 found. It was stopped there (scratch run at
 tt).
 
 23.10 Attempt: tighter truncation error at a coarse cap
-------------------------------------------------------
+-------------------------------------------------------
 
 The bench's settling deck with trtol=1 and a 200 ps cap took 28992 points
 (8134 rejected) and 325 CPU seconds against 459 s, and its errors differed
