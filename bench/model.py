@@ -547,21 +547,8 @@ cwf4 fb_div4 0 5f
 
 
 # ------------------------------------------------------------------------------
-# Filter and V-to-I pole
+# V-to-I pole
 # ------------------------------------------------------------------------------
-
-def filter_values(env):
-    """R, C1 and C2 of the kit filter at the corner, from its admittance."""
-    body = f"""
-vac out 0 dc {{vdd/2}} ac 1
-xlf out 0 filter
-{control("ac dec 2 1e3 1e9" + chr(10) + "wrdata filter.txt real(i(vac)) imag(i(vac))")}
-"""
-    simulate(env, "filter", body, "Loop filter admittance")
-    wave = measure.read_wrdata(env["folder"] / "filter.txt", ["re", "im"])
-    admittance = -(wave["re"] + 1j * wave["im"])
-    return model.fit_filter(wave["t"], admittance)
-
 
 def v2i_pole(env):
     """-3 dB frequency from vctrl to the split of the ring tails."""
@@ -776,6 +763,108 @@ xtspc div4_clk 0 0 fb_clk vdd 0 tspc_div
 
 
 # ------------------------------------------------------------------------------
+# Pump at rest on the filter, and its slow trim path
+# ------------------------------------------------------------------------------
+
+FILTER_SWEEP = "ac dec 10 1e3 62.5e6"     # to the reference's Nyquist frequency
+TRIM_OFFSET  = -100e-12      # fb leading, as after the loop's step
+TRIM_REST    = 2             # balanced cycles before the one-sided ones
+TRIM_PUSH    = 10            # one-sided cycles
+TRIM_PROBES  = (1, 2, 3, 6, 12, 24, 40, 60)     # balanced cycles, periods after the last one-sided cycle
+
+
+def pump_block(vdd, code):
+    """Pump and bias at a code, preset off."""
+    levels = "\n".join(f"vic{index} ic{index} 0 {level * vdd}" for index, level in enumerate(bits(code)))
+    return f"""
+vvdd vdd 0 {vdd}
+vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+{levels}
+vpre preset 0 0
+xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset out vdd 0 pump
+"""
+
+
+def loaded_filter(env, vout, code):
+    """Filter fitted from the admittance at out with the pump attached and at rest, beside the filter alone."""
+    vdd = env["vdd"]
+    body = f"""
+{pump_block(vdd, code)}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xlf out 0 filter
+vac out 0 dc {vout:.4f} ac 1
+xalone alone 0 filter
+valone alone 0 dc {vout:.4f} ac 1
+{control(FILTER_SWEEP + chr(10) + "wrdata filter.txt real(i(vac)) imag(i(vac)) real(i(valone)) imag(i(valone))")}
+"""
+    simulate(env, "filter", body, "Filter admittance with the pump at rest")
+    wave = measure.read_wrdata(env["folder"] / "filter.txt", ["re", "im", "re_alone", "im_alone"])
+    fit = model.fit_loaded_filter(wave["t"], -(wave["re"] + 1j * wave["im"]),
+                                  -(wave["re_alone"] + 1j * wave["im_alone"]))
+    return {**fit, "vout_v": vout}
+
+
+def trim_edges():
+    """Reference edges and fb offsets of the trim run, the clocks idle between probes."""
+    period = constants.T_REF
+    cycles = list(range(TRIM_REST + TRIM_PUSH)) + [TRIM_REST + TRIM_PUSH - 1 + probe for probe in TRIM_PROBES]
+    edges = DETECTOR_FIRST + period * np.array(cycles, dtype=float)
+    offsets = np.zeros(edges.size)
+    offsets[TRIM_REST:TRIM_REST + TRIM_PUSH] = TRIM_OFFSET
+    return edges, offsets
+
+
+def trim_response(env, vout, code):
+    """Pump charge of each cycle and rep against out through one-sided cycles and the balanced ones after them."""
+    vdd, half = env["vdd"], env["vdd"] / 2
+    period = constants.T_REF
+    edges, offsets = trim_edges()
+    stop = edges[-1] + period
+    body = f"""
+{pump_block(vdd, code)}
+vref refsrc 0 pwl({clock_pwl(edges, period, vdd)})
+vfb fbsrc 0 pwl({clock_pwl(edges + offsets, period, vdd)})
+rref refsrc ref_in 50
+rfb fbsrc fb_in 50
+xrxr ref_in vdd ref_clk vdd 0 receiver
+xrxf fb_in vdd fb_clk vdd 0 receiver
+cwr ref_clk 0 10f
+cwf fb_clk 0 10f
+vhold hold 0 0
+xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
+xwin winb in_window vdd 0 sg13g2_inv_1
+cwup up 0 5f
+cwdn dn 0 5f
+vout out 0 {vout:.4f}
+.options trtol=1
+{control(recorded(f"tran 10p {stop:.5e} 0 200p", "trim.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}
+"""
+    simulate(env, "trim", body, "Pump charge through one-sided and balanced cycles")
+    wave = measure.read_wrdata(env["folder"] / "trim.txt", ["ref", "fb", "i", "rep"])
+    t = wave["t"]
+    ref_clk = measure.crossings(t, wave["ref"], half, "rise")
+    fb_clk = measure.crossings(t, wave["fb"], half, "rise")
+    if ref_clk.size != edges.size or fb_clk.size != edges.size:
+        raise BenchError(f"trim: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, expected {edges.size}")
+    charges = []
+    for edge in ref_clk:
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        charges.append(float(np.trapezoid(wave["i"][inside], t[inside])))
+
+    # rep is read a nanosecond before every slot of the reference, idle or not
+    slots = ref_clk[0] + period * np.arange(round((ref_clk[-1] - ref_clk[0]) / period) + 2) - 1e-9
+    return {"edge_s": ref_clk.tolist(), "offset_s": (fb_clk - ref_clk).tolist(), "charge_c": charges,
+            "sample_s": slots.tolist(), "rep_offset_v": (np.interp(slots, t, wave["rep"]) - vout).tolist(),
+            "period_s": period, "vout_v": vout}
+
+
+# ------------------------------------------------------------------------------
 # Parameters of the corner
 # ------------------------------------------------------------------------------
 
@@ -823,7 +912,8 @@ def measure_blocks(env):
         bands = band_curves(env, pool, after_bands)
         detector_runs = detector(env, pool)
         pump = pump_table(env, pool)
-        filter_fit = pool.submit(filter_values, env)
+        filter_fit = pool.submit(loaded_filter, env, env["vdd"] / 2, 8)
+        trim = pool.submit(trim_response, env, env["vdd"] / 2, 8)
         pole = pool.submit(v2i_pole, env)
         filter_spectrum = pool.submit(filter_noise, env, priority=2)
         receiver = pool.submit(receiver_jitter, env, priority=2)
@@ -833,6 +923,7 @@ def measure_blocks(env):
         data["pump"] = pump()
         data["detector"] = detector_runs()
         data["filter"] = filter_fit.result()
+        data["pump_trim"] = trim.result()
         data["v2i_pole_hz"] = pole.result()
         data["divider_delay_s"], slew = divider.result()
         converter = pool.submit(converter_jitter, env, slew, priority=0)
@@ -854,6 +945,8 @@ def report(figures):
 
 
 def block_figures(params):
+    if params.branch_r is None:
+        raise BenchError(f"{params.path}: the filter was fitted without the pump")
     up, down = params.pump_current(8, params.vdd / 2)
     return {
         "pump_code8_up_ua": up * 1e6,
@@ -869,6 +962,9 @@ def block_figures(params):
         "filter_r_kohm": params.r / 1e3,
         "filter_c1_pf": params.c1 * 1e12,
         "filter_c2_pf": params.c2 * 1e12,
+        "filter_branch_kohm": params.branch_r / 1e3,
+        "filter_branch_pf": params.branch_c * 1e12,
+        "filter_misfit_pct": float(params.data["filter"].get("misfit", math.nan)) * 100,
         "v2i_pole_mhz": params.v2i_pole / 1e6,
         "preset_v": params.preset_v,
         "preset_kohm": params.preset_ohm / 1e3,
@@ -879,6 +975,7 @@ def block_figures(params):
 
 def model_figures(params):
     figures = block_figures(params)
+    figures.update(model.trim_figures(params))
     figures.update(model.corner_figures(params, constants.PUMP_TABLE))
     band = params.noise["isf"]["band"]
     sources = model.jitter(params, constants.PUMP_TABLE[band], band=band)
@@ -904,13 +1001,14 @@ def loop_comparison(env):
         # search first, and the blocks that need neither band nor vctrl beside it
         searching = pool.submit(loop.search_figures, env, priority=0)
         pump = pump_table(env, pool, priority=2)
-        filter_fit = pool.submit(filter_values, env, priority=2)
         pole = pool.submit(v2i_pole, env, priority=2)
         searched, kvco = searching.result()
         runs = loop.start_runs(env, pool, searched, kvco)
 
         # blocks the step needs at this corner, beside the two loop runs
         band, vctrl = int(searched["band"]), float(searched["vctrl_lock_v"])
+        filter_fit = pool.submit(loaded_filter, env, vctrl, loop.PUMP_CODE)
+        trim = pool.submit(trim_response, env, vctrl, loop.PUMP_CODE)
         curve = band_curve(env, pool, band)
         # pump charge read at the loop's own vctrl, where its static error is set
         detector_runs = detector(env, pool, vctrl)
@@ -923,6 +1021,7 @@ def loop_comparison(env):
         data["pump"] = pump()
         data["detector"] = detector_runs()
         data["filter"] = filter_fit.result()
+        data["pump_trim"] = trim.result()
         data["v2i_pole_hz"] = pole.result()
         data["divider_delay_s"], _ = divider.result()
 
@@ -940,8 +1039,15 @@ def loop_comparison(env):
     vctrl = params.vctrl_for(band, loop.N_DIV * constants.F_REF)
     if vctrl is None:
         raise BenchError(f"band {band} does not reach {loop.N_DIV * constants.F_REF / 1e9:.2f} GHz on its own curve")
-    step = model.step_response(params, band, vctrl, loop.PUMP_CODE, loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME)
+    # The settling run's ring has the search's local gain, so the model's
+    # ring takes the same slope, not the band curve's spline.
+    step = model.step_response(params, band, vctrl, loop.PUMP_CODE, loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME,
+                               kvco=kvco)
     figures = model.compare_step(step[0], step[1], run_times, run_errors)
+    for name, trim in (("", True), ("_no_trim", False)):
+        gain = model.open_loop(params, band, vctrl, loop.PUMP_CODE, loop.N_DIV, trim=trim, kvco=kvco)
+        figures[f"model_phase_margin{name}_deg"] = model.loop_figures(gain)["phase_margin_deg"]
+    figures.update(model.trim_figures(params))
     return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
 
 

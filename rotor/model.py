@@ -124,6 +124,100 @@ def dead_zone(detector, smallest=CHARGE_FIT_FROM):
     return float(max(dead)) if dead else 0.0
 
 
+TRIM_FREQUENCIES = np.exp(np.linspace(math.log(0.05e6), math.log(20e6), 49))
+TRIM_DAMPINGS    = np.linspace(0.1, 2.0, 39)
+
+
+def trim_impulse(frequency, damping, delay):
+    """Impulse response (1/s) of w0^2 / (s^2 + 2 zeta w0 s + w0^2), zero before the impulse."""
+    w0 = 2 * math.pi * frequency
+    delay = np.asarray(delay, dtype=float)
+    response = np.zeros(delay.shape)
+    after = delay > 0
+    d = delay[after]
+    if damping < 1:
+        wd = w0 * math.sqrt(1 - damping ** 2)
+        response[after] = w0 ** 2 / wd * np.exp(-damping * w0 * d) * np.sin(wd * d)
+    elif damping == 1:
+        response[after] = w0 ** 2 * d * np.exp(-w0 * d)
+    else:
+        root = w0 * math.sqrt(damping ** 2 - 1)
+        fast, slow = -damping * w0 - root, -damping * w0 + root
+        response[after] = w0 ** 2 / (slow - fast) * (np.exp(slow * d) - np.exp(fast * d))
+    return response
+
+
+def _trim_arrays(section, path):
+    if not isinstance(section, dict):
+        raise ParameterError(f"{path}: pump_trim must be an object")
+    cycles = [_numbers(_require(section, key, path, "pump_trim."), "pump_trim." + key, path)
+              for key in ("edge_s", "offset_s", "charge_c")]
+    samples = [_numbers(_require(section, key, path, "pump_trim."), "pump_trim." + key, path)
+               for key in ("sample_s", "rep_offset_v")]
+    for group, names in ((cycles, "edge_s, offset_s and charge_c"), (samples, "sample_s and rep_offset_v")):
+        if any(array.ndim != 1 or array.size != group[0].size for array in group):
+            raise ParameterError(f"{path}: pump_trim {names} must be lists of one length")
+    if cycles[0].size < 6 or samples[0].size < 8:
+        raise ParameterError(f"{path}: pump_trim holds {cycles[0].size} cycles and {samples[0].size} samples, "
+                             f"need at least 6 and 8")
+    if np.any(np.diff(cycles[0]) <= 0) or np.any(np.diff(samples[0]) <= 0):
+        raise ParameterError(f"{path}: pump_trim edge_s and sample_s must rise")
+    return cycles, samples, _scalar(section, "period_s", path, "pump_trim.")
+
+
+def trim_fit(section, path="parameters"):
+    """Gain, natural frequency and damping of the trim path's offset current, from the trim run.
+
+    The trim path is taken as a second-order low-pass of the pump's pulse
+    current. Its natural frequency and damping come from rep against out,
+    fitted on a grid with the step that a one-sided cycle leaves on rep
+    before the next edge. The gain, the offset current into out over the
+    pulse current that drives the path, comes from the charge of every
+    cycle against that response.
+    """
+    (edges, offsets, charges), (times, rep), period = _trim_arrays(section, path)
+    largest = np.max(np.abs(offsets))
+    pushed = np.abs(offsets) > 0.5 * largest
+    balanced = np.abs(offsets) < 0.1 * largest
+    if np.count_nonzero(pushed) < 2 or np.count_nonzero(balanced) < 3 or np.count_nonzero(pushed | balanced) < edges.size:
+        raise ParameterError(f"{path}: pump_trim needs one-sided cycles of one offset and at least 3 balanced ones")
+    rest = float(np.mean(charges[balanced]))
+    drive = charges[pushed] - rest
+
+    def response(frequency, damping, at):
+        return sum(charge * trim_impulse(frequency, damping, at - edge) for edge, charge in zip(edges[pushed], drive))
+
+    def solve(columns, values):
+        scale = np.max(np.abs(columns), axis=0)
+        if np.any(scale == 0):
+            return None
+        fit, _, rank, _ = np.linalg.lstsq(columns / scale, values, rcond=None)
+        return fit / scale if rank == columns.shape[1] else None
+
+    after_push = np.array([np.any(pushed & (edges < time) & (edges > time - period)) for time in times], dtype=float)
+    best = None
+    for frequency in TRIM_FREQUENCIES:
+        for damping in TRIM_DAMPINGS:
+            columns = np.column_stack([np.ones(times.size), after_push, response(frequency, damping, times)])
+            fit = solve(columns, rep)
+            if fit is None:
+                continue
+            misfit = float(np.sum((columns @ fit - rep) ** 2))
+            if best is None or misfit < best[0]:
+                best = (misfit, frequency, damping)
+    if best is None:
+        raise ParameterError(f"{path}: pump_trim rep does not follow the one-sided charge")
+    misfit, frequency, damping = best
+
+    # every cycle's charge against the trim current before its edge
+    columns = np.column_stack([np.ones(edges.size), pushed.astype(float), response(frequency, damping, edges - 1e-9)])
+    fit = solve(columns, charges)
+    if fit is None:
+        raise ParameterError(f"{path}: pump_trim charges do not separate the trim path from the pulses")
+    return {"gain": float(fit[2] / period), "frequency_hz": float(frequency), "damping": float(damping),
+            "rep_misfit_v": math.sqrt(misfit / times.size)}
+
+
 class Parameters:
     """Block parameters of one corner, from the model bench's parameters.json."""
 
@@ -204,6 +298,13 @@ class Parameters:
         self.r = _scalar(loop_filter, "r_ohm", p, "filter.")
         self.c1 = _scalar(loop_filter, "c1_f", p, "filter.")
         self.c2 = _scalar(loop_filter, "c2_f", p, "filter.")
+        # Files of the filter alone have no branch, and files without a
+        # trim run have no trim state.
+        self.branch_r = self.branch_c = None
+        if "branch_r_ohm" in loop_filter or "branch_c_f" in loop_filter:
+            self.branch_r = _scalar(loop_filter, "branch_r_ohm", p, "filter.")
+            self.branch_c = _scalar(loop_filter, "branch_c_f", p, "filter.")
+        self.trim = trim_fit(data["pump_trim"], p) if "pump_trim" in data else None
         self.v2i_pole = _scalar(data, "v2i_pole_hz", p)
         self.noise = data.get("noise")
         self._spline_moments = {}
@@ -346,9 +447,11 @@ def bits(value, count=4):
 class Plant:
     """Detector, pump, filter, V-to-I, ring and dividers, advanced edge to edge.
 
-    Continuous state is [v2, v1, x, phase, 1]: the C2 node (vctrl), the C1
-    node, vctrl after the V-to-I pole, and the ring phase in cycles. Between
-    events the pump current is fixed and the state moves by a matrix
+    Continuous state is [v2, v1, x, phase, 1, vb, trim, trim rate]: the C2
+    node (vctrl), the C1 node, vctrl after the V-to-I pole, the ring phase in
+    cycles, the node of the pump's RC branch on out, and the trim path's
+    offset current into out with its rate over its natural frequency.
+    Between events the pump current is fixed and the state moves by a matrix
     exponential. The ring frequency is linearised about x at the start of each
     interval, which stays within a few mV.
     """
@@ -366,7 +469,9 @@ class Plant:
         self.forced_ratio = None
         self.stalled = False
         self.time = 0.0
-        self.state = np.array([0.0, 0.0, 0.0, 0.0, 1.0])
+        self.state = np.array([0.0, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0])
+        self.trim_enabled = params.trim is not None
+        self.local_gain = None
         self.next_target = None
         self.fb_count = 0
         self.up = False
@@ -396,14 +501,27 @@ class Plant:
 
     @vctrl.setter
     def vctrl(self, value):
-        self.state[0] = self.state[1] = self.state[2] = value
+        self.state[0] = self.state[1] = self.state[2] = self.state[5] = value
+        self.state[6] = self.state[7] = 0.0
+
+    def hold_gain(self, vctrl, frequency, kvco):
+        """Ring on a straight line through (vctrl, frequency) with slope kvco, in place of the band curve."""
+        self.local_gain = (float(vctrl), float(frequency), float(kvco))
 
     def ring_frequency(self, x=None):
         p = self.params
         if self.forced_ratio is not None:
             return self.forced_ratio * self.modulus * constants.F_REF
         x = self.state[2] if x is None else x
+        if self.local_gain is not None:
+            vctrl, frequency, kvco = self.local_gain
+            return self.frequency_scale * (frequency + kvco * (x - vctrl))
         return self.frequency_scale * p.frequency(self.band, x)
+
+    def ring_gain(self, x):
+        if self.local_gain is not None:
+            return self.frequency_scale * self.local_gain[2]
+        return self.frequency_scale * self.params.kvco(self.band, x)
 
     # --------------------------------------------------------------------------
     # Continuous part
@@ -413,12 +531,19 @@ class Plant:
         p = self.params
         v2 = self.state[0]
         tau = 1 / (2 * math.pi * p.v2i_pole)
-        m = np.zeros((5, 5))
+        m = np.zeros((8, 8))
         m[0, 0], m[0, 1] = -1 / (p.r * p.c2), 1 / (p.r * p.c2)
         m[1, 0], m[1, 1] = 1 / (p.r * p.c1), -1 / (p.r * p.c1)
         m[2, 0], m[2, 2] = 1 / tau, -1 / tau
 
+        # pump's branch on out
+        if p.branch_r is not None:
+            m[0, 0] -= 1 / (p.branch_r * p.c2)
+            m[0, 5] = 1 / (p.branch_r * p.c2)
+            m[5, 0], m[5, 5] = 1 / (p.branch_r * p.branch_c), -1 / (p.branch_r * p.branch_c)
+
         # pump current, fixed over the interval
+        pulses = 0.0
         if self.preset:
             m[0, 0] -= 1 / (p.preset_ohm * p.c2)
             m[0, 4] = p.preset_v / (p.preset_ohm * p.c2)
@@ -426,8 +551,16 @@ class Plant:
             current = p.pump_leakage(v2)
             if not self.hold:
                 up, down = p.pump_current(self.pump_code, v2)
-                current += up * self.up - down * self.down
+                pulses = up * self.up - down * self.down
+                current += pulses
             m[0, 4] = current / p.c2
+
+        # trim path, a second-order low-pass of the pump's pulse current
+        if self.trim_enabled and p.trim is not None:
+            w0, damping = 2 * math.pi * p.trim["frequency_hz"], p.trim["damping"]
+            m[0, 6] = p.trim["gain"] / p.c2
+            m[6, 7] = w0
+            m[7, 6], m[7, 7], m[7, 4] = -w0, -2 * damping * w0, w0 * pulses
 
         # ring phase, linearised about x
         if self.enabled:
@@ -435,7 +568,7 @@ class Plant:
             if self.forced_ratio is not None:
                 m[3, 4] = self.ring_frequency()
             else:
-                slope = self.frequency_scale * p.kvco(self.band, x0)
+                slope = self.ring_gain(x0)
                 m[3, 2] = slope
                 m[3, 4] = self.ring_frequency(x0) - slope * x0
         return m
@@ -632,6 +765,58 @@ def fit_filter(frequency, admittance):
     return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
 
 
+FILTER_FIT_LIMIT = 0.05          # largest misfit of the loaded filter, relative to its admittance
+
+
+def loaded_admittance(fit, frequency):
+    """Admittance of C2, R with C1, and the pump's RC branch, at frequency."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (s * fit["c2_f"] + s * fit["c1_f"] / (1 + s * fit["r_ohm"] * fit["c1_f"])
+            + s * fit["branch_c_f"] / (1 + s * fit["branch_r_ohm"] * fit["branch_c_f"]))
+
+
+def fit_loaded_filter(frequency, loaded, alone):
+    """R, C1, C2 and the pump's series RC branch from the admittance at out with and without the pump.
+
+    R and C1 come from the filter alone. The pump's own share, the
+    difference of the two, is fitted as a capacitance added to C2 and a
+    series RC, whose time constant is searched on a log grid. The misfit is
+    taken against the loaded admittance.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loaded, alone = np.asarray(loaded, dtype=complex), np.asarray(alone, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 8 or loaded.shape != frequency.shape or alone.shape != frequency.shape:
+        raise ParameterError(f"filter admittance: {frequency.size} frequencies against {loaded.size} and "
+                             f"{alone.size} values, need at least 8 matching points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loaded)) and np.all(np.isfinite(alone))) \
+            or np.any(frequency <= 0):
+        raise ParameterError("filter admittance: a point is not finite or its frequency is not positive")
+    fit = fit_filter(frequency, alone)
+    s = 2j * np.pi * frequency
+    weight = 1 / np.abs(loaded)
+    target = (loaded - alone) * weight
+    best = None
+    for tau in np.exp(np.linspace(math.log(0.1 / frequency.max()), math.log(1 / frequency.min()), 400)):
+        columns = np.column_stack([s, s / (1 + s * tau)]) * weight[:, None]
+        rows = np.vstack([columns.real, columns.imag])
+        caps = np.linalg.lstsq(rows, np.concatenate([target.real, target.imag]), rcond=None)[0]
+        if np.any(caps <= 0):
+            continue
+        residual = float(np.sum(np.abs(columns @ caps - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, caps)
+    if best is None:
+        raise ParameterError("filter admittance: the pump's share does not fit a capacitance and a series RC")
+    _, tau, (direct, branch) = best
+    fit = {**fit, "c2_f": fit["c2_f"] + float(direct), "branch_r_ohm": float(tau / branch),
+           "branch_c_f": float(branch)}
+    misfit = float(np.max(np.abs(loaded_admittance(fit, frequency) / loaded - 1)))
+    if misfit > FILTER_FIT_LIMIT:
+        raise ParameterError(f"filter admittance: the fit leaves {100 * misfit:.1f}% of misfit, "
+                             f"over {100 * FILTER_FIT_LIMIT:.0f}%")
+    return {**fit, "misfit": misfit}
+
+
 def pole_frequency(frequency, gain):
     """First -3 dB frequency of a low-pass magnitude response."""
     frequency = np.asarray(frequency, dtype=float)
@@ -654,19 +839,31 @@ def pole_frequency(frequency, gain):
 
 def filter_impedance(params, s):
     r, c1, c2 = params.r, params.c1, params.c2
-    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    admittance = s * c2 + s * c1 / (1 + s * r * c1)
+    if params.branch_r is not None:
+        admittance = admittance + s * params.branch_c / (1 + s * params.branch_r * params.branch_c)
+    return 1 / admittance
 
 
-def open_loop(params, band, vctrl, code, modulus):
-    """Open-loop gain L(f) at a band, vctrl and pump code, with both lags."""
+def trim_transfer(params, s):
+    """Pump current with the trim path's share, over the pump current alone."""
+    if params.trim is None:
+        return 1.0
+    w0, damping = 2 * np.pi * params.trim["frequency_hz"], params.trim["damping"]
+    return 1 + params.trim["gain"] * w0 ** 2 / (s ** 2 + 2 * damping * w0 * s + w0 ** 2)
+
+
+def open_loop(params, band, vctrl, code, modulus, trim=True, kvco=None):
+    """Open-loop gain L(f) at a band, vctrl and pump code, with both lags and the trim path."""
     up, down = params.pump_current(code, vctrl)
     current = (up + down) / 2
-    kvco = params.kvco(band, vctrl)
+    kvco = params.kvco(band, vctrl) if kvco is None else kvco
 
     def gain(frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         lag = np.exp(-s * constants.T_REF / 2) / (1 + s / (2 * np.pi * params.v2i_pole))
-        return current * filter_impedance(params, s) * kvco / (modulus * s) * lag
+        pump = current * (trim_transfer(params, s) if trim else 1.0)
+        return pump * filter_impedance(params, s) * kvco / (modulus * s) * lag
 
     return gain
 
@@ -967,13 +1164,20 @@ def power_up_lock(params, modulus, pump_table, seed=1):
     return sequencer
 
 
-def loop_at(params, band, modulus, code):
+def loop_at(params, band, modulus, code, trim=True):
     vctrl = params.vctrl_for(band, modulus * constants.F_REF)
     if vctrl is None:
         return None
-    figures = loop_figures(open_loop(params, band, vctrl, code, modulus))
+    figures = loop_figures(open_loop(params, band, vctrl, code, modulus, trim=trim))
     figures["vctrl_v"] = vctrl
     return figures
+
+
+def trim_figures(params):
+    if params.trim is None:
+        raise ParameterError(f"{params.path}: no trim run of the pump")
+    return {"trim_gain": params.trim["gain"], "trim_frequency_mhz": params.trim["frequency_hz"] / 1e6,
+            "trim_damping": params.trim["damping"], "trim_rep_misfit_mv": params.trim["rep_misfit_v"] * 1e3}
 
 
 def keepable_bands(params, modulus, kept=None):
@@ -985,7 +1189,7 @@ def keepable_bands(params, modulus, kept=None):
 
 def corner_figures(params, pump_table, seed=1):
     figures = {}
-    bandwidths, margins, lock_times, settled, flags = [], [], [], [], []
+    bandwidths, margins, plain, lock_times, settled, flags = [], [], [], [], [], []
     for rate, modulus in RATES.items():
         sequencer = power_up_lock(params, modulus, pump_table, seed)
         gigahertz = f"{modulus * constants.F_REF / 1e9:.1f}".replace(".", "g")
@@ -1006,12 +1210,15 @@ def corner_figures(params, pump_table, seed=1):
                 raise ValueError(f"band {band} can be kept at {gigahertz} GHz but does not reach it")
             bandwidths.append(loop["bandwidth_hz"])
             margins.append(loop["phase_margin_deg"])
+            if params.trim is not None:
+                plain.append(loop_at(params, band, modulus, pump_table[band], trim=False)["phase_margin_deg"])
             figures[f"bandwidth_{gigahertz}_band{band}_mhz"] = loop["bandwidth_hz"] / 1e6
             figures[f"phase_margin_{gigahertz}_band{band}_deg"] = loop["phase_margin_deg"]
     figures = {
         "bandwidth_min_mhz": min(bandwidths) / 1e6,
         "bandwidth_max_mhz": max(bandwidths) / 1e6,
         "phase_margin_min_deg": min(margins),
+        **({"phase_margin_min_no_trim_deg": min(plain)} if plain else {}),
         "lock_time_us": max(lock_times) * 1e6,
         "phase_settled_us": max(settled) * 1e6,
         "lock_flag_us": max(flags) * 1e6,
@@ -1196,18 +1403,22 @@ SETTLE_BAND = 20e-12
 FINAL_EDGES = 16
 
 
-def step_response(params, band, vctrl, code, modulus, step_error, duration, seed=1):
+def step_response(params, band, vctrl, code, modulus, step_error, duration, seed=1, kvco=None, trim=True):
     """fb edge times and fb-minus-ref errors after a reference phase step, from lock at vctrl.
 
     The first fb edge falls at T_ref/2 and the reference follows step_error
-    later, as in the settling run.
+    later, as in the settling run. With kvco set, the ring runs on a straight
+    line of that slope through its own curve at vctrl.
     """
     plant = Plant(params, seed=seed)
     plant.modulus, plant.band, plant.pump_code = modulus, band, code
     plant.preset = plant.hold = False
     plant.vctrl = vctrl
     plant.edge_noise = False
+    plant.trim_enabled = trim and params.trim is not None
     frequency = params.frequency(band, vctrl)
+    if kvco is not None:
+        plant.hold_gain(vctrl, frequency, kvco)
     first_ring_edge = constants.T_REF / 2 - params.divider_delay
     plant.state[3] = modulus - first_ring_edge * frequency
     plant.next_target = modulus
