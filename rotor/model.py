@@ -125,7 +125,7 @@ def dead_zone(detector, smallest=CHARGE_FIT_FROM):
 
 
 TRIM_FREQUENCIES = np.exp(np.linspace(math.log(0.05e6), math.log(20e6), 49))
-TRIM_DAMPINGS    = np.linspace(0.1, 2.0, 39)
+TRIM_DAMPINGS    = np.linspace(0.05, 2.0, 40)
 
 
 def trim_impulse(frequency, damping, delay):
@@ -181,7 +181,9 @@ def trim_fit(section, path="parameters"):
     balanced = np.abs(offsets) < 0.1 * largest
     if np.count_nonzero(pushed) < 2 or np.count_nonzero(balanced) < 3 or np.count_nonzero(pushed | balanced) < edges.size:
         raise ParameterError(f"{path}: pump_trim needs one-sided cycles of one offset and at least 3 balanced ones")
-    rest = float(np.mean(charges[balanced]))
+    # the balanced cycles before the first one-sided one carry no trim
+    before = balanced & (edges < edges[pushed][0])
+    rest = float(np.mean(charges[before if np.any(before) else balanced]))
     drive = charges[pushed] - rest
 
     def response(frequency, damping, at):
@@ -196,17 +198,25 @@ def trim_fit(section, path="parameters"):
 
     after_push = np.array([np.any(pushed & (edges < time) & (edges > time - period)) for time in times], dtype=float)
     best = None
-    for frequency in TRIM_FREQUENCIES:
-        for damping in TRIM_DAMPINGS:
-            columns = np.column_stack([np.ones(times.size), after_push, response(frequency, damping, times)])
-            fit = solve(columns, rep)
-            if fit is None:
-                continue
-            misfit = float(np.sum((columns @ fit - rep) ** 2))
-            if best is None or misfit < best[0]:
-                best = (misfit, frequency, damping)
-    if best is None:
-        raise ParameterError(f"{path}: pump_trim rep does not follow the one-sided charge")
+    frequencies, dampings = TRIM_FREQUENCIES, TRIM_DAMPINGS
+    for _ in range(2):
+        for frequency in frequencies:
+            for damping in dampings:
+                columns = np.column_stack([np.ones(times.size), after_push, response(frequency, damping, times)])
+                fit = solve(columns, rep)
+                if fit is None:
+                    continue
+                misfit = float(np.sum((columns @ fit - rep) ** 2))
+                if best is None or misfit < best[0]:
+                    best = (misfit, frequency, damping)
+        if best is None:
+            raise ParameterError(f"{path}: pump_trim rep does not follow the one-sided charge")
+
+        # a finer grid around the best point, one coarse step either side
+        ratio = TRIM_FREQUENCIES[1] / TRIM_FREQUENCIES[0]
+        frequencies = best[1] * ratio ** np.linspace(-1, 1, 21)
+        step = TRIM_DAMPINGS[1] - TRIM_DAMPINGS[0]
+        dampings = np.clip(best[2] + step * np.linspace(-1, 1, 21), TRIM_DAMPINGS[0] / 2, None)
     misfit, frequency, damping = best
 
     # every cycle's charge against the trim current before its edge

@@ -592,3 +592,183 @@ def test_isf_ignores_a_double_crossing_at_a_kick():
     doubled = np.sort(np.concatenate([crossings, [glitch]]))
     _, shifts = model.isf_from_crossings(doubled, kicks, 2, start=0.5e-9)
     assert shifts == pytest.approx(expected[:, 1], abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Filter with the pump at rest
+# ------------------------------------------------------------------------------
+
+FILTER = {"r_ohm": 10e3, "c1_f": 35e-12, "c2_f": 1.75e-12}
+PUMP_SHARE = {"direct_f": 0.3e-12, "branch_r_ohm": 180e3, "branch_c_f": 0.5e-12}
+
+
+def admittances(filter_values=FILTER, share=PUMP_SHARE):
+    frequency = np.logspace(3, math.log10(62.5e6), 50)
+    alone = model.loaded_admittance({**filter_values, "branch_r_ohm": 1.0, "branch_c_f": 0.0}, frequency)
+    pump = model.loaded_admittance({"r_ohm": 1.0, "c1_f": 0.0, "c2_f": share["direct_f"],
+                                    "branch_r_ohm": share["branch_r_ohm"], "branch_c_f": share["branch_c_f"]},
+                                   frequency)
+    return frequency, alone + pump, alone
+
+
+def test_loaded_filter_recovers_the_pump_branch():
+    fit = model.fit_loaded_filter(*admittances())
+    assert fit["r_ohm"] == pytest.approx(10e3, rel=1e-3)
+    assert fit["c1_f"] == pytest.approx(35e-12, rel=1e-3)
+    assert fit["c2_f"] == pytest.approx(2.05e-12, rel=0.01)
+    assert fit["branch_r_ohm"] == pytest.approx(180e3, rel=0.03)
+    assert fit["branch_c_f"] == pytest.approx(0.5e-12, rel=0.03)
+    assert fit["misfit"] < 0.005
+
+
+def test_loaded_filter_lowers_the_phase_margin(params):
+    vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    alone = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    fit = model.fit_loaded_filter(*admittances({"r_ohm": params.r, "c1_f": params.c1, "c2_f": params.c2}))
+    params.c2, params.branch_r, params.branch_c = fit["c2_f"], fit["branch_r_ohm"], fit["branch_c_f"]
+    loaded = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    assert 1.0 < alone["phase_margin_deg"] - loaded["phase_margin_deg"] < 6.0
+
+
+def test_loaded_filter_refuses_garbled_input():
+    frequency, loaded, alone = admittances()
+    with pytest.raises(model.ParameterError, match="matching"):
+        model.fit_loaded_filter(frequency[:-1], loaded, alone)
+    with pytest.raises(model.ParameterError, match="matching"):
+        model.fit_loaded_filter(frequency[:5], loaded[:5], alone[:5])
+    broken = loaded.copy()
+    broken[7] = np.nan
+    with pytest.raises(model.ParameterError, match="finite"):
+        model.fit_loaded_filter(frequency, broken, alone)
+    # a pump share that an RC branch cannot follow
+    wrong = loaded + 2e-5 * np.sin(np.log(frequency))
+    with pytest.raises(model.ParameterError, match="misfit"):
+        model.fit_loaded_filter(frequency, wrong, alone)
+
+
+def test_filter_branch_needs_both_values(params):
+    data = synthetic()
+    data["filter"] = dict(data["filter"], branch_r_ohm=180e3)
+    with pytest.raises(model.ParameterError, match="branch_c_f"):
+        model.Parameters(data, "half")
+
+
+# ------------------------------------------------------------------------------
+# Trim path of the pump
+# ------------------------------------------------------------------------------
+
+TRIM = {"gain": 0.2, "frequency_hz": 1.5e6, "damping": 0.4}
+
+
+def trim_run(trim=TRIM, push=-100e-12, gain_a=28e-6, rest=0.3e-15, ohms=2e3, period=8e-9):
+    """Trim run of two rest cycles, ten one-sided ones and probes, from the model of the fit."""
+    slots = list(range(12)) + [11 + probe for probe in (1, 2, 3, 6, 12, 24, 40, 60)]
+    edges = 4e-9 + period * np.array(slots, dtype=float)
+    offsets = np.zeros(edges.size)
+    offsets[2:12] = push
+    pushed = offsets != 0
+
+    # each cycle's charge drives the path from its own edge on, as in the fit
+    charges = np.zeros(edges.size)
+    drive = np.zeros(edges.size)
+
+    def response(at):
+        return sum(charge * model.trim_impulse(trim["frequency_hz"], trim["damping"], at - edge)
+                   for edge, charge in zip(edges, drive))
+
+    for index, edge in enumerate(edges):
+        charges[index] = rest + gain_a * offsets[index] + trim["gain"] * period * response(edge - 1e-9)
+        drive[index] = charges[index] - rest if pushed[index] else 0.0
+    samples = edges[0] + period * np.arange(slots[-1] + 2) - 1e-9
+    after = np.array([np.any(pushed & (edges < time) & (edges > time - period)) for time in samples])
+    rep = -1e-4 + 3e-4 * after + ohms * response(samples)
+    return {"edge_s": edges.tolist(), "offset_s": offsets.tolist(), "charge_c": charges.tolist(),
+            "sample_s": samples.tolist(), "rep_offset_v": rep.tolist(), "period_s": period, "vout_v": 0.6}
+
+
+@pytest.mark.parametrize("damping", [0.3, 1.0, 1.6])
+def test_trim_impulse_holds_unit_area(damping):
+    delay = np.linspace(0, 20e-6, 400001)
+    response = model.trim_impulse(1e6, damping, delay)
+    assert np.trapezoid(response, delay) == pytest.approx(1.0, rel=1e-4)
+    assert np.all(model.trim_impulse(1e6, damping, -delay[1:]) == 0)
+
+
+@pytest.mark.parametrize("gain", [0.2, -0.2, 0.05])
+def test_trim_fit_recovers_a_known_path(gain):
+    fit = model.trim_fit(trim_run(dict(TRIM, gain=gain)))
+    assert fit["gain"] == pytest.approx(gain, rel=0.05)
+    assert fit["frequency_hz"] == pytest.approx(1.5e6, rel=0.07)
+    assert fit["damping"] == pytest.approx(0.4, abs=0.05)
+    assert fit["rep_misfit_v"] < 1e-5
+
+
+def test_trim_state_follows_a_constant_pump_current(params):
+    params.trim = dict(TRIM)
+    plant = model.Plant(params)
+    plant.preset = plant.hold = False
+    plant.enabled = False
+    plant.vctrl = 0.6
+    plant.up = True
+    w0, damping = 2 * math.pi * TRIM["frequency_hz"], TRIM["damping"]
+    current = params.pump_current(plant.pump_code, 0.6)[0]
+    for moment in (100e-9, 300e-9, 2e-6):
+        plant.state[0] = plant.state[1] = plant.state[5] = 0.6
+        plant._step(moment - plant.time)
+        wd = w0 * math.sqrt(1 - damping ** 2)
+        step = 1 - math.exp(-damping * w0 * moment) * (math.cos(wd * moment) + damping * w0 / wd * math.sin(wd * moment))
+        assert plant.state[6] == pytest.approx(current * step, rel=1e-6)
+    assert plant.state[6] == pytest.approx(current, rel=1e-3)
+
+    # the state's share reaches C2 with the measured gain and sign
+    plant.up = False
+    m = plant._matrix()
+    assert m[0, 6] * params.c2 == pytest.approx(TRIM["gain"])
+    params.trim = dict(TRIM, gain=-TRIM["gain"])
+    assert plant._matrix()[0, 6] * params.c2 == pytest.approx(-TRIM["gain"])
+
+
+def test_trim_state_in_the_linear_loop(params):
+    params.trim = dict(TRIM)
+    assert model.trim_transfer(params, 1e-3) == pytest.approx(1.2, rel=1e-6)
+    assert abs(model.trim_transfer(params, 2j * np.pi * 1e9) - 1) < 1e-3
+    vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    with_trim = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    plain = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28, trim=False))
+    assert with_trim["phase_margin_deg"] != pytest.approx(plain["phase_margin_deg"], abs=0.1)
+    params.trim = None
+    assert model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))["phase_margin_deg"] == \
+        pytest.approx(plain["phase_margin_deg"])
+
+
+def test_trim_run_lands_in_the_parameters():
+    params = model.Parameters(synthetic(pump_trim=trim_run()), "trimmed")
+    assert params.trim["gain"] == pytest.approx(0.2, rel=0.05)
+    figures = model.trim_figures(params)
+    assert figures["trim_frequency_mhz"] == pytest.approx(1.5, rel=0.07)
+    with pytest.raises(model.ParameterError, match="trim"):
+        model.trim_figures(model.Parameters(synthetic(), "plain"))
+
+
+@pytest.mark.parametrize("change", [
+    lambda run: run.pop("charge_c"),
+    lambda run: run.update(charge_c=run["charge_c"][:-1]),
+    lambda run: run.update(rep_offset_v=run["rep_offset_v"][:-2]),
+    lambda run: run["rep_offset_v"].__setitem__(5, float("nan")),
+    lambda run: run.update(offset_s=[0.0] * len(run["offset_s"])),
+    lambda run: run.update(period_s="8n"),
+    lambda run: run.update(edge_s=run["edge_s"][::-1]),
+])
+def test_garbled_trim_run_fails(change):
+    run = trim_run()
+    change(run)
+    with pytest.raises(model.ParameterError, match="pump_trim"):
+        model.Parameters(synthetic(pump_trim=run), "garbled")
+
+
+def test_local_gain_replaces_the_band_curve(params):
+    plant = model.Plant(params)
+    plant.band = 8
+    plant.hold_gain(0.6, 3.5e9, 1.6e9)
+    assert plant.ring_frequency(0.61) == pytest.approx(3.5e9 + 16e6)
+    assert plant.ring_gain(0.3) == pytest.approx(1.6e9)
