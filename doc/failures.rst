@@ -1922,3 +1922,90 @@ The detector keeps the kit flip-flops, because the design of this section
 leaves a dead zone and a wider sample spread at tt and fast. Its figures
 above were run with the one-stage dump buffer of section 18, not with the
 pump of section 21.
+
+27. Loop model with the pump's trim path
+========================================
+
+27.1 Pump branch on out and the filter fit
+------------------------------------------
+
+The model's filter came from the admittance of the filter alone, read at
+1 kHz and 1 GHz. The pump puts its own branch on out: the 100 kohm and
+0.5 pF filter of the slow path, whose node also carries the gates of that
+path's pairs, and about 0.3 pF of gate and junction capacitance. The filter
+is now fitted from an .ac run of the filter with the pump attached and at
+rest (detector held, both sides off, out at the loop's vctrl and code 8),
+beside a copy of the filter alone in the same deck. R and C1 come from the
+filter alone, and the pump's share, the difference of the two admittances,
+is fitted as a capacitance added to C2 and a series RC. The sweep ends at
+62.5 MHz, half the reference frequency, because above that the
+rppd's own capacitance pulled the two-point fit of R down to 9.38 kohm where
+the fit to 62.5 MHz gives 10.0 kohm. The table gives the fit at tt (bench
+``loop`` at tt).
+
+==========================  ===============  ==================
+Element                     Filter alone     With the pump
+==========================  ===============  ==================
+R                           9.38 kohm        10.00 kohm
+C1                          35.07 pF         35.07 pF
+C2                          1.75 pF          2.10 pF
+Pump branch                 none             174 kohm, 0.54 pF
+==========================  ===============  ==================
+
+The pump's admittance is not exactly a capacitance and an RC. It has a
+resonance near 1.3 MHz from the trim loop and a negative conductance of up
+to 15 uS between 20 and 100 MHz from the fast path, and the fit leaves up
+to 3.7% of the loaded admittance at tt. The fit fails above 5%. With the
+loaded filter the model's phase margin at the loop's band and vctrl falls
+from 61.3 to 58.3 deg at tt.
+
+27.2 Trim path as a state
+-------------------------
+
+A trim run of the model bench (receivers, detector, pump and bias, out held
+at the loop's vctrl) drives 2 balanced cycles, 10 cycles with fb 100 ps
+ahead, and 8 balanced cycles 1 to 60 periods after the last one-sided cycle,
+with the clocks idle between them. It reads the charge at out in every
+cycle and rep against out 1 ns before every period. The trim path is
+modelled as a second-order low-pass of the pump's pulse current, whose
+output adds to the current into out. Its natural frequency and damping come
+from rep (a grid fit with the step that a one-sided cycle leaves on rep
+before the next edge), and its gain from the charge of every cycle against
+that response. The run costs 47 CPU seconds a corner and the filter's .ac
+run 0.6 seconds.
+
+At tt the fit gives a gain of 0.034, a natural frequency of 1.32 MHz and a
+damping of 0.07. Rep leaves out by up to 0.55 mV after the one-sided
+cycles, but the balanced cycles' charge moves by only about 0.05 fC, near
+the 0.03 to 0.05 fC scatter of the charge between cycles, so the gain is
+known to about 0.03. The least phase margin at the loop's band and vctrl is
+58.84 deg with the state and 58.85 deg without it at tt. The first
+balanced cycle after the one-sided ones still carries 6% of their charge,
+a delay of about half a nanosecond that the model leaves out.
+
+27.3 Early lag of the settling run
+----------------------------------
+
+Edge by edge over the first 100 ns at tt, the settling run moves 3.9 ps at
+its first correction where the model moves 6.8 ps, and it stays up to
+6.8 ps behind the model's error until about 90 ns, with the filter alone
+and the search's local gain in the model. Its behavioural divider places
+the fb edge where the ring's phase less 4 ns times the rate crosses a
+whole count. It uses that shift to put the first edge at half a period,
+but for a change of frequency the shift acts as a delay of 4 ns in the
+loop, where the transistor dividers have 0.69 ns (bench ``model``'s
+divider run). That costs the settling run 3.2 deg at 2.7 MHz against the
+transistors. The model with its divider delay set to 4 ns follows the
+settling run within 1.2 ps over the first 100 ns, and its overshoot
+error falls from 17.5 to 10.9% (model recomputed from the run of the loop
+bench at tt). The model keeps the measured 0.69 ns, because the product
+has it, so part of the remaining overshoot error is the settling run's
+own. The pump branch of section 27.1 was the other part of the gap of
+about 15% that came before the trim path.
+
+27.4 Figures
+------------
+
+The model's ring takes the search's local gain in the step, as the
+settling run's ring does, so the figures below are apart from the spline
+slope of R33. Each comes from a whole run of bench ``loop`` at the corner.
