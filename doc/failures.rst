@@ -1986,26 +1986,30 @@ a delay of about half a nanosecond that the model leaves out.
 27.3 Early lag of the settling run
 ----------------------------------
 
-Edge by edge over the first 100 ns at tt, the settling run moves 3.9 ps at
-its first correction where the model moves 6.8 ps, and it stays up to
-6.8 ps behind the model's error until about 90 ns, with the filter alone
-and the search's local gain in the model. Its behavioural divider places
-the fb edge where the ring's phase less 4 ns times the rate crosses a
-whole count. It uses that shift to put the first edge at half a period,
-but for a change of frequency the shift acts as a delay of 4 ns in the
-loop, where the transistor dividers have 0.69 ns (bench ``model``'s
-divider run). That costs the settling run 3.2 deg at 2.7 MHz against the
-transistors. The model with its divider delay set to 4 ns follows the
-settling run within 1.2 ps over the first 100 ns, and its overshoot
-error falls from 17.5 to 10.9% (model recomputed from the run of the loop
-bench at tt). The model keeps the measured 0.69 ns, because the product
-has it, so part of the remaining overshoot error is the settling run's
-own. The pump branch of section 27.1 was the other part of the gap of
-about 15% that came before the trim path.
+Edge by edge over the first 100 ns at tt, with the filter alone and the
+search's local gain in the model, the settling run moves 3.9 ps at its first
+correction where the model moves 6.8 ps, and it stays up to 6.8 ps behind the
+model until about 90 ns. Its behavioural divider places the fb edge where
+the ring's phase less 4 ns times the rate crosses a whole count. The shift
+puts the first edge at half a period, but for a change of frequency it acts
+as a delay of 4 ns in the loop, where the transistor dividers have 0.69 ns
+(divider run of the same bench). That costs the settling run 3.2 deg at
+2.7 MHz. The ten cycles of the whole transistor loop in the same run move
+7.7 ps at the first correction and reach -66.7 ps at the tenth edge, where
+the settling run reaches -72.9 ps and the model with the loaded filter
+-71.0 ps. With its divider delay set to 4 ns in place of 0.69 ns, the model
+with the loaded filter follows the settling run within 1.2 ps over the
+first 100 ns, and its overshoot error falls from 17.5 to 10.9%. The model
+keeps the measured 0.69 ns, because the product has it. The gap of about
+15% in overshoot that came before the trim path therefore had two causes:
+the pump's branch on out, which the model lacked, and the settling run's
+divider delay, which the transistors lack (model recomputed from the run of
+bench ``loop`` at tt).
 
 27.4 Figures
 ------------
 
 The model's ring takes the search's local gain in the step, as the
-settling run's ring does, so the figures below are apart from the spline
-slope of R33. Each comes from a whole run of bench ``loop`` at the corner.
+settling run's ring does, so the figures below are apart from the error of
+the band curve's spline slope. Each comes from a whole run of bench ``loop``
+at the corner.

@@ -772,3 +772,12 @@ def test_local_gain_replaces_the_band_curve(params):
     plant.hold_gain(0.6, 3.5e9, 1.6e9)
     assert plant.ring_frequency(0.61) == pytest.approx(3.5e9 + 16e6)
     assert plant.ring_gain(0.3) == pytest.approx(1.6e9)
+
+
+def test_trim_run_pushes_one_side_then_idles_between_probes():
+    edges, offsets = bench.trim_edges()
+    pushed = np.flatnonzero(offsets)
+    assert np.all(offsets[pushed] == bench.TRIM_OFFSET) and bench.TRIM_OFFSET < 0
+    assert pushed.tolist() == list(range(bench.TRIM_REST, bench.TRIM_REST + bench.TRIM_PUSH))
+    gaps = np.round(np.diff(edges[pushed[-1]:]) / constants.T_REF).astype(int)
+    assert np.cumsum(gaps).tolist() == list(bench.TRIM_PROBES)
