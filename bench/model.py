@@ -766,7 +766,7 @@ xtspc div4_clk 0 0 fb_clk vdd 0 tspc_div
 # Pump at rest on the filter, and its slow trim path
 # ------------------------------------------------------------------------------
 
-FILTER_SWEEP = "ac dec 10 1e3 62.5e6"     # to the reference's Nyquist frequency
+FILTER_SWEEP = "ac dec 10 1e3 20e6"       # the loop gain is near -25 dB at the top
 TRIM_OFFSET  = -100e-12      # fb leading, as after the loop's step
 TRIM_REST    = 2             # balanced cycles before the one-sided ones
 TRIM_PUSH    = 10            # one-sided cycles
