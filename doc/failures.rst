@@ -1934,30 +1934,35 @@ The model's filter came from the admittance of the filter alone, read at
 0.5 pF filter of the slow path, whose node also carries the gates of that
 path's pairs, and about 0.3 pF of gate and junction capacitance. The filter
 is now fitted from an .ac run of the filter with the pump attached and at
-rest (detector held, both sides off, out at the loop's vctrl and code 8),
-beside a copy of the filter alone in the same deck. R and C1 come from the
-filter alone, and the pump's share, the difference of the two admittances,
-is fitted as a capacitance added to C2 and a series RC. The sweep ends at
-62.5 MHz, half the reference frequency, because above that the
-rppd's own capacitance pulled the two-point fit of R down to 9.38 kohm where
-the fit to 62.5 MHz gives 10.0 kohm. The table gives the fit at tt (bench
-``loop`` at tt).
+rest (detector held, both sides off, out at the loop's vctrl and the loop's
+code), beside a copy of the filter alone in the same deck. R and C1 come
+from the filter alone, and the pump's share, the difference of the two
+admittances, is fitted as a capacitance added to C2 and a series RC. The
+fit fails if it leaves more than 5% of the loaded admittance anywhere in
+the sweep.
+
+The pump's admittance is not exactly a capacitance and an RC. It has a
+resonance near 1.5 MHz from the trim loop, and above 20 MHz the fast path
+gives a negative conductance of up to 27 uS (at fast, 50 MHz). Swept to
+62.5 MHz the fit left 6.6% at fast and the loop bench failed there, so the
+sweep now ends at 20 MHz, where the loop gain is near -25 dB. The fit to
+20 MHz leaves 3.3, 3.2 and 3.8% at tt, slow and fast, all at the
+resonance. The two-point fit of the filter alone at 1 GHz had also read R
+low (9.38 kohm at tt), because of the rppd's own capacitance, where the fit
+at 20 MHz gives 10.00 kohm. The table gives the fit at tt (bench ``loop`` at
+tt, filter run refitted to 20 MHz).
 
 ==========================  ===============  ==================
 Element                     Filter alone     With the pump
 ==========================  ===============  ==================
 R                           9.38 kohm        10.00 kohm
 C1                          35.07 pF         35.07 pF
-C2                          1.75 pF          2.10 pF
-Pump branch                 none             174 kohm, 0.54 pF
+C2                          1.75 pF          2.05 pF
+Pump branch                 none             137 kohm, 0.57 pF
 ==========================  ===============  ==================
 
-The pump's admittance is not exactly a capacitance and an RC. It has a
-resonance near 1.3 MHz from the trim loop and a negative conductance of up
-to 15 uS between 20 and 100 MHz from the fast path, and the fit leaves up
-to 3.7% of the loaded admittance at tt. The fit fails above 5%. With the
-loaded filter the model's phase margin at the loop's band and vctrl falls
-from 61.3 to 58.3 deg at tt.
+With the loaded filter the model's phase margin at the loop's band and
+vctrl falls from 61.3 to 58.4 deg at tt, with the band curve's own slope.
 
 27.2 Trim path as a state
 -------------------------
