@@ -1967,26 +1967,28 @@ vctrl falls from 61.3 to 58.4 deg at tt, with the band curve's own slope.
 27.2 Trim path as a state
 -------------------------
 
-A trim run of the model bench (receivers, detector, pump and bias, out held
-at the loop's vctrl) drives 2 balanced cycles, 10 cycles with fb 100 ps
-ahead, and 8 balanced cycles 1 to 60 periods after the last one-sided cycle,
-with the clocks idle between them. It reads the charge at out in every
-cycle and rep against out 1 ns before every period. The trim path is
-modelled as a second-order low-pass of the pump's pulse current, whose
-output adds to the current into out. Its natural frequency and damping come
-from rep (a grid fit with the step that a one-sided cycle leaves on rep
-before the next edge), and its gain from the charge of every cycle against
-that response. The run costs 47 CPU seconds a corner and the filter's .ac
-run 0.6 seconds.
+The model held the pump's offset fixed, while the trim path moves it for
+several hundred ns after a step. A trim run of the model and loop benches
+(receivers, detector, pump and bias, out held at the loop's vctrl) drives 2
+balanced cycles, 10 cycles with fb 100 ps ahead, and 8 balanced cycles 1 to
+60 periods after the last one-sided cycle, with the clocks idle between
+them. It reads the charge at out in every cycle and rep against out 1 ns
+before every period. The trim path is modelled as a second-order low-pass
+of the pump's pulse current, whose output adds to the current into out, in
+the edge-by-edge plant and in the linear loop. Its natural frequency and
+damping come from a grid fit of rep, with the step that a one-sided cycle
+leaves on rep before the next edge, and its gain from the charge of every
+cycle against that response. The trim run takes 47 CPU seconds at tt on a
+quiet machine and 70 to 74 seconds with eight runs beside it, and the
+filter's .ac run under a second.
 
-At tt the fit gives a gain of 0.034, a natural frequency of 1.32 MHz and a
-damping of 0.07. Rep leaves out by up to 0.55 mV after the one-sided
-cycles, but the balanced cycles' charge moves by only about 0.05 fC, near
-the 0.03 to 0.05 fC scatter of the charge between cycles, so the gain is
-known to about 0.03. The least phase margin at the loop's band and vctrl is
-58.84 deg with the state and 58.85 deg without it at tt. The first
-balanced cycle after the one-sided ones still carries 6% of their charge,
-a delay of about half a nanosecond that the model leaves out.
+Rep leaves out by up to 0.55 mV after the one-sided cycles at tt, but the
+charge of the balanced cycles moves by only about 0.05 fC, near the scatter
+of 0.03 to 0.05 fC between cycles, so the gain is known to about 0.03. The
+run spans 0.58 us, less than one period of the trim path's ringing at
+slow, where the damping lands on the grid's lower end. The first balanced
+cycle after the one-sided ones still carries 6% of their charge, a delay of
+about half a nanosecond that the model leaves out.
 
 27.3 Early lag of the settling run
 ----------------------------------
@@ -2016,5 +2018,45 @@ bench ``loop`` at tt).
 
 The model's ring takes the search's local gain in the step, as the
 settling run's ring does, so the figures below are apart from the error of
-the band curve's spline slope. Each comes from a whole run of bench ``loop``
-at the corner.
+the band curve's spline slope. The first table gives the loop figures by
+corner (bench ``loop`` at each corner, the settling run of the two-run
+form). The figures before come from the landing check of note 21.8.
+
+==========================================  ============  ============  ============
+Figure                                      tt            slow          fast
+==========================================  ============  ============  ============
+model_settling (%)                          10.4          10.4          2.3
+model_peak (%)                              13.9          14.2          14.9
+model_settling before (%)                   18.7          10.4          9.1
+model_peak before (%)                       25.7          21.9          28.0
+settling run overshoot (ps)                 33.5          34.2          35.3
+model overshoot (ps)                        28.8          29.4          30.0
+settling run, model settling time (ns)      384, 344      384, 344      352, 344
+model_settling, peak without the state (%)  12.5, 17.0    6.2, 11.8     6.8, 23.1
+trim gain                                   0.034         -0.011        0.028
+trim natural frequency (MHz)                1.32          0.85          1.73
+trim damping                                0.07          0.025         0.15
+filter misfit (%)                           3.3           3.2           3.8
+==========================================  ============  ============  ============
+
+The second table gives the model's phase margin with and without the trim
+state: at the loop's band and vctrl with the local gain (bench ``loop``),
+and the least over every rate and band (bench ``model``, at vdd/2 for the
+filter and trim runs).
+
+==========================================  ============  ============  ============
+Phase margin (deg)                          tt            slow          fast
+==========================================  ============  ============  ============
+loop's band, with the state                 58.86         58.32         58.56
+loop's band, without the state              58.88         58.34         59.25
+least over rates and bands, with            MODELTT       MODELSLOW     MODELFAST
+least over rates and bands, without         MODELTTN      MODELSLOWN    MODELFASTN
+==========================================  ============  ============  ============
+
+Both rows are met at every corner. The model's overshoot still falls 4.6
+to 5.3 ps short of the settling run's, of which the settling run's divider
+delay (section 27.3) accounts for about half, and the model's final error
+sits 2 to 10 ps from the settling run's, because the static error of the
+pump is read from cycles started at the operating point. The pump table
+was chosen with the filter alone, and it was not chosen again with the
+loaded filter.
