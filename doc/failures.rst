@@ -1946,8 +1946,8 @@ resonance near 1.5 MHz from the trim loop, and above 20 MHz the fast path
 gives a negative conductance of up to 27 uS (at fast, 50 MHz). Swept to
 62.5 MHz the fit left 6.6% at fast and the loop bench failed there, so the
 sweep now ends at 20 MHz, where the loop gain is near -25 dB. The fit to
-20 MHz leaves 3.3, 3.2 and 3.8% at tt, slow and fast, all at the
-resonance. The two-point fit of the filter alone at 1 GHz had also read R
+20 MHz leaves 3.3, 3.2 and 3.9% at tt, slow and fast, at the top of the
+sweep, and at most 1.8% up to 10 MHz. The two-point fit of the filter alone at 1 GHz had also read R
 low (9.38 kohm at tt), because of the rppd's own capacitance, where the fit
 at 20 MHz gives 10.00 kohm. The table gives the fit at tt (bench ``loop`` at
 tt, filter run refitted to 20 MHz).
@@ -1978,11 +1978,11 @@ of the pump's pulse current, whose output adds to the current into out, in
 the edge-by-edge plant and in the linear loop. Its natural frequency and
 damping come from a grid fit of rep, with the step that a one-sided cycle
 leaves on rep before the next edge, and its gain from the charge of every
-cycle against that response. The trim run takes 47 CPU seconds at tt on a
-quiet machine and 70 to 74 seconds with eight runs beside it, and the
-filter's .ac run under a second.
+cycle against that response. The trim run took 47 to 74 CPU seconds a
+corner in the runs of this section, and the filter's .ac run under a
+second.
 
-Rep leaves out by up to 0.55 mV after the one-sided cycles at tt, but the
+The node rep leaves out by up to 0.55 mV after the one-sided cycles at tt, but the
 charge of the balanced cycles moves by only about 0.05 fC, near the scatter
 of 0.03 to 0.05 fC between cycles, so the gain is known to about 0.03. The
 run spans 0.58 us, less than one period of the trim path's ringing at
@@ -2006,7 +2006,8 @@ as a delay of 4 ns in the loop, where the transistor dividers have 0.69 ns
 the settling run reaches -72.9 ps and the model with the loaded filter
 -71.0 ps. With its divider delay set to 4 ns in place of 0.69 ns, the model
 with the loaded filter follows the settling run within 1.2 ps over the
-first 100 ns, and its overshoot error falls from 17.5 to 10.9%. The model
+first 100 ns, and its overshoot error without the trim state falls from
+17.5 to 10.9%. The model
 keeps the measured 0.69 ns, because the product has it. The gap of about
 15% in overshoot that came before the trim path therefore had two causes:
 the pump's branch on out, which the model lacked, and the settling run's
@@ -2036,7 +2037,7 @@ model_settling, peak without the state (%)  12.5, 17.0    6.2, 11.8     6.8, 23.
 trim gain                                   0.034         -0.011        0.028
 trim natural frequency (MHz)                1.32          0.85          1.73
 trim damping                                0.07          0.025         0.15
-filter misfit (%)                           3.3           3.2           3.8
+filter misfit (%)                           3.3           3.2           3.9
 ==========================================  ============  ============  ============
 
 The second table gives the model's phase margin with and without the trim
@@ -2055,8 +2056,8 @@ least over rates and bands, without         MODELTTN      MODELSLOWN    MODELFAS
 
 Both rows are met at every corner. The model's overshoot still falls 4.6
 to 5.3 ps short of the settling run's, of which the settling run's divider
-delay (section 27.3) accounts for about half, and the model's final error
-sits 2 to 10 ps from the settling run's, because the static error of the
-pump is read from cycles started at the operating point. The pump table
-was chosen with the filter alone, and it was not chosen again with the
-loaded filter.
+delay (section 27.3) accounts for about half. The model's final error
+sits 2 to 10 ps from the settling run's, whose error still drifts at the
+end of its 1.2 us, and the cause of that difference was not found. The
+pump table was chosen with the filter alone, and it was not chosen again
+with the loaded filter.
