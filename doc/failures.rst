@@ -2050,11 +2050,13 @@ Phase margin (deg)                          tt            slow          fast
 ==========================================  ============  ============  ============
 loop's band, with the state                 58.86         58.32         58.56
 loop's band, without the state              58.88         58.34         59.25
-least over rates and bands, with            MODELTT       MODELSLOW     MODELFAST
-least over rates and bands, without         MODELTTN      MODELSLOWN    MODELFASTN
+least over rates and bands, with            57.86         55.87         58.48
+least over rates and bands, without         57.85         55.87         58.65
 ==========================================  ============  ============  ============
 
-Both rows are met at every corner. The model's overshoot still falls 4.6
+Both rows are met at every corner. The loaded filter takes about 3 deg off
+the model's margins, and the least margin at slow stands 0.9 deg above the
+row phase_margin. The model's overshoot still falls 4.6
 to 5.3 ps short of the settling run's, of which the settling run's divider
 delay (section 27.3) accounts for about half. The model's final error
 sits 2 to 10 ps from the settling run's, whose error still drifts at the
