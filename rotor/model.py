@@ -179,7 +179,8 @@ def trim_fit(section, path="parameters"):
     largest = np.max(np.abs(offsets))
     pushed = np.abs(offsets) > 0.5 * largest
     balanced = np.abs(offsets) < 0.1 * largest
-    if np.count_nonzero(pushed) < 2 or np.count_nonzero(balanced) < 3 or np.count_nonzero(pushed | balanced) < edges.size:
+    mixed = np.count_nonzero(pushed | balanced) < edges.size
+    if np.count_nonzero(pushed) < 2 or np.count_nonzero(balanced) < 3 or mixed:
         raise ParameterError(f"{path}: pump_trim needs one-sided cycles of one offset and at least 3 balanced ones")
     # the balanced cycles before the first one-sided one carry no trim
     before = balanced & (edges < edges[pushed][0])

@@ -716,7 +716,8 @@ def test_trim_state_follows_a_constant_pump_current(params):
         plant.state[0] = plant.state[1] = plant.state[5] = 0.6
         plant._step(moment - plant.time)
         wd = w0 * math.sqrt(1 - damping ** 2)
-        step = 1 - math.exp(-damping * w0 * moment) * (math.cos(wd * moment) + damping * w0 / wd * math.sin(wd * moment))
+        ringing = math.cos(wd * moment) + damping * w0 / wd * math.sin(wd * moment)
+        step = 1 - math.exp(-damping * w0 * moment) * ringing
         assert plant.state[6] == pytest.approx(current * step, rel=1e-6)
     assert plant.state[6] == pytest.approx(current, rel=1e-3)
 
