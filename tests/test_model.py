@@ -782,3 +782,17 @@ def test_trim_run_pushes_one_side_then_idles_between_probes():
     assert pushed.tolist() == list(range(bench.TRIM_REST, bench.TRIM_REST + bench.TRIM_PUSH))
     gaps = np.round(np.diff(edges[pushed[-1]:]) / constants.T_REF).astype(int)
     assert np.cumsum(gaps).tolist() == list(bench.TRIM_PROBES)
+
+
+def test_least_margin_without_the_state_in_both_orders(params):
+    params.trim = dict(TRIM, gain=0.5)
+    pairs = {modulus: model.keepable_bands(params, modulus) for modulus in model.RATES.values()}
+    low_band, high_band = pairs[20][0], pairs[32][-1]
+    for wide, narrow in ((low_band, high_band), (high_band, low_band)):
+        table = [8] * constants.BANDS
+        table[wide], table[narrow] = 12, 5
+        figures = model.corner_figures(params, table)
+        plain = [model.loop_at(params, band, modulus, table[band], trim=False)["phase_margin_deg"]
+                 for modulus in model.RATES.values() for band in model.keepable_bands(params, modulus)]
+        assert figures["phase_margin_min_no_trim_deg"] == pytest.approx(min(plain))
+        assert figures["phase_margin_min_no_trim_deg"] != pytest.approx(figures["phase_margin_min_deg"], abs=0.1)
