@@ -1946,11 +1946,11 @@ resonance near 1.5 MHz from the trim loop, and above 20 MHz the fast path
 gives a negative conductance of up to 27 uS (at fast, 50 MHz). Swept to
 62.5 MHz the fit left 6.6% at fast and the loop bench failed there, so the
 sweep now ends at 20 MHz, where the loop gain is near -25 dB. The fit to
-20 MHz leaves 3.3, 3.2 and 3.9% at tt, slow and fast, at the top of the
+20 MHz leaves 3.4, 3.2 and 3.9% at tt, slow and fast, at the top of the
 sweep, and at most 1.8% up to 10 MHz. The two-point fit of the filter alone at 1 GHz had also read R
 low (9.38 kohm at tt), because of the rppd's own capacitance, where the fit
 at 20 MHz gives 10.00 kohm. The table gives the fit at tt (bench ``loop`` at
-tt, filter run refitted to 20 MHz).
+tt).
 
 ==========================  ===============  ==================
 Element                     Filter alone     With the pump
@@ -1958,7 +1958,7 @@ Element                     Filter alone     With the pump
 R                           9.38 kohm        10.00 kohm
 C1                          35.07 pF         35.07 pF
 C2                          1.75 pF          2.05 pF
-Pump branch                 none             137 kohm, 0.57 pF
+Pump branch                 none             138 kohm, 0.57 pF
 ==========================  ===============  ==================
 
 With the loaded filter the model's phase margin at the loop's band and
@@ -2037,7 +2037,7 @@ model_settling, peak without the state (%)  12.5, 17.0    6.2, 11.8     6.8, 23.
 trim gain                                   0.034         -0.011        0.028
 trim natural frequency (MHz)                1.32          0.85          1.73
 trim damping                                0.07          0.025         0.15
-filter misfit (%)                           3.3           3.2           3.9
+filter misfit (%)                           3.4           3.2           3.9
 ==========================================  ============  ============  ============
 
 The second table gives the model's phase margin with and without the trim
@@ -2049,7 +2049,7 @@ filter and trim runs).
 Phase margin (deg)                          tt            slow          fast
 ==========================================  ============  ============  ============
 loop's band, with the state                 58.86         58.32         58.56
-loop's band, without the state              58.88         58.34         59.25
+loop's band, without the state              58.88         58.33         59.25
 least over rates and bands, with            57.86         55.87         58.48
 least over rates and bands, without         57.85         55.87         58.65
 ==========================================  ============  ============  ============
