@@ -2453,3 +2453,144 @@ what is left, keep their lengths (section 26.3).
 The fault of the pump's code-8 sources still fails bandwidth_low with the
 new bench, at 1.827 MHz at tt and 1.960 MHz at fast (scratch copy of the
 branch with the fault applied). Slow was not run.
+
+27. Loop model with the pump's trim path
+========================================
+
+27.1 Pump branch on out and the filter fit
+------------------------------------------
+
+The model's filter came from the admittance of the filter alone, read at
+1 kHz and 1 GHz. The pump puts its own branch on out: the 100 kohm and
+0.5 pF filter of the slow path, whose node also carries the gates of that
+path's pairs, and about 0.3 pF of gate and junction capacitance. The filter
+is now fitted from an .ac run of the filter with the pump attached and at
+rest (detector held, both sides off, out at the loop's vctrl and the loop's
+code), beside a copy of the filter alone in the same deck. R and C1 come
+from the filter alone, and the pump's share, the difference of the two
+admittances, is fitted as a capacitance added to C2 and a series RC. The
+fit fails if it leaves more than 5% of the loaded admittance anywhere in
+the sweep.
+
+The pump's admittance is not exactly a capacitance and an RC. It has a
+resonance near 1.5 MHz from the trim loop, and above 20 MHz the fast path
+gives a negative conductance of up to 27 uS (at fast, 50 MHz). Swept to
+62.5 MHz the fit left 6.6% at fast and the loop bench failed there, so the
+sweep now ends at 20 MHz, where the loop gain is near -25 dB. The fit to
+20 MHz leaves 3.4, 3.2 and 3.9% at tt, slow and fast, at the top of the
+sweep, and at most 1.8% up to 10 MHz. The two-point fit of the filter alone at 1 GHz had also read R
+low (9.38 kohm at tt), because of the rppd's own capacitance, where the fit
+at 20 MHz gives 10.00 kohm. The table gives the fit at tt (bench ``loop`` at
+tt).
+
+==========================  ===============  ==================
+Element                     Filter alone     With the pump
+==========================  ===============  ==================
+R                           9.38 kohm        10.00 kohm
+C1                          35.07 pF         35.07 pF
+C2                          1.75 pF          2.05 pF
+Pump branch                 none             138 kohm, 0.57 pF
+==========================  ===============  ==================
+
+With the loaded filter the model's phase margin at the loop's band and
+vctrl falls from 61.3 to 58.4 deg at tt, with the band curve's own slope.
+
+27.2 Trim path as a state
+-------------------------
+
+The model held the pump's offset fixed, while the trim path moves it for
+several hundred ns after a step. A trim run of the model and loop benches
+(receivers, detector, pump and bias, out held at the loop's vctrl) drives 2
+balanced cycles, 10 cycles with fb 100 ps ahead, and 8 balanced cycles 1 to
+60 periods after the last one-sided cycle, with the clocks idle between
+them. It reads the charge at out in every cycle and rep against out 1 ns
+before every period. The trim path is modelled as a second-order low-pass
+of the pump's pulse current, whose output adds to the current into out, in
+the edge-by-edge plant and in the linear loop. Its natural frequency and
+damping come from a grid fit of rep, with the step that a one-sided cycle
+leaves on rep before the next edge, and its gain from the charge of every
+cycle against that response. The trim run took 47 to 74 CPU seconds a
+corner in the runs of this section, and the filter's .ac run under a
+second.
+
+The node rep leaves out by up to 0.55 mV after the one-sided cycles at tt, but the
+charge of the balanced cycles moves by only about 0.05 fC, near the scatter
+of 0.03 to 0.05 fC between cycles, so the gain is known to about 0.03. The
+run spans 0.58 us, less than one period of the trim path's ringing at
+slow, where the damping lands on the grid's lower end. The first balanced
+cycle after the one-sided ones still carries 6% of their charge, a delay of
+about half a nanosecond that the model leaves out.
+
+27.3 Early lag of the settling run
+----------------------------------
+
+Edge by edge over the first 100 ns at tt, with the filter alone and the
+search's local gain in the model, the settling run moves 3.9 ps at its first
+correction where the model moves 6.8 ps, and it stays up to 6.8 ps behind the
+model until about 90 ns. Its behavioural divider places the fb edge where
+the ring's phase less 4 ns times the rate crosses a whole count. The shift
+puts the first edge at half a period, but for a change of frequency it acts
+as a delay of 4 ns in the loop, where the transistor dividers have 0.69 ns
+(divider run of the same bench). That costs the settling run 3.2 deg at
+2.7 MHz. The ten cycles of the whole transistor loop in the same run move
+7.7 ps at the first correction and reach -66.7 ps at the tenth edge, where
+the settling run reaches -72.9 ps and the model with the loaded filter
+-71.0 ps. With its divider delay set to 4 ns in place of 0.69 ns, the model
+with the loaded filter follows the settling run within 1.2 ps over the
+first 100 ns, and its overshoot error without the trim state falls from
+17.5 to 10.9%. The model
+keeps the measured 0.69 ns, because the product has it. The gap of about
+15% in overshoot that came before the trim path therefore had two causes:
+the pump's branch on out, which the model lacked, and the settling run's
+divider delay, which the transistors lack (model recomputed from the run of
+bench ``loop`` at tt).
+
+27.4 Figures
+------------
+
+The model's ring takes the search's local gain in the step, as the
+settling run's ring does, so the figures below are apart from the error of
+the band curve's spline slope. The first table gives the loop figures by
+corner (bench ``loop`` at each corner, the settling run of the two-run
+form). The figures before come from the landing check of note 21.8.
+
+==========================================  ============  ============  ============
+Figure                                      tt            slow          fast
+==========================================  ============  ============  ============
+model_settling (%)                          10.4          10.4          2.3
+model_peak (%)                              13.9          14.2          14.9
+model_settling before (%)                   18.7          10.4          9.1
+model_peak before (%)                       25.7          21.9          28.0
+settling run overshoot (ps)                 33.5          34.2          35.3
+model overshoot (ps)                        28.8          29.4          30.0
+settling run, model settling time (ns)      384, 344      384, 344      352, 344
+model_settling, peak without the state (%)  12.5, 17.0    6.2, 11.8     6.8, 23.1
+trim gain                                   0.034         -0.011        0.028
+trim natural frequency (MHz)                1.32          0.85          1.73
+trim damping                                0.07          0.025         0.15
+filter misfit (%)                           3.4           3.2           3.9
+==========================================  ============  ============  ============
+
+The second table gives the model's phase margin with and without the trim
+state: at the loop's band and vctrl with the local gain (bench ``loop``),
+and the least over every rate and band (bench ``model``, at vdd/2 for the
+filter and trim runs).
+
+==========================================  ============  ============  ============
+Phase margin (deg)                          tt            slow          fast
+==========================================  ============  ============  ============
+loop's band, with the state                 58.86         58.32         58.56
+loop's band, without the state              58.88         58.33         59.25
+least over rates and bands, with            57.86         55.87         58.48
+least over rates and bands, without         57.85         55.87         58.65
+==========================================  ============  ============  ============
+
+Both rows are met at every corner. The loaded filter takes about 3 deg off
+the model's margins, and the least margin at slow stands 0.9 deg above the
+row phase_margin. The model's overshoot still falls 4.6
+to 5.3 ps short of the settling run's, of which the settling run's divider
+delay (section 27.3) accounts for about half. The model's final error
+sits 2 to 10 ps from the settling run's, whose error still drifts at the
+end of its 1.2 us, and the cause of that difference was not found. The
+pump table was chosen with the filter alone, and it was not chosen again
+with the loaded filter.
