@@ -984,6 +984,9 @@ def measure_blocks(env):
         bands = band_curves(env, pool, after_bands)
         detector_runs = detector(env, pool)
         pump = pump_table(env, pool)
+        # Code 8 is the pump's middle setting. The branch on out and the
+        # trim gain, a share of the pulse current, are taken as the same at
+        # every code.
         filter_fit = pool.submit(loaded_filter, env, env["vdd"] / 2, 8)
         trim = pool.submit(trim_response, env, env["vdd"] / 2, 8)
         pole = pool.submit(v2i_pole, env)
