@@ -66,7 +66,7 @@ Xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u
 * 50 ohm sources with 200 ps edges into kit inverters, as the receiver and the
 * TSPC divider would present them. The reference stays high for 5.7 ns and
 * fb for 3.9 ns, so a static run can stop before the falling edges of its
-* last cycle. A two-cycle run holds fb high longer in its second cycle (th1)
+* last cycle. A two-cycle run holds fb high for 5.7 ns in its second cycle
 * for the same reason. In a four-cycle run that fb must fall early, because
 * the window sampler's delay cells swallow a short low pulse before the
 * cycle with fb 2 ns ahead.
@@ -191,7 +191,10 @@ Xtwb  twin_b twin_g 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.
 
 * Start-up kick for the gain runs. A current pulse replaces .ic, which leaves
 * the operating point singular at the slow corner while the tails are off.
-Ikick o1p 0 pwl 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0
+* With the ring off the kick moves past the end of the run, because its
+* edges cost time steps and it reaches nothing that those runs read.
+.param tkick = {0.1n + 1u*(1 - ring_on)}
+Ikick o1p 0 pwl 0 0 {tkick} 0 {tkick+0.05n} 200u {tkick+0.15n} 200u {tkick+0.2n} 0
 
 * trtol 1 keeps the pump's switching charge to about 0.1 fC a cycle. The
 * operating point goes straight to gmin stepping, because plain Newton stalls
@@ -266,17 +269,26 @@ if $sample = 1
 end
 set tstop = "$&tstop"
 
+* The later static runs change vhold and fb in place (alter), so the
+* circuit is not parsed again, and the sample keeps its draw. Each still
+* solves its own operating point. alterparam holds vhold for the resets
+* further on. In a sample, fb's second fall (elements 14 and 16 of its pwl)
+* moves 1.8 ns later, to th1 = 5.7 ns, past the end of the run.
+
 if $sample = 1
-  alterparam th1 = 5.7n
+  let fbpwl = @vfb[pwl]
+  let fbpwl[14] = fbpwl[14] + 1.8n
+  let fbpwl[16] = fbpwl[16] + 1.8n
+  alter @vfb[pwl] = fbpwl
 end
 
 alterparam vhold = 0.30
-reset
+alter @vhold[dc] = 0.30
 tran 0.1n $tstop 0 0.5n
 wrdata static_0.30.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
 
 alterparam vhold = 0.84
-reset
+alter @vhold[dc] = 0.84
 tran 0.1n $tstop 0 0.5n
 wrdata static_0.84.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
 let qa = 0
@@ -419,6 +431,12 @@ tran 2p 2.8n 0 5p
 wrdata gain_high.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 
 end
+
+* ---- CPU time ----------------------------------------------------------------
+* rusage gives only wall time, so the simulator's own counters are copied for
+* the post script. $$ is the ngspice process.
+
+shell cp /proc/$$/stat cpu_stat.txt
 .endc
 
 .end

@@ -6,7 +6,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread: the script does no linear algebra, and idle BLAS threads
+# would add their spin to the CPU time of every run.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.getcwd())
 from rotor import measure  # noqa: E402
@@ -265,6 +269,29 @@ def startup_figures(run, sample):
     show("bias_ok", 1 if 12e-6 <= current <= 28e-6 else 0)
 
 
+# ------------------------------------------------------------------------------
+# Simulator CPU time
+# ------------------------------------------------------------------------------
+
+def simulator_seconds(path, ticks=None):
+    # The deck copies /proc/PID/stat of ngspice at its end. After the name in
+    # parentheses come state and ppid, so user and system ticks (fields 14 and
+    # 15 of the line) are entries 11 and 12.
+    ticks = ticks or os.sysconf("SC_CLK_TCK")
+    if not path.is_file():
+        fail(f"{path}: file not found")
+    text = path.read_text()
+    head, _, rest = text.rpartition(")")
+    fields = rest.split()
+    if not head.endswith("(ngspice") or len(fields) < 13:
+        fail(f"{path}: not the stat line of ngspice")
+    try:
+        user, system = int(fields[11]), int(fields[12])
+    except ValueError:
+        fail(f"{path}: unreadable CPU ticks")
+    return (user + system) / ticks
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -285,6 +312,7 @@ def main():
         fail(str(exc))
 
     show("mos_v_max_v", span)
+    show("cpu_seconds", simulator_seconds(run / "cpu_stat.txt"))
 
 
 if __name__ == "__main__":

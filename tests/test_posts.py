@@ -564,6 +564,31 @@ def test_pump_startup_figures_of_sample_bad_file_exits(tmp_path, name):
 
 
 # ------------------------------------------------------------------------------
+# pump_post simulator CPU time
+# ------------------------------------------------------------------------------
+# pump_cpu_stat.txt is /proc/PID/stat of a pump sample run as the deck copies
+# it: 2382 user and 6 system ticks, then 2 and 0 ticks of its children.
+
+def test_pump_simulator_seconds_of_stat_line():
+    assert pump.simulator_seconds(CASES / "pump_cpu_stat.txt", ticks=100) == pytest.approx(23.88)
+    assert pump.simulator_seconds(CASES / "pump_cpu_stat.txt", ticks=50) == pytest.approx(47.76)
+
+
+def test_pump_simulator_seconds_reads_own_ticks_only(tmp_path):
+    # children and the fields either side carry other values
+    line = "4242 (ngspice) R 1 2 3 0 -1 0 0 0 0 0 300 40 7 9 20 0 1 0 5 6 7\n"
+    (tmp_path / "stat.txt").write_text(line)
+    assert pump.simulator_seconds(tmp_path / "stat.txt", ticks=100) == pytest.approx(3.4)
+
+
+@pytest.mark.parametrize("name", ["pump_cpu_stat_shell.txt", "pump_cpu_stat_cut.txt",
+                                  "pump_cpu_stat_garbled.txt", "pump_cpu_missing.txt"])
+def test_pump_simulator_seconds_bad_file_exits(name):
+    with pytest.raises(SystemExit):
+        pump.simulator_seconds(CASES / name, ticks=100)
+
+
+# ------------------------------------------------------------------------------
 # ring_post
 # ------------------------------------------------------------------------------
 
