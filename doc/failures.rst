@@ -1922,3 +1922,106 @@ The detector keeps the kit flip-flops, because the design of this section
 leaves a dead zone and a wider sample spread at tt and fast. Its figures
 above were run with the one-stage dump buffer of section 18, not with the
 pump of section 21.
+
+24. Run time of the pump bench
+==============================
+
+24.1 Where a sample's time goes
+-------------------------------
+
+A scratch copy of tt sample 1 was run with ``rusage everything`` after each
+transient and with the simulator's CPU time read from ``/proc`` before and
+after each step. The table gives the split (23.9 s in all, on a machine less
+loaded than during the landing check).
+
+=======================================  ========  =================
+Step                                     CPU (s)   Newton iterations
+=======================================  ========  =================
+parse of the deck                        1.03
+0.57 V run, 33.5 ns                      10.47     3678 (238 in OP)
+reset and parse                          0.84
+0.30 V run, 17.5 ns                      6.06      1994 (588 in OP)
+reset and parse                          0.84
+0.84 V run, 17.5 ns                      4.63      1645 (240 in OP)
+=======================================  ========  =================
+
+A profile of the same run put 50% of the time in the PSP103 evaluation and
+17% in the maths library calls that it makes, so the time follows the Newton
+iterations at about 2.7 ms each. The three operating points take 15% of
+the iterations, and 315 of the 1605 time points tried were rejected. The
+accepted points sit at the clock edges, about 80 a cycle, with few at the
+0.5 ns cap. The idle ring, the tap loads and the V-to-I hold 57 of the
+bench's about 420 MOS devices. Runs of the same deck moved by up to 70% in CPU time with the
+machine's load, so the changes below were judged by their iterations and
+parses as well as by their CPU time.
+
+24.2 Static runs changed in place
+---------------------------------
+
+The runs at 0.30 and 0.84 V now set the held source with ``alter`` in place
+of ``alterparam`` and ``reset``. A sample moves fb's second fall 1.8 ns later
+by altering fb's pwl vector, where it had set th1 and parsed the deck again.
+The circuit is parsed once, so the sample keeps its draw without relying on
+the reset, and each run still solves its own operating point. On tt sample 1
+the operating points and transients took exactly the iterations and time
+points of the deck with resets, every waveform file kept its time points,
+and the figures moved by at most 1e-5 ps. Two parses of about 0.8 s each are saved in every
+run (scratch runs at tt, then bench ``pump --samples 2`` at tt).
+
+24.3 Start-up kick in the gain runs only
+----------------------------------------
+
+The ring's start-up kick at 0.1 ns was also applied in the static, power-up
+and ripple runs, where the ring is off. It now moves past the end of those
+runs. This saved 57 accepted points and 165 iterations in tt sample 1 (2.3%),
+and its figures moved by at most 1e-4 ps (scratch run at tt).
+
+24.4 Post script and its BLAS threads
+-------------------------------------
+
+The post script took 0.64 s of CPU a run for 0.33 s of wall time, because
+the BLAS library started its threads on import. With one BLAS thread it
+takes 0.27 s, which saves about 23 s over the 63 runs of the bench.
+
+24.5 CPU time of each run
+-------------------------
+
+ngspice's ``rusage`` prints wall time only. Both 'Total elapsed time' and
+'Total analysis time' read 5.1 s for a run that had 2.4 s of CPU while it
+shared one core with another run. The deck therefore copies
+``/proc/PID/stat`` of ngspice at the end of its control block, and the post
+script prints the user and system time from it as ``cpu_seconds``. The figure
+covers the simulator alone, without the post script and the sign-off
+command's own work.
+
+24.6 Savings measured and not taken
+-----------------------------------
+
+The following were tried on tt sample 1 and the tt nominal deck, and left out.
+The changes of the static error are against the deck of note 24.2.
+
+===========================================  ==================================================
+Change                                       Result
+===========================================  ==================================================
+Vdd and preset breakpoints moved out         no fewer iterations, error at 0.30 V 0.27 ps off
+0.5 ns cap raised to 1 ns                    1% fewer iterations, error 0.68 ps off, up
+                                             pulse current 0.65% off
+gminfactor 100                               18% more operating-point iterations
+gminfactor 5                                 19% fewer operating-point iterations over nine
+                                             samples, but up to 42% more in one
+itl2 100 or 200                              4.6% and 30% more operating-point iterations
+plain Newton, nodesets on bias and ring      still fails (NaN in a thermal node), then
+                                             gmin stepping as before
+KLU                                          no fewer iterations, slower in the one run
+vntol 1e-5, abstol 1e-10                     under 2% fewer iterations, error up to 0.07 ps
+                                             off, up pulse current 1.1% off
+rhold 1 ohm                                  no fewer iterations, error 0.25 ps off
+xmu 0.45                                     1% fewer iterations, error 1.8 ps off
+gain runs at a 10 ps cap                     half the points, K_VCO 1.0% and spur 0.09 dB off
+===========================================  ==================================================
+
+Every cut of the transient's time steps moved a sample's static error by
+0.1 to 1.8 ps, about the size of the 0.5 ps allowed, and saved little,
+because the steps are set by the edges at trtol=1 (note 9.9). The one-sided
+cycles at 0.57 V cost about 30% of a sample's transient iterations and stay,
+because they give the pulse-current mismatch of every sample.
