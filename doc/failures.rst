@@ -2025,3 +2025,36 @@ Every cut of the transient's time steps moved a sample's static error by
 because the steps are set by the edges at trtol=1 (note 9.9). The one-sided
 cycles at 0.57 V cost about 30% of a sample's transient iterations and stay,
 because they give the pulse-current mismatch of every sample.
+
+24.7 Whole bench before and after
+---------------------------------
+
+The bench was run through the sign-off command with 20 samples at each
+corner and one run at a time, from the deck before these changes and from the
+deck after them. The table gives the row figures. Every one of the 63 runs
+kept its static errors within 0.0006 ps, its pulse-current mismatch within
+0.0003 points and its spur exactly (bench ``pump --samples 20`` at tt, slow
+and fast, schematic).
+
+======  =====================  ==================  =====================  ===============
+Corner  Worst static error     Largest change of   Spur before, after     Simulator CPU
+        before, after (ps)     a sample (ps)       (dBc)                  after (min)
+======  =====================  ==================  =====================  ===============
+tt      44.915, 44.915         0.0006              -56.905, -56.905       13.2
+slow    82.343, 82.343         0.0003              -57.185, -57.185       11.4
+fast    53.517, 53.517         0.0001              -56.788, -56.788       12.4
+======  =====================  ==================  =====================  ===============
+
+The simulator CPU is the sum of ``cpu_seconds`` over the run folders. The
+deck before the changes prints no such figure, so its runs were timed as a
+whole with ``/usr/bin/time`` around the command, which includes the post
+scripts and the command's own work. By that count the bench took TOTALS.
+
+The target of 25 CPU minutes is not met. By its counts the new deck does
+about 11% less work in a sample (one parse in place of three, 2% fewer
+iterations and a cheaper post script), and the machine's load moved the
+totals by more than that. What remains in a sample is three operating points
+and eight clock cycles at trtol=1, with the idle ring, the tap loads and the
+one-sided cycles kept, and no cut of the time steps or of the operating
+points that was tried both saved time and held the static error within
+0.5 ps.
