@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-# One BLAS thread: the script does no linear algebra, and idle BLAS threads
-# would add their spin to the CPU time of every run.
+# One BLAS thread, because the script's fits are tiny and the threads' start
+# and spin doubled its CPU time in every run.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
