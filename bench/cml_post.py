@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rotor.measure import MeasureError, crossings, duty_pct, read_wrdata  # noqa: E402
+from rotor.measure import MeasureError, bench_cpu_seconds, crossings, deck_cpu_seconds, duty_pct, read_wrdata  # noqa: E402,F401
 from rotor.netlist import devices as kit_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -156,37 +156,6 @@ def read_rates(path):
     if not rates[0] < rates[1] < rates[2] < rates[3]:
         raise MeasureError(f"{path}: the ring's reach does not span 2.5 to 4.0 GHz")
     return [rates[index] for index in range(len(LABELS))]
-
-
-# ------------------------------------------------------------------------------
-# CPU time
-# ------------------------------------------------------------------------------
-
-def deck_cpu_seconds(path):
-    # ngspice reports only elapsed time, so each deck ends by copying its own
-    # /proc stat line, and user plus system time are read from it.
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found, the deck wrote no CPU time")
-    text = path.read_text(errors="replace").strip()
-    head, _, tail = text.rpartition(")")
-    pid, _, name = head.partition(" (")
-    fields = tail.split()
-    if "\n" in text or not pid.isdigit() or name != "ngspice" or len(fields) < 13:
-        raise MeasureError(f"{path}: not the stat line of an ngspice process")
-    try:
-        ticks = int(fields[11]) + int(fields[12])
-    except ValueError:
-        raise MeasureError(f"{path}: unreadable CPU time fields") from None
-    if ticks < 0:
-        raise MeasureError(f"{path}: negative CPU time")
-    return ticks / os.sysconf("SC_CLK_TCK")
-
-
-def bench_cpu_seconds(path):
-    # the deck's time and this script's own so far
-    own = os.times()
-    return deck_cpu_seconds(path) + own.user + own.system
 
 
 # ------------------------------------------------------------------------------

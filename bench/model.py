@@ -344,14 +344,10 @@ def clock_pwl(edges, period, vdd):
     return " ".join(points)
 
 
-def detector_deck(env, offsets, period, pump, vout=None):
-    """Receivers and detector, with the pump and bias when pump is set, out held at vout."""
-    vdd = env["vdd"]
-    ref_edges = DETECTOR_FIRST + period * np.arange(offsets.size)
-    body = f"""
-vvdd vdd 0 {{vdd}}
-vref refsrc 0 pwl({clock_pwl(ref_edges, period, vdd)})
-vfb fbsrc 0 pwl({clock_pwl(ref_edges + offsets, period, vdd)})
+def detector_front(ref_edges, fb_edges, period, vdd):
+    """Both clocks through 50 ohm and matched receivers into the detector, hold low."""
+    return f"""vref refsrc 0 pwl({clock_pwl(ref_edges, period, vdd)})
+vfb fbsrc 0 pwl({clock_pwl(fb_edges, period, vdd)})
 rref refsrc ref_in 50
 rfb fbsrc fb_in 50
 xrxr ref_in vdd ref_clk vdd 0 receiver
@@ -362,7 +358,16 @@ vhold hold 0 0
 xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
 xwin winb in_window vdd 0 sg13g2_inv_1
 cwup up 0 5f
-cwdn dn 0 5f
+cwdn dn 0 5f"""
+
+
+def detector_deck(env, offsets, period, pump, vout=None):
+    """Receivers and detector, with the pump and bias when pump is set, out held at vout."""
+    vdd = env["vdd"]
+    ref_edges = DETECTOR_FIRST + period * np.arange(offsets.size)
+    body = f"""
+vvdd vdd 0 {{vdd}}
+{detector_front(ref_edges, ref_edges + offsets, period, vdd)}
 """
     if pump:
         body += f"""
@@ -859,19 +864,7 @@ def trim_response(env, vout, code):
     stop = edges[-1] + period
     body = f"""
 {pump_block(vdd, code)}
-vref refsrc 0 pwl({clock_pwl(edges, period, vdd)})
-vfb fbsrc 0 pwl({clock_pwl(edges + offsets, period, vdd)})
-rref refsrc ref_in 50
-rfb fbsrc fb_in 50
-xrxr ref_in vdd ref_clk vdd 0 receiver
-xrxf fb_in vdd fb_clk vdd 0 receiver
-cwr ref_clk 0 10f
-cwf fb_clk 0 10f
-vhold hold 0 0
-xpfd ref_clk fb_clk hold up upb dn dnb in_window vdd 0 pfd
-xwin winb in_window vdd 0 sg13g2_inv_1
-cwup up 0 5f
-cwdn dn 0 5f
+{detector_front(edges, edges + offsets, period, vdd)}
 vout out 0 {vout:.4f}
 .options trtol=1
 {control(recorded(f"tran 10p {stop:.5e} 0 200p", "trim.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}

@@ -274,22 +274,10 @@ def startup_figures(run, sample):
 # ------------------------------------------------------------------------------
 
 def simulator_seconds(path, ticks=None):
-    # The deck copies /proc/PID/stat of ngspice at its end. After the name in
-    # parentheses come state and ppid, so user and system ticks (fields 14 and
-    # 15 of the line) are entries 11 and 12.
-    ticks = ticks or os.sysconf("SC_CLK_TCK")
-    if not path.is_file():
-        fail(f"{path}: file not found")
-    text = path.read_text()
-    head, _, rest = text.rpartition(")")
-    fields = rest.split()
-    if not head.endswith("(ngspice") or len(fields) < 13:
-        fail(f"{path}: not the stat line of ngspice")
     try:
-        user, system = int(fields[11]), int(fields[12])
-    except ValueError:
-        fail(f"{path}: unreadable CPU ticks")
-    return (user + system) / ticks
+        return measure.deck_cpu_seconds(path, ticks)
+    except measure.MeasureError as error:
+        fail(str(error))
 
 
 def main():

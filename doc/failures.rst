@@ -2256,7 +2256,12 @@ fast    53.517, 53.517         0.0001              -56.788, -56.788       12.4
 The simulator CPU is the sum of ``cpu_seconds`` over the run folders. The
 deck before the changes prints no such figure, so its runs were timed as a
 whole with ``/usr/bin/time`` around the command, which includes the post
-scripts and the command's own work. By that count the bench took TOTALS.
+scripts and the command's own work. By that count the bench took 34.4 and
+40.1 CPU minutes in two runs before the changes and 37.4 and 31.5 after them,
+at load averages of 6 to 13 on the eight cores, so the load moved the totals
+by more than the changes. Single samples run in turn at a load of about 2
+took 28.1 against 25.5 s (tt, sample 1) and 27.3 against 24.3 s (slow,
+sample 12), before against after.
 
 The target of 25 CPU minutes is not met. By its counts the new deck does
 about 11% less work in a sample (one parse in place of three, 2% fewer

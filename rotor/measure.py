@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import warnings
 from pathlib import Path
 
@@ -315,3 +316,34 @@ def peak_overshoot(err, final):
         return 0.0
     side = math.copysign(1.0, offset[moved[0]])
     return float(max(0.0, np.max(-side * offset)))
+
+
+# ------------------------------------------------------------------------------
+# CPU time of a deck
+# ------------------------------------------------------------------------------
+
+def deck_cpu_seconds(path, ticks=None):
+    # ngspice reports only elapsed time, so each deck ends by copying its own
+    # /proc stat line, and user plus system time are read from it.
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found, the deck wrote no CPU time")
+    text = path.read_text(errors="replace").strip()
+    head, _, tail = text.rpartition(")")
+    pid, _, name = head.partition(" (")
+    fields = tail.split()
+    if "\n" in text or not pid.isdigit() or name != "ngspice" or len(fields) < 13:
+        raise MeasureError(f"{path}: not the stat line of an ngspice process")
+    try:
+        count = int(fields[11]) + int(fields[12])
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable CPU time fields") from None
+    if count < 0:
+        raise MeasureError(f"{path}: negative CPU time")
+    return count / (ticks or os.sysconf("SC_CLK_TCK"))
+
+
+def bench_cpu_seconds(path):
+    # the deck's time and the post script's own so far
+    own = os.times()
+    return deck_cpu_seconds(path) + own.user + own.system

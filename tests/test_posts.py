@@ -566,12 +566,12 @@ def test_pump_startup_figures_of_sample_bad_file_exits(tmp_path, name):
 # ------------------------------------------------------------------------------
 # pump_post simulator CPU time
 # ------------------------------------------------------------------------------
-# pump_cpu_stat.txt is /proc/PID/stat of a pump sample run as the deck copies
-# it: 2382 user and 6 system ticks, then 2 and 0 ticks of its children.
+# The pump post reads the deck's stat line with the reader of rotor.measure;
+# these check that it reports through the post's own failure path.
 
 def test_pump_simulator_seconds_of_stat_line():
-    assert pump.simulator_seconds(CASES / "pump_cpu_stat.txt", ticks=100) == pytest.approx(23.88)
-    assert pump.simulator_seconds(CASES / "pump_cpu_stat.txt", ticks=50) == pytest.approx(47.76)
+    assert pump.simulator_seconds(CASES / "post_cpu_stat.txt", ticks=100) == pytest.approx(320.26)
+    assert pump.simulator_seconds(CASES / "post_cpu_stat.txt", ticks=50) == pytest.approx(640.52)
 
 
 def test_pump_simulator_seconds_reads_own_ticks_only(tmp_path):
@@ -581,8 +581,8 @@ def test_pump_simulator_seconds_reads_own_ticks_only(tmp_path):
     assert pump.simulator_seconds(tmp_path / "stat.txt", ticks=100) == pytest.approx(3.4)
 
 
-@pytest.mark.parametrize("name", ["pump_cpu_stat_shell.txt", "pump_cpu_stat_cut.txt",
-                                  "pump_cpu_stat_garbled.txt", "pump_cpu_missing.txt"])
+@pytest.mark.parametrize("name", ["post_cpu_stat_shell.txt", "post_cpu_stat_truncated.txt",
+                                  "post_cpu_stat_letters.txt", "post_cpu_stat_missing.txt"])
 def test_pump_simulator_seconds_bad_file_exits(name):
     with pytest.raises(SystemExit):
         pump.simulator_seconds(CASES / name, ticks=100)

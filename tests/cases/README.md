@@ -32,7 +32,13 @@ The files named post_* are hand-written netlists and wrdata files for the tests 
 copied by a deck's `shell` line, with its user, system and child times set by
 hand to 31874, 152, 4000 and 900 clock ticks. The other `post_cpu_stat_*`
 files are damaged copies (another process, cut short, written twice, empty,
-a letter in the user time) that the reader must reject.
+a letter in the user time) that the reader must reject. The pump post reads
+them through the same reader.
+
+The folders `cpu_run` and `cpu_garbled` are small copies of a sign-off run
+folder, with run logs that print `cpu_seconds` or `cpu_minutes` as the deck
+and command benches do (one log with no figure, one with a word for a
+number), for the table of CPU minutes by bench.
 
 ## 2. Loop model
 
