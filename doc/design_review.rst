@@ -10,10 +10,10 @@ Rotor-stack design review
 ===========
 
 The plan was read against the specification before design work started, and
-again for a second set of cases. Each finding below is a failing case worked
-through the plan. The table gives its severity, the fix now in the design and
-the test or run that covers it. A cover marked *not built* stands in
-``signoff/pending`` until its part exists.
+again for a second and a third set of cases. Each finding below is a failing
+case worked through the plan. The table gives its severity, the fix now in the
+design and the test or run that covers it. A cover marked *not built* stands
+in ``signoff/pending`` until its part exists.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +261,80 @@ the test or run that covers it. A cover marked *not built* stands in
      - Benches ``ring``, ``cml`` and ``buffer`` print swing at every corner
        and crossing, as for R17. Bench ``loop`` prints power at tt: 13.63
        mW against 12.86 mW with the first bias.
+   * - R26
+     - Three clean-clone runs of the landing check took 276 to 293 CPU
+       minutes, so on a two-core machine it would run past CI's 120 minutes.
+     - blocks landing
+     - Every bench was measured run by run and cut where its row figures
+       held: band curves one deck a band, shorter divider, window, ring and
+       buffer runs, operating points by source stepping, the pump's static
+       runs by alter. The settling run keeps its 20 ps cap, because four
+       phase-domain forms moved its edges by 5 to 99 ps (design notes,
+       section 23).
+     - ``.ci/run`` prints the CPU minutes of every bench by corner. The
+       datasheet's section 8 gives the figures and the rows before and after.
+       The budget of 150 CPU minutes stands in ``signoff/pending`` while it
+       is missed.
+   * - R27
+     - The loop bench drove pump code 8 at every corner, while the logic loads
+       the table's 9 for the bands kept at slow and fast.
+     - rows judge a loop that never runs
+     - The loop bench takes the code from the pump table for the band its
+       search keeps, in both runs and in the model's step, and prints it.
+     - Test ``test_pump_code_is_the_table_entry``. Bench ``loop`` prints
+       ``pump_code`` at every corner.
+   * - R28
+     - The model held the pump's offset fixed through a phase step and fitted
+       the filter without the pump's branch on out, so model_peak read 21.9
+       to 28.0%.
+     - model_peak missed
+     - The filter is fitted from the admittance at out with the pump at rest,
+       and the pump's slow trim path is a second-order state whose gain and
+       frequency a trim run measures at the corner.
+     - Rows model_settling and model_peak at every corner. Benches ``model``
+       and ``loop`` print the least phase margin with and without the trim
+       state.
+   * - R29
+     - vref of the V-to-I is 0.474 vdd, so vdd pushes the ring by about
+       -0.48 MHz a mV.
+     - costs jitter next to noisy logic
+     - A reference that does not follow vdd, and supply inputs in the model.
+       *Not built*.
+     - Bench ``ring`` printing pushing from vdd and vcc at every corner, *not
+       built* (``signoff/pending``, supply-pushing).
+   * - R30
+     - The V-to-I's share of the jitter is referred to vctrl through a gain
+       that no bench measured.
+     - the jitter row may be wrong either way
+     - Measure the ring against each tail and the bias current and refer
+       each source through its own gain, then cut the share to 4 ps.
+       *Not built*.
+     - Bench ``model`` printing the share both ways, *not built*
+       (``signoff/pending``, v2i-noise-referral).
+   * - R31
+     - Loss of lock restarts the search while the preset still pulls vctrl.
+     - wrong band after a relock
+     - Loss of lock goes through the preset's wait first, in the logic and
+       the model. *Not built*.
+     - A logic case that loses lock at the far end of vctrl, *not built*
+       (``signoff/pending``, relock-preset-wait).
+   * - R32
+     - The temperature hold was shown on the first V-to-I and reaches 0.90 V
+       at fast.
+     - false cover of R11 and R23
+     - Run the hold again on the landed blocks and the pump at the highest
+       vctrl it reaches. *Not run*.
+     - ``make temperature-hold`` at every corner, *not run*
+       (``signoff/pending``, temperature-hold-rerun).
+   * - R33
+     - The model's K_VCO was a five-point spline's slope, 2.4 to 9.4% above
+       the ring's local gain at the loop's lock point.
+     - model_peak and the bandwidth rows
+     - Each band curve is splined against the V-to-I's split, read by a DC
+       sweep in the same deck, with a sixth point at 0.625 vdd.
+     - Bench ``model`` prints, at the 3.5 GHz lock point of the kept band,
+       the curve's slope beside a two-point slope 8 mV wide and their
+       difference. Tests in ``tests/test_model.py``.
 
 2. Sound on review
 ==================

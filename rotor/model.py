@@ -488,12 +488,18 @@ class BandCurve:
         return self.curve(split)[1] * gain
 
     def vctrl_for(self, frequency):
-        """Inverse of the rising curve by bisection, or None outside it."""
+        """vctrl of the first rising crossing of frequency, by bisection, or None where the curve has none.
+
+        The dense thirteen-point curve of the loop bench can ripple where the
+        V-to-I's split flattens near vdd, far above any lock point, so only
+        the step that holds the crossing must rise.
+        """
         grid = np.linspace(self.low, self.high, 200)
         values = np.array([self.frequency(volt) for volt in grid])
-        if not values[0] <= frequency <= values[-1] or np.any(np.diff(values) <= 0):
+        rising = np.flatnonzero((values[:-1] <= frequency) & (frequency <= values[1:]) & (values[1:] > values[:-1]))
+        if rising.size == 0:
             return None
-        low, high = self.low, self.high
+        low, high = grid[rising[0]], grid[rising[0] + 1]
         for _ in range(50):
             middle = (low + high) / 2
             if self.frequency(middle) < frequency:

@@ -942,3 +942,21 @@ def test_least_margin_without_the_state_in_both_orders(params):
                  for modulus in model.RATES.values() for band in model.keepable_bands(params, modulus)]
         assert figures["phase_margin_min_no_trim_deg"] == pytest.approx(min(plain))
         assert figures["phase_margin_min_no_trim_deg"] != pytest.approx(figures["phase_margin_min_deg"], abs=0.1)
+
+
+def test_band_curve_crossing_below_a_ripple_at_the_top():
+    # rising through the lock region, then a dip above 1.1 V as the split flattens
+    volts = [0.0, 0.3, 0.6, 0.9, 1.1, 1.2]
+    hertz = [3.0e9, 3.3e9, 3.6e9, 3.9e9, 4.1e9, 4.05e9]
+    curve = model.BandCurve(volts, hertz)
+    vctrl = curve.vctrl_for(3.45e9)
+    assert 0.3 < vctrl < 0.6
+    assert curve.frequency(vctrl) == pytest.approx(3.45e9, rel=1e-9)
+    # below the first point and above every point there is no crossing
+    assert curve.vctrl_for(2.9e9) is None
+    assert curve.vctrl_for(4.2e9) is None
+
+
+def test_band_curve_falling_curve_has_no_crossing():
+    curve = model.BandCurve([0.0, 0.6, 1.2], [4.0e9, 3.5e9, 3.0e9])
+    assert curve.vctrl_for(3.4e9) is None
