@@ -537,11 +537,11 @@ the released netlists, schematic).
      - tt
      - slow
      - fast
-   * - band and vctrl for 3.5 GHz
+   * - band, pump code and vctrl for 3.5 GHz
      - search
-     - 6, 0.629 V
-     - 2, 0.550 V
-     - 10, 0.642 V
+     - 6, 8, 0.629 V
+     - 2, 9, 0.550 V
+     - 10, 9, 0.642 V
    * - K_VCO at the lock point (GHz/V)
      - search
      - 1.63
@@ -555,28 +555,28 @@ the released netlists, schematic).
    * - final phase error, fb minus ref (ps)
      - settling
      - -10.0
-     - +17.9
-     - -28.0
+     - +18.5
+     - -22.8
    * - drift of the error over the last 32 cycles (ps)
      - settling
      - -1.6
-     - -0.3
-     - -0.7
+     - -0.4
+     - -0.6
    * - receiver skew between the two inputs (ps)
      - settling
      - 0.77
-     - 0.09
-     - 0.17
+     - 0.06
+     - -0.15
    * - settling time to within 20 ps of the final error (ns)
      - settling
      - 380
-     - 381
-     - 347
+     - 328
+     - 307
    * - overshoot beyond the final error (ps)
      - settling
      - 33.4
-     - 34.2
-     - 35.3
+     - 34.9
+     - 35.1
    * - vctrl at the first reference edge against locked (mV)
      - transistor
      - -0.004
@@ -590,57 +590,65 @@ the released netlists, schematic).
    * - phase error after ten cycles, from about -199 ps (ps)
      - transistor
      - -66.7
-     - -53.3
-     - -76.7
+     - -38.6
+     - -61.2
    * - vctrl change over ten cycles (mV)
      - transistor
      - -3.40
-     - -4.81
-     - -2.70
+     - -5.11
+     - -2.84
    * - power from vdd and vcc (mW)
      - transistor
      - 14.07
-     - 11.51
-     - 17.74
+     - 11.52
+     - 17.75
    * - model settling time (ns)
      - model
-     - 312
      - 344
-     - 320
+     - 296
+     - 304
    * - model overshoot beyond its final error (ps)
      - model
-     - 24.9
-     - 26.8
-     - 25.4
+     - 28.8
+     - 29.5
+     - 28.7
+   * - model phase margin at the loop's band, with and without the trim state (deg)
+     - model
+     - 58.9, 58.9
+     - 57.2, 57.2
+     - 58.7, 58.8
    * - settling time, model against settling run (%)
      - both
-     - 18.7
      - 10.4
-     - 9.1
+     - 9.7
+     - 2.6
    * - overshoot, model against settling run (%)
      - both
-     - 25.7
-     - 21.9
-     - 28.0
+     - 13.9
+     - 15.5
+     - 18.2
    * - CPU time of the bench (minutes)
      - all
-     - 33.5
-     - 33.7
-     - 39.3
+     - 13.1
+     - 13.3
+     - 14.4
 
 The loop locks at every corner in the two-run form, so the rows lock_typical
-and lock_every_corner are met. The model takes its pump gain from the charge
-of settled cycles at offsets up to 200 ps (design notes, 11.11), and agrees
-with the settling run within 18.7% on the settling time, so the row
-model_settling is met. The row model_peak is missed at every corner (25.7,
-21.9 and 28.0% against 20%). The settling run overshoots its final error by
-33.5 to 35.3 ps where the model gives 24.9 to 26.8 ps, because the pump's
-slow trim path moves the pump's offset for some hundred ns after the step,
-while the model holds that offset fixed. With the one-stage dump buffer
-alone the row read 15.5% at tt, but the row static_phase_error then failed
-at slow (design notes, 21.7 and 21.8). The final errors are the detector and
-pump's static error into the filter, and the CPU times were taken with other
-benches running on the machine.
+and lock_every_corner are met. Both runs and the model's step drive the pump
+table's code for the band that the search keeps, 8 for band 6 at tt and 9 for
+bands 2 and 10 at slow and fast, as the logic loads it. The model agrees with
+the settling run within 10.4% on the settling time and 18.2% on the
+overshoot, so the rows model_settling and model_peak are met at every corner.
+Before the model carried the pump's trim path and its branch on out, the
+overshoot row read 25.7, 21.9 and 28.0% with code 8 (design notes, section
+27). The model's ring takes the search's local gain in the step, as the
+settling run's ring does. The settling run keeps its behavioural ring and
+dividers at a 20 ps step cap, and its divider acts as a loop delay of 4 ns
+where the transistor chain has 0.69 ns at tt. With that delay in the model,
+the model follows the settling run within 1.2 ps over its first 100 ns
+(design notes, 23.6 and 27.3). The figures above come from ``signoff sim``
+runs of the released decks, and the CPU times were taken with other benches
+running on the machine.
 
 The search reads each ring run from a plain operating point with a short
 current kick, and stops within 0.03% of 3.5 GHz. It read the ring from an
@@ -667,7 +675,16 @@ filter and the ring phase advance in closed form. It holds the detector with
 its reset pulse and dead zone, the up and down pump currents against vctrl,
 the V-to-I pole, the ring from its measured band curves, the dividers with
 their delay, the pump's edge jitter T_ref/K_P sqrt(var(i_out)/2), and the
-same search and lock sequence as the logic with the same constants. Bench
+same search and lock sequence as the logic with the same constants. The
+filter is fitted from the admittance at out with the pump attached and at
+rest, so the pump's own branch on out (the slow path's input filter and its
+gates) is a state of the model, and the pump's slow trim path is a
+second-order state whose gain, natural frequency and damping a trim run of
+one-sided and balanced cycles measures at the corner. Each band curve is
+splined against the V-to-I's output split, which a DC sweep in the same deck
+reads, because a spline in vctrl carried the split's bend near 0.8 vdd into
+the lock region as a slope up to 9% high (design notes, sections 26 and 27).
+Bench
 ``model`` measures every one of these on the transistor blocks at its corner,
 writes them to ``parameters.json`` in its run folder and runs the model. The
 linear loop adds the detector's T_ref/2 lag and the V-to-I pole, and the
@@ -689,14 +706,14 @@ schematic blocks).
      - fast
      - Limit
    * - closed-loop bandwidth, least and greatest (MHz)
-     - 3.59, 4.52
-     - 4.09, 4.59
-     - 3.47, 4.58
+     - 3.43, 4.44
+     - 3.77, 4.36
+     - 3.37, 4.41
      - 2 to 5
-   * - least phase margin (deg)
-     - 60.7
-     - 59.5
-     - 61.1
+   * - least phase margin, with and without the trim state (deg)
+     - 58.1, 58.1
+     - 56.7, 56.7
+     - 58.1, 58.8
      - at least 55
    * - lock time from power-up, worst rate (us)
      - 6.30
@@ -707,6 +724,11 @@ schematic blocks).
      - 12, 8, 6, 4
      - 7, 4, 2, 0
      - 15, 13, 10, 7
+     -
+   * - K_VCO at the 3.5 GHz lock point, curve and two points 8 mV apart (GHz/V)
+     - 1.620, 1.619
+     - 1.416, 1.438
+     - 1.764, 1.776
      -
    * - pump gain at code 8, settled cycles (uA)
      - 28.8
@@ -728,17 +750,35 @@ schematic blocks).
      - 399
      - 800
      -
+   * - filter at out with the pump at rest: R, C1, C2
+     - 10.00 kohm, 35.07 pF, 2.02 pF
+     - 11.21 kohm, 38.59 pF, 2.25 pF
+     - 8.93 kohm, 31.57 pF, 1.80 pF
+     -
+   * - pump branch on out: R, C, misfit of the fit
+     - 143 kohm, 0.53 pF, 3.8%
+     - 155 kohm, 0.65 pF, 3.0%
+     - 126 kohm, 0.46 pF, 4.0%
+     -
+   * - trim path: gain, natural frequency, damping
+     - 0.023, 1.24 MHz, 0.10
+     - 0.001, 0.86 MHz, 0.025
+     - 0.022, 1.73 MHz, 0.10
+     -
    * - CPU time of the bench (minutes)
-     - 12.0
-     - 12.5
-     - 13.6
+     - 3.8
+     - 3.9
+     - 4.6
      -
 
 The pump table holds one code a band and is the same at every corner. It is
 the register's reset value in the logic. For each band it is the highest code
 that keeps every band the search can keep within 2.2 to 4.6 MHz and 57 deg at
 all three corners at once (``make pump-table``). It is given in the next
-table.
+table. It was chosen from plant cases measured before the band curves were
+splined against the split and before the filter carried the pump's branch,
+and it was not chosen again. Every band it serves still meets the bandwidth
+and phase-margin rows at the three corners (table above).
 
 .. list-table::
    :header-rows: 1
@@ -799,48 +839,49 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - slow
      - fast
    * - ring
-     - 4.23
-     - 4.78
-     - 3.88
+     - 4.38
+     - 5.00
+     - 3.79
    * - V-to-I and bias
-     - 8.04
-     - 6.85
-     - 8.64
+     - 7.90
+     - 6.81
+     - 8.60
    * - filter
-     - 0.80
-     - 0.75
+     - 0.79
+     - 0.74
      - 0.76
    * - pump
-     - 1.09
-     - 0.97
+     - 1.06
+     - 0.95
      - 1.09
    * - receiver
-     - 0.009
+     - 0.008
      - 0.011
      - 0.007
    * - dividers
-     - 0.034
-     - 0.063
+     - 0.033
+     - 0.062
      - 0.023
    * - total, against 10 (stretch 8)
-     - 9.19
-     - 8.45
-     - 9.56
+     - 9.13
+     - 8.53
+     - 9.50
 
 The jitter row is met at every corner, and the 8 ps stretch row is missed at
-tt and fast. The V-to-I and bias still give most of it. Its shares, steering
+every corner. The V-to-I and bias still give most of it. Its shares, steering
 tails, pair and output diodes are four times the first cut's at the same
-current density, with rppd in the sources of the fixed shares and about
-10 pF of gate filtering the bias into the share mirrors (design notes,
-section 16), because only the tail path's noise against the current it
-steers sets the jitter, and the loop's high-pass leaves it in full above
-the loop bandwidth. The phase noise by source at fast, the worst corner, is
-plotted in ``doc/plots/model_phase_noise_fast.png`` and the model's lock from
-power-up at tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from
-the plant cases under ``tests/cases/``). The plant cases were measured with
-the one-stage dump buffer, before the pump's slow trim path, and were not
-measured again. Against the table above their pump jitter differs by at most
-0.12 ps and their pump gain by at most 0.5%.
+current density, with rppd in the sources of the fixed shares and about 10 pF
+of gate filtering the bias into the share mirrors (design notes, section 16),
+because only the tail path's noise against the current it steers sets the
+jitter, and the loop's high-pass leaves it in full above the loop bandwidth.
+The phase noise by source at fast, the worst corner, is plotted in
+``doc/plots/model_phase_noise_fast.png`` and the model's lock from power-up at
+tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from the plant
+cases under ``tests/cases/``). The plant cases were measured with the
+one-stage dump buffer, before the pump's slow trim path, and were not measured
+again, so they carry neither the split table of the band curves, the pump's
+branch on out nor the trim state. Against the table above their pump jitter
+differs by at most 0.12 ps and their pump gain by at most 0.5%.
 
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and
@@ -989,49 +1030,151 @@ the binary count. The bench fails 26 checks with it applied.
 8. Verification time
 ====================
 
-The last clean-clone run of the landing check on 8 cores, with the pump's
-slow trim path and the shortened benches, took 42.0 minutes and 276 CPU
-minutes (274 user, 1.6 system) on a machine to itself, against the budget
-of 45 minutes and 180 CPU minutes. The tests took 41 s, the sign-off's spec
-check 36.6 minutes and its two faults 4.6 minutes. The model and loop benches
-run up to three decks of one bench side by side (design notes, section 15),
-and the loop bench started 17.2 minutes into the spec check. The CPU time of
-each command bench is given in the next table (same run).
+Every run of a bench prints its own CPU time, and the landing check prints
+them by bench and corner (``bench/cpu_time.py``). A deck copies the stat line
+of its own ngspice process at its end, and its post script prints the user
+and system time from it with its own (``cpu_seconds``), because ngspice
+reports only elapsed time. The command benches print the user time of their
+simulations (``cpu_minutes``). The budget is 30 minutes on 8 cores and 150
+CPU minutes for the whole check, so that it also finishes on two cores.
+
+The benches were measured run by run and cut where every figure that a row
+reads held within its tolerance. The next table gives each bench's CPU
+minutes over tt, slow and fast before and after, each pair run side by side
+on the same machine, and the largest change of a row figure that the cuts
+made alone (design notes, sections 23 to 26). The loop bench's decks did not
+change apart from the model's filter and trim runs, because none of the
+phase-domain forms of its settling run held the fb edges (design notes,
+section 23), and its figures before and after differ by the machine's load
+alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - slow
-     - fast
-   * - loop (minutes)
-     - 31.9
-     - 32.8
-     - 37.3
-   * - of which the settling run
-     - 13.6
-     - 14.2
-     - 13.7
-   * - of which the ten-cycle transistor run
-     - 11.8
-     - 12.0
-     - 15.3
-   * - model (minutes)
-     - 10.0
-     - 10.3
-     - 11.2
+     - Before (CPU min)
+     - After (CPU min)
+     - Largest change of a row figure
+     - Tolerance
+   * - ring
+     - 16.6
+     - 10.9
+     - 0.009% in f_low and f_high, 0.007 points of overlap
+     - 0.02%, 0.05 points
+   * - buffer, 20 samples a corner
+     - 8.9
+     - 6.9
+     - 0.019 points of duty in any sample
+     - 0.05 points
+   * - cml
+     - 5.7
+     - 5.0
+     - no row
+     -
+   * - tspc
+     - 8.7
+     - 7.3
+     - no row
+     -
+   * - pump, 20 samples a corner
+     - 34.4, 40.1
+     - 37.4, 31.5
+     - 0.0006 ps of static error in any sample, spur unchanged
+     - 0.5 ps, 0.1 dB
+   * - model, at tt
+     - 6.4
+     - 5.1
+     - 0.46% in bandwidth, 0.02 deg, 0.13% in lock time, 0.70% in jitter
+     - 0.5%, 0.1 deg, 0.5%, 1%
+   * - loop, at tt
+     - 18.4
+     - 13.1, 21.5
+     - none from run time, its decks are unchanged
+     -
 
-The ring, buffer and pump gain runs, the loop bench's transistor run, the
-detector's gain run and the model's band curves were shortened to what their
-figures read (design notes, section 19), which brought the buffer bench from
-25 to about 14 CPU minutes and the ring bench from 40 to about 31. The pump's
-slow trim path added devices to every deck that holds the pump, so the
-settling run rose from 10.2 to 13.6 CPU minutes at tt and the pump's mismatch
-samples took longer as well, and the whole check rose from 259 to 276 CPU
-minutes. The wall time meets its budget, the CPU budget is missed, so a 2-core
-machine would not finish within 120 minutes, and it stands in
-``signoff/pending``. The settling run, the ten-cycle transistor run and the
-pump's mismatch samples are set by their step cap, the 50 steps a ring period
-and the integration tolerance, which the design notes (sections 9.9, 10.5 to
-10.8 and 19.4) keep.
+The pump's two pairs were run with loads of 6 to 13 on the eight cores, so
+the machine moved its totals by more than the changes, which take 9 to 11%
+off a sample run in turn at a load of about 2 (design notes, 24.7). The
+model bench's change of figure is that of its cuts alone, with its band
+curves still splined in vctrl. The band curves against the V-to-I's split,
+the pump's branch on out and the trim state then moved the model rows on
+purpose, as sections 5 and 6 give.
+
+The rows' figures before and after are given in the next table, before from
+the last landing check and after from the ``signoff sim`` runs of sections 2
+to 6 on the released decks. The rows that moved beyond their tolerance moved
+through a change of the design or of the model, which the last column names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before, tt, slow, fast
+     - After, tt, slow, fast
+     - Cause of a change
+   * - range_low (GHz)
+     - 1.908, 1.550, 2.349
+     - 1.908, 1.550, 2.349
+     -
+   * - range_high (GHz)
+     - 5.778, 4.546, 7.270
+     - 5.778, 4.547, 7.270
+     -
+   * - band_overlap (%)
+     - 67.86, 68.11, 69.38
+     - 67.86, 68.10, 69.38
+     -
+   * - bandwidth_low (MHz)
+     - 3.59, 4.09, 3.47
+     - 3.43, 3.77, 3.37
+     - K_VCO from the split curves, pump branch on out
+   * - bandwidth_high (MHz)
+     - 4.52, 4.59, 4.58
+     - 4.44, 4.36, 4.41
+     - as bandwidth_low
+   * - phase_margin (deg)
+     - 60.7, 59.5, 61.1
+     - 58.1, 56.7, 58.1
+     - pump branch on out
+   * - jitter (ps)
+     - 9.19, 8.45, 9.56
+     - 9.13, 8.53, 9.50
+     - K_VCO from the split curves
+   * - lock_time (us)
+     - 6.30, 6.39, 6.34
+     - 6.30, 6.39, 6.34
+     -
+   * - reference_spur (dBc)
+     - -56.9, -57.2, -56.8
+     - -56.9, -57.2, -56.8
+     -
+   * - static_phase_error, worst of 20 samples (ps)
+     - 44.9, 82.3, 53.5
+     - 44.9, 82.3, 53.5
+     -
+   * - duty_cycle over 20 samples (%)
+     - 48.4 to 51.1, 48.7 to 51.0, 48.4 to 51.0
+     - 48.5 to 51.1, 48.7 to 51.0, 48.4 to 51.0
+     -
+   * - lock_typical, lock_every_corner
+     - 1, 1, 1
+     - 1, 1, 1
+     -
+   * - power (mW)
+     - 14.07
+     - 14.07
+     -
+   * - model_settling (%)
+     - 18.7, 10.4, 9.1
+     - 10.4, 9.7, 2.6
+     - pump table's code, trim state, pump branch, local gain
+   * - model_peak (%)
+     - 25.7, 21.9, 28.0
+     - 13.9, 15.5, 18.2
+     - as model_settling
+   * - logic_cases, logic_bench, logic_reset
+     - 26, 0, 0
+     - 26, 0, 0
+     -
+
+@landing

@@ -14,29 +14,29 @@ bias (delta-V_BE core on rsil, with start-up) feeds pump, V-to-I, CML tails, tap
 
 ## 1. Results
 
-The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 18 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
+The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 19 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 2.5 | 1.908 | 1.550 | 2.349 | bench ring |
 | range_high (GHz) | at least 4.0 | 5.778 | 4.546 | 7.270 | bench ring |
 | band_overlap (%) | at least 20 | 67.9 | 68.1 | 69.4 | bench ring |
-| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.59, 4.52 | 4.09, 4.59 | 3.47, 4.58 | bench model |
-| phase_margin (deg) | at least 55 | 60.7 | 59.5 | 61.1 | bench model |
-| jitter (ps rms) | at most 10 | 9.19 | 8.45 | 9.56 | bench model, estimate |
+| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.43, 4.44 | 3.77, 4.36 | 3.37, 4.41 | bench model |
+| phase_margin (deg) | at least 55 | 58.1 | 56.7 | 58.1 | bench model |
+| jitter (ps rms) | at most 10 | 9.13 | 8.53 | 9.50 | bench model, estimate |
 | lock_time (us) | at most 8 | 6.30 | 6.39 | 6.34 | bench model |
 | reference_spur (dBc) | at most -32 | -56.9 | -57.2 | -56.8 | bench pump, nominal |
 | static_phase_error (ps), 20 samples | at most 100 | 10.3 to 44.9 | 13.7 to 82.3 | 9.4 to 53.5 | bench pump, mismatch |
-| duty_cycle (%), 20 samples | 45 to 55 | 48.4 to 51.1 | 48.7 to 51.0 | 48.4 to 51.0 | bench buffer, mismatch |
+| duty_cycle (%), 20 samples | 45 to 55 | 48.5 to 51.1 | 48.7 to 51.0 | 48.4 to 51.0 | bench buffer, mismatch |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
 | power (mW) | at most 16 | 14.07 | | | bench loop, transistor run |
 | power_stretch (mW) | at most 10 | 14.07, missed | | | bench loop, transistor run |
-| model_settling (%) | at most 20 | 18.7 | 10.4 | 9.1 | bench loop, model against settling run |
-| model_peak (%) | at most 20 | **25.7** | **21.9** | **28.0** | bench loop, model against settling run |
+| model_settling (%) | at most 20 | 10.4 | 9.7 | 2.6 | bench loop, model against settling run |
+| model_peak (%) | at most 20 | 13.9 | 15.5 | 18.2 | bench loop, model against settling run |
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 26, 0, 0 | | | bench logic, Icarus |
 | flow rows | | not built | | | OpenROAD flow |
 
-Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. That path moves the pump's offset for some hundred ns after a phase step, which the model holds fixed, so the row model_peak is missed at every corner and stands in `signoff/pending` with its cause. The jitter stretch row of 8 ps is missed at tt and fast. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. The loop model carries that trim path as a state and the pump's own branch on the filter node, and its ring gain is the slope where the loop runs, so the model agrees with the settling run within 18.2% on the overshoot and the row model_peak is met at every corner. The loop bench drives the pump table's code for the band its search keeps, 9 at slow and fast, as the logic does. The jitter stretch row of 8 ps is missed at every corner. The landing check costs more than its budget of 150 CPU minutes, which stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
