@@ -8,7 +8,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LOGS = ("run.log", "command.log")          # deck benches, command benches
+LOGS = ("post.log", "command.log")         # deck benches, command benches
 FIGURE = re.compile(r"^\s*cpu_(seconds|minutes)\s*=\s*(\S+)\s*$", re.M)
 CORNERS = ("tt", "slow", "fast")
 

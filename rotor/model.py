@@ -1284,13 +1284,18 @@ def keepable_bands(params, modulus, kept=None):
 def corner_figures(params, pump_table, seed=1):
     figures = {}
     bandwidths, margins, plain, lock_times, settled, flags = [], [], [], [], [], []
+    unsettled = 0
     for rate, modulus in RATES.items():
         sequencer = power_up_lock(params, modulus, pump_table, seed)
         gigahertz = f"{modulus * constants.F_REF / 1e9:.1f}".replace(".", "g")
         settle = sequencer.lock_time() if sequencer.lock_cycle is not None else None
+        # A rate that does not settle within the run takes the run's length,
+        # a bound below its lock time, so the row fails and the loop figures
+        # of every band are still given.
         if settle is None:
-            raise ValueError(f"no lock at {gigahertz} GHz: state {sequencer.state}, band {sequencer.kept_band}")
-        flag = (sequencer.lock_cycle + 1) * constants.T_REF
+            unsettled += 1
+            settle = LOCK_RUN_CYCLES * constants.T_REF
+        flag = (sequencer.lock_cycle + 1) * constants.T_REF if sequencer.lock_cycle is not None else settle
         # the later of settled phase and asserted lock counts
         lock_times.append(max(settle, flag))
         settled.append(settle)
@@ -1316,6 +1321,7 @@ def corner_figures(params, pump_table, seed=1):
         "lock_time_us": max(lock_times) * 1e6,
         "phase_settled_us": max(settled) * 1e6,
         "lock_flag_us": max(flags) * 1e6,
+        "unsettled_rates": unsettled,
         **figures,
     }
     for band, code in enumerate(pump_table):

@@ -960,3 +960,25 @@ def test_band_curve_crossing_below_a_ripple_at_the_top():
 def test_band_curve_falling_curve_has_no_crossing():
     curve = model.BandCurve([0.0, 0.6, 1.2], [4.0e9, 3.5e9, 3.0e9])
     assert curve.vctrl_for(3.4e9) is None
+
+
+def test_corner_figures_give_an_unsettled_rate_the_run_length(params, monkeypatch):
+    real = model.power_up_lock
+
+    def never_at_3g0(params, modulus, table, seed=1):
+        sequencer = real(params, modulus, table, seed)
+        if modulus == 24:
+            sequencer.lock_cycle = None
+        return sequencer
+
+    monkeypatch.setattr(model, "power_up_lock", never_at_3g0)
+    figures = model.corner_figures(params, constants.PUMP_TABLE)
+    assert figures["unsettled_rates"] == 1
+    assert figures["lock_time_us"] == pytest.approx(model.LOCK_RUN_CYCLES * constants.T_REF * 1e6)
+    assert figures["lock_time_us"] > 8
+    assert any(key.startswith("bandwidth_3g0_band") for key in figures)
+    assert figures["bandwidth_min_mhz"] > 0
+
+
+def test_corner_figures_count_no_unsettled_rate_when_all_lock(params):
+    assert model.corner_figures(params, constants.PUMP_TABLE)["unsettled_rates"] == 0
