@@ -1177,4 +1177,80 @@ through a change of the design or of the model, which the last column names.
      - 26, 0, 0
      -
 
-@landing
+Two clean-clone runs of the landing check (``bash .ci/run`` with an empty
+HOME) give the whole cost. The first, on the commit before the model's
+lock-time fallback, took 21.4 minutes and 130.7 CPU minutes with the machine
+otherwise idle, but its pump fault stopped with an error in the model bench
+before any row was judged. The second, on the commit of this datasheet's
+figures, gave SIGNOFF OPEN with both faults caught, and took 33.3 minutes and
+152.4 CPU minutes (children, user and system) while three other simulation
+jobs shared the eight cores. Its benches printed the CPU minutes in the next
+table. Every bench of the second run took 10 to 50% more than in the first
+because of that load (loop 58.3 against 64.0, model 14.0 against 21.1, pump
+27.1 against 32.8, ring 8.0 against 11.4), so neither run shows whether the
+check meets its budget on an idle machine, and the budget stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Runs
+     - Total (CPU min)
+   * - buffer
+     - 1.9
+     - 2.0
+     - 1.9
+     - 60
+     - 5.8
+   * - logic
+     - 0.7
+     -
+     -
+     - 1
+     - 0.7
+   * - loop
+     - 20.5
+     - 20.7
+     - 22.7
+     - 3
+     - 64.0
+   * - model
+     - 6.5
+     - 6.5
+     - 8.0
+     - 3
+     - 21.1
+   * - pump
+     - 11.4
+     - 10.2
+     - 11.3
+     - 63
+     - 32.8
+   * - ring
+     - 3.2
+     - 3.9
+     - 4.2
+     - 3
+     - 11.4
+   * - fault logic_sync_binary, logic
+     - 0.6
+     -
+     -
+     - 1
+     - 0.6
+   * - fault pump_bit3_weight, model
+     - 4.4
+     - 4.4
+     - 5.2
+     - 3
+     - 14.0
+   * - all benches
+     -
+     -
+     -
+     - 137
+     - 150.4

@@ -36,7 +36,7 @@ The figures below come from a clean-clone run of the landing check (`signoff run
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 26, 0, 0 | | | bench logic, Icarus |
 | flow rows | | not built | | | OpenROAD flow |
 
-Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. The loop model carries that trim path as a state and the pump's own branch on the filter node, and its ring gain is the slope where the loop runs, so the model agrees with the settling run within 18.2% on the overshoot and the row model_peak is met at every corner. The loop bench drives the pump table's code for the band its search keeps, 9 at slow and fast, as the logic does. The jitter stretch row of 8 ps is missed at every corner. The landing check costs more than its budget of 150 CPU minutes, which stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. The loop model carries that trim path as a state and the pump's own branch on the filter node, and its ring gain is the slope where the loop runs, so the model agrees with the settling run within 18.2% on the overshoot and the row model_peak is met at every corner. The loop bench drives the pump table's code for the band its search keeps, 9 at slow and fast, as the logic does. The jitter stretch row of 8 ps is missed at every corner. The last landing check took 152.4 CPU minutes and 33.3 minutes with other simulation jobs on the machine, so its budget of 150 CPU minutes and 30 minutes is not shown to be met and stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
