@@ -113,12 +113,24 @@ let f_top = 7e9 / (1 + 0.1 * vector(16))
 let ends  = vector(16) * 0
 let ends[0]  = 1
 let ends[15] = 1
+let picks = vector(4) * 0
+let f_v0  = vector(16) * 0
+let f_v1  = vector(16) * 0
+let f_v2  = vector(16) * 0
+let f_v3  = vector(16) * 0
+let f_v4  = vector(16) * 0
+let supply = vector(2) * 0
+let push_vtune = vector(4) * 0
+let push_step  = 5e-3
+compose volts values 0.30 0.435 0.57 0.705 0.84
 
 * Vectors made after the first analysis belong to its plot and are lost at
 * the next one, so the operating point comes after those above.
 op
 let i_pump   = i(vipump)
 let r_filter = -1 / i(vrf)
+let supply[0] = v(vdd)
+let supply[1] = v(vcc)
 echo "i_pump r_filter" > ring_bias.txt
 echo "$&i_pump $&r_filter" >> ring_bias.txt
 
@@ -181,8 +193,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         let f_top[$code] = f_run
       end
     end
+    if $vt = 0.30
+      let f_v0[$code] = f_run
+    end
+    if $vt = 0.435
+      let f_v1[$code] = f_run
+    end
     if $vt = 0.57
       let f_mid[$code] = f_run
+      let f_v2[$code] = f_run
+    end
+    if $vt = 0.705
+      let f_v3[$code] = f_run
+    end
+    if $vt = 0.84
+      let f_v4[$code] = f_run
     end
   end
 end
@@ -204,6 +229,7 @@ while k < length(rates)
     let c = c + 1
   end
   let ends[best] = 1
+  let picks[k] = best
   let rate = rates[k]
   echo "$&rate $&best" >> ring_ends.txt
   let k = k + 1
@@ -241,6 +267,80 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* ------------------------------------------------------------------------------
+* Supply pushing
+* ------------------------------------------------------------------------------
+* The bands kept for 3.5 and 4.0 GHz run at the vctrl that puts them on their
+* rate, read off their sweep points, with vctrl held there while each rail
+* steps by push_step either side. Every other source stays at its corner, and
+* the band bits follow vdd as the logic drives them. A band that misses its
+* rate is left unrun, so the post script fails.
+
+echo "rate code vtune step" > ring_push.txt
+foreach k 2 3
+  let rate = rates[$k]
+  let c = picks[$k]
+  let f_curve = vector(5)
+  let f_curve[0] = f_v0[c]
+  let f_curve[1] = f_v1[c]
+  let f_curve[2] = f_v2[c]
+  let f_curve[3] = f_v3[c]
+  let f_curve[4] = f_v4[c]
+  let push_vtune[$k] = -1
+  let s = 0
+  while s < 4
+    if f_curve[s] <= rate
+      if f_curve[s + 1] >= rate
+        if push_vtune[$k] < 0
+          let push_vtune[$k] = volts[s] + (rate - f_curve[s]) * (volts[s + 1] - volts[s]) / (f_curve[s + 1] - f_curve[s])
+        end
+      end
+    end
+    let s = s + 1
+  end
+  let v_push = push_vtune[$k]
+  echo "$&rate $&c $&v_push $&push_step" >> ring_push.txt
+
+  if push_vtune[$k] > 0
+    foreach rail 0 1
+      foreach sign 1 -1
+        set side = up
+        if $sign < 0
+          set side = down
+        end
+        let v_vdd = supply[0]
+        let v_vcc = supply[1]
+        set rail_name = vdd
+        if $rail = 0
+          let v_vdd = supply[0] + $sign * push_step
+        else
+          set rail_name = vcc
+          let v_vcc = supply[1] + $sign * push_step
+        end
+        let c = picks[$k]
+        let v_push = push_vtune[$k]
+        alterparam code  = $&c
+        alterparam vtune = $&v_push
+        alterparam top   = 0
+        alterparam vdd   = $&v_vdd
+        alterparam vcc   = $&v_vcc
+        reset
+        if $temp < 100
+          option gminsteps=0
+        end
+        let t_max  = 1 / (70 * rates[$k])
+        let t_stop = 1e-9 + 5 / rates[$k]
+        tran 0.5p $&t_stop 0 $&t_max
+        wrdata ring_push_{$k}_{$rail_name}_{$side}.txt v(o1p) v(o1n) v(vdd) v(vcc) v(vctrl)
+      end
+    end
+  end
+end
+let v_vdd = supply[0]
+let v_vcc = supply[1]
+alterparam vdd = $&v_vdd
+alterparam vcc = $&v_vcc
 
 * CPU time of this ngspice process, for the post script
 shell 'cat /proc/$$/stat > ring_cpu.txt'

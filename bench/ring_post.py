@@ -22,6 +22,11 @@ TUNES       = ("0.30", "0.435", "0.57", "0.705", "0.84")
 SKIP_S      = 1e-9
 MIN_DIFF_V  = 0.06
 VBC_LIMIT_V = 0.3
+PUSH_RATES  = (3.5e9, 4.0e9)
+PUSH_RAILS  = ("vdd", "vcc")
+PUSH_SIDES  = ("up", "down")
+PUSH_TOL    = 0.02
+PUSH_HOLD_V = 1e-3
 
 
 def fail(message):
@@ -110,6 +115,76 @@ def read_bias(path):
     if not (np.isfinite(current) and np.isfinite(resistance)) or current <= 0 or resistance <= 0:
         raise MeasureError(f"{path}: pump current and filter resistor must be positive")
     return current, resistance
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+def read_push(path):
+    """Rate, band, vctrl and rail step of each pushing pair, in the deck's order."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["rate", "code", "vtune", "step"]:
+        raise MeasureError(f"{path}: no header")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rate, code, vtune, step = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable row {line!r}") from None
+        if code != int(code) or int(code) not in CODES or not step > 0:
+            raise MeasureError(f"{path}: unreadable row {line!r}")
+        if not vtune > 0:
+            raise MeasureError(f"band {int(code)} does not reach {rate / 1e9:g} GHz between its sweep points")
+        rows.append((rate, int(code), vtune, step))
+    if [row[0] for row in rows] != list(PUSH_RATES):
+        raise MeasureError(f"{path}: rates {[row[0] for row in rows]}, expected {list(PUSH_RATES)}")
+    return rows
+
+
+def push_run(path):
+    """Ring frequency of one pushing run, with the mean of each rail and of vctrl."""
+    data = read_wrdata(path, ["o1p", "o1n", "vdd", "vcc", "vctrl"])
+    late = data["t"] >= SKIP_S
+    if np.count_nonzero(late) < 100:
+        raise MeasureError(f"{path}: fewer than 100 points after {SKIP_S:g} s")
+    diff = data["o1p"] - data["o1n"]
+    if np.ptp(diff[late]) < MIN_DIFF_V:
+        raise MeasureError(f"{path}: no oscillation, differential swing {np.ptp(diff[late]) * 1e3:.1f} mV")
+    means = {name: float(np.mean(data[name][late])) for name in ("vdd", "vcc", "vctrl")}
+    return frequency(data["t"], diff, 0.0, skip=SKIP_S), means
+
+
+def pushing(runs, rate, vtune):
+    """Centred frequency change per volt of each rail, from its up and down runs.
+
+    runs maps (rail, side) to push_run's result. The step is read from the
+    rails themselves, and the other rail and vctrl must hold still.
+    """
+    result = {}
+    centre = []
+    for rail in PUSH_RAILS:
+        (f_up, up), (f_down, down) = runs[rail, "up"], runs[rail, "down"]
+        step = up[rail] - down[rail]
+        if not step > 0:
+            raise MeasureError(f"{rail} runs: the up run's {rail} is not above the down run's")
+        for other in PUSH_RAILS:
+            if other != rail and abs(up[other] - down[other]) > 0.01 * step:
+                raise MeasureError(f"{rail} runs: {other} moved by {(up[other] - down[other]) * 1e3:.2f} mV")
+        for means in (up, down):
+            if abs(means["vctrl"] - vtune) > PUSH_HOLD_V:
+                raise MeasureError(f"{rail} runs: vctrl at {means['vctrl']:.4f} V, not held at {vtune:.4f} V")
+        result[rail] = (f_up - f_down) / step
+        centre += [f_up, f_down]
+    middle = float(np.mean(centre))
+    if abs(middle / rate - 1) > PUSH_TOL:
+        raise MeasureError(f"ring at {middle / 1e9:.4f} GHz, more than {PUSH_TOL:.0%} from {rate / 1e9:g} GHz")
+    return result, middle
 
 
 def main():
@@ -237,6 +312,30 @@ def main():
     print(f"cb_margin_min_v = {VBC_LIMIT_V - max(vbcs):.4f}")
     print(f"mos_v_max_v = {mos_max:.4f}")
     print(f"ring_current_ma = {np.mean(currents) * 1e3:.4f}")
+
+    # pushing in the bands kept for 3.5 and 4.0 GHz
+    try:
+        push_rows = read_push(folder / "ring_push.txt")
+    except MeasureError as exc:
+        fail(str(exc))
+    for rate, code, vtune, _ in push_rows:
+        label = f"{rate / 1e9:.1f}".replace(".", "g")
+        if code != picks[rate]:
+            fail(f"pushing at {rate / 1e9:g} GHz ran band {code}, not the kept band {picks[rate]}")
+        runs = {}
+        try:
+            for rail in PUSH_RAILS:
+                for side in PUSH_SIDES:
+                    runs[rail, side] = push_run(folder / f"ring_push_{RATES_HZ.index(rate)}_{rail}_{side}.txt")
+            slopes, middle = pushing(runs, rate, vtune)
+        except MeasureError as exc:
+            fail(f"pushing at {rate / 1e9:g} GHz: {exc}")
+        print(f"push_band_{label} = {code}")
+        print(f"push_vctrl_{label}_v = {vtune:.4f}")
+        print(f"push_f_{label}_ghz = {middle / 1e9:.4f}")
+        for rail in PUSH_RAILS:
+            print(f"push_{rail}_mhz_per_mv_{label} = {slopes[rail] / 1e9:.4f}")
+
     try:
         print(f"cpu_seconds = {bench_cpu_seconds(folder / 'ring_cpu.txt'):.1f}")
     except MeasureError as exc:

@@ -822,6 +822,83 @@ def test_ring_read_bias_bad_file_raises(name):
 
 
 # ------------------------------------------------------------------------------
+# ring_post supply pushing
+# ------------------------------------------------------------------------------
+
+PUSH_VTUNE = 0.65
+
+
+def write_push(folder, rate, slopes, step=5e-3, moved=None, vctrl=PUSH_VTUNE):
+    # sine at rate plus slope times the rail's offset, rails and vctrl flat
+    runs = {}
+    t = np.arange(0.0, 1e-9 + 6 / rate, 1e-12)
+    for rail in ring.PUSH_RAILS:
+        for side, sign in zip(ring.PUSH_SIDES, (1, -1)):
+            rails = {"vdd": VDD, "vcc": VCC}
+            rails[rail] += sign * step
+            if moved is not None and moved != rail:
+                rails[moved] += sign * step
+            freq = rate + slopes[rail] * sign * step
+            wave = 0.1 * np.sin(2 * np.pi * freq * t)
+            flat = np.ones(t.size)
+            path = folder / f"push_{rail}_{side}.txt"
+            write_columns(path, t, [1.35 + wave, 1.35 - wave, rails["vdd"] * flat, rails["vcc"] * flat,
+                                    vctrl * flat])
+            runs[rail, side] = ring.push_run(path)
+    return runs
+
+
+@pytest.mark.parametrize("slopes", [{"vdd": -0.72e9, "vcc": 0.11e9}, {"vdd": 0.05e9, "vcc": -0.19e9}])
+def test_ring_pushing_known_answer(tmp_path, slopes):
+    result, middle = ring.pushing(write_push(tmp_path, 4e9, slopes), 4e9, PUSH_VTUNE)
+    for rail in ring.PUSH_RAILS:
+        assert result[rail] == pytest.approx(slopes[rail], rel=2e-3)
+    assert middle == pytest.approx(4e9, rel=1e-5)
+
+
+def test_ring_pushing_catches_swapped_sides(tmp_path):
+    runs = write_push(tmp_path, 4e9, {"vdd": -0.72e9, "vcc": 0.11e9})
+    runs["vdd", "up"], runs["vdd", "down"] = runs["vdd", "down"], runs["vdd", "up"]
+    with pytest.raises(MeasureError, match="not above"):
+        ring.pushing(runs, 4e9, PUSH_VTUNE)
+
+
+@pytest.mark.parametrize("options, rate, pattern", [
+    ({"moved": "vcc"}, 4e9, "moved"),
+    ({"vctrl": PUSH_VTUNE + 0.01}, 4e9, "not held"),
+    ({}, 3.5e9, "from 3.5 GHz"),
+])
+def test_ring_pushing_rejects_bad_runs(tmp_path, options, rate, pattern):
+    runs = write_push(tmp_path, 4e9, {"vdd": -0.72e9, "vcc": 0.11e9}, **options)
+    with pytest.raises(MeasureError, match=pattern):
+        ring.pushing(runs, rate, PUSH_VTUNE)
+
+
+def test_ring_push_run_rejects_bad_files(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        ring.push_run(tmp_path / "push_vdd_up.txt")
+    with pytest.raises(MeasureError):
+        ring.push_run(CASES / "post_ring_truncated.txt")
+
+
+def test_ring_read_push():
+    rows = ring.read_push(CASES / "post_ring_push.txt")
+    assert rows == [(3.5e9, 6, 0.6268, 0.005), (4e9, 4, 0.6502, 0.005)]
+
+
+@pytest.mark.parametrize("name, pattern", [
+    ("post_ring_push_short.txt", "rates"),
+    ("post_ring_push_garbled.txt", "unreadable"),
+    ("post_ring_push_unreached.txt", "does not reach"),
+    ("post_ring_ends.txt", "no header"),
+    ("post_ring_push_missing.txt", "not found"),
+])
+def test_ring_read_push_bad_file_raises(name, pattern):
+    with pytest.raises(MeasureError, match=pattern):
+        ring.read_push(CASES / name)
+
+
+# ------------------------------------------------------------------------------
 # cml_post rates from the ring runs
 # ------------------------------------------------------------------------------
 
