@@ -42,7 +42,7 @@ Vpd    pd     0  0
 * Bias
 * ------------------------------------------------------------------------------
 
-Xbias  pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+Xbias  pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Ring at its ends
@@ -61,7 +61,7 @@ Vb3    b3     0  {vdd * floor(code/8)}
 Vtune  tune   0  {vtune * vdd}
 Xrtun  tune   vctrl 0 rppd w=0.5u l=19u
 
-Xv2i   vctrl ib_v2i en tail_s tail_l vdd vcc 0 v2i
+Xv2i   vctrl ib_v2i ib_ref en tail_s tail_l vdd vcc 0 v2i
 Xring  tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc_r 0 ring
 Xtap1  o1p o1n ib_tap  vcc 0 tap_load
 Xtap2  o2p o2n ib_buf  vcc 0 tap_load

@@ -100,8 +100,8 @@ def ring_frequency(env, band, vctrl, tag):
     body = f"""
 {sources(env['vdd'], band)}
 vforce vctrl 0 {vctrl}
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 xring tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc 0 ring
 xdummy o1p o1n ib_tap vcc 0 tap_load
 xbuf o2p o2n 0 0 ib_buf clk_p clk_n vcc vdd 0 buffer
@@ -251,7 +251,7 @@ def behavioural_deck(env, band, vctrl, kvco, stop, tag, ib_pump=None):
     period = 1 / F_REF
     vdd = env["vdd"]
     if ib_pump is None:
-        bias = "xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias"
+        bias = "xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias"
     else:
         bias = f"* the bias's own ib_pump at this corner, from its operating point\nipump 0 ib_pump dc {ib_pump:.9e}"
     # The divider's phase starts half a cycle back, so its first rising edge
@@ -296,7 +296,7 @@ def bias_current(env, band, vctrl, tag):
     body = f"""
 {sources(vdd, band)}
 vforce vctrl 0 {vctrl}
-xbias pd ib_bias ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_bias ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 vsense ib_bias ib_pump 0
 * detector held in reset, both pump sides off
 vup up 0 0

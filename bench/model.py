@@ -70,10 +70,10 @@ OSCILLATOR = """
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrtun tune vctrl 0 rppd w=0.5u l=19u
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 xring tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc 0 ring
 xtap1 o1p o1n ib_tap vcc 0 tap_load
 xtap2 o2p o2n ib_buf vcc 0 tap_load
@@ -252,8 +252,9 @@ def pump_currents(env):
     body = f"""
 vvdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vup up 0 0
 vupb upb 0 {{vdd}}
@@ -299,8 +300,9 @@ def pump_noise(env, name, level):
     body = f"""
 vvdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vup up 0 {level * vdd}
 vupb upb 0 {(1 - level) * vdd}
@@ -372,8 +374,9 @@ vvdd vdd 0 {{vdd}}
     if pump:
         body += f"""
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vic0 ic0 0 0
 vic1 ic1 0 0
@@ -690,10 +693,10 @@ def ring_noise(env, band, vctrl, wave, frequency, start):
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtune vctrl 0 {vctrl:.5f}
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 {band_sources(band)}
 xstage in_p in_n out_p out_n tail_s tail_l b0 b1 b2 b3 vcc 0 ring_stage
 vinp in_p 0 dc {{vinp}} ac 1
@@ -724,10 +727,10 @@ def v2i_noise(env, vctrl):
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtune vctrl 0 dc {vctrl:.5f} ac 1
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 {control(f"noise v(tail_s, tail_l) vtune dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + "wrdata v2i_noise.txt inoise_spectrum")}
 """
     simulate(env, "v2i_noise", body, "V-to-I and bias noise referred to vctrl")
@@ -815,8 +818,9 @@ def pump_block(vdd, code):
     return f"""
 vvdd vdd 0 {vdd}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 {levels}
 vpre preset 0 0

@@ -52,7 +52,7 @@ Vcc   vcc 0 {vcc}
 * ------------------------------------------------------------------------------
 
 Vpd   pd  0 0
-Xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+Xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
 * meter on the pump's share
 Vib   ib_pump ib_meter 0
@@ -146,7 +146,7 @@ Cwout out   0 5f
 Ven   ring_en 0 {vdd*ring_on}
 Vtune tune 0 {vtune}
 Xrtun tune vctrl 0 rppd w=0.5u l=19u
-Xv2i  vctrl ib_v2i ring_en tail_s tail_l vdd vcc 0 v2i
+Xv2i  vctrl ib_v2i ib_ref ring_en tail_s tail_l vdd vcc 0 v2i
 
 Vb0   b0 0 {vdd*bit0}
 Vb1   b1 0 {vdd*bit1}

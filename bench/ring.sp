@@ -30,7 +30,7 @@ Vpd   pd      0  0
 * Bias and V-to-I
 * ------------------------------------------------------------------------------
 
-Xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+Xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
 * pump and second divider stand in as NMOS diodes
 Vipump ib_pump pump_d 0
@@ -45,7 +45,7 @@ Xrf   rf    0     0 rppd w=1u l=38.65u
 Vtune tune  0     {vtune + top * (vdd - vtune)}
 Xrtun tune  vctrl 0 rppd w=0.5u l=19u
 
-Xv2i  vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+Xv2i  vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 
 * ------------------------------------------------------------------------------
 * Ring and its loads

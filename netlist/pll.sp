@@ -9,7 +9,7 @@
 * Bias and reference path
 * ------------------------------------------------------------------------------
 
-xbias    pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd vss   bias
+xbias    pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd vss bias
 
 * The receiver stays enabled in power-down: the register port runs on ref_clk,
 * so the write that clears pd needs it.
@@ -23,7 +23,7 @@ xlf      vctrl vss                                                 filter
 * Oscillator
 * ------------------------------------------------------------------------------
 
-xv2i     vctrl ib_v2i vdd tail_s tail_l vdd vcc vss                v2i
+xv2i     vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc vss         v2i
 xring    tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc vss ring
 
 * Equal loads on the three taps

@@ -46,6 +46,6 @@ def test_settling_deck_takes_the_source_in_place_of_the_bias():
     assert "xbias" not in with_source
     assert "ipump 0 ib_pump dc 1.866275563e-05" in with_source
     # nothing else differs
-    assert with_bias.replace("xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias", "") == \
+    assert with_bias.replace("xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias", "") == \
         with_source.replace("* the bias's own ib_pump at this corner, from its operating point\n"
                             "ipump 0 ib_pump dc 1.866275563e-05", "")
