@@ -55,6 +55,13 @@ NOISE_SENSE_STAGE = 1.0        # noiseless sense resistors on the held stage out
 NOISE_POINTS      = 8          # bias points along the ring cycle
 NOISE_DECADE      = 10
 EDGE_NOISE_TOP    = 1e11       # integration limit for the edge noise of the input stages
+SUPPLY_STEP       = 5e-3       # each rail either side of its corner value
+SUPPLY_PERIODS    = 5          # ring periods measured in each stepped-rail run
+SUPPLY_TOL        = 0.02       # stepped-rail runs against the rate their vctrl was read for
+SUPPLY_HOLD_V     = 1e-3       # vctrl against the level it is driven to
+SUPPLY_NOISE      = 100e-9     # white noise on a rail, V/sqrt(Hz)
+SUPPLY_TONE       = 10e6       # tone on vdd
+SUPPLY_TONE_V     = 1e-3       # its peak amplitude
 
 
 def bits(value, count=4):
@@ -224,6 +231,42 @@ def local_kvco(env, band, vctrl, frequency):
     levels = [vctrl - LOCAL_STEP, vctrl + LOCAL_STEP]
     frequencies, _ = band_runs(env, band, levels, [frequency, frequency], tag=f"kvco_{band}")
     return {"band": band, "vctrl_v": vctrl, "levels_v": levels, "frequency_hz": frequencies}
+
+
+def supply_pushing(env, band, vctrl, frequency):
+    """Frequency change per volt of vdd and of vcc at a band and vctrl, from centred steps of each rail."""
+    # Each run restarts from the operating point of its own rails, because
+    # the V-to-I's gate filters would take microseconds to follow a step.
+    vdd, vcc = env["vdd"], env["vcc"]
+    step = 1 / (STEPS_CYCLE * frequency)
+    stop = BAND_START + (SUPPLY_PERIODS + 1) / frequency
+    lines = []
+    for rail in measure.SUPPLY_RAILS:
+        for side, sign in zip(measure.SUPPLY_SIDES, (1, -1)):
+            rails = {"vdd": vdd, "vcc": vcc}
+            rails[rail] += sign * SUPPLY_STEP
+            lines += [f"alterparam vdd = {rails['vdd']:.6f}", f"alterparam vcc = {rails['vcc']:.6f}", "reset",
+                      f"alter vtune dc = {vctrl:.5f}",
+                      recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"supply_{rail}_{side}.txt",
+                               "v(o3p) v(o3n) v(vdd) v(vcc) v(vctrl)"),
+                      "destroy all"]
+    body = f"""
+{OSCILLATOR}
+{TAP3}
+{band_sources(band)}
+vtune tune 0 0
+{KICK}
+{control(chr(10).join(lines))}
+"""
+    simulate(env, "supply", body, f"Ring band {band} at vctrl {vctrl:.3f} V with each rail stepped")
+    try:
+        runs = {(rail, side): measure.supply_run(env["folder"] / f"supply_{rail}_{side}.txt", BAND_START, 0.1)
+                for rail in measure.SUPPLY_RAILS for side in measure.SUPPLY_SIDES}
+        slopes, middle = measure.supply_pushing(runs, frequency, vctrl, SUPPLY_TOL, SUPPLY_HOLD_V)
+    except measure.MeasureError as error:
+        raise BenchError(f"supply pushing: {error}") from None
+    return {"rate_hz": frequency, "band": band, "vctrl_v": vctrl, "frequency_hz": middle,
+            "step_v": SUPPLY_STEP, "push_vdd_hz_per_v": slopes["vdd"], "push_vcc_hz_per_v": slopes["vcc"]}
 
 
 # ------------------------------------------------------------------------------
@@ -967,6 +1010,7 @@ def measure_blocks(env):
         top = max(constants.MODULUS.values()) * constants.F_REF
         band, vctrl = band_for(curves, top, env["vdd"])
         follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
+        follow["supply"] = pool.submit(supply_pushing, env, band, vctrl, top)
         follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
         follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
@@ -999,6 +1043,7 @@ def measure_blocks(env):
         data["v2i_pole_hz"] = pole.result()
         data["divider_delay_s"], slew = divider.result()
         data["kvco_check"] = follow["kvco"].result()
+        data["supply"] = follow["supply"].result()
         converter = pool.submit(converter_jitter, env, slew, priority=0)
         sensitivity, ring_spectrum = ring.result()
         data["noise"] = {
@@ -1057,6 +1102,24 @@ def model_figures(params):
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
     figures.update(kvco_figures(params, params.data.get("kvco_check")))
+    figures.update(supply_figures(params, band, constants.PUMP_TABLE[band]))
+    return figures
+
+
+def supply_figures(params, band, code):
+    """Pushing, and the jitter and sideband it gives in the loop at 4.0 GHz."""
+    if params.supply is None:
+        raise BenchError(f"{params.path}: no supply section")
+    if params.supply["band"] != band:
+        raise BenchError(f"pushing was measured in band {params.supply['band']}, the jitter is read in band {band}")
+    modulus = constants.MODULUS[3]
+    figures = {"supply_band": band, "supply_vctrl_v": params.supply["vctrl_v"]}
+    for rail in measure.SUPPLY_RAILS:
+        figures[f"push_{rail}_mhz_per_mv"] = params.pushing(rail) / 1e9
+    for rail in measure.SUPPLY_RAILS:
+        figures[f"jitter_supply_{rail}_ps"] = model.supply_jitter(params, rail, SUPPLY_NOISE, code, modulus, band) * 1e12
+    figures["sideband_vdd_10mhz_dbc"] = model.supply_sideband_dbc(params, "vdd", SUPPLY_TONE_V, SUPPLY_TONE, code,
+                                                                  modulus, band)
     return figures
 
 

@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rotor.measure import MeasureError, band_overlap_pct, frequency, read_wrdata  # noqa: E402
+from rotor.measure import (MeasureError, SUPPLY_RAILS, SUPPLY_SIDES, band_overlap_pct, frequency,  # noqa: E402
+                           read_wrdata, supply_pushing, supply_run)
 from cml_post import bench_cpu_seconds  # noqa: E402
 
 CODES       = range(16)
@@ -23,8 +24,6 @@ SKIP_S      = 1e-9
 MIN_DIFF_V  = 0.06
 VBC_LIMIT_V = 0.3
 PUSH_RATES  = (3.5e9, 4.0e9)
-PUSH_RAILS  = ("vdd", "vcc")
-PUSH_SIDES  = ("up", "down")
 PUSH_TOL    = 0.02
 PUSH_HOLD_V = 1e-3
 
@@ -148,43 +147,11 @@ def read_push(path):
 
 
 def push_run(path):
-    """Ring frequency of one pushing run, with the mean of each rail and of vctrl."""
-    data = read_wrdata(path, ["o1p", "o1n", "vdd", "vcc", "vctrl"])
-    late = data["t"] >= SKIP_S
-    if np.count_nonzero(late) < 100:
-        raise MeasureError(f"{path}: fewer than 100 points after {SKIP_S:g} s")
-    diff = data["o1p"] - data["o1n"]
-    if np.ptp(diff[late]) < MIN_DIFF_V:
-        raise MeasureError(f"{path}: no oscillation, differential swing {np.ptp(diff[late]) * 1e3:.1f} mV")
-    means = {name: float(np.mean(data[name][late])) for name in ("vdd", "vcc", "vctrl")}
-    return frequency(data["t"], diff, 0.0, skip=SKIP_S), means
+    return supply_run(path, SKIP_S, MIN_DIFF_V)
 
 
 def pushing(runs, rate, vtune):
-    """Centred frequency change per volt of each rail, from its up and down runs.
-
-    runs maps (rail, side) to push_run's result. The step is read from the
-    rails themselves, and the other rail and vctrl must hold still.
-    """
-    result = {}
-    centre = []
-    for rail in PUSH_RAILS:
-        (f_up, up), (f_down, down) = runs[rail, "up"], runs[rail, "down"]
-        step = up[rail] - down[rail]
-        if not step > 0:
-            raise MeasureError(f"{rail} runs: the up run's {rail} is not above the down run's")
-        for other in PUSH_RAILS:
-            if other != rail and abs(up[other] - down[other]) > 0.01 * step:
-                raise MeasureError(f"{rail} runs: {other} moved by {(up[other] - down[other]) * 1e3:.2f} mV")
-        for means in (up, down):
-            if abs(means["vctrl"] - vtune) > PUSH_HOLD_V:
-                raise MeasureError(f"{rail} runs: vctrl at {means['vctrl']:.4f} V, not held at {vtune:.4f} V")
-        result[rail] = (f_up - f_down) / step
-        centre += [f_up, f_down]
-    middle = float(np.mean(centre))
-    if abs(middle / rate - 1) > PUSH_TOL:
-        raise MeasureError(f"ring at {middle / 1e9:.4f} GHz, more than {PUSH_TOL:.0%} from {rate / 1e9:g} GHz")
-    return result, middle
+    return supply_pushing(runs, rate, vtune, PUSH_TOL, PUSH_HOLD_V)
 
 
 def main():
@@ -324,8 +291,8 @@ def main():
             fail(f"pushing at {rate / 1e9:g} GHz ran band {code}, not the kept band {picks[rate]}")
         runs = {}
         try:
-            for rail in PUSH_RAILS:
-                for side in PUSH_SIDES:
+            for rail in SUPPLY_RAILS:
+                for side in SUPPLY_SIDES:
                     runs[rail, side] = push_run(folder / f"ring_push_{RATES_HZ.index(rate)}_{rail}_{side}.txt")
             slopes, middle = pushing(runs, rate, vtune)
         except MeasureError as exc:
@@ -333,7 +300,7 @@ def main():
         print(f"push_band_{label} = {code}")
         print(f"push_vctrl_{label}_v = {vtune:.4f}")
         print(f"push_f_{label}_ghz = {middle / 1e9:.4f}")
-        for rail in PUSH_RAILS:
+        for rail in SUPPLY_RAILS:
             print(f"push_{rail}_mhz_per_mv_{label} = {slopes[rail] / 1e9:.4f}")
 
     try:

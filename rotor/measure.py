@@ -347,3 +347,57 @@ def bench_cpu_seconds(path):
     # the deck's time and the post script's own so far
     own = os.times()
     return deck_cpu_seconds(path) + own.user + own.system
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+SUPPLY_RAILS = ("vdd", "vcc")
+SUPPLY_SIDES = ("up", "down")
+
+
+def supply_run(path, skip, min_swing):
+    """Ring frequency of one stepped-rail run, with the means of vdd, vcc and vctrl after skip.
+
+    The file holds the two ring outputs, vdd, vcc and vctrl, in that order.
+    """
+    data = read_wrdata(path, ["p", "n", "vdd", "vcc", "vctrl"])
+    late = data["t"] >= skip
+    if np.count_nonzero(late) < 100:
+        raise MeasureError(f"{path}: fewer than 100 points after {skip:g} s")
+    diff = data["p"] - data["n"]
+    if np.ptp(diff[late]) < min_swing:
+        raise MeasureError(f"{path}: no oscillation, differential swing {np.ptp(diff[late]) * 1e3:.1f} mV")
+    means = {name: float(np.mean(data[name][late])) for name in ("vdd", "vcc", "vctrl")}
+    return frequency(data["t"], diff, 0.0, skip=skip), means
+
+
+def supply_pushing(runs, rate, vctrl, tolerance, hold):
+    """Centred frequency change per volt of each rail (Hz/V), and the mean frequency of the runs.
+
+    runs maps (rail, side) to supply_run's result. Each step is read from the
+    rails themselves, and the other rail must hold within 1% of that step and
+    vctrl within hold of vctrl. The runs must lie within tolerance of rate.
+    """
+    result, centre = {}, []
+    for rail in SUPPLY_RAILS:
+        try:
+            (f_up, up), (f_down, down) = runs[rail, "up"], runs[rail, "down"]
+        except KeyError:
+            raise MeasureError(f"no up and down runs of {rail}") from None
+        step = up[rail] - down[rail]
+        if not step > 0:
+            raise MeasureError(f"{rail} runs: the up run's {rail} is not above the down run's")
+        for other in SUPPLY_RAILS:
+            if other != rail and abs(up[other] - down[other]) > 0.01 * step:
+                raise MeasureError(f"{rail} runs: {other} moved by {(up[other] - down[other]) * 1e3:.2f} mV")
+        for means in (up, down):
+            if abs(means["vctrl"] - vctrl) > hold:
+                raise MeasureError(f"{rail} runs: vctrl at {means['vctrl']:.4f} V, not held at {vctrl:.4f} V")
+        result[rail] = (f_up - f_down) / step
+        centre += [f_up, f_down]
+    middle = float(np.mean(centre))
+    if abs(middle / rate - 1) > tolerance:
+        raise MeasureError(f"ring at {middle / 1e9:.4f} GHz, more than {tolerance:.0%} from {rate / 1e9:g} GHz")
+    return result, middle

@@ -12,6 +12,7 @@ import numpy as np
 from rotor import constants
 
 CHARGE_FIT_FROM = 15e-12          # offsets below this show the dead zone, above it the gain
+SUPPLY_RAILS    = ("vdd", "vcc")
 
 
 class ParameterError(ValueError):
@@ -322,6 +323,19 @@ class Parameters:
         self.v2i_pole = _scalar(data, "v2i_pole_hz", p)
         self.noise = data.get("noise")
 
+        # Supply pushing, measured in one band at its rate. Files from
+        # before it have none, and their ring ignores the rails.
+        self.supply = None
+        if "supply" in data:
+            supply = _require(data, "supply", p)
+            self.supply = {
+                "rate_hz": _scalar(supply, "rate_hz", p, "supply."),
+                "band": int(_scalar(supply, "band", p, "supply.", positive=False)),
+                "vctrl_v": _scalar(supply, "vctrl_v", p, "supply."),
+                "vdd": _scalar(supply, "push_vdd_hz_per_v", p, "supply.", positive=False),
+                "vcc": _scalar(supply, "push_vcc_hz_per_v", p, "supply.", positive=False),
+            }
+
     # --------------------------------------------------------------------------
     # File access
     # --------------------------------------------------------------------------
@@ -365,6 +379,15 @@ class Parameters:
         """vctrl at which the band reaches frequency, or None outside its curve."""
         self.curve(band)
         return self.band_curves[band].vctrl_for(frequency)
+
+    def pushing(self, rail, frequency=None):
+        """Ring frequency change per volt of a rail (Hz/V), scaled to frequency from the measured rate."""
+        if self.supply is None:
+            raise ParameterError(f"{self.path}: no supply section")
+        if rail not in SUPPLY_RAILS:
+            raise ParameterError(f"rail must be one of {SUPPLY_RAILS}, not {rail!r}")
+        scale = 1.0 if frequency is None else frequency / self.supply["rate_hz"]
+        return self.supply[rail] * scale
 
     def pump_current(self, code, vctrl):
         """Up and down pulse currents of a code at vctrl (A, both positive)."""
@@ -584,6 +607,9 @@ class Plant:
         self.phase_error = 0.0
         self.edge_noise = True
         self.edge_jitter = 0.0
+        # rails away from the corner's own (V), set between calls to advance
+        self.vdd_offset = 0.0
+        self.vcc_offset = 0.0
 
     # --------------------------------------------------------------------------
     # Observed values
@@ -609,8 +635,17 @@ class Plant:
         x = self.state[2] if x is None else x
         if self.local_gain is not None:
             vctrl, frequency, kvco = self.local_gain
-            return self.frequency_scale * (frequency + kvco * (x - vctrl))
-        return self.frequency_scale * p.frequency(self.band, x)
+            free = frequency + kvco * (x - vctrl)
+        else:
+            free = p.frequency(self.band, x)
+        return self.frequency_scale * (free + self.supply_shift(free))
+
+    def supply_shift(self, frequency):
+        """Frequency moved by the rail offsets through the measured pushing."""
+        if not (self.vdd_offset or self.vcc_offset):
+            return 0.0
+        return (self.params.pushing("vdd", frequency) * self.vdd_offset
+                + self.params.pushing("vcc", frequency) * self.vcc_offset)
 
     def ring_gain(self, x):
         if self.local_gain is not None:
@@ -1493,6 +1528,48 @@ def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points
     result = {name: float(math.sqrt(np.trapezoid(spectrum, f))) for name, spectrum in spectra.items()}
     result["total"] = float(math.sqrt(sum(value ** 2 for value in result.values())))
     return result
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def supply_transfer(params, rail, code, modulus=32, band=None):
+    """Output time error per volt on a rail (s/V) against frequency, through the closed loop.
+
+    The rail moves the ring's frequency by the measured pushing, which the
+    loop takes out below its bandwidth as it does any frequency error at the
+    ring.
+    """
+    band = params.noise["isf"]["band"] if band is None else band
+    f_out = modulus * constants.F_REF
+    vctrl = params.vctrl_for(band, f_out)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not reach {f_out / 1e9:.2f} GHz")
+    loop = open_loop(params, band, vctrl, code, modulus)
+    push = params.pushing(rail, f_out)
+
+    def transfer(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        gain = loop(frequency)
+        return push / (2j * np.pi * frequency * f_out) / (1 + gain)
+
+    return transfer
+
+
+def supply_jitter(params, rail, density, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points=400):
+    """Output jitter (s rms) from white noise of density (V/sqrt(Hz)) on a rail."""
+    f = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    spectrum = np.abs(supply_transfer(params, rail, code, modulus, band)(f)) ** 2 * density ** 2
+    return float(math.sqrt(np.trapezoid(spectrum, f)))
+
+
+def supply_sideband_dbc(params, rail, amplitude, tone, code, modulus=32, band=None):
+    """Each sideband of a tone of peak amplitude (V) on a rail, in dBc, by narrowband FM."""
+    f_out = modulus * constants.F_REF
+    # time error amplitude times 2 pi f_out is the phase deviation
+    beta = abs(supply_transfer(params, rail, code, modulus, band)(tone)) * amplitude * 2 * np.pi * f_out
+    return float(20 * math.log10(beta / 2))
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import pytest
 
 from rotor.measure import (MeasureError, band_overlap_pct, crossings, duty_pct, frequency,
                            peak_overshoot, phase_errors, read_wrdata, settling_time,
-                           spur_dbc, static_phase_error)
+                           spur_dbc, static_phase_error, supply_pushing)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -369,3 +369,25 @@ def test_overshoot_none():
     assert peak_overshoot(np.full(10, 0.7), 0.7) == 0.0
     with pytest.raises(MeasureError):
         peak_overshoot([0.1, float("nan")], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+def test_supply_pushing_needs_both_sides_of_both_rails():
+    runs = {("vdd", "up"): (4.0001e9, {"vdd": 1.205, "vcc": 1.5, "vctrl": 0.6}),
+            ("vdd", "down"): (3.9999e9, {"vdd": 1.195, "vcc": 1.5, "vctrl": 0.6})}
+    with pytest.raises(MeasureError, match="vcc"):
+        supply_pushing(runs, 4e9, 0.6, 0.02, 1e-3)
+
+
+def test_supply_pushing_known_answer_and_sign():
+    runs = {("vdd", "up"): (4.0e9 - 5e-3 * 0.3e9, {"vdd": 1.205, "vcc": 1.5, "vctrl": 0.6}),
+            ("vdd", "down"): (4.0e9 + 5e-3 * 0.3e9, {"vdd": 1.195, "vcc": 1.5, "vctrl": 0.6}),
+            ("vcc", "up"): (4.0e9 + 5e-3 * 0.1e9, {"vdd": 1.2, "vcc": 1.505, "vctrl": 0.6}),
+            ("vcc", "down"): (4.0e9 - 5e-3 * 0.1e9, {"vdd": 1.2, "vcc": 1.495, "vctrl": 0.6})}
+    slopes, middle = supply_pushing(runs, 4e9, 0.6, 0.02, 1e-3)
+    assert slopes["vdd"] == pytest.approx(-0.3e9)
+    assert slopes["vcc"] == pytest.approx(0.1e9)
+    assert middle == pytest.approx(4e9)

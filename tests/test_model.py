@@ -982,3 +982,72 @@ def test_corner_figures_give_an_unsettled_rate_the_run_length(params, monkeypatc
 
 def test_corner_figures_count_no_unsettled_rate_when_all_lock(params):
     assert model.corner_figures(params, constants.PUMP_TABLE)["unsettled_rates"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Supply inputs
+# ------------------------------------------------------------------------------
+
+SUPPLY = {"rate_hz": 4e9, "band": 0, "vctrl_v": 0.6, "push_vdd_hz_per_v": -0.3e9, "push_vcc_hz_per_v": 0.1e9}
+
+
+def supplied(**changes):
+    return model.Parameters(synthetic(noise=json.loads(json.dumps(NOISE)), supply={**SUPPLY, **changes}), "supplied")
+
+
+def test_supply_jitter_follows_the_vctrl_path():
+    # A rail of density D pushing by P acts as vctrl noise of D P / K_VCO.
+    params = supplied()
+    f_out = 32 * constants.F_REF
+    kvco = params.kvco(0, params.vctrl_for(0, f_out))
+    v2i = model.jitter(params, 8)["v2i"]
+    density = math.sqrt(1e-16) * kvco / abs(SUPPLY["push_vdd_hz_per_v"])
+    assert model.supply_jitter(params, "vdd", density, 8) == pytest.approx(v2i, rel=1e-6)
+    assert model.supply_jitter(params, "vdd", 2 * density, 8) == pytest.approx(2 * v2i, rel=1e-6)
+    assert model.supply_jitter(params, "vcc", density, 8) == pytest.approx(v2i / 3, rel=1e-6)
+
+
+def test_supply_transfer_is_the_pushing_through_the_error_transfer():
+    params = supplied()
+    f_out = 32 * constants.F_REF
+    loop = model.open_loop(params, 0, params.vctrl_for(0, f_out), 8, 32)
+    f = np.array([1e5, 3e6, 30e6])
+    transfer = model.supply_transfer(params, "vdd", 8)(f) * (1 + loop(f))
+    assert transfer == pytest.approx(SUPPLY["push_vdd_hz_per_v"] / (2j * np.pi * f * f_out), rel=1e-9)
+    flipped = model.supply_transfer(supplied(push_vdd_hz_per_v=0.3e9), "vdd", 8)(f) * (1 + loop(f))
+    assert flipped == pytest.approx(-transfer, rel=1e-9)
+
+
+def test_supply_sideband_far_above_the_loop():
+    # 1 mV at 60 MHz: beta = P A / f_m, each sideband beta / 2
+    params = supplied(push_vdd_hz_per_v=-0.58e9)
+    expected = 20 * math.log10(0.58e9 * 1e-3 / 60e6 / 2)
+    assert model.supply_sideband_dbc(params, "vdd", 1e-3, 60e6, 8) == pytest.approx(expected, abs=0.2)
+    louder = model.supply_sideband_dbc(params, "vdd", 2e-3, 60e6, 8)
+    assert louder - model.supply_sideband_dbc(params, "vdd", 1e-3, 60e6, 8) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_plant_ring_follows_the_rails(params):
+    plant = model.Plant(supplied())
+    plant.band = 0
+    plant.vctrl = 0.6
+    free = plant.ring_frequency()
+    plant.vdd_offset = 2e-3
+    scale = free / SUPPLY["rate_hz"]
+    assert plant.ring_frequency() - free == pytest.approx(-0.3e9 * 2e-3 * scale, rel=1e-9)
+    plant.vdd_offset, plant.vcc_offset = 0.0, -1e-3
+    assert plant.ring_frequency() - free == pytest.approx(-0.1e9 * 1e-3 * scale, rel=1e-9)
+
+
+def test_supply_section_is_optional_but_needed_for_pushing(params):
+    assert params.supply is None
+    with pytest.raises(model.ParameterError, match="supply"):
+        params.pushing("vdd")
+    with pytest.raises(model.ParameterError, match="rail"):
+        supplied().pushing("vss")
+
+
+@pytest.mark.parametrize("key", ["push_vdd_hz_per_v", "rate_hz"])
+def test_garbled_supply_section_fails(key):
+    with pytest.raises(model.ParameterError, match=key):
+        supplied(**{key: "fast"})

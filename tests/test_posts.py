@@ -832,8 +832,8 @@ def write_push(folder, rate, slopes, step=5e-3, moved=None, vctrl=PUSH_VTUNE):
     # sine at rate plus slope times the rail's offset, rails and vctrl flat
     runs = {}
     t = np.arange(0.0, 1e-9 + 6 / rate, 1e-12)
-    for rail in ring.PUSH_RAILS:
-        for side, sign in zip(ring.PUSH_SIDES, (1, -1)):
+    for rail in ring.SUPPLY_RAILS:
+        for side, sign in zip(ring.SUPPLY_SIDES, (1, -1)):
             rails = {"vdd": VDD, "vcc": VCC}
             rails[rail] += sign * step
             if moved is not None and moved != rail:
@@ -851,7 +851,7 @@ def write_push(folder, rate, slopes, step=5e-3, moved=None, vctrl=PUSH_VTUNE):
 @pytest.mark.parametrize("slopes", [{"vdd": -0.72e9, "vcc": 0.11e9}, {"vdd": 0.05e9, "vcc": -0.19e9}])
 def test_ring_pushing_known_answer(tmp_path, slopes):
     result, middle = ring.pushing(write_push(tmp_path, 4e9, slopes), 4e9, PUSH_VTUNE)
-    for rail in ring.PUSH_RAILS:
+    for rail in ring.SUPPLY_RAILS:
         assert result[rail] == pytest.approx(slopes[rail], rel=2e-3)
     assert middle == pytest.approx(4e9, rel=1e-5)
 
