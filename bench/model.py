@@ -1010,6 +1010,8 @@ def measure_blocks(env):
         top = max(constants.MODULUS.values()) * constants.F_REF
         band, vctrl = band_for(curves, top, env["vdd"])
         follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
+        # pushing in the band that the search keeps at 4.0 GHz
+        band, vctrl = searched_band(curves, top, env["vdd"])
         follow["supply"] = pool.submit(supply_pushing, env, band, vctrl, top)
         follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
@@ -1102,16 +1104,16 @@ def model_figures(params):
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
     figures.update(kvco_figures(params, params.data.get("kvco_check")))
-    figures.update(supply_figures(params, band, constants.PUMP_TABLE[band]))
+    figures.update(supply_figures(params))
     return figures
 
 
-def supply_figures(params, band, code):
-    """Pushing, and the jitter and sideband it gives in the loop at 4.0 GHz."""
+def supply_figures(params):
+    """Pushing, and the jitter and sideband it gives in the loop at 4.0 GHz, in the band it was measured in."""
     if params.supply is None:
         raise BenchError(f"{params.path}: no supply section")
-    if params.supply["band"] != band:
-        raise BenchError(f"pushing was measured in band {params.supply['band']}, the jitter is read in band {band}")
+    band = params.supply["band"]
+    code = constants.PUMP_TABLE[band]
     modulus = constants.MODULUS[3]
     figures = {"supply_band": band, "supply_vctrl_v": params.supply["vctrl_v"]}
     for rail in measure.SUPPLY_RAILS:

@@ -2735,3 +2735,100 @@ sits 2 to 10 ps from the settling run's, whose error still drifts at the
 end of its 1.2 us, and the cause of that difference was not found. The
 pump table was chosen with the filter alone, and it was not chosen again
 with the loaded filter.
+
+28. Supply pushing and the V-to-I's reference
+=============================================
+
+28.1 Pushing of the divider reference
+-------------------------------------
+
+The ring bench now steps each rail by 5 mV either side with vctrl held at
+the level that puts the bands kept for 3.5 and 4.0 GHz on their rates, and
+prints the centred pushing (bench ``ring`` at each corner). With vref taken
+as 0.474 vdd from the divider, the figures below were read. They are larger
+than the single step of 10 mV that the design review quotes for band 6 at
+tt (-0.48 MHz a mV), and the cause of that difference was not looked for.
+
+=======================  =========  =========  =========
+Pushing (MHz/mV)         tt         slow       fast
+=======================  =========  =========  =========
+vdd, band for 3.5 GHz    -0.717     -0.424     -0.771
+vcc, band for 3.5 GHz    -0.113     -0.014     -0.189
+vdd, band for 4.0 GHz    -0.763     -0.246     -0.876
+vcc, band for 4.0 GHz    -0.121     +0.006     -0.211
+bands, 3.5 and 4.0 GHz   6, 4       2, 0       9, 7
+=======================  =========  =========  =========
+
+28.2 Where the pushing comes from
+---------------------------------
+
+A scratch copy of the ring bench's circuit fed each group of devices from
+a source of its own, stepped that source by 5 mV either side and measured
+8 periods in the band for 4.0 GHz. A step of the source that feeds nothing
+moved the ring by less than 0.0002 MHz a mV, which is the floor of the
+method. The table gives the groups with the reference of section 28.4, and
+the divider of section 28.1 gave -0.817 MHz a mV of its own at tt.
+
+====================================================  =======  =======  =======
+Group (MHz/mV at 4.0 GHz)                             tt       slow     fast
+====================================================  =======  =======  =======
+vdd-side mirror diode and its resistor                -3.195   -3.203   -3.510
+fixed shares                                          +3.531   +3.673   +3.851
+cascode gate of the vcc-side mirror                   -0.101   -0.068   -0.135
+bias, its reference tap included                      -0.065   -0.022   -0.108
+band switch gates                                     -0.227   0        -0.204
+vdd in all                                            -0.057   +0.380   -0.106
+vcc of the V-to-I                                     -0.088   -0.042   -0.069
+vcc of the tap loads                                  -0.022   -0.019   -0.025
+vcc of the ring                                       +0.007   +0.119   -0.108
+vcc in all                                            -0.104   +0.058   -0.201
+====================================================  =======  =======  =======
+
+The first two rows must be read together, because the diode's supply sets
+the gate of every share. Together they give +0.34, +0.47 and +0.34 MHz a mV.
+By operating points at tt, the share current rises by 40% a volt of vdd,
+of which the bias output gives 11% and the vdd-side mirror and the share
+units themselves the rest. The band switches conduct harder as
+vdd rises and slow the ring in every band with a bit set, and the band for
+4.0 GHz at slow is band 0, which has none. The divider's pull had hidden
+the share term, since the two have opposite signs.
+
+28.3 Reference that tracks the shares
+-------------------------------------
+
+vref was first taken from five share units on pgate_vdd with their own
+degeneration, into 190 um of 2 um rppd with 3.2 pF. vref then follows the
+mirror as the shares do, so their two terms nearly cancel, and the band
+switches and the cascode gate are left. By the scratch deck of section
+28.2 this gave -0.31, +0.12 and -0.40 MHz a mV of vdd at 4.0 GHz at tt,
+slow and fast, and vref spread from 0.565 to 0.608 V over the corners. It
+was not kept.
+
+28.4 Reference from a bias tap
+------------------------------
+
+vref is now four units of the bias's own tap (18.3 uA at tt) through 31
+kohm of rppd with 3.4 pF, a pole at 1.5 MHz. It reads 0.569, 0.572 and
+0.578 V at tt, slow and fast, against 0.569, 0.540 and 0.597 V for the
+divider, and the bias and V-to-I draw 2.4 uA less from vdd at tt. The split
+of the ring tails stays within 0.685 to 0.943 over vctrl from 0 V to vdd at
+the three corners (DC sweep of the V-to-I with the ring's tail devices).
+The ring bench gave the figures below.
+
+=======================  =========  =========  =========
+Pushing (MHz/mV)         tt         slow       fast
+=======================  =========  =========  =========
+vdd, band for 3.5 GHz    -0.075     +0.151     -0.072
+vcc, band for 3.5 GHz    -0.113     -0.021     -0.188
+vdd, band for 4.0 GHz    -0.054     +0.368     -0.089
+vcc, band for 4.0 GHz    -0.121     +0.001     -0.209
+=======================  =========  =========  =========
+
+The budget of 0.1 MHz a mV from vdd and 0.2 from vcc at 4.0 GHz is met at
+tt. It is missed at slow, where the share term of section 28.2 is left
+with no band switch to offset it, and from vcc at fast, which the reference
+does not reach. No reference on its own meets the vdd budget at all three
+corners: by the groups of section 28.2, a vref that follows the shares to
+a fraction of their term would hold about 0.22 MHz a mV at best, at slow
+and at fast together. The vdd-side mirror and shares, the band switch
+drive and the steering tails on vcc must each come down.

@@ -97,13 +97,15 @@ Xrdeg source_a source_b vss rppd w=1u l=38.2u
 * ------------------------------------------------------------------------------
 * vref is the bias's own reference current through rppd, V_T ln 8 times a
 * ratio of rppd to rsil, so neither supply reaches it but through the output
-* resistance of the bias tap. It holds 0.56 to 0.57 V over tt, slow and fast.
+* resistance of the bias tap. It reads 0.569, 0.572 and 0.578 V at tt, slow
+* and fast.
 
 * 31 kohm, 0.57 V at 18.3 uA, 1.6 um wide like the latch share's resistor
 Xrrl  vref  vss  vss rppd w=1.6u l=193.4u
 
-* The pole is at 1.5 MHz against the 31 kohm and the tap's noise. vref
-* settles within 1% in 0.5 us, as the tails do after power-up.
+* The pole is at 1.5 MHz against the 31 kohm and the tap's noise. At tt
+* vref is within 1% 0.6 us after power-up, ahead of the tail currents, and
+* the split is within 0.3% of its end value at the close of the start-up wait.
 Xcref vref  vss      cap_cmim w=47.7u l=47.7u
 
 * ------------------------------------------------------------------------------

@@ -1051,3 +1051,16 @@ def test_supply_section_is_optional_but_needed_for_pushing(params):
 def test_garbled_supply_section_fails(key):
     with pytest.raises(model.ParameterError, match=key):
         supplied(**{key: "fast"})
+
+
+def test_bench_supply_figures_read_the_measured_band():
+    figures = bench.supply_figures(supplied())
+    assert figures["supply_band"] == 0
+    assert figures["push_vdd_mhz_per_mv"] == pytest.approx(-0.3)
+    assert figures["push_vcc_mhz_per_mv"] == pytest.approx(0.1)
+    assert figures["jitter_supply_vdd_ps"] == pytest.approx(3 * figures["jitter_supply_vcc_ps"], rel=1e-6)
+
+
+def test_bench_supply_figures_need_the_section(params):
+    with pytest.raises(bench.BenchError, match="supply"):
+        bench.supply_figures(params)
