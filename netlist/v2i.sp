@@ -103,10 +103,12 @@ Xrdeg source_a source_b vss rppd w=1u l=38.2u
 * 31 kohm, 0.57 V at 18.3 uA, 1.6 um wide like the latch share's resistor
 Xrrl  vref  vss  vss rppd w=1.6u l=193.4u
 
-* The pole is at 1.5 MHz against the 31 kohm and the tap's noise. At tt
-* vref is within 1% 0.6 us after power-up, ahead of the tail currents, and
-* the split is within 0.3% of its end value at the close of the start-up wait.
-Xcref vref  vss      cap_cmim w=47.7u l=47.7u
+* 5.1 pF, a pole at 1.0 MHz. vref then carries the bias core's noise through
+* the loop's band much as the tails do, and the two cancel in part. A larger
+* capacitor lowers the jitter further but lets vref lag the bias at power-up
+* into the band search: with this one the split of the tails reads 0.0015
+* high on average over the first count at tt.
+Xcref vref  vss      cap_cmim w=58.4u l=58.4u
 
 * ------------------------------------------------------------------------------
 * Output diodes
