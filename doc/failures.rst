@@ -2808,7 +2808,7 @@ was not kept.
 ------------------------------
 
 vref is now four units of the bias's own tap (18.3 uA at tt) through 31
-kohm of rppd with 3.4 pF, a pole at 1.5 MHz. It reads 0.569, 0.572 and
+kohm of rppd with a capacitor (section 28.5). It reads 0.569, 0.572 and
 0.578 V at tt, slow and fast, against 0.569, 0.540 and 0.597 V for the
 divider, and the bias and V-to-I draw 2.4 uA less from vdd at tt. The split
 of the ring tails stays within 0.685 to 0.943 over vctrl from 0 V to vdd at
@@ -2832,3 +2832,46 @@ corners: by the groups of section 28.2, a vref that follows the shares to
 a fraction of their term would hold about 0.22 MHz a mV at best, at slow
 and at fast together. The vdd-side mirror and shares, the band switch
 drive and the steering tails on vcc must each come down.
+
+28.5 Noise of the reference
+---------------------------
+
+With 3.4 pF on vref (a pole at 1.5 MHz), the model bench's jitter at fast
+rose from 9.46 to 9.78 ps against the divider, read from the same
+parameters with only the V-to-I's noise run changed (scratch copy of the
+bench's noise deck at the jitter band's vctrl). The bias core's noise now
+reaches vref as well as the tails, and at 4 MHz the noise referred to vctrl
+rose from 67 to 84 nV/sqrt(Hz). A larger capacitor filters vref's share
+below the loop bandwidth, where it cancels part of the same noise in the
+tails, as the next table shows (same method, tt and fast).
+
+=================  =========  ======================  ======================
+Capacitor (pF)     Pole       Jitter, tt (ps)         Jitter, fast (ps)
+=================  =========  ======================  ======================
+divider, 0.6       18 MHz     9.06                    9.46
+2.2                2.3 MHz    10.22                   11.15
+3.4                1.5 MHz    9.09                    9.78
+5.1                1.0 MHz    8.36                    8.76
+6.8                0.75 MHz   8.09                    8.30
+10.2               0.5 MHz    8.00                    8.05
+=================  =========  ======================  ======================
+
+The capacitor also lets vref lag the bias at power-up. A transient from the
+release of power-down at tt (bias and V-to-I with the ring's tail devices)
+gives the split of the tails against its end value over the first count of
+the band search, 0.52 to 1.04 us.
+
+=================  ========================  ========================
+Capacitor (pF)     Split error at 0.51 us    Mean over the count
+=================  ========================  ========================
+3.4                -0.0022                   -0.0006
+5.1                +0.0043                   +0.0015
+6.8                +0.0125                   +0.0051
+=================  ========================  ========================
+
+5.1 pF was kept. Its mean error is about 0.2% of the ring frequency,
+against the 1.6% step of the first counts, and an error there can only
+move the search by one band near a boundary, where the overlap of the
+bands holds the lock. That is a reading of the search, because neither the
+model nor the logic bench holds this lag. The tails' own sum is still 4%
+low at 0.51 us with every capacitor.
