@@ -957,12 +957,18 @@ def band_for(curves, frequency, vdd):
     return band, vctrl
 
 
-def searched_band(curves, frequency, vdd):
-    """Band nearest frequency at vctrl = vdd/2, of the pair either side as the search keeps it, and its lock vctrl."""
+def search_pair(curves, frequency, vdd):
+    """The bands either side of frequency at vctrl = vdd/2, as the search's last pair."""
     at_middle = [curve_of(curve).frequency(vdd / 2) for curve in curves]
     faster = [band for band, value in enumerate(at_middle) if value >= frequency]
     slower = [band for band, value in enumerate(at_middle) if value < frequency]
-    pair = ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
+    return ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
+
+
+def searched_band(curves, frequency, vdd):
+    """Band nearest frequency at vctrl = vdd/2, of the pair either side as the search keeps it, and its lock vctrl."""
+    at_middle = [curve_of(curve).frequency(vdd / 2) for curve in curves]
+    pair = search_pair(curves, frequency, vdd)
     band = min(pair, key=lambda code: abs(at_middle[code] / frequency - 1))
     vctrl = curve_of(curves[band]).vctrl_for(frequency)
     if vctrl is None:
@@ -1010,9 +1016,13 @@ def measure_blocks(env):
         top = max(constants.MODULUS.values()) * constants.F_REF
         band, vctrl = band_for(curves, top, env["vdd"])
         follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
-        # pushing in the band that the search keeps at 4.0 GHz
-        band, vctrl = searched_band(curves, top, env["vdd"])
-        follow["supply"] = pool.submit(supply_pushing, env, band, vctrl, top)
+        # pushing in both bands of the search's last pair at 4.0 GHz, since
+        # the one it keeps is known only from the model
+        follow["supply"] = []
+        for band in search_pair(curves, top, env["vdd"]):
+            vctrl = curve_of(curves[band]).vctrl_for(top)
+            if vctrl is not None:
+                follow["supply"].append(pool.submit(supply_pushing, env, band, vctrl, top))
         follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
         follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
@@ -1045,7 +1055,7 @@ def measure_blocks(env):
         data["v2i_pole_hz"] = pole.result()
         data["divider_delay_s"], slew = divider.result()
         data["kvco_check"] = follow["kvco"].result()
-        data["supply"] = follow["supply"].result()
+        data["supply"] = [run.result() for run in follow["supply"]]
         converter = pool.submit(converter_jitter, env, slew, priority=0)
         sensitivity, ring_spectrum = ring.result()
         data["noise"] = {
@@ -1104,20 +1114,22 @@ def model_figures(params):
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
     figures.update(kvco_figures(params, params.data.get("kvco_check")))
-    figures.update(supply_figures(params))
+    figures.update(supply_figures(params, figures["kept_band_4g0"]))
     return figures
 
 
-def supply_figures(params):
-    """Pushing, and the jitter and sideband it gives in the loop at 4.0 GHz, in the band it was measured in."""
+def supply_figures(params, band):
+    """Pushing, and the jitter and sideband it gives in the loop at 4.0 GHz, in the band the search keeps."""
     if params.supply is None:
         raise BenchError(f"{params.path}: no supply section")
-    band = params.supply["band"]
+    if band not in params.supply:
+        raise BenchError(f"pushing was measured in bands {sorted(params.supply)}, not in band {band} "
+                         f"that the search keeps at 4.0 GHz")
     code = constants.PUMP_TABLE[band]
     modulus = constants.MODULUS[3]
-    figures = {"supply_band": band, "supply_vctrl_v": params.supply["vctrl_v"]}
+    figures = {"supply_band": band, "supply_vctrl_v": params.supply[band]["vctrl_v"]}
     for rail in measure.SUPPLY_RAILS:
-        figures[f"push_{rail}_mhz_per_mv"] = params.pushing(rail) / 1e9
+        figures[f"push_{rail}_mhz_per_mv"] = params.pushing(rail, band=band) / 1e9
     for rail in measure.SUPPLY_RAILS:
         figures[f"jitter_supply_{rail}_ps"] = model.supply_jitter(params, rail, SUPPLY_NOISE, code, modulus, band) * 1e12
     figures["sideband_vdd_10mhz_dbc"] = model.supply_sideband_dbc(params, "vdd", SUPPLY_TONE_V, SUPPLY_TONE, code,

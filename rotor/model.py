@@ -323,18 +323,25 @@ class Parameters:
         self.v2i_pole = _scalar(data, "v2i_pole_hz", p)
         self.noise = data.get("noise")
 
-        # Supply pushing, measured in one band at its rate. Files from
+        # Supply pushing, measured in a band or two at one rate. Files from
         # before it have none, and their ring ignores the rails.
         self.supply = None
         if "supply" in data:
-            supply = _require(data, "supply", p)
-            self.supply = {
-                "rate_hz": _scalar(supply, "rate_hz", p, "supply."),
-                "band": int(_scalar(supply, "band", p, "supply.", positive=False)),
-                "vctrl_v": _scalar(supply, "vctrl_v", p, "supply."),
-                "vdd": _scalar(supply, "push_vdd_hz_per_v", p, "supply.", positive=False),
-                "vcc": _scalar(supply, "push_vcc_hz_per_v", p, "supply.", positive=False),
-            }
+            runs = _require(data, "supply", p)
+            if not isinstance(runs, list) or not runs:
+                raise ParameterError(f"{p}: supply must list at least one band's pushing")
+            self.supply = {}
+            for index, run in enumerate(runs):
+                where = f"supply[{index}]."
+                band = _scalar(run, "band", p, where, positive=False)
+                if band != int(band) or not 0 <= band < constants.BANDS:
+                    raise ParameterError(f"{p}: {where}band must be a band number, not {band}")
+                self.supply[int(band)] = {
+                    "rate_hz": _scalar(run, "rate_hz", p, where),
+                    "vctrl_v": _scalar(run, "vctrl_v", p, where),
+                    "vdd": _scalar(run, "push_vdd_hz_per_v", p, where, positive=False),
+                    "vcc": _scalar(run, "push_vcc_hz_per_v", p, where, positive=False),
+                }
 
     # --------------------------------------------------------------------------
     # File access
@@ -380,14 +387,24 @@ class Parameters:
         self.curve(band)
         return self.band_curves[band].vctrl_for(frequency)
 
-    def pushing(self, rail, frequency=None):
-        """Ring frequency change per volt of a rail (Hz/V), scaled to frequency from the measured rate."""
+    def pushing(self, rail, frequency=None, band=None):
+        """Ring frequency change per volt of a rail (Hz/V).
+
+        A band without its own figure takes that of the nearest measured
+        band, and the figure is scaled to frequency from its measured rate.
+        """
         if self.supply is None:
             raise ParameterError(f"{self.path}: no supply section")
         if rail not in SUPPLY_RAILS:
             raise ParameterError(f"rail must be one of {SUPPLY_RAILS}, not {rail!r}")
-        scale = 1.0 if frequency is None else frequency / self.supply["rate_hz"]
-        return self.supply[rail] * scale
+        measured = sorted(self.supply)
+        if band is None:
+            if len(measured) != 1:
+                raise ParameterError(f"{self.path}: pushing is measured in bands {measured}, name one")
+            band = measured[0]
+        run = self.supply[min(measured, key=lambda known: (abs(known - band), known))]
+        scale = 1.0 if frequency is None else frequency / run["rate_hz"]
+        return run[rail] * scale
 
     def pump_current(self, code, vctrl):
         """Up and down pulse currents of a code at vctrl (A, both positive)."""
@@ -644,8 +661,8 @@ class Plant:
         """Frequency moved by the rail offsets through the measured pushing."""
         if not (self.vdd_offset or self.vcc_offset):
             return 0.0
-        return (self.params.pushing("vdd", frequency) * self.vdd_offset
-                + self.params.pushing("vcc", frequency) * self.vcc_offset)
+        return (self.params.pushing("vdd", frequency, self.band) * self.vdd_offset
+                + self.params.pushing("vcc", frequency, self.band) * self.vcc_offset)
 
     def ring_gain(self, x):
         if self.local_gain is not None:
@@ -1547,7 +1564,7 @@ def supply_transfer(params, rail, code, modulus=32, band=None):
     if vctrl is None:
         raise ValueError(f"band {band} does not reach {f_out / 1e9:.2f} GHz")
     loop = open_loop(params, band, vctrl, code, modulus)
-    push = params.pushing(rail, f_out)
+    push = params.pushing(rail, f_out, band)
 
     def transfer(frequency):
         frequency = np.asarray(frequency, dtype=float)

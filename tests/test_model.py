@@ -991,8 +991,9 @@ def test_corner_figures_count_no_unsettled_rate_when_all_lock(params):
 SUPPLY = {"rate_hz": 4e9, "band": 0, "vctrl_v": 0.6, "push_vdd_hz_per_v": -0.3e9, "push_vcc_hz_per_v": 0.1e9}
 
 
-def supplied(**changes):
-    return model.Parameters(synthetic(noise=json.loads(json.dumps(NOISE)), supply={**SUPPLY, **changes}), "supplied")
+def supplied(*others, **changes):
+    runs = [{**SUPPLY, **changes}, *others]
+    return model.Parameters(synthetic(noise=json.loads(json.dumps(NOISE)), supply=runs), "supplied")
 
 
 def test_supply_jitter_follows_the_vctrl_path():
@@ -1054,7 +1055,7 @@ def test_garbled_supply_section_fails(key):
 
 
 def test_bench_supply_figures_read_the_measured_band():
-    figures = bench.supply_figures(supplied())
+    figures = bench.supply_figures(supplied(), 0)
     assert figures["supply_band"] == 0
     assert figures["push_vdd_mhz_per_mv"] == pytest.approx(-0.3)
     assert figures["push_vcc_mhz_per_mv"] == pytest.approx(0.1)
@@ -1063,4 +1064,25 @@ def test_bench_supply_figures_read_the_measured_band():
 
 def test_bench_supply_figures_need_the_section(params):
     with pytest.raises(bench.BenchError, match="supply"):
-        bench.supply_figures(params)
+        bench.supply_figures(params, 0)
+
+
+def test_bench_supply_figures_need_the_kept_band():
+    with pytest.raises(bench.BenchError, match="band 3"):
+        bench.supply_figures(supplied({**SUPPLY, "band": 1}), 3)
+
+
+def test_pushing_of_two_bands_needs_a_band_and_takes_the_nearest():
+    params = supplied({**SUPPLY, "band": 5, "push_vdd_hz_per_v": 0.2e9})
+    with pytest.raises(model.ParameterError, match="name one"):
+        params.pushing("vdd")
+    assert params.pushing("vdd", band=0) == pytest.approx(-0.3e9)
+    assert params.pushing("vdd", band=5) == pytest.approx(0.2e9)
+    assert params.pushing("vdd", band=2) == pytest.approx(-0.3e9)
+    assert params.pushing("vdd", band=4) == pytest.approx(0.2e9)
+    assert params.pushing("vdd", 2e9, band=5) == pytest.approx(0.1e9)
+
+
+def test_supply_band_must_be_a_band_number():
+    with pytest.raises(model.ParameterError, match="band number"):
+        supplied(band=16)
