@@ -247,7 +247,7 @@ def supply_pushing(env, band, vctrl, frequency):
             rails[rail] += sign * SUPPLY_STEP
             lines += [f"alterparam vdd = {rails['vdd']:.6f}", f"alterparam vcc = {rails['vcc']:.6f}", "reset",
                       f"alter vtune dc = {vctrl:.5f}",
-                      recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"supply_{rail}_{side}.txt",
+                      recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"supply_{band}_{rail}_{side}.txt",
                                "v(o3p) v(o3n) v(vdd) v(vcc) v(vctrl)"),
                       "destroy all"]
     body = f"""
@@ -258,9 +258,9 @@ vtune tune 0 0
 {KICK}
 {control(chr(10).join(lines))}
 """
-    simulate(env, "supply", body, f"Ring band {band} at vctrl {vctrl:.3f} V with each rail stepped")
+    simulate(env, f"supply_{band}", body, f"Ring band {band} at vctrl {vctrl:.3f} V with each rail stepped")
     try:
-        runs = {(rail, side): measure.supply_run(env["folder"] / f"supply_{rail}_{side}.txt", BAND_START, 0.1)
+        runs = {(rail, side): measure.supply_run(env["folder"] / f"supply_{band}_{rail}_{side}.txt", BAND_START, 0.1)
                 for rail in measure.SUPPLY_RAILS for side in measure.SUPPLY_SIDES}
         slopes, middle = measure.supply_pushing(runs, frequency, vctrl, SUPPLY_TOL, SUPPLY_HOLD_V)
     except measure.MeasureError as error:
@@ -1016,14 +1016,16 @@ def measure_blocks(env):
         top = max(constants.MODULUS.values()) * constants.F_REF
         band, vctrl = band_for(curves, top, env["vdd"])
         follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
+        follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
+
         # pushing in both bands of the search's last pair at 4.0 GHz, since
         # the one it keeps is known only from the model
         follow["supply"] = []
-        for band in search_pair(curves, top, env["vdd"]):
-            vctrl = curve_of(curves[band]).vctrl_for(top)
-            if vctrl is not None:
-                follow["supply"].append(pool.submit(supply_pushing, env, band, vctrl, top))
-        follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
+        for pair_band in search_pair(curves, top, env["vdd"]):
+            level = curve_of(curves[pair_band]).vctrl_for(top)
+            if level is not None:
+                follow["supply"].append(pool.submit(supply_pushing, env, pair_band, level, top))
+
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
         follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
 
