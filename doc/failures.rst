@@ -2875,3 +2875,28 @@ move the search by one band near a boundary, where the overlap of the
 bands holds the lock. That is a reading of the search, because neither the
 model nor the logic bench holds this lag. The tails' own sum is still 4%
 low at 0.51 us with every capacitor.
+
+28.6 Model bench with the supply inputs
+---------------------------------------
+
+The model bench steps each rail by 5 mV either side in both bands of the
+search's last pair at 4.0 GHz, at the vctrl of their curves, and reads the
+jitter and sideband in the band that the model keeps. A first version of
+these runs took over the name of the jitter band's vctrl, so the V-to-I's
+noise was read at band 1's vctrl at slow (7.23 against 7.82 ps). The runs
+behind the figures below are from the corrected bench (bench ``model``).
+
+============================================  ========  ========  ========
+Figure at 4.0 GHz                             tt        slow      fast
+============================================  ========  ========  ========
+band, vctrl (V)                               4, 0.660  0, 0.550  7, 0.552
+pushing from vdd (MHz/mV)                     -0.060    +0.369    -0.103
+pushing from vcc (MHz/mV)                     -0.133    -0.003    -0.221
+jitter, 100 nV/sqrt(Hz) on vdd (ps)           0.23      1.40      0.39
+jitter, 100 nV/sqrt(Hz) on vcc (ps)           0.52      0.01      0.85
+sideband, 1 mV at 10 MHz on vdd (dBc)         -49.2     -33.3     -44.5
+============================================  ========  ========  ========
+
+In band 8 at fast, the other band of the pair, the model bench read -0.200
+and -0.249 MHz a mV at 0.704 V, so the pushing moves with the band and
+vctrl as much as with the corner.
