@@ -271,7 +271,7 @@ end
 * ------------------------------------------------------------------------------
 * Supply pushing
 * ------------------------------------------------------------------------------
-* The bands kept for 3.5 and 4.0 GHz run at the vctrl that puts them on their
+* The bands picked for 3.5 and 4.0 GHz run at the vctrl that puts them on their
 * rate, read off their sweep points, with vctrl held there while each rail
 * steps by push_step either side. Every other source stays at its corner, and
 * the band bits follow vdd as the logic drives them. A band that misses its

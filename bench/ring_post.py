@@ -280,7 +280,7 @@ def main():
     print(f"mos_v_max_v = {mos_max:.4f}")
     print(f"ring_current_ma = {np.mean(currents) * 1e3:.4f}")
 
-    # pushing in the bands kept for 3.5 and 4.0 GHz
+    # pushing in the bands picked for 3.5 and 4.0 GHz
     try:
         push_rows = read_push(folder / "ring_push.txt")
     except MeasureError as exc:
@@ -288,7 +288,7 @@ def main():
     for rate, code, vtune, _ in push_rows:
         label = f"{rate / 1e9:.1f}".replace(".", "g")
         if code != picks[rate]:
-            fail(f"pushing at {rate / 1e9:g} GHz ran band {code}, not the kept band {picks[rate]}")
+            fail(f"pushing at {rate / 1e9:g} GHz ran band {code}, not the picked band {picks[rate]}")
         runs = {}
         try:
             for rail in SUPPLY_RAILS:
