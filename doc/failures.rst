@@ -2808,9 +2808,10 @@ was not kept.
 ------------------------------
 
 vref is now four units of the bias's own tap (18.3 uA at tt) through 31
-kohm of rppd with a capacitor (section 28.5). It reads 0.569, 0.572 and
-0.578 V at tt, slow and fast, against 0.569, 0.540 and 0.597 V for the
-divider, and the bias and V-to-I draw 2.4 uA less from vdd at tt. The split
+kohm of rppd with a capacitor (section 28.5). At the operating point of
+the ring bench's transients it reads 0.569, 0.572 and 0.578 V at tt, slow
+and fast, and at a plain operating point 0.575, 0.576 and 0.589 V (section
+28.7), against 0.569, 0.540 and 0.597 V for the divider, and the bias and V-to-I draw 2.4 uA less from vdd at tt. The split
 of the ring tails stays within 0.685 to 0.943 over vctrl from 0 V to vdd at
 the three corners (DC sweep of the V-to-I with the ring's tail devices).
 The ring bench gave the figures below.

@@ -97,8 +97,8 @@ Xrdeg source_a source_b vss rppd w=1u l=38.2u
 * ------------------------------------------------------------------------------
 * vref is the bias's own reference current through rppd, V_T ln 8 times a
 * ratio of rppd to rsil, so neither supply reaches it but through the output
-* resistance of the bias tap. It reads 0.569, 0.572 and 0.578 V at tt, slow
-* and fast.
+* resistance of the bias tap. With the ring and its loads it reads 0.575,
+* 0.576 and 0.589 V at tt, slow and fast, and it follows the bias current.
 
 * 31 kohm, 0.57 V at 18.3 uA, 1.6 um wide like the latch share's resistor
 Xrrl  vref  vss  vss rppd w=1.6u l=193.4u
