@@ -2905,21 +2905,20 @@ vctrl as much as with the corner.
 28.7 Loop bench and the bias's operating point
 ----------------------------------------------
 
-The loop bench was run at tt on the branch point and with the new
-reference, and at fast with the new reference (bench ``loop``). Every row
+The loop bench was run at tt on the branch point, and at tt, slow and fast
+with the new reference (bench ``loop``). Every row
 holds, but the lock vctrl at tt rose from 0.6289 to 0.6355 V, and the
 model's overshoot error rose with it.
 
-==========================================  ============  ============  ============
-Figure                                      tt before     tt after      fast after
-==========================================  ============  ============  ============
-band, pump code                             6, 8          6, 8          10, 9
-lock vctrl (V)                              0.6289        0.6355        0.6340
-model_settling (%)                          10.4          12.5          2.6
-model_peak (%)                              13.9          17.8          19.4
-trim gain                                   0.034         -0.017        0.016
-power (mW)                                  14.07         14.06         17.74
-==========================================  ============  ============  ============
+==========================  ============  ============  ============  ============
+Figure                      tt before     tt after      slow after    fast after
+==========================  ============  ============  ============  ============
+band, pump code             6, 8          6, 8          2, 9          10, 9
+lock vctrl (V)              0.6289        0.6355        0.5842        0.6340
+model_settling (%)          10.4          12.5          14.6          2.6
+model_peak (%)              13.9          17.8          15.1          19.4
+trim gain                   0.034         -0.017        -0.026        0.016
+==========================  ============  ============  ============  ============
 
 The ring bench starts its operating point with the ring's first outputs
 held by .ic, and there the bias core settles 1.2% below the operating point
@@ -2928,4 +2927,4 @@ bench starts without .ic. The divider did not follow the bias current, but
 vref now does, so it reads 0.5688 V in the ring bench and 0.5754 V in the
 loop bench, and the loop locks 6.6 mV higher. The trim fit at the new vctrl
 changed sign, and most of the change in model_peak is likely to come from
-it, but that was not separated. The loop bench was not run at slow.
+it, but that was not separated.
