@@ -55,6 +55,13 @@ NOISE_SENSE_STAGE = 1.0        # noiseless sense resistors on the held stage out
 NOISE_POINTS      = 8          # bias points along the ring cycle
 NOISE_DECADE      = 10
 EDGE_NOISE_TOP    = 1e11       # integration limit for the edge noise of the input stages
+SUPPLY_STEP       = 5e-3       # each rail either side of its corner value
+SUPPLY_PERIODS    = 5          # ring periods measured in each stepped-rail run
+SUPPLY_TOL        = 0.02       # stepped-rail runs against the rate their vctrl was read for
+SUPPLY_HOLD_V     = 1e-3       # vctrl against the level it is driven to
+SUPPLY_NOISE      = 100e-9     # white noise on a rail, V/sqrt(Hz)
+SUPPLY_TONE       = 10e6       # tone on vdd
+SUPPLY_TONE_V     = 1e-3       # its peak amplitude
 
 
 def bits(value, count=4):
@@ -70,10 +77,10 @@ OSCILLATOR = """
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrtun tune vctrl 0 rppd w=0.5u l=19u
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 xring tail_s tail_l b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n vcc 0 ring
 xtap1 o1p o1n ib_tap vcc 0 tap_load
 xtap2 o2p o2n ib_buf vcc 0 tap_load
@@ -226,6 +233,42 @@ def local_kvco(env, band, vctrl, frequency):
     return {"band": band, "vctrl_v": vctrl, "levels_v": levels, "frequency_hz": frequencies}
 
 
+def supply_pushing(env, band, vctrl, frequency):
+    """Frequency change per volt of vdd and of vcc at a band and vctrl, from centred steps of each rail."""
+    # Each run restarts from the operating point of its own rails, because
+    # the V-to-I's gate filters would take microseconds to follow a step.
+    vdd, vcc = env["vdd"], env["vcc"]
+    step = 1 / (STEPS_CYCLE * frequency)
+    stop = BAND_START + (SUPPLY_PERIODS + 1) / frequency
+    lines = []
+    for rail in measure.SUPPLY_RAILS:
+        for side, sign in zip(measure.SUPPLY_SIDES, (1, -1)):
+            rails = {"vdd": vdd, "vcc": vcc}
+            rails[rail] += sign * SUPPLY_STEP
+            lines += [f"alterparam vdd = {rails['vdd']:.6f}", f"alterparam vcc = {rails['vcc']:.6f}", "reset",
+                      f"alter vtune dc = {vctrl:.5f}",
+                      recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"supply_{band}_{rail}_{side}.txt",
+                               "v(o3p) v(o3n) v(vdd) v(vcc) v(vctrl)"),
+                      "destroy all"]
+    body = f"""
+{OSCILLATOR}
+{TAP3}
+{band_sources(band)}
+vtune tune 0 0
+{KICK}
+{control(chr(10).join(lines))}
+"""
+    simulate(env, f"supply_{band}", body, f"Ring band {band} at vctrl {vctrl:.3f} V with each rail stepped")
+    try:
+        runs = {(rail, side): measure.supply_run(env["folder"] / f"supply_{band}_{rail}_{side}.txt", BAND_START, 0.1)
+                for rail in measure.SUPPLY_RAILS for side in measure.SUPPLY_SIDES}
+        slopes, middle = measure.supply_pushing(runs, frequency, vctrl, SUPPLY_TOL, SUPPLY_HOLD_V)
+    except measure.MeasureError as error:
+        raise BenchError(f"supply pushing: {error}") from None
+    return {"rate_hz": frequency, "band": band, "vctrl_v": vctrl, "frequency_hz": middle,
+            "step_v": SUPPLY_STEP, "push_vdd_hz_per_v": slopes["vdd"], "push_vcc_hz_per_v": slopes["vcc"]}
+
+
 # ------------------------------------------------------------------------------
 # Pump currents
 # ------------------------------------------------------------------------------
@@ -252,8 +295,9 @@ def pump_currents(env):
     body = f"""
 vvdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vup up 0 0
 vupb upb 0 {{vdd}}
@@ -299,8 +343,9 @@ def pump_noise(env, name, level):
     body = f"""
 vvdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vup up 0 {level * vdd}
 vupb upb 0 {(1 - level) * vdd}
@@ -372,8 +417,9 @@ vvdd vdd 0 {{vdd}}
     if pump:
         body += f"""
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vic0 ic0 0 0
 vic1 ic1 0 0
@@ -690,10 +736,10 @@ def ring_noise(env, band, vctrl, wave, frequency, start):
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtune vctrl 0 {vctrl:.5f}
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 {band_sources(band)}
 xstage in_p in_n out_p out_n tail_s tail_l b0 b1 b2 b3 vcc 0 ring_stage
 vinp in_p 0 dc {{vinp}} ac 1
@@ -724,10 +770,10 @@ def v2i_noise(env, vctrl):
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtune vctrl 0 dc {vctrl:.5f} ac 1
-xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
 {control(f"noise v(tail_s, tail_l) vtune dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + "wrdata v2i_noise.txt inoise_spectrum")}
 """
     simulate(env, "v2i_noise", body, "V-to-I and bias noise referred to vctrl")
@@ -815,8 +861,9 @@ def pump_block(vdd, code):
     return f"""
 vvdd vdd 0 {vdd}
 vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=193.4u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 {levels}
 vpre preset 0 0
@@ -910,12 +957,18 @@ def band_for(curves, frequency, vdd):
     return band, vctrl
 
 
-def searched_band(curves, frequency, vdd):
-    """Band nearest frequency at vctrl = vdd/2, of the pair either side as the search keeps it, and its lock vctrl."""
+def search_pair(curves, frequency, vdd):
+    """The bands either side of frequency at vctrl = vdd/2, as the search's last pair."""
     at_middle = [curve_of(curve).frequency(vdd / 2) for curve in curves]
     faster = [band for band, value in enumerate(at_middle) if value >= frequency]
     slower = [band for band, value in enumerate(at_middle) if value < frequency]
-    pair = ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
+    return ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
+
+
+def searched_band(curves, frequency, vdd):
+    """Band nearest frequency at vctrl = vdd/2, of the pair either side as the search keeps it, and its lock vctrl."""
+    at_middle = [curve_of(curve).frequency(vdd / 2) for curve in curves]
+    pair = search_pair(curves, frequency, vdd)
     band = min(pair, key=lambda code: abs(at_middle[code] / frequency - 1))
     vctrl = curve_of(curves[band]).vctrl_for(frequency)
     if vctrl is None:
@@ -964,6 +1017,15 @@ def measure_blocks(env):
         band, vctrl = band_for(curves, top, env["vdd"])
         follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
         follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
+
+        # pushing in both bands of the search's last pair at 4.0 GHz, since
+        # the one it keeps is known only from the model
+        follow["supply"] = []
+        for pair_band in search_pair(curves, top, env["vdd"]):
+            level = curve_of(curves[pair_band]).vctrl_for(top)
+            if level is not None:
+                follow["supply"].append(pool.submit(supply_pushing, env, pair_band, level, top))
+
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
         follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
 
@@ -995,6 +1057,7 @@ def measure_blocks(env):
         data["v2i_pole_hz"] = pole.result()
         data["divider_delay_s"], slew = divider.result()
         data["kvco_check"] = follow["kvco"].result()
+        data["supply"] = [run.result() for run in follow["supply"]]
         converter = pool.submit(converter_jitter, env, slew, priority=0)
         sensitivity, ring_spectrum = ring.result()
         data["noise"] = {
@@ -1053,6 +1116,26 @@ def model_figures(params):
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
     figures.update(kvco_figures(params, params.data.get("kvco_check")))
+    figures.update(supply_figures(params, figures["kept_band_4g0"]))
+    return figures
+
+
+def supply_figures(params, band):
+    """Pushing, and the jitter and sideband it gives in the loop at 4.0 GHz, in the band the search keeps."""
+    if params.supply is None:
+        raise BenchError(f"{params.path}: no supply section")
+    if band not in params.supply:
+        raise BenchError(f"pushing was measured in bands {sorted(params.supply)}, not in band {band} "
+                         f"that the search keeps at 4.0 GHz")
+    code = constants.PUMP_TABLE[band]
+    modulus = constants.MODULUS[3]
+    figures = {"supply_band": band, "supply_vctrl_v": params.supply[band]["vctrl_v"]}
+    for rail in measure.SUPPLY_RAILS:
+        figures[f"push_{rail}_mhz_per_mv"] = params.pushing(rail, band=band) / 1e9
+    for rail in measure.SUPPLY_RAILS:
+        figures[f"jitter_supply_{rail}_ps"] = model.supply_jitter(params, rail, SUPPLY_NOISE, code, modulus, band) * 1e12
+    figures["sideband_vdd_10mhz_dbc"] = model.supply_sideband_dbc(params, "vdd", SUPPLY_TONE_V, SUPPLY_TONE, code,
+                                                                  modulus, band)
     return figures
 
 

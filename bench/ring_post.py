@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rotor.measure import MeasureError, band_overlap_pct, frequency, read_wrdata  # noqa: E402
+from rotor.measure import (MeasureError, SUPPLY_RAILS, SUPPLY_SIDES, band_overlap_pct, frequency,  # noqa: E402
+                           read_wrdata, supply_pushing, supply_run)
 from cml_post import bench_cpu_seconds  # noqa: E402
 
 CODES       = range(16)
@@ -22,6 +23,9 @@ TUNES       = ("0.30", "0.435", "0.57", "0.705", "0.84")
 SKIP_S      = 1e-9
 MIN_DIFF_V  = 0.06
 VBC_LIMIT_V = 0.3
+PUSH_RATES  = (3.5e9, 4.0e9)
+PUSH_TOL    = 0.02
+PUSH_HOLD_V = 1e-3
 
 
 def fail(message):
@@ -110,6 +114,44 @@ def read_bias(path):
     if not (np.isfinite(current) and np.isfinite(resistance)) or current <= 0 or resistance <= 0:
         raise MeasureError(f"{path}: pump current and filter resistor must be positive")
     return current, resistance
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+def read_push(path):
+    """Rate, band, vctrl and rail step of each pushing pair, in the deck's order."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["rate", "code", "vtune", "step"]:
+        raise MeasureError(f"{path}: no header")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rate, code, vtune, step = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable row {line!r}") from None
+        if code != int(code) or int(code) not in CODES or not step > 0:
+            raise MeasureError(f"{path}: unreadable row {line!r}")
+        if not vtune > 0:
+            raise MeasureError(f"band {int(code)} does not reach {rate / 1e9:g} GHz between its sweep points")
+        rows.append((rate, int(code), vtune, step))
+    if [row[0] for row in rows] != list(PUSH_RATES):
+        raise MeasureError(f"{path}: rates {[row[0] for row in rows]}, expected {list(PUSH_RATES)}")
+    return rows
+
+
+def push_run(path):
+    return supply_run(path, SKIP_S, MIN_DIFF_V)
+
+
+def pushing(runs, rate, vtune):
+    return supply_pushing(runs, rate, vtune, PUSH_TOL, PUSH_HOLD_V)
 
 
 def main():
@@ -237,6 +279,30 @@ def main():
     print(f"cb_margin_min_v = {VBC_LIMIT_V - max(vbcs):.4f}")
     print(f"mos_v_max_v = {mos_max:.4f}")
     print(f"ring_current_ma = {np.mean(currents) * 1e3:.4f}")
+
+    # pushing in the bands picked for 3.5 and 4.0 GHz
+    try:
+        push_rows = read_push(folder / "ring_push.txt")
+    except MeasureError as exc:
+        fail(str(exc))
+    for rate, code, vtune, _ in push_rows:
+        label = f"{rate / 1e9:.1f}".replace(".", "g")
+        if code != picks[rate]:
+            fail(f"pushing at {rate / 1e9:g} GHz ran band {code}, not the picked band {picks[rate]}")
+        runs = {}
+        try:
+            for rail in SUPPLY_RAILS:
+                for side in SUPPLY_SIDES:
+                    runs[rail, side] = push_run(folder / f"ring_push_{RATES_HZ.index(rate)}_{rail}_{side}.txt")
+            slopes, middle = pushing(runs, rate, vtune)
+        except MeasureError as exc:
+            fail(f"pushing at {rate / 1e9:g} GHz: {exc}")
+        print(f"push_band_{label} = {code}")
+        print(f"push_vctrl_{label}_v = {vtune:.4f}")
+        print(f"push_f_{label}_ghz = {middle / 1e9:.4f}")
+        for rail in SUPPLY_RAILS:
+            print(f"push_{rail}_mhz_per_mv_{label} = {slopes[rail] / 1e9:.4f}")
+
     try:
         print(f"cpu_seconds = {bench_cpu_seconds(folder / 'ring_cpu.txt'):.1f}")
     except MeasureError as exc:

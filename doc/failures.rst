@@ -2735,3 +2735,196 @@ sits 2 to 10 ps from the settling run's, whose error still drifts at the
 end of its 1.2 us, and the cause of that difference was not found. The
 pump table was chosen with the filter alone, and it was not chosen again
 with the loaded filter.
+
+28. Supply pushing and the V-to-I's reference
+=============================================
+
+28.1 Pushing of the divider reference
+-------------------------------------
+
+The ring bench now steps each rail by 5 mV either side with vctrl held at
+the level that puts the bands kept for 3.5 and 4.0 GHz on their rates, and
+prints the centred pushing (bench ``ring`` at each corner). With vref taken
+as 0.474 vdd from the divider, the figures below were read. They are larger
+than the single step of 10 mV that the design review quotes for band 6 at
+tt (-0.48 MHz a mV), and the cause of that difference was not looked for.
+
+=======================  =========  =========  =========
+Pushing (MHz/mV)         tt         slow       fast
+=======================  =========  =========  =========
+vdd, band for 3.5 GHz    -0.717     -0.424     -0.771
+vcc, band for 3.5 GHz    -0.113     -0.014     -0.189
+vdd, band for 4.0 GHz    -0.763     -0.246     -0.876
+vcc, band for 4.0 GHz    -0.121     +0.006     -0.211
+bands, 3.5 and 4.0 GHz   6, 4       2, 0       9, 7
+=======================  =========  =========  =========
+
+28.2 Where the pushing comes from
+---------------------------------
+
+A scratch copy of the ring bench's circuit fed each group of devices from
+a source of its own, stepped that source by 5 mV either side and measured
+8 periods in the band for 4.0 GHz. A step of the source that feeds nothing
+moved the ring by less than 0.0002 MHz a mV, which is the floor of the
+method. The table gives the groups with the reference of section 28.4, and
+the divider of section 28.1 gave -0.817 MHz a mV of its own at tt.
+
+====================================================  =======  =======  =======
+Group (MHz/mV at 4.0 GHz)                             tt       slow     fast
+====================================================  =======  =======  =======
+vdd-side mirror diode and its resistor                -3.195   -3.203   -3.510
+fixed shares                                          +3.531   +3.673   +3.851
+cascode gate of the vcc-side mirror                   -0.101   -0.068   -0.135
+bias, its reference tap included                      -0.065   -0.022   -0.108
+band switch gates                                     -0.227   0        -0.204
+vdd in all                                            -0.057   +0.380   -0.106
+vcc of the V-to-I                                     -0.088   -0.042   -0.069
+vcc of the tap loads                                  -0.022   -0.019   -0.025
+vcc of the ring                                       +0.007   +0.119   -0.108
+vcc in all                                            -0.104   +0.058   -0.201
+====================================================  =======  =======  =======
+
+The first two rows must be read together, because the diode's supply sets
+the gate of every share. Together they give +0.34, +0.47 and +0.34 MHz a mV.
+By operating points at tt, the share current rises by 40% a volt of vdd,
+of which the bias output gives 11% and the vdd-side mirror and the share
+units themselves the rest. The band switches conduct harder as
+vdd rises and slow the ring in every band with a bit set, and the band for
+4.0 GHz at slow is band 0, which has none. The divider's pull had hidden
+the share term, since the two have opposite signs.
+
+28.3 Reference that tracks the shares
+-------------------------------------
+
+vref was first taken from five share units on pgate_vdd with their own
+degeneration, into 190 um of 2 um rppd with 3.2 pF. vref then follows the
+mirror as the shares do, so their two terms nearly cancel, and the band
+switches and the cascode gate are left. By the scratch deck of section
+28.2 this gave -0.31, +0.12 and -0.40 MHz a mV of vdd at 4.0 GHz at tt,
+slow and fast, and vref spread from 0.565 to 0.608 V over the corners. It
+was not kept.
+
+28.4 Reference from a bias tap
+------------------------------
+
+vref is now four units of the bias's own tap (18.3 uA at tt) through 31
+kohm of rppd with a capacitor (section 28.5). At the operating point of
+the ring bench's transients it reads 0.569, 0.572 and 0.578 V at tt, slow
+and fast, and at a plain operating point 0.575, 0.576 and 0.589 V (section
+28.7), against 0.569, 0.540 and 0.597 V for the divider, and the bias and V-to-I draw 2.4 uA less from vdd at tt. The split
+of the ring tails stays within 0.685 to 0.943 over vctrl from 0 V to vdd at
+the three corners (DC sweep of the V-to-I with the ring's tail devices).
+The ring bench gave the figures below.
+
+=======================  =========  =========  =========
+Pushing (MHz/mV)         tt         slow       fast
+=======================  =========  =========  =========
+vdd, band for 3.5 GHz    -0.075     +0.151     -0.072
+vcc, band for 3.5 GHz    -0.113     -0.021     -0.188
+vdd, band for 4.0 GHz    -0.054     +0.368     -0.089
+vcc, band for 4.0 GHz    -0.121     +0.001     -0.209
+=======================  =========  =========  =========
+
+The budget of 0.1 MHz a mV from vdd and 0.2 from vcc at 4.0 GHz is met at
+tt. It is missed at slow, where the share term of section 28.2 is left
+with no band switch to offset it, and from vcc at fast, which the reference
+does not reach. No reference on its own meets the vdd budget at all three
+corners: by the groups of section 28.2, a vref that follows the shares to
+a fraction of their term would hold about 0.22 MHz a mV at best, at slow
+and at fast together. The vdd-side mirror and shares, the band switch
+drive and the steering tails on vcc must each come down.
+
+28.5 Noise of the reference
+---------------------------
+
+With 3.4 pF on vref (a pole at 1.5 MHz), the model bench's jitter at fast
+rose from 9.46 to 9.78 ps against the divider, read from the same
+parameters with only the V-to-I's noise run changed (scratch copy of the
+bench's noise deck at the jitter band's vctrl). The bias core's noise now
+reaches vref as well as the tails, and at 4 MHz the noise referred to vctrl
+rose from 67 to 84 nV/sqrt(Hz). A larger capacitor filters vref's share
+below the loop bandwidth, where it cancels part of the same noise in the
+tails, as the next table shows (same method, tt and fast).
+
+=================  =========  ======================  ======================
+Capacitor (pF)     Pole       Jitter, tt (ps)         Jitter, fast (ps)
+=================  =========  ======================  ======================
+divider, 0.6       18 MHz     9.06                    9.46
+2.2                2.3 MHz    10.22                   11.15
+3.4                1.5 MHz    9.09                    9.78
+5.1                1.0 MHz    8.36                    8.76
+6.8                0.75 MHz   8.09                    8.30
+10.2               0.5 MHz    8.00                    8.05
+=================  =========  ======================  ======================
+
+The capacitor also lets vref lag the bias at power-up. A transient from the
+release of power-down at tt (bias and V-to-I with the ring's tail devices)
+gives the split of the tails against its end value over the first count of
+the band search, 0.52 to 1.04 us.
+
+=================  ========================  ========================
+Capacitor (pF)     Split error at 0.51 us    Mean over the count
+=================  ========================  ========================
+3.4                -0.0022                   -0.0006
+5.1                +0.0043                   +0.0015
+6.8                +0.0125                   +0.0051
+=================  ========================  ========================
+
+5.1 pF was kept. Its mean error is about 0.2% of the ring frequency,
+against the 1.6% step of the first counts, and an error there can only
+move the search by one band near a boundary, where the overlap of the
+bands holds the lock. That is a reading of the search, because neither the
+model nor the logic bench holds this lag. The tails' own sum is still 4%
+low at 0.51 us with every capacitor.
+
+28.6 Model bench with the supply inputs
+---------------------------------------
+
+The model bench steps each rail by 5 mV either side in both bands of the
+search's last pair at 4.0 GHz, at the vctrl of their curves, and reads the
+jitter and sideband in the band that the model keeps. A first version of
+these runs took over the name of the jitter band's vctrl, so the V-to-I's
+noise was read at band 1's vctrl at slow (7.23 against 7.82 ps). The runs
+behind the figures below are from the corrected bench (bench ``model``).
+
+============================================  ========  ========  ========
+Figure at 4.0 GHz                             tt        slow      fast
+============================================  ========  ========  ========
+band, vctrl (V)                               4, 0.660  0, 0.550  7, 0.552
+pushing from vdd (MHz/mV)                     -0.060    +0.369    -0.103
+pushing from vcc (MHz/mV)                     -0.133    -0.003    -0.221
+jitter, 100 nV/sqrt(Hz) on vdd (ps)           0.23      1.40      0.39
+jitter, 100 nV/sqrt(Hz) on vcc (ps)           0.52      0.01      0.85
+sideband, 1 mV at 10 MHz on vdd (dBc)         -49.2     -33.3     -44.5
+============================================  ========  ========  ========
+
+In band 8 at fast, the other band of the pair, the model bench read -0.200
+and -0.249 MHz a mV at 0.704 V, so the pushing moves with the band and
+vctrl as much as with the corner.
+
+28.7 Loop bench and the bias's operating point
+----------------------------------------------
+
+The loop bench was run at tt on the branch point, and at tt, slow and fast
+with the new reference (bench ``loop``). Every row
+holds, but the lock vctrl at tt rose from 0.6289 to 0.6355 V, and the
+model's overshoot error rose with it.
+
+==========================  ============  ============  ============  ============
+Figure                      tt before     tt after      slow after    fast after
+==========================  ============  ============  ============  ============
+band, pump code             6, 8          6, 8          2, 9          10, 9
+lock vctrl (V)              0.6289        0.6355        0.5842        0.6340
+model_settling (%)          10.4          12.5          14.6          2.6
+model_peak (%)              13.9          17.8          15.1          19.4
+trim gain                   0.034         -0.017        -0.026        0.016
+==========================  ============  ============  ============  ============
+
+The ring bench starts its operating point with the ring's first outputs
+held by .ic, and there the bias core settles 1.2% below the operating point
+without them (55.16 against 55.83 mV across its resistor at tt). The loop
+bench starts without .ic. The divider did not follow the bias current, but
+vref now does, so it reads 0.5688 V in the ring bench and 0.5754 V in the
+loop bench, and the loop locks 6.6 mV higher. The trim fit at the new vctrl
+changed sign, and most of the change in model_peak is likely to come from
+it, but that was not separated.

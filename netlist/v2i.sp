@@ -2,7 +2,7 @@
 * v2i.sp                           Ring tail splitter, fixed sum steered by vctrl
 * ==============================================================================
 
-.subckt v2i vctrl ibias en tail_s tail_l vdd vcc vss
+.subckt v2i vctrl ibias vref en tail_s tail_l vdd vcc vss
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -93,13 +93,22 @@ Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 m=4 ad=2.
 Xrdeg source_a source_b vss rppd w=1u l=38.2u
 
 * ------------------------------------------------------------------------------
-* Reference, 0.475 vdd
+* Reference
 * ------------------------------------------------------------------------------
+* vref is the bias's own reference current through rppd, V_T ln 8 times a
+* ratio of rppd to rsil, so neither supply reaches it but through the output
+* resistance of the bias tap. With the ring and its loads it reads 0.575,
+* 0.576 and 0.589 V at tt, slow and fast, and it follows the bias current.
 
-* 31 and 28 kohm, 20 uA from vdd, 0.6 pF against coupled noise
-Xrrt  vdd  vref vss rppd w=0.5u l=60u
-Xrrb  vref vss  vss rppd w=0.5u l=54u
-Xcref vref vss      cap_cmim w=20u l=20u
+* 31 kohm, 0.57 V at 18.3 uA, 1.6 um wide like the latch share's resistor
+Xrrl  vref  vss  vss rppd w=1.6u l=193.4u
+
+* 5.1 pF, a pole at 1.0 MHz. vref then carries the bias core's noise through
+* the loop's band much as the tails do, and the two cancel in part. A larger
+* capacitor lowers the jitter further but lets vref lag the bias at power-up
+* into the band search: with this one the split of the tails reads 0.0015
+* high on average over the first count at tt.
+Xcref vref  vss      cap_cmim w=58.4u l=58.4u
 
 * ------------------------------------------------------------------------------
 * Output diodes
