@@ -55,6 +55,8 @@ NOISE_SENSE_STAGE = 1.0        # noiseless sense resistors on the held stage out
 NOISE_POINTS      = 8          # bias points along the ring cycle
 NOISE_DECADE      = 10
 EDGE_NOISE_TOP    = 1e11       # integration limit for the edge noise of the input stages
+REFERRAL_OFFSETS  = (1e6, 4e6, 20e6)    # V-to-I noise on vctrl printed at these offsets
+POLE_AT           = 100e6      # V-to-I pole read from its phase lag here
 
 
 def bits(value, count=4):
@@ -587,16 +589,19 @@ cwf4 fb_div4 0 5f
 # ------------------------------------------------------------------------------
 
 def v2i_pole(env):
-    """-3 dB frequency from vctrl to the split of the ring tails."""
+    """Pole with the phase lag from vctrl to the split of the ring tails at POLE_AT."""
+    # The wide output diodes pass vctrl through the pair's gate-drain
+    # capacitance, so the magnitude levels out near -2 dB and no -3 dB point
+    # exists. The loop sees the pole only as its lag.
     body = f"""
 {OSCILLATOR.replace("xrtun tune vctrl 0 rppd w=0.5u l=19u", "vtune vctrl 0 dc {vdd/2} ac 1")}
 {TAP3}
 {band_sources(8)}
-{control("ac dec 20 1e6 1e11" + chr(10) + "let split = mag(v(tail_s) - v(tail_l))" + chr(10) + "wrdata v2i.txt split")}
+{control("ac dec 20 1e6 1e9" + chr(10) + "let split = v(tail_s) - v(tail_l)" + chr(10) + "wrdata v2i.txt real(split) imag(split)")}
 """
     simulate(env, "v2i", body, "V-to-I transfer to the ring tails")
-    wave = measure.read_wrdata(env["folder"] / "v2i.txt", ["gain"])
-    return model.pole_frequency(wave["t"], wave["gain"])
+    wave = measure.read_wrdata(env["folder"] / "v2i.txt", ["re", "im"])
+    return model.lag_pole(wave["t"], wave["re"] + 1j * wave["im"], POLE_AT)
 
 
 # ------------------------------------------------------------------------------
@@ -718,8 +723,28 @@ rsn out_n hold_n {NOISE_SENSE_STAGE} noisy=0
     return {"phase": phases.tolist(), "frequency_hz": frequency_axis.tolist(), "current_a2_per_hz": spectra}
 
 
+def noise_sets(env, name, names):
+    """Noise power of one run summed over the V-to-I's devices and over the rest (the bias and its loads)."""
+    frequency, vectors = noise_table(env, name, names)
+    totals = device_totals(vectors)
+    if not any(".xv2i." in device for device in totals) or not any(".xbias." in device for device in totals):
+        raise BenchError(f"{name}: the noise table lacks the V-to-I's or the bias's devices")
+    sets = {"v2i": np.zeros(frequency.size), "bias": np.zeros(frequency.size)}
+    for device, values in totals.items():
+        sets["v2i" if ".xv2i." in device else "bias"] += values ** 2
+    return frequency, sets
+
+
 def v2i_noise(env, vctrl):
-    """Noise of the V-to-I and bias referred to vctrl through their gain to the tail split."""
+    """Noise of the V-to-I and bias on each tail and on their difference, and the split's referral to vctrl."""
+    outputs = {"tail_s": "v(tail_s)", "tail_l": "v(tail_l)", "split": "v(tail_s, tail_l)"}
+    lines = []
+    for index, (node, output) in enumerate(outputs.items()):
+        lines += [f"noise {output} vtune dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g} 1",
+                  "setplot noise1", "display" if index == 0 else "", f"wrdata v2i_noise_{node}.txt all"]
+        if node == "split":
+            lines.append("wrdata v2i_noise.txt inoise_spectrum")
+        lines.append("destroy all")
     body = f"""
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
@@ -728,11 +753,83 @@ xbias pd ib_pump ib_v2i ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtune vctrl 0 dc {vctrl:.5f} ac 1
 xv2i vctrl ib_v2i vdd tail_s tail_l vdd vcc 0 v2i
-{control(f"noise v(tail_s, tail_l) vtune dec {NOISE_DECADE} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}" + chr(10) + "setplot noise1" + chr(10) + "wrdata v2i_noise.txt inoise_spectrum")}
+{control(chr(10).join(lines))}
 """
-    simulate(env, "v2i_noise", body, "V-to-I and bias noise referred to vctrl")
+    simulate(env, "v2i_noise", body, "V-to-I and bias noise on the ring tails")
+    names = [found for found in DISPLAY.findall((env["folder"] / "v2i_noise.log").read_text())
+             if found != "frequency"]
+    sets = {"v2i": {}, "bias": {}}
+    for node in outputs:
+        frequency, powers = noise_sets(env, f"v2i_noise_{node}", names)
+        for group, values in powers.items():
+            sets[group][node] = values.tolist()
     wave = measure.read_wrdata(env["folder"] / "v2i_noise.txt", ["v"])
-    return {"frequency_hz": wave["t"].tolist(), "vctrl_v2_per_hz": (wave["v"] ** 2).tolist()}
+    if not np.allclose(wave["t"], frequency, rtol=1e-9):
+        raise BenchError("v2i_noise: the split's input noise is on another frequency axis")
+    return {"frequency_hz": frequency.tolist(), "vctrl_v2_per_hz": (wave["v"] ** 2).tolist(), "sets": sets}
+
+
+# ------------------------------------------------------------------------------
+# Ring frequency against the tail and bias currents
+# ------------------------------------------------------------------------------
+# Each probe is a current source into its node, stepped either way from zero.
+# The slopes moved by under 0.5% with the steps halved or doubled.
+
+PROBE_STEPS   = {"tail_s": 4e-6, "tail_l": 4e-6, "ib_v2i": 0.25e-6}     # A
+PROBE_PERIODS = 6
+
+
+def ring_gains(env, band, vctrl, frequency):
+    """Ring frequency and mean tail voltages with each probe current stepped up and down, one deck."""
+    step = 1 / (STEPS_CYCLE * frequency)
+    stop = BAND_START + (PROBE_PERIODS + 1) / (BAND_MARGIN * frequency)
+    runs, lines = [], []
+    for node, size in PROBE_STEPS.items():
+        for sign, label in ((1, "up"), (-1, "down")):
+            tag = f"ring_gain_{node}_{label}"
+            runs.append((node, tag))
+            lines += [f"alter iprobe_{node} dc = {sign * size:.6e}",
+                      recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"{tag}.txt",
+                               "v(o3p) v(o3n) v(tail_s) v(tail_l)"),
+                      "destroy all"]
+        lines.append(f"alter iprobe_{node} dc = 0")
+    probes = "\n".join(f"iprobe_{node} 0 {node} dc 0" for node in PROBE_STEPS)
+    body = f"""
+{OSCILLATOR}
+{TAP3}
+{band_sources(band)}
+vtune tune 0 {vctrl:.5f}
+{probes}
+{KICK}
+{control(chr(10).join(lines))}
+"""
+    simulate(env, "ring_gain", body, "Ring frequency against the tail and bias currents")
+    probes = {node: {"step_a": size, "frequency_hz": [], "tail_s_v": [], "tail_l_v": []}
+              for node, size in PROBE_STEPS.items()}
+    for node, tag in runs:
+        wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["o3p", "o3n", "tail_s", "tail_l"])
+        reading = probe_reading(wave["t"], wave["o3p"] - wave["o3n"], wave["tail_s"], wave["tail_l"])
+        for key, value in reading.items():
+            probes[node][key].append(value)
+    return {"band": band, "vctrl_v": vctrl, "probes": probes}
+
+
+def probe_reading(t, diff, tail_s, tail_l):
+    """Frequency over PROBE_PERIODS periods after BAND_START, and each tail's mean over the same periods."""
+    if np.ptp(diff[t >= BAND_START]) < 0.1:
+        raise BenchError(f"ring gain: differential swing {np.ptp(diff[t >= BAND_START]) * 1e3:.0f} mV")
+    rises = measure.crossings(t, diff, 0.0, "rise")
+    rises = rises[rises >= BAND_START]
+    if rises.size < PROBE_PERIODS + 1:
+        raise BenchError(f"ring gain: {rises.size - 1} ring periods, expected {PROBE_PERIODS}")
+    first, last = rises[0], rises[PROBE_PERIODS]
+    inside = (t > first) & (t < last)
+    times = np.concatenate([[first], t[inside], [last]])
+    means = {}
+    for name, values in (("tail_s_v", tail_s), ("tail_l_v", tail_l)):
+        samples = np.interp(times, t, values)
+        means[name] = float(np.trapezoid(samples, times) / (last - first))
+    return {"frequency_hz": float(PROBE_PERIODS / (last - first)), **means}
 
 
 def filter_noise(env):
@@ -964,6 +1061,7 @@ def measure_blocks(env):
         band, vctrl = band_for(curves, top, env["vdd"])
         follow["ring"] = pool.submit(ring_sensitivity, env, band, vctrl, top, priority=0)
         follow["v2i"] = pool.submit(v2i_noise, env, vctrl)
+        follow["gains"] = pool.submit(ring_gains, env, band, vctrl, top, priority=0)
         band, vctrl = band_for(curves, 28 * constants.F_REF, env["vdd"])
         follow["divider"] = pool.submit(divider_delay, env, band, vctrl, priority=0)
 
@@ -1000,7 +1098,7 @@ def measure_blocks(env):
         data["noise"] = {
             "isf": sensitivity,
             "ring": ring_spectrum,
-            "v2i": v2i_spectrum.result(),
+            "v2i": {**v2i_spectrum.result(), "gains": follow["gains"].result()},
             "filter": filter_spectrum.result(),
             "receiver_jitter_s": receiver.result(),
             "divider_jitter_s": converter.result(),
@@ -1042,6 +1140,25 @@ def block_figures(params):
     }
 
 
+def referral_figures(params, band):
+    """The ring's measured gains and the V-to-I's noise on vctrl, both ways, at a few offsets."""
+    section = params.noise["v2i"]
+    frequency, density, shares, gains = model.v2i_frequency_noise(section, params.path)
+    vctrl = params.vctrl_for(band, max(constants.MODULUS.values()) * constants.F_REF)
+    kvco = params.kvco(band, vctrl)
+    figures = {f"v2i_gain_{name}_mhz_per_ua": value / 1e12 for name, value in gains["hz_per_a"].items()}
+    figures.update({f"v2i_gain_{name}_mhz_per_mv": value / 1e9 for name, value in gains["tail_hz_per_v"].items()})
+    figures["v2i_bias_gain_through_tails_mhz_per_ua"] = gains["bias_through_tails_hz_per_a"] / 1e12
+    figures["v2i_bias_gain_ratio"] = gains["bias_ratio"]
+    split = np.asarray(section["vctrl_v2_per_hz"], dtype=float)
+    for offset in REFERRAL_OFFSETS:
+        label = f"{offset / 1e6:g}mhz"
+        figures[f"v2i_vctrl_split_{label}_nv"] = math.sqrt(np.interp(offset, frequency, split)) * 1e9
+        figures[f"v2i_vctrl_measured_{label}_nv"] = math.sqrt(np.interp(offset, frequency, density)) / kvco * 1e9
+        figures[f"v2i_vctrl_bias_{label}_nv"] = math.sqrt(np.interp(offset, frequency, shares["bias"])) / kvco * 1e9
+    return figures
+
+
 def model_figures(params):
     figures = block_figures(params)
     figures.update(model.trim_figures(params))
@@ -1052,6 +1169,10 @@ def model_figures(params):
     figures["jitter_band"] = band
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
+    split = model.jitter(params, constants.PUMP_TABLE[band], band=band, referral="split")
+    figures["jitter_v2i_split_ps"] = split["v2i"] * 1e12
+    figures["jitter_rms_split_ps"] = split["total"] * 1e12
+    figures.update(referral_figures(params, band))
     figures.update(kvco_figures(params, params.data.get("kvco_check")))
     return figures
 

@@ -911,20 +911,32 @@ def fit_loaded_filter(frequency, loaded, alone):
     return {**fit, "misfit": misfit}
 
 
-def pole_frequency(frequency, gain):
-    """First -3 dB frequency of a low-pass magnitude response."""
+def lag_pole(frequency, response, at):
+    """Single pole that gives a complex response's phase lag at one frequency, against its first point.
+
+    The loop only sees a pole this far out as a lag, and a feedthrough zero
+    can keep the magnitude from ever falling by 3 dB.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    gain = np.abs(np.asarray(gain, dtype=float))
-    if frequency.size < 3 or not np.all(np.isfinite(gain)) or gain[0] <= 0:
-        raise ParameterError("pole: need at least 3 finite points with a gain at the start")
-    level = gain[0] / math.sqrt(2)
-    below = np.flatnonzero(gain < level)
-    if below.size == 0:
-        raise ParameterError(f"pole: the gain stays above -3 dB up to {frequency[-1]:.3g} Hz")
-    k = int(below[0])
-    # log-log interpolation between the points on either side
-    fraction = (math.log(gain[k - 1]) - math.log(level)) / (math.log(gain[k - 1]) - math.log(gain[k]))
-    return float(math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1]))))
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 3 or frequency.shape != response.shape or not np.all(np.isfinite(frequency)) \
+            or not np.all(np.isfinite(response)) or np.any(np.diff(frequency) <= 0) or response[0] == 0:
+        raise ParameterError("pole: need at least 3 finite points on a rising frequency axis")
+    if not frequency[0] < at <= frequency[-1]:
+        raise ParameterError(f"pole: {at:.3g} Hz lies outside the sweep")
+    phase = np.unwrap(np.angle(response / response[0]))
+    lag = -float(np.interp(math.log(at), np.log(frequency), phase))
+
+    # the first point already lags a little, so the pole is solved between the two
+    start = frequency[0]
+
+    def between(pole):
+        return math.atan(at / pole) - math.atan(start / pole) - lag
+
+    low = math.sqrt(at * start)
+    if not 0 < lag < between(low) + lag:
+        raise ParameterError(f"pole: a phase lag of {math.degrees(lag):.2f} deg at {at:.3g} Hz is no single pole")
+    return _bisect(between, low, 1e6 * at)
 
 
 # ------------------------------------------------------------------------------
@@ -1456,13 +1468,100 @@ def ring_phase_noise(noise, f):
     return 3 * (2 * np.pi * f0) ** 2 * (white_term + flicker_term) / (2 * np.pi * f) ** 2
 
 
-def jitter_spectra(params, code, f, modulus=32, band=None):
-    """Output time-error density by source (s^2/Hz), each through its own loop transfer."""
+# ------------------------------------------------------------------------------
+# V-to-I noise through the ring's measured gains
+# ------------------------------------------------------------------------------
+
+PROBES      = ("tail_s", "tail_l", "ib_v2i")
+NOISE_SETS  = ("v2i", "bias")
+NOISE_NODES = ("tail_s", "tail_l", "split")
+
+
+def ring_gains(gains, path="parameters"):
+    """Ring frequency per ampere of each probe and per volt of each tail, from runs stepped either way.
+
+    The tail weights solve the two tail probes for the frequency per volt of
+    v(tail_s) and v(tail_l), so a small coupling between the tails is kept.
+    """
+    where = "noise.v2i.gains."
+    probes = _require(gains, "probes", path, where)
+    slopes = {}
+    for name in PROBES:
+        probe = _require(probes, name, path, where + "probes.")
+        step = _scalar(probe, "step_a", path, f"{where}probes.{name}.")
+        values = {}
+        for key in ("frequency_hz", "tail_s_v", "tail_l_v"):
+            pair = _numbers(_require(probe, key, path, f"{where}probes.{name}."), f"{where}probes.{name}.{key}",
+                            path, length=2, positive=True)
+            if pair.shape != (2,):
+                raise ParameterError(f"{path}: {where}probes.{name}.{key} needs the step up and the step down")
+            values[key] = (pair[0] - pair[1]) / (2 * step)
+        slopes[name] = values
+
+    # current into a tail node must raise that node
+    for name in ("tail_s", "tail_l"):
+        if not slopes[name][name + "_v"] > 0:
+            raise ParameterError(f"{path}: {where}probes.{name} does not raise v({name})")
+    volts = np.array([[slopes["tail_s"]["tail_s_v"], slopes["tail_s"]["tail_l_v"]],
+                      [slopes["tail_l"]["tail_s_v"], slopes["tail_l"]["tail_l_v"]]])
+    hertz = np.array([slopes["tail_s"]["frequency_hz"], slopes["tail_l"]["frequency_hz"]])
+    if abs(np.linalg.det(volts)) < 1e-3 * abs(volts[0, 0] * volts[1, 1]):
+        raise ParameterError(f"{path}: {where}probes: the two tail probes move the tails alike")
+    weights = np.linalg.solve(volts, hertz)
+    bias = slopes["ib_v2i"]
+    predicted = weights[0] * bias["tail_s_v"] + weights[1] * bias["tail_l_v"]
+    if predicted == 0:
+        raise ParameterError(f"{path}: {where}probes.ib_v2i moves neither tail")
+    return {"hz_per_a": {name: float(slopes[name]["frequency_hz"]) for name in PROBES},
+            "tail_hz_per_v": {"tail_s": float(weights[0]), "tail_l": float(weights[1])},
+            "bias_through_tails_hz_per_a": float(predicted),
+            "bias_ratio": float(bias["frequency_hz"] / predicted)}
+
+
+def v2i_frequency_noise(section, path="parameters"):
+    """Frequency noise of the ring from the V-to-I and bias (Hz^2/Hz), each set through its own gain.
+
+    The V-to-I's devices reach the ring through the tail weights. The three
+    noise runs (tail_s, tail_l and their difference) give each device's
+    correlation between the tails, and because every device enters the sum
+    linearly the sets can be combined from their totals. The bias devices
+    take the same path and are then scaled to the measured gain of ib_v2i,
+    so their referral is that gain times the V-to-I's own frequency response.
+    """
+    where = "noise.v2i."
+    frequency = _numbers(_require(section, "frequency_hz", path, where), where + "frequency_hz", path, positive=True)
+    gains = ring_gains(_require(section, "gains", path, where), path)
+    ws, wl = gains["tail_hz_per_v"]["tail_s"], gains["tail_hz_per_v"]["tail_l"]
+    sets = _require(section, "sets", path, where)
+    total = np.zeros(frequency.size)
+    shares = {}
+    for name in NOISE_SETS:
+        spectra = _require(sets, name, path, where + "sets.")
+        s, l, d = (_numbers(_require(spectra, node, path, f"{where}sets.{name}."), f"{where}sets.{name}.{node}",
+                            path, length=frequency.size) for node in NOISE_NODES)
+        if np.any(s < 0) or np.any(l < 0) or np.any(d < 0):
+            raise ParameterError(f"{path}: {where}sets.{name} holds a negative density")
+        density = np.maximum(ws ** 2 * s + wl ** 2 * l + ws * wl * (s + l - d), 0.0)
+        if name == "bias":
+            density = density * gains["bias_ratio"] ** 2
+        shares[name] = density
+        total = total + density
+    return frequency, total, shares, gains
+
+
+def jitter_spectra(params, code, f, modulus=32, band=None, referral="measured"):
+    """Output time-error density by source (s^2/Hz), each through its own loop transfer.
+
+    referral "split" gives the V-to-I its older form, the noise of the tail
+    split over its gain from vctrl.
+    """
     noise = params.noise
     if not noise:
         raise ParameterError(f"{params.path}: no noise section")
     for key in ("isf", "ring", "v2i", "filter", "receiver_jitter_s", "divider_jitter_s"):
         _require(noise, key, params.path, "noise.")
+    if referral not in ("measured", "split"):
+        raise ValueError(f"referral must be 'measured' or 'split', not {referral!r}")
     band = noise["isf"]["band"] if band is None else band
     f_out = modulus * constants.F_REF
     vctrl = params.vctrl_for(band, f_out)
@@ -1476,9 +1575,18 @@ def jitter_spectra(params, code, f, modulus=32, band=None):
 
     # vctrl noise reaches the output as frequency noise
     vco = to_time * (kvco / f) ** 2 * error
+    if referral == "split":
+        v2i = vco * _log_interp(f, noise["v2i"]["frequency_hz"], noise["v2i"]["vctrl_v2_per_hz"])
+    else:
+        measured = _require(_require(noise["v2i"], "gains", params.path, "noise.v2i."), "band", params.path,
+                            "noise.v2i.gains.")
+        if int(measured) != band:
+            raise ValueError(f"the V-to-I's gains were measured in band {measured}, not {band}")
+        axis, density, _, _ = v2i_frequency_noise(noise["v2i"], params.path)
+        v2i = to_time * error / f ** 2 * _log_interp(f, axis, density)
     return {
         "ring": to_time * ring_phase_noise(noise, f) * error,
-        "v2i": vco * _log_interp(f, noise["v2i"]["frequency_hz"], noise["v2i"]["vctrl_v2_per_hz"]),
+        "v2i": v2i,
         "filter": vco * _log_interp(f, noise["filter"]["frequency_hz"], noise["filter"]["vctrl_v2_per_hz"]),
         "pump": 2 * params.pump_edge_jitter(code, vctrl) ** 2 * constants.T_REF * closed,
         "receiver": 2 * noise["receiver_jitter_s"] ** 2 * constants.T_REF * closed,
@@ -1486,10 +1594,10 @@ def jitter_spectra(params, code, f, modulus=32, band=None):
     }
 
 
-def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points=400):
+def jitter(params, code, modulus=32, band=None, f_low=1e5, f_high=62.5e6, points=400, referral="measured"):
     """Integrated jitter at the output by source and in total (s rms)."""
     f = np.logspace(math.log10(f_low), math.log10(f_high), points)
-    spectra = jitter_spectra(params, code, f, modulus, band)
+    spectra = jitter_spectra(params, code, f, modulus, band, referral)
     result = {name: float(math.sqrt(np.trapezoid(spectrum, f))) for name, spectrum in spectra.items()}
     result["total"] = float(math.sqrt(sum(value ** 2 for value in result.values())))
     return result

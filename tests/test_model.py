@@ -86,6 +86,42 @@ def test_more_pump_current_widens_the_loop(params):
 
 
 # ------------------------------------------------------------------------------
+# V-to-I pole from its phase lag
+# ------------------------------------------------------------------------------
+
+POLE_AXIS = np.logspace(6, 9, 61)
+
+
+@pytest.mark.parametrize("pole", [300e6, 700e6])
+def test_lag_pole_of_a_single_pole(pole):
+    response = 0.15 / (1 + 1j * POLE_AXIS / pole)
+    assert model.lag_pole(POLE_AXIS, response, 100e6) == pytest.approx(pole, rel=1e-3)
+
+
+def test_lag_pole_keeps_a_feedthrough_zero():
+    # a zero a decade above the pole holds the magnitude up but takes lag off
+    response = 0.15 * (1 + 1j * POLE_AXIS / 6e9) / (1 + 1j * POLE_AXIS / 600e6)
+    lag = math.atan(100e6 / 600e6) - math.atan(100e6 / 6e9)
+    assert model.lag_pole(POLE_AXIS, response, 100e6) == pytest.approx(100e6 / math.tan(lag), rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["lead", "nan", "outside", "short"])
+def test_lag_pole_refuses_what_is_no_pole(damage):
+    axis, response, at = POLE_AXIS, 0.15 / (1 + 1j * POLE_AXIS / 500e6), 100e6
+    if damage == "lead":
+        response = np.conj(response)
+    elif damage == "nan":
+        response = response.copy()
+        response[10] = np.nan
+    elif damage == "outside":
+        at = 2e9
+    else:
+        axis, response = axis[:2], response[:2]
+    with pytest.raises(model.ParameterError, match="pole"):
+        model.lag_pole(axis, response, at)
+
+
+# ------------------------------------------------------------------------------
 # Edge-by-edge step against the linear loop
 # ------------------------------------------------------------------------------
 
@@ -673,7 +709,16 @@ NOISE = {
     "isf": {"phase": [0.0, 0.25, 0.5, 0.75], "shift_s_per_c": [2e3, 0.0, -2e3, 0.0], "frequency_hz": 4e9, "band": 0},
     "ring": {"phase": [0.125, 0.625], "frequency_hz": [1e5, 1e8, 1e9],
              "current_a2_per_hz": [[1e-22, 1e-22, 1e-22], [1e-22, 1e-22, 1e-22]]},
-    "v2i": {"frequency_hz": [1e5, 1e9], "vctrl_v2_per_hz": [1e-16, 1e-16]},
+    "v2i": {"frequency_hz": [1e5, 1e9], "vctrl_v2_per_hz": [1e-16, 1e-16],
+            "sets": {name: {"tail_s": [1e-18] * 2, "tail_l": [1e-18] * 2, "split": [4e-18] * 2}
+                     for name in ("v2i", "bias")},
+            "gains": {"band": 0, "vctrl_v": 0.6, "probes": {
+                "tail_s": {"step_a": 4e-6, "frequency_hz": [4.02e9, 3.98e9], "tail_s_v": [0.64, 0.63],
+                           "tail_l_v": [0.44, 0.44]},
+                "tail_l": {"step_a": 4e-6, "frequency_hz": [3.94e9, 4.06e9], "tail_s_v": [0.63, 0.63],
+                           "tail_l_v": [0.45, 0.44]},
+                "ib_v2i": {"step_a": 0.25e-6, "frequency_hz": [4.005e9, 3.995e9], "tail_s_v": [0.636, 0.632],
+                           "tail_l_v": [0.444, 0.442]}}}},
     "filter": {"frequency_hz": [1e5, 1e9], "vctrl_v2_per_hz": [1e-17, 1e-17]},
     "receiver_jitter_s": 1e-12,
     "divider_jitter_s": 2e-12,
@@ -696,7 +741,9 @@ def test_edge_jitter_sources_scale_with_their_sigma():
     assert once["divider"] == pytest.approx(2 * once["receiver"], rel=1e-9)
     assert once["total"] == pytest.approx(math.sqrt(sum(once[k] ** 2 for k in once if k != "total")))
     # the two vctrl sources share one path, so their jitter goes as the root of their densities
-    assert once["v2i"] == pytest.approx(math.sqrt(10) * once["filter"], rel=1e-9)
+    split = model.jitter(model.Parameters(data, "split"), 8, referral="split")
+    assert split["v2i"] == pytest.approx(math.sqrt(10) * split["filter"], rel=1e-9)
+    assert split["filter"] == pytest.approx(once["filter"], rel=1e-9)
 
 
 def test_jitter_without_noise_fails(params):
