@@ -2735,3 +2735,153 @@ sits 2 to 10 ps from the settling run's, whose error still drifts at the
 end of its 1.2 us, and the cause of that difference was not found. The
 pump table was chosen with the filter alone, and it was not chosen again
 with the loaded filter.
+
+29. V-to-I noise through the ring's own gains
+=============================================
+
+29.1 The split's referral against the ring's gains
+--------------------------------------------------
+
+The model bench took the V-to-I's noise as that of v(tail_s, tail_l) over
+its gain from vctrl, so both tails weighed the same and a change of the
+total current weighed nothing. Stepping a current of 4 uA either way into
+each tail and 0.25 uA into ib_v2i, in the band for 4.0 GHz, gave the gains
+in the next table (bench ``model`` on the landed V-to-I). In volts the ring
+follows tail_l 1.05 to 1.46 times as strongly as tail_s, and a rise of the
+total current raises its frequency. The gain of ib_v2i agrees with the one
+that the two tails predict within 0.6%, so the ring follows the two tails
+alone.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          slow        fast
+=====================================  ==========  ==========  ==========
+df/dI, tail_s (MHz/uA)                 5.61        6.51        4.66
+df/dI, tail_l (MHz/uA)                 -15.96      -14.73      -16.04
+df/dI, ib_v2i (MHz/uA)                 18.40       28.28       7.52
+df/dV, tail_s (MHz/mV)                 9.94        8.14        11.02
+df/dV, tail_l (MHz/mV)                 -12.14      -8.52       -16.08
+ib_v2i against the tails' prediction   0.997       1.003       0.995
+V-to-I share, split referral (ps)      7.90        6.81        8.60
+V-to-I share, measured (ps)            6.68        6.53        6.84
+jitter, split referral (ps)            9.13        8.53        9.50
+jitter, measured (ps)                  8.09        8.31        7.93
+=====================================  ==========  ==========  ==========
+
+By device, at fast, the output diodes gave 35% of the measured share's
+power (Xndl 25%, Xnds 10%), the bias and the mirrors ahead of the shares
+45%, and the steering tail Xpta 10%.
+
+29.2 Filters and the mirror ratio alone
+---------------------------------------
+
+A first attempt filtered ibias at 12 kHz with a bypass for start-up and ran
+the two intermediate mirrors at four times the input, with the output stage
+as it was. The measured share fell from 6.68 to 5.35 ps at tt, and the
+output diodes then gave 53% of it. Their noise current against the tail
+current is fixed by their size and current, since they must match the ring's
+tail units, so the output stage was doubled: eight diode units a side and
+736 uA, every output device twice as wide and the degeneration resistor
+halved. That gave 4.16 ps at tt (scratch noise runs with the landed loop
+parameters).
+
+29.3 Share filter offset from gate current
+------------------------------------------
+
+The fixed shares' gate line was first filtered through 4.3 Mohm against
+the share gates alone. The share gates draw about 0.7 nA, which left
+pgate_vdf 2.7 mV above its diode at tt and 3.8 mV at fast, so the shares
+carried 0.9% less current. The line now has 1.1 Mohm against 2.4 pF of
+cap_cmim and the share gates, which leaves 0.69, 0.41 and 0.96 mV at tt,
+slow and fast, and its diode runs at four times the input so that the
+bypassed line still settles within a few tens of ns.
+
+29.4 Degeneration of the steering tails
+---------------------------------------
+
+With 0.1 V across the steering tails' resistors the split at vctrl of 0.9 V
+rose from 0.8667 to 0.8770 at tt, because the tails leave saturation as
+source_a rises. At 0.06 V it rises to 0.8721 and is unchanged within 0.001
+up to 0.7 V, for 0.07 ps more jitter at tt than at 0.1 V. The 0.06 V drop
+was kept (scratch DC sweeps and noise runs).
+
+29.5 Bypass timer cleared by a fixed threshold
+----------------------------------------------
+
+The first timer was cleared when the bias current fell below about a
+third, set by a fixed pull-up of 0.9 uA at tt against an eighth of the
+input diode. A 20 ns pulse on pd at tt dipped the bias without clearing the
+timer, the bypass opened 0.26 us later with pgate_vdf 26 mV
+above its diode, and tail_s took 1.2 us to come within 1%. A stronger fixed
+pull-up moved between 3.3 and 8.0 uA over the corners, so with a copy of
+the input diode the threshold lay between 14% and 35% of the bias current.
+At slow a 20 ns pulse then left the timer at 0.47 V, the bypass opened while
+ibias_f was 0.39 V against 0.55 V, and tail_s took 2.3 us to come within 1%.
+idle now compares the unfiltered input current with a copy of the filtered
+share current, so any dip below about half of it clears the timer. Pulses
+of 10 to 200 ns then recover within 1% in 0.31, 0.46 and 0.22 us at tt,
+slow and fast (scratch power-up runs of the bias and V-to-I into the thirty
+tail units).
+
+29.6 V-to-I pole without a -3 dB point
+--------------------------------------
+
+With the doubled output stage the magnitude from vctrl to the split levels
+out near -1.7 dB at 3 GHz and rises again, because the pair's gate-drain
+capacitance feeds vctrl through to the tails, and the bench's -3 dB search
+failed. The pole is now the single pole with the same phase lag at 100 MHz.
+It reads 404 MHz for the landed V-to-I, whose -3 dB point was 592 MHz, and
+653 MHz for the new one at tt. The loop's phase at crossover moves by less
+than 0.2 deg between these (bench ``model`` at tt and a scratch AC run).
+
+29.7 Figures before and after
+-----------------------------
+
+The next table gives the model's figures at 4.0 GHz and the loop rows with
+the landed V-to-I and with the V-to-I of this section (bench ``model`` at
+each corner, schematic, both with the measured referral of note 29.1).
+The V-to-I's noise on vctrl is its frequency noise over the model's K_VCO.
+
+=========================================  ==================  ==================  ==================
+Figure                                     tt                  slow                fast
+=========================================  ==================  ==================  ==================
+jitter (ps)                                8.09, 5.82          8.31, 6.12          7.93, 5.51
+V-to-I share (ps)                          6.68, 3.61          6.53, 3.28          6.84, 3.77
+V-to-I share, split referral (ps)          7.90, 3.63          6.81, 3.31          8.60, 3.77
+ring share (ps)                            4.38, 4.38          5.00, 5.03          3.79, 3.80
+V-to-I on vctrl, 1 MHz (nV/rtHz)           131, 63             174, 71             108, 58
+V-to-I on vctrl, 4 MHz (nV/rtHz)           69, 44              78, 51              70, 40
+V-to-I on vctrl, 20 MHz (nV/rtHz)          51, 34              60, 41              45, 31
+bandwidth, least and greatest (MHz)        3.43 to 4.44,       3.77 to 4.36,       3.37 to 4.41,
+                                           3.39 to 4.38        3.85 to 4.42        3.32 to 4.34
+least phase margin (deg)                   58.08, 58.20        56.66, 56.55        58.07, 57.84
+lock time (us)                             6.30, 6.30          6.39, 6.39          6.34, 6.31
+=========================================  ==================  ==================  ==================
+
+The ring bench at the three corners gives the figures in the next table
+after the change, beside those of the landing check (bench ``ring``,
+schematic).
+
+=========================================  ==================  ==================  ==================
+Figure                                     tt                  slow                fast
+=========================================  ==================  ==================  ==================
+lowest and highest frequency (GHz)         1.911, 5.794        1.553, 4.578        2.355, 7.265
+least band overlap (%)                     68.1                69.1                69.0
+K_VCO/f (1/V)                              0.399 to 0.479      0.378 to 0.461      0.423 to 0.510
+swing, 0.30 to 0.84 V (mV)                 174 to 213          139 to 193          199 to 235
+swing at vctrl of 0 V and vdd (mV)         142 to 223          102 to 202          164 to 250
+ring current (mA)                          2.79                2.40                3.35
+largest lv MOS voltage (V)                 1.210               1.151               1.271
+I_CP·R·K_VCO/f at 3.5 GHz                  0.0847              0.0896              0.0867
+=========================================  ==================  ==================  ==================
+
+The landing check read 176 to 214, 143 to 193 and 200 to 237 mV of swing
+and 0.0869, 0.0905 and 0.0892 for I_CP·R·K_VCO/f, which now spreads 5.6%
+over the corners against 4.1%. The V-to-I draws 714 uA from vdd and 319 uA
+from vcc at tt, against 379 and 137 uA, which is 0.68 mW more. The tails
+come within 1% of their final current 0.34, 0.50 and 0.24 us after the
+release of power-down at tt, slow and fast, against 0.55 and 0.64 us at tt
+and slow before, and the bypass opens about 0.45, 0.60 and 0.35 us after
+the release with a step of at most 0.13% in the tail current (scratch
+power-up runs). At slow it therefore opens during the first coarse count of
+the search. The model bench spends 7 to 20 CPU seconds more a corner on the
+machine as loaded here, almost all of it in the ring runs of the gains.
