@@ -2880,8 +2880,8 @@ over the corners against 4.1%. The V-to-I draws 714 uA from vdd and 319 uA
 from vcc at tt, against 379 and 137 uA, which is 0.68 mW more. The tails
 come within 1% of their final current 0.34, 0.50 and 0.24 us after the
 release of power-down at tt, slow and fast, against 0.55 and 0.64 us at tt
-and slow before, and the bypass opens about 0.45, 0.60 and 0.35 us after
-the release with a step of at most 0.13% in the tail current (scratch
-power-up runs). At slow it therefore opens during the first coarse count of
-the search. The model bench spends 7 to 20 CPU seconds more a corner on the
+and slow before. The bypass opens 0.44, 0.59 and 0.31 us after the
+release, and the tails then stay within 0.13% of their final current
+(scratch power-up runs). At slow it therefore opens during the first coarse
+count of the search. The model bench spends 7 to 20 CPU seconds more a corner on the
 machine as loaded here, almost all of it in the ring runs of the gains.

@@ -76,7 +76,8 @@ Xcfc  vcc pgate_vcc vcc vcc sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd
 * Filter bypass at start-up
 * ------------------------------------------------------------------------------
 * fast shorts both filter resistors until 0.3 to 0.4 us after the bias
-* current appears, so the tails settle within 1% by the band search. idle
+* current appears (0.44 us after the release of pd at tt, 0.59 us at slow),
+* so the tails settle within 1% before the band search. idle
 * clears the timer whenever the bias current falls below about half of the
 * filtered one, so a short pulse on pd gets the same bypass as a power-up.
 * The weak pull-up holds idle high with no current at all. Disabled, idle
