@@ -2885,3 +2885,18 @@ release, and the tails then stay within 0.13% of their final current
 (scratch power-up runs). At slow it therefore opens during the first coarse
 count of the search. The model bench spends 7 to 20 CPU seconds more a corner on the
 machine as loaded here, almost all of it in the ring runs of the gains.
+
+29.8 Operating point of the whole loop at fast
+----------------------------------------------
+
+With idle's pull-up copying the current of pgate_vdf, the operating point
+of the whole transistor loop at fast failed in dynamic and true gmin
+stepping and in source stepping, so bench ``loop`` stopped before its
+transistor run. It converged with the inverter's output held either way, so
+the timer's loop through the bypass was the trouble. The pull-up now copies
+pgate_vdd, which carries the filtered input current without the share
+filter, and source stepping completes. Pulses on pd of 20 and 200 ns still
+recover within 1% in 0.31, 0.46 and 0.22 us at tt, slow and fast (scratch
+operating points of the loop deck and power-up runs). The model and ring
+figures of note 29.7 were run before this change, which moves no tail
+current at DC.

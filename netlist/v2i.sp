@@ -84,7 +84,7 @@ Xcfc  vcc pgate_vcc vcc vcc sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd
 * is high and the bypass lets pgate_vdf follow its diode up to vdd.
 
 Xnal  idle      ibias     vss     vss sg13_lv_nmos w=0.5u l=1u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xpal  idle      pgate_vdf vdd     vdd sg13_lv_pmos w=0.5u l=2u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xpal  idle      pgate_vdd vdd     vdd sg13_lv_pmos w=0.5u l=2u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xpwk  idle      vss       vdd     vdd sg13_lv_pmos w=0.3u l=12u   ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 
 * about 4 uA into 1.5 pF, cleared by idle
