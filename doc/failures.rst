@@ -2900,3 +2900,33 @@ recover within 1% in 0.31, 0.46 and 0.22 us at tt, slow and fast (scratch
 operating points of the loop deck and power-up runs). The model and ring
 figures of note 29.7 were run before this change, which moves no tail
 current at DC.
+
+29.9 Loop bench with the new V-to-I
+-----------------------------------
+
+Bench ``loop`` at the three corners gives the figures in the next table,
+with the slow corner repeated on the landed V-to-I and the same bench code.
+The fast run was made after the change of note 29.8, and the tt and slow
+runs before it.
+
+====================================  ==========  ==========  ==========  ============
+Figure                                tt          slow        fast        slow, landed
+====================================  ==========  ==========  ==========  ============
+locked                                1           1           1           1
+band, pump code                       6, 8        2, 9        10, 9       2, 9
+vctrl at lock (V)                     0.6286      0.5481      0.6408      0.5497
+power (mW)                            14.75       12.07       18.58       11.52
+model_settling (%)                    10.4        19.0        2.5         9.7
+model_peak (%)                        14.6        21.1        17.1        15.1
+trim gain                                         -0.055      0.024       -0.024
+transistor run, last error (ps)       -67.9       -40.0       -62.0       -38.6
+====================================  ==========  ==========  ==========  ============
+
+model_peak is missed at slow. The settling run moved by less than 0.1 ps of
+overshoot between the two V-to-Is, while the model's trim gain, fitted from
+the pump's trim run at the loop's vctrl, went from -0.024 to -0.055 for
+1.6 mV of vctrl. With the two runs' trim sections exchanged, the new V-to-I
+gives 11.9 and 15.6% and the landed one 17.1 and 20.5% (model recomputed
+from the two runs' parameters and settling runs). The miss therefore comes
+from the trim fit's sensitivity at slow, not from the V-to-I, and it was not
+mended here.
