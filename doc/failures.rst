@@ -2918,7 +2918,7 @@ vctrl at lock (V)                     0.6286      0.5481      0.6408      0.5497
 power (mW)                            14.75       12.07       18.58       11.52
 model_settling (%)                    10.4        19.0        2.5         9.7
 model_peak (%)                        14.6        21.1        17.1        15.1
-trim gain                                         -0.055      0.024       -0.024
+trim gain                             0.029       -0.055      0.024       -0.024
 transistor run, last error (ps)       -67.9       -40.0       -62.0       -38.6
 ====================================  ==========  ==========  ==========  ============
 
