@@ -2897,9 +2897,11 @@ the timer's loop through the bypass was the trouble. The pull-up now copies
 pgate_vdd, which carries the filtered input current without the share
 filter, and source stepping completes. Pulses on pd of 20 and 200 ns still
 recover within 1% in 0.31, 0.46 and 0.22 us at tt, slow and fast (scratch
-operating points of the loop deck and power-up runs). The model and ring
-figures of note 29.7 were run before this change, which moves no tail
-current at DC.
+operating points of the loop deck and power-up runs). The figures of note
+29.7 were run before this change, which moves no tail current at DC. Bench
+``model`` run again after it at the three corners gives the same jitter
+within 0.001 ps and lock times within 0.02 us, and the plant cases and the
+model plots come from those runs. The ring bench was not run again.
 
 29.9 Loop bench with the new V-to-I
 -----------------------------------
