@@ -136,7 +136,7 @@ Xptb  source_b  pgate_vcc src_tb   vcc sg13_lv_pmos w=2u l=1u ng=1 m=24 ad=0.68p
 
 * gm/ID near 15 at 12 uA a unit (mos_lv_tt.csv)
 Xpa   tail_l vctrl    source_a source_a sg13_lv_pmos w=7u l=0.26u ng=1 m=8 ad=2.38p as=2.38p pd=14.7u ps=14.7u
-Xpb   tail_s vref     source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 m=8 ad=2.38p as=2.38p pd=14.7u ps=14.7u
+Xpb   tail_s vref_f   source_b source_b sg13_lv_pmos w=7u l=0.26u ng=1 m=8 ad=2.38p as=2.38p pd=14.7u ps=14.7u
 
 * 4.97 kohm, an eighth of the single-unit value at eight times the current,
 * keeps K_VCO/f within 2% at every corner
@@ -151,14 +151,15 @@ Xrdeg source_a source_b vss rppd w=2u l=38.2u
 * 0.576 and 0.589 V at tt, slow and fast, and it follows the bias current.
 
 * 31 kohm, 0.57 V at 18.3 uA, 1.6 um wide like the latch share's resistor
-Xrrl  vref  vss  vss rppd w=1.6u l=193.4u
+Xrrl  vref      vss       vss rppd w=1.6u l=193.4u
+Xcrr  vref      vss       cap_cmim w=20u l=20u
 
-* 5.1 pF, a pole at 1.0 MHz. vref then carries the bias core's noise through
-* the loop's band much as the tails do, and the two cancel in part. A larger
-* capacitor lowers the jitter further but lets vref lag the bias at power-up
-* into the band search: with this one the split of the tails reads 0.0015
-* high on average over the first count at tt.
-Xcref vref  vss      cap_cmim w=58.4u l=58.4u
+* The bias tap's noise would otherwise reach the pair's gate in full, since
+* the tails' own bias is filtered. 4.3 Mohm and 3.0 pF, 12 kHz at tt, as
+* ibias_f, opened with the same bypass.
+XRr   vref      vref_f    vss rhigh w=0.5u l=1470u
+XCr   vref_f    vss       cap_cmim w=45u l=45u
+Xnbr  vref      fast      vref_f    vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
 * Output diodes
@@ -180,6 +181,7 @@ Cwcs  cascode   vss 2f
 Cwsa  source_a  vss 2f
 Cwsb  source_b  vss 2f
 Cwrf  vref      vss 2f
+Cwrr  vref_f    vss 2f
 Cwcc  src_cc    vss 2f
 Cwta  src_ta    vss 5f
 Cwtb  src_tb    vss 5f
