@@ -13,6 +13,11 @@ from rotor import constants
 
 CHARGE_FIT_FROM = 15e-12          # offsets below this show the dead zone, above it the gain
 
+# Drift runs of the model lose lock within about 15 mV of the point where the
+# weaker side of the pump falls to this share of the stronger.
+REACH_SHARE  = 0.5
+REACH_STEP   = 1e-3               # V
+
 
 class ParameterError(ValueError):
     pass
@@ -376,6 +381,23 @@ class Parameters:
         up = float(weights @ np.array([np.interp(vctrl, self.pump_vctrl, curve) for curve in self.pump_up]))
         down = float(weights @ np.array([np.interp(vctrl, self.pump_vctrl, curve) for curve in self.pump_down]))
         return up, down
+
+    def pump_reach(self, code, share=REACH_SHARE):
+        """Lowest and highest vctrl about the preset at which each side of the pump holds share of the other."""
+        volts = np.arange(self.pump_vctrl[0], self.pump_vctrl[-1] + REACH_STEP / 2, REACH_STEP)
+        currents = np.array([self._dc_current(code, v) for v in volts])
+        up, down = currents[:, 0], currents[:, 1]
+        held = (up > 0) & (down > 0) & (up >= share * down) & (down >= share * up)
+        start = int(np.argmin(np.abs(volts - self.preset_v)))
+        if not held[start]:
+            raise ParameterError(f"{self.path}: pump code {code} is unbalanced at the preset")
+        low = start
+        while low > 0 and held[low - 1]:
+            low -= 1
+        high = start
+        while high < volts.size - 1 and held[high + 1]:
+            high += 1
+        return float(volts[low]), float(volts[high])
 
     def pump_leakage(self, vctrl):
         return float(np.interp(vctrl, self.pump_vctrl, self.pump_off))

@@ -714,6 +714,39 @@ def test_loss_of_lock_restarts_the_search(params):
     assert sequencer.lock and sequencer.kept_band > first
 
 
+# ------------------------------------------------------------------------------
+# Reach of the pump
+# ------------------------------------------------------------------------------
+
+def falling_pump(top, bottom):
+    """Synthetic pump whose top side fades from 1.0 V to vdd and bottom side from 0.2 V to 0 V."""
+    data = synthetic()
+    volts = np.array(data["pump"]["vctrl_v"])
+    fade_top = np.clip((1.2 - volts) / 0.2, 0.0, 1.0)
+    fade_bottom = np.clip(volts / 0.2, 0.0, 1.0)
+    for key, fade in ((top, fade_top), (bottom, fade_bottom)):
+        data["pump"][key] = [list(np.array(curve) * fade) for curve in data["pump"][key]]
+    return model.Parameters(data)
+
+
+@pytest.mark.parametrize("top, bottom", [("up_a", "down_a"), ("down_a", "up_a")])
+def test_pump_reach_known_answer(top, bottom):
+    params = falling_pump(top, bottom)
+    low, high = params.pump_reach(8)
+    assert low == pytest.approx(0.1, abs=1.5e-3)
+    assert high == pytest.approx(1.1, abs=1.5e-3)
+    low, high = params.pump_reach(8, share=0.25)
+    assert low == pytest.approx(0.05, abs=1.5e-3)
+    assert high == pytest.approx(1.15, abs=1.5e-3)
+
+
+def test_pump_reach_fails_on_a_dead_side():
+    data = synthetic()
+    data["pump"]["up_a"] = [[0.0] * len(curve) for curve in data["pump"]["up_a"]]
+    with pytest.raises(model.ParameterError, match="unbalanced"):
+        model.Parameters(data).pump_reach(8)
+
+
 def test_corner_figures_take_the_worst_band_in_both_orders(params):
     pairs = {modulus: model.keepable_bands(params, modulus) for modulus in model.RATES.values()}
     low_band, high_band = pairs[20][0], pairs[32][-1]
