@@ -14,7 +14,7 @@ BANDS   = 16
 # Sequencer
 # ------------------------------------------------------------------------------
 
-STARTUP_CYCLES  = 64              # bias and ring settle under preset and hold
+STARTUP_CYCLES  = 192             # preset brings vctrl to vdd/2 from either end
 COARSE_PERIODS  = 16              # fb_div4 periods, search steps 1 to 3
 COARSE_CYCLES   = 64              # reference cycles a coarse step runs
 FINE_PERIODS    = 32              # fb_div4 periods, step 4 and the neighbour

@@ -1113,88 +1113,89 @@ class Sequencer:
         plant = self.plant
         plant.enabled = True
         plant.modulus = self.modulus
-        plant.preset = plant.hold = True
-        self.state = "startup"
-        yield from self._wait(constants.STARTUP_CYCLES)
-        yield from self._search_and_lock()
-
-    def _search_and_lock(self):
-        """Search, release and lock detection; a loss of lock starts the search again."""
-        plant = self.plant
+        # A loss of lock comes back through the start-up wait, because vctrl
+        # can then sit at either end of its range.
         while True:
             plant.preset = plant.hold = True
-            self.state = "search"
-            if self.band_override is None:
-                band = 8
-                for delta in (4, 2, 1):
-                    plant.band = band
-                    yield from self._wait(BAND_SETTLE_CYCLES)
-                    start = yield from self._opening_edge(constants.COARSE_CYCLES)
-                    count = 0
-                    if start is not None:
-                        yield from self._wait(constants.COARSE_CYCLES - 1)
-                        count = self.synced - start
-                    self.search_counts[("coarse", band)] = count
-                    band += delta if count >= constants.COARSE_PERIODS else -delta
+            self.state = "startup"
+            yield from self._wait(constants.STARTUP_CYCLES)
+            yield from self._search_and_lock()
 
-                # fine count of the band and of its neighbour across the target
+    def _search_and_lock(self):
+        """Search, release and lock detection, until lock is lost."""
+        plant = self.plant
+        self.state = "search"
+        if self.band_override is None:
+            band = 8
+            for delta in (4, 2, 1):
                 plant.band = band
                 yield from self._wait(BAND_SETTLE_CYCLES)
-                count, moved = yield from self._fine_count()
-                self.search_counts[("fine", band)] = count
-                kept, kept_count = band, count
-                neighbour = band + 1 if count < constants.FINE_TARGET else band - 1
-                if moved and 0 <= neighbour < constants.BANDS:
-                    plant.band = neighbour
-                    yield from self._wait(BAND_SETTLE_CYCLES)
-                    other, moved = yield from self._fine_count()
-                    self.search_counts[("fine", neighbour)] = other
-                    if abs(other - constants.FINE_TARGET) < abs(count - constants.FINE_TARGET):
-                        kept, kept_count = neighbour, other
-                if (not moved or (kept == 0 and kept_count > constants.END_SLOW_COUNT)
-                        or (kept == constants.BANDS - 1 and kept_count < constants.END_FAST_COUNT)):
+                start = yield from self._opening_edge(constants.COARSE_CYCLES)
+                count = 0
+                if start is not None:
+                    yield from self._wait(constants.COARSE_CYCLES - 1)
+                    count = self.synced - start
+                self.search_counts[("coarse", band)] = count
+                band += delta if count >= constants.COARSE_PERIODS else -delta
+
+            # fine count of the band and of its neighbour across the target
+            plant.band = band
+            yield from self._wait(BAND_SETTLE_CYCLES)
+            count, moved = yield from self._fine_count()
+            self.search_counts[("fine", band)] = count
+            kept, kept_count = band, count
+            neighbour = band + 1 if count < constants.FINE_TARGET else band - 1
+            if moved and 0 <= neighbour < constants.BANDS:
+                plant.band = neighbour
+                yield from self._wait(BAND_SETTLE_CYCLES)
+                other, moved = yield from self._fine_count()
+                self.search_counts[("fine", neighbour)] = other
+                if abs(other - constants.FINE_TARGET) < abs(count - constants.FINE_TARGET):
+                    kept, kept_count = neighbour, other
+            if (not moved or (kept == 0 and kept_count > constants.END_SLOW_COUNT)
+                    or (kept == constants.BANDS - 1 and kept_count < constants.END_FAST_COUNT)):
+                self.cal_fail = True
+                self.state = "cal_fail"
+                while True:
+                    yield
+        else:
+            kept = self.band_override
+        self.kept_band = kept
+
+        # release
+        plant.band = kept
+        plant.pump_code = self.pump_table[kept]
+        plant.preset = plant.hold = False
+        self.state = "acquire"
+        self.release_cycle = self.cycle
+        in_window_run = 0
+        out_window_run = 0
+        marks = []
+        base = self.synced
+        while True:
+            yield
+            if self.synced - base >= constants.FINE_PERIODS * (len(marks) + 1):
+                marks.append(self.cycle)
+            running = marks[-1] - marks[-2] if len(marks) >= 2 else None
+            in_window_run = in_window_run + 1 if plant.in_window else 0
+            out_window_run = out_window_run + 1 if not plant.in_window else 0
+            if not self.lock:
+                if (in_window_run >= constants.LOCK_CYCLES and running is not None
+                        and abs(running - constants.FINE_TARGET) <= constants.LOCK_COUNT_TOL):
+                    self.lock = True
+                    self.state = "locked"
+                    self.lock_cycle = self.cycle
+                elif self.cycle - self.release_cycle >= constants.LOCK_TIMEOUT_CYCLES:
                     self.cal_fail = True
                     self.state = "cal_fail"
+                    plant.preset = plant.hold = True
                     while True:
                         yield
-            else:
-                kept = self.band_override
-            self.kept_band = kept
-
-            # release
-            plant.band = kept
-            plant.pump_code = self.pump_table[kept]
-            plant.preset = plant.hold = False
-            self.state = "acquire"
-            self.release_cycle = self.cycle
-            in_window_run = 0
-            out_window_run = 0
-            marks = []
-            base = self.synced
-            while True:
-                yield
-                if self.synced - base >= constants.FINE_PERIODS * (len(marks) + 1):
-                    marks.append(self.cycle)
-                running = marks[-1] - marks[-2] if len(marks) >= 2 else None
-                in_window_run = in_window_run + 1 if plant.in_window else 0
-                out_window_run = out_window_run + 1 if not plant.in_window else 0
-                if not self.lock:
-                    if (in_window_run >= constants.LOCK_CYCLES and running is not None
-                            and abs(running - constants.FINE_TARGET) <= constants.LOCK_COUNT_TOL):
-                        self.lock = True
-                        self.state = "locked"
-                        self.lock_cycle = self.cycle
-                    elif self.cycle - self.release_cycle >= constants.LOCK_TIMEOUT_CYCLES:
-                        self.cal_fail = True
-                        self.state = "cal_fail"
-                        plant.preset = plant.hold = True
-                        while True:
-                            yield
-                elif (out_window_run >= constants.LOSS_CYCLES or
-                      (running is not None and abs(running - constants.FINE_TARGET) >= constants.LOSS_COUNT_TOL)):
-                    self.lock = False
-                    self.loss_of_lock = True
-                    break
+            elif (out_window_run >= constants.LOSS_CYCLES or
+                  (running is not None and abs(running - constants.FINE_TARGET) >= constants.LOSS_COUNT_TOL)):
+                self.lock = False
+                self.loss_of_lock = True
+                return
 
     # --------------------------------------------------------------------------
     # Running

@@ -19,7 +19,10 @@ package rotor_pkg;
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  localparam int STARTUP_CYCLES      = 64;
+  // Power-up and every loss of lock wait this long under the preset. It is
+  // 1.7 time constants of (R + R_preset) * C1 at slow, because 64 cycles left
+  // vctrl far enough from vdd/2 after a loss at the top to misread band 8.
+  localparam int STARTUP_CYCLES      = 192;
   localparam int COARSE_PERIODS      = 16;
   localparam int COARSE_CYCLES       = 64;
   localparam int FINE_PERIODS        = 32;

@@ -223,24 +223,16 @@ module rotor_seq
             end
           end
 
-          // An override has no search to return to, so it goes back through
-          // start-up to give the preset time to settle vctrl.
+          // Lock can be lost with vctrl at either end of its range, so the
+          // search waits in start-up until the preset has brought vctrl back.
           LOCKED: begin
             if (loss) begin
-              lock       <= 1'b0;
-              loss_event <= 1'b1;
+              state      <= STARTUP;
+              timer      <= '0;
               icode      <= '0;
               preset     <= 1'b1;
-              timer      <= '0;
-              if (band_override_en) begin
-                state <= STARTUP;
-              end else begin
-                state          <= COARSE;
-                band           <= MIDDLE_BAND;
-                step           <= '0;
-                coarse_periods <= '0;
-                coarse_started <= 1'b0;
-              end
+              lock       <= 1'b0;
+              loss_event <= 1'b1;
             end
           end
 

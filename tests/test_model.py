@@ -714,6 +714,20 @@ def test_loss_of_lock_restarts_the_search(params):
     assert sequencer.lock and sequencer.kept_band > first
 
 
+def test_loss_of_lock_waits_for_the_preset(params):
+    sequencer = model.power_up_lock(params, 28, [8] * constants.BANDS)
+    assert sequencer.lock
+    sequencer.plant.vctrl = 1.1
+    states = []
+    for _ in range(constants.STARTUP_CYCLES + 64):
+        sequencer.run(1)
+        states.append(sequencer.state)
+    assert not sequencer.lock and sequencer.loss_of_lock
+    first = states.index("startup")
+    assert states[first:first + constants.STARTUP_CYCLES + 1] == ["startup"] * constants.STARTUP_CYCLES + ["search"]
+    assert sequencer.plant.preset
+
+
 # ------------------------------------------------------------------------------
 # Reach of the pump
 # ------------------------------------------------------------------------------
