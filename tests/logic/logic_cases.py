@@ -361,6 +361,61 @@ async def drift_loss(dut):
 
 
 # ------------------------------------------------------------------------------
+# Loss of lock at the ends of vctrl
+# ------------------------------------------------------------------------------
+
+def far_loss_case(corner, rate, end):
+    name = f"far_loss_{corner}_rate{rate}_{end}"
+
+    async def case(dut):
+        h = await start(dut, name, corner)
+        if await lock_at(h, rate) is not None:
+            out = h.outputs()
+            power_up_band = out["band"]
+            low, high = h.parameters.pump_reach(out["icode"])
+            placed = high if end == "top" else low
+            await hold_lock(h, 64)
+
+            # The filter is placed where a slow drift leaves it when lock goes,
+            # with the ring's curves unchanged, so the search that follows has
+            # the same band to find as power-up had.
+            mark = len(h.states_seen)
+            h.plant.vctrl = placed
+            lost = await h.until(lambda out: out["lock"] == 0, 64)
+            h.check(lost is not None, f"lock held with vctrl at {placed:.3f} V")
+            taken = await h.until(lambda out: locked(out) or failed(out), LOCK_LIMIT)
+            out = h.outputs()
+            h.check(taken is not None and out["lock"] == 1, "no relock after the loss")
+
+            states = states_after(h, mark)
+            entered = {state: cycle for cycle, state in reversed(h.states_seen[mark:])}
+            h.check(states[:2] == [STARTUP, COARSE], f"states after the loss {states}")
+            if STARTUP in entered and COARSE in entered:
+                wait = entered[COARSE] - entered[STARTUP]
+                h.check(wait == constants.STARTUP_CYCLES, f"search {wait} cycles after the loss")
+            h.check(out["band"] == power_up_band, f"relocked at band {out['band']}, power-up kept {power_up_band}")
+            if out["lock"]:
+                h.log.info("%s: loss at %.3f V, relock after %d cycles (%.2f us) at band %d, power-up band %d",
+                           h.name, placed, taken, taken * REF_PERIOD * 1e-6, out["band"], power_up_band)
+                await check_released(h, out, rate)
+                check_kept_band(h, rate, out["band"])
+        h.finish()
+
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test()(case)
+
+
+# The preset settles slowest at slow, where a loss at the top kept the other
+# band of the pair at 2.5 and 3.0 GHz. At fast a loss at the bottom with no
+# wait kept a band two steps off at 3.5 GHz. Bands 7 and 8 at fast and 4.0 GHz
+# lie 3.9 and 3.7% either side of the target, so either may be kept there.
+FAR_LOSSES = (("slow", 0, "top"), ("slow", 1, "top"), ("fast", 2, "bottom"))
+
+for _corner, _rate, _end in FAR_LOSSES:
+    globals()[f"far_loss_{_corner}_rate{_rate}_{_end}"] = far_loss_case(_corner, _rate, _end)
+
+
+# ------------------------------------------------------------------------------
 # End band at slow and 4.0 GHz
 # ------------------------------------------------------------------------------
 
