@@ -2735,3 +2735,90 @@ sits 2 to 10 ps from the settling run's, whose error still drifts at the
 end of its 1.2 us, and the cause of that difference was not found. The
 pump table was chosen with the filter alone, and it was not chosen again
 with the loaded filter.
+
+30. Relock through the preset's wait
+====================================
+
+30.1 Search at once after a loss of lock
+----------------------------------------
+
+On a loss of lock the sequencer asserted the preset and began the coarse
+search in the same cycle. The preset settles vctrl with (R + R_preset)·C1,
+which is 0.58, 0.72 and 0.90 us at fast, tt and slow in the plant cases, so
+the first coarse counts read the ring far from its frequency at the preset.
+Case drift_loss loses lock near the locked vctrl and did not show it.
+
+The new cases lock from power-up, then place the filter at the pump's reach
+and let lock go. The reach is where the weaker side of the pump falls to
+half the current of the stronger, 1.080 V at slow and 0.043 V at fast for
+the codes used. Slow drift runs of the model at 4.0 GHz lost lock within
+15 mV of these points at every corner. Three of the cases kept a band other
+than the one power-up kept, and at fast from the bottom the kept band lay
+outside the pair either side of the target.
+
+The next table gives the band kept after the loss, with the cycles from the
+loss to the lock flag in brackets (bench ``logic``, on the model plant).
+
+=============================  =========  ===========  ===========  ===========
+Case                           Power-up   No wait      64 cycles    192 cycles
+=============================  =========  ===========  ===========  ===========
+far_loss_slow_rate0_top        7          8 (613)      8 (683)      7 (800)
+far_loss_slow_rate1_top        4          5 (596)      5 (666)      4 (798)
+far_loss_fast_rate2_bottom     10         8 (597)      10 (658)     10 (798)
+=============================  =========  ===========  ===========  ===========
+
+Loss of lock now goes back through the start-up state in the logic and in
+the model's sequencer, as power-up does, and both use the one constant
+STARTUP_CYCLES.
+
+30.2 Attempt: the power-up wait of 64 cycles
+--------------------------------------------
+
+The first fix kept the start-up wait at 64 cycles (0.51 us), which had been
+set for the bias and the ring. Both slow cases from the top still kept the
+wrong band. At slow and 2.5 GHz, band 8 lies 3.9% below the target at the
+preset, but its first coarse count after the wait read a mean of 1.9% above
+the target (model), so the search turned towards the slower bands and never
+counted band 7. A scratch set of all 24 corners, rates and ends in the logic
+gave the same two misses, and band 8 in place of 7 at fast and 4.0 GHz from
+the top.
+
+30.3 Start-up wait of 192 cycles
+--------------------------------
+
+The model's sequencer was run over the wait for every corner, rate and end,
+after power-up from a discharged filter and after a loss at the reach. The
+next table gives the results (model, plant cases).
+
+==========  ===================================================================
+Wait        Result
+==========  ===================================================================
+64          slow, 2.5 GHz from the top keeps band 8, power-up keeps 7
+80          slow from the top keeps 8 at 2.5 GHz and 5 at 3.0 GHz (7 and 4)
+96          slow, 3.0 GHz from the top keeps band 5, power-up keeps 4
+112 to 192  every search after a loss keeps the power-up band
+224         fast, 4.0 GHz from the bottom keeps band 8, power-up keeps 7
+256         every search after a loss keeps the power-up band
+==========  ===================================================================
+
+Bands 7 and 8 at fast and 4.0 GHz lie 3.9 and 3.7% either side of the target,
+so their fine counts fall within a count of the same distance and either
+band may be kept. That rate is left out of the cases. At slow and 2.5 GHz
+from the top, the mean error of the first coarse count of band 8 against the
+target was +0.6, -0.5, -0.9 and -2.0% at waits of 96, 128, 160 and 192 cycles
+(model). Only from 192 cycles does that count stand clear of the coarse
+resolution of 1.6%, so the wait is 192 cycles (1.54 us, 1.7 time constants
+at slow). The logic kept the power-up band in all 24 cases at 160 and at 192
+cycles (scratch set of bench ``logic``).
+
+The wait lengthens power-up by 128 cycles. The model's lock time from
+power-up, worst rate, moved as the last table shows (corner figures of the
+model on the plant cases, which give the landing check's figures before the
+change). The kept bands, bandwidths and phase margins did not move.
+
+==============================  ======  ======  ======
+Lock time (us)                  tt      slow    fast
+==============================  ======  ======  ======
+before, 64 cycles               6.30    6.39    6.34
+after, 192 cycles               7.34    7.42    7.36
+==============================  ======  ======  ======
