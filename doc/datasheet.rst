@@ -667,6 +667,84 @@ minutes). It locked with every fb edge of its last 32 reference cycles within
 ``doc/plots/lock_transient_tt.png``. It has not been run again with the
 repaired pump.
 
+Supply
+------
+
+The V-to-I's reference is a bias tap of 18 uA into 31 kohm of rppd, behind
+the same 12 kHz filter as the tails' bias, so it follows neither rail. The
+ring still follows vdd through the vdd-fed input mirror and fixed shares,
+whose drains move with vdd, and vcc through the steering tails and the band
+switches. The ring bench holds vctrl at the level that puts each band on its
+rate and steps each rail by 5 mV either way. Its pushing is given in the next
+table (bench ``ring``, schematic, ``signoff sim`` runs of the released
+netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pushing (MHz a mV)
+     - tt
+     - slow
+     - fast
+     - Budget
+   * - vdd, band for 3.5 GHz
+     - -0.071 (band 6)
+     - +0.158 (band 2)
+     - -0.131 (band 10)
+     -
+   * - vcc, band for 3.5 GHz
+     - -0.110
+     - -0.029
+     - -0.184
+     -
+   * - vdd, band for 4.0 GHz
+     - -0.049 (band 4)
+     - +0.375 (band 0)
+     - -0.085 (band 7)
+     - at most 0.1
+   * - vcc, band for 4.0 GHz
+     - -0.121
+     - -0.003
+     - -0.194
+     - at most 0.2
+
+The budget is missed from vdd at slow, where only band 0 reaches 4.0 GHz and
+the vdd-fed shares carry the most current, and it stands in
+``signoff/pending`` (design notes, section 28). The model takes vdd and vcc
+as inputs through the pushing that bench ``model`` measures at the vctrl it
+locks at, in the band it keeps at 4.0 GHz, and refers supply noise to the
+output through the loop's error transfer. Its figures are given in the next
+table (bench ``model``, model on schematic blocks). They are not part of the
+jitter row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 4.0 GHz
+     - tt
+     - slow
+     - fast
+   * - band and vctrl
+     - 4, 0.660 V
+     - 0, 0.548 V
+     - 7, 0.551 V
+   * - pushing from vdd and vcc (MHz a mV)
+     - -0.056, -0.137
+     - +0.376, -0.007
+     - -0.100, -0.207
+   * - jitter from 100 nV/sqrt(Hz) white on vdd (ps rms)
+     - 0.22
+     - 1.49
+     - 0.39
+   * - jitter from 100 nV/sqrt(Hz) white on vcc (ps rms)
+     - 0.54
+     - 0.03
+     - 0.80
+   * - sideband from a 1 mV tone at 10 MHz on vdd (dBc)
+     - -49.9
+     - -33.3
+     - -44.7
+
 6. Loop model
 =============
 
@@ -706,19 +784,19 @@ schematic blocks).
      - fast
      - Limit
    * - closed-loop bandwidth, least and greatest (MHz)
-     - 3.43, 4.44
-     - 3.77, 4.36
-     - 3.37, 4.41
+     - 3.29, 4.57
+     - 3.54, 4.25
+     - 3.30, 4.59
      - 2 to 5
    * - least phase margin, with and without the trim state (deg)
-     - 58.1, 58.1
-     - 56.7, 56.7
-     - 58.1, 58.8
+     - 57.9, 57.9
+     - 57.0, 57.0
+     - 57.0, 58.6
      - at least 55
    * - lock time from power-up, worst rate (us)
-     - 6.30
-     - 6.39
-     - 6.34
+     - 7.33
+     - 7.43
+     - 7.35
      - at most 8
    * - band kept at 2.5, 3.0, 3.5, 4.0 GHz
      - 12, 8, 6, 4
@@ -726,13 +804,13 @@ schematic blocks).
      - 15, 13, 10, 7
      -
    * - K_VCO at the 3.5 GHz lock point, curve and two points 8 mV apart (GHz/V)
-     - 1.620, 1.619
-     - 1.416, 1.438
-     - 1.764, 1.776
+     - 1.606, 1.604
+     - 1.423, 1.431
+     - 1.728, 1.737
      -
    * - pump gain at code 8, settled cycles (uA)
-     - 28.8
-     - 29.0
+     - 28.7
+     - 28.9
      - 29.4
      -
    * - reset pulse (ps)
@@ -745,10 +823,10 @@ schematic blocks).
      - 977
      - 496
      -
-   * - V-to-I pole (MHz)
-     - 592
-     - 399
-     - 800
+   * - V-to-I pole, single pole of the same phase lag at 100 MHz (MHz)
+     - 657
+     - 503
+     - 816
      -
    * - filter at out with the pump at rest: R, C1, C2
      - 10.00 kohm, 35.07 pF, 2.02 pF
@@ -761,24 +839,23 @@ schematic blocks).
      - 126 kohm, 0.46 pF, 4.0%
      -
    * - trim path: gain, natural frequency, damping
-     - 0.023, 1.24 MHz, 0.10
+     - -0.010, 1.24 MHz, 0.10
      - 0.001, 0.86 MHz, 0.025
-     - 0.022, 1.73 MHz, 0.10
+     - 0.028, 1.73 MHz, 0.10
      -
    * - CPU time of the bench (minutes)
-     - 3.8
-     - 3.9
-     - 4.6
+     - 5.1
+     - 4.8
+     - 6.2
      -
 
 The pump table holds one code a band and is the same at every corner. It is
 the register's reset value in the logic. For each band it is the highest code
 that keeps every band the search can keep within 2.2 to 4.6 MHz and 57 deg at
 all three corners at once (``make pump-table``). It is given in the next
-table. It was chosen from plant cases measured before the band curves were
-splined against the split and before the filter carried the pump's branch,
-and it was not chosen again. Every band it serves still meets the bandwidth
-and phase-margin rows at the three corners (table above).
+table. It was chosen again from the plant cases of the V-to-I with filtered
+bias and reference, because the table before it left 55.6 deg in band 1 at
+4.0 GHz and slow.
 
 .. list-table::
    :header-rows: 1
@@ -801,22 +878,22 @@ and phase-margin rows at the three corners (table above).
      - 14
      - 15
    * - Code
+     - 9
+     - 8
+     - 8
      - 10
-     - 9
-     - 9
-     - 8
-     - 8
-     - 8
-     - 8
      - 8
      - 7
-     - 8
-     - 9
      - 9
      - 8
+     - 7
      - 9
      - 9
      - 9
+     - 9
+     - 9
+     - 9
+     - 10
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -825,9 +902,13 @@ transient. The ring's impulse sensitivity function comes from 20 kicks of
 noise comes from ``.noise`` at eight bias points of one period, with the
 stage's inputs and outputs held at their values from the transient. White
 noise takes the rms of the ISF and flicker its mean, and the three stages are
-summed as uncorrelated. The V-to-I and bias, the filter, the pump (on for the
-reset pulse, off for the rest of the cycle), the receiver and the first stage
-of the dividers each come from ``.noise`` at their operating point. The CML
+summed as uncorrelated. The V-to-I and bias come from ``.noise`` of the two
+tail voltages, device by device, each referred to frequency through the
+ring's own gains: one deck steps a current into each tail and into the
+V-to-I's bias input and reads the ring's frequency in the band for 4.0 GHz.
+The filter, the pump (on for the reset pulse, off for the rest of the cycle),
+the receiver and the first stage of the dividers each come from ``.noise`` at
+their operating point. The CML
 dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
 4.0 GHz is given by source in the next table (same runs).
 
@@ -839,49 +920,55 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - slow
      - fast
    * - ring
-     - 4.38
-     - 5.00
-     - 3.79
-   * - V-to-I and bias
-     - 7.90
-     - 6.81
-     - 8.60
+     - 4.36
+     - 5.20
+     - 3.81
+   * - V-to-I and bias, through the ring's measured gains
+     - 3.48
+     - 3.32
+     - 3.69
+   * - V-to-I and bias, through the split's gain
+     - 3.50
+     - 3.34
+     - 3.64
    * - filter
-     - 0.79
-     - 0.74
-     - 0.76
+     - 0.78
+     - 0.78
+     - 0.75
    * - pump
-     - 1.06
-     - 0.95
-     - 1.09
+     - 1.05
+     - 1.00
+     - 1.08
    * - receiver
      - 0.008
      - 0.011
      - 0.007
    * - dividers
      - 0.033
-     - 0.062
+     - 0.058
      - 0.023
    * - total, against 10 (stretch 8)
-     - 9.13
-     - 8.53
-     - 9.50
+     - 5.73
+     - 6.30
+     - 5.46
 
-The jitter row is met at every corner, and the 8 ps stretch row is missed at
-every corner. The V-to-I and bias still give most of it. Its shares, steering
-tails, pair and output diodes are four times the first cut's at the same
-current density, with rppd in the sources of the fixed shares and about 10 pF
-of gate filtering the bias into the share mirrors (design notes, section 16),
-because only the tail path's noise against the current it steers sets the
-jitter, and the loop's high-pass leaves it in full above the loop bandwidth.
+The jitter row and the 8 ps stretch row are met at every corner, and the
+ring is now the largest share. The V-to-I's bias and its reference are
+filtered at 12 kHz, far below the loop bandwidth, with a bypass that shorts
+the filters for 0.3 to 0.6 us after power-up so the tails and vref settle
+before the search. Its intermediate mirrors run at four times the input, the
+steering tails carry 0.06 V of degeneration, and the output stage carries
+twice the current of the last landing, because the loop's high-pass leaves
+V-to-I noise in full above the loop bandwidth (design notes, section 29). The
+share through the split's gain and through the measured gains agree within
+1.3% with these filters, while with the last landing's V-to-I they gave 7.90
+and 6.68 ps at tt. The V-to-I draws 0.7 mW more at tt than in the last
+landing.
 The phase noise by source at fast, the worst corner, is plotted in
 ``doc/plots/model_phase_noise_fast.png`` and the model's lock from power-up at
 tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from the plant
-cases under ``tests/cases/``). The plant cases were measured with the
-one-stage dump buffer, before the pump's slow trim path, and were not measured
-again, so they carry neither the split table of the band curves, the pump's
-branch on out nor the trim state. Against the table above their pump jitter
-differs by at most 0.12 ps and their pump gain by at most 0.5%.
+cases under ``tests/cases/``). The plant cases were written from the model
+runs of the table above.
 
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and
@@ -972,8 +1059,10 @@ does not restart it.
      - [3:0] code
      - the pump table of section 6
 
-The sequence follows the release of pd. Preset and hold are asserted for 64
-reference cycles. The search then starts at band 8 and takes coarse steps of
+The sequence follows the release of pd. Preset and hold are asserted for 192
+reference cycles, 1.7 time constants of the preset at slow, so that vctrl
+is back near the preset from either end of its range before the first
+count. The search then starts at band 8 and takes coarse steps of
 4, 2 and 1 bands, each counting fb_div4 periods for 64 reference cycles from
 an fb_div4 edge. The band reached and its neighbour across the target are
 counted finely, as the reference cycles that 32 fb_div4 periods take, stopped
@@ -981,19 +1070,19 @@ at 150, and the band whose count is nearer 128 is kept. The pump table's code
 for that band is loaded, and preset and hold are released together. Lock is
 declared after 64 consecutive cycles in the window with the running count
 within one of 128, and lost after 4 cycles out of the window or a count off by
-2 or more, which restarts the search. cal_fail is set when an end band is kept
+2 or more, which goes back through the same start-up wait before the search.
+cal_fail is set when an end band is kept
 beyond its reach from the preset (band 0 with a fine count above 140, band 15
 with one below 112), when no fb_div4 edge comes during a fine count, or when
 lock is not declared within 500 cycles of the release.
 
 The cocotb bench (``bench/logic.py``, run in Icarus) drives the logic with the
 loop model as its plant, from the block parameters of tt, slow and fast
-committed under ``tests/cases/`` by ``make plant-cases`` (measured before the
-pump's slow trim path). Its cases are given
+committed under ``tests/cases/`` by ``make plant-cases``. Its cases are given
 in the next table. Every case also checks that the watchdog never trips while
 the reference runs, and that the modulus changes only while preset, hold and
 code 0 are applied. A separate reset test checks that no output is unknown
-after reset (bench ``logic``, 26 cases, 0 failures, 0 unknown outputs, 1.5
+after reset (bench ``logic``, 29 cases, 0 failures, 0 unknown outputs, 0.9
 CPU minutes).
 
 .. list-table::
@@ -1012,7 +1101,13 @@ CPU minutes).
    * - reference_lost
      - lock cleared, loss_of_lock set, preset and hold asserted
    * - drift_loss
-     - a band drifted out of reach restarts the search, loss_of_lock kept
+     - a band drifted out of reach restarts the search after the start-up
+       wait, loss_of_lock kept
+   * - far_loss_slow_rate0_top, far_loss_slow_rate1_top,
+       far_loss_fast_rate2_bottom
+     - lock lost with vctrl where the pump's weaker side falls to half the
+       other (1.080 V at slow, 0.043 V at fast) relocks after the start-up
+       wait on the band that a power-up search keeps
    * - slow_end_band
      - the slower band of the last pair at slow and 4.0 GHz gets its count
    * - registers_from_reset
@@ -1025,7 +1120,8 @@ CPU minutes).
      - fb_div4 edges on reference edges, with changing bits sampled at random
 
 The fault ``tests/faults/logic_sync_binary.patch`` feeds the synchroniser with
-the binary count. The bench fails 26 checks with it applied.
+the binary count. The bench fails with it applied, which the landing check's
+faults check runs.
 
 8. Verification time
 ====================

@@ -298,26 +298,38 @@ in ``signoff/pending`` until its part exists.
      - vref of the V-to-I is 0.474 vdd, so vdd pushes the ring by about
        -0.48 MHz a mV.
      - costs jitter next to noisy logic
-     - A reference that does not follow vdd, and supply inputs in the model.
-       *Not built*.
-     - Bench ``ring`` printing pushing from vdd and vcc at every corner, *not
-       built* (``signoff/pending``, supply-pushing).
+     - vref is a bias tap of 18 uA into 31 kohm of rppd, behind the same
+       12 kHz filter and start-up bypass as the tails' bias. The model has vdd
+       and vcc inputs through the pushing measured at 4.0 GHz. The vdd-fed
+       mirror and fixed shares still push by +0.37 MHz a mV at slow, where
+       band 0 serves 4.0 GHz (design notes, section 28), so the budget is
+       missed there.
+     - Bench ``ring`` prints ``push_vdd_mhz_per_mv`` and
+       ``push_vcc_mhz_per_mv`` in the bands for 3.5 and 4.0 GHz at every
+       corner, and bench ``model`` the supply's jitter and sideband. Tests
+       in ``tests/test_measure.py`` and ``tests/test_model.py``. The miss
+       stands in ``signoff/pending`` (supply-pushing).
    * - R30
      - The V-to-I's share of the jitter is referred to vctrl through a gain
        that no bench measured.
      - the jitter row may be wrong either way
-     - Measure the ring against each tail and the bias current and refer
-       each source through its own gain, then cut the share to 4 ps.
-       *Not built*.
-     - Bench ``model`` printing the share both ways, *not built*
-       (``signoff/pending``, v2i-noise-referral).
+     - The ring's frequency is measured against a current step into each
+       tail and into the bias, and every noise source is referred through
+       its own gain. The bias into the mirrors and vref is filtered at
+       12 kHz with a start-up bypass, the intermediate mirrors run at four
+       times the input, the steering tails are degenerated and the output
+       stage carries twice the current (design notes, section 29).
+     - Bench ``model`` prints the share both ways at every corner, and the
+       jitter row reads the measured one. Tests in ``tests/test_referral.py``.
    * - R31
      - Loss of lock restarts the search while the preset still pulls vctrl.
      - wrong band after a relock
-     - Loss of lock goes through the preset's wait first, in the logic and
-       the model. *Not built*.
-     - A logic case that loses lock at the far end of vctrl, *not built*
-       (``signoff/pending``, relock-preset-wait).
+     - Loss of lock goes back through the start-up wait, in the logic and
+       the model, and the wait is 192 reference cycles, 1.7 time constants
+       of the preset at slow (design notes, section 30).
+     - Logic cases ``far_loss_slow_rate0_top``, ``far_loss_slow_rate1_top``
+       and ``far_loss_fast_rate2_bottom``, which failed on the logic before
+       the change, and ``test_loss_of_lock_waits_for_the_preset``.
    * - R32
      - The temperature hold was shown on the first V-to-I and reaches 0.90 V
        at fast.

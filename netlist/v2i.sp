@@ -155,10 +155,11 @@ Xrrl  vref      vss       vss rppd w=1.6u l=193.4u
 Xcrr  vref      vss       cap_cmim w=20u l=20u
 
 * The bias tap's noise would otherwise reach the pair's gate in full, since
-* the tails' own bias is filtered. 4.3 Mohm and 3.0 pF, 12 kHz at tt, as
-* ibias_f, opened with the same bypass.
-XRr   vref      vref_f    vss rhigh w=0.5u l=1470u
-XCr   vref_f    vss       cap_cmim w=45u l=45u
+* the tails' own bias is filtered. 0.4 Mohm and 8.0 pF, 50 kHz at tt, opened
+* with the same bypass. With 4.3 Mohm and 3.0 pF the whole loop's transient
+* operating point at fast failed from its own operating point's nodesets.
+XRr   vref      vref_f    vss rhigh w=0.5u l=137u
+XCr   vref_f    vss       cap_cmim w=73u l=73u
 Xnbr  vref      fast      vref_f    vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
