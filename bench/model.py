@@ -803,10 +803,14 @@ xtspc div4_clk 0 0 fb_clk vdd 0 tspc_div
 # ------------------------------------------------------------------------------
 
 FILTER_SWEEP = "ac dec 10 1e3 20e6"       # the loop gain is near -25 dB at the top
-TRIM_OFFSET  = -100e-12      # fb leading, as after the loop's step
-TRIM_REST    = 2             # balanced cycles before the one-sided ones
+TRIM_OFFSET  = -200e-12      # fb leading, as at the loop's step
+TRIM_REST    = 8             # balanced cycles before the one-sided ones
 TRIM_PUSH    = 10            # one-sided cycles
-TRIM_PROBES  = (1, 2, 3, 6, 12, 24, 40, 60)     # balanced cycles, periods after the last one-sided cycle
+TRIM_AFTER   = 64            # balanced cycles after the one-sided ones
+# The trim run's time step is held to 50 ps. With 200 ps the charge of a
+# balanced cycle jumped between two values about 0.07 fC apart, more than
+# the trim path moves it.
+TRIM_STEP    = 50e-12
 
 
 def pump_block(vdd, code):
@@ -847,10 +851,8 @@ valone alone 0 dc {vout:.4f} ac 1
 
 
 def trim_edges():
-    """Reference edges and fb offsets of the trim run, the clocks idle between probes."""
-    period = constants.T_REF
-    cycles = list(range(TRIM_REST + TRIM_PUSH)) + [TRIM_REST + TRIM_PUSH - 1 + probe for probe in TRIM_PROBES]
-    edges = DETECTOR_FIRST + period * np.array(cycles, dtype=float)
+    """Reference edges and fb offsets of the trim run, one edge every period."""
+    edges = DETECTOR_FIRST + constants.T_REF * np.arange(TRIM_REST + TRIM_PUSH + TRIM_AFTER, dtype=float)
     offsets = np.zeros(edges.size)
     offsets[TRIM_REST:TRIM_REST + TRIM_PUSH] = TRIM_OFFSET
     return edges, offsets
@@ -867,7 +869,7 @@ def trim_response(env, vout, code):
 {detector_front(edges, edges + offsets, period, vdd)}
 vout out 0 {vout:.4f}
 .options trtol=1
-{control(recorded(f"tran 10p {stop:.5e} 0 200p", "trim.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}
+{control(recorded(f"tran 10p {stop:.5e} 0 {TRIM_STEP:.0e}", "trim.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}
 """
     simulate(env, "trim", body, "Pump charge through one-sided and balanced cycles")
     wave = measure.read_wrdata(env["folder"] / "trim.txt", ["ref", "fb", "i", "rep"])
@@ -881,7 +883,7 @@ vout out 0 {vout:.4f}
         inside = (t >= edge - period / 2) & (t <= edge + period / 2)
         charges.append(float(np.trapezoid(wave["i"][inside], t[inside])))
 
-    # rep is read a nanosecond before every slot of the reference, idle or not
+    # rep a nanosecond before every period
     slots = ref_clk[0] + period * np.arange(round((ref_clk[-1] - ref_clk[0]) / period) + 2) - 1e-9
     return {"edge_s": ref_clk.tolist(), "offset_s": (fb_clk - ref_clk).tolist(), "charge_c": charges,
             "sample_s": slots.tolist(), "rep_offset_v": (np.interp(slots, t, wave["rep"]) - vout).tolist(),

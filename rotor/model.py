@@ -127,6 +127,10 @@ def dead_zone(detector, smallest=CHARGE_FIT_FROM):
 
 TRIM_FREQUENCIES = np.exp(np.linspace(math.log(0.05e6), math.log(20e6), 49))
 TRIM_DAMPINGS    = np.linspace(0.05, 2.0, 40)
+TRIM_START       = 2        # balanced cycles of the run's start, left out
+TRIM_TAIL        = 2        # balanced cycles after the one-sided ones, left out
+TRIM_BEFORE_MIN  = 4        # balanced cycles needed before the one-sided ones
+TRIM_AFTER_MIN   = 24       # balanced cycles needed after the tail
 
 
 def trim_impulse(frequency, damping, delay):
@@ -170,64 +174,73 @@ def trim_fit(section, path="parameters"):
     """Gain, natural frequency and damping of the trim path's offset current, from the trim run.
 
     The trim path is taken as a second-order low-pass of the pump's pulse
-    current. Its natural frequency and damping come from rep against out,
-    fitted on a grid with the step that a one-sided cycle leaves on rep
-    before the next edge. The gain, the offset current into out over the
-    pulse current that drives the path, comes from the charge of every
-    cycle against that response.
+    current whose output adds to the current into out. The charge of every
+    balanced cycle, less the rest charge, is that current over a period
+    before the cycle's edge. Gain, natural frequency and damping are all
+    fitted to those charges, the gain by least squares at every point of a
+    grid of the other two.
     """
-    (edges, offsets, charges), (times, rep), period = _trim_arrays(section, path)
+    (edges, offsets, charges), _, period = _trim_arrays(section, path)
     largest = np.max(np.abs(offsets))
     pushed = np.abs(offsets) > 0.5 * largest
     balanced = np.abs(offsets) < 0.1 * largest
-    mixed = np.count_nonzero(pushed | balanced) < edges.size
-    if np.count_nonzero(pushed) < 2 or np.count_nonzero(balanced) < 3 or mixed:
-        raise ParameterError(f"{path}: pump_trim needs one-sided cycles of one offset and at least 3 balanced ones")
-    # the balanced cycles before the first one-sided one carry no trim
-    before = balanced & (edges < edges[pushed][0])
-    rest = float(np.mean(charges[before if np.any(before) else balanced]))
+    if np.count_nonzero(pushed) < 2 or np.count_nonzero(pushed | balanced) < edges.size:
+        raise ParameterError(f"{path}: pump_trim needs one-sided cycles of one offset and balanced ones")
+    first, last = np.flatnonzero(pushed)[[0, -1]]
+    if np.count_nonzero(~pushed[first:last + 1]):
+        raise ParameterError(f"{path}: pump_trim one-sided cycles must be consecutive")
+
+    # The first cycles of the run settle from the operating point, and the
+    # two after the one-sided ones still return the dumped charge of rep.
+    index = np.arange(edges.size)
+    before = balanced & (index >= TRIM_START) & (index < first)
+    after = balanced & (index > last + TRIM_TAIL)
+    if np.count_nonzero(before) < TRIM_BEFORE_MIN or np.count_nonzero(after) < TRIM_AFTER_MIN:
+        raise ParameterError(f"{path}: pump_trim holds {np.count_nonzero(before)} balanced cycles before and "
+                             f"{np.count_nonzero(after)} after the one-sided ones, need {TRIM_BEFORE_MIN} "
+                             f"and {TRIM_AFTER_MIN}")
+    used = before | after
+    rest = float(np.mean(charges[before]))
     drive = charges[pushed] - rest
+    if np.any(drive * np.sign(offsets[pushed]) <= 0):
+        raise ParameterError(f"{path}: pump_trim one-sided charge does not follow the offset's sign")
 
-    def response(frequency, damping, at):
-        return sum(charge * trim_impulse(frequency, damping, at - edge) for edge, charge in zip(edges[pushed], drive))
+    # charges in fC keep the least-squares columns of one scale
+    target = charges[used] * 1e15
 
-    def solve(columns, values):
-        scale = np.max(np.abs(columns), axis=0)
-        if np.any(scale == 0):
+    def trial(frequency, damping):
+        response = sum(charge * trim_impulse(frequency, damping, edges[used] - 1e-9 - edge)
+                       for edge, charge in zip(edges[pushed], drive))
+        columns = np.column_stack([np.ones(target.size), response * period * 1e15])
+        fit, _, rank, _ = np.linalg.lstsq(columns, target, rcond=None)
+        if rank < 2:
             return None
-        fit, _, rank, _ = np.linalg.lstsq(columns / scale, values, rcond=None)
-        return fit / scale if rank == columns.shape[1] else None
+        return float(np.sum((columns @ fit - target) ** 2)), frequency, damping, float(fit[1])
 
-    after_push = np.array([np.any(pushed & (edges < time) & (edges > time - period)) for time in times], dtype=float)
+    # coarse grid, then a finer one a coarse step either side
     best = None
     frequencies, dampings = TRIM_FREQUENCIES, TRIM_DAMPINGS
+    ratio = TRIM_FREQUENCIES[1] / TRIM_FREQUENCIES[0]
+    step = TRIM_DAMPINGS[1] - TRIM_DAMPINGS[0]
     for _ in range(2):
         for frequency in frequencies:
             for damping in dampings:
-                columns = np.column_stack([np.ones(times.size), after_push, response(frequency, damping, times)])
-                fit = solve(columns, rep)
-                if fit is None:
-                    continue
-                misfit = float(np.sum((columns @ fit - rep) ** 2))
-                if best is None or misfit < best[0]:
-                    best = (misfit, frequency, damping)
+                point = trial(frequency, damping)
+                if point is not None and (best is None or point[0] < best[0]):
+                    best = point
         if best is None:
-            raise ParameterError(f"{path}: pump_trim rep does not follow the one-sided charge")
+            raise ParameterError(f"{path}: pump_trim charges do not separate the trim path from the rest")
+        frequencies = np.clip(best[1] * ratio ** np.linspace(-1, 1, 21), TRIM_FREQUENCIES[0], TRIM_FREQUENCIES[-1])
+        dampings = np.clip(best[2] + step * np.linspace(-1, 1, 21), TRIM_DAMPINGS[0], TRIM_DAMPINGS[-1])
+    misfit, frequency, damping, gain = best
 
-        # a finer grid around the best point, one coarse step either side
-        ratio = TRIM_FREQUENCIES[1] / TRIM_FREQUENCIES[0]
-        frequencies = best[1] * ratio ** np.linspace(-1, 1, 21)
-        step = TRIM_DAMPINGS[1] - TRIM_DAMPINGS[0]
-        dampings = np.clip(best[2] + step * np.linspace(-1, 1, 21), TRIM_DAMPINGS[0] / 2, None)
-    misfit, frequency, damping = best
-
-    # every cycle's charge against the trim current before its edge
-    columns = np.column_stack([np.ones(edges.size), pushed.astype(float), response(frequency, damping, edges - 1e-9)])
-    fit = solve(columns, charges)
-    if fit is None:
-        raise ParameterError(f"{path}: pump_trim charges do not separate the trim path from the pulses")
-    return {"gain": float(fit[2] / period), "frequency_hz": float(frequency), "damping": float(damping),
-            "rep_misfit_v": math.sqrt(misfit / times.size)}
+    # A best point on the grid's edge is not a measurement of the path.
+    edge_frequency = frequency <= TRIM_FREQUENCIES[0] or frequency >= TRIM_FREQUENCIES[-1]
+    if edge_frequency or damping <= TRIM_DAMPINGS[0] or damping >= TRIM_DAMPINGS[-1]:
+        raise ParameterError(f"{path}: pump_trim fit ends on the grid's edge ({frequency / 1e6:.3g} MHz, "
+                             f"damping {damping:.3g})")
+    return {"gain": gain, "frequency_hz": float(frequency), "damping": float(damping),
+            "misfit_c": math.sqrt(misfit / target.size) * 1e-15}
 
 
 class Parameters:
@@ -1271,7 +1284,7 @@ def trim_figures(params):
     if params.trim is None:
         raise ParameterError(f"{params.path}: no trim run of the pump")
     return {"trim_gain": params.trim["gain"], "trim_frequency_mhz": params.trim["frequency_hz"] / 1e6,
-            "trim_damping": params.trim["damping"], "trim_rep_misfit_mv": params.trim["rep_misfit_v"] * 1e3}
+            "trim_damping": params.trim["damping"], "trim_misfit_af": params.trim["misfit_c"] * 1e18}
 
 
 def keepable_bands(params, modulus, kept=None):

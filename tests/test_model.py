@@ -806,12 +806,11 @@ def test_filter_branch_needs_both_values(params):
 TRIM = {"gain": 0.2, "frequency_hz": 1.5e6, "damping": 0.4}
 
 
-def trim_run(trim=TRIM, push=-100e-12, gain_a=28e-6, rest=0.3e-15, ohms=2e3, period=8e-9):
-    """Trim run of two rest cycles, ten one-sided ones and probes, from the model of the fit."""
-    slots = list(range(12)) + [11 + probe for probe in (1, 2, 3, 6, 12, 24, 40, 60)]
-    edges = 4e-9 + period * np.array(slots, dtype=float)
+def trim_run(trim=TRIM, push=-200e-12, gain_a=32e-6, rest=-0.5e-15, period=8e-9, rest_cycles=8, after=64):
+    """Trim run of balanced, one-sided and balanced cycles, one a period, from the model of the fit."""
+    edges = 4e-9 + period * np.arange(rest_cycles + 10 + after, dtype=float)
     offsets = np.zeros(edges.size)
-    offsets[2:12] = push
+    offsets[rest_cycles:rest_cycles + 10] = push
     pushed = offsets != 0
 
     # each cycle's charge drives the path from its own edge on, as in the fit
@@ -825,9 +824,8 @@ def trim_run(trim=TRIM, push=-100e-12, gain_a=28e-6, rest=0.3e-15, ohms=2e3, per
     for index, edge in enumerate(edges):
         charges[index] = rest + gain_a * offsets[index] + trim["gain"] * period * response(edge - 1e-9)
         drive[index] = charges[index] - rest if pushed[index] else 0.0
-    samples = edges[0] + period * np.arange(slots[-1] + 2) - 1e-9
-    after = np.array([np.any(pushed & (edges < time) & (edges > time - period)) for time in samples])
-    rep = -1e-4 + 3e-4 * after + ohms * response(samples)
+    samples = edges - 1e-9
+    rep = -1e-4 + 2e3 * response(samples)
     return {"edge_s": edges.tolist(), "offset_s": offsets.tolist(), "charge_c": charges.tolist(),
             "sample_s": samples.tolist(), "rep_offset_v": rep.tolist(), "period_s": period, "vout_v": 0.6}
 
@@ -840,13 +838,38 @@ def test_trim_impulse_holds_unit_area(damping):
     assert np.all(model.trim_impulse(1e6, damping, -delay[1:]) == 0)
 
 
-@pytest.mark.parametrize("gain", [0.2, -0.2, 0.05])
+@pytest.mark.parametrize("gain", [0.2, -0.2, 0.05, 0.1])
 def test_trim_fit_recovers_a_known_path(gain):
-    fit = model.trim_fit(trim_run(dict(TRIM, gain=gain)))
-    assert fit["gain"] == pytest.approx(gain, rel=0.05)
-    assert fit["frequency_hz"] == pytest.approx(1.5e6, rel=0.07)
-    assert fit["damping"] == pytest.approx(0.4, abs=0.05)
-    assert fit["rep_misfit_v"] < 1e-5
+    run = trim_run(dict(TRIM, gain=gain))
+    fit = model.trim_fit(run)
+    assert fit["gain"] == pytest.approx(gain, rel=0.03)
+    assert fit["frequency_hz"] == pytest.approx(1.5e6, rel=0.03)
+    assert fit["damping"] == pytest.approx(0.4, abs=0.03)
+    share = np.asarray(run["charge_c"][20:]) + 0.5e-15
+    assert fit["misfit_c"] < 0.01 * np.max(np.abs(share))
+
+
+def test_trim_fit_holds_under_charge_scatter():
+    run = trim_run(dict(TRIM, gain=0.05))
+    scatter = np.random.default_rng(7).normal(0, 2e-18, len(run["charge_c"]))
+    run["charge_c"] = (np.asarray(run["charge_c"]) + scatter).tolist()
+    fit = model.trim_fit(run)
+    assert fit["gain"] == pytest.approx(0.05, rel=0.1)
+    assert fit["frequency_hz"] == pytest.approx(1.5e6, rel=0.1)
+
+
+def test_trim_fit_leaves_out_the_start_and_the_tail():
+    run = trim_run()
+    charges = np.asarray(run["charge_c"])
+    charges[:model.TRIM_START] += 0.2e-15
+    charges[18:18 + model.TRIM_TAIL] -= 0.4e-15
+    run["charge_c"] = charges.tolist()
+    assert model.trim_fit(run)["gain"] == pytest.approx(0.2, rel=0.03)
+
+
+def test_trim_fit_of_a_path_faster_than_the_grid_fails():
+    with pytest.raises(model.ParameterError, match="grid's edge"):
+        model.trim_fit(trim_run(dict(TRIM, frequency_hz=60e6, damping=0.7)))
 
 
 def test_trim_state_follows_a_constant_pump_current(params):
@@ -890,21 +913,28 @@ def test_trim_state_in_the_linear_loop(params):
 
 def test_trim_run_lands_in_the_parameters():
     params = model.Parameters(synthetic(pump_trim=trim_run()), "trimmed")
-    assert params.trim["gain"] == pytest.approx(0.2, rel=0.05)
+    assert params.trim["gain"] == pytest.approx(0.2, rel=0.03)
     figures = model.trim_figures(params)
-    assert figures["trim_frequency_mhz"] == pytest.approx(1.5, rel=0.07)
+    assert figures["trim_frequency_mhz"] == pytest.approx(1.5, rel=0.03)
+    assert 0 < figures["trim_misfit_af"] < 10
     with pytest.raises(model.ParameterError, match="trim"):
         model.trim_figures(model.Parameters(synthetic(), "plain"))
 
 
 @pytest.mark.parametrize("change", [
     lambda run: run.pop("charge_c"),
+    lambda run: run.pop("edge_s"),
     lambda run: run.update(charge_c=run["charge_c"][:-1]),
     lambda run: run.update(rep_offset_v=run["rep_offset_v"][:-2]),
-    lambda run: run["rep_offset_v"].__setitem__(5, float("nan")),
+    lambda run: run["charge_c"].__setitem__(30, float("nan")),
     lambda run: run.update(offset_s=[0.0] * len(run["offset_s"])),
     lambda run: run.update(period_s="8n"),
     lambda run: run.update(edge_s=run["edge_s"][::-1]),
+    lambda run: run["offset_s"].__setitem__(12, 0.0),
+    lambda run: run["offset_s"].__setitem__(30, -50e-12),
+    lambda run: run.update(charge_c=[-q for q in run["charge_c"]]),
+    lambda run: run.update({key: run[key][:40] for key in ("edge_s", "offset_s", "charge_c")}),
+    lambda run: run.update({key: run[key][6:] for key in ("edge_s", "offset_s", "charge_c")}),
 ])
 def test_garbled_trim_run_fails(change):
     run = trim_run()
@@ -921,13 +951,14 @@ def test_local_gain_replaces_the_band_curve(params):
     assert plant.ring_gain(0.3) == pytest.approx(1.6e9)
 
 
-def test_trim_run_pushes_one_side_then_idles_between_probes():
+def test_trim_run_pushes_one_side_between_balanced_cycles():
     edges, offsets = bench.trim_edges()
     pushed = np.flatnonzero(offsets)
     assert np.all(offsets[pushed] == bench.TRIM_OFFSET) and bench.TRIM_OFFSET < 0
     assert pushed.tolist() == list(range(bench.TRIM_REST, bench.TRIM_REST + bench.TRIM_PUSH))
-    gaps = np.round(np.diff(edges[pushed[-1]:]) / constants.T_REF).astype(int)
-    assert np.cumsum(gaps).tolist() == list(bench.TRIM_PROBES)
+    assert np.allclose(np.diff(edges), constants.T_REF)
+    assert bench.TRIM_REST >= model.TRIM_START + model.TRIM_BEFORE_MIN
+    assert bench.TRIM_AFTER >= model.TRIM_TAIL + model.TRIM_AFTER_MIN
 
 
 def test_least_margin_without_the_state_in_both_orders(params):
