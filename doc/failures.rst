@@ -2735,3 +2735,142 @@ sits 2 to 10 ps from the settling run's, whose error still drifts at the
 end of its 1.2 us, and the cause of that difference was not found. The
 pump table was chosen with the filter alone, and it was not chosen again
 with the loaded filter.
+
+31. Trim state measured from the charge of every cycle
+======================================================
+
+31.1 Cause
+----------
+
+The trim run of section 27.2 took the trim gain from ten balanced cycles,
+the first two of the run and eight probes after the one-sided cycles, while
+the trim path moves the charge of a balanced cycle by about 0.03 fC after
+ten cycles with fb 100 ps ahead. Three faults made the gain a reading of
+noise rather than of the pump:
+
+* The charge of a balanced cycle scattered by 0.05 to 0.1 fC from cycle to
+  cycle. The scatter came from the largest time step of 200 ps: rerun at
+  slow with a balanced cycle every period, the charge took one of two
+  values about 0.07 fC apart, in runs of several cycles. With a largest
+  step of 50 ps the same run follows a smooth curve within 1 aF from cycle
+  to cycle.
+* The rest charge came from the first two cycles, which settle from the
+  operating point and differ by 0.17 fC at slow, and the first probe still
+  returned the dumped charge of rep (0.3 fC).
+* The natural frequency and damping came from rep. The misfit of rep is
+  about 10% of its excursion along a valley from 0.8 MHz at a damping of
+  0.025 to 0.6 MHz at 0.5, so the damping went to the grid's lower end and
+  the finer grid went below it to 0.025. At its natural frequency the state
+  adds the gain over twice the damping to the pump current, which turns a
+  wrong gain into a large error of the loop's response.
+
+With the V-to-I that moved the locked vctrl at slow from 0.5497 to
+0.5481 V, the fitted gain went from -0.024 to -0.055 and model_peak from
+15.5 to 21.1%, while the settling run did not move.
+
+31.2 Fix
+--------
+
+The trim run drives 8 balanced cycles, 10 cycles with fb 200 ps ahead (the
+loop's step) and 64 balanced cycles, one edge every period, with a largest
+time step of 50 ps. Gain, natural frequency and damping are all fitted to
+the charge of the balanced cycles, the gain by least squares at every point
+of the grid. The first two cycles of the run and the two after the
+one-sided ones are left out, and the rest charge is the mean of cycles 3 to
+8. The fit fails when its best point lies on the grid's edge, when fewer
+than 4 balanced cycles precede the one-sided ones or fewer than 24 follow
+their tail, or when the one-sided charge does not take the offset's sign.
+The node rep is still recorded, but the fit does not use it. A trim run
+takes 111 to 135 CPU seconds a corner, against 85 s before.
+
+The charge of the balanced cycles follows a ringing response with a delay
+of about 3 cycles after the one-sided ones, which a second-order state
+cannot take. The fitted misfit is 4.7 to 6.2 aF against an excursion of
+about 60 aF. Leaving out 5 or 8 cycles of the tail in place of 2 moves
+model_peak by at most 0.4 points at any corner.
+
+31.3 Figures
+------------
+
+The first table gives the fit at the slow lock point of the landed design
+and a few mV either side of it (trim runs of the model bench's deck, out
+held at vctrl, pump code 9, with the landed netlist).
+
+==========  ==========  ===============  ==========
+vctrl (V)   Gain        Frequency (MHz)  Damping
+==========  ==========  ===============  ==========
+0.5437      0.0271      0.883            0.110
+0.5467      0.0272      0.883            0.105
+0.5481      0.0274      0.883            0.105
+0.5497      0.0275      0.883            0.105
+0.5527      0.0278      0.883            0.105
+0.5557      0.0260      0.894            0.075
+==========  ==========  ===============  ==========
+
+The run at 0.5481 V uses the netlist of the new V-to-I. Recomputed with
+each of these fits in place of its own, the landed slow loop run gives
+model_peak from 8.57 to 8.95%. With fb 100 ps ahead in place of 200 ps the
+fit at 0.5497 V gives a gain of 0.032 at 0.850 MHz and a damping of 0.090,
+and model_peak 7.5%, so the trim path is not quite linear over the drive.
+
+The second table gives the fit of every saved loop run, before from its own
+trim run and after from a trim run of the new design at the run's locked
+vctrl and pump code, with the run's own netlist.
+
+===========================  ======  ===========================  ===========================
+Loop run                     vctrl   Before: gain, MHz, damping   After: gain, MHz, damping
+===========================  ======  ===========================  ===========================
+landed, tt                   0.6289  0.034, 1.32, 0.070           0.0155, 1.42, 0.115
+landed, slow                 0.5497  -0.024, 0.82, 0.100          0.0275, 0.88, 0.105
+landed, fast                 0.6416  0.023, 1.71, 0.100           0.0158, 1.78, 0.150
+new V-to-I, slow             0.5481  -0.055, 0.82, 0.100          0.0274, 0.88, 0.105
+new reference, tt            0.6355  -0.017, 1.35, 0.050          0.0155, 1.42, 0.110
+new reference, slow          0.5842  -0.026, 0.86, 0.025          0.0292, 0.89, 0.075
+new reference, fast          0.6340  0.016, 1.71, 0.100           0.0169, 1.78, 0.165
+===========================  ======  ===========================  ===========================
+
+The third table gives model_settling and model_peak. The figures before are
+the saved runs' own. The figures after come from the same code of the loop
+bench, run on each saved run's parameters and settling run with only the
+trim run replaced, so they are model figures against the settling runs
+of those runs. The loop bench itself was not run again. The base run of the
+new V-to-I at slow (vctrl 0.5497 V) shares the landed slow trim run.
+
+===========================  ======================  ======================
+Loop run                     Before (%)              After (%)
+===========================  ======================  ======================
+landed, tt                   10.41, 13.89            10.41, 13.82
+landed, slow                 9.75, 15.46             0.00, 8.60
+landed, fast                 2.57, 18.15             5.13, 21.49
+new V-to-I, slow             19.03, 21.12            2.38, 8.75
+new V-to-I base, slow        9.75, 15.08             0.00, 8.22
+new reference, tt            12.49, 17.78            10.41, 12.98
+new reference, slow          14.62, 15.11            2.44, 8.62
+new reference, fast          2.57, 19.39             5.13, 20.20
+===========================  ======================  ======================
+
+The trim gain is now positive at every corner, 0.016 at tt and fast and
+0.027 to 0.029 at slow, and it moves by less than 0.002 over 12 mV of
+vctrl. With the measured state model_peak at fast is 21.5% for the landed
+design and 20.2% for the new reference, so the row is missed at fast. The
+earlier 18.2% at fast came from a gain of 0.023 that the scatter gave. The
+model's overshoot at fast is 27.5 ps against 35.1 ps for the landed
+settling run. Without the trim state it fell 23.1% short (section 27.4), so
+the state closes little of the gap at fast. The trim run measures the path
+with balanced cycles, while the loop's cycles after the step stay
+one-sided by 10 to 50 ps for several hundred ns, and the run does not show
+whether the path acts on such cycles as it does on balanced ones.
+
+The last table gives the model bench's least phase margin over every rate
+and band, with and without the trim state, from the landed model bench's
+parameters with its trim run replaced by one of the new design at vdd/2 and
+code 8 (model figures). Its fitted gains are 0.019, 0.029 and 0.016 at tt,
+slow and fast.
+
+==========================  ==============  ==============  ==============
+Least phase margin (deg)    tt              slow            fast
+==========================  ==============  ==============  ==============
+with the state, before      58.08           56.66           58.07
+with the state, after       58.02           56.69           58.25
+without the state           58.07           56.66           58.81
+==========================  ==============  ==============  ==============
