@@ -893,7 +893,7 @@ bias and reference, because the table before it left 55.6 deg in band 1 at
      - 9
      - 9
      - 9
-     - 10
+     - 9
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a

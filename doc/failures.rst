@@ -3213,45 +3213,6 @@ before, 64 cycles               6.30    6.39    6.34
 after, 192 cycles               7.34    7.42    7.36
 ==============================  ======  ======  ======
 
-32. The reference and the V-to-I filters together
-=================================================
-
-32.1 vref at 1 MHz beside filtered tails
-----------------------------------------
-
-The reference of section 28 (a bias tap into 31 kohm with 5.1 pF, a pole at
-1.0 MHz) and the V-to-I of section 29 (bias filtered at 12 kHz) were first
-joined as they stood. The tt model gave 7.45 ps for the V-to-I and 8.71 ps in
-all, against 3.61 and 5.82 ps for the V-to-I of section 29 with the old
-divider (bench ``model``, tt). The tap's noise reached the pair's gate through
-the 1 MHz pole, where with the unfiltered tails it had cancelled part of the
-same noise in the tails (note 28). Putting vref behind a 4.3 Mohm and 3.0 pF
-filter at 12 kHz with the same start-up bypass as ibias_f gave 3.48 and 5.73
-ps at tt.
-
-32.2 Transient operating point of the whole loop at fast
---------------------------------------------------------
-
-With that 4.3 Mohm filter, bench ``loop`` at fast stopped in its transistor
-run: the transient operating point from the plain operating point's node
-voltages as nodesets and vctrl held by ``.ic`` failed in gmin and source
-stepping, with trouble reported at a bias HBT. The same deck converged with
-the filter taken out, and with only the nodeset on the filtered node dropped,
-while the filter without its bypass switch still failed (scratch copies of the
-fast run's deck, each a 30 ps transient). A filter of 0.4 Mohm rhigh and
-8.0 pF, a pole at 50 kHz, converged from the full set of nodesets, and it is
-the one kept. Its noise and that of the tap stay more than 20 times below
-their unfiltered value above 1 MHz.
-
-32.3 Pump table
----------------
-
-On the plant cases of the joined V-to-I the table of the last landing left
-55.6 deg of phase margin in band 1 at 4.0 GHz and slow, under the chooser's
-own guard of 57 deg, and 4.78 MHz of bandwidth there. ``make pump-table``
-chose the table of the datasheet's section 6 from them, which keeps every
-band at 57.0 deg or more at the three corners (model).
-
 31. Trim state measured from the charge of every cycle
 ======================================================
 
@@ -3390,3 +3351,42 @@ with the state, before      58.08           56.66           58.07
 with the state, after       58.02           56.69           58.25
 without the state           58.07           56.66           58.81
 ==========================  ==============  ==============  ==============
+
+32. The reference and the V-to-I filters together
+=================================================
+
+32.1 vref at 1 MHz beside filtered tails
+----------------------------------------
+
+The reference of section 28 (a bias tap into 31 kohm with 5.1 pF, a pole at
+1.0 MHz) and the V-to-I of section 29 (bias filtered at 12 kHz) were first
+joined as they stood. The tt model gave 7.45 ps for the V-to-I and 8.71 ps in
+all, against 3.61 and 5.82 ps for the V-to-I of section 29 with the old
+divider (bench ``model``, tt). The tap's noise reached the pair's gate through
+the 1 MHz pole, where with the unfiltered tails it had cancelled part of the
+same noise in the tails (note 28). Putting vref behind a 4.3 Mohm and 3.0 pF
+filter at 12 kHz with the same start-up bypass as ibias_f gave 3.48 and 5.73
+ps at tt.
+
+32.2 Transient operating point of the whole loop at fast
+--------------------------------------------------------
+
+With that 4.3 Mohm filter, bench ``loop`` at fast stopped in its transistor
+run: the transient operating point from the plain operating point's node
+voltages as nodesets and vctrl held by ``.ic`` failed in gmin and source
+stepping, with trouble reported at a bias HBT. The same deck converged with
+the filter taken out, and with only the nodeset on the filtered node dropped,
+while the filter without its bypass switch still failed (scratch copies of the
+fast run's deck, each a 30 ps transient). A filter of 0.4 Mohm rhigh and
+8.0 pF, a pole at 50 kHz, converged from the full set of nodesets, and it is
+the one kept. Its noise and that of the tap stay more than 20 times below
+their unfiltered value above 1 MHz.
+
+32.3 Pump table
+---------------
+
+On the plant cases of the joined V-to-I the table of the last landing left
+55.6 deg of phase margin in band 1 at 4.0 GHz and slow, under the chooser's
+own guard of 57 deg, and 4.78 MHz of bandwidth there. ``make pump-table``
+chose the table of the datasheet's section 6 from them, which keeps every
+band at 57.0 deg or more at the three corners (model).

@@ -47,4 +47,4 @@ WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
 # and 57 degrees, because the loop's high-pass on the V-to-I noise sets most
 # of the jitter.
 
-PUMP_TABLE = [9, 8, 8, 10, 8, 7, 9, 8, 7, 9, 9, 9, 9, 9, 9, 10]
+PUMP_TABLE = [9, 8, 8, 10, 8, 7, 9, 8, 7, 9, 9, 9, 9, 9, 9, 9]
