@@ -69,8 +69,8 @@ built yet, so the benches drive them.
 =============
 
 The ring bench sweeps every band at five vctrl points from 0.30 to 0.84 V.
-Its figures at the three corners are given in the next table (bench ``ring``
-in the landing check's sign-off run, schematic).
+Its figures at the three corners are given in the next table (bench ``ring``,
+``signoff sim`` runs of the released netlists, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -81,34 +81,34 @@ in the landing check's sign-off run, schematic).
      - fast
      - Limit
    * - lowest frequency (GHz)
-     - 1.907
-     - 1.550
-     - 2.349
+     - 1.911
+     - 1.531
+     - 2.378
      - at most 2.5
    * - highest frequency (GHz)
-     - 5.777
-     - 4.546
-     - 7.269
+     - 5.793
+     - 4.537
+     - 7.314
      - at least 4.0
    * - least band overlap (%)
-     - 67.9
      - 68.1
      - 69.4
+     - 68.9
      - at least 20
    * - K_VCO/f (1/V)
      - 0.40 to 0.48
      - 0.38 to 0.46
-     - 0.43 to 0.52
+     - 0.42 to 0.51
      -
    * - single-ended swing, 0.30 to 0.84 V (mV)
-     - 176 to 214
-     - 143 to 193
-     - 200 to 237
+     - 174 to 213
+     - 141 to 194
+     - 198 to 234
      - 120 to 260
    * - least HBT collector-base margin (V)
      - 0.074
-     - 0.096
-     - 0.046
+     - 0.095
+     - 0.048
      - at least 0
    * - largest lv MOS voltage (V)
      - 1.210
@@ -116,14 +116,14 @@ in the landing check's sign-off run, schematic).
      - 1.271
      - at most 1.32
    * - ring current (mA)
-     - 2.80
-     - 2.41
-     - 3.36
+     - 2.79
+     - 2.40
+     - 3.35
      -
    * - band and vctrl for 3.5 GHz
      - 6, 0.628 V
-     - 2, 0.547 V
-     - 9, 0.538 V
+     - 2, 0.577 V
+     - 10, 0.622 V
      -
 
 Every tail derives from one bias, a delta-V_BE core of npn13G2 pairs (eight
@@ -539,14 +539,14 @@ the released netlists, schematic).
      - fast
    * - band, pump code and vctrl for 3.5 GHz
      - search
-     - 6, 8, 0.629 V
-     - 2, 9, 0.550 V
-     - 10, 9, 0.642 V
+     - 6, 9, 0.635 V
+     - 2, 8, 0.583 V
+     - 10, 9, 0.633 V
    * - K_VCO at the lock point (GHz/V)
      - search
-     - 1.63
-     - 1.40
-     - 1.79
+     - 1.61
+     - 1.44
+     - 1.76
    * - locked
      - both
      - 1
@@ -554,34 +554,34 @@ the released netlists, schematic).
      - 1
    * - final phase error, fb minus ref (ps)
      - settling
-     - -10.0
-     - +18.5
-     - -22.8
+     - -8.0
+     - +15.2
+     - -21.7
    * - drift of the error over the last 32 cycles (ps)
      - settling
-     - -1.6
-     - -0.4
+     - -1.5
+     - -0.1
      - -0.6
    * - receiver skew between the two inputs (ps)
      - settling
-     - 0.77
-     - 0.06
-     - -0.15
+     - 0.71
+     - 0.25
+     - -0.09
    * - settling time to within 20 ps of the final error (ns)
      - settling
-     - 380
-     - 328
-     - 307
+     - 349
+     - 373
+     - 327
    * - overshoot beyond the final error (ps)
      - settling
-     - 33.4
-     - 34.9
-     - 35.1
+     - 33.8
+     - 33.7
+     - 35.3
    * - vctrl at the first reference edge against locked (mV)
      - transistor
-     - -0.004
-     - +0.006
-     - -0.025
+     - +0.002
+     - +0.011
+     - -0.026
    * - fb edges under hold before the release
      - transistor
      - 3
@@ -589,66 +589,68 @@ the released netlists, schematic).
      - 3
    * - phase error after ten cycles, from about -199 ps (ps)
      - transistor
-     - -66.7
-     - -38.6
-     - -61.2
+     - -54.7
+     - -57.0
+     - -62.8
    * - vctrl change over ten cycles (mV)
      - transistor
-     - -3.40
-     - -5.11
-     - -2.84
+     - -3.64
+     - -4.70
+     - -2.94
    * - power from vdd and vcc (mW)
      - transistor
-     - 14.07
-     - 11.52
-     - 17.75
+     - 14.75
+     - 12.06
+     - 18.58
    * - model settling time (ns)
      - model
-     - 344
-     - 296
+     - 304
+     - 368
      - 304
    * - model overshoot beyond its final error (ps)
      - model
-     - 28.8
-     - 29.5
-     - 28.7
+     - 28.2
+     - 31.3
+     - 28.0
    * - model phase margin at the loop's band, with and without the trim state (deg)
      - model
-     - 58.9, 58.9
-     - 57.2, 57.2
-     - 58.7, 58.8
+     - 58.1, 58.1
+     - 58.1, 58.1
+     - 58.7, 58.9
    * - settling time, model against settling run (%)
      - both
-     - 10.4
-     - 9.7
-     - 2.6
+     - 13.6
+     - 2.1
+     - 7.3
    * - overshoot, model against settling run (%)
      - both
-     - 13.9
-     - 15.5
-     - 18.2
+     - 16.8
+     - 7.2
+     - 20.6
    * - CPU time of the bench (minutes)
      - all
-     - 13.1
-     - 13.3
-     - 14.4
+     - 15.2
+     - 15.2
+     - 17.7
 
 The loop locks at every corner in the two-run form, so the rows lock_typical
 and lock_every_corner are met. Both runs and the model's step drive the pump
-table's code for the band that the search keeps, 8 for band 6 at tt and 9 for
-bands 2 and 10 at slow and fast, as the logic loads it. The model agrees with
-the settling run within 10.4% on the settling time and 18.2% on the
-overshoot, so the rows model_settling and model_peak are met at every corner.
-Before the model carried the pump's trim path and its branch on out, the
-overshoot row read 25.7, 21.9 and 28.0% with code 8 (design notes, section
-27). The model's ring takes the search's local gain in the step, as the
-settling run's ring does. The settling run keeps its behavioural ring and
-dividers at a 20 ps step cap, and its divider acts as a loop delay of 4 ns
-where the transistor chain has 0.69 ns at tt. With that delay in the model,
-the model follows the settling run within 1.2 ps over its first 100 ns
-(design notes, 23.6 and 27.3). The figures above come from ``signoff sim``
-runs of the released decks, and the CPU times were taken with other benches
-running on the machine.
+table's code for the band that the search keeps, 9 for band 6 at tt, 8 for
+band 2 at slow and 9 for band 10 at fast, as the logic loads it. The model
+agrees with the settling run within 13.6% on the settling time at every
+corner, so the row model_settling is met. On the overshoot it agrees within
+16.8% at tt and 7.2% at slow, and at fast it overshoots by 28.0 ps where the
+settling run overshoots by 35.3 ps, 20.6% apart, so the row model_peak is
+missed at fast and stands in ``signoff/pending``. The last landing met it at
+fast with 18.2%, from a trim state whose fit followed the simulator's step
+scatter (design notes, section 31). The model's ring takes the search's local
+gain in the step, as the settling run's ring does. The settling run keeps
+its behavioural ring and dividers at a 20 ps step cap, and its divider acts
+as a loop delay of 4 ns where the transistor chain has 0.69 ns at tt. With
+that delay in the model, the model follows the settling run within 1.2 ps
+over its first 100 ns (design notes, 23.6 and 27.3). The figures above come
+from ``signoff sim`` runs of the released decks, and the CPU times were taken
+with other benches running on the machine.
 
 The search reads each ring run from a plain operating point with a short
 current kick, and stops within 0.03% of 3.5 GHz. It read the ring from an
@@ -656,8 +658,8 @@ current kick, and stops within 0.03% of 3.5 GHz. It read the ring from an
 while the V-to-I's filtered mirrors take about 150 ns to follow. It then
 found a vctrl 3 mV too high, the transistor run started about 5 MHz fast and
 left -113.5, -116.1 and -108.2 ps of the step (design notes, section 20).
-The power at tt is 14.07 mW, of which the pump's trim path takes about
-0.05 mW.
+The power at tt is 14.75 mW, of which the pump's trim path takes about
+0.05 mW and the V-to-I 0.7 mW more than in the last landing.
 
 The whole transistor loop was run once at tt for 0.6 us at 50 points a ring
 cycle outside CI, before the pump repair (bench ``loop_full``, 45 CPU
@@ -730,12 +732,12 @@ jitter row.
      - 7, 0.551 V
    * - pushing from vdd and vcc (MHz a mV)
      - -0.056, -0.137
-     - +0.376, -0.007
-     - -0.100, -0.207
+     - +0.377, -0.008
+     - -0.098, -0.207
    * - jitter from 100 nV/sqrt(Hz) white on vdd (ps rms)
      - 0.22
      - 1.49
-     - 0.39
+     - 0.38
    * - jitter from 100 nV/sqrt(Hz) white on vcc (ps rms)
      - 0.54
      - 0.03
@@ -743,7 +745,7 @@ jitter row.
    * - sideband from a 1 mV tone at 10 MHz on vdd (dBc)
      - -49.9
      - -33.3
-     - -44.7
+     - -44.8
 
 6. Loop model
 =============
@@ -757,8 +759,9 @@ same search and lock sequence as the logic with the same constants. The
 filter is fitted from the admittance at out with the pump attached and at
 rest, so the pump's own branch on out (the slow path's input filter and its
 gates) is a state of the model, and the pump's slow trim path is a
-second-order state whose gain, natural frequency and damping a trim run of
-one-sided and balanced cycles measures at the corner. Each band curve is
+second-order state whose gain, natural frequency and damping are fitted to
+the charge of every balanced cycle after a one-sided drive of 200 ps in a
+trim run at the corner, at a 50 ps time step (design notes, section 31). Each band curve is
 splined against the V-to-I's output split, which a DC sweep in the same deck
 reads, because a spline in vctrl carried the split's bend near 0.8 vdd into
 the lock region as a slope up to 9% high (design notes, sections 26 and 27).
@@ -784,18 +787,18 @@ schematic blocks).
      - fast
      - Limit
    * - closed-loop bandwidth, least and greatest (MHz)
-     - 3.29, 4.57
-     - 3.54, 4.25
-     - 3.30, 4.59
+     - 3.28, 4.56
+     - 3.53, 4.24
+     - 3.31, 4.33
      - 2 to 5
    * - least phase margin, with and without the trim state (deg)
-     - 57.9, 57.9
+     - 57.8, 57.9
      - 57.0, 57.0
-     - 57.0, 58.6
+     - 58.1, 58.9
      - at least 55
    * - lock time from power-up, worst rate (us)
      - 7.33
-     - 7.43
+     - 7.42
      - 7.35
      - at most 8
    * - band kept at 2.5, 3.0, 3.5, 4.0 GHz
@@ -824,9 +827,9 @@ schematic blocks).
      - 496
      -
    * - V-to-I pole, single pole of the same phase lag at 100 MHz (MHz)
-     - 657
-     - 503
-     - 816
+     - 656
+     - 502
+     - 815
      -
    * - filter at out with the pump at rest: R, C1, C2
      - 10.00 kohm, 35.07 pF, 2.02 pF
@@ -839,14 +842,14 @@ schematic blocks).
      - 126 kohm, 0.46 pF, 4.0%
      -
    * - trim path: gain, natural frequency, damping
-     - -0.010, 1.24 MHz, 0.10
-     - 0.001, 0.86 MHz, 0.025
-     - 0.028, 1.73 MHz, 0.10
+     - 0.019, 1.35 MHz, 0.20
+     - 0.029, 0.89 MHz, 0.10
+     - 0.016, 1.78 MHz, 0.15
      -
    * - CPU time of the bench (minutes)
-     - 5.1
-     - 4.8
-     - 6.2
+     - 6.9
+     - 6.8
+     - 7.9
      -
 
 The pump table holds one code a band and is the same at every corner. It is
@@ -920,24 +923,24 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - slow
      - fast
    * - ring
-     - 4.36
-     - 5.20
-     - 3.81
+     - 4.38
+     - 5.22
+     - 3.80
    * - V-to-I and bias, through the ring's measured gains
-     - 3.48
-     - 3.32
-     - 3.69
+     - 3.52
+     - 3.36
+     - 3.76
    * - V-to-I and bias, through the split's gain
-     - 3.50
-     - 3.34
-     - 3.64
+     - 3.52
+     - 3.37
+     - 3.71
    * - filter
      - 0.78
      - 0.78
      - 0.75
    * - pump
-     - 1.05
-     - 1.00
+     - 1.06
+     - 1.01
      - 1.08
    * - receiver
      - 0.008
@@ -945,12 +948,12 @@ dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
      - 0.007
    * - dividers
      - 0.033
-     - 0.058
+     - 0.059
      - 0.023
    * - total, against 10 (stretch 8)
-     - 5.73
-     - 6.30
-     - 5.46
+     - 5.77
+     - 6.34
+     - 5.50
 
 The jitter row and the 8 ps stretch row are met at every corner, and the
 ring is now the largest share. The V-to-I's bias and its reference are
@@ -961,7 +964,7 @@ steering tails carry 0.06 V of degeneration, and the output stage carries
 twice the current of the last landing, because the loop's high-pass leaves
 V-to-I noise in full above the loop bandwidth (design notes, section 29). The
 share through the split's gain and through the measured gains agree within
-1.3% with these filters, while with the last landing's V-to-I they gave 7.90
+1.4% with these filters, while with the last landing's V-to-I they gave 7.90
 and 6.68 ps at tt. The V-to-I draws 0.7 mW more at tt than in the last
 landing.
 The phase noise by source at fast, the worst corner, is plotted in
@@ -973,11 +976,14 @@ runs of the table above.
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and
 125 C and runs the model locked at 4.0 GHz through a ramp from -40 to 125 C
-and back. With the delta-V_BE bias it held lock with no relock at every
-corner, on bands 4 (tt), 2 (slow) and 8 (fast), with vctrl between 0.567 and
-0.789 V at tt, 0.591 and 0.840 V at slow and 0.692 and 0.900 V at fast. These
-runs used the first V-to-I and the pump table chosen with it, and the hold
-depends on the band curves and the loop gain alone.
+and back. On the released blocks, plant cases and pump table it held lock
+with no loss and no relock at every corner, on bands 4 (tt), 2 (slow) and 7
+(fast), with vctrl between 0.556 and 0.828 V at tt, 0.584 and 0.853 V at slow
+and 0.551 and 0.776 V at fast (``make temperature-hold``, model on schematic
+band curves). The pump's static error at 0.853 V at slow is 7.2 ps (bench
+``pump`` with vhold at 0.853 V, nominal). Its spur has not been run at that
+vctrl, because the ripple run starts from the preset, and it stands in
+``signoff/pending``.
 
 7. Control logic
 ================
@@ -1196,9 +1202,11 @@ curves still splined in vctrl. The band curves against the V-to-I's split,
 the pump's branch on out and the trim state then moved the model rows on
 purpose, as sections 5 and 6 give.
 
-The rows' figures before and after are given in the next table, before from
-the last landing check and after from the ``signoff sim`` runs of sections 2
-to 6 on the released decks. The rows that moved beyond their tolerance moved
+The rows' figures before and after the cuts and the model's repair are given
+in the next table, before from the landing check ahead of them and after
+from ``signoff sim`` runs of the decks of that landing. The V-to-I and
+reference of sections 5 and 6 have moved several rows since, and sections 2
+to 7 give today's figures. The rows that moved beyond their tolerance moved
 through a change of the design or of the model, which the last column names.
 
 .. list-table::

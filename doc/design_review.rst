@@ -289,11 +289,14 @@ in ``signoff/pending`` until its part exists.
        to 28.0%.
      - model_peak missed
      - The filter is fitted from the admittance at out with the pump at rest,
-       and the pump's slow trim path is a second-order state whose gain and
-       frequency a trim run measures at the corner.
-     - Rows model_settling and model_peak at every corner. Benches ``model``
-       and ``loop`` print the least phase margin with and without the trim
-       state.
+       and the pump's slow trim path is a second-order state fitted to the
+       charge of every balanced cycle after a one-sided drive in a trim run
+       at the corner (design notes, sections 27 and 31). model_peak reads
+       16.8, 7.2 and 20.6%, missed at fast.
+     - Rows model_settling and model_peak at every corner, trim tests in
+       ``tests/test_model.py``. Benches ``model`` and ``loop`` print the least
+       phase margin with and without the trim state. The miss at fast stands
+       in ``signoff/pending``.
    * - R29
      - vref of the V-to-I is 0.474 vdd, so vdd pushes the ring by about
        -0.48 MHz a mV.
@@ -334,10 +337,14 @@ in ``signoff/pending`` until its part exists.
      - The temperature hold was shown on the first V-to-I and reaches 0.90 V
        at fast.
      - false cover of R11 and R23
-     - Run the hold again on the landed blocks and the pump at the highest
-       vctrl it reaches. *Not run*.
-     - ``make temperature-hold`` at every corner, *not run*
-       (``signoff/pending``, temperature-hold-rerun).
+     - The hold was run again on the released blocks, plant cases and pump
+       table. It held lock with no relock at every corner, with vctrl up to
+       0.828, 0.853 and 0.776 V at tt, slow and fast. The pump's static run
+       was made at 0.853 V at slow (7.2 ps). Its spur run was not, because
+       the ripple run starts from the preset.
+     - ``make temperature-hold`` at every corner and bench ``pump`` at slow
+       with vhold at 0.853 V (datasheet, section 6). The spur at that vctrl
+       stands in ``signoff/pending`` (pump-hold-vctrl).
    * - R33
      - The model's K_VCO was a five-point spline's slope, 2.4 to 9.4% above
        the ring's local gain at the loop's lock point.

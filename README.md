@@ -14,29 +14,29 @@ bias (delta-V_BE core on rsil, with start-up) feeds pump, V-to-I, CML tails, tap
 
 ## 1. Results
 
-The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 19 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
+The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 18 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 1.908 | 1.550 | 2.349 | bench ring |
-| range_high (GHz) | at least 4.0 | 5.778 | 4.546 | 7.270 | bench ring |
-| band_overlap (%) | at least 20 | 67.9 | 68.1 | 69.4 | bench ring |
-| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.43, 4.44 | 3.77, 4.36 | 3.37, 4.41 | bench model |
-| phase_margin (deg) | at least 55 | 58.1 | 56.7 | 58.1 | bench model |
-| jitter (ps rms) | at most 10 | 9.13 | 8.53 | 9.50 | bench model, estimate |
-| lock_time (us) | at most 8 | 6.30 | 6.39 | 6.34 | bench model |
+| range_low (GHz) | at most 2.5 | 1.911 | 1.531 | 2.378 | bench ring |
+| range_high (GHz) | at least 4.0 | 5.793 | 4.537 | 7.314 | bench ring |
+| band_overlap (%) | at least 20 | 68.1 | 69.4 | 68.9 | bench ring |
+| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.28, 4.56 | 3.53, 4.24 | 3.31, 4.33 | bench model |
+| phase_margin (deg) | at least 55 | 57.8 | 57.0 | 58.1 | bench model |
+| jitter (ps rms) | at most 10 | 5.77 | 6.34 | 5.50 | bench model, estimate |
+| lock_time (us) | at most 8 | 7.33 | 7.42 | 7.35 | bench model |
 | reference_spur (dBc) | at most -32 | -56.9 | -57.2 | -56.8 | bench pump, nominal |
 | static_phase_error (ps), 20 samples | at most 100 | 10.3 to 44.9 | 13.7 to 82.3 | 9.4 to 53.5 | bench pump, mismatch |
 | duty_cycle (%), 20 samples | 45 to 55 | 48.5 to 51.1 | 48.7 to 51.0 | 48.4 to 51.0 | bench buffer, mismatch |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
-| power (mW) | at most 16 | 14.07 | | | bench loop, transistor run |
-| power_stretch (mW) | at most 10 | 14.07, missed | | | bench loop, transistor run |
-| model_settling (%) | at most 20 | 10.4 | 9.7 | 2.6 | bench loop, model against settling run |
-| model_peak (%) | at most 20 | 13.9 | 15.5 | 18.2 | bench loop, model against settling run |
-| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 26, 0, 0 | | | bench logic, Icarus |
+| power (mW) | at most 16 | 14.75 | | | bench loop, transistor run |
+| power_stretch (mW) | at most 10 | 14.75, missed | | | bench loop, transistor run |
+| model_settling (%) | at most 20 | 13.6 | 2.1 | 7.3 | bench loop, model against settling run |
+| model_peak (%) | at most 20 | 16.8 | 7.2 | 20.6, missed | bench loop, model against settling run |
+| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 29, 0, 0 | | | bench logic, Icarus |
 | flow rows | | not built | | | OpenROAD flow |
 
-Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. The loop model carries that trim path as a state and the pump's own branch on the filter node, and its ring gain is the slope where the loop runs, so the model agrees with the settling run within 18.2% on the overshoot and the row model_peak is met at every corner. The loop bench drives the pump table's code for the band its search keeps, 9 at slow and fast, as the logic does. The jitter stretch row of 8 ps is missed at every corner. The last landing check took 152.4 CPU minutes and 33.3 minutes with other simulation jobs on the machine, so its budget of 150 CPU minutes and 30 minutes is not shown to be met and stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. The V-to-I's bias and reference are filtered far below the loop bandwidth, so the jitter is 5.5 to 6.3 ps and the 8 ps stretch row is met at every corner, and the reference no longer follows vdd, though the vdd-fed shares still push the ring by +0.38 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The loop bench drives the pump table's code for the band its search keeps, as the logic does, and a loss of lock goes back through the preset's wait. The model's trim state is now fitted to the charge of every cycle, and the model's overshoot is 20.6% short of the settling run's at fast, so model_peak stands in `signoff/pending`. The last landing check took 152.4 CPU minutes and 33.3 minutes with other simulation jobs on the machine, so its budget of 150 CPU minutes and 30 minutes is not shown to be met and stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
