@@ -346,9 +346,9 @@ The buffer bench drives the buffer through its tap amplifier at 2.5 and
      - fast
      - Limit
    * - duty cycle over 20 samples (%)
-     - 49.2 to 51.1
-     - 49.3 to 50.9
+     - 49.0 to 50.9
      - 49.2 to 51.0
+     - 48.9 to 50.8
      - 45 to 55
    * - output swing (mV)
      - 280 to 322
@@ -403,9 +403,9 @@ nominal run of ``signoff sim ... pump --samples 20`` at each corner).
      - -11.7, -7.4, -32.4
      - magnitude at most 100
    * - reference spur at 3.5 GHz (dBc)
+     - -57.0
+     - -57.3
      - -56.9
-     - -57.2
-     - -56.8
      - at most -32
    * - reset pulse (ps)
      - 350
@@ -452,25 +452,27 @@ operating point.
      - fast
      - Limit
    * - static phase error, least to largest magnitude (ps)
-     - 10.3 to 44.9
-     - 13.7 to 82.3
-     - 9.4 to 53.5
+     - 11.4 to 54.2
+     - 14.2 to 68.3
+     - 10.7 to 64.6
      - at most 100
    * - sigma of the static phase error (ps)
-     - 9.8
-     - 20.7
-     - 11.8
+     - 10.7
+     - 14.4
+     - 14.1
      -
    * - pulse-current mismatch at 0.57 V, sigma (%)
-     - 1.75
-     - 1.53
-     - 2.22
+     - 1.60
+     - 1.45
+     - 2.01
      -
 
-The row static_phase_error is met in every sample at every corner. The
-design budget of 25 ps nominal and 70 ps a sample is missed at slow, where
-three samples read 82.3, 73.6 and 71.6 ps and the nominal error at 0.57 V is
-32.8 ps, and at fast, where the nominal error at 0.84 V is -32.4 ps. About
+The row static_phase_error is met in every sample at every corner, and every
+sample is within the design budget of 70 ps. The samples were drawn again
+when the bias gained the reference's tap, and the last landing's draw had
+three samples at slow over 70 ps (82.3, 73.6 and 71.6 ps). The nominal budget
+of 25 ps is missed at slow, where the error at 0.57 V is 32.8 ps, and at
+fast, where it is -32.4 ps at 0.84 V. About
 half of the remaining spread is the delay mismatch of the detector's kit
 flip-flops (design notes, sections 18.2 and 22). The budget stands in
 ``signoff/pending``.
@@ -1281,19 +1283,18 @@ through a change of the design or of the model, which the last column names.
      - 26, 0, 0
      -
 
-Two clean-clone runs of the landing check (``bash .ci/run`` with an empty
-HOME) give the whole cost. The first, on the commit before the model's
-lock-time fallback, took 21.4 minutes and 130.7 CPU minutes with the machine
-otherwise idle, but its pump fault stopped with an error in the model bench
-before any row was judged. The second, on the commit of this datasheet's
-figures, gave SIGNOFF OPEN with both faults caught, and took 33.3 minutes and
-152.4 CPU minutes (children, user and system) while three other simulation
-jobs shared the eight cores. Its benches printed the CPU minutes in the next
-table. Every bench of the second run took 10 to 50% more than in the first
-because of that load (loop 58.3 against 64.0, model 14.0 against 21.1, pump
-27.1 against 32.8, ring 8.0 against 11.4), so neither run shows whether the
-check meets its budget on an idle machine, and the budget stands in
-``signoff/pending``.
+Three clean-clone runs of the landing check (``bash .ci/run`` with an empty
+HOME) give the whole cost. The first two, on the commits before the V-to-I
+of sections 5 and 6, took 21.4 minutes and 130.7 CPU minutes on an idle
+machine (its pump fault stopped with an error) and 33.3 minutes and 152.4
+CPU minutes with three other simulation jobs on the machine. The third, on
+the commit with the V-to-I of sections 5 and 6 and the trim state of section
+6, ran on an otherwise idle machine and took 19.5 minutes and 123.5 CPU
+minutes (children, user and system), within the budget. Its pump fault
+stopped in the model bench at every corner after the block runs, when the
+trim fit refused the faulted pump, so those three runs printed no CPU figure
+and are inside the total alone, and the faults check failed on it
+(``signoff/pending``). Its benches printed the CPU minutes in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -1305,56 +1306,56 @@ check meets its budget on an idle machine, and the budget stands in
      - Runs
      - Total (CPU min)
    * - buffer
-     - 1.9
-     - 2.0
-     - 1.9
+     - 1.3
+     - 1.4
+     - 1.3
      - 60
-     - 5.8
+     - 4.0
    * - logic
-     - 0.7
+     - 0.8
      -
      -
      - 1
-     - 0.7
+     - 0.8
    * - loop
-     - 20.5
-     - 20.7
-     - 22.7
+     - 14.7
+     - 14.9
+     - 17.9
      - 3
-     - 64.0
+     - 47.5
    * - model
-     - 6.5
-     - 6.5
+     - 6.0
+     - 6.1
      - 8.0
      - 3
-     - 21.1
+     - 20.1
    * - pump
-     - 11.4
-     - 10.2
-     - 11.3
+     - 7.0
+     - 6.9
+     - 7.4
      - 63
-     - 32.8
+     - 21.2
    * - ring
-     - 3.2
-     - 3.9
-     - 4.2
+     - 2.4
+     - 2.7
+     - 3.1
      - 3
-     - 11.4
+     - 8.3
    * - fault logic_sync_binary, logic
-     - 0.6
+     - 0.9
      -
      -
      - 1
-     - 0.6
+     - 0.9
    * - fault pump_bit3_weight, model
-     - 4.4
-     - 4.4
-     - 5.2
+     - no figure
+     - no figure
+     - no figure
      - 3
-     - 14.0
-   * - all benches
+     -
+   * - all benches that printed one
      -
      -
      -
-     - 137
-     - 150.4
+     - 134
+     - 102.8

@@ -3390,3 +3390,18 @@ On the plant cases of the joined V-to-I the table of the last landing left
 own guard of 57 deg, and 4.78 MHz of bandwidth there. ``make pump-table``
 chose the table of the datasheet's section 6 from them, which keeps every
 band at 57.0 deg or more at the three corners (model).
+
+32.4 Pump fault and the trim fit
+--------------------------------
+
+The planted pump fault (code-8 sources at half weight) had moved
+bandwidth_low below 2 MHz at tt and slow with the trim fit of section 27. With
+the fit of section 31 the model bench stopped at every corner instead: the
+faulted pump's trim path rings after the one-sided drive, and its best fit
+lies on the damping grid's floor of 0.05 (1.63, 1.19 and 0.51 MHz at tt, slow
+and fast, clean-clone landing check). A floor of 0.02 or 0.005 moved the best
+point onto the new floor at tt and fast, so the faulted path has no damping
+the second-order state can hold (scratch fits of the faulted runs'
+parameters). The fit's refusal stands, and the fault stands in
+``signoff/pending`` as a listed miss. A model bench that judges the rows with
+a pump it can't fit is the mend, not yet built.

@@ -25,9 +25,9 @@ The figures below come from a clean-clone run of the landing check (`signoff run
 | phase_margin (deg) | at least 55 | 57.8 | 57.0 | 58.1 | bench model |
 | jitter (ps rms) | at most 10 | 5.77 | 6.34 | 5.50 | bench model, estimate |
 | lock_time (us) | at most 8 | 7.33 | 7.42 | 7.35 | bench model |
-| reference_spur (dBc) | at most -32 | -56.9 | -57.2 | -56.8 | bench pump, nominal |
-| static_phase_error (ps), 20 samples | at most 100 | 10.3 to 44.9 | 13.7 to 82.3 | 9.4 to 53.5 | bench pump, mismatch |
-| duty_cycle (%), 20 samples | 45 to 55 | 48.5 to 51.1 | 48.7 to 51.0 | 48.4 to 51.0 | bench buffer, mismatch |
+| reference_spur (dBc) | at most -32 | -57.0 | -57.3 | -56.9 | bench pump, nominal |
+| static_phase_error (ps), 20 samples | at most 100 | 11.4 to 54.2 | 14.2 to 68.3 | 10.7 to 64.6 | bench pump, mismatch |
+| duty_cycle (%), 20 samples | 45 to 55 | 49.0 to 50.9 | 49.2 to 51.0 | 48.9 to 50.8 | bench buffer, mismatch |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
 | power (mW) | at most 16 | 14.75 | | | bench loop, transistor run |
 | power_stretch (mW) | at most 10 | 14.75, missed | | | bench loop, transistor run |
@@ -36,7 +36,7 @@ The figures below come from a clean-clone run of the landing check (`signoff run
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 29, 0, 0 | | | bench logic, Icarus |
 | flow rows | | not built | | | OpenROAD flow |
 
-Every mismatch sample of the static phase error is within 82.3 ps since the pump's dump node gained a slow trim path. The V-to-I's bias and reference are filtered far below the loop bandwidth, so the jitter is 5.5 to 6.3 ps and the 8 ps stretch row is met at every corner, and the reference no longer follows vdd, though the vdd-fed shares still push the ring by +0.38 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The loop bench drives the pump table's code for the band its search keeps, as the logic does, and a loss of lock goes back through the preset's wait. The model's trim state is now fitted to the charge of every cycle, and the model's overshoot is 20.6% short of the settling run's at fast, so model_peak stands in `signoff/pending`. The last landing check took 152.4 CPU minutes and 33.3 minutes with other simulation jobs on the machine, so its budget of 150 CPU minutes and 30 minutes is not shown to be met and stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+Every mismatch sample of the static phase error is within 68.3 ps since the pump's dump node gained a slow trim path. The V-to-I's bias and reference are filtered far below the loop bandwidth, so the jitter is 5.5 to 6.3 ps and the 8 ps stretch row is met at every corner, and the reference no longer follows vdd, though the vdd-fed shares still push the ring by +0.38 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The loop bench drives the pump table's code for the band its search keeps, as the logic does, and a loss of lock goes back through the preset's wait. The model's trim state is now fitted to the charge of every cycle, and the model's overshoot is 20.6% short of the settling run's at fast, so model_peak stands in `signoff/pending`. The last clean-clone landing check took 123.5 CPU minutes and 19.5 minutes on eight cores, within its budget of 150 and 30. The planted pump fault no longer reaches a model row, because the model bench refuses to fit the faulted pump's ringing trim path, and it stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
