@@ -1294,7 +1294,10 @@ minutes (children, user and system), within the budget. Its pump fault
 stopped in the model bench at every corner after the block runs, when the
 trim fit refused the faulted pump, so those three runs printed no CPU figure
 and are inside the total alone, and the faults check failed on it
-(``signoff/pending``). Its benches printed the CPU minutes in the next table.
+(``signoff/pending``). A fourth run, on the commit that lists that fault as
+pending, gave SIGNOFF OPEN in 19.3 minutes and 122.2 CPU minutes with the
+same bench figures within 1.3 CPU minutes. The third run's benches printed
+the CPU minutes in the next table.
 
 .. list-table::
    :header-rows: 1
