@@ -231,7 +231,7 @@ in ``signoff/pending`` until its part exists.
        in ``signoff/pending``.
    * - R22
      - A detector hold tied to the preset pulls vctrl towards vdd/2 during the
-       transistor run's lead-in, 12 mV at fast.
+       transistor run's run-up, 12 mV at fast.
      - blocks the lock rows
      - hold is its own input of ``netlist/pll.sp``. The logic drives hold
        and preset together.

@@ -519,7 +519,7 @@ removed the excursion was not separated (bench ``loop`` at slow).
 ------------------------------
 
 The settling run of 1.2 us at a 20 ps step cap takes about 14 CPU minutes,
-and the transistor run with its lead-in 11 to 16. Over two runs a corner the
+and the transistor run with its run-up 11 to 16. Over two runs a corner the
 bench took 26.3 to 28.3, 27.9 to 31.7 and 32.4 to 33.2 CPU minutes at tt,
 slow and fast, against 20 a corner, with identical figures. The attempts to shorten the settling run follow. None met the budget without
 moving the fb edges, so the cap stays at 20 ps and the budget is missed.
@@ -2077,8 +2077,8 @@ The transistor run at tt took 18790 time points and 430 CPU seconds, about
 23 ms a point, three times the settling run's cost a point. Every point sits
 at the cap of 50 steps a 3.5 GHz period (5.71 ps). The run lasts 107.3 ns.
 The first fb edge comes at 5.3 ns, the third held edge at 21.3 ns, and the
-first reference edge at 29.5 ns, so the lead-in takes 27% of the points and
-the ten compared cycles the other 73%. A lead-in of two held edges would save
+first reference edge at 29.5 ns, so the run-up takes 27% of the points and
+the ten compared cycles the other 73%. A run-up of two held edges would save
 8 ns (7%), and 40 steps a period 20%. Note 10.1 needs the third edge for the
 start check, and a coarser step was not checked against the ring's
 frequency. Neither was run, so the run was left as it was (bench ``loop`` at
