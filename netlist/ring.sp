@@ -34,12 +34,6 @@ Xs1   bottom1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 ad=0.68p as=0.68p pd
 Xs2   bottom2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xs3   bottom3 b3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* wire
-Cw0   bottom0 vss 2f
-Cw1   bottom1 vss 2f
-Cw2   bottom2 vss 2f
-Cw3   bottom3 vss 2f
-
 .ends ring_bank
 
 * ------------------------------------------------------------------------------
@@ -64,18 +58,12 @@ Xq4   out_n     out_p     emitter_l vss npn13G2 Nx=1
 Xms   emitter_s tail_s    vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xml   emitter_l tail_l    vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* 55 fF fixed, sets the top of band 0
-Xcfp  out_p     vss       cap_cmim w=6.04u l=6.04u
-Xcfn  out_n     vss       cap_cmim w=6.04u l=6.04u
+* 32 fF fixed beside 39 fF of drawn wiring, sets the top of band 0
+Xcfp  out_p     vss       cap_cmim w=4.6u l=4.6u
+Xcfn  out_n     vss       cap_cmim w=4.6u l=4.6u
 
 Xbp   out_p b0 b1 b2 b3 vss ring_bank
 Xbn   out_n b0 b1 b2 b3 vss ring_bank
-
-* wire
-Cwp   out_p     vss 5f
-Cwn   out_n     vss 5f
-Cwes  emitter_s vss 2f
-Cwel  emitter_l vss 2f
 
 .ends ring_stage
 
