@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold model-plots signoff corners plots clean
+.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold model-plots signoff corners plots clean
 
 all: test
 
@@ -25,6 +25,20 @@ test:
 
 tables:
 	$(PYTHON) bench/tables.py
+
+# ------------------------------------------------------------------------------
+# Drawn ring
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/ring.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_ring.py
+
+# Top band of the extracted ring at one corner
+ring-drawn: layout
+	signoff sim signoff/ring.toml ring --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Block benches, one corner (make ring CORNER=slow)
@@ -123,7 +137,7 @@ plots:
 	$(PYTHON) bench/plot_lock.py build/signoff/rotor.sim.loop_full/spec/loop_full/tt doc/plots/lock_transient_tt.png \
 	  "Lock after a 200 ps step, whole transistor loop, tt, bench loop_full"
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
