@@ -154,11 +154,41 @@ def pushing(runs, rate, vtune):
     return supply_pushing(runs, rate, vtune, PUSH_TOL, PUSH_HOLD_V)
 
 
+def top_band(folder):
+    """Frequency (Hz) and swing of band 0 at the top of vctrl, as the sweep's own run."""
+    path = folder / f"ring_0_{TUNES[-1]}.txt"
+    freq, low, high, vbc, current = run_figures(path)
+    return freq, low, high, vbc, current
+
+
+def main_top(folder):
+    try:
+        freq, low, high, vbc, current = top_band(folder)
+    except MeasureError as exc:
+        fail(f"band 0, vctrl {TUNES[-1]} V: {exc}")
+    print(f"f_high_ghz = {freq / 1e9:.4f}")
+    print(f"swing_min_mv = {low * 1e3:.1f}")
+    print(f"swing_max_mv = {high * 1e3:.1f}")
+    print(f"cb_margin_min_v = {VBC_LIMIT_V - vbc:.4f}")
+    print(f"ring_current_ma = {current * 1e3:.4f}")
+    try:
+        print(f"cpu_seconds = {bench_cpu_seconds(folder / 'ring_cpu.txt'):.1f}")
+    except MeasureError as exc:
+        fail(str(exc))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         fail("SIGNOFF_DIR is not set")
     folder = Path(folder)
+
+    # The drawn ring's own bench runs band 0 at the top of vctrl alone.
+    if sys.argv[1:] == ["--top"]:
+        main_top(folder)
+        return
+    if sys.argv[1:]:
+        fail(f"unknown arguments {' '.join(sys.argv[1:])}")
 
     freq = np.zeros((len(CODES), len(TUNES)))
     swings, vbcs, currents = [], [], []

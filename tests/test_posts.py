@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -636,6 +637,41 @@ def test_ring_run_figures_rejects_bad_runs(tmp_path, options, pattern):
 def test_ring_run_figures_bad_file_raises(name):
     with pytest.raises(MeasureError):
         ring.run_figures(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# ring_post top band of the drawn ring
+# ------------------------------------------------------------------------------
+
+def top_folder(tmp_path, run=None):
+    if run is None:
+        write_ring(tmp_path / "ring_0_0.84.txt")
+    elif run.is_file():
+        (tmp_path / "ring_0_0.84.txt").write_bytes(run.read_bytes())
+    (tmp_path / "ring_cpu.txt").write_bytes((CASES / "post_cpu_stat.txt").read_bytes())
+    return tmp_path
+
+
+def test_ring_top_band_known_answer(tmp_path, capsys):
+    ring.main_top(top_folder(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_high_ghz"]) == pytest.approx(RING_RATE / 1e9, rel=1e-3)
+    assert float(figures["swing_min_mv"]) == pytest.approx(180.0, rel=1e-3)
+    # the deck's 320.26 s and the test process's own time so far
+    assert 320.2 < float(figures["cpu_seconds"]) < 320.4 + sum(os.times()[:2])
+
+
+@pytest.mark.parametrize("name", ["post_ring_truncated.txt", "post_ring_missing.txt"])
+def test_ring_top_band_bad_run_fails(tmp_path, name):
+    with pytest.raises(SystemExit):
+        ring.main_top(top_folder(tmp_path, CASES / name))
+
+
+def test_ring_top_band_unknown_argument_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(top_folder(tmp_path)))
+    monkeypatch.setattr(sys, "argv", ["ring_post.py", "--bottom"])
+    with pytest.raises(SystemExit):
+        ring.main()
 
 
 # ------------------------------------------------------------------------------
