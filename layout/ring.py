@@ -187,14 +187,15 @@ def column(top, cells, x, node_track, signal_track, cross_track):
     # the same wire lengths and the two halves of each tail match.
     spine = x + SPINE_X
 
-    # tail halves: the signal tail under the signal HBT, the cross tail under the cross HBT
+    # Each tail is split between the two columns, a half under each of its
+    # HBTs, so the halves match and every emitter drops straight to its tail.
     for centre, drain_y, line in ((SIGNAL_X, EMITTER_S_Y, TAIL_S_LINE), (CROSS_X, EMITTER_L_Y, TAIL_L_LINE)):
         width = 0.88 * TAIL_FINGERS + 0.3
         gate_x, _ = nmos(top, cells["ring_tail"], x + centre - width / 2, TAIL_Y, TAIL_FINGERS, 0.88, TAIL_L,
                          drain_y, line[1], VSS_RAIL[1])
         stack(top, gate_x, sum(line) / 2, 1, 2)
 
-    # HBTs, collector up to the node strap, emitter down to its tail, base to its track
+    # HBTs in one row, 9 um apart, so every column has the same row
     for centre, track, emitter_y in ((SIGNAL_X, signal_track, EMITTER_S_Y), (CROSS_X, cross_track, EMITTER_L_Y)):
         hx = x + centre
         top.add(gdstk.Reference(cells["npn13G2"], (hx, HBT_Y)))
@@ -208,7 +209,7 @@ def column(top, cells, x, node_track, signal_track, cross_track):
         box(top, METAL[1], hx - 0.975, track_y(0) - TRACK_WIDTH / 2, hx - 0.575, HBT_Y - 1.02)
         stack(top, hx - 0.775, track_y(track), 1, 2)
 
-    # node strap joining the collectors, the load and the spine
+    # node strap, 0.8 um for the collectors' 0.8 mA
     box(top, METAL[2], x + 0.4, COLLECTOR[0], x + CROSS_X + 0.95, COLLECTOR[1])
 
     # load between the node strap and vcc, 0.8 mA at most
@@ -217,7 +218,7 @@ def column(top, cells, x, node_track, signal_track, cross_track):
     stack(top, load + 1.0, COLLECTOR[0] + 0.25, 1, 2, columns=3)
     stack(top, load + 1.0, COLLECTOR[0] + 0.53 + 2.38, 1, 2, columns=3)
 
-    # spine on metal4 from the top plate down to the lowest track
+    # Every spine runs to the lowest track too, so all six have the same length.
     box(top, METAL[4], spine - 0.3, track_y(0) - TRACK_WIDTH / 2, spine + 0.3, SPINE_TOP)
     stack(top, spine, track_y(node_track), 2, 4)
     stack(top, spine, sum(COLLECTOR) / 2, 2, 4)
@@ -229,7 +230,8 @@ def column(top, cells, x, node_track, signal_track, cross_track):
 def bank(top, cells, x):
     grid = x + GRID_X
 
-    # bit columns of the unit grid: b3 takes two, then b2, b1 and b0
+    # Each bit has its own grid columns (b3 two, then b2, b1, b0), so its
+    # plate runs straight down to its switch and crosses no other bit.
     bits = [(3, (0, 1), 4), (2, (2,), 4), (1, (3,), 2), (0, (4,), 1)]
     for bit, columns, rows in bits:
         fingers = 2 ** bit
@@ -248,7 +250,7 @@ def bank(top, cells, x):
         stack(top, riser, TAB_Y, 2, 5)
         box(top, METAL[5], riser - 0.3, TAB_Y - 0.3, riser + 0.3, BANK_Y)
 
-        # unit capacitors on one merged bottom plate for the bit
+        # units at one pitch on a plate merged for the bit, so the weights track
         box(top, METAL[5], left, BANK_Y, right, BANK_Y + UNIT_PITCH * (rows - 1) + 4.2)
         for i in columns:
             ux = grid + UNIT_PITCH * i
@@ -256,7 +258,7 @@ def bank(top, cells, x):
                 top.add(gdstk.Reference(cells["ring_unit"], (ux + 0.6, BANK_Y + UNIT_PITCH * j + 0.6)))
             box(top, METAL[6], ux + 0.84, BANK_Y + 0.84, ux + 3.36, TOP_BAR[0] + 0.1)
 
-    # fixed capacitor above b1 and b0, bottom plate to vss down the right lane
+    # fixed capacitor in the grid's free corner, bottom plate to vss down the lane
     centre_x, centre_y = grid + 13.5 + 4.35, BANK_Y + 9.0 + 4.35
     top.add(gdstk.Reference(cells["ring_fixed"], (centre_x - FIXED_SIDE / 2, centre_y - FIXED_SIDE / 2)))
     box(top, METAL[5], centre_x + FIXED_SIDE / 2, centre_y - 0.3, x + LANE_X + 0.3, centre_y + 0.3)
