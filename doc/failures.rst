@@ -3405,3 +3405,51 @@ the second-order state can hold (scratch fits of the faulted runs'
 parameters). The fit's refusal stands, and the fault stands in
 ``signoff/pending`` as a listed miss. A model bench that judges the rows with
 a pump it can't fit is the mend, not yet built.
+
+33. The drawn ring
+==================
+
+33.1 Signal HBT on the wrong input
+----------------------------------
+
+The first drawing gave the p column's signal HBT the input in_p, and LVS
+reported six npn13G2 wired differently (``signoff extract``). The p column
+holds the devices whose collector is out_p, and of the signal pair that is
+Xq2, whose base is in_n. Stage 1 takes in_n from o3p, the others from the
+previous stage's out_n. With that fixed, the only difference left was the
+fixed capacitor's size, which the layout had not yet taken from the netlist.
+
+33.2 Node tracks coupled at 1 um
+--------------------------------
+
+The six node tracks run the full 156 um of the ring, so every node carries the
+same wire whatever stage it drives. Drawn 0.5 um wide at a 1 um pitch, they
+gave 54.6 fF of wiring a node, of which 29 fF was coupling to the two
+neighbouring tracks, and the end tracks read 50.5 fF (o1p, 9.6 fF of it to the
+tail_l line) and 45.9 fF (o3n). At 0.4 um wide and a 2 um pitch, with a vss
+shield beyond each end track at the same pitch, the wiring is 38.9 to 39.2 fF
+at every node, 5.0 fF of it to each neighbour (``signoff extract``).
+
+33.3 Fixed capacitor for the drawn wiring
+-----------------------------------------
+
+The schematic's 55 fF fixed capacitor stood for the wiring of a ring not yet
+drawn. At 6.0 um a side, near the schematic's 6.04 um, band 0 of the
+extracted ring reached only 3.79 GHz at slow. The fixed capacitor was swept on the extracted ring with the
+top-band bench of ``signoff/ring.toml`` at slow and a scratch copy of it that
+runs band 15 at vctrl of 0.30 V at fast, the point where ``f_low_ghz`` is read.
+The table gives the sweep.
+
+=================  =============  ===================  ======================
+Side (um)          C (fF)         band 0, slow (GHz)   band 15, fast (GHz)
+=================  =============  ===================  ======================
+4.0                24             4.731                2.327
+4.5                30             4.494                2.274
+4.6                32             4.446                2.263
+5.0                38             4.256                2.218
+5.5                45             4.020                2.160
+6.0                54             3.790                2.100
+=================  =============  ===================  ======================
+
+A side of 4.6 um leaves about 11% to both limits, 4.0 GHz at slow and 2.5 GHz
+at fast, and it is the one drawn.
