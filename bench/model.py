@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+RING_SCHEMATIC = ROOT / "netlist/ring.sp"
 sys.path.insert(0, str(ROOT))
 from rotor import constants, measure, model, ngspice  # noqa: E402
 from rotor.ngspice import BenchError, environment, simulate  # noqa: E402
@@ -755,7 +756,10 @@ rsp out_p hold_p {NOISE_SENSE_STAGE} noisy=0
 rsn out_n hold_n {NOISE_SENSE_STAGE} noisy=0
 {control(chr(10).join(runs))}
 """
-    simulate(env, "ring_noise", body, "Ring stage noise current at points of the cycle")
+    # An extracted ring is flat, so the held stage comes from the schematic,
+    # after the netlist, where ngspice keeps the extracted ring. C-only wiring
+    # adds no noise source, and the stage's nodes are held or sensed at 1 ohm.
+    simulate(env, "ring_noise", body, "Ring stage noise current at points of the cycle", includes=[RING_SCHEMATIC])
     names = [found for found in DISPLAY.findall((env["folder"] / "ring_noise.log").read_text())
              if found != "frequency"]
     spectra = []
