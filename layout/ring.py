@@ -11,17 +11,16 @@ from pathlib import Path
 if sys.argv[1:2] != ["--devices"]:
     import gdstk
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT       = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KLAYOUT_PYTHON = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/python"
-KIT_CELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
-OUTPUT = Path("build/gds/ring.gds")
-DEVICES = Path("build/gds/ring_devices.gds")
+KIT_CELLS      = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+OUTPUT         = Path("build/gds/ring.gds")
+DEVICES        = Path("build/gds/ring_devices.gds")
 
 # ------------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
 # ------------------------------------------------------------------------------
 
-ACTIV    = (1, 0)
 GATPOLY  = (5, 0)
 CONT     = (6, 0)
 METAL    = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -32,6 +31,8 @@ LABEL    = 25
 # Sizes (um)
 # ------------------------------------------------------------------------------
 # Every device size must equal the ring netlist, which LVS holds the layout to.
+# Each tail is two PCells of 5 fingers, which LVS merges into the m=10 of the
+# schematic.
 
 SWITCH_L      = 0.13
 TAIL_L        = 0.5
