@@ -3453,3 +3453,15 @@ Side (um)          C (fF)         band 0, slow (GHz)   band 15, fast (GHz)
 
 A side of 4.6 um leaves about 11% to both limits, 4.0 GHz at slow and 2.5 GHz
 at fast, and it is the one drawn.
+
+33.4 Model bench on the extracted ring
+--------------------------------------
+
+With the ring's layout key in the models configuration, bench ``model``
+stopped at tt and fast in its stage noise runs, because the extracted ring is
+one flat subcircuit and the runs hold a single ``ring_stage``. The noise runs
+now include the schematic ring after the signoff netlist, where ngspice keeps
+the extracted ``ring`` and gains the schematic's stage. A C-only extraction
+adds no noise source, and the held stage's outputs are sensed at 1 ohm, so the
+wiring doesn't enter these runs. The ISF and band runs still use the
+extracted ring. Bench ``model`` then met its six rows at tt and fast.
