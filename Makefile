@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold model-plots signoff corners plots clean
+.PHONY: all test tables ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners plots clean
 
 all: test
 
@@ -76,6 +76,17 @@ temperature-hold:
 	  $(PYTHON) bench/temperature_hold.py tests/cases/plant_$$corner.json \
 	    build/signoff/bands_$${corner}_-40/spec/model/$${corner}_temp_-40.0/bands.json \
 	    build/signoff/bands_$${corner}_125/spec/model/$${corner}_temp_125.0/bands.json || exit 1; \
+	done
+
+# Pump static and spur runs at the highest vctrl of the temperature hold at
+# each corner (corner:volts)
+HOLD_VCTRL := tt:0.828 slow:0.853 fast:0.776
+
+pump-hold:
+	for pair in $(HOLD_VCTRL); do \
+	  corner=$${pair%%:*}; level=$${pair##*:}; \
+	  $(SIM) pump --corner $$corner --samples 0 --at vhold=$$level --out build/signoff/pump_hold_static_$$corner || exit 1; \
+	  $(SIM) pump --corner $$corner --samples 0 --at vstart=$$level --out build/signoff/pump_hold_spur_$$corner || exit 1; \
 	done
 
 # Phase noise by source at the worst corner and the lock from power-up at tt

@@ -122,6 +122,18 @@ def recorded(analysis, path, vectors):
 # Band curves
 # ------------------------------------------------------------------------------
 
+def ring_deck(band, lines):
+    """Ring with its V-to-I, taps and kick in one band, vctrl from vtune, and the given control lines."""
+    return f"""
+{OSCILLATOR}
+{TAP3}
+{band_sources(band)}
+vtune tune 0 0
+{KICK}
+{control(chr(10).join(lines))}
+"""
+
+
 def band_runs(env, band, levels, expected=None, tuning=False, tag=None):
     """Ring frequency at each vctrl level of a band, all from one deck, and the band's split table.
 
@@ -150,15 +162,7 @@ def band_runs(env, band, levels, expected=None, tuning=False, tag=None):
         lines += [f"alter vtune dc = {level:.5f}",
                   recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"{tag}_{index}.txt", "v(o3p) v(o3n)"),
                   "destroy all"]
-    body = f"""
-{OSCILLATOR}
-{TAP3}
-{band_sources(band)}
-vtune tune 0 0
-{KICK}
-{control(chr(10).join(lines))}
-"""
-    simulate(env, tag, body, f"Ring band {band} at {len(levels)} vctrl levels")
+    simulate(env, tag, ring_deck(band, lines), f"Ring band {band} at {len(levels)} vctrl levels")
 
     frequencies = []
     for index, level in enumerate(levels):
@@ -252,15 +256,8 @@ def supply_pushing(env, band, vctrl, frequency):
                       recorded(f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", f"supply_{band}_{rail}_{side}.txt",
                                "v(o3p) v(o3n) v(vdd) v(vcc) v(vctrl)"),
                       "destroy all"]
-    body = f"""
-{OSCILLATOR}
-{TAP3}
-{band_sources(band)}
-vtune tune 0 0
-{KICK}
-{control(chr(10).join(lines))}
-"""
-    simulate(env, f"supply_{band}", body, f"Ring band {band} at vctrl {vctrl:.3f} V with each rail stepped")
+    simulate(env, f"supply_{band}", ring_deck(band, lines),
+             f"Ring band {band} at vctrl {vctrl:.3f} V with each rail stepped")
     try:
         runs = {(rail, side): measure.supply_run(env["folder"] / f"supply_{band}_{rail}_{side}.txt", BAND_START, 0.1)
                 for rail in measure.SUPPLY_RAILS for side in measure.SUPPLY_SIDES}

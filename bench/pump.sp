@@ -123,6 +123,14 @@ Xflt  out 0 filter
 Rhold out hold {rhold}
 Vhold hold 0 {vhold}
 
+* Ripple run from vstart, held through 1 ohm while preset is high, in place
+* of the preset's vdd/2. vstart = 0 leaves the switch open (1 Tohm).
+.param vstart = 0
+.model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e12
+Vstart start_ref 0 {vstart}
+Eston  start_on 0 preset 0 {min(1, max(0, vstart * 100))}
+Sstart out start_ref start_on 0 swstart
+
 * lock logic input
 Xwin  win_b in_window vdd 0 sg13g2_inv_1
 
@@ -211,7 +219,7 @@ Ikick o1p 0 pwl 0 0 {tkick} 0 {tkick+0.05n} 200u {tkick+0.15n} 200u {tkick+0.2n}
 .save i(vhold) i(vib) i(vtwa) i(vtwb) v(out)
 .save v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd)
 .save v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
-.save v(xbias.pb) v(xbias.nb)
+.save v(xbias.pb) v(xbias.nb) v(start_ref)
 
 * gain runs
 .save v(ring_diff) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
@@ -229,9 +237,10 @@ Ikick o1p 0 pwl 0 0 {tkick} 0 {tkick+0.05n} 200u {tkick+0.15n} 200u {tkick+0.2n}
 *    the first tells a sample from the nominal run
 * 2. power-up with the clocks quiet, bias current read at 500 ns (runs 2 to
 *    4 are left out of a sample)
-* 3. ripple: out on the filter from the preset at vdd/2, fb at the static
-*    offset found in run 1, first edge 94 ns after the preset is released
-* 4. gain: band nearest 3.5 GHz at vctrl = vdd/2, slope over +-30 mV
+* 3. ripple: out on the filter from the preset at vdd/2 (or from vstart),
+*    fb at the static offset found in runs 1 and 3 for that level, first
+*    edge 94 ns after the preset is released
+* 4. gain: band nearest 3.5 GHz at the ripple run's level, slope over +-30 mV
 
 .control
 set wr_singlescale
@@ -253,6 +262,10 @@ let off57 = -50p - qa * 100p / (qb - qa)
 set off57 = "$&off57"
 
 let vmid = v(vdd)[0] / 2
+let vstart = v(start_ref)[0]
+if vstart > 0
+  let vmid = vstart
+end
 set vmid = "$&vmid"
 let ibias = i(vib)[0]
 echo "bias_a $&ibias" > bias_op.txt

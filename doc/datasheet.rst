@@ -982,10 +982,24 @@ and back. On the released blocks, plant cases and pump table it held lock
 with no loss and no relock at every corner, on bands 4 (tt), 2 (slow) and 7
 (fast), with vctrl between 0.556 and 0.828 V at tt, 0.584 and 0.853 V at slow
 and 0.551 and 0.776 V at fast (``make temperature-hold``, model on schematic
-band curves). The pump's static error at 0.853 V at slow is 7.2 ps (bench
-``pump`` with vhold at 0.853 V, nominal). Its spur has not been run at that
-vctrl, because the ripple run starts from the preset, and it stands in
-``signoff/pending``.
+band curves). The pump's static and spur runs were repeated once at the
+highest vctrl of the hold at each corner (``make pump-hold``, bench ``pump``,
+nominal, the static runs with vhold and the ripple run starting from vstart at
+that level). The spur is read with the gain of the band nearest 3.5 GHz at
+that vctrl, and every figure is within the rows.
+
+The table gives the pump at the hold's highest vctrl.
+
+======  =======  ==============  ==============  =========  ===========
+Corner  vctrl    Static error    Spur            Band       K_VCO
+======  =======  ==============  ==============  =========  ===========
+tt      0.828 V  -15.2 ps        -53.7 dBc       8          2.02 GHz/V
+slow    0.853 V  7.2 ps          -50.7 dBc       4          2.31 GHz/V
+fast    0.776 V  -34.0 ps        -56.6 dBc       12         1.73 GHz/V
+======  =======  ==============  ==============  =========  ===========
+
+The static error at fast and 0.776 V misses the pump's design budget of 25 ps
+nominal, as at 0.84 V, and stands with it in ``signoff/pending``.
 
 7. Control logic
 ================

@@ -339,12 +339,14 @@ in ``signoff/pending`` until its part exists.
      - false cover of R11 and R23
      - The hold was run again on the released blocks, plant cases and pump
        table. It held lock with no relock at every corner, with vctrl up to
-       0.828, 0.853 and 0.776 V at tt, slow and fast. The pump's static run
-       was made at 0.853 V at slow (7.2 ps). Its spur run was not, because
-       the ripple run starts from the preset.
-     - ``make temperature-hold`` at every corner and bench ``pump`` at slow
-       with vhold at 0.853 V (datasheet, section 6). The spur at that vctrl
-       stands in ``signoff/pending`` (pump-hold-vctrl).
+       0.828, 0.853 and 0.776 V at tt, slow and fast. The pump's static and
+       spur runs were repeated at those levels, the ripple run starting from
+       a level of its own (vstart) in place of the preset's vdd/2. The spur
+       is -53.7, -50.7 and -56.6 dBc, and the static error -15.2, 7.2 and
+       -34.0 ps.
+     - ``make temperature-hold`` and ``make pump-hold`` at every corner
+       (datasheet, section 6). The static error at fast stands in
+       ``signoff/pending`` (pump-error-budget).
    * - R33
      - The model's K_VCO was a five-point spline's slope, 2.4 to 9.4% above
        the ring's local gain at the loop's lock point.

@@ -48,7 +48,7 @@ The tests run with:
 python3 -m pytest -q tests
 ```
 
-One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (45 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (45 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
