@@ -131,31 +131,24 @@ def dead_zone(detector, smallest=CHARGE_FIT_FROM):
     return float(max(dead)) if dead else 0.0
 
 
-TRIM_FREQUENCIES = np.exp(np.linspace(math.log(0.05e6), math.log(20e6), 49))
-TRIM_DAMPINGS    = np.linspace(0.05, 2.0, 40)
 TRIM_START       = 2        # balanced cycles of the run's start, left out
 TRIM_TAIL        = 2        # balanced cycles after the one-sided ones, left out
 TRIM_BEFORE_MIN  = 4        # balanced cycles needed before the one-sided ones
 TRIM_AFTER_MIN   = 24       # balanced cycles needed after the tail
+TRIM_SMOOTHING   = 3.0      # weight of the kernel's second difference
+TRIM_FLOOR       = 1e-18    # C, scatter of a balanced cycle's charge at the 50 ps step
+TRIM_RESOLVED    = 10       # response over the scatter that counts as measured
+TRIM_MISFIT      = 0.1      # largest misfit over the response
+TRIM_PASSES      = 4        # rest charge and kernel solved in turn
+TRIM_AGREE       = 0.1      # kernel spread over the clocks' drive, against its peak, that ends the kernel
+TRIM_LOBE        = 40       # trim lags that hold the path's first lobe, 14 to 26 cycles to its peak
+TRIM_REST_SHARE  = 0.35     # largest rest charge over the one-sided cycles' charge beyond it
 
-
-def trim_impulse(frequency, damping, delay):
-    """Impulse response (1/s) of w0^2 / (s^2 + 2 zeta w0 s + w0^2), zero before the impulse."""
-    w0 = 2 * math.pi * frequency
-    delay = np.asarray(delay, dtype=float)
-    response = np.zeros(delay.shape)
-    after = delay > 0
-    d = delay[after]
-    if damping < 1:
-        wd = w0 * math.sqrt(1 - damping ** 2)
-        response[after] = w0 ** 2 / wd * np.exp(-damping * w0 * d) * np.sin(wd * d)
-    elif damping == 1:
-        response[after] = w0 ** 2 * d * np.exp(-w0 * d)
-    else:
-        root = w0 * math.sqrt(damping ** 2 - 1)
-        fast, slow = -damping * w0 - root, -damping * w0 + root
-        response[after] = w0 ** 2 / (slow - fast) * (np.exp(slow * d) - np.exp(fast * d))
-    return response
+# The trim path takes the clocks' start as a step of the rest charge and
+# of a drive of the clocks' own, which undriven trim runs read as 69, 93
+# and 97 aF a cycle at tt, rc_slow and with the pump fault at tt.
+TRIM_CLOCKS        = 85e-18     # C a cycle
+TRIM_CLOCKS_SPREAD = 20e-18
 
 
 def _trim_arrays(section, path):
@@ -176,28 +169,66 @@ def _trim_arrays(section, path):
     return cycles, samples, _scalar(section, "period_s", path, "pump_trim.")
 
 
-def trim_fit(section, path="parameters"):
-    """Gain, natural frequency and damping of the trim path's offset current, from the trim run.
+def trim_design(charge, drive, rows, lags, carried):
+    """Columns of the kernel's lags at each row.
 
-    The trim path is taken as a second-order low-pass of the pump's pulse
-    current whose output adds to the current into out. The charge of every
-    balanced cycle, less the rest charge, is that current over a period
-    before the cycle's edge. Gain, natural frequency and damping are all
-    fitted to those charges, the gain by least squares at every point of a
-    grid of the other two.
+    A carried lag takes the net charge k cycles back less the cycle's own,
+    and a trim lag the trim path's drive k cycles back.
+    """
+    design = np.zeros((rows.size, lags))
+    for row, n in enumerate(rows):
+        reach = min(n, lags)
+        design[row, :reach] = drive[n - 1::-1][:reach]
+        design[row, :min(carried, reach)] = charge[n - 1::-1][:min(carried, reach)] - charge[n]
+    return design
+
+
+def trim_kernel(charge, drive, rows, lags, carried, target, weight):
+    """Kernel h[1..lags] by least squares, with a penalty on the second difference of the trim lags."""
+    design = trim_design(charge, drive, rows, lags, carried)
+    steps = np.eye(lags) - np.eye(lags, k=-1)
+    curvature = (steps @ steps)[carried + 2:]
+    system = np.vstack([design, math.sqrt(weight) * curvature])
+    kernel = np.linalg.lstsq(system, np.concatenate([target, np.zeros(curvature.shape[0])]), rcond=None)[0]
+    return kernel
+
+
+def trim_fit(section, path="parameters"):
+    """Share of a cycle's pump charge that the pump's slow paths put into each later cycle, from the trim run.
+
+    The pump is taken as linear in the net charge that it gives out in
+    every cycle. The first TRIM_TAIL lags hold the dumped charge of rep,
+    which leaves a cycle and returns in the next ones, so the cycle keeps 1
+    less their sum. Every lag after them is the trim path. The clocks start
+    with the run, so the balanced cycles' rest charge drives the trim path
+    as a step from the first cycle on, beside the clocks' own drive, which
+    the charges can't tell from the kernel's late lags. The kernel is solved
+    with that drive at TRIM_CLOCKS and TRIM_CLOCKS +- TRIM_CLOCKS_SPREAD,
+    and it ends at the first lag where the three part by more than
+    TRIM_AGREE of the peak over its first TRIM_LOBE trim lags.
+
+    The one-sided charge is the mean of the one-sided cycles after the
+    first TRIM_TAIL, and the kernel and the rest charge are solved in turn
+    by least squares over the balanced cycles after the run's start, with a
+    penalty on the trim lags' second difference that keeps them smooth over
+    the ten one-sided cycles, whose responses the balanced charges only show
+    summed.
     """
     (edges, offsets, charges), _, period = _trim_arrays(section, path)
+    offsets = offsets - np.median(offsets)
     largest = np.max(np.abs(offsets))
     pushed = np.abs(offsets) > 0.5 * largest
     balanced = np.abs(offsets) < 0.1 * largest
-    if np.count_nonzero(pushed) < 2 or np.count_nonzero(pushed | balanced) < edges.size:
+    if largest == 0 or np.count_nonzero(pushed) < 2 or np.count_nonzero(pushed | balanced) < edges.size:
         raise ParameterError(f"{path}: pump_trim needs one-sided cycles of one offset and balanced ones")
     first, last = np.flatnonzero(pushed)[[0, -1]]
     if np.count_nonzero(~pushed[first:last + 1]):
         raise ParameterError(f"{path}: pump_trim one-sided cycles must be consecutive")
+    if last - first < TRIM_TAIL:
+        raise ParameterError(f"{path}: pump_trim needs more than {TRIM_TAIL} one-sided cycles")
 
     # The first cycles of the run settle from the operating point, and the
-    # two after the one-sided ones still return the dumped charge of rep.
+    # one-sided cycles' charge scatters by about 20 aF with the time step.
     index = np.arange(edges.size)
     before = balanced & (index >= TRIM_START) & (index < first)
     after = balanced & (index > last + TRIM_TAIL)
@@ -205,48 +236,66 @@ def trim_fit(section, path="parameters"):
         raise ParameterError(f"{path}: pump_trim holds {np.count_nonzero(before)} balanced cycles before and "
                              f"{np.count_nonzero(after)} after the one-sided ones, need {TRIM_BEFORE_MIN} "
                              f"and {TRIM_AFTER_MIN}")
-    used = before | after
     rest = float(np.mean(charges[before]))
-    drive = charges[pushed] - rest
-    if np.any(drive * np.sign(offsets[pushed]) <= 0):
+    one_sided = float(np.mean(charges[first + TRIM_TAIL:last + 1]))
+    if np.any((charges[pushed] - rest) * np.sign(offsets[pushed]) <= 0):
         raise ParameterError(f"{path}: pump_trim one-sided charge does not follow the offset's sign")
+    # Above this share the step of the clocks' start swamps the response,
+    # and synthetic runs leave a fifth of the kernel's peak at 0.4.
+    if abs(rest) > TRIM_REST_SHARE * abs(one_sided - rest):
+        raise ParameterError(f"{path}: pump_trim rest charge of {rest * 1e18:.0f} aF is over {TRIM_REST_SHARE} of "
+                             f"the one-sided cycles' {(one_sided - rest) * 1e18:.0f} aF beyond it, so the charges "
+                             f"resolve no response of the trim path")
+    scatter = max(float(np.std(charges[before])), TRIM_FLOOR)
+    response = float(np.max(np.abs(charges[after] - rest)))
+    if response < TRIM_RESOLVED * scatter:
+        raise ParameterError(f"{path}: pump_trim balanced cycles move by {response * 1e18:.1f} aF after the "
+                             f"one-sided ones, under {TRIM_RESOLVED} times their scatter of "
+                             f"{scatter * 1e18:.1f} aF")
 
-    # charges in fC keep the least-squares columns of one scale
-    target = charges[used] * 1e15
+    # charges in fC keep the design and the penalty of one scale
+    rows = index[balanced & (index >= TRIM_START)]
+    lags = int(rows[-1])
+    target = charges[rows] * 1e15
+    weight = TRIM_SMOOTHING * (one_sided * 1e15) ** 2
+    pushed_unit, rest_unit = np.where(pushed, 1.0, 0.0), np.where(pushed, 0.0, 1.0)
 
-    def trial(frequency, damping):
-        response = sum(charge * trim_impulse(frequency, damping, edges[used] - 1e-9 - edge)
-                       for edge, charge in zip(edges[pushed], drive))
-        columns = np.column_stack([np.ones(target.size), response * period * 1e15])
-        fit, _, rank, _ = np.linalg.lstsq(columns, target, rcond=None)
-        if rank < 2:
-            return None
-        return float(np.sum((columns @ fit - target) ** 2)), frequency, damping, float(fit[1])
+    def solve(clocks):
+        level = rest
+        for _ in range(TRIM_PASSES):
+            charge = np.where(pushed, one_sided, level) * 1e15
+            kernel = trim_kernel(charge, charge + rest_unit * clocks * 1e15, rows, lags, TRIM_TAIL,
+                                 target - charge[rows], weight)
 
-    # coarse grid, then a finer one a coarse step either side
-    best = None
-    frequencies, dampings = TRIM_FREQUENCIES, TRIM_DAMPINGS
-    ratio = TRIM_FREQUENCIES[1] / TRIM_FREQUENCIES[0]
-    step = TRIM_DAMPINGS[1] - TRIM_DAMPINGS[0]
-    for _ in range(2):
-        for frequency in frequencies:
-            for damping in dampings:
-                point = trial(frequency, damping)
-                if point is not None and (best is None or point[0] < best[0]):
-                    best = point
-        if best is None:
-            raise ParameterError(f"{path}: pump_trim charges do not separate the trim path from the rest")
-        frequencies = np.clip(best[1] * ratio ** np.linspace(-1, 1, 21), TRIM_FREQUENCIES[0], TRIM_FREQUENCIES[-1])
-        dampings = np.clip(best[2] + step * np.linspace(-1, 1, 21), TRIM_DAMPINGS[0], TRIM_DAMPINGS[-1])
-    misfit, frequency, damping, gain = best
+            # the rest charge enters linearly once the kernel is known
+            known = trim_design(one_sided * 1e15 * pushed_unit, (one_sided * pushed_unit + clocks * rest_unit) * 1e15,
+                                rows, lags, TRIM_TAIL) @ kernel
+            unit = trim_design(rest_unit, rest_unit, rows, lags, TRIM_TAIL) @ kernel + 1
+            level = float(np.dot(unit, target - known) / np.dot(unit, unit)) * 1e-15
+        charge = np.where(pushed, one_sided, level) * 1e15
+        design = trim_design(charge, charge + rest_unit * clocks * 1e15, rows, lags, TRIM_TAIL)
+        return kernel, level, (target - charge[rows] - design @ kernel) * 1e-15
 
-    # A best point on the grid's edge is not a measurement of the path.
-    edge_frequency = frequency <= TRIM_FREQUENCIES[0] or frequency >= TRIM_FREQUENCIES[-1]
-    if edge_frequency or damping <= TRIM_DAMPINGS[0] or damping >= TRIM_DAMPINGS[-1]:
-        raise ParameterError(f"{path}: pump_trim fit ends on the grid's edge ({frequency / 1e6:.3g} MHz, "
-                             f"damping {damping:.3g})")
-    return {"gain": gain, "frequency_hz": float(frequency), "damping": float(damping),
-            "misfit_c": math.sqrt(misfit / target.size) * 1e-15}
+    kernel, rest, misfit = solve(TRIM_CLOCKS)
+    spread = float(np.sqrt(np.mean((charges[after] - rest) ** 2)))
+    rms = float(np.sqrt(np.mean(misfit ** 2)))
+    if rms > TRIM_MISFIT * spread:
+        raise ParameterError(f"{path}: pump_trim kernel leaves {rms * 1e18:.1f} aF of misfit against a response "
+                             f"of {spread * 1e18:.1f} aF rms")
+
+    # the kernel ends where the clocks' drive moves it by a share of its first lobe's peak
+    peak = float(np.max(np.abs(kernel[TRIM_TAIL:TRIM_TAIL + TRIM_LOBE])))
+    parted = np.max([np.abs(solve(TRIM_CLOCKS + side * TRIM_CLOCKS_SPREAD)[0] - kernel) for side in (-1, 1)], axis=0)
+    beyond = np.flatnonzero(parted[TRIM_TAIL:] > TRIM_AGREE * peak)
+    resolved = TRIM_TAIL + (int(beyond[0]) if beyond.size else lags - TRIM_TAIL)
+    peak_lag = TRIM_TAIL + 1 + int(np.argmax(np.abs(kernel[TRIM_TAIL:resolved]))) if resolved > TRIM_TAIL else 0
+    if peak_lag == 0 or peak_lag >= resolved - 1:
+        raise ParameterError(f"{path}: pump_trim resolves the kernel to lag {resolved} only, before its peak, "
+                             f"so the charges resolve no response of the trim path")
+    kernel = kernel[:resolved]
+    return {"kernel": kernel, "period_s": period, "carried": float(np.sum(kernel[:TRIM_TAIL])),
+            "rest_c": rest, "one_sided_c": one_sided, "misfit_c": rms, "gain": float(np.sum(kernel[TRIM_TAIL:])),
+            "peak_lag": peak_lag, "resolved_lags": resolved, "record_lags": lags}
 
 
 class Parameters:
@@ -616,13 +665,17 @@ def bits(value, count=4):
 class Plant:
     """Detector, pump, filter, V-to-I, ring and dividers, advanced edge to edge.
 
-    Continuous state is [v2, v1, x, phase, 1, vb, trim, trim rate]: the C2
-    node (vctrl), the C1 node, vctrl after the V-to-I pole, the ring phase in
-    cycles, the node of the pump's RC branch on out, and the trim path's
-    offset current into out with its rate over its natural frequency.
-    Between events the pump current is fixed and the state moves by a matrix
-    exponential. The ring frequency is linearised about x at the start of each
-    interval, which stays within a few mV.
+    Continuous state is [v2, v1, x, phase, 1, vb, q]: the C2 node (vctrl),
+    the C1 node, vctrl after the V-to-I pole, the ring phase in cycles, the
+    node of the pump's RC branch on out, and the pulse charge of the current
+    trim cycle. Between events the pump current is fixed and the state moves
+    by a matrix exponential. The ring frequency is linearised about x at the
+    start of each interval, which stays within a few mV.
+
+    The trim cycles run from half a period after one reference edge to half
+    a period after the next, as the trim run reads them. At the end of each
+    the trim path's current for the next is set from the measured kernel and
+    the pulse charge of the cycles so far, and held over that cycle.
     """
 
     def __init__(self, params, seed=1):
@@ -638,8 +691,11 @@ class Plant:
         self.forced_ratio = None
         self.stalled = False
         self.time = 0.0
-        self.state = np.array([0.0, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0])
+        self.state = np.array([0.0, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0])
         self.trim_enabled = params.trim is not None
+        self.trim_charges = []            # pulse charge of each trim cycle, latest first
+        self.trim_current = 0.0
+        self.trim_ends = []
         self.local_gain = None
         self.next_target = None
         self.fb_count = 0
@@ -674,7 +730,9 @@ class Plant:
     @vctrl.setter
     def vctrl(self, value):
         self.state[0] = self.state[1] = self.state[2] = self.state[5] = value
-        self.state[6] = self.state[7] = 0.0
+        self.state[6] = 0.0
+        self.trim_charges = []
+        self.trim_current = 0.0
 
     def hold_gain(self, vctrl, frequency, kvco):
         """Ring on a straight line through (vctrl, frequency) with slope kvco, in place of the band curve."""
@@ -712,7 +770,7 @@ class Plant:
         p = self.params
         v2 = self.state[0]
         tau = 1 / (2 * math.pi * p.v2i_pole)
-        m = np.zeros((8, 8))
+        m = np.zeros((7, 7))
         m[0, 0], m[0, 1] = -1 / (p.r * p.c2), 1 / (p.r * p.c2)
         m[1, 0], m[1, 1] = 1 / (p.r * p.c1), -1 / (p.r * p.c1)
         m[2, 0], m[2, 2] = 1 / tau, -1 / tau
@@ -734,14 +792,10 @@ class Plant:
                 up, down = p.pump_current(self.pump_code, v2)
                 pulses = up * self.up - down * self.down
                 current += pulses
+            if self.trim_enabled:
+                current += self.trim_current - p.trim["carried"] * pulses
             m[0, 4] = current / p.c2
-
-        # trim path, a second-order low-pass of the pump's pulse current
-        if self.trim_enabled and p.trim is not None:
-            w0, damping = 2 * math.pi * p.trim["frequency_hz"], p.trim["damping"]
-            m[0, 6] = p.trim["gain"] / p.c2
-            m[6, 7] = w0
-            m[7, 6], m[7, 7], m[7, 4] = -w0, -2 * damping * w0, w0 * pulses
+        m[6, 4] = pulses
 
         # ring phase, linearised about x
         if self.enabled:
@@ -805,6 +859,8 @@ class Plant:
 
     def _reference_edge(self, t):
         self.last_ref = t
+        if self.trim_enabled:
+            self.trim_ends.append(t + constants.T_REF / 2)
         if self.last_fb is not None and 0 <= t - self.last_fb < constants.T_REF / 2:
             self.phase_error = self.last_fb - t
         self.samples.append(("lag", t + self.params.window_lag))
@@ -842,6 +898,15 @@ class Plant:
         self.up = self.down = False
         self.up_pending = self.down_pending = None
         self.reset_at = None
+
+    def _trim_cycle_end(self):
+        """Close a trim cycle and set the trim current of the next from the kernel."""
+        kernel = self.params.trim["kernel"]
+        self.trim_charges.insert(0, float(self.state[6]))
+        del self.trim_charges[kernel.size:]
+        self.state[6] = 0.0
+        count = len(self.trim_charges)
+        self.trim_current = float(kernel[:count] @ np.array(self.trim_charges)) / self.params.trim["period_s"]
 
     def _sample(self, kind, t):
         half = constants.T_REF / 2
@@ -891,6 +956,8 @@ class Plant:
                     candidates.append(pending)
             if self.samples:
                 candidates.append(min(t for _, t in self.samples))
+            if self.trim_ends:
+                candidates.append(self.trim_ends[0])
             moment = max(min(candidates), self.time)
             self._run_until(moment)
             if self.time < moment:
@@ -916,6 +983,9 @@ class Plant:
                 index = min(range(len(self.samples)), key=lambda i: self.samples[i][1])
                 kind, t = self.samples.pop(index)
                 self._sample(kind, t)
+            elif self.trim_ends and self.trim_ends[0] <= moment:
+                self.trim_ends.pop(0)
+                self._trim_cycle_end()
             elif moment >= t_end:
                 break
         return [edge for edge in div4 if edge <= t_end]
@@ -1039,11 +1109,21 @@ def filter_impedance(params, s):
 
 
 def trim_transfer(params, s):
-    """Pump current with the trim path's share, over the pump current alone."""
+    """Pump charge with the trim path's share, over the pump charge alone.
+
+    The cycle keeps its charge less the carried share. Each lag k of the
+    kernel adds its share as a current held over the trim cycle k periods
+    on, which is centred on that cycle's reference edge.
+    """
     if params.trim is None:
         return 1.0
-    w0, damping = 2 * np.pi * params.trim["frequency_hz"], params.trim["damping"]
-    return 1 + params.trim["gain"] * w0 ** 2 / (s ** 2 + 2 * damping * w0 * s + w0 ** 2)
+    kernel, period = params.trim["kernel"], params.trim["period_s"]
+    s = np.asarray(s, dtype=complex)
+    half = s * period / 2
+    safe = np.where(half == 0, 1.0, half)
+    hold = np.where(half == 0, 1.0, np.sinh(safe) / safe)
+    delays = np.exp(-np.multiply.outer(s, period * np.arange(1, kernel.size + 1)))
+    return 1 - params.trim["carried"] + hold * (delays @ kernel)
 
 
 def open_loop(params, band, vctrl, code, modulus, trim=True, kvco=None):
@@ -1370,8 +1450,11 @@ def loop_at(params, band, modulus, code, trim=True):
 def trim_figures(params):
     if params.trim is None:
         raise ParameterError(f"{params.path}: no trim run of the pump")
-    return {"trim_gain": params.trim["gain"], "trim_frequency_mhz": params.trim["frequency_hz"] / 1e6,
-            "trim_damping": params.trim["damping"], "trim_misfit_af": params.trim["misfit_c"] * 1e18}
+    trim = params.trim
+    return {"trim_gain": trim["gain"], "trim_carried": trim["carried"], "trim_peak_lag": trim["peak_lag"],
+            "trim_lags": trim["resolved_lags"], "trim_record_lags": trim["record_lags"],
+            "trim_rest_af": trim["rest_c"] * 1e18,
+            "trim_misfit_af": trim["misfit_c"] * 1e18}
 
 
 def keepable_bands(params, modulus, kept=None):

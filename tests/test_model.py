@@ -897,106 +897,156 @@ def test_filter_branch_needs_both_values(params):
 # Trim path of the pump
 # ------------------------------------------------------------------------------
 
-TRIM = {"gain": 0.2, "frequency_hz": 1.5e6, "damping": 0.4}
+CARRIED = (0.06, 0.005)
 
 
-def trim_run(trim=TRIM, push=-200e-12, gain_a=32e-6, rest=-0.5e-15, period=8e-9, rest_cycles=8, after=64):
-    """Trim run of balanced, one-sided and balanced cycles, one a period, from the model of the fit."""
-    edges = 4e-9 + period * np.arange(rest_cycles + 10 + after, dtype=float)
-    offsets = np.zeros(edges.size)
-    offsets[rest_cycles:rest_cycles + 10] = push
-    pushed = offsets != 0
+def ringing_kernel(peak=1.2e-3, decay=60.0, period=90.0, lags=81, sign=1.0):
+    """Trim lags after the carried ones: a damped ring that starts at zero, one value a cycle."""
+    lag = np.arange(1, lags + 1, dtype=float)
+    trim = np.where(lag > len(CARRIED), 1.0, 0.0) * np.sin(2 * np.pi * (lag - len(CARRIED)) / period)
+    return sign * peak * np.exp(-lag / decay) * trim
 
-    # each cycle's charge drives the path from its own edge on, as in the fit
-    charges = np.zeros(edges.size)
-    drive = np.zeros(edges.size)
 
-    def response(at):
-        return sum(charge * model.trim_impulse(trim["frequency_hz"], trim["damping"], at - edge)
-                   for edge, charge in zip(edges, drive))
-
-    for index, edge in enumerate(edges):
-        charges[index] = rest + gain_a * offsets[index] + trim["gain"] * period * response(edge - 1e-9)
-        drive[index] = charges[index] - rest if pushed[index] else 0.0
+def kernel_run(trim, carried=CARRIED, rest=0.2e-15, one_sided=-5.6e-15, clocks=model.TRIM_CLOCKS, period=8e-9,
+               rest_cycles=8, after=64, scatter=0.0, seed=7):
+    """Trim run whose charges follow a known kernel, the rest charge and the clocks driving it from the first cycle."""
+    count = rest_cycles + 10 + after
+    edges = 4e-9 + period * np.arange(count, dtype=float)
+    pushed = (np.arange(count) >= rest_cycles) & (np.arange(count) < rest_cycles + 10)
+    offsets = np.where(pushed, -200e-12, 0.0)
+    charge = np.where(pushed, one_sided, rest)
+    drive = charge + np.where(pushed, 0.0, clocks)
+    lags = np.zeros(count)
+    lags[:min(trim.size, count)] = trim[:count]
+    charges = charge * (1 - sum(carried))
+    for n in range(1, count):
+        earlier = slice(n - 1, None, -1)
+        charges[n] += np.dot(carried[:n], charge[earlier][:len(carried)]) + np.dot(lags[:n], drive[earlier])
+    if scatter:
+        charges = charges + np.random.default_rng(seed).normal(0.0, scatter, count)
     samples = edges - 1e-9
-    rep = -1e-4 + 2e3 * response(samples)
     return {"edge_s": edges.tolist(), "offset_s": offsets.tolist(), "charge_c": charges.tolist(),
-            "sample_s": samples.tolist(), "rep_offset_v": rep.tolist(), "period_s": period, "vout_v": 0.6}
+            "sample_s": samples.tolist(), "rep_offset_v": np.zeros(count).tolist(), "period_s": period,
+            "vout_v": 0.6}
 
 
-@pytest.mark.parametrize("damping", [0.3, 1.0, 1.6])
-def test_trim_impulse_holds_unit_area(damping):
-    delay = np.linspace(0, 20e-6, 400001)
-    response = model.trim_impulse(1e6, damping, delay)
-    assert np.trapezoid(response, delay) == pytest.approx(1.0, rel=1e-4)
-    assert np.all(model.trim_impulse(1e6, damping, -delay[1:]) == 0)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("rest", [0.2e-15, -1.0e-15])
+def test_trim_kernel_recovers_a_known_path(sign, rest):
+    truth = ringing_kernel(sign=sign)
+    fit = model.trim_fit(kernel_run(truth, rest=rest))
+    kernel = fit["kernel"]
+    assert fit["carried"] == pytest.approx(sum(CARRIED), rel=0.02)
+    assert kernel[0] == pytest.approx(CARRIED[0], rel=0.05)
+    peak = np.max(np.abs(truth))
+    assert np.max(np.abs(kernel[2:60] - truth[2:60])) < 0.1 * peak
+    assert fit["gain"] == pytest.approx(np.sum(truth[2:kernel.size]), abs=0.1 * abs(np.sum(truth)))
+    assert fit["rest_c"] == pytest.approx(rest, abs=2e-18)
+    assert fit["misfit_c"] < 1e-18
 
 
-@pytest.mark.parametrize("gain", [0.2, -0.2, 0.05, 0.1])
-def test_trim_fit_recovers_a_known_path(gain):
-    run = trim_run(dict(TRIM, gain=gain))
-    fit = model.trim_fit(run)
-    assert fit["gain"] == pytest.approx(gain, rel=0.03)
-    assert fit["frequency_hz"] == pytest.approx(1.5e6, rel=0.03)
-    assert fit["damping"] == pytest.approx(0.4, abs=0.03)
-    share = np.asarray(run["charge_c"][20:]) + 0.5e-15
-    assert fit["misfit_c"] < 0.01 * np.max(np.abs(share))
+def test_trim_kernel_holds_under_charge_scatter():
+    truth = ringing_kernel()
+    fit = model.trim_fit(kernel_run(truth, scatter=0.5e-18))
+    peak = np.max(np.abs(truth))
+    assert np.max(np.abs(fit["kernel"][2:60] - truth[2:60])) < 0.15 * peak
+    assert fit["gain"] == pytest.approx(np.sum(truth[2:81]), rel=0.2)
 
 
-def test_trim_fit_holds_under_charge_scatter():
-    run = trim_run(dict(TRIM, gain=0.05))
-    scatter = np.random.default_rng(7).normal(0, 2e-18, len(run["charge_c"]))
-    run["charge_c"] = (np.asarray(run["charge_c"]) + scatter).tolist()
-    fit = model.trim_fit(run)
-    assert fit["gain"] == pytest.approx(0.05, rel=0.1)
-    assert fit["frequency_hz"] == pytest.approx(1.5e6, rel=0.1)
+def test_trim_kernel_ends_where_the_clocks_move_it():
+    truth = ringing_kernel()
+    fit = model.trim_fit(kernel_run(truth, rest=0.9e-15, one_sided=-2.9e-15))
+    resolved = fit["resolved_lags"]
+    assert fit["kernel"].size == resolved < fit["record_lags"]
+    assert np.max(np.abs(fit["kernel"][2:] - truth[2:resolved])) < 0.15 * np.max(np.abs(truth))
+    clean = model.trim_fit(kernel_run(truth))
+    assert clean["resolved_lags"] == clean["record_lags"]
+
+    # a rest charge near the one-sided one resolves no response, of either sign
+    for rest in (1.8e-15, -1.2e-15):
+        with pytest.raises(model.ParameterError, match="resolve no response"):
+            model.trim_fit(kernel_run(truth, rest=rest, one_sided=-2.9e-15))
 
 
-def test_trim_fit_leaves_out_the_start_and_the_tail():
-    run = trim_run()
+def test_trim_kernel_of_a_doubled_path_doubles():
+    single = model.trim_fit(kernel_run(ringing_kernel()))
+    double = model.trim_fit(kernel_run(ringing_kernel(peak=2.4e-3)))
+    assert double["gain"] == pytest.approx(2 * single["gain"], rel=0.05)
+    assert double["carried"] == pytest.approx(single["carried"], rel=0.01)
+
+
+def test_trim_kernel_needs_a_response():
+    flat = kernel_run(np.zeros(81), carried=(0.0, 0.0), scatter=0.5e-18)
+    with pytest.raises(model.ParameterError, match="scatter"):
+        model.trim_fit(flat)
+
+
+def test_trim_kernel_refuses_charges_it_cannot_follow():
+    run = kernel_run(ringing_kernel())
     charges = np.asarray(run["charge_c"])
-    charges[:model.TRIM_START] += 0.2e-15
-    charges[18:18 + model.TRIM_TAIL] -= 0.4e-15
+    charges[30::2] += 20e-18
     run["charge_c"] = charges.tolist()
-    assert model.trim_fit(run)["gain"] == pytest.approx(0.2, rel=0.03)
+    with pytest.raises(model.ParameterError, match="misfit"):
+        model.trim_fit(run)
 
 
-def test_trim_fit_of_a_path_faster_than_the_grid_fails():
-    with pytest.raises(model.ParameterError, match="grid's edge"):
-        model.trim_fit(trim_run(dict(TRIM, frequency_hz=60e6, damping=0.7)))
-
-
-def test_trim_state_follows_a_constant_pump_current(params):
-    params.trim = dict(TRIM)
+def test_trim_current_follows_the_kernel(params):
+    trim = ringing_kernel()
+    params.trim = model.trim_fit(kernel_run(trim))
+    kernel = params.trim["kernel"]
     plant = model.Plant(params)
     plant.preset = plant.hold = False
     plant.enabled = False
     plant.vctrl = 0.6
+    charges = [3e-15, 0.0, -1e-15, 0.0, 0.0]
+    history = []
+    for charge in charges:
+        plant.state[6] = charge
+        plant._trim_cycle_end()
+        history.insert(0, charge)
+        expected = np.dot(kernel[:len(history)], history) / constants.T_REF
+        assert plant.trim_current == pytest.approx(expected, rel=1e-12)
+        assert plant.state[6] == 0.0
+
+    # the cycle keeps its charge less the carried share, and the held current reaches C2
     plant.up = True
-    w0, damping = 2 * math.pi * TRIM["frequency_hz"], TRIM["damping"]
-    current = params.pump_current(plant.pump_code, 0.6)[0]
-    for moment in (100e-9, 300e-9, 2e-6):
-        plant.state[0] = plant.state[1] = plant.state[5] = 0.6
-        plant._step(moment - plant.time)
-        wd = w0 * math.sqrt(1 - damping ** 2)
-        ringing = math.cos(wd * moment) + damping * w0 / wd * math.sin(wd * moment)
-        step = 1 - math.exp(-damping * w0 * moment) * ringing
-        assert plant.state[6] == pytest.approx(current * step, rel=1e-6)
-    assert plant.state[6] == pytest.approx(current, rel=1e-3)
-
-    # the state's share reaches C2 with the measured gain and sign
-    plant.up = False
     m = plant._matrix()
-    assert m[0, 6] * params.c2 == pytest.approx(TRIM["gain"])
-    params.trim = dict(TRIM, gain=-TRIM["gain"])
-    assert plant._matrix()[0, 6] * params.c2 == pytest.approx(-TRIM["gain"])
+    up = params.pump_current(plant.pump_code, 0.6)[0]
+    leak = params.pump_leakage(0.6)
+    assert m[0, 4] * params.c2 == pytest.approx(leak + up * (1 - params.trim["carried"]) + plant.trim_current)
+    assert m[6, 4] == pytest.approx(up)
 
 
-def test_trim_state_in_the_linear_loop(params):
-    params.trim = dict(TRIM)
-    assert model.trim_transfer(params, 1e-3) == pytest.approx(1.2, rel=1e-6)
-    assert abs(model.trim_transfer(params, 2j * np.pi * 1e9) - 1) < 1e-3
+def test_trim_cycles_end_half_a_period_after_each_reference_edge(params):
+    params.trim = model.trim_fit(kernel_run(ringing_kernel()))
+    plant = model.Plant(params)
+    plant.preset = plant.hold = False
+    plant.enabled = False
+    plant.vctrl = 0.6
+    ends = []
+    original = plant._trim_cycle_end
+
+    def record():
+        ends.append(plant.time)
+        original()
+    plant._trim_cycle_end = record
+    reference = constants.T_REF * np.arange(1, 4)
+    plant.advance(reference[-1] + constants.T_REF, reference)
+    assert ends == pytest.approx(list(reference + constants.T_REF / 2), abs=1e-15)
+
+
+def test_trim_kernel_in_the_linear_loop(params):
+    params.trim = model.trim_fit(kernel_run(ringing_kernel()))
+    kernel = params.trim["kernel"]
+    assert model.trim_transfer(params, 0.0) == pytest.approx(1 + np.sum(kernel[2:]), rel=1e-9)
+    # one lag alone is its share, delayed and held over a period
+    params.trim = dict(params.trim, kernel=np.array([0.0, 0.0, 0.05]), carried=0.0)
+    w = 2 * np.pi * 2e6
+    s = 1j * w
+    hold = math.sin(w * constants.T_REF / 2) / (w * constants.T_REF / 2)
+    assert model.trim_transfer(params, s) == pytest.approx(1 + 0.05 * hold * np.exp(-3 * s * constants.T_REF))
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
+    params.trim = model.trim_fit(kernel_run(ringing_kernel(peak=6e-3)))
     with_trim = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
     plain = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28, trim=False))
     assert with_trim["phase_margin_deg"] != pytest.approx(plain["phase_margin_deg"], abs=0.1)
@@ -1006,11 +1056,11 @@ def test_trim_state_in_the_linear_loop(params):
 
 
 def test_trim_run_lands_in_the_parameters():
-    params = model.Parameters(synthetic(pump_trim=trim_run()), "trimmed")
-    assert params.trim["gain"] == pytest.approx(0.2, rel=0.03)
+    params = model.Parameters(synthetic(pump_trim=kernel_run(ringing_kernel())), "trimmed")
     figures = model.trim_figures(params)
-    assert figures["trim_frequency_mhz"] == pytest.approx(1.5, rel=0.03)
-    assert 0 < figures["trim_misfit_af"] < 10
+    assert figures["trim_carried"] == pytest.approx(sum(CARRIED), rel=0.02)
+    assert figures["trim_lags"] == params.trim["kernel"].size
+    assert 0 <= figures["trim_misfit_af"] < 1
     with pytest.raises(model.ParameterError, match="trim"):
         model.trim_figures(model.Parameters(synthetic(), "plain"))
 
@@ -1024,14 +1074,14 @@ def test_trim_run_lands_in_the_parameters():
     lambda run: run.update(offset_s=[0.0] * len(run["offset_s"])),
     lambda run: run.update(period_s="8n"),
     lambda run: run.update(edge_s=run["edge_s"][::-1]),
-    lambda run: run["offset_s"].__setitem__(12, 0.0),
-    lambda run: run["offset_s"].__setitem__(30, -50e-12),
+    lambda run: run["offset_s"].__setitem__(12, run["offset_s"][0]),
+    lambda run: run["offset_s"].__setitem__(30, run["offset_s"][0] - 50e-12),
     lambda run: run.update(charge_c=[-q for q in run["charge_c"]]),
     lambda run: run.update({key: run[key][:40] for key in ("edge_s", "offset_s", "charge_c")}),
     lambda run: run.update({key: run[key][6:] for key in ("edge_s", "offset_s", "charge_c")}),
 ])
 def test_garbled_trim_run_fails(change):
-    run = trim_run()
+    run = kernel_run(ringing_kernel())
     change(run)
     with pytest.raises(model.ParameterError, match="pump_trim"):
         model.Parameters(synthetic(pump_trim=run), "garbled")
@@ -1056,7 +1106,7 @@ def test_trim_run_pushes_one_side_between_balanced_cycles():
 
 
 def test_least_margin_without_the_state_in_both_orders(params):
-    params.trim = dict(TRIM, gain=0.5)
+    params.trim = model.trim_fit(kernel_run(ringing_kernel(peak=1.5e-2)))
     pairs = {modulus: model.keepable_bands(params, modulus) for modulus in model.RATES.values()}
     low_band, high_band = pairs[20][0], pairs[32][-1]
     for wide, narrow in ((low_band, high_band), (high_band, low_band)):
