@@ -132,10 +132,10 @@ def dead_zone(detector, smallest=CHARGE_FIT_FROM):
 
 
 TRIM_START       = 2        # balanced cycles of the run's start, left out
-TRIM_TAIL        = 2        # balanced cycles after the one-sided ones, left out
+TRIM_TAIL        = 2        # lags that carry the dumped charge of rep
 TRIM_BEFORE_MIN  = 4        # balanced cycles needed before the one-sided ones
 TRIM_AFTER_MIN   = 24       # balanced cycles needed after the tail
-TRIM_SMOOTHING   = 3.0      # weight of the kernel's second difference
+TRIM_SMOOTHING   = 30.0     # weight of the kernel's second difference
 TRIM_FLOOR       = 1e-18    # C, scatter of a balanced cycle's charge at the 50 ps step
 TRIM_RESOLVED    = 10       # response over the scatter that counts as measured
 TRIM_MISFIT      = 0.1      # largest misfit over the response
@@ -227,8 +227,7 @@ def trim_fit(section, path="parameters"):
     if last - first < TRIM_TAIL:
         raise ParameterError(f"{path}: pump_trim needs more than {TRIM_TAIL} one-sided cycles")
 
-    # The first cycles of the run settle from the operating point, and the
-    # one-sided cycles' charge scatters by about 20 aF with the time step.
+    # the first cycles of the run settle from the operating point
     index = np.arange(edges.size)
     before = balanced & (index >= TRIM_START) & (index < first)
     after = balanced & (index > last + TRIM_TAIL)
@@ -253,7 +252,9 @@ def trim_fit(section, path="parameters"):
                              f"one-sided ones, under {TRIM_RESOLVED} times their scatter of "
                              f"{scatter * 1e18:.1f} aF")
 
-    # charges in fC keep the design and the penalty of one scale
+    # Only balanced cycles are fitted, because the one-sided cycles' charge
+    # scatters by about 20 aF with the time step. Charges in fC keep the
+    # design and the penalty of one scale.
     rows = index[balanced & (index >= TRIM_START)]
     lags = int(rows[-1])
     target = charges[rows] * 1e15
@@ -268,8 +269,9 @@ def trim_fit(section, path="parameters"):
                                  target - charge[rows], weight)
 
             # the rest charge enters linearly once the kernel is known
-            known = trim_design(one_sided * 1e15 * pushed_unit, (one_sided * pushed_unit + clocks * rest_unit) * 1e15,
-                                rows, lags, TRIM_TAIL) @ kernel
+            pushed_charge = one_sided * 1e15 * pushed_unit
+            known = trim_design(pushed_charge, pushed_charge + clocks * 1e15 * rest_unit, rows, lags,
+                                TRIM_TAIL) @ kernel
             unit = trim_design(rest_unit, rest_unit, rows, lags, TRIM_TAIL) @ kernel + 1
             level = float(np.dot(unit, target - known) / np.dot(unit, unit)) * 1e-15
         charge = np.where(pushed, one_sided, level) * 1e15
