@@ -999,36 +999,52 @@ def trim_edges():
     return edges, offsets
 
 
-def trim_response(env, vout, code):
-    """Pump charge of each cycle and rep against out through one-sided cycles and the balanced ones after them."""
+def trim_charges(env, vout, code, offsets, tag):
+    """Pump charge of each cycle of one trim deck, its edges and offsets, and the deck's rep wave."""
     vdd, half = env["vdd"], env["vdd"] / 2
     period = constants.T_REF
-    edges, offsets = trim_edges()
+    edges = trim_edges()[0]
     stop = edges[-1] + period
     body = f"""
 {pump_block(vdd, code)}
 {detector_front(edges, edges + offsets, period, vdd)}
 vout out 0 {vout:.4f}
 .options trtol=1
-{control(recorded(f"tran 10p {stop:.5e} 0 {TRIM_STEP:.0e}", "trim.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}
+{control(recorded(f"tran 10p {stop:.5e} 0 {TRIM_STEP:.0e}", f"{tag}.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}
 """
-    simulate(env, "trim", body, "Pump charge through one-sided and balanced cycles")
-    wave = measure.read_wrdata(env["folder"] / "trim.txt", ["ref", "fb", "i", "rep"])
+    simulate(env, tag, body, "Pump charge through one-sided and balanced cycles")
+    wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["ref", "fb", "i", "rep"])
     t = wave["t"]
     ref_clk = measure.crossings(t, wave["ref"], half, "rise")
     fb_clk = measure.crossings(t, wave["fb"], half, "rise")
     if ref_clk.size != edges.size or fb_clk.size != edges.size:
-        raise BenchError(f"trim: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, expected {edges.size}")
+        raise BenchError(f"{tag}: {ref_clk.size} ref_clk and {fb_clk.size} fb_clk edges, expected {edges.size}")
     charges = []
     for edge in ref_clk:
         inside = (t >= edge - period / 2) & (t <= edge + period / 2)
         charges.append(float(np.trapezoid(wave["i"][inside], t[inside])))
+    return ref_clk, fb_clk, np.array(charges), wave
+
+
+def trim_response(env, vout, code):
+    """Pump charge of each cycle and rep against out through one-sided cycles and the balanced ones after them.
+
+    Where the rest charge is too large against the one-sided charge for the
+    fit to tell the trim path's step at the clocks' start from its response,
+    the same deck is run again without the one-sided cycles.
+    """
+    period = constants.T_REF
+    _, offsets = trim_edges()
+    ref_clk, fb_clk, charges, wave = trim_charges(env, vout, code, offsets, "trim")
 
     # rep a nanosecond before every period
     slots = ref_clk[0] + period * np.arange(round((ref_clk[-1] - ref_clk[0]) / period) + 2) - 1e-9
-    return {"edge_s": ref_clk.tolist(), "offset_s": (fb_clk - ref_clk).tolist(), "charge_c": charges,
-            "sample_s": slots.tolist(), "rep_offset_v": (np.interp(slots, t, wave["rep"]) - vout).tolist(),
-            "period_s": period, "vout_v": vout}
+    result = {"edge_s": ref_clk.tolist(), "offset_s": (fb_clk - ref_clk).tolist(), "charge_c": charges.tolist(),
+              "sample_s": slots.tolist(), "rep_offset_v": (np.interp(slots, wave["t"], wave["rep"]) - vout).tolist(),
+              "period_s": period, "vout_v": vout}
+    if model.trim_needs_undriven(result):
+        result["undriven_charge_c"] = trim_charges(env, vout, code, np.zeros(offsets.size), "trim_undriven")[2].tolist()
+    return result
 
 
 # ------------------------------------------------------------------------------

@@ -193,27 +193,8 @@ def trim_kernel(charge, drive, rows, lags, carried, target, weight):
     return kernel
 
 
-def trim_fit(section, path="parameters"):
-    """Share of a cycle's pump charge that the pump's slow paths put into each later cycle, from the trim run.
-
-    The pump is taken as linear in the net charge that it gives out in
-    every cycle. The first TRIM_TAIL lags hold the dumped charge of rep,
-    which leaves a cycle and returns in the next ones, so the cycle keeps 1
-    less their sum. Every lag after them is the trim path. The clocks start
-    with the run, so the balanced cycles' rest charge drives the trim path
-    as a step from the first cycle on, beside the clocks' own drive, which
-    the charges can't tell from the kernel's late lags. The kernel is solved
-    with that drive at TRIM_CLOCKS and TRIM_CLOCKS +- TRIM_CLOCKS_SPREAD,
-    and it ends at the first lag where the three part by more than
-    TRIM_AGREE of the peak over its first TRIM_LOBE trim lags.
-
-    The one-sided charge is the mean of the one-sided cycles after the
-    first TRIM_TAIL, and the kernel and the rest charge are solved in turn
-    by least squares over the balanced cycles after the run's start, with a
-    penalty on the trim lags' second difference that keeps them smooth over
-    the ten one-sided cycles, whose responses the balanced charges only show
-    summed.
-    """
+def _trim_cycles(section, path):
+    """Cycles of a trim run: charges, which are one-sided, and the rest and one-sided charge levels."""
     (edges, offsets, charges), _, period = _trim_arrays(section, path)
     offsets = offsets - np.median(offsets)
     largest = np.max(np.abs(offsets))
@@ -239,12 +220,58 @@ def trim_fit(section, path="parameters"):
     one_sided = float(np.mean(charges[first + TRIM_TAIL:last + 1]))
     if np.any((charges[pushed] - rest) * np.sign(offsets[pushed]) <= 0):
         raise ParameterError(f"{path}: pump_trim one-sided charge does not follow the offset's sign")
-    # Above this share the step of the clocks' start swamps the response,
-    # and synthetic runs leave a fifth of the kernel's peak at 0.4.
-    if abs(rest) > TRIM_REST_SHARE * abs(one_sided - rest):
+    return {"charges": charges, "period": period, "pushed": pushed, "balanced": balanced, "before": before,
+            "after": after, "first": first, "last": last, "rest": rest, "one_sided": one_sided}
+
+
+def trim_needs_undriven(section, path="parameters"):
+    """True where the rest charge is too large against the one-sided charge for the driven run alone."""
+    cycles = _trim_cycles(section, path)
+    return abs(cycles["rest"]) > TRIM_REST_SHARE * abs(cycles["one_sided"] - cycles["rest"])
+
+
+def trim_fit(section, path="parameters"):
+    """Share of a cycle's pump charge that the pump's slow paths put into each later cycle, from the trim run.
+
+    The pump is taken as linear in the net charge that it gives out in
+    every cycle. The first TRIM_TAIL lags hold the dumped charge of rep,
+    which leaves a cycle and returns in the next ones, so the cycle keeps 1
+    less their sum. Every lag after them is the trim path. The clocks start
+    with the run, so the balanced cycles' rest charge drives the trim path
+    as a step from the first cycle on, beside the clocks' own drive, which
+    the charges can't tell from the kernel's late lags. The kernel is solved
+    with that drive at TRIM_CLOCKS and TRIM_CLOCKS +- TRIM_CLOCKS_SPREAD,
+    and it ends at the first lag where the three part by more than
+    TRIM_AGREE of the peak over its first TRIM_LOBE trim lags. A run with
+    undriven charges, the same deck without the one-sided cycles, has the
+    step taken out by their difference, and its kernel keeps every lag.
+
+    The one-sided charge is the mean of the one-sided cycles after the
+    first TRIM_TAIL, and the kernel and the rest charge are solved in turn
+    by least squares over the balanced cycles after the run's start, with a
+    penalty on the trim lags' second difference that keeps them smooth over
+    the ten one-sided cycles, whose responses the balanced charges only show
+    summed.
+    """
+    cycles = _trim_cycles(section, path)
+    charges, pushed, balanced = cycles["charges"], cycles["pushed"], cycles["balanced"]
+    before, after, rest, one_sided = cycles["before"], cycles["after"], cycles["rest"], cycles["one_sided"]
+    undriven = None
+    if "undriven_charge_c" in section:
+        undriven = _numbers(section["undriven_charge_c"], "pump_trim.undriven_charge_c", path, length=charges.size)
+        if undriven.ndim != 1:
+            raise ParameterError(f"{path}: pump_trim.undriven_charge_c must be a list")
+
+        # the undriven run holds the rest charge and the step, so only the drive is left
+        charges = charges - undriven
+        one_sided = one_sided - float(np.mean(undriven[cycles["first"] + TRIM_TAIL:cycles["last"] + 1]))
+        rest = 0.0
+    elif abs(rest) > TRIM_REST_SHARE * abs(one_sided - rest):
+        # Above this share the step of the clocks' start swamps the response,
+        # and synthetic runs leave a fifth of the kernel's peak at 0.4.
         raise ParameterError(f"{path}: pump_trim rest charge of {rest * 1e18:.0f} aF is over {TRIM_REST_SHARE} of "
                              f"the one-sided cycles' {(one_sided - rest) * 1e18:.0f} aF beyond it, so the charges "
-                             f"resolve no response of the trim path")
+                             f"resolve no response of the trim path without an undriven run")
     scatter = max(float(np.std(charges[before])), TRIM_FLOOR)
     response = float(np.max(np.abs(charges[after] - rest)))
     if response < TRIM_RESOLVED * scatter:
@@ -255,18 +282,22 @@ def trim_fit(section, path="parameters"):
     # Only balanced cycles are fitted, because the one-sided cycles' charge
     # scatters by about 20 aF with the time step. Charges in fC keep the
     # design and the penalty of one scale.
+    index = np.arange(charges.size)
     rows = index[balanced & (index >= TRIM_START)]
     lags = int(rows[-1])
     target = charges[rows] * 1e15
     weight = TRIM_SMOOTHING * (one_sided * 1e15) ** 2
     pushed_unit, rest_unit = np.where(pushed, 1.0, 0.0), np.where(pushed, 0.0, 1.0)
+    clocks_on = 0.0 if undriven is not None else 1.0
 
     def solve(clocks):
         level = rest
-        for _ in range(TRIM_PASSES):
+        for _ in range(TRIM_PASSES if undriven is None else 1):
             charge = np.where(pushed, one_sided, level) * 1e15
             kernel = trim_kernel(charge, charge + rest_unit * clocks * 1e15, rows, lags, TRIM_TAIL,
                                  target - charge[rows], weight)
+            if undriven is not None:
+                break
 
             # the rest charge enters linearly once the kernel is known
             pushed_charge = one_sided * 1e15 * pushed_unit
@@ -278,7 +309,7 @@ def trim_fit(section, path="parameters"):
         design = trim_design(charge, charge + rest_unit * clocks * 1e15, rows, lags, TRIM_TAIL)
         return kernel, level, (target - charge[rows] - design @ kernel) * 1e-15
 
-    kernel, rest, misfit = solve(TRIM_CLOCKS)
+    kernel, rest, misfit = solve(TRIM_CLOCKS * clocks_on)
     spread = float(np.sqrt(np.mean((charges[after] - rest) ** 2)))
     rms = float(np.sqrt(np.mean(misfit ** 2)))
     if rms > TRIM_MISFIT * spread:
@@ -286,18 +317,22 @@ def trim_fit(section, path="parameters"):
                              f"of {spread * 1e18:.1f} aF rms")
 
     # the kernel ends where the clocks' drive moves it by a share of its first lobe's peak
-    peak = float(np.max(np.abs(kernel[TRIM_TAIL:TRIM_TAIL + TRIM_LOBE])))
-    parted = np.max([np.abs(solve(TRIM_CLOCKS + side * TRIM_CLOCKS_SPREAD)[0] - kernel) for side in (-1, 1)], axis=0)
-    beyond = np.flatnonzero(parted[TRIM_TAIL:] > TRIM_AGREE * peak)
-    resolved = TRIM_TAIL + (int(beyond[0]) if beyond.size else lags - TRIM_TAIL)
+    resolved = lags
+    if undriven is None:
+        peak = float(np.max(np.abs(kernel[TRIM_TAIL:TRIM_TAIL + TRIM_LOBE])))
+        parted = np.max([np.abs(solve(TRIM_CLOCKS + side * TRIM_CLOCKS_SPREAD)[0] - kernel) for side in (-1, 1)],
+                        axis=0)
+        beyond = np.flatnonzero(parted[TRIM_TAIL:] > TRIM_AGREE * peak)
+        resolved = TRIM_TAIL + (int(beyond[0]) if beyond.size else lags - TRIM_TAIL)
     peak_lag = TRIM_TAIL + 1 + int(np.argmax(np.abs(kernel[TRIM_TAIL:resolved]))) if resolved > TRIM_TAIL else 0
     if peak_lag == 0 or peak_lag >= resolved - 1:
         raise ParameterError(f"{path}: pump_trim resolves the kernel to lag {resolved} only, before its peak, "
                              f"so the charges resolve no response of the trim path")
     kernel = kernel[:resolved]
-    return {"kernel": kernel, "period_s": period, "carried": float(np.sum(kernel[:TRIM_TAIL])),
-            "rest_c": rest, "one_sided_c": one_sided, "misfit_c": rms, "gain": float(np.sum(kernel[TRIM_TAIL:])),
-            "peak_lag": peak_lag, "resolved_lags": resolved, "record_lags": lags}
+    return {"kernel": kernel, "period_s": cycles["period"], "carried": float(np.sum(kernel[:TRIM_TAIL])),
+            "rest_c": cycles["rest"], "one_sided_c": cycles["one_sided"], "misfit_c": rms,
+            "gain": float(np.sum(kernel[TRIM_TAIL:])), "peak_lag": peak_lag, "resolved_lags": resolved,
+            "record_lags": lags, "undriven": undriven is not None}
 
 
 class Parameters:

@@ -908,11 +908,11 @@ def ringing_kernel(peak=1.2e-3, decay=60.0, period=90.0, lags=81, sign=1.0):
 
 
 def kernel_run(trim, carried=CARRIED, rest=0.2e-15, one_sided=-5.6e-15, clocks=model.TRIM_CLOCKS, period=8e-9,
-               rest_cycles=8, after=64, scatter=0.0, seed=7):
+               rest_cycles=8, after=64, scatter=0.0, seed=7, driven=True):
     """Trim run whose charges follow a known kernel, the rest charge and the clocks driving it from the first cycle."""
     count = rest_cycles + 10 + after
     edges = 4e-9 + period * np.arange(count, dtype=float)
-    pushed = (np.arange(count) >= rest_cycles) & (np.arange(count) < rest_cycles + 10)
+    pushed = (np.arange(count) >= rest_cycles) & (np.arange(count) < rest_cycles + 10) & driven
     offsets = np.where(pushed, -200e-12, 0.0)
     charge = np.where(pushed, one_sided, rest)
     drive = charge + np.where(pushed, 0.0, clocks)
@@ -964,8 +964,36 @@ def test_trim_kernel_ends_where_the_clocks_move_it():
 
     # a rest charge near the one-sided one resolves no response, of either sign
     for rest in (1.8e-15, -1.2e-15):
-        with pytest.raises(model.ParameterError, match="resolve no response"):
+        with pytest.raises(model.ParameterError, match="without an undriven run"):
             model.trim_fit(kernel_run(truth, rest=rest, one_sided=-2.9e-15))
+
+
+@pytest.mark.parametrize("rest", [1.8e-15, -1.2e-15])
+def test_undriven_run_takes_out_the_step(rest):
+    truth = ringing_kernel()
+    run = kernel_run(truth, rest=rest, one_sided=-2.9e-15)
+    assert model.trim_needs_undriven(run)
+    assert not model.trim_needs_undriven(kernel_run(truth))
+    run["undriven_charge_c"] = kernel_run(truth, rest=rest, one_sided=-2.9e-15, driven=False)["charge_c"]
+    fit = model.trim_fit(run)
+    assert fit["undriven"] and fit["resolved_lags"] == fit["record_lags"]
+    assert fit["carried"] == pytest.approx(sum(CARRIED), rel=0.02)
+    # the last lags are seen by the last cycles alone
+    assert np.max(np.abs(fit["kernel"][2:] - truth[2:fit["record_lags"]])) < 0.15 * np.max(np.abs(truth))
+
+
+@pytest.mark.parametrize("change", [
+    lambda run: run.update(undriven_charge_c=run["undriven_charge_c"][:-1]),
+    lambda run: run["undriven_charge_c"].__setitem__(40, float("nan")),
+    lambda run: run.update(undriven_charge_c="none"),
+])
+def test_garbled_undriven_run_fails(change):
+    truth = ringing_kernel()
+    run = kernel_run(truth, rest=1.8e-15, one_sided=-2.9e-15)
+    run["undriven_charge_c"] = kernel_run(truth, rest=1.8e-15, one_sided=-2.9e-15, driven=False)["charge_c"]
+    change(run)
+    with pytest.raises(model.ParameterError, match="undriven"):
+        model.trim_fit(run)
 
 
 def test_trim_kernel_of_a_doubled_path_doubles():
