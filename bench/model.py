@@ -999,7 +999,7 @@ def trim_edges():
     return edges, offsets
 
 
-def trim_charges(env, vout, code, offsets, tag):
+def trim_charges(env, vout, code, offsets, tag, title):
     """Pump charge of each cycle of one trim deck, its edges and offsets, and the deck's rep wave."""
     vdd, half = env["vdd"], env["vdd"] / 2
     period = constants.T_REF
@@ -1012,7 +1012,7 @@ vout out 0 {vout:.4f}
 .options trtol=1
 {control(recorded(f"tran 10p {stop:.5e} 0 {TRIM_STEP:.0e}", f"{tag}.txt", "v(ref_clk) v(fb_clk) i(vout) v(xpump.rep)"))}
 """
-    simulate(env, tag, body, "Pump charge through one-sided and balanced cycles")
+    simulate(env, tag, body, title)
     wave = measure.read_wrdata(env["folder"] / f"{tag}.txt", ["ref", "fb", "i", "rep"])
     t = wave["t"]
     ref_clk = measure.crossings(t, wave["ref"], half, "rise")
@@ -1035,7 +1035,8 @@ def trim_response(env, vout, code):
     """
     period = constants.T_REF
     _, offsets = trim_edges()
-    ref_clk, fb_clk, charges, wave = trim_charges(env, vout, code, offsets, "trim")
+    ref_clk, fb_clk, charges, wave = trim_charges(env, vout, code, offsets, "trim",
+                                                  "Pump charge through one-sided and balanced cycles")
 
     # rep a nanosecond before every period
     slots = ref_clk[0] + period * np.arange(round((ref_clk[-1] - ref_clk[0]) / period) + 2) - 1e-9
@@ -1043,7 +1044,9 @@ def trim_response(env, vout, code):
               "sample_s": slots.tolist(), "rep_offset_v": (np.interp(slots, wave["t"], wave["rep"]) - vout).tolist(),
               "period_s": period, "vout_v": vout}
     if model.trim_needs_undriven(result):
-        result["undriven_charge_c"] = trim_charges(env, vout, code, np.zeros(offsets.size), "trim_undriven")[2].tolist()
+        undriven = trim_charges(env, vout, code, np.zeros(offsets.size), "trim_undriven",
+                                "Pump charge through balanced cycles alone")[2]
+        result["undriven_charge_c"] = undriven.tolist()
     return result
 
 

@@ -3405,3 +3405,187 @@ the second-order state can hold (scratch fits of the faulted runs'
 parameters). The fit's refusal stands, and the fault stands in
 ``signoff/pending`` as a listed miss. A model bench that judges the rows with
 a pump it can't fit is the mend, not yet built.
+
+34. The trim path measured at every pump
+========================================
+
+34.1 What the balanced cycles hold
+----------------------------------
+
+The trim run of section 31 was repeated with 200 balanced cycles after the
+drive, once with its ten one-sided cycles and once without them, at tt and
+rc_slow and with the pump fault at tt and fast (scratch runs of the model
+bench's trim deck at vdd/2 and code 8, schematic, 326 to 347 CPU seconds
+each). Over their first 82 cycles the driven runs repeat the recorded runs of
+the landing check and of the crossing exactly.
+
+The undriven runs show that the balanced charges move with no drive at all.
+From the 8th to the 16th cycle on they rise to a peak of 10 to 44 aF some 40
+to 50 cycles after the clocks start, and they ring down to 7 to 31 aF over
+some 200 cycles. This drift is the trim path's step response to the clocks'
+start. The response to the drive alone, the
+difference of the two runs, taken as a kernel and driven by a step of the
+rest charge plus a charge of the clocks' own, leaves 0.1 to 0.3 aF of the
+drift. The first table gives the parts of the balanced charges.
+
+===========  ===========  =============  ============  ===========  ===========  ===========
+Pump         Rest charge  One-sided      Clocks' own   Drift        Left after   Trim share
+             (aF)         beyond the     drive (aF)    (aF rms)     the step     of a cycle
+                          rest (aF)                                 (aF rms)
+===========  ===========  =============  ============  ===========  ===========  ===========
+tt           287          -5539          69            7.3          0.11         0.0194
+rc_slow      1079         -4600          93            27.6         0.32         0.0223
+fault, tt    939          -2852          97            21.9         0.29         0.0201
+fault, fast  1487         -2928          84            32.2         0.22         0.0195
+===========  ===========  =============  ============  ===========  ===========  ===========
+
+The response to the drive has one shape at every pump. The dumped charge of
+rep returns 6.0 to 7.4% of a cycle's charge in the next two cycles. The trim
+path then gives a dip over the third to fifth cycles, a lobe that peaks at 12
+to 14e-4 of the cycle's charge 13 to 21 cycles later, and a ring near
+1.3 MHz (1.7 MHz at fast) whose lobes fall to a third every half period and
+have died out within about 200 cycles. The faulted pump's path is the healthy
+one. Its static error gives it a large rest charge, and in the recorded 64
+cycles the drift of that charge lies on the ring's second lobe, which the
+second-order fit of section 31 read as a path with no damping.
+
+34.2 Attempt: second-order fit with the step in its drive
+---------------------------------------------------------
+
+The second-order fit of section 31 was given the rest charge as a drive from
+the run's first cycle. It still ended near the damping floor, at 0.045 for
+rc_slow and 0.02 with the fault at tt, with 3.5 and 2.2 aF of misfit, since
+the form holds neither the early dip nor the delay of the lobe (scratch fits
+of the recorded runs). It was not taken.
+
+34.3 Attempt: kernel with every lag and the rest charge as the step
+-------------------------------------------------------------------
+
+A kernel of one value a cycle, fitted with the rest charge alone as the step
+at the clocks' start, followed the charges within 0.2 to 0.5 aF. Its late
+lags took up the clocks' own charge instead, so at rc_slow and with the fault
+the kernel grew to the record's end, and its sum read -0.002 and 0.34 against
+0.022 and 0.020 from the long runs. Scaled from 0.8 to 1.3 times the rest
+charge, the step moved the misfit at rc_slow by about 0.01 aF and the
+kernel's sum from -0.019 to 0.39. A driven run alone therefore does not fix
+the late lags of a pump with a large rest charge, and the kernel now ends
+where the step's size moves it (section 34.5).
+
+34.4 Attempt: balanced cycles at the rest offset
+------------------------------------------------
+
+The balanced cycles were driven at the fb offset where the detector's pulse
+run puts the pump's net charge at zero (-49.9 ps at rc_slow), so that the
+clocks' start would drive the trim path with the clocks' own charge alone.
+With fb leading at every edge from the operating point, the cycles before
+the drive then moved by up to 52 aF, and the kernel left 5.9 aF of misfit
+against a response of 30 aF rms (scratch run at rc_slow, 153 CPU seconds).
+The trim run keeps its balanced cycles at zero offset.
+
+34.5 Fix
+--------
+
+The trim state is a kernel h[k] of one value a reference cycle, the share of
+a cycle's pump charge that the pump adds to the cycle k periods later. Lags 1
+and 2 carry the dumped charge of rep, and the cycle keeps its own charge less
+their sum, so the settled gain stays the one the detector measures. Every lag
+from 3 on is the trim path. The fit takes the clocks' start as a step of the
+rest charge plus 85 aF a cycle of the clocks' own, and it solves the kernel
+and the rest charge in turn by least squares over the balanced cycles from
+the third on. The one-sided cycles are left out, because their charge
+scatters by about 20 aF with the time step. A penalty on the second
+difference of the trim lags keeps them smooth across the ten one-sided
+cycles, whose responses the balanced charges only show summed. Its weight of
+30 times the square of the one-sided charge was chosen against the long
+runs. With it the kernels of the recorded runs lie within 7, 8 and 9% of the
+long runs' peak at tt, rc_slow and with the fault at tt, against 2, 14 and
+41% with a weight of 3.
+
+The kernel ends at the first lag where 65 or 105 aF of the clocks' own charge
+in place of 85 aF moves it by more than 10% of its first lobe's peak. The fit fails on a
+missing or garbled trim run, on too few balanced cycles before or after the
+drive, on balanced charges that move by less than ten times their scatter
+(at least 1 aF), on a misfit over 10% of the response, on a kernel that ends
+before its peak, and on a rest charge over 0.35 of the one-sided cycles'
+charge beyond it unless the run holds an undriven run. Synthetic runs with a known kernel leave up to 14% of its
+peak at a share of 0.35 and half of it at 0.45. Above that share the bench
+runs the same deck once more without the one-sided cycles, and the fit takes
+the difference of the two runs, which holds no step, and keeps every lag.
+Among the recorded runs only the faulted pump at fast needs it, at a share of
+0.51, which costs that run about 2.5 CPU minutes more.
+
+In the edge-by-edge plant a state integrates the pump's pulse charge over
+trim cycles that run from half a period after one reference edge to half a
+period after the next, as the trim run's windows do. At the end of each the
+trim current of the next is set from the kernel and the charges of the
+cycles before, and held over it. The linear loop takes the pump's share as
+1 less the carried share plus the kernel, each lag delayed by its periods
+and held over one.
+
+34.6 Figures
+------------
+
+The first table gives the model's step against the settling runs of bench
+``loop`` in the landing check. The model is fed with that bench's recorded
+parameters, and the bench's own comparison was run offline with only the
+trim state changed.
+
+==========================================  ============  ============  ============
+Figure                                      tt            slow          fast
+==========================================  ============  ============  ============
+model_settling before (%)                   13.63         2.13          7.32
+model_settling after (%)                    11.36         2.13          7.32
+model_peak before (%)                       16.78         7.16          20.64
+model_peak after (%)                        15.36         6.98          20.05
+model overshoot before, after (ps)          28.19, 28.67  31.26, 31.33  28.04, 28.25
+settling run overshoot (ps)                 33.88         33.67         35.34
+loop's band, margin before, after (deg)     58.11, 57.96  58.09, 58.13  58.73, 58.22
+trim share, carried share                   0.021, 0.061  0.031, 0.062  0.019, 0.064
+==========================================  ============  ============  ============
+
+model_settling and model_peak improve or hold at every corner. model_peak
+at fast stays 0.05 points over its limit of 20%, and the model's overshoot
+there is still 7.1 ps short of the settling run's.
+
+The second table gives the model bench's figures before and after, from the
+recorded parameters of the landing check and of the crossings (model,
+schematic block parameters). Before, the fit stopped the bench at rc_slow.
+
+=================  ============  ============  ============  ==========  ===========
+Pump               Bandwidth     Least phase   Jitter (ps)   Lock time   Kernel lags
+                   (MHz)         margin (deg)                (us)        kept
+=================  ============  ============  ============  ==========  ===========
+tt, before         3.278, 4.560  57.82         5.767         7.328
+tt, after          3.278, 4.580  57.59         5.801         7.328       81 of 81
+slow, before       3.528, 4.241  57.04         6.337         7.424
+slow, after        3.533, 4.270  56.88         6.367         7.432       81 of 81
+fast, before       3.314, 4.332  58.07         5.501         7.352
+fast, after        3.319, 4.333  57.45         5.532         7.352       81 of 81
+rc_slow, before    stopped       stopped       stopped       stopped
+rc_slow, after     3.344, 4.687  56.59         5.491         7.400       39 of 81
+rc_fast, before    3.954, 5.242  56.79         5.847         7.360
+rc_fast, after     3.960, 5.263  56.50         5.873         7.360       81 of 81
+=================  ============  ============  ============  ==========  ===========
+
+The bandwidth is given as its least and most over every rate and band.
+The new state costs the least phase margin 0.2 to 0.6 deg, and every
+margin stays above 55 deg. bandwidth_high at rc_fast reads over 5 MHz before
+and after. With the undriven runs of section 34.1 in place of the bench's
+own, rc_slow keeps all 81 lags and reads 3.352 MHz and 56.53 deg.
+
+The last table gives the least bandwidth with the pump fault (model, the
+fault runs of the landing check, schematic). Before, the fit stopped the
+bench at every corner.
+
+================================  ============  ============  ============
+Pump fault                        tt            slow          fast
+================================  ============  ============  ============
+bandwidth_min_mhz                 1.930         1.771         1.994
+least phase margin (deg)          56.86         57.22         54.71
+kernel lags kept                  38 of 81      64 of 81      81 of 81
+================================  ============  ============  ============
+
+The fault's run at fast needs the undriven run. Its figures take the first 82
+cycles of the undriven run of section 34.1, which is the bench's deck without
+the one-sided cycles, because the landing check ran before the bench had it.
+The row bandwidth_low fails at all three corners, so the fault is caught.

@@ -145,8 +145,9 @@ TRIM_LOBE        = 40       # trim lags that hold the path's first lobe, 14 to 2
 TRIM_REST_SHARE  = 0.35     # largest rest charge over the one-sided cycles' charge beyond it
 
 # The trim path takes the clocks' start as a step of the rest charge and
-# of a drive of the clocks' own, which undriven trim runs read as 69, 93
-# and 97 aF a cycle at tt, rc_slow and with the pump fault at tt.
+# of a drive of the clocks' own, which undriven trim runs read as 69 and
+# 93 aF a cycle at tt and rc_slow, and 97 and 84 aF with the pump fault at
+# tt and fast.
 TRIM_CLOCKS        = 85e-18     # C a cycle
 TRIM_CLOCKS_SPREAD = 20e-18
 
@@ -267,8 +268,9 @@ def trim_fit(section, path="parameters"):
         one_sided = one_sided - float(np.mean(undriven[cycles["first"] + TRIM_TAIL:cycles["last"] + 1]))
         rest = 0.0
     elif abs(rest) > TRIM_REST_SHARE * abs(one_sided - rest):
-        # Above this share the step of the clocks' start swamps the response,
-        # and synthetic runs leave a fifth of the kernel's peak at 0.4.
+        # Above this share the step of the clocks' start swamps the response.
+        # Synthetic runs leave up to 14% of the kernel's peak at 0.35 and half
+        # of it at 0.45.
         raise ParameterError(f"{path}: pump_trim rest charge of {rest * 1e18:.0f} aF is over {TRIM_REST_SHARE} of "
                              f"the one-sided cycles' {(one_sided - rest) * 1e18:.0f} aF beyond it, so the charges "
                              f"resolve no response of the trim path without an undriven run")
