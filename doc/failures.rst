@@ -3480,7 +3480,12 @@ clocks' start would drive the trim path with the clocks' own charge alone.
 With fb leading at every edge from the operating point, the cycles before
 the drive then moved by up to 52 aF, and the kernel left 5.9 aF of misfit
 against a response of 30 aF rms (scratch run at rc_slow, 153 CPU seconds).
-The trim run keeps its balanced cycles at zero offset.
+An undriven run of that form with 200 cycles after the drive's place (390 CPU
+seconds) shows the step nearly gone, within 5 aF from the 16th cycle on,
+while its first 15 cycles scatter by up to 52 aF, the 8th by -44 aF. That
+form with 16 or more balanced cycles before the drive might resolve every
+pump in one run, but it was not tried. The trim run keeps its balanced cycles
+at zero offset.
 
 34.5 Fix
 --------
@@ -3512,7 +3517,7 @@ peak at a share of 0.35 and half of it at 0.45. Above that share the bench
 runs the same deck once more without the one-sided cycles, and the fit takes
 the difference of the two runs, which holds no step, and keeps every lag.
 Among the recorded runs only the faulted pump at fast needs it, at a share of
-0.51, which costs that run about 2.5 CPU minutes more.
+0.51, which costs that run 128 CPU seconds more.
 
 In the edge-by-edge plant a state integrates the pump's pulse charge over
 trim cycles that run from half a period after one reference edge to half a
@@ -3585,7 +3590,9 @@ least phase margin (deg)          56.86         57.22         54.71
 kernel lags kept                  38 of 81      64 of 81      81 of 81
 ================================  ============  ============  ============
 
-The fault's run at fast needs the undriven run. Its figures take the first 82
-cycles of the undriven run of section 34.1, which is the bench's deck without
-the one-sided cycles, because the landing check ran before the bench had it.
-The row bandwidth_low fails at all three corners, so the fault is caught.
+The fault's run at fast needs the undriven run, which the landing check did
+not yet have. Its figures take the trim run of the bench's own trim function,
+run alone at fast with the fault (132 and 128 CPU seconds for the two decks),
+beside the rest of that corner's recorded parameters. The row bandwidth_low
+fails at all three corners, so the fault is caught once the model bench runs
+with the undriven deck. That has not yet been shown by a landing check.
