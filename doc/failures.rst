@@ -3591,8 +3591,10 @@ kernel lags kept                  38 of 81      64 of 81      81 of 81
 ================================  ============  ============  ============
 
 The fault's run at fast needs the undriven run, which the landing check did
-not yet have. Its figures take the trim run of the bench's own trim function,
-run alone at fast with the fault (132 and 128 CPU seconds for the two decks),
-beside the rest of that corner's recorded parameters. The row bandwidth_low
-fails at all three corners, so the fault is caught once the model bench runs
-with the undriven deck. That has not yet been shown by a landing check.
+not yet have. Its figures come from bench ``model`` run at fast on a copy
+with the fault's patch (``signoff sim``, 9.5 CPU minutes, of which 126 s for
+each trim deck), which missed bandwidth_low at 1.994 MHz and phase_margin at
+54.71 deg. The row bandwidth_low fails at all three corners, so the fault is
+caught. Bench ``model`` at rc_slow (crossing configuration, 6.7 CPU minutes)
+gives the figures of the second table and meets every model row. No landing
+check has been run with the new state.
