@@ -3595,6 +3595,7 @@ not yet have. Its figures come from bench ``model`` run at fast on a copy
 with the fault's patch (``signoff sim``, 9.5 CPU minutes, of which 126 s for
 each trim deck), which missed bandwidth_low at 1.994 MHz and phase_margin at
 54.71 deg. The row bandwidth_low fails at all three corners, so the fault is
-caught. Bench ``model`` at rc_slow (crossing configuration, 6.7 CPU minutes)
-gives the figures of the second table and meets every model row. No landing
-check has been run with the new state.
+caught. Bench ``model`` run at tt (5.7 CPU minutes) and at rc_slow in the
+crossing configuration (6.7 CPU minutes) gives the figures of the second
+table and meets every model row. No landing check has been run with the new
+state.
