@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners plots clean
+.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners crossings plots clean
 
 all: test
 
@@ -65,19 +65,24 @@ loop-full:
 model:
 	$(SIM) model --corner $(CORNER) --samples 0
 
-# Measured block parameters of each corner for the logic bench's plant. A
+# Measured block parameters of each corner for the logic bench's plant, and
+# of the two crossings of passives against transistors for the pump table. A
 # corner whose model figures fail still leaves its parameters.json, which is
 # copied when the file itself is sound.
+CROSSINGS := signoff/crossings/rotor.toml
+PLANTS    := tt slow fast rc_slow rc_fast
+
 plant-cases:
-	for corner in tt slow fast; do \
-	  $(SIM) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
-	  $(PYTHON) bench/plant_cases.py build/signoff/model_$$corner/spec/model/$$corner/parameters.json \
+	for corner in $(PLANTS); do \
+	  config=$(CONFIG); case $$corner in rc_*) config=$(CROSSINGS) ;; esac; \
+	  signoff sim $$config model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	  $(PYTHON) bench/plant_cases.py $$config build/signoff/model_$$corner/spec/model/$$corner/parameters.json \
 	    tests/cases/plant_$$corner.json $$corner || exit 1; \
 	done
 
-# Pump code for each band from the three plant cases, for rotor/constants.py
+# Pump code for each band from the plant cases, for rotor/constants.py
 pump-table:
-	$(PYTHON) bench/pump_table.py tests/cases/plant_tt.json tests/cases/plant_slow.json tests/cases/plant_fast.json
+	$(PYTHON) bench/pump_table.py $(foreach corner,$(PLANTS),tests/cases/plant_$(corner).json)
 
 # Band curves of each corner at both temperature ends, then a model run locked
 # at 4.0 GHz through a ramp from -40 to 125 C and back, counting the relocks
@@ -140,6 +145,17 @@ corners:
 	    $(SIM) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# Drawn ring and loop model at the crossings of passives against transistors,
+# and the drawn ring at slow and -40 C and at fast, 125 C and low supplies
+crossings:
+	for corner in rc_slow rc_fast; do \
+	  for bench in ring model; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/signoff/crossing_$${bench}_$$corner || exit 1; \
+	  done; \
+	done
+	$(SIM) ring --corner slow --at temp=-40 --out build/signoff/crossing_ring_slow_cold
+	$(SIM) ring --corner fast --at temp=125 --at vdd=1.14 --at vcc=1.425 --out build/signoff/crossing_ring_fast_hot
 
 plots:
 	$(SIM) ring --corner tt

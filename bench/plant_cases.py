@@ -13,14 +13,14 @@ from rotor import model  # noqa: E402
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        raise SystemExit("usage: plant_cases.py PARAMETERS CASE CORNER")
-    source, target, corner = Path(arguments[0]), Path(arguments[1]), arguments[2]
+    if len(arguments) != 4:
+        raise SystemExit("usage: plant_cases.py CONFIG PARAMETERS CASE CORNER")
+    config, source, target, corner = arguments[0], Path(arguments[1]), Path(arguments[2]), arguments[3]
     params = model.Parameters.load(source)
     if params.corner != corner:
         raise SystemExit(f"{source}: corner {params.corner}, expected {corner}")
     data = dict(params.data)
-    data["generated_by"] = (f"make plant-cases: signoff sim signoff/rotor.toml model --corner {corner} "
+    data["generated_by"] = (f"make plant-cases: signoff sim {config} model --corner {corner} "
                             f"--samples 0, then bench/plant_cases.py")
     target.write_text(json.dumps(data, indent=1) + "\n")
     print(f"{target}: written from {source}")

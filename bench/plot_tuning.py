@@ -42,7 +42,7 @@ def main():
 
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, schematic, tt, bench ring")
+    axes.set_title("Ring tuning, drawn ring extracted, tt, bench ring")
     axes.grid(True, linewidth=0.3)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1.01, 0.5))

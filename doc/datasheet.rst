@@ -6,11 +6,13 @@
 Rotor-stack datasheet
 =======================
 
-Every figure here is from the schematic with estimated wire loads, run with
-ngspice 45 on the IHP SG13G2 models through ``signoff`` at the named corner,
-or from the loop model fed with block parameters measured on the schematic at
-that corner, as each table says. No figure comes from an extracted layout,
-since the ring is not drawn yet.
+Sections 2 to 8 give figures from the schematic with estimated wire loads,
+run with ngspice 45 on the IHP SG13G2 models through ``signoff`` at the named
+corner, or from the loop model fed with block parameters measured on the
+schematic at that corner, as each table says. The ring is now drawn, and every
+bench of the models configuration simulates its C-only extraction. Section 9
+gives the drawn ring and the ring, model and loop figures redone on it. The
+other blocks are not drawn.
 
 1. Top level
 ============
@@ -232,7 +234,8 @@ vdd.
      - 1.397, 2.334
      - 2.052, 3.829
 
-The tuning curves at tt are plotted in ``doc/plots/ring_tuning_tt.png``. The
+The tuning curves of the drawn ring at tt are plotted in
+``doc/plots/ring_tuning_tt.png`` (section 9). The
 ring at the temperature limits and at the crossings is described in
 ``doc/ring_temperature.rst``, from runs with the first bias, whose swing
 fell to 77 mV at slow process and -40 C.
@@ -1376,3 +1379,300 @@ the CPU minutes in the next table.
      -
      - 134
      - 102.8
+
+9. Drawn ring
+=============
+
+The ring is drawn by ``layout/ring.py`` (``make layout``, GDS under
+``build/gds``). The three stages sit side by side, each with its two node
+columns, and each column holds its node's rppd load, its two collectors, its
+fixed capacitor and its band bank of 15 unit cap_cmim and 15 switch units.
+The HBTs are the kit's npn13G2 cell, and the MOS, rppd and cap_cmim devices
+are the kit's KLayout PCells. The six node columns are one drawing moved along
+x, and each node runs a full-width track at a 2 um pitch with a vss shield
+beyond the end tracks, so every node carries the same wiring whatever stage
+it drives. The layout is plotted in ``doc/plots/ring_layout.png`` (``make
+layout-plot``).
+
+The drawn ring is signed off on its own in ``signoff/ring.toml`` (kind
+analog). The next table gives its figures (``signoff run signoff/ring.toml``,
+C-only extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 9906 um2 (158.5 by 62.5 um)
+   * - DRC, kit deck
+     - no error (antenna rules not run)
+   * - LVS
+     - 144 devices and 14 ports matched
+   * - wiring capacitance, whole ring
+     - 541 fF
+   * - wiring capacitance a node
+     - 38.9 to 39.2 fF, about 5.0 fF of it to each neighbouring track and
+       4.2 fF to the node's bit-3 bottom plate
+   * - range_high_drawn, band 0 at 0.84 V (GHz)
+     - 5.584 (tt), 4.446 (slow), 6.931 (fast), at least 4.0
+
+The schematic's fixed 55 fF a node stood for the wiring of a ring not yet
+drawn. It is now 32 fF (4.6 um a side), chosen on the extracted ring so that
+band 0 keeps about 11% above 4.0 GHz at slow and band 15 about 11% below 2.5
+GHz at fast (design notes, 33.3). The ratio of the extracted ring's frequency
+to the schematic's is given in the next table, against the same netlist bare
+(no wire loads, 32 fF) and against the schematic with 55 fF and the estimated
+loads that the earlier sections used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - tt
+     - slow
+     - fast
+   * - band 0 at 0.84 V, against the bare netlist
+     - 0.705
+     - 0.726
+     - 0.686
+   * - band 15 at 0.30 V, against the bare netlist
+     - 0.864
+     - 0.869
+     - 0.856
+   * - highest frequency, against the schematic with estimated loads
+     - 0.964
+     - 0.980
+     - 0.948
+   * - lowest frequency, against the schematic with estimated loads
+     - 0.959
+     - 0.965
+     - 0.952
+
+The band table of the drawn ring is given next, at vctrl of 0.30 and 0.84 V
+(bench ``ring`` of ``signoff/rotor.toml``, extracted, in GHz).
+
+=====  ==============  ==============  ==============
+Band   tt              slow            fast
+=====  ==============  ==============  ==============
+0      4.548 - 5.584   3.612 - 4.446   5.629 - 6.931
+1      4.193 - 5.209   3.339 - 4.157   5.192 - 6.478
+2      3.822 - 4.799   3.052 - 3.840   4.728 - 5.974
+3      3.572 - 4.514   2.856 - 3.616   4.421 - 5.626
+4      3.256 - 4.147   2.611 - 3.332   4.022 - 5.165
+5      3.053 - 3.906   2.452 - 3.143   3.771 - 4.868
+6      2.866 - 3.677   2.302 - 2.959   3.540 - 4.583
+7      2.716 - 3.494   2.183 - 2.813   3.356 - 4.357
+8      2.534 - 3.268   2.040 - 2.635   3.128 - 4.072
+9      2.405 - 3.108   1.937 - 2.508   2.969 - 3.872
+10     2.268 - 2.936   1.828 - 2.371   2.798 - 3.656
+11     2.171 - 2.813   1.750 - 2.272   2.679 - 3.504
+12     2.074 - 2.688   1.671 - 2.171   2.560 - 3.348
+13     1.985 - 2.576   1.600 - 2.081   2.451 - 3.209
+14     1.902 - 2.470   1.533 - 1.994   2.349 - 3.076
+15     1.833 - 2.381   1.478 - 1.923   2.263 - 2.965
+=====  ==============  ==============  ==============
+
+The ring rows on the drawn ring at the corners and crossings are given in the
+next table (bench ``ring``, extracted; ``make crossings`` for the crossings,
+of which rc_slow puts rppd and cap_cmim at wcs with MOS ff and HBT bcs at
+-40 C and high supplies, and rc_fast the reverse at 125 C and low supplies,
+in ``signoff/crossings/rotor.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - rc_slow
+     - rc_fast
+     - fast, 125 C, low supplies
+   * - lowest frequency (GHz)
+     - 1.833
+     - 1.478
+     - 2.263
+     - 1.641
+     - 2.005
+     - 2.129
+   * - highest frequency (GHz)
+     - 5.584
+     - 4.446
+     - 6.931
+     - 5.656
+     - 5.435
+     - 5.966
+   * - least band overlap (%)
+     - 62.0
+     - 63.6
+     - 62.8
+     - 60.9
+     - 68.0
+     - 61.7
+   * - least single-ended swing (mV)
+     - 172.2
+     - 139.7
+     - 194.2
+     - 179.8
+     - 143.9
+     - 182.5
+   * - vdd pushing at 4.0 GHz (MHz/mV)
+     - +0.062
+     - +0.395
+     - -0.051
+     - -0.048
+     - +0.572
+     - +0.177
+   * - vcc pushing at 4.0 GHz (MHz/mV)
+     - -0.030
+     - +0.040
+     - -0.135
+     - -0.104
+     - +0.034
+     - +0.059
+
+The loop was designed again from the drawn ring. Its block parameters were
+measured at the three corners and at both crossings (``make plant-cases``,
+bench ``model`` on the extracted ring), and the pump table was chosen from
+all five (``make pump-table``): [10, 9, 8, 9, 8, 9, 7, 8, 8, 9, 9, 9, 8, 9, 5,
+9] for bands 0 to 15, in ``rotor/constants.py`` and ``rtl/rotor_pkg.sv``. The
+table of the schematic ring held tt, slow and fast, but read 5.46 MHz at
+rc_fast (design notes, 35.1). The filter is unchanged. The model's rows with
+that table are given in the next table (model, from the plant cases under
+``tests/cases/``, which the model bench writes, recomputed with the table).
+Every rate and band that the search can keep is included in the least and
+most bandwidth and the least phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - rc_slow
+     - rc_fast
+     - Limit
+   * - bandwidth, least and most (MHz)
+     - 3.60, 4.41
+     - 3.47, 4.20
+     - 3.19, 4.30
+     - 3.31, 4.45
+     - 3.41, 4.42
+     - 2 to 5
+   * - phase margin, least (deg)
+     - 57.9
+     - 57.1
+     - 57.3
+     - 57.1
+     - 57.8
+     - at least 55
+   * - jitter (ps rms)
+     - 5.50
+     - 6.09
+     - 5.26
+     - 5.70
+     - 5.53
+     - at most 10 (8 stretch)
+   * - ring share, V-to-I share (ps)
+     - 4.18, 3.36
+     - 5.13, 3.05
+     - 3.78, 3.44
+     - 4.22, 3.62
+     - 4.56, 2.92
+     -
+   * - lock time (us)
+     - 7.43
+     - 7.43
+     - 7.37
+     - 7.33
+     - 7.40
+     - at most 8
+   * - band kept at 4.0 GHz
+     - 3
+     - 0
+     - 7
+     - 3
+     - 3
+     -
+   * - jitter from 100 nV/rtHz on vdd, on vcc (ps)
+     - 0.23, 0.12
+     - 1.51, 0.15
+     - 0.49, 0.56
+     - 0.19, 0.40
+     - 2.11, 0.12
+     -
+   * - sideband of 1 mV at 10 MHz on vdd (dBc)
+     - -49.2
+     - -32.9
+     - -42.7
+     - -51.0
+     - -29.6
+     -
+
+The trim state of the pump is a kernel of one value a reference cycle,
+measured from the pump's trim run at each corner, with the dumped charge of
+rep in its first two lags (design notes, section 34). The second-order fit
+that it replaces refused the pump at rc_slow and with the planted pump fault.
+
+The loop bench on the drawn ring gives the next table (bench ``loop``,
+``signoff sim`` at each corner, the two-run form, with the table's code for
+the band that the search keeps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - band and pump code
+     - 5, 9
+     - 2, 8
+     - 9, 9
+     -
+   * - vctrl at lock (V)
+     - 0.608
+     - 0.654
+     - 0.634
+     -
+   * - local K_VCO (GHz/V)
+     - 1.561
+     - 1.420
+     - 1.725
+     -
+   * - locked
+     - 1
+     - 1
+     - 1
+     - 1
+   * - power (mW)
+     - 14.64
+     - 11.97
+     - 18.35
+     - at most 16 at tt
+   * - model_settling (%)
+     - 8.9
+     - 9.8
+     - 7.1
+     - at most 20
+   * - model_peak (%)
+     - 14.9
+     - 7.6
+     - 20.1, missed
+     - at most 20
+   * - overshoot, settling run and model (ps)
+     - 34.5, 29.4
+     - 32.9, 30.4
+     - 35.6, 28.5
+     -
+
+The planted pump fault (code-8 sources at half weight) now fails
+bandwidth_low on the drawn ring, at 1.875 MHz at tt and 1.980 MHz at fast
+(bench ``model`` on a patched copy, ``signoff sim``). Two faults come with the
+drawn ring in ``signoff/ring.toml``, and LVS catches both: one band switch's
+drain left off its capacitor in ``layout/ring.py``, and the band-3 switch
+written with one unit in the schematic. Every bench simulates the drawn ring,
+so a slip in the schematic alone reaches no bench row.

@@ -209,8 +209,14 @@ in ``signoff/pending`` until its part exists.
      - The slow corner leaves 14% above 4.0 GHz at the top band, and
        extraction can slow a ring by 20 to 55%.
      - costs range_high once drawn
-     - The fixed capacitor is given up for the drawn ring's measured wiring.
-     - The drawn ring's row range_high_drawn is *not built*.
+     - The ring is drawn (``layout/ring.py``), and its fixed capacitor is
+       given up for the measured wiring of about 39 fF a node, from 55 to
+       32 fF. The extracted top band reaches 5.584, 4.446 and 6.931 GHz at tt,
+       slow and fast.
+     - Row range_high_drawn of ``signoff/ring.toml`` on the C-only extraction
+       at every corner, with DRC and LVS. The models configuration runs its
+       ring, model and loop benches on the same extraction (datasheet,
+       section 9).
    * - R20
      - The divider was judged at a fixed 7.3 GHz, not at the ring's top band
        at that crossing.
@@ -291,8 +297,12 @@ in ``signoff/pending`` until its part exists.
      - The filter is fitted from the admittance at out with the pump at rest,
        and the pump's slow trim path is a second-order state fitted to the
        charge of every balanced cycle after a one-sided drive in a trim run
-       at the corner (design notes, sections 27 and 31). model_peak reads
-       16.8, 7.2 and 20.6%, missed at fast.
+       at the corner (design notes, sections 27 and 31). The second-order
+       fit was refused at a crossing and with the planted pump fault, so the
+       trim state is now a kernel of one value a reference cycle, with the
+       dumped charge of rep in its first two lags (design notes, section
+       34). On the drawn ring model_peak reads 14.9, 7.6 and 20.1%, missed
+       at fast.
      - Rows model_settling and model_peak at every corner, trim tests in
        ``tests/test_model.py``. Benches ``model`` and ``loop`` print the least
        phase margin with and without the trim state. The miss at fast stands

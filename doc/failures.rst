@@ -3659,3 +3659,34 @@ caught. Bench ``model`` run at tt (5.7 CPU minutes) and at rc_slow in the
 crossing configuration (6.7 CPU minutes) gives the figures of the second
 table and meets every model row. No landing check has been run with the new
 state.
+
+35. The loop on the drawn ring
+==============================
+
+35.1 Bandwidth at the crossing of passives against transistors
+--------------------------------------------------------------
+
+With the pump table of the schematic ring, bench ``model`` at rc_fast (rppd
+and cap_cmim bcs, MOS ss, HBT wcs, 125 C, low supplies) read
+bandwidth_high at 5.46 MHz on the drawn ring, in band 10 at 3.0 GHz (5.24
+MHz on the schematic ring). The pump's current and the filter's resistor
+part there, so I_CP·R·K_VCO/f is not held by the bias. The table is now
+chosen from five plant cases, the three corners and both crossings
+(``make plant-cases``, ``make pump-table``), and every case keeps its
+bandwidth within 3.19 to 4.45 MHz and its phase margin at least 57.1 deg
+(model on the drawn ring's block parameters).
+
+35.2 Power-down case at a tie of the fine counts
+------------------------------------------------
+
+On the drawn ring's plant at tt, the logic case ``power_down`` locks at 3.0
+GHz in band 8, powers down, and locks again in band 7. The fine counts of
+the two bands at the preset's vctrl lie 4.6 and 4.1 reference cycles from
+the target of 128, so the quantised counts are 4 or 5 away for either band,
+and which one is kept depends on the ring's phase when it starts. The model
+keeps band 8 at every seed from a power-up. Both bands hold 3.0 GHz, at
+vctrl of 0.52 and 0.67 V. A longer fine count would narrow the tie but not
+remove it, and doubling it would push the lock time past 8 us. The case
+stays in as a miss (bench ``logic``, ``signoff sim``), and the row
+logic_bench and the logic fault, which needs that row to pass without it,
+stand in ``signoff/pending``.

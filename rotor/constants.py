@@ -42,9 +42,10 @@ WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
 # Pump table
 # ------------------------------------------------------------------------------
 # One code a band, the same at every corner, and the register's reset value.
-# Chosen by make pump-table from the plant cases of the three corners: the
+# Chosen by make pump-table from the plant cases of the three corners and the
+# two crossings of passives against transistors, on the drawn ring: the
 # highest code that keeps every band the search can keep within 2.2 to 4.6 MHz
 # and 57 degrees, because the loop's high-pass on the V-to-I noise sets most
 # of the jitter.
 
-PUMP_TABLE = [9, 8, 8, 10, 8, 7, 9, 8, 7, 9, 9, 9, 9, 9, 9, 9]
+PUMP_TABLE = [10, 9, 8, 9, 8, 9, 7, 8, 8, 9, 9, 9, 8, 9, 5, 9]

@@ -56,10 +56,10 @@ ENV = {"vdd": VDD, "vcc": VCC}
 
 def test_pump_code_is_the_table_entry():
     assert [loop.pump_code(band) for band in range(16)] == loop.constants.PUMP_TABLE
-    assert (loop.pump_code(2), loop.pump_code(6), loop.pump_code(10)) == (8, 9, 9)
+    assert (loop.pump_code(2), loop.pump_code(5), loop.pump_code(9)) == (8, 9, 9)
 
     # code 9 drives ic0 and ic3 high, code 8 ic3 alone
-    for band, levels in ((6, [VDD, 0, 0, VDD]), (2, [0, 0, 0, VDD])):
+    for band, levels in ((5, [VDD, 0, 0, VDD]), (2, [0, 0, 0, VDD])):
         lines = loop.sources(VDD, band).splitlines()
         assert [f"vic{index} ic{index} 0 {float(level)}" for index, level in enumerate(levels)] == lines[2:6]
 

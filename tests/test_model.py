@@ -694,7 +694,7 @@ def test_bench_needs_signoff(monkeypatch):
 # Plant cases
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast", "rc_slow", "rc_fast"])
 def test_plant_cases_load(corner):
     params = model.Parameters.load(CASES / f"plant_{corner}.json")
     assert params.corner == corner
