@@ -1669,6 +1669,13 @@ the band that the search keeps).
      - 35.6, 28.5
      -
 
+The pump bench with the drawn ring in its gain run reads a reference spur of
+-57.2, -57.8 and -57.1 dBc at tt, slow and fast, and static phase errors of
+11.4 to 54.5, 14.2 to 68.3 and 10.7 to 64.6 ps over its 20 samples a corner
+(bench ``pump``, ``signoff sim``). The cml bench now drives the divider
+chain up to the drawn ring's top band, and the buffer and tspc benches do
+not include the ring.
+
 The planted pump fault (code-8 sources at half weight) now fails
 bandwidth_low on the drawn ring, at 1.875 MHz at tt and 1.980 MHz at fast
 (bench ``model`` on a patched copy, ``signoff sim``). Two faults come with the

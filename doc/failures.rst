@@ -3690,3 +3690,17 @@ remove it, and doubling it would push the lock time past 8 us. The case
 stays in as a miss (bench ``logic``, ``signoff sim``), and the row
 logic_bench and the logic fault, which needs that row to pass without it,
 stand in ``signoff/pending``.
+
+35.3 Drawn ring at slow and -40 C
+---------------------------------
+
+Bench ``ring`` on the drawn ring at slow process and -40 C (``make
+crossings``) stops in its band sweep. The operating point of band 14 at 0.57
+V fails after source stepping, with the bias core's HBT nodes at NaN and
+ngspice's thermal limit reporting a NaN power, so the run gives no figure.
+Every other band and level of the sweep solves its operating point, and the
+same bench on the schematic ring with estimated loads ran there. Letting gmin
+stepping back into the pushing runs, which the deck leaves out below 100 C
+because source stepping is faster, did not help: one pushing run then failed
+in the same way (scratch run). The crossing stands in ``signoff/pending``
+with no figure.

@@ -14,29 +14,29 @@ bias (delta-V_BE core on rsil, with start-up) feeds pump, V-to-I, CML tails, tap
 
 ## 1. Results
 
-The figures below come from a clean-clone run of the landing check (`signoff run signoff/rotor.toml`, SIGNOFF OPEN, 18 of 22 rows met, every other row listed in `signoff/pending`). Block and loop figures are from the schematic with estimated wire loads, and the bandwidth, phase margin, jitter and lock time are from the loop model fed with block parameters measured on the schematic at the same corner. Nothing comes from an extracted layout yet. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the transistor ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
+The ring is drawn (`layout/ring.py`), and every bench of the models configuration simulates its C-only extraction; the other blocks are schematics. The ring rows below come from the extracted ring, the model rows from the loop model fed with block parameters measured on the extracted ring and the other schematics at the same corner, and the loop rows from the loop bench around the extracted ring. The figures come from `signoff sim` runs of this tree at each corner (bench named in the last column), which a clean-clone landing check repeats. The loop bench runs the specification's two-run form at every corner: a settling run of 1.2 us with the transistor receivers, detector, pump and filter around a behavioural ring and divider fitted to the extracted ring, and ten reference cycles of the whole transistor loop started at the locked vctrl with a 200 ps phase error.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 1.911 | 1.531 | 2.378 | bench ring |
-| range_high (GHz) | at least 4.0 | 5.793 | 4.537 | 7.314 | bench ring |
-| band_overlap (%) | at least 20 | 68.1 | 69.4 | 68.9 | bench ring |
-| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.28, 4.56 | 3.53, 4.24 | 3.31, 4.33 | bench model |
-| phase_margin (deg) | at least 55 | 57.8 | 57.0 | 58.1 | bench model |
-| jitter (ps rms) | at most 10 | 5.77 | 6.34 | 5.50 | bench model, estimate |
-| lock_time (us) | at most 8 | 7.33 | 7.42 | 7.35 | bench model |
-| reference_spur (dBc) | at most -32 | -57.0 | -57.3 | -56.9 | bench pump, nominal |
-| static_phase_error (ps), 20 samples | at most 100 | 11.4 to 54.2 | 14.2 to 68.3 | 10.7 to 64.6 | bench pump, mismatch |
-| duty_cycle (%), 20 samples | 45 to 55 | 49.0 to 50.9 | 49.2 to 51.0 | 48.9 to 50.8 | bench buffer, mismatch |
-| lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form |
-| power (mW) | at most 16 | 14.75 | | | bench loop, transistor run |
-| power_stretch (mW) | at most 10 | 14.75, missed | | | bench loop, transistor run |
-| model_settling (%) | at most 20 | 13.6 | 2.1 | 7.3 | bench loop, model against settling run |
-| model_peak (%) | at most 20 | 16.8 | 7.2 | 20.6, missed | bench loop, model against settling run |
-| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 29, 0, 0 | | | bench logic, Icarus |
+| range_low (GHz) | at most 2.5 | 1.833 | 1.478 | 2.263 | bench ring, extracted |
+| range_high, range_high_drawn (GHz) | at least 4.0 | 5.584 | 4.446 | 6.931 | bench ring, extracted |
+| band_overlap (%) | at least 20 | 62.0 | 63.6 | 62.8 | bench ring, extracted |
+| bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.60, 4.41 | 3.47, 4.20 | 3.19, 4.30 | bench model, extracted ring |
+| phase_margin (deg) | at least 55 | 57.9 | 57.1 | 57.3 | bench model, extracted ring |
+| jitter (ps rms) | at most 10 | 5.50 | 6.09 | 5.26 | bench model, extracted ring, estimate |
+| lock_time (us) | at most 8 | 7.43 | 7.43 | 7.37 | bench model, extracted ring |
+| reference_spur (dBc) | at most -32 | -57.2 | -57.8 | -57.1 | bench pump, nominal, extracted ring in the gain run |
+| static_phase_error (ps), 20 samples | at most 100 | 11.4 to 54.5 | 14.2 to 68.3 | 10.7 to 64.6 | bench pump, mismatch |
+| duty_cycle (%), 20 samples | 45 to 55 | 49.0 to 50.9 | 49.2 to 51.0 | 48.9 to 50.8 | bench buffer, mismatch, schematic |
+| lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form, extracted ring |
+| power (mW) | at most 16 | 14.64 | | | bench loop, transistor run, extracted ring |
+| power_stretch (mW) | at most 10 | 14.64, missed | | | bench loop, transistor run, extracted ring |
+| model_settling (%) | at most 20 | 8.9 | 9.8 | 7.1 | bench loop, model against settling run, extracted ring |
+| model_peak (%) | at most 20 | 14.9 | 7.6 | 20.1, missed | bench loop, model against settling run, extracted ring |
+| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 29, 1 missed, 0 | | | bench logic, Icarus, extracted ring's plant |
 | flow rows | | not built | | | OpenROAD flow |
 
-Every mismatch sample of the static phase error is within 68.3 ps since the pump's dump node gained a slow trim path. The V-to-I's bias and reference are filtered far below the loop bandwidth, so the jitter is 5.5 to 6.3 ps and the 8 ps stretch row is met at every corner, and the reference no longer follows vdd, though the vdd-fed shares still push the ring by +0.38 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The loop bench drives the pump table's code for the band its search keeps, as the logic does, and a loss of lock goes back through the preset's wait. The model's trim state is now fitted to the charge of every cycle, and the model's overshoot is 20.6% short of the settling run's at fast, so model_peak stands in `signoff/pending`. The last clean-clone landing check took 123.5 CPU minutes and 19.5 minutes on eight cores, within its budget of 150 and 30. The planted pump fault no longer reaches a model row, because the model bench refuses to fit the faulted pump's ringing trim path, and it stands in `signoff/pending`. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst`, and the design failures met on the way in `doc/failures.rst`.
+The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. model_peak is missed at fast by 0.1 points, and one logic case, a power-down followed by a new search, keeps the neighbouring band of a tie in the fine counts, so logic_bench and the logic fault stand in `signoff/pending`. The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 9 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
@@ -48,7 +48,7 @@ The tests run with:
 python3 -m pytest -q tests
 ```
 
-One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (45 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (45 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
