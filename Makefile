@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners crossings plots clean
+.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model model-tt plant-cases pump-table temperature-hold pump-hold model-plots signoff corners crossings plots clean
 
 all: test
 
@@ -64,6 +64,12 @@ loop-full:
 
 model:
 	$(SIM) model --corner $(CORNER) --samples 0
+
+# Model bench at tt alone, the pump fault's command. Its CPU minutes go on a
+# line of their own, where the landing check's table finds them.
+model-tt:
+	$(SIM) model --corner tt --samples 0 --out build/signoff/model_tt_check; status=$$?; \
+	  grep -h "^cpu_minutes" build/signoff/model_tt_check/spec/model/tt/command.log; exit $$status
 
 # Measured block parameters of each corner for the logic bench's plant, and
 # of the two crossings of passives against transistors for the pump table. A

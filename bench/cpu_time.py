@@ -8,7 +8,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LOGS = ("post.log", "command.log")         # deck benches, command benches
+LOGS = ("post.log", "command.log",         # deck benches, command benches
+        "clean-*.log")                     # a command fault's clean copy
 FIGURE = re.compile(r"^\s*cpu_(seconds|minutes)\s*=\s*(\S+)\s*$", re.M)
 CORNERS = ("tt", "slow", "fast")
 
@@ -34,8 +35,16 @@ def run_cpu_minutes(log):
 
 
 def place(out, log):
-    """(group, bench, corner) of a run log: group is '' for the spec check, else the fault's folder."""
+    """(group, bench, corner) of a run log: group is '' for the spec check, else the fault's folder.
+
+    A command fault runs its own command in the fault's folder and once on a
+    clean copy, with no corner that the log names, so its corner is ''.
+    """
     parts = log.relative_to(out).parts
+    if parts[0] == "faults" and len(parts) == 3 and parts[2] == "command.log":
+        return parts[1], "command", ""
+    if parts[0] == "faults" and len(parts) == 2 and parts[1].startswith("clean-"):
+        return "clean copy", "command", ""
     spec = [index for index, part in enumerate(parts) if part == "spec"]
     if not spec or spec[-1] + 3 > len(parts):
         return None
