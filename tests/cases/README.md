@@ -116,3 +116,20 @@ read how many runs were going at once.
 the bias prints, 18.66 uA at tt. The copies with `_reversed`, `_garbled` and
 `_no_current` hold the current with its sign swapped, a stray letter and no
 current line, and must be rejected.
+
+## 9. Flow reports
+
+The files under `flow/` were written by hand in the layout of the stock flow's
+reports and feed `tests/test_flow_metrics.py`. The set in `flow/known` gives a
+known answer, listed in the next table. Each file in `flow/garbled` spoils one
+field of its namesake and must be rejected.
+
+| file | content | figure read |
+|---|---|---|
+| `rotor_slack.rpt` | setup and hold slack at slow and fast | 0.3 ns at slow (hold), 0.2 ns at fast (setup) |
+| `6_finish.rpt` | total power of each corner | 1.5 mW at slow, 3.0 mW at fast |
+| `5_2_route.json` | 3 routing DRC errors, 2 antenna nets | 5 violations |
+| `6_report.json` | cells, cell area and core area | 1200, 20000.5 um2, 50000.25 um2 |
+
+The garbled copies hold a slack with a letter O for a zero, a power field of
+dashes, a file cut off in the middle, and a cell count of N/A.
