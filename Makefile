@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners crossings plots clean
+.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint flow model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners crossings plots clean
 
 all: test
 
@@ -133,6 +133,10 @@ lint:
 	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top rotor_ctrl; synth -top rotor_ctrl; check -assert"
 	grep -q 'Build succeeded: 0 errors, 0 warnings' build/lint/yosys.log
 	! grep -n '^Warning' build/lint/yosys.log
+
+# Stock ORFS flow on ihp-sg13g2 in build/flow, and its figures
+flow:
+	$(PYTHON) flow/metrics.py
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI
