@@ -3704,3 +3704,34 @@ stepping back into the pushing runs, which the deck leaves out below 100 C
 because source stepping is faster, did not help: one pushing run then failed
 in the same way (scratch run). The crossing stands in ``signoff/pending``
 with no figure.
+
+36. The logic through the stock flow
+====================================
+
+36.1 Reset release in the fb_div4 domain
+----------------------------------------
+
+rst_n is released on ref_clk and goes straight to the 23 flip-flops of the
+fb_div4 domain (the fb_div4 Gray count, the reference count's synchroniser
+and the watchdog), which have no reset synchroniser of their own. Their
+recovery and removal checks against fb_div4 compare edges of two unrelated
+clocks, so the flow can't time them, and the SDC declares the paths from rst_n
+to fb_div4 false. The release can therefore come near an fb_div4 edge, and
+one flop of a count can leave reset a cycle after its neighbours. The logic
+bench runs in Icarus with no delays and does not cover such a release. A
+two-flop reset synchroniser on fb_div4 (asserted at once, released on
+fb_div4) would make the release a timed path. The logic was not changed, and
+the false path stands.
+
+With that exception the first run of the flow met every flow row, so no
+setting was changed (bench ``flow``, ``signoff sim``). The figures are given
+in the next table.
+
+=====================================  ==========
+Figure                                 Value
+=====================================  ==========
+Routing and antenna violations         0
+Worst slack at slow (ns)               0.276
+Worst slack at fast (ns)               0.116
+Standard cells                         1397
+=====================================  ==========

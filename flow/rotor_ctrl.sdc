@@ -44,6 +44,8 @@ set_load         0.01                     [all_outputs]
 
 # A Gray count may cross only if its bits arrive within one period of the
 # faster clock, so these paths keep a max delay and drop only their hold check.
+# They are named by the first-stage pins, because synthesis merges the top
+# Gray bit with the binary count's top bit and renames its source flop.
 set fb_gray_stage  [get_pins u_fb_sync.meta*/D]
 set ref_gray_stage [get_pins u_ref_sync.meta*/D]
 
