@@ -1263,6 +1263,8 @@ class Sequencer:
         self.reference = []
         self.errors = []
         self.vctrls = []
+        self.states = []
+        self.bands = []
         self.program = self._sequence()
 
     # --------------------------------------------------------------------------
@@ -1414,6 +1416,8 @@ class Sequencer:
                 next(self.program)
             except StopIteration:
                 pass
+            self.states.append(self.state)
+            self.bands.append(plant.band)
             edge += constants.T_REF
 
     def _watchdog(self, edges, reference):
@@ -1460,11 +1464,11 @@ LOCK_RUN_CYCLES = (constants.STARTUP_CYCLES + 3 * (BAND_SETTLE_CYCLES + 2 * cons
                    + 2 * (BAND_SETTLE_CYCLES + 2 * constants.FINE_CAP_CYCLES) + constants.LOCK_TIMEOUT_CYCLES + 8)
 
 
-def power_up_lock(params, modulus, pump_table, seed=1):
+def power_up_lock(params, modulus, pump_table, seed=1, band_override=None):
     """Model run from the release of power-down with the filter discharged."""
     plant = Plant(params, seed=seed)
     plant.vctrl = 0.0
-    sequencer = Sequencer(plant, modulus, pump_table)
+    sequencer = Sequencer(plant, modulus, pump_table, band_override)
     settled = 0
     for _ in range(LOCK_RUN_CYCLES):
         sequencer.run(1)

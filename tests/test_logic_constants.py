@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from rotor import constants
+from rotor.rtl import PackageError, read_package
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -17,50 +17,6 @@ CASES = Path(__file__).parent / "cases"
 # the loop constants hold it.
 LOGIC_ONLY = {"BAND_SETTLE_CYCLES", "COUNT_BITS", "CYCLE_BITS", "ADDR_CTRL", "ADDR_BAND_OVERRIDE",
               "ADDR_STATUS", "ADDR_BAND", "ADDR_PUMP_TABLE"}
-
-PARAMETER = re.compile(r"localparam\s+(?P<type>[^=;]*?)\s*(?P<name>[A-Z][A-Z0-9_]*)\s*=\s*(?P<value>[^;]+);",
-                       re.S)
-SIZED     = re.compile(r"^(\d+)'([dhb])([0-9a-fA-F_]+)$")
-
-
-class PackageError(ValueError):
-    pass
-
-
-def number(text, path, name):
-    text = text.strip()
-    sized = SIZED.match(text)
-    try:
-        if sized:
-            base = {"d": 10, "h": 16, "b": 2}[sized.group(2)]
-            return int(sized.group(3).replace("_", ""), base)
-        if re.fullmatch(r"[0-9_]+", text):
-            return int(text.replace("_", ""))
-        return float(text)
-    except ValueError:
-        raise PackageError(f"{path}: {name} has no plain value: {text!r}") from None
-
-
-def read_package(path):
-    """Values of the localparams of a package, a concatenation as a list from bit 0 up."""
-    path = Path(path)
-    text = re.sub(r"//[^\n]*", "", path.read_text())
-    if "endpackage" not in text:
-        raise PackageError(f"{path}: no endpackage, the file is cut short")
-
-    values = {}
-    for match in PARAMETER.finditer(text):
-        name, value = match.group("name"), match.group("value").strip()
-        if value.startswith("{"):
-            if not value.endswith("}"):
-                raise PackageError(f"{path}: {name} is not a closed concatenation")
-            items = [item for item in value[1:-1].split(",")]
-            values[name] = [number(item, path, name) for item in reversed(items)]
-        else:
-            values[name] = number(value, path, name)
-    if not values:
-        raise PackageError(f"{path}: no localparam found")
-    return values
 
 
 def loop_constants():
