@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots signoff corners crossings plots clean
+.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint model plant-cases pump-table temperature-hold pump-hold model-plots deliverables signoff corners crossings plots clean
 
 all: test
 
@@ -112,6 +112,11 @@ pump-hold:
 model-plots:
 	$(PYTHON) bench/plot_model.py noise tests/cases/plant_$(WORST).json doc/plots/model_phase_noise_$(WORST).png
 	$(PYTHON) bench/plot_model.py lock tests/cases/plant_tt.json doc/plots/model_lock_tt.png
+
+# PHY mode table and start-up timing from the plant cases and the logic's
+# register map
+deliverables:
+	$(PYTHON) bench/deliverables.py
 
 # ------------------------------------------------------------------------------
 # Control logic
