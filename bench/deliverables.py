@@ -35,6 +35,10 @@ SEED        = 1
 STATE_NAMES = {"startup": "STARTUP", "acquire": "ACQUIRE", "locked": "LOCKED", "cal_fail": "FAILED"}
 COARSE_STEPS = 3
 
+# Reference edges from the edge that takes a write (edge 0) to its effect in
+# the logic, which tests/logic/write_timing_tb.sv measures.
+WRITE_EDGES = {"field": 0, "start": 1, "modulus": 2, "power_down": 1}
+
 # package values the generator quotes, each checked against rotor/constants.py
 QUOTED = ("STARTUP_CYCLES", "COARSE_PERIODS", "COARSE_CYCLES", "FINE_PERIODS", "FINE_TARGET", "FINE_CAP_CYCLES",
           "LOCK_TIMEOUT_CYCLES", "END_SLOW_COUNT", "END_FAST_COUNT", "BAND_SETTLE_CYCLES", "LOCK_CYCLES",
@@ -366,14 +370,17 @@ def document(plants, pump_table, registers, states, runs, overrides):
     out.append(title("3. Register writes", "="))
     out.append("")
     startup_us = us(c.STARTUP_CYCLES)
-    out.append(f"A write takes effect on the reference edge that carries it (edge 0). A release of pd starts the "
-               f"sequence at edge 1. A change of rate or band_override_en, or a new band_override while the "
-               f"override is on, restarts it at edge 1 with the pump disabled and the preset asserted, and the "
-               f"modulus follows rate by edge 2, once the preset is applied. The start-up wait of "
+    edge = WRITE_EDGES
+    out.append(f"A write takes effect on the reference edge that carries it (edge {edge['field']}). A release of "
+               f"pd starts the sequence at edge {edge['start']}. A change of rate or band_override_en, or a new "
+               f"band_override while the override is on, restarts it at edge {edge['start']} with the pump "
+               f"disabled and the preset asserted, and the modulus follows rate by edge {edge['modulus']}, once "
+               f"the preset is applied. The start-up wait of "
                f"{c.STARTUP_CYCLES} cycles ({startup_us} us) follows every start and restart. Note that a write "
                f"of ctrl carries every field, so a write meant for bypass alone must repeat pd, rate and "
                f"band_override_en to avoid a restart. The effect of each write is given in the next table "
-               f"(logic), with the cycles from edge 0 to its first effect.")
+               f"(logic, edges checked in Icarus by ``tests/logic/write_timing_tb.sv``), with the cycles from "
+               f"edge {edge['field']} to its first effect.")
     out.append("")
 
     def reset_field(name):
@@ -383,24 +390,24 @@ def document(plants, pump_table, registers, states, runs, overrides):
     band_override = register["band_override"]
     rows = [
         ["pd 0 (release)", ctrl_bits("pd"), reset_field("pd"), "start-up wait, search, release on the kept band",
-         after(1, "STARTUP, lock as in section 4")],
+         after(edge["start"], "STARTUP, lock as in section 4")],
         ["pd 1 (power-down)", ctrl_bits("pd"), reset_field("pd"),
          "bias off, then pump disabled, preset asserted, lock cleared",
-         f"{after(0)} for the bias, {after(1)} for POWER_DOWN"],
+         f"{after(edge['field'])} for the pd output, {after(edge['power_down'])} for POWER_DOWN"],
         ["bypass", ctrl_bits("bypass"), reset_field("bypass"),
-         "1 puts ref_clk on the output buffer, 0 the ring, no restart", after(0)],
+         "1 puts ref_clk on the output buffer, 0 the ring, no restart", after(edge["field"])],
         ["rate", ctrl_bits("rate"), reset_field("rate"), "restart, new modulus, search at the new rate",
-         after(1, "STARTUP, mod by edge 2, lock as in section 4")],
+         after(edge["start"], f"STARTUP, mod by edge {edge['modulus']}, lock as in section 4")],
         ["band_override_en 1", ctrl_bits("band_override_en"), reset_field("band_override_en"),
-         "restart, release on band_override with its pump code, no search", after(1, "STARTUP")],
+         "restart, release on band_override with its pump code, no search", after(edge["start"], "STARTUP")],
         ["band_override_en 0", ctrl_bits("band_override_en"), reset_field("band_override_en"),
-         "restart with a search", after(1, "STARTUP, lock as in section 4")],
+         "restart with a search", after(edge["start"], "STARTUP, lock as in section 4")],
         ["band_override", f"0x{band_override['address']:02X}[3:0]", reset_field("band_override"),
-         "restart on the new band with the override on, stored only with it off", after(1, "STARTUP")],
+         "restart on the new band with the override on, stored only with it off", after(edge["start"], "STARTUP")],
         ["pump_table entry", f"0x{pump['address']:02X} + band, [3:0]", "table",
          "code loaded at the next release on that band, no restart", "next release"],
         ["status", f"0x{status['address']:02X}", "", "clears loss_of_lock, a loss in the same cycle wins",
-         after(0)],
+         after(edge["field"])],
     ]
     out.append(table(["Write", "Bits", "Reset", "Effect", "First effect (cycles)"], rows))
     out.append("")

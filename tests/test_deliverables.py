@@ -5,6 +5,7 @@
 import copy
 import importlib.util
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,8 @@ SYNTHETIC = CASES / "model_synthetic.json"
 PACKAGE   = ROOT / "rtl" / "rotor_pkg.sv"
 REGS      = ROOT / "rtl" / "rotor_regs.sv"
 SEQ       = ROOT / "rtl" / "rotor_seq.sv"
+RTL       = ["rotor_pkg.sv", "rotor_sync.sv", "rotor_gray_count.sv", "rotor_meter.sv", "rotor_lock.sv",
+             "rotor_watchdog.sv", "rotor_regs.sv", "rotor_seq.sv", "rotor_ctrl.sv"]
 TABLE     = [8] * constants.BANDS
 
 spec = importlib.util.spec_from_file_location("deliverables", ROOT / "bench" / "deliverables.py")
@@ -215,3 +218,35 @@ def test_document_names_its_command_and_sources(monkeypatch, params, runs, regis
 def test_table_refuses_an_empty_first_column():
     with pytest.raises(deliverables.DeliverableError):
         deliverables.table(["a", "b"], [["", "1"]])
+
+
+# ------------------------------------------------------------------------------
+# Write timing in the logic
+# ------------------------------------------------------------------------------
+
+def write_timing(folder):
+    image = folder / "write_timing.vvp"
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tests" / "logic" / "write_timing_tb.sv")]
+    try:
+        subprocess.run(["iverilog", "-g2012", "-s", "write_timing_tb", "-o", str(image)] + sources,
+                       check=True, capture_output=True, text=True)
+        run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        pytest.fail(f"Icarus is needed for the write timing: {error}")
+    values = {}
+    for line in run.stdout.splitlines():
+        if line.startswith(("EDGE ", "FLAG ")):
+            kind, name, value = line.split()
+            values[name] = int(value)
+    return values
+
+
+def test_write_edges_match_the_logic(tmp_path):
+    edge = deliverables.WRITE_EDGES
+    settled = edge["start"] + constants.STARTUP_CYCLES
+    expected = {"release_pd": edge["field"], "release_startup": edge["start"], "release_coarse": settled,
+                "bypass": edge["field"], "bypass_no_restart": 1, "override_stored": 1,
+                "override_startup": edge["start"], "override_acquire": settled, "override_released": 1,
+                "rate_startup": edge["start"], "rate_mod": edge["modulus"], "loss_set": 1,
+                "status_clear": edge["field"], "power_down_pd": edge["field"], "power_down_state": edge["power_down"]}
+    assert write_timing(tmp_path) == expected
