@@ -267,7 +267,8 @@ def after(cycles, then=""):
 
 
 def source_of(plants):
-    return ", ".join(f"``tests/cases/plant_{corner}.json``" for corner in plants)
+    names = [f"``tests/cases/plant_{corner}.json``" for corner in plants]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def document(plants, pump_table, registers, states, runs, overrides):
