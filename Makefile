@@ -54,7 +54,7 @@ ring pump buffer cml tspc:
 loop:
 	$(SIM) loop --corner $(CORNER)
 
-# Whole transistor loop for 0.6 us, 45 CPU minutes at tt
+# Whole transistor loop for 0.6 us, 33 CPU minutes at tt
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)
 
@@ -177,7 +177,7 @@ plots:
 	$(PYTHON) bench/plot_tuning.py build/signoff/rotor.sim.ring/spec/ring/tt
 	$(SIM) loop_full --corner tt
 	$(PYTHON) bench/plot_lock.py build/signoff/rotor.sim.loop_full/spec/loop_full/tt doc/plots/lock_transient_tt.png \
-	  "Lock after a 200 ps step, whole transistor loop, tt, bench loop_full"
+	  "200 ps step, whole transistor loop, drawn ring, tt (loop_full)"
 
 signoff: layout
 	signoff run $(CONFIG)

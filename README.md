@@ -34,9 +34,9 @@ The ring is drawn (`layout/ring.py`), and every bench of the models configuratio
 | model_settling (%) | at most 20 | 8.9 | 9.8 | 7.1 | bench loop, model against settling run, extracted ring |
 | model_peak (%) | at most 20 | 14.9 | 7.6 | 20.1, missed | bench loop, model against settling run, extracted ring |
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 29, 1 missed, 0 | | | bench logic, Icarus, extracted ring's plant |
-| flow rows | | not built | | | OpenROAD flow |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.276, 0.116 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
 
-The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. model_peak is missed at fast by 0.1 points, and one logic case, a power-down followed by a new search, keeps the neighbouring band of a tie in the fine counts, so logic_bench and the logic fault stand in `signoff/pending`. The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 9 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
+The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. The control logic goes through the kit's stock OpenROAD flow with no routing or antenna violation and positive slack at both corners (1397 cells, 24079 um2). model_peak is missed at fast by 0.1 points, and one logic case, a power-down followed by a new search, keeps the neighbouring band of a tie in the fine counts, so logic_bench and the logic fault stand in `signoff/pending`. The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 9 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
@@ -48,7 +48,7 @@ The tests run with:
 python3 -m pytest -q tests
 ```
 
-One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (45 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (3.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant cases and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
@@ -57,10 +57,11 @@ One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, p
 | `netlist/` | one subcircuit a block, `pll.sp` joining them |
 | `netlist/behavioural/` | behavioural ring and dividers for the two-run form of the loop bench, never in the product loop |
 | `bench/` | ngspice decks of the block benches and their post scripts, the model and loop benches, the logic bench, and the table and plot generators |
-| `rotor/` | measurement library, netlist reader, loop model and the loop constants |
+| `rotor/` | measurement library, netlist reader, loop model, the loop constants and the reader of the logic's package and registers |
+| `flow/` | stock OpenROAD flow of the control logic: configuration, SDC and the reader of its reports |
 | `layout/` | gdstk drawing of the ring (`ring.py`) and the generator of its picture |
 | `rtl/` | control logic, one module a file, and its lint notes |
 | `tables/` | gm/ID and npn13G2 sizing tables, generated by `bench/tables.py` |
 | `signoff/` | sign-off configuration, the locked limits and `pending`, the list of what is not met or not built |
-| `doc/` | design review, design failures, datasheet and plots |
+| `doc/` | design review, design failures, datasheet, PHY modes and start-up timing (generated) and plots |
 | `tests/` | tests of the measurements and the model, the cocotb bench of the logic (`tests/logic/`), the planted faults (`tests/faults/`), and their inputs in `tests/cases/` |
