@@ -154,16 +154,10 @@ def pushing(runs, rate, vtune):
     return supply_pushing(runs, rate, vtune, PUSH_TOL, PUSH_HOLD_V)
 
 
-def top_band(folder):
-    """Frequency (Hz) and swing of band 0 at the top of vctrl, as the sweep's own run."""
-    path = folder / f"ring_0_{TUNES[-1]}.txt"
-    freq, low, high, vbc, current = run_figures(path)
-    return freq, low, high, vbc, current
-
-
 def main_top(folder):
+    """Band 0 at the top of vctrl alone, read as the sweep reads its own run."""
     try:
-        freq, low, high, vbc, current = top_band(folder)
+        freq, low, high, vbc, current = run_figures(folder / f"ring_0_{TUNES[-1]}.txt")
     except MeasureError as exc:
         fail(f"band 0, vctrl {TUNES[-1]} V: {exc}")
     print(f"f_high_ghz = {freq / 1e9:.4f}")

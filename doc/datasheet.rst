@@ -1205,8 +1205,29 @@ them by bench and corner (``bench/cpu_time.py``). A deck copies the stat line
 of its own ngspice process at its end, and its post script prints the user
 and system time from it with its own (``cpu_seconds``), because ngspice
 reports only elapsed time. The command benches print the user time of their
-simulations (``cpu_minutes``). The budget is 30 minutes on 8 cores and 150
-CPU minutes for the whole check, so that it also finishes on two cores.
+simulations (``cpu_minutes``). The budget is 30 minutes on 8 cores and 180
+CPU minutes for the whole check, at most 150 of them for the models
+configuration, so that it also finishes on two cores.
+
+The clean-clone landing check of the drawn ring took the CPU minutes of the
+next table (``bash .ci/run`` with an empty HOME, 27.3 minutes on eight cores,
+145.9 CPU minutes in all against 180). The pump fault runs bench ``model``
+at tt alone on the faulted copy and on a clean one (design notes, 35.4).
+
+=============================  =====  =====  =====  =====
+Bench                          tt     slow   fast   Total
+=============================  =====  =====  =====  =====
+ring                           4.6    5.1    6.0    15.7
+buffer, 20 samples a corner    1.3    1.4    1.3    3.9
+pump, 20 samples a corner      9.1    9.0    9.5    27.7
+model                          8.0    7.8    10.6   26.4
+loop                           15.2   15.9   18.2   49.2
+logic                          0.7                  0.7
+flow                                                3.8
+pump fault, faulted and clean                       15.5
+logic fault                                         0.7
+drawn ring's configuration                          0.2
+=============================  =====  =====  =====  =====
 
 The benches were measured run by run and cut where every figure that a row
 reads held within its tolerance. The next table gives each bench's CPU

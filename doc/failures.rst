@@ -3735,3 +3735,17 @@ Worst slack at slow (ns)               0.276
 Worst slack at fast (ns)               0.116
 Standard cells                         1397
 =====================================  ==========
+
+35.4 Landing check over its budget on the drawn ring
+----------------------------------------------------
+
+The first clean-clone landing check with the drawn ring took 159.9 CPU
+minutes by bench in the models configuration, against 150, and 29.0 minutes
+on eight cores. The extracted ring made the ring, model, loop and pump
+benches 1.3 to 1.6 times slower in their ring runs, and the pump fault ran
+bench ``model`` at all three corners for the one row bandwidth_low (29.4 CPU
+minutes), which the fault fails at every corner. The fault is now a command
+fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
+faulted copy and once on a clean one, 15.5 CPU minutes in all, and
+``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
+minutes by bench, with 3.8 more for the flow (clean-clone landing check).
