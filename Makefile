@@ -8,7 +8,7 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint flow model model-tt plant-cases pump-table temperature-hold pump-hold model-plots deliverables signoff corners crossings plots clean
+.PHONY: all test tables layout layout-plot area power ring-drawn ring pump buffer cml tspc loop loop-full logic lint flow model model-tt plant-cases pump-table temperature-hold pump-hold model-plots deliverables signoff corners crossings plots clean
 
 all: test
 
@@ -35,6 +35,10 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_ring.py
+
+# Area of each analog block from its devices, calibrated on the drawn ring
+area: layout
+	$(PYTHON) bench/area.py
 
 # Top band of the extracted ring at one corner
 ring-drawn: layout

@@ -1,0 +1,3 @@
+.subckt bad a vss
+Xc a vss cap_cmim w=2q l=3u
+.ends bad

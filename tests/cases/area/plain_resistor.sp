@@ -1,0 +1,3 @@
+.subckt bad a vss
+R1 a vss 1k
+.ends bad

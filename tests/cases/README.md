@@ -133,3 +133,12 @@ field of its namesake and must be rejected.
 
 The garbled copies hold a slack with a letter O for a zero, a power field of
 dashes, a file cut off in the middle, and a cell count of N/A.
+
+## 10. Area estimate
+
+The netlists under `area/` were written by hand for `tests/test_area.py`.
+`known.sp` holds one device of each kind, with a sum of 223 um2 worked by hand
+for an npn13G2 of 50 um2 and an inverter cell of 5 um2. `top.sp` holds one
+block of each kind under a `pll` top. The other files hold one device that
+the reader must refuse: a kit cell with no size, a MOS without its drain area,
+a plain resistor, a garbled value and m= on a subcircuit.
