@@ -58,6 +58,13 @@ ring pump buffer cml tspc:
 loop:
 	$(SIM) loop --corner $(CORNER)
 
+# Supply power of each block, from the loop bench's transistor run at the
+# same corner split by block (make loop first), 2 to 3 CPU minutes
+LOOP_RUN ?= build/signoff/rotor.sim.loop/spec/loop/$(CORNER)
+
+power:
+	$(PYTHON) bench/power.py $(LOOP_RUN) build/power/$(CORNER)
+
 # Whole transistor loop for 0.6 us, 33 CPU minutes at tt
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)

@@ -142,3 +142,14 @@ for an npn13G2 of 50 um2 and an inverter cell of 5 um2. `top.sp` holds one
 block of each kind under a `pll` top. The other files hold one device that
 the reader must refuse: a kit cell with no size, a MOS without its drain area,
 a plain resistor, a garbled value and m= on a subcircuit.
+
+## 11. Block power
+
+The files under `power/` were written by hand for `tests/test_power.py`.
+`power.txt` holds 40 ns of supply currents in the layout of ngspice's wrdata
+with `wr_vecnames`: 1 mA drawn from vdd throughout and 2 mA from vcc in the
+first half of every 8 ns, so 1.2 and 1.5 mW. `power_short.txt` stops at 20 ns.
+`pll.sp` and `cells.sp` are a top level of two blocks whose supply pins are
+split, and `pll_swapped.sp` gives one block vcc on its vdd pin, which must be
+refused. `command.log` carries the loop figures that the run reads, and
+`command_no_power.log` lacks the power.
