@@ -6,73 +6,772 @@
 Rotor-stack datasheet
 =======================
 
-Sections 2 to 8 give figures from the schematic with estimated wire loads,
-run with ngspice 45 on the IHP SG13G2 models through ``signoff`` at the named
-corner, or from the loop model fed with block parameters measured on the
-schematic at that corner, as each table says. The ring is now drawn, and every
-bench of the models configuration simulates its C-only extraction. Section 9
-gives the drawn ring and the ring, model and loop figures redone on it. The
-other blocks are not drawn.
+Rotor-stack is an integer-N charge-pump PLL on IHP SG13G2 that gives the PHY
+of a stacked-memory interface a full-rate clock of 2.5, 3.0, 3.5 or 4.0 GHz
+from a 125 MHz reference. The oscillator is a three-stage npn13G2 ring. Sixteen
+bands of switched cap_cmim set its coarse frequency, and a V-to-I converter
+tunes it by steering a fixed tail current between each stage's signal pair and
+its cross-coupled pair, so the swing holds while the delay changes and K_VCO
+stays proportional to the frequency in every band. Control logic on the
+reference clock runs the start-up sequence, the band search, lock detection
+and the registers.
 
-1. Top level
+The ring is drawn (``layout/ring.py``), and every bench simulates its C-only
+extraction. The other analog blocks are schematics with estimated wire loads,
+simulated with ngspice 45 on the kit's models, and the control logic is taken
+through the kit's stock OpenROAD flow. Each figure names the bench that made it
+and says whether it comes from the loop model, the schematic or the extracted
+layout. Unless a table says otherwise, the figures are those of the ``signoff
+sim`` runs of the last clean-clone landing check at tt, slow and fast.
+
+1. Overview
+===========
+
+The loop is shown in the next diagram. Blocks on vcc are marked [vcc], and
+all others are on vdd.
+
+::
+
+   ref_in -> receiver -> detector -> pump -> filter -> V-to-I -> ring [vcc] -> buffer [vcc] -> clk_p, clk_n
+                            ^                                     |    ^ b0..b3
+                            |                                     v    |
+                         fb_clk <- TSPC /5..8 <- CML-to-CMOS <- CML /2 <- CML /2 [vcc]
+                            |
+                            +-> TSPC /4 -> fb_div4 -> control logic (search, lock, registers)
+
+   bias (delta-V_BE core on rsil, with start-up) feeds the pump, V-to-I, CML tails, tap load and buffer
+
+The ring's three taps drive the output buffer (stage 2), the first CML
+divider (stage 3) and a dummy tap load (stage 1) through identical tap
+amplifiers, so every stage carries the same load. The feedback divider is two
+CML dividers by 2, a CML-to-CMOS converter and a TSPC divider by 5 to 8, so N
+is 20, 24, 28 or 32. A second TSPC stage divides fb_clk by 4 for the band
+search. Every tail current derives from one bias, a delta-V_BE core of npn13G2
+pairs on an rsil resistor, so each swing is a ratio of resistors times a
+nearly flat current.
+
+The corners of the landing check are given in the next table. The crossings
+of passives against transistors (rc_slow and rc_fast) are defined in section
+18, and the figures at the crossings are given in section 8.
+
+======  =======  =======  ======================  ===========  ======  =======
+Corner  MOS      HBT      rppd, rsil, cap_cmim    Temperature  vdd     vcc
+======  =======  =======  ======================  ===========  ======  =======
+tt      typical  typical  typical                 27 C         1.20 V  1.500 V
+slow    ss       wcs      wcs                     125 C        1.14 V  1.425 V
+fast    ff       bcs      bcs                     -40 C        1.26 V  1.575 V
+======  =======  =======  ======================  ===========  ======  =======
+
+2. Ports
+========
+
+The analog top level is ``netlist/pll.sp``. Its ports are listed in the next
+table. The control inputs are static during a run and are driven by the
+control logic from flip-flops on ref_clk, except that the watchdog in the
+fb_div4 domain can force preset and hold.
+
+===================  =========  =========================  ===========================================================
+Port                 Direction  Supply, domain             Description
+===================  =========  =========================  ===========================================================
+ref_in               in         vdd                        125 MHz CMOS reference, 100 to 500 ps edges from 50 ohm
+ic0 to ic3           in         vdd, ref_clk               pump current code, 3.75 uA a step (logic's icode)
+b0 to b3             in         vdd, ref_clk               band code, 0 is the fastest band (logic's band)
+mod0, mod1           in         vdd, ref_clk               TSPC modulus, N = 4 (5 + 2 mod1 + mod0) (logic's mod)
+preset               in         vdd, ref_clk or fb_div4    holds vctrl at vdd/2 and disables the pump
+hold                 in         vdd, ref_clk or fb_div4    keeps the detector reset, driven together with preset
+pd                   in         vdd, ref_clk               powers down the bias (the receiver stays on)
+bypass               in         vdd, ref_clk               selects ref_clk at the output buffer
+clk_p, clk_n         out        vcc                        CML clock output, 100 fF a side
+fb_clk               out        vdd                        feedback clock, 125 MHz in lock
+fb_div4              out        vdd                        fb_clk divided by 4, for the band search and the watchdog
+ref_clk              out        vdd                        received reference, clocks the control logic
+in_window            out        vdd, ref_clk               phase-window flag of the detector
+vctrl                in, out    vdd                        control voltage on the filter, for test
+vdd                  supply                                1.2 V, CMOS blocks, bias, pump and V-to-I
+vcc                  supply                                1.5 V, ring, CML dividers, tap loads and output buffer
+vss                  supply                                ground
+===================  =========  =========================  ===========================================================
+
+The control logic is ``rtl/rotor_ctrl.sv``. Its loop outputs drive the ports
+of the same name on the analog top level, and ref_clk, fb_div4 and in_window
+come back from it. rst_n and the register port come from the PHY. The logic's
+ports are listed in the next table.
+
+===================  =========  ==================  ======================================================
+Port                 Direction  Domain              Description
+===================  =========  ==================  ======================================================
+ref_clk              in         clock               received reference, clocks the registers and sequencer
+fb_div4              in         clock               clocks the Gray edge counter and the watchdog
+rst_n                in         asynchronous        reset, active low, released on ref_clk
+in_window            in         asynchronous        phase-window flag, through a two-flop synchroniser
+reg_address[4:0]     in         ref_clk             register address
+reg_write            in         ref_clk             write strobe, taken on the rising edge of ref_clk
+reg_write_data[7:0]  in         ref_clk             write data
+reg_read_data[7:0]   out        ref_clk             read data of the addressed register, from the address
+band[3:0]            out        ref_clk             band code to b0 to b3
+icode[3:0]           out        ref_clk             pump code to ic0 to ic3, 0 while the pump is disabled
+mod[1:0]             out        ref_clk             TSPC modulus, mod = N/4 - 5
+pd, bypass           out        ref_clk             power-down and bypass fields of the ctrl register
+preset, hold         out        ref_clk or fb_div4  driven together, forced high by a watchdog trip
+lock                 out        ref_clk or fb_div4  lock flag, cleared at once by a watchdog trip
+loss_of_lock         out        ref_clk or fb_div4  sticky loss of lock, set at once by a watchdog trip
+cal_fail             out        ref_clk             the search or the lock failed
+===================  =========  ==================  ======================================================
+
+3. Registers
 ============
 
-``netlist/pll.sp`` joins the blocks. Its ports are listed below. The control
-inputs are static during a run and come from the control logic, which is not
-built yet, so the benches drive them.
+The registers sit on a synchronous port on ref_clk. A write is taken on the
+rising edge of ref_clk that carries reg_write, and reg_read_data follows the
+address with no wait. rst_n sets every field to its reset value, so the IP
+comes out of reset powered down. The fields are given in the next table
+(``rtl/rotor_pkg.sv``, ``rtl/rotor_regs.sv``). Bits not listed read 0 and
+ignore writes, and so do the addresses 0x04 to 0x0F.
+
+=========  ================  =====  ======  ==========  ======================================================================
+Address    Field             Bits   Access  Reset       What a write does
+=========  ================  =====  ======  ==========  ======================================================================
+0x00       pd                [0]    RW      1           1 powers the loop down and 0 starts the sequence, a change restarts
+0x00       bypass            [1]    RW      0           1 puts ref_clk on the output buffer and 0 the ring, no restart
+0x00       rate              [3:2]  RW      0           N = 20, 24, 28 or 32 for codes 0 to 3, a change restarts
+0x00       band_override_en  [4]    RW      0           1 skips the search and uses band_override, a change restarts
+0x01       band_override     [3:0]  RW      0           band used with the override on, a new value restarts while it is on
+0x02       lock              [0]    R       0           none
+0x02       loss_of_lock      [1]    R, W    0           any write clears it, but a loss in the same cycle wins
+0x02       cal_fail          [2]    R       0           none
+0x02       state             [5:3]  R       0           none, reads POWER_DOWN (0) to FAILED (6)
+0x03       band              [3:0]  R       0           none, reads the band in use
+0x10-0x1F  pump_table        [3:0]  RW      pump table  code of band (address - 0x10), loaded at the next release on that band
+=========  ================  =====  ======  ==========  ======================================================================
+
+A write of ctrl carries every field, so a write meant for bypass alone must
+repeat pd, rate and band_override_en to avoid a restart. The reset value of
+the pump table is the table chosen on the drawn ring, whose codes are given in
+section 18 and in ``rotor/constants.py``.
+
+4. Modes and start-up timing
+============================
+
+The rate field sets the feedback modulus N to 20, 24, 28 or 32, so the output
+runs at N times 125 MHz. A change of pd, rate or the band override restarts
+the sequence, with the pump disabled and preset and hold asserted before the
+modulus changes. A write that changes only bypass does not restart it.
+
+The sequence follows the release of pd. Preset and hold are asserted for 192
+reference cycles (1.536 us), 1.7 time constants of the preset at slow, so that
+vctrl is back near the preset from either end of its range before the first
+count. The search then starts at band 8 and takes coarse steps of 4, 2 and 1
+bands, each counting fb_div4 periods for 64 reference cycles from an fb_div4
+edge. The band reached and its neighbour across the target are counted
+finely, as the reference cycles that 32 fb_div4 periods take, stopped at 150,
+and the band whose count is nearer 128 is kept. The pump table's code for that
+band is loaded, and preset and hold are released together. Lock is declared
+after 64 consecutive cycles in the phase window with the running count within
+one of 128. It is lost after 4 cycles out of the window or a count off by 2 or
+more, which sets loss_of_lock and goes back through the same start-up wait
+before the search. cal_fail is set when an end band is kept beyond its reach
+from the preset (band 0 with a fine count above 140, band 15 with one below
+112), when no fb_div4 edge comes during a fine count, or when lock is not
+declared within 500 cycles of the release. A watchdog in the fb_div4 domain
+asserts preset and hold and clears lock when 4 fb_div4 periods pass without a
+reference edge.
+
+The longest lock time from the release of pd, the row lock_time of section 5,
+comes at 4.0 GHz at tt and at slow. With the band override on, the sequence
+releases the loop straight after the start-up wait and locks in about 3.6 us
+at tt (model on the drawn ring's plant case of tt, seed 1). The
+bands kept at each rate and corner, the effect and timing of every register
+write, the phases of the start-up by rate and corner, the status read in each
+phase and the failure cases are given in the PHY mode document
+(``doc/phy_modes.rst``, generated by ``make deliverables`` from the loop model
+on the drawn ring's plant cases and from the logic).
+
+5. Electrical figures by corner
+===============================
+
+The rows of the specification are given in the next table at tt, slow and
+fast, with the bench that measured each and the form of the ring in it. The
+landing check's own table labels every row of the models configuration as
+schematic, because only ``signoff/ring.toml`` is of kind analog. The ring in
+those benches is nevertheless the C-only extraction of the drawn ring, and
+the other blocks are schematics. The loop bench runs the specification's
+two-run form at every corner: a settling run of 1.2 us with the transistor
+receivers, detector, pump and filter around a behavioural ring and divider
+fitted to the extracted ring, and ten reference cycles of the whole transistor
+loop started at the locked vctrl with a 200 ps phase error.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
-     - Supply
-     - Function
-   * - ref_in
-     - vdd
-     - 125 MHz CMOS reference
-   * - ic0 to ic3
-     - vdd
-     - pump current code, 3.75 uA a step
-   * - b0 to b3
-     - vdd
-     - band code, 0 is the fastest band
-   * - mod0, mod1
-     - vdd
-     - TSPC modulus, N = 4 (5 + 2 mod1 + mod0)
-   * - preset
-     - vdd
-     - holds vctrl at vdd/2 and disables the pump
-   * - hold
-     - vdd
-     - keeps the detector reset, driven with preset by the logic
-   * - pd
-     - vdd
-     - powers down the bias (the receiver stays on)
-   * - bypass
-     - vdd
-     - selects ref_clk at the output buffer
-   * - clk_p, clk_n
-     - vcc
-     - CML clock output, 100 fF a side
-   * - fb_clk, fb_div4
-     - vdd
-     - feedback clock and its division by 4 for the band search
-   * - ref_clk, in_window
-     - vdd
-     - received reference and the phase-window flag
-   * - vctrl
-     - vdd
-     - control voltage, for test
-   * - vdd, vcc, vss
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run
+   * - range_low (GHz)
+     - at most 2.5
+     - 1.833
+     - 1.478
+     - 2.263
+     - bench ring, extracted ring
+   * - range_high, range_high_drawn (GHz)
+     - at least 4.0
+     - 5.584
+     - 4.446
+     - 6.931
+     - bench ring of both configurations, extracted ring
+   * - band_overlap (%)
+     - at least 20
+     - 62.0
+     - 63.6
+     - 62.8
+     - bench ring, extracted ring
+   * - bandwidth_low, bandwidth_high (MHz)
+     - 2 to 5
+     - 3.60, 4.41
+     - 3.47, 4.20
+     - 3.19, 4.30
+     - bench model, model on the extracted ring
+   * - phase_margin (deg)
+     - at least 55
+     - 57.9
+     - 57.1
+     - 57.3
+     - bench model, model on the extracted ring
+   * - jitter (ps rms), estimate
+     - at most 10
+     - 5.50
+     - 6.08
+     - 5.26
+     - bench model, model on the extracted ring
+   * - jitter_stretch (ps rms), estimate
+     - at most 8, stretch
+     - 5.50
+     - 6.08
+     - 5.26
+     - bench model, model on the extracted ring
+   * - lock_time (us)
+     - at most 8
+     - 7.43
+     - 7.43
+     - 7.37
+     - bench model, model on the extracted ring
+   * - reference_spur (dBc)
+     - at most -32
+     - -57.2
+     - -57.8
+     - -57.1
+     - bench pump, schematic, extracted ring in the gain run
+   * - static_phase_error over 20 samples (ps)
+     - at most 100
+     - 11.4 to 54.5
+     - 14.2 to 68.3
+     - 10.7 to 64.6
+     - bench pump, schematic, mismatch
+   * - duty_cycle over 20 samples (%)
+     - 45 to 55
+     - 49.0 to 50.9
+     - 49.2 to 51.0
+     - 48.9 to 50.8
+     - bench buffer, schematic, mismatch
+   * - lock_typical, lock_every_corner
+     - 1
+     - 1, 1
+     - 1
+     - 1
+     - bench loop, both runs, extracted ring
+   * - power (mW)
+     - at most 16 at tt
+     - 14.64
      -
-     - 1.2 V, 1.5 V and ground
+     -
+     - bench loop, transistor run, extracted ring
+   * - power_stretch (mW)
+     - at most 10 at tt, stretch
+     - 14.64, missed
+     -
+     -
+     - bench loop, transistor run, extracted ring
+   * - model_settling (%)
+     - at most 20
+     - 8.9
+     - 9.8
+     - 7.1
+     - bench loop, model against the settling run
+   * - model_peak (%)
+     - at most 20
+     - 14.9
+     - 7.6
+     - 20.1, missed
+     - bench loop, model against the settling run
+   * - logic_cases, logic_bench, logic_reset
+     - at least 6, 0, 0
+     - 29, 1 missed, 0
+     -
+     -
+     - bench logic, Icarus around the model
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - bench flow, stock OpenROAD flow
+   * - flow_slack_slow, flow_slack_fast (ns)
+     - at least 0
+     - 0.276, 0.116
+     -
+     -
+     - bench flow, routed with the flow's extracted parasitics
 
-2. Oscillator
-=============
+The power row is set at tt and 3.5 GHz, and the logic and flow rows have no
+analog corner, so their other columns are empty. model_peak at fast and
+logic_bench stand in ``signoff/pending`` with their reasons (sections 14 and
+16), and the stretch row for power is printed and gates nothing. The landing
+check gave SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the
+drawn ring's own configuration (section 18).
+
+6. Jitter by source
+===================
+
+Jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. The ring's impulse sensitivity function comes from 20 kicks of
+2 fC on stage 1 of the band for 4.0 GHz, at 200 steps a cycle. Its device
+noise comes from ``.noise`` at eight bias points of one period, with the
+stage's inputs and outputs held at their values from the transient. White
+noise takes the rms of the ISF and flicker its mean, and the three stages are
+summed as uncorrelated. The V-to-I and bias come from ``.noise`` of the two
+tail voltages, device by device, each referred to frequency through the
+ring's own gains. One deck steps a current into each tail and into the
+V-to-I's bias input and reads the ring's frequency in the band for 4.0 GHz.
+The filter, the pump (on for the reset pulse, off for the rest of the cycle),
+the receiver and the first stage of the dividers each come from ``.noise`` at
+their operating point. The CML dividers and the TSPC are not counted.
+
+The jitter from 100 kHz to 62.5 MHz at 4.0 GHz is given by source in the next
+table (bench ``model`` of the landing check, model on the extracted ring and
+the schematic blocks, in the band that the search keeps at 4.0 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms)
+     - tt
+     - slow
+     - fast
+   * - band at 4.0 GHz
+     - 3
+     - 0
+     - 7
+   * - ring
+     - 4.18
+     - 5.13
+     - 3.78
+   * - V-to-I and bias, through the ring's measured gains
+     - 3.36
+     - 3.05
+     - 3.44
+   * - V-to-I and bias, through the split's gain
+     - 3.40
+     - 3.06
+     - 3.49
+   * - filter
+     - 0.73
+     - 0.73
+     - 0.71
+   * - pump
+     - 0.97
+     - 0.93
+     - 1.00
+   * - receiver
+     - 0.009
+     - 0.011
+     - 0.007
+   * - dividers
+     - 0.035
+     - 0.062
+     - 0.025
+   * - total, against 10 (stretch 8)
+     - 5.50
+     - 6.08
+     - 5.26
+
+At the crossings of passives against transistors the same bench gave a total
+of 5.70 ps at rc_slow (ring 4.22, V-to-I 3.62) and 5.53 ps at rc_fast (ring
+4.56, V-to-I 2.92), from the plant cases of ``make plant-cases`` (model on the
+extracted ring).
+
+The jitter row and the 8 ps stretch row are met at every corner, and the ring
+is the largest share. The V-to-I's bias and its reference are filtered at
+12 kHz, far below the loop bandwidth, with a bypass that shorts the filters
+for 0.3 to 0.6 us after power-up so the tails and vref settle before the
+search. Its intermediate mirrors run at four times the input, the steering
+tails carry 0.06 V of degeneration, and the output stage carries twice the
+current of an earlier landing, because the loop's high-pass leaves V-to-I
+noise in full above the loop bandwidth (design notes, section 29). The shares
+through the split's gain and through the measured gains agree within 1.4%
+with these filters, while the earlier V-to-I gave 7.90 and 6.68 ps at tt.
+
+The same sources on the schematic ring, before the ring was drawn, are given
+in the next table (bench ``model``, ``signoff sim`` runs of the netlists of
+that landing, model on schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms), schematic ring
+     - tt
+     - slow
+     - fast
+   * - ring
+     - 4.38
+     - 5.22
+     - 3.80
+   * - V-to-I and bias, through the ring's measured gains
+     - 3.52
+     - 3.36
+     - 3.76
+   * - V-to-I and bias, through the split's gain
+     - 3.52
+     - 3.37
+     - 3.71
+   * - filter
+     - 0.78
+     - 0.78
+     - 0.75
+   * - pump
+     - 1.06
+     - 1.01
+     - 1.08
+   * - receiver
+     - 0.008
+     - 0.011
+     - 0.007
+   * - dividers
+     - 0.033
+     - 0.059
+     - 0.023
+   * - total
+     - 5.77
+     - 6.34
+     - 5.50
+
+The phase noise by source at fast is plotted in
+``doc/plots/model_phase_noise_fast.png`` (``make model-plots``, from the plant
+case of fast under ``tests/cases/``).
+
+7. Supply pushing
+=================
+
+The V-to-I's reference is a bias tap of 18 uA into 31 kohm of rppd, behind the
+same 12 kHz filter as the tails' bias, so it follows neither rail. The ring
+still follows vdd through the vdd-fed input mirror and fixed shares of the
+V-to-I, whose drains move with vdd, and vcc through the steering tails and the
+band switches. The budget at 4.0 GHz is at most 0.1 MHz a mV of pushing from
+vdd and 0.2 MHz a mV from vcc, at every corner, which holds the jitter from
+100 nV/sqrt(Hz) on each rail under 0.45 ps.
+
+The ring bench holds vctrl at the level that puts the band nearest each rate
+on it and steps each rail by 5 mV either way. Its pushing on the drawn ring
+is given in the next table (bench ``ring``, extracted ring, the landing check
+at tt, slow and fast, ``make crossings`` at the crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pushing (MHz a mV)
+     - tt
+     - slow
+     - fast
+     - rc_slow
+     - rc_fast
+     - fast, 125 C, low supplies
+     - Budget
+   * - vdd, band nearest 3.5 GHz
+     - -0.027 (band 5)
+     - +0.139 (band 2)
+     - -0.043 (band 8)
+     -
+     -
+     -
+     -
+   * - vcc, band nearest 3.5 GHz
+     - -0.054
+     - -0.049
+     - -0.131
+     -
+     -
+     -
+     -
+   * - vdd, band nearest 4.0 GHz
+     - +0.062 (band 3)
+     - +0.395 (band 0), missed
+     - -0.051 (band 6)
+     - -0.048
+     - +0.572, missed
+     - +0.177, missed
+     - at most 0.1
+   * - vcc, band nearest 4.0 GHz
+     - -0.030
+     - +0.040
+     - -0.135
+     - -0.104
+     - +0.034
+     - +0.059
+     - at most 0.2
+
+The model takes vdd and vcc as inputs through the pushing that bench
+``model`` measures at the vctrl it locks at, in the band it keeps at 4.0 GHz,
+and refers supply noise to the output through the loop's error transfer. Its
+figures are given in the next table (bench ``model`` of the landing check,
+model on the extracted ring). They are not part of the jitter row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 4.0 GHz
+     - tt
+     - slow
+     - fast
+     - Budget
+   * - band and vctrl
+     - 3, 0.565 V
+     - 0, 0.584 V
+     - 7, 0.660 V
+     -
+   * - pushing from vdd (MHz a mV)
+     - +0.060
+     - +0.388, missed
+     - -0.126, missed
+     - at most 0.1
+   * - pushing from vcc (MHz a mV)
+     - -0.031
+     - +0.037
+     - -0.144
+     - at most 0.2
+   * - jitter from 100 nV/sqrt(Hz) white on vdd, on vcc (ps rms)
+     - 0.23, 0.12
+     - 1.51, 0.15
+     - 0.49, 0.56
+     -
+   * - sideband from a 1 mV tone at 10 MHz on vdd (dBc)
+     - -49.2
+     - -32.9
+     - -42.7
+     -
+
+The vdd budget is missed at slow, where only band 0 reaches 4.0 GHz and the
+vdd-fed shares carry the most current, and at the crossings rc_fast and fast,
+125 C and low supplies (design notes, section 28). At fast the ring bench's
+band 6 meets it with -0.051, while the model's band 7 at a higher vctrl reads
+-0.126. The vcc budget is met everywhere. The vdd budget stands in
+``signoff/pending``. The model's rc_slow and rc_fast runs gave 0.19 and 2.11 ps
+from vdd, 0.40 and 0.12 ps from vcc, and sidebands of -51.0 and -29.6 dBc
+(bench ``model`` on the plant cases of the crossings).
+
+The pushing of the schematic ring, before the ring was drawn, is given in the
+next two tables, from the ring bench and from the model (bench ``ring`` and
+bench ``model``, ``signoff sim`` runs of the netlists of that landing,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pushing (MHz a mV), schematic ring
+     - tt
+     - slow
+     - fast
+     - Budget
+   * - vdd, band for 3.5 GHz
+     - -0.071 (band 6)
+     - +0.158 (band 2)
+     - -0.131 (band 10)
+     -
+   * - vcc, band for 3.5 GHz
+     - -0.110
+     - -0.029
+     - -0.184
+     -
+   * - vdd, band for 4.0 GHz
+     - -0.049 (band 4)
+     - +0.375 (band 0)
+     - -0.085 (band 7)
+     - at most 0.1
+   * - vcc, band for 4.0 GHz
+     - -0.121
+     - -0.003
+     - -0.194
+     - at most 0.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 4.0 GHz, schematic ring
+     - tt
+     - slow
+     - fast
+   * - band and vctrl
+     - 4, 0.660 V
+     - 0, 0.548 V
+     - 7, 0.551 V
+   * - pushing from vdd and vcc (MHz a mV)
+     - -0.056, -0.137
+     - +0.377, -0.008
+     - -0.098, -0.207
+   * - jitter from 100 nV/sqrt(Hz) white on vdd (ps rms)
+     - 0.22
+     - 1.49
+     - 0.38
+   * - jitter from 100 nV/sqrt(Hz) white on vcc (ps rms)
+     - 0.54
+     - 0.03
+     - 0.80
+   * - sideband from a 1 mV tone at 10 MHz on vdd (dBc)
+     - -49.9
+     - -33.3
+     - -44.8
+
+8. Crossings
+============
+
+The figures of the blocks at the crossings of passives against transistors,
+and at the ends of the temperature and supply ranges, are given below.
+
+.. include:: crossings.rst
+
+9. Area
+=======
+
+The ring is the only drawn analog block. Its layout (``layout/ring.py``,
+``make layout``) is 158.5 by 62.5 um, or 9906 um2. The control logic's area
+comes from the stock flow. Bench ``flow`` gives 1397 cells and 24079 um2 of
+standard cells in a core of 55684 um2, and the flow's reports give a die of
+74608 um2 (``make flow``).
+
+The other analog blocks are estimated by ``bench/area.py`` (``make area``),
+which reads every netlist under ``netlist/`` and sums the drawn area of each
+device. A MOS counts its gate area w·l, where w is the total width of its
+fingers, and its drain and source areas. cap_cmim, rppd, rsil and rhigh count
+w·l. An npn13G2 counts the kit's cell (6.70 by 7.11 um) once for each emitter,
+because that cell has one emitter, and a kit standard cell counts its LEF
+size. Plain capacitors are the estimated wire loads and count nothing. The sum
+of each block is multiplied by the layout factor of its kind, given in the
+next table.
+
+==================  ===============================================  ======  ================================================
+Kind                Blocks                                           Factor  Source
+==================  ===============================================  ======  ================================================
+oscillator and CML  ring, tap load, buffer, CML dividers, converter  5.44    drawn ring, 9906 over its device sum of 1821 um2
+logic               receiver, detector, TSPC dividers                2.30    core over cell area of the stock flow
+passive             filter                                           1.20    set by hand for MIM and rppd arrays
+mixed analog        bias, V-to-I, pump                               3.32    mean of the passive and oscillator factors
+==================  ===============================================  ======  ================================================
+
+Only the first two factors are calibrated, the first on the drawn ring and the
+second on the flow's placement of the control logic. The area of every block
+is given in the next table (``make area`` on the netlists of this tree, with
+the logic from bench ``flow``).
+
+==========================  =============  ======  ==============  ==========================
+Block                       Devices (um2)  Factor  Area (um2)      Source
+==========================  =============  ======  ==============  ==========================
+ring                        1821                   9906            drawn
+tap load                    737            5.44    4011            estimate
+output buffer               2266           5.44    12327           estimate
+CML dividers, two           3899           5.44    21210           estimate
+CML-to-CMOS converter       590            5.44    3208            estimate
+bias                        7214           3.32    23949           estimate
+V-to-I                      19516          3.32    64786           estimate
+pump                        11558          3.32    38369           estimate
+filter                      24549          1.20    29458           estimate
+receiver                    14             2.30    33              estimate
+detector                    352            2.30    810             estimate
+TSPC divider by 5 to 8      76             2.30    174             estimate
+TSPC divider by 4           127            2.30    292             estimate
+analog blocks               72719                  208533          drawn ring and estimates
+control logic               24079                  74608           die of the stock flow
+total                                              283141
+==========================  =============  ======  ==============  ==========================
+
+The total is about 0.28 mm2, and the architecture's core budget of 0.07 mm2 is
+missed. The devices alone sum to 0.073 mm2 before the logic, with no layout
+factor, and the filter's capacitors take 0.025 mm2 of that. Most of the rest
+of the analog area is MIM and rppd in the V-to-I's and pump's filters and the
+bias core's 136 npn13G2 emitters. The estimate rests mostly on the factor of
+the mixed kind, which carries 127000 um2, and a factor of 1.2 there would
+lower the total by about 81000 um2.
+
+10. Power by block
+==================
+
+The supply power of each block is measured in the loop bench's transistor
+run, split by block. ``bench/power.py`` (``make power CORNER=...`` after
+``make loop``) rebuilds ``netlist/pll.sp`` with the vdd and vcc pins of every
+block on a source of its own, starts it from the loop bench's operating point
+with the same band, pump code, modulus and locked vctrl, holds the detector
+reset for the first 4 ns with the reference running, and averages each source
+over 8 to 40 ns (four reference cycles and one fb_div4 period). A current that
+passes from one block to another, such as a bias output, is counted in the
+block whose supply delivers it. The figures are given in the next table
+(``bench/power.py`` on the landing check's loop folders, extracted ring,
+schematic blocks, one ngspice run a corner on one thread, 126, 119 and 177 CPU
+seconds at tt, slow and fast).
+
+============================  ======  ========  ========  ========
+Block (power, mW)             Supply  tt        slow      fast
+============================  ======  ========  ========  ========
+ring                          vcc     4.21      3.44      5.30
+output buffer                 vcc     3.15      2.59      3.90
+first CML divider             vcc     2.10      1.72      2.62
+second CML divider            vcc     2.11      1.72      2.64
+tap load                      vcc     0.75      0.63      0.92
+V-to-I                        vdd     0.75      0.62      0.93
+V-to-I                        vcc     0.48      0.39      0.59
+CML-to-CMOS converter         vdd     0.40      0.26      0.67
+pump                          vdd     0.26      0.22      0.28
+bias                          vdd     0.20      0.17      0.23
+TSPC divider by 5 to 8        vdd     0.14      0.13      0.16
+detector                      vdd     0.08      0.07      0.09
+receiver                      vdd     0.012     0.011     0.014
+TSPC divider by 4             vdd     0.011     0.008     0.013
+all blocks on vdd             vdd     1.85      1.48      2.39
+all blocks on vcc             vcc     12.80     10.50     15.96
+all blocks                            14.65     11.98     18.35
+loop bench, transistor run            14.64     11.97     18.35
+============================  ======  ========  ========  ========
+
+The output buffer draws 0.004 mW from vdd, and the converter no measurable
+power from vcc, which the rows above leave out. The filter has no supply.
+
+The sum agrees with the loop bench's transistor run within 0.01 mW at every
+corner. The loop bench averages its last two reference cycles, and its deck
+carries a second receiver of about 0.01 mW that measures the receiver's
+delay, while the power run averages four cycles from 8 ns and carries no such
+probe. The ring and the output buffer also have figures of their own benches.
+The ring bench's mean ring current over its band and vctrl sweep (2.803, 2.404
+and 3.368 mA) gives 4.20, 3.43 and 5.30 mW, within 0.3% of the power run. The
+buffer bench's 20 mismatch samples at 2.5 and 4.0 GHz draw 2.05 to 2.39, 1.79
+to 2.02 and 2.41 to 2.87 mA from vcc, and the power run's 2.10, 1.82 and
+2.47 mA lie inside those spreads. No other block has a supply figure in the
+landing check's outputs.
+
+The control logic is not in the transistor loop. The stock flow reports
+2.14 mW at slow and 3.27 mW at fast at its default switching activity with
+fb_div4 at its constrained 98.8 MHz (bench ``flow``), and has no typical
+corner. These are upper estimates, because fb_div4 runs at 31.25 MHz in lock
+and the activity was not taken from a simulation of the logic. Added to the
+loop they would bring the IP to about 14.1 mW at slow and 21.6 mW at fast.
+The power row holds the transistor loop alone at tt, as the specification
+sets it, and no run gives the logic's share at tt.
+
+11. Oscillator
+==============
 
 The ring bench sweeps every band at five vctrl points from 0.30 to 0.84 V.
-Its figures at the three corners are given in the next table (bench ``ring``,
-``signoff sim`` runs of the released netlists, schematic).
+The drawn ring's figures are given in sections 5 and 18. The figures of the
+schematic ring, before the ring was drawn, are given in the next table (bench
+``ring``, ``signoff sim`` runs of the netlists of that landing, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +902,7 @@ The ring and CML swings stay within 120 to 260 mV over the operating range of
 vctrl at every corner and crossing. At the ends of vctrl, where only a stuck
 pump leaves it, the ring swing falls to 103 mV at slow and the ring keeps
 running. The loop bench's power at tt rose from 12.86 to 13.63 mW with this
-bias (section 5).
+bias (section 14).
 
 The ring must keep running at the ends of vctrl, because the watchdog relies
 on fb_div4 while a stuck dn drains the filter to 0 V. The ring bench also runs
@@ -235,13 +934,13 @@ vdd.
      - 2.052, 3.829
 
 The tuning curves of the drawn ring at tt are plotted in
-``doc/plots/ring_tuning_tt.png`` (section 9). The
+``doc/plots/ring_tuning_tt.png`` (section 18). The
 ring at the temperature limits and at the crossings is described in
 ``doc/ring_temperature.rst``, from runs with the first bias, whose swing
 fell to 77 mV at slow process and -40 C.
 
-3. Dividers and output buffer
-=============================
+12. Dividers and output buffer
+==============================
 
 The divider chain bench drives the tap amplifier, both CML dividers, the
 converter and the TSPC divider by 5. The chain must count at every frequency
@@ -337,40 +1036,45 @@ spike of tens of picoseconds on a switched-off device and stands in
 ``signoff/pending``.
 
 The buffer bench drives the buffer through its tap amplifier at 2.5 and
-4.0 GHz with 100 fF a side, with 20 mismatch samples at each corner (bench
-``buffer``).
+4.0 GHz with 100 fF a side, with 20 mismatch samples at each corner. Its duty
+cycle is the row duty_cycle of section 5, and its other figures over the 20
+samples are given in the next table (bench ``buffer`` of the landing check,
+schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure over 20 samples
      - tt
      - slow
      - fast
-     - Limit
-   * - duty cycle over 20 samples (%)
-     - 49.0 to 50.9
-     - 49.2 to 51.0
-     - 48.9 to 50.8
-     - 45 to 55
    * - output swing (mV)
-     - 280 to 322
-     - 345 to 384
-     - 237 to 283
-     -
+     - 283 to 339
+     - 253 to 299
+     - 307 to 375
    * - bypass follows ref_clk
      - yes
      - yes
      - yes
-     -
-   * - buffer current (mA)
-     - 2.00 to 2.25
-     - 2.30 to 2.49
-     - 1.90 to 2.20
-     -
+   * - bypass swing (mV)
+     - 187 to 219
+     - 181 to 206
+     - 197 to 234
+   * - bypass delay (ps)
+     - 170 to 183
+     - 202 to 218
+     - 142 to 152
+   * - buffer current from vcc (mA)
+     - 2.05 to 2.39
+     - 1.79 to 2.02
+     - 2.41 to 2.87
 
-4. Detector and pump
-====================
+The first run of the bench, on the first bias, read an output swing of 280 to
+322, 345 to 384 and 237 to 283 mV and a buffer current of 2.00 to 2.25, 2.30
+to 2.49 and 1.90 to 2.20 mA at tt, slow and fast.
+
+13. Detector and pump
+=====================
 
 Both sources of the pump run into a dump node (rep) between pulses, and a
 one-stage complementary buffer holds rep on out, so the sources see the same
@@ -506,8 +1210,8 @@ temp=125 --at vdd=1.14 --at vcc=1.425`` (nominal runs, no samples).
      - yes
      - yes
 
-5. Closed loop
-==============
+14. Closed loop
+===============
 
 The loop bench finds the band nearest 3.5 GHz at vctrl = vdd/2 with the
 transistor ring and its real tap loads, then the vctrl that gives 3.5 GHz in
@@ -530,9 +1234,11 @@ direction. Power is taken over the last cycles of the transistor run. The
 same bench then measures the blocks that the model's step needs at that
 corner and runs the model's 200 ps step from the same start. The settling
 time is to within 20 ps of the final error, and the peak is the overshoot
-beyond the final error. The figures are given in the next table (bench
-``loop``, ``signoff sim signoff/rotor.toml loop --corner C --samples 0`` on
-the released netlists, schematic).
+beyond the final error. The figures of the loop on the schematic ring, before
+the ring was drawn, are given in the next table (bench ``loop``, ``signoff sim
+signoff/rotor.toml loop --corner C --samples 0`` on the netlists of that
+landing, schematic). The loop on the drawn ring is given in sections 5 and
+18.
 
 .. list-table::
    :header-rows: 1
@@ -677,86 +1383,8 @@ by -16.3 ps over those 32 cycles as the pump's trim path settles, and drew
 The run before the pump repair, on the schematic ring, had settled in 93.3 ns
 with 19.5 ps of overshoot.
 
-Supply
-------
-
-The V-to-I's reference is a bias tap of 18 uA into 31 kohm of rppd, behind
-the same 12 kHz filter as the tails' bias, so it follows neither rail. The
-ring still follows vdd through the vdd-fed input mirror and fixed shares,
-whose drains move with vdd, and vcc through the steering tails and the band
-switches. The ring bench holds vctrl at the level that puts each band on its
-rate and steps each rail by 5 mV either way. Its pushing is given in the next
-table (bench ``ring``, schematic, ``signoff sim`` runs of the released
-netlists).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pushing (MHz a mV)
-     - tt
-     - slow
-     - fast
-     - Budget
-   * - vdd, band for 3.5 GHz
-     - -0.071 (band 6)
-     - +0.158 (band 2)
-     - -0.131 (band 10)
-     -
-   * - vcc, band for 3.5 GHz
-     - -0.110
-     - -0.029
-     - -0.184
-     -
-   * - vdd, band for 4.0 GHz
-     - -0.049 (band 4)
-     - +0.375 (band 0)
-     - -0.085 (band 7)
-     - at most 0.1
-   * - vcc, band for 4.0 GHz
-     - -0.121
-     - -0.003
-     - -0.194
-     - at most 0.2
-
-The budget is missed from vdd at slow, where only band 0 reaches 4.0 GHz and
-the vdd-fed shares carry the most current, and it stands in
-``signoff/pending`` (design notes, section 28). The model takes vdd and vcc
-as inputs through the pushing that bench ``model`` measures at the vctrl it
-locks at, in the band it keeps at 4.0 GHz, and refers supply noise to the
-output through the loop's error transfer. Its figures are given in the next
-table (bench ``model``, model on schematic blocks). They are not part of the
-jitter row.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at 4.0 GHz
-     - tt
-     - slow
-     - fast
-   * - band and vctrl
-     - 4, 0.660 V
-     - 0, 0.548 V
-     - 7, 0.551 V
-   * - pushing from vdd and vcc (MHz a mV)
-     - -0.056, -0.137
-     - +0.377, -0.008
-     - -0.098, -0.207
-   * - jitter from 100 nV/sqrt(Hz) white on vdd (ps rms)
-     - 0.22
-     - 1.49
-     - 0.38
-   * - jitter from 100 nV/sqrt(Hz) white on vcc (ps rms)
-     - 0.54
-     - 0.03
-     - 0.80
-   * - sideband from a 1 mV tone at 10 MHz on vdd (dBc)
-     - -49.9
-     - -33.3
-     - -44.8
-
-6. Loop model
-=============
+15. Loop model
+==============
 
 ``rotor/model.py`` is an edge-by-edge model of the loop. Between edges the
 filter and the ring phase advance in closed form. It holds the detector with
@@ -782,9 +1410,10 @@ phase. Bandwidth and phase margin are taken over every rate and every band
 that the search can keep there, with the pump table below. Lock time runs
 from the release of power-down with the filter discharged, and ends at the
 later of the phase settling within 50 ps of its final value and the lock
-flag. The model's figures are given in the next table (bench ``model``,
-``signoff sim signoff/rotor.toml model --corner C --samples 0``, model on
-schematic blocks).
+flag. The model's rows on the drawn ring are given in section 5. Its figures
+on the schematic ring, before the ring was drawn, are given in the next table
+(bench ``model``, ``signoff sim signoff/rotor.toml model --corner C --samples
+0``, model on schematic blocks).
 
 .. list-table::
    :header-rows: 1
@@ -863,7 +1492,7 @@ schematic blocks).
 The pump table holds one code a band and is the same at every corner. It is
 the register's reset value in the logic. The table below is the one chosen on
 the schematic ring; the product's table, chosen on the drawn ring at the
-three corners and both crossings, is given in section 9. For each band it is the highest code
+three corners and both crossings, is given in section 18. For each band it is the highest code
 that keeps every band the search can keep within 2.2 to 4.6 MHz and 57 deg at
 all three corners at once (``make pump-table``). It is given in the next
 table. It was chosen again from the plant cases of the V-to-I with filtered
@@ -908,80 +1537,9 @@ bias and reference, because the table before it left 55.6 deg in band 1 at
      - 9
      - 9
 
-Jitter is an estimate from simulated sensitivities and device noise, because
-ngspice has no periodic noise analysis and its devices are silent in a
-transient. The ring's impulse sensitivity function comes from 20 kicks of
-2 fC on stage 1 of the band for 4.0 GHz, at 200 steps a cycle. Its device
-noise comes from ``.noise`` at eight bias points of one period, with the
-stage's inputs and outputs held at their values from the transient. White
-noise takes the rms of the ISF and flicker its mean, and the three stages are
-summed as uncorrelated. The V-to-I and bias come from ``.noise`` of the two
-tail voltages, device by device, each referred to frequency through the
-ring's own gains: one deck steps a current into each tail and into the
-V-to-I's bias input and reads the ring's frequency in the band for 4.0 GHz.
-The filter, the pump (on for the reset pulse, off for the rest of the cycle),
-the receiver and the first stage of the dividers each come from ``.noise`` at
-their operating point. The CML
-dividers and the TSPC are not counted. The jitter from 100 kHz to 62.5 MHz at
-4.0 GHz is given by source in the next table (same runs).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Source (ps rms)
-     - tt
-     - slow
-     - fast
-   * - ring
-     - 4.38
-     - 5.22
-     - 3.80
-   * - V-to-I and bias, through the ring's measured gains
-     - 3.52
-     - 3.36
-     - 3.76
-   * - V-to-I and bias, through the split's gain
-     - 3.52
-     - 3.37
-     - 3.71
-   * - filter
-     - 0.78
-     - 0.78
-     - 0.75
-   * - pump
-     - 1.06
-     - 1.01
-     - 1.08
-   * - receiver
-     - 0.008
-     - 0.011
-     - 0.007
-   * - dividers
-     - 0.033
-     - 0.059
-     - 0.023
-   * - total, against 10 (stretch 8)
-     - 5.77
-     - 6.34
-     - 5.50
-
-The jitter row and the 8 ps stretch row are met at every corner, and the
-ring is now the largest share. The V-to-I's bias and its reference are
-filtered at 12 kHz, far below the loop bandwidth, with a bypass that shorts
-the filters for 0.3 to 0.6 us after power-up so the tails and vref settle
-before the search. Its intermediate mirrors run at four times the input, the
-steering tails carry 0.06 V of degeneration, and the output stage carries
-twice the current of the last landing, because the loop's high-pass leaves
-V-to-I noise in full above the loop bandwidth (design notes, section 29). The
-share through the split's gain and through the measured gains agree within
-1.4% with these filters, while with the last landing's V-to-I they gave 7.90
-and 6.68 ps at tt. The V-to-I draws 0.7 mW more at tt than in the last
-landing.
-The phase noise by source at fast, the worst corner, is plotted in
-``doc/plots/model_phase_noise_fast.png`` and the model's lock from power-up at
-tt in ``doc/plots/model_lock_tt.png`` (``make model-plots``, from the plant
-cases under ``tests/cases/``). The plant cases were written from the model
-runs of the table above.
+The model's lock from power-up at tt is plotted in
+``doc/plots/model_lock_tt.png`` (``make model-plots``, from the plant case of
+tt under ``tests/cases/``). The jitter by source is given in section 6.
 
 A band kept at one temperature end must hold lock at the other. ``make
 temperature-hold`` measures the band curves of each process corner at -40 and
@@ -1009,8 +1567,8 @@ fast    0.776 V  -34.0 ps        -56.6 dBc       12         1.73 GHz/V
 The static error at fast and 0.776 V misses the pump's design budget of 25 ps
 nominal, as at 0.84 V, and stands with it in ``signoff/pending``.
 
-7. Control logic
-================
+16. Control logic
+=================
 
 ``rtl/rotor_ctrl.sv`` and its modules hold the start-up sequencer, the band
 search, lock and loss-of-lock detection, the watchdog and the registers. All
@@ -1019,97 +1577,8 @@ reference domain as a Gray count through two flip-flops, in_window through a
 two-flop synchroniser, and a Gray count of ref_clk edges crosses into the
 fb_div4 domain for the watchdog. Verilator's lint and Yosys (``read_slang``,
 ``synth``) read it with no warning once the waivers of ``rtl/lint.rst`` are
-applied (``make lint``, also run by the tests). Its ports are listed in the
-next table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - ref_clk
-     - in
-     - received reference, clocks the registers and the sequencer
-   * - fb_div4
-     - in
-     - clocks the Gray edge counter and the watchdog
-   * - rst_n
-     - in
-     - asynchronous reset, active low, released on ref_clk
-   * - in_window
-     - in
-     - phase-window flag of the detector
-   * - reg_address[4:0], reg_write, reg_write_data[7:0]
-     - in
-     - register port, written on the rising edge of ref_clk
-   * - reg_read_data[7:0]
-     - out
-     - read data of the addressed register
-   * - band[3:0], icode[3:0], mod[1:0], pd, bypass
-     - out
-     - to the loop (mod = N/4 - 5, icode is 0 while the pump is disabled)
-   * - preset, hold
-     - out
-     - driven together, and forced high by a watchdog trip
-   * - lock, loss_of_lock, cal_fail
-     - out
-     - status
-
-The registers are listed in the next table. A change of pd, rate or the band
-override restarts the sequence, with the pump disabled and the preset and
-hold asserted before the modulus changes. A write that changes only bypass
-does not restart it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Register
-     - Bits
-     - Reset
-   * - 0x00
-     - ctrl
-     - [0] pd, [1] bypass, [3:2] rate, [4] band_override_en
-     - 0x01
-   * - 0x01
-     - band_override
-     - [3:0] band
-     - 0
-   * - 0x02
-     - status, read only, a write clears loss_of_lock
-     - [0] lock, [1] loss_of_lock, [2] cal_fail, [5:3] state
-     - 0
-   * - 0x03
-     - band, read only
-     - [3:0] band in use
-     - 0
-   * - 0x10 to 0x1F
-     - pump_table, one entry a band
-     - [3:0] code
-     - the pump table of section 6
-
-The write timing of each register, the status values of each phase and the
-start-up time by rate and corner are given in the PHY mode document
-(``doc/phy_modes.rst``, generated by ``make deliverables`` from the loop model
-on the drawn ring's plant cases and from the logic).
-
-The sequence follows the release of pd. Preset and hold are asserted for 192
-reference cycles, 1.7 time constants of the preset at slow, so that vctrl
-is back near the preset from either end of its range before the first
-count. The search then starts at band 8 and takes coarse steps of
-4, 2 and 1 bands, each counting fb_div4 periods for 64 reference cycles from
-an fb_div4 edge. The band reached and its neighbour across the target are
-counted finely, as the reference cycles that 32 fb_div4 periods take, stopped
-at 150, and the band whose count is nearer 128 is kept. The pump table's code
-for that band is loaded, and preset and hold are released together. Lock is
-declared after 64 consecutive cycles in the window with the running count
-within one of 128, and lost after 4 cycles out of the window or a count off by
-2 or more, which goes back through the same start-up wait before the search.
-cal_fail is set when an end band is kept
-beyond its reach from the preset (band 0 with a fine count above 140, band 15
-with one below 112), when no fb_div4 edge comes during a fine count, or when
-lock is not declared within 500 cycles of the release.
+applied (``make lint``, also run by the tests). Its ports, registers and
+sequence are given in sections 2 to 4.
 
 The cocotb bench (``bench/logic.py``, run in Icarus) drives the logic with the
 loop model as its plant, from the block parameters of tt, slow and fast
@@ -1117,8 +1586,8 @@ committed under ``tests/cases/`` by ``make plant-cases``. Its cases are given
 in the next table. Every case also checks that the watchdog never trips while
 the reference runs, and that the modulus changes only while preset, hold and
 code 0 are applied. A separate reset test checks that no output is unknown
-after reset (bench ``logic``, 29 cases, 0 failures, 0 unknown outputs, 0.9
-CPU minutes).
+after reset (bench ``logic``, 29 cases and 0 unknown outputs, 0.9 CPU
+minutes, with the miss given below).
 
 .. list-table::
    :header-rows: 1
@@ -1168,28 +1637,24 @@ fast Liberty corners with a 5% derate. ref_clk is constrained at 8 ns and
 fb_div4 at 10.12 ns, its fastest period during the band search (the drawn
 ring's top band at fast over N = 20 and 4). The Gray counts into the
 synchronisers carry an 8 ns max delay, and the other crossings of the two
-domains are false paths. Its figures are given in the next table (bench
-``flow``, routed layout with the flow's extracted parasitics).
+domains are false paths. Its rows are given in section 5, its area in section
+9 and its power in section 10. Its other figures are given in the next table
+(routed layout with the flow's extracted parasitics). The CPU time is that of
+bench ``flow`` in the landing check, and the setup slack and the flip-flop
+count come from the reports of a ``make flow`` run of the same logic, which
+the bench does not print.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - routing and antenna violations after detailed routing
-     - 0 (row flow_violations, at most 0)
-   * - worst slack at slow, setup and hold (ns)
-     - 2.418 and 0.276 (row flow_slack_slow, at least 0)
-   * - worst slack at fast, setup and hold (ns)
-     - 3.861 and 0.116 (row flow_slack_fast, at least 0)
-   * - standard cells
-     - 1397, of which 209 flip-flops
-   * - standard-cell area, core area, die area (um2)
-     - 24079, 55684, 74608
-   * - power at the flow's default activity (mW)
-     - 2.14 at slow, 3.27 at fast, with fb_div4 at its constrained 98.8 MHz
+   * - worst setup slack at slow and at fast (ns)
+     - 2.418 and 3.861, where the rows take the hold slack
+   * - flip-flops
+     - 209 of the 1397 cells
    * - CPU time
-     - 3.8 minutes, one thread
+     - 4.1 minutes, one thread
 
 rst_n is released on ref_clk and reaches the 23 fb_div4 flip-flops with no
 synchroniser, so the SDC declares that path false. It stands in
@@ -1197,8 +1662,8 @@ synchroniser, so the SDC declares that path false. It stands in
 timed path (design notes, 36.1). The flow's GDS has not been through the kit's
 DRC or LVS, and the flow's own LVS is not used.
 
-8. Verification time
-====================
+17. Verification time
+=====================
 
 Every run of a bench prints its own CPU time, and the landing check prints
 them by bench and corner (``bench/cpu_time.py``). A deck copies the stat line
@@ -1209,7 +1674,7 @@ simulations (``cpu_minutes``). The budget is 30 minutes on 8 cores and 180
 CPU minutes for the whole check, at most 150 of them for the models
 configuration, so that it also finishes on two cores.
 
-The clean-clone landing check of the drawn ring took the CPU minutes of the
+The first clean-clone landing check of the drawn ring took the CPU minutes of the
 next table (``bash .ci/run`` with an empty HOME, 27.3 minutes on eight cores,
 145.9 CPU minutes in all against 180). The pump fault runs bench ``model``
 at tt alone on the faulted copy and on a clean one (design notes, 35.4).
@@ -1226,6 +1691,25 @@ logic                          0.7                  0.7
 flow                                                3.8
 pump fault, faulted and clean                       15.5
 logic fault                                         0.7
+drawn ring's configuration                          0.2
+=============================  =====  =====  =====  =====
+
+The last landing check, whose outputs give the figures of sections 5 to 10,
+printed the CPU minutes of the next table (``bench/cpu_time.py`` on its output
+folders of both configurations), 144.7 CPU minutes for the benches in all.
+
+=============================  =====  =====  =====  =====
+Bench                          tt     slow   fast   Total
+=============================  =====  =====  =====  =====
+ring                           4.6    4.9    5.9    15.3
+buffer, 20 samples a corner    1.3    1.4    1.3    4.0
+pump, 20 samples a corner      8.8    9.2    9.4    27.4
+model                          7.9    7.7    10.5   26.1
+loop                           15.8   16.4   18.7   50.9
+logic                          0.7                  0.7
+flow                                                4.1
+pump fault, faulted and clean                       15.4
+logic fault                                         0.8
 drawn ring's configuration                          0.2
 =============================  =====  =====  =====  =====
 
@@ -1289,13 +1773,13 @@ off a sample run in turn at a load of about 2 (design notes, 24.7). The
 model bench's change of figure is that of its cuts alone, with its band
 curves still splined in vctrl. The band curves against the V-to-I's split,
 the pump's branch on out and the trim state then moved the model rows on
-purpose, as sections 5 and 6 give.
+purpose, as sections 14 and 15 give.
 
 The rows' figures before and after the cuts and the model's repair are given
 in the next table, before from the landing check ahead of them and after
 from ``signoff sim`` runs of the decks of that landing. The V-to-I and
-reference of sections 5 and 6 have moved several rows since, and sections 2
-to 7 give today's figures. The rows that moved beyond their tolerance moved
+reference of sections 6 and 7 have moved several rows since, and section 5
+gives today's figures. The rows that moved beyond their tolerance moved
 through a change of the design or of the model, which the last column names.
 
 .. list-table::
@@ -1372,11 +1856,11 @@ through a change of the design or of the model, which the last column names.
 
 Three clean-clone runs of the landing check (``bash .ci/run`` with an empty
 HOME) give the whole cost. The first two, on the commits before the V-to-I
-of sections 5 and 6, took 21.4 minutes and 130.7 CPU minutes on an idle
+of sections 6 and 7, took 21.4 minutes and 130.7 CPU minutes on an idle
 machine (its pump fault stopped with an error) and 33.3 minutes and 152.4
 CPU minutes with three other simulation jobs on the machine. The third, on
-the commit with the V-to-I of sections 5 and 6 and the trim state of section
-6, ran on an otherwise idle machine and took 19.5 minutes and 123.5 CPU
+the commit with the V-to-I of sections 6 and 7 and the trim state of section
+15, ran on an otherwise idle machine and took 19.5 minutes and 123.5 CPU
 minutes (children, user and system), within the budget. Its pump fault
 stopped in the model bench at every corner after the block runs, when the
 trim fit refused the faulted pump, so those three runs printed no CPU figure
@@ -1450,8 +1934,8 @@ the CPU minutes in the next table.
      - 134
      - 102.8
 
-9. Drawn ring
-=============
+18. Drawn ring
+==============
 
 The ring is drawn by ``layout/ring.py`` (``make layout``, GDS under
 ``build/gds``). The three stages sit side by side, each with its two node
@@ -1465,16 +1949,16 @@ it drives. The layout is plotted in ``doc/plots/ring_layout.png`` (``make
 layout-plot``).
 
 The drawn ring is signed off on its own in ``signoff/ring.toml`` (kind
-analog). The next table gives its figures (``signoff run signoff/ring.toml``,
-C-only extraction).
+analog), for which the landing check gave SIGNOFF PASS. Its area is given in
+section 9 and its row range_high_drawn in section 5. Its other figures are
+given in the next table (``signoff run signoff/ring.toml``, C-only
+extraction).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - area
-     - 9906 um2 (158.5 by 62.5 um)
    * - DRC, kit deck
      - no error (antenna rules not run)
    * - LVS
@@ -1484,8 +1968,6 @@ C-only extraction).
    * - wiring capacitance a node
      - 38.9 to 39.2 fF, about 5.0 fF of it to each neighbouring track and
        4.2 fF to the node's bit-3 bottom plate
-   * - range_high_drawn, band 0 at 0.84 V (GHz)
-     - 5.584 (tt), 4.446 (slow), 6.931 (fast), at least 4.0
 
 The schematic's fixed 55 fF a node stood for the wiring of a ring not yet
 drawn. It is now 32 fF (4.6 um a side), chosen on the extracted ring so that
@@ -1493,7 +1975,7 @@ band 0 keeps about 11% above 4.0 GHz at slow and band 15 about 11% below 2.5
 GHz at fast (design notes, 33.3). The ratio of the extracted ring's frequency
 to the schematic's is given in the next table, against the same netlist bare
 (no wire loads, 32 fF) and against the schematic with 55 fF and the estimated
-loads that the earlier sections used.
+loads of the schematic ring's figures in sections 11 to 15.
 
 .. list-table::
    :header-rows: 1
@@ -1543,64 +2025,37 @@ Band   tt              slow            fast
 15     1.833 - 2.381   1.478 - 1.923   2.263 - 2.965
 =====  ==============  ==============  ==============
 
-The ring rows on the drawn ring at the corners and crossings are given in the
-next table (bench ``ring``, extracted; ``make crossings`` for the crossings,
-of which rc_slow puts rppd and cap_cmim at wcs with MOS ff and HBT bcs at
--40 C and high supplies, and rc_fast the reverse at 125 C and low supplies,
-in ``signoff/crossings/rotor.toml``).
+The ring rows on the drawn ring at tt, slow and fast are given in section 5,
+its pushing in section 7, and its least single-ended swing there is 172.2,
+139.7 and 194.2 mV (bench ``ring``, extracted). The same figures at the
+crossings are given in the next table (bench ``ring``, extracted, ``make
+crossings``). rc_slow puts rppd and cap_cmim at wcs with MOS ff and HBT bcs at
+-40 C and high supplies, and rc_fast the reverse at 125 C and low supplies, in
+``signoff/crossings/rotor.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
      - rc_slow
      - rc_fast
      - fast, 125 C, low supplies
    * - lowest frequency (GHz)
-     - 1.833
-     - 1.478
-     - 2.263
      - 1.641
      - 2.005
      - 2.129
    * - highest frequency (GHz)
-     - 5.584
-     - 4.446
-     - 6.931
      - 5.656
      - 5.435
      - 5.966
    * - least band overlap (%)
-     - 62.0
-     - 63.6
-     - 62.8
      - 60.9
      - 68.0
      - 61.7
    * - least single-ended swing (mV)
-     - 172.2
-     - 139.7
-     - 194.2
      - 179.8
      - 143.9
      - 182.5
-   * - vdd pushing at 4.0 GHz (MHz/mV)
-     - +0.062
-     - +0.395
-     - -0.051
-     - -0.048
-     - +0.572
-     - +0.177
-   * - vcc pushing at 4.0 GHz (MHz/mV)
-     - -0.030
-     - +0.040
-     - -0.135
-     - -0.104
-     - +0.034
-     - +0.059
 
 The loop was designed again from the drawn ring. Its block parameters were
 measured at the three corners and at both crossings (``make plant-cases``,
@@ -1609,76 +2064,35 @@ all five (``make pump-table``): [10, 9, 8, 9, 8, 9, 7, 8, 8, 9, 9, 9, 8, 9, 5,
 9] for bands 0 to 15, in ``rotor/constants.py`` and ``rtl/rotor_pkg.sv``. The
 table of the schematic ring held tt, slow and fast, but read 5.46 MHz at
 rc_fast (design notes, 35.1). The filter is unchanged. The model's rows with
-that table are given in the next table (model, from the plant cases under
-``tests/cases/``, which the model bench writes, recomputed with the table).
-Every rate and band that the search can keep is included in the least and
-most bandwidth and the least phase margin.
+that table at tt, slow and fast are those of section 5, and its jitter and
+supply figures are given in sections 6 and 7. Its rows at the crossings are
+given in the next table (model, from the plant cases under ``tests/cases/``,
+which the model bench writes, recomputed with the table). Every rate and band
+that the search can keep is included in the least and most bandwidth and the
+least phase margin.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
      - rc_slow
      - rc_fast
      - Limit
    * - bandwidth, least and most (MHz)
-     - 3.60, 4.41
-     - 3.47, 4.20
-     - 3.19, 4.30
      - 3.31, 4.45
      - 3.41, 4.42
      - 2 to 5
    * - phase margin, least (deg)
-     - 57.9
-     - 57.1
-     - 57.3
      - 57.1
      - 57.8
      - at least 55
-   * - jitter (ps rms)
-     - 5.50
-     - 6.09
-     - 5.26
-     - 5.70
-     - 5.53
-     - at most 10 (8 stretch)
-   * - ring share, V-to-I share (ps)
-     - 4.18, 3.36
-     - 5.13, 3.05
-     - 3.78, 3.44
-     - 4.22, 3.62
-     - 4.56, 2.92
-     -
    * - lock time (us)
-     - 7.43
-     - 7.43
-     - 7.37
      - 7.33
      - 7.40
      - at most 8
    * - band kept at 4.0 GHz
      - 3
-     - 0
-     - 7
      - 3
-     - 3
-     -
-   * - jitter from 100 nV/rtHz on vdd, on vcc (ps)
-     - 0.23, 0.12
-     - 1.51, 0.15
-     - 0.49, 0.56
-     - 0.19, 0.40
-     - 2.11, 0.12
-     -
-   * - sideband of 1 mV at 10 MHz on vdd (dBc)
-     - -49.2
-     - -32.9
-     - -42.7
-     - -51.0
-     - -29.6
      -
 
 The trim state of the pump is a kernel of one value a reference cycle,
@@ -1686,9 +2100,10 @@ measured from the pump's trim run at each corner, with the dumped charge of
 rep in its first two lags (design notes, section 34). The second-order fit
 that it replaces refused the pump at rc_slow and with the planted pump fault.
 
-The loop bench on the drawn ring gives the next table (bench ``loop``,
-``signoff sim`` at each corner, the two-run form, with the table's code for
-the band that the search keeps).
+The loop bench on the drawn ring runs the two-run form with the table's code
+for the band that the search keeps. Its rows are given in section 5 and its
+power at every corner in section 10, and its other figures in the next table
+(bench ``loop`` of the landing check).
 
 .. list-table::
    :header-rows: 1
@@ -1697,52 +2112,25 @@ the band that the search keeps).
      - tt
      - slow
      - fast
-     - Limit
    * - band and pump code
      - 5, 9
      - 2, 8
      - 9, 9
-     -
    * - vctrl at lock (V)
      - 0.608
      - 0.654
      - 0.634
-     -
    * - local K_VCO (GHz/V)
      - 1.561
      - 1.420
      - 1.725
-     -
-   * - locked
-     - 1
-     - 1
-     - 1
-     - 1
-   * - power (mW)
-     - 14.64
-     - 11.97
-     - 18.35
-     - at most 16 at tt
-   * - model_settling (%)
-     - 8.9
-     - 9.8
-     - 7.1
-     - at most 20
-   * - model_peak (%)
-     - 14.9
-     - 7.6
-     - 20.1, missed
-     - at most 20
    * - overshoot, settling run and model (ps)
      - 34.5, 29.4
      - 32.9, 30.4
      - 35.6, 28.5
-     -
 
-The pump bench with the drawn ring in its gain run reads a reference spur of
--57.2, -57.8 and -57.1 dBc at tt, slow and fast, and static phase errors of
-11.4 to 54.5, 14.2 to 68.3 and 10.7 to 64.6 ps over its 20 samples a corner
-(bench ``pump``, ``signoff sim``). The cml bench now drives the divider
+The pump bench takes the drawn ring's gain in its spur run, and its rows on
+the drawn ring are those of section 5. The cml bench now drives the divider
 chain up to the drawn ring's top band, and the buffer and tspc benches do
 not include the ring.
 

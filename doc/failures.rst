@@ -3749,3 +3749,41 @@ fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
 faulted copy and once on a clean one, 15.5 CPU minutes in all, and
 ``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
 minutes by bench, with 3.8 more for the flow (clean-clone landing check).
+
+42. Area and power by block
+===========================
+
+42.1 Block power run without the kit's models
+---------------------------------------------
+
+The first run of ``bench/power.py`` stopped in ngspice at the bias's rsil,
+whose model comes from the kit's OSDI files. The deck runs outside
+``signoff``, so no ``.spiceinit`` lay beside it, and the kit's own
+``.spiceinit`` names its files through the variable PDK, which is set to
+another kit's name on this machine. The script now writes a ``.spiceinit``
+beside the deck with the OSDI lines of the kit and the kit's path written
+out. The run then gave 14.65, 11.98 and 18.35 mW at tt, slow and fast,
+against 14.64, 11.97 and 18.35 mW in the loop bench's transistor run.
+
+42.2 One layout factor for every MOS block
+------------------------------------------
+
+The first estimate of ``bench/area.py`` put one factor of 3.0 on the bias,
+V-to-I, pump, receiver, detector and TSPC dividers. Most of the device area of
+the bias, V-to-I and pump is MIM, rppd and the bias core's npn13G2 array,
+while the detector and dividers are small logic, so the blocks were split into
+a logic kind (2.3, the core-to-cell ratio of the stock flow) and a mixed kind
+(the mean of the passive and drawn-ring factors, 3.32). The analog total moved
+from 196690 to 208533 um2.
+
+42.3 Area over the architecture's budget
+----------------------------------------
+
+The estimated area is about 0.28 mm2 with the logic's die, against the
+architecture's core budget of 0.07 mm2 (``make area``, datasheet section 9).
+The budget is missed even before any layout factor, because the devices of
+the analog blocks sum to 0.073 mm2, of which the filter's C1 and C2 take
+0.025 mm2. The budget took C1 as 0.023 mm2 but set aside nothing for the
+V-to-I's 12 kHz filters and start-up timer (0.010 mm2 of MIM and 0.007 mm2 of
+rppd), the pump's trim path (0.008 mm2 of MIM) and the bias core's 136
+npn13G2 emitters (0.0065 mm2). Nothing was changed in the design.
