@@ -105,7 +105,7 @@ def write_spiceinit(folder):
 def split_pll(pll, cells):
     """pll.sp with each block's supply pins on nets of their own."""
     lines = logical_lines(pll)
-    ports = cells_ports = None
+    ports = None
     body, supplies = [], []
     inside = False
     for line in lines:
@@ -149,8 +149,8 @@ def deck_body(split, ports, supplies, controls, starts, levels, step):
     for instance, _, rail in supplies:
         sources.append(f"{source_name(instance, rail)} {rail}_{instance} 0 {levels[rail]}")
 
-    # The detector is held reset through the operating point and released
-    # after the first reference edge, as the loop bench holds it.
+    # Hold the detector reset through the operating point and the first
+    # reference edge, so neither of its flip-flops wakes up set.
     hold = f"bhold hold 0 V = {levels['vdd']} * max(0, min(1, 0.5 + ({HOLD_END:g} - time) / 5e-11))"
     top_nodes = ["0" if port.lower() == "vss" else port for port in ports]
     instance = "xpll " + " ".join(top_nodes + [f"{rail}_{name}" for name, _, rail in supplies]) + " pll_power"

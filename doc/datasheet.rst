@@ -397,10 +397,10 @@ the schematic blocks, in the band that the search keeps at 4.0 GHz).
      - 6.08
      - 5.26
 
-At the crossings of passives against transistors the same bench gave a total
-of 5.70 ps at rc_slow (ring 4.22, V-to-I 3.62) and 5.53 ps at rc_fast (ring
-4.56, V-to-I 2.92), from the plant cases of ``make plant-cases`` (model on the
-extracted ring).
+At the crossings of passives against transistors the total is 5.70 ps at
+rc_slow (ring 4.22, V-to-I 3.62) and 5.53 ps at rc_fast (ring 4.56, V-to-I
+2.92), from bench ``model`` at the crossings (``make plant-cases``), recomputed
+with the product's pump table (model on the extracted ring).
 
 The jitter row and the 8 ps stretch row are met at every corner, and the ring
 is the largest share. The V-to-I's bias and its reference are filtered at
