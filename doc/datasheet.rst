@@ -571,9 +571,8 @@ from vdd, 0.40 and 0.12 ps from vcc, and sidebands of -51.0 and -29.6 dBc
 (bench ``model`` on the plant cases of the crossings).
 
 The pushing of the schematic ring, before the ring was drawn, is given in the
-next two tables, from the ring bench and from the model (bench ``ring`` and
-bench ``model``, ``signoff sim`` runs of the netlists of that landing,
-schematic).
+next table (bench ``ring``, ``signoff sim`` runs of the netlists of that
+landing, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -603,6 +602,9 @@ schematic).
      - -0.003
      - -0.194
      - at most 0.2
+
+The model's figures on the schematic ring are given in the next table (bench
+``model`` of the same landing, model on schematic blocks).
 
 .. list-table::
    :header-rows: 1
