@@ -15,9 +15,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rotor import constants, model, rtl  # noqa: E402
+from rotor import constants, rtl  # noqa: E402
+from rotor.parameters import ParameterError, Parameters  # noqa: E402
+from rotor.linear import keepable_bands  # noqa: E402
+from rotor.sequencer import power_up_lock  # noqa: E402
 
-CASES   = ROOT / "tests" / "cases"
+PLANTS  = ROOT / "rotor" / "plants"
 RST     = ROOT / "doc" / "phy_modes.rst"
 PLOT    = ROOT / "doc" / "plots" / "startup_sequence_tt.png"
 PACKAGE = ROOT / "rtl" / "rotor_pkg.sv"
@@ -67,13 +70,13 @@ def rate_code(modulus):
     return next(code for code, value in constants.MODULUS.items() if value == modulus)
 
 
-def load_plants(corners=CORNERS, folder=CASES):
+def load_plants(corners=CORNERS, folder=PLANTS):
     plants = {}
     for corner in corners:
         path = Path(folder) / f"plant_{corner}.json"
         if not path.is_file():
             raise DeliverableError(f"{path}: no plant case for corner {corner} (make plant-cases writes it)")
-        params = model.Parameters.load(path)
+        params = Parameters.load(path)
         if params.corner != corner:
             raise DeliverableError(f"{path}: holds corner {params.corner}, not {corner}")
         plants[corner] = params
@@ -203,10 +206,10 @@ def startup_runs(plants, pump_table, rates=RATES_GHZ):
     for corner, params in plants.items():
         for rate in rates:
             modulus = modulus_for(rate)
-            sequencer = model.power_up_lock(params, modulus, pump_table, seed=SEED)
+            sequencer = power_up_lock(params, modulus, pump_table, seed=SEED)
             split = phases(sequencer)
             split.update(corner=corner, rate=rate, modulus=modulus,
-                         keepable=model.keepable_bands(params, modulus, sequencer.kept_band),
+                         keepable=keepable_bands(params, modulus, sequencer.kept_band),
                          counts=dict(sequencer.search_counts))
             runs[(corner, rate)] = (split, sequencer)
     return runs
@@ -217,7 +220,7 @@ def override_runs(params, pump_table, kept, rates=RATES_GHZ):
     runs = {}
     for rate in rates:
         modulus = modulus_for(rate)
-        sequencer = model.power_up_lock(params, modulus, pump_table, seed=SEED, band_override=kept[rate])
+        sequencer = power_up_lock(params, modulus, pump_table, seed=SEED, band_override=kept[rate])
         split = phases(sequencer)
         split.update(rate=rate, modulus=modulus)
         runs[rate] = split
@@ -267,7 +270,7 @@ def after(cycles, then=""):
 
 
 def source_of(plants):
-    names = [f"``tests/cases/plant_{corner}.json``" for corner in plants]
+    names = [f"``rotor/plants/plant_{corner}.json``" for corner in plants]
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
@@ -565,7 +568,7 @@ def plot(sequencer, states, path, label):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="PHY mode table and start-up timing from the loop model")
-    parser.add_argument("--cases", type=Path, default=CASES)
+    parser.add_argument("--plants", type=Path, default=PLANTS)
     parser.add_argument("--rst", type=Path, default=RST)
     parser.add_argument("--plot", type=Path, default=PLOT)
     options = parser.parse_args(arguments)
@@ -574,7 +577,7 @@ def main(arguments):
     pump_table = product_configuration(package)
     states, _ = rtl.read_enum(PACKAGE, "state_t")
     registers = rtl.read_registers(REGS, SEQ, PACKAGE)
-    plants = load_plants(CORNERS, options.cases)
+    plants = load_plants(CORNERS, options.plants)
 
     runs = startup_runs(plants, pump_table)
     kept = {rate: runs[(PLOT_CORNER, rate)][0]["band"] for rate in RATES_GHZ}
@@ -592,5 +595,5 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (DeliverableError, model.ParameterError, rtl.PackageError) as error:
+    except (DeliverableError, ParameterError, rtl.PackageError) as error:
         raise SystemExit(f"deliverables: {error}")

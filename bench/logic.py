@@ -67,7 +67,7 @@ def reset_test(folder, sources):
 # Cocotb cases
 # ------------------------------------------------------------------------------
 
-def cocotb_cases(folder, sources, cases, only):
+def cocotb_cases(folder, sources, plants, only):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -92,7 +92,7 @@ def cocotb_cases(folder, sources, cases, only):
         xml = runner.test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=folder / "sim",
                           test_dir=folder, seed=SEED, testcase=only or None, log_file=log,
                           extra_env={"COCOTB_REWRITE_ASSERTION_FILES": "",
-                                     "ROTOR_CASES": str(cases),
+                                     "ROTOR_PLANTS": str(plants),
                                      "ROTOR_LOGIC_RESULTS": str(results)})
     except (SystemExit, Exception) as error:
         raise BenchError(f"the cocotb run failed: {error}; see {log}") from None
@@ -120,7 +120,7 @@ def cocotb_cases(folder, sources, cases, only):
 
 def main():
     parser = argparse.ArgumentParser(description="Control logic cases and reset test in Icarus")
-    parser.add_argument("--cases", default=os.environ.get("ROTOR_CASES", str(ROOT / "tests" / "cases")),
+    parser.add_argument("--plants", default=os.environ.get("ROTOR_PLANTS", str(ROOT / "rotor" / "plants")),
                         help="folder of the plant_{tt,slow,fast}.json parameters")
     parser.add_argument("--only", nargs="*", help="run these cases alone")
     arguments = parser.parse_args()
@@ -129,14 +129,14 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"missing tool: {tool}")
-    cases = Path(arguments.cases).resolve()
+    plants = Path(arguments.plants).resolve()
     try:
-        from rotor.model import Parameters
+        from rotor.parameters import Parameters
     except ImportError as error:
         raise BenchError(f"the loop model can't be imported: {error}") from None
     for corner in ("tt", "slow", "fast"):
         try:
-            Parameters.load(cases / f"plant_{corner}.json")
+            Parameters.load(plants / f"plant_{corner}.json")
         except ValueError as error:
             raise BenchError(f"plant parameters: {error}") from None
 
@@ -144,7 +144,7 @@ def main():
     sources = [ROOT / "rtl" / name for name in RTL]
 
     unknown, reset_failures = reset_test(folder / "reset", sources)
-    outcome, checks = cocotb_cases(folder / "cases", sources, cases, arguments.only)
+    outcome, checks = cocotb_cases(folder / "cases", sources, plants, arguments.only)
     if not outcome:
         raise BenchError("no case ran")
 

@@ -18,7 +18,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RING_SCHEMATIC = ROOT / "netlist/ring.sp"
 sys.path.insert(0, str(ROOT))
-from rotor import constants, measure, model, ngspice  # noqa: E402
+from rotor import constants, measure, ngspice  # noqa: E402
+from rotor.parameters import (BandCurve, Parameters, fit_loaded_filter, lag_pole, trim_figures,  # noqa: E402
+                              trim_needs_undriven)
+from rotor.plant import compare_step, step_response  # noqa: E402
+from rotor.linear import loop_figures, open_loop  # noqa: E402
+from rotor.noise import (isf_from_crossings, jitter, supply_jitter, supply_sideband_dbc,  # noqa: E402
+                         v2i_frequency_noise)
+from rotor.figures import corner_figures  # noqa: E402
 from rotor.ngspice import BenchError, environment, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -645,7 +652,7 @@ def v2i_pole(env):
 """
     simulate(env, "v2i", body, "V-to-I transfer to the ring tails")
     wave = measure.read_wrdata(env["folder"] / "v2i.txt", ["re", "im"])
-    return model.lag_pole(wave["t"], wave["re"] + 1j * wave["im"], POLE_AT)
+    return lag_pole(wave["t"], wave["re"] + 1j * wave["im"], POLE_AT)
 
 
 # ------------------------------------------------------------------------------
@@ -680,7 +687,7 @@ ikick o1n o1p pwl({" ".join(points)})
 """
     simulate(env, "isf", body, "Ring impulse sensitivity, differential charge kicks on stage 1")
     wave = measure.read_wrdata(env["folder"] / "isf.txt", ["o1p", "o1n", "o3p", "o3n"])
-    phases, shifts = model.isf_from_crossings(
+    phases, shifts = isf_from_crossings(
         measure.crossings(wave["t"], wave["o1p"] - wave["o1n"], 0.0, "rise"), kicks, ISF_SETTLE, first - 3 * period)
     return {"phase": phases.tolist(), "shift_s_per_c": (shifts / ISF_CHARGE).tolist(),
             "band": band, "vctrl_v": vctrl, "frequency_hz": frequency}, wave
@@ -990,7 +997,7 @@ valone alone 0 dc {vout:.4f} ac 1
 """
     simulate(env, "filter", body, "Filter admittance with the pump at rest")
     wave = measure.read_wrdata(env["folder"] / "filter.txt", ["re", "im", "re_alone", "im_alone"])
-    fit = model.fit_loaded_filter(wave["t"], -(wave["re"] + 1j * wave["im"]),
+    fit = fit_loaded_filter(wave["t"], -(wave["re"] + 1j * wave["im"]),
                                   -(wave["re_alone"] + 1j * wave["im_alone"]))
     return {**fit, "vout_v": vout}
 
@@ -1047,7 +1054,7 @@ def trim_response(env, vout, code):
     result = {"edge_s": ref_clk.tolist(), "offset_s": (fb_clk - ref_clk).tolist(), "charge_c": charges.tolist(),
               "sample_s": slots.tolist(), "rep_offset_v": (np.interp(slots, wave["t"], wave["rep"]) - vout).tolist(),
               "period_s": period, "vout_v": vout}
-    if model.trim_needs_undriven(result):
+    if trim_needs_undriven(result):
         undriven = trim_charges(env, vout, code, np.zeros(offsets.size), "trim_undriven",
                                 "Pump charge through balanced cycles alone")[2]
         result["undriven_charge_c"] = undriven.tolist()
@@ -1060,7 +1067,7 @@ def trim_response(env, vout, code):
 
 def curve_of(curve):
     table = (curve["tuning_vctrl_v"], curve["tuning_split_v"]) if "tuning_split_v" in curve else None
-    return model.BandCurve(curve["vctrl_v"], curve["frequency_hz"], table)
+    return BandCurve(curve["vctrl_v"], curve["frequency_hz"], table)
 
 
 def band_for(curves, frequency, vdd):
@@ -1228,7 +1235,7 @@ def block_figures(params):
 def referral_figures(params, band):
     """The ring's measured gains and the V-to-I's noise on vctrl, both ways, at a few offsets."""
     section = params.noise["v2i"]
-    frequency, density, shares, gains = model.v2i_frequency_noise(section, params.path)
+    frequency, density, shares, gains = v2i_frequency_noise(section, params.path)
     vctrl = params.vctrl_for(band, max(constants.MODULUS.values()) * constants.F_REF)
     kvco = params.kvco(band, vctrl)
     figures = {f"v2i_gain_{name}_mhz_per_ua": value / 1e12 for name, value in gains["hz_per_a"].items()}
@@ -1246,15 +1253,15 @@ def referral_figures(params, band):
 
 def model_figures(params):
     figures = block_figures(params)
-    figures.update(model.trim_figures(params))
-    figures.update(model.corner_figures(params, constants.PUMP_TABLE))
+    figures.update(trim_figures(params))
+    figures.update(corner_figures(params, constants.PUMP_TABLE))
     band = params.noise["isf"]["band"]
-    sources = model.jitter(params, constants.PUMP_TABLE[band], band=band)
+    sources = jitter(params, constants.PUMP_TABLE[band], band=band)
     figures["jitter_rms_ps"] = sources.pop("total") * 1e12
     figures["jitter_band"] = band
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
-    split = model.jitter(params, constants.PUMP_TABLE[band], band=band, referral="split")
+    split = jitter(params, constants.PUMP_TABLE[band], band=band, referral="split")
     figures["jitter_v2i_split_ps"] = split["v2i"] * 1e12
     figures["jitter_rms_split_ps"] = split["total"] * 1e12
     figures.update(referral_figures(params, band))
@@ -1276,8 +1283,8 @@ def supply_figures(params, band):
     for rail in measure.SUPPLY_RAILS:
         figures[f"push_{rail}_mhz_per_mv"] = params.pushing(rail, band=band) / 1e9
     for rail in measure.SUPPLY_RAILS:
-        figures[f"jitter_supply_{rail}_ps"] = model.supply_jitter(params, rail, SUPPLY_NOISE, code, modulus, band) * 1e12
-    figures["sideband_vdd_10mhz_dbc"] = model.supply_sideband_dbc(params, "vdd", SUPPLY_TONE_V, SUPPLY_TONE, code,
+        figures[f"jitter_supply_{rail}_ps"] = supply_jitter(params, rail, SUPPLY_NOISE, code, modulus, band) * 1e12
+    figures["sideband_vdd_10mhz_dbc"] = supply_sideband_dbc(params, "vdd", SUPPLY_TONE_V, SUPPLY_TONE, code,
                                                                   modulus, band)
     return figures
 
@@ -1329,7 +1336,7 @@ def loop_comparison(env):
     run_errors = np.asarray(run.pop("settling_run_errors_s"), dtype=float)
     path = env["folder"] / "parameters.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
-    params = model.Parameters.load(path)
+    params = Parameters.load(path)
 
     # The model starts locked on its own band curve, so a percent between the
     # two curves at the loop's vctrl does not turn the step into a ramp.
@@ -1338,13 +1345,13 @@ def loop_comparison(env):
         raise BenchError(f"band {band} does not reach {loop.N_DIV * constants.F_REF / 1e9:.2f} GHz on its own curve")
     # The settling run's ring has the search's local gain, so the model's
     # ring takes the same slope, not the band curve's spline.
-    step = model.step_response(params, band, vctrl, code, loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME,
+    step = step_response(params, band, vctrl, code, loop.N_DIV, loop.STEP_ERROR, loop.SETTLING_TIME,
                                kvco=kvco)
-    figures = model.compare_step(step[0], step[1], run_times, run_errors)
+    figures = compare_step(step[0], step[1], run_times, run_errors)
     for name, trim in (("", True), ("_no_trim", False)):
-        gain = model.open_loop(params, band, vctrl, code, loop.N_DIV, trim=trim, kvco=kvco)
-        figures[f"model_phase_margin{name}_deg"] = model.loop_figures(gain)["phase_margin_deg"]
-    figures.update(model.trim_figures(params))
+        gain = open_loop(params, band, vctrl, code, loop.N_DIV, trim=trim, kvco=kvco)
+        figures[f"model_phase_margin{name}_deg"] = loop_figures(gain)["phase_margin_deg"]
+    figures.update(trim_figures(params))
     return {**run, "locked": int(run["locked"]), "power_mw": float(run["power_mw"]), **figures}
 
 
@@ -1363,7 +1370,7 @@ def main(arguments):
         data = measure_blocks(env)
         path = env["folder"] / "parameters.json"
         path.write_text(json.dumps(data, indent=1) + "\n")
-        figures = model_figures(model.Parameters.load(path))
+        figures = model_figures(Parameters.load(path))
     else:
         raise BenchError(f"usage: model.py [--loop], not {' '.join(arguments)}")
     report(figures)

@@ -9,14 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rotor import model  # noqa: E402
+from rotor.parameters import ParameterError, Parameters  # noqa: E402
 
 
 def main(arguments):
     if len(arguments) != 4:
         raise SystemExit("usage: plant_cases.py CONFIG PARAMETERS CASE CORNER")
     config, source, target, corner = arguments[0], Path(arguments[1]), Path(arguments[2]), arguments[3]
-    params = model.Parameters.load(source)
+    params = Parameters.load(source)
     if params.corner != corner:
         raise SystemExit(f"{source}: corner {params.corner}, expected {corner}")
     data = dict(params.data)
@@ -29,5 +29,5 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except model.ParameterError as error:
+    except ParameterError as error:
         raise SystemExit(f"plant_cases: {error}")

@@ -14,13 +14,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rotor import constants, model  # noqa: E402
+from rotor import constants  # noqa: E402
+from rotor.parameters import Parameters  # noqa: E402
+from rotor.noise import jitter_spectra  # noqa: E402
+from rotor.sequencer import power_up_lock  # noqa: E402
 
 
 def phase_noise(params, path, title):
     band = params.noise["isf"]["band"]
     f = np.logspace(5, np.log10(62.5e6), 300)
-    spectra = model.jitter_spectra(params, constants.PUMP_TABLE[band], f, band=band)
+    spectra = jitter_spectra(params, constants.PUMP_TABLE[band], f, band=band)
     scale = (2 * np.pi * 32 * constants.F_REF) ** 2
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     total = sum(spectra.values())
@@ -36,7 +39,7 @@ def phase_noise(params, path, title):
 
 
 def lock(params, path, title):
-    sequencer = model.power_up_lock(params, 28, constants.PUMP_TABLE)
+    sequencer = power_up_lock(params, 28, constants.PUMP_TABLE)
     times = np.array([t for t, _, _ in sequencer.errors]) * 1e6
     errors = np.array([e for _, e, _ in sequencer.errors]) * 1e12
     running = np.array([r for _, _, r in sequencer.errors])
@@ -59,7 +62,7 @@ def lock(params, path, title):
 def main(arguments):
     if len(arguments) != 3 or arguments[0] not in ("noise", "lock"):
         raise SystemExit("usage: plot_model.py noise|lock PARAMETERS PNG")
-    params = model.Parameters.load(arguments[1])
+    params = Parameters.load(arguments[1])
     if arguments[0] == "noise":
         phase_noise(params, arguments[2], f"Phase noise by source at 4.0 GHz, {params.corner}, model")
     else:

@@ -11,14 +11,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rotor import constants, model  # noqa: E402
+from rotor import constants  # noqa: E402
+from rotor.parameters import ParameterError, Parameters  # noqa: E402
+from rotor.sequencer import power_up_lock  # noqa: E402
 
 COLD, HOT   = -40.0, 125.0
 RAMP_CYCLES = 25000               # 200 us each way
 MODULUS     = 32
 
 
-class RampedParameters(model.Parameters):
+class RampedParameters(Parameters):
     """Corner parameters whose band curves move between the cold and hot runs with temperature.
 
     Each curve point is interpolated linearly in temperature between the two
@@ -27,8 +29,8 @@ class RampedParameters(model.Parameters):
 
     def __init__(self, data, path, cold, hot):
         super().__init__(data, path)
-        self.cold = model.Parameters(dict(data, bands=cold), f"{path} at {COLD:.0f} C")
-        self.hot = model.Parameters(dict(data, bands=hot), f"{path} at {HOT:.0f} C")
+        self.cold = Parameters(dict(data, bands=cold), f"{path} at {COLD:.0f} C")
+        self.hot = Parameters(dict(data, bands=hot), f"{path} at {HOT:.0f} C")
         self.die = COLD
 
     def _weight(self):
@@ -46,13 +48,13 @@ class RampedParameters(model.Parameters):
 def load_bands(path):
     data = json.loads(Path(path).read_text())
     if "bands" not in data:
-        raise model.ParameterError(f"{path}: missing key bands")
+        raise ParameterError(f"{path}: missing key bands")
     return data["bands"]
 
 
 def hold(params):
     """Lock at the cold end, ramp to the hot end and back, and count the relocks."""
-    sequencer = model.power_up_lock(params, MODULUS, constants.PUMP_TABLE)
+    sequencer = power_up_lock(params, MODULUS, constants.PUMP_TABLE)
     if not sequencer.lock:
         return {"locked_at_start": 0}
     bands = [sequencer.kept_band]
@@ -98,5 +100,5 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (model.ParameterError, ValueError) as error:
+    except (ParameterError, ValueError) as error:
         raise SystemExit(f"temperature_hold: {error}")

@@ -10,10 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from rotor import constants, model, rtl
+from rotor import constants, rtl
+from rotor.parameters import ParameterError, Parameters
+from rotor.figures import corner_figures
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases"
+PLANTS    = ROOT / "rotor" / "plants"
 SYNTHETIC = CASES / "model_synthetic.json"
 PACKAGE   = ROOT / "rtl" / "rotor_pkg.sv"
 REGS      = ROOT / "rtl" / "rotor_regs.sv"
@@ -29,7 +32,7 @@ spec.loader.exec_module(deliverables)
 
 @pytest.fixture(scope="module")
 def params():
-    return model.Parameters.load(SYNTHETIC)
+    return Parameters.load(SYNTHETIC)
 
 
 @pytest.fixture(scope="module")
@@ -78,7 +81,7 @@ def test_split_follows_the_search(run):
 
 
 def test_lock_time_is_the_models(params, runs):
-    figures = model.corner_figures(params, TABLE)
+    figures = corner_figures(params, TABLE)
     for rate in deliverables.RATES_GHZ:
         split = runs[(params.corner, rate)][0]
         tag = f"{rate:.1f}".replace(".", "g")
@@ -129,21 +132,21 @@ def test_rate_out_of_range_fails(rate):
 
 
 def test_missing_plant_case_fails(tmp_path):
-    shutil.copy(CASES / "plant_tt.json", tmp_path)
+    shutil.copy(PLANTS / "plant_tt.json", tmp_path)
     with pytest.raises(deliverables.DeliverableError, match="plant_slow.json: no plant case for corner slow"):
         deliverables.load_plants(("tt", "slow"), tmp_path)
 
 
 def test_plant_case_of_another_corner_fails(tmp_path):
-    shutil.copy(CASES / "plant_slow.json", tmp_path / "plant_tt.json")
+    shutil.copy(PLANTS / "plant_slow.json", tmp_path / "plant_tt.json")
     with pytest.raises(deliverables.DeliverableError, match="holds corner slow, not tt"):
         deliverables.load_plants(("tt",), tmp_path)
 
 
 def test_garbled_plant_case_fails(tmp_path):
-    text = (CASES / "plant_tt.json").read_text()
+    text = (PLANTS / "plant_tt.json").read_text()
     (tmp_path / "plant_tt.json").write_text(text[:len(text) // 2])
-    with pytest.raises(model.ParameterError, match="garbled"):
+    with pytest.raises(ParameterError, match="garbled"):
         deliverables.load_plants(("tt",), tmp_path)
 
 

@@ -9,8 +9,21 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline
 
-from rotor import constants, model
+import rotor.figures
+from rotor import constants
+from rotor.parameters import (TRIM_AFTER_MIN, TRIM_BEFORE_MIN, TRIM_CLOCKS, TRIM_START, TRIM_TAIL, BandCurve,
+                              ParameterError, Parameters, Spline, charge_line, dead_zone, fit_loaded_filter,
+                              lag_pole, load_plant, loaded_admittance, plant_file, pump_gain, reset_pulse,
+                              trim_figures, trim_fit, trim_needs_undriven)
+from rotor.plant import Plant, compare_step, step_figures, step_response
+from rotor.linear import (filter_impedance, keepable_bands, loop_at, loop_figures, open_loop, preset_bands,
+                          trim_transfer)
+from rotor.noise import (isf_from_crossings, jitter, ring_phase_noise, supply_jitter, supply_sideband_dbc,
+                         supply_transfer)
+from rotor.sequencer import LOCK_RUN_CYCLES, Sequencer, power_up_lock
+from rotor.figures import corner_figures
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases"
@@ -23,7 +36,7 @@ spec.loader.exec_module(bench)
 
 @pytest.fixture
 def params():
-    return model.Parameters.load(SYNTHETIC)
+    return Parameters.load(SYNTHETIC)
 
 
 def synthetic(**changes):
@@ -46,7 +59,7 @@ def second_order(natural, damping):
 @pytest.mark.parametrize("damping", [0.5, 0.707, 1.2])
 def test_second_order_loop_against_closed_form(damping):
     natural = 2 * np.pi * 1.5e6
-    figures = model.loop_figures(second_order(natural, damping))
+    figures = loop_figures(second_order(natural, damping))
 
     a = 1 + 2 * damping ** 2
     bandwidth = natural * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * np.pi)
@@ -61,7 +74,7 @@ def test_second_order_loop_against_closed_form(damping):
 
 def test_open_loop_matches_hand_formula(params):
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
-    gain = model.open_loop(params, 8, vctrl, 8, 28)
+    gain = open_loop(params, 8, vctrl, 8, 28)
     f = 2e6
     s = 2j * np.pi * f
     z = (1 + s * 10e3 * 35e-12) / (s * 36.75e-12 * (1 + s * 10e3 * 35e-12 * 1.75e-12 / 36.75e-12))
@@ -72,16 +85,16 @@ def test_open_loop_matches_hand_formula(params):
 
 def test_lags_cost_phase_margin(params):
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
-    full = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    full = loop_figures(open_loop(params, 8, vctrl, 8, 28))
     params.v2i_pole = 1e15
-    no_pole = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    no_pole = loop_figures(open_loop(params, 8, vctrl, 8, 28))
     assert no_pole["phase_margin_deg"] > full["phase_margin_deg"] + 0.3
 
 
 def test_more_pump_current_widens_the_loop(params):
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
-    low = model.loop_figures(model.open_loop(params, 8, vctrl, 4, 28))
-    high = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    low = loop_figures(open_loop(params, 8, vctrl, 4, 28))
+    high = loop_figures(open_loop(params, 8, vctrl, 8, 28))
     assert high["bandwidth_hz"] > 1.5 * low["bandwidth_hz"]
 
 
@@ -95,14 +108,14 @@ POLE_AXIS = np.logspace(6, 9, 61)
 @pytest.mark.parametrize("pole", [300e6, 700e6])
 def test_lag_pole_of_a_single_pole(pole):
     response = 0.15 / (1 + 1j * POLE_AXIS / pole)
-    assert model.lag_pole(POLE_AXIS, response, 100e6) == pytest.approx(pole, rel=1e-3)
+    assert lag_pole(POLE_AXIS, response, 100e6) == pytest.approx(pole, rel=1e-3)
 
 
 def test_lag_pole_keeps_a_feedthrough_zero():
     # a zero a decade above the pole holds the magnitude up but takes lag off
     response = 0.15 * (1 + 1j * POLE_AXIS / 6e9) / (1 + 1j * POLE_AXIS / 600e6)
     lag = math.atan(100e6 / 600e6) - math.atan(100e6 / 6e9)
-    assert model.lag_pole(POLE_AXIS, response, 100e6) == pytest.approx(100e6 / math.tan(lag), rel=1e-3)
+    assert lag_pole(POLE_AXIS, response, 100e6) == pytest.approx(100e6 / math.tan(lag), rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["lead", "nan", "outside", "short"])
@@ -117,8 +130,8 @@ def test_lag_pole_refuses_what_is_no_pole(damage):
         at = 2e9
     else:
         axis, response = axis[:2], response[:2]
-    with pytest.raises(model.ParameterError, match="pole"):
-        model.lag_pole(axis, response, at)
+    with pytest.raises(ParameterError, match="pole"):
+        lag_pole(axis, response, at)
 
 
 # ------------------------------------------------------------------------------
@@ -138,11 +151,11 @@ def linear_step(gain, step, times, shift=0.3e6):
 
 def test_step_response_against_linear_loop(params):
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
-    times, errors = model.step_response(params, 8, vctrl, 8, 28, 200e-12, 1.6e-6)
+    times, errors = step_response(params, 8, vctrl, 8, 28, 200e-12, 1.6e-6)
     expected = linear_step(lambda s: loop_gain(params, vctrl, s), -200e-12, times - times[0])
     assert errors[0] == pytest.approx(-200e-12, abs=5e-12)
-    ours = model.step_figures(times, errors, times[0])
-    linear = model.step_figures(times, expected, times[0])
+    ours = step_figures(times, errors, times[0])
+    linear = step_figures(times, expected, times[0])
     assert ours["overshoot_s"] == pytest.approx(linear["overshoot_s"], rel=0.15)
     assert ours["settling_s"] == pytest.approx(linear["settling_s"], rel=0.15)
     assert np.max(np.abs(errors[1:] - expected[1:])) < 20e-12
@@ -152,7 +165,7 @@ def loop_gain(params, vctrl, s):
     up, down = params.pump_current(8, vctrl)
     kvco = params.kvco(8, vctrl)
     lag = np.exp(-s * constants.T_REF / 2) / (1 + s / (2 * np.pi * params.v2i_pole))
-    return (up + down) / 2 * model.filter_impedance(params, s) * kvco / (28 * s) * lag
+    return (up + down) / 2 * filter_impedance(params, s) * kvco / (28 * s) * lag
 
 
 # ------------------------------------------------------------------------------
@@ -166,7 +179,7 @@ def ringing(amplitude, decay, times):
 def test_step_figures_of_a_known_decay():
     times = np.arange(200) * constants.T_REF
     errors = -200e-12 * np.exp(-times / 100e-9)
-    figures = model.step_figures(times, errors)
+    figures = step_figures(times, errors)
     # leaves the 20 ps band at ln(10) time constants, on the next edge
     assert figures["settling_s"] == pytest.approx(232e-9, abs=constants.T_REF)
     assert figures["overshoot_s"] == pytest.approx(0.0, abs=1e-15)
@@ -176,8 +189,8 @@ def test_step_comparison_in_both_orders():
     times = np.arange(200) * constants.T_REF
     slow = ringing(-200e-12, 250e-9, times)
     fast = ringing(-200e-12, 150e-9, times)
-    one = model.compare_step(times, slow, times, fast)
-    other = model.compare_step(times, fast, times, slow)
+    one = compare_step(times, slow, times, fast)
+    other = compare_step(times, fast, times, slow)
     assert one["model_settling_ns"] == pytest.approx(other["settling_run_compared_settling_ns"])
     assert one["settling_error_pct"] > 0 and other["settling_error_pct"] > 0
     assert one["settling_error_pct"] != pytest.approx(other["settling_error_pct"])
@@ -192,11 +205,11 @@ def test_step_comparison_refuses_short_or_unsettled_runs():
     times = np.arange(200) * constants.T_REF
     good = ringing(-200e-12, 150e-9, times)
     with pytest.raises(ValueError):
-        model.compare_step(times[:10], good[:10], times, good)
+        compare_step(times[:10], good[:10], times, good)
     with pytest.raises(ValueError):
-        model.compare_step(times, good, times, np.linspace(-2e-9, 2e-9, 200))
+        compare_step(times, good, times, np.linspace(-2e-9, 2e-9, 200))
     with pytest.raises(ValueError):
-        model.compare_step(times, good, times, good * np.nan)
+        compare_step(times, good, times, good * np.nan)
 
 
 # ------------------------------------------------------------------------------
@@ -222,14 +235,14 @@ def kicked_crossings(shift_of_phase, period=250e-12, count=20, spacing=5):
 
 def test_isf_of_a_known_sensitivity():
     crossings, kicks, expected = kicked_crossings(lambda phase: 3e-12 * math.sin(2 * math.pi * phase) + 0.5e-12)
-    phases, shifts = model.isf_from_crossings(crossings, kicks, 2, start=0.5e-9)
+    phases, shifts = isf_from_crossings(crossings, kicks, 2, start=0.5e-9)
     assert phases == pytest.approx(expected[:, 0], abs=1e-6)
     assert shifts == pytest.approx(expected[:, 1], abs=1e-15)
 
 
 def test_isf_sign_follows_the_shift():
     crossings, kicks, _ = kicked_crossings(lambda phase: 2e-12)
-    _, shifts = model.isf_from_crossings(crossings, kicks, 2, start=0.5e-9)
+    _, shifts = isf_from_crossings(crossings, kicks, 2, start=0.5e-9)
     assert np.all(shifts > 1.9e-12)
 
 
@@ -240,11 +253,11 @@ def test_ring_phase_noise_scales_with_the_sensitivity(params):
                  "current_a2_per_hz": [[1e-22, 1e-22, 1e-22], [1e-22, 1e-22, 1e-22]]},
     }
     f = np.array([1e6])
-    once = model.ring_phase_noise(noise, f)
+    once = ring_phase_noise(noise, f)
     # white: 3 (2 pi f0)^2 h^2 S / (2 pi f)^2
     assert once[0] == pytest.approx(3 * (2 * np.pi * 4e9) ** 2 * 1e6 * 1e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-6)
     noise["isf"]["shift_s_per_c"] = [2e3] * 4
-    assert model.ring_phase_noise(noise, f)[0] == pytest.approx(4 * once[0], rel=1e-9)
+    assert ring_phase_noise(noise, f)[0] == pytest.approx(4 * once[0], rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -254,8 +267,8 @@ def test_ring_phase_noise_scales_with_the_sensitivity(params):
 def test_reset_pulse_takes_the_shorter_pulse_in_both_orders():
     one = {"offset_s": [0.0], "up_width_s": [400e-12], "down_width_s": [600e-12]}
     other = {"offset_s": [0.0], "up_width_s": [600e-12], "down_width_s": [400e-12]}
-    assert model.reset_pulse(one) == pytest.approx(400e-12)
-    assert model.reset_pulse(other) == pytest.approx(400e-12)
+    assert reset_pulse(one) == pytest.approx(400e-12)
+    assert reset_pulse(other) == pytest.approx(400e-12)
 
 
 def charges(offsets, dead_low, dead_high, current=30e-6):
@@ -274,30 +287,30 @@ def test_dead_zone_takes_the_widest_dead_offset_in_both_orders():
     base = {"offset_s": offsets, "up_width_s": [0.4e-9] * 9, "down_width_s": [0.4e-9] * 9}
     one = dict(base, charge_c=charges(offsets, 6e-12, 11e-12))
     other = dict(base, charge_c=charges(offsets, 11e-12, 6e-12))
-    assert model.dead_zone(one) == pytest.approx(10e-12)
-    assert model.dead_zone(other) == pytest.approx(10e-12)
-    assert model.dead_zone(dict(base, charge_c=charges(offsets, 0, 0))) == 0.0
+    assert dead_zone(one) == pytest.approx(10e-12)
+    assert dead_zone(other) == pytest.approx(10e-12)
+    assert dead_zone(dict(base, charge_c=charges(offsets, 0, 0))) == 0.0
 
 
 def test_charge_line_gives_gain_and_static_error():
     offsets = [0.0, 20e-12, -20e-12, 40e-12, -40e-12]
     detector = {"offset_s": offsets, "charge_c": [-6e-16 + 32e-6 * o for o in offsets]}
-    intercept, slope = model.charge_line(detector)
+    intercept, slope = charge_line(detector)
     assert slope == pytest.approx(32e-6)
     assert intercept == pytest.approx(-6e-16)
     flipped = dict(detector, charge_c=[-q for q in detector["charge_c"]])
-    with pytest.raises(model.ParameterError, match="falls"):
-        model.charge_line(flipped)
+    with pytest.raises(ParameterError, match="falls"):
+        charge_line(flipped)
 
 
 def test_pump_gain_reads_the_settled_charge():
     detector = {"gain": {"offset_s": [50e-12, -50e-12, 200e-12, -200e-12],
                          "charge_c": [1.6e-15, -1.4e-15, 6.1e-15, -5.9e-15]}}
-    assert model.pump_gain(detector) == pytest.approx(30e-6)
+    assert pump_gain(detector) == pytest.approx(30e-6)
     flipped = {"gain": {"offset_s": [-50e-12, 50e-12, -200e-12, 200e-12],
                         "charge_c": detector["gain"]["charge_c"]}}
-    with pytest.raises(model.ParameterError, match="falls"):
-        model.pump_gain(flipped)
+    with pytest.raises(ParameterError, match="falls"):
+        pump_gain(flipped)
 
 
 @pytest.mark.parametrize("gain", [
@@ -309,18 +322,18 @@ def test_pump_gain_reads_the_settled_charge():
 def test_pump_gain_refuses_a_garbled_section(gain):
     data = synthetic()
     data["detector"]["gain"] = gain
-    with pytest.raises(model.ParameterError):
-        model.Parameters(data, "garbled")
+    with pytest.raises(ParameterError):
+        Parameters(data, "garbled")
 
 
 def test_pump_gain_scales_the_pump_and_keeps_the_static_error():
     data = synthetic()
     offsets = data["detector"]["offset_s"]
     data["detector"]["charge_c"] = [-6e-16 + 24e-6 * o for o in offsets]
-    small = model.Parameters(data, "small")
+    small = Parameters(data, "small")
     data["detector"]["gain"] = {"offset_s": [50e-12, -50e-12, 200e-12, -200e-12],
                                 "charge_c": [-6e-16 + 30e-6 * o for o in (50e-12, -50e-12, 200e-12, -200e-12)]}
-    settled = model.Parameters(data, "settled")
+    settled = Parameters(data, "settled")
     assert small.pump_gain == pytest.approx(24e-6)
     assert settled.pump_gain == pytest.approx(30e-6)
     assert settled.pump_scale == pytest.approx(small.pump_scale * 1.25)
@@ -363,11 +376,11 @@ def test_static_error_lands_in_the_plant_with_either_sign(intercept):
     data = synthetic()
     offsets = data["detector"]["offset_s"]
     data["detector"]["charge_c"] = [intercept + 30e-6 * o for o in offsets]
-    skewed = model.Parameters(data, "skewed")
+    skewed = Parameters(data, "skewed")
     expected = -intercept / 30e-6
     assert skewed.static_error == pytest.approx(expected)
     vctrl = skewed.vctrl_for(8, 28 * constants.F_REF)
-    _, errors = model.step_response(skewed, 8, vctrl, 8, 28, 0.0, 2.4e-6)
+    _, errors = step_response(skewed, 8, vctrl, 8, 28, 0.0, 2.4e-6)
     assert np.mean(errors[-16:]) == pytest.approx(expected, abs=2e-12)
 
 
@@ -393,7 +406,7 @@ def test_window_that_never_closes_fails():
 # ------------------------------------------------------------------------------
 
 def test_preset_bands_bracket_the_target(params):
-    pair = model.preset_bands(params, 28)
+    pair = preset_bands(params, 28)
     target = 28 * constants.F_REF
     assert len(pair) == 2
     fast, slow = pair
@@ -437,25 +450,40 @@ def split_slope(vctrl):
 
 def test_curve_in_the_split_follows_a_known_tuning():
     knots = np.linspace(0.0, 1.2, 5)
-    curve = model.BandCurve(knots, 2e9 + 5e9 * split_of(knots), (TABLE_VOLTS, split_of(TABLE_VOLTS)))
+    curve = BandCurve(knots, 2e9 + 5e9 * split_of(knots), (TABLE_VOLTS, split_of(TABLE_VOLTS)))
     for vctrl in (0.2, 0.45, 0.62, 0.8, 1.1):
         assert curve.frequency(vctrl) == pytest.approx(2e9 + 5e9 * split_of(vctrl), rel=1e-4)
         assert curve.slope(vctrl) == pytest.approx(5e9 * split_slope(vctrl), rel=0.01)
     assert curve.vctrl_for(2e9 + 5e9 * split_of(0.7)) == pytest.approx(0.7, abs=1e-4)
 
     # the same points as a spline in vctrl miss the slope by more than the 2% allowed
-    plain = model.BandCurve(knots, 2e9 + 5e9 * split_of(knots))
+    plain = BandCurve(knots, 2e9 + 5e9 * split_of(knots))
     assert abs(plain.slope(0.45) / (5e9 * split_slope(0.45)) - 1) > 0.02
 
 
 def test_curve_without_a_table_is_the_spline_in_vctrl():
     knots = np.linspace(0.0, 1.2, 5)
     hertz = np.array([2.67, 3.01, 3.46, 4.01, 4.53]) * 1e9
-    curve, moments = model.BandCurve(knots, hertz), model.spline_moments(knots, hertz)
-    for vctrl in (-0.1, 0.0, 0.37, 0.6, 1.19, 1.3):
-        value, slope = model.spline(knots, hertz, moments, vctrl)
-        assert curve.frequency(vctrl) == pytest.approx(value, rel=1e-12)
-        assert curve.slope(vctrl) == pytest.approx(slope, rel=1e-12, abs=1e-9)
+    curve, natural = BandCurve(knots, hertz), CubicSpline(knots, hertz, bc_type="natural")
+    for vctrl in (0.37, 0.6, 1.19):
+        assert curve.frequency(vctrl) == pytest.approx(natural(vctrl), rel=1e-12)
+        assert curve.slope(vctrl) == pytest.approx(natural(vctrl, 1), rel=1e-12, abs=1e-9)
+
+    # held flat beyond the measured points
+    assert curve.frequency(-0.1) == hertz[0] and curve.frequency(1.3) == hertz[-1]
+    assert curve.slope(-0.1) == curve.slope(1.3) == 0.0
+
+
+def test_spline_of_three_points_against_its_moments():
+    # natural ends and a middle moment of -3, from 4 M1 = 6 (-1 - 1)
+    tent = Spline([0.0, 1.0, 2.0], [0.0, 1.0, 0.0])
+    assert tent(0.5) == pytest.approx((0.6875, 1.125), rel=1e-12)
+    assert tent(1.5) == pytest.approx((0.6875, -1.125), rel=1e-12)
+    assert tent(1.0)[1] == pytest.approx(0.0, abs=1e-12)
+    assert tent(-1.0) == (0.0, 0.0) and tent(3.0) == (0.0, 0.0)
+
+    # two points give the straight line between them
+    assert Spline([0.0, 2.0], [3.0, -1.0])(0.5) == pytest.approx((2.0, -2.0), rel=1e-12)
 
 
 def with_tuning(split, volts=TABLE_VOLTS):
@@ -466,8 +494,8 @@ def with_tuning(split, volts=TABLE_VOLTS):
 
 
 def test_parameters_read_the_split_table():
-    params = model.Parameters(with_tuning(split_of(TABLE_VOLTS)), "tuned")
-    plain = model.Parameters(synthetic(), "plain")
+    params = Parameters(with_tuning(split_of(TABLE_VOLTS)), "tuned")
+    plain = Parameters(synthetic(), "plain")
     assert params.band_curves[8].table is not None and plain.band_curves[8].table is None
     for vctrl in (0.0, 0.3, 0.9, 1.2):
         assert params.frequency(8, vctrl) == pytest.approx(plain.frequency(8, vctrl), rel=1e-9)
@@ -488,8 +516,8 @@ def test_garbled_split_table_fails(damage):
     else:
         data = with_tuning(split)
         del data["bands"][3]["tuning_vctrl_v"]
-    with pytest.raises(model.ParameterError, match="tuning"):
-        model.Parameters(data, damage)
+    with pytest.raises(ParameterError, match="tuning"):
+        Parameters(data, damage)
 
 
 def fake_ring(monkeypatch, tmp_path, frequencies, swing=0.3, stop=2.0e-9, split_points=61):
@@ -534,7 +562,7 @@ def kvco_check(levels, frequencies, band=8, vctrl=0.45):
 
 
 def test_kvco_check_against_a_known_local_slope():
-    params = model.Parameters(with_tuning(split_of(TABLE_VOLTS)), "tuned")
+    params = Parameters(with_tuning(split_of(TABLE_VOLTS)), "tuned")
     model_slope = params.kvco(8, 0.45)
     same = bench.kvco_figures(params, kvco_check([0.446, 0.454], [3e9, 3e9 + 0.008 * model_slope]))
     assert same["kvco_3g5_difference_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -563,7 +591,7 @@ def reference(start, count):
 
 
 def test_forced_ratio_sets_the_fb_div4_rate(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.forced_ratio = 1.007
     edges = plant.advance(64 * constants.T_REF, reference(0.0, 64))
     periods = np.diff(edges)
@@ -572,7 +600,7 @@ def test_forced_ratio_sets_the_fb_div4_rate(params):
 
 
 def test_stalled_and_disabled_plants_give_no_edges(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.stalled = True
     assert plant.advance(20 * constants.T_REF, reference(0.0, 20)) == []
     plant.stalled = False
@@ -583,14 +611,14 @@ def test_stalled_and_disabled_plants_give_no_edges(params):
 
 
 def test_preset_pulls_vctrl_to_the_preset_voltage(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.vctrl = 0.0
     plant.advance(8e-6, reference(0.0, 1000))
     assert plant.vctrl == pytest.approx(params.preset_v, abs=5e-3)
 
 
 def test_band_and_modulus_set_the_count(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.vctrl = params.preset_v
     plant.band, plant.modulus = 3, 24
     edges = plant.advance(64 * constants.T_REF, reference(0.0, 64))
@@ -599,7 +627,7 @@ def test_band_and_modulus_set_the_count(params):
 
 
 def test_fb_leading_pulls_vctrl_down(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.preset = plant.hold = False
     plant.edge_noise = False
     plant.forced_ratio = 1.01
@@ -610,18 +638,18 @@ def test_fb_leading_pulls_vctrl_down(params):
 
 
 def test_search_and_lock_from_power_up(params):
-    sequencer = model.power_up_lock(params, 28, [8] * constants.BANDS)
+    sequencer = power_up_lock(params, 28, [8] * constants.BANDS)
     assert sequencer.lock and not sequencer.cal_fail
-    assert sequencer.kept_band in model.preset_bands(params, 28)
+    assert sequencer.kept_band in preset_bands(params, 28)
     assert sequencer.watchdog_trips == 0
     assert 4e-6 < sequencer.lock_time() < 8e-6
 
 
 def test_unreachable_rate_sets_cal_fail(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.frequency_scale = 0.5
-    sequencer = model.Sequencer(plant, 32, [8] * constants.BANDS)
-    sequencer.run(model.LOCK_RUN_CYCLES)
+    sequencer = Sequencer(plant, 32, [8] * constants.BANDS)
+    sequencer.run(LOCK_RUN_CYCLES)
     assert sequencer.cal_fail and not sequencer.lock
 
 
@@ -630,20 +658,20 @@ def test_unreachable_rate_sets_cal_fail(params):
 # ------------------------------------------------------------------------------
 
 def test_missing_parameter_file(tmp_path):
-    with pytest.raises(model.ParameterError, match="not found"):
-        model.Parameters.load(tmp_path / "parameters.json")
+    with pytest.raises(ParameterError, match="not found"):
+        Parameters.load(tmp_path / "parameters.json")
 
 
 def test_empty_parameter_file(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text("")
-    with pytest.raises(model.ParameterError, match="empty"):
-        model.Parameters.load(path)
+    with pytest.raises(ParameterError, match="empty"):
+        Parameters.load(path)
 
 
 def test_garbled_parameter_file():
-    with pytest.raises(model.ParameterError, match="garbled"):
-        model.Parameters.load(CASES / "model_garbled.json")
+    with pytest.raises(ParameterError, match="garbled"):
+        Parameters.load(CASES / "model_garbled.json")
 
 
 @pytest.mark.parametrize("key", ["bands", "pump", "detector", "filter", "v2i_pole_hz", "divider_delay_s"])
@@ -652,21 +680,21 @@ def test_missing_key_names_the_file_and_key(tmp_path, key):
     del data[key]
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(model.ParameterError, match=key) as error:
-        model.Parameters.load(path)
+    with pytest.raises(ParameterError, match=key) as error:
+        Parameters.load(path)
     assert str(path) in str(error.value)
 
 
 def test_non_numeric_and_non_finite_values_fail(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(synthetic(v2i_pole_hz="fast")))
-    with pytest.raises(model.ParameterError, match="v2i_pole_hz"):
-        model.Parameters.load(path)
+    with pytest.raises(ParameterError, match="v2i_pole_hz"):
+        Parameters.load(path)
     data = synthetic()
     data["bands"][3]["frequency_hz"][2] = None
     path.write_text(json.dumps(data))
-    with pytest.raises(model.ParameterError, match=r"bands\[3\]"):
-        model.Parameters.load(path)
+    with pytest.raises(ParameterError, match=r"bands\[3\]"):
+        Parameters.load(path)
 
 
 def test_garbled_noise_table_fails(tmp_path):
@@ -696,8 +724,9 @@ def test_bench_needs_signoff(monkeypatch):
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast", "rc_slow", "rc_fast"])
 def test_plant_cases_load(corner):
-    params = model.Parameters.load(CASES / f"plant_{corner}.json")
+    params = load_plant(corner)
     assert params.corner == corner
+    assert params.path == str(plant_file(corner))
     assert "generated_by" in params.data
 
 
@@ -733,36 +762,36 @@ def test_pump_edge_jitter_follows_its_formula(params):
 
 def test_edge_jitter_sources_scale_with_their_sigma():
     data = synthetic(noise=json.loads(json.dumps(NOISE)))
-    once = model.jitter(model.Parameters(data, "once"), 8)
+    once = jitter(Parameters(data, "once"), 8)
     data["noise"]["divider_jitter_s"] = 4e-12
-    twice = model.jitter(model.Parameters(data, "twice"), 8)
+    twice = jitter(Parameters(data, "twice"), 8)
     assert twice["divider"] == pytest.approx(2 * once["divider"], rel=1e-9)
     assert twice["receiver"] == pytest.approx(once["receiver"], rel=1e-9)
     assert once["divider"] == pytest.approx(2 * once["receiver"], rel=1e-9)
     assert once["total"] == pytest.approx(math.sqrt(sum(once[k] ** 2 for k in once if k != "total")))
     # the two vctrl sources share one path, so their jitter goes as the root of their densities
-    split = model.jitter(model.Parameters(data, "split"), 8, referral="split")
+    split = jitter(Parameters(data, "split"), 8, referral="split")
     assert split["v2i"] == pytest.approx(math.sqrt(10) * split["filter"], rel=1e-9)
     assert split["filter"] == pytest.approx(once["filter"], rel=1e-9)
 
 
 def test_jitter_without_noise_fails(params):
-    with pytest.raises(model.ParameterError, match="noise"):
-        model.jitter(params, 8)
+    with pytest.raises(ParameterError, match="noise"):
+        jitter(params, 8)
 
 
 def test_loss_of_lock_restarts_the_search(params):
-    sequencer = model.power_up_lock(params, 28, [8] * constants.BANDS)
+    sequencer = power_up_lock(params, 28, [8] * constants.BANDS)
     assert sequencer.lock
     first = sequencer.kept_band
     sequencer.plant.frequency_scale = 1.08
-    sequencer.run(model.LOCK_RUN_CYCLES)
+    sequencer.run(LOCK_RUN_CYCLES)
     assert sequencer.loss_of_lock
     assert sequencer.lock and sequencer.kept_band > first
 
 
 def test_loss_of_lock_waits_for_the_preset(params):
-    sequencer = model.power_up_lock(params, 28, [8] * constants.BANDS)
+    sequencer = power_up_lock(params, 28, [8] * constants.BANDS)
     assert sequencer.lock
     sequencer.plant.vctrl = 1.1
     states = []
@@ -787,7 +816,7 @@ def falling_pump(top, bottom):
     fade_bottom = np.clip(volts / 0.2, 0.0, 1.0)
     for key, fade in ((top, fade_top), (bottom, fade_bottom)):
         data["pump"][key] = [list(np.array(curve) * fade) for curve in data["pump"][key]]
-    return model.Parameters(data)
+    return Parameters(data)
 
 
 @pytest.mark.parametrize("top, bottom", [("up_a", "down_a"), ("down_a", "up_a")])
@@ -804,17 +833,17 @@ def test_pump_reach_known_answer(top, bottom):
 def test_pump_reach_fails_on_a_dead_side():
     data = synthetic()
     data["pump"]["up_a"] = [[0.0] * len(curve) for curve in data["pump"]["up_a"]]
-    with pytest.raises(model.ParameterError, match="unbalanced"):
-        model.Parameters(data).pump_reach(8)
+    with pytest.raises(ParameterError, match="unbalanced"):
+        Parameters(data).pump_reach(8)
 
 
 def test_corner_figures_take_the_worst_band_in_both_orders(params):
-    pairs = {modulus: model.keepable_bands(params, modulus) for modulus in model.RATES.values()}
+    pairs = {modulus: keepable_bands(params, modulus) for modulus in constants.MODULUS.values()}
     low_band, high_band = pairs[20][0], pairs[32][-1]
     for wide, narrow in ((low_band, high_band), (high_band, low_band)):
         table = [8] * constants.BANDS
         table[wide], table[narrow] = 12, 5
-        figures = model.corner_figures(params, table)
+        figures = corner_figures(params, table)
         bandwidths = {key: value for key, value in figures.items()
                       if key.startswith("bandwidth_") and "_band" in key}
         margins = [value for key, value in figures.items() if key.startswith("phase_margin_") and "_band" in key]
@@ -830,7 +859,7 @@ def test_isf_ignores_a_double_crossing_at_a_kick():
     crossings, kicks, expected = kicked_crossings(lambda phase: 1e-12)
     glitch = crossings[np.searchsorted(crossings, kicks[5])] + 125e-12
     doubled = np.sort(np.concatenate([crossings, [glitch]]))
-    _, shifts = model.isf_from_crossings(doubled, kicks, 2, start=0.5e-9)
+    _, shifts = isf_from_crossings(doubled, kicks, 2, start=0.5e-9)
     assert shifts == pytest.approx(expected[:, 1], abs=1e-15)
 
 
@@ -844,15 +873,15 @@ PUMP_SHARE = {"direct_f": 0.3e-12, "branch_r_ohm": 180e3, "branch_c_f": 0.5e-12}
 
 def admittances(filter_values=FILTER, share=PUMP_SHARE):
     frequency = np.logspace(3, math.log10(62.5e6), 50)
-    alone = model.loaded_admittance({**filter_values, "branch_r_ohm": 1.0, "branch_c_f": 0.0}, frequency)
-    pump = model.loaded_admittance({"r_ohm": 1.0, "c1_f": 0.0, "c2_f": share["direct_f"],
+    alone = loaded_admittance({**filter_values, "branch_r_ohm": 1.0, "branch_c_f": 0.0}, frequency)
+    pump = loaded_admittance({"r_ohm": 1.0, "c1_f": 0.0, "c2_f": share["direct_f"],
                                     "branch_r_ohm": share["branch_r_ohm"], "branch_c_f": share["branch_c_f"]},
                                    frequency)
     return frequency, alone + pump, alone
 
 
 def test_loaded_filter_recovers_the_pump_branch():
-    fit = model.fit_loaded_filter(*admittances())
+    fit = fit_loaded_filter(*admittances())
     assert fit["r_ohm"] == pytest.approx(10e3, rel=1e-3)
     assert fit["c1_f"] == pytest.approx(35e-12, rel=1e-3)
     assert fit["c2_f"] == pytest.approx(2.05e-12, rel=0.01)
@@ -863,34 +892,34 @@ def test_loaded_filter_recovers_the_pump_branch():
 
 def test_loaded_filter_lowers_the_phase_margin(params):
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
-    alone = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
-    fit = model.fit_loaded_filter(*admittances({"r_ohm": params.r, "c1_f": params.c1, "c2_f": params.c2}))
+    alone = loop_figures(open_loop(params, 8, vctrl, 8, 28))
+    fit = fit_loaded_filter(*admittances({"r_ohm": params.r, "c1_f": params.c1, "c2_f": params.c2}))
     params.c2, params.branch_r, params.branch_c = fit["c2_f"], fit["branch_r_ohm"], fit["branch_c_f"]
-    loaded = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
+    loaded = loop_figures(open_loop(params, 8, vctrl, 8, 28))
     assert 1.0 < alone["phase_margin_deg"] - loaded["phase_margin_deg"] < 6.0
 
 
 def test_loaded_filter_refuses_garbled_input():
     frequency, loaded, alone = admittances()
-    with pytest.raises(model.ParameterError, match="matching"):
-        model.fit_loaded_filter(frequency[:-1], loaded, alone)
-    with pytest.raises(model.ParameterError, match="matching"):
-        model.fit_loaded_filter(frequency[:5], loaded[:5], alone[:5])
+    with pytest.raises(ParameterError, match="matching"):
+        fit_loaded_filter(frequency[:-1], loaded, alone)
+    with pytest.raises(ParameterError, match="matching"):
+        fit_loaded_filter(frequency[:5], loaded[:5], alone[:5])
     broken = loaded.copy()
     broken[7] = np.nan
-    with pytest.raises(model.ParameterError, match="finite"):
-        model.fit_loaded_filter(frequency, broken, alone)
+    with pytest.raises(ParameterError, match="finite"):
+        fit_loaded_filter(frequency, broken, alone)
     # a pump share that an RC branch cannot follow
     wrong = loaded + 2e-5 * np.sin(np.log(frequency))
-    with pytest.raises(model.ParameterError, match="misfit"):
-        model.fit_loaded_filter(frequency, wrong, alone)
+    with pytest.raises(ParameterError, match="misfit"):
+        fit_loaded_filter(frequency, wrong, alone)
 
 
 def test_filter_branch_needs_both_values(params):
     data = synthetic()
     data["filter"] = dict(data["filter"], branch_r_ohm=180e3)
-    with pytest.raises(model.ParameterError, match="branch_c_f"):
-        model.Parameters(data, "half")
+    with pytest.raises(ParameterError, match="branch_c_f"):
+        Parameters(data, "half")
 
 
 # ------------------------------------------------------------------------------
@@ -907,7 +936,7 @@ def ringing_kernel(peak=1.2e-3, decay=60.0, period=90.0, lags=81, sign=1.0):
     return sign * peak * np.exp(-lag / decay) * trim
 
 
-def kernel_run(trim, carried=CARRIED, rest=0.2e-15, one_sided=-5.6e-15, clocks=model.TRIM_CLOCKS, period=8e-9,
+def kernel_run(trim, carried=CARRIED, rest=0.2e-15, one_sided=-5.6e-15, clocks=TRIM_CLOCKS, period=8e-9,
                rest_cycles=8, after=64, scatter=0.0, seed=7, driven=True):
     """Trim run whose charges follow a known kernel, the rest charge and the clocks driving it from the first cycle."""
     count = rest_cycles + 10 + after
@@ -934,7 +963,7 @@ def kernel_run(trim, carried=CARRIED, rest=0.2e-15, one_sided=-5.6e-15, clocks=m
 @pytest.mark.parametrize("rest", [0.2e-15, -1.0e-15])
 def test_trim_kernel_recovers_a_known_path(sign, rest):
     truth = ringing_kernel(sign=sign)
-    fit = model.trim_fit(kernel_run(truth, rest=rest))
+    fit = trim_fit(kernel_run(truth, rest=rest))
     kernel = fit["kernel"]
     assert fit["carried"] == pytest.approx(sum(CARRIED), rel=0.02)
     assert kernel[0] == pytest.approx(CARRIED[0], rel=0.05)
@@ -947,7 +976,7 @@ def test_trim_kernel_recovers_a_known_path(sign, rest):
 
 def test_trim_kernel_holds_under_charge_scatter():
     truth = ringing_kernel()
-    fit = model.trim_fit(kernel_run(truth, scatter=0.5e-18))
+    fit = trim_fit(kernel_run(truth, scatter=0.5e-18))
     peak = np.max(np.abs(truth))
     assert np.max(np.abs(fit["kernel"][2:60] - truth[2:60])) < 0.15 * peak
     assert fit["gain"] == pytest.approx(np.sum(truth[2:81]), rel=0.2)
@@ -955,27 +984,27 @@ def test_trim_kernel_holds_under_charge_scatter():
 
 def test_trim_kernel_ends_where_the_clocks_move_it():
     truth = ringing_kernel()
-    fit = model.trim_fit(kernel_run(truth, rest=0.9e-15, one_sided=-2.9e-15))
+    fit = trim_fit(kernel_run(truth, rest=0.9e-15, one_sided=-2.9e-15))
     resolved = fit["resolved_lags"]
     assert fit["kernel"].size == resolved < fit["record_lags"]
     assert np.max(np.abs(fit["kernel"][2:] - truth[2:resolved])) < 0.15 * np.max(np.abs(truth))
-    clean = model.trim_fit(kernel_run(truth))
+    clean = trim_fit(kernel_run(truth))
     assert clean["resolved_lags"] == clean["record_lags"]
 
     # a rest charge near the one-sided one resolves no response, of either sign
     for rest in (1.8e-15, -1.2e-15):
-        with pytest.raises(model.ParameterError, match="without an undriven run"):
-            model.trim_fit(kernel_run(truth, rest=rest, one_sided=-2.9e-15))
+        with pytest.raises(ParameterError, match="without an undriven run"):
+            trim_fit(kernel_run(truth, rest=rest, one_sided=-2.9e-15))
 
 
 @pytest.mark.parametrize("rest", [1.8e-15, -1.2e-15])
 def test_undriven_run_takes_out_the_step(rest):
     truth = ringing_kernel()
     run = kernel_run(truth, rest=rest, one_sided=-2.9e-15)
-    assert model.trim_needs_undriven(run)
-    assert not model.trim_needs_undriven(kernel_run(truth))
+    assert trim_needs_undriven(run)
+    assert not trim_needs_undriven(kernel_run(truth))
     run["undriven_charge_c"] = kernel_run(truth, rest=rest, one_sided=-2.9e-15, driven=False)["charge_c"]
-    fit = model.trim_fit(run)
+    fit = trim_fit(run)
     assert fit["undriven"] and fit["resolved_lags"] == fit["record_lags"]
     assert fit["carried"] == pytest.approx(sum(CARRIED), rel=0.02)
     # the last lags are seen by the last cycles alone
@@ -992,21 +1021,21 @@ def test_garbled_undriven_run_fails(change):
     run = kernel_run(truth, rest=1.8e-15, one_sided=-2.9e-15)
     run["undriven_charge_c"] = kernel_run(truth, rest=1.8e-15, one_sided=-2.9e-15, driven=False)["charge_c"]
     change(run)
-    with pytest.raises(model.ParameterError, match="undriven"):
-        model.trim_fit(run)
+    with pytest.raises(ParameterError, match="undriven"):
+        trim_fit(run)
 
 
 def test_trim_kernel_of_a_doubled_path_doubles():
-    single = model.trim_fit(kernel_run(ringing_kernel()))
-    double = model.trim_fit(kernel_run(ringing_kernel(peak=2.4e-3)))
+    single = trim_fit(kernel_run(ringing_kernel()))
+    double = trim_fit(kernel_run(ringing_kernel(peak=2.4e-3)))
     assert double["gain"] == pytest.approx(2 * single["gain"], rel=0.05)
     assert double["carried"] == pytest.approx(single["carried"], rel=0.01)
 
 
 def test_trim_kernel_needs_a_response():
     flat = kernel_run(np.zeros(81), carried=(0.0, 0.0), scatter=0.5e-18)
-    with pytest.raises(model.ParameterError, match="scatter"):
-        model.trim_fit(flat)
+    with pytest.raises(ParameterError, match="scatter"):
+        trim_fit(flat)
 
 
 def test_trim_kernel_refuses_charges_it_cannot_follow():
@@ -1014,15 +1043,15 @@ def test_trim_kernel_refuses_charges_it_cannot_follow():
     charges = np.asarray(run["charge_c"])
     charges[30::2] += 20e-18
     run["charge_c"] = charges.tolist()
-    with pytest.raises(model.ParameterError, match="misfit"):
-        model.trim_fit(run)
+    with pytest.raises(ParameterError, match="misfit"):
+        trim_fit(run)
 
 
 def test_trim_current_follows_the_kernel(params):
     trim = ringing_kernel()
-    params.trim = model.trim_fit(kernel_run(trim))
+    params.trim = trim_fit(kernel_run(trim))
     kernel = params.trim["kernel"]
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.preset = plant.hold = False
     plant.enabled = False
     plant.vctrl = 0.6
@@ -1046,8 +1075,8 @@ def test_trim_current_follows_the_kernel(params):
 
 
 def test_trim_cycles_end_half_a_period_after_each_reference_edge(params):
-    params.trim = model.trim_fit(kernel_run(ringing_kernel()))
-    plant = model.Plant(params)
+    params.trim = trim_fit(kernel_run(ringing_kernel()))
+    plant = Plant(params)
     plant.preset = plant.hold = False
     plant.enabled = False
     plant.vctrl = 0.6
@@ -1064,33 +1093,33 @@ def test_trim_cycles_end_half_a_period_after_each_reference_edge(params):
 
 
 def test_trim_kernel_in_the_linear_loop(params):
-    params.trim = model.trim_fit(kernel_run(ringing_kernel()))
+    params.trim = trim_fit(kernel_run(ringing_kernel()))
     kernel = params.trim["kernel"]
-    assert model.trim_transfer(params, 0.0) == pytest.approx(1 + np.sum(kernel[2:]), rel=1e-9)
+    assert trim_transfer(params, 0.0) == pytest.approx(1 + np.sum(kernel[2:]), rel=1e-9)
     # one lag alone is its share, delayed and held over a period
     params.trim = dict(params.trim, kernel=np.array([0.0, 0.0, 0.05]), carried=0.0)
     w = 2 * np.pi * 2e6
     s = 1j * w
     hold = math.sin(w * constants.T_REF / 2) / (w * constants.T_REF / 2)
-    assert model.trim_transfer(params, s) == pytest.approx(1 + 0.05 * hold * np.exp(-3 * s * constants.T_REF))
+    assert trim_transfer(params, s) == pytest.approx(1 + 0.05 * hold * np.exp(-3 * s * constants.T_REF))
     vctrl = params.vctrl_for(8, 28 * constants.F_REF)
-    params.trim = model.trim_fit(kernel_run(ringing_kernel(peak=6e-3)))
-    with_trim = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))
-    plain = model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28, trim=False))
+    params.trim = trim_fit(kernel_run(ringing_kernel(peak=6e-3)))
+    with_trim = loop_figures(open_loop(params, 8, vctrl, 8, 28))
+    plain = loop_figures(open_loop(params, 8, vctrl, 8, 28, trim=False))
     assert with_trim["phase_margin_deg"] != pytest.approx(plain["phase_margin_deg"], abs=0.1)
     params.trim = None
-    assert model.loop_figures(model.open_loop(params, 8, vctrl, 8, 28))["phase_margin_deg"] == \
+    assert loop_figures(open_loop(params, 8, vctrl, 8, 28))["phase_margin_deg"] == \
         pytest.approx(plain["phase_margin_deg"])
 
 
 def test_trim_run_lands_in_the_parameters():
-    params = model.Parameters(synthetic(pump_trim=kernel_run(ringing_kernel())), "trimmed")
-    figures = model.trim_figures(params)
+    params = Parameters(synthetic(pump_trim=kernel_run(ringing_kernel())), "trimmed")
+    figures = trim_figures(params)
     assert figures["trim_carried"] == pytest.approx(sum(CARRIED), rel=0.02)
     assert figures["trim_lags"] == params.trim["kernel"].size
     assert 0 <= figures["trim_misfit_af"] < 1
-    with pytest.raises(model.ParameterError, match="trim"):
-        model.trim_figures(model.Parameters(synthetic(), "plain"))
+    with pytest.raises(ParameterError, match="trim"):
+        trim_figures(Parameters(synthetic(), "plain"))
 
 
 @pytest.mark.parametrize("change", [
@@ -1111,12 +1140,12 @@ def test_trim_run_lands_in_the_parameters():
 def test_garbled_trim_run_fails(change):
     run = kernel_run(ringing_kernel())
     change(run)
-    with pytest.raises(model.ParameterError, match="pump_trim"):
-        model.Parameters(synthetic(pump_trim=run), "garbled")
+    with pytest.raises(ParameterError, match="pump_trim"):
+        Parameters(synthetic(pump_trim=run), "garbled")
 
 
 def test_local_gain_replaces_the_band_curve(params):
-    plant = model.Plant(params)
+    plant = Plant(params)
     plant.band = 8
     plant.hold_gain(0.6, 3.5e9, 1.6e9)
     assert plant.ring_frequency(0.61) == pytest.approx(3.5e9 + 16e6)
@@ -1129,20 +1158,20 @@ def test_trim_run_pushes_one_side_between_balanced_cycles():
     assert np.all(offsets[pushed] == bench.TRIM_OFFSET) and bench.TRIM_OFFSET < 0
     assert pushed.tolist() == list(range(bench.TRIM_REST, bench.TRIM_REST + bench.TRIM_PUSH))
     assert np.allclose(np.diff(edges), constants.T_REF)
-    assert bench.TRIM_REST >= model.TRIM_START + model.TRIM_BEFORE_MIN
-    assert bench.TRIM_AFTER >= model.TRIM_TAIL + model.TRIM_AFTER_MIN
+    assert bench.TRIM_REST >= TRIM_START + TRIM_BEFORE_MIN
+    assert bench.TRIM_AFTER >= TRIM_TAIL + TRIM_AFTER_MIN
 
 
 def test_least_margin_without_the_state_in_both_orders(params):
-    params.trim = model.trim_fit(kernel_run(ringing_kernel(peak=1.5e-2)))
-    pairs = {modulus: model.keepable_bands(params, modulus) for modulus in model.RATES.values()}
+    params.trim = trim_fit(kernel_run(ringing_kernel(peak=1.5e-2)))
+    pairs = {modulus: keepable_bands(params, modulus) for modulus in constants.MODULUS.values()}
     low_band, high_band = pairs[20][0], pairs[32][-1]
     for wide, narrow in ((low_band, high_band), (high_band, low_band)):
         table = [8] * constants.BANDS
         table[wide], table[narrow] = 12, 5
-        figures = model.corner_figures(params, table)
-        plain = [model.loop_at(params, band, modulus, table[band], trim=False)["phase_margin_deg"]
-                 for modulus in model.RATES.values() for band in model.keepable_bands(params, modulus)]
+        figures = corner_figures(params, table)
+        plain = [loop_at(params, band, modulus, table[band], trim=False)["phase_margin_deg"]
+                 for modulus in constants.MODULUS.values() for band in keepable_bands(params, modulus)]
         assert figures["phase_margin_min_no_trim_deg"] == pytest.approx(min(plain))
         assert figures["phase_margin_min_no_trim_deg"] != pytest.approx(figures["phase_margin_min_deg"], abs=0.1)
 
@@ -1151,7 +1180,7 @@ def test_band_curve_crossing_below_a_ripple_at_the_top():
     # rising through the lock region, then a dip above 1.1 V as the split flattens
     volts = [0.0, 0.3, 0.6, 0.9, 1.1, 1.2]
     hertz = [3.0e9, 3.3e9, 3.6e9, 3.9e9, 4.1e9, 4.05e9]
-    curve = model.BandCurve(volts, hertz)
+    curve = BandCurve(volts, hertz)
     vctrl = curve.vctrl_for(3.45e9)
     assert 0.3 < vctrl < 0.6
     assert curve.frequency(vctrl) == pytest.approx(3.45e9, rel=1e-9)
@@ -1161,12 +1190,12 @@ def test_band_curve_crossing_below_a_ripple_at_the_top():
 
 
 def test_band_curve_falling_curve_has_no_crossing():
-    curve = model.BandCurve([0.0, 0.6, 1.2], [4.0e9, 3.5e9, 3.0e9])
+    curve = BandCurve([0.0, 0.6, 1.2], [4.0e9, 3.5e9, 3.0e9])
     assert curve.vctrl_for(3.4e9) is None
 
 
 def test_corner_figures_give_an_unsettled_rate_the_run_length(params, monkeypatch):
-    real = model.power_up_lock
+    real = power_up_lock
 
     def never_at_3g0(params, modulus, table, seed=1):
         sequencer = real(params, modulus, table, seed)
@@ -1174,17 +1203,17 @@ def test_corner_figures_give_an_unsettled_rate_the_run_length(params, monkeypatc
             sequencer.lock_cycle = None
         return sequencer
 
-    monkeypatch.setattr(model, "power_up_lock", never_at_3g0)
-    figures = model.corner_figures(params, constants.PUMP_TABLE)
+    monkeypatch.setattr(rotor.figures, "power_up_lock", never_at_3g0)
+    figures = corner_figures(params, constants.PUMP_TABLE)
     assert figures["unsettled_rates"] == 1
-    assert figures["lock_time_us"] == pytest.approx(model.LOCK_RUN_CYCLES * constants.T_REF * 1e6)
+    assert figures["lock_time_us"] == pytest.approx(LOCK_RUN_CYCLES * constants.T_REF * 1e6)
     assert figures["lock_time_us"] > 8
     assert any(key.startswith("bandwidth_3g0_band") for key in figures)
     assert figures["bandwidth_min_mhz"] > 0
 
 
 def test_corner_figures_count_no_unsettled_rate_when_all_lock(params):
-    assert model.corner_figures(params, constants.PUMP_TABLE)["unsettled_rates"] == 0
+    assert corner_figures(params, constants.PUMP_TABLE)["unsettled_rates"] == 0
 
 
 # ------------------------------------------------------------------------------
@@ -1196,7 +1225,7 @@ SUPPLY = {"rate_hz": 4e9, "band": 0, "vctrl_v": 0.6, "push_vdd_hz_per_v": -0.3e9
 
 def supplied(*others, **changes):
     runs = [{**SUPPLY, **changes}, *others]
-    return model.Parameters(synthetic(noise=json.loads(json.dumps(NOISE)), supply=runs), "supplied")
+    return Parameters(synthetic(noise=json.loads(json.dumps(NOISE)), supply=runs), "supplied")
 
 
 def test_supply_jitter_follows_the_vctrl_path():
@@ -1204,21 +1233,21 @@ def test_supply_jitter_follows_the_vctrl_path():
     params = supplied()
     f_out = 32 * constants.F_REF
     kvco = params.kvco(0, params.vctrl_for(0, f_out))
-    v2i = model.jitter(params, 8)["v2i"]
+    v2i = jitter(params, 8)["v2i"]
     density = math.sqrt(1e-16) * kvco / abs(SUPPLY["push_vdd_hz_per_v"])
-    assert model.supply_jitter(params, "vdd", density, 8) == pytest.approx(v2i, rel=1e-6)
-    assert model.supply_jitter(params, "vdd", 2 * density, 8) == pytest.approx(2 * v2i, rel=1e-6)
-    assert model.supply_jitter(params, "vcc", density, 8) == pytest.approx(v2i / 3, rel=1e-6)
+    assert supply_jitter(params, "vdd", density, 8) == pytest.approx(v2i, rel=1e-6)
+    assert supply_jitter(params, "vdd", 2 * density, 8) == pytest.approx(2 * v2i, rel=1e-6)
+    assert supply_jitter(params, "vcc", density, 8) == pytest.approx(v2i / 3, rel=1e-6)
 
 
 def test_supply_transfer_is_the_pushing_through_the_error_transfer():
     params = supplied()
     f_out = 32 * constants.F_REF
-    loop = model.open_loop(params, 0, params.vctrl_for(0, f_out), 8, 32)
+    loop = open_loop(params, 0, params.vctrl_for(0, f_out), 8, 32)
     f = np.array([1e5, 3e6, 30e6])
-    transfer = model.supply_transfer(params, "vdd", 8)(f) * (1 + loop(f))
+    transfer = supply_transfer(params, "vdd", 8)(f) * (1 + loop(f))
     assert transfer == pytest.approx(SUPPLY["push_vdd_hz_per_v"] / (2j * np.pi * f * f_out), rel=1e-9)
-    flipped = model.supply_transfer(supplied(push_vdd_hz_per_v=0.3e9), "vdd", 8)(f) * (1 + loop(f))
+    flipped = supply_transfer(supplied(push_vdd_hz_per_v=0.3e9), "vdd", 8)(f) * (1 + loop(f))
     assert flipped == pytest.approx(-transfer, rel=1e-9)
 
 
@@ -1226,13 +1255,13 @@ def test_supply_sideband_far_above_the_loop():
     # 1 mV at 60 MHz: beta = P A / f_m, each sideband beta / 2
     params = supplied(push_vdd_hz_per_v=-0.58e9)
     expected = 20 * math.log10(0.58e9 * 1e-3 / 60e6 / 2)
-    assert model.supply_sideband_dbc(params, "vdd", 1e-3, 60e6, 8) == pytest.approx(expected, abs=0.2)
-    louder = model.supply_sideband_dbc(params, "vdd", 2e-3, 60e6, 8)
-    assert louder - model.supply_sideband_dbc(params, "vdd", 1e-3, 60e6, 8) == pytest.approx(6.0206, abs=1e-3)
+    assert supply_sideband_dbc(params, "vdd", 1e-3, 60e6, 8) == pytest.approx(expected, abs=0.2)
+    louder = supply_sideband_dbc(params, "vdd", 2e-3, 60e6, 8)
+    assert louder - supply_sideband_dbc(params, "vdd", 1e-3, 60e6, 8) == pytest.approx(6.0206, abs=1e-3)
 
 
 def test_plant_ring_follows_the_rails(params):
-    plant = model.Plant(supplied())
+    plant = Plant(supplied())
     plant.band = 0
     plant.vctrl = 0.6
     free = plant.ring_frequency()
@@ -1245,15 +1274,15 @@ def test_plant_ring_follows_the_rails(params):
 
 def test_supply_section_is_optional_but_needed_for_pushing(params):
     assert params.supply is None
-    with pytest.raises(model.ParameterError, match="supply"):
+    with pytest.raises(ParameterError, match="supply"):
         params.pushing("vdd")
-    with pytest.raises(model.ParameterError, match="rail"):
+    with pytest.raises(ParameterError, match="rail"):
         supplied().pushing("vss")
 
 
 @pytest.mark.parametrize("key", ["push_vdd_hz_per_v", "rate_hz"])
 def test_garbled_supply_section_fails(key):
-    with pytest.raises(model.ParameterError, match=key):
+    with pytest.raises(ParameterError, match=key):
         supplied(**{key: "fast"})
 
 
@@ -1277,7 +1306,7 @@ def test_bench_supply_figures_need_the_kept_band():
 
 def test_pushing_of_two_bands_needs_a_band_and_takes_the_nearest():
     params = supplied({**SUPPLY, "band": 5, "push_vdd_hz_per_v": 0.2e9})
-    with pytest.raises(model.ParameterError, match="name one"):
+    with pytest.raises(ParameterError, match="name one"):
         params.pushing("vdd")
     assert params.pushing("vdd", band=0) == pytest.approx(-0.3e9)
     assert params.pushing("vdd", band=5) == pytest.approx(0.2e9)
@@ -1287,5 +1316,5 @@ def test_pushing_of_two_bands_needs_a_band_and_takes_the_nearest():
 
 
 def test_supply_band_must_be_a_band_number():
-    with pytest.raises(model.ParameterError, match="band number"):
+    with pytest.raises(ParameterError, match="band number"):
         supplied(band=16)

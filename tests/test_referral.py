@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rotor import constants, model
+from rotor import constants
+from rotor.parameters import ParameterError, Parameters
+from rotor.noise import PROBES, jitter, ring_gains, v2i_frequency_noise
 
 ROOT      = Path(__file__).resolve().parent.parent
 SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.json"
@@ -56,8 +58,8 @@ def expected_per_ampere(name, weights=TAIL_WEIGHTS):
 # ------------------------------------------------------------------------------
 
 def test_gains_of_a_known_ring():
-    gains = model.ring_gains(stepped(curvature=3e18))
-    for name in model.PROBES:
+    gains = ring_gains(stepped(curvature=3e18))
+    for name in PROBES:
         assert gains["hz_per_a"][name] == pytest.approx(expected_per_ampere(name), rel=1e-6)
     assert gains["tail_hz_per_v"]["tail_s"] == pytest.approx(9.9e9, rel=1e-6)
     assert gains["tail_hz_per_v"]["tail_l"] == pytest.approx(-12.1e9, rel=1e-6)
@@ -66,13 +68,13 @@ def test_gains_of_a_known_ring():
 
 def test_tail_weights_in_both_orders():
     swapped = {"tail_s": TAIL_WEIGHTS["tail_l"], "tail_l": TAIL_WEIGHTS["tail_s"]}
-    gains = model.ring_gains(stepped(weights=swapped))
+    gains = ring_gains(stepped(weights=swapped))
     assert gains["tail_hz_per_v"]["tail_s"] == pytest.approx(-12.1e9, rel=1e-6)
     assert gains["tail_hz_per_v"]["tail_l"] == pytest.approx(9.9e9, rel=1e-6)
 
 
 def test_bias_gain_apart_from_the_tails():
-    gains = model.ring_gains(stepped(bias_scale=1.5))
+    gains = ring_gains(stepped(bias_scale=1.5))
     assert gains["bias_ratio"] == pytest.approx(1.5, rel=1e-6)
     assert gains["hz_per_a"]["ib_v2i"] == pytest.approx(1.5 * gains["bias_through_tails_hz_per_a"], rel=1e-6)
 
@@ -81,8 +83,8 @@ def test_steps_read_in_the_wrong_order_fail():
     data = stepped()
     for key in ("frequency_hz", "tail_s_v", "tail_l_v"):
         data["probes"]["tail_s"][key].reverse()
-    with pytest.raises(model.ParameterError, match="does not raise"):
-        model.ring_gains(data)
+    with pytest.raises(ParameterError, match="does not raise"):
+        ring_gains(data)
 
 
 @pytest.mark.parametrize("damage", ["no_probe", "one_step", "word", "nan", "no_step"])
@@ -98,14 +100,14 @@ def test_garbled_gains_fail(damage):
         data["probes"]["tail_l"]["tail_s_v"][1] = float("nan")
     else:
         del data["probes"]["tail_s"]["step_a"]
-    with pytest.raises(model.ParameterError):
-        model.ring_gains(data)
+    with pytest.raises(ParameterError):
+        ring_gains(data)
 
 
 def test_tail_probes_that_move_the_tails_alike_fail():
     transfer = {**TRANSFER, "tail_l": TRANSFER["tail_s"]}
-    with pytest.raises(model.ParameterError, match="alike"):
-        model.ring_gains(stepped(transfer=transfer))
+    with pytest.raises(ParameterError, match="alike"):
+        ring_gains(stepped(transfer=transfer))
 
 
 # ------------------------------------------------------------------------------
@@ -137,7 +139,7 @@ def device_sum(pairs, ws=TAIL_WEIGHTS["tail_s"], wl=TAIL_WEIGHTS["tail_l"]):
 
 
 def test_noise_of_correlated_devices_against_their_sum():
-    frequency, total, shares, _ = model.v2i_frequency_noise(noise_section())
+    frequency, total, shares, _ = v2i_frequency_noise(noise_section())
     assert list(frequency) == FREQUENCY
     assert shares["v2i"] == pytest.approx([device_sum(DEVICES["v2i"])] * 5, rel=1e-9)
     assert shares["bias"] == pytest.approx([device_sum(DEVICES["bias"])] * 5, rel=1e-9)
@@ -145,8 +147,8 @@ def test_noise_of_correlated_devices_against_their_sum():
 
 
 def test_bias_devices_follow_the_bias_gain():
-    plain = model.v2i_frequency_noise(noise_section())[2]
-    raised = model.v2i_frequency_noise(noise_section(gains=stepped(bias_scale=2.0)))[2]
+    plain = v2i_frequency_noise(noise_section())[2]
+    raised = v2i_frequency_noise(noise_section(gains=stepped(bias_scale=2.0)))[2]
     assert raised["bias"] == pytest.approx(4 * plain["bias"], rel=1e-9)
     assert raised["v2i"] == pytest.approx(plain["v2i"], rel=1e-9)
 
@@ -154,7 +156,7 @@ def test_bias_devices_follow_the_bias_gain():
 def test_noise_common_to_both_tails_is_weighted_by_their_sum():
     # equal noise on both tails cancels in the split but not in the ring
     devices = {"v2i": [(1e-8, 1e-8)], "bias": [(0.0, 0.0)]}
-    _, total, _, _ = model.v2i_frequency_noise(noise_section(devices))
+    _, total, _, _ = v2i_frequency_noise(noise_section(devices))
     ws, wl = TAIL_WEIGHTS["tail_s"], TAIL_WEIGHTS["tail_l"]
     assert total == pytest.approx([((ws + wl) * 1e-8) ** 2] * 5, rel=1e-9)
 
@@ -172,8 +174,8 @@ def test_garbled_noise_sets_fail(damage):
         section["sets"]["v2i"]["tail_s"][2] = -1e-18
     else:
         del section["gains"]
-    with pytest.raises(model.ParameterError):
-        model.v2i_frequency_noise(section)
+    with pytest.raises(ParameterError):
+        v2i_frequency_noise(section)
 
 
 # ------------------------------------------------------------------------------
@@ -193,7 +195,7 @@ NOISE = {
 def jitter_params(split_density, kvco_share=1.0):
     """Synthetic loop whose V-to-I noise is a difference of the tails, referred both ways."""
     data = json.loads(SYNTHETIC.read_text())
-    params = model.Parameters(data, "synthetic")
+    params = Parameters(data, "synthetic")
     vctrl = params.vctrl_for(0, 32 * constants.F_REF)
     kvco = params.kvco(0, vctrl)
     # split noise S on each tail in antiphase, and tail weights of +-K/2 a volt
@@ -205,20 +207,20 @@ def jitter_params(split_density, kvco_share=1.0):
                     "sets": {"v2i": {"tail_s": quarter, "tail_l": quarter, "split": [split_density] * 2},
                              "bias": {"tail_s": [0.0] * 2, "tail_l": [0.0] * 2, "split": [0.0] * 2}}}
     data["noise"] = noise
-    return model.Parameters(data, "synthetic")
+    return Parameters(data, "synthetic")
 
 
 def test_referrals_agree_where_the_ring_follows_the_split():
     params = jitter_params(4e-14)
-    measured = model.jitter(params, 8, band=0)
-    split = model.jitter(params, 8, band=0, referral="split")
+    measured = jitter(params, 8, band=0)
+    split = jitter(params, 8, band=0, referral="split")
     assert measured["v2i"] == pytest.approx(split["v2i"], rel=1e-6)
     assert measured["v2i"] > 1e-13
 
 
 def test_measured_referral_scales_with_the_tail_gains():
-    once = model.jitter(jitter_params(4e-14), 8, band=0)["v2i"]
-    twice = model.jitter(jitter_params(4e-14, kvco_share=2.0), 8, band=0)["v2i"]
+    once = jitter(jitter_params(4e-14), 8, band=0)["v2i"]
+    twice = jitter(jitter_params(4e-14, kvco_share=2.0), 8, band=0)["v2i"]
     assert twice == pytest.approx(2 * once, rel=1e-6)
 
 
@@ -226,12 +228,12 @@ def test_gains_of_another_band_fail():
     params = jitter_params(4e-14)
     params.noise["v2i"]["gains"]["band"] = 5
     with pytest.raises(ValueError, match="band 5"):
-        model.jitter(params, 8, band=0)
+        jitter(params, 8, band=0)
 
 
 def test_unknown_referral_fails():
     with pytest.raises(ValueError, match="referral"):
-        model.jitter(jitter_params(4e-14), 8, band=0, referral="tails")
+        jitter(jitter_params(4e-14), 8, band=0, referral="tails")
 
 
 # ------------------------------------------------------------------------------

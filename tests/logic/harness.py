@@ -11,7 +11,8 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from rotor import constants
-from rotor.model import Parameters, Plant
+from rotor.parameters import Parameters
+from rotor.plant import Plant
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -36,8 +37,8 @@ PUMP_TABLE    = 0x10
 POWER_DOWN, STARTUP, COARSE, FINE, ACQUIRE, LOCKED, FAILED = range(7)
 
 
-def cases_folder():
-    return Path(os.environ.get("ROTOR_CASES", ROOT / "tests" / "cases"))
+def plants_folder():
+    return Path(os.environ.get("ROTOR_PLANTS", ROOT / "rotor" / "plants"))
 
 
 def ctrl_word(pd=0, bypass=0, rate=0, override=0):
@@ -51,7 +52,7 @@ class Harness:
         self.dut  = dut
         self.name = name
         self.rng  = random.Random(seed)
-        self.parameters = Parameters.load(cases_folder() / f"plant_{corner}.json")
+        self.parameters = Parameters.load(plants_folder() / f"plant_{corner}.json")
         self.plant = Plant(self.parameters, seed=seed)
         self.plant.enabled = False
 
@@ -152,13 +153,7 @@ class Harness:
         return result
 
     def apply(self, out):
-        plant = self.plant
-        plant.enabled   = not out["pd"]
-        plant.modulus   = constants.MODULUS[out["mod"]]
-        plant.band      = out["band"]
-        plant.pump_code = out["icode"]
-        plant.preset    = bool(out["preset"])
-        plant.hold      = bool(out["hold"])
+        self.plant.follow(out["band"], out["icode"], out["preset"], out["hold"], out["mod"], out["pd"])
 
     def monitor(self, out):
         last = self.last_outputs

@@ -42,12 +42,8 @@ number), for the table of CPU minutes by bench.
 
 ## 2. Loop model
 
-The files named `plant_tt.json`, `plant_slow.json` and `plant_fast.json` are
-measured block parameters of each corner, as the model bench writes them to
-`parameters.json`. They are generated with `make plant-cases`, which runs the
-bench `model` at each corner and copies its file through
-`bench/plant_cases.py`, and each names that command under `generated_by`. The
-logic bench uses them as the parameters of its plant.
+The measured block parameters of each corner are installed with the package
+under `rotor/plants/`, where `rotor/plants/README.md` describes them.
 
 `model_synthetic.json` was written by hand for `tests/test_model.py`. Its
 band curves are straight lines 6.6% apart, its pump gives 3.75 uA a code step
