@@ -8,16 +8,25 @@ WORST   ?= fast
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint flow model model-tt plant-cases pump-table temperature-hold pump-hold model-plots deliverables signoff corners crossings plots clean
+.PHONY: all setup test tables layout layout-plot ring-drawn ring pump buffer cml tspc loop loop-full logic lint flow model model-tt plant-cases pump-table temperature-hold pump-hold model-plots deliverables signoff corners crossings plots clean
 
 all: test
 
 # ------------------------------------------------------------------------------
-# Tests
+# Set-up and tests
 # ------------------------------------------------------------------------------
 
+# pip packages and the project itself into the user's site-packages, Icarus
+# where it is missing, then the model's lock at every rate
+setup:
+	command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	$(PYTHON) -m pip install --user --quiet --disable-pip-version-check -e ".[bench]"
+	$(PYTHON) -m rotor
+
+# pytest, then the example bench from a clean install in a fresh folder
 test:
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) examples/clean_install.py
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -71,10 +80,11 @@ model-tt:
 	$(SIM) model --corner tt --samples 0 --out build/signoff/model_tt_check; status=$$?; \
 	  grep -h "^cpu_minutes" build/signoff/model_tt_check/spec/model/tt/command.log; exit $$status
 
-# Measured block parameters of each corner for the logic bench's plant, and
-# of the two crossings of passives against transistors for the pump table. A
-# corner whose model figures fail still leaves its parameters.json, which is
-# copied when the file itself is sound.
+# Measured block parameters of each corner, installed with the package, for
+# the logic bench's plant and the example bench, and of the two crossings of
+# passives against transistors for the pump table. A corner whose model
+# figures fail still leaves its parameters.json, which is copied when the
+# file itself is sound.
 CROSSINGS := signoff/crossings/rotor.toml
 PLANTS    := tt slow fast rc_slow rc_fast
 
@@ -83,12 +93,12 @@ plant-cases:
 	  config=$(CONFIG); case $$corner in rc_*) config=$(CROSSINGS) ;; esac; \
 	  signoff sim $$config model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
 	  $(PYTHON) bench/plant_cases.py $$config build/signoff/model_$$corner/spec/model/$$corner/parameters.json \
-	    tests/cases/plant_$$corner.json $$corner || exit 1; \
+	    rotor/plants/plant_$$corner.json $$corner || exit 1; \
 	done
 
 # Pump code for each band from the plant cases, for rotor/constants.py
 pump-table:
-	$(PYTHON) bench/pump_table.py $(foreach corner,$(PLANTS),tests/cases/plant_$(corner).json)
+	$(PYTHON) bench/pump_table.py $(foreach corner,$(PLANTS),rotor/plants/plant_$(corner).json)
 
 # Band curves of each corner at both temperature ends, then a model run locked
 # at 4.0 GHz through a ramp from -40 to 125 C and back, counting the relocks
@@ -98,7 +108,7 @@ temperature-hold:
 	    ROTOR_MODEL_BANDS=1 $(SIM) model --corner $$corner --samples 0 --at temp=$$temp \
 	      --out build/signoff/bands_$${corner}_$$temp; \
 	  done; \
-	  $(PYTHON) bench/temperature_hold.py tests/cases/plant_$$corner.json \
+	  $(PYTHON) bench/temperature_hold.py rotor/plants/plant_$$corner.json \
 	    build/signoff/bands_$${corner}_-40/spec/model/$${corner}_temp_-40.0/bands.json \
 	    build/signoff/bands_$${corner}_125/spec/model/$${corner}_temp_125.0/bands.json || exit 1; \
 	done
@@ -116,8 +126,8 @@ pump-hold:
 
 # Phase noise by source at the worst corner and the lock from power-up at tt
 model-plots:
-	$(PYTHON) bench/plot_model.py noise tests/cases/plant_$(WORST).json doc/plots/model_phase_noise_$(WORST).png
-	$(PYTHON) bench/plot_model.py lock tests/cases/plant_tt.json doc/plots/model_lock_tt.png
+	$(PYTHON) bench/plot_model.py noise rotor/plants/plant_$(WORST).json doc/plots/model_phase_noise_$(WORST).png
+	$(PYTHON) bench/plot_model.py lock rotor/plants/plant_tt.json doc/plots/model_lock_tt.png
 
 # PHY mode table and start-up timing from the plant cases and the logic's
 # register map

@@ -40,15 +40,20 @@ The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no erro
 
 ## 2. Set-up
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` here), Python 3.11 with numpy, pytest, matplotlib, cocotb 2.1 and gdstk, Icarus Verilog, Verilator and Yosys with `read_slang`, and the sign-off command `signoff`. `signoff` is the project's sign-off tool and the project does not ship it. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` here), Python 3.11 with numpy, scipy, threadpoolctl, pytest, matplotlib, cocotb 2.1 and gdstk, Icarus Verilog, Verilator and Yosys with `read_slang`, and the sign-off command `signoff`. `signoff` is the project's sign-off tool and the project does not ship it. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The tests run with:
+Where ngspice, the PDK, Verilator, Yosys and `signoff` are in place, two commands in the repository's root do the rest of the set-up on a fresh machine:
 
 ```
-python3 -m pytest -q tests
+make setup
+make test
 ```
 
-One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners for the logic bench, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (3.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant cases and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+`make setup` installs Icarus Verilog with apt where it is missing and the pip packages with the project itself (`pip install --user -e ".[bench]"`, so the installed package is this tree), then runs the main job, the loop model's lock from power-up at 2.5, 3.0, 3.5 and 4.0 GHz at tt (`python3 -m rotor`). `make test` runs pytest and then the example cocotb bench of `examples/phy_bench/` from a clean install, in a fresh temporary folder with a venv of its own (`examples/clean_install.py`). The landing check runs the same `make test`.
+
+The loop model is the Python package `rotor` (`pyproject.toml`), which installs the plant files of every corner with it (`rotor/plants/`). A PHY team installs it with `pip install` on this repository and drives it from its own cocotb benches as `examples/phy_bench/README.md` describes.
+
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners and both crossings into the package's plant files, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (3.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant cases and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
