@@ -3749,3 +3749,49 @@ fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
 faulted copy and once on a clean one, 15.5 CPU minutes in all, and
 ``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
 minutes by bench, with 3.8 more for the flow (clean-clone landing check).
+
+41. Packaged loop model
+=======================
+
+41.1 scipy's matrix exponential slowed by BLAS threads
+------------------------------------------------------
+
+The plant's hand-written Pade exponential was replaced by
+``scipy.linalg.expm``. On this machine, with a load of about 15 on eight
+cores, one 7 by 7 exponential took 15 ms in scipy against 46 us in the
+hand-written one, because the OpenBLAS that scipy ships ran every call on
+eight threads. Held to one thread, scipy takes 12 us. The plant now
+holds BLAS to one thread when it is imported (threadpoolctl), and the model
+bench at tt took 8.6 CPU minutes against 9.0 before the change, with every
+figure it prints unchanged (``signoff sim signoff/rotor.toml model --corner
+tt``, model on the extracted ring and the schematic blocks).
+
+41.2 Quoted numbers accepted in a plant file
+--------------------------------------------
+
+numpy reads a string such as ``"1.2"`` as a number, so a plant file with a
+quoted vdd or pole loaded without an error, and ``true`` read as 1. The
+reader now refuses any value that is not a JSON number, naming the file and
+the key (``tests/test_package.py``).
+
+41.3 Example bench keeps band 7 at 3.0 GHz and tt
+-------------------------------------------------
+
+The example cocotb bench (``examples/phy_bench``), which drives the logic
+without the logic bench's sampling of the clock crossings, keeps band 7 at
+3.0 GHz and tt, where the model's own sequence and the logic bench keep band
+8. The two bands' fine counts lie 4.1 and 4.6 cycles from the target, so the
+quantised count decides by the ring's starting phase (design notes, 35.2),
+and both bands hold the rate. The bench checks lock and its time, not the
+band, so nothing was changed.
+
+The same bench shows the logic's lock flag 6.29 to 6.49 us after the release
+of pd at the four rates, where the model's flag comes at 7.29 to 7.43 us
+(example bench, Icarus, plant file of tt). The search ends within two cycles
+of the model's (release at cycle 656 against 655 at 3.5 GHz), and the gap is
+in acquisition, 130 cycles in the logic against 256 in the model: the
+logic's meter keeps counting from the fine step into acquisition, so its
+first running count is ready about one count window after the release,
+while the model's sequence waits for two count windows that start at the
+release. The model's lock time is therefore about 1 us longer than the
+logic's. The sequencer was left as it is in this change.
