@@ -49,7 +49,7 @@ make setup
 make test
 ```
 
-`make setup` installs Icarus Verilog with apt where it is missing and the pip packages with the project itself (`pip install --user -e ".[bench]"`, so the installed package is this tree), then runs the main job, the loop model's lock from power-up at 2.5, 3.0, 3.5 and 4.0 GHz at tt (`python3 -m rotor`). `make test` runs pytest and then the example cocotb bench of `examples/phy_bench/` from a clean install, in a fresh temporary folder with a venv of its own (`examples/clean_install.py`). The landing check runs the same `make test`.
+`make setup` installs Icarus Verilog with apt where it is missing and the pip packages with the project itself (`pip install --user -e ".[bench]"`, so the installed package is this tree), then runs the main job, the loop model's lock from power-up at 2.5, 3.0, 3.5 and 4.0 GHz at tt (`python3 -m rotor`). `make test` runs pytest and then the example cocotb bench of `examples/phy_bench/` from a clean install, in a fresh temporary folder with a venv of its own (`examples/clean_install.py`). The example step adds about 25 CPU seconds and 26 s of wall time with an empty pip cache, about half of it for the venv and pip's download and install of numpy, scipy and cocotb (clean clone with an empty HOME). The landing check runs the same `make test`.
 
 The loop model is the Python package `rotor` (`pyproject.toml`), which installs the plant files of every corner with it (`rotor/plants/`). A PHY team installs it with `pip install` on this repository and drives it from its own cocotb benches as `examples/phy_bench/README.md` describes.
 
