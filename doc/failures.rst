@@ -3749,3 +3749,54 @@ fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
 faulted copy and once on a clean one, 15.5 CPU minutes in all, and
 ``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
 minutes by bench, with 3.8 more for the flow (clean-clone landing check).
+
+36.2 Reset synchroniser in the fb_div4 domain
+---------------------------------------------
+
+The fb_div4 domain now takes its reset from a two-flop synchroniser on
+fb_div4 (``u_fb_reset_sync``, the logic's own two-flop synchroniser with its
+input tied high). rst_n clears both flops at once, and the domain leaves reset
+on the second fb_div4 edge after the release, so the release reaches the 23
+flip-flops from a flop of their own clock. While fb_div4 is stopped, as in
+power-down from reset, the domain stays in reset. The Gray count starts one
+edge later than before, which the start-up wait of 192 cycles absorbs.
+
+The false path from rst_n to fb_div4 is gone from the SDC. The one exception
+left is from rst_n to the synchroniser's two flops, whose release is
+asynchronous by design. The paths from the synchroniser to the 23 flops are
+timed as recovery and removal checks on fb_div4, and a report of those checks
+on the routed layout with its extracted parasitics gives the slacks in the
+next table (OpenSTA in the flow's own openroad, scratch script).
+
+=========  =====================  ====================
+Corner     Recovery slack (ns)    Removal slack (ns)
+=========  =====================  ====================
+slow       8.81                   0.54
+fast       9.61                   0.21
+=========  =====================  ====================
+
+The flow's figures before and after the change are given in the next table
+(bench ``flow``, ``signoff sim``, 7.7 CPU minutes on one thread for the run
+after). The run after met every flow row with no setting changed.
+
+=====================================  ==============  ==============
+Figure                                 Before (36.1)   After
+=====================================  ==============  ==============
+Routing and antenna violations         0               0
+Worst slack at slow (ns)               0.276           0.266
+Worst slack at fast (ns)               0.116           0.112
+Standard cells                         1397            1470
+Standard-cell area (um2)               24079           24558
+Core area (um2)                        55684           57268
+Power at slow, fast (mW)               2.14, 3.27      2.17, 3.32
+=====================================  ==============  ==============
+
+The reset test now also checks the release of the domain with fb_div4 driven
+by hand: no release with no edge or one edge, release on the second, the
+first count on the third, and a reset with rst_n and no clock. A copy with the
+fb_div4 Gray count reset by rst_n directly failed two of those checks
+(scratch run). Bench ``logic`` at tt gave 29 cases with the one miss of
+section 35.2 and logic_reset at 0 (0.70 CPU minutes). The planted fault
+``logic_sync_binary`` patches the lines of the fb_div4 count, so its context
+now names the synchronised reset, and its faulty count takes that reset as
+the Gray count did.

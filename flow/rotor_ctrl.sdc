@@ -69,6 +69,12 @@ set_false_path -from [get_ports in_window] -to [get_pins u_window_sync.meta*/D]
 # because the reference may be gone. Nothing samples it on ref_clk.
 set_false_path -from [get_clocks fb_div4] -to [get_ports {preset hold lock loss_of_lock}]
 
-# rst_n is released on ref_clk and reaches the fb_div4 flops with no
-# synchroniser of their own, so its release there is asynchronous to fb_div4.
-set_false_path -from [get_ports rst_n] -to [get_clocks fb_div4]
+# ------------------------------------------------------------------------------
+# Reset of the fb_div4 domain
+# ------------------------------------------------------------------------------
+
+# rst_n reaches the fb_div4 domain only at its reset synchroniser, whose first
+# flop may resolve late after a release near an fb_div4 edge. That release is
+# asynchronous by design, and the synchroniser's output is timed to the rest
+# of the domain as a recovery and removal path on fb_div4.
+set_false_path -from [get_ports rst_n] -to [get_cells u_fb_reset_sync.*]

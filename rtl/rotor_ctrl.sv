@@ -38,6 +38,8 @@ module rotor_ctrl
   // Signals
   // ---------------------------------------------------------------------------
 
+  logic                  fb_rst_n;
+
   logic [COUNT_BITS-1:0] fb_gray;
   logic [COUNT_BITS-1:0] fb_gray_ref;
   logic [COUNT_BITS-1:0] fb_count_ref;
@@ -71,12 +73,26 @@ module rotor_ctrl
   logic                  loss;
 
   // ---------------------------------------------------------------------------
+  // Reset of the fb_div4 domain
+  // ---------------------------------------------------------------------------
+
+  // Asserted with rst_n and released on the second fb_div4 edge after it, so
+  // the release reaches the domain's flops as a path timed on fb_div4. While
+  // fb_div4 is stopped the domain stays in reset.
+  rotor_sync #(.WIDTH(1)) u_fb_reset_sync (
+    .clk   (fb_div4),
+    .rst_n (rst_n),
+    .d     (1'b1),
+    .q     (fb_rst_n)
+  );
+
+  // ---------------------------------------------------------------------------
   // fb_div4 edge count into the reference domain
   // ---------------------------------------------------------------------------
 
   rotor_gray_count #(.WIDTH(COUNT_BITS)) u_fb_count (
     .clk   (fb_div4),
-    .rst_n (rst_n),
+    .rst_n (fb_rst_n),
     .gray  (fb_gray)
   );
 
@@ -110,14 +126,14 @@ module rotor_ctrl
 
   rotor_sync #(.WIDTH(COUNT_BITS)) u_ref_sync (
     .clk   (fb_div4),
-    .rst_n (rst_n),
+    .rst_n (fb_rst_n),
     .d     (ref_gray),
     .q     (ref_gray_fb)
   );
 
   rotor_watchdog u_watchdog (
     .fb_div4  (fb_div4),
-    .rst_n    (rst_n),
+    .rst_n    (fb_rst_n),
     .ref_gray (ref_gray_fb),
     .trip     (trip)
   );

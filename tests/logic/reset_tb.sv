@@ -77,6 +77,11 @@ module reset_tb;
     expect_value("bypass", {7'd0, bypass}, 8'd0);
   endtask
 
+  task automatic fb_edge();
+    #4 fb_div4 = 1'b1;
+    #4 fb_div4 = 1'b0;
+  endtask
+
   task automatic read_register(input logic [4:0] address, input logic [7:0] wanted);
     reg_address = address;
     #1;
@@ -110,6 +115,23 @@ module reset_tb;
     read_register(5'h03, 8'h00);
     for (int i = 0; i < 16; i++)
       read_register(5'h10 + 5'(i), {4'd0, rotor_pkg::PUMP_TABLE[4*i +: 4]});
+
+    // fb_div4 domain, released on its second edge and reset with no clock
+    expect_value("fb_div4 reset, no edge", {7'd0, dut.fb_rst_n}, 8'd0);
+    fb_edge();
+    expect_value("fb_div4 reset, one edge", {7'd0, dut.fb_rst_n}, 8'd0);
+    expect_value("fb_div4 count, one edge", {4'd0, dut.u_fb_sync.d}, 8'd0);
+    fb_edge();
+    expect_value("fb_div4 reset, two edges", {7'd0, dut.fb_rst_n}, 8'd1);
+    fb_edge();
+    expect_value("fb_div4 count, three edges", {4'd0, dut.u_fb_sync.d}, 8'd1);
+    outputs_known("after the fb_div4 release");
+    reset_values();
+
+    #2 rst_n = 1'b0;
+    #1;
+    expect_value("fb_div4 reset, asserted", {7'd0, dut.fb_rst_n}, 8'd0);
+    expect_value("fb_div4 count, asserted", {4'd0, dut.u_fb_sync.d}, 8'd0);
 
     $display("unknown_outputs = %0d", unknown);
     $display("reset_failures = %0d", failures);
