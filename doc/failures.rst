@@ -3800,3 +3800,97 @@ section 35.2 and logic_reset at 0 (0.70 CPU minutes). The planted fault
 ``logic_sync_binary`` patches the lines of the fb_div4 count, so its context
 now names the synchronised reset, and its faulty count takes that reset as
 the Gray count did.
+
+37. Power-down at a tie of the fine counts
+==========================================
+
+At tt and 3.0 GHz on the drawn ring's plant, the coarse steps end in band 7,
+whose neighbour across the target is band 8. The plant runs them at counts of
+123.7 and 132.3 at the preset's vctrl, 4.3 cycles either side of 128, so the
+quantised counts can come out equal or one apart either way. In the case
+``power_down`` the first search counted 123 and 132 and kept band 8, and the
+search after the power-down counted 124 and 132 and kept band 7 on the tie
+(plant counts 123.5 and 132.3). These counts come from a scratch copy of the
+case that prints them. The fixes below were judged against the search of at
+most 547 reference cycles (4.4 us) and the lock budget of 8 us.
+
+37.1 Attempt: tie rule toward the step-4 band
+---------------------------------------------
+
+The neighbour was kept only when its count lay 2 or more nearer the target
+than the step-4 band's count, so a difference of one count, within the
+quantisation, could no longer change the choice. ``power_down`` then kept band
+7 in both searches and passed, but ``power_up_tt_rate1`` kept band 7 on
+counts of 123 and 132, and its check, like the search of the architecture,
+wants the band whose count is nearer the target (bench ``logic``, ``signoff
+sim``, 28 of 29 passed, 0.78 CPU minutes). Any rule other than the nearer
+count, with the step-4 band on an exact tie, fails that check on some pair,
+and this pair lies within one count of a tie, so no rule on the two quantised
+counts makes it repeatable. The change was not kept, and the model was not
+changed for it.
+
+37.2 Fix: band retained after power-down
+----------------------------------------
+
+The sequencer now retains the band of its last lock together with the rate
+at which it locked. When the start-up wait ends at the same rate, as after a
+power-down, the pump table's code for that band is loaded and preset and hold
+are released with no search. A loss of lock, a watchdog trip, the override, a
+search or a timeout of the acquisition clears the retained band, and a band
+kept under the override is never retained. An acquisition of a retained band
+that does not lock within 500 cycles goes back through the start-up wait to
+the search in place of setting cal_fail.
+
+Two cases were added. ``power_down_rate_change`` writes a new rate during the
+power-down and checks that the search runs at that rate.
+``power_down_band_lost`` makes the ring 5% faster than the target at the
+bottom of the pump's reach in the band that locked (a frequency scale of 1.38
+at tt), and checks the acquisition of 500 cycles, the search that follows,
+and lock in another band with cal_fail and loss_of_lock clear. A copy with no
+comparison of the rate failed the first case, and a copy that sets cal_fail at
+the timeout failed the second (scratch runs). The results are given in the
+next table (bench ``logic``, ``signoff sim``, with the lock cycles of
+``power_down`` from the scratch copy).
+
+=========================================  ==============  ==============
+Figure                                     Before          After
+=========================================  ==============  ==============
+``power_down``, band before and after      8, 7            8, 8
+``power_down``, lock after pd 0 (cycles)   812 (6.50 us)   326 (2.61 us)
+``power_down_band_lost``, lock (cycles)    not run         1495 (11.96 us)
+Cases, failures                            29, 1           31, 0
+CPU minutes                                0.70            0.84
+=========================================  ==============  ==============
+
+The search itself is unchanged, so every lock from power-up and the model's
+lock time stay as they were. The model's sequencer runs from power-up only
+and has no power-down, so it was not changed. A lock after a power-down now
+takes the start-up wait and the acquisition alone. A retained band that no
+longer locks costs 500 cycles before the search, so that lock takes 11.96 us
+in ``power_down_band_lost``, over the 8 us budget. Its ring moved by 38%,
+beyond the temperature hold that a kept band must meet. With the fault
+``logic_sync_binary`` applied to a copy, bench ``logic`` fails 27 checks,
+and it passes without the fault, so the fault is caught (``signoff
+sim`` on the faulted copy, 0.89 CPU minutes).
+
+The first version read the pump table through band for the retained release,
+which added a second 16-way mux and grew the flow's layout to 1540 cells and
+26040 um2. Reading it through the fine count's kept band, which equals band
+outside the fine count, shares that mux. The flow's figures with the
+synchroniser of section 36.2 and with the retained band are given in the next
+table (bench ``flow``, ``signoff sim``, 4.75 CPU minutes), and every flow row
+is met.
+
+=====================================  ==============  ==============
+Figure                                 36.2            37.2
+=====================================  ==============  ==============
+Routing and antenna violations         0               0
+Worst slack at slow (ns)               0.266           0.261
+Worst slack at fast (ns)               0.112           0.108
+Standard cells                         1470            1496
+Standard-cell area (um2)               24558           24708
+Core area (um2)                        57268           57496
+Power at slow, fast (mW)               2.17, 3.32      2.19, 3.35
+Recovery, removal slack at slow (ns)   8.81, 0.54      8.40, 0.56
+Recovery, removal slack at fast (ns)   9.61, 0.21      9.45, 0.22
+=====================================  ==============  ==============

@@ -190,6 +190,7 @@ module rotor_ctrl
     .clk              (ref_clk),
     .rst_n            (rst_n),
     .pd               (pd),
+    .rate             (rate),
     .restart          (restart),
     .band_override_en (band_override_en),
     .band_override    (band_override),

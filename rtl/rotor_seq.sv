@@ -10,6 +10,7 @@ module rotor_seq
 
   // registers
   input  logic                  pd,
+  input  logic [1:0]            rate,
   input  logic                  restart,
   input  logic                  band_override_en,
   input  logic [3:0]            band_override,
@@ -50,6 +51,8 @@ module rotor_seq
   logic                  trip_last;
   logic                  trip_rise;
   logic                  settled;
+  logic                  retained;
+  logic [1:0]            retained_rate;
 
   logic                  fine_end;
   logic [3:0]            kept_band;
@@ -102,6 +105,8 @@ module rotor_seq
       first_band     <= '0;
       first_count    <= '0;
       trip_last      <= 1'b0;
+      retained       <= 1'b0;
+      retained_rate  <= '0;
       band           <= '0;
       icode          <= '0;
       preset         <= 1'b1;
@@ -133,19 +138,33 @@ module rotor_seq
         lock       <= 1'b0;
         cal_fail   <= 1'b0;
         loss_event <= trip_rise;
+        if (trip_rise)
+          retained <= 1'b0;
 
       end else begin
         case (state)
 
+          // A band that has locked is acquired again at the same rate with no
+          // search, because the last two fine counts can tie and a new search
+          // would then keep either band by the ring's phase. A loss of lock, a
+          // trip or a timeout of that acquisition clears it.
           STARTUP: begin
             if (timer == CYCLE_BITS'(STARTUP_CYCLES - 1)) begin
               timer <= '0;
               if (band_override_en) begin
+                state    <= ACQUIRE;
+                band     <= band_override;
+                icode    <= pump_table[band_override];
+                preset   <= 1'b0;
+                retained <= 1'b0;
+              end else if (retained && retained_rate == rate) begin
+                // Read through kept_band, which equals band here, so that
+                // both releases share one mux of the pump table.
                 state  <= ACQUIRE;
-                band   <= band_override;
-                icode  <= pump_table[band_override];
+                icode  <= pump_table[kept_band];
                 preset <= 1'b0;
               end else begin
+                retained       <= 1'b0;
                 state          <= COARSE;
                 band           <= MIDDLE_BAND;
                 step           <= '0;
@@ -213,13 +232,22 @@ module rotor_seq
 
           ACQUIRE: begin
             if (lock_met) begin
-              state <= LOCKED;
-              lock  <= 1'b1;
+              state         <= LOCKED;
+              lock          <= 1'b1;
+              retained      <= !band_override_en;
+              retained_rate <= rate;
             end else if (timer == CYCLE_BITS'(LOCK_TIMEOUT_CYCLES - 1)) begin
-              state    <= FAILED;
-              cal_fail <= 1'b1;
-              icode    <= '0;
-              preset   <= 1'b1;
+              icode  <= '0;
+              preset <= 1'b1;
+              timer  <= '0;
+              // a retained band falls back to the search
+              if (retained) begin
+                state    <= STARTUP;
+                retained <= 1'b0;
+              end else begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+              end
             end
           end
 
@@ -228,6 +256,7 @@ module rotor_seq
           LOCKED: begin
             if (loss) begin
               state      <= STARTUP;
+              retained   <= 1'b0;
               timer      <= '0;
               icode      <= '0;
               preset     <= 1'b1;

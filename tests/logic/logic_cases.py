@@ -5,7 +5,7 @@
 import cocotb
 
 from rotor import constants
-from harness import (BAND, BAND_OVERRIDE, COARSE, CTRL, FAILED, FINE, LOCKED, POWER_DOWN,
+from harness import (ACQUIRE, BAND, BAND_OVERRIDE, COARSE, CTRL, FAILED, FINE, LOCKED, POWER_DOWN,
                      PUMP_TABLE, REF_PERIOD, STARTUP, STATUS, Harness, ctrl_word)
 
 CORNERS = ("tt", "slow", "fast")
@@ -283,6 +283,64 @@ async def power_down(dut):
             h.check(h.outputs()["band"] == band, f"band {h.outputs()['band']} after power-down, {band} before")
             status = await h.status()
             h.check(status["loss_of_lock"] == 0, "power-down set loss_of_lock")
+            await hold_lock(h, 128)
+    h.finish()
+
+
+@cocotb.test()
+async def power_down_rate_change(dut):
+    h = await start(dut, "power_down_rate_change")
+    if await lock_at(h, 1) is not None:
+        mark = len(h.states_seen)
+        h.write(CTRL, ctrl_word(pd=1, rate=1))
+        await h.cycles(16)
+        h.write(CTRL, ctrl_word(pd=1, rate=2))
+        await h.cycles(16)
+        taken = await lock_at(h, 2)
+        states = states_after(h, mark)
+        h.check(states[:3] == [POWER_DOWN, STARTUP, COARSE], f"states after power-down {states}")
+        if taken is not None:
+            out = h.outputs()
+            await check_released(h, out, 2)
+            check_kept_band(h, 2, out["band"])
+            await hold_lock(h, 128)
+    h.finish()
+
+
+@cocotb.test()
+async def power_down_band_lost(dut):
+    # The ring comes back 5% faster at the bottom of the pump's reach than
+    # the target, in the band that locked before the power-down.
+    h = await start(dut, "power_down_band_lost")
+    if await lock_at(h, 1) is not None:
+        out  = h.outputs()
+        band = out["band"]
+        low, _ = h.parameters.pump_reach(out["icode"])
+        mark = len(h.states_seen)
+        h.write(CTRL, ctrl_word(pd=1, rate=1))
+        await h.cycles(16)
+        h.plant.frequency_scale = 1.05 * constants.MODULUS[1] * constants.F_REF / h.parameters.frequency(band, low)
+        h.write(CTRL, ctrl_word(pd=0, rate=1))
+        taken = await h.until(lambda out: locked(out) or failed(out),
+                              constants.STARTUP_CYCLES + constants.LOCK_TIMEOUT_CYCLES + LOCK_LIMIT)
+        out = h.outputs()
+        h.check(taken is not None and out["lock"] == 1 and out["cal_fail"] == 0,
+                f"no lock after the band was lost: {out}")
+        states = states_after(h, mark)
+        h.check(states[:5] == [POWER_DOWN, STARTUP, ACQUIRE, STARTUP, COARSE],
+                f"states after power-down {states}")
+        entered = [cycle for cycle, state in h.states_seen[mark:] if state == STARTUP]
+        if len(entered) >= 2:
+            acquired = entered[1] - entered[0] - constants.STARTUP_CYCLES
+            h.check(acquired == constants.LOCK_TIMEOUT_CYCLES, f"band {band} tried for {acquired} cycles")
+        if out["lock"]:
+            h.log.info("%s: band %d lost, lock after %d cycles (%.2f us) at band %d", h.name, band, taken,
+                       taken * REF_PERIOD * 1e-6, out["band"])
+            h.check(out["band"] != band, f"relocked at the lost band {band}")
+            await check_released(h, out, 1)
+            check_kept_band(h, 1, out["band"])
+            status = await h.status()
+            h.check(status["loss_of_lock"] == 0, "the lost band set loss_of_lock")
             await hold_lock(h, 128)
     h.finish()
 
