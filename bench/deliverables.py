@@ -393,7 +393,7 @@ def document(plants, pump_table, registers, states, runs, overrides):
 
     band_override = register["band_override"]
     rows = [
-        ["pd 0 (release)", ctrl_bits("pd"), reset_field("pd"), "start-up wait, search, release on the kept band",
+        ["pd 0 (release)", ctrl_bits("pd"), reset_field("pd"), "start-up wait, search, release on the kept band, or with no search on the band of the last lock at an unchanged rate",
          after(edge["start"], "STARTUP, lock as in section 4")],
         ["pd 1 (power-down)", ctrl_bits("pd"), reset_field("pd"),
          "bias off, then pump disabled, preset asserted, lock cleared",
