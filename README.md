@@ -1,6 +1,6 @@
 # Rotor-stack
 
-Rotor-stack is an integer-N charge-pump PLL on IHP SG13G2 that gives the PHY of a stacked-memory interface a full-rate clock of 2.5, 3.0, 3.5 or 4.0 GHz from a 125 MHz reference. The oscillator is a three-stage npn13G2 interpolating ring with sixteen bands of switched cap_cmim. A V-to-I converter splits a fixed tail current between each stage's signal pair and its cross-coupled pair, so the swing holds while the delay tunes and K_VCO stays proportional to the frequency in every band. Every analog block is a hand-written ngspice subcircuit on the kit's devices, one block a file under `netlist/`, joined by `netlist/pll.sp`. The control logic is synthesisable SystemVerilog under `rtl/`, and `rotor/model.py` is an edge-by-edge Python model of the loop whose parameters are measured on the transistor blocks at each corner.
+Rotor-stack is an integer-N charge-pump PLL on IHP SG13G2 that gives the PHY of a stacked-memory interface a full-rate clock of 2.5, 3.0, 3.5 or 4.0 GHz from a 125 MHz reference. The oscillator is a three-stage npn13G2 interpolating ring with sixteen bands of switched cap_cmim. A V-to-I converter splits a fixed tail current between each stage's signal pair and its cross-coupled pair, so the swing holds while the delay tunes and K_VCO stays proportional to the frequency in every band. Every analog block is a hand-written ngspice subcircuit on the kit's devices, one block a file under `netlist/`, joined by `netlist/pll.sp`. The control logic is synthesisable SystemVerilog under `rtl/`, and the Python package `rotor` holds an edge-by-edge model of the loop (block parameters, plant, linear loop, noise and sequencer, one file each) whose parameters are measured on the transistor blocks at each corner. The PHY team installs it with pip and drives it from its own cocotb benches (`examples/phy_bench/`).
 
 ```
 ref_in -> receiver -> PFD -> pump -> filter -> V-to-I -> ring [vcc] -> buffer [vcc] -> clk_p, clk_n
@@ -23,7 +23,7 @@ The ring is drawn (`layout/ring.py`), and every bench of the models configuratio
 | band_overlap (%) | at least 20 | 62.0 | 63.6 | 62.8 | bench ring, extracted |
 | bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.60, 4.41 | 3.47, 4.20 | 3.19, 4.30 | bench model, extracted ring |
 | phase_margin (deg) | at least 55 | 57.9 | 57.1 | 57.3 | bench model, extracted ring |
-| jitter (ps rms) | at most 10 | 5.50 | 6.09 | 5.26 | bench model, extracted ring, estimate |
+| jitter (ps rms) | at most 10 | 5.50 | 6.08 | 5.26 | bench model, extracted ring, estimate |
 | lock_time (us) | at most 8 | 7.43 | 7.43 | 7.37 | bench model, extracted ring |
 | reference_spur (dBc) | at most -32 | -57.2 | -57.8 | -57.1 | bench pump, nominal, extracted ring in the gain run |
 | static_phase_error (ps), 20 samples | at most 100 | 11.4 to 54.5 | 14.2 to 68.3 | 10.7 to 64.6 | bench pump, mismatch |
@@ -33,8 +33,8 @@ The ring is drawn (`layout/ring.py`), and every bench of the models configuratio
 | power_stretch (mW) | at most 10 | 14.64, missed | | | bench loop, transistor run, extracted ring |
 | model_settling (%) | at most 20 | 8.9 | 9.8 | 7.1 | bench loop, model against settling run, extracted ring |
 | model_peak (%) | at most 20 | 14.9 | 7.6 | 20.1, missed | bench loop, model against settling run, extracted ring |
-| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 29, 1 missed, 0 | | | bench logic, Icarus, extracted ring's plant |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.276, 0.116 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
+| logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 31, 0, 0 | | | bench logic, Icarus, extracted ring's plant |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.261, 0.108 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
 
 The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. The control logic goes through the kit's stock OpenROAD flow with no routing or antenna violation and positive slack at both corners (1397 cells, 24079 um2). model_peak is missed at fast by 0.1 points, and one logic case, a power-down followed by a new search, keeps the neighbouring band of a tie in the fine counts, so logic_bench and the logic fault stand in `signoff/pending`. The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 9 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
 
@@ -53,7 +53,7 @@ make test
 
 The loop model is the Python package `rotor` (`pyproject.toml`), which installs the plant files of every corner with it (`rotor/plants/`). A PHY team installs it with `pip install` on this repository and drives it from its own cocotb benches as `examples/phy_bench/README.md` describes.
 
-One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners and both crossings into the package's plant files, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (3.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant cases and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners and both crossings into the package's plant files, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (3.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant cases and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), `make area` estimates the area of each analog block from its devices, calibrated on the drawn ring, `make power CORNER=tt` splits the loop bench's transistor run by block (after `make loop`, 2 to 3 CPU minutes), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
@@ -62,7 +62,8 @@ One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, p
 | `netlist/` | one subcircuit a block, `pll.sp` joining them |
 | `netlist/behavioural/` | behavioural ring and dividers for the two-run form of the loop bench, never in the product loop |
 | `bench/` | ngspice decks of the block benches and their post scripts, the model and loop benches, the logic bench, and the table and plot generators |
-| `rotor/` | measurement library, netlist reader, loop model, the loop constants and the reader of the logic's package and registers |
+| `rotor/` | measurement library, netlist reader, the packaged loop model (block parameters, plant, linear loop, noise, sequencer and the user's run) with the plant files of every corner in `rotor/plants/`, the loop constants and the reader of the logic's package and registers |
+| `examples/` | the PHY team's cocotb bench around the installed model (`phy_bench/`) and its clean-install run |
 | `flow/` | stock OpenROAD flow of the control logic: configuration, SDC and the reader of its reports |
 | `layout/` | gdstk drawing of the ring (`ring.py`) and the generator of its picture |
 | `rtl/` | control logic, one module a file, and its lint notes |
