@@ -3749,3 +3749,186 @@ fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
 faulted copy and once on a clean one, 15.5 CPU minutes in all, and
 ``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
 minutes by bench, with 3.8 more for the flow (clean-clone landing check).
+
+40. Supply pushing from vdd at 4.0 GHz
+======================================
+
+40.1 Pushing by group on the drawn ring
+---------------------------------------
+
+A scratch copy of the ring bench's circuit, with the extracted ring, the bias,
+the V-to-I and the three tap loads, gave the bias, the V-to-I and the band
+switches a vdd source each. Each source was stepped by 5 mV either way with
+vctrl held, and the ring was read over 6 periods after 1 ns. The band and
+vctrl are those that bench ``ring`` picks for 4.0 GHz. The fast corner at
+125 C with vdd at 1.14 V and vcc at 1.425 V is called fast-hot below. The sum
+of the three groups lies within 0.005 MHz a mV of the bench at every case, as
+the next table shows (MHz a mV).
+
+==========  ====  ======  ======  ========  ========  ======  ======
+Case        Band  vctrl   Bias    V-to-I    Switches  Sum     Bench
+==========  ====  ======  ======  ========  ========  ======  ======
+tt          3     0.563   -0.043  +0.293    -0.187    +0.063  +0.062
+slow        0     0.585   -0.016  +0.411    0         +0.395  +0.395
+fast        6     0.552   -0.093  +0.230    -0.188    -0.051  -0.051
+rc_fast     3     0.567   -0.047  +0.853    -0.232    +0.574  +0.572
+fast-hot    4     0.535   -0.040  +0.449    -0.237    +0.172  +0.177
+==========  ====  ======  ======  ========  ========  ======  ======
+
+The band switches slow the ring in every band with a bit set and do nothing in
+band 0, which is the band for 4.0 GHz at slow alone. The V-to-I's own term is
+positive at every case. It is largest at the three cases with vdd at 1.14 V
+and 125 C, and at rc_fast it doubles, because the bias current is highest
+there and the signal share has only 0.26 V across it, near the edge of
+saturation. For the budget the V-to-I's term must lie between +0.13 and +0.33
+at tt, between -0.08 and +0.12 at slow, and between +0.18 and +0.38 at fast,
+rc_fast and fast-hot.
+
+The ring's gains on the drawn ring are given in the next table, from a current
+of 5 uA stepped either way into tail_s and tail_l and 5 uA into the reference
+resistor of the V-to-I (same scratch deck).
+
+=====================================  ======  ======  ======  =======  ========
+Gain (MHz/uA)                          tt      slow    fast    rc_fast  fast-hot
+=====================================  ======  ======  ======  =======  ========
+into tail_s                            +3.05   +3.21   +2.69   +2.68    +2.80
+into tail_l                            -7.41   -6.87   -7.69   -6.03    -6.22
+into the reference resistor            -49.3   -46.5   -49.8   -40.6    -41.4
+=====================================  ======  ======  ======  =======  ========
+
+Stepped alone, the vdd-side diode and its resistor give -2.6 to -3.6 MHz a mV
+and the fixed shares +3.5 to +4.0, which leaves +0.35 to +0.92 between them,
+and the cascode gate of the vcc-side mirror gives -0.05 to -0.12. The steps of
+the bias's rail alone at tt took the transient's initial solution to a second
+state, with tail_s 80 mV low and the ring at 3.59 GHz, in the step up. That
+group is read from the step down alone at tt. The bench steps every rail
+together and did not show this state.
+
+40.2 Attempt: wider share units
+-------------------------------
+
+The vdd-side diode and the fixed shares were given units of 4/1 um in place of
+2/1 um, at the same 0.15 V of degeneration, which lowers their V_SG by about
+80 mV at slow and rc_fast. A version that cut the degeneration to 0.08 V
+instead gave the V-to-I's term within 0.02 MHz a mV of this one at every case,
+and it was not taken further because the 0.15 V drop holds down the share
+noise (note 16.2). The next table gives the V-to-I's term and the sum of the
+three groups (scratch deck of note 40.1 with its switch term, MHz a mV).
+
+==========  ========  ======
+Case        V-to-I    Sum
+==========  ========  ======
+tt          +0.260    +0.032
+slow        +0.306    +0.294
+fast        +0.214    -0.066
+rc_fast     +0.492    +0.230
+fast-hot    +0.326    +0.056
+==========  ========  ======
+
+Bench ``ring`` gave +0.311 at slow in band 0 and -0.022 at fast-hot, where the
+ring now runs about 2% faster and the bench picks band 5. The ring rows hold
+at slow (1.518 to 4.537 GHz, 63.5% overlap), and the least swing at slow fell
+from 139.7 to 136.7 mV. The fast-hot crossing meets the budget, tt and fast
+keep it, and slow and rc_fast miss it. The term left at slow comes from the
+output conductance of the mirrors and shares, which note 40.3 takes on. Not
+kept, because slow and rc_fast still miss the budget.
+
+40.3 Attempt: cascoded mirror lines and a replica drain
+-------------------------------------------------------
+
+The lv NMOS output conductance hardly falls with length in this kit (gds/I_D
+of 0.35, 0.20 and 0.17 per volt at 1, 4 and 8 um, at 0.44 V of drain), so a
+longer mirror does not help and both NMOS mirror lines were cascoded. The
+input current passes 6.2 kohm of rppd (0.14 V) to the mirror's gate node, and
+the node above the resistor biases a cascode of 4/0.5 um on the input diode
+and on both lines, with the mirror units widened to 4/1 um. The mirror drains
+then sit at 0.16 to 0.20 V. The vdd-side diode drives its drain through a PMOS
+unit whose gate is on vss and whose bulk is its source, so the diode's drain
+sits at one V_SG above ground, near the tail voltage, and its V_SD follows vdd
+as the shares' V_SD does. The next table gives the V-to-I's term, the bias's
+and the sum of the three groups (scratch deck, MHz a mV).
+
+==========  ========  ======  ======
+Case        V-to-I    Bias    Sum
+==========  ========  ======  ======
+tt          +0.095    -0.029  -0.121
+slow        +0.238    -0.005  +0.233
+fast        +0.064    -0.081  -0.205
+rc_fast     +0.757    -0.041  +0.484
+fast-hot    +0.262    -0.028  -0.003
+==========  ========  ======  ======
+
+The cascodes took 0.17 to 0.20 MHz a mV off every case but rc_fast, where they
+took 0.10, and tt and fast then lost the share term that had offset their band
+switches. At rc_fast the shares' gate line sits at 0.333 V, which leaves the
+vdd line's cascode 0.15 V above its mirror drain at 0.18 V, so both stay near
+the edge of saturation. Not kept.
+
+40.4 Attempt: cascodes with the share headroom
+----------------------------------------------
+
+The cascodes of note 40.3 were combined with 0.08 V of degeneration on the vdd
+side, and in a second version with the 4/1 um units of note 40.2. The next
+table gives the sums (scratch deck, MHz a mV) and the figures of bench
+``ring`` on the first version.
+
+==========  ===================  ===================  ===========
+Case        Sum, 0.08 V          Sum, 4/1 um units    Bench ring
+==========  ===================  ===================  ===========
+tt          -0.121               -0.128               -0.122
+slow        +0.156               +0.147               +0.158
+fast        -0.200               -0.207               -0.203
+rc_fast     +0.066               +0.057               +0.066
+fast-hot    -0.093               -0.105               not run
+==========  ===================  ===================  ===========
+
+With the V-to-I's own term down to +0.06 to +0.17 outside rc_fast, the band
+switches set the sign at tt, fast and fast-hot, and slow keeps +0.15 from the
+vdd-side mirror and shares. In the cascoded versions the vdd line's mirror
+still gains 0.010% a mV over its input at slow (DC sweep), more than a cascode
+should leave, and the cause was not found. The split of the tails spans 0.679
+to 0.939 over vctrl from 0 V to vdd at tt, slow and fast, against 0.684 to
+0.938, and the V-to-I draws about 2% less from vdd and vcc, because the
+cascoded mirrors no longer gain current from the higher drains of the old ones
+(DC sweeps). The ring rows hold in bench ``ring``, with 1.822 to 5.563 GHz and
+62.6% overlap at tt, 1.476 to 4.446 GHz and 63.7% at slow, and 2.239 to
+6.895 GHz and 64.2% at fast. The least swing fell from 172.2 to 168.2 mV at tt
+and from 194.2 to 184.3 mV at fast with the ring current, so a version to keep
+would scale the mirror back up. Not kept, because tt and fast, which met the
+budget, then miss it.
+
+40.5 Why the V-to-I can't meet the budget alone
+-----------------------------------------------
+
+With the bias as it is, the V-to-I's own term must give +0.23, +0.02, +0.28,
++0.28 and +0.28 MHz a mV, each within 0.1, at tt, slow, fast, rc_fast and
+fast-hot. The switch term sets that pattern, and the V-to-I sees neither the
+band nor the switches. It can reach the ring in three ways, whose gains come
+from the table of note 40.1, as the next table shows (MHz a mV).
+
+==========================================  ======  ======  ======  =======  ========
+Handle                                      tt      slow    fast    rc_fast  fast-hot
+==========================================  ======  ======  ======  =======  ========
+total tail current, 0.01% a mV              +0.063  +0.068  +0.044  +0.059   +0.067
+0.1 uA a mV moved from tail_l to tail_s     +1.05   +1.01   +1.04   +0.87    +0.90
+0.01 uA a mV into the reference resistor    -0.49   -0.47   -0.50   -0.41    -0.41
+==========================================  ======  ======  ======  =======  ========
+
+None of these is small at slow and large at the other four cases. With any one
+or two of them, each of one size at every case, the best worst case is
+0.14 MHz a mV, with slow at +0.14 and rc_fast and fast-hot at -0.14, and 0.17
+with the total current alone (linear fit on these figures). All three together
+reach 0.099 only with terms of 1.5, 18 and 20 MHz a mV that cancel, which no
+spread of the corners would hold. A term that grows with the bias current or
+with a shortage of headroom, like the shares' of note 40.1, can favour rc_fast
+but not fast, which has the most headroom, against slow.
+
+So the V-to-I was left as it was, and the budget stays missed at slow, rc_fast
+and fast-hot. It can be met once the band switches' term is cut. With that
+term at two thirds of its present size, a V-to-I and bias term of +0.08 MHz a
+mV, within 0.02 at every case, would meet it. The cascodes and headroom of
+note 40.4 bring the V-to-I's own term to +0.06 to +0.17 outside rc_fast, and
+the bias's tap for the reference gives -0.07 to -0.14 of its own (the DC slope
+of vref against vdd times the gain of note 40.1), so both would then need
+trimming as well. Bench ``model`` was not run on any attempt, so their jitter
+is not known, and the plant cases and the pump table were not refreshed.
