@@ -3837,15 +3837,15 @@ kept, because slow and rc_fast still miss the budget.
 -------------------------------------------------------
 
 The lv NMOS output conductance hardly falls with length in this kit (gds/I_D
-of 0.35, 0.20 and 0.17 per volt at 1, 4 and 8 um, at 0.44 V of drain), so a
-longer mirror does not help and both NMOS mirror lines were cascoded. The
+of 0.35, 0.21 and 0.17 per volt at 1, 4 and 8 um, with 0.4 V of drain at tt),
+so a longer mirror does not help and both NMOS mirror lines were cascoded. The
 input current passes 6.2 kohm of rppd (0.14 V) to the mirror's gate node, and
 the node above the resistor biases a cascode of 4/0.5 um on the input diode
 and on both lines, with the mirror units widened to 4/1 um. The mirror drains
-then sit at 0.16 to 0.20 V. The vdd-side diode drives its drain through a PMOS
-unit whose gate is on vss and whose bulk is its source, so the diode's drain
-sits at one V_SG above ground, near the tail voltage, and its V_SD follows vdd
-as the shares' V_SD does. The next table gives the V-to-I's term, the bias's
+then sit at 0.16 to 0.20 V. The vdd-side diode drives its drain through 20
+PMOS units whose gate is on vss and whose bulk is their source, so the diode's
+drain sits at one V_SG above ground, near the tail voltage, and its V_SD
+follows vdd as the shares' V_SD does. The next table gives the V-to-I's term, the bias's
 and the sum of the three groups (scratch deck, MHz a mV).
 
 ==========  ========  ======  ======
