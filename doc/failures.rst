@@ -3845,8 +3845,8 @@ and on both lines, with the mirror units widened to 4/1 um. The mirror drains
 then sit at 0.16 to 0.20 V. The vdd-side diode drives its drain through 20
 PMOS units whose gate is on vss and whose bulk is their source, so the diode's
 drain sits at one V_SG above ground, near the tail voltage, and its V_SD
-follows vdd as the shares' V_SD does. The next table gives the V-to-I's term, the bias's
-and the sum of the three groups (scratch deck, MHz a mV).
+follows vdd as the shares' V_SD does. The next table gives the V-to-I's term,
+the bias's and the sum of the three groups (scratch deck, MHz a mV).
 
 ==========  ========  ======  ======
 Case        V-to-I    Bias    Sum
