@@ -3749,3 +3749,158 @@ fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
 faulted copy and once on a clean one, 15.5 CPU minutes in all, and
 ``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
 minutes by bench, with 3.8 more for the flow (clean-clone landing check).
+
+39. Charge injection in the TSPC dividers
+=========================================
+
+39.1 Where the spikes come from
+-------------------------------
+
+The post script of bench ``tspc`` takes, at every written time point, the
+spread between the highest and lowest of the four terminals of each lv MOS
+device, bulk included, in the divider by 7 during the top run and in the
+divider by 4 and the receiver during the low run. The other moduli and the
+370 MHz run of the divider by 4 are not checked. The rule is given for any
+two terminals and makes no exception for short events, so a spike of a few
+picoseconds counts as much as a DC level. The kit notes say nothing about it.
+The kit's process specification quotes its lv MOS parameters at VGS of at
+most 1.65 V at 125 C and a drain breakdown of at least 2.0 V, and gives no
+transient allowance either. The 1.32 V of the architecture is therefore
+applied as written, to the transient peak.
+
+Because every NMOS bulk is on vss and every PMOS bulk on vdd, the rule
+confines each node of the dividers. No node may rise above 1.32 V, and no
+node on a PMOS may fall below vdd - 1.32 V, which is -0.06 V at fast, -0.12 V
+at tt and -0.18 V at slow. At fast a node may therefore overshoot either rail
+by at most 60 mV.
+
+The waveforms of the branch point at fast (bench ``tspc``, ``signoff sim``,
+schematic) show the sources in the next table. Every excursion comes from a
+gate edge coupling, through overlap or channel charge, into a node whose
+devices are all off at that moment.
+
+==================  ========================================================  ===========
+Node                Event                                                     At fast (V)
+==================  ========================================================  ===========
+b, evaluate stack   ck falls with x low, Xn3's channel charge and x's fall    -0.30
+                    pull b down while y is precharged, until the next rise
+a, input stack      d rises while ck is high, Xp1's overlap lifts the         +0.23 over
+                    isolated node                                             vdd
+i, length select    in /7 the mod1b device is off, so qb0's edges pull i      -0.24
+                    down while d2 is high
+qb0                 held low during ck low, pulled down by ck through Xn5     -0.19
+                    and by d0's fall through the feedback gate
+y                   x falls during ck high and Xn2's channel charge goes      -0.18
+                    into y held low, ck rising lifts a held-high y            +0.09 over
+                                                                              vdd
+x                   d and ck fall together at the end of ck high              -0.16
+f, feedback stack   isolated while q3 and q2 are high, lifted by their        +0.17 over
+                    rising edges                                              vdd
+q0 to q3, d0, d2    Miller overshoot of the static gates                      +0.05 to
+                                                                              +0.08
+kit flip-flop       internal stack node at the first edge after the           -0.17
+in tspc_div4        operating point, and its clock inverter output            +0.12 over
+                                                                              vdd
+==================  ========================================================  ===========
+
+Each attempt below was first screened on a scratch deck that holds the
+divider by 7 (or all four moduli) and the divider by 4 with the bench's
+sources, loads, runs and step limits, and that writes every node. Its worst
+voltage for the branch point at fast is 1.556 V against 1.554 V in the
+bench.
+
+39.2 Attempt: clamp on the evaluate node and a capacitor on the input stack
+----------------------------------------------------------------------------
+
+An NMOS of 1 um from b to vss is gated by the flop's d. While d is high, x
+is low or being pulled low, so the clamp never fights the precharge, and it
+holds b through the fall of ck. A cap_cmim of 2.3 by 2.3 um (7.9 fF) from a to vdd absorbs Xp1's
+kick. The worst voltage fell from 1.556 to 1.510 V at fast and to 1.455 V at
+tt, and b and a left the list. b still fell to -0.18 V where d and ck fall
+together at the top of the ramp, because the clamp then turns off before x
+rises (scratch deck, /7).
+
+39.3 Attempt: transmission-gate length select and a static copy of qb0
+-----------------------------------------------------------------------
+
+The length select became two transmission gates on the static mod1 and
+mod1b, which leaves no stack node to float. The feedback's qb0 term is taken
+from an inverter on q0, so that the dynamic qb0 drives only its own output
+inverter. The clock buffer's second stage was halved to 2 and 1 um. The worst
+voltage of the divider by 7 fell to 1.361 V at tt and 1.432 V at fast, and
+no divider exceeded 1.297 V at slow. The half-size clock buffer cut the
+current of the divider by 5 at slow from 247 to 230 uA, but the dividers by
+5 and 6 then failed in the ramp just above 1.83 GHz at slow, where the
+branch point reaches about 1.99 GHz (scratch deck, all four moduli).
+
+39.4 Attempt: capacitors on the dynamic nodes of the flop
+---------------------------------------------------------
+
+On top of section 39.3, the changes in the next table were added one at a
+time at tt. The clock buffer was set between its two former sizes to pay for
+the current of the capacitor on y.
+
+========================================  =====================================
+Change                                    Reason
+========================================  =====================================
+cap_cmim 1.9 by 1.9 um (5.4 fF) on x      d and ck falling together
+cap_cmim 1.5 by 1.5 um (3.4 fF) on b      the clamp's late release
+cap_cmim 0.7 by 0.7 um (0.7 fF) on y      y held low as x falls
+cap_cmim 1.6 by 1.6 um (3.8 fF) on f, g   isolated feedback stack nodes
+Xn2 2 to 1 um, Xn3 2 to 1.5 um            less channel charge into y and b
+Xp3 1 to 0.7 um                           less lift of a held-high y
+clock buffer 2.4 and 1.2 um               current of the y capacitor
+========================================  =====================================
+
+Together with the flop of section 39.5 the result was run through bench
+``tspc`` at the three corners (``signoff sim``, schematic). The figures are
+given in the next table, against the branch point.
+
+=========================================  =================  =================  =================
+Figure, branch point and attempt           tt                 slow               fast
+=========================================  =================  =================  =================
+every modulus correct                      yes, yes           yes, no            yes, yes
+largest lv MOS voltage (V)                 1.484, 1.358       1.387, 1.245       1.554, 1.418
+of which the divider by 7 (V)              1.484, 1.317       1.387, 1.245       1.554, 1.385
+rate reached, tspc_fmax_ghz (GHz)          2.912, 2.608       1.83, 0            3.279, 3.279
+delay, clock to output at /7 (ps)          341.5, 354.1       472.1, 477.9       269.2, 268.2
+current of the divider by 7 (uA)           246.9, 243.5       227.3, 219.6       269.1, 263.6
+current of the divider by 4 (uA)           27.5, 14.8         25.8, 14.3         29.7, 16.5
+cpu_seconds                                86.1, 87.6         82.1, 86.8         93.5, 94.6
+=========================================  =================  =================  =================
+
+The divider by 7 met the rule at tt and slow. At slow the divider by 5
+counted one period of 6 at 1.83 GHz after four correct ones, so the row
+fails there, while the scratch deck had divided correctly. The capacitors on
+x and f slow the feedback path into flop 0, and at slow that path had no
+margin left above 1.83 GHz at the branch point either. At fast the divider
+by 7 still reached 1.385 V, with a held-low y at -0.09 V under a clock that
+overshoots to 1.29 V, a held-high y at 1.33 V and f at 1.38 V. Reaching 60 mV at fast would need
+about twice these capacitors, which the current and the slow corner can't
+carry. Not kept.
+
+39.5 Attempt: static transmission-gate flop in the divider by 4
+---------------------------------------------------------------
+
+The kit's ``sg13g2_dfrbp_1`` was replaced by a master-slave flop of our own
+with transmission gates and weak feedback inverters, so that no stack node
+floats, and with its own two clock inverters. It divided correctly at 370
+and 50 MHz at every corner and drew 14.8 uA at tt against 27.5 uA. Its worst
+voltage was 1.358 V at tt, 1.242 V at slow and 1.418 V at fast, against
+1.404, 1.321 and 1.429 V for the kit flop, all at the first clock edge after
+the operating point, where the master's weak feedback inverter output
+overshoots and its local clock inverters overshoot the rails by up to 0.1 V.
+Not kept, because it misses tt and fast.
+
+39.6 Result
+-----------
+
+No attempt met the rule at fast, and none was kept, so the dividers and the
+bench are unchanged and the row stands in ``signoff/pending``. The spikes of
+the TSPC stacks can be brought under 1.32 V at tt and slow by holding or
+loading every dynamic node, but at fast the static gates of the divider and
+the kit's own inverters already overshoot a rail by 50 to 120 mV, against
+the 60 mV that a 1.26 V supply leaves. Holding every node within 60 mV at
+fast would take slower edges or more capacitance on every node, and the
+attempts above show that the divider has no speed to spare for either at
+slow. The row stays in ``signoff/pending`` with the branch point's figures.
