@@ -3762,11 +3762,12 @@ device, bulk included, in the divider by 7 during the top run and in the
 divider by 4 and the receiver during the low run. The other moduli and the
 370 MHz run of the divider by 4 are not checked. The rule is given for any
 two terminals and makes no exception for short events, so a spike of a few
-picoseconds counts as much as a DC level. The kit notes say nothing about it.
-The kit's process specification quotes its lv MOS parameters at VGS of at
-most 1.65 V at 125 C and a drain breakdown of at least 2.0 V, and gives no
-transient allowance either. The 1.32 V of the architecture is therefore
-applied as written, to the transient peak.
+picoseconds counts as much as a DC level. The kit notes say nothing about
+it. The kit's SG13G2 Process Specification (section 2, Process Control
+Parameters) heads its lv NMOS and PMOS tables with VGS of at most 1.65 V at
+125 C and gives a drain breakdown of at least 2.0 V, with no transient
+allowance. The 1.32 V is therefore the project's own margin below the kit's
+figures, and it is applied as written, to the transient peak.
 
 Because every NMOS bulk is on vss and every PMOS bulk on vdd, the rule
 confines each node of the dividers. No node may rise above 1.32 V, and no
@@ -3798,6 +3799,8 @@ f, feedback stack   isolated while q3 and q2 are high, lifted by their        +0
                     rising edges                                              vdd
 q0 to q3, d0, d2    Miller overshoot of the static gates                      +0.05 to
                                                                               +0.08
+clk_7               the bench's kit inverter that stands for the converter's  +0.06 over
+                    output stage, which puts Xnc1 at 1.322 V                  vdd
 kit flip-flop       internal stack node at the first edge after the           -0.17
 in tspc_div4        operating point, and its clock inverter output            +0.12 over
                                                                               vdd
@@ -3816,9 +3819,9 @@ An NMOS of 1 um from b to vss is gated by the flop's d. While d is high, x
 is low or being pulled low, so the clamp never fights the precharge, and it
 holds b through the fall of ck. A cap_cmim of 2.3 by 2.3 um (7.9 fF) from a to vdd absorbs Xp1's
 kick. The worst voltage fell from 1.556 to 1.510 V at fast and to 1.455 V at
-tt, and b and a left the list. b still fell to -0.18 V where d and ck fall
-together at the top of the ramp, because the clamp then turns off before x
-rises (scratch deck, /7).
+tt, and b and a left the list of the worst devices (scratch deck, /7). Where
+d and ck fall together in the ramp, the clamp turns off before x rises, and
+b can still fall to about -0.18 V.
 
 39.3 Attempt: transmission-gate length select and a static copy of qb0
 -----------------------------------------------------------------------
@@ -3875,9 +3878,7 @@ fails there, while the scratch deck had divided correctly. The capacitors on
 x and f slow the feedback path into flop 0, and at slow that path had no
 margin left above 1.83 GHz at the branch point either. At fast the divider
 by 7 still reached 1.385 V, with a held-low y at -0.09 V under a clock that
-overshoots to 1.29 V, a held-high y at 1.33 V and f at 1.38 V. Reaching 60 mV at fast would need
-about twice these capacitors, which the current and the slow corner can't
-carry. Not kept.
+overshoots to 1.29 V, a held-high y at 1.33 V and f at 1.38 V. Not kept.
 
 39.5 Attempt: static transmission-gate flop in the divider by 4
 ---------------------------------------------------------------
@@ -3887,20 +3888,40 @@ with transmission gates and weak feedback inverters, so that no stack node
 floats, and with its own two clock inverters. It divided correctly at 370
 and 50 MHz at every corner and drew 14.8 uA at tt against 27.5 uA. Its worst
 voltage was 1.358 V at tt, 1.242 V at slow and 1.418 V at fast, against
-1.404, 1.321 and 1.429 V for the kit flop, all at the first clock edge after
+1.403, 1.321 and 1.429 V for the kit flop, all at the first clock edge after
 the operating point, where the master's weak feedback inverter output
 overshoots and its local clock inverters overshoot the rails by up to 0.1 V.
 Not kept, because it misses tt and fast.
 
-39.6 Result
+39.6 Attempt: slower clock edges and larger capacitors
+------------------------------------------------------
+
+On the version of section 39.4, the clock buffer's second stage was cut to
+1.2 and 0.6 um, which held ck's overshoot to 8 mV in place of 33 mV and cut
+the current of the divider by 7 at fast from 263 to 249 uA. The worst
+voltage at fast fell only from 1.385 to 1.381 V, set by f and by y, which
+the clock edge does not reach. A first stage twice as large loaded the
+converter's stand-in more and brought its peak from 1.319 to 1.309 V, but
+its own lightly loaded output ckb then rose to 1.316 V and Xnc1 stayed at
+1.323 V (scratch deck at fast, /7).
+
+With the slower buffer and every capacitor of section 39.4 about doubled in
+area (a, x, b, f and g, and y from 0.7 to 1.5 fF), the worst voltage at fast
+was 1.356 V and the current of the divider by 7 rose to 274 uA. The held-high
+qb and the static q outputs then reached 1.35 V, and at slow every modulus
+miscounted at 1.83 GHz (scratch deck, /7 at fast and all four moduli at
+slow). Not kept.
+
+39.7 Result
 -----------
 
 No attempt met the rule at fast, and none was kept, so the dividers and the
-bench are unchanged and the row stands in ``signoff/pending``. The spikes of
-the TSPC stacks can be brought under 1.32 V at tt and slow by holding or
-loading every dynamic node, but at fast the static gates of the divider and
-the kit's own inverters already overshoot a rail by 50 to 120 mV, against
-the 60 mV that a 1.26 V supply leaves. Holding every node within 60 mV at
-fast would take slower edges or more capacitance on every node, and the
-attempts above show that the divider has no speed to spare for either at
-slow. The row stays in ``signoff/pending`` with the branch point's figures.
+bench are unchanged and the row stands in ``signoff/pending`` with the branch
+point's figures. Holding or loading every dynamic node brings the divider by
+7 under 1.32 V at tt and slow (section 39.4), at the cost of the last speed
+margin at slow. At fast the static gates of the divider and the kit's own
+inverters already overshoot a rail by 50 to 120 mV, against the 60 mV that
+a 1.26 V supply leaves, and the clock that the bench brings to the
+divider's input reaches 1.32 V by itself. Each step that lowered the worst
+voltage at fast cost speed at slow, and the last one lost every modulus
+there.
