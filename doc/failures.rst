@@ -3912,7 +3912,41 @@ qb and the static q outputs then reached 1.35 V, and at slow every modulus
 miscounted at 1.83 GHz (scratch deck, /7 at fast and all four moduli at
 slow). Not kept.
 
-39.7 Result
+39.7 Attempt: transmission-gate divider
+---------------------------------------
+
+The four TSPC flops were replaced by dynamic master-slave flops of two
+transmission gates (0.3 um a device) and two inverters each, clocked by ck
+and ckb of the existing buffer, and the feedback became a chain of
+transmission-gate multiplexers (d0 = q3 ? 0 : w, w = odd ? qb2 : y,
+y = q2 ? q0 : 1), so that no stack node is left. The divider then holds only
+two kinds of node, inverter outputs and nodes behind a transmission gate.
+The next table gives the versions tried (scratch deck, schematic).
+
+======================================  ===========  =============  ==================
+Version                                 Worst at     Current of     Top rate at slow
+                                        fast (V)     /7 at fast     (GHz, /5 to /8)
+                                                     (uA)
+======================================  ===========  =============  ==================
+no added capacitance                    1.426        99             1.83 to 1.99
+cap_cmim 2.9 fF on the latch nodes,     1.368        110            miscounts at 1.83
+2.2 fF on the multiplexer nodes
+4.9 and 3.4 fF, multiplexers with       1.353        127            not run, 1.99 at
+driven inputs, 3.8 fF on ckb                                        fast
+======================================  ===========  =============  ==================
+
+The divider without added capacitance counts every modulus at 1.83 GHz at
+the three corners at less than half the current of the TSPC divider (99
+against 269 uA at fast), and reaches 2.6 GHz at tt. A latch node that a
+closing gate leaves alone still takes that gate's channel charge, up to
+0.14 V at fast. As a node's capacitance grows, its kick falls in the same
+proportion as its charging time rises, so every capacitor that lowered the
+kick at fast cost the same share of speed at slow. Slower clock edges (a
+second stage of 0.8 and 0.4 um with 7.3 fF on ckb) did not change this, and
+the multiplexer node y, whose select and its complement arrive one inverter
+apart, stayed the worst at 1.386 V. Not kept.
+
+39.8 Result
 -----------
 
 No attempt met the rule at fast, and none was kept, so the dividers and the
