@@ -3769,11 +3769,11 @@ Parameters) heads its lv NMOS and PMOS tables with VGS of at most 1.65 V at
 allowance. The 1.32 V is therefore the project's own margin below the kit's
 figures, and it is applied as written, to the transient peak.
 
-Because every NMOS bulk is on vss and every PMOS bulk on vdd, the rule
-confines each node of the dividers. No node may rise above 1.32 V, and no
-node on a PMOS may fall below vdd - 1.32 V, which is -0.06 V at fast, -0.12 V
-at tt and -0.18 V at slow. At fast a node may therefore overshoot either rail
-by at most 60 mV.
+Because every NMOS bulk is on vss and every PMOS bulk on vdd, no node on an
+NMOS may rise above 1.32 V, and no node on a PMOS may fall below
+vdd - 1.32 V, which is -0.06 V at fast, -0.12 V at tt and -0.18 V at slow.
+Most nodes touch both kinds, so at fast a node may overshoot either rail by
+at most 60 mV.
 
 The waveforms of the branch point at fast (bench ``tspc``, ``signoff sim``,
 schematic) show the sources in the next table. Every excursion comes from a
@@ -3817,8 +3817,8 @@ bench.
 
 An NMOS of 1 um from b to vss is gated by the flop's d. While d is high, x
 is low or being pulled low, so the clamp never fights the precharge, and it
-holds b through the fall of ck. A cap_cmim of 2.3 by 2.3 um (7.9 fF) from a to vdd absorbs Xp1's
-kick. The worst voltage fell from 1.556 to 1.510 V at fast and to 1.455 V at
+holds b through the fall of ck. A cap_cmim of 2.3 by 2.3 um (7.9 fF) from a
+to vdd absorbs Xp1's kick. The worst voltage fell from 1.556 to 1.510 V at fast and to 1.455 V at
 tt, and b and a left the list of the worst devices (scratch deck, /7). Where
 d and ck fall together in the ramp, the clamp turns off before x rises, and
 b can still fall to about -0.18 V.
@@ -3873,8 +3873,9 @@ cpu_seconds                                86.1, 87.6         82.1, 86.8        
 =========================================  =================  =================  =================
 
 The divider by 7 met the rule at tt and slow. At slow the divider by 5
-counted one period of 6 at 1.83 GHz after four correct ones, so the row
-fails there, while the scratch deck had divided correctly. The capacitors on
+counted one period of 6 at 1.83 GHz, the second after the start, and 5
+after it, so the row fails there, while the scratch deck had divided
+correctly. The capacitors on
 x and f slow the feedback path into flop 0, and at slow that path had no
 margin left above 1.83 GHz at the branch point either. At fast the divider
 by 7 still reached 1.385 V, with a held-low y at -0.09 V under a clock that
