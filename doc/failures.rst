@@ -3947,16 +3947,58 @@ second stage of 0.8 and 0.4 um with 7.3 fF on ckb) did not change this, and
 the multiplexer node y, whose select and its complement arrive one inverter
 apart, stayed the worst at 1.386 V. Not kept.
 
-39.8 Result
+39.8 Attempt: static transmission-gate flops and driven logic nodes
+-------------------------------------------------------------------
+
+The flops of section 39.7 got a feedback transmission gate and inverter on
+each latch, clocked opposite to its input gate, so that a latch node is
+handed from one gate to the other and never left alone. The NOR of the
+feedback was rebuilt so that its pull-up runs from an inverter output in
+place of a series PMOS (d0 = NOR of q3 and z, pulled up through a PMOS on z
+from qb3, and v = q2 and qb0 pulled up through a PMOS on q0 from q2), which
+leaves no node of the divider floating in any state. The versions are given
+in the next table (scratch deck, schematic, /7 at slow).
+
+=========================================  ===========  ==========  ====================
+Version                                    Worst at     Current of  Divider by 7 at slow
+                                           fast (V)     /7 at fast
+                                                        (uA)
+=========================================  ===========  ==========  ====================
+feedback gates only                        1.426        120         not run
+and the driven NOR                         1.359        121         counts at 1.83 GHz,
+                                                                    stops near 2.0 GHz
+and 1.5 fF on the latch and logic nodes,   1.321        144         stops at once, ckb
+ck and ckb from separate paths with 1.5                             no longer falls
+to 2.9 fF                                                           below 0.16 V
+ck and ckb paths sized again, no data      1.342        144         counts at 1.83 GHz
+capacitors
+and 1.0 fF on mf, qb and d0                1.335        147         counts 8
+=========================================  ===========  ==========  ====================
+
+With the driven NOR every modulus counted to 3.6 GHz at fast, and the
+latch nodes became the worst at about 0.1 V over vdd. Their kicks come in
+the window between the edges of ckb and ck, where the gates on ckb have
+moved and those on ck have not, so the kicks do not cancel. With ck and ckb
+from two separate paths the window shrank at fast, but at slow it stayed
+near 60 ps, long enough for both latches to be open together, and every
+small capacitor that lowered the kicks at fast then made the flop miscount
+at slow. A two-phase clock with a controlled gap at every corner would be
+needed, and it was not built. Not kept.
+
+39.9 Result
 -----------
 
 No attempt met the rule at fast, and none was kept, so the dividers and the
 bench are unchanged and the row stands in ``signoff/pending`` with the branch
-point's figures. Holding or loading every dynamic node brings the divider by
-7 under 1.32 V at tt and slow (section 39.4), at the cost of the last speed
-margin at slow. At fast the static gates of the divider and the kit's own
-inverters already overshoot a rail by 50 to 120 mV, against the 60 mV that
-a 1.26 V supply leaves, and the clock that the bench brings to the
-divider's input reaches 1.32 V by itself. Each step that lowered the worst
-voltage at fast cost speed at slow, and the last one lost every modulus
-there.
+point's figures. Holding or loading every dynamic node brings the TSPC
+divider by 7 under 1.32 V at tt and slow (section 39.4), at the cost of the
+last speed margin at slow. At fast a node may leave a rail by only 60 mV.
+The static gates of the divider and the kit's own inverters already
+overshoot a rail by 50 to 120 mV there, and the clock that the bench brings
+to the divider's input reaches 1.32 V by itself. The nearest version, the
+static transmission-gate divider of section 39.8, reached 1.321 V at fast
+at about half the current of the TSPC divider, and stopped counting at
+slow. Each step that lowered the worst voltage at fast cost speed at slow.
+A divider that meets the rule at every corner needs, at the least, a
+two-phase clock with a controlled gap and a clock input whose driver does
+not overshoot, and such a design is the next step.
