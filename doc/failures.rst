@@ -3893,6 +3893,259 @@ Recovery, removal slack at slow (ns)   8.81, 0.54      8.40, 0.56
 Recovery, removal slack at fast (ns)   9.61, 0.21      9.45, 0.22
 =====================================  ==============  ==============
 
+39. Charge injection in the TSPC dividers
+=========================================
+
+39.1 Where the spikes come from
+-------------------------------
+
+The post script of bench ``tspc`` takes, at every written time point, the
+spread between the highest and lowest of the four terminals of each lv MOS
+device, bulk included, in the divider by 7 during the top run and in the
+divider by 4 and the receiver during the low run. The other moduli and the
+370 MHz run of the divider by 4 are not checked. The rule is given for any
+two terminals and makes no exception for short events, so a spike of a few
+picoseconds counts as much as a DC level. The kit notes say nothing about
+it. The kit's SG13G2 Process Specification (section 2, Process Control
+Parameters) heads its lv NMOS and PMOS tables with VGS of at most 1.65 V at
+125 C and gives a drain breakdown of at least 2.0 V, with no transient
+allowance. The 1.32 V is therefore the project's own margin below the kit's
+figures, and it is applied as written, to the transient peak.
+
+Because every NMOS bulk is on vss and every PMOS bulk on vdd, no node on an
+NMOS may rise above 1.32 V, and no node on a PMOS may fall below
+vdd - 1.32 V, which is -0.06 V at fast, -0.12 V at tt and -0.18 V at slow.
+Most nodes touch both kinds, so at fast a node may overshoot either rail by
+at most 60 mV.
+
+The waveforms of the branch point at fast (bench ``tspc``, ``signoff sim``,
+schematic) show the sources in the next table. Every excursion comes from a
+gate edge coupling, through overlap or channel charge, into a node whose
+devices are all off at that moment.
+
+==================  ========================================================  ===========
+Node                Event                                                     At fast (V)
+==================  ========================================================  ===========
+b, evaluate stack   ck falls with x low, Xn3's channel charge and x's fall    -0.30
+                    pull b down while y is precharged, until the next rise
+a, input stack      d rises while ck is high, Xp1's overlap lifts the         +0.23 over
+                    isolated node                                             vdd
+i, length select    in /7 the mod1b device is off, so qb0's edges pull i      -0.24
+                    down while d2 is high
+qb0                 held low during ck low, pulled down by ck through Xn5     -0.19
+                    and by d0's fall through the feedback gate
+y                   x falls during ck high and Xn2's channel charge goes      -0.18
+                    into y held low, ck rising lifts a held-high y            +0.09 over
+                                                                              vdd
+x                   d and ck fall together at the end of ck high              -0.16
+f, feedback stack   isolated while q3 and q2 are high, lifted by their        +0.17 over
+                    rising edges                                              vdd
+q0 to q3, d0, d2    Miller overshoot of the static gates                      +0.05 to
+                                                                              +0.08
+clk_7               the bench's kit inverter that stands for the converter's  +0.06 over
+                    output stage, which puts Xnc1 at 1.322 V                  vdd
+kit flip-flop       internal stack node at the first edge after the           -0.17
+in tspc_div4        operating point, and its clock inverter output            +0.12 over
+                                                                              vdd
+==================  ========================================================  ===========
+
+Each attempt below was first screened on a scratch deck that holds the
+divider by 7 (or all four moduli) and the divider by 4 with the bench's
+sources, loads, runs and step limits, and that writes every node. Its worst
+voltage for the branch point at fast is 1.556 V against 1.554 V in the
+bench.
+
+39.2 Attempt: clamp on the evaluate node and a capacitor on the input stack
+----------------------------------------------------------------------------
+
+An NMOS of 1 um from b to vss is gated by the flop's d. While d is high, x
+is low or being pulled low, so the clamp never fights the precharge, and it
+holds b through the fall of ck. A cap_cmim of 2.3 by 2.3 um (7.9 fF) from a
+to vdd absorbs Xp1's kick. The worst voltage fell from 1.556 to 1.510 V at fast and to 1.455 V at
+tt, and b and a left the list of the worst devices (scratch deck, /7). Where
+d and ck fall together in the ramp, the clamp turns off before x rises, and
+b can still fall to about -0.18 V.
+
+39.3 Attempt: transmission-gate length select and a static copy of qb0
+-----------------------------------------------------------------------
+
+The length select became two transmission gates on the static mod1 and
+mod1b, which leaves no stack node to float. The feedback's qb0 term is taken
+from an inverter on q0, so that the dynamic qb0 drives only its own output
+inverter. The clock buffer's second stage was halved to 2 and 1 um. The worst
+voltage of the divider by 7 fell to 1.361 V at tt and 1.432 V at fast, and
+no divider exceeded 1.297 V at slow. The half-size clock buffer cut the
+current of the divider by 5 at slow from 247 to 230 uA, but the dividers by
+5 and 6 then failed in the ramp just above 1.83 GHz at slow, where the
+branch point reaches about 1.99 GHz (scratch deck, all four moduli).
+
+39.4 Attempt: capacitors on the dynamic nodes of the flop
+---------------------------------------------------------
+
+On top of section 39.3, the changes in the next table were added one at a
+time at tt. The clock buffer was set between its two former sizes to pay for
+the current of the capacitor on y.
+
+========================================  =====================================
+Change                                    Reason
+========================================  =====================================
+cap_cmim 1.9 by 1.9 um (5.4 fF) on x      d and ck falling together
+cap_cmim 1.5 by 1.5 um (3.4 fF) on b      the clamp's late release
+cap_cmim 0.7 by 0.7 um (0.7 fF) on y      y held low as x falls
+cap_cmim 1.6 by 1.6 um (3.8 fF) on f, g   isolated feedback stack nodes
+Xn2 2 to 1 um, Xn3 2 to 1.5 um            less channel charge into y and b
+Xp3 1 to 0.7 um                           less lift of a held-high y
+clock buffer 2.4 and 1.2 um               current of the y capacitor
+========================================  =====================================
+
+Together with the flop of section 39.5 the result was run through bench
+``tspc`` at the three corners (``signoff sim``, schematic). The figures are
+given in the next table, against the branch point.
+
+=========================================  =================  =================  =================
+Figure, branch point and attempt           tt                 slow               fast
+=========================================  =================  =================  =================
+every modulus correct                      yes, yes           yes, no            yes, yes
+largest lv MOS voltage (V)                 1.484, 1.358       1.387, 1.245       1.554, 1.418
+of which the divider by 7 (V)              1.484, 1.317       1.387, 1.245       1.554, 1.385
+rate reached, tspc_fmax_ghz (GHz)          2.912, 2.608       1.83, 0            3.279, 3.279
+delay, clock to output at /7 (ps)          341.5, 354.1       472.1, 477.9       269.2, 268.2
+current of the divider by 7 (uA)           246.9, 243.5       227.3, 219.6       269.1, 263.6
+current of the divider by 4 (uA)           27.5, 14.8         25.8, 14.3         29.7, 16.5
+cpu_seconds                                86.1, 87.6         82.1, 86.8         93.5, 94.6
+=========================================  =================  =================  =================
+
+The divider by 7 met the rule at tt and slow. At slow the divider by 5
+counted one period of 6 at 1.83 GHz, the second after the start, and 5
+after it, so the row fails there, while the scratch deck had divided
+correctly. The capacitors on
+x and f slow the feedback path into flop 0, and at slow that path had no
+margin left above 1.83 GHz at the branch point either. At fast the divider
+by 7 still reached 1.385 V, with a held-low y at -0.09 V under a clock that
+overshoots to 1.29 V, a held-high y at 1.33 V and f at 1.38 V. Not kept.
+
+39.5 Attempt: static transmission-gate flop in the divider by 4
+---------------------------------------------------------------
+
+The kit's ``sg13g2_dfrbp_1`` was replaced by a master-slave flop of our own
+with transmission gates and weak feedback inverters, so that no stack node
+floats, and with its own two clock inverters. It divided correctly at 370
+and 50 MHz at every corner and drew 14.8 uA at tt against 27.5 uA. Its worst
+voltage was 1.358 V at tt, 1.242 V at slow and 1.418 V at fast, against
+1.403, 1.321 and 1.429 V for the kit flop, all at the first clock edge after
+the operating point, where the master's weak feedback inverter output
+overshoots and its local clock inverters overshoot the rails by up to 0.1 V.
+Not kept, because it misses tt and fast.
+
+39.6 Attempt: slower clock edges and larger capacitors
+------------------------------------------------------
+
+On the version of section 39.4, the clock buffer's second stage was cut to
+1.2 and 0.6 um, which held ck's overshoot to 8 mV in place of 33 mV and cut
+the current of the divider by 7 at fast from 263 to 249 uA. The worst
+voltage at fast fell only from 1.385 to 1.381 V, set by f and by y, which
+the clock edge does not reach. A first stage twice as large loaded the
+converter's stand-in more and brought its peak from 1.319 to 1.309 V, but
+its own lightly loaded output ckb then rose to 1.316 V and Xnc1 stayed at
+1.323 V (scratch deck at fast, /7).
+
+With the slower buffer and every capacitor of section 39.4 about doubled in
+area (a, x, b, f and g, and y from 0.7 to 1.5 fF), the worst voltage at fast
+was 1.356 V and the current of the divider by 7 rose to 274 uA. The held-high
+qb and the static q outputs then reached 1.35 V, and at slow every modulus
+miscounted at 1.83 GHz (scratch deck, /7 at fast and all four moduli at
+slow). Not kept.
+
+39.7 Attempt: transmission-gate divider
+---------------------------------------
+
+The four TSPC flops were replaced by dynamic master-slave flops of two
+transmission gates (0.3 um a device) and two inverters each, clocked by ck
+and ckb of the existing buffer, and the feedback became a chain of
+transmission-gate multiplexers (d0 = q3 ? 0 : w, w = odd ? qb2 : y,
+y = q2 ? q0 : 1), so that no stack node is left. The divider then holds only
+two kinds of node, inverter outputs and nodes behind a transmission gate.
+The next table gives the versions tried (scratch deck, schematic).
+
+======================================  ===========  =============  ==================
+Version                                 Worst at     Current of     Top rate at slow
+                                        fast (V)     /7 at fast     (GHz, /5 to /8)
+                                                     (uA)
+======================================  ===========  =============  ==================
+no added capacitance                    1.426        99             1.83 to 1.99
+cap_cmim 2.9 fF on the latch nodes,     1.368        110            miscounts at 1.83
+2.2 fF on the multiplexer nodes
+4.9 and 3.4 fF, multiplexers with       1.353        127            not run, 1.99 at
+driven inputs, 3.8 fF on ckb                                        fast
+======================================  ===========  =============  ==================
+
+The divider without added capacitance counts every modulus at 1.83 GHz at
+the three corners at less than half the current of the TSPC divider (99
+against 269 uA at fast), and reaches 2.6 GHz at tt. A latch node that a
+closing gate leaves alone still takes that gate's channel charge, up to
+0.14 V at fast. As a node's capacitance grows, its kick falls in the same
+proportion as its charging time rises, so every capacitor that lowered the
+kick at fast cost the same share of speed at slow. Slower clock edges (a
+second stage of 0.8 and 0.4 um with 7.3 fF on ckb) did not change this, and
+the multiplexer node y, whose select and its complement arrive one inverter
+apart, stayed the worst at 1.386 V. Not kept.
+
+39.8 Attempt: static transmission-gate flops and driven logic nodes
+-------------------------------------------------------------------
+
+The flops of section 39.7 got a feedback transmission gate and inverter on
+each latch, clocked opposite to its input gate, so that a latch node is
+handed from one gate to the other and never left alone. The NOR of the
+feedback was rebuilt so that its pull-up runs from an inverter output in
+place of a series PMOS (d0 = NOR of q3 and z, pulled up through a PMOS on z
+from qb3, and v = q2 and qb0 pulled up through a PMOS on q0 from q2), which
+leaves no node of the divider floating in any state. The versions are given
+in the next table (scratch deck, schematic, /7 at slow).
+
+=========================================  ===========  ==========  ====================
+Version                                    Worst at     Current of  Divider by 7 at slow
+                                           fast (V)     /7 at fast
+                                                        (uA)
+=========================================  ===========  ==========  ====================
+feedback gates only                        1.426        120         not run
+and the driven NOR                         1.359        121         counts at 1.83 GHz,
+                                                                    stops near 2.0 GHz
+and 1.5 fF on the latch and logic nodes,   1.321        144         stops at once, ckb
+ck and ckb from separate paths with 1.5                             no longer falls
+to 2.9 fF                                                           below 0.16 V
+ck and ckb paths sized again, no data      1.342        144         counts at 1.83 GHz
+capacitors
+and 1.0 fF on mf, qb and d0                1.335        147         counts 8
+=========================================  ===========  ==========  ====================
+
+With the driven NOR every modulus counted to 3.6 GHz at fast, and the
+latch nodes became the worst at about 0.1 V over vdd. Their kicks come in
+the window between the edges of ckb and ck, where the gates on ckb have
+moved and those on ck have not, so the kicks do not cancel. With ck and ckb
+from two separate paths the window shrank at fast, but at slow it stayed
+near 60 ps, long enough for both latches to be open together, and every
+small capacitor that lowered the kicks at fast then made the flop miscount
+at slow. A two-phase clock with a controlled gap at every corner would be
+needed, and it was not built. Not kept.
+
+39.9 Result
+-----------
+
+No attempt met the rule at fast, and none was kept, so the dividers and the
+bench are unchanged and the row stands in ``signoff/pending`` with the branch
+point's figures. Holding or loading every dynamic node brings the TSPC
+divider by 7 under 1.32 V at tt and slow (section 39.4), at the cost of the
+last speed margin at slow. At fast a node may leave a rail by only 60 mV.
+The static gates of the divider and the kit's own inverters already
+overshoot a rail by 50 to 120 mV there, and the clock that the bench brings
+to the divider's input reaches 1.32 V by itself. The nearest version, the
+static transmission-gate divider of section 39.8, reached 1.321 V at fast
+at about half the current of the TSPC divider, and stopped counting at
+slow. Each step that lowered the worst voltage at fast cost speed at slow.
+A divider that meets the rule at every corner needs, at the least, a
+two-phase clock with a controlled gap and a clock input whose driver does
+not overshoot, and such a design is the next step.
+
 40. Supply pushing from vdd at 4.0 GHz
 ======================================
 
