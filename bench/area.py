@@ -32,10 +32,11 @@ SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 # ------------------------------------------------------------------------------
 # Only the oscillator kind is calibrated, on the drawn ring. The logic kind
 # takes the core-to-cell ratio of the stock flow's placement of the control
-# logic (55684 over 24079 um2). The passive kind is set by hand, because MIM
-# and resistor arrays pack close to their device sum, and the mixed blocks,
-# whose area is mostly MIM, resistors and HBT arrays, take the mean of the
-# passive and oscillator factors.
+# logic (57496 over 24708 um2), which must be updated by hand when the flow's
+# figures move. The passive kind is set by hand, because MIM and resistor
+# arrays pack close to their device sum, and the mixed blocks, whose area is
+# mostly MIM, resistors and HBT arrays, take the mean of the passive and
+# oscillator factors.
 
 KINDS = {
     "oscillator and CML": ("ring", "tap_load", "cml_div2", "cml2cmos", "buffer"),
@@ -43,7 +44,7 @@ KINDS = {
     "logic":              ("receiver", "pfd", "tspc_div", "tspc_div4"),
     "passive":            ("filter",),
 }
-FIXED_FACTORS = {"logic": 2.3, "passive": 1.2}
+FIXED_FACTORS = {"logic": 57496 / 24708, "passive": 1.2}
 
 
 class AreaError(Exception):

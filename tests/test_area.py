@@ -35,7 +35,8 @@ def test_factors_and_estimate():
     estimates = {row["block"]: row["estimate_um2"] for row in rows}
     assert factors["oscillator and CML"] == pytest.approx(5.0)
     assert factors["mixed analog"] == pytest.approx(3.1)
-    assert estimates == pytest.approx({"ring": 500.0, "filter": 480.0, "pump": 310.0, "pfd": 11.5})
+    assert factors["logic"] == pytest.approx(2.327, abs=1e-3)
+    assert estimates == pytest.approx({"ring": 500.0, "filter": 480.0, "pump": 310.0, "pfd": 11.635}, rel=1e-4)
 
 
 def test_kit_sizes():
