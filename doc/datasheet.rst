@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. datasheet.rst                      Rotor-stack datasheet, drawn ring extracted
+.. datasheet.rst                      Rotor-stack datasheet on the extracted ring
 .. ==============================================================================
 
 =======================
@@ -1747,10 +1747,12 @@ runs ``make test``, whose example bench from a clean install (section 15)
 adds 25 to 28 CPU seconds with an empty pip cache, about half of it for the
 venv and pip's download.
 
-The first clean-clone landing check of the drawn ring took the CPU minutes of the
-next table (``bash .ci/run`` with an empty HOME, 27.3 minutes on eight cores,
-145.9 CPU minutes in all against 180). The pump fault runs bench ``model``
-at tt alone on the faulted copy and on a clean one (design notes, 35.4).
+The first clean-clone landing check of the drawn ring with the pump fault at
+tt alone took the CPU minutes of the next table (``bash .ci/run`` with an empty
+HOME, 27.3 minutes on eight cores, 145.9 CPU minutes in all against 180). The
+pump fault runs bench ``model`` at tt alone on the faulted copy and on a clean
+one, because the check before it ran the fault at all three corners and took
+159.9 CPU minutes by bench (design notes, 35.4).
 
 =============================  =====  =====  =====  =====
 Bench                          tt     slow   fast   Total
