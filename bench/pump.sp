@@ -54,6 +54,9 @@ Vcc   vcc 0 {vcc}
 Vpd   pd  0 0
 Xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
+* started near its running state, for ss and -40 C
+.include bench/bias_nodeset.sp
+
 * meter on the pump's share
 Vib   ib_pump ib_meter 0
 

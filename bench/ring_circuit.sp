@@ -76,6 +76,9 @@ Cwvc  vctrl  0 5f
 * start-up kick
 .ic v(o1p)={vcc-0.09} v(o1n)={vcc-0.11}
 
+* bias core started near its running state, for ss and -40 C
+.include bench/bias_nodeset.sp
+
 * Plain Newton never converges with the kick held, so each operating point
 * starts with stepping.
 .options noopiter
