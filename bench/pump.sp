@@ -54,9 +54,6 @@ Vcc   vcc 0 {vcc}
 Vpd   pd  0 0
 Xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 
-* started near its running state, for ss and -40 C
-.include bench/bias_nodeset.sp
-
 * meter on the pump's share
 Vib   ib_pump ib_meter 0
 
@@ -358,6 +355,11 @@ wrdata ripple.txt v(out) v(up) v(dn) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.
 * third rise after 1.5 ns, which band 15 reaches at up to 3.1 ns at slow, so
 * that run alone lasts 4 ns and the others 2.8 ns.
 
+* Each ring gain run solves its operating point with gmin at 1e-11 S, set
+* again after every reset, which clears it. With the default 1e-12 S every
+* method left the bias core's HBT nodes at NaN at ss and -40 C once the ring
+* was enabled.
+
 alterparam pre = 0
 alterparam rhold = 1m
 alterparam tfirst = 10u
@@ -366,6 +368,7 @@ alterparam vtune = $vmid
 
 alterparam code = 0
 reset
+option gmin=1e-11
 tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
@@ -377,6 +380,7 @@ wrdata gain_c0.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1
 
 alterparam code = 15
 reset
+option gmin=1e-11
 tran 2p 4n 0 5p
 let ta = 0
 let tb = 0
@@ -396,6 +400,7 @@ end
 set cpick = "$&cpick"
 alterparam code = $cpick
 reset
+option gmin=1e-11
 tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
@@ -412,6 +417,7 @@ end
 set cnext = "$&cnext"
 alterparam code = $cnext
 reset
+option gmin=1e-11
 tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
@@ -436,6 +442,7 @@ let vlow = $vmid - 0.03
 set vlow = "$&vlow"
 alterparam vtune = $vlow
 reset
+option gmin=1e-11
 tran 2p 2.8n 0 5p
 wrdata gain_low.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 
@@ -443,6 +450,7 @@ let vhigh = $vmid + 0.03
 set vhigh = "$&vhigh"
 alterparam vtune = $vhigh
 reset
+option gmin=1e-11
 tran 2p 2.8n 0 5p
 wrdata gain_high.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 
