@@ -161,16 +161,28 @@ corners:
 	  done; \
 	done
 
-# Drawn ring and loop model at the crossings of passives against transistors,
-# and the drawn ring at slow and -40 C and at fast, 125 C and low supplies
-crossings:
-	for corner in rc_slow rc_fast; do \
-	  for bench in ring model; do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/signoff/crossing_$${bench}_$$corner || exit 1; \
-	  done; \
-	done
-	$(SIM) ring --corner slow --at temp=-40 --out build/signoff/crossing_ring_slow_cold
-	$(SIM) ring --corner fast --at temp=125 --at vdd=1.14 --at vcc=1.425 --out build/signoff/crossing_ring_fast_hot
+# Each block's shortest bench once at every crossing of the specification's
+# ranges (signoff/crossings/rotor.toml), each into its own folder, and then
+# the datasheet's crossing tables. make -j 3 crossings runs three at a time.
+# signoff sim also exits 1 on a missed row, so a run stops the target only
+# when the table can't read every figure it needs from it.
+CROSSING_NAMES   := slow_cold fast_hot rc_slow rc_fast
+CROSSING_BENCHES := tspc cml buffer ring model pump
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSING_NAMES),crossing-$(bench)-$(crossing)))
+CROSSING_SAMPLES := pump buffer
+SAMPLES          := 20
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) bench/crossings_table.py build/signoff doc/crossings.rst
+
+$(CROSSING_RUNS): layout
+	@bench=$(word 2,$(subst -, ,$@)); crossing=$(word 3,$(subst -, ,$@)); \
+	samples="--samples 0"; case " $(CROSSING_SAMPLES) " in *" $$bench "*) samples="--samples $(SAMPLES)" ;; esac; \
+	echo "signoff sim $(CROSSINGS) $$bench --corner $$crossing $$samples -j 1"; \
+	signoff sim $(CROSSINGS) $$bench --corner $$crossing $$samples -j 1 --out build/signoff/crossing_$${bench}_$$crossing; \
+	$(PYTHON) bench/crossings_table.py build/signoff --check $$bench $$crossing
 
 plots:
 	$(SIM) ring --corner tt

@@ -133,3 +133,20 @@ field of its namesake and must be rejected.
 
 The garbled copies hold a slack with a letter O for a zero, a power field of
 dashes, a file cut off in the middle, and a cell count of N/A.
+
+## 10. Crossing tables
+
+The files under `crossings/` are figure logs of sign-off runs of this project,
+copied unchanged, and feed `tests/test_crossings_table.py`. The tests copy them
+into a run tree of every bench and crossing, with 20 copies of each sample
+log, and change single figures there.
+
+| file | run it was copied from |
+|---|---|
+| `ring_post.log` | bench ring at slow, extracted ring |
+| `cml_post.log` | bench cml at fast, 125 C and low supplies |
+| `tspc_post.log` | bench tspc at slow and -40 C |
+| `buffer_sample.log` | bench buffer at slow, sample 12 |
+| `pump_post.log` | bench pump at slow, nominal |
+| `pump_sample.log` | bench pump at slow, sample 12 |
+| `model_command.log` | bench model at slow, extracted ring |
