@@ -3749,3 +3749,140 @@ fault that runs bench ``model`` at tt alone (``make model-tt``), once on the
 faulted copy and once on a clean one, 15.5 CPU minutes in all, and
 ``bench/cpu_time.py`` counts both runs. The next landing check took 139.9 CPU
 minutes by bench, with 3.8 more for the flow (clean-clone landing check).
+
+38. Blocks at the crossings
+===========================
+
+38.1 Operating point of the bias core at slow and -40 C
+-------------------------------------------------------
+
+Bench ``ring`` on the drawn ring at ss, -40 C, 1.14 and 1.425 V stopped at
+band 14 and 0.57 V (note 35.3), and bench ``cml`` stopped at its first
+operating point in the same way, with the bias core's HBT nodes at NaN. In
+a scratch run of the ring bench, source stepping, which the deck uses below
+100 C, failed at each of the first 98 operating points, and ngspice's
+transient fallback solved all of them but band 14 at 0.57 V. The bias
+alone, with NMOS diodes on its outputs, fails its operating point at that
+crossing and at rc_fast by gmin and by source stepping, although a supply
+ramp of 200 ns starts it and it settles at nb 0.761 V and pb 0.630 V. No
+other corner or crossing puts pb as low (0.678 to 0.843 V elsewhere).
+
+Four nodesets were tried in scratch runs of the bias alone and then in the
+benches.
+
+- nb alone at 0.65 V solved slow and -40 C and rc_fast, but source stepping
+  then failed at slow, where the transient fallback gave nb 7 uV off. It
+  was not kept.
+- All six core nodes at fixed values between the running states of the
+  seven conditions (nb 0.65 V, pb and pt 0.73 V, ns 0.058 V, nt 0.057 V, sy
+  1.14 V) solved the bias alone everywhere, with nb and pb within 1 uV of
+  the plain operating point wherever that solved, and let the ring and cml
+  benches run through at slow and -40 C. In bench ``pump`` at that crossing
+  the first operating point of sample 11 then failed by every method.
+- The same HBT node values with pb and pt at vdd - 0.45 V and sy at vdd -
+  0.05 V, because the PMOS gates sit a threshold below vdd, solved sample
+  11, but samples 12 and 15 then failed in their first and second static
+  runs.
+- The same nodeset with the seven bias outputs at 0.5 V, near the
+  consumers' NMOS diodes, solved those three samples, the bias alone at all
+  seven conditions and band 14 at 0.57 V, but sample 6 of the pump then
+  failed in its third static run.
+
+The outcome moved from sample to sample, so the convergence of the bias
+core at this crossing is marginal. The last nodeset is kept in
+``bench/bias_nodeset.sp``, which the ring and cml decks include after their
+bias, and with it both benches solve every operating point at every
+crossing (section 38.4).
+
+The pump deck takes no nodeset. Without one, bench ``pump`` at slow and
+-40 C solved its static, power-up and ripple runs and all 20 samples, and
+only its four ring gain runs failed, once the ring was enabled. Those runs
+alone now set gmin to 1e-11 S after each reset, against the default
+1e-12 S, which solved them in scratch runs where a nodeset or source
+stepping did not. The added conductance is 10 pA at 1 V on each junction,
+and the static runs and samples, which give the static phase error, keep
+the default. The buffer deck passed every crossing without a change, and
+bench ``model`` builds its own decks and solved every crossing by gmin
+stepping, so neither was changed.
+
+38.2 Supply steps of the pushing runs at slow and -40 C
+-------------------------------------------------------
+
+With the nodeset, bench ``ring`` ran through at slow and -40 C, but the
+four pushing runs that step vdd by 5 mV still failed source stepping and
+were solved by the transient fallback. That fallback left the ring about 2%
+fast in both runs of each pair: 3.570 and 3.558 GHz in band 3, where the
+vcc runs read 3.499 GHz, and 4.084 and 4.072 GHz in band 2 against 3.996
+GHz. The bench read +1.27 MHz a mV from vdd at 4.0 GHz, where bench
+``model`` at the same crossing reads -0.051. Nodesets of pb and pt at 0.68
+V, at 0.63 V and at vdd - 0.45 V did not help (scratch operating points of
+band 2 at 0.6276 V and vdd of 1.135 and 1.145 V), and gmin stepping with
+the nodeset solved each of them. The vdd-stepped runs now start from gmin
+stepping at every temperature, and the vcc-stepped runs keep source
+stepping below 100 C. The bench then reads -0.046 MHz a mV from vdd and
+-0.122 from vcc at 4.0 GHz there, and every one of its 101 operating points
+solves without the fallback.
+
+Gmin stepping costs more than source stepping, so it is kept to the vdd
+steps. The eight pushing runs at tt took 25.1 CPU seconds with source
+stepping, 38.4 s with gmin stepping in all of them and 29.2 s with gmin
+stepping in the four vdd runs alone (scratch copies of the bench's runs on
+one core each, run in turn), which adds about 4 s a corner to the landing
+check's ring bench.
+
+38.3 Changed decks at the corners
+---------------------------------
+
+The ring, cml and pump decks were run again at tt with the final changes to
+show what they move there. Bench ``cml`` printed its 22 figures unchanged
+against the same bench on the tree before the change. Bench ``ring``
+printed every figure as the landing check did except three pushing
+figures, which moved by 0.0001 MHz a mV (vdd -0.0272 and +0.0622 at 3.5
+and 4.0 GHz, vcc -0.0537 at 3.5 GHz). Bench ``pump --samples 20`` printed
+all 20 samples unchanged, and in its nominal run the larger gmin of the
+gain runs moved f_band_ghz from 3.49079 to 3.4908, K_VCO from 1.54783 to
+1.54784 GHz/V and the spur from -57.198 to -57.1979 dBc. The drawn ring's
+own bench (``signoff/ring.toml``) printed the same figures at tt, slow and
+fast with the first nodeset. No row figure moved.
+
+38.4 Figures at the crossings
+-----------------------------
+
+``make crossings`` runs bench ``tspc``, ``cml``, ``buffer``, ``ring``,
+``model`` and ``pump`` (20 samples for the buffer and pump) at slow and
+-40 C, fast and 125 C with low supplies, rc_slow and rc_fast, each into
+its own folder, and writes ``doc/crossings.rst`` from them. slow_cold and
+fast_hot are corners of ``signoff/crossings/rotor.toml`` now, with the
+supplies that the former ``--at`` runs used. Every bench ran at every
+crossing, every row of the specification was met, and the ring and cml
+decks solved every operating point without the transient fallback. The
+misses are all of design budgets and rules, listed in the next table
+(runs of ``make crossings``, extracted ring where the bench holds one).
+
+==========================================  ===========  ===========  =========  =========
+Figure                                      slow, -40 C  fast, 125 C  rc_slow    rc_fast
+==========================================  ===========  ===========  =========  =========
+TSPC largest lv MOS voltage (V), 1.32       1.500        1.335        1.554      1.387
+pushing from vdd at 4.0 GHz (MHz/mV), 0.1   -0.046       0.177        -0.048     0.572
+pump nominal static error (ps), 25          24.8         9.6          48.3       39.9
+pump largest of 20 samples (ps), 70         74.1         34.2         83.8       72.0
+==========================================  ===========  ===========  =========  =========
+
+None was mended here. The TSPC figure is the charge-injection spike of note
+2.4. The pushing comes from the vdd-fed input mirror and fixed shares of
+section 28. At rc_slow, as at fast, the nominal error at 0.84 V (-48.3 ps)
+has the opposite sign to its pulse-current mismatch (+2.8%), so it is not
+set by the sources, and rc_fast follows slow (39.9 ps at 0.57 V against
+32.8 ps). The spec's static_phase_error of 100 ps holds in every sample.
+bandwidth_high at fast and 125 C reads 4.898 MHz, within 0.1 MHz of its
+limit.
+
+38.5 Run time of the crossings
+------------------------------
+
+The runs took 116.6 CPU minutes by the benches' own ``cpu_seconds`` and
+``cpu_minutes``: ring 22.4, model 38.4, pump with samples 37.3, buffer
+with samples 6.3, tspc 6.3 and cml 5.8. They were run three at a time with
+``-j 1`` each on a machine loaded by other work, through the same
+``signoff sim`` command lines as the make target, and the table was
+written by the target's last step.
