@@ -149,3 +149,20 @@ first half of every 8 ns, so 1.2 and 1.5 mW. `power_short.txt` stops at 20 ns.
 split, and `pll_swapped.sp` gives one block vcc on its vdd pin, which must be
 refused. `command.log` carries the loop figures that the run reads, and
 `command_no_power.log` lacks the power.
+
+## 12. Crossing tables
+
+The files under `crossings/` are figure logs of sign-off runs of this project,
+copied unchanged, and feed `tests/test_crossings_table.py`. The tests copy them
+into a run tree of every bench and crossing, with 20 copies of each sample
+log, and change single figures there.
+
+| file | run it was copied from |
+|---|---|
+| `ring_post.log` | bench ring at slow, extracted ring |
+| `cml_post.log` | bench cml at fast, 125 C and low supplies |
+| `tspc_post.log` | bench tspc at slow and -40 C |
+| `buffer_sample.log` | bench buffer at slow, sample 12 |
+| `pump_post.log` | bench pump at slow, nominal |
+| `pump_sample.log` | bench pump at slow, sample 12 |
+| `model_command.log` | bench model at slow, extracted ring |
