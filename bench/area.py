@@ -32,11 +32,10 @@ SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 # ------------------------------------------------------------------------------
 # Only the oscillator kind is calibrated, on the drawn ring. The logic kind
 # takes the core-to-cell ratio of the stock flow's placement of the control
-# logic (57496 over 24708 um2), which must be updated by hand when the flow's
-# figures move. The passive kind is set by hand, because MIM and resistor
-# arrays pack close to their device sum, and the mixed blocks, whose area is
-# mostly MIM, resistors and HBT arrays, take the mean of the passive and
-# oscillator factors.
+# logic. The passive kind is set by hand, because MIM and resistor arrays pack
+# close to their device sum, and the mixed blocks, whose area is mostly MIM,
+# resistors and HBT arrays, take the mean of the passive and oscillator
+# factors.
 
 KINDS = {
     "oscillator and CML": ("ring", "tap_load", "cml_div2", "cml2cmos", "buffer"),
@@ -44,7 +43,14 @@ KINDS = {
     "logic":              ("receiver", "pfd", "tspc_div", "tspc_div4"),
     "passive":            ("filter",),
 }
-FIXED_FACTORS = {"logic": 57496 / 24708, "passive": 1.2}
+
+# Control logic from bench flow (flow/config.mk), copied by hand after each
+# change of the logic or its floorplan, because a flow run takes minutes
+LOGIC_CELLS_UM2 = 24709
+LOGIC_CORE_UM2  = 33095
+LOGIC_DIE_UM2   = 47502
+
+FIXED_FACTORS = {"logic": LOGIC_CORE_UM2 / LOGIC_CELLS_UM2, "passive": 1.2}
 
 
 class AreaError(Exception):
@@ -263,6 +269,8 @@ def main(argv=None):
     print(f"device_sum_um2 = {sum(row['devices_um2'] for row in rows):.0f}")
     print(f"analog_estimate_um2 = {others:.0f}")
     print(f"analog_total_um2 = {others + ring_area:.0f}")
+    print(f"logic_die_um2 = {LOGIC_DIE_UM2:.0f}")
+    print(f"total_um2 = {others + ring_area + LOGIC_DIE_UM2:.0f}")
     return 0
 
 

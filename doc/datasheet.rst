@@ -329,7 +329,7 @@ loop started at the locked vctrl with a 200 ps phase error.
      - bench flow, stock OpenROAD flow
    * - flow_slack_slow, flow_slack_fast (ns)
      - at least 0
-     - 0.261, 0.108
+     - 0.254, 0.105
      -
      -
      - bench flow, routed with the flow's extracted parasitics
@@ -666,10 +666,10 @@ and at the ends of the temperature and supply ranges, are given below.
 
 The ring is the only drawn analog block. Its layout (``layout/ring.py``,
 ``make layout``) is 158.5 by 62.5 um, or 9906 um2. The control logic's area
-comes from the stock flow. Bench ``flow`` gives 1496 cells and 24708 um2 of
-standard cells in a core of 57496 um2, and the reports of the same run give a
-die of 76740 um2 (``signoff sim`` of the logic with the reset synchroniser and
-the retained band).
+comes from the stock flow at a core utilization of 70%. Bench ``flow`` gives
+1496 cells and 24708 um2 of standard cells in a core of 33095 um2, and the
+flow's die is 47502 um2 (``signoff sim`` of the logic with the reset
+synchroniser and the retained band; design notes, section 43.1).
 
 The other analog blocks are estimated by ``bench/area.py`` (``make area``),
 which reads every netlist under ``netlist/`` and sums the drawn area of each
@@ -685,7 +685,7 @@ next table.
 Kind                Blocks                                           Factor  Source
 ==================  ===============================================  ======  ===========================================================
 oscillator and CML  ring, tap load, buffer, CML dividers, converter  5.44    drawn ring, 9906 over its device sum of 1821 um2
-logic               receiver, detector, TSPC dividers                2.33    core over cell area of the stock flow, 57496 over 24708 um2
+logic               receiver, detector, TSPC dividers                1.34    core over cell area of the stock flow, 33095 over 24708 um2
 passive             filter                                           1.20    set by hand for MIM and rppd arrays
 mixed analog        bias, V-to-I, pump                               3.32    mean of the passive and oscillator factors
 ==================  ===============================================  ======  ===========================================================
@@ -707,17 +707,19 @@ bias                        7214           3.32    23949           estimate
 V-to-I                      19516          3.32    64786           estimate
 pump                        11558          3.32    38369           estimate
 filter                      24549          1.20    29458           estimate
-receiver                    14             2.33    33              estimate
-detector                    352            2.33    819             estimate
-TSPC divider by 5 to 8      76             2.33    176             estimate
-TSPC divider by 4           127            2.33    296             estimate
-analog blocks               72719                  208548          drawn ring and estimates
-control logic               24708                  76740           die of the stock flow
-total                                              285288
+receiver                    14             1.34    19              estimate
+detector                    352            1.34    471             estimate
+TSPC divider by 5 to 8      76             1.34    101             estimate
+TSPC divider by 4           127            1.34    170             estimate
+analog blocks               72719                  207986          drawn ring and estimates
+control logic               24708                  47502           die of the stock flow
+total                                              255488
 ==========================  =============  ======  ==============  ==========================
 
-The total is about 0.285 mm2, and the architecture's core budget of 0.07 mm2
-is missed. The devices alone sum to 0.073 mm2 before the logic, with no layout
+The total is about 0.255 mm2, and the architecture's core budget of 0.07 mm2
+is missed (``signoff/pending``, core-area). MOS capacitors in the V-to-I's and
+pump's filters would take about 0.027 mm2 more off the estimate, and were
+measured at the three corners but not taken (design notes, section 43). The devices alone sum to 0.073 mm2 before the logic, with no layout
 factor, and the filter's capacitors take 0.025 mm2 of that. Most of the rest
 of the analog area is MIM and rppd in the V-to-I's and pump's filters and the
 bias core's 136 npn13G2 emitters. The estimate rests mostly on the factor of
@@ -779,7 +781,7 @@ to 2.02 and 2.41 to 2.87 mA from vcc, and the power run's 2.10, 1.82 and
 landing check's outputs.
 
 The control logic is not in the transistor loop. The stock flow reports
-2.19 mW at slow and 3.35 mW at fast at its default switching activity with
+2.18 mW at slow and 3.33 mW at fast at its default switching activity with
 fb_div4 at its constrained 98.8 MHz (bench ``flow``, the run of section 9),
 and has no typical corner. These are upper estimates, because fb_div4 runs at
 31.25 MHz in lock and the activity was not taken from a simulation of the
@@ -1708,10 +1710,11 @@ timed as recovery and removal on fb_div4 (design notes, 36.2).
 
 The flow's rows are given in section 5, its area in section 9 and its power in
 section 10. Its other figures are given in the next table (routed layout with
-the flow's extracted parasitics, the run of section 9). The setup slack comes
-from the reports of that run, which the bench does not print, the flip-flop
-count from its netlist, and the recovery and removal slacks from a scratch
-OpenSTA report on its routed layout.
+the flow's extracted parasitics). The setup slack comes from the reports of
+the run at 40% utilization with the same logic, which the bench does not print
+(2.040 and 3.713 ns at 70%, design notes, section 43.1), the flip-flop count
+from its netlist, and the recovery and removal slacks from a scratch OpenSTA
+report on its routed layout at 40%. The design's floorplan is 70%.
 
 .. list-table::
    :header-rows: 1
@@ -1727,7 +1730,7 @@ OpenSTA report on its routed layout.
    * - flip-flops
      - about 214 of the 1496 cells
    * - CPU time
-     - 4.75 minutes, one thread
+     - 4.84 minutes at 70%, one thread
 
 The flow's GDS has not been through the kit's
 DRC or LVS, and the flow's own LVS is not used.

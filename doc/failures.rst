@@ -4549,3 +4549,279 @@ the analog blocks sum to 0.073 mm2, of which the filter's C1 and C2 take
 V-to-I's 12 kHz filters and start-up timer (0.010 mm2 of MIM and 0.007 mm2 of
 rppd), the pump's trim path (0.008 mm2 of MIM) and the bias core's 136
 npn13G2 emitters (0.0065 mm2). Nothing was changed in the design.
+
+43. Area against the core budget
+================================
+
+The estimate of section 42.3 is 285273 um2 with the logic's die from the flow
+on the present logic (208533 um2 of analog blocks from ``make area`` and a die
+of 76740 um2), against the architecture's core budget of 70000 um2. The three
+changes below were tried without easing a row of the specification or a
+design budget. Every total in this section is ``make area`` on the netlists of
+the change with the logic's die from bench ``flow``.
+
+43.1 Control logic at a higher utilization
+------------------------------------------
+
+The flow placed the logic at CORE_UTILIZATION 40 and PLACE_DENSITY 0.65, so
+the core held 2.3 times the area of its cells. Copies of the flow were run at
+70, 80, 90 and 95% with place densities of 0.80, 0.90, 0.96 and 0.98, one
+after another, each in a scratch folder through the flow's own bench script.
+At 95% global placement stopped at a utilization of 104.6% once the resizer's
+buffers were in, and every other setting met the three flow rows. The densest
+of those, 90% with a place density of 0.96, gives the smallest die, but its
+flow takes twice the CPU time, so 70% with a place density of 0.80 is taken in
+``flow/config.mk``. The figures are given in the next table against the other settings on the same
+logic (bench ``flow``, ``signoff sim`` for 90%, the scratch runs for the
+rest, setup slacks from the flow's slack report).
+
+==================================  ==========  ==========  ==========  ==========
+Figure                              40%         70%         80%         90%
+==================================  ==========  ==========  ==========  ==========
+Routing and antenna violations      0           0           0           0
+Worst slack at slow (ns)            0.261       0.254       0.264       0.266
+Worst slack at fast (ns)            0.108       0.105       0.110       0.111
+Setup slack at slow (ns)            2.546       2.040       2.136       1.905
+Setup slack at fast (ns)            3.911       3.713       3.747       3.657
+Standard cells                      1496        1496        1495        1493
+Standard-cell area (um2)            24709       24709       24701       24685
+Core area (um2)                     57497       33095       28341       25529
+Die area (um2)                      76740       47502       42492       38551
+Power at slow, fast (mW)            2.19, 3.35  2.18, 3.33  2.20, 3.36  2.27, 3.47
+CPU minutes                         4.55        5.21        6.71        9.44
+==================================  ==========  ==========  ==========  ==========
+
+The worst slacks are the hold slacks at every setting, and the setup slack
+at slow fell by 0.64 ns at 90%. At 90% the flow takes 9.44 CPU minutes against
+4.55, about 4.9 more in a landing check whose models configuration was already
+within 6 CPU minutes of its 150, so the densest setting was not taken. 70% adds
+0.7 CPU minutes and takes 29245 um2 off the die. The die keeps the platform's
+margin of about 18 um on every side of the core. Bench ``flow`` at 70% gave 0
+violations, 0.254 and 0.105 ns of worst slack at slow and fast, 1496 cells,
+24708 um2 of cells in a core of 33095 um2, and 4.84 CPU minutes (``signoff
+sim``). ``bench/area.py`` now takes the logic factor from the core over the
+cells of that run (1.34 in place of 2.33) and prints the logic's die and the
+total. Its three flow figures are copied by hand, so they must be copied again
+after every change of the logic or its floorplan. The total falls from 285273
+to 255488 um2.
+
+43.2 V-to-I filter capacitors as MOS capacitors
+-----------------------------------------------
+
+The V-to-I's filters and start-up timer held 10378 um2 of cap_cmim. Its three
+filter resistors (XRf, XRv and XRr, 987 um2) were already rhigh, so they were
+left as they were. The rest of its resistor area, 6425 um2 of rppd, is the
+degeneration of the mirrors, shares and tails and the vref resistor, which all
+carry the tail currents. The kit gives rhigh about 11 times the flicker
+coefficient of rppd (kfn of 5.2e-10 against 4.6e-11) and a temperature
+coefficient of -2300 ppm/K against +170, and vref must stay a ratio of rppd
+to the bias's rsil, so none of these was changed.
+
+Each filter node was taken at tt, slow and fast and at vctrl of 0, 0.30,
+0.57, 0.84 and 1.14 V (operating points of the ring bench's circuit, scratch
+deck), and a MOS capacitor's capacitance and gate current were read at the
+same voltages on the kit's models (AC at 100 kHz, scratch deck). No filter
+node moves by more than 3 mV over vctrl. The capacitors are listed in the
+next table with the voltage across each at tt, slow and fast.
+
+======  ================  ===================  ====================  ==================  ====
+Device  Node              Voltage (V)          MOS capacitor         C over the corners  Kept
+======  ================  ===================  ====================  ==================  ====
+XCr     vref_f            0.575, 0.576, 0.589  NMOS, 7 of 10/10 um   7.7 to 8.7 pF       yes
+Xcrr    vref              0.575, 0.576, 0.588  NMOS, 5/10 um         0.55 to 0.62 pF     yes
+XCv     vdd to pgate_vdf  0.765, 0.765, 0.748  PMOS, 2 of 10/10 um   2.3 to 2.5 pF       yes
+XCf     ibias_f           0.513, 0.549, 0.481  none                                      no
+XCt     timer             0 to vdd             none                                      no
+======  ================  ===================  ====================  ==================  ====
+
+The thin oxide leaks. A capacitor on a node fed through R moves that node by
+its gate current times R, and for a given pole this offset is the gate
+current over the capacitance, divided by 2 pi times the pole frequency, whatever
+R and C are. For an NMOS at 0.51 V that ratio is about 420 V/s at tt and 690
+V/s at fast, so ibias_f with its 12 kHz pole would sit 5.6 mV below ibias at
+tt and about 6 mV at fast, and every mirror fed from it would lose several
+percent of its current. XCf therefore stays a MIM. The timer's voltage runs
+from 0 V to vdd in each count, so a MOS capacitor there would leave inversion
+and change the bypass time, and XCt stays a MIM too.
+
+The offsets of the three capacitors that were changed were read in the same
+operating points. pgate_vdf sits 3.6, 1.7 and 5.4 mV above pgate_vdd at tt,
+slow and fast, against 0.7, 0.4 and 1.0 mV before, and vref_f sits 2.5, 1.2
+and 5.3 mV below vref, against less than 0.1 mV before. The loop takes the
+vref offset up in vctrl, which rose by 2 to 4 mV at the 3.5 GHz lock point.
+Every terminal of the new devices stays between vss and vdd, so no lv MOS
+sees more than 1.26 V. In ``netlist/v2i.sp`` the change is the lines of XCv,
+Xcrr and XCr, with a comment line added above each.
+
+The ring bench's figures before and after are given in the next table (bench
+ring, ``signoff sim``, drawn ring, before from the landing check on the same
+tree, whose tt run was repeated here with identical figures).
+
+====================================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                                tt before    tt after     slow before  slow after   fast before  fast after
+====================================  ===========  ===========  ===========  ===========  ===========  ===========
+Lowest frequency (GHz)                1.8329       1.8287       1.4775       1.4761       2.2634       2.2579
+Highest frequency (GHz)               5.5842       5.5778       4.4464       4.4443       6.9305       6.9238
+Least band overlap (%)                62.01        62.24        63.62        63.71        62.82        63.14
+vctrl at 3.5 GHz (V)                  0.6046       0.6083       0.6473       0.6489       0.5269       0.5303
+K_VCO/f at 3.5 GHz (1/V)              0.4382       0.4399       0.3871       0.3878       0.4982       0.5011
+Ring swing (mV)                       172 to 214   171 to 213   140 to 196   139 to 195   194 to 235   192 to 233
+Ring current (mA)                     2.803        2.786        2.404        2.398        3.368        3.338
+Largest lv MOS voltage (V)            1.2104       1.2103       1.1513       1.1513       1.2712       1.2710
+Pushing from vdd at 4.0 GHz (MHz/mV)  0.0623       0.0577       0.3950       0.3914       -0.0507      -0.0544
+Pushing from vcc at 4.0 GHz (MHz/mV)  -0.0298      -0.0303      0.0395       0.0380       -0.1346      -0.1339
+CPU seconds                           280.2        276.1        295.9        331.0        351.4        365.5
+====================================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The model's figures at tt are given in the next table (bench ``model``,
+``signoff sim``, drawn ring and schematic blocks, before from the landing
+check).
+
+====================================  ==============  ==============
+Figure                                Before          After
+====================================  ==============  ==============
+Loop bandwidth, least and most (MHz)  3.600, 4.411    3.624, 4.437
+Least phase margin (deg)              57.93           57.88
+Integrated jitter (ps)                5.500           5.539
+V-to-I share of the jitter (ps)       3.360           3.400
+Lock time (us)                        7.432           7.368
+Pushing from vdd (MHz/mV)             0.0596          0.0552
+CPU minutes                           7.90            8.27
+====================================  ==============  ==============
+
+Every row holds. The V-to-I's share of the jitter rose by 1.2%, with the
+noise on vctrl at 20 MHz up from 33.9 to 34.8 nV/sqrt(Hz), and the gain
+from ib_v2i fell from 26.2 to 25.6 MHz/uA with the lower share current.
+The plant cases were not refreshed. They would move a little, because the
+band curves shift by 2 to 4 mV in vctrl and K_VCO at 3.5 GHz rose by 0.2 to
+0.6% at the three corners. Bench ``pump`` at tt with this change alone gave
+the pump's figures of the landing check unchanged (static phase error 14.98
+ps, spur -57.16 dBc). It takes 6315 um2 off the V-to-I's devices. The change
+was not taken into the design, because the crossings, the plant files and the
+pump table were measured without it, and taking it needs ``make
+plant-cases``, ``make pump-table`` and ``make crossings`` again.
+
+43.3 Pump capacitors as MOS capacitors
+--------------------------------------
+
+The pump holds 8007 um2 of cap_cmim, and the trim path's Miller capacitor XCc
+(8 pF, 5329 um2) is most of it. XCc lies between rgz and rep, whose
+difference is 0.53, 0.24 and -0.04 V at out of 0.30, 0.57 and 0.84 V at tt,
+0.49 to -0.08 V at slow and 0.61 to 0.04 V at fast (operating points of the
+pump at code 8 and at rest, scratch deck). A MOS capacitor there would fall
+to a third or less of its inverted value near the top of the vctrl range and
+change the trim path's time constant by as much, so XCc stays a MIM. XCr,
+which holds the charge dumped on rep for about 1 ns, also stays a MIM. The
+kit's MOS model is quasi-static and would not show whether the channel
+delivers its charge that fast. The filter's C2 is a MIM of 1.75 pF (1163
+um2) on vctrl. As an NMOS it would vary from 0.81 to 1.06 of its value over
+vctrl of 0.30 to 0.84 V, which the model's filter, fitted at one vctrl, does
+not hold, and its gate would draw about 17 nA at 0.84 V and fast, about 4.5
+ps of static phase error at code 8. It would save about 1000 um2 of the
+estimate, so C2 was not changed.
+
+The capacitors of the rsn and osn filters (XCf and XCo, 0.5 pF each) and the
+replica's zero capacitor XCx (2.0 pF) sit at out's voltage. They were changed
+to NMOS capacitors 10 um wide and 4.3 um long, sized to the MIM's value at
+0.57 V and tt, and they read 0.94 and 1.06 of that value at slow and fast and
+0.81 to 1.06 of it over vctrl of 0.30 to 0.84 V. The length is half that of
+the V-to-I's units. At 0.30 V, near threshold, the channel's charge takes
+about 5 ns to spread over half of a 4.3 um gate, against about 29 ns for 10
+um, and the replica's zero lies near 4 MHz. rsn and osn sit at the same
+voltage, so the two filters stay equal at every vctrl. The figures of bench
+``pump`` are given in the next table (``signoff sim``, nominal runs, before
+at tt with the change of section 43.2 alone, before at slow and fast from
+the landing check).
+
+====================================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                                tt before    tt after     slow before  slow after   fast before  fast after
+====================================  ===========  ===========  ===========  ===========  ===========  ===========
+Static error at 0.30 V (ps)           0.22         0.22         19.40        19.38        -11.69       -11.68
+Static error at 0.57 V (ps)           11.35        11.43        32.78        32.81        -7.38        -7.18
+Static error at 0.84 V (ps)           -14.98       -14.42       7.16         7.39         -32.44       -31.14
+Largest pump mismatch (%)             1.783        1.768        4.080        4.094        2.932        2.934
+Reference spur (dBc)                  -57.16       -57.17       -57.76       -57.76       -57.06       -57.00
+Ripple on vctrl (mV)                  2.054        2.055        1.503        1.500        2.825        2.827
+Drift at rest (mV a cycle)            0.0351       0.0351       0.0146       0.0171       0.0318       0.0322
+Largest lv MOS voltage (V)            1.2510       1.2510       1.1850       1.1850       1.3137       1.3137
+CPU seconds                           97.0         98.1         114.0        108.7        116.2        122.3
+====================================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The reference spur row holds at every corner, and the static error keeps
+within the 100 ps limit. The nominal budget of 25 ps was already missed at
+slow and 0.57 V and at fast and 0.84 V, and the change moves those figures by
+0.03 and 1.3 ps. The trim path's dynamics moved. XCc and its resistor are
+unchanged, but the path's input filters now sit 6% below their tt value at
+slow where the MIM rose by 10%, and 6% above it at fast where the MIM fell by
+10%, and the drift at rest at slow rose from 0.0146 to 0.0171 mV a cycle.
+Bench ``model`` at tt gave the figures in the next table (``signoff sim``,
+drawn ring and schematic blocks, with the change of section 43.2 in both
+columns).
+
+====================================  ==============  ==============
+Figure                                Before          After
+====================================  ==============  ==============
+Trim gain                             0.0188          0.0186
+Trim rest charge (aC)                 287.1           284.3
+Filter branch at out (kohm, pF)       142.7, 0.533    144.8, 0.542
+Pump gain at code 8 (uA)              28.727          28.697
+Loop bandwidth, least and most (MHz)  3.624, 4.437    3.619, 4.433
+Least phase margin (deg)              57.88           57.93
+Integrated jitter (ps)                5.539           5.542
+Lock time (us)                        7.368           7.368
+CPU minutes                           8.27            8.32
+====================================  ==============  ==============
+
+Bench ``model`` was then run at slow and fast with both changes, against the
+landing check, and gave the figures in the next table (``signoff sim``).
+
+====================================  ==============  ==============  ==============  ==============
+Figure                                slow before     slow after      fast before     fast after
+====================================  ==============  ==============  ==============  ==============
+Trim gain                             0.0288          0.0282          0.0210          0.0184
+Filter branch at out (kohm, pF)       155.0, 0.647    159.7, 0.573    125.9, 0.459    121.8, 0.536
+Loop bandwidth, least and most (MHz)  3.468, 4.201    3.485, 4.222    3.187, 4.303    3.197, 4.330
+Least phase margin (deg)              57.07           56.91           57.29           57.55
+Integrated jitter (ps)                6.085           6.136           5.257           5.251
+Lock time (us)                        7.432           7.440           7.368           7.344
+CPU minutes                           7.71            7.87            10.49           10.21
+====================================  ==============  ==============  ==============  ==============
+
+Every row holds at the three corners. The trim state and the fitted filter
+that the model measures at every pump moved by about 1% at tt, 2% and 11% at
+slow, and 12% and 17% at fast, so the plant cases must be rerun (``make
+plant-cases``) before they stand for this pump. It takes 1703 um2 off the
+pump's devices. The change was not taken into the design, for the reason of
+section 43.2.
+
+43.4 Area after the three changes
+---------------------------------
+
+The estimate after each change is given in the next table (``make area``,
+with the logic's die from bench ``flow``). The last three rows were made with
+the logic at 90% and are not the design's. The design stands at
+255488 um2, with the logic at 70% and neither capacitor change.
+
+=======================  =============  ================  ==========  ==========
+Change                   Devices (um2)  Analog (um2)      Logic die   Total
+=======================  =============  ================  ==========  ==========
+None                     72719          208533            76740       285273
+Logic at 70% (design)    72719          207986            47502       255488
+Logic at 90% (43.1)      72719          207813            38551       246364
+V-to-I filters (43.2)    66405          186851            38551       225402
+Pump filters (43.3)      64702          181197            38551       219748
+=======================  =============  ================  ==========  ==========
+
+The budget of 70000 um2 is out of reach in this architecture. The logic's die
+at 90% and C1 alone take about 62000 um2 of it, and the analog devices with no layout
+factor at all sum to 64702 um2. What remains is held in place by the rows of
+the specification. C1 and R set the loop's zero and its noise, and a
+thin-oxide C1 would draw about 0.34 uA from vctrl at 0.84 V and fast, some 90
+ps of static phase error at code 8. The bias core's 136 npn13G2 emitters (6478
+um2) set the V_T ln K current that holds the swing over the corners. The
+V-to-I's remaining MIM is the 12 kHz filter, where gate leakage rules out a
+MOS capacitor, and the timer, whose voltage sweeps the whole supply. The
+pump's Miller capacitor carries a voltage that changes sign over the vctrl
+range. The estimate itself rests on the mixed kind's factor of 3.32, which is
+not calibrated on any drawn block, so a drawn V-to-I or pump would give the
+next real figure.

@@ -34,8 +34,8 @@ export HOLD_SLACK_MARGIN = 0.05
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.65
+export CORE_UTILIZATION = 70
+export PLACE_DENSITY    = 0.80
 
 # Tracks on the cells' own grid, and a lighter layer adjustment
 export MAKE_TRACKS   = $(ROTOR_ROOT)/flow/make_tracks.tcl

@@ -35,8 +35,29 @@ def test_factors_and_estimate():
     estimates = {row["block"]: row["estimate_um2"] for row in rows}
     assert factors["oscillator and CML"] == pytest.approx(5.0)
     assert factors["mixed analog"] == pytest.approx(3.1)
-    assert factors["logic"] == pytest.approx(2.327, abs=1e-3)
-    assert estimates == pytest.approx({"ring": 500.0, "filter": 480.0, "pump": 310.0, "pfd": 11.635}, rel=1e-4)
+    assert factors["logic"] == pytest.approx(area.LOGIC_CORE_UM2 / area.LOGIC_CELLS_UM2)
+    assert estimates == pytest.approx({"ring": 500.0, "filter": 480.0, "pump": 310.0,
+                                       "pfd": 5.0 * factors["logic"]})
+
+
+def test_logic_figures_of_one_flow_run():
+    # cells fit their core, and the core its die
+    assert 1.0 < area.FIXED_FACTORS["logic"] < 2.5
+    assert area.LOGIC_CELLS_UM2 < area.LOGIC_CORE_UM2 < area.LOGIC_DIE_UM2
+
+
+def test_total_adds_the_logic_die(tmp_path, capsys):
+    import gdstk
+
+    library = gdstk.Library()
+    library.new_cell("ring").add(gdstk.rectangle((0, 0), (100, 50)))
+    library.write_gds(str(tmp_path / "ring.gds"))
+
+    assert area.main(["--ring-gds", str(tmp_path / "ring.gds")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    analog = float(printed["analog_total_um2"])
+    assert float(printed["logic_die_um2"]) == pytest.approx(area.LOGIC_DIE_UM2, abs=0.5)
+    assert float(printed["total_um2"]) == pytest.approx(analog + area.LOGIC_DIE_UM2, abs=1.0)
 
 
 def test_kit_sizes():

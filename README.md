@@ -34,9 +34,9 @@ The ring is drawn (`layout/ring.py`), and every bench of the models configuratio
 | model_settling (%) | at most 20 | 8.9 | 9.8 | 7.1 | bench loop, model against settling run, extracted ring |
 | model_peak (%) | at most 20 | 14.9 | 7.6 | 20.1, missed | bench loop, model against settling run, extracted ring |
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 31, 0, 0 | | | bench logic, Icarus, extracted ring's plant |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.261, 0.108 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.254, 0.105 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
 
-The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. The control logic goes through the kit's stock OpenROAD flow with no routing or antenna violation and positive slack at both corners (1496 cells, 24708 um2), with its fb_div4 domain released by a reset synchroniser of its own, and it keeps a locked band through a power-down at an unchanged rate, so the power-down case locks again in the same band. model_peak is missed at fast by 0.1 points and stands in `signoff/pending`. The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 18 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
+The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. The control logic goes through the kit's stock OpenROAD flow with no routing or antenna violation and positive slack at both corners (1496 cells, 24708 um2 at 70% utilization), with its fb_div4 domain released by a reset synchroniser of its own, and it keeps a locked band through a power-down at an unchanged rate, so the power-down case locks again in the same band. model_peak is missed at fast by 0.1 points and stands in `signoff/pending`. Every row of the specification holds at the four crossings of every block (`doc/crossings.rst`). The estimated area is 0.255 mm2 (drawn ring, estimates of the other analog blocks from their devices, and the logic's die) against the architecture's 0.07 mm2, and the estimated power by block adds up to the loop bench's 14.64 mW at tt (datasheet, sections 9 and 10). The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 18 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 
@@ -53,7 +53,7 @@ make test
 
 The loop model is the Python package `rotor` (`pyproject.toml`), which installs the plant files of every corner with it (`rotor/plants/`). A PHY team installs it with `pip install` on this repository and drives it from its own cocotb benches as `examples/phy_bench/README.md` describes.
 
-One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners and both crossings into the package's plant files, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs the drawn ring and the model at the crossings, `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (4.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant files and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), `make area` estimates the area of each analog block from its devices, calibrated on the drawn ring, `make power CORNER=tt` splits the loop bench's transistor run by block (after `make loop`, 2 to 3 CPU minutes), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
+One bench runs at one corner with `make BENCH CORNER=tt`, where BENCH is ring, pump, buffer, cml, tspc, model or loop (`CORNER=slow` or `fast` for the others). `make logic` runs the cocotb bench of the control logic around the model, `make lint` runs Verilator and Yosys on it, `make loop-full CORNER=tt` runs the whole transistor loop for 0.6 us (33 CPU minutes at tt), `make plant-cases` measures the model's block parameters at the three corners and both crossings into the package's plant files, `make pump-table` chooses the pump table from them, `make temperature-hold` runs the model through a temperature ramp, `make pump-hold` repeats the pump's static and spur runs at the highest vctrl of that ramp, `make crossings` runs every block bench once at the four crossings (slow and -40 C, fast, 125 C and low supplies, rc_slow, rc_fast) and writes `doc/crossings.rst` (116.6 CPU minutes), `make model-plots` draws the model's plots, `make tables` regenerates the sizing tables, `make flow` takes the control logic through the stock OpenROAD flow into `build/flow` (4.8 CPU minutes), `make deliverables` writes the PHY mode table and start-up timing (`doc/phy_modes.rst`) from the plant files and the logic's registers, `make layout` draws the ring into `build/gds/ring.gds` (`make layout-plot` redraws its picture), `make area` estimates the area of each analog block from its devices, calibrated on the drawn ring, `make power CORNER=tt` splits the loop bench's transistor run by block (after `make loop`, 2 to 3 CPU minutes), and `make signoff` runs the whole sign-off. `bash .ci/run` is the landing check.
 
 ## 3. Layout of the repository
 
