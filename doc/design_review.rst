@@ -32,9 +32,10 @@ in ``signoff/pending`` until its part exists.
      - One HBT level over an lv NMOS clock pair and tail. The clock is coupled
        through cap_cmim into gates biased near 0.7 V, with identical networks
        on all three ring taps.
-     - Bench ``cml`` at tt, slow and fast prints the least collector-base
-       margin and the largest lv MOS voltage, and the highest frequency
-       divided.
+     - Bench ``cml`` at tt, slow and fast, and at the four crossings
+       (``make crossings``, ``doc/crossings.rst``), prints the least
+       collector-base margin and the largest lv MOS voltage, and the highest
+       frequency divided.
    * - R2
      - With kit flip-flops up and dn are both high for about 0.55 ns after
        each reference edge in lock, so a lock detector sampling at 300 ps
