@@ -126,6 +126,10 @@ Vhold hold 0 {vhold}
 * Ripple run from vstart, held through 1 ohm while preset is high, in place
 * of the preset's vdd/2. vstart = 0 leaves the switch open (1 Tohm).
 .param vstart = 0
+
+* gmin of the ring gain runs, read back through a probe resistor
+.param ring_gmin = 1e-12
+rgmin_probe gmin_probe 0 {1/ring_gmin}
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e12
 Vstart start_ref 0 {vstart}
 Eston  start_on 0 preset 0 {min(1, max(0, vstart * 100))}
@@ -355,10 +359,14 @@ wrdata ripple.txt v(out) v(up) v(dn) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.
 * third rise after 1.5 ns, which band 15 reaches at up to 3.1 ns at slow, so
 * that run alone lasts 4 ns and the others 2.8 ns.
 
-* Each ring gain run solves its operating point with gmin at 1e-11 S, set
-* again after every reset, which clears it. With the default 1e-12 S every
+* Each ring gain run solves its operating point with gmin at ring_gmin, set
+* again after every reset, which clears it. The corners keep the default
+* 1e-12 S, and the crossings give 1e-11 S, because with the default every
 * method left the bias core's HBT nodes at NaN at ss and -40 C once the ring
-* was enabled.
+* was enabled, and at 1e-11 S the slow corner's run did not solve.
+
+let ring_gmin = 1/@rgmin_probe[resistance]
+set ring_gmin = "$&ring_gmin"
 
 alterparam pre = 0
 alterparam rhold = 1m
@@ -368,7 +376,7 @@ alterparam vtune = $vmid
 
 alterparam code = 0
 reset
-option gmin=1e-11
+option gmin=$ring_gmin
 tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
@@ -380,7 +388,7 @@ wrdata gain_c0.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1
 
 alterparam code = 15
 reset
-option gmin=1e-11
+option gmin=$ring_gmin
 tran 2p 4n 0 5p
 let ta = 0
 let tb = 0
@@ -400,7 +408,7 @@ end
 set cpick = "$&cpick"
 alterparam code = $cpick
 reset
-option gmin=1e-11
+option gmin=$ring_gmin
 tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
@@ -417,7 +425,7 @@ end
 set cnext = "$&cnext"
 alterparam code = $cnext
 reset
-option gmin=1e-11
+option gmin=$ring_gmin
 tran 2p 2.8n 0 5p
 let ta = 0
 let tb = 0
@@ -442,7 +450,7 @@ let vlow = $vmid - 0.03
 set vlow = "$&vlow"
 alterparam vtune = $vlow
 reset
-option gmin=1e-11
+option gmin=$ring_gmin
 tran 2p 2.8n 0 5p
 wrdata gain_low.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 
@@ -450,7 +458,7 @@ let vhigh = $vmid + 0.03
 set vhigh = "$&vhigh"
 alterparam vtune = $vhigh
 reset
-option gmin=1e-11
+option gmin=$ring_gmin
 tran 2p 2.8n 0 5p
 wrdata gain_high.txt v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xtap1.an) v(xtap1.ap) v(xtap1.bp) v(xtap1.bn) v(xtap2.an) v(xtap2.ap) v(xtap2.bp) v(xtap2.bn) v(xtap3.an) v(xtap3.ap) v(xtap3.bp) v(xtap3.bn) v(vcc) v(vctrl) v(tail_s) v(tail_l) v(xv2i.source_a) v(xring.x1.emitter_s) v(xring.x1.emitter_l)
 

@@ -4030,6 +4030,19 @@ with samples 6.3, tspc 6.3 and cml 5.8. They were run three at a time with
 ``signoff sim`` command lines as the make target, and the table was
 written by the target's last step.
 
+38.6 Raised gmin failed the slow corner's gain run
+-------------------------------------------------
+
+The first landing check with the decks of section 38.3 stopped the pump
+bench at slow. One of its ring gain runs, with gmin at 1e-11 S, ended in
+"timestep too small" and then failed its operating point, so
+reference_spur gave no value there. The gain runs now take their gmin from
+the parameter ring_gmin, 1e-12 S by default as before section 38.3, which
+``signoff/crossings/rotor.toml`` sets to 1e-11 S at the four crossings.
+Bench ``pump`` then solved at slow (-57.7606 dBc) and tt (-57.198 dBc), and
+at slow and -40 C it gave the crossing table's figures exactly (-52.2921
+dBc, static error 24.811 ps at 0.57 V) (``signoff sim``, nominal runs).
+
 39. Charge injection in the TSPC dividers
 =========================================
 
