@@ -46,9 +46,9 @@ KINDS = {
 
 # Control logic from bench flow (flow/config.mk), copied by hand after each
 # change of the logic or its floorplan, because a flow run takes minutes
-LOGIC_CELLS_UM2 = 24709
-LOGIC_CORE_UM2  = 33095
-LOGIC_DIE_UM2   = 47502
+LOGIC_CELLS_UM2 = 25032
+LOGIC_CORE_UM2  = 33356
+LOGIC_DIE_UM2   = 48079
 
 FIXED_FACTORS = {"logic": LOGIC_CORE_UM2 / LOGIC_CELLS_UM2, "passive": 1.2}
 

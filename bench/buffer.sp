@@ -29,7 +29,7 @@ Xbias  pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 * unused outputs end in consumer-like NMOS diodes
 Xnpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xnv2i  ib_v2i  ib_v2i  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xrref  ib_ref  0       0 rppd w=1.6u l=193.4u
+Xrref  ib_ref  0       0 rppd w=1.6u l=48.14u
 Xndiv1 ib_div1 ib_div1 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xntap  ib_tap  ib_tap  0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u

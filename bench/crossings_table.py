@@ -25,11 +25,13 @@ CROSSINGS = [
 ]
 CONFIG   = ROOT / "signoff" / "crossings" / "rotor.toml"
 LIMITS   = ROOT / "signoff" / "rotor.limits.toml"
+OWN_ROWS = ROOT / "signoff" / "rotor.toml"
 COMMAND  = "make crossings"
 SAMPLES  = 20
 
 # Design rules of the architecture, held at every corner and crossing. The
-# specification's rows are read from the locked limits instead.
+# specification's rows are read from the locked limits instead, and the
+# design's own rows from the configuration.
 RULES = {
     "headroom_hbt": ("headroom rule",      0.0,   None, False),
     "headroom_mos": ("headroom rule",      None,  1.32, False),
@@ -123,7 +125,8 @@ BLOCKS = [
            Row("greatest loop bandwidth (MHz)", "bandwidth_max_mhz", "bandwidth_high"),
            Row("least phase margin (deg)", "phase_margin_min_deg", "phase_margin"),
            Row("integrated jitter at 4.0 GHz (ps rms)", "jitter_rms_ps", "jitter"),
-           Row("lock time (us)", "lock_time_us", "lock_time")]),
+           Row("lock time (us)", "lock_time_us", "lock_time"),
+           Row("vref_f short at the search's start (mV)", "startup_offset_search_mv", "startup_offset")]),
 ]
 
 # ------------------------------------------------------------------------------
@@ -237,10 +240,14 @@ class Limit:
         return f"{bound} ({self.source})"
 
 
-def read_limits(path=LIMITS):
-    specs = tomllib.loads(path.read_text()).get("spec", [])
+def read_limits(paths=(LIMITS, OWN_ROWS)):
+    specs = []
+    for path in paths:
+        specs += [(path, spec) for spec in tomllib.loads(path.read_text()).get("spec", [])]
     limits = {}
-    for spec in specs:
+    for path, spec in specs:
+        if spec.get("name") in limits:
+            raise TableError(f"{path}: row {spec.get('name')} is defined twice")
         if "min" not in spec and "max" not in spec:
             raise TableError(f"{path}: row {spec.get('name')} has no limit")
         if spec.get("samples", SAMPLES) != SAMPLES:
@@ -254,7 +261,7 @@ def row_limit(row, bench, limits):
         source, low, high, magnitude = RULES[row.limit]
         return Limit(source, low, high, magnitude)
     if row.limit not in limits:
-        raise TableError(f"row {row.limit} is not in the locked limits")
+        raise TableError(f"row {row.limit} is neither in the locked limits nor in the configuration")
     figure, limit = limits[row.limit]
     if figure != f"{bench}.{row.key}":
         raise TableError(f"row {row.limit} reads {figure}, not {bench}.{row.key}")

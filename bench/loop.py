@@ -178,6 +178,14 @@ def search(env):
 # ------------------------------------------------------------------------------
 
 BEHAVIOURAL = ROOT / "netlist" / "behavioural"
+BIAS_NODESET = ROOT / "bench" / "bias_nodeset.sp"
+
+
+def pll_bias_nodeset():
+    """The bias core's running state as a nodeset on the bias inside xpll."""
+    # Without it the whole loop's operating point at fast failed in gmin and
+    # source stepping on a bias HBT.
+    return re.sub(r"v\((xbias\.|ib_)", r"v(xpll.\1", BIAS_NODESET.read_text())
 WAVES = ["ref_clk", "fb_clk", "vctrl", "i_vdd", "i_vcc", "probe_in", "probe_clk", "in_window"]
 
 
@@ -230,6 +238,7 @@ xpll ref_in ic0 ic1 ic2 ic3 b0 b1 b2 b3 mod0 mod1 preset hold pd bypass
 cpload clk_p 0 100f
 cnload clk_n 0 100f
 clogic fb_div4 0 5f
+{pll_bias_nodeset()}
 * The ring starts from its own imbalance. Forcing a tap apart with .ic
 * stopped the operating point at the fast corner.
 .ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zr)={vctrl:.5f}

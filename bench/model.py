@@ -304,7 +304,7 @@ vvdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=193.4u
+xrref ib_ref 0 0 rppd w=1.6u l=48.14u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vup up 0 0
 vupb upb 0 {{vdd}}
@@ -352,7 +352,7 @@ vvdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=193.4u
+xrref ib_ref 0 0 rppd w=1.6u l=48.14u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vup up 0 {level * vdd}
 vupb upb 0 {(1 - level) * vdd}
@@ -426,7 +426,7 @@ vvdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=193.4u
+xrref ib_ref 0 0 rppd w=1.6u l=48.14u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vic0 ic0 0 0
 vic1 ic1 0 0
@@ -653,6 +653,79 @@ def v2i_pole(env):
     simulate(env, "v2i", body, "V-to-I transfer to the ring tails")
     wave = measure.read_wrdata(env["folder"] / "v2i.txt", ["re", "im"])
     return lag_pole(wave["t"], wave["re"] + 1j * wave["im"], POLE_AT)
+
+
+# ------------------------------------------------------------------------------
+# V-to-I start-up
+# ------------------------------------------------------------------------------
+# From the release of pd with the filter discharged, as the logic releases
+# it: preset and hold high, pump code 0 and band 0 through the start-up wait.
+# The ring's three stages load the tails, each with its inputs held at one
+# point of the cycle, so the ring does not run.
+
+STARTUP_RUN     = 20e-6            # offsets kept from the release of pd
+STARTUP_RECORD  = 20.02e-6         # transient, past STARTUP_RUN after the release
+STARTUP_STEP    = 10e-9            # largest time step
+STARTUP_RELEASE = 1e-9             # pd's source starts to fall here
+STARTUP_GRID    = 50e-9            # offset samples kept for the plant
+STARTUP_LATER   = (3e-6, 5e-6, 7e-6)    # offsets printed after the search starts
+BIAS_NODESET    = ROOT / "bench/bias_nodeset.sp"
+
+
+def v2i_startup(env):
+    """vref_f's shortfall against its operating point from the release of pd, and the bypass's opening."""
+    vdd = env["vdd"]
+    stages = "\n".join(f"xstage{index} hold_p hold_n out{index}_p out{index}_n tail_s tail_l 0 0 0 0 vcc 0 "
+                       f"ring_stage" for index in range(3))
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+* low for the operating point, then a release by alter
+vpdsrc pdsrc 0 pwl(0 0 1 0)
+xpdbuf pd pdsrc vdd 0 sg13g2_buf_1
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xndiv1 ib_div1 ib_div1 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xntap ib_tap ib_tap 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+{chr(10).join(f"vic{index} ic{index} 0 0" for index in range(4))}
+vpre preset 0 {vdd}
+xcp up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset vctrl vdd 0 pump
+xlf vctrl 0 filter
+xv2i vctrl ib_v2i ib_ref vdd tail_s tail_l vdd vcc 0 v2i
+vinp hold_p 0 {{vcc-0.05}}
+vinn hold_n 0 {{vcc-0.25}}
+{stages}
+cwv vctrl 0 5f
+cwts tail_s 0 5f
+cwtl tail_l 0 5f
+.ic v(vctrl)=0 v(xlf.zr)=0
+{control(chr(10).join([
+        "save v(pd) v(xv2i.vref_f) v(xv2i.fast) v(vctrl)",
+        "op",
+        "print v(xv2i.vref_f) > startup_op.txt",
+        f"alter @vpdsrc[pwl] = [ 0 {vdd} {STARTUP_RELEASE:.3e} {vdd} {STARTUP_RELEASE + 0.1e-9:.3e} 0 ]",
+        f"tran 1n {STARTUP_RECORD:.4e} 0 {STARTUP_STEP:.0e}",
+        "wrdata startup.txt v(pd) v(xv2i.vref_f) v(xv2i.fast) v(vctrl)"]))}
+"""
+    # The operating point of the running bias needs its nodeset, and the
+    # held stages come from the schematic, as in the ring's noise runs.
+    simulate(env, "startup", body, "V-to-I start-up from the release of pd",
+             includes=[RING_SCHEMATIC, BIAS_NODESET])
+    try:
+        operating = measure.read_printed(env["folder"] / "startup_op.txt", "v(xv2i.vref_f)")["v(xv2i.vref_f)"]
+        wave = measure.read_wrdata(env["folder"] / "startup.txt", ["pd", "vref_f", "fast", "vctrl"])
+        grid = np.arange(0.0, STARTUP_RUN + STARTUP_GRID / 2, STARTUP_GRID)
+        found = measure.startup_offsets(wave["t"], wave["pd"], wave["vref_f"], wave["fast"], vdd / 2, operating,
+                                        grid)
+    except measure.MeasureError as error:
+        raise BenchError(f"startup: {error}") from None
+    return {"vref_f_op_v": operating, "bypass_open_s": found["bypass_open_s"], "time_s": grid.tolist(),
+            "vctrl_offset_v": found["offset_v"].tolist()}
 
 
 # ------------------------------------------------------------------------------
@@ -972,7 +1045,7 @@ vvdd vdd 0 {vdd}
 vpd pd 0 0
 xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
 xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=193.4u
+xrref ib_ref 0 0 rppd w=1.6u l=48.14u
 xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 {levels}
 vpre preset 0 0
@@ -1172,6 +1245,7 @@ def measure_blocks(env):
         filter_fit = pool.submit(loaded_filter, env, env["vdd"] / 2, 8)
         trim = pool.submit(trim_response, env, env["vdd"] / 2, 8)
         pole = pool.submit(v2i_pole, env)
+        startup = pool.submit(v2i_startup, env, priority=2)
         filter_spectrum = pool.submit(filter_noise, env, priority=2)
         receiver = pool.submit(receiver_jitter, env, priority=2)
 
@@ -1182,6 +1256,7 @@ def measure_blocks(env):
         data["filter"] = filter_fit.result()
         data["pump_trim"] = trim.result()
         data["v2i_pole_hz"] = pole.result()
+        data["startup"] = startup.result()
         data["divider_delay_s"], slew = divider.result()
         data["kvco_check"] = follow["kvco"].result()
         data["supply"] = [run.result() for run in follow["supply"]]
@@ -1267,6 +1342,19 @@ def model_figures(params):
     figures.update(referral_figures(params, band))
     figures.update(kvco_figures(params, params.data.get("kvco_check")))
     figures.update(supply_figures(params, figures["kept_band_4g0"]))
+    figures.update(startup_figures(params))
+    return figures
+
+
+def startup_figures(params):
+    """The bypass's opening and vctrl's start-up offset at the band search's start, as a magnitude, and later."""
+    if params.startup is None:
+        raise BenchError(f"{params.path}: no startup section")
+    search = constants.STARTUP_CYCLES * constants.T_REF
+    figures = {"startup_bypass_open_us": params.startup["bypass_open_s"] * 1e6,
+               "startup_offset_search_mv": abs(params.startup_offset(search)) * 1e3}
+    for moment in STARTUP_LATER:
+        figures[f"startup_offset_{moment * 1e6:g}us_mv"] = params.startup_offset(moment) * 1e3
     return figures
 
 

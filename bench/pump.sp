@@ -127,9 +127,11 @@ Vhold hold 0 {vhold}
 * of the preset's vdd/2. vstart = 0 leaves the switch open (1 Tohm).
 .param vstart = 0
 
-* gmin of the ring gain runs, read back through a probe resistor
+* gmin of the runs, read back through probe resistors
 .param ring_gmin = 1e-12
+.param op_gmin   = 1e-12
 rgmin_probe gmin_probe 0 {1/ring_gmin}
+rgmin_op    gmin_op    0 {1/op_gmin}
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e12
 Vstart start_ref 0 {vstart}
 Eston  start_on 0 preset 0 {min(1, max(0, vstart * 100))}
@@ -250,12 +252,28 @@ Ikick o1p 0 pwl 0 0 {tkick} 0 {tkick+0.05n} 200u {tkick+0.15n} 200u {tkick+0.2n}
 set wr_singlescale
 set wr_vecnames
 
+* The static, power-up and ripple runs solve their operating points with
+* gmin at op_gmin, and the ring gain runs with gmin at ring_gmin, each set
+* again after every reset, which clears it. The corners keep the default
+* 1e-12 S for both, and each crossing sets its own, because the bias core's
+* operating point there is marginal. With the default its HBT nodes went to
+* NaN at ss and -40 C in the gain runs, in the power-up and in a mismatch
+* sample, and every other value tried lost some other run, as did the
+* nodeset of the ring and cml decks. At 1e-11 S the slow corner's gain run
+* did not solve.
+
+let ring_gmin = 1/@rgmin_probe[resistance]
+set ring_gmin = "$&ring_gmin"
+let op_gmin = 1/@rgmin_op[resistance]
+set op_gmin = "$&op_gmin"
+
 * ---- static runs -------------------------------------------------------------
 * Cycle k spans tfirst + k*8 ns - 2.5 ns to + 5.5 ns. Cycles 0 and 1 carry
 * -50 and +50 ps, and the line through their charges gives the static phase
 * error. Cycles 2 and 3 hold one pump on alone for 2 ns. A mismatch sample
 * runs those two cycles at 0.57 V only, to save time.
 
+option gmin=$op_gmin
 tran 0.1n 33.5n 0 0.5n
 wrdata static_0.57.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
 let qa = 0
@@ -301,11 +319,13 @@ end
 
 alterparam vhold = 0.30
 alter @vhold[dc] = 0.30
+option gmin=$op_gmin
 tran 0.1n $tstop 0 0.5n
 wrdata static_0.30.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
 
 alterparam vhold = 0.84
 alter @vhold[dc] = 0.84
+option gmin=$op_gmin
 tran 0.1n $tstop 0 0.5n
 wrdata static_0.84.txt i(vhold) v(up) v(dn) v(upb) v(dnb) v(in_window) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
 let qa = 0
@@ -321,6 +341,7 @@ if $sample = 0
   alterparam ramp = 0
   alterparam tfirst = 10u
   reset
+  option gmin=$op_gmin
   tran 1n 500n 0 10n
   wrdata startup.txt i(vib) v(vdd) v(xbias.pb) v(xbias.nb) v(xpump.rx) v(xpump.rep)
   alterparam ramp = 1
@@ -350,6 +371,7 @@ alterparam off4 = $offsp
 alterparam off5 = $offsp
 alterparam off6 = $offsp
 reset
+option gmin=$op_gmin
 tran 0.1n 156n 0 0.5n
 wrdata ripple.txt v(out) v(up) v(dn) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.rep) v(xpump.rx) v(xpump.vbp)
 
@@ -358,15 +380,6 @@ wrdata ripple.txt v(out) v(up) v(dn) v(vdd) v(xpump.psrc) v(xpump.nsrc) v(xpump.
 * neighbour on the far side of 3.5 GHz is tried as well. Each run reads its
 * third rise after 1.5 ns, which band 15 reaches at up to 3.1 ns at slow, so
 * that run alone lasts 4 ns and the others 2.8 ns.
-
-* Each ring gain run solves its operating point with gmin at ring_gmin, set
-* again after every reset, which clears it. The corners keep the default
-* 1e-12 S, and the crossings give 1e-11 S, because with the default every
-* method left the bias core's HBT nodes at NaN at ss and -40 C once the ring
-* was enabled, and at 1e-11 S the slow corner's run did not solve.
-
-let ring_gmin = 1/@rgmin_probe[resistance]
-set ring_gmin = "$&ring_gmin"
 
 alterparam pre = 0
 alterparam rhold = 1m

@@ -254,12 +254,10 @@ foreach k 2 3
           option gminsteps=0
         end
 
-        * Gmin stepping for a vdd step at every temperature. At ss and -40 C
-        * source stepping fails there, and ngspice's transient fallback then
-        * leaves the ring 2% fast in both runs.
-        if $rail = 0
-          option gminsteps=1
-        end
+        * Gmin stepping for a step of either rail at every temperature. At ss
+        * and -40 C source stepping fails there, and ngspice's transient
+        * fallback then leaves the ring 2% fast in both runs.
+        option gminsteps=1
         let t_max  = 1 / (70 * rates[$k])
         let t_stop = 1e-9 + 5 / rates[$k]
         tran 0.5p $&t_stop 0 $&t_max

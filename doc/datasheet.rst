@@ -184,7 +184,7 @@ band. A retained band that does not lock within 500 cycles goes back through
 the start-up wait to the search, and cal_fail is not set.
 
 The longest lock time from power-up, the row lock_time of section 5, comes at
-4.0 GHz at tt and at slow. A release on a retained band takes the start-up
+4.0 GHz at slow. A release on a retained band takes the start-up
 wait and the acquisition alone, and a retained band that no longer locks adds
 its 500 cycles and a second start-up wait ahead of the search (bench
 ``logic``, section 16). With the band override on, the sequence
@@ -228,8 +228,8 @@ loop started at the locked vctrl with a 200 ps phase error.
    * - range_high, range_high_drawn (GHz)
      - at least 4.0
      - 5.584
-     - 4.446
-     - 6.931
+     - 4.447
+     - 6.930
      - bench ring of both configurations, extracted ring
    * - band_overlap (%)
      - at least 20
@@ -263,10 +263,16 @@ loop started at the locked vctrl with a 200 ps phase error.
      - bench model, model on the extracted ring
    * - lock_time (us)
      - at most 8
-     - 7.43
-     - 7.43
-     - 7.37
-     - bench model, model on the extracted ring
+     - 7.42
+     - 7.48
+     - 7.33
+     - bench model, model on the extracted ring with the V-to-I's start-up
+   * - startup_offset (mV), the design's own row
+     - at most 2
+     - 0.66
+     - 0.50
+     - 0.96
+     - bench model, start-up run, schematic
    * - reference_spur (dBc)
      - at most -32
      - -57.2
@@ -293,27 +299,27 @@ loop started at the locked vctrl with a 200 ps phase error.
      - bench loop, both runs, extracted ring
    * - power (mW)
      - at most 16 at tt
-     - 14.64
+     - 14.71
      -
      -
      - bench loop, transistor run, extracted ring
    * - power_stretch (mW)
      - at most 10 at tt, stretch
-     - 14.64, missed
+     - 14.71, missed
      -
      -
      - bench loop, transistor run, extracted ring
    * - model_settling (%)
      - at most 20
      - 8.9
-     - 9.8
-     - 7.1
+     - 7.8
+     - 11.4
      - bench loop, model against the settling run
    * - model_peak (%)
      - at most 20
-     - 14.9
-     - 7.6
-     - 20.1, missed
+     - 15.0
+     - 7.5
+     - 22.8, missed
      - bench loop, model against the settling run
    * - logic_cases, logic_bench, logic_reset
      - at least 6, 0, 0
@@ -329,19 +335,22 @@ loop started at the locked vctrl with a 200 ps phase error.
      - bench flow, stock OpenROAD flow
    * - flow_slack_slow, flow_slack_fast (ns)
      - at least 0
-     - 0.254, 0.105
+     - 0.2535, 0.1065
      -
      -
      - bench flow, routed with the flow's extracted parasitics
 
 The power row is set at tt and 3.5 GHz, and the logic and flow rows have no
-analog corner, so their other columns are empty. The logic and flow rows come
-from ``signoff sim`` runs of the logic with the reset synchroniser and the
-retained band, made after the landing check. model_peak at fast stands in
+analog corner, so their other columns are empty. The figures come from a whole
+``signoff run`` of this tree, and the model and loop rows at fast from
+``signoff sim`` runs of the same tree, because in that run the model bench at
+fast overran its time allowance and the loop's operating point at fast had
+not yet its nodeset (design notes, section 44.6). startup_offset is a row of
+``signoff/rotor.toml``, not of the specification, and holds vref_f's shortfall
+at the start of the search to 2 mV, about 0.1% of the ring's frequency
+against the fine count's 0.8% step. model_peak at fast stands in
 ``signoff/pending`` with its reason (section 14), and the stretch row for
-power is printed and gates nothing. The landing check gave SIGNOFF OPEN for
-the models configuration and SIGNOFF PASS for the drawn ring's own
-configuration (section 18).
+power is printed and gates nothing.
 
 6. Jitter by source
 ===================
@@ -362,8 +371,9 @@ the receiver and the first stage of the dividers each come from ``.noise`` at
 their operating point. The CML dividers and the TSPC are not counted.
 
 The jitter from 100 kHz to 62.5 MHz at 4.0 GHz is given by source in the next
-table (bench ``model`` of the landing check, model on the extracted ring and
-the schematic blocks, in the band that the search keeps at 4.0 GHz).
+table (bench ``model`` of a whole ``signoff run`` of this tree at tt and slow
+and of ``make plant-cases`` at fast, model on the extracted ring and the
+schematic blocks, in the band that the search keeps at 4.0 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -410,15 +420,17 @@ the schematic blocks, in the band that the search keeps at 4.0 GHz).
      - 5.26
 
 At the crossings of passives against transistors the total is 5.70 ps at
-rc_slow (ring 4.22, V-to-I 3.62) and 5.53 ps at rc_fast (ring 4.56, V-to-I
+rc_slow (ring 4.21, V-to-I 3.62) and 5.54 ps at rc_fast (ring 4.56, V-to-I
 2.92), from bench ``model`` at the crossings (``make plant-cases``), recomputed
 with the product's pump table (model on the extracted ring).
 
 The jitter row and the 8 ps stretch row are met at every corner, and the ring
-is the largest share. The V-to-I's bias and its reference are filtered at
-12 kHz, far below the loop bandwidth, with a bypass that shorts the filters
-for 0.3 to 0.6 us after power-up so the tails and vref settle before the
-search. Its intermediate mirrors run at four times the input, the steering
+is the largest share. The V-to-I's bias is filtered at 12 kHz and its
+reference at 50 kHz, far below the loop bandwidth. A bypass shorts the
+filters from the release of pd until 0.62 to 1.22 us after it, and the
+reference's 73 uA into 7.8 kohm settles through it, so that vref_f is within
+1 mV of its operating point when the search starts at 1.536 us (row
+startup_offset, section 5). Its intermediate mirrors run at four times the input, the steering
 tails carry 0.06 V of degeneration, and the output stage carries twice the
 current of an earlier landing, because the loop's high-pass leaves V-to-I
 noise in full above the loop bandwidth (design notes, section 29). The shares
@@ -476,8 +488,8 @@ file of fast under ``rotor/plants/``).
 7. Supply pushing
 =================
 
-The V-to-I's reference is a bias tap of 18 uA into 31 kohm of rppd, behind the
-same 12 kHz filter as the tails' bias, so it follows neither rail. The ring
+The V-to-I's reference is a bias tap of 73 uA into 7.8 kohm of rppd, behind a
+filter of 0.4 Mohm and 8.0 pF (50 kHz), so it follows neither rail. The ring
 still follows vdd through the vdd-fed input mirror and fixed shares of the
 V-to-I, whose drains move with vdd, and vcc through the steering tails and the
 band switches. The budget at 4.0 GHz is at most 0.1 MHz a mV of pushing from
@@ -657,7 +669,14 @@ The model's figures on the schematic ring are given in the next table (bench
 ============
 
 The figures of the blocks at the crossings of passives against transistors,
-and at the ends of the temperature and supply ranges, are given below.
+and at the ends of the temperature and supply ranges, are given below. The
+table was generated by ``make crossings`` before the V-to-I's present
+reference. On the present tree every crossing run but one ran through and
+met every row, with the figures of the model's start-up given in design
+notes, section 44.4. At slow and -40 C the pump bench solved 19 of its 20
+mismatch samples (13.8 to 74.1 ps of static phase error, nominal 24.8 ps),
+so ``make crossings`` stops there and the table was not generated again
+(``signoff/pending``, crossing-pump-slow-cold).
 
 .. include:: crossings.rst
 
@@ -667,9 +686,9 @@ and at the ends of the temperature and supply ranges, are given below.
 The ring is the only drawn analog block. Its layout (``layout/ring.py``,
 ``make layout``) is 158.5 by 62.5 um, or 9906 um2. The control logic's area
 comes from the stock flow at a core utilization of 70%. Bench ``flow`` gives
-1496 cells and 24708 um2 of standard cells in a core of 33095 um2, and the
-flow's die is 47502 um2 (``signoff sim`` of the logic with the reset
-synchroniser and the retained band; design notes, section 43.1).
+1493 cells and 25032 um2 of standard cells in a core of 33356 um2, and the
+flow's die is 48079 um2 (bench ``flow`` in a whole ``signoff run`` of the
+present logic; design notes, section 43.1).
 
 The other analog blocks are estimated by ``bench/area.py`` (``make area``),
 which reads every netlist under ``netlist/`` and sums the drawn area of each
@@ -685,7 +704,7 @@ next table.
 Kind                Blocks                                           Factor  Source
 ==================  ===============================================  ======  ===========================================================
 oscillator and CML  ring, tap load, buffer, CML dividers, converter  5.44    drawn ring, 9906 over its device sum of 1821 um2
-logic               receiver, detector, TSPC dividers                1.34    core over cell area of the stock flow, 33095 over 24708 um2
+logic               receiver, detector, TSPC dividers                1.33    core over cell area of the stock flow, 33356 over 25032 um2
 passive             filter                                           1.20    set by hand for MIM and rppd arrays
 mixed analog        bias, V-to-I, pump                               3.32    mean of the passive and oscillator factors
 ==================  ===============================================  ======  ===========================================================
@@ -703,20 +722,20 @@ tap load                    737            5.44    4011            estimate
 output buffer               2266           5.44    12327           estimate
 CML dividers, two           3899           5.44    21210           estimate
 CML-to-CMOS converter       590            5.44    3208            estimate
-bias                        7214           3.32    23949           estimate
-V-to-I                      19516          3.32    64786           estimate
+bias                        7375           3.32    24483           estimate
+V-to-I                      19287          3.32    64026           estimate
 pump                        11558          3.32    38369           estimate
 filter                      24549          1.20    29458           estimate
-receiver                    14             1.34    19              estimate
-detector                    352            1.34    471             estimate
-TSPC divider by 5 to 8      76             1.34    101             estimate
-TSPC divider by 4           127            1.34    170             estimate
-analog blocks               72719                  207986          drawn ring and estimates
-control logic               24708                  47502           die of the stock flow
-total                                              255488
+receiver                    14             1.33    19              estimate
+detector                    352            1.33    469             estimate
+TSPC divider by 5 to 8      76             1.33    101             estimate
+TSPC divider by 4           127            1.33    169             estimate
+analog blocks               72651                  207756          drawn ring and estimates
+control logic               25032                  48079           die of the stock flow
+total                                              255835
 ==========================  =============  ======  ==============  ==========================
 
-The total is about 0.255 mm2, and the architecture's core budget of 0.07 mm2
+The total is about 0.256 mm2, and the architecture's core budget of 0.07 mm2
 is missed (``signoff/pending``, core-area). MOS capacitors in the V-to-I's and
 pump's filters would take about 0.027 mm2 more off the estimate, and were
 measured at the three corners but not taken (design notes, section 43). The devices alone sum to 0.073 mm2 before the logic, with no layout
@@ -738,15 +757,16 @@ reset for the first 4 ns with the reference running, and averages each source
 over 8 to 40 ns (four reference cycles and one fb_div4 period). A current that
 passes from one block to another, such as a bias output, is counted in the
 block whose supply delivers it. The figures are given in the next table
-(``bench/power.py`` on the landing check's loop folders, extracted ring,
-schematic blocks, one ngspice run a corner on one thread, 126, 119 and 177 CPU
-seconds at tt, slow and fast).
+(``bench/power.py`` on the loop folders of the runs of section 5, extracted
+ring, schematic blocks, one ngspice run a corner on one thread, 327, 337 and
+447 CPU seconds at tt, slow and fast). The bias includes the V-to-I's
+reference current of 73 uA at tt.
 
 ============================  ======  ========  ========  ========
 Block (power, mW)             Supply  tt        slow      fast
 ============================  ======  ========  ========  ========
 ring                          vcc     4.21      3.44      5.30
-output buffer                 vcc     3.15      2.59      3.90
+output buffer                 vcc     3.15      2.59      3.89
 first CML divider             vcc     2.10      1.72      2.62
 second CML divider            vcc     2.11      1.72      2.64
 tap load                      vcc     0.75      0.63      0.92
@@ -754,15 +774,15 @@ V-to-I                        vdd     0.75      0.62      0.93
 V-to-I                        vcc     0.48      0.39      0.59
 CML-to-CMOS converter         vdd     0.40      0.26      0.67
 pump                          vdd     0.26      0.22      0.28
-bias                          vdd     0.20      0.17      0.23
-TSPC divider by 5 to 8        vdd     0.14      0.13      0.16
+bias                          vdd     0.26      0.23      0.31
+TSPC divider by 5 to 8        vdd     0.14      0.12      0.16
 detector                      vdd     0.08      0.07      0.09
 receiver                      vdd     0.012     0.011     0.014
-TSPC divider by 4             vdd     0.011     0.008     0.013
-all blocks on vdd             vdd     1.85      1.48      2.39
-all blocks on vcc             vcc     12.80     10.50     15.96
-all blocks                            14.65     11.98     18.35
-loop bench, transistor run            14.64     11.97     18.35
+TSPC divider by 4             vdd     0.011     0.010     0.013
+all blocks on vdd             vdd     1.92      1.54      2.47
+all blocks on vcc             vcc     12.80     10.49     15.96
+all blocks                            14.71     12.03     18.43
+loop bench, transistor run            14.71     12.03     18.43
 ============================  ======  ========  ========  ========
 
 The output buffer draws 0.004 mW from vdd, and the converter no measurable
@@ -781,12 +801,12 @@ to 2.02 and 2.41 to 2.87 mA from vcc, and the power run's 2.10, 1.82 and
 landing check's outputs.
 
 The control logic is not in the transistor loop. The stock flow reports
-2.18 mW at slow and 3.33 mW at fast at its default switching activity with
+2.21 mW at slow and 3.39 mW at fast at its default switching activity with
 fb_div4 at its constrained 98.8 MHz (bench ``flow``, the run of section 9),
 and has no typical corner. These are upper estimates, because fb_div4 runs at
 31.25 MHz in lock and the activity was not taken from a simulation of the
 logic. Added to the loop they would bring the IP to about 14.2 mW at slow and
-21.7 mW at fast.
+21.8 mW at fast.
 The power row holds the transistor loop alone at tt, as the specification
 sets it, and no run gives the logic's share at tt.
 
@@ -1405,6 +1425,8 @@ reference cycles within 22.9 ps. From a 200 ps step it overshot by 23.0 ps
 and came within 20 ps of its final error of +9.7 ps in 270 ns, still drifting
 by -16.3 ps over those 32 cycles as the pump's trim path settles, and drew
 14.64 mW. The lock transient is plotted in ``doc/plots/lock_transient_tt.png``.
+That run was made before the V-to-I's present reference (design notes,
+section 44) and was not made again.
 The run before the pump repair, on the schematic ring, had settled in 93.3 ns
 with 19.5 ps of overshoot.
 
@@ -1435,7 +1457,16 @@ phase. Bandwidth and phase margin are taken over every rate and every band
 that the search can keep there, with the pump table below. Lock time runs
 from the release of power-down with the filter discharged, and ends at the
 later of the phase settling within 50 ps of its final value and the lock
-flag. The model's rows on the drawn ring are given in section 5.
+flag. After the lock flag the run goes on in blocks of 64 cycles until the
+mean phase error and the mean vctrl of two blocks in a row agree within 1 ps
+and 50 uV, and the final value is the mean of the last block, so a phase that
+still follows a drift is not read as settled. A run still drifting 25 us
+after the release counts as unsettled. From the release the plant runs the
+ring as if vctrl were higher by the V-to-I's start-up offset, vref_f's
+shortfall against its operating point, which bench ``model`` measures at its
+corner in a power-up run of the bias, V-to-I, pump and filter loaded by the
+ring's three stages (section 5, row startup_offset). The model's rows on the
+drawn ring are given in section 5.
 
 The model is split by part into ``rotor/parameters.py`` (block parameters),
 ``plant.py``, ``linear.py``, ``noise.py``, ``sequencer.py`` and
@@ -1451,8 +1482,8 @@ design notes, 41.1).
 The PHY team's example cocotb bench (``examples/phy_bench``) drives the logic
 through ``ROTOR_RTL`` around the installed package alone, and ``make test``
 runs it from a clean install in a fresh venv (``examples/clean_install.py``).
-At the four rates at tt the logic locks 6.29 to 6.49 us after the release of
-pd, where the model's own sequence locks at 7.29 to 7.43 us. The model's
+At the four rates at tt the logic locks 6.27 to 6.40 us after the release of
+pd, where the model's own sequence locks at 7.27 to 7.42 us. The model's
 sequence waits for two count windows that start at the release, while the
 logic's first running count is ready about one window after it, so the
 model's lock time is about 1 us longer than the logic's (example bench,
@@ -1683,14 +1714,16 @@ tree in 0.65 CPU minutes.
    * - coincident_edges
      - fb_div4 edges on reference edges, with changing bits sampled at random
 
-At tt and 3.0 GHz, power_down keeps band 8 before and after the power-down and
-locks 326 cycles (2.61 us) after pd is written 0, against 812 cycles (6.50 us)
-when the search ran again (lock cycles from a scratch copy of the case that
-prints them, design notes, 37.2). power_down_band_lost runs the ring 5% faster
-than the target at the bottom of the pump's reach in the band that locked, and
-locks after 1495 cycles (11.96 us) in another band. That is past the 8 us
-budget only because a band that had locked no longer reaches the rate, and its
-ring moved by 38%, beyond the temperature hold that a kept band must meet.
+At tt and 3.0 GHz, power_down keeps band 7 before and after the power-down and
+locks 329 cycles (2.63 us) after pd is written 0, against 811 cycles (6.49 us)
+with the logic from before the band was retained, which searched again (lock
+cycles from a scratch copy of the case that prints them, design notes, 37.2,
+on the present plant files). power_down_band_lost runs the ring 5%
+faster than the target at the bottom of the pump's reach in the band that
+locked, and locks after 1484 cycles (11.87 us) in band 13. That is past the
+8 us budget only because a band that had locked no longer reaches the rate,
+and its ring moved by 29%, beyond the temperature hold that a kept band must
+meet.
 
 The fault ``tests/faults/logic_sync_binary.patch`` feeds the synchroniser with
 the binary count. The bench fails with the logic fault applied (27 failed
@@ -1710,11 +1743,11 @@ timed as recovery and removal on fb_div4 (design notes, 36.2).
 
 The flow's rows are given in section 5, its area in section 9 and its power in
 section 10. Its other figures are given in the next table (routed layout with
-the flow's extracted parasitics). The setup slack comes from the reports of
-the run at 40% utilization with the same logic, which the bench does not print
-(2.040 and 3.713 ns at 70%, design notes, section 43.1), the flip-flop count
+the flow's extracted parasitics). The setup slack comes from the flow's slack
+report of the same run, which the bench does not print, the flip-flop count
 from its netlist, and the recovery and removal slacks from a scratch OpenSTA
-report on its routed layout at 40%. The design's floorplan is 70%.
+report on the routed layout at 40% of the logic before band 8's reset code
+changed. The design's floorplan is 70%.
 
 .. list-table::
    :header-rows: 1
@@ -1722,15 +1755,15 @@ report on its routed layout at 40%. The design's floorplan is 70%.
    * - Figure
      - Value
    * - worst setup slack at slow and at fast (ns)
-     - 2.546 and 3.911, where the rows take the hold slack
+     - 2.462 and 3.877, where the rows take the hold slack
    * - recovery and removal slack at slow (ns)
      - 8.40 and 0.56
    * - recovery and removal slack at fast (ns)
      - 9.45 and 0.22
    * - flip-flops
-     - about 214 of the 1496 cells
+     - 214 of the 1493 cells
    * - CPU time
-     - 4.84 minutes at 70%, one thread
+     - 12.4 minutes at 70%, one thread, in a whole run on eight cores
 
 The flow's GDS has not been through the kit's
 DRC or LVS, and the flow's own LVS is not used.
@@ -1772,8 +1805,7 @@ logic fault                                         0.7
 drawn ring's configuration                          0.2
 =============================  =====  =====  =====  =====
 
-The last landing check, whose outputs give the figures of sections 5 to 7 and
-10 apart from the logic and flow rows, printed the CPU minutes of the next
+The landing check before the V-to-I's present reference printed the CPU minutes of the next
 table (``bench/cpu_time.py`` on its output folders of both configurations),
 144.7 CPU minutes for the benches in all.
 
@@ -1790,6 +1822,31 @@ flow                                                4.1
 pump fault, faulted and clean                       15.4
 logic fault                                         0.8
 drawn ring's configuration                          0.2
+=============================  =====  =====  =====  =====
+
+A whole ``signoff run`` of the present tree on the machine used for the
+V-to-I's reference (design notes, section 44), whose outputs give most
+figures of sections 5 to 7 and 10, printed 295.4 CPU minutes by bench with
+the model and loop benches at fast missing, so the whole check exceeds the
+budget of 150 CPU minutes for the models configuration there. The bench
+runs are the same but for the model bench's start-up run of about 20 CPU
+seconds a corner. The machine itself runs slower: the model bench of the tree
+before the change took 16.1 CPU minutes at tt on it against 7.9 in the table
+above, and its ring bench 13.0 against 4.6 at tt. The next table gives that
+run's CPU minutes (``bench/cpu_time.py`` on its output folder).
+
+=============================  =====  =====  =====  =====
+Bench                          tt     slow   fast   Total
+=============================  =====  =====  =====  =====
+ring                           13.0   14.0   16.6   43.6
+buffer, 20 samples a corner    2.9    2.9    3.0    8.9
+pump, 20 samples a corner      23.2   22.5   22.8   68.4
+model                          26.8   24.7          51.5
+loop                           35.9   36.3          72.3
+logic                          1.4                  1.4
+flow                                                12.4
+pump fault, faulted and clean                       35.8
+logic fault                                         1.2
 =============================  =====  =====  =====  =====
 
 The benches were measured run by run and cut where every figure that a row
@@ -2139,10 +2196,11 @@ crossings``). rc_slow puts rppd and cap_cmim at wcs with MOS ff and HBT bcs at
 The loop was designed again from the drawn ring. Its block parameters were
 measured at the three corners and at both crossings (``make plant-cases``,
 bench ``model`` on the extracted ring), and the pump table was chosen from
-all five (``make pump-table``): [10, 9, 8, 9, 8, 9, 7, 8, 8, 9, 9, 9, 8, 9, 5,
+all five (``make pump-table``): [10, 9, 8, 9, 8, 9, 7, 8, 9, 9, 9, 9, 8, 9, 5,
 9] for bands 0 to 15, in ``rotor/constants.py`` and ``rtl/rotor_pkg.sv``. The
-table of the schematic ring held tt, slow and fast, but read 5.46 MHz at
-rc_fast (design notes, 35.1). The filter is unchanged. The model's rows with
+plant files of the V-to-I's present reference moved band 8 from code 8 to 9
+(design notes, section 44). The table of the schematic ring held tt, slow and
+fast, but read 5.46 MHz at rc_fast (design notes, 35.1). The filter is unchanged. The model's rows with
 that table at tt, slow and fast are those of section 5, and its jitter and
 supply figures are given in sections 6 and 7. Its rows at the crossings are
 given in the next table (model, from the plant files under ``rotor/plants/``,
@@ -2159,15 +2217,15 @@ least phase margin.
      - Limit
    * - bandwidth, least and most (MHz)
      - 3.31, 4.45
-     - 3.41, 4.42
+     - 3.41, 4.60
      - 2 to 5
    * - phase margin, least (deg)
      - 57.1
-     - 57.8
+     - 57.6
      - at least 55
    * - lock time (us)
-     - 7.33
-     - 7.40
+     - 7.34
+     - 7.38
      - at most 8
    * - band kept at 4.0 GHz
      - 3
@@ -2182,7 +2240,8 @@ that it replaces refused the pump at rc_slow and with the planted pump fault.
 The loop bench on the drawn ring runs the two-run form with the table's code
 for the band that the search keeps. Its rows are given in section 5 and its
 power at every corner in section 10, and its other figures in the next table
-(bench ``loop`` of the landing check).
+(bench ``loop`` of a whole ``signoff run`` of this tree at tt and slow, and of
+``signoff sim`` at fast).
 
 .. list-table::
    :header-rows: 1
@@ -2197,16 +2256,16 @@ power at every corner in section 10, and its other figures in the next table
      - 9, 9
    * - vctrl at lock (V)
      - 0.608
-     - 0.654
+     - 0.653
      - 0.634
    * - local K_VCO (GHz/V)
      - 1.561
-     - 1.420
+     - 1.419
      - 1.725
    * - overshoot, settling run and model (ps)
      - 34.5, 29.4
      - 32.9, 30.4
-     - 35.6, 28.5
+     - 37.0, 28.6
 
 The pump bench takes the drawn ring's gain in its spur run, and its rows on
 the drawn ring are those of section 5. The cml bench now drives the divider

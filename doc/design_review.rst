@@ -11,9 +11,10 @@ Rotor-stack design review
 
 The plan was read against the specification before design work started, and
 again for a second and a third set of cases. Each finding below is a failing
-case worked through the plan. The table gives its severity, the fix now in the
-design and the test or run that covers it. A cover marked *not built* stands
-in ``signoff/pending`` until its part exists.
+case worked through the plan, and L1 was found in the landed design. The table
+gives its severity, the fix now in the design and the test or run that covers
+it. A cover marked *not built* stands in ``signoff/pending`` until its part
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +368,13 @@ in ``signoff/pending`` until its part exists.
      - Bench ``model`` prints, at the 3.5 GHz lock point of the kept band,
        the curve's slope beside a two-point slope 8 mV wide and their
        difference. Tests in ``tests/test_model.py``.
+
+   * - L1
+     - vref_f was 0.10 to 0.16 V short when the search started, and the model
+       ran the V-to-I settled.
+     - lock_time
+     - 73 uA reference into 7.8 kohm, 4 um bypass switch, longer timer.
+     - Row startup_offset and the model's power-up with the offset.
 
 2. Sound on review
 ==================

@@ -4838,3 +4838,173 @@ pump's Miller capacitor carries a voltage that changes sign over the vctrl
 range. The estimate itself rests on the mixed kind's factor of 3.32, which is
 not calibrated on any drawn block, so a drawn V-to-I or pump would give the
 next real figure.
+
+44. V-to-I reference at power-up
+================================
+
+44.1 vref_f short at the start of the search
+--------------------------------------------
+
+A power-up run of the bias, V-to-I, pump and filter from the release of pd,
+with the filter discharged, preset and hold high, pump code 0 and band 0 as
+the logic holds them, and the ring's three stages loading the tails, showed
+vref_f far below its operating point when the band search starts, 192
+reference cycles (1.536 us) after the release. The steering pair compares
+vctrl with vref_f, so the ring runs as if vctrl were that much higher, and
+the shortfall decays with XRr and XCr's 3.2 us. The next table gives the
+opening of the bypass and the shortfall (bench ``model``, start-up run, at tt
+and slow; scratch copies of its deck with ``method=gear`` at the others,
+because the deck with trap stopped on a bias HBT at 0.14 us at fast).
+
+==========================  =========  =========  =========  =========  =========  =========
+Figure                      tt         slow       fast       rc_slow    fast_hot   rc_fast
+==========================  =========  =========  =========  =========  =========  =========
+bypass opens (us)           0.44       0.60       0.31       0.43       0.36       0.47
+short at 1.536 us (mV)      133.0      127.9      139.5      164.5      123.6      99.6
+short at 3 us (mV)          90.5       90.3       85.5       128.8      61.9       49.9
+short at 7 us (mV)          31.7       34.8       22.5       66.0       9.4        7.6
+==========================  =========  =========  =========  =========  =========  =========
+
+The loop model with this offset on the ring's control input reads a lock
+time of 9.06 to 9.34 us at tt, 9.12 to 10.00 us at slow, 7.82 to 8.11 us at
+fast and 13.25 to 14.74 us at rc_slow (bench ``model`` at tt and slow, and
+the model on the landed plant files with the scratch runs' offsets at fast
+and rc_slow), against 7.29 to 7.43 us without it. The lock flag still comes
+at 7.3 to 7.4 us, but the loop follows the decaying offset with a phase
+error of (C1 + C2)(dV/dt)T_ref/I_CP, tens of ps that fall off over several
+us. At tt and 2.5 GHz the search keeps band 12 where it kept band 11.
+
+44.2 Cause
+----------
+
+vref was 18 uA into 31 kohm, and through the bypass it also charged XCr's
+8.0 pF, a time constant near 0.27 us plus the bypass switch's 15 kohm at
+0.57 V. The bypass ran on a timer sized when XCr was 3.0 pF, and it opened
+0.3 to 0.6 us after the release with vref_f at about 0.38 V of its 0.57 V.
+The rest then charged through XRr's 0.4 Mohm.
+
+The benches passed because the model ran the bias and V-to-I at their
+operating point from the release, and each power-up run stopped 64 cycles
+after the lock flag and took its final phase from those same cycles, so a
+phase still moving read as settled. The tails' start-up of section 29.7 was
+measured before the reference had its filter.
+
+44.3 Attempts
+-------------
+
+A scratch copy of the start-up deck (the ring's thirty tail units a side with
+their drains held at 0.55 V in place of the held stages, the shortfall taken
+against the run's value at 16 us) gave the next table at tt. The timer
+capacitor XCt is given by its side, the reference current as a multiple of
+18 uA with the resistor scaled to keep vref, and the bypass switch Xnbr by
+its width.
+
+=================================================  ==============  =====================
+Change                                             Bypass opens    Short at 1.536 us
+=================================================  ==============  =====================
+none (XCt 32 um, 1 times, Xnbr 1 um)               0.45 us         125.1 mV
+XCt 45 um                                          0.67 us         64.4 mV
+4 times the current                                0.47 us         18.1 mV
+8 times the current                                0.50 us         11.7 mV
+4 times, XCt 45 um                                 0.70 us         3.8 mV
+2 times, XCt 45 um, Xnbr 8 um                      0.68 us         9.1 mV
+4 times, XCt 45 um, Xnbr 8 um                      0.70 us         1.0 mV
+4 times, XCt 45 um, Xnbr 4 um                      0.70 us         0.9 mV
+4 times, XCt 32 um, Xnbr 4 um, Xptm 3 um long      0.90 us         0.3 mV
+=================================================  ==============  =====================
+
+A longer bypass alone leaves vref's own 31 kohm against XCr, and a larger
+current alone leaves the 1 um switch's 15 kohm in the path. With both and a
+4 um switch the shortfall left is what vref lacks when the bypass opens. The
+last row lengthens the timer by its PMOS, 3 um long in place of 1 um, which
+costs no area, where a 45 um XCt adds 1000 um2 of MIM. The last row opens the
+bypass 0.63, 1.23, 0.88, 1.16, 0.73 and 0.90 us after the release at fast,
+slow, rc_slow, slow and -40 C, fast_hot and rc_fast, and leaves 0.3 to 0.4 mV
+at all of them.
+
+44.4 Fix
+--------
+
+The reference now takes 73 uA from sixteen units of the bias tap (XMo8) into
+7.8 kohm of rppd, 48.14 um long so that vref stays within 1 mV of its value
+before at tt, the bypass switch Xnbr is 4 um wide, and the timer's PMOS Xptm
+is 3 um long, so the timer runs on 1.4 uA in place of 4 uA. The reference
+draws 66 uW more at tt. The next table gives the start-up figures after the
+fix (bench ``model``, start-up run, ``make plant-cases`` at the corners and
+``make crossings`` at the temperature crossings).
+
+==========================  =======  =======  =======  =========  =========  =========  =========
+Figure                      tt       slow     fast     slow_cold  fast_hot   rc_slow    rc_fast
+==========================  =======  =======  =======  =========  =========  =========  =========
+bypass opens (us)           0.88     1.22     0.62     1.15       0.72       0.86       0.89
+short at 1.536 us (mV)      0.66     0.50     0.96     0.81       0.69       0.92       0.75
+short at 3 us (mV)          0.41     0.31     0.56     0.62       0.31       0.68       0.34
+short at 7 us (mV)          0.14     0.10     0.13     0.32       0.04       0.32       0.05
+==========================  =======  =======  =======  =========  =========  =========  =========
+
+The jitter at 4.0 GHz reads 5.498, 6.084 and 5.255 ps at tt, slow and fast
+against 5.500, 6.085 and 5.26 ps before, and the V-to-I's share 3.358 and
+3.049 ps at tt and slow against 3.360 and 3.049 ps (bench ``model``). The
+pump table chosen again from the new plant files moved band 8 from code 8
+to 9 (``make pump-table``).
+
+44.5 Lock time in the model
+---------------------------
+
+Bench ``model`` now runs the start-up deck at its corner and writes the
+shortfall from the release of pd, every 50 ns over 20 us, into the
+parameters, and the plant runs the ring as if vctrl were higher by it after
+each release of pd. A power-up run goes on after the lock flag until the
+mean phase error and mean vctrl of two blocks of 64 cycles agree within 1 ps
+and 50 uV, and the final value is taken from the last block. A ramp is
+followed with a fixed phase error, which the phase alone would read as
+settled, so vctrl is checked too. With the fix the model locks from power-up
+in 7.27 to 7.42 us at tt, 7.31 to 7.48 us at slow, 6.22 to 7.33 us at fast,
+7.29 to 7.34 us at rc_slow and 7.28 to 7.38 us at rc_fast (model on the new
+plant files with the new pump table), and the lock flag is the later of the
+two at every rate.
+
+44.6 Decks that the fix moved
+-----------------------------
+
+With sixteen units on the bias tap, the whole loop's plain operating point at
+fast failed in gmin and source stepping on a bias HBT (bench ``loop``, its
+transistor run), and at slow and -40 C the pump deck's power-up stopped on a
+tap load's HBT at 11 ns and its mismatch sample 17 found no operating point
+in its static runs (``make crossings``). Both are numerical cases of the
+marginal bias core of section 38.1. The loop deck now takes the bias nodeset
+on the bias inside the loop, which solved the failed operating point by
+source stepping (scratch copy of its deck). The pump deck's operating points
+at the crossings moved from run to run with every setting tried, as in
+section 38.1. With the ring and cml decks' nodeset and 1e-11 S of gmin,
+sample 17 at slow and -40 C solved, but sample 11 at slow and sample 2 at
+rc_fast then failed. Without the nodeset, at slow and -40 C 3e-12 S solved
+the power-up and sample 17 and lost samples 1 and 3, 2e-12 S lost sample 7,
+2.5e-12 S lost sample 3, and 1.5e-12 S solved all four in scratch copies
+and lost sample 11 in the crossing run. At rc_fast the gain runs failed at
+1e-11 S and solved at 3e-12 S. The pump deck therefore takes no nodeset, its
+static, power-up and ripple runs take gmin at op_gmin and its gain runs at
+ring_gmin, both the default 1e-12 S at the corners, where the deck is the
+one before, and set at each crossing (3e-12 and 1e-11 S at fast_hot and
+rc_slow, 3e-12 and 3e-12 S at rc_fast, with which the nominal run and all
+20 samples solve, and 1.5e-12 and 1e-11 S at slow and -40 C, where sample 11
+does not). The case at slow and -40 C stands in ``signoff/pending``, and
+``make crossings`` stops at it, so ``doc/crossings.rst`` was not generated
+again. The 23 other crossing runs of this tree ran through, and the model's
+and ring's figures at the crossings are those of section 44.4 and of the
+datasheet.
+
+The loop bench at fast reads model_peak 22.8% and model_settling 11.4%,
+against 20.1 and 7.1% before (bench ``loop``, ``signoff sim`` at fast). The
+settling run overshoots by 37.0 ps against 35.6 ps and the model by 28.6 ps
+against 28.5 ps. The bias's ib_pump into the settling run is the same within
+0.002% with the old and new bias and V-to-I (scratch operating points of its
+deck), and the model's block parameters at fast within 0.1%. The cause of the
+settling run's move was not found.
+
+In the whole ``signoff run`` of the fixed tree on eight cores, bench
+``model`` took 19 minutes at tt and slow and did not finish within its 20
+minutes at fast, and bench ``flow`` took 14 minutes against its 20. Both
+allowances were raised, to 40 and 30 minutes. The model bench's own start-up
+run costs 17 to 21 CPU seconds a corner of its 20 to 27 CPU minutes on this
+machine, where the bench before the fix took 16.1 CPU minutes at tt.

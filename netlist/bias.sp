@@ -96,9 +96,9 @@ XMdq pt  pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u 
 XMo1 ib_pump pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 XMo7 ib_pump pt vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=3 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 XMo2 ib_v2i  pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=5 ad=2.7p as=2.7p pd=16.7u ps=16.7u
-* V-to-I reference, 18 uA at tt into its rppd, a little under the 20 uA of
-* the divider it replaced
-XMo8 ib_ref  pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=4 ad=2.7p as=2.7p pd=16.7u ps=16.7u
+* V-to-I reference, 73 uA at tt into 7.8 kohm of rppd, low enough in
+* impedance that vref and its filter settle inside the start-up bypass
+XMo8 ib_ref  pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=16 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 XMo3 ib_div1 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=4 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 XMo4 ib_div2 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=4 ad=2.7p as=2.7p pd=16.7u ps=16.7u
 XMo5 ib_buf  pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=4 ad=2.7p as=2.7p pd=16.7u ps=16.7u

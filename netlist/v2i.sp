@@ -75,9 +75,10 @@ Xcfc  vcc pgate_vcc vcc vcc sg13_lv_pmos w=10u l=10u ng=1 m=8 ad=3.4p as=3.4p pd
 * ------------------------------------------------------------------------------
 * Filter bypass at start-up
 * ------------------------------------------------------------------------------
-* fast shorts both filter resistors until 0.3 to 0.4 us after the bias
-* current appears (0.44 us after the release of pd at tt, 0.59 us at slow),
-* so the tails settle within 1% before the band search. idle
+* fast shorts the three filter resistors until 0.88 us after the release of
+* pd at tt (0.62 us at fast, 1.22 us at slow), seven or more time constants
+* of vref with XCr, so vref_f is within 1 mV and the tails within 0.1% of
+* their operating point when the band search starts at 1.54 us. idle
 * clears the timer whenever the bias current falls below about half of the
 * filtered one, so a short pulse on pd gets the same bypass as a power-up.
 * The weak pull-up holds idle high with no current at all. Disabled, idle
@@ -87,9 +88,9 @@ Xnal  idle      ibias     vss     vss sg13_lv_nmos w=0.5u l=1u    ng=1 ad=0.17p 
 Xpal  idle      pgate_vdd vdd     vdd sg13_lv_pmos w=0.5u l=2u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xpwk  idle      vss       vdd     vdd sg13_lv_pmos w=0.3u l=12u   ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 
-* about 4 uA into 1.5 pF, cleared by idle
+* 1.4 uA into 1.5 pF, cleared by idle
 Xnrt  timer     idle      vss     vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xptm  timer     pgate_vdd vdd     vdd sg13_lv_pmos w=0.5u l=1u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xptm  timer     pgate_vdd vdd     vdd sg13_lv_pmos w=0.5u l=3u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCt   timer     vss       cap_cmim w=32u l=32u
 
 * minimum inverter
@@ -150,8 +151,9 @@ Xrdeg source_a source_b vss rppd w=2u l=38.2u
 * resistance of the bias tap. With the ring and its loads it reads 0.575,
 * 0.576 and 0.589 V at tt, slow and fast, and it follows the bias current.
 
-* 31 kohm, 0.57 V at 18.3 uA, 1.6 um wide like the latch share's resistor
-Xrrl  vref      vss       vss rppd w=1.6u l=193.4u
+* 7.8 kohm, 0.57 V at 73 uA, so vref and XCr settle through the bypass
+* with 0.1 us. 1.6 um wide like the latch share's resistor.
+Xrrl  vref      vss       vss rppd w=1.6u l=48.14u
 Xcrr  vref      vss       cap_cmim w=20u l=20u
 
 * The bias tap's noise would otherwise reach the pair's gate in full, since
@@ -160,7 +162,9 @@ Xcrr  vref      vss       cap_cmim w=20u l=20u
 * operating point at fast failed from its own operating point's nodesets.
 XRr   vref      vref_f    vss rhigh w=0.5u l=137u
 XCr   vref_f    vss       cap_cmim w=73u l=73u
-Xnbr  vref      fast      vref_f    vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* about 4 kohm near 0.57 V, well under Xrrl, and 0.2 mV of kick on XCr
+Xnbr  vref      fast      vref_f    vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ------------------------------------------------------------------------------
 * Output diodes

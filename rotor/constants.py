@@ -48,4 +48,4 @@ WATCHDOG_PERIODS = 4              # fb_div4 periods with no reference count
 # and 57 degrees, because the loop's high-pass on the V-to-I noise sets most
 # of the jitter.
 
-PUMP_TABLE = [10, 9, 8, 9, 8, 9, 7, 8, 8, 9, 9, 9, 8, 9, 5, 9]
+PUMP_TABLE = [10, 9, 8, 9, 8, 9, 7, 8, 9, 9, 9, 9, 8, 9, 5, 9]

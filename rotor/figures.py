@@ -75,13 +75,15 @@ class Lock:
 def settle_and_flag(sequencer):
     """Settled phase and lock flag from power-up (s), and whether the phase settled within the run.
 
-    A rate that does not settle within the run takes the run's length, a
-    bound below its lock time, so a row on it fails.
+    A rate whose phase is still drifting at the run's end, or does not
+    settle within it, takes the run's length, a bound below its lock time,
+    so a row on it fails.
     """
-    settle = sequencer.lock_time() if sequencer.lock_cycle is not None else None
+    settled = sequencer.lock_cycle is not None and sequencer.ended_drift
+    settle = sequencer.lock_time() if settled else None
     settled = settle is not None
     if not settled:
-        settle = LOCK_RUN_CYCLES * constants.T_REF
+        settle = max(sequencer.cycle, LOCK_RUN_CYCLES) * constants.T_REF
     flag = (sequencer.lock_cycle + 1) * constants.T_REF if sequencer.lock_cycle is not None else settle
     return settle, flag, settled
 

@@ -132,6 +132,29 @@ def read_wrdata(path, names):
     return result
 
 
+def read_printed(path, names):
+    """Values of an ngspice 'print ... > file' listing, one 'name = value' line each, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not name.strip() or len(value.split()) != 1 or not _is_number(value.strip()):
+            raise MeasureError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
+        values[name.strip()] = float(value)
+    result = {}
+    for name in ([names] if isinstance(names, str) else names):
+        if name not in values:
+            raise MeasureError(f"{path}: no value of {name}")
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+        result[name] = values[name]
+    return result
+
+
 # ------------------------------------------------------------------------------
 # Edges, frequency, duty cycle
 # ------------------------------------------------------------------------------
@@ -316,6 +339,44 @@ def peak_overshoot(err, final):
         return 0.0
     side = math.copysign(1.0, offset[moved[0]])
     return float(max(0.0, np.max(-side * offset)))
+
+
+# ------------------------------------------------------------------------------
+# Start-up of the V-to-I
+# ------------------------------------------------------------------------------
+
+def startup_offsets(t, pd, vref_f, fast, level, operating, times):
+    """Release of pd, opening of the start-up bypass and vref_f's shortfall at times after the release.
+
+    pd falls through level at the release, and the bypass opens where fast
+    first falls through level after it. The shortfall is the operating point
+    less vref_f, the vctrl offset that the steering pair sees. times are
+    taken from the release and must lie within the record.
+    """
+    time, drive, reference, bypass = _waveform(t, pd=pd, vref_f=vref_f, fast=fast)
+    level = _number("level", level)
+    operating = _number("operating", operating)
+    moments = np.asarray(times, dtype=float)
+    if moments.ndim != 1 or moments.size == 0 or not np.all(np.isfinite(moments)) or np.any(moments < 0.0):
+        raise MeasureError("startup: times must be a list of finite times from the release, not negative")
+    if drive[0] < level:
+        raise MeasureError(f"startup: pd starts low ({drive[0]:.3g} V), so nothing is released")
+    falls = _edges(time, drive, level, "fall")
+    if falls.size != 1 or np.any(_edges(time, drive, level, "rise")):
+        raise MeasureError(f"startup: pd falls {falls.size} times and must fall once, never to rise")
+    release = float(falls[0])
+    if np.interp(release, time, bypass) < level:
+        raise MeasureError("startup: the bypass is already open at the release")
+    opened = _edges(time, bypass, level, "fall")
+    opened = opened[opened > release]
+    if opened.size == 0:
+        raise MeasureError(f"startup: the bypass never opens within {(time[-1] - release) * 1e6:.3g} us "
+                           f"of the release")
+    if release + moments.max() > time[-1]:
+        raise MeasureError(f"startup: the record ends {(time[-1] - release) * 1e6:.3g} us after the release, "
+                           f"before {moments.max() * 1e6:.3g} us")
+    offsets = operating - np.interp(release + moments, time, reference)
+    return {"release_s": release, "bypass_open_s": float(opened[0] - release), "offset_v": offsets}
 
 
 # ------------------------------------------------------------------------------

@@ -447,6 +447,19 @@ class Parameters:
         self.v2i_pole = scalar(data, "v2i_pole_hz", p)
         self.noise = data.get("noise")
 
+        # The V-to-I's start-up, as an offset on vctrl from the release of pd.
+        # Files of the loop bench have none, and only a power-up run needs it.
+        self.startup = None
+        if "startup" in data:
+            section = require(data, "startup", p)
+            times = numeric(require(section, "time_s", p, "startup."), "startup.time_s", p)
+            offsets = numeric(require(section, "vctrl_offset_v", p, "startup."), "startup.vctrl_offset_v", p,
+                              length=times.size)
+            if times.ndim != 1 or offsets.ndim != 1 or times.size < 2 or times[0] != 0 or np.any(np.diff(times) <= 0):
+                raise ParameterError(f"{p}: startup.time_s must rise from 0 through at least 2 points")
+            self.startup = {"time_s": times, "offset_v": offsets,
+                            "bypass_open_s": scalar(section, "bypass_open_s", p, "startup.")}
+
         # Supply pushing, measured in a band or two at one rate. Files from
         # before it have none, and their ring ignores the rails.
         self.supply = None
@@ -526,6 +539,12 @@ class Parameters:
         run = self.supply[min(measured, key=lambda known: (abs(known - band), known))]
         scale = 1.0 if frequency is None else frequency / run["rate_hz"]
         return run[rail] * scale
+
+    def startup_offset(self, elapsed):
+        """vctrl offset of the V-to-I elapsed seconds after the release of pd (V), held at its last value."""
+        if self.startup is None:
+            raise ParameterError(f"{self.path}: no startup section, so the plant has no power-up")
+        return float(np.interp(elapsed, self.startup["time_s"], self.startup["offset_v"]))
 
     def pump_current(self, code, vctrl):
         """Up and down pulse currents of a code at vctrl (A, both positive)."""

@@ -34,12 +34,18 @@ class Plant:
     a period after the next, as the trim run reads them. At the end of each
     the trim path's current for the next is set from the measured kernel and
     the pulse charge of the cycles so far, and held over that cycle.
+
+    After a release of pd the ring runs as if vctrl were higher by the
+    V-to-I's measured start-up offset, read at the start of each reference
+    cycle. A plant made enabled starts long after its release, with none.
     """
 
     def __init__(self, params, seed=1):
         self.params = params
         self.random = np.random.default_rng(seed)
-        self.enabled = True
+        self._enabled = True
+        self.released = None              # time of the last release of pd
+        self.v2i_offset = 0.0
         self.modulus = 28
         self.band = 8
         self.pump_code = 8
@@ -83,6 +89,16 @@ class Plant:
     # --------------------------------------------------------------------------
 
     @property
+    def enabled(self):
+        return self._enabled
+
+    @enabled.setter
+    def enabled(self, value):
+        if value and not self._enabled:
+            self.released = self.time
+        self._enabled = bool(value)
+
+    @property
     def vctrl(self):
         return float(self.state[0])
 
@@ -110,7 +126,7 @@ class Plant:
         p = self.params
         if self.forced_ratio is not None:
             return self.forced_ratio * self.modulus * constants.F_REF
-        x = self.state[2] if x is None else x
+        x = (self.state[2] if x is None else x) + self.v2i_offset
         if self.local_gain is not None:
             vctrl, frequency, kvco = self.local_gain
             free = frequency + kvco * (x - vctrl)
@@ -128,7 +144,7 @@ class Plant:
     def ring_gain(self, x):
         if self.local_gain is not None:
             return self.frequency_scale * self.local_gain[2]
-        return self.frequency_scale * self.params.kvco(self.band, x)
+        return self.frequency_scale * self.params.kvco(self.band, x + self.v2i_offset)
 
     # --------------------------------------------------------------------------
     # Continuous part
@@ -296,6 +312,8 @@ class Plant:
         if not self.enabled:
             self.next_target = None
             self.pending_fb = []
+        if self.released is not None:
+            self.v2i_offset = self.params.startup_offset(self.time - self.released)
         self.edge_jitter = 0.0
         if self.edge_noise and not self.hold:
             self.edge_jitter = math.hypot(self.params.pump_edge_jitter(self.pump_code, self.vctrl),

@@ -37,6 +37,7 @@ class Sequencer:
         self.kept_band = None
         self.search_counts = {}
         self.watchdog_trips = 0
+        self.ended_drift = False
         self.watch_samples = []
         self.reference = []
         self.errors = []
@@ -240,20 +241,51 @@ class Sequencer:
 LOCK_RUN_CYCLES = (constants.STARTUP_CYCLES + 3 * (BAND_SETTLE_CYCLES + 2 * constants.COARSE_CYCLES)
                    + 2 * (BAND_SETTLE_CYCLES + 2 * constants.FINE_CAP_CYCLES) + constants.LOCK_TIMEOUT_CYCLES + 8)
 
+# After the lock flag the run goes on in blocks of LOCK_CYCLES until the mean
+# phase error and mean vctrl of a block lie within DRIFT_LIMIT and
+# DRIFT_VCTRL of the block before, so that the final value is read after a
+# drift, such as the V-to-I's start-up, has ended. vctrl is checked too,
+# because the loop follows a steady ramp with a fixed phase error. At 29 uA
+# and 36.9 pF a drift of DRIFT_VCTRL a block holds the phase about 1 ps off.
+# A run still drifting at SETTLE_RUN_CYCLES has not settled.
+DRIFT_LIMIT       = 1e-12         # s, between the means of two blocks
+DRIFT_VCTRL       = 50e-6         # V, between the means of two blocks
+SETTLE_RUN_CYCLES = 3125          # 25 us from the release of pd
+
+
+def drift_ended(sequencer):
+    """True where the last two blocks of LOCK_CYCLES cycles ran in lock with matching phase and vctrl."""
+    count = constants.LOCK_CYCLES
+    blocks = sequencer.errors[-2 * count:]
+    levels = sequencer.vctrls[-2 * count:]
+    if not sequencer.lock or len(blocks) < 2 * count or not all(running for _, _, running in blocks):
+        return False
+    errors = np.array([error for _, error, _ in blocks])
+    levels = np.array(levels)
+    return (abs(errors[count:].mean() - errors[:count].mean()) <= DRIFT_LIMIT
+            and abs(levels[count:].mean() - levels[:count].mean()) <= DRIFT_VCTRL)
+
 
 def power_up_lock(params, modulus, pump_table, seed=1, band_override=None, reference_jitter=0.0):
-    """Model run from the release of power-down with the filter discharged."""
+    """Model run from the release of power-down with the filter discharged.
+
+    The run's ended_drift tells whether the phase stopped drifting within
+    SETTLE_RUN_CYCLES.
+    """
     plant = Plant(params, seed=seed)
     plant.vctrl = 0.0
+    plant.released = 0.0
     plant.reference_jitter = reference_jitter
     sequencer = Sequencer(plant, modulus, pump_table, band_override)
-    settled = 0
     for _ in range(LOCK_RUN_CYCLES):
         sequencer.run(1)
-        if sequencer.lock:
-            settled += 1
-            if settled > constants.LOCK_CYCLES:
-                break
-        if sequencer.cal_fail:
+        if sequencer.lock or sequencer.cal_fail:
             break
+    if sequencer.lock:
+        sequencer.run(constants.LOCK_CYCLES)
+        while sequencer.cycle < SETTLE_RUN_CYCLES and not sequencer.cal_fail:
+            sequencer.run(constants.LOCK_CYCLES)
+            if drift_ended(sequencer):
+                sequencer.ended_drift = True
+                break
     return sequencer

@@ -51,7 +51,7 @@ package rotor_pkg;
   // Register reset value, band 15 first. Icarus takes no array parameters,
   // so the table is a flat vector with band i at bits 4i+3:4i.
   localparam logic [4*BANDS-1:0] PUMP_TABLE = {
-    4'd9, 4'd5, 4'd9, 4'd8, 4'd9, 4'd9, 4'd9, 4'd8,
+    4'd9, 4'd5, 4'd9, 4'd8, 4'd9, 4'd9, 4'd9, 4'd9,
     4'd8, 4'd7, 4'd9, 4'd8, 4'd9, 4'd8, 4'd9, 4'd10
   };
 

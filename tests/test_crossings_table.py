@@ -163,6 +163,24 @@ def test_limits_from_the_locked_file():
     assert (limits["duty_cycle"][1].low, limits["duty_cycle"][1].high) == (45, 55)
 
 
+def test_limits_of_the_configuration():
+    limits = table.read_limits()
+    assert limits["startup_offset"][0] == "model.startup_offset_search_mv"
+    assert (limits["startup_offset"][1].low, limits["startup_offset"][1].high) == (None, 2)
+
+
+@pytest.mark.parametrize("text, result", [("1.9000", "met"), ("2.1000", "missed")])
+def test_startup_offset_judged_by_the_configuration(runs, text, result):
+    set_figure(log_path(runs, "model", "rc_slow"), "startup_offset_search_mv", text)
+    row = cells(render(runs), "vref_f short at the search's start (mV)", "rc_slow")
+    assert (row["value"], row["limit"], row["result"]) == (text, "at most 2 (row startup_offset)", result)
+
+
+def test_a_row_defined_twice_is_refused():
+    with pytest.raises(table.TableError, match="defined twice"):
+        table.read_limits((table.LIMITS, table.LIMITS))
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------

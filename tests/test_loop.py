@@ -70,6 +70,15 @@ def test_pump_code_refuses_a_band_out_of_range(band):
         loop.pump_code(band)
 
 
+def test_loop_deck_starts_the_bias_inside_the_loop():
+    nodeset = loop.pll_bias_nodeset()
+    assert ".nodeset v(xpll.xbias.nb)=0.65" in nodeset
+    assert "v(xpll.ib_ref)=0.5" in nodeset
+    assert "v(xbias." not in nodeset and "v(ib_" not in nodeset
+    deck = loop.loop_deck({"vdd": VDD}, 5, 0.6, 10, "short")
+    assert deck.index(".nodeset v(xpll.xbias.nb)") < deck.index(".control")
+
+
 def test_decaying_error_locks_with_known_settling():
     errors = -200e-12 * np.exp(-np.arange(70) / 10)
     wave, ref = waves(errors)

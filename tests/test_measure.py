@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from rotor.measure import (MeasureError, band_overlap_pct, crossings, duty_pct, frequency,
-                           peak_overshoot, phase_errors, read_wrdata, settling_time,
-                           spur_dbc, static_phase_error, supply_pushing)
+                           peak_overshoot, phase_errors, read_printed, read_wrdata, settling_time,
+                           spur_dbc, startup_offsets, static_phase_error, supply_pushing)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -391,3 +391,78 @@ def test_supply_pushing_known_answer_and_sign():
     assert slopes["vdd"] == pytest.approx(-0.3e9)
     assert slopes["vcc"] == pytest.approx(0.1e9)
     assert middle == pytest.approx(4e9)
+
+
+# ------------------------------------------------------------------------------
+# V-to-I start-up
+# ------------------------------------------------------------------------------
+
+def startup_waves(release=1.05e-9, opening=0.9e-6, tau=3.2e-6, short=0.2, operating=0.57, stop=20.1e-6):
+    # pd falls at release, fast at release + opening, and vref_f closes its
+    # shortfall exponentially from the release on
+    t = np.linspace(0.0, stop, 20101)
+    pd = np.where(t < release, 1.2, 0.0)
+    fast = np.where(t < release + opening, 1.2, 0.0)
+    vref_f = operating - short * np.exp(-np.clip(t - release, 0.0, None) / tau)
+    return t, pd, vref_f, fast
+
+
+def test_startup_offsets_known_answer():
+    t, pd, vref_f, fast = startup_waves()
+    found = startup_offsets(t, pd, vref_f, fast, 0.6, 0.57, [0.0, 1.536e-6, 7e-6])
+    assert found["release_s"] == pytest.approx(1.05e-9, abs=2e-9)
+    assert found["bypass_open_s"] == pytest.approx(0.9e-6, abs=2e-9)
+    expected = 0.2 * np.exp(-np.array([0.0, 1.536e-6, 7e-6]) / 3.2e-6)
+    assert found["offset_v"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_startup_offsets_sign_follows_the_shortfall():
+    # vref_f above its operating point reads as a negative offset
+    t, pd, vref_f, fast = startup_waves(short=-0.01)
+    found = startup_offsets(t, pd, vref_f, fast, 0.6, 0.57, [1e-6])
+    assert found["offset_v"][0] < 0
+    assert found["offset_v"][0] == pytest.approx(-0.01 * math.exp(-1e-6 / 3.2e-6), abs=1e-4)
+
+
+def test_startup_offsets_refuse_a_bad_record():
+    t, pd, vref_f, fast = startup_waves()
+    with pytest.raises(MeasureError, match="never opens"):
+        startup_offsets(t, pd, vref_f, np.full(t.size, 1.2), 0.6, 0.57, [1e-6])
+    with pytest.raises(MeasureError, match="already open"):
+        startup_offsets(t, pd, vref_f, np.zeros(t.size), 0.6, 0.57, [1e-6])
+    with pytest.raises(MeasureError, match="starts low"):
+        startup_offsets(t, 1.2 - pd, vref_f, fast, 0.6, 0.57, [1e-6])
+    with pytest.raises(MeasureError, match="record ends"):
+        startup_offsets(t, pd, vref_f, fast, 0.6, 0.57, [25e-6])
+    with pytest.raises(MeasureError, match="times"):
+        startup_offsets(t, pd, vref_f, fast, 0.6, 0.57, [-1e-6])
+    with pytest.raises(MeasureError, match="non-finite"):
+        startup_offsets(t, pd, np.where(t > 5e-6, np.nan, vref_f), fast, 0.6, 0.57, [1e-6])
+    with pytest.raises(MeasureError, match="to match t"):
+        startup_offsets(t, pd, vref_f[:-1], fast, 0.6, 0.57, [1e-6])
+
+
+def test_read_printed_values(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(xv2i.vref_f) = 5.686987e-01\nv(vctrl) = 5.957061e-01\n")
+    assert read_printed(path, ["v(vctrl)", "v(xv2i.vref_f)"]) == {"v(vctrl)": 0.5957061,
+                                                                "v(xv2i.vref_f)": 0.5686987}
+
+
+@pytest.mark.parametrize("text, pattern", [
+    ("v(vctrl) = 5.9e-01\n", "no value of v\\(xv2i.vref_f\\)"),
+    ("v(xv2i.vref_f) = nan\n", "not finite"),
+    ("v(xv2i.vref_f) = 0.56 0.57\n", "not a 'name = number' line"),
+    ("v(xv2i.vref_f) 0.56\n", "not a 'name = number' line"),
+    ("v(xv2i.vref_f) = volts\n", "not a 'name = number' line"),
+])
+def test_read_printed_refuses_garbled_lines(tmp_path, text, pattern):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=pattern):
+        read_printed(path, "v(xv2i.vref_f)")
+
+
+def test_read_printed_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="file not found"):
+        read_printed(tmp_path / "absent.txt", "v(vctrl)")

@@ -22,8 +22,8 @@ from rotor.linear import (filter_impedance, keepable_bands, loop_at, loop_figure
                           trim_transfer)
 from rotor.noise import (isf_from_crossings, jitter, ring_phase_noise, supply_jitter, supply_sideband_dbc,
                          supply_transfer)
-from rotor.sequencer import LOCK_RUN_CYCLES, Sequencer, power_up_lock
-from rotor.figures import corner_figures
+from rotor.sequencer import LOCK_RUN_CYCLES, SETTLE_RUN_CYCLES, Sequencer, drift_ended, power_up_lock
+from rotor.figures import corner_figures, settle_and_flag
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases"
@@ -643,6 +643,87 @@ def test_search_and_lock_from_power_up(params):
     assert sequencer.kept_band in preset_bands(params, 28)
     assert sequencer.watchdog_trips == 0
     assert 4e-6 < sequencer.lock_time() < 8e-6
+
+
+def with_startup(offsets, times=None):
+    """The synthetic plant with a V-to-I start-up offset on vctrl."""
+    times = np.linspace(0.0, 20e-6, len(offsets)) if times is None else times
+    return Parameters(synthetic(startup={"vref_f_op_v": 0.57, "bypass_open_s": 0.9e-6,
+                                         "time_s": list(times), "vctrl_offset_v": list(offsets)}))
+
+
+def decaying(start, tau, points=401):
+    times = np.linspace(0.0, 20e-6, points)
+    return with_startup(start * np.exp(-times / tau), times)
+
+
+def test_startup_offset_reads_the_curve_and_holds_its_end():
+    params = decaying(0.13, 3.8e-6)
+    assert params.startup_offset(0.0) == pytest.approx(0.13)
+    assert params.startup_offset(3.8e-6) == pytest.approx(0.13 / math.e, rel=1e-3)
+    assert params.startup_offset(40e-6) == pytest.approx(params.startup_offset(20e-6))
+
+
+def test_plant_runs_fast_by_the_offset_after_a_release(params):
+    offset = with_startup([0.02, 0.02])
+    plant = Plant(offset)
+    plant.vctrl = 0.5
+    plant.enabled = False
+    plant.advance(constants.T_REF, reference(0.0, 1))
+    plant.enabled = True
+    assert plant.released == pytest.approx(constants.T_REF)
+    plant.advance(2 * constants.T_REF, reference(constants.T_REF, 1))
+    assert plant.v2i_offset == pytest.approx(0.02)
+    assert plant.ring_frequency(0.5) == pytest.approx(params.frequency(8, 0.52), rel=1e-9)
+    assert plant.ring_frequency(0.5) > params.frequency(8, 0.5)
+    assert plant.ring_gain(0.5) == pytest.approx(params.kvco(8, 0.52), rel=1e-9)
+
+    # a plant made enabled starts long after its release, with no offset
+    settled = Plant(offset)
+    settled.advance(constants.T_REF, reference(0.0, 1))
+    assert settled.released is None and settled.v2i_offset == 0.0
+
+
+def test_power_up_needs_the_startup_section():
+    data = synthetic()
+    del data["startup"]
+    with pytest.raises(ParameterError, match="startup"):
+        power_up_lock(Parameters(data), 28, [8] * constants.BANDS)
+
+
+@pytest.mark.parametrize("startup, pattern", [
+    ({"time_s": [1e-9, 2e-5], "vctrl_offset_v": [0.0, 0.0], "bypass_open_s": 9e-7}, "rise from 0"),
+    ({"time_s": [0.0, 0.0], "vctrl_offset_v": [0.0, 0.0], "bypass_open_s": 9e-7}, "rise from 0"),
+    ({"time_s": [0.0, 2e-5], "vctrl_offset_v": [0.0], "bypass_open_s": 9e-7}, "points"),
+    ({"time_s": [0.0, 2e-5], "vctrl_offset_v": [0.0, "0.1"], "bypass_open_s": 9e-7}, "not numeric"),
+    ({"time_s": [0.0, 2e-5], "vctrl_offset_v": [0.0, 0.0]}, "bypass_open_s"),
+])
+def test_garbled_startup_is_refused(startup, pattern):
+    with pytest.raises(ParameterError, match=pattern):
+        Parameters(synthetic(startup=startup))
+
+
+def test_startup_drift_delays_the_settled_phase(params):
+    plain = power_up_lock(params, 28, [8] * constants.BANDS)
+    drifting = power_up_lock(decaying(0.13, 3.8e-6), 28, [8] * constants.BANDS)
+    assert plain.ended_drift and drifting.ended_drift
+    assert drifting.lock_time() > plain.lock_time() + 0.5e-6
+
+    # the run went on until the last two blocks agreed
+    assert drift_ended(drifting)
+    assert drifting.cycle > drifting.lock_cycle + 2 * constants.LOCK_CYCLES
+
+
+def test_a_phase_still_drifting_at_the_run_end_is_not_settled():
+    # an offset that keeps falling to the run's end holds the phase off its final value
+    times = np.linspace(0.0, 30e-6, 301)
+    params = with_startup(0.3 - 0.01e6 * times, times)
+    sequencer = power_up_lock(params, 28, [8] * constants.BANDS)
+    assert sequencer.lock and not sequencer.ended_drift
+    assert sequencer.cycle >= SETTLE_RUN_CYCLES
+    settle, flag, settled = settle_and_flag(sequencer)
+    assert not settled
+    assert settle == pytest.approx(sequencer.cycle * constants.T_REF)
 
 
 def test_unreachable_rate_sets_cal_fail(params):

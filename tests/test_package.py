@@ -20,9 +20,9 @@ SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.json"
 
 # Figures of bench model at tt on the same plant file (lock_flag_4g0_us,
 # kept_band_*, jitter_rms_ps).
-TT_LOCK_4G0  = 7.432e-6
-TT_BANDS     = [11, 8, 5, 3]
-TT_JITTER    = 5.5003e-12
+TT_LOCK_4G0  = 7.424e-6
+TT_BANDS     = [11, 7, 5, 3]
+TT_JITTER    = 5.4981e-12
 
 NOISE = {
     "isf": {"phase": [0.0, 0.25, 0.5, 0.75], "shift_s_per_c": [2e3, 0.0, -2e3, 0.0], "frequency_hz": 4e9, "band": 0},

@@ -19,24 +19,25 @@ The ring is drawn (`layout/ring.py`), and every bench of the models configuratio
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 2.5 | 1.833 | 1.478 | 2.263 | bench ring, extracted |
-| range_high, range_high_drawn (GHz) | at least 4.0 | 5.584 | 4.446 | 6.931 | bench ring, extracted |
+| range_high, range_high_drawn (GHz) | at least 4.0 | 5.584 | 4.447 | 6.930 | bench ring, extracted |
 | band_overlap (%) | at least 20 | 62.0 | 63.6 | 62.8 | bench ring, extracted |
 | bandwidth_low, bandwidth_high (MHz) | 2 to 5 | 3.60, 4.41 | 3.47, 4.20 | 3.19, 4.30 | bench model, extracted ring |
 | phase_margin (deg) | at least 55 | 57.9 | 57.1 | 57.3 | bench model, extracted ring |
 | jitter (ps rms) | at most 10 | 5.50 | 6.08 | 5.26 | bench model, extracted ring, estimate |
-| lock_time (us) | at most 8 | 7.43 | 7.43 | 7.37 | bench model, extracted ring |
+| lock_time (us) | at most 8 | 7.42 | 7.48 | 7.33 | bench model, extracted ring, with the V-to-I's start-up |
+| startup_offset (mV), the design's own row | at most 2 | 0.66 | 0.50 | 0.96 | bench model, start-up run, schematic |
 | reference_spur (dBc) | at most -32 | -57.2 | -57.8 | -57.1 | bench pump, nominal, extracted ring in the gain run |
 | static_phase_error (ps), 20 samples | at most 100 | 11.4 to 54.5 | 14.2 to 68.3 | 10.7 to 64.6 | bench pump, mismatch |
 | duty_cycle (%), 20 samples | 45 to 55 | 49.0 to 50.9 | 49.2 to 51.0 | 48.9 to 50.8 | bench buffer, mismatch, schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | bench loop, two-run form, extracted ring |
-| power (mW) | at most 16 | 14.64 | | | bench loop, transistor run, extracted ring |
-| power_stretch (mW) | at most 10 | 14.64, missed | | | bench loop, transistor run, extracted ring |
-| model_settling (%) | at most 20 | 8.9 | 9.8 | 7.1 | bench loop, model against settling run, extracted ring |
-| model_peak (%) | at most 20 | 14.9 | 7.6 | 20.1, missed | bench loop, model against settling run, extracted ring |
+| power (mW) | at most 16 | 14.71 | | | bench loop, transistor run, extracted ring |
+| power_stretch (mW) | at most 10 | 14.71, missed | | | bench loop, transistor run, extracted ring |
+| model_settling (%) | at most 20 | 8.9 | 7.8 | 11.4 | bench loop, model against settling run, extracted ring |
+| model_peak (%) | at most 20 | 15.0 | 7.5 | 22.8, missed | bench loop, model against settling run, extracted ring |
 | logic_cases, logic_bench, logic_reset | at least 6, 0, 0 | 31, 0, 0 | | | bench logic, Icarus, extracted ring's plant |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.254, 0.105 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.2535, 0.1065 | | | bench flow, stock OpenROAD flow, routed with extracted parasitics |
 
-The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. The control logic goes through the kit's stock OpenROAD flow with no routing or antenna violation and positive slack at both corners (1496 cells, 24708 um2 at 70% utilization), with its fb_div4 domain released by a reset synchroniser of its own, and it keeps a locked band through a power-down at an unchanged rate, so the power-down case locks again in the same band. model_peak is missed at fast by 0.1 points and stands in `signoff/pending`. Every row of the specification holds at the four crossings of every block (`doc/crossings.rst`). The estimated area is 0.255 mm2 (drawn ring, estimates of the other analog blocks from their devices, and the logic's die) against the architecture's 0.07 mm2, and the estimated power by block adds up to the loop bench's 14.64 mW at tt (datasheet, sections 9 and 10). The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 18 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
+The drawn ring is 158.5 by 62.5 um (9906 um2), passes the kit's DRC with no error and matches its schematic in LVS, and carries about 39 fF of wiring a node, for which its fixed capacitor went from 55 to 32 fF; its own configuration `signoff/ring.toml` signs it off with SIGNOFF PASS. The pump table was chosen again from the extracted ring's block parameters at the three corners and at both crossings of passives against transistors, where the model rows now hold too. The pump's trim state is a kernel of one value a reference cycle, measured at every pump, so the planted pump fault is caught again. The control logic goes through the kit's stock OpenROAD flow with no routing or antenna violation and positive slack at both corners (1493 cells, 25032 um2 at 70% utilization), with its fb_div4 domain released by a reset synchroniser of its own, and it keeps a locked band through a power-down at an unchanged rate, so the power-down case locks again in the same band. model_peak is missed at fast by 2.8 points and stands in `signoff/pending`. Every row of the specification holds at the four crossings of every block in the runs of this tree, but for the pump bench at slow and -40 C, which solves 19 of its 20 mismatch samples there and stands in `signoff/pending`, so `doc/crossings.rst` is still the table generated before the V-to-I's present reference. The estimated area is 0.256 mm2 (drawn ring, estimates of the other analog blocks from their devices, and the logic's die) against the architecture's 0.07 mm2, and the estimated power by block adds up to the loop bench's power at tt (datasheet, sections 9 and 10). The vdd-fed shares of the V-to-I push the ring by +0.40 MHz a mV at slow and 4.0 GHz against a budget of 0.1. The V-to-I's reference is 73 uA into 7.8 kohm behind a start-up bypass that opens 0.62 to 1.22 us after the release of pd, so vref_f is within 1 mV of its operating point when the band search starts at 1.536 us, and the model's lock from power-up carries that start-up as measured at each corner (design notes, section 44). The block figures, the model's figures by rate and source, the control logic and the loop runs are given in `doc/datasheet.rst` (section 18 for the drawn ring), and the design failures met on the way in `doc/failures.rst`.
 
 ## 2. Set-up
 

@@ -11,7 +11,7 @@ One test runs for each rate. It resets the logic, clears pd with the rate code i
 | lock asserted after the release of pd | within 8 us (the specification's lock time) |
 | lock held | 128 reference cycles after it is asserted |
 
-Each test logs the lock time and the band the logic kept, beside the lock time and band of the package's own model of the sequence (`rotor.lock`), which runs the same search without the RTL. The model's lock time is the later of its lock flag and the settling of its phase, and reads about 1 us later than the RTL's flag (7.29 to 7.43 us against 6.29 to 6.49 us at tt), because the model's sequence waits for two fb_div4 count windows after the release where the logic's meter already runs. At 3.0 GHz and tt the logic keeps band 7 where the model keeps band 8: the two bands' fine counts lie 4.1 and 4.6 cycles from the target, so the quantised count decides by the ring's starting phase, and both bands hold the rate.
+Each test logs the lock time and the band the logic kept, beside the lock time and band of the package's own model of the sequence (`rotor.lock`), which runs the same search without the RTL. The model's lock time is the later of its lock flag and the settling of its phase, and reads about 1 us later than the RTL's flag (7.27 to 7.42 us against 6.27 to 6.40 us at tt), because the model's sequence waits for two fb_div4 count windows after the release where the logic's meter already runs. At 3.0 GHz and tt the logic keeps band 8 where the model keeps band 7. The two bands' fine counts lie close to the same distance from the target, so the quantised count decides by the ring's starting phase, and both bands hold the rate.
 
 ## 2. Running it
 

@@ -48,7 +48,8 @@ under `rotor/plants/`, where `rotor/plants/README.md` describes them.
 `model_synthetic.json` was written by hand for `tests/test_model.py`. Its
 band curves are straight lines 6.6% apart, its pump gives 3.75 uA a code step
 on both sides with no static error, and its filter is exactly 10 kohm, 35 pF
-and 1.75 pF, so the tests can compare the model with closed forms.
+and 1.75 pF, so the tests can compare the model with closed forms. Its
+V-to-I has settled at the release of pd, so its start-up offset is zero.
 `model_garbled.json` is the same kind of file cut off after its first lines,
 and must be refused.
 
