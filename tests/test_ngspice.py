@@ -110,7 +110,7 @@ def test_cpu_of_concurrent_runs_is_summed(env):
 
 
 def test_cpu_of_each_run_is_recorded(env):
-    ngspice.simulate(env, "long", "* stand-in spin 0.4")
+    ngspice.simulate(env, "long", "* stand-in spin 1.0")
     ngspice.simulate(env, "short", "* stand-in say done")
     with pytest.raises(ngspice.BenchError):
         ngspice.simulate(env, "failed", "* stand-in spin 0.2\n* stand-in exit 2")
@@ -118,8 +118,10 @@ def test_cpu_of_each_run_is_recorded(env):
     rows = [line.split() for line in (env["folder"] / ngspice.CPU_RECORD).read_text().splitlines()]
     assert [row[0] for row in rows] == ["long", "short", "failed"]
     seconds = {name: float(value) for name, value in rows}
-    assert 0.35 <= seconds["long"] < 0.9
-    assert seconds["short"] < seconds["long"] - 0.25
+    # the spin counts the interpreter's own start-up, which the short run
+    # also pays (0.1 to 0.3 s on a loaded machine)
+    assert 0.95 <= seconds["long"] < 1.6
+    assert seconds["short"] < seconds["long"] - 0.5
     assert seconds["failed"] >= 0.15
 
 
