@@ -1763,7 +1763,7 @@ changed. The design's floorplan is 70%.
    * - flip-flops
      - 214 of the 1493 cells
    * - CPU time
-     - 12.4 minutes at 70%, one thread, in a whole run on eight cores
+     - 14.7 minutes at 70%, one thread, in the landing check of section 17
 
 The flow's GDS has not been through the kit's
 DRC or LVS, and the flow's own LVS is not used.
@@ -1824,29 +1824,31 @@ logic fault                                         0.8
 drawn ring's configuration                          0.2
 =============================  =====  =====  =====  =====
 
-A whole ``signoff run`` of the present tree on the machine used for the
-V-to-I's reference (design notes, section 44), whose outputs give most
-figures of sections 5 to 7 and 10, printed 295.4 CPU minutes by bench with
-the model and loop benches at fast missing, so the whole check exceeds the
-budget of 150 CPU minutes for the models configuration there. The bench
-runs are the same but for the model bench's start-up run of about 20 CPU
-seconds a corner. The machine itself runs slower: the model bench of the tree
-before the change took 16.1 CPU minutes at tt on it against 7.9 in the table
-above, and its ring bench 13.0 against 4.6 at tt. The next table gives that
-run's CPU minutes (``bench/cpu_time.py`` on its output folder).
+The clean-clone landing check of the present tree (``bash .ci/run`` with an
+empty HOME) ran on the machine used for the V-to-I's reference (design notes,
+section 44). It took 73.0 minutes on eight cores and 399.0 CPU minutes in
+all, and printed 392.6 CPU minutes by bench in the next table. That exceeds
+the budget of 180 CPU minutes for the whole check and of 150 for the models
+configuration on that machine. The benches are the same as in the table above,
+except for the model bench's start-up run of about 20 CPU seconds a corner.
+The machine itself is slower: on it, the model bench of the tree before the
+change took 16.1 CPU minutes at tt against 7.9 in the table above, and its
+ring bench took 13.0 against 4.6 at tt. The table is ``bench/cpu_time.py`` on
+that check's output folder.
 
 =============================  =====  =====  =====  =====
 Bench                          tt     slow   fast   Total
 =============================  =====  =====  =====  =====
-ring                           13.0   14.0   16.6   43.6
-buffer, 20 samples a corner    2.9    2.9    3.0    8.9
-pump, 20 samples a corner      23.2   22.5   22.8   68.4
-model                          26.8   24.7          51.5
-loop                           35.9   36.3          72.3
-logic                          1.4                  1.4
-flow                                                12.4
-pump fault, faulted and clean                       35.8
-logic fault                                         1.2
+ring                           13.3   14.2   16.7   44.2
+buffer, 20 samples a corner    3.2    3.3    3.3    9.9
+pump, 20 samples a corner      23.8   24.7   25.7   74.3
+model                          26.6   24.1   29.4   80.0
+loop                           41.3   42.6   47.0   130.8
+logic                          1.7                  1.7
+flow                                                14.7
+pump fault, faulted and clean                       35.6
+logic fault                                         1.4
+drawn ring's configuration                          0.5
 =============================  =====  =====  =====  =====
 
 The benches were measured run by run and cut where every figure that a row
