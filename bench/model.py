@@ -280,6 +280,15 @@ def supply_pushing(env, band, vctrl, frequency):
 # Pump currents
 # ------------------------------------------------------------------------------
 
+# The bias on for the pump, its other outputs ending in consumer-like loads:
+# NMOS diodes, and for ib_ref the V-to-I's reference resistor (Xrrl in the
+# V-to-I, same rppd).
+PUMP_BIAS = """vpd pd 0 0
+xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
+xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref ib_ref 0 0 rppd w=1.6u l=48.14u
+xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u"""
+
 def pump_currents(env):
     """DC current of each code bit into out, up and down, against out."""
     vdd = env["vdd"]
@@ -301,11 +310,7 @@ def pump_currents(env):
     lines.append(f"dc vout {0.3 * vdd:.4f} {0.7 * vdd:.4f} {0.1 * vdd:.5f}\nwrdata pump_preset.txt i(vout)")
     body = f"""
 vvdd vdd 0 {{vdd}}
-vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
-xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=48.14u
-xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+{PUMP_BIAS}
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
@@ -349,11 +354,7 @@ def pump_noise(env, name, level):
     vdd = env["vdd"]
     body = f"""
 vvdd vdd 0 {{vdd}}
-vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
-xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=48.14u
-xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+{PUMP_BIAS}
 vup up 0 {level * vdd}
 vupb upb 0 {(1 - level) * vdd}
 vdn dn 0 {level * vdd}
@@ -423,11 +424,7 @@ vvdd vdd 0 {{vdd}}
 """
     if pump:
         body += f"""
-vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
-xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=48.14u
-xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+{PUMP_BIAS}
 vic0 ic0 0 0
 vic1 ic1 0 0
 vic2 ic2 0 0
@@ -1042,11 +1039,7 @@ def pump_block(vdd, code):
     levels = "\n".join(f"vic{index} ic{index} 0 {level * vdd}" for index, level in enumerate(bits(code)))
     return f"""
 vvdd vdd 0 {vdd}
-vpd pd 0 0
-xbias pd ib_pump ib_v2i ib_ref ib_div1 ib_div2 ib_buf ib_tap vdd 0 bias
-xnv2i ib_v2i ib_v2i 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref ib_ref 0 0 rppd w=1.6u l=48.14u
-xndiv ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+{PUMP_BIAS}
 {levels}
 vpre preset 0 0
 xpump up upb dn dnb ic0 ic1 ic2 ic3 ib_pump preset out vdd 0 pump

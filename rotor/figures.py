@@ -79,8 +79,7 @@ def settle_and_flag(sequencer):
     settle within it, takes the run's length, a bound below its lock time,
     so a row on it fails.
     """
-    settled = sequencer.lock_cycle is not None and sequencer.ended_drift
-    settle = sequencer.lock_time() if settled else None
+    settle = sequencer.lock_time() if sequencer.lock_cycle is not None and sequencer.ended_drift else None
     settled = settle is not None
     if not settled:
         settle = max(sequencer.cycle, LOCK_RUN_CYCLES) * constants.T_REF
